@@ -1,0 +1,1 @@
+"""zalabs: graded standard-cell layout labs for IHP SG13G2."""
