@@ -1,0 +1,246 @@
+"""Place generated transistors and wire them with klayout.db inside the cell template.
+
+A cell is built in small named steps: rows of transistors (diffusion columns and
+gates), gate links and gate contacts, Metal1 wiring, pins, then the template
+(rails, taps, NWell, pSD, prBoundary).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from . import magicgen
+from .tech import dbu, layer, rule
+from .template import template
+
+UM = 1000  # dbu per um (tech.DBU)
+
+
+@dataclass(frozen=True)
+class Fet:
+    """One transistor of a cell netlist (drain, gate, source, width um)."""
+    name: str
+    kind: str
+    d: str
+    g: str
+    s: str
+    w: float
+    l: float = 0.13
+
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list[str]
+    fets: list[Fet]
+    inputs: list[str] = field(default_factory=list)
+    outputs: list[str] = field(default_factory=list)
+
+
+def box(x0: float, y0: float, x1: float, y1: float) -> db.Box:
+    return db.Box(dbu(x0), dbu(y0), dbu(x1), dbu(y1))
+
+
+@dataclass
+class Row:
+    """Placed diffusion row: column x and gate x positions in um."""
+    kind: str
+    columns: list[float]
+    gates: list[float]
+    y0: float  # Activ bottom
+    y1: float  # Activ top (of the widest device)
+
+
+class CellLayout:
+    def __init__(self, name: str, sites: int, device_dir: Path):
+        self.t = template()
+        self.name = name
+        self.width = round(sites * self.t.site_w, 3)
+        self.device_dir = device_dir
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.regions: dict[str, db.Region] = {}
+        self.pins: list[tuple[str, db.Box]] = []
+        self.rows: dict[str, Row] = {}
+        self.placed: list[tuple] = []  # (kind, gate, {d, s}, w) of every placed transistor
+
+    # -- geometry helpers -------------------------------------------------
+    def add(self, lay: str, shape: db.Box | db.Region) -> None:
+        self.regions.setdefault(lay, db.Region()).insert(shape)
+
+    def rect(self, lay: str, x0: float, y0: float, x1: float, y1: float) -> None:
+        self.add(lay, box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def m1(self, x0: float, y0: float, x1: float, y1: float) -> None:
+        self.rect("Metal1", x0, y0, x1, y1)
+
+    # -- step 1: transistors ---------------------------------------------
+    def row(self, kind: str, x0: float, items: list, open_nets: set[str] = frozenset(),
+            bare: set[str] = frozenset()) -> Row:
+        """Place a diffusion row of nf=1 devices sharing diffusion.
+
+        items alternate column nets and (gate net, width) tuples, e.g.
+        ["VSS", ("A", 0.74), "n1", ("B", 0.74), "Y"]. Columns whose net is in
+        open_nets carry no contact, so the gates close up to the poly pitch.
+        """
+        gates = items[1::2]
+        nets = items[0::2]
+        devs = {magicgen.Device(kind, w) for _, w in gates}
+        paths = magicgen.generate(devs, self.device_dir)
+        half_c = self._contact_offset(paths[next(iter(devs))])
+        x, gate_x, col_x = x0, [], [x0]
+        for i, (net, _) in enumerate(gates):
+            step = half_c if nets[i] not in open_nets else self._open_pitch() / 2
+            x += step
+            gate_x.append(round(x, 3))
+            step = half_c if nets[i + 1] not in open_nets else self._open_pitch() / 2
+            x += step
+            col_x.append(round(x, 3))
+        wmax = max(w for _, w in gates)
+        t = self.t
+        for i, (g, w) in enumerate(gates):
+            self.placed.append((kind, g, frozenset((nets[i], nets[i + 1])), round(w, 3)))
+        for gx, (g, w) in zip(gate_x, gates):
+            yc = t.nmos_bottom + w / 2 if kind == "n" else t.pmos_top - w / 2
+            self._place_device(paths[magicgen.Device(kind, w)], gx, yc, kind, g,
+                               [col_x[i] for i, n in enumerate(nets) if n in open_nets or n in bare])
+        y0, y1 = (t.nmos_bottom, t.nmos_bottom + wmax) if kind == "n" else (t.pmos_top - wmax, t.pmos_top)
+        r = Row(kind, col_x, gate_x, y0, y1)
+        self.rows[kind] = r
+        self._dedupe_contacts(r, gates)
+        return r
+
+    def _contact_offset(self, gds: Path) -> float:
+        lay = db.Layout()
+        lay.read(str(gds))
+        li = lay.find_layer(*layer("Cont"))
+        xs = sorted({s.box.center().x for s in lay.top_cell().each_shape(li)})
+        return round(max(abs(v) for v in xs) * lay.dbu, 3)
+
+    @staticmethod
+    def _open_pitch() -> float:
+        # Gate length plus poly space: no contact between the two gates.
+        return rule("Gat_a") + rule("Gat_b")
+
+    def _place_device(self, gds: Path, gx: float, yc: float, kind: str, g: str, open_cols: list[float]) -> None:
+        lay = db.Layout()
+        lay.read(str(gds))
+        top = lay.top_cell()
+        trans = db.Trans(dbu(gx), dbu(yc))
+        # NWell and pSD belong to the template, not to each device.
+        for name in ("Activ", "GatPoly", "Cont", "Metal1"):
+            li = lay.find_layer(*layer(name))
+            if li is None:
+                continue
+            reg = db.Region(top.begin_shapes_rec(li)).transformed(trans)
+            if name in ("Cont", "Metal1"):
+                for cx in open_cols:
+                    reg -= db.Region(box(cx - 0.2, -10, cx + 0.2, 10))
+                self.regions.setdefault(f"_{name}_{kind}", db.Region()).insert(reg)
+            else:
+                self.add(name, reg)
+
+    def _dedupe_contacts(self, r: Row, gates: list) -> None:
+        # A column shared by two devices of different widths keeps the contacts and
+        # Metal1 strip of the narrower one (its Cont lie inside both Activ).
+        cont = self.regions.pop(f"_Cont_{r.kind}", db.Region())
+        met = self.regions.pop(f"_Metal1_{r.kind}", db.Region())
+        widths = [w for _, w in gates]
+        for i, cx in enumerate(r.columns):
+            adj = [widths[j] for j in (i - 1, i) if 0 <= j < len(widths)]
+            col = db.Region(box(cx - 0.2, -10, cx + 0.2, 10))
+            narrow = min(adj)
+            gi = widths.index(narrow) if len(adj) == 1 else (i - 1 if widths[i - 1] <= widths[i] else i)
+            w = widths[gi]
+            yc = self.t.nmos_bottom + w / 2 if r.kind == "n" else self.t.pmos_top - w / 2
+            keep = db.Region(box(cx - 0.2, yc - w / 2, cx + 0.2, yc + w / 2))
+            self.add("Cont", (cont & col & keep))
+            mkeep = db.Region(box(cx - 0.2, yc - w / 2 - 0.1, cx + 0.2, yc + w / 2 + 0.1))
+            self.add("Metal1", (met & col & mkeep))
+
+    def strip(self, kind: str, col: int) -> db.Box:
+        """The Metal1 strip over a diffusion column's contacts."""
+        r = self.rows[kind]
+        cx = r.columns[col]
+        hits = self.regions["Metal1"] & db.Region(box(cx - 0.01, r.y0, cx + 0.01, r.y1))
+        strip = (self.regions["Metal1"].interacting(hits)).bbox()
+        return strip
+
+    # -- step 2: gates -----------------------------------------------------
+    def gate_link(self, gx: float) -> None:
+        """GatPoly joining the NMOS and PMOS gate of one input."""
+        hw = rule("Gat_a") / 2
+        self.rect("GatPoly", gx - hw, self.rows["n"].y0, gx + hw, self.rows["p"].y1)
+
+    def gate_pad(self, gx: float, xc: float, yc: float, m1_box: tuple[float, float, float, float] | None = None) -> None:
+        """A gate contact at (xc, yc) bridged to the gate line at gx, with its Metal1."""
+        hc = rule("Cnt_a") / 2
+        hp = hc + rule("Cnt_d")
+        self.rect("Cont", xc - hc, yc - hc, xc + hc, yc + hc)
+        self.rect("GatPoly", xc - hp, yc - hp, xc + hp, yc + hp)
+        hw = rule("Gat_a") / 2
+        self.rect("GatPoly", min(xc - hp, gx - hw), yc - hp, max(xc + hp, gx + hw), yc + hp)
+        ec = rule("M1_c1")
+        self.m1(xc - hc, yc - hc - ec, xc + hc, yc + hc + ec)
+        if m1_box:
+            self.m1(*m1_box)
+
+    # -- step 3: pins --------------------------------------------------------
+    def pin(self, net: str, x0: float, y0: float, x1: float, y1: float) -> None:
+        """Pin as the kit draws it: Metal1 + Metal1.pin shape + Metal1.text label."""
+        self.m1(x0, y0, x1, y1)
+        self.pins.append((net, box(x0, y0, x1, y1)))
+
+    def to_rail(self, kind: str, col: int) -> None:
+        """Run a column's Metal1 strip into its rail (VSS for n, VDD for p)."""
+        s = self.strip(kind, col)
+        if kind == "n":
+            self.add("Metal1", db.Box(s.left, 0, s.right, s.top))
+        else:
+            self.add("Metal1", db.Box(s.left, s.bottom, s.right, dbu(self.t.height)))
+
+    def verify(self, netlist: Netlist) -> None:
+        """The placed rows must realise exactly the cell's netlist (before any wiring is trusted)."""
+        want = sorted((f.kind, f.g, tuple(sorted((f.d, f.s))), round(f.w, 3)) for f in netlist.fets)
+        got = sorted((k, g, tuple(sorted(ds)), w) for k, g, ds, w in self.placed)
+        if want != got:
+            raise ValueError(f"{self.name}: placed transistors {got} differ from the netlist {want}")
+
+    # -- step 4: template ----------------------------------------------------
+    def finish(self) -> db.Layout:
+        t, w, h = self.t, self.width, self.t.height
+        hr = t.rail_w / 2
+        self.m1(0, -hr, w, hr)
+        self.m1(0, h - hr, w, h + hr)
+        self.pins += [("VSS", box(0, -hr, w, hr)), ("VDD", box(0, h - hr, w, h + hr))]
+        # Taps: Activ strips under the rails, contacts on the site pitch.
+        for yc in (0.0, h):
+            self.rect("Activ", 0, yc - t.tap_half, w, yc + t.tap_half)
+            hc = rule("Cnt_a") / 2
+            for k in range(round(w / t.site_w)):
+                xc = (k + 0.5) * t.site_w
+                self.rect("Cont", xc - hc, yc - hc, xc + hc, yc + hc)
+        e = t.psd_tap_enc
+        self.rect("pSD", -e, -t.psd_tap_top, w + e, t.psd_tap_top)
+        self.rect("pSD", -e, t.nwell_y, w + e, t.psd_p_top)
+        self.rect("NWell", -t.nwell_ext, t.nwell_y, w + t.nwell_ext, h + t.tap_half + t.nwell_ext)
+        self.rect("prBoundary.boundary", 0, 0, w, h)
+        for name, reg in self.regions.items():
+            if name.startswith("_"):
+                continue
+            li = self.layout.layer(*layer(name))
+            self.cell.shapes(li).insert(reg.merged())
+        pin_li = self.layout.layer(*layer("Metal1.pin"))
+        txt_li = self.layout.layer(*layer("Metal1.text"))
+        for net, b in self.pins:
+            self.cell.shapes(pin_li).insert(b)
+            self.cell.shapes(txt_li).insert(db.Text(net, db.Trans(b.center())))
+        return self.layout
+
+    def write(self, path: Path) -> Path:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.finish().write(str(path))
+        return path

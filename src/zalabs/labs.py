@@ -1,0 +1,83 @@
+"""Lab discovery: each labs/labNN_topic/ folder has checker.py (its LAB spec) and reference.py."""
+from __future__ import annotations
+
+import importlib.util
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+from types import ModuleType
+from typing import Callable
+
+from .tech import SetupError
+
+
+@dataclass
+class CellSpec:
+    """A cell a lab grades: its hand-written schematic and Verilog model, its pins."""
+    name: str
+    inputs: list[str]
+    outputs: list[str]
+    kit_nearest: str                      # the kit cell we compare with
+    asymmetric: bool = False              # inputs are not interchangeable in the layout
+    power: tuple[str, str] = ("VDD", "VSS")
+
+    @property
+    def pins(self) -> list[str]:
+        return self.inputs + self.outputs + list(self.power)
+
+
+@dataclass
+class LabSpec:
+    id: str
+    title: str
+    cells: list[CellSpec]
+    checks: list[str]
+    # (cell, extracted devices) -> list of (evidence, passed) for the sizing rule of TASK.md
+    sizing: Callable | None = None
+    folder: Path = field(default=Path("."))
+
+    def cell(self, name: str) -> CellSpec | None:
+        return next((c for c in self.cells if c.name == name), None)
+
+    def cdl(self, cell: str) -> Path:
+        return self.folder / f"{cell}.cdl"
+
+    def verilog(self, cell: str) -> Path:
+        return self.folder / f"{cell}.v"
+
+
+def labs_dir() -> Path:
+    env = os.environ.get("ZALABS_LABS")
+    d = Path(env) if env else Path(__file__).resolve().parents[2] / "labs"
+    if not d.is_dir():
+        raise SetupError(f"labs folder not found at {d} (set ZALABS_LABS)")
+    return d
+
+
+def _load(path: Path, name: str) -> ModuleType:
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def lab_folders() -> dict[str, Path]:
+    return {p.name.split("_")[0]: p for p in sorted(labs_dir().glob("lab[0-9][0-9]_*")) if (p / "checker.py").exists()}
+
+
+def load_lab(lab_id: str) -> LabSpec:
+    folders = lab_folders()
+    key = lab_id.split("_")[0]
+    if key not in folders:
+        raise SetupError(f"no lab '{lab_id}' (labs: {', '.join(folders) or 'none'})")
+    lab = _load(folders[key] / "checker.py", f"zalabs_lab_{key}").LAB
+    lab.folder = folders[key]
+    return lab
+
+
+def reference(lab: LabSpec) -> ModuleType:
+    return _load(lab.folder / "reference.py", f"zalabs_ref_{lab.id}")
+
+
+def all_labs() -> list[LabSpec]:
+    return [load_lab(k) for k in lab_folders()]
