@@ -1,8 +1,10 @@
 """Lab discovery: each labs/labNN_topic/ folder has checker.py (its LAB spec) and reference.py."""
 from __future__ import annotations
 
+import importlib
 import importlib.util
 import os
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 from types import ModuleType
@@ -54,15 +56,20 @@ def labs_dir() -> Path:
     return d
 
 
-def _load(path: Path, name: str) -> ModuleType:
-    spec = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+def _package(folder: Path) -> str:
+    """Import a lab folder as the package zalabs_<labNN> (its modules use relative imports)."""
+    name = f"zalabs_{folder.name.split('_')[0]}"
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, folder / "__init__.py",
+                                                      submodule_search_locations=[str(folder)])
+        mod = importlib.util.module_from_spec(spec)
+        sys.modules[name] = mod
+        spec.loader.exec_module(mod)
+    return name
 
 
 def lab_folders() -> dict[str, Path]:
-    return {p.name.split("_")[0]: p for p in sorted(labs_dir().glob("lab[0-9][0-9]_*")) if (p / "checker.py").exists()}
+    return {p.name.split("_")[0]: p for p in sorted(labs_dir().glob("lab[0-9][0-9]_*")) if (p / "checker.py").exists() and (p / "__init__.py").exists()}
 
 
 def load_lab(lab_id: str) -> LabSpec:
@@ -70,13 +77,13 @@ def load_lab(lab_id: str) -> LabSpec:
     key = lab_id.split("_")[0]
     if key not in folders:
         raise SetupError(f"no lab '{lab_id}' (labs: {', '.join(folders) or 'none'})")
-    lab = _load(folders[key] / "checker.py", f"zalabs_lab_{key}").LAB
+    lab = importlib.import_module(f"{_package(folders[key])}.checker").LAB
     lab.folder = folders[key]
     return lab
 
 
 def reference(lab: LabSpec) -> ModuleType:
-    return _load(lab.folder / "reference.py", f"zalabs_ref_{lab.id}")
+    return importlib.import_module(f"{_package(lab.folder)}.reference")
 
 
 def all_labs() -> list[LabSpec]:

@@ -1,0 +1,1 @@
+"""Lab 1: NAND2 / NOR2 duals."""

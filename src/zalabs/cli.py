@@ -1,0 +1,57 @@
+"""zalabs command line: build the reference cells, sign them off, grade a student's cell."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .checks.report import run_guarded
+
+
+def _grade(args) -> int:
+    from .grade import grade
+    report = grade(args.lab, Path(args.gds), args.top, json_out=args.json)
+    print(report.table())
+    return report.exit_code()
+
+
+def _build(args) -> int:
+    from .build import build_all
+    return build_all(Path(args.out))
+
+
+def _signoff(args) -> int:
+    from .build import signoff_all
+    return signoff_all(Path(args.out))
+
+
+def _report(args) -> int:
+    from .reports import write_reports
+    return write_reports(Path(args.out), Path(args.docs))
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="zalabs", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    g = sub.add_parser("grade", help="grade a student's cell: zalabs grade lab01 STUDENT.gds [--top NAME]")
+    g.add_argument("lab")
+    g.add_argument("gds")
+    g.add_argument("--top", help="the cell to grade when the file has several top cells")
+    g.add_argument("--json", help="where to write the JSON report (default: build/grade/LAB/CELL/report.json)")
+    g.set_defaults(fn=_grade)
+    b = sub.add_parser("build", help="build every lab's reference cells into OUT/gds")
+    b.add_argument("--out", default="build")
+    b.set_defaults(fn=_build)
+    s = sub.add_parser("signoff", help="DRC (cells + abutment array, one run) and LVS of every built cell")
+    s.add_argument("--out", default="build")
+    s.set_defaults(fn=_signoff)
+    r = sub.add_parser("report", help="write the generated reports into docs/reports")
+    r.add_argument("--out", default="build")
+    r.add_argument("--docs", default="docs/reports")
+    r.set_defaults(fn=_report)
+    args = ap.parse_args(argv)
+    return run_guarded(lambda: args.fn(args))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
