@@ -23,45 +23,65 @@ def _progress(msg: str) -> None:
 
 
 def _write_cell(layout: kdb.Layout, cell: kdb.Cell, path: Path) -> None:
-    """The student's top cell (and what it instantiates) alone, into our work folder."""
+    """The student's top cell, flattened, alone in our work folder (their file is not touched)."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    opts = kdb.SaveLayoutOptions()
-    opts.format = "GDS2"
-    opts.select_cell(cell.cell_index())
-    layout.write(str(path), opts)
+    ly = kdb.Layout()
+    ly.dbu = layout.dbu
+    flat = ly.create_cell(cell.name)
+    flat.copy_tree(cell)
+    flat.flatten(True)
+    ly.write(str(path))
 
 
-def _drc_layout(cell_gds: Path, name: str, out: Path) -> tuple[str, kdb.DBox]:
-    """One scratch top: the abutment array plus one lone copy of the cell (one DRC run)."""
-    top = signoff.abutment_layout([(cell_gds, name)], KIT_NEIGHBOURS, out, top="za_grade")
+def drc_layout(cells: list[tuple[Path, str]], out: Path) -> tuple[str, dict[str, kdb.DBox]]:
+    """One scratch top: the abutment array of every cell plus a lone copy of each (one DRC run)."""
+    top = signoff.abutment_layout(cells, KIT_NEIGHBOURS, out, top="za_drc")
     ly = kdb.Layout()
     ly.read(str(out))
-    topc, cell = ly.cell(top), ly.cell(name)
-    bb = cell.bbox()
-    dx = -bb.right - round(LONE_GAP_UM / ly.dbu)
-    dx -= dx % 480  # keep the lone copy on the site grid
-    topc.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(kdb.Vector(dx, 0))))
+    topc = ly.cell(top)
+    site = 480  # dbu; CoreSite width, keeps the lone copies on the site grid
+    x = topc.bbox().left - round(LONE_GAP_UM / ly.dbu)
+    lone = {}
+    for _, name in cells:
+        cell = ly.cell(name)
+        bb = cell.bbox()
+        dx = x - bb.right
+        dx -= dx % site
+        topc.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(kdb.Vector(dx, 0))))
+        lone[name] = bb.moved(kdb.Vector(dx, 0)).to_dtype(ly.dbu)
+        x = dx + bb.left - round(LONE_GAP_UM / ly.dbu)
     ly.write(str(out))
-    return top, bb.moved(kdb.Vector(dx, 0)).to_dtype(ly.dbu)
+    return top, lone
+
+
+def drc_checks_many(cells: list[tuple[Path, str]], work: Path) -> dict[str, list[Check]]:
+    """Per cell: DRC (the cell alone) and ABUT (its abutment groups), all from one kit DRC run."""
+    top, lone = drc_layout(cells, work / "drc.gds")
+    res = signoff.run_drc(work / "drc.gds", top, work / "drc")
+    groups = [p for p in signoff.placements(work / "drc.gds", top)]
+    out = {}
+    for _, name in cells:
+        # Deep mode reports a fault inside a cell in that cell (one item per variant);
+        # a fault between abutted cells is reported in the top, where it lies.
+        own = [v for v in res.violations if v.cell.split(":")[0] == name]
+        mine = [kdb.DBox(*p.bbox) for p in groups if p.cell == name]
+        abut = [v for v in res.violations if v.cell.split(":")[0] == top
+                and any(g.touches(kdb.DBox(*b)) for g in mine for b in v.placements)]
+        def ev(vs):
+            return [f"{v.rule} at ({v.bbox[0]:.3f}, {v.bbox[1]:.3f}; {v.bbox[2]:.3f}, {v.bbox[3]:.3f}): "
+                    f"{v.description}" for v in vs] or [
+                f"kit run_drc.py --no_density, {res.rules_checked} rule categories, {res.seconds:.0f} s"]
+        out[name] = [
+            Check("DRC", "kit DRC (full deck, no density) on the cell alone", len(own), 0, not own,
+                  ev(own) + [f"lone copy at x {lone[name].left:.3f}..{lone[name].right:.3f} in {work / 'drc.gds'}"]),
+            Check("ABUT", f"abutment beside itself and {', '.join(KIT_NEIGHBOURS)} in N/FN/FS/S, "
+                  "rows sharing rails", len(abut), 0, not abut, ev(abut)),
+        ]
+    return out
 
 
 def drc_checks(cell_gds: Path, name: str, work: Path) -> list[Check]:
-    """DRC (the cell alone) and ABUT (beside itself and kit cells, N/FN/FS/S) from one run."""
-    top, lone = _drc_layout(cell_gds, name, work / "drc.gds")
-    res = signoff.run_drc(work / "drc.gds", top, work / "drc")
-    own, abut = [], []
-    for v in res.violations:
-        (own if any(lone.touches(kdb.DBox(*b)) for b in v.placements) else abut).append(v)
-
-    def ev(vs):
-        return [f"{v.rule} at ({v.bbox[0]:.3f}, {v.bbox[1]:.3f}; {v.bbox[2]:.3f}, {v.bbox[3]:.3f}): {v.description}"
-                for v in vs] or [f"kit run_drc.py --no_density, {res.rules_checked} rule categories, {res.seconds:.0f} s"]
-    lone_ev = [f"cell at x {lone.left:.3f}..{lone.right:.3f} in {work / 'drc.gds'}"]
-    return [
-        Check("DRC", "kit DRC (full deck, no density) on the cell alone", len(own), 0, not own, ev(own) + lone_ev),
-        Check("ABUT", f"abutment beside itself and {', '.join(KIT_NEIGHBOURS)} in N/FN/FS/S, rows sharing rails",
-              len(abut), 0, not abut, ev(abut)),
-    ]
+    return drc_checks_many([(cell_gds, name)], work)[name]
 
 
 def lvs_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path) -> tuple[list[Check], signoff.LvsResult]:

@@ -93,3 +93,13 @@ def rail_width(macro: str = RAIL_REFERENCE) -> float:
     if len(widths) != 1:
         raise SetupError(f"{macro} VDD and VSS rails differ in width in the kit LEF: {sorted(widths)}")
     return widths.pop()
+
+
+@functools.cache
+def macro_size(macro: str) -> tuple[float, float]:
+    """(width, height) of a kit cell from its LEF MACRO SIZE."""
+    body = _block(STD_LEF, "MACRO", macro)
+    m = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body or "")
+    if not m:
+        raise SetupError(f"MACRO {macro} with a SIZE not in the kit's {STD_LEF}")
+    return float(m.group(1)), float(m.group(2))

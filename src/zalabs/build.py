@@ -1,0 +1,70 @@
+"""Build every lab's reference cells and sign them off (DRC + abutment in one run, LVS each)."""
+from __future__ import annotations
+
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import signoff
+from .checks.report import Check, Report
+from .grade import drc_checks_many
+from .labs import LabSpec, all_labs, reference
+
+
+def _say(msg: str) -> None:
+    print(f"[zalabs] {msg}", flush=True)
+
+
+def cell_owners() -> dict[str, LabSpec]:
+    """Each cell name -> the first lab that ships its schematic (later labs reuse cells)."""
+    owners: dict[str, LabSpec] = {}
+    for lab in all_labs():
+        for c in lab.cells:
+            if lab.cdl(c.name).exists():
+                owners.setdefault(c.name, lab)
+    return owners
+
+
+def build_all(out: Path) -> int:
+    t0 = time.monotonic()
+    gds_dir, dev_dir = out / "gds", out / "devices"
+    built: dict[str, str] = {}
+    for lab in all_labs():
+        ref = reference(lab)
+        for name in ref.build(gds_dir, dev_dir):
+            built.setdefault(name, lab.id)
+            _say(f"built {gds_dir / (name + '.gds')} ({lab.id})")
+    (out / "cells.json").write_text(json.dumps(built, indent=1, sort_keys=True))
+    _say(f"{len(built)} cells built in {time.monotonic() - t0:.1f} s")
+    return 0
+
+
+def signoff_all(out: Path) -> int:
+    t0 = time.monotonic()
+    gds_dir = out / "gds"
+    owners = cell_owners()
+    names = sorted(json.loads((out / "cells.json").read_text()))
+    cells = [(gds_dir / f"{n}.gds", n) for n in names]
+    work = (out / "signoff").resolve()
+    _say(f"kit LVS of {len(cells)} cells, kit DRC of the cells and their abutment array (one run)")
+
+    def lvs(n: str) -> Check:
+        res = signoff.run_lvs(gds_dir / f"{n}.gds", owners[n].cdl(n), n, work / "lvs" / n)
+        return Check("LVS", f"layout vs {owners[n].cdl(n).name}", "match" if res.matched else "mismatch",
+                     "match", res.matched, res.evidence or [f"{len(res.devices)} devices"])
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        lvs_f = {n: pool.submit(lvs, n) for n in names}
+        drc_f = pool.submit(drc_checks_many, cells, work)
+        drc = drc_f.result()
+        results = {n: drc[n] + [lvs_f[n].result()] for n in names}
+    report = Report(f"sign-off of {len(names)} cells")
+    for n in names:
+        for c in results[n]:
+            c.id = f"{n}:{c.id}"
+            report.add(c)
+    print(report.table())
+    report.write_json(work / "signoff.json")
+    _say(f"sign-off in {time.monotonic() - t0:.1f} s: {'PASS' if report.passed else 'FAIL'}")
+    return report.exit_code()

@@ -1,0 +1,583 @@
+"""ngspice benches on an extracted cell with the kit's PSP models.
+
+Two services:
+- check_function: settled output levels for every input vector and every single-input
+  transition, at each corner, compared with the cell's Verilog model run in iverilog.
+- measure_delays / measure_delay: 50 % delay and 20-80 % output slew for one input
+  transition, many measurements batched as independent instances in few ngspice runs.
+
+Units: seconds, farads, volts.
+"""
+from __future__ import annotations
+
+import bisect
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .extract import subckt_ports
+from .tech import NGSPICE_DIR, SetupError, kit_path, tool
+
+
+class SimError(RuntimeError):
+    """A simulator ran but failed on our deck or model (not a layout fault)."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    lib: str  # section of cornerMOSlv.lib
+    vdd: float
+    temp: float
+
+
+# The kit's Liberty corners (TOOLCHAIN.md): typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C.
+CORNERS: dict[str, Corner] = {
+    "typ": Corner("typ", "mos_tt", 1.20, 25.0),
+    "slow": Corner("slow", "mos_ss", 1.08, 125.0),
+    "fast": Corner("fast", "mos_ff", 1.32, -40.0),
+}
+
+HIGH, LOW = 0.9, 0.1  # settled level thresholds, fraction of VDD
+
+
+def _corner(c: str | Corner) -> Corner:
+    if isinstance(c, Corner):
+        return c
+    try:
+        return CORNERS[c]
+    except KeyError:
+        raise ValueError(f"unknown corner {c!r} (known: {', '.join(CORNERS)})") from None
+
+
+def _cores() -> int:
+    try:
+        return max(1, len(os.sched_getaffinity(0)))  # honours taskset
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+# ---------------------------------------------------------------- ngspice plumbing
+
+def _prepare_run_dir(run_dir: Path) -> None:
+    run_dir.mkdir(parents=True, exist_ok=True)
+    # The kit's .spiceinit loads the PSP OSDI models and sets the model search path.
+    shutil.copyfile(kit_path(f"{NGSPICE_DIR}/.spiceinit"), run_dir / ".spiceinit")
+
+
+def _ngspice_env() -> dict[str, str]:
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"  # the .spiceinit paths use $PDK; the machine default breaks OSDI loading
+    return env
+
+
+def _launch_ngspice(deck: Path) -> subprocess.Popen:
+    return subprocess.Popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent,
+                            env=_ngspice_env(), stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def _finish_ngspice(proc: subprocess.Popen, deck: Path, data: Path) -> list[list[float]]:
+    out, _ = proc.communicate()
+    log = deck.with_suffix(".log")
+    log.write_text(out)
+    errors = [l.strip() for l in out.splitlines()
+              if re.match(r"\s*(Error|.*[Ee]rror:|doAnalyses:|.*Timestep too small)", l)]
+    if proc.returncode != 0 or not data.is_file() or errors:
+        first = errors[0] if errors else f"exit {proc.returncode}, no data"
+        raise SimError(f"ngspice failed on {deck}: {first} (log {log})")
+    return _read_wrdata(data)
+
+
+def _read_wrdata(path: Path) -> list[list[float]]:
+    """Columns of a `wrdata` file written with wr_singlescale (time first)."""
+    rows = [l.split() for l in path.read_text().splitlines() if l.strip()]
+    if rows and not _is_number(rows[0][0]):
+        rows = rows[1:]  # header from wr_vecnames
+    return [list(map(float, col)) for col in zip(*rows)]
+
+
+def _is_number(s: str) -> bool:
+    try:
+        float(s)
+        return True
+    except ValueError:
+        return False
+
+
+def _deck_head(subckt: Path, corner: Corner, title: str) -> list[str]:
+    return [
+        f"* {title}",
+        f".lib cornerMOSlv.lib {corner.lib}",
+        f".include {subckt.name}",
+        f".temp {corner.temp:g}",
+        f"VDD_SUPPLY vdd 0 {corner.vdd:g}",
+    ]
+
+
+def _copy_subckt(subckt: Path, run_dir: Path) -> Path:
+    # Local copy keeps the .include free of spaces and odd characters in the caller's path.
+    dst = run_dir / "dut.spice"
+    shutil.copyfile(subckt, dst)
+    return dst
+
+
+def _interp(t: list[float], v: list[float], at: float) -> float:
+    i = bisect.bisect_left(t, at)
+    if i <= 0:
+        return v[0]
+    if i >= len(t):
+        return v[-1]
+    t0, t1 = t[i - 1], t[i]
+    return v[i - 1] + (v[i] - v[i - 1]) * (at - t0) / (t1 - t0) if t1 > t0 else v[i]
+
+
+def _crossing(t: list[float], v: list[float], level: float, rising: bool, after: float) -> float | None:
+    """First time after `after` at which v crosses `level` in the given direction (linear interp)."""
+    for i in range(1, len(t)):
+        if t[i] < after:
+            continue
+        a, b = v[i - 1], v[i]
+        if (a < level <= b) if rising else (a > level >= b):
+            return t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a)
+    return None
+
+
+def _port_map(ports: list[str], cell: str, inputs: list[str], outputs: list[str],
+              power: str, ground: str) -> tuple[dict[str, str], list[str], list[str]]:
+    """Subckt port -> role; returns (role map, missing pins, ports nobody named)."""
+    role = {}
+    for p in inputs:
+        role[p] = "in"
+    for p in outputs:
+        role[p] = "out"
+    role[power] = "vdd"
+    role[ground] = "gnd"
+    missing = [p for p in role if p not in ports]
+    extra = [p for p in ports if p not in role]
+    return role, missing, extra
+
+
+def _instance(idx: str, cell: str, ports: list[str], node_of: dict[str, str]) -> str:
+    return f"X{idx} " + " ".join(node_of[p] for p in ports) + f" {cell}"
+
+
+# ---------------------------------------------------------------- functional check
+
+@dataclass(frozen=True)
+class Disagreement:
+    step: int
+    vector: dict[str, int]  # input values at this step
+    output: str
+    expected: str  # '0', '1', 'x' or 'z' from the Verilog model
+    got: float  # settled volts
+    got_level: str  # '0', '1' or 'X' (between 0.1 and 0.9 VDD)
+
+    def __str__(self) -> str:
+        vec = " ".join(f"{k}={v}" for k, v in self.vector.items())
+        return (f"step {self.step} [{vec}]: {self.output} expected {self.expected}, "
+                f"got {self.got:.3f} V ({self.got_level})")
+
+
+@dataclass
+class CornerResult:
+    corner: str
+    disagreements: list[Disagreement] = field(default_factory=list)
+    error: str | None = None
+    seconds: float = 0.0
+
+    @property
+    def passed(self) -> bool:
+        return self.error is None and not self.disagreements
+
+
+@dataclass
+class FunctionResult:
+    cell: str
+    vectors: list[dict[str, int]]
+    expected: list[dict[str, str]]
+    corners: dict[str, CornerResult]
+    errors: list[str] = field(default_factory=list)  # pin-level faults (missing pins)
+    extra_ports: list[str] = field(default_factory=list)  # extracted ports left unconnected
+
+    @property
+    def passed(self) -> bool:
+        return not self.errors and all(c.passed for c in self.corners.values())
+
+    def report(self) -> str:
+        lines = [f"{self.cell}: {'PASS' if self.passed else 'FAIL'}"]
+        lines += [f"  error: {e}" for e in self.errors]
+        if self.extra_ports:
+            lines.append(f"  note: extra ports left open: {', '.join(self.extra_ports)}")
+        for c in self.corners.values():
+            lines.append(f"  {c.corner}: {'pass' if c.passed else 'FAIL'} ({c.seconds:.1f} s)")
+            if c.error:
+                lines.append(f"    {c.error}")
+            lines += [f"    {d}" for d in c.disagreements]
+        return "\n".join(lines)
+
+
+def transition_sequence(n: int) -> list[tuple[int, ...]]:
+    """Input vectors visiting every vector and every single-input toggle in both directions.
+
+    An Euler circuit of the n-cube with each edge taken both ways: n*2^n transitions,
+    n*2^n + 1 vectors, starting and ending at all zeros.
+    """
+    if n == 0:
+        return [()]
+    # Hierholzer on the directed graph where v -> v ^ (1<<i) for every bit i.
+    unused = {v: list(range(n - 1, -1, -1)) for v in range(1 << n)}
+    stack, path = [0], []
+    while stack:
+        v = stack[-1]
+        if unused[v]:
+            stack.append(v ^ (1 << unused[v].pop()))
+        else:
+            path.append(stack.pop())
+    path.reverse()
+    # bit i of the code is inputs[i]
+    return [tuple((v >> i) & 1 for i in range(n)) for v in path]
+
+
+def _verilog_bench(cell: str, inputs: list[str], outputs: list[str],
+                   seq: list[tuple[int, ...]]) -> str:
+    conns = ", ".join(f".{p}({p})" for p in inputs + outputs)
+    body = []
+    for k, vec in enumerate(seq):
+        sets = " ".join(f"{p} = 1'b{b};" for p, b in zip(inputs, vec))
+        fmt = " ".join("%b" for _ in outputs)
+        body.append(f"    {sets} #10; $display(\"ZV {k} {fmt}\", {', '.join(outputs)});")
+    return "\n".join([
+        "`timescale 1ns/1ps",
+        "module zalabs_tb;",
+        f"  reg {', '.join(inputs)};" if inputs else "",
+        f"  wire {', '.join(outputs)};",
+        f"  {cell} dut ({conns});",
+        "  initial begin",
+        *body,
+        "    $finish;",
+        "  end",
+        "endmodule",
+        "",
+    ])
+
+
+def verilog_expected(verilog_model: Path, cell: str, inputs: list[str], outputs: list[str],
+                     seq: list[tuple[int, ...]], run_dir: Path) -> list[dict[str, str]]:
+    """Outputs of the Verilog model after each vector of seq, as '0'/'1'/'x'/'z'."""
+    iverilog, vvp = tool("iverilog"), tool("vvp")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    tb = run_dir / "tb.v"
+    tb.write_text(_verilog_bench(cell, inputs, outputs, seq))
+    exe = run_dir / "tb.vvp"
+    comp = subprocess.run([iverilog, "-g2012", "-s", "zalabs_tb", "-o", str(exe),
+                           str(Path(verilog_model).resolve()), str(tb)],
+                          capture_output=True, text=True)
+    if comp.returncode != 0:
+        first = (comp.stderr or comp.stdout).strip().splitlines()
+        raise SimError(f"iverilog failed on {verilog_model}: {first[0] if first else comp.returncode}")
+    run = subprocess.run([vvp, "-n", str(exe)], capture_output=True, text=True, cwd=run_dir)
+    got: dict[int, dict[str, str]] = {}
+    for line in run.stdout.splitlines():
+        tok = line.split()
+        if len(tok) == 2 + len(outputs) and tok[0] == "ZV":
+            got[int(tok[1])] = {o: t.lower() for o, t in zip(outputs, tok[2:])}
+    if len(got) != len(seq):
+        raise SimError(f"vvp printed {len(got)} of {len(seq)} vectors for {cell} "
+                       f"({run.stderr.strip()[:200]})")
+    return [got[k] for k in range(len(seq))]
+
+
+# Function bench timing: each vector is held PERIOD, edges take EDGE; settled values are
+# sampled just before the next edge.
+PERIOD = 2e-9
+EDGE = 50e-12
+FUNC_LOAD = 5e-15
+
+
+def _function_deck(subckt: Path, cell: str, ports: list[str], role: dict[str, str],
+                   inputs: list[str], outputs: list[str], seq: list[tuple[int, ...]],
+                   corner: Corner, data: Path, load: float) -> str:
+    # ngspice folds node names to lower case: number them by port position instead.
+    node_of = {}
+    for j, p in enumerate(ports):
+        r = role.get(p)
+        node_of[p] = {"vdd": "vdd", "gnd": "0"}.get(r, f"n_p{j}" if r else f"nc_p{j}")
+    lines = _deck_head(subckt, corner, f"function {cell} {corner.name}")
+    v = corner.vdd
+    for i, p in enumerate(inputs):
+        pts = [(0.0, seq[0][i] * v)]
+        for k in range(1, len(seq)):
+            if seq[k][i] != seq[k - 1][i]:
+                t = k * PERIOD
+                pts += [(t, seq[k - 1][i] * v), (t + EDGE, seq[k][i] * v)]
+        pwl = " ".join(f"{t:.6g} {x:g}" for t, x in pts)
+        lines.append(f"V_in{i} {node_of[p]} 0 PWL({pwl})")
+    for j, p in enumerate(outputs):
+        lines.append(f"C_out{j} {node_of[p]} 0 {load:g}")
+    lines.append(_instance("DUT", cell, ports, node_of))
+    lines += [
+        f".options maxstep={PERIOD / 40:g}",
+        ".control",
+        "set wr_singlescale",
+        f"tran {PERIOD / 200:g} {len(seq) * PERIOD:g}",
+        f"wrdata {data.name} " + " ".join(f"v({node_of[p]})" for p in outputs),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def check_function(subckt_spice: Path, cell: str, inputs: list[str], outputs: list[str],
+                   verilog_model: Path, corners: list[str] | tuple[str, ...] = ("typ", "slow", "fast"),
+                   *, power: str = "VDD", ground: str = "VSS", load: float = FUNC_LOAD,
+                   work_dir: Path | None = None) -> FunctionResult:
+    """Settled outputs of the extracted cell vs its Verilog model, one ngspice run per corner.
+
+    The vector sequence holds every input vector and every single-input transition with the
+    others held at every value (see transition_sequence). Each output carries `load`.
+    Settled level >= 0.9 VDD is 1, <= 0.1 VDD is 0, anything between is X (a failure).
+    """
+    for t in ("ngspice", "iverilog", "vvp"):
+        tool(t)  # one-line SetupError before any work
+    subckt_spice = Path(subckt_spice)
+    work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix=f"zalabs_func_{cell}_"))
+    work.mkdir(parents=True, exist_ok=True)
+    ports = subckt_ports(subckt_spice, cell)
+    role, missing, extra = _port_map(ports, cell, inputs, outputs, power, ground)
+    seq = transition_sequence(len(inputs))
+    vectors = [dict(zip(inputs, vec)) for vec in seq]
+    cnames = [_corner(c).name for c in corners]
+    result = FunctionResult(cell, vectors, [], {}, extra_ports=extra)
+    if missing:
+        result.errors.append(f"pins {', '.join(missing)} are not ports of the extracted {cell} "
+                             f"(ports: {' '.join(ports)})")
+        result.expected = verilog_expected(Path(verilog_model), cell, inputs, outputs, seq, work / "verilog")
+        for c in cnames:
+            result.corners[c] = CornerResult(c, error="not simulated: missing pins")
+        return result
+
+    # Launch every corner's ngspice at once, then the Verilog model while they run.
+    runs = {}
+    for c in corners:
+        cn = _corner(c)
+        rd = work / cn.name
+        _prepare_run_dir(rd)
+        dut = _copy_subckt(subckt_spice, rd)
+        deck, data = rd / "function.cir", rd / "function.data"
+        data.unlink(missing_ok=True)
+        deck.write_text(_function_deck(dut, cell, ports, role, inputs, outputs, seq, cn, data, load))
+        runs[cn.name] = (cn, deck, data, time.monotonic(), _launch_ngspice(deck))
+    try:
+        result.expected = verilog_expected(Path(verilog_model), cell, inputs, outputs, seq, work / "verilog")
+    except BaseException:
+        for *_, proc in runs.values():
+            proc.kill()
+            proc.wait()
+        raise
+
+    for name, (cn, deck, data, t0, proc) in runs.items():
+        cr = CornerResult(name)
+        try:
+            cols = _finish_ngspice(proc, deck, data)
+        except SimError as e:
+            cr.error = str(e)
+            cols = None
+        cr.seconds = time.monotonic() - t0
+        if cols is not None:
+            t = cols[0]
+            for k, vec in enumerate(vectors):
+                at = (k + 1) * PERIOD - PERIOD / 50
+                for j, o in enumerate(outputs):
+                    volts = _interp(t, cols[1 + j], at)
+                    lvl = "1" if volts >= HIGH * cn.vdd else "0" if volts <= LOW * cn.vdd else "X"
+                    exp = result.expected[k][o]
+                    if lvl != exp:
+                        cr.disagreements.append(Disagreement(k, vec, o, exp, volts, lvl))
+        result.corners[name] = cr
+    return result
+
+
+# ---------------------------------------------------------------- delay measurement
+
+@dataclass(frozen=True)
+class DelayRequest:
+    pin: str  # switching input
+    output: str
+    input_rise: bool
+    others: dict[str, int]  # every other input held at 0/1
+    slew: float  # input 20-80 % time, s; the 0-100 % ramp is slew/0.6
+    load: float  # F on `output`
+    corner: str = "typ"
+
+
+@dataclass(frozen=True)
+class DelayResult:
+    request: DelayRequest
+    delay: float | None  # input 50 % to output 50 %, s
+    out_slew: float | None  # output 20-80 % time, s
+    out_rise: bool | None
+    error: str | None = None
+
+    @property
+    def ok(self) -> bool:
+        return self.error is None
+
+
+T_START = 50e-12  # ramp start; the circuit sits at its DC operating point before
+MAXSTEP = 10e-12  # TOOLCHAIN: 10 ps keeps delays within 0.1 % of a 1 ps step
+BATCH = 16  # instances per ngspice deck
+
+
+def _t_stop(r: DelayRequest, factor: float) -> float:
+    # Generous guess from a 30 kOhm worst driver; output that has not finished is retried longer.
+    return T_START + r.slew / 0.6 + factor * max(1e-9, 30e3 * r.load)
+
+
+def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
+                reqs: list[DelayRequest], corner: Corner, data: Path, t_stop: float) -> str:
+    lines = _deck_head(subckt, corner, f"delay {cell} {corner.name}")
+    v = corner.vdd
+    outs = []
+    for i, r in enumerate(reqs):
+        # ngspice folds node names to lower case: number them by port position instead.
+        node_of = {p: supplies.get(p, f"i{i}_p{j}") for j, p in enumerate(ports)}
+        ramp = r.slew / 0.6
+        a, b = (0.0, v) if r.input_rise else (v, 0.0)
+        lines.append(f"V{i}_sw {node_of[r.pin]} 0 PWL(0 {a:g} {T_START:g} {a:g} "
+                     f"{T_START + ramp:.6g} {b:g})")
+        for j, (p, val) in enumerate(r.others.items()):
+            lines.append(f"V{i}_h{j} {node_of[p]} 0 {val * v:g}")
+        lines.append(f"C{i}_load {node_of[r.output]} 0 {r.load:g}")
+        lines.append(_instance(str(i), cell, ports, node_of))
+        outs.append(node_of[r.output])
+    lines += [
+        f".options maxstep={MAXSTEP:g}",
+        ".control",
+        "set wr_singlescale",
+        f"tran 1p {t_stop:.6g}",
+        f"wrdata {data.name} " + " ".join(f"v({n})" for n in outs),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float]) -> DelayResult | None:
+    """Delay/slew from one output waveform; None if the output has not finished switching."""
+    y0 = _interp(t, y, T_START)
+    if LOW * vdd < y0 < HIGH * vdd:
+        return DelayResult(r, None, None, None, f"output {r.output} not settled before the edge "
+                                                f"({y0:.3f} V)")
+    rise = y0 <= LOW * vdd
+    t_in = T_START + r.slew / 0.6 / 2
+    t50 = _crossing(t, y, 0.5 * vdd, rise, T_START)
+    lo, hi = (0.2 * vdd, 0.8 * vdd) if rise else (0.8 * vdd, 0.2 * vdd)
+    t1 = _crossing(t, y, lo, rise, T_START)
+    t2 = _crossing(t, y, hi, rise, t1 if t1 is not None else T_START)
+    if t50 is None or t1 is None or t2 is None:
+        return None
+    return DelayResult(r, t50 - t_in, t2 - t1, rise)
+
+
+def _run_delay_batch(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
+                     reqs: list[DelayRequest], corner: Corner, run_dir: Path,
+                     tag: str, factor: float) -> list[DelayResult | None]:
+    deck, data = run_dir / f"delay_{tag}.cir", run_dir / f"delay_{tag}.data"
+    data.unlink(missing_ok=True)
+    t_stop = max(_t_stop(r, factor) for r in reqs)
+    deck.write_text(_delay_deck(subckt, cell, ports, supplies, reqs, corner, data, t_stop))
+    cols = _finish_ngspice(_launch_ngspice(deck), deck, data)
+    return [_evaluate(r, corner.vdd, cols[0], cols[1 + i]) for i, r in enumerate(reqs)]
+
+
+def measure_delays(subckt_spice: Path, cell: str, requests: list[DelayRequest], *,
+                   power: str = "VDD", ground: str = "VSS", jobs: int | None = None,
+                   work_dir: Path | None = None, batch: int = BATCH,
+                   max_factor: float = 64.0, open_ports: tuple[str, ...] = ()) -> list[DelayResult]:
+    """Measure many input->output transitions; results in request order.
+
+    Requests are grouped by corner, sorted by expected duration and packed `batch` per
+    ngspice deck as independent instances (each with its own sources and load); decks run
+    `jobs` at a time (default: the cores this process may use). An output that has not
+    finished switching at the end is retried with a 4x longer transient up to max_factor.
+    open_ports: ports that may float (other outputs of a multi-output cell).
+    """
+    tool("ngspice")
+    subckt_spice = Path(subckt_spice)
+    work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix=f"zalabs_delay_{cell}_"))
+    ports = subckt_ports(subckt_spice, cell)
+    supplies = {power: "vdd", ground: "0"}
+    results: list[DelayResult | None] = [None] * len(requests)
+    for idx, r in enumerate(requests):
+        inputs = [r.pin, *r.others]
+        _, missing, extra = _port_map(ports, cell, inputs, [r.output], power, ground)
+        if missing:
+            raise SimError(f"pins {missing} not ports of {cell} (ports: {' '.join(ports)})")
+        if set(extra) - set(open_ports):
+            raise SimError(f"ports {sorted(set(extra) - set(open_ports))} of {cell} are neither "
+                           f"held, measured nor open_ports in request {idx}")
+        if r.pin in r.others:
+            raise SimError(f"request {idx}: switching pin {r.pin} is also held")
+
+    pending: dict[str, list[int]] = {}
+    for idx, r in enumerate(requests):
+        pending.setdefault(_corner(r.corner).name, []).append(idx)
+    dirs = {}
+    for cname in pending:
+        rd = work / cname
+        _prepare_run_dir(rd)
+        dirs[cname] = (rd, _copy_subckt(subckt_spice, rd))
+
+    factor = 1.0
+    n_jobs = jobs or _cores()
+    while pending:
+        tasks = []
+        for cname, idxs in pending.items():
+            idxs = sorted(idxs, key=lambda i: _t_stop(requests[i], 1.0))
+            for b in range(0, len(idxs), batch):
+                tasks.append((cname, idxs[b:b + batch]))
+        # longest decks first so the pool finishes together
+        tasks.sort(key=lambda tk: -max(_t_stop(requests[i], factor) for i in tk[1]))
+
+        def run(task, tag):
+            cname, idxs = task
+            rd, dut = dirs[cname]
+            return idxs, _run_delay_batch(dut, cell, ports, supplies, [requests[i] for i in idxs],
+                                          _corner(cname), rd, tag, factor)
+
+        with ThreadPoolExecutor(max_workers=n_jobs) as pool:
+            futs = [pool.submit(run, tk, f"{int(factor)}_{k}") for k, tk in enumerate(tasks)]
+            done = [f.result() for f in futs]
+        pending = {}
+        for idxs, res in done:
+            for i, dr in zip(idxs, res):
+                if dr is None:
+                    if factor * 4 > max_factor:
+                        results[i] = DelayResult(requests[i], None, None, None,
+                                                 "output did not finish switching")
+                    else:
+                        pending.setdefault(_corner(requests[i].corner).name, []).append(i)
+                else:
+                    results[i] = dr
+        factor *= 4
+    return results  # type: ignore[return-value]
+
+
+def measure_delay(subckt_spice: Path, cell: str, pin: str, output: str, input_rise: bool,
+                  others: dict[str, int], slew: float, load: float, corner: str = "typ",
+                  **kw) -> DelayResult:
+    """One transition: 50 % delay and 20-80 % output slew (see measure_delays)."""
+    return measure_delays(subckt_spice, cell,
+                          [DelayRequest(pin, output, input_rise, dict(others), slew, load, corner)],
+                          **kw)[0]

@@ -1,0 +1,128 @@
+"""Damaged copies of a reference cell, made at test time with klayout.db (no GDS is committed).
+
+Each function reads a reference GDS, applies one damage and writes a new file;
+the docstring names the check that must catch it.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from zalabs.tech import dbu, layer, rule
+
+
+def _open(src: Path) -> tuple[kdb.Layout, kdb.Cell]:
+    ly = kdb.Layout()
+    ly.read(str(src))
+    return ly, ly.top_cell()
+
+
+def _shapes(ly: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Shapes:
+    return cell.shapes(ly.layer(*layer(name)))
+
+
+def _pin_text(ly, cell, net: str) -> kdb.Shape:
+    return next(s for s in _shapes(ly, cell, "Metal1.text").each() if s.is_text() and s.text.string == net)
+
+
+def _save(ly: kdb.Layout, dst: Path) -> Path:
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(dst))
+    return dst
+
+
+def too_wide(src: Path, dst: Path, extra_um: float = 0.1) -> Path:
+    """TPL.width: prBoundary (and rails) 0.1 um wider, off the site grid."""
+    ly, c = _open(src)
+    b = _shapes(ly, c, "prBoundary.boundary")
+    for s in list(b.each()):
+        bb = s.box
+        s.box = kdb.Box(bb.left, bb.bottom, bb.right + dbu(extra_um), bb.top)
+    return _save(ly, dst)
+
+
+def pin_off_tracks(src: Path, dst: Path, net: str = "A") -> Path:
+    """PIN.access: the pin's Metal1 (shape, pin, label) narrowed to a sliver between two Metal2 tracks."""
+    ly, c = _open(src)
+    pin = next(s for s in _shapes(ly, c, "Metal1.pin").each() if s.box.contains(_pin_text(ly, c, net).text.trans.disp.to_p()))
+    bb = pin.box
+    pitch = dbu(0.48)
+    # Cut the pin to M1_a width centred half-way between tracks: no Via1 enclosure fits.
+    mid = (bb.center().x // pitch) * pitch + pitch // 2
+    half = dbu(rule("M1_a")) // 2
+    new = kdb.Box(mid - half, bb.bottom, mid + half, bb.top)
+    m1 = _shapes(ly, c, "Metal1")
+    region = kdb.Region(m1)
+    m1.clear()
+    m1.insert((region - kdb.Region(bb) + kdb.Region(new)).merged())
+    # The gate contact keeps its own Metal1 (a cut-away contact would be a second fault).
+    cont = kdb.Region(_shapes(ly, c, "Cont")) & kdb.Region(bb)
+    m1.insert(cont.sized(dbu(rule("M1_c1"))).merged())
+    pin.box = new
+    t = _pin_text(ly, c, net)
+    t.text = kdb.Text(net, kdb.Trans(new.center()))
+    return _save(ly, dst)
+
+
+def swap_labels(src: Path, dst: Path, a: str = "A", b: str = "B") -> Path:
+    """LVS: the A and B labels (and pin shapes' names) swapped on an asymmetric cell."""
+    ly, c = _open(src)
+    ta, tb = _pin_text(ly, c, a), _pin_text(ly, c, b)
+    pa, pb = ta.text.trans, tb.text.trans
+    ta.text = kdb.Text(a, pb)
+    tb.text = kdb.Text(b, pa)
+    return _save(ly, dst)
+
+
+def m1_spacing_cut(src: Path, dst: Path, net: str = "A") -> Path:
+    """DRC (M1.b): a Metal1 tab from a pin towards its neighbour, leaving half of M1_b."""
+    ly, c = _open(src)
+    m1 = kdb.Region(_shapes(ly, c, "Metal1")).merged()
+    t = _pin_text(ly, c, net).text.trans.disp.to_p()
+    mine = m1.interacting(kdb.Region(kdb.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1)))
+    others = m1 - mine
+    bb = mine.bbox()
+    # Grow a tab to the right from the pin until it stands M1_b/2 from the next metal.
+    gap = dbu(rule("M1_b")) // 2
+    y0, y1 = t.y - dbu(0.08), t.y + dbu(0.08)
+    probe = others & kdb.Region(kdb.Box(bb.right, y0, bb.right + dbu(2.0), y1))
+    target = min(p.bbox().left for p in probe.each())
+    _shapes(ly, c, "Metal1").insert(kdb.Box(bb.right - 10, y0, target - gap, y1))
+    return _save(ly, dst)
+
+
+def remove_only_contact(src: Path, dst: Path, net: str = "A") -> Path:
+    """LVS: the single gate contact of input `net` removed (its gate floats)."""
+    ly, c = _open(src)
+    t = _pin_text(ly, c, net).text.trans.disp.to_p()
+    pin = kdb.Region(_shapes(ly, c, "Metal1")).merged().interacting(kdb.Region(kdb.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1)))
+    cont = _shapes(ly, c, "Cont")
+    hits = [s for s in cont.each() if not (kdb.Region(s.box) & pin).is_empty()]
+    assert len(hits) == 1, f"{net} has {len(hits)} contacts, not one"
+    cont.erase(hits[0])
+    return _save(ly, dst)
+
+
+def widen_transistor(src: Path, dst: Path, extra_um: float = 0.1) -> Path:
+    """SIZE: one NMOS widened (its Activ and gate grown towards the output side)."""
+    ly, c = _open(src)
+    act = _shapes(ly, c, "Activ")
+    # The NMOS Activ is the one nearest above the VSS tap.
+    nmos = min((s for s in act.each() if s.bbox().bottom > 0), key=lambda s: s.bbox().bottom)
+    bb = nmos.bbox()
+    act.insert(kdb.Box(bb.left, bb.top - 10, bb.right, bb.top + dbu(extra_um)))
+    return _save(ly, dst)
+
+
+def tap_short_of_edge(src: Path, dst: Path) -> Path:
+    """ABUT: the VSS tap Activ stops short of the right edge: clean alone, Act.b when abutted."""
+    ly, c = _open(src)
+    act = _shapes(ly, c, "Activ")
+    right = c.bbox_per_layer(ly.layer(*layer("prBoundary.boundary"))).right
+    tap = next(s for s in act.each() if s.bbox().bottom < 0 < s.bbox().top)
+    # Cut by half of Act_b: alone the Cont enclosure (Cnt_c) still holds, abutted the gap is too small.
+    cut = dbu(rule("Act_b")) // 2 - dbu(0.02)
+    bb = tap.bbox()
+    tap.box = kdb.Box(bb.left, bb.bottom, right - cut, bb.top)
+    return _save(ly, dst)

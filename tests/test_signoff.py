@@ -1,0 +1,268 @@
+"""Sign-off wrappers exercised on kit cells only (our own cells do not exist yet).
+
+Tests marked `slow` launch the kit's DRC (about 14 s each) or LVS (about 4 s each).
+Deselect them with `-m "not slow"`; run with `-s` to see the measured runtimes.
+"""
+from __future__ import annotations
+
+import os
+import time
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from zalabs import signoff
+from zalabs.tech import STD_CDL, STD_GDS, SetupError, dbu, kit_path, layer, rule
+
+if not os.environ.get("PDK_ROOT") or not os.environ.get("PYTHON_EXE"):
+    pytest.skip("PDK_ROOT / PYTHON_EXE not set: no kit to sign off against", allow_module_level=True)
+
+slow = pytest.mark.slow
+KIT = ["sg13g2_inv_1", "sg13g2_nand2_1"]
+
+
+def _timed(label, fn, *args, **kw):
+    t0 = time.monotonic()
+    res = fn(*args, **kw)
+    print(f"\n[time] {label}: {time.monotonic() - t0:.2f} s")
+    return res
+
+
+def _extract(name: str, out: Path, rename: str | None = None) -> Path:
+    """A kit cell as its own GDS (the kit GDS is only read)."""
+    src = kdb.Layout()
+    src.read(str(kit_path(STD_GDS)))
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    cell = ly.create_cell(rename or name)
+    cell.copy_tree(src.cell(name))
+    ly.write(str(out))
+    return out
+
+
+def _subckt(name: str, out: Path) -> Path:
+    """The kit CDL's .SUBCKT block of one cell."""
+    lines, keep = [], False
+    for line in kit_path(STD_CDL).read_text().splitlines():
+        words = line.split()
+        if words[:2] and words[0].upper() == ".SUBCKT" and words[1] == name:
+            keep = True
+        if keep:
+            lines.append(line)
+            if words and words[0].upper() == ".ENDS":
+                break
+    assert lines, f"{name} not in the kit CDL"
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def _cdl_sizes(cdl: Path) -> dict[str, list[tuple[float, float]]]:
+    """model -> sorted (W, L) in um from M-form device lines."""
+    scale = {"u": 1.0, "n": 1e-3}
+    out: dict[str, list[tuple[float, float]]] = {}
+    for line in cdl.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("M"):
+            continue
+        kv = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+        w, l = (round(float(kv[k][:-1]) * scale[kv[k][-1]], 3) for k in ("w", "l"))
+        out.setdefault(words[5], []).append((w, l))
+    return {m: sorted(v) for m, v in out.items()}
+
+
+@pytest.fixture(scope="module")
+def kit_cells(tmp_path_factory) -> dict[str, Path]:
+    d = tmp_path_factory.mktemp("kitcells")
+    return {n: _extract(n, d / f"{n}.gds") for n in KIT}
+
+
+@pytest.fixture(scope="module")
+def nand2_cdl(tmp_path_factory) -> Path:
+    return _subckt("sg13g2_nand2_1", tmp_path_factory.mktemp("cdl") / "nand2.cdl")
+
+
+# ----------------------------------------------------------------------------- DRC
+
+@slow
+@pytest.mark.parametrize("name", KIT)
+def test_kit_cell_alone_is_drc_clean(kit_cells, tmp_path, name):
+    res = _timed(f"run_drc {name}", signoff.run_drc, kit_cells[name], name, tmp_path / "drc")
+    assert res.lyrdb and res.rules_checked > 100  # both decks really ran
+    assert res.total == 0, res.summary() + "".join(f"\n  {v}" for v in res.violations[:20])
+
+
+def _with_m1_bar(src: Path, out: Path, name: str, space_um: float) -> Path:
+    """inv_1 renamed, plus a minimum-width Metal1 bar `space_um` below its VSS rail."""
+    ly = kdb.Layout()
+    ly.read(str(src))
+    cell = ly.top_cell()
+    cell.name = name
+    m1 = ly.layer(*layer("Metal1"))
+    rail_bottom = min(p.bbox().bottom for p in cell.each_shape(m1) if p.bbox().bottom < 0)
+    w = dbu(rule("M1_a"))
+    h = dbu(2 * rule("M1_d") / rule("M1_a"))  # twice the minimum area: only spacing is at stake
+    # Narrow bar, short parallel run: the wide-metal spacing rule does not apply.
+    x0 = dbu(rule("M1_a")) * 4
+    top = rail_bottom - dbu(space_um)
+    cell.shapes(m1).insert(kdb.Box(x0, top - h, x0 + w, top))
+    ly.write(str(out))
+    return out
+
+
+@slow
+def test_m1b_violation_is_found_and_located(kit_cells, tmp_path):
+    s = rule("M1_b")
+    bad = _with_m1_bar(kit_cells["sg13g2_inv_1"], tmp_path / "bad.gds", "za_inv_m1b_bad",
+                       s - rule("grid"))
+    ok = _with_m1_bar(kit_cells["sg13g2_inv_1"], tmp_path / "ok.gds", "za_inv_m1b_ok", s)
+    merged = tmp_path / "merged.gds"
+    placed = _timed("merge_under_top", signoff.merge_under_top, [bad, ok], merged, "za_m1b")
+    res = _timed("run_drc merged (2 cells)", signoff.run_drc, merged, "za_m1b", tmp_path / "drc")
+    assert res.per_rule.get("M1.b", 0) >= 1, res.summary()
+    assert set(res.per_rule) == {"M1.b"}, res.summary()
+    for v in res.violations:
+        where = {p.cell for p in signoff.locate(v, placed)}
+        assert where == {"za_inv_m1b_bad"}, (v, where)
+    # Same answer when the placements are read back from the merged GDS.
+    assert {p.cell for p in signoff.locate(res.violations[0], signoff.placements(merged, "za_m1b"))} \
+        == {"za_inv_m1b_bad"}
+
+
+def test_drc_without_result_is_setup_error(kit_cells, tmp_path):
+    with pytest.raises(SetupError):
+        _timed("run_drc missing top", signoff.run_drc, kit_cells["sg13g2_inv_1"], "no_such_top",
+               tmp_path / "drc")
+
+
+# ----------------------------------------------------------------------------- LVS
+
+@slow
+def test_lvs_nand2_matches_kit_cdl(kit_cells, nand2_cdl, tmp_path):
+    res = _timed("run_lvs nand2 (match)", signoff.run_lvs, kit_cells["sg13g2_nand2_1"], nand2_cdl,
+                 "sg13g2_nand2_1", tmp_path / "lvs")
+    assert res.matched, res.summary()
+    assert res.evidence == [] and res.log_says == "match"
+    # Extracted devices with the sizes the kit schematic asks for.
+    by_model = {}
+    for d in res.devices:
+        by_model.setdefault(d.model, []).append(d)
+    assert sorted(by_model) == ["sg13_lv_nmos", "sg13_lv_pmos"]
+    assert len(by_model["sg13_lv_nmos"]) == 2 and len(by_model["sg13_lv_pmos"]) == 2
+    want = _cdl_sizes(nand2_cdl)
+    for model, devs in by_model.items():
+        assert sorted((round(d.w, 3), round(d.l, 3)) for d in devs) == want[model]
+    gates = sorted(d.terminals["G"] for d in res.devices)
+    assert gates == ["A", "A", "B", "B"]
+    assert all(d.terminals["B"] == "VDD" for d in by_model["sg13_lv_pmos"])
+
+
+WRONG = {
+    # NOR wiring on the same pins: NMOS in parallel, PMOS in series.
+    "nor_wiring": [
+        "MP1 net1 B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1",
+        "MP0 Y A net1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1",
+        "MN1 Y B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1",
+        "MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1",
+    ],
+    "one_nmos_removed": None,   # built from the kit subckt
+    "pmos_width": None,         # one PMOS 1.00u instead of the drawn width
+}
+
+
+@slow
+@pytest.mark.parametrize("case", list(WRONG))
+def test_lvs_wrong_netlist_is_mismatch(kit_cells, nand2_cdl, tmp_path, case):
+    lines = nand2_cdl.read_text().splitlines()
+    head = [ln for ln in lines if ln.upper().startswith((".SUBCKT", "*"))]
+    devs = [ln for ln in lines if ln.startswith("M")]
+    if case == "nor_wiring":
+        devs = WRONG[case]
+    elif case == "one_nmos_removed":
+        devs = [ln for ln in devs if not ln.startswith("MN1 ")]
+    else:
+        devs = [ln.replace("w=1.12u", "w=1.00u", 1) if ln.startswith("MP1 ") else ln for ln in devs]
+    assert devs != [ln for ln in lines if ln.startswith("M")]
+    cdl = tmp_path / "wrong.cdl"
+    cdl.write_text("\n".join(head + devs + [".ENDS"]) + "\n")
+    res = _timed(f"run_lvs nand2 vs {case}", signoff.run_lvs, kit_cells["sg13g2_nand2_1"], cdl,
+                 "sg13g2_nand2_1", tmp_path / "lvs")
+    assert not res.matched
+    assert res.evidence, "a mismatch must come with evidence"
+    assert res.log_says == "mismatch"
+    print("  evidence:", res.evidence[:6])
+    if case == "one_nmos_removed":
+        assert any("device" in e and "only in layout" in e for e in res.evidence)
+
+
+# ----------------------------------------------------------------------------- abutment
+
+@pytest.fixture(scope="module")
+def abut(kit_cells, tmp_path_factory):
+    d = tmp_path_factory.mktemp("abut")
+    # Renamed copies of kit cells stand in for cells of ours.
+    ours = [(_extract(n, d / f"za_{n}.gds", f"za_{n}"), f"za_{n}") for n in KIT]
+    out = d / "abut.gds"
+    top = _timed("abutment_layout", signoff.abutment_layout, ours, KIT, out)
+    return out, top, ours
+
+
+def test_abutment_layout_geometry(abut):
+    out, top, ours = abut
+    ly = kdb.Layout()
+    ly.read(str(out))
+    assert ly.cell(top) is not None and ly.top_cell().name == top
+    names = {c.name for c in ly.each_cell()}
+    assert {"sg13g2_inv_1", "sg13g2_nand2_1", "za_sg13g2_inv_1", "za_sg13g2_nand2_1"} <= names
+    pr = ly.layer(*layer("prBoundary.boundary"))
+    site_w, row_h = signoff._site()
+    boxes, orients = [], set()
+    for inst in ly.cell(top).each_inst():
+        b = inst.cell.bbox_per_layer(pr).transformed(inst.trans)
+        assert b.left % site_w == 0 and b.bottom % row_h == 0, (inst.cell.name, b)
+        assert b.height() == row_h
+        boxes.append(b)
+        orients.add((inst.trans.rot, inst.trans.is_mirror()))
+    assert orients == {(t.rot, t.is_mirror()) for t in signoff.ORIENT.values()}
+    # prBoundaries abut but never overlap.
+    for i, a in enumerate(boxes):
+        for b in boxes[i + 1:]:
+            assert (a & b).empty() or (a & b).area() == 0, (a, b)
+    # 2 own cells x (self + 2 kit cells) = 6 groups of 15 instances.
+    assert len(boxes) == 6 * 15
+    # Every own cell sits beside every kit cell somewhere, edge to edge.
+    by_cell = {}
+    for inst in ly.cell(top).each_inst():
+        by_cell.setdefault(inst.cell.name, []).append(inst.cell.bbox_per_layer(pr).transformed(inst.trans))
+    for own in ("za_sg13g2_inv_1", "za_sg13g2_nand2_1"):
+        for kit in KIT:
+            assert any(a.right == b.left or b.right == a.left
+                       for a in by_cell[own] for b in by_cell[kit] if a.bottom == b.bottom), (own, kit)
+            assert any(a.top == b.bottom or b.top == a.bottom
+                       for a in by_cell[own] for b in by_cell[own]), own
+
+
+def test_abutment_name_clash_is_refused(kit_cells, tmp_path):
+    with pytest.raises(SetupError):
+        signoff.abutment_layout([(kit_cells["sg13g2_inv_1"], "sg13g2_inv_1")], ["sg13g2_inv_1"],
+                                tmp_path / "x.gds")
+
+
+@slow
+def test_abutment_of_kit_cells_is_drc_clean(abut, tmp_path):
+    out, top, _ = abut
+    res = _timed("run_drc abutment (90 instances)", signoff.run_drc, out, top, tmp_path / "drc")
+    placed = signoff.placements(out, top)
+    detail = "".join(f"\n  {v.rule} {v.bbox} in {[p.cell + '/' + p.orient for p in signoff.locate(v, placed)]}"
+                     for v in res.violations[:20])
+    assert res.total == 0, res.summary() + detail
+
+
+@slow
+def test_abutment_kit_only(kit_cells, tmp_path):
+    """No cells of ours: the kit cells against themselves and each other."""
+    out = tmp_path / "kit_abut.gds"
+    top = signoff.abutment_layout([], KIT, out, top="za_kit_abut")
+    assert len(signoff.placements(out, top)) == 3 * 15
+    res = _timed("run_drc kit-only abutment", signoff.run_drc, out, top, tmp_path / "drc")
+    assert res.total == 0, res.summary()
