@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -68,3 +69,28 @@ def signoff_all(out: Path) -> int:
     report.write_json(work / "signoff.json")
     _say(f"sign-off in {time.monotonic() - t0:.1f} s: {'PASS' if report.passed else 'FAIL'}")
     return report.exit_code()
+
+
+def grade_references(out: Path, jobs: int = 0) -> int:
+    """Every lab grades each of its reference cells (the cells it lists), in parallel."""
+    from .grade import grade
+    t0 = time.monotonic()
+    todo = [(lab.id, c.name) for lab in all_labs() for c in lab.cells]
+    jobs = jobs or os.cpu_count() or 2
+    _say(f"grading {len(todo)} reference cells, {jobs} at a time")
+
+    def one(item):
+        lab, cell = item
+        r = grade(lab, out / "gds" / f"{cell}.gds", work=out / "grade" / lab / cell, quiet=True)
+        _say(f"{lab} {cell}: {'PASS' if r.passed else 'FAIL'} "
+             f"({sum(c.passed for c in r.checks)}/{len(r.checks)} checks)")
+        return item, r
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, todo))
+    bad = [(item, r) for item, r in results if not r.passed]
+    for _, r in bad:
+        print(r.table())
+    _say(f"graded {len(todo)} references in {time.monotonic() - t0:.1f} s: "
+         f"{'PASS' if not bad else f'{len(bad)} FAIL'}")
+    return 1 if bad else 0

@@ -25,6 +25,11 @@ def _signoff(args) -> int:
     return signoff_all(Path(args.out))
 
 
+def _grade_refs(args) -> int:
+    from .build import grade_references
+    return grade_references(Path(args.out), args.jobs)
+
+
 def _report(args) -> int:
     from .reports import write_reports
     return write_reports(Path(args.out), Path(args.docs))
@@ -45,6 +50,10 @@ def main(argv: list[str] | None = None) -> int:
     s = sub.add_parser("signoff", help="DRC (cells + abutment array, one run) and LVS of every built cell")
     s.add_argument("--out", default="build")
     s.set_defaults(fn=_signoff)
+    gr = sub.add_parser("grade-references", help="grade every built reference cell with its lab's checker")
+    gr.add_argument("--out", default="build")
+    gr.add_argument("-j", "--jobs", type=int, default=0, help="parallel grades (default: CPU count)")
+    gr.set_defaults(fn=_grade_refs)
     r = sub.add_parser("report", help="write the generated reports into docs/reports")
     r.add_argument("--out", default="build")
     r.add_argument("--docs", default="docs/reports")
