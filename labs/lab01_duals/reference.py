@@ -91,13 +91,15 @@ def gate2(kind: str, out: Path, devices: Path, wn: float = WN, wp: float = WP, n
     if kind == "nand":
         c.to_rail("p", 2)
         sn, sp = c.strip("n", 2), c.strip("p", 1)
-        c.m1(sp.left / 1000, sn.top / 1000 - jog, sn.right / 1000, sn.top / 1000)
         c.pin("Y", sp.left / 1000, sn.top / 1000 - jog, sp.right / 1000, sp.top / 1000)
+        c.pin("Y", sp.left / 1000, sn.top / 1000 - jog, sn.right / 1000, sn.top / 1000)
+        c.pin_box("Y", sn)
     else:
         c.to_rail("n", 2)
         sn, sp = c.strip("n", 1), c.strip("p", 2)
-        c.m1(sn.left / 1000, sp.bottom / 1000, sp.right / 1000, sp.bottom / 1000 + jog)
         c.pin("Y", sn.left / 1000, sn.bottom / 1000, sn.right / 1000, sp.bottom / 1000 + jog)
+        c.pin("Y", sn.left / 1000, sp.bottom / 1000, sp.right / 1000, sp.bottom / 1000 + jog)
+        c.pin_box("Y", sp)
     c.write(out / f"{name}.gds")
     return net
 

@@ -190,17 +190,22 @@ class CellLayout:
 
     # -- step 3: pins --------------------------------------------------------
     def pin(self, net: str, x0: float, y0: float, x1: float, y1: float) -> None:
-        """Pin as the kit draws it: Metal1 + Metal1.pin shape + Metal1.text label."""
+        """Pin as the kit draws it: Metal1 + Metal1.pin shape; the net's first shape gets the
+        Metal1.text label. Call again to add more Metal1 of the same net to the pin."""
         self.m1(x0, y0, x1, y1)
         self.pins.append((net, box(x0, y0, x1, y1)))
+
+    def pin_box(self, net: str, b: db.Box) -> None:
+        self.add("Metal1", b)
+        self.pins.append((net, b))
 
     def to_rail(self, kind: str, col: int) -> None:
         """Run a column's Metal1 strip into its rail (VSS for n, VDD for p)."""
         s = self.strip(kind, col)
         if kind == "n":
-            self.add("Metal1", db.Box(s.left, 0, s.right, s.top))
+            self.pin_box("VSS", db.Box(s.left, 0, s.right, s.top))
         else:
-            self.add("Metal1", db.Box(s.left, s.bottom, s.right, dbu(self.t.height)))
+            self.pin_box("VDD", db.Box(s.left, s.bottom, s.right, dbu(self.t.height)))
 
     def verify(self, netlist: Netlist) -> None:
         """The placed rows must realise exactly the cell's netlist (before any wiring is trusted)."""
@@ -215,7 +220,8 @@ class CellLayout:
         hr = t.rail_w / 2
         self.m1(0, -hr, w, hr)
         self.m1(0, h - hr, w, h + hr)
-        self.pins += [("VSS", box(0, -hr, w, hr)), ("VDD", box(0, h - hr, w, h + hr))]
+        # Rails first: VDD/VSS labels sit on the rails, as the kit's.
+        self.pins[:0] = [("VSS", box(0, -hr, w, hr)), ("VDD", box(0, h - hr, w, h + hr))]
         # Taps: Activ strips under the rails, contacts on the site pitch.
         for yc in (0.0, h):
             self.rect("Activ", 0, yc - t.tap_half, w, yc + t.tap_half)
@@ -235,9 +241,14 @@ class CellLayout:
             self.cell.shapes(li).insert(reg.merged())
         pin_li = self.layout.layer(*layer("Metal1.pin"))
         txt_li = self.layout.layer(*layer("Metal1.text"))
+        shapes: dict[str, db.Region] = {}
         for net, b in self.pins:
-            self.cell.shapes(pin_li).insert(b)
-            self.cell.shapes(txt_li).insert(db.Text(net, db.Trans(b.center())))
+            shapes.setdefault(net, db.Region()).insert(b)
+        for net, reg in shapes.items():
+            self.cell.shapes(pin_li).insert(reg.merged())
+            # Label at the centre of the first shape drawn for the net (the main pin shape).
+            first = next(b for n, b in self.pins if n == net)
+            self.cell.shapes(txt_li).insert(db.Text(net, db.Trans(first.center())))
         return self.layout
 
     def write(self, path: Path) -> Path:

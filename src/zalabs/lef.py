@@ -1,0 +1,108 @@
+"""LEF abstracts generated from each cell's GDS, and the LEF-vs-GDS check."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .checks.report import Check
+from .labs import CellSpec
+from .tech import TECH_LEF, layer
+
+
+def _um(v: int) -> str:
+    return f"{v / 1000:.3f}".rstrip("0").rstrip(".") if v % 1000 else str(v // 1000)
+
+
+def _rects(region: kdb.Region) -> list[kdb.Box]:
+    # LEF RECTs: split merged Metal1 into maximal rectangles, in a fixed order.
+    boxes = [p.bbox() for p in region.merged().decompose_trapezoids_to_region(
+        kdb.Region.TD_htrapezoids if hasattr(kdb.Region, "TD_htrapezoids") else 0).each()]
+    return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+def cell_lef(gds: Path, spec: CellSpec) -> str:
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(spec.name)
+    bnd = kdb.Region(cell.begin_shapes_rec(ly.layer(*layer("prBoundary.boundary")))).bbox()
+    m1 = kdb.Region(cell.begin_shapes_rec(ly.layer(*layer("Metal1")))).merged()
+    pin_shapes = kdb.Region(cell.begin_shapes_rec(ly.layer(*layer("Metal1.pin"))))
+    texts = [(t.text.string, t.text.trans.disp.to_p()) for t in
+             cell.each_shape(ly.layer(*layer("Metal1.text"))) if t.is_text()]
+    pins: dict[str, kdb.Region] = {}
+    for p in pin_shapes.each():
+        names = [n for n, pt in texts if p.inside(pt)]
+        if len(names) != 1:
+            raise ValueError(f"{spec.name}: pin shape {p.bbox()} has labels {names}")
+        pins.setdefault(names[0], kdb.Region()).insert(p)
+    w, h = bnd.width(), bnd.height()
+    lines = [f"MACRO {spec.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {spec.name} 0 0 ;",
+             f"  SIZE {_um(w)} BY {_um(h)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
+    power = {spec.power[0]: "POWER", spec.power[1]: "GROUND"}
+    for name in spec.inputs + spec.outputs + list(spec.power):
+        if name not in pins:
+            raise ValueError(f"{spec.name}: no Metal1.pin shape labelled {name}")
+        lines.append(f"  PIN {name}")
+        if name in power:
+            lines += ["    DIRECTION INOUT ;", f"    USE {power[name]} ;", "    SHAPE ABUTMENT ;"]
+        else:
+            lines += [f"    DIRECTION {'INPUT' if name in spec.inputs else 'OUTPUT'} ;", "    USE SIGNAL ;"]
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [f"        RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;"
+                  for b in _rects(pins[name])]
+        lines += ["    END", f"  END {name}"]
+    obs = m1 - pin_shapes
+    if not obs.is_empty():
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        lines += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in _rects(obs)]
+        lines.append("  END")
+    lines.append(f"END {spec.name}")
+    return "\n".join(lines) + "\n"
+
+
+def library_lef(cells: list[tuple[Path, CellSpec]]) -> str:
+    head = ["# zalabs standard cells for IHP SG13G2, generated from GDS by `make views`.",
+            f"# Technology: the kit's tech LEF ($PDK_ROOT/ihp-sg13g2/{TECH_LEF}); read it first.",
+            'VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    body = [cell_lef(g, s) for g, s in sorted(cells, key=lambda c: c[1].name)]
+    return "\n".join(head) + "\n".join(body) + "\nEND LIBRARY\n"
+
+
+def parse_lef_pins(text: str) -> dict[str, dict[str, list[tuple[float, ...]]]]:
+    """MACRO -> PIN -> Metal1 RECTs (um) from a LEF."""
+    out: dict[str, dict[str, list[tuple[float, ...]]]] = {}
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1", text, re.M | re.S):
+        pins = out.setdefault(m.group(1), {})
+        for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1", m.group(2), re.M | re.S):
+            pins[p.group(1)] = [tuple(float(v) for v in r.groups()) for r in
+                                re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", p.group(2))]
+    return out
+
+
+def lef_vs_gds(lef_text: str, gds: Path, spec: CellSpec) -> Check:
+    """Every LEF pin RECT lies on the GDS Metal1 of the net labelled with that pin's name."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(spec.name)
+    m1 = kdb.Region(cell.begin_shapes_rec(ly.layer(*layer("Metal1")))).merged()
+    texts = {t.text.string: t.text.trans.disp.to_p() for t in
+             cell.each_shape(ly.layer(*layer("Metal1.text"))) if t.is_text()}
+    pins = parse_lef_pins(lef_text).get(spec.name)
+    ev = []
+    if pins is None:
+        return Check("LEF.pins", f"{spec.name} LEF pins on their GDS Metal1", "no MACRO", "all", False,
+                     [f"no MACRO {spec.name} in the LEF"])
+    for name in spec.pins:
+        pt = texts.get(name)
+        net = m1.interacting(kdb.Region(kdb.Box(pt, pt).enlarged(1, 1))) if pt else kdb.Region()
+        for r in pins.get(name, []) or [None]:
+            if r is None:
+                ev.append(f"{name}: no RECT in the LEF")
+                continue
+            b = kdb.Box(*(round(v * 1000) for v in r))
+            if not (kdb.Region(b) - net).is_empty():
+                ev.append(f"{name}: RECT {r} not on the Metal1 of net {name}")
+    return Check("LEF.pins", f"{spec.name} LEF pins on their GDS Metal1", len(ev), 0, not ev,
+                 ev or [f"{len(pins)} pins on their Metal1"])
