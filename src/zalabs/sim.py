@@ -68,7 +68,10 @@ def _cores() -> int:
 def _prepare_run_dir(run_dir: Path) -> None:
     run_dir.mkdir(parents=True, exist_ok=True)
     # The kit's .spiceinit loads the PSP OSDI models and sets the model search path.
-    shutil.copyfile(kit_path(f"{NGSPICE_DIR}/.spiceinit"), run_dir / ".spiceinit")
+    # One solver thread per ngspice: its OpenMP threads spin, and several ngspice processes
+    # sharing two cores then run ~100x slower (measured: 2 s deck -> 9 min).
+    init = kit_path(f"{NGSPICE_DIR}/.spiceinit").read_text()
+    (run_dir / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
 
 
 def _ngspice_env() -> dict[str, str]:
@@ -360,7 +363,6 @@ def check_function(subckt_spice: Path, cell: str, inputs: list[str], outputs: li
     if missing:
         result.errors.append(f"pins {', '.join(missing)} are not ports of the extracted {cell} "
                              f"(ports: {' '.join(ports)})")
-        result.expected = verilog_expected(Path(verilog_model), cell, inputs, outputs, seq, work / "verilog")
         for c in cnames:
             result.corners[c] = CornerResult(c, error="not simulated: missing pins")
         return result
@@ -463,7 +465,7 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
         f".options maxstep={MAXSTEP:g}",
         ".control",
         "set wr_singlescale",
-        f"tran 1p {t_stop:.6g}",
+        f"tran {MAXSTEP:g} {t_stop:.6g}",  # ngspice also caps the step at tstep
         f"wrdata {data.name} " + " ".join(f"v({n})" for n in outs),
         "quit",
         ".endc",
