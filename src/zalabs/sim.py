@@ -419,6 +419,7 @@ class DelayRequest:
     slew: float  # input 20-80 % time, s; the 0-100 % ramp is slew/0.6
     load: float  # F on `output`
     corner: str = "typ"
+    also: tuple[str, ...] = ()  # inputs that switch with `pin`, same ramp (e.g. A=B=0->1)
 
 
 @dataclass(frozen=True)
@@ -454,8 +455,9 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
         node_of = {p: supplies.get(p, f"i{i}_p{j}") for j, p in enumerate(ports)}
         ramp = r.slew / 0.6
         a, b = (0.0, v) if r.input_rise else (v, 0.0)
-        lines.append(f"V{i}_sw {node_of[r.pin]} 0 PWL(0 {a:g} {T_START:g} {a:g} "
-                     f"{T_START + ramp:.6g} {b:g})")
+        for k, pin in enumerate((r.pin, *r.also)):
+            lines.append(f"V{i}_sw{k} {node_of[pin]} 0 PWL(0 {a:g} {T_START:g} {a:g} "
+                         f"{T_START + ramp:.6g} {b:g})")
         for j, (p, val) in enumerate(r.others.items()):
             lines.append(f"V{i}_h{j} {node_of[p]} 0 {val * v:g}")
         lines.append(f"C{i}_load {node_of[r.output]} 0 {r.load:g}")
@@ -522,15 +524,15 @@ def measure_delays(subckt_spice: Path, cell: str, requests: list[DelayRequest], 
     supplies = {power: "vdd", ground: "0"}
     results: list[DelayResult | None] = [None] * len(requests)
     for idx, r in enumerate(requests):
-        inputs = [r.pin, *r.others]
+        inputs = [r.pin, *r.also, *r.others]
         _, missing, extra = _port_map(ports, cell, inputs, [r.output], power, ground)
         if missing:
             raise SimError(f"pins {missing} not ports of {cell} (ports: {' '.join(ports)})")
         if set(extra) - set(open_ports):
             raise SimError(f"ports {sorted(set(extra) - set(open_ports))} of {cell} are neither "
                            f"held, measured nor open_ports in request {idx}")
-        if r.pin in r.others:
-            raise SimError(f"request {idx}: switching pin {r.pin} is also held")
+        if {r.pin, *r.also} & set(r.others):
+            raise SimError(f"request {idx}: a switching pin is also held")
 
     pending: dict[str, list[int]] = {}
     for idx, r in enumerate(requests):
