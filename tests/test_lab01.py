@@ -18,6 +18,7 @@ DAMAGES = {
     "remove_only_contact": (damage.remove_only_contact, "za_nand2_1", "LVS"),
     "widen_transistor": (damage.widen_transistor, "za_inv_1", "SIZE"),
     "tap_short_of_edge": (damage.tap_short_of_edge, "za_nor2_1", "ABUT"),
+    "cut_output_strap": (damage.cut_output_strap, "za_nand2_1", "EXT.function"),
 }
 
 
@@ -47,7 +48,7 @@ def test_reference_passes_its_checker(reference_reports, cell):
     r = reference_reports[cell]
     assert r.passed, r.table()
     ids = {c.id for c in r.checks}
-    assert {"DRC", "ABUT", "LVS", "SIZE", "PIN.access", "TPL.width", "TPL.height"} <= ids
+    assert {"DRC", "ABUT", "LVS", "SIZE", "PIN.access", "TPL.width", "TPL.height", "EXT.function"} <= ids
 
 
 @pytest.mark.parametrize("kind", sorted(DAMAGES))

@@ -11,6 +11,7 @@ CHECKS = [
     "ABUT",  # kit DRC on the abutment array with kit cells (same run as DRC)
     "LVS",   # kit run_lvs.py against the hand-written CDL
     "SIZE",  # transistor W/L as TASK.md's table
+    "EXT",   # works after extraction: every vector and transition vs the Verilog model, 3 corners
 ]
 
 _EXPECTED = {

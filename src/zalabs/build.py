@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import signoff
 from .checks.report import Check, Report
-from .grade import drc_checks_many
+from .grade import drc_checks_many, ext_checks
 from .labs import LabSpec, all_labs, reference
 
 
@@ -48,18 +48,24 @@ def signoff_all(out: Path) -> int:
     names = sorted(json.loads((out / "cells.json").read_text()))
     cells = [(gds_dir / f"{n}.gds", n) for n in names]
     work = (out / "signoff").resolve()
-    _say(f"kit LVS of {len(cells)} cells, kit DRC of the cells and their abutment array (one run)")
+    _say(f"kit LVS of {len(cells)} cells, extracted simulation vs Verilog (typ/slow/fast), "
+         "kit DRC of the cells and their abutment array (one run)")
 
     def lvs(n: str) -> Check:
         res = signoff.run_lvs(gds_dir / f"{n}.gds", owners[n].cdl(n), n, work / "lvs" / n)
         return Check("LVS", f"layout vs {owners[n].cdl(n).name}", "match" if res.matched else "mismatch",
                      "match", res.matched, res.evidence or [f"{len(res.devices)} devices"])
 
+    def ext(n: str) -> list[Check]:
+        lab = owners[n]
+        return ext_checks(lab, lab.cell(n), gds_dir / f"{n}.gds", work / "ext" / n)
+
     with ThreadPoolExecutor(max_workers=4) as pool:
         lvs_f = {n: pool.submit(lvs, n) for n in names}
+        ext_f = {n: pool.submit(ext, n) for n in names}
         drc_f = pool.submit(drc_checks_many, cells, work)
         drc = drc_f.result()
-        results = {n: drc[n] + [lvs_f[n].result()] for n in names}
+        results = {n: drc[n] + [lvs_f[n].result()] + ext_f[n].result() for n in names}
     report = Report(f"sign-off of {len(names)} cells")
     for n in names:
         for c in results[n]:

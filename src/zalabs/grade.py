@@ -12,6 +12,8 @@ from .checks.gdsin import load_student_gds
 from .checks.pinaccess import pin_access_checks
 from .checks.report import Check, InputError, Report
 from .checks.template import template_checks
+from .extract import ExtractError, extract
+from .sim import check_function
 from .labs import CellSpec, LabSpec, load_lab
 
 KIT_NEIGHBOURS = ["sg13g2_inv_1", "sg13g2_nand2_1"]  # kit cells every cell must abut
@@ -95,6 +97,32 @@ def lvs_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path) -> tupl
     return checks, res
 
 
+def ext_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path,
+               corners=("typ", "slow", "fast")) -> list[Check]:
+    """EXT.function: the extracted cell (Magic C-only) simulated on every vector and every
+    single-input transition agrees with the lab's Verilog model at each corner."""
+    try:
+        spice = extract(cell_gds, spec.name, work / "ext")
+    except ExtractError as e:
+        return [Check("EXT.function", "extracted cell matches its Verilog model", "no netlist",
+                      "all vectors", False, [str(e)])]
+    res = check_function(spice, spec.name, spec.inputs, spec.outputs, lab.verilog(spec.name),
+                         corners, work_dir=work / "sim")
+    ev = list(res.errors)
+    for name, cr in res.corners.items():
+        if cr.error:
+            ev.append(f"{name}: {cr.error}")
+        ev += [f"{name}: {d}" for d in cr.disagreements[:6]]
+        if len(cr.disagreements) > 6:
+            ev.append(f"{name}: ... {len(cr.disagreements) - 6} more")
+    bad = sum(len(cr.disagreements) + bool(cr.error) for cr in res.corners.values()) + len(res.errors)
+    if not ev:
+        ev = [f"{len(res.vectors)} vectors x {len(res.corners)} corners ({', '.join(res.corners)}) "
+              f"match {lab.verilog(spec.name).name}"]
+    return [Check("EXT.function", f"extracted cell vs {lab.verilog(spec.name).name}, every vector and "
+                  f"single-input transition, {'/'.join(corners)}", bad, 0, res.passed and bad == 0, ev)]
+
+
 def grade(lab_id: str, gds: Path, top: str | None = None, work: Path | None = None,
           json_out: Path | None = None, quiet: bool = False) -> Report:
     t0 = time.monotonic()
@@ -124,6 +152,9 @@ def grade(lab_id: str, gds: Path, top: str | None = None, work: Path | None = No
         say(f"{cell.name}: kit LVS against {lab.cdl(spec.name).name}")
         checks, _ = lvs_checks(lab, spec, cell_gds, work)
         report.extend(checks)
+    if "EXT" in lab.checks:
+        say(f"{cell.name}: extraction and simulation against {lab.verilog(spec.name).name}")
+        report.extend(ext_checks(lab, spec, cell_gds, work))
     json_out = Path(json_out) if json_out else work / "report.json"
     report.write_json(json_out)
     say(f"{cell.name}: graded in {time.monotonic() - t0:.1f} s; JSON report {json_out}")

@@ -42,10 +42,21 @@ class LabSpec:
         return next((c for c in self.cells if c.name == name), None)
 
     def cdl(self, cell: str) -> Path:
-        return self.folder / f"{cell}.cdl"
+        return find_view(self, cell, "cdl")
 
     def verilog(self, cell: str) -> Path:
-        return self.folder / f"{cell}.v"
+        return find_view(self, cell, "v")
+
+
+def find_view(lab: LabSpec, cell: str, ext: str) -> Path:
+    """A cell's hand-written view: in the lab's own folder, else the lab that introduced the cell."""
+    own = lab.folder / f"{cell}.{ext}"
+    if own.exists():
+        return own
+    for folder in lab_folders().values():
+        if (folder / f"{cell}.{ext}").exists():
+            return folder / f"{cell}.{ext}"
+    return own
 
 
 def labs_dir() -> Path:

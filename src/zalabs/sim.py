@@ -429,6 +429,12 @@ class DelayResult:
     out_slew: float | None  # output 20-80 % time, s
     out_rise: bool | None
     error: str | None = None
+    # Only with currents=True: charges over the event (from the edge to the end of the
+    # transient, each source's pre-edge leakage current taken off), coulombs.
+    q_in: float | None = None  # delivered by the switching input source(s)
+    q_vdd: float | None = None  # delivered by the cell's VDD source
+    q_vss: float | None = None  # taken by the cell's VSS source
+    out_swing: float | None = None  # output end minus start, V
 
     @property
     def ok(self) -> bool:
@@ -438,6 +444,9 @@ class DelayResult:
 T_START = 50e-12  # ramp start; the circuit sits at its DC operating point before
 MAXSTEP = 10e-12  # TOOLCHAIN: 10 ps keeps delays within 0.1 % of a 1 ps step
 BATCH = 16  # instances per ngspice deck
+# With currents, the output must end this close to its rail (fraction of VDD): the charge
+# still missing from internal nodes then stays a small part of the internal energy.
+SETTLE = 0.01
 
 
 def _t_stop(r: DelayRequest, factor: float) -> float:
@@ -446,13 +455,21 @@ def _t_stop(r: DelayRequest, factor: float) -> float:
 
 
 def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
-                reqs: list[DelayRequest], corner: Corner, data: Path, t_stop: float) -> str:
+                reqs: list[DelayRequest], corner: Corner, data: Path, t_stop: float,
+                currents: bool = False) -> str:
     lines = _deck_head(subckt, corner, f"delay {cell} {corner.name}")
     v = corner.vdd
     outs = []
     for i, r in enumerate(reqs):
         # ngspice folds node names to lower case: number them by port position instead.
         node_of = {p: supplies.get(p, f"i{i}_p{j}") for j, p in enumerate(ports)}
+        if currents:
+            # Own 0 V / VDD sources per instance, so each instance's supply charge is its own.
+            gnd = next(p for p, n in supplies.items() if n == "0")
+            pwr = next(p for p, n in supplies.items() if n == "vdd")
+            node_of[pwr], node_of[gnd] = f"i{i}_vdd", f"i{i}_vss"
+            lines.append(f"V{i}_vdd i{i}_vdd 0 {v:g}")
+            lines.append(f"V{i}_vss i{i}_vss 0 0")
         ramp = r.slew / 0.6
         a, b = (0.0, v) if r.input_rise else (v, 0.0)
         for k, pin in enumerate((r.pin, *r.also)):
@@ -462,13 +479,16 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
             lines.append(f"V{i}_h{j} {node_of[p]} 0 {val * v:g}")
         lines.append(f"C{i}_load {node_of[r.output]} 0 {r.load:g}")
         lines.append(_instance(str(i), cell, ports, node_of))
-        outs.append(node_of[r.output])
+        outs.append(f"v({node_of[r.output]})")
+        if currents:
+            outs += [f"i(v{i}_sw{k})" for k in range(1 + len(r.also))]
+            outs += [f"i(v{i}_vdd)", f"i(v{i}_vss)"]
     lines += [
         f".options maxstep={MAXSTEP:g}",
         ".control",
         "set wr_singlescale",
         f"tran {MAXSTEP:g} {t_stop:.6g}",  # ngspice also caps the step at tstep
-        f"wrdata {data.name} " + " ".join(f"v({n})" for n in outs),
+        f"wrdata {data.name} " + " ".join(outs),
         "quit",
         ".endc",
         ".end",
@@ -477,8 +497,27 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
     return "\n".join(lines)
 
 
-def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float]) -> DelayResult | None:
-    """Delay/slew from one output waveform; None if the output has not finished switching."""
+def _charge(t: list[float], i: list[float], start: float) -> float:
+    """Integral of i from `start` to the end (trapezoids on the simulator's own time points),
+    less the current flowing just before `start` (leakage) over the same time."""
+    base = _interp(t, i, start)
+    q = 0.0
+    for k in range(1, len(t)):
+        if t[k] <= start:
+            continue
+        t0 = max(t[k - 1], start)
+        i0 = _interp(t, i, t0) if t[k - 1] < start else i[k - 1]
+        q += (i0 + i[k]) * (t[k] - t0) / 2
+    return q - base * (t[-1] - start)
+
+
+def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float],
+              currents: list[list[float]] | None = None) -> DelayResult | None:
+    """Delay/slew from one output waveform; None if the output has not finished switching.
+
+    currents: [switching source(s)..., VDD source, VSS source] branch currents (ngspice sign:
+    positive into the source's + node), when the charges are wanted.
+    """
     y0 = _interp(t, y, T_START)
     if LOW * vdd < y0 < HIGH * vdd:
         return DelayResult(r, None, None, None, f"output {r.output} not settled before the edge "
@@ -491,24 +530,138 @@ def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float]) -> De
     t2 = _crossing(t, y, hi, rise, t1 if t1 is not None else T_START)
     if t50 is None or t1 is None or t2 is None:
         return None
-    return DelayResult(r, t50 - t_in, t2 - t1, rise)
+    if currents is None:
+        return DelayResult(r, t50 - t_in, t2 - t1, rise)
+    if abs(y[-1] - (vdd if rise else 0.0)) > SETTLE * vdd:
+        return None
+    *sw, ivdd, ivss = currents
+    return DelayResult(r, t50 - t_in, t2 - t1, rise,
+                       q_in=-sum(_charge(t, c, T_START) for c in sw),
+                       q_vdd=-_charge(t, ivdd, T_START), q_vss=_charge(t, ivss, T_START),
+                       out_swing=y[-1] - y0)
 
 
 def _run_delay_batch(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
                      reqs: list[DelayRequest], corner: Corner, run_dir: Path,
-                     tag: str, factor: float) -> list[DelayResult | None]:
+                     tag: str, factor: float, currents: bool = False) -> list[DelayResult | None]:
     deck, data = run_dir / f"delay_{tag}.cir", run_dir / f"delay_{tag}.data"
     data.unlink(missing_ok=True)
     t_stop = max(_t_stop(r, factor) for r in reqs)
-    deck.write_text(_delay_deck(subckt, cell, ports, supplies, reqs, corner, data, t_stop))
+    deck.write_text(_delay_deck(subckt, cell, ports, supplies, reqs, corner, data, t_stop, currents))
     cols = _finish_ngspice(_launch_ngspice(deck), deck, data)
-    return [_evaluate(r, corner.vdd, cols[0], cols[1 + i]) for i, r in enumerate(reqs)]
+    out, c = [], 1
+    for r in reqs:
+        if currents:
+            n = 1 + len(r.also) + 2
+            out.append(_evaluate(r, corner.vdd, cols[0], cols[c], cols[c + 1:c + 1 + n]))
+            c += 1 + n
+        else:
+            out.append(_evaluate(r, corner.vdd, cols[0], cols[c]))
+            c += 1
+    return out
+
+
+@dataclass
+class DelayJob:
+    """One cell's requests for measure_many."""
+    subckt: Path
+    cell: str
+    requests: list[DelayRequest]
+    power: str = "VDD"
+    ground: str = "VSS"
+    open_ports: tuple[str, ...] = ()
+
+
+def _check_requests(job: DelayJob, ports: list[str]) -> None:
+    for idx, r in enumerate(job.requests):
+        inputs = [r.pin, *r.also, *r.others]
+        _, missing, extra = _port_map(ports, job.cell, inputs, [r.output], job.power, job.ground)
+        if missing:
+            raise SimError(f"pins {missing} not ports of {job.cell} (ports: {' '.join(ports)})")
+        if set(extra) - set(job.open_ports):
+            raise SimError(f"ports {sorted(set(extra) - set(job.open_ports))} of {job.cell} are "
+                           f"neither held, measured nor open_ports in request {idx}")
+        if {r.pin, *r.also} & set(r.others):
+            raise SimError(f"request {idx}: a switching pin is also held")
+
+
+def measure_many(jobs_: list[DelayJob], *, jobs: int | None = None, work_dir: Path | None = None,
+                 batch: int = BATCH, max_factor: float = 64.0,
+                 currents: bool = False) -> list[list[DelayResult]]:
+    """measure_delays for several cells at once: every deck of every cell in one process pool,
+    so the cores stay busy to the end. Results per job, in request order.
+
+    Decks never mix cells or corners, and batches depend only on the job's own requests,
+    so a cell's numbers do not change with the other cells measured beside it.
+    """
+    tool("ngspice")
+    work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix="zalabs_delay_"))
+    results: list[list[DelayResult | None]] = []
+    dirs: dict[tuple[int, str], tuple[Path, Path]] = {}
+    ports_of: list[list[str]] = []
+    pending: dict[tuple[int, str], list[int]] = {}
+    for j, job in enumerate(jobs_):
+        ports = subckt_ports(Path(job.subckt), job.cell)
+        _check_requests(job, ports)
+        ports_of.append(ports)
+        results.append([None] * len(job.requests))
+        for idx, r in enumerate(job.requests):
+            pending.setdefault((j, _corner(r.corner).name), []).append(idx)
+    for (j, cname) in pending:
+        rd = work / (f"{j}_{jobs_[j].cell}" if len(jobs_) > 1 else "") / cname
+        _prepare_run_dir(rd)
+        dirs[(j, cname)] = (rd, _copy_subckt(Path(jobs_[j].subckt), rd))
+
+    factor = 1.0
+    n_jobs = jobs or _cores()
+    while pending:
+        tasks = []
+        for key, idxs in pending.items():
+            reqs = jobs_[key[0]].requests
+            idxs = sorted(idxs, key=lambda i: _t_stop(reqs[i], 1.0))
+            for b in range(0, len(idxs), batch):
+                tasks.append((key, idxs[b:b + batch]))
+        # longest decks first so the pool finishes together
+        tasks.sort(key=lambda tk: -max(_t_stop(jobs_[tk[0][0]].requests[i], factor) for i in tk[1]))
+
+        def run(task, tag):
+            (j, cname), idxs = task
+            job = jobs_[j]
+            rd, dut = dirs[(j, cname)]
+            supplies = {job.power: "vdd", job.ground: "0"}
+            return task, _run_delay_batch(dut, job.cell, ports_of[j], supplies,
+                                          [job.requests[i] for i in idxs], _corner(cname), rd,
+                                          tag, factor, currents)
+
+        with ThreadPoolExecutor(max_workers=n_jobs) as pool:
+            # the tag numbers decks within one run folder (one cell, one corner)
+            seen: dict[tuple[int, str], int] = {}
+            futs = []
+            for tk in tasks:
+                k = seen[tk[0]] = seen.get(tk[0], -1) + 1
+                futs.append(pool.submit(run, tk, f"{int(factor)}_{k}"))
+            done = [f.result() for f in futs]
+        pending = {}
+        for ((j, cname), idxs), res in done:
+            reqs = jobs_[j].requests
+            for i, dr in zip(idxs, res):
+                if dr is None:
+                    if factor * 4 > max_factor:
+                        results[j][i] = DelayResult(reqs[i], None, None, None,
+                                                    "output did not finish switching")
+                    else:
+                        pending.setdefault((j, cname), []).append(i)
+                else:
+                    results[j][i] = dr
+        factor *= 4
+    return results  # type: ignore[return-value]
 
 
 def measure_delays(subckt_spice: Path, cell: str, requests: list[DelayRequest], *,
                    power: str = "VDD", ground: str = "VSS", jobs: int | None = None,
                    work_dir: Path | None = None, batch: int = BATCH,
-                   max_factor: float = 64.0, open_ports: tuple[str, ...] = ()) -> list[DelayResult]:
+                   max_factor: float = 64.0, open_ports: tuple[str, ...] = (),
+                   currents: bool = False) -> list[DelayResult]:
     """Measure many input->output transitions; results in request order.
 
     Requests are grouped by corner, sorted by expected duration and packed `batch` per
@@ -516,66 +669,13 @@ def measure_delays(subckt_spice: Path, cell: str, requests: list[DelayRequest], 
     `jobs` at a time (default: the cores this process may use). An output that has not
     finished switching at the end is retried with a 4x longer transient up to max_factor.
     open_ports: ports that may float (other outputs of a multi-output cell).
+    currents: also return the charges of the input, VDD and VSS sources (own supplies per
+    instance; the output must then settle within SETTLE of its rail).
     """
-    tool("ngspice")
-    subckt_spice = Path(subckt_spice)
     work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix=f"zalabs_delay_{cell}_"))
-    ports = subckt_ports(subckt_spice, cell)
-    supplies = {power: "vdd", ground: "0"}
-    results: list[DelayResult | None] = [None] * len(requests)
-    for idx, r in enumerate(requests):
-        inputs = [r.pin, *r.also, *r.others]
-        _, missing, extra = _port_map(ports, cell, inputs, [r.output], power, ground)
-        if missing:
-            raise SimError(f"pins {missing} not ports of {cell} (ports: {' '.join(ports)})")
-        if set(extra) - set(open_ports):
-            raise SimError(f"ports {sorted(set(extra) - set(open_ports))} of {cell} are neither "
-                           f"held, measured nor open_ports in request {idx}")
-        if {r.pin, *r.also} & set(r.others):
-            raise SimError(f"request {idx}: a switching pin is also held")
-
-    pending: dict[str, list[int]] = {}
-    for idx, r in enumerate(requests):
-        pending.setdefault(_corner(r.corner).name, []).append(idx)
-    dirs = {}
-    for cname in pending:
-        rd = work / cname
-        _prepare_run_dir(rd)
-        dirs[cname] = (rd, _copy_subckt(subckt_spice, rd))
-
-    factor = 1.0
-    n_jobs = jobs or _cores()
-    while pending:
-        tasks = []
-        for cname, idxs in pending.items():
-            idxs = sorted(idxs, key=lambda i: _t_stop(requests[i], 1.0))
-            for b in range(0, len(idxs), batch):
-                tasks.append((cname, idxs[b:b + batch]))
-        # longest decks first so the pool finishes together
-        tasks.sort(key=lambda tk: -max(_t_stop(requests[i], factor) for i in tk[1]))
-
-        def run(task, tag):
-            cname, idxs = task
-            rd, dut = dirs[cname]
-            return idxs, _run_delay_batch(dut, cell, ports, supplies, [requests[i] for i in idxs],
-                                          _corner(cname), rd, tag, factor)
-
-        with ThreadPoolExecutor(max_workers=n_jobs) as pool:
-            futs = [pool.submit(run, tk, f"{int(factor)}_{k}") for k, tk in enumerate(tasks)]
-            done = [f.result() for f in futs]
-        pending = {}
-        for idxs, res in done:
-            for i, dr in zip(idxs, res):
-                if dr is None:
-                    if factor * 4 > max_factor:
-                        results[i] = DelayResult(requests[i], None, None, None,
-                                                 "output did not finish switching")
-                    else:
-                        pending.setdefault(_corner(requests[i].corner).name, []).append(i)
-                else:
-                    results[i] = dr
-        factor *= 4
-    return results  # type: ignore[return-value]
+    job = DelayJob(Path(subckt_spice), cell, list(requests), power, ground, tuple(open_ports))
+    return measure_many([job], jobs=jobs, work_dir=work, batch=batch, max_factor=max_factor,
+                        currents=currents)[0]
 
 
 def measure_delay(subckt_spice: Path, cell: str, pin: str, output: str, input_rise: bool,
@@ -585,3 +685,55 @@ def measure_delay(subckt_spice: Path, cell: str, pin: str, output: str, input_ri
     return measure_delays(subckt_spice, cell,
                           [DelayRequest(pin, output, input_rise, dict(others), slew, load, corner)],
                           **kw)[0]
+
+
+# ---------------------------------------------------------------- static (leakage) power
+
+def _leakage_deck(subckt: Path, cell: str, ports: list[str], power: str, ground: str,
+                  inputs: list[str], states: list[dict[str, int]], corner: Corner) -> tuple[str, list[list[str]]]:
+    lines = _deck_head(subckt, corner, f"leakage {cell} {corner.name}")
+    v = corner.vdd
+    sources = []
+    for i, st in enumerate(states):
+        node_of = {p: f"i{i}_p{j}" for j, p in enumerate(ports)}
+        node_of[ground] = "0"
+        src = [f"v{i}_vdd"]
+        lines.append(f"V{i}_vdd {node_of[power]} 0 {v:g}")
+        for k, p in enumerate(inputs):
+            lines.append(f"V{i}_in{k} {node_of[p]} 0 {st[p] * v:g}")
+            if st[p]:
+                src.append(f"v{i}_in{k}")  # a high input delivers gate leakage: count it
+        lines.append(_instance(str(i), cell, ports, node_of))
+        sources.append(src)
+    lines += [".control", "op"]
+    lines += [f"print {' '.join(f'i({s})' for s in src)}" for src in sources]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), sources
+
+
+def measure_leakage(subckt_spice: Path, cell: str, inputs: list[str], states: list[dict[str, int]],
+                    corner: str = "typ", *, power: str = "VDD", ground: str = "VSS",
+                    work_dir: Path | None = None) -> list[float]:
+    """Static power (W) drawn from VDD and the high inputs for each input state, one DC run."""
+    tool("ngspice")
+    cn = _corner(corner)
+    work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix=f"zalabs_leak_{cell}_"))
+    rd = work / cn.name
+    _prepare_run_dir(rd)
+    dut = _copy_subckt(Path(subckt_spice), rd)
+    ports = subckt_ports(dut, cell)
+    _, missing, _ = _port_map(ports, cell, inputs, [], power, ground)
+    if missing:
+        raise SimError(f"pins {missing} not ports of {cell} (ports: {' '.join(ports)})")
+    text, sources = _leakage_deck(dut, cell, ports, power, ground, inputs, states, cn)
+    deck = rd / "leakage.cir"
+    deck.write_text(text)
+    proc = _launch_ngspice(deck)
+    out, _ = proc.communicate()
+    deck.with_suffix(".log").write_text(out)
+    got = {m.group(1): float(m.group(2))
+           for m in re.finditer(r"^i\((\S+)\)\s*=\s*(\S+)", out, re.M)}
+    if proc.returncode != 0 or any(s not in got for src in sources for s in src):
+        raise SimError(f"ngspice gave no operating point for {deck} (log {deck.with_suffix('.log')})")
+    # each source delivers -V*i (ngspice: positive current flows into the + node)
+    return [-cn.vdd * sum(got[s] for s in src) for src in sources]

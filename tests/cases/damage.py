@@ -45,8 +45,10 @@ def too_wide(src: Path, dst: Path, extra_um: float = 0.1) -> Path:
 def pin_off_tracks(src: Path, dst: Path, net: str = "A") -> Path:
     """PIN.access: the pin's Metal1 (shape, pin, label) narrowed to a sliver between two Metal2 tracks."""
     ly, c = _open(src)
-    pin = next(s for s in _shapes(ly, c, "Metal1.pin").each() if s.box.contains(_pin_text(ly, c, net).text.trans.disp.to_p()))
-    bb = pin.box
+    label = _pin_text(ly, c, net).text.trans.disp.to_p()
+    pins = _shapes(ly, c, "Metal1.pin")
+    pin = next(s for s in pins.each() if s.polygon.inside(label))
+    bb = pin.bbox()
     pitch = dbu(0.48)
     # Cut the pin to M1_a width centred half-way between tracks: no Via1 enclosure fits.
     mid = (bb.center().x // pitch) * pitch + pitch // 2
@@ -59,7 +61,8 @@ def pin_off_tracks(src: Path, dst: Path, net: str = "A") -> Path:
     # The gate contact keeps its own Metal1 (a cut-away contact would be a second fault).
     cont = kdb.Region(_shapes(ly, c, "Cont")) & kdb.Region(bb)
     m1.insert(cont.sized(dbu(rule("M1_c1"))).merged())
-    pin.box = new
+    pins.erase(pin)
+    pins.insert(new)
     t = _pin_text(ly, c, net)
     t.text = kdb.Text(net, kdb.Trans(new.center()))
     return _save(ly, dst)
@@ -125,4 +128,25 @@ def tap_short_of_edge(src: Path, dst: Path) -> Path:
     cut = dbu(rule("Act_b")) // 2 - dbu(0.02)
     bb = tap.bbox()
     tap.box = kdb.Box(bb.left, bb.bottom, right - cut, bb.top)
+    return _save(ly, dst)
+
+
+def cut_output_strap(src: Path, dst: Path) -> Path:
+    """EXT.function (and LVS): the Metal1 strap from the series stack's drain to the Y spine cut."""
+    ly, c = _open(src)
+    m1 = _shapes(ly, c, "Metal1")
+    y = _pin_text(ly, c, "Y").text.trans.disp.to_p()
+    spine = next(p for p in kdb.Region(m1).merged().each() if p.inside(y))
+    # The strap is the part of the Y net to the right of the spine's column: remove a 0.1 um slot.
+    bb = spine.bbox()
+    col = kdb.Region(m1).merged() & kdb.Region(kdb.Box(y.x - dbu(0.13), bb.bottom, y.x + dbu(0.13), bb.top))
+    slot_x = col.bbox().right + dbu(0.1)
+    cut = kdb.Region(kdb.Box(slot_x, bb.bottom, slot_x + dbu(0.1), bb.top))
+    region = kdb.Region(m1).merged() - cut
+    m1.clear()
+    m1.insert(region)
+    pins = _shapes(ly, c, "Metal1.pin")
+    pregion = kdb.Region(pins) - cut
+    pins.clear()
+    pins.insert(pregion)
     return _save(ly, dst)
