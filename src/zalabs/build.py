@@ -10,7 +10,7 @@ from pathlib import Path
 from . import signoff
 from .checks.report import Check, Report
 from .grade import drc_checks_many, ext_checks
-from .labs import LabSpec, all_labs, reference
+from .labs import GradeContext, LabSpec, all_labs, load_lab, reference, solution_files
 
 
 def _say(msg: str) -> None:
@@ -87,7 +87,9 @@ def grade_references(out: Path, jobs: int = 0) -> int:
 
     def one(item):
         lab, cell = item
-        r = grade(lab, out / "gds" / f"{cell}.gds", work=out / "grade" / lab / cell, quiet=True)
+        sol = solution_files(load_lab(lab))
+        r = grade(lab, out / "gds" / f"{cell}.gds", work=out / "grade" / lab / cell, quiet=True,
+                  table=sol.get("delays") or sol.get("table"), answers=sol.get("answers"))
         _say(f"{lab} {cell}: {'PASS' if r.passed else 'FAIL'} "
              f"({sum(c.passed for c in r.checks)}/{len(r.checks)} checks)")
         return item, r
@@ -100,3 +102,23 @@ def grade_references(out: Path, jobs: int = 0) -> int:
     _say(f"graded {len(todo)} references in {time.monotonic() - t0:.1f} s: "
          f"{'PASS' if not bad else f'{len(bad)} FAIL'}")
     return 1 if bad else 0
+
+
+def write_solutions(out: Path, lab_id: str) -> int:
+    """Measure the lab's reference cells and write its model answers into labs/<lab>/solution/."""
+    from .extract import extract
+    lab = load_lab(lab_id)
+    if not lab.solution:
+        _say(f"{lab.id} has no solution files")
+        return 0
+    for spec in lab.cells:
+        gds = out / "gds" / f"{spec.name}.gds"
+        work = (out / "solution" / lab.id / spec.name).resolve()
+        spice = extract(gds, spec.name, work / "ext")
+        files = lab.solution(GradeContext(lab, spec, gds, work, spice))
+        d = lab.folder / "solution"
+        d.mkdir(exist_ok=True)
+        for name, text in files.items():
+            (d / name).write_text(text)
+            _say(f"wrote {d / name}")
+    return 0

@@ -10,7 +10,8 @@ from .checks.report import run_guarded
 
 def _grade(args) -> int:
     from .grade import grade
-    report = grade(args.lab, Path(args.gds), args.top, json_out=args.json)
+    report = grade(args.lab, Path(args.gds), args.top, json_out=args.json, table=args.table,
+                   answers=args.answers)
     print(report.table())
     return report.exit_code()
 
@@ -30,6 +31,11 @@ def _grade_refs(args) -> int:
     return grade_references(Path(args.out), args.jobs)
 
 
+def _solution(args) -> int:
+    from .build import write_solutions
+    return write_solutions(Path(args.out), args.lab)
+
+
 def _report(args) -> int:
     from .reports import write_reports
     return write_reports(Path(args.out), Path(args.docs))
@@ -43,6 +49,8 @@ def main(argv: list[str] | None = None) -> int:
     g.add_argument("gds")
     g.add_argument("--top", help="the cell to grade when the file has several top cells")
     g.add_argument("--json", help="where to write the JSON report (default: build/grade/LAB/CELL/report.json)")
+    g.add_argument("--table", help="the student's measured table, for labs that ask for one (CSV, see TASK.md)")
+    g.add_argument("--answers", help="the student's answers, for labs that ask questions (CSV, see TASK.md)")
     g.set_defaults(fn=_grade)
     b = sub.add_parser("build", help="build every lab's reference cells into OUT/gds")
     b.add_argument("--out", default="build")
@@ -54,6 +62,10 @@ def main(argv: list[str] | None = None) -> int:
     gr.add_argument("--out", default="build")
     gr.add_argument("-j", "--jobs", type=int, default=0, help="parallel grades (default: CPU count)")
     gr.set_defaults(fn=_grade_refs)
+    so = sub.add_parser("solution", help="measure a lab's reference and write its model answers (solution/)")
+    so.add_argument("lab")
+    so.add_argument("--out", default="build")
+    so.set_defaults(fn=_solution)
     r = sub.add_parser("report", help="write the generated reports into docs/reports")
     r.add_argument("--out", default="build")
     r.add_argument("--docs", default="docs/reports")

@@ -14,7 +14,7 @@ from .checks.report import Check, InputError, Report
 from .checks.template import template_checks
 from .extract import ExtractError, extract
 from .sim import check_function
-from .labs import CellSpec, LabSpec, load_lab
+from .labs import CellSpec, GradeContext, LabSpec, load_lab
 
 KIT_NEIGHBOURS = ["sg13g2_inv_1", "sg13g2_nand2_1"]  # kit cells every cell must abut
 LONE_GAP_UM = 20.0  # the lone copy of the cell sits this far left of the abutment groups
@@ -98,11 +98,13 @@ def lvs_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path) -> tupl
 
 
 def ext_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path,
-               corners=("typ", "slow", "fast")) -> list[Check]:
+               corners=("typ", "slow", "fast"), spice_out: list | None = None) -> list[Check]:
     """EXT.function: the extracted cell (Magic C-only) simulated on every vector and every
     single-input transition agrees with the lab's Verilog model at each corner."""
     try:
         spice = extract(cell_gds, spec.name, work / "ext")
+        if spice_out is not None:
+            spice_out.append(spice)
     except ExtractError as e:
         return [Check("EXT.function", "extracted cell matches its Verilog model", "no netlist",
                       "all vectors", False, [str(e)])]
@@ -124,10 +126,14 @@ def ext_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path,
 
 
 def grade(lab_id: str, gds: Path, top: str | None = None, work: Path | None = None,
-          json_out: Path | None = None, quiet: bool = False) -> Report:
+          json_out: Path | None = None, quiet: bool = False, table: Path | None = None,
+          answers: Path | None = None) -> Report:
     t0 = time.monotonic()
     lab = load_lab(lab_id)
     layout, cell = load_student_gds(gds, top)
+    for label, p in (("table", table), ("answers", answers)):
+        if p is not None and not Path(p).is_file():
+            raise InputError(f"--{label} file not found: {p}")
     spec = lab.cell(cell.name)
     if spec is None:
         raise InputError(f"top cell '{cell.name}' is not a cell of {lab.id} "
@@ -150,11 +156,18 @@ def grade(lab_id: str, gds: Path, top: str | None = None, work: Path | None = No
         report.extend(drc_checks(cell_gds, cell.name, work))
     if "LVS" in lab.checks:
         say(f"{cell.name}: kit LVS against {lab.cdl(spec.name).name}")
-        checks, _ = lvs_checks(lab, spec, cell_gds, work)
+        checks, lvs = lvs_checks(lab, spec, cell_gds, work)
         report.extend(checks)
+    spice: list[Path] = []
     if "EXT" in lab.checks:
         say(f"{cell.name}: extraction and simulation against {lab.verilog(spec.name).name}")
-        report.extend(ext_checks(lab, spec, cell_gds, work))
+        report.extend(ext_checks(lab, spec, cell_gds, work, spice_out=spice))
+    if lab.extra:
+        say(f"{cell.name}: {lab.id} measurements and questions")
+        ctx = GradeContext(lab, spec, cell_gds, work, spice[0] if spice else None,
+                           Path(table) if table else None, Path(answers) if answers else None,
+                           lvs.devices if "LVS" in lab.checks else [])
+        report.extend(lab.extra(ctx))
     json_out = Path(json_out) if json_out else work / "report.json"
     report.write_json(json_out)
     say(f"{cell.name}: graded in {time.monotonic() - t0:.1f} s; JSON report {json_out}")

@@ -36,6 +36,10 @@ class LabSpec:
     checks: list[str]
     # (cell, extracted devices) -> list of (evidence, passed) for the sizing rule of TASK.md
     sizing: Callable | None = None
+    # GradeContext -> list[Check]: the lab's own measurements and questions (after EXT)
+    extra: Callable | None = None
+    # GradeContext -> {file name: text}: the model answer files (solution/) for the reference
+    solution: Callable | None = None
     folder: Path = field(default=Path("."))
 
     def cell(self, name: str) -> CellSpec | None:
@@ -46,6 +50,25 @@ class LabSpec:
 
     def verilog(self, cell: str) -> Path:
         return find_view(self, cell, "v")
+
+
+@dataclass
+class GradeContext:
+    """What a lab's own checks get: the student's cell, its extraction and submitted files."""
+    lab: LabSpec
+    spec: CellSpec
+    cell_gds: Path
+    work: Path
+    spice: Path | None          # extracted netlist (None when extraction failed)
+    table: Path | None = None   # the student's submitted table (--table)
+    answers: Path | None = None  # the student's answers (--answers)
+    devices: list = field(default_factory=list)  # LVS-extracted devices
+
+
+def solution_files(lab: LabSpec) -> dict[str, Path]:
+    """The committed model answers the reference is graded with: solution/delays.csv etc."""
+    d = lab.folder / "solution"
+    return {p.stem: p for p in sorted(d.glob("*.csv"))} if d.is_dir() else {}
 
 
 def find_view(lab: LabSpec, cell: str, ext: str) -> Path:

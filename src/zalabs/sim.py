@@ -91,7 +91,8 @@ def _finish_ngspice(proc: subprocess.Popen, deck: Path, data: Path) -> list[list
     log = deck.with_suffix(".log")
     log.write_text(out)
     errors = [l.strip() for l in out.splitlines()
-              if re.match(r"\s*(Error|.*[Ee]rror:|doAnalyses:|.*Timestep too small)", l)]
+              if re.match(r"\s*(Error|.*[Ee]rror:|doAnalyses:|.*Timestep too small)", l)
+              and "pause requested" not in l]  # the early stop of a delay deck
     if proc.returncode != 0 or not data.is_file() or errors:
         first = errors[0] if errors else f"exit {proc.returncode}, no data"
         raise SimError(f"ngspice failed on {deck}: {first} (log {log})")
@@ -275,6 +276,7 @@ def verilog_expected(verilog_model: Path, cell: str, inputs: list[str], outputs:
                      seq: list[tuple[int, ...]], run_dir: Path) -> list[dict[str, str]]:
     """Outputs of the Verilog model after each vector of seq, as '0'/'1'/'x'/'z'."""
     iverilog, vvp = tool("iverilog"), tool("vvp")
+    run_dir = Path(run_dir).resolve()  # vvp runs inside run_dir: a relative path would break
     run_dir.mkdir(parents=True, exist_ok=True)
     tb = run_dir / "tb.v"
     tb.write_text(_verilog_bench(cell, inputs, outputs, seq))
@@ -420,6 +422,9 @@ class DelayRequest:
     load: float  # F on `output`
     corner: str = "typ"
     also: tuple[str, ...] = ()  # inputs that switch with `pin`, same ramp (e.g. A=B=0->1)
+    # Expected output edge, if known: when every request of a deck has one, ngspice stops as
+    # soon as all outputs have settled instead of running to the worst-case end time.
+    out_rise: bool | None = None
 
 
 @dataclass(frozen=True)
@@ -431,7 +436,8 @@ class DelayResult:
     error: str | None = None
     # Only with currents=True: charges over the event (from the edge to the end of the
     # transient, each source's pre-edge leakage current taken off), coulombs.
-    q_in: float | None = None  # delivered by the switching input source(s)
+    q_in: float | None = None  # delivered by the switching input source(s), whole event
+    q_in_ramp: float | None = None  # the same during the input ramp (0-100 %) only
     q_vdd: float | None = None  # delivered by the cell's VDD source
     q_vss: float | None = None  # taken by the cell's VSS source
     out_swing: float | None = None  # output end minus start, V
@@ -456,10 +462,10 @@ def _t_stop(r: DelayRequest, factor: float) -> float:
 
 def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
                 reqs: list[DelayRequest], corner: Corner, data: Path, t_stop: float,
-                currents: bool = False) -> str:
+                currents: bool = False, maxstep: float = MAXSTEP) -> str:
     lines = _deck_head(subckt, corner, f"delay {cell} {corner.name}")
     v = corner.vdd
-    outs = []
+    outs, stops = [], []
     for i, r in enumerate(reqs):
         # ngspice folds node names to lower case: number them by port position instead.
         node_of = {p: supplies.get(p, f"i{i}_p{j}") for j, p in enumerate(ports)}
@@ -480,14 +486,24 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
         lines.append(f"C{i}_load {node_of[r.output]} 0 {r.load:g}")
         lines.append(_instance(str(i), cell, ports, node_of))
         outs.append(f"v({node_of[r.output]})")
+        if r.out_rise is not None:
+            # settled: within half the SETTLE margin of the final rail
+            lvl = (1 - SETTLE / 2) * v if r.out_rise else SETTLE / 2 * v
+            stops.append(f"when v({node_of[r.output]}) {'>' if r.out_rise else '<'} {lvl:.6g}")
         if currents:
             outs += [f"i(v{i}_sw{k})" for k in range(1 + len(r.also))]
             outs += [f"i(v{i}_vdd)", f"i(v{i}_vss)"]
     lines += [
-        f".options maxstep={MAXSTEP:g}",
+        f".options maxstep={maxstep:g}",
         ".control",
         "set wr_singlescale",
-        f"tran {MAXSTEP:g} {t_stop:.6g}",  # ngspice also caps the step at tstep
+    ]
+    if len(stops) == len(reqs):
+        # the when clauses are ANDed; the time clause keeps every input ramp whole
+        ramps = max(r.slew / 0.6 for r in reqs)
+        lines.append(f"stop when time > {T_START + ramps:.6g} " + " ".join(stops))
+    lines += [
+        f"tran {maxstep:g} {t_stop:.6g}",  # ngspice also caps the step at tstep
         f"wrdata {data.name} " + " ".join(outs),
         "quit",
         ".endc",
@@ -497,18 +513,22 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
     return "\n".join(lines)
 
 
-def _charge(t: list[float], i: list[float], start: float) -> float:
-    """Integral of i from `start` to the end (trapezoids on the simulator's own time points),
-    less the current flowing just before `start` (leakage) over the same time."""
+def _charge(t: list[float], i: list[float], start: float, end: float | None = None) -> float:
+    """Integral of i from `start` to `end` (default: the end; trapezoids on the simulator's own
+    time points), less the current flowing just before `start` (leakage) over the same time."""
+    end = t[-1] if end is None else min(end, t[-1])
     base = _interp(t, i, start)
     q = 0.0
     for k in range(1, len(t)):
         if t[k] <= start:
             continue
-        t0 = max(t[k - 1], start)
+        t0, t1 = max(t[k - 1], start), min(t[k], end)
+        if t1 <= t0:
+            break
         i0 = _interp(t, i, t0) if t[k - 1] < start else i[k - 1]
-        q += (i0 + i[k]) * (t[k] - t0) / 2
-    return q - base * (t[-1] - start)
+        i1 = _interp(t, i, t1) if t[k] > end else i[k]
+        q += (i0 + i1) * (t1 - t0) / 2
+    return q - base * (end - start)
 
 
 def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float],
@@ -537,17 +557,23 @@ def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float],
     *sw, ivdd, ivss = currents
     return DelayResult(r, t50 - t_in, t2 - t1, rise,
                        q_in=-sum(_charge(t, c, T_START) for c in sw),
+                       q_in_ramp=-sum(_charge(t, c, T_START, T_START + r.slew / 0.6) for c in sw),
                        q_vdd=-_charge(t, ivdd, T_START), q_vss=_charge(t, ivss, T_START),
                        out_swing=y[-1] - y0)
 
 
 def _run_delay_batch(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
                      reqs: list[DelayRequest], corner: Corner, run_dir: Path,
-                     tag: str, factor: float, currents: bool = False) -> list[DelayResult | None]:
+                     tag: str, factor: float, currents: bool = False,
+                     ramp_steps: int | None = None) -> list[DelayResult | None]:
     deck, data = run_dir / f"delay_{tag}.cir", run_dir / f"delay_{tag}.data"
     data.unlink(missing_ok=True)
     t_stop = max(_t_stop(r, factor) for r in reqs)
-    deck.write_text(_delay_deck(subckt, cell, ports, supplies, reqs, corner, data, t_stop, currents))
+    step = MAXSTEP
+    if ramp_steps:
+        step = max(MAXSTEP, min(r.slew / 0.6 for r in reqs) / ramp_steps)
+    deck.write_text(_delay_deck(subckt, cell, ports, supplies, reqs, corner, data, t_stop,
+                                currents, step))
     cols = _finish_ngspice(_launch_ngspice(deck), deck, data)
     out, c = [], 1
     for r in reqs:
@@ -587,12 +613,14 @@ def _check_requests(job: DelayJob, ports: list[str]) -> None:
 
 def measure_many(jobs_: list[DelayJob], *, jobs: int | None = None, work_dir: Path | None = None,
                  batch: int = BATCH, max_factor: float = 64.0,
-                 currents: bool = False) -> list[list[DelayResult]]:
+                 currents: bool = False, ramp_steps: int | None = None) -> list[list[DelayResult]]:
     """measure_delays for several cells at once: every deck of every cell in one process pool,
     so the cores stay busy to the end. Results per job, in request order.
 
     Decks never mix cells or corners, and batches depend only on the job's own requests,
     so a cell's numbers do not change with the other cells measured beside it.
+    ramp_steps: cap the time step at the deck's shortest input ramp / ramp_steps instead of
+    MAXSTEP (never below MAXSTEP); the simulator still shortens steps where waveforms bend.
     """
     tool("ngspice")
     work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix="zalabs_delay_"))
@@ -631,7 +659,7 @@ def measure_many(jobs_: list[DelayJob], *, jobs: int | None = None, work_dir: Pa
             supplies = {job.power: "vdd", job.ground: "0"}
             return task, _run_delay_batch(dut, job.cell, ports_of[j], supplies,
                                           [job.requests[i] for i in idxs], _corner(cname), rd,
-                                          tag, factor, currents)
+                                          tag, factor, currents, ramp_steps)
 
         with ThreadPoolExecutor(max_workers=n_jobs) as pool:
             # the tag numbers decks within one run folder (one cell, one corner)

@@ -150,3 +150,37 @@ def cut_output_strap(src: Path, dst: Path) -> Path:
     pins.clear()
     pins.insert(pregion)
     return _save(ly, dst)
+
+
+def open_series_node(src: Path, dst: Path) -> Path:
+    """EXT.function: the NAND2 pull-down's series node opened (a slot cut through its diffusion)."""
+    ly, c = _open(src)
+    act = _shapes(ly, c, "Activ")
+    poly = kdb.Region(_shapes(ly, c, "GatPoly"))
+    nmos = min((s for s in act.each() if s.bbox().bottom > 0), key=lambda s: s.bbox().bottom)
+    bb = nmos.bbox()
+    gates = sorted({p.bbox().center().x for p in (poly & kdb.Region(bb)).each()})
+    mid = (gates[0] + gates[1]) // 2
+    region = kdb.Region(act) - kdb.Region(kdb.Box(mid - dbu(0.05), bb.bottom, mid + dbu(0.05), bb.top))
+    act.clear()
+    act.insert(region)
+    return _save(ly, dst)
+
+
+def rename_top(src: Path, dst: Path, name: str) -> Path:
+    """A cell submitted under another cell's name (e.g. a NOR2 as za_nand2_1)."""
+    ly, c = _open(src)
+    c.name = name
+    return _save(ly, dst)
+
+
+def scale_table(src: Path, dst: Path, factor: float, row: int = 1) -> Path:
+    """A delay CSV with one row's number scaled (row counts data rows from 1)."""
+    lines = src.read_text().splitlines()
+    head, *rows = lines
+    parts = rows[row - 1].split(",")
+    parts[-1] = f"{float(parts[-1]) * factor:.1f}"
+    rows[row - 1] = ",".join(parts)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.write_text("\n".join([head, *rows]) + "\n")
+    return dst

@@ -1,0 +1,1020 @@
+"""Liberty views of our cells: characterised with our own ngspice harness (sim.py) on the
+extracted netlist, one library per kit corner, read back and checked by re-simulation.
+
+Conventions are the kit's, read from the kit's Liberty at run time: units, 50 % delay and
+20/80 % slew thresholds, nominal process/voltage/temperature, operating conditions and the
+7x7 slew/load index of its delay and power templates.
+
+What a table holds (units are the kit's: ns, pF, pJ, pW):
+- cell_rise/cell_fall, rise_transition/fall_transition: one sensitised input edge per point,
+  a linear input ramp whose 20-80 % time is the index value (0-100 % = slew / 0.6).
+- internal_power: the energy the cell's supplies deliver over the event, averaged over its
+  VDD and VSS sources, less the load's share C*V*dV/2. The average takes the load charge
+  symmetrically from rise and fall, so both tables hold only short-circuit and internal-node
+  energy, as the kit's small, rise/fall-symmetric, load-independent tables do.
+- pin capacitance: charge delivered by the input source during its own ramp (0-100 %) / VDD,
+  mean over the table points with that input edge (range = min/max over those points). The
+  ramp window counts the Miller charge a driver sees while it switches (slow output -> less of
+  it), not what flows after the driver has settled; over the whole event the charge would be
+  the same at every point (measured: 4.18 fF at all 49 points of the kit inv_1 vs 3.0-4.2 fF
+  over the ramp).
+- leakage_power per input state: DC power from VDD and the high inputs (gate leakage);
+  cell_leakage_power is the mean over the states, as the kit's.
+"""
+from __future__ import annotations
+
+import functools
+import math
+import re
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+from . import sim
+from .labs import CellSpec
+from .tech import STD_LIB, SetupError, kit_path
+
+
+class CharError(RuntimeError):
+    """A cell could not be characterised (a measurement failed or makes no sense)."""
+
+
+# ---------------------------------------------------------------- boolean functions
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
+
+
+def _tokens(expr: str) -> list[str]:
+    out = []
+    for m in _TOKEN.finditer(expr):
+        if m.group(0).strip() == "":
+            continue
+        out.append(m.group(1) or m.group(2) or m.group(3))
+    return out
+
+
+def evaluate(expr: str, values: dict[str, int]) -> int:
+    """Evaluate a Liberty function ('!', postfix "'", '^', '&'/'*', '|'/'+', parentheses)."""
+    toks = _tokens(expr)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def atom():
+        t = take()
+        if t == "!":
+            return 1 - atom()
+        if t == "(":
+            v = orx()
+            if take() != ")":
+                raise ValueError(f"unbalanced parentheses in {expr!r}")
+        elif t in ("0", "1"):
+            v = int(t)
+        elif t in values:
+            v = values[t]
+        else:
+            raise ValueError(f"unknown name {t!r} in {expr!r}")
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def xor():
+        v = atom()
+        while peek() == "^":
+            take()
+            v ^= atom()
+        return v
+
+    def andx():
+        v = xor()
+        while peek() in ("&", "*"):
+            take()
+            v &= xor()
+        return v
+
+    def orx():
+        v = andx()
+        while peek() in ("|", "+"):
+            take()
+            v |= andx()
+        return v
+
+    v = orx()
+    if pos != len(toks):
+        raise ValueError(f"trailing text in {expr!r}")
+    return v
+
+
+def _vectors(inputs: list[str]) -> list[dict[str, int]]:
+    return [dict(zip(inputs, bits)) for bits in product((0, 1), repeat=len(inputs))]
+
+
+def _sop(ones: list[tuple[int, ...]], n: int) -> list[tuple]:
+    """Prime implicants covering `ones` (Quine-McCluskey, greedy cover); terms use None for '-'."""
+    if not ones:
+        return []
+    terms = {tuple(o) for o in ones}
+    primes: set[tuple] = set()
+    while terms:
+        merged, used = set(), set()
+        tl = sorted(terms, key=lambda t: tuple(-1 if x is None else x for x in t))
+        for i, a in enumerate(tl):
+            for b in tl[i + 1:]:
+                diff = [k for k in range(n) if a[k] != b[k]]
+                if len(diff) == 1 and a[diff[0]] is not None and b[diff[0]] is not None:
+                    m = list(a)
+                    m[diff[0]] = None
+                    merged.add(tuple(m))
+                    used |= {a, b}
+        primes |= terms - used
+        terms = merged
+    left = {tuple(o) for o in ones}
+    chosen = []
+    covers = lambda p, o: all(x is None or x == y for x, y in zip(p, o))  # noqa: E731
+    order = sorted(primes, key=lambda p: tuple(-1 if x is None else x for x in p))
+    while left:
+        best = max(order, key=lambda p: sum(covers(p, o) for o in left))
+        chosen.append(best)
+        left = {o for o in left if not covers(best, o)}
+    # terms in pin order: a term on an earlier pin first ("A|B", not "B|A")
+    return sorted(chosen, key=lambda p: tuple(2 if x is None else 1 - x for x in p))
+
+
+def _sop_text(terms: list[tuple], inputs: list[str]) -> tuple[str, int, int]:
+    parts, lits, negs = [], 0, 0
+    for t in terms:
+        f = [(n if v else f"!{n}") for n, v in zip(inputs, t) if v is not None]
+        lits += len(f)
+        negs += sum(v == 0 for v in t)
+        parts.append("&".join(f) if f else "1")
+    single = len(parts) == 1
+    return ("|".join(p if single or "&" not in p else f"({p})" for p in parts), lits, negs)
+
+
+def function_from_table(inputs: list[str], table: dict[tuple[int, ...], int]) -> str:
+    """A short Liberty function for a truth table: minimal SOP of the output or of its
+    complement ("!(...)"), whichever has fewer literals, then fewer negations."""
+    n = len(inputs)
+    ones = [v for v, o in table.items() if o == 1]
+    zeros = [v for v, o in table.items() if o == 0]
+    if not ones or not zeros:
+        raise CharError("the cell's output is constant: no timing arcs to characterise")
+    t1, l1, n1 = _sop_text(_sop(ones, n), inputs)
+    t0, l0, n0 = _sop_text(_sop(zeros, n), inputs)
+    cands = [(l1, n1, t1), (l0, n0 + 1, f"!({t0})")]
+    text = min(cands, key=lambda c: (c[0], c[1], len(c[2]), c[2]))[2]
+    assert all(evaluate(text, dict(zip(inputs, v))) == o for v, o in table.items())
+    return text
+
+
+def function_from_verilog(verilog: Path, spec: CellSpec, work_dir: Path) -> str:
+    """The cell's function from its hand-written Verilog model, run in iverilog over every
+    input vector (one output)."""
+    if len(spec.outputs) != 1:
+        raise CharError(f"{spec.name}: one output expected, got {spec.outputs}")
+    vecs = [tuple(b) for b in product((0, 1), repeat=len(spec.inputs))]
+    got = sim.verilog_expected(Path(verilog), spec.name, spec.inputs, spec.outputs, vecs,
+                               Path(work_dir))
+    table = {}
+    for v, o in zip(vecs, got):
+        val = o[spec.outputs[0]]
+        if val not in ("0", "1"):
+            raise CharError(f"{spec.name}: Verilog model gives {val!r} for {dict(zip(spec.inputs, v))}")
+        table[v] = int(val)
+    return function_from_table(spec.inputs, table)
+
+
+# ---------------------------------------------------------------- timing arcs
+
+@dataclass(frozen=True)
+class Case:
+    """One simulated way through an arc: the input edge and the side inputs held."""
+    input_rise: bool
+    output_rise: bool
+    others: tuple[tuple[str, int], ...]
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    sense: str  # positive_unate / negative_unate / non_unate
+    cases: tuple[Case, ...]
+
+
+def arcs(function: str, inputs: list[str], output: str) -> list[Arc]:
+    """Every input's arc to the output, with the side-input states that sensitise it.
+
+    Where several side states sensitise an arc, the first in this order is used: fewest side
+    inputs at 1, then the lowest binary value in pin order (deterministic; for the cells we
+    build - NAND/NOR/AOI/AND - it is the single-path state or the one with the most parallel
+    devices off). A non-unate arc gets one case per sense; its tables take the worse of them.
+    """
+    out = []
+    for p in inputs:
+        side = [q for q in inputs if q != p]
+        states = sorted(product((0, 1), repeat=len(side)), key=lambda s: (sum(s), s))
+        pos = neg = None
+        for s in states:
+            vals = dict(zip(side, s))
+            f0 = evaluate(function, {**vals, p: 0})
+            f1 = evaluate(function, {**vals, p: 1})
+            if f1 > f0 and pos is None:
+                pos = tuple(vals.items())
+            if f1 < f0 and neg is None:
+                neg = tuple(vals.items())
+        if pos is None and neg is None:
+            raise CharError(f"input {p} never changes {output} = {function}: no arc, no pin cap")
+        cases = []
+        if pos is not None:
+            cases += [Case(True, True, pos), Case(False, False, pos)]
+        if neg is not None:
+            cases += [Case(True, False, neg), Case(False, True, neg)]
+        sense = ("non_unate" if pos is not None and neg is not None
+                 else "positive_unate" if pos is not None else "negative_unate")
+        out.append(Arc(p, output, sense, tuple(cases)))
+    return out
+
+
+# ---------------------------------------------------------------- kit conventions
+
+def corner_suffix(corner: str) -> str:
+    """'typ' -> 'typ_1p20V_25C' (the kit's Liberty naming)."""
+    c = sim.CORNERS[corner]
+    return f"{c.name}_{c.vdd:.2f}V_{int(round(c.temp))}C".replace(".", "p").replace("-", "m")
+
+
+def library_name(corner: str) -> str:
+    return f"zalabs_{corner_suffix(corner)}"
+
+
+_UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+def _unit(text: str, base: str) -> float:
+    m = re.fullmatch(rf"\s*([\d.]+)\s*([fpnumk]?){base}\s*", text, re.I)
+    if not m:
+        raise SetupError(f"cannot read Liberty unit {text!r} ({base})")
+    return float(m.group(1)) * _UNIT[m.group(2).lower() if m.group(2) != "M" else "m"]
+
+
+@dataclass
+class KitConventions:
+    corner: str
+    attrs: list[tuple[str, str]]  # simple header attributes as the kit writes them (quotes kept)
+    units: list[tuple[str, str]]  # complex unit attributes, e.g. capacitive_load_unit (1,pf)
+    op_cond: dict[str, str]
+    delay_template: str
+    power_template: str
+    slews: list[str]  # index text as the kit writes it
+    loads: list[str]
+    time: float  # seconds per time unit
+    cap: float  # farads per cap unit
+    voltage: float  # volts per voltage unit
+    leakage: float  # watts per leakage power unit
+
+    @property
+    def energy(self) -> float:  # joules per internal-power table unit (V^2 * C)
+        return self.voltage ** 2 * self.cap
+
+
+_HEADER_ATTRS = (
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+    "pulling_resistance_unit",
+    "input_threshold_pct_fall", "input_threshold_pct_rise",
+    "output_threshold_pct_fall", "output_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+    "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
+)
+
+
+@functools.cache
+def kit_conventions(corner: str) -> KitConventions:
+    lib = read_liberty(kit_path(STD_LIB.format(corner=corner_suffix(corner))))
+    attrs = []
+    for k in _HEADER_ATTRS:
+        if k not in lib.attrs:
+            raise SetupError(f"kit Liberty ({corner}) has no {k}")
+        attrs.append((k, f'"{lib.attrs[k]}"' if k in lib.quoted else lib.attrs[k]))
+    units = [(k, lib.complex[k]) for k in ("capacitive_load_unit",) if k in lib.complex]
+    ops = lib.groups_named("operating_conditions")
+    if not ops:
+        raise SetupError(f"kit Liberty ({corner}) has no operating_conditions")
+    c = sim.CORNERS[corner]
+    if (abs(float(lib.attrs["nom_voltage"]) - c.vdd) > 1e-9
+            or abs(float(lib.attrs["nom_temperature"]) - c.temp) > 1e-9):
+        raise SetupError(f"kit Liberty nominal PVT {lib.attrs['nom_voltage']} V "
+                         f"{lib.attrs['nom_temperature']} C differs from corner {corner}")
+
+    def template(kind: str) -> Group:
+        for g in lib.groups_named(kind):
+            if (g.attrs.get("variable_1") == "input_net_transition" if kind == "lu_table_template"
+                    else g.attrs.get("variable_1") == "input_transition_time") \
+                    and g.attrs.get("variable_2") == "total_output_net_capacitance":
+                return g
+        raise SetupError(f"kit Liberty has no slew x load {kind}")
+
+    dt, pt = template("lu_table_template"), template("power_lut_template")
+    slews = [s.strip() for s in dt.complex["index_1"][0].split(",")]
+    loads = [s.strip() for s in dt.complex["index_2"][0].split(",")]
+    if ([s.strip() for s in pt.complex["index_1"][0].split(",")] != slews
+            or [s.strip() for s in pt.complex["index_2"][0].split(",")] != loads):
+        raise SetupError("kit delay and power templates have different indices")
+    cap_unit = lib.complex["capacitive_load_unit"]
+    return KitConventions(
+        corner, attrs, units, dict(ops[0].attrs), dt.args[0], pt.args[0], slews, loads,
+        time=_unit(lib.attrs["time_unit"], "s"),
+        cap=float(cap_unit[0]) * _unit("1" + cap_unit[1], "f"),
+        voltage=_unit(lib.attrs["voltage_unit"], "V"),
+        leakage=_unit(lib.attrs["leakage_power_unit"], "W"))
+
+
+# ---------------------------------------------------------------- Liberty reader
+
+@dataclass
+class Group:
+    kind: str
+    args: list[str]
+    attrs: dict[str, str] = field(default_factory=dict)  # simple attributes
+    complex: dict[str, list[str]] = field(default_factory=dict)  # name (a, b, ...);
+    groups: list["Group"] = field(default_factory=list)
+    quoted: set[str] = field(default_factory=set)  # simple attributes written as "strings"
+
+    def groups_named(self, kind: str) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind]
+
+    def group(self, kind: str, arg: str | None = None) -> "Group | None":
+        return next((g for g in self.groups if g.kind == kind
+                     and (arg is None or (g.args and g.args[0] == arg))), None)
+
+
+_LIB_TOKEN = re.compile(r'"((?:[^"\\]|\\.)*)"|([(){}:;,])|([^\s(){}:;,"]+)')
+
+
+def parse_liberty(text: str) -> Group:
+    """A small Liberty reader: groups, simple and complex attributes (all values as text)."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
+    toks: list[tuple[str, str]] = []
+    for m in _LIB_TOKEN.finditer(text):
+        if m.group(1) is not None:
+            toks.append(("s", m.group(1)))
+        elif m.group(2):
+            toks.append(("p", m.group(2)))
+        else:
+            toks.append(("w", m.group(3)))
+    pos = 0
+
+    def body(g: Group) -> None:
+        nonlocal pos
+        while pos < len(toks):
+            kind, name = toks[pos]
+            if kind == "p" and name == "}":
+                pos += 1
+                return
+            pos += 1
+            nxt = toks[pos][1]
+            if nxt == ":":
+                pos += 1
+                val = []
+                while toks[pos][1] != ";" or toks[pos][0] == "s":
+                    if toks[pos][0] == "s":
+                        g.quoted.add(name)
+                    val.append(toks[pos][1])
+                    pos += 1
+                pos += 1
+                g.attrs[name] = " ".join(val)
+            elif nxt == "(":
+                pos += 1
+                args, cur = [], []
+                while not (toks[pos][0] == "p" and toks[pos][1] == ")"):
+                    k, v = toks[pos]
+                    if k == "p" and v == ",":
+                        args.append(" ".join(cur))
+                        cur = []
+                    else:
+                        cur.append(v)
+                    pos += 1
+                if cur:
+                    args.append(" ".join(cur))
+                pos += 1
+                if pos < len(toks) and toks[pos][1] == "{":
+                    pos += 1
+                    sub = Group(name, args)
+                    body(sub)
+                    g.groups.append(sub)
+                else:
+                    if pos < len(toks) and toks[pos][1] == ";":
+                        pos += 1
+                    g.complex[name] = args
+            elif nxt == ";":
+                pos += 1
+            else:
+                raise ValueError(f"Liberty syntax near {name!r} {nxt!r}")
+
+    root = Group("root", [])
+    body(root)
+    libs = root.groups_named("library")
+    if len(libs) != 1:
+        raise ValueError("not one library group")
+    return libs[0]
+
+
+@functools.lru_cache(maxsize=16)
+def _read_cached(path: str, mtime: float) -> Group:
+    return parse_liberty(Path(path).read_text())
+
+
+def read_liberty(path: Path) -> Group:
+    p = Path(path).resolve()
+    return _read_cached(str(p), p.stat().st_mtime)
+
+
+@dataclass
+class Table:
+    index_1: list[float]  # slews
+    index_2: list[float]  # loads
+    values: list[list[float]]
+
+    def at(self, x: float, y: float) -> float:
+        """Bilinear interpolation (linear extrapolation beyond the index), as STA tools do."""
+        def seg(idx, v):
+            i = max(0, min(len(idx) - 2, next((k for k in range(len(idx) - 1) if v <= idx[k + 1]),
+                                              len(idx) - 2)))
+            return i, (v - idx[i]) / (idx[i + 1] - idx[i])
+        i, fx = seg(self.index_1, x)
+        j, fy = seg(self.index_2, y)
+        v = self.values
+        return ((1 - fx) * (1 - fy) * v[i][j] + fx * (1 - fy) * v[i + 1][j]
+                + (1 - fx) * fy * v[i][j + 1] + fx * fy * v[i + 1][j + 1])
+
+
+def table(g: Group, lib: Group | None = None) -> Table:
+    def idx(name):
+        if name in g.complex:
+            return [float(x) for x in g.complex[name][0].split(",")]
+        tmpl = lib.group("lu_table_template", g.args[0]) or lib.group("power_lut_template", g.args[0])
+        return [float(x) for x in tmpl.complex[name][0].split(",")]
+    rows = [[float(x) for x in r.split(",")] for r in g.complex["values"]]
+    return Table(idx("index_1"), idx("index_2"), rows)
+
+
+def timing_group(lib: Group, cell: str, pin: str, output: str) -> Group:
+    c = lib.group("cell", cell)
+    if c is None:
+        raise KeyError(f"no cell {cell} in {lib.args}")
+    out = c.group("pin", output)
+    for t in out.groups_named("timing"):
+        if t.attrs.get("related_pin") == pin and "when" not in t.attrs:
+            return t
+    raise KeyError(f"no unconditional timing arc {pin}->{output} in {cell}")
+
+
+def power_group(lib: Group, cell: str, pin: str, output: str) -> Group:
+    out = lib.group("cell", cell).group("pin", output)
+    for t in out.groups_named("internal_power"):
+        if t.attrs.get("related_pin") == pin and "when" not in t.attrs:
+            return t
+    raise KeyError(f"no internal_power {pin}->{output} in {cell}")
+
+
+# ---------------------------------------------------------------- characterisation
+
+@dataclass
+class Point:
+    delay: float  # s
+    slew: float  # s
+    energy: float  # J, internal (load share removed)
+
+
+@dataclass
+class CellChar:
+    spec: CellSpec
+    function: str
+    area: float
+    corner: str
+    arcs: list[Arc]
+    # (pin, output_rise) -> [slew][load] Point (worse case of a non-unate arc)
+    tables: dict[tuple[str, bool], list[list[Point]]]
+    caps: dict[tuple[str, bool], list[float]]  # (pin, input_rise) -> F per point
+    leakage: list[tuple[dict[str, int], float]]  # state -> W
+
+
+def _internal_energy(r: sim.DelayResult, vdd: float) -> float:
+    # Supply energy averaged over the VDD and VSS sources, less the load's share (see module doc).
+    return vdd * (r.q_vdd + r.q_vss) / 2 - r.request.load * vdd * abs(r.out_swing) / 2
+
+
+def _requests(spec: CellSpec, arcs_: list[Arc], corner: str, slews: list[float],
+              loads: list[float]) -> list[tuple[Arc, Case, int, int, sim.DelayRequest]]:
+    out = []
+    for arc in arcs_:
+        for case in arc.cases:
+            for i, s in enumerate(slews):
+                for j, l in enumerate(loads):
+                    out.append((arc, case, i, j, sim.DelayRequest(
+                        arc.pin, arc.output, case.input_rise, dict(case.others), s, l, corner,
+                        out_rise=case.output_rise)))
+    return out
+
+
+def _collect(spec: CellSpec, function: str, area: float, corner: str, arcs_: list[Arc],
+             items, results, n_s: int, n_l: int, leak) -> CellChar:
+    vdd = sim.CORNERS[corner].vdd
+    tables: dict[tuple[str, bool], list[list[Point | None]]] = {}
+    caps: dict[tuple[str, bool], list[float]] = {}
+    for (arc, case, i, j, req), r in zip(items, results):
+        if not r.ok:
+            raise CharError(f"{spec.name} {corner} {arc.pin}{'^' if case.input_rise else 'v'} "
+                            f"slew {req.slew:.4g} load {req.load:.4g}: {r.error}")
+        if r.out_rise != case.output_rise:
+            raise CharError(f"{spec.name} {corner} {arc.pin}: output moved the wrong way "
+                            f"for function {function}")
+        p = Point(r.delay, r.out_slew, _internal_energy(r, vdd))
+        t = tables.setdefault((arc.pin, case.output_rise), [[None] * n_l for _ in range(n_s)])
+        old = t[i][j]
+        # non-unate: the worse of the two cases, each quantity on its own (pessimistic)
+        t[i][j] = p if old is None else Point(max(old.delay, p.delay), max(old.slew, p.slew),
+                                              max(old.energy, p.energy))
+        caps.setdefault((arc.pin, case.input_rise), []).append(
+            r.q_in_ramp / (vdd if case.input_rise else -vdd))
+    for key, c in caps.items():
+        if min(c) <= 0:
+            raise CharError(f"{spec.name} {corner} pin {key[0]}: input capacitance "
+                            f"{min(c):.3g} F is not positive")
+    return CellChar(spec, function, area, corner, arcs_, tables, caps, leak)
+
+
+def characterise(cells: list[tuple[Path, CellSpec, float, str]], corners: list[str],
+                 jobs: int | None = None, work_dir: Path | None = None,
+                 slews: list[float] | None = None, loads: list[float] | None = None,
+                 ) -> dict[tuple[str, str], CellChar]:
+    """Every arc x slew x load (the kit's index unless given, in seconds/farads) of every
+    cell at every corner, all decks in one process pool; plus leakage per input state.
+    Returns {(cell, corner): CellChar}."""
+    work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix="zalabs_char_"))
+    grids = {}
+    for c in corners:
+        k = kit_conventions(c)
+        grids[c] = (slews or [float(s) * k.time for s in k.slews],
+                    loads or [float(l) * k.cap for l in k.loads])
+    jobs_, plan = [], []
+    for spice, spec, area, function in cells:
+        if len(spec.outputs) != 1:
+            raise CharError(f"{spec.name}: one output expected, got {spec.outputs}")
+        arcs_ = arcs(function, spec.inputs, spec.outputs[0])
+        items = []
+        for c in corners:
+            items += _requests(spec, arcs_, c, *grids[c])
+        jobs_.append(sim.DelayJob(Path(spice), spec.name, [it[-1] for it in items],
+                                  spec.power[0], spec.power[1]))
+        plan.append((spice, spec, area, function, arcs_, items))
+    results = sim.measure_many(jobs_, jobs=jobs, work_dir=work / "delay", currents=True)
+
+    def leak(args):
+        spice, spec, c = args
+        states = [dict(zip(spec.inputs, v)) for v in product((0, 1), repeat=len(spec.inputs))]
+        w = sim.measure_leakage(spice, spec.name, spec.inputs, states, c, power=spec.power[0],
+                                ground=spec.power[1], work_dir=work / "leakage" / spec.name)
+        return list(zip(states, w))
+
+    todo = [(p[0], p[1], c) for p in plan for c in corners]
+    with ThreadPoolExecutor(max_workers=jobs or sim._cores()) as pool:
+        leaks = dict(zip([(t[1].name, t[2]) for t in todo], pool.map(leak, todo)))
+    out = {}
+    for (spice, spec, area, function, arcs_, items), res in zip(plan, results):
+        for c in corners:
+            sel = [(it, r) for it, r in zip(items, res) if it[-1].corner == c]
+            out[(spec.name, c)] = _collect(spec, function, area, c, arcs_, [s[0] for s in sel],
+                                           [s[1] for s in sel], len(grids[c][0]),
+                                           len(grids[c][1]), leaks[(spec.name, c)])
+    return out
+
+
+# ---------------------------------------------------------------- Liberty writer
+
+def _num(x: float, decimals: int) -> str:
+    s = f"{x:.{decimals}f}"
+    return s[1:] if re.fullmatch(r"-0\.?0*", s) else s  # no "-0.000"
+
+
+# Fixed decimals per quantity (kit units ns, pF, pJ, pW, um2): regenerating gives the same bytes.
+TIME_DEC, CAP_DEC, ENERGY_DEC, LEAK_DEC, AREA_DEC = 6, 7, 7, 4, 4
+
+
+def _when(state: dict[str, int]) -> str:
+    return "&".join(p if v else f"!{p}" for p, v in state.items())
+
+
+def _table_text(kind: str, template: str, k: KitConventions, rows: list[list[float]],
+                dec: int, ind: str) -> list[str]:
+    vals = [", ".join(_num(v, dec) for v in row) for row in rows]
+    out = [f"{ind}{kind} ({template}) {{",
+           f'{ind}  index_1 ("{", ".join(k.slews)}");',
+           f'{ind}  index_2 ("{", ".join(k.loads)}");',
+           f"{ind}  values ( \\"]
+    out += [f'{ind}    "{v}"' + (", \\" if n < len(vals) - 1 else " \\") for n, v in enumerate(vals)]
+    out += [f"{ind}  );", f"{ind}}}"]
+    return out
+
+
+def cell_text(ch: CellChar, k: KitConventions) -> list[str]:
+    spec = ch.spec
+    pwr, gnd = spec.power
+    out = spec.outputs[0]
+    leak_units = [(st, w / k.leakage) for st, w in ch.leakage]
+    L = [f"  cell ({spec.name}) {{",
+         f"    area : {_num(ch.area, AREA_DEC)};",
+         f"    cell_leakage_power : {_num(sum(w for _, w in leak_units) / len(leak_units), LEAK_DEC)};",
+         f"    pg_pin ({pwr}) {{", f"      pg_type : primary_power;", f"      voltage_name : {pwr};", "    }",
+         f"    pg_pin ({gnd}) {{", f"      pg_type : primary_ground;", f"      voltage_name : {gnd};", "    }"]
+    for st, w in leak_units:
+        L += ["    leakage_power () {", f"      value : {_num(w, LEAK_DEC)};",
+              f'      when : "{_when(st)}";', "    }"]
+    for p in spec.inputs:
+        cr, cf = ch.caps[(p, True)], ch.caps[(p, False)]
+        mr, mf = sum(cr) / len(cr) / k.cap, sum(cf) / len(cf) / k.cap
+        L += [f"    pin ({p}) {{",
+              "      direction : input;",
+              f"      related_power_pin : {pwr};",
+              f"      related_ground_pin : {gnd};",
+              f"      max_transition : {k.slews[-1]};",
+              f"      capacitance : {_num((mr + mf) / 2, CAP_DEC)};",
+              f"      rise_capacitance : {_num(mr, CAP_DEC)};",
+              f"      rise_capacitance_range ({_num(min(cr) / k.cap, CAP_DEC)}, {_num(max(cr) / k.cap, CAP_DEC)});",
+              f"      fall_capacitance : {_num(mf, CAP_DEC)};",
+              f"      fall_capacitance_range ({_num(min(cf) / k.cap, CAP_DEC)}, {_num(max(cf) / k.cap, CAP_DEC)});",
+              "    }"]
+    L += [f"    pin ({out}) {{",
+          "      direction : output;",
+          f'      function : "{ch.function}";',
+          f"      related_power_pin : {pwr};",
+          f"      related_ground_pin : {gnd};",
+          f"      min_capacitance : {k.loads[0]};",
+          f"      max_capacitance : {k.loads[-1]};"]
+    for arc in ch.arcs:
+        rise, fall = ch.tables[(arc.pin, True)], ch.tables[(arc.pin, False)]
+        ind = "        "
+        L += ["      timing () {", f'        related_pin : "{arc.pin}";',
+              f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+        L += _table_text("cell_rise", k.delay_template, k,
+                         [[p.delay / k.time for p in r] for r in rise], TIME_DEC, ind)
+        L += _table_text("rise_transition", k.delay_template, k,
+                         [[p.slew / k.time for p in r] for r in rise], TIME_DEC, ind)
+        L += _table_text("cell_fall", k.delay_template, k,
+                         [[p.delay / k.time for p in r] for r in fall], TIME_DEC, ind)
+        L += _table_text("fall_transition", k.delay_template, k,
+                         [[p.slew / k.time for p in r] for r in fall], TIME_DEC, ind)
+        L += ["      }"]
+    for arc in ch.arcs:
+        rise, fall = ch.tables[(arc.pin, True)], ch.tables[(arc.pin, False)]
+        ind = "        "
+        L += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+        L += _table_text("rise_power", k.power_template, k,
+                         [[p.energy / k.energy for p in r] for r in rise], ENERGY_DEC, ind)
+        L += _table_text("fall_power", k.power_template, k,
+                         [[p.energy / k.energy for p in r] for r in fall], ENERGY_DEC, ind)
+        L += ["      }"]
+    L += ["    }", "  }"]
+    return L
+
+
+def library_text(chars: list[CellChar], corner: str) -> str:
+    k = kit_conventions(corner)
+    name = library_name(corner)
+    c = sim.CORNERS[corner]
+    L = [f"library ({name}) {{",
+         '  comment : "zalabs standard cells: Magic C-only extraction, ngspice with the kit\'s PSP '
+         'models, conventions and index of the kit\'s Liberty for this corner";']
+    for key, val in k.attrs:
+        L.append(f"  {key} : {val};")
+    for key, args in k.units:
+        L.append(f"  {key} ({', '.join(args)});")
+    L += [f"  voltage_map ({chars[0].spec.power[0] if chars else 'VDD'}, {c.vdd:.2f});",
+          f"  voltage_map ({chars[0].spec.power[1] if chars else 'VSS'}, {0:.2f});",
+          f"  operating_conditions ({name}) {{"]
+    L += [f"    {key} : {val};" for key, val in k.op_cond.items()]
+    L += ["  }", f"  default_operating_conditions : {name};",
+          f"  lu_table_template ({k.delay_template}) {{",
+          "    variable_1 : input_net_transition;",
+          "    variable_2 : total_output_net_capacitance;",
+          f'    index_1 ("{", ".join(k.slews)}");',
+          f'    index_2 ("{", ".join(k.loads)}");',
+          "  }",
+          f"  power_lut_template ({k.power_template}) {{",
+          "    variable_1 : input_transition_time;",
+          "    variable_2 : total_output_net_capacitance;",
+          f'    index_1 ("{", ".join(k.slews)}");',
+          f'    index_2 ("{", ".join(k.loads)}");',
+          "  }"]
+    for ch in sorted(chars, key=lambda x: x.spec.name):
+        L += cell_text(ch, k)
+    L += ["}", ""]
+    return "\n".join(L)
+
+
+LIB_CORNERS = ("typ", "slow", "fast")
+
+
+def write_libraries(cells: list[tuple[Path, CellSpec, float, str]], out_dir: Path,
+                    jobs: int | None = None, *, corners: tuple[str, ...] = LIB_CORNERS,
+                    work_dir: Path | None = None) -> dict[str, Path]:
+    """Characterise the cells (extracted spice, spec, area um2, Liberty function) and write
+    out_dir/zalabs_<corner suffix>.lib per corner. Returns {corner: path}."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    chars = characterise(cells, list(corners), jobs, work_dir)
+    paths = {}
+    for c in corners:
+        p = out_dir / f"{library_name(c)}.lib"
+        p.write_text(library_text([chars[(spec.name, c)] for _, spec, _, _ in cells], c))
+        paths[c] = p
+    return paths
+
+
+# ---------------------------------------------------------------- re-simulation check
+
+@dataclass
+class ResimRow:
+    table: str  # cell_rise ...
+    library: float  # bilinear interpolation of the table, lib units
+    simulated: float  # lib units
+    error: float  # relative to the simulation
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.error) <= RESIM_LIMIT
+
+
+RESIM_LIMIT = 0.10
+
+
+@dataclass
+class ResimCheck:
+    cell: str
+    corner: str
+    pin: str
+    output: str
+    slew: float  # lib units (off the index)
+    load: float
+    limit: float
+    rows: list[ResimRow]
+
+    @property
+    def passed(self) -> bool:
+        return bool(self.rows) and all(r.passed for r in self.rows)
+
+    def __str__(self) -> str:
+        head = (f"{self.cell} {self.corner} {self.pin}->{self.output} at slew {self.slew:.5f} "
+                f"load {self.load:.5f}: {'PASS' if self.passed else 'FAIL'} (limit {self.limit:.0%})")
+        return "\n".join([head] + [f"  {r.table}: library {r.library:.5f} sim {r.simulated:.5f} "
+                                   f"({r.error:+.1%})" for r in self.rows])
+
+
+def resim_check(lib_path: Path, cell: str, extracted_spice: Path, corner: str, *,
+                pin: str | None = None, work_dir: Path | None = None) -> ResimCheck:
+    """Re-simulate one arc (the first input's, unless `pin`) at an off-grid slew and load
+    (geometric means of the 4th/5th slew and 3rd/4th load index values) and compare the four
+    tables of that arc, interpolated, with the simulation: each within 10 %."""
+    lib = read_liberty(lib_path)
+    g = lib.group("cell", cell)
+    if g is None:
+        raise KeyError(f"no cell {cell} in {lib_path}")
+    pins = [p for p in g.groups_named("pin")]
+    inputs = [p.args[0] for p in pins if p.attrs.get("direction") == "input"]
+    outp = next(p for p in pins if p.attrs.get("direction") == "output")
+    function = outp.attrs["function"]
+    arc = next(a for a in arcs(function, inputs, outp.args[0]) if pin is None or a.pin == pin)
+    tg = timing_group(lib, cell, arc.pin, arc.output)
+    tabs = {n: table(tg.group(n), lib) for n in ("cell_rise", "cell_fall", "rise_transition",
+                                                   "fall_transition")}
+    idx1, idx2 = tabs["cell_rise"].index_1, tabs["cell_rise"].index_2
+    s_lib = math.sqrt(idx1[3] * idx1[4])
+    l_lib = math.sqrt(idx2[2] * idx2[3])
+    k = _lib_units(lib)
+    reqs = [sim.DelayRequest(arc.pin, arc.output, c.input_rise, dict(c.others), s_lib * k[0],
+                             l_lib * k[1], corner, out_rise=c.output_rise) for c in arc.cases]
+    power = next((p.args[0] for p in g.groups_named("pg_pin")
+                  if p.attrs.get("pg_type") == "primary_power"), "VDD")
+    ground = next((p.args[0] for p in g.groups_named("pg_pin")
+                   if p.attrs.get("pg_type") == "primary_ground"), "VSS")
+    res = sim.measure_delays(extracted_spice, cell, reqs, power=power, ground=ground,
+                             work_dir=work_dir)
+    got: dict[str, float] = {}
+    for c, r in zip(arc.cases, res):
+        if not r.ok:
+            raise CharError(f"resim {cell} {arc.pin}: {r.error}")
+        e = "rise" if c.output_rise else "fall"
+        got[f"cell_{e}"] = max(got.get(f"cell_{e}", 0.0), r.delay / k[0])
+        got[f"{e}_transition"] = max(got.get(f"{e}_transition", 0.0), r.out_slew / k[0])
+    rows = []
+    for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        libv = tabs[n].at(s_lib, l_lib)
+        rows.append(ResimRow(n, libv, got[n], (libv - got[n]) / got[n]))
+    return ResimCheck(cell, corner, arc.pin, arc.output, s_lib, l_lib, RESIM_LIMIT, rows)
+
+
+def _lib_units(lib: Group) -> tuple[float, float, float, float]:
+    """(s per time unit, F per cap unit, V per voltage unit, W per leakage unit) of a library."""
+    cu = lib.complex["capacitive_load_unit"]
+    return (_unit(lib.attrs["time_unit"], "s"), float(cu[0]) * _unit("1" + cu[1], "f"),
+            _unit(lib.attrs["voltage_unit"], "V"), _unit(lib.attrs["leakage_power_unit"], "W"))
+
+
+# ---------------------------------------------------------------- kit comparison
+
+def kit_cell_gds(cell: str, dest: Path) -> Path:
+    """One kit cell copied out of the kit GDS into a scratch GDS (the kit file is only read)."""
+    import klayout.db as kdb
+    from .tech import STD_GDS
+    src = kdb.Layout()
+    src.read(str(kit_path(STD_GDS)))
+    if src.cell(cell) is None:
+        raise SetupError(f"kit GDS has no cell {cell}")
+    out = kdb.Layout()
+    out.dbu = src.dbu
+    out.create_cell(cell).copy_tree(src.cell(cell))
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    out.write(str(dest))
+    return dest
+
+
+def kit_cell_spec(cell: str, corner: str = "typ") -> tuple[CellSpec, str, float]:
+    """(spec, function, area) of a kit cell from the kit's Liberty (pins in Liberty order)."""
+    lib = read_liberty(kit_path(STD_LIB.format(corner=corner_suffix(corner))))
+    g = lib.group("cell", cell)
+    if g is None:
+        raise SetupError(f"kit Liberty has no cell {cell}")
+    pins = g.groups_named("pin")
+    ins = [p.args[0] for p in pins if p.attrs.get("direction") == "input"]
+    outs = [p for p in pins if p.attrs.get("direction") == "output"]
+    if len(outs) != 1:
+        raise CharError(f"{cell}: one output expected")
+    return (CellSpec(cell, ins, [outs[0].args[0]], cell), outs[0].attrs["function"],
+            float(g.attrs["area"]))
+
+
+@dataclass
+class Figures:
+    """One cell's comparison numbers (ns, fF, pW, fJ); delays/slews are the worst arc."""
+    area: float
+    cin: float
+    leakage: float
+    delay: dict[tuple[str, bool], float]  # (load label, output rise) -> ns
+    slew: dict[tuple[str, bool], float]
+    energy: dict[str, float]  # load label -> fJ, mean of rise and fall over the arcs
+
+
+def _harness_figures(spice: Path, spec: CellSpec, function: str, area: float,
+                     slew: float, loads: dict[str, float], work: Path, jobs) -> Figures:
+    arcs_ = arcs(function, spec.inputs, spec.outputs[0])
+    items = []
+    for label, load in loads.items():
+        for arc in arcs_:
+            for case in arc.cases:
+                items.append((label, case, sim.DelayRequest(
+                    arc.pin, arc.output, case.input_rise, dict(case.others), slew, load, "typ",
+                    out_rise=case.output_rise)))
+    res = sim.measure_delays(spice, spec.name, [i[-1] for i in items], power=spec.power[0],
+                             ground=spec.power[1], jobs=jobs, work_dir=work / "delay",
+                             currents=True)
+    vdd = sim.CORNERS["typ"].vdd
+    delay: dict = {}
+    slw: dict = {}
+    en: dict[str, list[float]] = {}
+    cins = []
+    for (label, case, req), r in zip(items, res):
+        if not r.ok:
+            raise CharError(f"{spec.name}: {r.error}")
+        key = (label, case.output_rise)
+        delay[key] = max(delay.get(key, 0.0), r.delay * 1e9)
+        slw[key] = max(slw.get(key, 0.0), r.out_slew * 1e9)
+        en.setdefault(label, []).append(_internal_energy(r, vdd) * 1e15)
+        cins.append(r.q_in_ramp / (vdd if case.input_rise else -vdd) * 1e15)
+    states = [dict(zip(spec.inputs, v)) for v in product((0, 1), repeat=len(spec.inputs))]
+    leak = sim.measure_leakage(spice, spec.name, spec.inputs, states, "typ",
+                               power=spec.power[0], ground=spec.power[1], work_dir=work / "leak")
+    return Figures(area, sum(cins) / len(cins), sum(leak) / len(leak) * 1e12, delay, slw,
+                   {k: sum(v) / len(v) for k, v in en.items()})
+
+
+def _liberty_figures(lib_path: Path, cell: str, slew_ns: float, loads: dict[str, float]) -> Figures:
+    lib = read_liberty(lib_path)
+    t, c, v, w = _lib_units(lib)
+    g = lib.group("cell", cell)
+    pins = g.groups_named("pin")
+    ins = [p for p in pins if p.attrs.get("direction") == "input"]
+    out = next(p for p in pins if p.attrs.get("direction") == "output")
+    s = slew_ns * 1e-9 / t
+    delay, slw, en = {}, {}, {}
+    for label, load in loads.items():
+        l_ = load / c
+        es = []
+        for tg in out.groups_named("timing"):
+            if "when" in tg.attrs:
+                continue
+            for rise in (True, False):
+                e = "rise" if rise else "fall"
+                delay[(label, rise)] = max(delay.get((label, rise), 0.0),
+                                           table(tg.group(f"cell_{e}"), lib).at(s, l_) * t * 1e9)
+                slw[(label, rise)] = max(slw.get((label, rise), 0.0),
+                                         table(tg.group(f"{e}_transition"), lib).at(s, l_) * t * 1e9)
+        for pg in out.groups_named("internal_power"):
+            if "when" in pg.attrs:
+                continue
+            es += [table(pg.group(f"{e}_power"), lib).at(s, l_) * v * v * c * 1e15
+                   for e in ("rise", "fall")]
+        en[label] = sum(es) / len(es)
+    cin = sum(float(p.attrs["capacitance"]) for p in ins) / len(ins) * c * 1e15
+    return Figures(float(g.attrs["area"]), cin, float(g.attrs["cell_leakage_power"]) * w * 1e12,
+                   delay, slw, en)
+
+
+def kit_compare(cells: list[tuple[Path, CellSpec, float, str]], our_typ_lib: Path, out_md: Path,
+                work_dir: Path, jobs: int | None = None) -> str:
+    """docs/reports/kit_compare.md: each of our cells beside its kit nearest cell, the kit
+    cell both from the kit's Liberty and from our harness on the kit cell extracted from the
+    kit GDS (so harness and cell differences can be told apart). Typical corner, input slew
+    0.0966 ns (a kit index value), loads FO4 (4x our cell's mean input cap from our typ
+    Liberty) and 23.4 fF (a kit index value)."""
+    from .extract import extract
+    work = Path(work_dir)
+    k = kit_conventions("typ")
+    slew_lib = k.slews[1]
+    slew = float(slew_lib) * k.time
+    ours = read_liberty(our_typ_lib)
+    kit_lib = kit_path(STD_LIB.format(corner=corner_suffix("typ")))
+    load_lbl = f"{float(k.loads[1]) * k.cap * 1e15:g} fF"
+    rows = []
+    for spice, spec, area, function in cells:
+        g = ours.group("cell", spec.name)
+        if g is None:
+            raise CharError(f"{spec.name} is not in {our_typ_lib}")
+        u = _lib_units(ours)
+        cin = [float(p.attrs["capacitance"]) * u[1] for p in g.groups_named("pin")
+               if p.attrs.get("direction") == "input"]
+        fo4 = 4 * sum(cin) / len(cin)
+        loads = {"FO4": fo4, load_lbl: float(k.loads[1]) * k.cap}
+        kspec, kfunc, karea = kit_cell_spec(spec.kit_nearest)
+        kgds = kit_cell_gds(spec.kit_nearest, work / "kit" / f"{spec.kit_nearest}.gds")
+        kspice = extract(kgds, spec.kit_nearest, work / "kit" / spec.kit_nearest)
+        mine = _harness_figures(spice, spec, function, area, slew, loads, work / spec.name, jobs)
+        kh = _harness_figures(kspice, kspec, kfunc, karea, slew, loads,
+                              work / "kit" / f"{spec.kit_nearest}_run", jobs)
+        kl = _liberty_figures(kit_lib, spec.kit_nearest, float(slew_lib), loads)
+        rows.append((spec, fo4, mine, kh, kl))
+
+    def line(name, a, b, c, dec):
+        r1 = f"{a / b:.2f}" if b else "-"
+        r2 = f"{b / c:.2f}" if c else "-"
+        return f"| {name} | {a:.{dec}f} | {b:.{dec}f} | {c:.{dec}f} | {r1} | {r2} |"
+
+    md = ["# Our cells beside the kit's nearest cells",
+          "",
+          "Generated by `zalabs.liberty.kit_compare` (typical corner, "
+          f"{sim.CORNERS['typ'].vdd:.2f} V, {sim.CORNERS['typ'].temp:g} C). Every number is measured:",
+          "",
+          "- **ours**: our harness (Magic C-only extraction, ngspice, `zalabs.sim`) on our cell;",
+          "- **kit, harness**: the same harness on the kit cell, extracted from a scratch copy of the kit GDS;",
+          "- **kit, Liberty**: the kit's own Liberty, bilinear interpolation.",
+          "",
+          "ours / kit-harness is the cell difference; kit-harness / kit-Liberty is the harness "
+          "difference (the kit's own schematic sits a few % off its tables).",
+          f"Input slew {slew_lib} ns (20-80 %). Delays and output slews are the worst arc; "
+          "input capacitance is the mean over inputs and edges; leakage the mean over input states; "
+          "switching energy the internal energy per output transition (load's CV^2/2 share removed), "
+          "mean over arcs and edges.",
+          ""]
+    for spec, fo4, mine, kh, kl in rows:
+        md += [f"## {spec.name} vs {spec.kit_nearest}", "",
+               f"FO4 load = 4 x {fo4 / 4 * 1e15:.3f} fF = {fo4 * 1e15:.3f} fF.", "",
+               "| quantity | ours | kit, harness | kit, Liberty | ours / kit-h | kit-h / kit-L |",
+               "|---|---:|---:|---:|---:|---:|",
+               line("area (um2)", mine.area, kh.area, kl.area, 4),
+               line("input cap (fF)", mine.cin, kh.cin, kl.cin, 3)]
+        for label in ("FO4", load_lbl):
+            for rise in (True, False):
+                e = "rise" if rise else "fall"
+                md.append(line(f"delay {e} @ {label} (ps)", mine.delay[(label, rise)] * 1e3,
+                               kh.delay[(label, rise)] * 1e3, kl.delay[(label, rise)] * 1e3, 1))
+            for rise in (True, False):
+                e = "rise" if rise else "fall"
+                md.append(line(f"output slew {e} @ {label} (ps)", mine.slew[(label, rise)] * 1e3,
+                               kh.slew[(label, rise)] * 1e3, kl.slew[(label, rise)] * 1e3, 1))
+            md.append(line(f"switching energy @ {label} (fJ)", mine.energy[label],
+                           kh.energy[label], kl.energy[label], 3))
+        md += [line("leakage (pW)", mine.leakage, kh.leakage, kl.leakage, 1), ""]
+    text = "\n".join(md)
+    out_md = Path(out_md)
+    out_md.parent.mkdir(parents=True, exist_ok=True)
+    out_md.write_text(text)
+    return text
