@@ -51,6 +51,7 @@ class Row:
     gates: list[float]
     y0: float  # Activ bottom
     y1: float  # Activ top (of the widest device)
+    strips: dict[int, db.Box] = field(default_factory=dict)  # column -> its contacts' Metal1
 
 
 class CellLayout:
@@ -111,6 +112,8 @@ class CellLayout:
         r = Row(kind, col_x, gate_x, y0, y1)
         self.rows[kind] = r
         self._dedupe_contacts(r, gates)
+        self._trim_steps(r, gates)
+        self._find_strips(r)
         return r
 
     def _contact_offset(self, gds: Path) -> float:
@@ -161,13 +164,62 @@ class CellLayout:
             mkeep = db.Region(box(cx - 0.2, yc - w / 2 - 0.1, cx + 0.2, yc + w / 2 + 0.1))
             self.add("Metal1", (met & col & mkeep))
 
+    def _trim_steps(self, r: Row, gates: list) -> None:
+        # Where two neighbours differ in width, the wider one's Activ overhangs the step next to
+        # the narrower gate: cut it back to Act_c from its own gate so that the narrower gate's
+        # poly end keeps Gat_d to it.
+        hw = rule("Gat_a") / 2
+        for i in range(len(gates) - 1):
+            (wa, wb), (ga, gb) = (gates[i][1], gates[i + 1][1]), (r.gates[i], r.gates[i + 1])
+            if abs(wa - wb) < 1e-6:
+                continue
+            narrow, wide = (ga, gb) if wa < wb else (gb, ga)
+            wn = min(wa, wb)
+            edge = wide - hw - rule("Act_c") if wide > narrow else wide + hw + rule("Act_c")
+            x0, x1 = sorted((narrow, edge))
+            if r.kind == "n":
+                y0, y1 = self.t.nmos_bottom + wn, r.y1 + 0.1
+            else:
+                y0, y1 = r.y0 - 0.1, self.t.pmos_top - wn
+            self.regions["Activ"] -= db.Region(box(x0, y0, x1, y1))
+
+    def _find_strips(self, r: Row) -> None:
+        # Read once, right after placement: once wired, a column's Metal1 is part of its net.
+        m1 = self.regions.get("Metal1", db.Region()).merged()
+        for i, cx in enumerate(r.columns):
+            hits = m1 & db.Region(box(cx - 0.01, r.y0, cx + 0.01, r.y1))
+            if not hits.is_empty():
+                r.strips[i] = m1.interacting(hits).bbox()
+
     def strip(self, kind: str, col: int) -> db.Box:
         """The Metal1 strip over a diffusion column's contacts."""
+        try:
+            return self.rows[kind].strips[col]
+        except KeyError:
+            raise ValueError(f"{self.name}: column {col} of the {kind} row has no contacts") from None
+
+    def trim(self, kind: str, col: int, y_cut: float) -> None:
+        """Drop a column's contacts on the far side of y_cut from its rail (below it for a PMOS
+        column, above for NMOS) so a Metal1 bus can pass there; its strip shrinks to match."""
         r = self.rows[kind]
         cx = r.columns[col]
-        hits = self.regions["Metal1"] & db.Region(box(cx - 0.01, r.y0, cx + 0.01, r.y1))
-        strip = (self.regions["Metal1"].interacting(hits)).bbox()
-        return strip
+        colbox = db.Region(box(cx - 0.2, r.y0 - 0.2, cx + 0.2, r.y1 + 0.2))
+        cont = self.regions["Cont"] & colbox
+        gone = db.Region()
+        for c in cont.each():
+            cy = c.bbox().center().y * 0.001
+            if (kind == "p" and cy < y_cut) or (kind == "n" and cy > y_cut):
+                gone.insert(c)
+        kept = cont - gone
+        if kept.is_empty():
+            raise ValueError(f"{self.name}: trimming column {col} of {kind} removes all its contacts")
+        self.regions["Cont"] -= gone
+        m1 = self.regions["Metal1"] & colbox
+        kb = kept.bbox()
+        ec = dbu(rule("M1_c1"))
+        keep = db.Region(db.Box(kb.left - dbu(0.2), kb.bottom - ec, kb.right + dbu(0.2), kb.top + ec))
+        self.regions["Metal1"] = (self.regions["Metal1"] - colbox) + (m1 & keep)
+        r.strips[col] = (m1 & keep).bbox()
 
     # -- step 2: gates -----------------------------------------------------
     def gate_link(self, gx: float) -> None:
@@ -187,6 +239,19 @@ class CellLayout:
         self.m1(xc - hc, yc - hc - ec, xc + hc, yc + hc + ec)
         if m1_box:
             self.m1(*m1_box)
+
+    def input_pad(self, gx: float, track: float, yc: float, net: str) -> db.Box:
+        """Gate contact for input `net` on Metal2 track `track` at height yc: a Metal1 pin just big
+        enough for a Via1 (V1_a with V1_c1 endcaps across) and M1_d, its contact as close to the
+        gate line as the pad allows; returns the pad box."""
+        half_w = rule("V1_a") / 2 + rule("V1_c1")
+        half_h = max(rule("Cnt_a") / 2 + rule("M1_c1"), rule("M1_d") / (2 * half_w) / 2 + 0.005)
+        half_h = round(half_h + 0.0049, 2)
+        slack = half_w - rule("Cnt_a") / 2
+        xc = min(max(gx, track - slack), track + slack)
+        self.gate_pad(gx, round(xc, 3), yc)
+        self.pin(net, track - half_w, yc - half_h, track + half_w, yc + half_h)
+        return box(track - half_w, yc - half_h, track + half_w, yc + half_h)
 
     # -- step 3: pins --------------------------------------------------------
     def pin(self, net: str, x0: float, y0: float, x1: float, y1: float) -> None:

@@ -462,7 +462,7 @@ def _t_stop(r: DelayRequest, factor: float) -> float:
 
 def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
                 reqs: list[DelayRequest], corner: Corner, data: Path, t_stop: float,
-                currents: bool = False, maxstep: float = MAXSTEP) -> str:
+                currents: bool = False) -> str:
     lines = _deck_head(subckt, corner, f"delay {cell} {corner.name}")
     v = corner.vdd
     outs, stops = [], []
@@ -494,7 +494,7 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
             outs += [f"i(v{i}_sw{k})" for k in range(1 + len(r.also))]
             outs += [f"i(v{i}_vdd)", f"i(v{i}_vss)"]
     lines += [
-        f".options maxstep={maxstep:g}",
+        f".options maxstep={MAXSTEP:g}",
         ".control",
         "set wr_singlescale",
     ]
@@ -503,7 +503,7 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
         ramps = max(r.slew / 0.6 for r in reqs)
         lines.append(f"stop when time > {T_START + ramps:.6g} " + " ".join(stops))
     lines += [
-        f"tran {maxstep:g} {t_stop:.6g}",  # ngspice also caps the step at tstep
+        f"tran {MAXSTEP:g} {t_stop:.6g}",  # ngspice also caps the step at tstep
         f"wrdata {data.name} " + " ".join(outs),
         "quit",
         ".endc",
@@ -564,16 +564,12 @@ def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float],
 
 def _run_delay_batch(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
                      reqs: list[DelayRequest], corner: Corner, run_dir: Path,
-                     tag: str, factor: float, currents: bool = False,
-                     ramp_steps: int | None = None) -> list[DelayResult | None]:
+                     tag: str, factor: float, currents: bool = False) -> list[DelayResult | None]:
     deck, data = run_dir / f"delay_{tag}.cir", run_dir / f"delay_{tag}.data"
     data.unlink(missing_ok=True)
     t_stop = max(_t_stop(r, factor) for r in reqs)
-    step = MAXSTEP
-    if ramp_steps:
-        step = max(MAXSTEP, min(r.slew / 0.6 for r in reqs) / ramp_steps)
     deck.write_text(_delay_deck(subckt, cell, ports, supplies, reqs, corner, data, t_stop,
-                                currents, step))
+                                currents))
     cols = _finish_ngspice(_launch_ngspice(deck), deck, data)
     out, c = [], 1
     for r in reqs:
@@ -613,14 +609,12 @@ def _check_requests(job: DelayJob, ports: list[str]) -> None:
 
 def measure_many(jobs_: list[DelayJob], *, jobs: int | None = None, work_dir: Path | None = None,
                  batch: int = BATCH, max_factor: float = 64.0,
-                 currents: bool = False, ramp_steps: int | None = None) -> list[list[DelayResult]]:
+                 currents: bool = False) -> list[list[DelayResult]]:
     """measure_delays for several cells at once: every deck of every cell in one process pool,
     so the cores stay busy to the end. Results per job, in request order.
 
     Decks never mix cells or corners, and batches depend only on the job's own requests,
     so a cell's numbers do not change with the other cells measured beside it.
-    ramp_steps: cap the time step at the deck's shortest input ramp / ramp_steps instead of
-    MAXSTEP (never below MAXSTEP); the simulator still shortens steps where waveforms bend.
     """
     tool("ngspice")
     work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix="zalabs_delay_"))
@@ -659,7 +653,7 @@ def measure_many(jobs_: list[DelayJob], *, jobs: int | None = None, work_dir: Pa
             supplies = {job.power: "vdd", job.ground: "0"}
             return task, _run_delay_batch(dut, job.cell, ports_of[j], supplies,
                                           [job.requests[i] for i in idxs], _corner(cname), rd,
-                                          tag, factor, currents, ramp_steps)
+                                          tag, factor, currents)
 
         with ThreadPoolExecutor(max_workers=n_jobs) as pool:
             # the tag numbers decks within one run folder (one cell, one corner)

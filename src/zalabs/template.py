@@ -13,7 +13,10 @@ from . import kitlef
 from .tech import rule
 
 
-WN_MAX = 1.01  # um, widest single-finger NMOS a cell of ours draws (wider: more fingers)
+# um, widest single-finger NMOS: its Activ top stays NW_d below an NWell edge at 1.75 um,
+# where the kit's cells start their NWell (measured from sg13g2_stdcell.gds), so our NMOS
+# keeps NW_d to a kit neighbour's NWell when abutted.
+WN_MAX = 0.96
 
 
 @dataclass(frozen=True)

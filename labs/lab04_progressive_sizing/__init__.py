@@ -1,0 +1,1 @@
+"""Lab 4: NAND4 progressive sizing checked against an Elmore estimate."""

@@ -1,0 +1,1 @@
+"""Lab 5: input reordering (critical input nearest the output)."""

@@ -1,0 +1,10 @@
+* za_nand3_crail_1: Y = !(A & B & C) with the critical input A on the NMOS next to VSS.
+* Series stack from Y: C, B, A (A at VSS). Written by hand, not from the layout.
+.SUBCKT za_nand3_crail_1 A B C Y VDD VSS
+MN0 Y C n1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 n1 B n2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN2 n2 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP1 Y B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MP2 Y C VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS
