@@ -52,6 +52,7 @@ class Row:
     y0: float  # Activ bottom
     y1: float  # Activ top (of the widest device)
     strips: dict[int, db.Box] = field(default_factory=dict)  # column -> its contacts' Metal1
+    devices: list[tuple[float, float, float]] = field(default_factory=list)  # (gate x, centre y, W)
 
 
 class CellLayout:
@@ -80,39 +81,44 @@ class CellLayout:
 
     # -- step 1: transistors ---------------------------------------------
     def row(self, kind: str, x0: float, items: list, open_nets: set[str] = frozenset(),
-            bare: set[str] = frozenset()) -> Row:
+            bare: set[str] = frozenset(), align: str = "rail", gaps: dict[int, float] | None = None) -> Row:
         """Place a diffusion row of nf=1 devices sharing diffusion.
 
         items alternate column nets and (gate net, width) tuples, e.g.
         ["VSS", ("A", 0.74), "n1", ("B", 0.74), "Y"]. Columns whose net is in
-        open_nets carry no contact, so the gates close up to the poly pitch.
+        open_nets carry no contact, so the gates close up to the poly pitch; columns in bare
+        lose their contacts but keep the contacted pitch (room for Metal1 over them).
+        align "rail" lines devices up on the rail side of the row (NMOS bottoms, PMOS tops),
+        "far" on the other side. gaps {column index: um} widens a column (its contacts stay
+        with the left-hand device).
         """
         gates = items[1::2]
         nets = items[0::2]
+        gaps = gaps or {}
         devs = {magicgen.Device(kind, w) for _, w in gates}
         paths = magicgen.generate(devs, self.device_dir)
         half_c = self._contact_offset(paths[next(iter(devs))])
         x, gate_x, col_x = x0, [], [x0]
         for i, (net, _) in enumerate(gates):
-            step = half_c if nets[i] not in open_nets else self._open_pitch() / 2
-            x += step
+            x += (half_c if nets[i] not in open_nets else self._open_pitch() / 2) + gaps.get(i, 0.0)
             gate_x.append(round(x, 3))
-            step = half_c if nets[i + 1] not in open_nets else self._open_pitch() / 2
-            x += step
+            x += half_c if nets[i + 1] not in open_nets else self._open_pitch() / 2
             col_x.append(round(x, 3))
         wmax = max(w for _, w in gates)
         t = self.t
+        y0, y1 = (t.nmos_bottom, t.nmos_bottom + wmax) if kind == "n" else (t.pmos_top - wmax, t.pmos_top)
+        low_side = (kind == "n") == (align == "rail")  # devices share the row's bottom edge
         for i, (g, w) in enumerate(gates):
             self.placed.append((kind, g, frozenset((nets[i], nets[i + 1])), round(w, 3)))
+        r = Row(kind, col_x, gate_x, y0, y1)
         for gx, (g, w) in zip(gate_x, gates):
-            yc = t.nmos_bottom + w / 2 if kind == "n" else t.pmos_top - w / 2
+            yc = y0 + w / 2 if low_side else y1 - w / 2
+            r.devices.append((gx, yc, w))
             self._place_device(paths[magicgen.Device(kind, w)], gx, yc, kind, g,
                                [col_x[i] for i, n in enumerate(nets) if n in open_nets or n in bare])
-        y0, y1 = (t.nmos_bottom, t.nmos_bottom + wmax) if kind == "n" else (t.pmos_top - wmax, t.pmos_top)
-        r = Row(kind, col_x, gate_x, y0, y1)
         self.rows[kind] = r
-        self._dedupe_contacts(r, gates)
-        self._trim_steps(r, gates)
+        self._dedupe_contacts(r, half_c)
+        self._trim_steps(r)
         self._find_strips(r)
         return r
 
@@ -146,42 +152,36 @@ class CellLayout:
             else:
                 self.add(name, reg)
 
-    def _dedupe_contacts(self, r: Row, gates: list) -> None:
-        # A column shared by two devices of different widths keeps the contacts and
-        # Metal1 strip of the narrower one (its Cont lie inside both Activ).
+    def _dedupe_contacts(self, r: Row, half_c: float) -> None:
+        # A column shared by two devices keeps the contacts and Metal1 strip of one of them: the
+        # narrower (its Cont lie inside both Activ), the left one at equal widths.
         cont = self.regions.pop(f"_Cont_{r.kind}", db.Region())
         met = self.regions.pop(f"_Metal1_{r.kind}", db.Region())
-        widths = [w for _, w in gates]
+        n = len(r.devices)
         for i, cx in enumerate(r.columns):
-            adj = [widths[j] for j in (i - 1, i) if 0 <= j < len(widths)]
-            col = db.Region(box(cx - 0.2, -10, cx + 0.2, 10))
-            narrow = min(adj)
-            gi = widths.index(narrow) if len(adj) == 1 else (i - 1 if widths[i - 1] <= widths[i] else i)
-            w = widths[gi]
-            yc = self.t.nmos_bottom + w / 2 if r.kind == "n" else self.t.pmos_top - w / 2
-            keep = db.Region(box(cx - 0.2, yc - w / 2, cx + 0.2, yc + w / 2))
-            self.add("Cont", (cont & col & keep))
-            mkeep = db.Region(box(cx - 0.2, yc - w / 2 - 0.1, cx + 0.2, yc + w / 2 + 0.1))
-            self.add("Metal1", (met & col & mkeep))
+            adj = [j for j in (i - 1, i) if 0 <= j < n]
+            gi = min(adj, key=lambda j: (r.devices[j][2], j))
+            gx, yc, w = r.devices[gi]
+            sx = gx + half_c if gi == i - 1 else gx - half_c  # that device's contacts on this column
+            keep = db.Region(box(sx - 0.1, yc - w / 2, sx + 0.1, yc + w / 2))
+            self.add("Cont", cont & keep)
+            mkeep = db.Region(box(sx - 0.15, yc - w / 2 - 0.1, sx + 0.15, yc + w / 2 + 0.1))
+            self.add("Metal1", met & mkeep)
 
-    def _trim_steps(self, r: Row, gates: list) -> None:
+    def _trim_steps(self, r: Row) -> None:
         # Where two neighbours differ in width, the wider one's Activ overhangs the step next to
         # the narrower gate: cut it back to Act_c from its own gate so that the narrower gate's
         # poly end keeps Gat_d to it.
         hw = rule("Gat_a") / 2
-        for i in range(len(gates) - 1):
-            (wa, wb), (ga, gb) = (gates[i][1], gates[i + 1][1]), (r.gates[i], r.gates[i + 1])
+        for (ga, ya, wa), (gb, yb, wb) in zip(r.devices, r.devices[1:]):
             if abs(wa - wb) < 1e-6:
                 continue
-            narrow, wide = (ga, gb) if wa < wb else (gb, ga)
-            wn = min(wa, wb)
-            edge = wide - hw - rule("Act_c") if wide > narrow else wide + hw + rule("Act_c")
-            x0, x1 = sorted((narrow, edge))
-            if r.kind == "n":
-                y0, y1 = self.t.nmos_bottom + wn, r.y1 + 0.1
-            else:
-                y0, y1 = r.y0 - 0.1, self.t.pmos_top - wn
-            self.regions["Activ"] -= db.Region(box(x0, y0, x1, y1))
+            (gn, yn, wn), (gw, yw, ww) = ((ga, ya, wa), (gb, yb, wb)) if wa < wb else ((gb, yb, wb), (ga, ya, wa))
+            edge = gw - hw - rule("Act_c") if gw > gn else gw + hw + rule("Act_c")
+            x0, x1 = sorted((gn, edge))
+            for y0, y1 in ((yw - ww / 2 - 0.1, yn - wn / 2), (yn + wn / 2, yw + ww / 2 + 0.1)):
+                if y1 > y0 + 1e-6:
+                    self.regions["Activ"] -= db.Region(box(x0, y0, x1, y1))
 
     def _find_strips(self, r: Row) -> None:
         # Read once, right after placement: once wired, a column's Metal1 is part of its net.

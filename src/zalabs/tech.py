@@ -52,6 +52,8 @@ def kit_python() -> str:
 # Kit files we read (paths inside $PDK_ROOT/ihp-sg13g2).
 LYP = "libs.tech/klayout/tech/sg13g2.lyp"
 RULES_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+# The kit's PCell tech JSON: holds a few rule values the DRC JSON leaves to the deck (Mn_c1).
+PCELL_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 RUN_LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
@@ -86,7 +88,9 @@ def layer(name: str) -> tuple[int, int]:
 
 @functools.cache
 def _rules() -> dict[str, float]:
-    return json.loads(kit_path(RULES_JSON).read_text())["drc_rules"]
+    rules = json.loads(kit_path(RULES_JSON).read_text())["drc_rules"]
+    pcell = json.loads(kit_path(PCELL_JSON).read_text()).get("techParams", {})
+    return {**pcell, **rules}  # the DRC deck's values win where both name a rule
 
 
 def rule(rule_id: str) -> float:
@@ -94,7 +98,7 @@ def rule(rule_id: str) -> float:
     try:
         return float(_rules()[rule_id])
     except KeyError:
-        raise SetupError(f"rule {rule_id} not in the kit's {RULES_JSON}") from None
+        raise SetupError(f"rule {rule_id} not in the kit's {RULES_JSON} or {PCELL_JSON}") from None
 
 
 DBU = 0.001  # um per database unit: the kit's GDS and Magic's output
