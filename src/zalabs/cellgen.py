@@ -68,6 +68,7 @@ class CellLayout:
         self.pins: list[tuple[str, db.Box]] = []
         self.rows: dict[str, Row] = {}
         self.placed: list[tuple] = []  # (kind, gate, {d, s}, w) of every placed transistor
+        self._dev_shapes: dict[tuple[str, float], dict[str, db.Region]] = {}
 
     # -- geometry helpers -------------------------------------------------
     def add(self, lay: str, shape: db.Box | db.Region) -> None:
@@ -148,25 +149,25 @@ class CellLayout:
             if name in ("Cont", "Metal1"):
                 for cx in open_cols:
                     reg -= db.Region(box(cx - 0.2, -10, cx + 0.2, 10))
-                self.regions.setdefault(f"_{name}_{kind}", db.Region()).insert(reg)
+                # Kept per device: a shared column takes one device's contacts (_dedupe_contacts).
+                self._dev_shapes.setdefault((kind, round(gx, 3)), {})[name] = reg
             else:
                 self.add(name, reg)
 
     def _dedupe_contacts(self, r: Row, half_c: float) -> None:
         # A column shared by two devices keeps the contacts and Metal1 strip of one of them: the
         # narrower (its Cont lie inside both Activ), the left one at equal widths.
-        cont = self.regions.pop(f"_Cont_{r.kind}", db.Region())
-        met = self.regions.pop(f"_Metal1_{r.kind}", db.Region())
         n = len(r.devices)
         for i, cx in enumerate(r.columns):
             adj = [j for j in (i - 1, i) if 0 <= j < n]
             gi = min(adj, key=lambda j: (r.devices[j][2], j))
             gx, yc, w = r.devices[gi]
             sx = gx + half_c if gi == i - 1 else gx - half_c  # that device's contacts on this column
-            keep = db.Region(box(sx - 0.1, yc - w / 2, sx + 0.1, yc + w / 2))
-            self.add("Cont", cont & keep)
-            mkeep = db.Region(box(sx - 0.15, yc - w / 2 - 0.1, sx + 0.15, yc + w / 2 + 0.1))
-            self.add("Metal1", met & mkeep)
+            shapes = self._dev_shapes[(r.kind, round(gx, 3))]
+            side = db.Region(box(sx - 0.2, -10, sx + 0.2, 10))
+            for lay in ("Cont", "Metal1"):
+                if lay in shapes:
+                    self.add(lay, shapes[lay] & side)
 
     def _trim_steps(self, r: Row) -> None:
         # Where two neighbours differ in width, the wider one's Activ overhangs the step next to
@@ -252,6 +253,16 @@ class CellLayout:
         self.gate_pad(gx, round(xc, 3), yc)
         self.pin(net, track - half_w, yc - half_h, track + half_w, yc + half_h)
         return box(track - half_w, yc - half_h, track + half_w, yc + half_h)
+
+    def m2_jumper(self, x0: float, x1: float, y: float) -> None:
+        """Join two Metal1 points at height y over other nets: Via1 at each end, Metal2 between.
+        Via1 V1_a; Metal2 Mn_a wide with the Via1 enclosed by Mn_c across and Mn_c1 at the ends;
+        the Metal1 under each Via1 must already enclose it (V1_c / V1_c1)."""
+        hv = rule("V1_a") / 2
+        for x in (x0, x1):
+            self.rect("Via1", x - hv, y - hv, x + hv, y + hv)
+        hm = max(rule("Mn_a") / 2, hv + rule("Mn_c"))
+        self.rect("Metal2", min(x0, x1) - hv - rule("Mn_c1"), y - hm, max(x0, x1) + hv + rule("Mn_c1"), y + hm)
 
     # -- step 3: pins --------------------------------------------------------
     def pin(self, net: str, x0: float, y0: float, x1: float, y1: float) -> None:

@@ -93,3 +93,77 @@ def nand(out: Path, devices: Path, name: str, order: list[str], wn: list[float],
         c.to_rail("p", col)
     c.write(out / f"{name}.gds")
     return net
+
+
+def aoi_netlist(name: str, wn: dict[str, float], wp: dict[str, float]) -> Netlist:
+    """Y = !(D + A.(B + C)): PDN D || (A in series with (B || C)), A next to Y; PUN its dual,
+    D in series with (A || (B in series with C)), D next to VDD and C next to Y."""
+    from .logic import Parallel
+    pdn = Parallel("D", Series("A", Parallel("B", "C")))
+    pun = Series(Parallel("A", Series("C", "B")), "D")  # listed from Y: dual of the PDN
+    f = fets(pdn, "n", "Y", "VSS", lambda g, i: wn[g], "MN", "m") + \
+        fets(pun, "p", "Y", "VDD", lambda g, i: wp[g], "MP", "x")
+    return Netlist(name, ["A", "B", "C", "D", "Y", "VDD", "VSS"], f, ["A", "B", "C", "D"], ["Y"])
+
+
+def aoi(out: Path, devices: Path, name: str, wn: dict[str, float], wp: dict[str, float]) -> Netlist:
+    """Y = !(D + A.(B + C)) in one row, gate order D A C B in both rows.
+
+    NMOS: VSS |D| Y |A| m |C| VSS |B| m.  PMOS (bottom-aligned): VDD |D| x |A| Y |C| y |B| x,
+    y bare. x joins over the PMOS (a Metal1 lane under the VDD rail, above the short PMOS
+    columns); m joins under a Metal2 jumper (the VSS column between must reach the rail);
+    Y climbs from NMOS column 1 to PMOS column 2 through a jog above the input pads.
+    """
+    net = aoi_netlist(name, wn, wp)
+    t_pitch = 0.48
+    c1 = 2 * t_pitch - 0.01  # Y riser just left of the second track, clear of pads D and A
+    c0 = round(c1 - 2 * H, 3)
+    gap = 0.1  # widened column 2: A's and C's pads sit on adjacent tracks
+    c = CellLayout(name, 6, devices)
+    n_items = ["VSS", ("D", wn["D"]), "Y", ("A", wn["A"]), "m1", ("C", wn["C"]), "VSS", ("B", wn["B"]), "m1"]
+    p_items = ["VDD", ("D", wp["D"]), "x1", ("A", wp["A"]), "Y", ("C", wp["C"]), "x2", ("B", wp["B"]), "x1"]
+    rn = c.row("n", c0, n_items, gaps={2: gap})
+    rp = c.row("p", c0, p_items, align="far", gaps={2: gap}, bare={"x2"})
+    # The netlist names the PUN's inner nodes x1 (under D) and x2 (between C and B).
+    c.verify(net)
+    sn = {i: c.strip("n", i) for i in (0, 1, 2, 3, 4)}
+    sp = {i: c.strip("p", i) for i in (0, 1, 2, 4)}
+    um = 0.001
+    # x1: a Metal1 lane under the VDD rail from PMOS column 1 to column 4
+    # Parallel to the wide rail over more than M1_e_cr: the wide-line spacing M1_e applies.
+    lane_t = c.t.height - c.t.rail_w / 2 - rule("M1_e")
+    lane_b = lane_t - 0.26
+    for i in (1, 4):
+        c.m1(sp[i].left * um, sp[i].bottom * um, sp[i].right * um, lane_t)
+    c.m1(sp[1].left * um, lane_b, sp[4].right * um, lane_t)
+    if sp[2].top * um > lane_b - rule("M1_b") + 1e-6:
+        raise ValueError(f"{name}: PMOS column 2 (Y) reaches the x lane; narrow A")
+    # m: Metal2 jumper between NMOS columns 2 and 4
+    ym = (max(sn[2].bottom, sn[4].bottom) + min(sn[2].top, sn[4].top)) / 2 * um
+    c.m2_jumper(rn.columns[2], rn.columns[4], round(ym, 3))
+    # input pads: one lane above the NMOS, D A C B on tracks 1, 3, 4, 5
+    tracks = c.t.tracks(c.width)
+    half_h = 0.17
+    n_top = max(b.top for b in sn.values()) * um
+    yc = max(n_top + rule("M1_b") + half_h, rn.y1 + rule("Cnt_e") + rule("Cnt_a") / 2)
+    yc = round(yc / 0.005 + 0.4999) * 0.005
+    pads = {}
+    for g, gx, tr in zip("DACB", rn.gates, (tracks[0], tracks[2], tracks[3], tracks[4])):
+        c.gate_link(gx)
+        pads[g] = c.input_pad(gx, tr, yc, g)
+    # Y: riser from NMOS column 1, a jog over pads A/C, riser into PMOS column 2
+    w_min = rule("M1_a")
+    jog_b = max(p.top for p in pads.values()) * um + rule("M1_b")
+    jog_t = sp[1].bottom * um - rule("M1_b")  # under the x1 column the jog passes
+    if jog_t - jog_b < w_min - 1e-6:
+        raise ValueError(f"{name}: no room for the Y jog ({jog_b:.3f}..{jog_t:.3f})")
+    x_r1 = rn.columns[1]
+    c.pin_box("Y", sn[1])
+    c.pin("Y", x_r1 - w_min / 2, sn[1].top * um - 0.1, x_r1 + w_min / 2, jog_t)
+    c.pin("Y", tracks[1] - rule("V1_a") / 2 - rule("V1_c1"), jog_b, sp[2].right * um, jog_t)
+    c.pin("Y", sp[2].left * um, jog_b, sp[2].right * um, sp[2].top * um)
+    c.to_rail("n", 0)
+    c.to_rail("n", 3)
+    c.to_rail("p", 0)
+    c.write(out / f"{name}.gds")
+    return net

@@ -40,7 +40,8 @@ def area_report(out: Path) -> str:
 
 def write_reports(out: Path, docs: Path) -> int:
     docs.mkdir(parents=True, exist_ok=True)
-    for name, fn in (("area.md", area_report), ("lab02_nand2_delay.md", lab02_report)):
+    for name, fn in (("area.md", area_report), ("lab02_nand2_delay.md", lab02_report),
+                     ("lab05_input_reordering.md", lab05_report)):
         (docs / name).write_text(fn(out))
         print(f"[zalabs] wrote {docs / name}", flush=True)
     return 0
@@ -81,3 +82,9 @@ def lab02_report(out: Path) -> str:
             lines.append(f"| {t.id} {t.label} | {vals[0]} | {vals[1]} | {vals[2]} | {vals[3]} |")
         lines.append("")
     return "\n".join(lines)
+
+
+def lab05_report(out: Path) -> str:
+    from .labs import load_lab
+    load_lab("lab05")
+    return importlib.import_module("zalabs_lab05.checker").lab05_report(out)

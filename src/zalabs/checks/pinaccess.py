@@ -95,8 +95,32 @@ def _too_close(enc: db.Box, others: db.Region, space: int) -> str:
     return f"other-net Metal1 at {box_um(hit)}"
 
 
-def find_access(name: str, metal: db.Region, others: db.Region, xs: list[int]) -> PinAccess:
-    """For each track, the best via position: clean if possible, nearest the middle of its run."""
+def _m2_blocked(x: int, y: int, m2: db.Region, frame_box: db.Box | None) -> str:
+    """Why a Via1 at (x, y) could not be used from Metal2: its Metal2 landing too close to the
+    cell's own Metal2, or the track blocked by it both upwards and downwards."""
+    if m2.is_empty():
+        return ""
+    a, sp = dbu(rule("V1_a")), dbu(rule("Mn_b"))
+    land = db.Box(x - a // 2 - dbu(rule("Mn_c")), y - a // 2 - dbu(rule("Mn_c1")),
+                  x + a // 2 + dbu(rule("Mn_c")), y + a // 2 + dbu(rule("Mn_c1")))
+    if not (m2 & db.Region(land.enlarged(sp - 1, sp - 1))).is_empty():
+        return f"its Metal2 landing at {box_um(land)} is within Mn_b of the cell's Metal2"
+    if frame_box is None:
+        return ""
+    hw = max(dbu(rule("Mn_a")) // 2, a // 2 + dbu(rule("Mn_c")))
+    up = db.Box(x - hw - sp + 1, y, x + hw + sp - 1, frame_box.top + dbu(1.0))
+    down = db.Box(x - hw - sp + 1, frame_box.bottom - dbu(1.0), x + hw + sp - 1, y)
+    if not (m2 & db.Region(up)).is_empty() and not (m2 & db.Region(down)).is_empty():
+        return f"Metal2 track x = {um(x)} is blocked by the cell's Metal2 above and below y = {um(y)}"
+    return ""
+
+
+def find_access(name: str, metal: db.Region, others: db.Region, xs: list[int],
+                m2: db.Region | None = None, frame_box: db.Box | None = None) -> PinAccess:
+    """For each track, the best via position: clean if possible, nearest the middle of its run.
+    Clean: its Metal1 enclosure keeps M1_b from other nets, and a Metal2 wire can reach it
+    along the track from the top or bottom of the cell past the cell's own Metal2."""
+    m2 = m2 if m2 is not None else db.Region()
     pa = PinAccess(name, metal)
     grid, space = dbu(rule("grid")), dbu(rule("M1_b"))
     bb = metal.bbox()
@@ -124,7 +148,7 @@ def find_access(name: str, metal: db.Region, others: db.Region, xs: list[int]) -
                 cands = sorted(range(ymin, ymax + 1, grid), key=lambda y: (abs(y - mid), y))
                 for y in cands:
                     enc = db.Box(x0, y - a // 2 - ey, x1, y - a // 2 + a + ey)
-                    close = _too_close(enc, others, space)
+                    close = _too_close(enc, others, space) or _m2_blocked(x, y, m2, frame_box)
                     acc = Access(x, y, enc, not close, close)
                     if best is None or (acc.clean and not best.clean):
                         best = acc
@@ -186,6 +210,7 @@ def analyse(layout: db.Layout, cell: db.Cell) -> tuple[list[PinAccess], dict[str
         return [], {}, []
     xs, _ = tracks(fr.width)
     m1 = flat_region(layout, cell, "Metal1")
+    m2 = flat_region(layout, cell, "Metal2")
     pm = pins(layout, cell)
     out = []
     for name in sorted(n for n in pm if n not in POWER_PINS):
@@ -195,7 +220,7 @@ def analyse(layout: db.Layout, cell: db.Cell) -> tuple[list[PinAccess], dict[str
         metal = (shape.merged() & m1).merged()
         # Other nets: Metal1 polygons not joined to this pin's Metal1.
         others = m1.not_interacting(metal) if not metal.is_empty() else m1
-        out.append(find_access(name, metal, others, xs))
+        out.append(find_access(name, metal, others, xs, m2, fr.boundary))
     # An access that comes within M1_b of another net would block that neighbour: not an access.
     return out, _match(out, use_clean=True), xs
 
@@ -222,7 +247,7 @@ def pin_access_checks(layout: db.Layout, cell: db.Cell) -> list[Check]:
             ev.append(f"{p.name}: no access; " + "; ".join(p.why_not))
         elif not clean:
             acc = next(iter(p.options.values()))
-            ev.append(f"{p.name}: access at ({um(acc.x)}, {um(acc.y)}) would come within M1_b of {acc.neighbour}")
+            ev.append(f"{p.name}: access at ({um(acc.x)}, {um(acc.y)}) blocked: {acc.neighbour}")
         else:
             ps, ts = _competitors(p.name, by_name, match)
             ev.append(f"{p.name}: conflict; pins {', '.join(ps)} compete for tracks x = "

@@ -1,0 +1,1 @@
+"""Lab 3: complex gate sized shortest-path-first and worst-path-first."""
