@@ -1,6 +1,7 @@
-"""Shared cell generators of the labs: NAND-k with any stack order and per-position widths.
+"""The labs' cell generators: inverter, NAND2/NOR2 duals, NAND-k (any stack order, per-position
+widths), the complex AOI gate, a multi-finger inverter and multi-stage cells composed of them.
 
-Netlist first (the pull-down as a series stack, the pull-up its parallel dual), then the
+Each is netlist first (the pull-down from the complement, the pull-up its dual), then the
 layout in named steps on the template.
 """
 from __future__ import annotations
@@ -9,8 +10,106 @@ import math
 from pathlib import Path
 
 from .cellgen import CellLayout, Netlist
-from .logic import Series, dual, fets
+from .logic import Parallel, Series, dual, fets
 from .tech import rule
+from .template import template
+
+WN, WP = 0.74, 1.12  # kit sizing baseline (kit inv_1/nand2_1 CDL)
+
+
+def inv_netlist(name: str = "za_inv_1", wn: float = WN, wp: float = WP) -> Netlist:
+    f = fets("A", "n", "Y", "VSS", wn, "MN", "n") + fets("A", "p", "Y", "VDD", wp, "MP", "p")
+    return Netlist(name, ["A", "Y", "VDD", "VSS"], f, ["A"], ["Y"])
+
+
+def gate2_netlist(kind: str, name: str, wn: float = WN, wp: float = WP) -> Netlist:
+    """NAND2 (kind 'nand') or NOR2 ('nor'): PDN from the complement, PUN its dual.
+
+    Series stacks are listed from the output: B nearest Y, A nearest the rail.
+    """
+    pdn = Series("B", "A") if kind == "nand" else Parallel("B", "A")
+    pun = dual(pdn)
+    f = fets(pdn, "n", "Y", "VSS", wn, "MN", "n") + fets(pun, "p", "Y", "VDD", wp, "MP", "p")
+    return Netlist(name, ["A", "B", "Y", "VDD", "VSS"], f, ["A", "B"], ["Y"])
+
+
+def _pad(c: CellLayout, gate_x: float, track: float, yc: float, net: str) -> None:
+    """Gate contact on a Metal2 track, its Metal1 as the pin (wide enough for a Via1)."""
+    half = _pad_half()
+    c.gate_pad(gate_x, track, yc)
+    c.pin(net, track - half, yc - 0.2, track + half, yc + 0.2)
+
+
+def _pad_half() -> float:
+    # Via1 with its Metal1 endcap enclosure either way, plus a little for the contact's offset.
+    return rule("V1_a") / 2 + rule("V1_c1") + 0.01
+
+
+def _pad_y(wn: float, wp: float) -> float:
+    t = template()
+    return round(((t.nmos_bottom + wn) + (t.pmos_top - wp)) / 2, 3)
+
+
+def inv(out: Path, devices: Path, wn: float = WN, wp: float = WP, name: str = "za_inv_1") -> Netlist:
+    net = inv_netlist(name, wn, wp)
+    c = CellLayout(name, 3, devices)
+    tr = c.t.tracks(c.width)
+    # Output column on the second track; the gate half a contacted pitch to its left.
+    h = 0.255
+    gx = tr[1] - h
+    c.row("n", gx - h, ["VSS", ("A", wn), "Y"])
+    c.row("p", gx - h, ["VDD", ("A", wp), "Y"])
+    c.verify(net)
+    c.gate_link(gx)
+    _pad(c, gx, tr[0], _pad_y(wn, wp), "A")
+    c.to_rail("n", 0)
+    c.to_rail("p", 0)
+    sn, sp = c.strip("n", 1), c.strip("p", 1)
+    c.pin("Y", sn.left / 1000, sn.bottom / 1000, sn.right / 1000, sp.top / 1000)
+    c.write(out / f"{name}.gds")
+    return net
+
+
+def gate2(kind: str, out: Path, devices: Path, wn: float = WN, wp: float = WP, name: str | None = None) -> Netlist:
+    """NAND2/NOR2 on 4 sites: A | Y | B on the three inner Metal2 tracks."""
+    name = name or f"za_{kind}2_1"
+    net = gate2_netlist(kind, name, wn, wp)
+    c = CellLayout(name, 4, devices)
+    tr = c.t.tracks(c.width)
+    h = 0.255
+    xa, xb = tr[1] - h, tr[1] + h
+    if kind == "nand":
+        c.row("n", xa - h, ["VSS", ("A", wn), "n1", ("B", wn), "Y"], bare={"n1"})
+        c.row("p", xa - h, ["VDD", ("A", wp), "Y", ("B", wp), "VDD"])
+    else:
+        c.row("n", xa - h, ["VSS", ("A", wn), "Y", ("B", wn), "VSS"])
+        c.row("p", xa - h, ["VDD", ("A", wp), "p1", ("B", wp), "Y"], bare={"p1"})
+    c.verify(net)
+    for gx in (xa, xb):
+        c.gate_link(gx)
+    yc = _pad_y(wn, wp)
+    _pad(c, xa, tr[0], yc, "A")
+    _pad(c, xb, tr[2], yc, "B")
+    c.to_rail("n", 0)
+    c.to_rail("p", 0)
+    # Output: the shared column of the parallel pair, jogging over the bare series
+    # node to the far column of the series pair.
+    jog = 0.26
+    if kind == "nand":
+        c.to_rail("p", 2)
+        sn, sp = c.strip("n", 2), c.strip("p", 1)
+        c.pin("Y", sp.left / 1000, sn.top / 1000 - jog, sp.right / 1000, sp.top / 1000)
+        c.pin("Y", sp.left / 1000, sn.top / 1000 - jog, sn.right / 1000, sn.top / 1000)
+        c.pin_box("Y", sn)
+    else:
+        c.to_rail("n", 2)
+        sn, sp = c.strip("n", 1), c.strip("p", 2)
+        c.pin("Y", sn.left / 1000, sn.bottom / 1000, sn.right / 1000, sp.bottom / 1000 + jog)
+        c.pin("Y", sn.left / 1000, sp.bottom / 1000, sp.right / 1000, sp.bottom / 1000 + jog)
+        c.pin_box("Y", sp)
+    c.write(out / f"{name}.gds")
+    return net
+
 
 H = 0.255  # contacted gate pitch / 2 from the generator (Cnt_a/2 + Cnt_f + Gat_a/2), um
 
@@ -98,7 +197,6 @@ def nand(out: Path, devices: Path, name: str, order: list[str], wn: list[float],
 def aoi_netlist(name: str, wn: dict[str, float], wp: dict[str, float]) -> Netlist:
     """Y = !(D + A.(B + C)): PDN D || (A in series with (B || C)), A next to Y; PUN its dual,
     D in series with (A || (B in series with C)), D next to VDD and C next to Y."""
-    from .logic import Parallel
     pdn = Parallel("D", Series("A", Parallel("B", "C")))
     pun = Series(Parallel("A", Series("C", "B")), "D")  # listed from Y: dual of the PDN
     f = fets(pdn, "n", "Y", "VSS", lambda g, i: wn[g], "MN", "m") + \
@@ -167,3 +265,148 @@ def aoi(out: Path, devices: Path, name: str, wn: dict[str, float], wp: dict[str,
     c.to_rail("p", 0)
     c.write(out / f"{name}.gds")
     return net
+
+
+def invn_netlist(name: str, fingers: int, wn: float = WN, wp: float = WP, a: str = "A", y: str = "Y") -> Netlist:
+    """An inverter of `fingers` parallel fingers (drive x fingers)."""
+    f = [f_ for k in range(fingers) for f_ in
+         fets(a, "n", y, "VSS", wn, f"MN{k}_", "n") + fets(a, "p", y, "VDD", wp, f"MP{k}_", "p")]
+    return Netlist(name, [a, y, "VDD", "VSS"], f, [a], [y])
+
+
+def invn(out: Path, devices: Path, name: str, fingers: int, wn: float = WN, wp: float = WP) -> Netlist:
+    """Multi-finger inverter: rails on even columns, Y on odd ones joined straight up by Metal1
+    straps; all gates joined by a GatPoly bar in the middle, one input pad left of the first strap."""
+    if fingers % 2:
+        raise ValueError("an even number of fingers keeps both row ends on the rails")
+    net = invn_netlist(name, fingers, wn, wp)
+    t = template()
+    track0 = t.tracks(10.0)[0]
+    c1 = track0 + _pad_half() + rule("M1_b") + 0.13  # first Y strap clear of the pad on track 1
+    c0 = round(c1 - 2 * H, 3)
+    ck = c0 + 2 * H * fingers
+    sites = math.ceil((ck + 0.15 + rule("pSD_c") - rule("pSD_c1")) / t.site_w - 1e-9)
+    c = CellLayout(name, sites, devices)
+    items_n, items_p = ["VSS"], ["VDD"]
+    for k in range(fingers):
+        items_n += [("A", wn), "Y" if k % 2 == 0 else "VSS"]
+        items_p += [("A", wp), "Y" if k % 2 == 0 else "VDD"]
+    rn = c.row("n", c0, items_n)
+    c.row("p", c0, items_p)
+    c.verify(net)
+    for gx in rn.gates:
+        c.gate_link(gx)
+    yc = _pad_y(wn, wp)
+    hb = rule("Gat_a") / 2
+    c.rect("GatPoly", rn.gates[0], yc - hb, rn.gates[-1], yc + hb)  # joins every finger's gate
+    _pad(c, rn.gates[0], track0, yc, "A")
+    for col in range(1, fingers + 1, 2):
+        sn, sp = c.strip("n", col), c.strip("p", col)
+        c.pin("Y", sn.left / 1000, sn.bottom / 1000, sn.right / 1000, sp.top / 1000)
+    if fingers > 2:  # the straps joined across the middle (the rail columns stop at their rows)
+        first, last = c.strip("n", 1), c.strip("n", fingers - 1)
+        c.pin("Y", first.left / 1000, yc - 0.13, last.right / 1000, yc + 0.13)
+    for col in range(0, fingers + 1, 2):
+        c.to_rail("n", col)
+        c.to_rail("p", col)
+    c.write(out / f"{name}.gds")
+    return net
+
+
+def _net_pieces(ly, cell, net: str, trans) -> "db.Region":
+    """The Metal1.pin shapes labelled `net` in a placed part, in the composite's coordinates."""
+    import klayout.db as db
+    from .tech import layer
+    pins = db.Region(cell.shapes(ly.layer(*layer("Metal1.pin"))))
+    at = [t.text.trans.disp.to_p() for t in cell.shapes(ly.layer(*layer("Metal1.text"))).each()
+          if t.is_text() and t.text.string == net]
+    return pins.interacting(db.Region([db.Box(p, p).enlarged(1, 1) for p in at])).transformed(trans)
+
+
+def compose(out: Path, name: str, parts: list[tuple[Path, str, bool]], rename: list[dict[str, str]],
+            wires: list[tuple[tuple[int, str], tuple[int, str], float, float, str]]) -> None:
+    """A multi-stage cell: our own cells abutted left to right in one row (mirrored where asked),
+    their internal pins joined by Metal2 wires with a Via1 at each end.
+
+    rename[i] maps part i's pin names to the composite's (pins not mapped become internal).
+    wires: (part, pin) -> (part, pin), y at the first end, y at the second end, and 'hv' or 'vh'
+    (horizontal then vertical leg, or the reverse). Each via sits on its pin's Metal1 piece that
+    crosses its y nearest the other end.
+    """
+    import klayout.db as db
+    from .tech import dbu, layer
+
+    t = template()
+    comp = db.Layout()
+    comp.dbu = 0.001
+    top = comp.create_cell(name)
+    x = 0
+    placed = []
+    skip = {layer(n) for n in ("Metal1.pin", "Metal1.text", "prBoundary.boundary")}
+    pin_regions: dict[str, db.Region] = {}
+    for (gds, cname, mirror), names in zip(parts, rename):
+        ly = db.Layout()
+        ly.read(str(gds))
+        cell = ly.cell(cname)
+        w = db.Region(cell.shapes(ly.layer(*layer("prBoundary.boundary")))).bbox().width()
+        trans = db.Trans(db.Trans.M90, x + w, 0) if mirror else db.Trans(x, 0)
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            if (info.layer, info.datatype) in skip:
+                continue
+            reg = db.Region(cell.begin_shapes_rec(li)).transformed(trans)
+            top.shapes(comp.layer(info.layer, info.datatype)).insert(reg)
+        for old, new in names.items():
+            pin_regions.setdefault(new, db.Region()).insert(_net_pieces(ly, cell, old, trans))
+        placed.append((ly, cell, trans))
+        x += w
+    for net in ("VDD", "VSS"):
+        for ly, cell, trans in placed:
+            pin_regions.setdefault(net, db.Region()).insert(_net_pieces(ly, cell, net, trans))
+    hv = rule("V1_a") / 2
+    m2 = db.Region()
+    v1 = db.Region()
+    for (pa, na), (pb, nb), ya, yb, order in wires:
+        ends = []
+        for (p, n), y, other in (((pa, na), ya, (pb, nb)), ((pb, nb), yb, (pa, na))):
+            ly, cell, trans = placed[p]
+            pieces = _net_pieces(ly, cell, n, trans) & db.Region(db.Box(-10**7, dbu(y) - 1, 10**7, dbu(y) + 1))
+            ol, oc, ot = placed[other[0]]
+            target = _net_pieces(ol, oc, other[1], ot).bbox().center().x
+            seg = min(pieces.each(), key=lambda q: abs(q.bbox().center().x - target)).bbox()
+            ends.append((seg.center().x, dbu(y)))
+        (xa, ya_), (xb, yb_) = ends
+        corner = (xb, ya_) if order == "hv" else (xa, yb_)
+        hw = max(dbu(rule("Mn_a")) // 2, dbu(hv + rule("Mn_c")))
+        ext = dbu(hv + rule("Mn_c1"))
+        for (x0, y0), (x1, y1) in (((xa, ya_), corner), (corner, (xb, yb_))):
+            if (x0, y0) == (x1, y1):
+                continue
+            if y0 == y1:
+                m2.insert(db.Box(min(x0, x1) - ext, y0 - hw, max(x0, x1) + ext, y0 + hw))
+            else:
+                m2.insert(db.Box(x0 - hw, min(y0, y1) - ext, x0 + hw, max(y0, y1) + ext))
+        for xe, ye in ends:
+            v1.insert(db.Box(xe - dbu(hv), ye - dbu(hv), xe + dbu(hv), ye + dbu(hv)))
+    top.shapes(comp.layer(*layer("Metal2"))).insert(m2.merged())
+    top.shapes(comp.layer(*layer("Via1"))).insert(v1)
+    top.shapes(comp.layer(*layer("prBoundary.boundary"))).insert(db.Box(0, 0, x, dbu(t.height)))
+    pin_li, txt_li = comp.layer(*layer("Metal1.pin")), comp.layer(*layer("Metal1.text"))
+    for net, reg in pin_regions.items():
+        merged = reg.merged()
+        top.shapes(pin_li).insert(merged)
+        # The label on the biggest rectangle of the pin (a bbox centre can miss an L-shape).
+        pieces = merged.decompose_trapezoids_to_region()
+        first = max(pieces.each(), key=lambda q: q.area()).bbox().center()
+        if net in ("VDD", "VSS"):
+            first = db.Point(x // 2, 0 if net == "VSS" else dbu(t.height))
+        top.shapes(txt_li).insert(db.Text(net, db.Trans(first)))
+    # Merge each drawing layer so abutted parts' rails, taps and wells are single shapes.
+    for li in comp.layer_indexes():
+        if li in (pin_li, txt_li):
+            continue
+        reg = db.Region(top.shapes(li)).merged()
+        top.shapes(li).clear()
+        top.shapes(li).insert(reg)
+    out.mkdir(parents=True, exist_ok=True)
+    comp.write(str(out / f"{name}.gds"))
