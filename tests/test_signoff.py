@@ -266,3 +266,25 @@ def test_abutment_kit_only(kit_cells, tmp_path):
     assert len(signoff.placements(out, top)) == 3 * 15
     res = _timed("run_drc kit-only abutment", signoff.run_drc, out, top, tmp_path / "drc")
     assert res.total == 0, res.summary()
+
+
+def test_lookalike_catches_a_mirrored_kit_cell(tmp_path):
+    """KIT.lookalike must fail on a kit cell submitted as ours (here mirrored, FN)."""
+    import klayout.db as kdb
+    from zalabs.lookalike import lookalike_check
+    from zalabs.tech import STD_GDS, kit_path
+    ly = kdb.Layout()
+    ly.read(str(kit_path(STD_GDS)))
+    out = kdb.Layout()
+    out.dbu = ly.dbu
+    cell = out.create_cell("za_copy")
+    cell.copy_tree(ly.cell("sg13g2_nand2_1"))
+    cell.transform(kdb.Trans(kdb.Trans.M90, 1920, 0))
+    out.write(str(tmp_path / "copy.gds"))
+    check = lookalike_check(tmp_path / "copy.gds", "za_copy")
+    assert not check.passed and "sg13g2_nand2_1 (FN)" in check.evidence[0]
+
+
+def test_lookalike_passes_our_nand2(ref_gds):
+    from zalabs.lookalike import lookalike_check
+    assert lookalike_check(ref_gds["za_nand2_1"], "za_nand2_1").passed

@@ -10,6 +10,7 @@ from pathlib import Path
 from . import signoff
 from .checks.report import Check, Report
 from .grade import drc_checks_many, ext_checks
+from .lookalike import lookalike_check
 from .labs import GradeContext, LabSpec, all_labs, load_lab, reference, solution_files
 
 
@@ -65,7 +66,8 @@ def signoff_all(out: Path) -> int:
         ext_f = {n: pool.submit(ext, n) for n in names}
         drc_f = pool.submit(drc_checks_many, cells, work)
         drc = drc_f.result()
-        results = {n: drc[n] + [lvs_f[n].result()] + ext_f[n].result() for n in names}
+        results = {n: drc[n] + [lvs_f[n].result()] + ext_f[n].result()
+                   + [lookalike_check(gds_dir / f"{n}.gds", n)] for n in names}
     report = Report(f"sign-off of {len(names)} cells")
     for n in names:
         for c in results[n]:

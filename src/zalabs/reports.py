@@ -41,6 +41,7 @@ def area_report(out: Path) -> str:
 def write_reports(out: Path, docs: Path) -> int:
     docs.mkdir(parents=True, exist_ok=True)
     for name, fn in (("area.md", area_report), ("lab02_nand2_delay.md", lab02_report),
+                     ("lab04_progressive_sizing.md", lab04_report),
                      ("lab05_input_reordering.md", lab05_report)):
         (docs / name).write_text(fn(out))
         print(f"[zalabs] wrote {docs / name}", flush=True)
@@ -82,6 +83,11 @@ def lab02_report(out: Path) -> str:
             lines.append(f"| {t.id} {t.label} | {vals[0]} | {vals[1]} | {vals[2]} | {vals[3]} |")
         lines.append("")
     return "\n".join(lines)
+
+
+def lab04_report(out: Path) -> str:
+    from .elmore import lab04_report as report
+    return report(out)
 
 
 def lab05_report(out: Path) -> str:
