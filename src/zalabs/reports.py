@@ -41,6 +41,7 @@ def area_report(out: Path) -> str:
 def write_reports(out: Path, docs: Path) -> int:
     docs.mkdir(parents=True, exist_ok=True)
     for name, fn in (("area.md", area_report), ("lab02_nand2_delay.md", lab02_report),
+                     ("lab03_complex_gate.md", lab03_report),
                      ("lab04_progressive_sizing.md", lab04_report),
                      ("lab05_input_reordering.md", lab05_report)):
         (docs / name).write_text(fn(out))
@@ -83,6 +84,12 @@ def lab02_report(out: Path) -> str:
             lines.append(f"| {t.id} {t.label} | {vals[0]} | {vals[1]} | {vals[2]} | {vals[3]} |")
         lines.append("")
     return "\n".join(lines)
+
+
+def lab03_report(out: Path) -> str:
+    from .labs import load_lab
+    load_lab("lab03")
+    return importlib.import_module("zalabs_lab03.checker").lab03_report(out)
 
 
 def lab04_report(out: Path) -> str:
