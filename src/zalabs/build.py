@@ -8,9 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import signoff
-from .checks.report import Check, Report
+from .checks.report import Check, InputError, Report
 from .grade import drc_checks_many, ext_checks
 from .lookalike import lookalike_check
+from .tech import SetupError
 from .labs import GradeContext, LabSpec, all_labs, load_lab, reference, solution_files
 
 
@@ -90,8 +91,12 @@ def grade_references(out: Path, jobs: int = 0) -> int:
     def one(item):
         lab, cell = item
         sol = solution_files(load_lab(lab))
-        r = grade(lab, out / "gds" / f"{cell}.gds", work=out / "grade" / lab / cell, quiet=True,
-                  table=sol.get("delays") or sol.get("table"), answers=sol.get("answers"))
+        try:
+            r = grade(lab, out / "gds" / f"{cell}.gds", work=out / "grade" / lab / cell, quiet=True,
+                      table=sol.get("delays") or sol.get("table"), answers=sol.get("answers"))
+        except (SetupError, InputError) as e:
+            r = Report(f"{lab} {cell}")
+            r.add(Check("GRADE", "the reference could be graded", "error", "graded", False, [str(e)]))
         _say(f"{lab} {cell}: {'PASS' if r.passed else 'FAIL'} "
              f"({sum(c.passed for c in r.checks)}/{len(r.checks)} checks)")
         return item, r
