@@ -53,10 +53,17 @@ def cell_lef(gds: Path, spec: CellSpec) -> str:
         lines += [f"        RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;"
                   for b in _rects(pins[name])]
         lines += ["    END", f"  END {name}"]
-    obs = m1 - pin_shapes
-    if not obs.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in _rects(obs)]
+    obs = {"Metal1": m1 - pin_shapes}
+    # Internal Metal2 (jumpers of composed cells) and its Via1 block the router too.
+    for name in ("Via1", "Metal2"):
+        obs[name] = kdb.Region(cell.begin_shapes_rec(ly.layer(*layer(name)))).merged()
+    if any(not r.is_empty() for r in obs.values()):
+        lines.append("  OBS")
+        for name, reg in obs.items():
+            if reg.is_empty():
+                continue
+            lines.append(f"    LAYER {name} ;")
+            lines += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in _rects(reg)]
         lines.append("  END")
     lines.append(f"END {spec.name}")
     return "\n".join(lines) + "\n"
