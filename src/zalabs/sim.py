@@ -90,9 +90,15 @@ def _finish_ngspice(proc: subprocess.Popen, deck: Path, data: Path) -> list[list
     out, _ = proc.communicate()
     log = deck.with_suffix(".log")
     log.write_text(out)
-    errors = [l.strip() for l in out.splitlines()
+    lines = out.splitlines()
+    # The early stop of a delay deck ends the transient through doAnalyses, which then prints
+    # "pause requested" or, when the stop lands inside a Newton iteration, "Too many iterations
+    # without convergence" (seen on kit nand4_1; the data up to the stop is complete). Only
+    # doAnalyses lines after the stop are excused.
+    stop = next((k for k, l in enumerate(lines) if "condition met: stop" in l), len(lines))
+    errors = [l.strip() for k, l in enumerate(lines)
               if re.match(r"\s*(Error|.*[Ee]rror:|doAnalyses:|.*Timestep too small)", l)
-              and "pause requested" not in l]  # the early stop of a delay deck
+              and not (k > stop and l.lstrip().startswith("doAnalyses:"))]
     if proc.returncode != 0 or not data.is_file() or errors:
         first = errors[0] if errors else f"exit {proc.returncode}, no data"
         raise SimError(f"ngspice failed on {deck}: {first} (log {log})")
@@ -331,7 +337,9 @@ def _function_deck(subckt: Path, cell: str, ports: list[str], role: dict[str, st
         f".options maxstep={PERIOD / 40:g}",
         ".control",
         "set wr_singlescale",
-        f"tran {PERIOD / 200:g} {len(seq) * PERIOD:g}",
+        # ngspice caps its step at tstep: tstep = maxstep (4x faster than PERIOD/200 on an
+        # 8-input cell, 113 s -> 28 s per corner); the levels are read where they have settled.
+        f"tran {PERIOD / 40:g} {len(seq) * PERIOD:g}",
         f"wrdata {data.name} " + " ".join(f"v({node_of[p]})" for p in outputs),
         "quit",
         ".endc",
@@ -441,6 +449,10 @@ class DelayResult:
     q_vdd: float | None = None  # delivered by the cell's VDD source
     q_vss: float | None = None  # taken by the cell's VSS source
     out_swing: float | None = None  # output end minus start, V
+    out_rest: float | None = None  # what the output still had to go to its rail at the end, V
+    # Supply charge per volt of output swing over the tail (output past 80 %, input ramp done):
+    # load plus the cell's own output-side capacitance; estimates the charge after the end.
+    tail_cap: float | None = None
 
     @property
     def ok(self) -> bool:
@@ -450,9 +462,10 @@ class DelayResult:
 T_START = 50e-12  # ramp start; the circuit sits at its DC operating point before
 MAXSTEP = 10e-12  # TOOLCHAIN: 10 ps keeps delays within 0.1 % of a 1 ps step
 BATCH = 16  # instances per ngspice deck
-# With currents, the output must end this close to its rail (fraction of VDD): the charge
-# still missing from internal nodes then stays a small part of the internal energy.
-SETTLE = 0.01
+# With currents, the output must end this close to its rail (fraction of VDD); the deck stops
+# at half of it. The supply charge still to come is estimated from the tail (tail_cap), so
+# the stop can come early: settling 0.5 % more takes several output time constants.
+SETTLE = 0.10
 
 
 def _t_stop(r: DelayRequest, factor: float) -> float:
@@ -513,11 +526,12 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
     return "\n".join(lines)
 
 
-def _charge(t: list[float], i: list[float], start: float, end: float | None = None) -> float:
+def _charge(t: list[float], i: list[float], start: float, end: float | None = None,
+            base: float | None = None) -> float:
     """Integral of i from `start` to `end` (default: the end; trapezoids on the simulator's own
-    time points), less the current flowing just before `start` (leakage) over the same time."""
+    time points), less the leakage `base` (default: the current at `start`) over the same time."""
     end = t[-1] if end is None else min(end, t[-1])
-    base = _interp(t, i, start)
+    base = _interp(t, i, start) if base is None else base
     q = 0.0
     for k in range(1, len(t)):
         if t[k] <= start:
@@ -555,11 +569,21 @@ def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float],
     if abs(y[-1] - (vdd if rise else 0.0)) > SETTLE * vdd:
         return None
     *sw, ivdd, ivss = currents
+    ramp_end = T_START + r.slew / 0.6
+    # tail: from the later of the 80 % point and the ramp end; the supply that charges the
+    # output is VDD for a rising output, VSS for a falling one (leakage taken off as before)
+    tw = max(t2, ramp_end)
+    sup, sign = (ivdd, -1.0) if rise else (ivss, 1.0)
+    dv = abs(y[-1] - _interp(t, y, tw))
+    tail_cap = None
+    if tw < t[-1] and dv > 0.01 * vdd:
+        tail_cap = sign * _charge(t, sup, tw, base=_interp(t, sup, T_START)) / dv
     return DelayResult(r, t50 - t_in, t2 - t1, rise,
                        q_in=-sum(_charge(t, c, T_START) for c in sw),
-                       q_in_ramp=-sum(_charge(t, c, T_START, T_START + r.slew / 0.6) for c in sw),
+                       q_in_ramp=-sum(_charge(t, c, T_START, ramp_end) for c in sw),
                        q_vdd=-_charge(t, ivdd, T_START), q_vss=_charge(t, ivss, T_START),
-                       out_swing=y[-1] - y0)
+                       out_swing=y[-1] - y0, out_rest=abs((vdd if rise else 0.0) - y[-1]),
+                       tail_cap=tail_cap)
 
 
 def _run_delay_batch(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
@@ -640,7 +664,9 @@ def measure_many(jobs_: list[DelayJob], *, jobs: int | None = None, work_dir: Pa
         tasks = []
         for key, idxs in pending.items():
             reqs = jobs_[key[0]].requests
-            idxs = sorted(idxs, key=lambda i: _t_stop(reqs[i], 1.0))
+            # A deck lasts as long as its slowest instance: pack like end times together, and
+            # rising and falling outputs apart (a series stack settles several times slower).
+            idxs = sorted(idxs, key=lambda i: (reqs[i].out_rise is True, _t_stop(reqs[i], 1.0)))
             for b in range(0, len(idxs), batch):
                 tasks.append((key, idxs[b:b + batch]))
         # longest decks first so the pool finishes together

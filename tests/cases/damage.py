@@ -184,3 +184,38 @@ def scale_table(src: Path, dst: Path, factor: float, row: int = 1) -> Path:
     dst.parent.mkdir(parents=True, exist_ok=True)
     dst.write_text("\n".join([head, *rows]) + "\n")
     return dst
+
+
+def cut_bare_node(src: Path, dst: Path) -> Path:
+    """EXT.function: an inner series node opened: a slot through the first contact-free diffusion
+    between two gates (NMOS row first, then PMOS). Raises LookupError where a cell has none."""
+    ly, c = _open(src)
+    act = _shapes(ly, c, "Activ")
+    poly = kdb.Region(_shapes(ly, c, "GatPoly"))
+    cont = kdb.Region(_shapes(ly, c, "Cont"))
+    rows = sorted((p for p in kdb.Region(act).merged().each() if 0 < p.bbox().center().y < dbu(3.78)
+                   and p.bbox().height() < dbu(2.0)), key=lambda p: p.bbox().center().y)
+    for row in rows:
+        rb = row.bbox()
+        gates = sorted({g.bbox().center().x for g in (poly & kdb.Region(row)).each()})
+        for a, b in zip(gates, gates[1:]):
+            between = kdb.Box(a, rb.bottom, b, rb.top)
+            if (cont & kdb.Region(between)).is_empty():
+                mid = (a + b) // 2
+                region = kdb.Region(act) - kdb.Region(kdb.Box(mid - dbu(0.05), rb.bottom - 1, mid + dbu(0.05), rb.top + 1))
+                act.clear()
+                act.insert(region)
+                return _save(ly, dst)
+    raise LookupError(f"{src.name}: no contact-free diffusion between two gates")
+
+
+def lef_pin_off_shape(lef_text: str, cell: str, pin: str = "A", dy_um: float = 1.0) -> str:
+    """LEF.pins: the first RECT of `pin` in `cell`'s MACRO moved dy_um up, off its Metal1."""
+    import re
+    m = re.search(rf"^MACRO {cell}\n.*?^END {cell}", lef_text, re.M | re.S)
+    macro = m.group(0)
+    pm = re.search(rf"^  PIN {pin}\n.*?^  END {pin}", macro, re.M | re.S)
+    r = re.search(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", pm.group(0))
+    x0, y0, x1, y1 = (float(v) for v in r.groups())
+    moved = pm.group(0).replace(r.group(0), f"RECT {x0:g} {y0 + dy_um:g} {x1:g} {y1 + dy_um:g} ;", 1)
+    return lef_text.replace(macro, macro.replace(pm.group(0), moved))
