@@ -43,7 +43,8 @@ def write_reports(out: Path, docs: Path) -> int:
     for name, fn in (("area.md", area_report), ("lab02_nand2_delay.md", lab02_report),
                      ("lab03_complex_gate.md", lab03_report),
                      ("lab04_progressive_sizing.md", lab04_report),
-                     ("lab05_input_reordering.md", lab05_report)):
+                     ("lab05_input_reordering.md", lab05_report),
+                     ("lab06_and8.md", lab06_report)):
         (docs / name).write_text(fn(out))
         print(f"[zalabs] wrote {docs / name}", flush=True)
     return 0
@@ -101,3 +102,9 @@ def lab05_report(out: Path) -> str:
     from .labs import load_lab
     load_lab("lab05")
     return importlib.import_module("zalabs_lab05.checker").lab05_report(out)
+
+
+def lab06_report(out: Path) -> str:
+    from .labs import load_lab
+    load_lab("lab06")
+    return importlib.import_module("zalabs_lab06.checker").lab06_report(out)
