@@ -8,9 +8,9 @@ BUILD   := build
 STAMP   := $(BIN)/.installed
 ZA      := $(BIN)/zalabs
 
-.PHONY: all setup references cells signoff grade reports test clean
+.PHONY: all setup references cells signoff views views-check grade reports test clean
 
-all: setup references cells signoff grade reports
+all: setup references cells signoff views-check grade reports
 
 $(STAMP): pyproject.toml requirements.txt
 	@$(PYTHON) -c 'import sys; assert sys.version_info >= (3, 11), "zalabs needs Python >= 3.11"'
@@ -34,14 +34,24 @@ cells: setup
 signoff: cells
 	$(ZA) signoff --out $(BUILD)
 
+# Regenerate the committed LEF and Liberty (lef/zalabs.lef, lib/*.lib).
+views: cells
+	$(ZA) views --out $(BUILD)
+
+# Committed views equal regenerated ones; LEF vs GDS; one arc per cell re-simulated; OpenSTA.
+views-check: cells
+	$(ZA) views --check --out $(BUILD)
+
 grade: cells
 	$(ZA) grade-references --out $(BUILD)
 
 reports: cells
 	$(ZA) report --out $(BUILD) --docs docs/reports
 
+# The whole check (what .ci/run runs): rebuild, sign-off, views, reference grades, then pytest
+# (checkers, damaged copies, the damage suite, the block flow); a summary at the end.
 test: setup
-	$(BIN)/python -m pytest -q
+	$(ZA) ci --out $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

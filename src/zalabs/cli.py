@@ -36,6 +36,16 @@ def _solution(args) -> int:
     return write_solutions(Path(args.out), args.lab)
 
 
+def _views(args) -> int:
+    from .views import check_views, write_views
+    return check_views(Path(args.out)) if args.check else write_views(Path(args.out))
+
+
+def _ci(args) -> int:
+    from .ci import run_ci
+    return run_ci(Path(args.out), args.pytest)
+
+
 def _report(args) -> int:
     from .reports import write_reports
     return write_reports(Path(args.out), Path(args.docs))
@@ -66,6 +76,14 @@ def main(argv: list[str] | None = None) -> int:
     so.add_argument("lab")
     so.add_argument("--out", default="build")
     so.set_defaults(fn=_solution)
+    v = sub.add_parser("views", help="regenerate lef/zalabs.lef and lib/*.lib (--check: compare, re-simulate, STA)")
+    v.add_argument("--out", default="build")
+    v.add_argument("--check", action="store_true")
+    v.set_defaults(fn=_views)
+    ci = sub.add_parser("ci", help="the whole check, stage by stage, with a summary (what `make test` runs)")
+    ci.add_argument("--out", default="build")
+    ci.add_argument("pytest", nargs="*", help="extra pytest arguments")
+    ci.set_defaults(fn=_ci)
     r = sub.add_parser("report", help="write the generated reports into docs/reports")
     r.add_argument("--out", default="build")
     r.add_argument("--docs", default="docs/reports")

@@ -1,0 +1,126 @@
+"""The library views: LEF and Liberty regenerated from the built cells, committed copies checked."""
+from __future__ import annotations
+
+import difflib
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .build import cell_owners
+from .checks.report import Check, Report
+from .extract import extract
+from .lef import lef_vs_gds, library_lef
+from .tech import layer
+
+LEF_FILE = Path("lef/zalabs.lef")
+LIB_DIR = Path("lib")
+CORNERS = ("typ", "slow", "fast")
+
+
+def _say(msg: str) -> None:
+    print(f"[zalabs] {msg}", flush=True)
+
+
+def _cells(out: Path):
+    owners = cell_owners()
+    names = sorted(json.loads((out / "cells.json").read_text()))
+    return [(out / "gds" / f"{n}.gds", owners[n].cell(n), owners[n]) for n in names]
+
+
+def _area(gds: Path) -> float:
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    bb = kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(*layer("prBoundary.boundary")))).bbox()
+    return round(bb.width() * bb.height() * ly.dbu * ly.dbu, 4)
+
+
+def generate(out: Path, dest: Path) -> tuple[Path, dict[str, Path], dict[str, Path]]:
+    """LEF and the three Liberty files of every built cell into dest; returns their paths and
+    each cell's extracted netlist."""
+    from .liberty import function_from_verilog, write_libraries
+    cells = _cells(out)
+    dest.mkdir(parents=True, exist_ok=True)
+    lef = dest / "zalabs.lef"
+    lef.write_text(library_lef([(g, s) for g, s, _ in cells]))
+    work = (out / "views").resolve()
+
+    def prep(item):
+        gds, spec, lab = item
+        spice = extract(gds, spec.name, work / "ext" / spec.name)
+        func = function_from_verilog(lab.verilog(spec.name), spec, work / "func" / spec.name)
+        return spice, spec, _area(gds), func
+
+    with ThreadPoolExecutor(4) as pool:
+        chars = list(pool.map(prep, cells))
+    t0 = time.monotonic()
+    libs = write_libraries(chars, dest / "lib", work_dir=work / "char")
+    _say(f"Liberty for {len(chars)} cells x {len(libs)} corners in {time.monotonic() - t0:.0f} s")
+    return lef, libs, {spec.name: spice for spice, spec, _, _ in chars}
+
+
+def write_views(out: Path) -> int:
+    """`make views`: regenerate the committed LEF and Liberty files."""
+    lef, libs, _ = generate(out, (out / "views" / "new").resolve())
+    LEF_FILE.parent.mkdir(exist_ok=True)
+    LEF_FILE.write_text(lef.read_text())
+    LIB_DIR.mkdir(exist_ok=True)
+    for p in libs.values():
+        (LIB_DIR / p.name).write_text(p.read_text())
+        _say(f"wrote {LIB_DIR / p.name}")
+    _say(f"wrote {LEF_FILE}")
+    return 0
+
+
+def _same(committed: Path, fresh: Path) -> Check:
+    if not committed.exists():
+        return Check(f"VIEW.{committed.name}", "committed view equals the regenerated one", "missing",
+                     "identical", False, [f"{committed} not committed: run `make views`"])
+    a, b = committed.read_text().splitlines(), fresh.read_text().splitlines()
+    diff = [l for l in difflib.unified_diff(a, b, str(committed), str(fresh), n=0, lineterm="")
+            if l[:1] in "+-" and not l.startswith(("+++", "---"))]
+    return Check(f"VIEW.{committed.name}", "committed view equals the regenerated one",
+                 f"{len(diff)} lines differ", "identical", not diff, diff[:6] or [f"{len(a)} lines identical"])
+
+
+def check_views(out: Path) -> int:
+    from .liberty import resim_check
+    from .sta import check_liberty, time_chain
+    lef, libs, spices = generate(out, (out / "views" / "fresh").resolve())
+    report = Report("library views")
+    report.add(_same(LEF_FILE, lef))
+    for p in libs.values():
+        report.add(_same(LIB_DIR / p.name, p))
+    cells = _cells(out)
+    lef_text = LEF_FILE.read_text() if LEF_FILE.exists() else lef.read_text()
+    for gds, spec, _ in cells:
+        c = lef_vs_gds(lef_text, gds, spec)
+        c.id = f"{spec.name}:{c.id}"
+        report.add(c)
+    committed = {c: LIB_DIR / p.name if (LIB_DIR / p.name).exists() else p for c, p in libs.items()}
+    work = (out / "views" / "resim").resolve()
+
+    def resim(item):
+        gds, spec, _ = item
+        return spec.name, resim_check(committed["typ"], spec.name, spices[spec.name], "typ",
+                                      work_dir=work / spec.name)
+
+    with ThreadPoolExecutor(4) as pool:
+        for name, r in pool.map(resim, cells):
+            report.add(Check(f"{name}:LIB.resim", "one arc at an off-grid slew/load vs the table's "
+                             "bilinear interpolation (typ)", max((abs(x.error) for x in r.rows), default=None),
+                             r.limit, r.passed, str(r).splitlines()))
+    sta = check_liberty(list(committed.values()), work / "sta")
+    report.add(Check("STA.read", "OpenSTA reads every Liberty with no warning", len(sta.problems), 0,
+                     sta.ok, sta.problems[:6] or [f"{len(committed)} libraries read"]))
+    owners = cell_owners()
+    chain = [owners[n].cell(n) for n in ("za_inv_1", "za_nand2_1", "za_nor2_1", "za_inv_1")]
+    timing = time_chain([committed["typ"]], chain, 0.0966, 0.0234, work / "chain")
+    report.add(Check("STA.chain", "OpenSTA times IN -> OUT through inv, nand2, nor2, inv (typ)",
+                     timing.delay, "> 0", bool(timing.delay and timing.delay > 0),
+                     [f"{s}" for s in timing.stages][:6] or timing.run.problems[:4]))
+    print(report.table())
+    report.write_json(out / "views" / "views.json")
+    return report.exit_code()
