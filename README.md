@@ -3,47 +3,86 @@
 On a fresh machine, from this folder:
 
 ```
-make        # set up .venv, build every reference cell, sign off, grade each with its lab's checker, write reports
-make test   # run the tests (pytest); .ci/run calls this
+make        # set up .venv, build every reference cell and its views, sign off, grade each with its lab's checker, write reports
+make test   # the whole check with a summary at the end (.ci/run calls this)
 ```
 
 Then `source .venv/bin/activate` and grade a student's cell:
 
 ```
-zalabs grade lab01 STUDENT.gds [--top NAME]
+zalabs grade lab01 STUDENT.gds [--top NAME] [--table FILE.csv] [--answers FILE.csv] [--json REPORT.json]
 ```
 
-## What `make` does and produces
+## The labs (lecture: docs/references, copied from ../shared/references by `make references`)
+| lab | cells (reference) | what is graded beyond the sign-off |
+|---|---|---|
+| lab01_duals | za_inv_1, za_nand2_1, za_nor2_1 | NAND2/NOR2 as duals, sizing table |
+| lab02_nand2_delay | za_nand2_1 | the six input transitions (typ/slow, 2 loads), submitted table within 10 %, the lecture's questions |
+| lab03_complex_gate | za_aoi_spf_1, za_aoi_wpf_1 | !(D + A(B+C)) shortest- vs worst-path-first: scheme from the extracted widths, delays of every toggling transition, area |
+| lab04_progressive_sizing | za_nand4_1, za_nand4ps_1 | progressive widths, Elmore recomputed from extracted caps vs transient vs the student's estimate, load sweep |
+| lab05_input_reordering | za_nand3_cout_1, za_nand3_crail_1 | critical input found in the extracted stack, measured speed-up |
+| lab06_and8 | za_and8_tree_1, za_and8_buf_1 | fan-in per stage and the buffer stage found in the extracted netlist, load sweep and crossover |
+
+Each lab folder has `TASK.md` (what to draw, the rules, how to run the checker), `reference.py`
+(the reference cells), hand-written `*.cdl` schematics and `*.v` models, `checker.py` (the list of
+checks and the lab's own measurements) and `solution/` (model answers for the reference cells,
+written by `zalabs solution LAB` and re-checked against a fresh measurement by every `make`).
+
+## What `make` does and produces (all generated files under build/, git-ignored)
 1. `setup`: a `.venv` (Python >= 3.11) with the pinned PyPI packages of `requirements.txt`
-   (klayout, pytest) and this package; checks that `$PDK_ROOT/ihp-sg13g2` and the tools exist.
-2. `references`: copies the lecture from `../shared/references` into `docs/references/` with `cp`.
+   (klayout, pytest) and this package; checks `$PDK_ROOT/ihp-sg13g2` and the tools.
+2. `references`: `cp ../shared/references/* docs/references/`.
 3. `cells` (`zalabs build`): every lab's reference cells from source. Transistors come from
    Magic's IHP generators (`sg13g2::sg13_lv_nmos_draw` / `sg13_lv_pmos_draw`, all devices of a
-   build in one batched Magic call, `build/devices/`), placed and wired with klayout.db on the
-   cell template (`src/zalabs/template.py`). GDS goes to `build/gds/CELL.gds` (git-ignored).
-4. `signoff` (`zalabs signoff`): the kit's `run_drc.py --no_density` (full deck) once over every
-   cell alone plus every cell's abutment array (beside itself, sg13g2_inv_1 and sg13g2_nand2_1,
-   N/FN/FS/S, rows sharing rails), violations counted from the lyrdb; the kit's `run_lvs.py`
-   against each cell's hand-written CDL, verdict read from the lvsdb and log (it exits 0 on a
-   mismatch). Report: `build/signoff/signoff.json`.
-5. `grade` (`zalabs grade-references`): each lab's checker grades its reference cells.
-6. `reports`: `docs/reports/area.md` (width and area beside the kit's nearest cell).
+   build in one batched Magic call), placed and wired with klayout.db on the cell template
+   (`src/zalabs/template.py`); multi-stage cells are composed of our own cells joined by Metal2.
+   `build/gds/CELL.gds`.
+4. `signoff`: the kit's `run_drc.py --no_density` (full deck) once over every cell alone plus every
+   cell's abutment array (beside itself, sg13g2_inv_1 and sg13g2_nand2_1, N/FN/FS/S, rows sharing
+   rails), counted from the lyrdb; the kit's `run_lvs.py` against each hand-written CDL (verdict
+   from the lvsdb and log: it exits 0 on a mismatch); every cell extracted (Magic, C only) and
+   simulated on every input vector and single-input transition at typ/slow/fast against its
+   Verilog model (iverilog); an XOR of Activ, GatPoly and Metal1 against every kit cell of the same
+   width in all orientations (no kit look-alike).
+5. `views-check`: LEF (`lef/zalabs.lef`) and Liberty (`lib/zalabs_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`)
+   regenerated and compared with the committed ones; LEF pins vs GDS; one arc per cell
+   re-simulated off the table grid within 10 %; OpenSTA reads the Liberty with no warning and times
+   a chain. `make views` regenerates the committed files.
+6. `grade`: every lab grades its reference cells with its checker and the model answers.
+7. `reports`: `docs/reports/*.md` (area beside the kit, and one per lab with ours beside the kit's).
 
-Machine tools used where they lie (nothing of theirs is copied in): `magic` (device generators),
-`klayout` decks of the kit via `$PYTHON_EXE` (`run_drc.py`, `run_lvs.py`), `ngspice` and
-`iverilog` (extracted simulation), and the kit under `$PDK_ROOT/ihp-sg13g2`.
+`make test` (`zalabs ci`) runs cells, signoff, views, grade and then pytest (the checkers on
+reference and damaged copies, the damage suite table, the block flow), and prints a one-screen
+summary of the stages with their times.
+
+Machine tools used where they lie (nothing of theirs is copied in): `magic`, the kit's KLayout
+decks via `$PYTHON_EXE`, `ngspice` with the kit's PSP models, `iverilog`, `sta` (OpenSTA), and
+OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp-sg13g2`.
+
+## Choices and their reasons
+- Extraction: Magic C-only (`extract all`, `ext2spice cthresh 0`): 0.3 s per cell, no extra venv;
+  klayout-pex would need Python >= 3.12 and its LVS result checked separately; Magic's extresist
+  double-counts coupling C on this Magic (TOOLCHAIN.md) and is not used.
+- Pin access is graded on the kit tech LEF's Metal2 grid: vertical, pitch 0.48, offset 0 (on the
+  site grid); the block flow routes on this same grid (its own tracks script).
+- Rules are read by the kit's rule IDs from the kit's DRC JSON (and its PCell tech JSON for the few
+  the DRC JSON leaves out, e.g. Mn_c1); layers by name from the kit's sg13g2.lyp.
 
 ## Layout of the repository
-- `src/zalabs/`: `tech.py` (kit layers from `sg13g2.lyp`, rule values by rule ID from the kit's DRC
-  JSON), `template.py` (cell template), `magicgen.py`, `cellgen.py`, `logic.py` (PDN and its dual),
-  `signoff.py`, `grade.py`, `checks/` (report table/JSON, GDS loading, template and pin-access
-  checks), `cli.py`.
-- `labs/labNN_topic/`: `TASK.md`, `reference.py` (the reference cells), hand-written `*.cdl` and
-  `*.v`, `checker.py` (the list of checks and the lab's rules).
+- `src/zalabs/`: `tech.py` (kit layers and rules), `template.py` (cell template), `kitlef.py`,
+  `magicgen.py` (batched Magic devices), `cellgen.py` (placement and wiring steps), `logic.py`
+  (PDN and its dual), `cells.py` (all generators), `signoff.py`, `extract.py`, `sim.py`, `delay.py`,
+  `elmore.py`, `lef.py`, `liberty.py`, `sta.py`, `views.py`, `lookalike.py`, `grade.py`,
+  `checks/` (report table/JSON, GDS loading, template and pin-access checks), `build.py`,
+  `reports.py`, `block.py`, `ci.py`, `cli.py`.
+- `labs/labNN_topic/`: one folder per lab (see above).
+- `flow/`: the block's configuration and sources for OpenROAD-flow-scripts.
 - `tests/`: pytest; `tests/cases/` holds the project's own test inputs (damage functions that make
   broken copies of the references at test time; no GDS is committed).
 
 ## Checker output
-Each check has an ID (`TPL.width`, `PIN.access`, `DRC`, `ABUT`, `LVS`, `SIZE`...), the measured
-value, the limit, PASS/FAIL and evidence (coordinates in um, nets). Exit 0 only when every check
-passes, 1 when one fails, 2 with a one-line message when the input cannot be graded.
+Each check has an ID (`TPL.width`, `PIN.access`, `DRC`, `ABUT`, `LVS`, `SIZE`, `EXT.function`,
+`DLY.*`, `Q.*` ...), the measured value, the limit, PASS/FAIL and evidence (coordinates in um,
+nets, delays), printed as a table and saved as JSON. Exit 0 only when every check passes, 1 when
+one fails, 2 with a one-line message when the input cannot be graded (missing or unreadable file,
+no or ambiguous top cell, a top cell that is not a cell of the lab, PDK_ROOT or a tool missing).
