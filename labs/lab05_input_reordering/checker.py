@@ -11,7 +11,7 @@ from pathlib import Path
 
 from zalabs.cells import nand
 from zalabs.checks.report import Check
-from zalabs.delay import read_answers, stack_order
+from zalabs.delay import stack_order, submitted_answers
 from zalabs.extract import extract, parse_devices
 from zalabs.labs import CellSpec, GradeContext, LabSpec
 from zalabs.sim import DelayJob, DelayRequest, measure_many
@@ -103,21 +103,12 @@ def solution(ctx: GradeContext) -> dict[str, str]:
     return {"answers.csv": "\n".join(rows) + "\n"}
 
 
-def _answers(ctx: GradeContext) -> tuple[dict[str, str], list[str]]:
-    if ctx.answers is None:
-        return {}, ["no answers submitted: --answers answers.csv (see TASK.md)"]
-    try:
-        return {q.upper(): a for q, a in read_answers(ctx.answers).items()}, []
-    except (ValueError, KeyError) as e:
-        return {}, [str(e)]
-
-
 def reorder_checks(ctx: GradeContext) -> list[Check]:
     name = ctx.spec.name
     if ctx.spice is None:
         return [Check("DLY.measured", "critical-input delay measured", "no netlist", "both layouts", False,
                       ["extraction failed: see EXT.function"])]
-    given, errs = _answers(ctx)
+    given, errs = submitted_answers(ctx.answers)
     declared = given.get("CRITICAL", "")
     checks = []
 

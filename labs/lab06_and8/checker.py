@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from zalabs.checks.report import Check
-from zalabs.delay import read_answers
+from zalabs.delay import submitted_answers
 from zalabs.extract import extract, parse_devices, parse_netlist
 from zalabs.labs import CellSpec, GradeContext, LabSpec
 from zalabs.sim import DelayJob, DelayRequest, SimError, measure_many
@@ -383,15 +383,6 @@ def solution(ctx: GradeContext) -> dict[str, str]:
     return {"answers.csv": "\n".join(rows) + "\n"}
 
 
-def _answers(ctx: GradeContext) -> tuple[dict[str, str], list[str]]:
-    if ctx.answers is None:
-        return {}, ["no answers submitted: --answers answers.csv (see TASK.md)"]
-    try:
-        return {q.upper(): a for q, a in read_answers(ctx.answers).items()}, []
-    except (ValueError, KeyError) as e:
-        return {}, [str(e)]
-
-
 def _ps(r) -> str:
     return f"{r[0] * 1e12:.1f} ps ({r[1]} {'rise' if r[2] else 'fall'})" if r else "failed"
 
@@ -442,7 +433,7 @@ def and8_checks(ctx: GradeContext) -> list[Check]:
     if name != BUF:
         return checks  # the crossover questions are graded in the za_and8_buf_1 run (TASK.md)
 
-    given, errs = _answers(ctx)
+    given, errs = submitted_answers(ctx.answers)
     return checks + question_checks(res, given, errs)
 
 

@@ -119,3 +119,13 @@ def stack_order(devices, output: str, rail: str, model: str) -> list[str]:
         order.append(d.nets[1])
         node = d.nets[2] if d.nets[0] == node else d.nets[0]
     return order
+
+
+def submitted_answers(path: Path | None) -> tuple[dict[str, str], list[str]]:
+    """A student's answers (upper-cased question IDs) and, instead, why they could not be read."""
+    if path is None:
+        return {}, ["no answers submitted: --answers answers.csv (see TASK.md)"]
+    try:
+        return {q.upper(): a for q, a in read_answers(path).items()}, []
+    except (ValueError, KeyError) as e:
+        return {}, [str(e)]
