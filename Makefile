@@ -8,7 +8,7 @@ BUILD   := build
 STAMP   := $(BIN)/.installed
 ZA      := $(BIN)/zalabs
 
-.PHONY: all setup references cells signoff views views-check grade reports test clean
+.PHONY: all setup references cells signoff views views-check grade reports block test clean
 
 all: setup references cells signoff views-check grade reports
 
@@ -44,6 +44,10 @@ views-check: cells
 
 grade: cells
 	$(ZA) grade-references --out $(BUILD)
+
+# Our cells in a real block: ORFS place and route, kit DRC and deep LVS, STA with SPEF.
+block: cells
+	$(ZA) block --out $(BUILD)
 
 reports: cells
 	$(ZA) report --out $(BUILD) --docs docs/reports

@@ -41,6 +41,11 @@ def _views(args) -> int:
     return check_views(Path(args.out)) if args.check else write_views(Path(args.out))
 
 
+def _block(args) -> int:
+    from .block import run_block
+    return run_block(Path(args.out) / "block", Path(args.out), args.jobs or None)
+
+
 def _ci(args) -> int:
     from .ci import run_ci
     return run_ci(Path(args.out), args.pytest)
@@ -80,6 +85,10 @@ def main(argv: list[str] | None = None) -> int:
     v.add_argument("--out", default="build")
     v.add_argument("--check", action="store_true")
     v.set_defaults(fn=_views)
+    bl = sub.add_parser("block", help="place and route a block of every cell (ORFS), kit DRC/LVS, STA")
+    bl.add_argument("--out", default="build")
+    bl.add_argument("-j", "--jobs", type=int, default=0)
+    bl.set_defaults(fn=_block)
     ci = sub.add_parser("ci", help="the whole check, stage by stage, with a summary (what `make test` runs)")
     ci.add_argument("--out", default="build")
     ci.add_argument("pytest", nargs="*", help="extra pytest arguments")
