@@ -11,7 +11,9 @@ What a table holds (units are the kit's: ns, pF, pJ, pW):
 - internal_power: the energy the cell's supplies deliver over the event, averaged over its
   VDD and VSS sources, less the load's share C*V*dV/2. The average takes the load charge
   symmetrically from rise and fall, so both tables hold only short-circuit and internal-node
-  energy, as the kit's small, rise/fall-symmetric, load-independent tables do.
+  energy, as the kit's small, rise/fall-symmetric, load-independent tables do. The bench stops
+  once outputs are within sim.SETTLE of their rail; the charge still to come is estimated from
+  the tail (measured on kit nand4_1/nor4_1: within 5 % of a bench run to 0.2 % of the rail).
 - pin capacitance: charge delivered by the input source during its own ramp (0-100 %) / VDD,
   mean over the table points with that input edge (range = min/max over those points). The
   ramp window counts the Miller charge a driver sees while it switches (slow output -> less of
@@ -27,6 +29,7 @@ import functools
 import math
 import re
 import tempfile
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from itertools import product
@@ -261,10 +264,11 @@ _UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 
 
 
 def _unit(text: str, base: str) -> float:
+    """'1ns' -> 1e-9 (base 's'); '1pf' -> 1e-12 (base 'f', as capacitive_load_unit (1,pf))."""
     m = re.fullmatch(rf"\s*([\d.]+)\s*([fpnumk]?){base}\s*", text, re.I)
     if not m:
         raise SetupError(f"cannot read Liberty unit {text!r} ({base})")
-    return float(m.group(1)) * _UNIT[m.group(2).lower() if m.group(2) != "M" else "m"]
+    return float(m.group(1)) * _UNIT[m.group(2).lower()]
 
 
 @dataclass
@@ -334,7 +338,7 @@ def kit_conventions(corner: str) -> KitConventions:
     return KitConventions(
         corner, attrs, units, dict(ops[0].attrs), dt.args[0], pt.args[0], slews, loads,
         time=_unit(lib.attrs["time_unit"], "s"),
-        cap=float(cap_unit[0]) * _unit("1" + cap_unit[1], "f"),
+        cap=_unit(cap_unit[0] + cap_unit[1], "f"),
         voltage=_unit(lib.attrs["voltage_unit"], "V"),
         leakage=_unit(lib.attrs["leakage_power_unit"], "W"))
 
@@ -510,8 +514,14 @@ class CellChar:
 
 
 def _internal_energy(r: sim.DelayResult, vdd: float) -> float:
-    # Supply energy averaged over the VDD and VSS sources, less the load's share (see module doc).
-    return vdd * (r.q_vdd + r.q_vss) / 2 - r.request.load * vdd * abs(r.out_swing) / 2
+    """Supply energy averaged over the VDD and VSS sources, less the load's share (see module
+    doc). The bench stops before the output reaches its rail: the rest of the swing draws
+    tail_cap x rest from one supply, of which the load's share is taken off again, leaving the
+    cell's own output-side capacitance x rest (halved by the two-supply average)."""
+    e = vdd * (r.q_vdd + r.q_vss) / 2 - r.request.load * vdd * abs(r.out_swing) / 2
+    if r.tail_cap is not None:
+        e += vdd * max(0.0, r.tail_cap - r.request.load) * r.out_rest / 2
+    return e
 
 
 def _requests(spec: CellSpec, arcs_: list[Arc], corner: str, slews: list[float],
@@ -826,7 +836,7 @@ def resim_check(lib_path: Path, cell: str, extracted_spice: Path, corner: str, *
 def _lib_units(lib: Group) -> tuple[float, float, float, float]:
     """(s per time unit, F per cap unit, V per voltage unit, W per leakage unit) of a library."""
     cu = lib.complex["capacitive_load_unit"]
-    return (_unit(lib.attrs["time_unit"], "s"), float(cu[0]) * _unit("1" + cu[1], "f"),
+    return (_unit(lib.attrs["time_unit"], "s"), _unit(cu[0] + cu[1], "f"),
             _unit(lib.attrs["voltage_unit"], "V"), _unit(lib.attrs["leakage_power_unit"], "W"))
 
 
@@ -988,7 +998,7 @@ def kit_compare(cells: list[tuple[Path, CellSpec, float, str]], our_typ_lib: Pat
           "- **kit, Liberty**: the kit's own Liberty, bilinear interpolation.",
           "",
           "ours / kit-harness is the cell difference; kit-harness / kit-Liberty is the harness "
-          "difference (the kit's own schematic sits a few % off its tables).",
+          "difference.",
           f"Input slew {slew_lib} ns (20-80 %). Delays and output slews are the worst arc; "
           "input capacitance is the mean over inputs and edges; leakage the mean over input states; "
           "switching energy the internal energy per output transition (load's CV^2/2 share removed), "
@@ -1018,3 +1028,45 @@ def kit_compare(cells: list[tuple[Path, CellSpec, float, str]], our_typ_lib: Pat
     out_md.parent.mkdir(parents=True, exist_ok=True)
     out_md.write_text(text)
     return text
+
+
+# ---------------------------------------------------------------- the release's views
+
+def cell_area(gds: Path, top: str) -> float:
+    """Cell area in um2 from its prBoundary (the kit's abstract outline)."""
+    import klayout.db as kdb
+    from .tech import layer
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise SetupError(f"{gds} has no cell {top}")
+    li = ly.find_layer(*layer("prBoundary.boundary"))
+    if li is None:
+        raise CharError(f"{top}: no prBoundary")
+    bb = kdb.Region(cell.begin_shapes_rec(li)).bbox().to_dtype(ly.dbu)
+    return round(bb.width() * bb.height(), 6)
+
+
+def release_cells(build_dir: Path, work_dir: Path) -> list[tuple[Path, CellSpec, float, str]]:
+    """(extracted spice, spec, area, function) of every built cell (build_dir/cells.json,
+    build_dir/gds/CELL.gds); the function comes from the first lab's Verilog model."""
+    import json
+    from .extract import extract
+    from .labs import all_labs
+    names = sorted(json.loads((Path(build_dir) / "cells.json").read_text()))
+    owners: dict[str, tuple] = {}
+    for lab in all_labs():
+        for c in lab.cells:
+            if c.name not in owners and lab.verilog(c.name).exists():
+                owners[c.name] = (lab, c)
+    out = []
+    for n in names:
+        if n not in owners:
+            raise CharError(f"{n}: no lab ships its Verilog model")
+        lab, spec = owners[n]
+        gds = Path(build_dir) / "gds" / f"{n}.gds"
+        spice = extract(gds, n, Path(work_dir) / "extract" / n)
+        out.append((spice, spec, cell_area(gds, n),
+                    function_from_verilog(lab.verilog(n), spec, Path(work_dir) / "function" / n)))
+    return out

@@ -44,7 +44,7 @@ def write_reports(out: Path, docs: Path) -> int:
                      ("lab03_complex_gate.md", lab03_report),
                      ("lab04_progressive_sizing.md", lab04_report),
                      ("lab05_input_reordering.md", lab05_report),
-                     ("lab06_and8.md", lab06_report)):
+                     ("lab06_and8.md", lab06_report), ("kit_compare.md", kit_compare_report)):
         (docs / name).write_text(fn(out))
         print(f"[zalabs] wrote {docs / name}", flush=True)
     return 0
@@ -108,3 +108,12 @@ def lab06_report(out: Path) -> str:
     from .labs import load_lab
     load_lab("lab06")
     return importlib.import_module("zalabs_lab06.checker").lab06_report(out)
+
+
+def kit_compare_report(out: Path) -> str:
+    """Each cell beside its kit nearest: the kit cell from the kit Liberty and from our harness."""
+    from .liberty import kit_compare, release_cells
+    from .views import LIB_DIR
+    work = (out / "reports" / "kit_compare").resolve()
+    return kit_compare(release_cells(out, work), LIB_DIR / "zalabs_typ_1p20V_25C.lib",
+                       work / "kit_compare.md", work)

@@ -7,13 +7,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import klayout.db as kdb
-
 from .build import cell_owners
 from .checks.report import Check, Report
-from .extract import extract
 from .lef import lef_vs_gds, library_lef
-from .tech import layer
 
 LEF_FILE = Path("lef/zalabs.lef")
 LIB_DIR = Path("lib")
@@ -30,31 +26,15 @@ def _cells(out: Path):
     return [(out / "gds" / f"{n}.gds", owners[n].cell(n), owners[n]) for n in names]
 
 
-def _area(gds: Path) -> float:
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    bb = kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(*layer("prBoundary.boundary")))).bbox()
-    return round(bb.width() * bb.height() * ly.dbu * ly.dbu, 4)
-
-
 def generate(out: Path, dest: Path) -> tuple[Path, dict[str, Path], dict[str, Path]]:
     """LEF and the three Liberty files of every built cell into dest; returns their paths and
     each cell's extracted netlist."""
-    from .liberty import function_from_verilog, write_libraries
-    cells = _cells(out)
+    from .liberty import release_cells, write_libraries
     dest.mkdir(parents=True, exist_ok=True)
     lef = dest / "zalabs.lef"
-    lef.write_text(library_lef([(g, s) for g, s, _ in cells]))
+    lef.write_text(library_lef([(g, s) for g, s, _ in _cells(out)]))
     work = (out / "views").resolve()
-
-    def prep(item):
-        gds, spec, lab = item
-        spice = extract(gds, spec.name, work / "ext" / spec.name)
-        func = function_from_verilog(lab.verilog(spec.name), spec, work / "func" / spec.name)
-        return spice, spec, _area(gds), func
-
-    with ThreadPoolExecutor(4) as pool:
-        chars = list(pool.map(prep, cells))
+    chars = release_cells(out, work)
     t0 = time.monotonic()
     libs = write_libraries(chars, dest / "lib", work_dir=work / "char")
     _say(f"Liberty for {len(chars)} cells x {len(libs)} corners in {time.monotonic() - t0:.0f} s")
