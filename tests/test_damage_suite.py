@@ -8,7 +8,10 @@ import pytest
 from tests.cases import damage
 from zalabs.build import cell_owners
 from zalabs.grade import drc_checks_many, ext_checks
+from zalabs.extract import extract
 from zalabs.lef import cell_lef, lef_vs_gds
+from zalabs.liberty import resim_check
+from zalabs.views import LIB_DIR
 from zalabs.signoff import run_lvs
 
 # damage kind -> the check that must catch it
@@ -18,6 +21,7 @@ KINDS = {
     "two inputs swapped": "LVS",
     "inner node cut": "EXT.function",
     "LEF pin moved off its shape": "LEF.pins",
+    "Liberty delay halved": "LIB.resim",
 }
 
 
@@ -89,6 +93,20 @@ def suite(ref_gds, tmp_path_factory):
         for j in jobs:
             kind, n, got = j.result()
             table[(kind, n)] = got
+    typ = next(LIB_DIR.glob("zalabs_typ_*.lib"))
+
+    def lib_case(n):
+        spec = owners[n].cell(n)
+        bad = base / "lib" / n / typ.name
+        bad.parent.mkdir(parents=True, exist_ok=True)
+        bad.write_text(damage.liberty_delay_halved(typ.read_text(), n, spec.inputs[0]))
+        spice = extract(ref_gds[n], n, base / "lib" / n / "ext")
+        r = resim_check(bad, n, spice, "typ", pin=spec.inputs[0], work_dir=base / "lib" / n / "sim")
+        return n, "LIB.resim" if not r.passed else "MISSED"
+
+    with ThreadPoolExecutor(4) as pool:
+        for n, got in pool.map(lib_case, cells):
+            table[("Liberty delay halved", n)] = got
     for n in cells:
         spec = owners[n].cell(n)
         bad = damage.lef_pin_off_shape(cell_lef(ref_gds[n], spec), n, spec.inputs[0])

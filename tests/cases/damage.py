@@ -219,3 +219,17 @@ def lef_pin_off_shape(lef_text: str, cell: str, pin: str = "A", dy_um: float = 1
     x0, y0, x1, y1 = (float(v) for v in r.groups())
     moved = pm.group(0).replace(r.group(0), f"RECT {x0:g} {y0 + dy_um:g} {x1:g} {y1 + dy_um:g} ;", 1)
     return lef_text.replace(macro, macro.replace(pm.group(0), moved))
+
+
+def liberty_delay_halved(lib_text: str, cell: str, pin: str) -> str:
+    """LIB.resim: the delay tables (cell_rise, cell_fall) of `cell`'s arc from `pin` halved."""
+    import re
+    start = lib_text.index(f"  cell ({cell}) {{")
+    block = lib_text[start:lib_text.index("\n  }\n", start) + 4]
+    arc = re.search(rf'related_pin : "{pin}";.*?(?=related_pin|\Z)', block, re.S)
+
+    def halve(m):  # the values only: halving the index too would leave the table consistent
+        vals = re.sub(r"\d+\.\d+", lambda x: f"{float(x.group(0)) / 2:.6f}", m.group(2))
+        return m.group(1) + vals + ");"
+    new_arc = re.sub(r"(cell_(?:rise|fall) \(.*?values \()(.*?)\);", halve, arc.group(0), flags=re.S)
+    return lib_text.replace(block, block.replace(arc.group(0), new_arc))
