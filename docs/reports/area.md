@@ -5,6 +5,14 @@ All cells are 3.78 um high on the 0.48 um CoreSite.
 
 | cell | lab | width um | area um2 | kit nearest | kit width um | kit area um2 | ours / kit |
 |---|---|---:|---:|---|---:|---:|---:|
+| za_and8_buf_1 | lab06 | 12.00 | 45.360 | sg13g2_and4_2 | 4.32 | 16.330 | 2.78 |
+| za_and8_tree_1 | lab06 | 7.68 | 29.030 | sg13g2_and4_1 | 3.84 | 14.515 | 2.00 |
+| za_aoi_spf_1 | lab03 | 2.88 | 10.886 | sg13g2_a21oi_1 | 2.40 | 9.072 | 1.20 |
+| za_aoi_wpf_1 | lab03 | 2.88 | 10.886 | sg13g2_a21oi_1 | 2.40 | 9.072 | 1.20 |
 | za_inv_1 | lab01 | 1.44 | 5.443 | sg13g2_inv_1 | 1.44 | 5.443 | 1.00 |
 | za_nand2_1 | lab01 | 1.92 | 7.258 | sg13g2_nand2_1 | 1.92 | 7.258 | 1.00 |
+| za_nand3_cout_1 | lab05 | 2.40 | 9.072 | sg13g2_nand3_1 | 2.40 | 9.072 | 1.00 |
+| za_nand3_crail_1 | lab05 | 2.40 | 9.072 | sg13g2_nand3_1 | 2.40 | 9.072 | 1.00 |
+| za_nand4_1 | lab04 | 2.88 | 10.886 | sg13g2_nand4_1 | 2.88 | 10.886 | 1.00 |
+| za_nand4ps_1 | lab04 | 2.88 | 10.886 | sg13g2_nand4_1 | 2.88 | 10.886 | 1.00 |
 | za_nor2_1 | lab01 | 1.92 | 7.258 | sg13g2_nor2_1 | 1.92 | 7.258 | 1.00 |
