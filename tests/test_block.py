@@ -4,8 +4,6 @@ Liberty is committed (lib/) or cached; characterising it first takes far longer.
 from __future__ import annotations
 
 import json
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -15,12 +13,8 @@ from zalabs.build import build_all
 
 OUT = Path("build/test_block")
 
-pytestmark = [
-    pytest.mark.slow,
-    pytest.mark.skipif(not os.environ.get("FLOW_HOME") or not shutil.which("openroad")
-                       or not shutil.which("sta") or not os.environ.get("PYTHON_EXE"),
-                       reason="OpenROAD-flow-scripts, openroad, sta or the kit's Python missing"),
-]
+# No skip when the flow is missing: a machine without it fails here, loudly.
+pytestmark = [pytest.mark.slow]
 
 
 @pytest.fixture(scope="module")

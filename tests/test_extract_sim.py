@@ -9,37 +9,13 @@ import klayout.db as kdb
 import pytest
 
 from zalabs import extract as ex
+from zalabs.liberty import kit_cell_gds
 from zalabs import sim
-from zalabs.tech import STD_GDS, STD_LIB, SetupError, kit_path, layer, tool
+from zalabs.tech import STD_LIB, SetupError, kit_path, layer
 
 CASES = Path(__file__).parent / "cases"
 NAND2 = "sg13g2_nand2_1"
 NOR2 = "sg13g2_nor2_1"
-
-
-def _tools_present() -> bool:
-    try:
-        for t in ("magic", "ngspice", "iverilog", "vvp"):
-            tool(t)
-        kit_path(STD_GDS)
-    except SetupError:
-        return False
-    return True
-
-
-pytestmark = pytest.mark.skipif(not _tools_present(), reason="kit or magic/ngspice/iverilog missing")
-
-
-def kit_cell_gds(cell: str, dest: Path, rename: str | None = None) -> Path:
-    """Copy one kit cell into its own GDS (optionally under another name)."""
-    src = kdb.Layout()
-    src.read(str(kit_path(STD_GDS)))
-    out = kdb.Layout()
-    out.dbu = src.dbu
-    top = out.create_cell(rename or cell)
-    top.copy_tree(src.cell(cell))
-    out.write(str(dest))
-    return dest
 
 
 @pytest.fixture(scope="module")

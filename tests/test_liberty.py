@@ -10,22 +10,10 @@ from zalabs import extract as ex
 from zalabs import liberty as lib
 from zalabs import sta
 from zalabs.labs import all_labs
-from zalabs.tech import STD_GDS, SetupError, kit_path, tool
+from zalabs.tech import kit_path
 
 CELLS = ["za_inv_1", "za_nand2_1", "za_nor2_1"]
 
-
-def _tools_present() -> bool:
-    try:
-        for t in ("magic", "ngspice", "iverilog", "vvp", "sta"):
-            tool(t)
-        kit_path(STD_GDS)
-    except SetupError:
-        return False
-    return True
-
-
-needs_tools = pytest.mark.skipif(not _tools_present(), reason="kit or magic/ngspice/iverilog/sta missing")
 
 
 def _specs():
@@ -109,13 +97,11 @@ def test_table_interpolation():
 
 # ---------------------------------------------------------------- generated libraries
 
-@needs_tools
 def test_three_corners_named_as_kit(libs):
     assert sorted(p.name for p in libs.values()) == sorted([
         "zalabs_typ_1p20V_25C.lib", "zalabs_slow_1p08V_125C.lib", "zalabs_fast_1p32V_m40C.lib"])
 
 
-@needs_tools
 def test_header_follows_kit(libs):
     for corner, p in libs.items():
         ours = lib.read_liberty(p)
@@ -132,14 +118,12 @@ def test_header_follows_kit(libs):
         assert {tuple(v) for k_, v in ours.complex.items() if k_ == "voltage_map"}
 
 
-@needs_tools
 def test_opensta_reads_every_corner_without_warning(libs, tmp_path):
     for corner, p in libs.items():
         run = sta.check_liberty([p], tmp_path / corner)
         assert run.ok, run.problems
 
 
-@needs_tools
 def test_opensta_problem_lines_are_caught(libs, tmp_path):
     # The checker must see what OpenSTA complains about: a table on an undefined template.
     text = libs["typ"].read_text().replace("cell_rise (TIMING_DELAY_7x7ds1)", "cell_rise (NO_SUCH_TEMPLATE)", 1)
@@ -149,7 +133,6 @@ def test_opensta_problem_lines_are_caught(libs, tmp_path):
     assert not run.ok and run.problems
 
 
-@needs_tools
 def test_timing_sense_and_tables(libs, cells):
     want = {"za_inv_1": ["A"], "za_nand2_1": ["A", "B"], "za_nor2_1": ["A", "B"]}
     for p in libs.values():
@@ -177,7 +160,6 @@ def test_timing_sense_and_tables(libs, cells):
                                               "za_nor2_1": "!(A|B)"}[cell]
 
 
-@needs_tools
 def test_pin_caps_positive(libs):
     for p in libs.values():
         L = lib.read_liberty(p)
@@ -191,7 +173,6 @@ def test_pin_caps_positive(libs):
                 assert 0 < lo <= float(pin.attrs["rise_capacitance"]) <= hi
 
 
-@needs_tools
 def test_regeneration_byte_identical(libs, cells, tmp_path):
     inv = [c for c in cells if c[1].name == "za_inv_1"]
     again = lib.write_libraries(inv, tmp_path / "lib", corners=("typ",), work_dir=tmp_path / "w")
@@ -204,7 +185,6 @@ def test_regeneration_byte_identical(libs, cells, tmp_path):
     assert header(alone) == header(full)
 
 
-@needs_tools
 def test_resim_check_passes_and_halved_table_fails(libs, cells, tmp_path):
     spice = {c[1].name: c[0] for c in cells}
     ok = lib.resim_check(libs["typ"], "za_nand2_1", spice["za_nand2_1"], "typ", work_dir=tmp_path / "ok")
@@ -227,7 +207,6 @@ def test_resim_check_passes_and_halved_table_fails(libs, cells, tmp_path):
     assert r.rows[1].error == pytest.approx(-0.5, abs=0.1)
 
 
-@needs_tools
 def test_sta_chain_equals_sum_of_arcs(libs, tmp_path):
     specs = {n: s for n, (_, s) in _specs().items()}
     chain = [specs[n] for n in ("za_inv_1", "za_nand2_1", "za_nor2_1", "za_inv_1")]
@@ -259,7 +238,6 @@ def test_sta_chain_equals_sum_of_arcs(libs, tmp_path):
     assert res.delay == pytest.approx(total, rel=2e-3)
 
 
-@needs_tools
 def test_kit_compare_report(libs, cells, tmp_path):
     inv = [c for c in cells if c[1].name == "za_inv_1"]
     md = tmp_path / "kit_compare.md"

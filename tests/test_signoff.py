@@ -13,6 +13,7 @@ import klayout.db as kdb
 import pytest
 
 from zalabs import signoff
+from zalabs.liberty import kit_cell_gds
 from zalabs.tech import STD_CDL, STD_GDS, SetupError, dbu, kit_path, layer, rule
 
 if not os.environ.get("PDK_ROOT") or not os.environ.get("PYTHON_EXE"):
@@ -27,18 +28,6 @@ def _timed(label, fn, *args, **kw):
     res = fn(*args, **kw)
     print(f"\n[time] {label}: {time.monotonic() - t0:.2f} s")
     return res
-
-
-def _extract(name: str, out: Path, rename: str | None = None) -> Path:
-    """A kit cell as its own GDS (the kit GDS is only read)."""
-    src = kdb.Layout()
-    src.read(str(kit_path(STD_GDS)))
-    ly = kdb.Layout()
-    ly.dbu = src.dbu
-    cell = ly.create_cell(rename or name)
-    cell.copy_tree(src.cell(name))
-    ly.write(str(out))
-    return out
 
 
 def _subckt(name: str, out: Path) -> Path:
@@ -74,7 +63,7 @@ def _cdl_sizes(cdl: Path) -> dict[str, list[tuple[float, float]]]:
 @pytest.fixture(scope="module")
 def kit_cells(tmp_path_factory) -> dict[str, Path]:
     d = tmp_path_factory.mktemp("kitcells")
-    return {n: _extract(n, d / f"{n}.gds") for n in KIT}
+    return {n: kit_cell_gds(n, d / f"{n}.gds") for n in KIT}
 
 
 @pytest.fixture(scope="module")
@@ -201,7 +190,7 @@ def test_lvs_wrong_netlist_is_mismatch(kit_cells, nand2_cdl, tmp_path, case):
 def abut(kit_cells, tmp_path_factory):
     d = tmp_path_factory.mktemp("abut")
     # Renamed copies of kit cells stand in for cells of ours.
-    ours = [(_extract(n, d / f"za_{n}.gds", f"za_{n}"), f"za_{n}") for n in KIT]
+    ours = [(kit_cell_gds(n, d / f"za_{n}.gds", f"za_{n}"), f"za_{n}") for n in KIT]
     out = d / "abut.gds"
     top = _timed("abutment_layout", signoff.abutment_layout, ours, KIT, out)
     return out, top, ours

@@ -842,8 +842,9 @@ def _lib_units(lib: Group) -> tuple[float, float, float, float]:
 
 # ---------------------------------------------------------------- kit comparison
 
-def kit_cell_gds(cell: str, dest: Path) -> Path:
-    """One kit cell copied out of the kit GDS into a scratch GDS (the kit file is only read)."""
+def kit_cell_gds(cell: str, dest: Path, rename: str | None = None) -> Path:
+    """One kit cell copied out of the kit GDS into a scratch GDS (the kit file is only read),
+    optionally under another name."""
     import klayout.db as kdb
     from .tech import STD_GDS
     src = kdb.Layout()
@@ -852,7 +853,7 @@ def kit_cell_gds(cell: str, dest: Path) -> Path:
         raise SetupError(f"kit GDS has no cell {cell}")
     out = kdb.Layout()
     out.dbu = src.dbu
-    out.create_cell(cell).copy_tree(src.cell(cell))
+    out.create_cell(rename or cell).copy_tree(src.cell(cell))
     dest.parent.mkdir(parents=True, exist_ok=True)
     out.write(str(dest))
     return dest
