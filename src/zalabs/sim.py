@@ -22,7 +22,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .extract import subckt_ports
-from .tech import NGSPICE_DIR, SetupError, kit_path, tool
+from .tech import NGSPICE_DIR, kit_path, tool
 
 
 class SimError(RuntimeError):
