@@ -204,3 +204,29 @@ def test_missing_pin_label_reported(tmp_path):
                              work_dir=tmp_path / "run")
     assert not res.passed
     assert any("B" in e for e in res.errors), res.report()
+
+
+def test_session_reruns_equal_fresh_decks(nand2, tmp_path, monkeypatch):
+    """Later transients of one deck `alter` the sources of the first: they must give the same
+    numbers as decks of their own (same batches), and leakage in rounds as one state per deck."""
+    reqs = [sim.DelayRequest(p, "Y", rise, {q: 1 for q in ("A", "B") if q != p}, slew, load,
+                             "typ", out_rise=not rise)
+            for p in ("A", "B") for rise in (True, False)
+            for slew in (0.0186e-9, 0.4e-9) for load in (1e-15, 50e-15)]
+    one = sim.measure_delays(nand2, NAND2, reqs, batch=2, session=1, currents=True,
+                             work_dir=tmp_path / "one")
+    many = sim.measure_delays(nand2, NAND2, reqs, batch=2, session=8, currents=True,
+                              work_dir=tmp_path / "many")
+    assert len(list((tmp_path / "many").rglob("delay_*.cir"))) < len(list((tmp_path / "one").rglob("delay_*.cir")))
+    for a, b in zip(one, many):
+        assert a.ok and b.ok
+        assert (a.delay, a.out_slew, a.q_vdd, a.q_in_ramp) == (b.delay, b.out_slew, b.q_vdd, b.q_in_ramp)
+    states = [{"A": a, "B": b} for a in (0, 1) for b in (0, 1)]
+    monkeypatch.setattr(sim, "LEAK_SLOTS", 1)  # four rounds of one instance
+    rounds = sim.measure_leakage(nand2, NAND2, ["A", "B"], states, "typ", work_dir=tmp_path / "lr")
+    alone = [sim.measure_leakage(nand2, NAND2, ["A", "B"], [st], "typ", work_dir=tmp_path / f"l{k}")[0]
+             for k, st in enumerate(states)]
+    assert all(w > 0 for w in rounds)
+    assert rounds == pytest.approx(alone, rel=1e-4)
+    # the rounds really set each state: four different values
+    assert len({round(w, 15) for w in rounds}) == 4

@@ -86,23 +86,27 @@ def _launch_ngspice(deck: Path) -> subprocess.Popen:
                             stderr=subprocess.STDOUT, text=True)
 
 
-def _finish_ngspice(proc: subprocess.Popen, deck: Path, data: Path) -> list[list[float]]:
+def _finish_ngspice(proc: subprocess.Popen, deck: Path, data):
+    """Wait for ngspice; raise SimError on any error in its log. Returns the columns of the
+    data file, or a list of them when `data` is a list (one file per run of the deck)."""
     out, _ = proc.communicate()
     log = deck.with_suffix(".log")
     log.write_text(out)
-    lines = out.splitlines()
+    lines = [l for l in out.splitlines() if l.strip()]
     # The early stop of a delay deck ends the transient through doAnalyses, which then prints
     # "pause requested" or, when the stop lands inside a Newton iteration, "Too many iterations
-    # without convergence" (seen on kit nand4_1; the data up to the stop is complete). Only
-    # doAnalyses lines after the stop are excused.
-    stop = next((k for k, l in enumerate(lines) if "condition met: stop" in l), len(lines))
+    # without convergence" (seen on kit nand4_1; the data up to the stop is complete). Only a
+    # doAnalyses line right after a stop is excused.
     errors = [l.strip() for k, l in enumerate(lines)
               if re.match(r"\s*(Error|.*[Ee]rror:|doAnalyses:|.*Timestep too small)", l)
-              and not (k > stop and l.lstrip().startswith("doAnalyses:"))]
-    if proc.returncode != 0 or not data.is_file() or errors:
+              and not (k > 0 and "condition met: stop" in lines[k - 1]
+                       and l.lstrip().startswith("doAnalyses:"))]
+    files = data if isinstance(data, list) else [data]
+    if proc.returncode != 0 or not all(d.is_file() for d in files) or errors:
         first = errors[0] if errors else f"exit {proc.returncode}, no data"
         raise SimError(f"ngspice failed on {deck}: {first} (log {log})")
-    return _read_wrdata(data)
+    cols = [_read_wrdata(d) for d in files]
+    return cols if isinstance(data, list) else cols[0]
 
 
 def _read_wrdata(path: Path) -> list[list[float]]:
@@ -461,7 +465,9 @@ class DelayResult:
 
 T_START = 50e-12  # ramp start; the circuit sits at its DC operating point before
 MAXSTEP = 10e-12  # TOOLCHAIN: 10 ps keeps delays within 0.1 % of a 1 ps step
-BATCH = 16  # instances per ngspice deck
+BATCH = 16  # instances per ngspice run
+SESSION = 8  # runs per ngspice deck (netlist parsed once)
+STOP_MARGIN = 4  # end-time factor for runs that stop early by themselves
 # With currents, the output must end this close to its rail (fraction of VDD); the deck stops
 # at half of it. The supply charge still to come is estimated from the tail (tail_cap), so
 # the stop can come early: settling 0.5 % more takes several output time constants.
@@ -473,57 +479,89 @@ def _t_stop(r: DelayRequest, factor: float) -> float:
     return T_START + r.slew / 0.6 + factor * max(1e-9, 30e3 * r.load)
 
 
+def _pwl(r: DelayRequest, pin: str, vdd: float) -> list[float]:
+    """The source of `pin` in request r as PWL points: the ramp if it switches, else flat.
+    Every input gets a PWL (same shape), so a later run of the same deck can `alter` it."""
+    ramp_end = T_START + r.slew / 0.6
+    if pin == r.pin or pin in r.also:
+        a, b = (0.0, vdd) if r.input_rise else (vdd, 0.0)
+    else:
+        a = b = r.others[pin] * vdd
+    return [0.0, a, T_START, a, ramp_end, b]
+
+
+def _pwl_text(pts: list[float]) -> str:
+    return " ".join(f"{x:.6g}" for x in pts)
+
+
 def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
-                reqs: list[DelayRequest], corner: Corner, data: Path, t_stop: float,
-                currents: bool = False) -> str:
+                runs: list[list[DelayRequest]], corner: Corner, data: list[Path],
+                t_stops: list[float], currents: bool = False) -> str:
+    """One ngspice session: instance slots of the cell, then one transient per run, each
+    run re-setting the slots' input sources and loads with `alter`. The netlist is parsed
+    and expanded once (measured: ~0.1 s per instance, a third of a 16-instance deck).
+    A run with fewer requests than slots holds the spare slots' inputs at 0."""
     lines = _deck_head(subckt, corner, f"delay {cell} {corner.name}")
     v = corner.vdd
-    outs, stops = [], []
-    for i, r in enumerate(reqs):
+    first = runs[0]
+    n_slots = max(len(r) for r in runs)
+    output = first[0].output
+    if any(r.output != output for run in runs for r in run):
+        raise SimError(f"{cell}: one delay session measures one output")
+    named = {q for run in runs for r in run for q in (r.pin, *r.also, *r.others)}
+    inputs = [p for p in ports if p in named]
+    gnd = next(p for p, n in supplies.items() if n == "0")
+    pwr = next(p for p, n in supplies.items() if n == "vdd")
+    node_of_slot = []
+    for i in range(n_slots):
         # ngspice folds node names to lower case: number them by port position instead.
         node_of = {p: supplies.get(p, f"i{i}_p{j}") for j, p in enumerate(ports)}
         if currents:
             # Own 0 V / VDD sources per instance, so each instance's supply charge is its own.
-            gnd = next(p for p, n in supplies.items() if n == "0")
-            pwr = next(p for p, n in supplies.items() if n == "vdd")
             node_of[pwr], node_of[gnd] = f"i{i}_vdd", f"i{i}_vss"
             lines.append(f"V{i}_vdd i{i}_vdd 0 {v:g}")
             lines.append(f"V{i}_vss i{i}_vss 0 0")
-        ramp = r.slew / 0.6
-        a, b = (0.0, v) if r.input_rise else (v, 0.0)
-        for k, pin in enumerate((r.pin, *r.also)):
-            lines.append(f"V{i}_sw{k} {node_of[pin]} 0 PWL(0 {a:g} {T_START:g} {a:g} "
-                         f"{T_START + ramp:.6g} {b:g})")
-        for j, (p, val) in enumerate(r.others.items()):
-            lines.append(f"V{i}_h{j} {node_of[p]} 0 {val * v:g}")
-        lines.append(f"C{i}_load {node_of[r.output]} 0 {r.load:g}")
+        node_of_slot.append(node_of)
+        r = first[i] if i < len(first) else None
+        for p in inputs:
+            pts = _pwl(r, p, v) if r else [0.0, 0.0, T_START, 0.0, 2 * T_START, 0.0]
+            lines.append(f"V{i}_{_src(ports, p)} {node_of[p]} 0 PWL({_pwl_text(pts)})")
+        lines.append(f"C{i}_load {node_of[output]} 0 {(r.load if r else first[0].load):g}")
         lines.append(_instance(str(i), cell, ports, node_of))
-        outs.append(f"v({node_of[r.output]})")
-        if r.out_rise is not None:
-            # settled: within half the SETTLE margin of the final rail
-            lvl = (1 - SETTLE / 2) * v if r.out_rise else SETTLE / 2 * v
-            stops.append(f"when v({node_of[r.output]}) {'>' if r.out_rise else '<'} {lvl:.6g}")
-        if currents:
-            outs += [f"i(v{i}_sw{k})" for k in range(1 + len(r.also))]
-            outs += [f"i(v{i}_vdd)", f"i(v{i}_vss)"]
-    lines += [
-        f".options maxstep={MAXSTEP:g}",
-        ".control",
-        "set wr_singlescale",
-    ]
-    if len(stops) == len(reqs):
-        # the when clauses are ANDed; the time clause keeps every input ramp whole
-        ramps = max(r.slew / 0.6 for r in reqs)
-        lines.append(f"stop when time > {T_START + ramps:.6g} " + " ".join(stops))
-    lines += [
-        f"tran {MAXSTEP:g} {t_stop:.6g}",  # ngspice also caps the step at tstep
-        f"wrdata {data.name} " + " ".join(outs),
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += [f".options maxstep={MAXSTEP:g} noopiter", ".control", "set wr_singlescale"]
+    for n, (run, d, t_stop) in enumerate(zip(runs, data, t_stops)):
+        if n:
+            lines += ["destroy all", "delete all"]
+            for i in range(n_slots):
+                r = run[i] if i < len(run) else None
+                for p in inputs:
+                    pts = _pwl(r, p, v) if r else [0.0, 0.0, T_START, 0.0, 2 * T_START, 0.0]
+                    lines.append(f"alter @v{i}_{_src(ports, p)}[pwl] = [ {_pwl_text(pts)} ]")
+                if r:
+                    lines.append(f"alter c{i}_load = {r.load:g}")
+        outs, stops = [], []
+        for i, r in enumerate(run):
+            node = node_of_slot[i][r.output]
+            outs.append(f"v({node})")
+            if r.out_rise is not None:
+                # settled: within half the SETTLE margin of the final rail
+                lvl = (1 - SETTLE / 2) * v if r.out_rise else SETTLE / 2 * v
+                stops.append(f"when v({node}) {'>' if r.out_rise else '<'} {lvl:.6g}")
+            if currents:
+                outs += [f"i(v{i}_{_src(ports, q)})" for q in (r.pin, *r.also)]
+                outs += [f"i(v{i}_vdd)", f"i(v{i}_vss)"]
+        if len(stops) == len(run):
+            # the when clauses are ANDed; the time clause keeps every input ramp whole
+            ramps = max(r.slew / 0.6 for r in run)
+            lines.append(f"stop when time > {T_START + ramps:.6g} " + " ".join(stops))
+        lines += [f"tran {MAXSTEP:g} {t_stop:.6g}",  # ngspice also caps the step at tstep
+                  f"wrdata {d.name} " + " ".join(outs)]
+    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def _src(ports: list[str], pin: str) -> str:
+    return f"in{ports.index(pin)}"
 
 
 def _charge(t: list[float], i: list[float], start: float, end: float | None = None,
@@ -586,24 +624,31 @@ def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float],
                        tail_cap=tail_cap)
 
 
-def _run_delay_batch(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
-                     reqs: list[DelayRequest], corner: Corner, run_dir: Path,
-                     tag: str, factor: float, currents: bool = False) -> list[DelayResult | None]:
-    deck, data = run_dir / f"delay_{tag}.cir", run_dir / f"delay_{tag}.data"
-    data.unlink(missing_ok=True)
-    t_stop = max(_t_stop(r, factor) for r in reqs)
-    deck.write_text(_delay_deck(subckt, cell, ports, supplies, reqs, corner, data, t_stop,
+def _run_delay_session(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
+                       runs: list[list[DelayRequest]], corner: Corner, run_dir: Path,
+                       tag: str, factor: float, currents: bool = False) -> list[DelayResult | None]:
+    deck = run_dir / f"delay_{tag}.cir"
+    data = [run_dir / f"delay_{tag}_r{n}.data" for n in range(len(runs))]
+    for d in data:
+        d.unlink(missing_ok=True)
+    # A run that stops itself once every output has settled can be given a generous end:
+    # an end too short costs a whole re-run (measured: 3 of 10 slow-corner AOI decks).
+    t_stops = [max(_t_stop(r, factor * (STOP_MARGIN if all(q.out_rise is not None for q in run)
+                                        else 1)) for r in run) for run in runs]
+    deck.write_text(_delay_deck(subckt, cell, ports, supplies, runs, corner, data, t_stops,
                                 currents))
-    cols = _finish_ngspice(_launch_ngspice(deck), deck, data)
-    out, c = [], 1
-    for r in reqs:
-        if currents:
-            n = 1 + len(r.also) + 2
-            out.append(_evaluate(r, corner.vdd, cols[0], cols[c], cols[c + 1:c + 1 + n]))
-            c += 1 + n
-        else:
-            out.append(_evaluate(r, corner.vdd, cols[0], cols[c]))
-            c += 1
+    cols_of = _finish_ngspice(_launch_ngspice(deck), deck, data)
+    out = []
+    for run, cols in zip(runs, cols_of):
+        c = 1
+        for r in run:
+            if currents:
+                n = 1 + len(r.also) + 2
+                out.append(_evaluate(r, corner.vdd, cols[0], cols[c], cols[c + 1:c + 1 + n]))
+                c += 1 + n
+            else:
+                out.append(_evaluate(r, corner.vdd, cols[0], cols[c]))
+                c += 1
     return out
 
 
@@ -633,7 +678,7 @@ def _check_requests(job: DelayJob, ports: list[str]) -> None:
 
 def measure_many(jobs_: list[DelayJob], *, jobs: int | None = None, work_dir: Path | None = None,
                  batch: int = BATCH, max_factor: float = 64.0,
-                 currents: bool = False) -> list[list[DelayResult]]:
+                 currents: bool = False, session: int = SESSION) -> list[list[DelayResult]]:
     """measure_delays for several cells at once: every deck of every cell in one process pool,
     so the cores stay busy to the end. Results per job, in request order.
 
@@ -664,22 +709,43 @@ def measure_many(jobs_: list[DelayJob], *, jobs: int | None = None, work_dir: Pa
         tasks = []
         for key, idxs in pending.items():
             reqs = jobs_[key[0]].requests
-            # A deck lasts as long as its slowest instance: pack like end times together, and
+            # A run lasts as long as its slowest instance: runs of one input slew and
+            # neighbouring loads (measured: 22 % faster than ordering by expected end time),
             # rising and falling outputs apart (a series stack settles several times slower).
-            idxs = sorted(idxs, key=lambda i: (reqs[i].out_rise is True, _t_stop(reqs[i], 1.0)))
+            idxs = sorted(idxs, key=lambda i: (reqs[i].output, reqs[i].out_rise is True,
+                                               reqs[i].slew, reqs[i].load))
+            batches: list[list[int]] = []
             for b in range(0, len(idxs), batch):
-                tasks.append((key, idxs[b:b + batch]))
-        # longest decks first so the pool finishes together
-        tasks.sort(key=lambda tk: -max(_t_stop(jobs_[tk[0][0]].requests[i], factor) for i in tk[1]))
+                chunk = idxs[b:b + batch]
+                # a batch measures one output (its load sits on it in every run)
+                for out in sorted({reqs[i].output for i in chunk}):
+                    batches.append([i for i in chunk if reqs[i].output == out])
+            # consecutive batches of one output and size share a session (one parse)
+            group: list[list[int]] = []
+            for bt in batches:
+                if group and (len(group) == session or len(bt) != len(group[0])
+                              or reqs[bt[0]].output != reqs[group[0][0]].output):
+                    tasks.append((key, group))
+                    group = []
+                group.append(bt)
+            if group:
+                tasks.append((key, group))
+
+        def length(tk):
+            reqs = jobs_[tk[0][0]].requests
+            return sum(max(_t_stop(reqs[i], factor) for i in bt) for bt in tk[1])
+        # longest sessions first so the pool finishes together
+        tasks.sort(key=lambda tk: -length(tk))
 
         def run(task, tag):
-            (j, cname), idxs = task
+            (j, cname), group = task
             job = jobs_[j]
             rd, dut = dirs[(j, cname)]
             supplies = {job.power: "vdd", job.ground: "0"}
-            return task, _run_delay_batch(dut, job.cell, ports_of[j], supplies,
-                                          [job.requests[i] for i in idxs], _corner(cname), rd,
-                                          tag, factor, currents)
+            res = _run_delay_session(dut, job.cell, ports_of[j], supplies,
+                                     [[job.requests[i] for i in bt] for bt in group],
+                                     _corner(cname), rd, tag, factor, currents)
+            return ((j, cname), [i for bt in group for i in bt]), res
 
         with ThreadPoolExecutor(max_workers=n_jobs) as pool:
             # the tag numbers decks within one run folder (one cell, one corner)
@@ -709,11 +775,12 @@ def measure_delays(subckt_spice: Path, cell: str, requests: list[DelayRequest], 
                    power: str = "VDD", ground: str = "VSS", jobs: int | None = None,
                    work_dir: Path | None = None, batch: int = BATCH,
                    max_factor: float = 64.0, open_ports: tuple[str, ...] = (),
-                   currents: bool = False) -> list[DelayResult]:
+                   currents: bool = False, session: int = SESSION) -> list[DelayResult]:
     """Measure many input->output transitions; results in request order.
 
-    Requests are grouped by corner, sorted by expected duration and packed `batch` per
-    ngspice deck as independent instances (each with its own sources and load); decks run
+    Requests are grouped by corner, sorted by input slew and load and packed `batch` per
+    transient as independent instances (each with its own sources and load); `session`
+    transients share one ngspice deck (the later ones `alter` the sources), and decks run
     `jobs` at a time (default: the cores this process may use). An output that has not
     finished switching at the end is retried with a 4x longer transient up to max_factor.
     open_ports: ports that may float (other outputs of a multi-output cell).
@@ -723,7 +790,7 @@ def measure_delays(subckt_spice: Path, cell: str, requests: list[DelayRequest], 
     work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix=f"zalabs_delay_{cell}_"))
     job = DelayJob(Path(subckt_spice), cell, list(requests), power, ground, tuple(open_ports))
     return measure_many([job], jobs=jobs, work_dir=work, batch=batch, max_factor=max_factor,
-                        currents=currents)[0]
+                        currents=currents, session=session)[0]
 
 
 def measure_delay(subckt_spice: Path, cell: str, pin: str, output: str, input_rise: bool,
@@ -737,24 +804,38 @@ def measure_delay(subckt_spice: Path, cell: str, pin: str, output: str, input_ri
 
 # ---------------------------------------------------------------- static (leakage) power
 
+LEAK_SLOTS = 4  # instances per leakage deck; further states re-use them with `alter`
+
+
 def _leakage_deck(subckt: Path, cell: str, ports: list[str], power: str, ground: str,
                   inputs: list[str], states: list[dict[str, int]], corner: Corner) -> tuple[str, list[list[str]]]:
+    """One operating point per round of LEAK_SLOTS states: the netlist is parsed once (a
+    256-state deck of 256 instances spent 23 of its 34 s expanding the netlist)."""
     lines = _deck_head(subckt, corner, f"leakage {cell} {corner.name}")
     v = corner.vdd
-    sources = []
-    for i, st in enumerate(states):
+    slots = min(LEAK_SLOTS, len(states))
+    for i in range(slots):
         node_of = {p: f"i{i}_p{j}" for j, p in enumerate(ports)}
         node_of[ground] = "0"
-        src = [f"v{i}_vdd"]
         lines.append(f"V{i}_vdd {node_of[power]} 0 {v:g}")
         for k, p in enumerate(inputs):
-            lines.append(f"V{i}_in{k} {node_of[p]} 0 {st[p] * v:g}")
-            if st[p]:
-                src.append(f"v{i}_in{k}")  # a high input delivers gate leakage: count it
+            lines.append(f"V{i}_in{k} {node_of[p]} 0 {states[i][p] * v:g}")
         lines.append(_instance(str(i), cell, ports, node_of))
-        sources.append(src)
-    lines += [".control", "op"]
-    lines += [f"print {' '.join(f'i({s})' for s in src)}" for src in sources]
+    lines += [".options noopiter", ".control"]
+    sources = []  # per state: the sources whose current it draws, as printed
+    for n in range(0, len(states), slots):
+        rnd = states[n:n + slots]
+        if n:
+            lines += ["destroy all"]
+            lines += [f"alter v{i}_in{k} = {st[p] * v:g}" for i, st in enumerate(rnd)
+                      for k, p in enumerate(inputs)]
+        lines.append("op")
+        for i, st in enumerate(rnd):
+            # a high input delivers gate leakage: count it
+            src = [f"v{i}_vdd"] + [f"v{i}_in{k}" for k, p in enumerate(inputs) if st[p]]
+            lines.append(f"echo state {n + i}")
+            lines.append(f"print {' '.join(f'i({s})' for s in src)}")
+            sources.append(src)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), sources
 
@@ -776,12 +857,28 @@ def measure_leakage(subckt_spice: Path, cell: str, inputs: list[str], states: li
     text, sources = _leakage_deck(dut, cell, ports, power, ground, inputs, states, cn)
     deck = rd / "leakage.cir"
     deck.write_text(text)
-    proc = _launch_ngspice(deck)
-    out, _ = proc.communicate()
-    deck.with_suffix(".log").write_text(out)
-    got = {m.group(1): float(m.group(2))
-           for m in re.finditer(r"^i\((\S+)\)\s*=\s*(\S+)", out, re.M)}
-    if proc.returncode != 0 or any(s not in got for src in sources for s in src):
+    # stderr apart: its notes (gmin stepping) would land inside the printed numbers
+    proc = subprocess.Popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent,
+                            env=_ngspice_env(), stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True)
+    out, err = proc.communicate()
+    deck.with_suffix(".log").write_text(out + "\n" + err)
+    bad = [l.strip() for l in (out + "\n" + err).splitlines()
+           if re.match(r"\s*(Error|.*[Ee]rror:|doAnalyses:)", l)]
+    if bad:
+        raise SimError(f"ngspice failed on {deck}: {bad[0]} (log {deck.with_suffix('.log')})")
+    got: dict[int, dict[str, float]] = {}
+    state = None
+    for line in out.splitlines():
+        m = re.match(r"state (\d+)$", line.strip())
+        if m:
+            state = int(m.group(1))
+            continue
+        m = re.match(r"i\((\S+)\)\s*=\s*(\S+)", line.strip())
+        if m and state is not None:
+            got.setdefault(state, {})[m.group(1)] = float(m.group(2))
+    if proc.returncode != 0 or any(s not in got.get(n, {}) for n, src in enumerate(sources)
+                                   for s in src):
         raise SimError(f"ngspice gave no operating point for {deck} (log {deck.with_suffix('.log')})")
     # each source delivers -V*i (ngspice: positive current flows into the + node)
-    return [-cn.vdd * sum(got[s] for s in src) for src in sources]
+    return [-cn.vdd * sum(got[n][s] for s in src) for n, src in enumerate(sources)]
