@@ -215,7 +215,7 @@ def test_session_reruns_equal_fresh_decks(nand2, tmp_path, monkeypatch):
             for slew in (0.0186e-9, 0.4e-9) for load in (1e-15, 50e-15)]
     one = sim.measure_delays(nand2, NAND2, reqs, batch=2, session=1, currents=True,
                              work_dir=tmp_path / "one")
-    many = sim.measure_delays(nand2, NAND2, reqs, batch=2, session=8, currents=True,
+    many = sim.measure_delays(nand2, NAND2, reqs, batch=2, session=8, currents=True, jobs=1,
                               work_dir=tmp_path / "many")
     assert len(list((tmp_path / "many").rglob("delay_*.cir"))) < len(list((tmp_path / "one").rglob("delay_*.cir")))
     for a, b in zip(one, many):

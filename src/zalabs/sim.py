@@ -707,6 +707,7 @@ def measure_many(jobs_: list[DelayJob], *, jobs: int | None = None, work_dir: Pa
     n_jobs = jobs or _cores()
     while pending:
         tasks = []
+        batches_of: dict[tuple[int, str], list[list[int]]] = {}
         for key, idxs in pending.items():
             reqs = jobs_[key[0]].requests
             # A run lasts as long as its slowest instance: runs of one input slew and
@@ -714,16 +715,21 @@ def measure_many(jobs_: list[DelayJob], *, jobs: int | None = None, work_dir: Pa
             # rising and falling outputs apart (a series stack settles several times slower).
             idxs = sorted(idxs, key=lambda i: (reqs[i].output, reqs[i].out_rise is True,
                                                reqs[i].slew, reqs[i].load))
-            batches: list[list[int]] = []
+            batches_of[key] = []
             for b in range(0, len(idxs), batch):
                 chunk = idxs[b:b + batch]
                 # a batch measures one output (its load sits on it in every run)
                 for out in sorted({reqs[i].output for i in chunk}):
-                    batches.append([i for i in chunk if reqs[i].output == out])
-            # consecutive batches of one output and size share a session (one parse)
+                    batches_of[key].append([i for i in chunk if reqs[i].output == out])
+        # Consecutive batches of one output and size share a deck (one parse), but never so
+        # many that fewer decks than cores are left (a small job keeps its parallelism).
+        # Sharing a deck does not change a number (tested), so results do not depend on it.
+        per_deck = max(1, min(session, sum(map(len, batches_of.values())) // n_jobs))
+        for key, batches in batches_of.items():
+            reqs = jobs_[key[0]].requests
             group: list[list[int]] = []
             for bt in batches:
-                if group and (len(group) == session or len(bt) != len(group[0])
+                if group and (len(group) == per_deck or len(bt) != len(group[0])
                               or reqs[bt[0]].output != reqs[group[0][0]].output):
                     tasks.append((key, group))
                     group = []

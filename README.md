@@ -63,6 +63,13 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
 - Extraction: Magic C-only (`extract all`, `ext2spice cthresh 0`): 0.3 s per cell, no extra venv;
   klayout-pex would need Python >= 3.12 and its LVS result checked separately; Magic's extresist
   double-counts coupling C on this Magic (TOOLCHAIN.md) and is not used.
+- Liberty characterisation (`sim.measure_many`): 16 cell instances per transient, runs of one
+  input slew and neighbouring loads, 8 transients per ngspice deck (later ones `alter` the sources:
+  the netlist expansion of the PSP devices was a third of a deck), leakage states in rounds of 4
+  instances. All three corners of the 11 release-1 cells: 500 s on 2 cores (`taskset -c 0,1`),
+  was 919 s. Known limit: with the 10 ps step, output slews under ~30 ps read up to 13 % high
+  against a 0.5 ps step (delays within 0.3 %, supply charge within 0.3 %); a 5 ps step would
+  give 3 % at about 20 % more time.
 - Pin access is graded on the kit tech LEF's Metal2 grid: vertical, pitch 0.48, offset 0 (on the
   site grid); the block flow routes on this same grid (its own tracks script).
 - Rules are read by the kit's rule IDs from the kit's DRC JSON (and its PCell tech JSON for the few
