@@ -217,15 +217,17 @@ def test_session_reruns_equal_fresh_decks(nand2, tmp_path, monkeypatch):
                              work_dir=tmp_path / "one")
     many = sim.measure_delays(nand2, NAND2, reqs, batch=2, session=8, currents=True, jobs=1,
                               work_dir=tmp_path / "many")
-    assert len(list((tmp_path / "many").rglob("delay_*.cir"))) < len(list((tmp_path / "one").rglob("delay_*.cir")))
+    decks = {d: len(list((tmp_path / d).rglob("delay_*.cir"))) for d in ("one", "many")}
+    assert decks["many"] < decks["one"]
     for a, b in zip(one, many):
         assert a.ok and b.ok
-        assert (a.delay, a.out_slew, a.q_vdd, a.q_in_ramp) == (b.delay, b.out_slew, b.q_vdd, b.q_in_ramp)
+        assert (a.delay, a.out_slew, a.q_vdd, a.q_in_ramp) == \
+            (b.delay, b.out_slew, b.q_vdd, b.q_in_ramp)
     states = [{"A": a, "B": b} for a in (0, 1) for b in (0, 1)]
     monkeypatch.setattr(sim, "LEAK_SLOTS", 1)  # four rounds of one instance
     rounds = sim.measure_leakage(nand2, NAND2, ["A", "B"], states, "typ", work_dir=tmp_path / "lr")
-    alone = [sim.measure_leakage(nand2, NAND2, ["A", "B"], [st], "typ", work_dir=tmp_path / f"l{k}")[0]
-             for k, st in enumerate(states)]
+    alone = [sim.measure_leakage(nand2, NAND2, ["A", "B"], [st], "typ",
+                                 work_dir=tmp_path / f"l{k}")[0] for k, st in enumerate(states)]
     assert all(w > 0 for w in rounds)
     assert rounds == pytest.approx(alone, rel=1e-4)
     # the rounds really set each state: four different values
