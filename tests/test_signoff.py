@@ -261,7 +261,7 @@ def test_lookalike_catches_a_mirrored_kit_cell(tmp_path):
     """KIT.lookalike must fail on a kit cell submitted as ours (here mirrored, FN)."""
     import klayout.db as kdb
     from zalabs.lookalike import lookalike_check
-    from zalabs.tech import STD_GDS, kit_path
+    from zalabs.tech import kit_path
     ly = kdb.Layout()
     ly.read(str(kit_path(STD_GDS)))
     out = kdb.Layout()

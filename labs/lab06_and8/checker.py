@@ -200,7 +200,6 @@ def stages(devices, ports: list[str]) -> list[Stage]:
 
 def stage_counts(sts: list[Stage], inputs: list[str], output: str) -> dict[str, tuple[int, int] | None]:
     """Per input: (fewest, most) stages from the input to the stage that drives `output`."""
-    drives = {n: s for s in sts for n in s.outputs}
     readers: dict[str, list[Stage]] = {}
     for s in sts:
         for n in s.inputs:
@@ -591,7 +590,6 @@ def lab06_report(out: Path) -> str:
     for n in cells:
         ports, devs = flat_devices(spices[n], n)
         sts = stages(devs, ports)
-        names = _names(sts, ports)
         counts = [c for c in stage_counts(sts, INPUTS, OUTPUT).values() if c]
         hops = sorted({k for c in counts for k in c})
         by_level = {}

@@ -299,7 +299,6 @@ def parse_sta(text: str) -> dict[str, object]:
     paths = re.findall(r"Startpoint: (\S+).*?Endpoint: (\S+).*?Path Type: (\w+)(.*?)slack \((\w+)\)",
                        text, re.S)
     for start, end, kind, body, verdict in paths:
-        slack = re.findall(r"^\s*(-?[\d.]+)\s+slack", body + "\n", re.M)
         arrival = re.findall(r"^\s*(-?[\d.]+)\s+data arrival time", body, re.M)
         za = sorted(set(re.findall(r"\((za_\w+)\)", body)))
         d[kind] = {"start": start, "end": end, "verdict": verdict,

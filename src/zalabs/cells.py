@@ -221,7 +221,7 @@ def aoi(out: Path, devices: Path, name: str, wn: dict[str, float], wp: dict[str,
     n_items = ["VSS", ("D", wn["D"]), "Y", ("A", wn["A"]), "m1", ("C", wn["C"]), "VSS", ("B", wn["B"]), "m1"]
     p_items = ["VDD", ("D", wp["D"]), "x1", ("A", wp["A"]), "Y", ("C", wp["C"]), "x2", ("B", wp["B"]), "x1"]
     rn = c.row("n", c0, n_items, gaps={2: gap})
-    rp = c.row("p", c0, p_items, align="far", gaps={2: gap}, bare={"x2"})
+    c.row("p", c0, p_items, align="far", gaps={2: gap}, bare={"x2"})
     # The netlist names the PUN's inner nodes x1 (under D) and x2 (between C and B).
     c.verify(net)
     sn = {i: c.strip("n", i) for i in (0, 1, 2, 3, 4)}

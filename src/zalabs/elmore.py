@@ -315,12 +315,8 @@ def merge_cell_csv(old: str | None, cell: str, header: str, rows: list[str]) -> 
 # ---------------------------------------------------------------- Lab 4 report
 
 def _prboundary_width(gds: Path) -> float:
-    import klayout.db as kdb
-    from .tech import layer
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    li = ly.find_layer(*layer("prBoundary.boundary"))
-    return kdb.Region(ly.top_cell().begin_shapes_rec(li)).bbox().to_dtype(ly.dbu).width()
+    from .checks.gdsin import gds_boundary
+    return gds_boundary(gds).width()
 
 
 def lab04_report(out: Path) -> str:

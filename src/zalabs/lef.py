@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .checks.gdsin import pr_boundary
 from .checks.report import Check
 from .labs import CellSpec
 from .tech import TECH_LEF, layer
@@ -26,7 +27,7 @@ def cell_lef(gds: Path, spec: CellSpec) -> str:
     ly = kdb.Layout()
     ly.read(str(gds))
     cell = ly.cell(spec.name)
-    bnd = kdb.Region(cell.begin_shapes_rec(ly.layer(*layer("prBoundary.boundary")))).bbox()
+    bnd = pr_boundary(cell)
     m1 = kdb.Region(cell.begin_shapes_rec(ly.layer(*layer("Metal1")))).merged()
     pin_shapes = kdb.Region(cell.begin_shapes_rec(ly.layer(*layer("Metal1.pin"))))
     texts = [(t.text.string, t.text.trans.disp.to_p()) for t in

@@ -29,7 +29,6 @@ import functools
 import math
 import re
 import tempfile
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from itertools import product
@@ -645,8 +644,8 @@ def cell_text(ch: CellChar, k: KitConventions) -> list[str]:
     L = [f"  cell ({spec.name}) {{",
          f"    area : {_num(ch.area, AREA_DEC)};",
          f"    cell_leakage_power : {_num(sum(w for _, w in leak_units) / len(leak_units), LEAK_DEC)};",
-         f"    pg_pin ({pwr}) {{", f"      pg_type : primary_power;", f"      voltage_name : {pwr};", "    }",
-         f"    pg_pin ({gnd}) {{", f"      pg_type : primary_ground;", f"      voltage_name : {gnd};", "    }"]
+         f"    pg_pin ({pwr}) {{", "      pg_type : primary_power;", f"      voltage_name : {pwr};", "    }",
+         f"    pg_pin ({gnd}) {{", "      pg_type : primary_ground;", f"      voltage_name : {gnd};", "    }"]
     for st, w in leak_units:
         L += ["    leakage_power () {", f"      value : {_num(w, LEAK_DEC)};",
               f'      when : "{_when(st)}";', "    }"]
@@ -1035,17 +1034,8 @@ def kit_compare(cells: list[tuple[Path, CellSpec, float, str]], our_typ_lib: Pat
 
 def cell_area(gds: Path, top: str) -> float:
     """Cell area in um2 from its prBoundary (the kit's abstract outline)."""
-    import klayout.db as kdb
-    from .tech import layer
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    cell = ly.cell(top)
-    if cell is None:
-        raise SetupError(f"{gds} has no cell {top}")
-    li = ly.find_layer(*layer("prBoundary.boundary"))
-    if li is None:
-        raise CharError(f"{top}: no prBoundary")
-    bb = kdb.Region(cell.begin_shapes_rec(li)).bbox().to_dtype(ly.dbu)
+    from .checks.gdsin import gds_boundary
+    bb = gds_boundary(gds, top)
     return round(bb.width() * bb.height(), 6)
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .checks.gdsin import pr_boundary
 from .checks.report import Check
 from .tech import STD_GDS, kit_path, layer
 
@@ -15,7 +16,7 @@ ORIENTS = {"N": (False, False), "FN": (True, False), "FS": (False, True), "S": (
 
 
 def _regions(ly: kdb.Layout, cell: kdb.Cell) -> tuple[kdb.Box, dict[str, kdb.Region]]:
-    bnd = kdb.Region(cell.begin_shapes_rec(ly.layer(*layer("prBoundary.boundary")))).bbox()
+    bnd = pr_boundary(cell)
     return bnd, {n: kdb.Region(cell.begin_shapes_rec(ly.layer(*layer(n)))).merged() for n in LAYERS}
 
 

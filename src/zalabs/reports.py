@@ -5,19 +5,14 @@ import importlib
 import json
 from pathlib import Path
 
-import klayout.db as kdb
 
 from . import kitlef
 from .build import cell_owners
-from .tech import layer
+from .checks.gdsin import gds_boundary
 
 
 def _boundary(gds: Path) -> tuple[float, float]:
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cell()
-    li = ly.find_layer(*layer("prBoundary.boundary"))
-    bb = kdb.Region(top.begin_shapes_rec(li)).bbox().to_dtype(ly.dbu)
+    bb = gds_boundary(gds)
     return round(bb.width(), 3), round(bb.height(), 3)
 
 

@@ -18,8 +18,9 @@ from pathlib import Path
 import klayout.db as kdb
 import klayout.rdb as krdb
 
+from .checks.gdsin import pr_boundary
 from .tech import (DBU, RUN_DRC, RUN_LVS, STD_GDS, STD_LEF, TECH_LEF, SetupError, kit_path,
-                   kit_python, layer)
+                   kit_python)
 
 Box = tuple[float, float, float, float]  # (left, bottom, right, top) in um
 
@@ -359,16 +360,6 @@ def _site() -> tuple[int, int]:
     raise SetupError("SITE CoreSite with SIZE not found in the kit's LEF files")
 
 
-def _pr_boundary(cell: kdb.Cell) -> kdb.Box:
-    li = cell.layout().find_layer(*layer("prBoundary.boundary"))
-    if li is None:
-        raise SetupError(f"cell {cell.name} has no prBoundary ({layer('prBoundary.boundary')})")
-    box = cell.bbox_per_layer(li)
-    if box.empty():
-        raise SetupError(f"cell {cell.name} has no prBoundary ({layer('prBoundary.boundary')})")
-    return box
-
-
 def _read(path: Path) -> kdb.Layout:
     if not Path(path).is_file():
         raise SetupError(f"layout missing: {path}")
@@ -398,7 +389,7 @@ def _copy_in(target: kdb.Layout, src: kdb.Layout, name: str) -> kdb.Cell:
 def _place(top: kdb.Cell, cell: kdb.Cell, orient: str, x: int, y: int) -> kdb.Box:
     """Place `cell` so its transformed prBoundary's lower-left lands on (x, y); return that box."""
     t = ORIENT[orient]
-    pr = _pr_boundary(cell).transformed(t)
+    pr = pr_boundary(cell).transformed(t)
     disp = kdb.Vector(x - pr.left, y - pr.bottom)
     top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(disp) * t))
     return pr.moved(disp)
@@ -477,7 +468,7 @@ def abutment_layout(cells: list[tuple[Path, str]], kit_cells: list[str], out: Pa
 
     state = {"x": 0, "y": 0, "row_h": 0}
     for a, b in pairs:
-        w = (3 * _pr_boundary(a).width() + 2 * _pr_boundary(b).width())
+        w = (3 * pr_boundary(a).width() + 2 * pr_boundary(b).width())
         x, y = _grid_pos(state, w, 3 * row_h, site_w, row_h)
         _group(topc, a, b, x, y, row_h)
     Path(out).parent.mkdir(parents=True, exist_ok=True)

@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from zalabs.checks.report import InputError
-from zalabs.tech import DBU, layer
+from zalabs.tech import DBU, SetupError, layer
 
 GDS_MAGIC = b"\x00\x06\x00\x02"  # first record of a GDSII stream: HEADER, 6 bytes long
 OASIS_MAGIC = b"%SEMI-OASIS\r\n"
@@ -167,3 +167,22 @@ def pins(layout: db.Layout, cell: db.Cell) -> Pins:
         for n in names:
             out.setdefault(n, []).extend(_boxes(poly))
     return out
+
+
+def pr_boundary(cell: db.Cell) -> db.Box:
+    """The cell's prBoundary box (189/4, the kit's abstract outline), over its hierarchy."""
+    li = cell.layout().find_layer(*layer("prBoundary.boundary"))
+    box = cell.bbox_per_layer(li) if li is not None else db.Box()
+    if box.empty():
+        raise SetupError(f"cell {cell.name} has no prBoundary ({layer('prBoundary.boundary')})")
+    return box
+
+
+def gds_boundary(gds: Path, top: str | None = None) -> db.DBox:
+    """prBoundary in um of cell `top` (default: the file's top cell) of a built GDS."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top) if top else ly.top_cell()
+    if cell is None:
+        raise SetupError(f"{gds} has no cell {top}")
+    return pr_boundary(cell).to_dtype(ly.dbu)
