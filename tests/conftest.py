@@ -3,18 +3,14 @@ from pathlib import Path
 
 import pytest
 
-from zalabs.labs import all_labs, reference
+from zalabs.catalogue import build_cells
 
 
 @pytest.fixture(scope="session")
 def ref_gds(tmp_path_factory) -> dict[str, Path]:
     """Every lab's reference cells built from source into a scratch folder."""
     out = tmp_path_factory.mktemp("ref")
-    built = {}
-    for lab in all_labs():
-        for name in reference(lab).build(out / "gds", Path("build/devices")):
-            built[name] = out / "gds" / f"{name}.gds"
-    return built
+    return {n: out / "gds" / f"{n}.gds" for n in build_cells(None, out / "gds", Path("build/devices"))}
 
 
 @pytest.fixture

@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from tests.cases import damage
-from zalabs.build import cell_owners
+from zalabs.catalogue import catalogue
 from zalabs.grade import drc_checks_many, ext_checks
 from zalabs.extract import extract
 from zalabs.lef import cell_lef, lef_vs_gds
@@ -40,8 +40,8 @@ def _renamed(path, dst, name):
 @pytest.fixture(scope="module")
 def suite(ref_gds, tmp_path_factory):
     base = tmp_path_factory.mktemp("damage")
-    owners = cell_owners()
-    cells = sorted(n for n in ref_gds if n in owners)
+    lib = catalogue()
+    cells = sorted(n for n in ref_gds if n in lib)
     table: dict[tuple[str, str], str] = {}
 
     # Spacing cuts: all damaged copies in one kit DRC run.
@@ -49,7 +49,7 @@ def suite(ref_gds, tmp_path_factory):
     for n in cells:
         try:
             p = damage.m1_spacing_cut(ref_gds[n], base / "sp" / f"{n}.gds",
-                                      net=owners[n].cell(n).inputs[0])
+                                      net=lib[n].inputs[0])
         except (StopIteration, ValueError) as e:
             table[("spacing cut below M1_b", n)] = f"n/a ({e})"
             continue
@@ -59,27 +59,25 @@ def suite(ref_gds, tmp_path_factory):
         table[("spacing cut below M1_b", name[:-2])] = "DRC" if not drc[name][0].passed else "MISSED"
 
     def lvs_case(kind, n, make):
-        lab = owners[n]
         try:
             p = make(ref_gds[n], base / slug(kind) / f"{n}.gds")
         except (AssertionError, LookupError, StopIteration) as e:
             return kind, n, f"n/a ({e})"
-        res = run_lvs(p, lab.cdl(n), n, base / slug(kind) / n)
+        res = run_lvs(p, lib[n].cdl, n, base / slug(kind) / n)
         return kind, n, "LVS" if not res.matched else "MISSED"
 
     def ext_case(n):
-        lab = owners[n]
         try:
             p = damage.cut_bare_node(ref_gds[n], base / "cut" / f"{n}.gds")
         except LookupError as e:
             return "inner node cut", n, f"n/a ({e})"
-        chk = ext_checks(lab, lab.cell(n), p, base / "cut" / n, corners=("typ",))[0]
+        chk = ext_checks(lib[n].spec, p, base / "cut" / n, corners=("typ",))[0]
         return "inner node cut", n, "EXT.function" if not chk.passed else "MISSED"
 
     jobs = []
     with ThreadPoolExecutor(4) as pool:
         for n in cells:
-            spec = owners[n].cell(n)
+            spec = lib[n].spec
             a = spec.inputs[0]
             jobs.append(pool.submit(lvs_case, "only contact of a node removed", n,
                                     lambda s, d, a=a: damage.remove_only_contact(s, d, a)))
@@ -96,7 +94,7 @@ def suite(ref_gds, tmp_path_factory):
     typ = next(LIB_DIR.glob("zalabs_typ_*.lib"))
 
     def lib_case(n):
-        spec = owners[n].cell(n)
+        spec = lib[n].spec
         bad = base / "lib" / n / typ.name
         bad.parent.mkdir(parents=True, exist_ok=True)
         bad.write_text(damage.liberty_delay_halved(typ.read_text(), n, spec.inputs[0]))
@@ -108,7 +106,7 @@ def suite(ref_gds, tmp_path_factory):
         for n, got in pool.map(lib_case, cells):
             table[("Liberty delay halved", n)] = got
     for n in cells:
-        spec = owners[n].cell(n)
+        spec = lib[n].spec
         bad = damage.lef_pin_off_shape(cell_lef(ref_gds[n], spec), n, spec.inputs[0])
         table[("LEF pin moved off its shape", n)] = "LEF.pins" if not lef_vs_gds(bad, ref_gds[n], spec).passed else "MISSED"
     return cells, table

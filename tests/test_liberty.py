@@ -9,7 +9,7 @@ import pytest
 from zalabs import extract as ex
 from zalabs import liberty as lib
 from zalabs import sta
-from zalabs.labs import all_labs
+from zalabs.catalogue import cell
 from zalabs.tech import kit_path
 
 CELLS = ["za_inv_1", "za_nand2_1", "za_nor2_1"]
@@ -17,22 +17,17 @@ CELLS = ["za_inv_1", "za_nand2_1", "za_nor2_1"]
 
 
 def _specs():
-    out = {}
-    for lab in all_labs():
-        for c in lab.cells:
-            if c.name in CELLS and c.name not in out:
-                out[c.name] = (lab, c)
-    return out
+    return {n: cell(n) for n in CELLS}
 
 
 @pytest.fixture(scope="module")
 def cells(ref_gds, tmp_path_factory):
     d = tmp_path_factory.mktemp("views")
     out = []
-    for name, (lab, spec) in _specs().items():
+    for name, c in _specs().items():
         spice = ex.extract(ref_gds[name], name, d / "ext" / name)
-        out.append((spice, spec, lib.cell_area(ref_gds[name], name),
-                    lib.function_from_verilog(lab.verilog(name), spec, d / "fn" / name)))
+        out.append((spice, c.spec, lib.cell_area(ref_gds[name], name),
+                    lib.function_from_verilog(c.verilog, c.spec, d / "fn" / name)))
     return sorted(out, key=lambda c: c[1].name)
 
 
@@ -208,7 +203,7 @@ def test_resim_check_passes_and_halved_table_fails(libs, cells, tmp_path):
 
 
 def test_sta_chain_equals_sum_of_arcs(libs, tmp_path):
-    specs = {n: s for n, (_, s) in _specs().items()}
+    specs = {n: c.spec for n, c in _specs().items()}
     chain = [specs[n] for n in ("za_inv_1", "za_nand2_1", "za_nor2_1", "za_inv_1")]
     k = lib.kit_conventions("typ")
     slew_in, load_out = float(k.slews[1]), float(k.loads[1])

@@ -1,5 +1,6 @@
 """Lab 1 checker: NAND2 / NOR2 duals, with the inverter as the unit they are sized from."""
-from zalabs.labs import CellSpec, LabSpec
+from zalabs.catalogue import spec
+from zalabs.labs import LabSpec
 from zalabs.sizing import exact_sizes
 
 from .reference import gate2_netlist, inv_netlist
@@ -29,9 +30,7 @@ LAB = LabSpec(
     id="lab01",
     title="NAND2 / NOR2 duals",
     cells=[
-        CellSpec("za_inv_1", ["A"], ["Y"], "sg13g2_inv_1"),
-        CellSpec("za_nand2_1", ["A", "B"], ["Y"], "sg13g2_nand2_1", asymmetric=True),
-        CellSpec("za_nor2_1", ["A", "B"], ["Y"], "sg13g2_nor2_1", asymmetric=True),
+        spec("za_inv_1"), spec("za_nand2_1"), spec("za_nor2_1"),
     ],
     checks=CHECKS,
     sizing=sizing,

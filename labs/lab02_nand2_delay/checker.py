@@ -1,10 +1,11 @@
 """Lab 2 checker: the NAND2's delay over the lecture's six input transitions, and its questions."""
 from __future__ import annotations
 
+from zalabs.catalogue import spec
 from zalabs.checks.report import Check
 from zalabs.delay import NAND2_SIX, input_cap, measure, read_answers, read_table, stack_order
 from zalabs.extract import parse_devices
-from zalabs.labs import CellSpec, GradeContext, LabSpec
+from zalabs.labs import GradeContext, LabSpec
 
 from .reference import build  # noqa: F401  (the lab's reference is Lab 1's za_nand2_1)
 
@@ -118,7 +119,7 @@ def delay_checks(ctx: GradeContext) -> list[Check]:
 LAB = LabSpec(
     id="lab02",
     title="NAND2 delay over all six input transitions",
-    cells=[CellSpec("za_nand2_1", ["A", "B"], ["Y"], "sg13g2_nand2_1", asymmetric=True)],
+    cells=[spec("za_nand2_1")],
     checks=CHECKS,
     extra=delay_checks,
     solution=solution,

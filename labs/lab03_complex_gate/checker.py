@@ -15,11 +15,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from zalabs.catalogue import spec
 from zalabs.cells import aoi
 from zalabs.checks.report import Check
 from zalabs.delay import Transition, input_cap, read_answers
 from zalabs.extract import extract, parse_devices, parse_netlist
-from zalabs.labs import CellSpec, GradeContext, LabSpec
+from zalabs.labs import GradeContext, LabSpec
 from zalabs.sim import DelayJob, DelayRequest, check_function, measure_many
 from zalabs.tech import layer
 
@@ -407,7 +408,7 @@ def lab_checks(ctx: GradeContext) -> list[Check]:
 LAB = LabSpec(
     id="lab03",
     title="Complex gate: shortest-path-first and worst-path-first sizing",
-    cells=[CellSpec(n, ["A", "B", "C", "D"], ["Y"], "sg13g2_a21oi_1", asymmetric=True) for n in SCHEME],
+    cells=[spec(n) for n in SCHEME],
     checks=CHECKS,
     extra=lab_checks,
     solution=solution,

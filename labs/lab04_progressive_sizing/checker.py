@@ -3,6 +3,7 @@ from __future__ import annotations
 
 from concurrent.futures import ThreadPoolExecutor
 
+from zalabs.catalogue import spec
 from zalabs.checks.report import Check
 from zalabs.elmore import (CAL_W_UM, ChainError, chain_bench, elmore, last_input_delays,
                            merge_cell_csv, quantities, read_cell_csv, read_quantities, series_chain)
@@ -220,8 +221,7 @@ def lab_checks(ctx: GradeContext) -> list[Check]:
 LAB = LabSpec(
     id="lab04",
     title="NAND4 progressive sizing and the Elmore chain delay",
-    cells=[CellSpec("za_nand4_1", ["A", "B", "C", "D"], ["Y"], "sg13g2_nand4_1", asymmetric=True),
-           CellSpec("za_nand4ps_1", ["A", "B", "C", "D"], ["Y"], "sg13g2_nand4_1", asymmetric=True)],
+    cells=[spec("za_nand4_1"), spec("za_nand4ps_1")],
     checks=CHECKS,
     extra=lab_checks,
     solution=solution,

@@ -9,11 +9,12 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from zalabs.catalogue import spec
 from zalabs.cells import nand
 from zalabs.checks.report import Check
 from zalabs.delay import stack_order, submitted_answers
 from zalabs.extract import extract, parse_devices
-from zalabs.labs import CellSpec, GradeContext, LabSpec
+from zalabs.labs import GradeContext, LabSpec
 from zalabs.sim import DelayJob, DelayRequest, measure_many
 from zalabs.sizing import exact_sizes
 
@@ -172,8 +173,7 @@ def reorder_checks(ctx: GradeContext) -> list[Check]:
 LAB = LabSpec(
     id="lab05",
     title="Input re-ordering: the critical input next to the output",
-    cells=[CellSpec(OUT, ["A", "B", "C"], ["Y"], "sg13g2_nand3_1", asymmetric=True),
-           CellSpec(RAIL, ["A", "B", "C"], ["Y"], "sg13g2_nand3_1", asymmetric=True)],
+    cells=[spec(OUT), spec(RAIL)],
     checks=CHECKS,
     sizing=sizing,
     extra=reorder_checks,

@@ -13,6 +13,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from zalabs.catalogue import spec
 from zalabs.checks.report import Check
 from zalabs.delay import submitted_answers
 from zalabs.extract import extract, parse_devices, parse_netlist
@@ -465,8 +466,7 @@ def question_checks(res: dict, given: dict[str, str], errs: list[str]) -> list[C
 LAB = LabSpec(
     id="lab06",
     title="8-input AND: logic restructuring and buffer insertion",
-    cells=[CellSpec(TREE, INPUTS, [OUTPUT], "sg13g2_and4_1", asymmetric=True),
-           CellSpec(BUF, INPUTS, [OUTPUT], "sg13g2_and4_2", asymmetric=True)],
+    cells=[spec(TREE), spec(BUF)],
     checks=CHECKS,
     sizing=sizing,
     extra=and8_checks,

@@ -46,17 +46,14 @@ class BlockResult:
 
 def built_cells(build: Path) -> list[tuple[Path, CellSpec]]:
     """(GDS, spec) of every cell in build/cells.json."""
-    from .build import cell_owners
+    from .catalogue import cell
     names = sorted(json.loads((build / "cells.json").read_text()))
-    owners = cell_owners()
     out = []
     for n in names:
-        if n not in owners:
-            raise SetupError(f"{n}: no lab ships its CDL")
         gds = build / "gds" / f"{n}.gds"
         if not gds.is_file():
             raise SetupError(f"{gds} missing: run `zalabs build` first")
-        out.append((gds, owners[n].cell(n)))
+        out.append((gds, cell(n).spec))
     return out
 
 
@@ -124,10 +121,9 @@ def liberty_views(build: Path, cells: list[tuple[Path, CellSpec]], views: Path,
     libs = {c: committed / f"{liberty.library_name(c)}.lib" for c in CORNERS}
     if all(p.is_file() and _lib_has_cells(p, names) for p in libs.values()):
         return libs, f"committed {committed}"
-    from .build import cell_owners
-    owners = cell_owners()
+    from .catalogue import cell
     src = Path(liberty.__file__).parent
-    key = _digest([g for g, _ in cells] + [owners[s.name].verilog(s.name) for _, s in cells]
+    key = _digest([g for g, _ in cells] + [cell(s.name).verilog for _, s in cells]
                   + [src / "liberty.py", src / "sim.py", src / "extract.py"])
     lib_dir = views / "lib"
     stamp = lib_dir / "inputs.sha256"
@@ -143,14 +139,13 @@ def liberty_views(build: Path, cells: list[tuple[Path, CellSpec]], views: Path,
 
 def write_views(build: Path, views: Path, jobs: int) -> tuple[list[CellSpec], str]:
     from .lef import library_lef
-    from .build import cell_owners
     views.mkdir(parents=True, exist_ok=True)
     cells = built_cells(build)
     specs = [s for _, s in cells]
     (views / "zalabs.lef").write_text(library_lef(cells))
     merge_gds([g for g, _ in cells], views / "zalabs.gds")
-    owners = cell_owners()
-    ours = "".join(owners[s.name].cdl(s.name).read_text().rstrip("\n") + "\n\n" for s in specs)
+    from .catalogue import cell
+    ours = "".join(cell(s.name).cdl.read_text().rstrip("\n") + "\n\n" for s in specs)
     (views / "zalabs.cdl").write_text(ours)
     (views / "masters.cdl").write_text(kit_path(STD_CDL).read_text() + "\n" + ours)
     libs, how = liberty_views(build, cells, views, jobs)

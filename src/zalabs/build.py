@@ -12,32 +12,24 @@ from .checks.report import Check, InputError, Report
 from .grade import drc_checks_many, ext_checks
 from .lookalike import lookalike_check
 from .tech import SetupError
-from .labs import GradeContext, LabSpec, all_labs, load_lab, reference, solution_files
+from .catalogue import cell as library_cell
+from .labs import GradeContext, all_labs, load_lab, solution_files
 
 
 def _say(msg: str) -> None:
     print(f"[zalabs] {msg}", flush=True)
 
 
-def cell_owners() -> dict[str, LabSpec]:
-    """Each cell name -> the first lab that ships its schematic (later labs reuse cells)."""
-    owners: dict[str, LabSpec] = {}
-    for lab in all_labs():
-        for c in lab.cells:
-            if lab.cdl(c.name).exists():
-                owners.setdefault(c.name, lab)
-    return owners
-
-
 def build_all(out: Path) -> int:
+    """Every cell of the catalogue from source into out/gds (each built once)."""
+    from .catalogue import catalogue
     t0 = time.monotonic()
     gds_dir, dev_dir = out / "gds", out / "devices"
     built: dict[str, str] = {}
-    for lab in all_labs():
-        ref = reference(lab)
-        for name in ref.build(gds_dir, dev_dir):
-            built.setdefault(name, lab.id)
-            _say(f"built {gds_dir / (name + '.gds')} ({lab.id})")
+    for name, d in catalogue().items():
+        d.build(gds_dir, dev_dir)
+        built[name] = d.source
+        _say(f"built {gds_dir / (name + '.gds')} ({d.source})")
     (out / "cells.json").write_text(json.dumps(built, indent=1, sort_keys=True))
     _say(f"{len(built)} cells built in {time.monotonic() - t0:.1f} s")
     return 0
@@ -46,7 +38,6 @@ def build_all(out: Path) -> int:
 def signoff_all(out: Path) -> int:
     t0 = time.monotonic()
     gds_dir = out / "gds"
-    owners = cell_owners()
     names = sorted(json.loads((out / "cells.json").read_text()))
     cells = [(gds_dir / f"{n}.gds", n) for n in names]
     work = (out / "signoff").resolve()
@@ -54,13 +45,13 @@ def signoff_all(out: Path) -> int:
          "kit DRC of the cells and their abutment array (one run)")
 
     def lvs(n: str) -> Check:
-        res = signoff.run_lvs(gds_dir / f"{n}.gds", owners[n].cdl(n), n, work / "lvs" / n)
-        return Check("LVS", f"layout vs {owners[n].cdl(n).name}", "match" if res.matched else "mismatch",
+        cdl = library_cell(n).cdl
+        res = signoff.run_lvs(gds_dir / f"{n}.gds", cdl, n, work / "lvs" / n)
+        return Check("LVS", f"layout vs {cdl.name}", "match" if res.matched else "mismatch",
                      "match", res.matched, res.evidence or [f"{len(res.devices)} devices"])
 
     def ext(n: str) -> list[Check]:
-        lab = owners[n]
-        return ext_checks(lab, lab.cell(n), gds_dir / f"{n}.gds", work / "ext" / n)
+        return ext_checks(library_cell(n).spec, gds_dir / f"{n}.gds", work / "ext" / n)
 
     with ThreadPoolExecutor(max_workers=4) as pool:
         lvs_f = {n: pool.submit(lvs, n) for n in names}

@@ -16,6 +16,28 @@ from .template import template
 
 WN, WP = 0.74, 1.12  # kit sizing baseline (kit inv_1/nand2_1 CDL)
 
+# Lab 5: one NAND3, the series stack listed from Y down to VSS; A is the critical input.
+NAND3_ORDERS = {"za_nand3_cout_1": ("A", "B", "C"), "za_nand3_crail_1": ("C", "B", "A")}
+# Lab 4: NMOS widths from Y to VSS (um). Uniform: the kit baseline. Progressive: the FET next
+# to Y keeps the baseline, each one nearer VSS 0.07 um wider, up to what one NMOS finger of the
+# template allows (template.WN_MAX 0.96).
+NAND4_WIDTHS = {"za_nand4_1": [0.74, 0.74, 0.74, 0.74], "za_nand4ps_1": [0.74, 0.81, 0.88, 0.95]}
+# Lab 3 units: PMOS 0.14 um, the largest for which the SPF stack's 8-unit PMOS fits one finger of
+# our PMOS row (1.12 um, the kit inverter's PMOS); NMOS 0.37 um, half the kit inverter's NMOS, so
+# the pull-down (D = 1, A = B = C = 2 units) is inverter-equivalent to a half-size kit inverter.
+AOI_UNIT_P, AOI_UNIT_N = 0.14, 0.37
+AOI_UNITS_N = {"D": 1, "A": 2, "B": 2, "C": 2}
+AOI_UNITS_P = {
+    "za_aoi_spf_1": {"D": 4, "A": 4, "B": 8, "C": 8},   # lecture: total Wp 24
+    "za_aoi_wpf_1": {"D": 6, "A": 3, "B": 6, "C": 6},   # lecture: total Wp 21
+}
+
+
+def aoi_widths(name: str) -> tuple[dict[str, float], dict[str, float]]:
+    wn = {g: round(u * AOI_UNIT_N, 3) for g, u in AOI_UNITS_N.items()}
+    wp = {g: round(u * AOI_UNIT_P, 3) for g, u in AOI_UNITS_P[name].items()}
+    return wn, wp
+
 
 def inv_netlist(name: str = "za_inv_1", wn: float = WN, wp: float = WP) -> Netlist:
     f = fets("A", "n", "Y", "VSS", wn, "MN", "n") + fets("A", "p", "Y", "VDD", wp, "MP", "p")
@@ -410,3 +432,35 @@ def compose(out: Path, name: str, parts: list[tuple[Path, str, bool]], rename: l
         top.shapes(li).insert(reg)
     out.mkdir(parents=True, exist_ok=True)
     comp.write(str(out / f"{name}.gds"))
+
+
+# Lab 6: the AND8 as a tree NOR2(NAND4(A..D), NAND4(E..H)), fan-in 4 then 2 (lecture, Design
+# Technique 3), and the same tree behind a buffer NOR2 -> INV -> INV x4 (Design Technique 4).
+# Composed of our own cells, abutted and joined by Metal2. The flat NAND8 + INV the lecture warns
+# against is not drawn: eight series gates at the contacted pitch (0.51 um) drift off the
+# 0.48 um Metal2 track grid by more than an input pad can absorb.
+AND8_PAD_Y = 1.70    # the NOR2 and inverter input pads' height (um): the NAND4 Y riser crosses it
+AND8_LOW_Y = 0.75    # NMOS level: where the NOR2 output leaves under the second NAND4
+AND8_HIGH_Y = 2.30   # upper level for the second inverter hop
+
+
+def and8(out: Path, devices: Path, buffered: bool) -> str:
+    order = ["A", "B", "C", "D"]
+    d = out / "parts"
+    nand(d, devices, "za_and8_part_nand4", order, [WN] * 4)
+    gate2("nor", d, devices, name="za_and8_part_nor2")
+    inv(d, devices, name="za_and8_part_inv")
+    invn(d, devices, "za_and8_part_inv4", 4)
+    p = {n: (d / f"za_and8_part_{n}.gds", f"za_and8_part_{n}") for n in ("nand4", "nor2", "inv", "inv4")}
+    first = {g: g for g in order}
+    second = dict(zip(order, "EFGH"))
+    py, low, high = AND8_PAD_Y, AND8_LOW_Y, AND8_HIGH_Y
+    tree = [(*p["nand4"], False), (*p["nor2"], False), (*p["nand4"], True)]
+    joins = [((0, "Y"), (1, "A"), py, py, "hv"), ((2, "Y"), (1, "B"), py, py, "hv")]
+    if not buffered:
+        compose(out, "za_and8_tree_1", tree, [first, {"Y": "X"}, second], joins)
+        return "za_and8_tree_1"
+    compose(out, "za_and8_buf_1", tree + [(*p["inv"], False), (*p["inv4"], False)],
+            [first, {}, second, {}, {"Y": "X"}],
+            joins + [((1, "Y"), (3, "A"), low, py, "hv"), ((3, "Y"), (4, "A"), high, py, "hv")])
+    return "za_and8_buf_1"

@@ -14,6 +14,7 @@ from .checks.report import Check, InputError, Report
 from .checks.template import template_checks
 from .extract import ExtractError, extract
 from .sim import check_function
+from .catalogue import cell as library_cell
 from .labs import CellSpec, GradeContext, LabSpec, load_lab
 
 KIT_NEIGHBOURS = ["sg13g2_inv_1", "sg13g2_nand2_1"]  # kit cells every cell must abut
@@ -97,10 +98,11 @@ def lvs_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path) -> tupl
     return checks, res
 
 
-def ext_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path,
+def ext_checks(spec: CellSpec, cell_gds: Path, work: Path,
                corners=("typ", "slow", "fast"), spice_out: list | None = None) -> list[Check]:
     """EXT.function: the extracted cell (Magic C-only) simulated on every vector and every
-    single-input transition agrees with the lab's Verilog model at each corner."""
+    single-input transition agrees with the cell's Verilog model (cells/) at each corner."""
+    model = library_cell(spec.name).verilog
     try:
         spice = extract(cell_gds, spec.name, work / "ext")
         if spice_out is not None:
@@ -108,7 +110,7 @@ def ext_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path,
     except ExtractError as e:
         return [Check("EXT.function", "extracted cell matches its Verilog model", "no netlist",
                       "all vectors", False, [str(e)])]
-    res = check_function(spice, spec.name, spec.inputs, spec.outputs, lab.verilog(spec.name),
+    res = check_function(spice, spec.name, spec.inputs, spec.outputs, model,
                          corners, work_dir=work / "sim")
     ev = list(res.errors)
     for name, cr in res.corners.items():
@@ -120,8 +122,8 @@ def ext_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path,
     bad = sum(len(cr.disagreements) + bool(cr.error) for cr in res.corners.values()) + len(res.errors)
     if not ev:
         ev = [f"{len(res.vectors)} vectors x {len(res.corners)} corners ({', '.join(res.corners)}) "
-              f"match {lab.verilog(spec.name).name}"]
-    return [Check("EXT.function", f"extracted cell vs {lab.verilog(spec.name).name}, every vector and "
+              f"match {model.name}"]
+    return [Check("EXT.function", f"extracted cell vs {model.name}, every vector and "
                   f"single-input transition, {'/'.join(corners)}", bad, 0, res.passed and bad == 0, ev)]
 
 
@@ -161,7 +163,7 @@ def grade(lab_id: str, gds: Path, top: str | None = None, work: Path | None = No
     spice: list[Path] = []
     if "EXT" in lab.checks:
         say(f"{cell.name}: extraction and simulation against {lab.verilog(spec.name).name}")
-        report.extend(ext_checks(lab, spec, cell_gds, work, spice_out=spice))
+        report.extend(ext_checks(spec, cell_gds, work, spice_out=spice))
     if lab.extra:
         say(f"{cell.name}: {lab.id} measurements and questions")
         ctx = GradeContext(lab, spec, cell_gds, work, spice[0] if spice else None,

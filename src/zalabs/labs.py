@@ -46,10 +46,12 @@ class LabSpec:
         return next((c for c in self.cells if c.name == name), None)
 
     def cdl(self, cell: str) -> Path:
-        return find_view(self, cell, "cdl")
+        from .catalogue import cell as library_cell
+        return library_cell(cell).cdl
 
     def verilog(self, cell: str) -> Path:
-        return find_view(self, cell, "v")
+        from .catalogue import cell as library_cell
+        return library_cell(cell).verilog
 
 
 @dataclass
@@ -69,17 +71,6 @@ def solution_files(lab: LabSpec) -> dict[str, Path]:
     """The committed model answers the reference is graded with: solution/delays.csv etc."""
     d = lab.folder / "solution"
     return {p.stem: p for p in sorted(d.glob("*.csv"))} if d.is_dir() else {}
-
-
-def find_view(lab: LabSpec, cell: str, ext: str) -> Path:
-    """A cell's hand-written view: in the lab's own folder, else the lab that introduced the cell."""
-    own = lab.folder / f"{cell}.{ext}"
-    if own.exists():
-        return own
-    for folder in lab_folders().values():
-        if (folder / f"{cell}.{ext}").exists():
-            return folder / f"{cell}.{ext}"
-    return own
 
 
 def labs_dir() -> Path:

@@ -1041,23 +1041,15 @@ def cell_area(gds: Path, top: str) -> float:
 
 def release_cells(build_dir: Path, work_dir: Path) -> list[tuple[Path, CellSpec, float, str]]:
     """(extracted spice, spec, area, function) of every built cell (build_dir/cells.json,
-    build_dir/gds/CELL.gds); the function comes from the first lab's Verilog model."""
+    build_dir/gds/CELL.gds); the function is the catalogue's (tests hold it to the Verilog model)."""
     import json
+    from .catalogue import cell
     from .extract import extract
-    from .labs import all_labs
     names = sorted(json.loads((Path(build_dir) / "cells.json").read_text()))
-    owners: dict[str, tuple] = {}
-    for lab in all_labs():
-        for c in lab.cells:
-            if c.name not in owners and lab.verilog(c.name).exists():
-                owners[c.name] = (lab, c)
     out = []
     for n in names:
-        if n not in owners:
-            raise CharError(f"{n}: no lab ships its Verilog model")
-        lab, spec = owners[n]
+        d = cell(n)
         gds = Path(build_dir) / "gds" / f"{n}.gds"
         spice = extract(gds, n, Path(work_dir) / "extract" / n)
-        out.append((spice, spec, cell_area(gds, n),
-                    function_from_verilog(lab.verilog(n), spec, Path(work_dir) / "function" / n)))
+        out.append((spice, d.spec, cell_area(gds, n), d.function))
     return out

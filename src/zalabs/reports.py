@@ -7,7 +7,7 @@ from pathlib import Path
 
 
 from . import kitlef
-from .build import cell_owners
+from .catalogue import cell as library_cell
 from .checks.gdsin import gds_boundary
 
 
@@ -17,13 +17,12 @@ def _boundary(gds: Path) -> tuple[float, float]:
 
 
 def area_report(out: Path) -> str:
-    owners = cell_owners()
     names = sorted(json.loads((out / "cells.json").read_text()))
     rows = ["| cell | lab | width um | area um2 | kit nearest | kit width um | kit area um2 | ours / kit |",
             "|---|---|---:|---:|---|---:|---:|---:|"]
     for n in names:
-        lab = owners[n]
-        spec = lab.cell(n)
+        d = library_cell(n)
+        spec = d.spec
         w, h = _boundary(out / "gds" / f"{n}.gds")
         kw, kh = kitlef.macro_size(spec.kit_nearest)
         rows.append(f"| {n} | {lab.id} | {w:.2f} | {w * h:.3f} | {spec.kit_nearest} | {kw:.2f} | "

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .build import cell_owners
+from .catalogue import cell as library_cell
 from .checks.report import Check, Report
 from .lef import lef_vs_gds, library_lef
 
@@ -21,9 +21,8 @@ def _say(msg: str) -> None:
 
 
 def _cells(out: Path):
-    owners = cell_owners()
     names = sorted(json.loads((out / "cells.json").read_text()))
-    return [(out / "gds" / f"{n}.gds", owners[n].cell(n), owners[n]) for n in names]
+    return [(out / "gds" / f"{n}.gds", library_cell(n).spec) for n in names]
 
 
 def generate(out: Path, dest: Path) -> tuple[Path, dict[str, Path], dict[str, Path]]:
@@ -32,7 +31,7 @@ def generate(out: Path, dest: Path) -> tuple[Path, dict[str, Path], dict[str, Pa
     from .liberty import release_cells, write_libraries
     dest.mkdir(parents=True, exist_ok=True)
     lef = dest / "zalabs.lef"
-    lef.write_text(library_lef([(g, s) for g, s, _ in _cells(out)]))
+    lef.write_text(library_lef(_cells(out)))
     work = (out / "views").resolve()
     chars = release_cells(out, work)
     t0 = time.monotonic()
@@ -75,7 +74,7 @@ def check_views(out: Path) -> int:
         report.add(_same(LIB_DIR / p.name, p))
     cells = _cells(out)
     lef_text = LEF_FILE.read_text() if LEF_FILE.exists() else lef.read_text()
-    for gds, spec, _ in cells:
+    for gds, spec in cells:
         c = lef_vs_gds(lef_text, gds, spec)
         c.id = f"{spec.name}:{c.id}"
         report.add(c)
@@ -83,7 +82,7 @@ def check_views(out: Path) -> int:
     work = (out / "views" / "resim").resolve()
 
     def resim(item):
-        gds, spec, _ = item
+        gds, spec = item
         return spec.name, resim_check(committed["typ"], spec.name, spices[spec.name], "typ",
                                       work_dir=work / spec.name)
 
@@ -95,8 +94,7 @@ def check_views(out: Path) -> int:
     sta = check_liberty(list(committed.values()), work / "sta")
     report.add(Check("STA.read", "OpenSTA reads every Liberty with no warning", len(sta.problems), 0,
                      sta.ok, sta.problems[:6] or [f"{len(committed)} libraries read"]))
-    owners = cell_owners()
-    chain = [owners[n].cell(n) for n in ("za_inv_1", "za_nand2_1", "za_nor2_1", "za_inv_1")]
+    chain = [library_cell(n).spec for n in ("za_inv_1", "za_nand2_1", "za_nor2_1", "za_inv_1")]
     timing = time_chain([committed["typ"]], chain, 0.0966, 0.0234, work / "chain")
     report.add(Check("STA.chain", "OpenSTA times IN -> OUT through inv, nand2, nor2, inv (typ)",
                      timing.delay, "> 0", bool(timing.delay and timing.delay > 0),

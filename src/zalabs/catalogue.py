@@ -1,0 +1,123 @@
+"""The library catalogue: every cell we ship, its function, drive, pins and where it comes from.
+
+A cell here is a function of typed parameters (a generator of zalabs.cells and its arguments);
+drive strengths are parameters of one generator, not copied files. Labs import the cells they
+teach from here. Each cell's hand-written schematic and Verilog model live in cells/ at the root
+of the repository (cells/NAME.cdl, cells/NAME.v), never derived from the layout.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from .labs import CellSpec
+from .tech import SetupError
+
+CELLS_DIR = Path(__file__).resolve().parents[2] / "cells"
+
+# Kinds: what the library's views and checks do with a cell.
+COMB, SEQ, TIE, FILL, DECAP = "comb", "seq", "tie", "fill", "decap"
+
+
+@dataclass(frozen=True)
+class CellDef:
+    name: str
+    function: str                 # Liberty function of the output ('' for cells without logic)
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    kind: str
+    drive: int
+    footprint: str                # cells of one footprint are swappable (Liberty cell_footprint)
+    kit_nearest: str              # the kit cell we compare with
+    build: Callable[[Path, Path], object] = field(compare=False, repr=False)
+    source: str = ""              # the generator and the lab that teaches the cell, if any
+    asymmetric: bool = False      # inputs are not interchangeable in the layout
+    clock: str | None = None      # the clock pin of a sequential cell
+
+    @property
+    def spec(self) -> CellSpec:
+        return CellSpec(self.name, list(self.inputs), list(self.outputs), self.kit_nearest,
+                        self.asymmetric)
+
+    @property
+    def cdl(self) -> Path:
+        return CELLS_DIR / f"{self.name}.cdl"
+
+    @property
+    def verilog(self) -> Path:
+        return CELLS_DIR / f"{self.name}.v"
+
+
+def _defs() -> list[CellDef]:
+    # Imported here: the generators import the template, which reads the kit (not needed to list).
+    from . import cells as g
+
+    def nand(name, order, wn):
+        return lambda out, dev: g.nand(out, dev, name, order, wn, g.WP)
+
+    return [
+        CellDef("za_inv_1", "!A", ("A",), ("Y",), COMB, 1, "inv", "sg13g2_inv_1",
+                lambda out, dev: g.inv(out, dev), "cells.inv; lab01"),
+        CellDef("za_nand2_1", "!(A&B)", ("A", "B"), ("Y",), COMB, 1, "nand2", "sg13g2_nand2_1",
+                lambda out, dev: g.gate2("nand", out, dev), "cells.gate2; lab01, lab02", True),
+        CellDef("za_nor2_1", "!(A|B)", ("A", "B"), ("Y",), COMB, 1, "nor2", "sg13g2_nor2_1",
+                lambda out, dev: g.gate2("nor", out, dev), "cells.gate2; lab01", True),
+        # Lab 5: one NAND3, the critical input A next to Y or next to VSS (stack from Y down).
+        CellDef("za_nand3_cout_1", "!(A&B&C)", ("A", "B", "C"), ("Y",), COMB, 1, "nand3",
+                "sg13g2_nand3_1", nand("za_nand3_cout_1", list(g.NAND3_ORDERS["za_nand3_cout_1"]),
+                                       [g.WN] * 3), "cells.nand; lab05", True),
+        CellDef("za_nand3_crail_1", "!(A&B&C)", ("A", "B", "C"), ("Y",), COMB, 1, "nand3",
+                "sg13g2_nand3_1", nand("za_nand3_crail_1", list(g.NAND3_ORDERS["za_nand3_crail_1"]),
+                                       [g.WN] * 3), "cells.nand; lab05", True),
+        # Lab 4: uniform and progressively sized NAND4.
+        CellDef("za_nand4_1", "!(A&B&C&D)", ("A", "B", "C", "D"), ("Y",), COMB, 1, "nand4",
+                "sg13g2_nand4_1", nand("za_nand4_1", list("ABCD"), g.NAND4_WIDTHS["za_nand4_1"]),
+                "cells.nand; lab04", True),
+        CellDef("za_nand4ps_1", "!(A&B&C&D)", ("A", "B", "C", "D"), ("Y",), COMB, 1, "nand4",
+                "sg13g2_nand4_1", nand("za_nand4ps_1", list("ABCD"), g.NAND4_WIDTHS["za_nand4ps_1"]),
+                "cells.nand; lab04", True),
+        # Lab 3: Y = !(D + A.(B + C)), pull-up sized shortest- and worst-path-first.
+        *(CellDef(n, "!(D|(A&(B|C)))", ("A", "B", "C", "D"), ("Y",), COMB, 1, "aoi211x", "sg13g2_a21oi_1",
+                  (lambda out, dev, n=n: g.aoi(out, dev, n, *g.aoi_widths(n))), "cells.aoi; lab03", True)
+          for n in ("za_aoi_spf_1", "za_aoi_wpf_1")),
+        # Lab 6: AND8 restructured as a tree, and the tree behind a buffer.
+        CellDef("za_and8_tree_1", "A&B&C&D&E&F&G&H", tuple("ABCDEFGH"), ("X",), COMB, 1, "and8",
+                "sg13g2_and4_1", lambda out, dev: g.and8(out, dev, buffered=False),
+                "cells.and8 (cells.compose); lab06", True),
+        CellDef("za_and8_buf_1", "A&B&C&D&E&F&G&H", tuple("ABCDEFGH"), ("X",), COMB, 1, "and8",
+                "sg13g2_and4_2", lambda out, dev: g.and8(out, dev, buffered=True),
+                "cells.and8 (cells.compose); lab06", True),
+    ]
+
+
+_CACHE: dict[str, CellDef] = {}
+
+
+def catalogue() -> dict[str, CellDef]:
+    """Every cell of the library by name, in catalogue order."""
+    if not _CACHE:
+        for d in _defs():
+            if d.name in _CACHE:
+                raise SetupError(f"catalogue: {d.name} listed twice")
+            _CACHE[d.name] = d
+    return _CACHE
+
+
+def cell(name: str) -> CellDef:
+    try:
+        return catalogue()[name]
+    except KeyError:
+        raise SetupError(f"{name} is not a cell of the library (cells: {', '.join(catalogue())})") from None
+
+
+def spec(name: str) -> CellSpec:
+    return cell(name).spec
+
+
+def build_cells(names: list[str] | None, out: Path, devices: Path) -> list[str]:
+    """GDS of the named cells (all when None) into out; returns the names built."""
+    names = list(catalogue()) if names is None else names
+    for n in names:
+        cell(n).build(out, devices)
+    return names

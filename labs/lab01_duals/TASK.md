@@ -16,7 +16,7 @@ the checker knows which one you submit):
 | `za_nor2_1` | Y = !(A+B) | A and B in parallel | A and B in **series**: B next to Y, A next to VDD |
 
 The series order is part of the schematic: swapping A and B in a stack is a different circuit and
-fails LVS. The reference schematics are `za_*.cdl` in this folder.
+fails LVS. The reference schematics are `cells/za_*.cdl` at the root of the repository.
 
 ## Sizing rule (graded as its own check, SIZE)
 Every transistor has L = 0.13 um. Every NMOS has W = 0.74 um and every PMOS W = 1.12 um (the

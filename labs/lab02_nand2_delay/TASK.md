@@ -5,7 +5,7 @@ lines 86-106): noise margins and delays of a NAND2 depend on the input pattern. 
 lists six patterns; you measure them on your own SG13G2 cell.
 
 ## What to submit
-1. `za_nand2_1` as in Lab 1 (same schematic `labs/lab01_duals/za_nand2_1.cdl`: B drives the NMOS
+1. `za_nand2_1` as in Lab 1 (same schematic `cells/za_nand2_1.cdl`: B drives the NMOS
    next to Y, A the NMOS next to VSS). It is graded again with every Lab 1 check except the sizing
    table, and it must work after extraction.
 2. `delays.csv`, your measured 50 % delays in ps:

@@ -33,7 +33,7 @@ L = 0.13 um everywhere. Why these units:
 
 Both reference cells build DRC- and LVS-clean with the kit's Magic device generator at these
 widths. The kit's LVS compares each transistor's W with the schematic, so these are the widths
-you draw: the schematics are `za_aoi_spf_1.cdl` and `za_aoi_wpf_1.cdl` in this folder.
+you draw: the schematics are `cells/za_aoi_spf_1.cdl` and `cells/za_aoi_wpf_1.cdl`.
 
 ## What to submit
 1. `za_aoi_spf_1` and/or `za_aoi_wpf_1`, each its own top cell and graded on its own. **The top-cell

@@ -9,9 +9,9 @@ layout, your own Elmore estimate and your own transient measurement.
 ## What to submit
 1. Two cells, each graded on its own (`zalabs grade lab04 CELL.gds ...`):
    - `za_nand4_1`: Y = !(A & B & C & D), NMOS stack from Y: A, B, C, D (D next to VSS), every NMOS
-     the same width (schematic `za_nand4_1.cdl`: 0.74 um), four PMOS 1.12 um in parallel;
+     the same width (schematic `cells/za_nand4_1.cdl`: 0.74 um), four PMOS 1.12 um in parallel;
    - `za_nand4ps_1`: the same with a progressively sized stack: the NMOS next to Y the smallest,
-     each one nearer VSS strictly wider (schematic `za_nand4ps_1.cdl`: 0.74, 0.81, 0.88, 0.95 um).
+     each one nearer VSS strictly wider (schematic `cells/za_nand4ps_1.cdl`: 0.74, 0.81, 0.88, 0.95 um).
    Template, pins, DRC, abutment, LVS and EXT.function as in Lab 1 (the kit's LVS also compares
    each transistor's W with the schematic); the sizing rule is checked again from your Magic
    extracted netlist (`SIZE`, below).

@@ -12,9 +12,9 @@ widths), so the two layouts differ only in the order of the series NMOS.
 
 ## What to submit
 1. `za_nand3_cout_1` (required): the critical input on the NMOS next to Y. Schematic
-   `labs/lab05_input_reordering/za_nand3_cout_1.cdl` (series stack from Y: A, B, C).
+   `cells/za_nand3_cout_1.cdl` (series stack from Y: A, B, C).
 2. `za_nand3_crail_1` (optional, the baseline): the critical input on the NMOS next to VSS.
-   Schematic `za_nand3_crail_1.cdl` (stack from Y: C, B, A). You may grade your own baseline too.
+   Schematic `cells/za_nand3_crail_1.cdl` (stack from Y: C, B, A). You may grade your own baseline too.
 
    Both cells: Lab 1's template (3.78 um high, 0.48 um sites, rails, Metal1 pins with
    Metal1.text labels A, B, C, Y, VDD, VSS), kit DRC alone and abutted, LVS, the sizes above

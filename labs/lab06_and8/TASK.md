@@ -9,10 +9,10 @@ at which the buffer starts to pay.
 
 ## The two cells
 1. `za_and8_tree_1`: X = NOR2(NAND4(A, B, C, D), NAND4(E, F, G, H)). Schematic
-   `labs/lab06_and8/za_and8_tree_1.cdl` (NAND4 stacks from the output: A B C D and E F G H; in the
+   `cells/za_and8_tree_1.cdl` (NAND4 stacks from the output: A B C D and E F G H; in the
    NOR2's PMOS stack the input from the E..H NAND4 is next to X).
 2. `za_and8_buf_1`: the same tree, its NOR2 output buffered by an inverter and a 4-finger inverter
-   that drives X. Schematic `za_and8_buf_1.cdl`.
+   that drives X. Schematic `cells/za_and8_buf_1.cdl`.
 
 All NMOS W = 0.74 um, all PMOS W = 1.12 um, L = 0.13 um (the kit's baseline widths); the X
 inverter of `za_and8_buf_1` has four such fingers of each. Both cells: Lab 1's template (3.78 um
@@ -47,7 +47,7 @@ anyway: a stage with eight inputs fails `STRUCT.fanin`.
 One cell per run. Besides TPL, PIN, DRC, ABUT, LVS and EXT.function as in Lab 1:
 - `SIZE`: every transistor's type, W and L as the schematic (parallel fingers of one gate merged,
   as the kit LVS merges them).
-- `EXT.function`: the extracted cell against `za_and8_*.v` on every vector and every single-input
+- `EXT.function`: the extracted cell against `cells/za_and8_*.v` on every vector and every single-input
   transition, 8 x 256 + 1 = 2049 vectors, at typ, slow and fast. This is the long part of a grade
   (minutes, not seconds).
 - The **stage graph** is built from your extracted transistors, not from your labels: a stage is
