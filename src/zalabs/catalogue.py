@@ -50,6 +50,26 @@ class CellDef:
 
 
 def _defs() -> list[CellDef]:
+    return _release1() + _library_basic() + _library_complex() + _sequential()
+
+
+def _library_basic() -> list[CellDef]:
+    """Drives of the inverter and buffer, NAND/NOR/AND/OR, tie, fill and decap cells."""
+    return []
+
+
+def _library_complex() -> list[CellDef]:
+    """AOI/OAI, XOR/XNOR and the multiplexer."""
+    return []
+
+
+def _sequential() -> list[CellDef]:
+    """Flip-flops (zalabs.flops) and the release-2 cells built from them."""
+    return []
+
+
+def _release1() -> list[CellDef]:
+    """The release-1 lab cells."""
     # Imported here: the generators import the template, which reads the kit (not needed to list).
     from . import cells as g
 
