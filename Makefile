@@ -8,7 +8,7 @@ BUILD   := build
 STAMP   := $(BIN)/.installed
 ZA      := $(BIN)/zalabs
 
-.PHONY: all setup references cells signoff views views-check grade reports block test clean
+.PHONY: all setup references cells check signoff views views-check grade reports block test not-met release clean
 
 all: setup references cells signoff views-check grade reports
 
@@ -55,7 +55,19 @@ reports: cells
 # The whole check (what .ci/run runs): rebuild, sign-off, views, reference grades, then pytest
 # (checkers, damaged copies, the damage suite, the block flow); a summary at the end.
 test: setup
-	$(ZA) ci --out $(BUILD)
+	@$(ZA) ci --out $(BUILD); rc=$$?; echo; $(ZA) not-met || cat docs/NOT_MET.md; exit $$rc
+
+# One batch: sign-off, reference grades and every test case (one kit DRC run, one kit LVS run).
+check: cells
+	$(ZA) check --out $(BUILD)
+
+# The list of figures not yet met; a release is refused while it holds a row.
+not-met: setup
+	@$(ZA) not-met
+
+release: setup
+	@test -n "$(VERSION)" || { echo "usage: make release VERSION=MAJOR.MINOR.PATCH"; exit 2; }
+	$(ZA) release $(VERSION)
 
 clean:
 	rm -rf $(BUILD)

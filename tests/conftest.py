@@ -1,16 +1,59 @@
+"""Shared fixtures. The expensive steps (one kit DRC run over every cell, abutment array and
+damaged copy; one kit LVS run; every extraction and simulation) run once, in `zalabs ci`'s
+check stage (zalabs.build.check_all); the tests read the reports it keeps in build/results.
+Run alone, pytest makes them itself when they are missing or older than the sources."""
+import os
 import shutil
 from pathlib import Path
 
 import pytest
 
-from zalabs.catalogue import build_cells
+from zalabs.build import build_all, check_all, inputs_digest
+from zalabs.catalogue import catalogue
+from zalabs.checks.report import Report
+
+OUT = Path(os.environ.get("ZALABS_OUT", "build")).resolve()
+
+
+class Results:
+    """The reports of one check batch: results/KEY.json (KEY 'signoff/CELL', 'ref/LAB/CELL',
+    'case/ID'), and results/case/ID.na for a damage with nothing to act on."""
+
+    def __init__(self, root: Path):
+        self.root = root
+
+    def report(self, key: str) -> Report:
+        p = self.root / f"{key}.json"
+        assert p.is_file(), f"no report {p}: is {key} in tests/cases/registry.py?"
+        return Report.read_json(p)
+
+    def na(self, key: str) -> str | None:
+        p = self.root / f"{key}.na"
+        return p.read_text().strip() if p.is_file() else None
+
+    def keys(self, prefix: str) -> list[str]:
+        return sorted(str(p.relative_to(self.root))[:-5] for p in self.root.glob(f"{prefix}*.json"))
 
 
 @pytest.fixture(scope="session")
-def ref_gds(tmp_path_factory) -> dict[str, Path]:
-    """Every lab's reference cells built from source into a scratch folder."""
-    out = tmp_path_factory.mktemp("ref")
-    return {n: out / "gds" / f"{n}.gds" for n in build_cells(None, out / "gds", Path("build/devices"))}
+def built() -> Path:
+    """Every catalogue cell built from source into build/gds (cheap: devices are cached)."""
+    build_all(OUT)
+    return OUT
+
+
+@pytest.fixture(scope="session")
+def results(built) -> Results:
+    stamp = OUT / "results" / "inputs.sha256"
+    if not stamp.is_file() or stamp.read_text().strip() != inputs_digest():
+        check_all(OUT)
+    return Results(OUT / "results")
+
+
+@pytest.fixture(scope="session")
+def ref_gds(built) -> dict[str, Path]:
+    """Every catalogue cell's GDS (read only: copy before changing)."""
+    return {n: OUT / "gds" / f"{n}.gds" for n in catalogue()}
 
 
 @pytest.fixture
@@ -22,3 +65,4 @@ def student(tmp_path):
         shutil.copy(src, dst)
         return dst
     return make
+

@@ -1,71 +1,33 @@
-"""Lab 2: the reference and its model answers pass; wrong cells, tables and answers fail."""
-from concurrent.futures import ThreadPoolExecutor
-
-import pytest
-
-from tests.cases import damage
-from zalabs.grade import grade
-from zalabs.labs import load_lab, solution_files
+"""Lab 2: the reference and its model answers pass; a wrong cell, a cut node, a table off by more
+than the tolerance and a garbage table fail (cases lab02_*); a wrong answer fails its question."""
+from zalabs.extract import extract
+from zalabs.labs import GradeContext, load_lab, solution_files
 
 
-@pytest.fixture(scope="module")
-def sol():
-    return solution_files(load_lab("lab02"))
+def test_reference_with_model_answers_passes(results):
+    r = results.report("ref/lab02/za_nand2_1")
+    assert r.passed, r.table()
+    assert {"DLY.measured", "DLY.table", "Q.Q1", "Q.Q4"} <= {c.id for c in r.checks}
 
 
-@pytest.fixture(scope="module")
-def reports(ref_gds, sol, tmp_path_factory):
-    base = tmp_path_factory.mktemp("lab02")
-    cases = {
-        "reference": (ref_gds["za_nand2_1"], sol["delays"], sol["answers"]),
-        "nor2_as_nand2": (damage.rename_top(ref_gds["za_nor2_1"], base / "nor.gds", "za_nand2_1"),
-                          sol["delays"], sol["answers"]),
-        "series_node_open": (damage.open_series_node(ref_gds["za_nand2_1"], base / "open.gds"),
-                             sol["delays"], sol["answers"]),
-        "table_off": (ref_gds["za_nand2_1"], damage.scale_table(sol["delays"], base / "off.csv", 1.25, 3),
-                      sol["answers"]),
-        "table_within": (ref_gds["za_nand2_1"], damage.scale_table(sol["delays"], base / "in.csv", 1.05, 3),
-                         sol["answers"]),
-    }
-    with ThreadPoolExecutor(4) as pool:
-        futs = {k: pool.submit(grade, "lab02", g, work=base / k, quiet=True, table=t, answers=a)
-                for k, (g, t, a) in cases.items()}
-        return {k: f.result() for k, f in futs.items()}
+def test_table_off_by_more_than_tolerance_fails(results):
+    r = results.report("case/lab02_table_off")
+    assert any("25 % off" in e for e in r["DLY.table"].evidence), r.table()
 
 
-def _failed(r):
-    return {c.id for c in r.failed()}
+def test_garbage_table_is_graded(results):
+    r = results.report("case/lab02_garbage_table")
+    assert not r["DLY.table"].passed and r["DLY.measured"].passed, r.table()
 
 
-def test_reference_with_model_answers_passes(reports):
-    assert reports["reference"].passed, reports["reference"].table()
-
-
-def test_nor2_submitted_as_nand2_fails(reports):
-    failed = _failed(reports["nor2_as_nand2"])
-    assert {"EXT.function", "LVS"} <= failed
-
-
-def test_series_node_cut_fails_after_extraction(reports):
-    assert "EXT.function" in _failed(reports["series_node_open"])
-
-
-def test_table_off_by_more_than_tolerance_fails(reports):
-    r = reports["table_off"]
-    assert _failed(r) == {"DLY.table"}, r.table()
-    assert any("25 % off" in e for e in r["DLY.table"].evidence)
-
-
-def test_table_within_tolerance_passes(reports):
-    assert reports["table_within"].passed
-
-
-def test_wrong_answer_fails_that_question(ref_gds, sol, tmp_path):
+def test_wrong_answer_fails_that_question(ref_gds, tmp_path):
+    lab = load_lab("lab02")
+    sol = solution_files(lab)
     wrong = tmp_path / "answers.csv"
     rows = dict(line.split(",") for line in sol["answers"].read_text().split())
     rows["Q3"] = "T3" if rows["Q3"] == "T2" else "T2"
     wrong.write_text("\n".join(f"{q},{a}" for q, a in rows.items()) + "\n")
-    r = grade("lab02", ref_gds["za_nand2_1"], work=tmp_path / "w", quiet=True, table=sol["delays"],
-              answers=wrong)
-    failed = _failed(r)
-    assert failed == {"Q.Q3"}, r.table()
+    spice = extract(ref_gds["za_nand2_1"], "za_nand2_1", tmp_path / "ext")
+    checks = lab.extra(GradeContext(lab, lab.cell("za_nand2_1"), ref_gds["za_nand2_1"], tmp_path / "w",
+                                    spice, sol["delays"], wrong))
+    assert {c.id for c in checks if not c.passed} == {"Q.Q3"}, [(c.id, c.evidence) for c in checks]

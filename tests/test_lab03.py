@@ -2,15 +2,10 @@
 sized the wrong way round for its declared scheme, a cell declaring the other scheme and wrong
 answers fail."""
 import importlib
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-from tests.cases import damage
-from zalabs.cells import aoi
 from zalabs.extract import extract
-from zalabs.grade import grade
 from zalabs.labs import GradeContext, load_lab, solution_files
 
 SPF, WPF = "za_aoi_spf_1", "za_aoi_wpf_1"
@@ -29,35 +24,6 @@ def chk(lab):
 @pytest.fixture(scope="module")
 def sol(lab):
     return solution_files(lab)
-
-
-def _reversed_spf(out: Path) -> Path:
-    """za_aoi_spf_1 with the series D and B/C chain sized the wrong way round: D wide (the B/C
-    width), the chain narrow (the D width); A unchanged. Built with the lab's own generator."""
-    ref = importlib.import_module("zalabs_lab03.reference")
-    wn, wp = ref.widths(SPF)
-    wp = {"D": wp["B"], "A": wp["A"], "B": wp["D"], "C": wp["D"]}
-    aoi(out, out / "devices", SPF, wn, wp)
-    return out / f"{SPF}.gds"
-
-
-@pytest.fixture(scope="module")
-def reports(lab, ref_gds, sol, tmp_path_factory):
-    base = tmp_path_factory.mktemp("lab03")
-    cases = {
-        "spf": ref_gds[SPF],
-        "wpf": ref_gds[WPF],
-        # Labels D and A swapped: the pad named D drives the parallel A position, and so on.
-        "swap_DA": damage.swap_labels(ref_gds[SPF], base / "swap.gds", "A", "D"),
-        # Declared SPF by its name, pull-up sized the wrong way round.
-        "reversed": _reversed_spf(base / "reversed"),
-        # The SPF cell handed in as the WPF cell.
-        "spf_as_wpf": damage.rename_top(ref_gds[SPF], base / "spf_as_wpf.gds", WPF),
-    }
-    with ThreadPoolExecutor(len(cases)) as pool:
-        futs = {k: pool.submit(grade, "lab03", g, work=base / k, quiet=True, answers=sol["answers"])
-                for k, g in cases.items()}
-        return {k: f.result() for k, f in futs.items()}
 
 
 def _failed(r):
@@ -82,9 +48,9 @@ def test_classify_within_the_grid(chk):
     assert chk.classify({"D": 1.12, "A": 0.56, "B": 0.56, "C": 0.56}) == "neither"
 
 
-def test_references_pass_with_model_answers(reports):
-    for k in ("spf", "wpf"):
-        r = reports[k]
+def test_references_pass_with_model_answers(results):
+    reports = {k: results.report(f"ref/lab03/{n}") for k, n in (("spf", SPF), ("wpf", WPF))}
+    for k, r in reports.items():
         assert r.passed, r.table()
         assert {"SIZE.scheme", "SIZE.pdn", "DLY.measured", "DLY.bounds", "AREA.cell", "AREA.gate",
                 "Q.AREA", "Q.BEST", "Q.WORST", "Q.SPREAD"} <= {c.id for c in r.checks}
@@ -93,23 +59,23 @@ def test_references_pass_with_model_answers(reports):
     assert reports["spf"]["DLY.bounds"].value == 1.0  # the reference against itself
 
 
-def test_d_and_a_swapped_fails(reports):
-    r = reports["swap_DA"]
+def test_d_and_a_swapped_fails(results):
+    r = results.report("case/lab03_swap_DA")
     assert {"LVS", "EXT.function", "SIZE.scheme", "SIZE.pdn"} <= _failed(r), r.table()
     # The widths still read as SPF: the position check, not the ratio, catches the swap.
     assert any("the D position is gated by A" in e for e in r["SIZE.scheme"].evidence)
 
 
-def test_pull_up_sized_the_wrong_way_round_fails(reports):
-    r = reports["reversed"]
+def test_pull_up_sized_the_wrong_way_round_fails(results):
+    r = results.report("case/lab03_reversed")
     failed = _failed(r)
     assert "SIZE.scheme" in failed, r.table()
     assert r["SIZE.scheme"].value == "neither"
     assert "EXT.function" not in failed  # still the right function
 
 
-def test_other_scheme_than_declared_fails(reports):
-    r = reports["spf_as_wpf"]
+def test_other_scheme_than_declared_fails(results):
+    r = results.report("case/lab03_spf_as_wpf")
     assert "SIZE.scheme" in _failed(r), r.table()
     assert r["SIZE.scheme"].value == "SPF" and r["SIZE.scheme"].limit == "WPF"
 

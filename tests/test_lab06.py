@@ -1,21 +1,13 @@
-"""Lab 6: the 8-input AND tree and its buffered version pass their lab's own checks with the
-model answers; the tree handed in as the buffered cell fails STRUCT.buffer; damaged copies
-(an input label swapped, a NAND4 input cut) fail LVS; a flat NAND8 + INV fails the fan-in rule.
-
-The full grade's EXT.function (8*256+1 vectors x 3 corners) takes minutes per cell, so these
-tests call the lab's checks and the kit LVS directly; `zalabs grade-references` (make) runs the
-whole grade of both reference cells.
+"""Lab 6: the 8-input AND tree and its buffered version pass their lab's checks with the model
+answers; the tree handed in as the buffered cell fails STRUCT.buffer; damaged copies (an input
+label swapped, a NAND4 input cut) fail (cases lab06_*); a flat NAND8 + INV fails the fan-in rule;
+the crossover questions are graded from the sweep.
 """
 import importlib
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from tests.cases import damage
-from zalabs.delay import read_answers
-from zalabs.extract import extract
-from zalabs.grade import lvs_checks
-from zalabs.labs import GradeContext, load_lab, solution_files
+from zalabs.labs import load_lab
 
 TREE, BUF = "za_and8_tree_1", "za_and8_buf_1"
 
@@ -40,45 +32,6 @@ def chk(lab):
     return importlib.import_module("zalabs_lab06.checker")
 
 
-@pytest.fixture(scope="module")
-def sol(lab):
-    return solution_files(lab)
-
-
-@pytest.fixture(scope="module")
-def runs(lab, chk, ref_gds, sol, tmp_path_factory):
-    """The lab's own checks (structure, delays, questions) on both references and the
-    tree submitted as the buffered cell; the kit LVS on two damaged copies; all in parallel."""
-    base = tmp_path_factory.mktemp("lab06")
-    as_buf = damage.rename_top(ref_gds[TREE], base / "tree_as_buf.gds", BUF)
-    swapped = damage.swap_labels(ref_gds[TREE], base / "swapped.gds", "A", "E")
-    cut = damage.remove_only_contact(ref_gds[BUF], base / "cut.gds", "F")
-
-    def extra(gds, name, key):
-        work = base / key
-        spice = extract(gds, name, work / "ext")
-        return lab.extra(GradeContext(lab, lab.cell(name), gds, work, spice, None, sol["answers"]))
-
-    def lvs(gds, name, key):
-        return lvs_checks(lab, lab.cell(name), gds, base / key)[0]
-
-    def measure():
-        spices = {n: extract(ref_gds[n], n, base / "m" / n) for n in (TREE, BUF)}
-        return chk.measure_cells(spices, base / "m" / "delay")
-
-    with ThreadPoolExecutor(6) as pool:
-        futs = {
-            "tree": pool.submit(extra, ref_gds[TREE], TREE, "tree"),
-            "buf": pool.submit(extra, ref_gds[BUF], BUF, "buf"),
-            "tree_as_buf": pool.submit(extra, as_buf, BUF, "tree_as_buf"),
-            "lvs_swapped": pool.submit(lvs, swapped, TREE, "lvs_swapped"),
-            "lvs_cut": pool.submit(lvs, cut, BUF, "lvs_cut"),
-            "cut_struct": pool.submit(lambda: chk.struct_checks(extract(cut, BUF, base / "cut_ext"), BUF)),
-            "measured": pool.submit(measure),
-        }
-        return {k: f.result() for k, f in futs.items()}
-
-
 def _by_id(checks):
     return {c.id: c for c in checks}
 
@@ -87,35 +40,33 @@ def _failed(checks):
     return {c.id for c in checks if not c.passed}
 
 
-def test_references_pass_their_checks_with_model_answers(runs):
-    for k in ("tree", "buf"):
-        assert not _failed(runs[k]), [(c.id, c.value, c.evidence) for c in runs[k] if not c.passed]
+def test_references_pass_their_checks_with_model_answers(results):
+    tree, buf = results.report(f"ref/lab06/{TREE}"), results.report(f"ref/lab06/{BUF}")
+    for r in (tree, buf):
+        assert r.passed, r.table()
     assert {"STRUCT.fanin", "STRUCT.stages", "STRUCT.buffer", "DLY.measured", "DLY.bounds",
-            "Q.WINS_FROM", "Q.CROSSOVER_FF"} <= set(_by_id(runs["buf"]))
-    assert "STRUCT.buffer" not in _by_id(runs["tree"])
+            "Q.WINS_FROM", "Q.CROSSOVER_FF"} <= {c.id for c in buf.checks}
+    assert "STRUCT.buffer" not in {c.id for c in tree.checks}
 
 
-def test_stage_graph_of_the_references(runs):
-    t, b = _by_id(runs["tree"]), _by_id(runs["buf"])
+def test_stage_graph_of_the_references(results):
+    t, b = results.report(f"ref/lab06/{TREE}"), results.report(f"ref/lab06/{BUF}")
     assert t["STRUCT.fanin"].value == 4 and b["STRUCT.fanin"].value == 4
     assert t["STRUCT.stages"].value == 2  # NAND4 -> NOR2
     assert b["STRUCT.stages"].value == 4  # NAND4 -> NOR2 -> INV -> INV x4
     assert b["STRUCT.buffer"].value > 1
 
 
-def test_tree_submitted_as_buffered_fails_buffer_rule(runs):
-    r = _by_id(runs["tree_as_buf"])
+def test_tree_submitted_as_buffered_fails_buffer_rule(results):
+    r = results.report("case/lab06_tree_as_buf")
     assert not r["STRUCT.buffer"].passed
     assert r["STRUCT.buffer"].value == "2-input stage"
     assert r["STRUCT.fanin"].passed  # still a legal tree
-    assert not r["DLY.bounds"].passed  # the same tree measured twice: no gain at 300 fF
 
 
-def test_damaged_copies_fail_lvs(runs):
-    for k in ("lvs_swapped", "lvs_cut"):
-        assert "LVS" in _failed(runs[k]), [(c.id, c.evidence) for c in runs[k]]
+def test_cut_gate_contact_leaves_an_input_without_path(results):
     # the cut gate contact leaves pin F driving no transistor: no path from F to X
-    st = _by_id(runs["cut_struct"])["STRUCT.stages"]
+    st = results.report("case/lab06_buf_gate_cut")["STRUCT.stages"]
     assert not st.passed and "F: no path to X" in st.evidence
 
 
@@ -134,9 +85,33 @@ def test_flat_nand8_inverter_is_no_buffer(chk):
     assert not c.passed and c.value == 1.0
 
 
-def test_wrong_answers_fail_their_checks(chk, sol, runs):
-    res = runs["measured"]
-    truth = read_answers(sol["answers"])
+class _R:
+    """A measured delay as measure_cells returns it."""
+    def __init__(self, delay):
+        self.delay, self.ok = delay, True
+
+
+def _sweep(chk, tree_ps, buf_ps):
+    """measure_cells' result for two worst-input delay sweeps (ps per load of chk.LOADS)."""
+    res = {}
+    for cell, ps in ((TREE, tree_ps), (BUF, buf_ps)):
+        for ln, d in zip(chk.LOADS, ps):
+            res[(cell, "A", True, "typ", ln)] = _R(d * 1e-12)
+    return res
+
+
+def test_crossover_from_a_sweep(chk):
+    # buf - tree: +100, +60, -10 ... -> wins from the third load, crossover between 10 and 30 fF
+    res = _sweep(chk, [200, 260, 380, 800, 1900], [300, 320, 370, 420, 560])
+    wins, x = chk.crossover(res)
+    assert wins == "30f"
+    assert x == pytest.approx(10e-15 + 20e-15 * 60 / 70)
+    assert chk.crossover(_sweep(chk, [1] * 5, [2] * 5)) == (None, None)
+
+
+def test_wrong_answers_fail_their_checks(chk):
+    res = _sweep(chk, [200, 260, 380, 800, 1900], [300, 320, 370, 420, 560])
+    truth = chk._truth(res)
     x = float(truth["CROSSOVER_FF"])
     loads = [k.upper() for k in chk.LOADS]
     other = next(ln for ln in loads if ln != truth["WINS_FROM"])

@@ -1,11 +1,9 @@
-"""Sign-off wrappers exercised on kit cells only (our own cells do not exist yet).
-
-Tests marked `slow` launch the kit's DRC (about 14 s each) or LVS (about 4 s each).
-Deselect them with `-m "not slow"`; run with `-s` to see the measured runtimes.
-"""
+"""Sign-off wrappers exercised on kit cells: ONE kit DRC run over everything the DRC tests need
+(kit cells alone, an M1.b fault beside a clean twin, the abutment arrays of kit cells) and ONE
+kit LVS batch (the kit nand2 against its own schematic and three wrong ones). A missing kit or
+tool fails here, loudly."""
 from __future__ import annotations
 
-import os
 import time
 from pathlib import Path
 
@@ -16,10 +14,6 @@ from zalabs import signoff
 from zalabs.liberty import kit_cell_gds
 from zalabs.tech import STD_CDL, STD_GDS, SetupError, dbu, kit_path, layer, rule
 
-if not os.environ.get("PDK_ROOT") or not os.environ.get("PYTHON_EXE"):
-    pytest.skip("PDK_ROOT / PYTHON_EXE not set: no kit to sign off against", allow_module_level=True)
-
-slow = pytest.mark.slow
 KIT = ["sg13g2_inv_1", "sg13g2_nand2_1"]
 
 
@@ -73,14 +67,6 @@ def nand2_cdl(tmp_path_factory) -> Path:
 
 # ----------------------------------------------------------------------------- DRC
 
-@slow
-@pytest.mark.parametrize("name", KIT)
-def test_kit_cell_alone_is_drc_clean(kit_cells, tmp_path, name):
-    res = _timed(f"run_drc {name}", signoff.run_drc, kit_cells[name], name, tmp_path / "drc")
-    assert res.lyrdb and res.rules_checked > 100  # both decks really ran
-    assert res.total == 0, res.summary() + "".join(f"\n  {v}" for v in res.violations[:20])
-
-
 def _with_m1_bar(src: Path, out: Path, name: str, space_um: float) -> Path:
     """inv_1 renamed, plus a minimum-width Metal1 bar `space_um` below its VSS rail."""
     ly = kdb.Layout()
@@ -99,23 +85,47 @@ def _with_m1_bar(src: Path, out: Path, name: str, space_um: float) -> Path:
     return out
 
 
-@slow
-def test_m1b_violation_is_found_and_located(kit_cells, tmp_path):
+@pytest.fixture(scope="module")
+def drc(kit_cells, tmp_path_factory):
+    """One DRC run: the kit cells alone, the M1.b pair, the kit cells' abutment arrays."""
+    d = tmp_path_factory.mktemp("drc")
     s = rule("M1_b")
-    bad = _with_m1_bar(kit_cells["sg13g2_inv_1"], tmp_path / "bad.gds", "za_inv_m1b_bad",
-                       s - rule("grid"))
-    ok = _with_m1_bar(kit_cells["sg13g2_inv_1"], tmp_path / "ok.gds", "za_inv_m1b_ok", s)
-    merged = tmp_path / "merged.gds"
-    placed = _timed("merge_under_top", signoff.merge_under_top, [bad, ok], merged, "za_m1b")
-    res = _timed("run_drc merged (2 cells)", signoff.run_drc, merged, "za_m1b", tmp_path / "drc")
-    assert res.per_rule.get("M1.b", 0) >= 1, res.summary()
-    assert set(res.per_rule) == {"M1.b"}, res.summary()
-    for v in res.violations:
-        where = {p.cell for p in signoff.locate(v, placed)}
-        assert where == {"za_inv_m1b_bad"}, (v, where)
+    bad = _with_m1_bar(kit_cells["sg13g2_inv_1"], d / "bad.gds", "za_inv_m1b_bad", s - rule("grid"))
+    ok = _with_m1_bar(kit_cells["sg13g2_inv_1"], d / "ok.gds", "za_inv_m1b_ok", s)
+    alone = [kit_cell_gds(n, d / f"za_alone_{n}.gds", f"za_alone_{n}") for n in KIT]
+    kit_abut = d / "kit_abut.gds"
+    top_abut = signoff.abutment_layout([], KIT, kit_abut, top="za_kit_abut")
+    merged = d / "merged.gds"
+    placed = _timed("merge_under_top", signoff.merge_under_top, [bad, ok, *alone, kit_abut], merged, "za_t")
+    res = _timed("run_drc (one run for every DRC test)", signoff.run_drc, merged, "za_t", d / "drc")
+    return res, placed, merged, top_abut
+
+
+def _in(res, placed, cell):
+    return [v for v in res.violations if cell in {p.cell for p in signoff.locate(v, placed)}]
+
+
+@pytest.mark.parametrize("name", KIT)
+def test_kit_cell_alone_is_drc_clean(drc, name):
+    res, placed, _, _ = drc
+    assert res.lyrdb and res.rules_checked > 100  # both decks really ran
+    bad = _in(res, placed, f"za_alone_{name}")
+    assert not bad, bad[:20]
+
+
+def test_m1b_violation_is_found_and_located(drc):
+    res, placed, merged, _ = drc
+    bad = _in(res, placed, "za_inv_m1b_bad")
+    assert bad and {v.rule for v in bad} == {"M1.b"}, bad
+    assert not _in(res, placed, "za_inv_m1b_ok")
     # Same answer when the placements are read back from the merged GDS.
-    assert {p.cell for p in signoff.locate(res.violations[0], signoff.placements(merged, "za_m1b"))} \
-        == {"za_inv_m1b_bad"}
+    assert {p.cell for p in signoff.locate(bad[0], signoff.placements(merged, "za_t"))} == {"za_inv_m1b_bad"}
+
+
+def test_abutment_kit_only(drc):
+    """No cells of ours: the kit cells against themselves and each other, clean."""
+    res, placed, _, top_abut = drc
+    assert not _in(res, placed, top_abut), _in(res, placed, top_abut)[:20]
 
 
 def test_drc_without_result_is_setup_error(kit_cells, tmp_path):
@@ -126,10 +136,47 @@ def test_drc_without_result_is_setup_error(kit_cells, tmp_path):
 
 # ----------------------------------------------------------------------------- LVS
 
-@slow
-def test_lvs_nand2_matches_kit_cdl(kit_cells, nand2_cdl, tmp_path):
-    res = _timed("run_lvs nand2 (match)", signoff.run_lvs, kit_cells["sg13g2_nand2_1"], nand2_cdl,
-                 "sg13g2_nand2_1", tmp_path / "lvs")
+WRONG = {
+    # NOR wiring on the same pins: NMOS in parallel, PMOS in series.
+    "nor_wiring": [
+        "MP1 net1 B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1",
+        "MP0 Y A net1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1",
+        "MN1 Y B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1",
+        "MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1",
+    ],
+    "one_nmos_removed": None,   # built from the kit subckt
+    "pmos_width": None,         # one PMOS 1.00u instead of the drawn width
+}
+
+
+def _wrong_cdl(nand2_cdl: Path, case: str, out: Path) -> Path:
+    lines = nand2_cdl.read_text().splitlines()
+    head = [ln for ln in lines if ln.upper().startswith((".SUBCKT", "*"))]
+    devs = [ln for ln in lines if ln.startswith("M")]
+    if case == "nor_wiring":
+        devs = WRONG[case]
+    elif case == "one_nmos_removed":
+        devs = [ln for ln in devs if not ln.startswith("MN1 ")]
+    else:
+        devs = [ln.replace("w=1.12u", "w=1.00u", 1) if ln.startswith("MP1 ") else ln for ln in devs]
+    assert devs != [ln for ln in lines if ln.startswith("M")]
+    out.write_text("\n".join(head + devs + [".ENDS"]) + "\n")
+    return out
+
+
+@pytest.fixture(scope="module")
+def lvs(kit_cells, nand2_cdl, tmp_path_factory):
+    """One LVS batch: the kit nand2 against its own schematic and each wrong one."""
+    d = tmp_path_factory.mktemp("lvs")
+    gds = kit_cells["sg13g2_nand2_1"]
+    items = [signoff.LvsItem(gds, "sg13g2_nand2_1", nand2_cdl, "kit_nand2")]
+    items += [signoff.LvsItem(gds, "sg13g2_nand2_1", _wrong_cdl(nand2_cdl, c, d / f"{c}.cdl"), f"w_{c}")
+              for c in WRONG]
+    return _timed("run_lvs_many (4 cells)", signoff.run_lvs_many, items, d / "run")
+
+
+def test_lvs_nand2_matches_kit_cdl(lvs, nand2_cdl):
+    res = lvs["kit_nand2"]
     assert res.matched, res.summary()
     assert res.evidence == [] and res.log_says == "match"
     # Extracted devices with the sizes the kit schematic asks for.
@@ -146,42 +193,22 @@ def test_lvs_nand2_matches_kit_cdl(kit_cells, nand2_cdl, tmp_path):
     assert all(d.terminals["B"] == "VDD" for d in by_model["sg13_lv_pmos"])
 
 
-WRONG = {
-    # NOR wiring on the same pins: NMOS in parallel, PMOS in series.
-    "nor_wiring": [
-        "MP1 net1 B VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1",
-        "MP0 Y A net1 VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1",
-        "MN1 Y B VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1",
-        "MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1",
-    ],
-    "one_nmos_removed": None,   # built from the kit subckt
-    "pmos_width": None,         # one PMOS 1.00u instead of the drawn width
-}
-
-
-@slow
 @pytest.mark.parametrize("case", list(WRONG))
-def test_lvs_wrong_netlist_is_mismatch(kit_cells, nand2_cdl, tmp_path, case):
-    lines = nand2_cdl.read_text().splitlines()
-    head = [ln for ln in lines if ln.upper().startswith((".SUBCKT", "*"))]
-    devs = [ln for ln in lines if ln.startswith("M")]
-    if case == "nor_wiring":
-        devs = WRONG[case]
-    elif case == "one_nmos_removed":
-        devs = [ln for ln in devs if not ln.startswith("MN1 ")]
-    else:
-        devs = [ln.replace("w=1.12u", "w=1.00u", 1) if ln.startswith("MP1 ") else ln for ln in devs]
-    assert devs != [ln for ln in lines if ln.startswith("M")]
-    cdl = tmp_path / "wrong.cdl"
-    cdl.write_text("\n".join(head + devs + [".ENDS"]) + "\n")
-    res = _timed(f"run_lvs nand2 vs {case}", signoff.run_lvs, kit_cells["sg13g2_nand2_1"], cdl,
-                 "sg13g2_nand2_1", tmp_path / "lvs")
+def test_lvs_wrong_netlist_is_mismatch(lvs, case):
+    res = lvs[f"w_{case}"]
     assert not res.matched
     assert res.evidence, "a mismatch must come with evidence"
     assert res.log_says == "mismatch"
     print("  evidence:", res.evidence[:6])
     if case == "one_nmos_removed":
         assert any("device" in e and "only in layout" in e for e in res.evidence)
+
+
+def test_batch_lvs_agrees_with_a_flat_lvs_of_the_cell(kit_cells, nand2_cdl, lvs, tmp_path):
+    """The batch (deep mode, pins paired by name) gives the verdict a flat LVS of the cell gives."""
+    for key, cdl in (("kit_nand2", nand2_cdl), ("w_nor_wiring", _wrong_cdl(nand2_cdl, "nor_wiring", tmp_path / "w.cdl"))):
+        flat = signoff.run_lvs(kit_cells["sg13g2_nand2_1"], cdl, "sg13g2_nand2_1", tmp_path / key)
+        assert flat.matched == lvs[key].matched, (key, flat.evidence, lvs[key].evidence)
 
 
 # ----------------------------------------------------------------------------- abutment
@@ -235,26 +262,6 @@ def test_abutment_name_clash_is_refused(kit_cells, tmp_path):
     with pytest.raises(SetupError):
         signoff.abutment_layout([(kit_cells["sg13g2_inv_1"], "sg13g2_inv_1")], ["sg13g2_inv_1"],
                                 tmp_path / "x.gds")
-
-
-@slow
-def test_abutment_of_kit_cells_is_drc_clean(abut, tmp_path):
-    out, top, _ = abut
-    res = _timed("run_drc abutment (90 instances)", signoff.run_drc, out, top, tmp_path / "drc")
-    placed = signoff.placements(out, top)
-    detail = "".join(f"\n  {v.rule} {v.bbox} in {[p.cell + '/' + p.orient for p in signoff.locate(v, placed)]}"
-                     for v in res.violations[:20])
-    assert res.total == 0, res.summary() + detail
-
-
-@slow
-def test_abutment_kit_only(kit_cells, tmp_path):
-    """No cells of ours: the kit cells against themselves and each other."""
-    out = tmp_path / "kit_abut.gds"
-    top = signoff.abutment_layout([], KIT, out, top="za_kit_abut")
-    assert len(signoff.placements(out, top)) == 3 * 15
-    res = _timed("run_drc kit-only abutment", signoff.run_drc, out, top, tmp_path / "drc")
-    assert res.total == 0, res.summary()
 
 
 def test_lookalike_catches_a_mirrored_kit_cell(tmp_path):

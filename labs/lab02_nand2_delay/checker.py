@@ -122,5 +122,6 @@ LAB = LabSpec(
     cells=[spec("za_nand2_1")],
     checks=CHECKS,
     extra=delay_checks,
+    measures=["DLY.measured", "DLY.table", "Q.Q1", "Q.Q2", "Q.Q3", "Q.Q4"],
     solution=solution,
 )

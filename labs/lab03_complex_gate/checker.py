@@ -221,7 +221,9 @@ def measure_cells(spices: dict[str, tuple[Path, str]], work: Path,
     """(label, transition id, corner) -> DelayResult, every cell in one ngspice pool.
     Cells in run_out run every transient to its end (no early stop): the same delays, slower."""
     reqs = requests()
-    jobs = [DelayJob(path, cell, [r for _, r in (requests(False) if label in run_out else reqs)])
+    # Our references are measured once and kept (sim cache); the graded cell every time.
+    jobs = [DelayJob(path, cell, [r for _, r in (requests(False) if label in run_out else reqs)],
+                     cache=label != "graded")
             for label, (path, cell) in spices.items()]
     out = {}
     for label, res in zip(spices, measure_many(jobs, work_dir=work)):
@@ -326,7 +328,7 @@ def _ps(x: float | None) -> str:
 
 def lab_checks(ctx: GradeContext) -> list[Check]:
     name = ctx.spec.name
-    checks = size_checks(ctx)
+    checks: list[Check] = []
     if ctx.spice is None:
         return checks + [Check("DLY.measured", "every toggling transition measured", "no netlist",
                                f"{len(TRANSITIONS) * len(CORNERS)}", False, ["extraction failed: see EXT.function"])]
@@ -410,7 +412,9 @@ LAB = LabSpec(
     title="Complex gate: shortest-path-first and worst-path-first sizing",
     cells=[spec(n) for n in SCHEME],
     checks=CHECKS,
+    structure=size_checks,
     extra=lab_checks,
+    measures=["DLY.measured", "DLY.bounds", "AREA.cell", "AREA.gate"] + [f"Q.{q}" for q in QUESTIONS],
     solution=solution,
 )
 

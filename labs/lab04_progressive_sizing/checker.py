@@ -116,12 +116,21 @@ def _compare(mine: dict[str, float], sub: dict[str, float], keys: list[str]) -> 
     return bad
 
 
+def structure_checks(ctx: GradeContext) -> list[Check]:
+    """The structural rule, read from the extracted stack."""
+    spec = ctx.spec
+    try:
+        chain = series_chain(parse_devices(ctx.spice, spec.name), "Y", "VSS", NMOS)
+    except ChainError as e:
+        return [_fail(f"SIZE.{RULE[spec.name]}", "NMOS widths along the stack", str(e), 0)]
+    return [size_check(spec.name, chain)]
+
+
 def lab_checks(ctx: GradeContext) -> list[Check]:
     spec = ctx.spec
     if ctx.spice is None:
         why = "extraction failed: see EXT.function"
-        return [_fail(f"SIZE.{RULE[spec.name]}", "stack widths", why), _fail("ELM.estimate", "Elmore", why),
-                _fail("DLY.measured", "load sweep", why)]
+        return [_fail("ELM.estimate", "Elmore", why), _fail("DLY.measured", "load sweep", why)]
     chain, bench, delays = _measure(ctx)
     checks: list[Check] = []
     sub, sub_err = {}, None
@@ -130,12 +139,6 @@ def lab_checks(ctx: GradeContext) -> list[Check]:
             sub = read_quantities(ctx.table, spec.name)
         except (ValueError, KeyError) as e:
             sub_err = str(e)
-
-    # Structural rule.
-    if isinstance(chain, ChainError):
-        checks.append(_fail(f"SIZE.{RULE[spec.name]}", "NMOS widths along the stack", str(chain), 0))
-    else:
-        checks.append(size_check(spec.name, chain))
 
     # The checker's own Elmore estimate, against the transient and the student's.
     rail = chain[-1].gate if not isinstance(chain, ChainError) else spec.inputs[-1]
@@ -223,6 +226,8 @@ LAB = LabSpec(
     title="NAND4 progressive sizing and the Elmore chain delay",
     cells=[spec("za_nand4_1"), spec("za_nand4ps_1")],
     checks=CHECKS,
+    structure=structure_checks,
     extra=lab_checks,
+    measures=["ELM.estimate", "ELM.table", "DLY.measured", "DLY.table"] + [f"Q.{q}" for q in QUESTIONS],
     solution=solution,
 )

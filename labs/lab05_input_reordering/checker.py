@@ -46,8 +46,9 @@ def critical_requests(pin: str = CRITICAL) -> list[tuple[tuple[str, str], DelayR
             for c in CORNERS for ln, load in LOADS.items()]
 
 
-def measure_pair(spices: dict[str, Path], work: Path, pins=(CRITICAL,)) -> dict[tuple, object]:
-    """(layout, pin, corner, load) -> DelayResult for both layouts, in one ngspice pool."""
+def measure_pair(spices: dict[str, Path], work: Path, pins=(CRITICAL,), cached=()) -> dict[tuple, object]:
+    """(layout, pin, corner, load) -> DelayResult for both layouts, in one ngspice pool.
+    Layouts in `cached` (our references) are measured once and kept (sim cache)."""
     keys, jobs = [], []
     for name, spice in spices.items():
         reqs = []
@@ -55,7 +56,7 @@ def measure_pair(spices: dict[str, Path], work: Path, pins=(CRITICAL,)) -> dict[
             for (c, ln), r in critical_requests(pin):
                 keys.append((name, pin, c, ln))
                 reqs.append(r)
-        jobs.append(DelayJob(spice, name, reqs))
+        jobs.append(DelayJob(spice, name, reqs, cache=name in cached))
     flat = [r for rs in measure_many(jobs, work_dir=work) for r in rs]
     return dict(zip(keys, flat))
 
@@ -81,7 +82,7 @@ def _pair(ctx: GradeContext) -> tuple[dict, dict, dict[str, str]]:
     other = RAIL if ctx.spec.name == OUT else OUT
     spices = {ctx.spec.name: ctx.spice, other: build_reference(other, ctx.work / "reference")}
     who = {ctx.spec.name: "graded cell", other: "our reference, built from source"}
-    res = measure_pair(spices, ctx.work / "delay")
+    res = measure_pair(spices, ctx.work / "delay", cached={other})
     return res, speedups(res), who
 
 
@@ -104,11 +105,9 @@ def solution(ctx: GradeContext) -> dict[str, str]:
     return {"answers.csv": "\n".join(rows) + "\n"}
 
 
-def reorder_checks(ctx: GradeContext) -> list[Check]:
+def order_checks(ctx: GradeContext) -> list[Check]:
+    """Which input the extracted stack puts next to Y (or VSS), and the declared one."""
     name = ctx.spec.name
-    if ctx.spice is None:
-        return [Check("DLY.measured", "critical-input delay measured", "no netlist", "both layouts", False,
-                      ["extraction failed: see EXT.function"])]
     given, errs = submitted_answers(ctx.answers)
     declared = given.get("CRITICAL", "")
     checks = []
@@ -125,6 +124,16 @@ def reorder_checks(ctx: GradeContext) -> list[Check]:
     checks.append(Check("Q.CRITICAL", "the critical input of TASK.md's timing (the last to arrive)",
                         declared or "no answer", CRITICAL, declared == CRITICAL,
                         [f"TASK.md: {CRITICAL} arrives last"] + errs))
+    return checks
+
+
+def reorder_checks(ctx: GradeContext) -> list[Check]:
+    name = ctx.spec.name
+    if ctx.spice is None:
+        return [Check("DLY.measured", "critical-input delay measured", "no netlist", "both layouts", False,
+                      ["extraction failed: see EXT.function"])]
+    given, errs = submitted_answers(ctx.answers)
+    checks: list[Check] = []
 
     # The critical-input delay of both layouts: the graded cell beside our reference of the other.
     res, sp, who = _pair(ctx)
@@ -176,7 +185,9 @@ LAB = LabSpec(
     cells=[spec(OUT), spec(RAIL)],
     checks=CHECKS,
     sizing=sizing,
+    structure=order_checks,
     extra=reorder_checks,
+    measures=["DLY.measured", "ORD.speedup", "Q.SPEEDUP", "Q.LOAD"],
     solution=solution,
 )
 

@@ -310,15 +310,16 @@ def requests() -> list[tuple[tuple, DelayRequest]]:
     return out
 
 
-def measure_cells(spices: dict[str, Path], work: Path) -> dict[tuple, object]:
-    """(cell, pin, input rising, corner, load) -> DelayResult, every cell in one ngspice pool."""
+def measure_cells(spices: dict[str, Path], work: Path, cached=()) -> dict[tuple, object]:
+    """(cell, pin, input rising, corner, load) -> DelayResult, every cell in one ngspice pool.
+    Cells in `cached` (our references) are measured once and kept (sim cache)."""
     keys, jobs = [], []
     for name, spice in spices.items():
         reqs = []
         for k, r in requests():
             keys.append((name, *k))
             reqs.append(r)
-        jobs.append(DelayJob(spice, name, reqs))
+        jobs.append(DelayJob(spice, name, reqs, cache=name in cached))
     flat = [r for rs in measure_many(jobs, work_dir=work) for r in rs]
     return dict(zip(keys, flat))
 
@@ -363,7 +364,7 @@ def _pair(ctx: GradeContext) -> tuple[dict, dict[str, str]]:
     other = TREE if ctx.spec.name == BUF else BUF
     spices = {ctx.spec.name: ctx.spice, other: build_reference(other, ctx.work / "reference")}
     who = {ctx.spec.name: "graded cell", other: "our reference, built from source"}
-    return measure_cells(spices, ctx.work / "delay"), who
+    return measure_cells(spices, ctx.work / "delay", cached={other}), who
 
 
 def _truth(res: dict) -> dict[str, str]:
@@ -387,12 +388,13 @@ def _ps(r) -> str:
     return f"{r[0] * 1e12:.1f} ps ({r[1]} {'rise' if r[2] else 'fall'})" if r else "failed"
 
 
+def structure(ctx: GradeContext) -> list[Check]:
+    return struct_checks(ctx.spice, ctx.spec.name)
+
+
 def and8_checks(ctx: GradeContext) -> list[Check]:
     name = ctx.spec.name
-    if ctx.spice is None:
-        return [Check("STRUCT.fanin", "stage graph of the extracted netlist", "no netlist", f"<= {MAX_FANIN}",
-                      False, ["extraction failed: see EXT.function"])]
-    checks = struct_checks(ctx.spice, name)
+    checks: list[Check] = []
 
     try:
         res, who = _pair(ctx)
@@ -469,7 +471,9 @@ LAB = LabSpec(
     cells=[spec(TREE), spec(BUF)],
     checks=CHECKS,
     sizing=sizing,
+    structure=structure,
     extra=and8_checks,
+    measures=["DLY.measured", "DLY.bounds"] + [f"Q.{q}" for q in QUESTIONS],
     solution=solution,
 )
 

@@ -1,19 +1,26 @@
-"""Build every lab's reference cells and sign them off (DRC + abutment in one run, LVS each)."""
+"""Build every cell of the catalogue, sign them off, grade the labs' references and the test
+cases: all of it as ONE batch of grades (grade.grade_many), so that one kit DRC run covers every
+cell, abutment array and damaged copy, and one kit LVS run every cell and damaged copy.
+
+Each graded item's report is kept as OUT/results/KEY.json (KEY: 'signoff/CELL',
+'ref/LAB/CELL', 'case/ID'); the tests read them (tests/conftest.py).
+"""
 from __future__ import annotations
 
+import hashlib
+import importlib.util
 import json
-import os
+import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import signoff
+from .catalogue import COMB, DECAP, FILL, SEQ, TIE, catalogue
 from .checks.report import Check, InputError, Report
-from .grade import drc_checks_many, ext_checks
-from .lookalike import lookalike_check
-from .tech import SetupError
-from .catalogue import cell as library_cell
-from .labs import GradeContext, all_labs, load_lab, solution_files
+from .grade import SIGNOFF_CHECKS, Submission, grade_many
+from .labs import GradeContext, LabSpec, all_labs, load_lab, solution_files
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES_DIR = ROOT / "tests" / "cases"
 
 
 def _say(msg: str) -> None:
@@ -22,7 +29,6 @@ def _say(msg: str) -> None:
 
 def build_all(out: Path) -> int:
     """Every cell of the catalogue from source into out/gds (each built once)."""
-    from .catalogue import catalogue
     t0 = time.monotonic()
     gds_dir, dev_dir = out / "gds", out / "devices"
     built: dict[str, str] = {}
@@ -35,71 +41,135 @@ def build_all(out: Path) -> int:
     return 0
 
 
-def signoff_all(out: Path) -> int:
-    t0 = time.monotonic()
-    gds_dir = out / "gds"
+# ---------------------------------------------------------------- what is graded
+
+def signoff_checks(kind: str) -> list[str]:
+    """The sign-off of a library cell by kind: logic cells get the whole set; a fill cell has
+    no devices to compare or simulate; a decap has no logic function to simulate."""
+    if kind in (COMB, TIE):
+        return list(SIGNOFF_CHECKS)
+    if kind == SEQ:
+        return [c for c in SIGNOFF_CHECKS if c != "EXT"]  # the clocked bench: seqsim
+    if kind == DECAP:
+        return [c for c in SIGNOFF_CHECKS if c != "EXT"]
+    if kind == FILL:
+        return [c for c in SIGNOFF_CHECKS if c not in ("EXT", "LVS")]
+    raise ValueError(f"unknown cell kind {kind!r}")
+
+
+def signoff_items(out: Path) -> dict[str, Submission]:
     names = sorted(json.loads((out / "cells.json").read_text()))
-    cells = [(gds_dir / f"{n}.gds", n) for n in names]
-    work = (out / "signoff").resolve()
-    _say(f"kit LVS of {len(cells)} cells, extracted simulation vs Verilog (typ/slow/fast), "
-         "kit DRC of the cells and their abutment array (one run)")
-
-    def lvs(n: str) -> Check:
-        cdl = library_cell(n).cdl
-        res = signoff.run_lvs(gds_dir / f"{n}.gds", cdl, n, work / "lvs" / n)
-        return Check("LVS", f"layout vs {cdl.name}", "match" if res.matched else "mismatch",
-                     "match", res.matched, res.evidence or [f"{len(res.devices)} devices"])
-
-    def ext(n: str) -> list[Check]:
-        return ext_checks(library_cell(n).spec, gds_dir / f"{n}.gds", work / "ext" / n)
-
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        lvs_f = {n: pool.submit(lvs, n) for n in names}
-        ext_f = {n: pool.submit(ext, n) for n in names}
-        drc_f = pool.submit(drc_checks_many, cells, work)
-        drc = drc_f.result()
-        results = {n: drc[n] + [lvs_f[n].result()] + ext_f[n].result()
-                   + [lookalike_check(gds_dir / f"{n}.gds", n)] for n in names}
-    report = Report(f"sign-off of {len(names)} cells")
+    items = {}
     for n in names:
-        for c in results[n]:
-            c.id = f"{n}:{c.id}"
-            report.add(c)
-    print(report.table())
-    report.write_json(work / "signoff.json")
-    _say(f"sign-off in {time.monotonic() - t0:.1f} s: {'PASS' if report.passed else 'FAIL'}")
-    return report.exit_code()
+        d = catalogue()[n]
+        lab = LabSpec(id="signoff", title="library sign-off", cells=[d.spec], checks=signoff_checks(d.kind))
+        items[f"signoff/{n}"] = Submission(lab, out / "gds" / f"{n}.gds", work=out / "signoff" / n)
+    return items
+
+
+def reference_items(out: Path) -> dict[str, Submission]:
+    items = {}
+    for lab in all_labs():
+        sol = solution_files(lab)
+        for c in lab.cells:
+            items[f"ref/{lab.id}/{c.name}"] = Submission(
+                lab.id, out / "gds" / f"{c.name}.gds", table=sol.get("delays") or sol.get("table"),
+                answers=sol.get("answers"), work=out / "grade" / lab.id / c.name)
+    return items
+
+
+def load_cases():
+    """tests/cases as a package (it is the project's own test input, read by `zalabs ci`)."""
+    name = "zalabs_cases"
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, CASES_DIR / "__init__.py",
+                                                      submodule_search_locations=[str(CASES_DIR)])
+        mod = importlib.util.module_from_spec(spec)
+        sys.modules[name] = mod
+        spec.loader.exec_module(mod)
+    return importlib.import_module(f"{name}.registry")
+
+
+def case_items(out: Path) -> dict[str, Submission]:
+    """The damaged and odd copies of tests/cases/registry.py, made from the built cells."""
+    reg = load_cases()
+    items = {}
+    na_dir = out / "results" / "case"
+    na_dir.mkdir(parents=True, exist_ok=True)
+    for case in reg.cases():
+        na = na_dir / f"{case.id}.na"
+        na.unlink(missing_ok=True)
+        try:
+            items[f"case/{case.id}"] = case.submission(out / "gds", (out / "cases" / case.id).resolve())
+        except reg.NotApplicable as e:
+            na.write_text(f"{e}\n")
+    return items
+
+
+# ---------------------------------------------------------------- one batch
+
+def inputs_digest() -> str:
+    """What the results depend on: the package, the labs, the cells' views and the test cases."""
+    h = hashlib.sha256()
+    for base in ("src", "labs", "cells", "tests/cases"):
+        for p in sorted((ROOT / base).rglob("*")):
+            if p.is_file() and "__pycache__" not in p.parts:
+                h.update(str(p.relative_to(ROOT)).encode())
+                h.update(p.read_bytes())
+    return h.hexdigest()
+
+
+def run_batch(items: dict[str, Submission], out: Path, title: str, jobs: int | None = None) -> dict[str, Report]:
+    """Grade every item in one batch; keep each report as out/results/KEY.json."""
+    t0 = time.monotonic()
+    _say(f"{title}: {len(items)} cells in one batch (one kit DRC run, one kit LVS run)")
+    keys = list(items)
+    got = grade_many([items[k] for k in keys], jobs=jobs, quiet=True,
+                     shared_dir=(out / "batch" / title).resolve(), log=lambda m: _say(f"{title}: {m}"))
+    reports = {}
+    res_dir = out / "results"
+    for k, r in zip(keys, got):
+        if isinstance(r, InputError):
+            rep = Report(k)
+            rep.add(Check("GRADE", "the file could be graded", "input error", "graded", False, [str(r)]))
+            r = rep
+        reports[k] = r
+        r.write_json(res_dir / f"{k}.json")
+    (res_dir / "inputs.sha256").write_text(inputs_digest() + "\n")
+    _say(f"{title}: {len(items)} graded in {time.monotonic() - t0:.1f} s")
+    return reports
+
+
+def _summary(reports: dict[str, Report], expect_pass: set[str]) -> int:
+    """Items that must pass and did not: their tables. Returns the exit code."""
+    bad = [k for k in reports if k in expect_pass and not reports[k].passed]
+    for k in bad:
+        print(reports[k].table())
+    for k in sorted(k for k in expect_pass if k in reports):
+        r = reports[k]
+        _say(f"{k}: {'PASS' if r.passed else 'FAIL'} ({sum(c.passed for c in r.checks)}/{len(r.checks)} checks)")
+    return 1 if bad else 0
+
+
+def signoff_all(out: Path) -> int:
+    reports = run_batch(signoff_items(out), out, "signoff")
+    return _summary(reports, set(reports))
 
 
 def grade_references(out: Path, jobs: int = 0) -> int:
-    """Every lab grades each of its reference cells (the cells it lists), in parallel."""
-    from .grade import grade
-    t0 = time.monotonic()
-    todo = [(lab.id, c.name) for lab in all_labs() for c in lab.cells]
-    jobs = jobs or os.cpu_count() or 2
-    _say(f"grading {len(todo)} reference cells, {jobs} at a time")
+    reports = run_batch(reference_items(out), out, "references", jobs or None)
+    return _summary(reports, set(reports))
 
-    def one(item):
-        lab, cell = item
-        sol = solution_files(load_lab(lab))
-        try:
-            r = grade(lab, out / "gds" / f"{cell}.gds", work=out / "grade" / lab / cell, quiet=True,
-                      table=sol.get("delays") or sol.get("table"), answers=sol.get("answers"))
-        except (SetupError, InputError) as e:
-            r = Report(f"{lab} {cell}")
-            r.add(Check("GRADE", "the reference could be graded", "error", "graded", False, [str(e)]))
-        _say(f"{lab} {cell}: {'PASS' if r.passed else 'FAIL'} "
-             f"({sum(c.passed for c in r.checks)}/{len(r.checks)} checks)")
-        return item, r
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(one, todo))
-    bad = [(item, r) for item, r in results if not r.passed]
-    for _, r in bad:
-        print(r.table())
-    _say(f"graded {len(todo)} references in {time.monotonic() - t0:.1f} s: "
-         f"{'PASS' if not bad else f'{len(bad)} FAIL'}")
-    return 1 if bad else 0
+def check_all(out: Path, with_cases: bool = True) -> int:
+    """Sign-off, reference grades and (for the tests) every case of tests/cases in one batch.
+    Cases are not judged here (pytest does, from their reports): only the sign-off and the
+    references must pass."""
+    items = {**signoff_items(out), **reference_items(out)}
+    if with_cases:
+        items.update(case_items(out))
+    reports = run_batch(items, out, "check")
+    return _summary(reports, {k for k in reports if not k.startswith("case/")})
 
 
 def write_solutions(out: Path, lab_id: str) -> int:

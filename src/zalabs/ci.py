@@ -1,4 +1,10 @@
-"""The whole check, stage by stage, with a one-screen summary at the end (what .ci/run runs)."""
+"""The whole check, stage by stage, with a one-screen summary at the end (what .ci/run runs).
+
+Each expensive step runs once: the check stage grades the sign-off of every cell, the labs'
+references and every test case in ONE batch (one kit DRC run, one kit LVS run); the views stage
+characterises once; pytest then reads their results. The list of figures not yet met
+(docs/NOT_MET.md) is printed after it by `make test`, whatever the result.
+"""
 from __future__ import annotations
 
 import os
@@ -13,18 +19,18 @@ def _say(msg: str) -> None:
 
 
 def run_ci(out: Path, pytest_args: list[str] | None = None) -> int:
-    from .build import build_all, grade_references, signoff_all
+    from .build import build_all, check_all
     from .views import check_views
 
     stages = [
         ("cells", "rebuild every cell from source (Magic devices, klayout wiring)", lambda: build_all(out)),
-        ("signoff", "kit DRC (cells + abutment array), kit LVS, extracted sim vs Verilog, kit look-alike XOR",
-         lambda: signoff_all(out)),
+        ("check", "one batch: sign-off of every cell, the labs' references, every test case "
+                  "(one kit DRC run, one kit LVS run, extracted simulation)", lambda: check_all(out)),
         ("views", "LEF/Liberty regenerated = committed, LEF vs GDS, one arc per cell re-simulated, OpenSTA",
          lambda: check_views(out)),
-        ("grade", "every lab grades its reference cells with the model answers", lambda: grade_references(out)),
-        ("pytest", "tests: checkers, damaged copies, damage suite, block flow",
-         lambda: subprocess.call([sys.executable, "-m", "pytest", "-q", *(pytest_args or [])])),
+        ("pytest", "tests: read the check batch's reports; the damage table; bounded grades; block",
+         lambda: subprocess.call([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                                  *(pytest_args or [])], env={**os.environ, "ZALABS_OUT": str(out)})),
     ]
     results = []
     t_all = time.monotonic()
@@ -37,12 +43,14 @@ def run_ci(out: Path, pytest_args: list[str] | None = None) -> int:
             _say(f"stage {name} crashed: {type(e).__name__}: {e}")
             rc = 2
         results.append((name, what, rc, time.monotonic() - t0))
+        _say(f"stage {name}: {'PASS' if rc == 0 else 'FAIL'} in {time.monotonic() - t0:.1f} s")
     total = time.monotonic() - t_all
     print("\n" + "=" * 100)
     print(f"{'stage':<9} {'result':<6} {'seconds':>8}  what")
     for name, what, rc, sec in results:
-        print(f"{name:<9} {'PASS' if rc == 0 else 'FAIL':<6} {sec:8.1f}  {what}")
+        print(f"{name:<9} {'PASS' if rc == 0 else 'FAIL':<6} {sec:8.1f}  {what[:72]}")
     print(f"{'total':<9} {'':<6} {total:8.1f}  on {len(os.sched_getaffinity(0))} cores")
     n_fail = sum(rc != 0 for *_, rc, _ in results)
     print(f"stages: {len(results) - n_fail} passed, {n_fail} failed")
+    print("=" * 100)
     return 1 if n_fail else 0

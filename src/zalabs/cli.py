@@ -31,6 +31,11 @@ def _grade_refs(args) -> int:
     return grade_references(Path(args.out), args.jobs)
 
 
+def _check(args) -> int:
+    from .build import check_all
+    return check_all(Path(args.out), with_cases=not args.no_cases)
+
+
 def _solution(args) -> int:
     from .build import write_solutions
     return write_solutions(Path(args.out), args.lab)
@@ -49,6 +54,17 @@ def _block(args) -> int:
 def _ci(args) -> int:
     from .ci import run_ci
     return run_ci(Path(args.out), args.pytest)
+
+
+def _not_met(args) -> int:
+    from .notmet import print_list
+    rc = print_list()
+    return 0 if rc < 2 else 2
+
+
+def _release(args) -> int:
+    from .notmet import release
+    return release(args.version)
 
 
 def _report(args) -> int:
@@ -77,6 +93,11 @@ def main(argv: list[str] | None = None) -> int:
     gr.add_argument("--out", default="build")
     gr.add_argument("-j", "--jobs", type=int, default=0, help="parallel grades (default: CPU count)")
     gr.set_defaults(fn=_grade_refs)
+    ck = sub.add_parser("check", help="sign-off, reference grades and the test cases in one batch "
+                        "(one kit DRC run, one kit LVS run); reports in OUT/results")
+    ck.add_argument("--out", default="build")
+    ck.add_argument("--no-cases", action="store_true", help="only the sign-off and the references")
+    ck.set_defaults(fn=_check)
     so = sub.add_parser("solution", help="measure a lab's reference and write its model answers (solution/)")
     so.add_argument("lab")
     so.add_argument("--out", default="build")
@@ -93,12 +114,34 @@ def main(argv: list[str] | None = None) -> int:
     ci.add_argument("--out", default="build")
     ci.add_argument("pytest", nargs="*", help="extra pytest arguments")
     ci.set_defaults(fn=_ci)
+    nm = sub.add_parser("not-met", help="print the list of figures not yet met (docs/NOT_MET.md)")
+    nm.set_defaults(fn=_not_met)
+    rl = sub.add_parser("release", help="tag a release: refused while docs/NOT_MET.md holds a row")
+    rl.add_argument("version", help="MAJOR.MINOR.PATCH")
+    rl.set_defaults(fn=_release)
     r = sub.add_parser("report", help="write the generated reports into docs/reports")
     r.add_argument("--out", default="build")
     r.add_argument("--docs", default="docs/reports")
     r.set_defaults(fn=_report)
     args = ap.parse_args(argv)
+    _end_children_on_signals()
     return run_guarded(lambda: args.fn(args))
+
+
+def _end_children_on_signals() -> None:
+    """On SIGTERM/SIGHUP (a scheduler ending the job) end every tool we started, then exit."""
+    import signal
+
+    from .procs import kill_all
+
+    def stop(signum, _frame):
+        kill_all()
+        sys.exit(128 + signum)
+    for sig in (signal.SIGTERM, signal.SIGHUP):
+        try:
+            signal.signal(sig, stop)
+        except ValueError:  # not the main thread (main() called from a test thread)
+            pass
 
 
 if __name__ == "__main__":

@@ -6,12 +6,13 @@ double-counts coupling capacitance (see TOOLCHAIN.md), which would skew graded d
 from __future__ import annotations
 
 import re
-import subprocess
+
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
+from . import procs
 from .tech import MAGICRC, SetupError, kit_path, layer, tool
 
 
@@ -104,21 +105,38 @@ def extract(gds: Path, top: str, out_dir: Path) -> Path:
         "quit -noprompt",
         "",
     ]))
-    proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                          cwd=out_dir, capture_output=True, text=True, timeout=300)
+    try:
+        proc = procs.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                         cwd=out_dir, timeout=120, what=f"magic extraction of {top}")
+    except procs.TimeLimit as e:
+        raise ExtractError(str(e)) from None
     log = out_dir / f"{top}.extract.log"
     log.write_text(proc.stdout + proc.stderr)
     if not spice.is_file():
         raise ExtractError(f"magic wrote no netlist for {top} (exit {proc.returncode}, see {log})")
     # Magic tags some caps '**FLOATING' on the element line: ngspice reads that as a parameter.
-    text = spice.read_text()
-    spice.write_text(re.sub(r"[ \t]+\*\*FLOATING", "", text))
+    text = re.sub(r"[ \t]+\*\*FLOATING", "", spice.read_text())
+    spice.write_text(_sorted_caps(text))
     ports = subckt_ports(spice, top)
     missing = sorted(labels - set(ports))
     if missing:
         raise ExtractError(f"Metal1 labels {missing} of {top} are not ports of the extracted "
                            f"subckt (ports {ports}; see {log})")
     return spice
+
+
+def _sorted_caps(text: str) -> str:
+    """Magic writes the coupling capacitors in a hash order that changes from run to run: sort
+    them (by their nodes) and number them in that order, so that one layout always gives the
+    same netlist (and the same simulation, to the last digit)."""
+    lines = text.splitlines()
+    caps = [i for i, l in enumerate(lines) if re.match(r"C\d+\s", l)]
+    if not caps:
+        return text
+    body = sorted((lines[i].split(None, 1)[1] for i in caps))
+    for k, (i, rest) in enumerate(zip(caps, body)):
+        lines[i] = f"C{k} {rest}"
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 
 
 def _logical_lines(text: str) -> list[str]:

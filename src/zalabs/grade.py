@@ -1,85 +1,194 @@
-"""Grade a student's cell for a lab: every check the lab lists, one report."""
+"""Grade cells: every check a lab (or the sign-off) lists, one report per cell.
+
+One cell or many, the same steps: the quick geometric checks per cell, then ONE kit DRC run
+over every cell alone and in its abutment array, ONE kit LVS run over every cell (deep mode,
+signoff.run_lvs_many) and the extraction and simulation of each cell in parallel, then the
+lab's own measurements. A student's file, however broken, ends in a report: a check that
+cannot be measured fails with the reason; measurements that need a sound netlist are not
+attempted once LVS or EXT.function has failed; every tool run is bounded in time
+(procs.deadline, GRADE_LIMIT for one grade).
+"""
 from __future__ import annotations
 
+import hashlib
 import shutil
 import time
+import traceback
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as kdb
 
-from . import signoff
+from . import procs, signoff
+from .catalogue import cell as library_cell
 from .checks.gdsin import load_student_gds
 from .checks.pinaccess import pin_access_checks
 from .checks.report import Check, InputError, Report
 from .checks.template import template_checks
 from .extract import ExtractError, extract
-from .sim import check_function
-from .catalogue import cell as library_cell
 from .labs import CellSpec, GradeContext, LabSpec, load_lab
+from .sim import SimError, check_function
+from .tech import SetupError, kit_python, pdk_root, tool
 
 KIT_NEIGHBOURS = ["sg13g2_inv_1", "sg13g2_nand2_1"]  # kit cells every cell must abut
-LONE_GAP_UM = 20.0  # the lone copy of the cell sits this far left of the abutment groups
+LONE_GAP_UM = 20.0  # the lone copies of the cells sit this far left of the abutment groups
+GRADE_LIMIT = 120.0  # s: any input, however broken, gets its report within this (one grade)
+REPORT_RESERVE = 10.0  # s of GRADE_LIMIT kept for starting up, killing tools and writing the report
+# The checks every cell shares; a lab's other check groups are its own measurements.
+STANDARD = ("TPL", "PIN", "DRC", "ABUT", "LVS", "SIZE", "EXT", "KIT")
+SIGNOFF_CHECKS = ["TPL", "PIN", "DRC", "ABUT", "LVS", "EXT", "KIT"]
 
 
 def _progress(msg: str) -> None:
     print(f"[zalabs] {msg}", flush=True)
 
 
-def _write_cell(layout: kdb.Layout, cell: kdb.Cell, path: Path) -> None:
-    """The student's top cell, flattened, alone in our work folder (their file is not touched)."""
+@dataclass
+class Submission:
+    """A cell to grade: the lab (an id, or a LabSpec such as the sign-off's), the file and the
+    student's other files; work is our scratch folder (default build/grade/LAB/CELL)."""
+    lab: str | LabSpec
+    gds: Path
+    top: str | None = None
+    table: Path | None = None
+    answers: Path | None = None
+    work: Path | None = None
+    json_out: Path | None = None
+
+
+@dataclass
+class _Job:
+    sub: Submission
+    lab: LabSpec
+    spec: CellSpec
+    key: str                     # the cell's name in the shared DRC/LVS scratch layouts
+    layout: kdb.Layout
+    cell: kdb.Cell
+    cell_gds: Path
+    work: Path
+    report: Report
+    digest: str = ""             # of the flattened cell: identical cells share the DRC and LVS
+    lvs: signoff.LvsResult | None = None
+    spice: Path | None = None
+    t0: float = field(default_factory=time.monotonic)
+
+
+def signoff_lab(spec: CellSpec) -> LabSpec:
+    """The sign-off as a 'lab' of one cell: the checks every library cell must pass."""
+    return LabSpec(id="signoff", title="library sign-off", cells=[spec], checks=SIGNOFF_CHECKS)
+
+
+def preflight() -> None:
+    """The kit and the tools a grade needs, before any work (a missing one is exit 2)."""
+    pdk_root()
+    kit_python()
+    for t in ("magic", "ngspice", "iverilog", "vvp"):
+        tool(t)
+
+
+def _write_cell(layout: kdb.Layout, cell: kdb.Cell, path: Path) -> str:
+    """The student's top cell, flattened, alone in our work folder (their file is not touched).
+    Returns the file's sha256: written without time stamps, one geometry gives one digest."""
     path.parent.mkdir(parents=True, exist_ok=True)
     ly = kdb.Layout()
     ly.dbu = layout.dbu
     flat = ly.create_cell(cell.name)
     flat.copy_tree(cell)
     flat.flatten(True)
-    ly.write(str(path))
+    opts = kdb.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False
+    ly.write(str(path), opts)
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
-def drc_layout(cells: list[tuple[Path, str]], out: Path) -> tuple[str, dict[str, kdb.DBox]]:
-    """One scratch top: the abutment array of every cell plus a lone copy of each (one DRC run)."""
-    top = signoff.abutment_layout(cells, KIT_NEIGHBOURS, out, top="za_drc")
+def _failed(cid: str, title: str, why: str, evidence: list[str] | None = None) -> Check:
+    return Check(cid, title, "not measured", "measured", False, [why] + (evidence or []))
+
+
+def _guard(job: _Job, ids: list[str], what: str, fn) -> list[Check]:
+    """Run one step of a grade; whatever goes wrong becomes failing checks with the reason
+    (the traceback goes to the work folder's errors.log, never to the student's screen)."""
+    try:
+        return fn()
+    except procs.TimeLimit as e:
+        why = f"{what}: time limit reached ({e})"
+    except (SimError, ExtractError) as e:
+        why = f"{what}: {e}"
+    except Exception as e:  # noqa: BLE001  (a broken input must still get its report)
+        why = f"{what}: {type(e).__name__}: {' '.join(str(e).split())[:300]}"
+        job.work.mkdir(parents=True, exist_ok=True)
+        with (job.work / "errors.log").open("a") as fh:
+            fh.write(f"--- {what}\n{traceback.format_exc()}\n")
+    return [_failed(i, what, why) for i in ids]
+
+
+# ---------------------------------------------------------------- shared runs
+
+def drc_layout(cells: list[tuple[Path, str, str]], out: Path, lone_only: set[str] = frozenset()
+               ) -> tuple[str, dict[str, kdb.DBox]]:
+    """One scratch top: the abutment array of every cell plus a lone copy of each (one DRC run).
+    cells: (gds, top cell, name in the scratch layout)."""
+    top = signoff.abutment_layout(cells, KIT_NEIGHBOURS, out, top="za_drc", lone_only=lone_only)
     ly = kdb.Layout()
     ly.read(str(out))
     topc = ly.cell(top)
     site = 480  # dbu; CoreSite width, keeps the lone copies on the site grid
-    x = topc.bbox().left - round(LONE_GAP_UM / ly.dbu)
+    x = (topc.bbox().left if not topc.bbox().empty() else 0) - round(LONE_GAP_UM / ly.dbu)
     lone = {}
-    for _, name in cells:
-        cell = ly.cell(name)
+    for _, _, key in cells:
+        cell = ly.cell(key)
         bb = cell.bbox()
+        if bb.empty():
+            lone[key] = kdb.DBox()
+            continue
         dx = x - bb.right
         dx -= dx % site
         topc.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(kdb.Vector(dx, 0))))
-        lone[name] = bb.moved(kdb.Vector(dx, 0)).to_dtype(ly.dbu)
+        lone[key] = bb.moved(kdb.Vector(dx, 0)).to_dtype(ly.dbu)
         x = dx + bb.left - round(LONE_GAP_UM / ly.dbu)
     ly.write(str(out))
     return top, lone
 
 
-def drc_checks_many(cells: list[tuple[Path, str]], work: Path) -> dict[str, list[Check]]:
-    """Per cell: DRC (the cell alone) and ABUT (its abutment groups), all from one kit DRC run."""
-    top, lone = drc_layout(cells, work / "drc.gds")
+def drc_checks_many(cells: list[tuple[Path, str] | tuple[Path, str, str]], work: Path,
+                    lone_only: set[str] = frozenset()) -> dict[str, list[Check]]:
+    """Per cell: DRC (the cell alone) and ABUT (its abutment groups), all from one kit DRC run.
+    cells: (gds, top cell[, unique name]); the result is keyed by the unique name. Cells named
+    in lone_only get no abutment groups (and no ABUT check)."""
+    items = [(c[0], c[1], c[2] if len(c) > 2 else c[1]) for c in cells]
+    top, lone = drc_layout(items, work / "drc.gds", lone_only)
     res = signoff.run_drc(work / "drc.gds", top, work / "drc")
-    groups = [p for p in signoff.placements(work / "drc.gds", top)]
+    groups = signoff.placements(work / "drc.gds", top)
+    ly = kdb.Layout()
+    ly.read(str(work / "drc.gds"))
     out = {}
-    for _, name in cells:
+    for _, name, key in items:
         # Deep mode reports a fault inside a cell in that cell (one item per variant);
         # a fault between abutted cells is reported in the top, where it lies.
-        own = [v for v in res.violations if v.cell.split(":")[0] == name]
-        mine = [kdb.DBox(*p.bbox) for p in groups if p.cell == name]
+        own = [v for v in res.violations if v.cell.split(":")[0] == key]
+        mine = [kdb.DBox(*p.bbox) for p in groups if p.cell == key]
         abut = [v for v in res.violations if v.cell.split(":")[0] == top
                 and any(g.touches(kdb.DBox(*b)) for g in mine for b in v.placements)]
+
         def ev(vs):
             return [f"{v.rule} at ({v.bbox[0]:.3f}, {v.bbox[1]:.3f}; {v.bbox[2]:.3f}, {v.bbox[3]:.3f}): "
                     f"{v.description}" for v in vs] or [
                 f"kit run_drc.py --no_density, {res.rules_checked} rule categories, {res.seconds:.0f} s"]
-        out[name] = [
-            Check("DRC", "kit DRC (full deck, no density) on the cell alone", len(own), 0, not own,
-                  ev(own) + [f"lone copy at x {lone[name].left:.3f}..{lone[name].right:.3f} in {work / 'drc.gds'}"]),
-            Check("ABUT", f"abutment beside itself and {', '.join(KIT_NEIGHBOURS)} in N/FN/FS/S, "
-                  "rows sharing rails", len(abut), 0, not abut, ev(abut)),
-        ]
+        at = lone[key]
+        drc = Check("DRC", "kit DRC (full deck, no density) on the cell alone", len(own), 0, not own,
+                    ev(own) + ([f"lone copy at x {at.left:.3f}..{at.right:.3f} in {work / 'drc.gds'}"]
+                               if not at.empty() else ["the cell has no shapes"]))
+        if at.empty():
+            drc.passed, drc.value = False, "empty cell"
+        why = signoff.boundary_problem(ly.cell(key))
+        title = (f"abutment beside itself and {', '.join(KIT_NEIGHBOURS)} in N/FN/FS/S, "
+                 "rows sharing rails")
+        if why is not None:
+            abut_check = Check("ABUT", title, "not placeable", 0, False,
+                               [f"cannot be placed in a row: {why}"])
+        else:
+            abut_check = Check("ABUT", title, len(abut), 0, not abut, ev(abut))
+        out[key] = [drc] if key in lone_only else [drc, abut_check]
     return out
 
 
@@ -87,15 +196,10 @@ def drc_checks(cell_gds: Path, name: str, work: Path) -> list[Check]:
     return drc_checks_many([(cell_gds, name)], work)[name]
 
 
-def lvs_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path) -> tuple[list[Check], signoff.LvsResult]:
-    cdl = lab.cdl(spec.name)
-    res = signoff.run_lvs(cell_gds, cdl, spec.name, work / "lvs")
+def lvs_check(res: signoff.LvsResult, cdl: Path) -> Check:
     ev = res.evidence if not res.matched else [f"{len(res.devices)} devices match {cdl.name} (kit run_lvs.py)"]
-    checks = [Check("LVS", f"layout vs {cdl.name} (topology)", "match" if res.matched else "mismatch",
-                    "match", res.matched, ev)]
-    if "SIZE" in lab.checks and lab.sizing:
-        checks.append(lab.sizing(spec, res.devices))
-    return checks, res
+    return Check("LVS", f"layout vs {cdl.name} (topology)", "match" if res.matched else "mismatch",
+                 "match", res.matched, ev)
 
 
 def ext_checks(spec: CellSpec, cell_gds: Path, work: Path,
@@ -127,50 +231,200 @@ def ext_checks(spec: CellSpec, cell_gds: Path, work: Path,
                   f"single-input transition, {'/'.join(corners)}", bad, 0, res.passed and bad == 0, ev)]
 
 
-def grade(lab_id: str, gds: Path, top: str | None = None, work: Path | None = None,
-          json_out: Path | None = None, quiet: bool = False, table: Path | None = None,
-          answers: Path | None = None) -> Report:
-    t0 = time.monotonic()
-    lab = load_lab(lab_id)
-    layout, cell = load_student_gds(gds, top)
-    for label, p in (("table", table), ("answers", answers)):
+# ---------------------------------------------------------------- one batch
+
+def _prepare(sub: Submission, index: int) -> _Job:
+    lab = sub.lab if isinstance(sub.lab, LabSpec) else load_lab(sub.lab)
+    layout, cell = load_student_gds(sub.gds, sub.top)
+    for label, p in (("table", sub.table), ("answers", sub.answers)):
         if p is not None and not Path(p).is_file():
             raise InputError(f"--{label} file not found: {p}")
     spec = lab.cell(cell.name)
     if spec is None:
         raise InputError(f"top cell '{cell.name}' is not a cell of {lab.id} "
                          f"(expected one of: {', '.join(c.name for c in lab.cells)}; use --top)")
-    work = Path(work or Path("build") / "grade" / lab.id / cell.name).resolve()
+    work = Path(sub.work or Path("build") / "grade" / lab.id / cell.name).resolve()
     if work.exists():
         shutil.rmtree(work)  # our own scratch folder, never the student's file
     cell_gds = work / f"{cell.name}.gds"
-    _write_cell(layout, cell, cell_gds)
-    report = Report(f"{lab.id} {cell.name} ({gds})")
+    digest = _write_cell(layout, cell, cell_gds)
+    report = Report(f"{lab.id} {cell.name} ({sub.gds})")
+    return _Job(sub, lab, spec, f"zs{index}_{cell.name}", layout, cell, cell_gds, work, report, digest)
+
+
+def _unsound(job: _Job) -> list[str]:
+    """The failed checks that make the cell unfit for measurements (or no netlist at all)."""
+    bad = [c.id for c in job.report.checks if c.id in ("LVS", "EXT.function") and not c.passed]
+    return bad or (["extraction"] if job.spice is None else [])
+
+
+def _lab_groups(lab: LabSpec) -> list[str]:
+    return [g for g in lab.checks if g not in STANDARD]
+
+
+def _extras(job: _Job) -> list[Check]:
+    lab, spec = job.lab, job.spec
+    checks: list[Check] = []
+    if "SIZE" in lab.checks and lab.sizing:
+        if job.lvs is None:
+            checks.append(_failed("SIZE", "transistor sizes", "no LVS devices (LVS did not run)"))
+        else:
+            checks += _guard(job, ["SIZE"], "sizes from the LVS devices",
+                             lambda: [lab.sizing(spec, job.lvs.devices)])
+    if "KIT" in lab.checks:
+        from .lookalike import lookalike_check
+        checks += _guard(job, ["KIT.lookalike"], "kit look-alike XOR",
+                         lambda: [lookalike_check(job.cell_gds, spec.name)])
+    ctx = GradeContext(lab, spec, job.cell_gds, job.work, job.spice,
+                       Path(job.sub.table) if job.sub.table else None,
+                       Path(job.sub.answers) if job.sub.answers else None,
+                       job.lvs.devices if job.lvs else [])
+    if lab.structure:
+        if job.spice is None:
+            checks.append(_failed(lab.id.upper() + ".structure", f"{lab.id}: the extracted structure",
+                                  "no extracted netlist (see EXT.function)"))
+        else:
+            checks += _guard(job, [lab.id.upper() + ".structure"], f"{lab.id} structure checks",
+                             lambda: lab.structure(ctx))
+    if not lab.extra:
+        return checks
+    ids = lab.measures or _lab_groups(lab)
+    bad = _unsound(job)
+    if bad:
+        why = (f"not measured: the measurements need a cell that passes LVS and EXT.function "
+               f"({', '.join(bad)} failed); fix those first")
+        return checks + [_failed(i, f"{lab.id} measurement", why) for i in ids]
+    return checks + _guard(job, ids, f"{lab.id} measurements", lambda: lab.extra(ctx))
+
+
+def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: float | None = None,
+               quiet: bool = True, shared_dir: Path | None = None, log=None) -> list[Report | InputError]:
+    """Grade every submission; one kit DRC run and one kit LVS run for all of them.
+
+    Returns a Report per submission, or the InputError that kept it from being graded.
+    time_limit bounds each cell's own steps (extraction, simulation, measurements); the shared
+    DRC and LVS runs have their own limits (signoff)."""
     say = (lambda m: None) if quiet else _progress
-    if "TPL" in lab.checks:
-        say(f"{cell.name}: template checks")
-        report.extend(template_checks(layout, cell, spec.inputs + spec.outputs))
-    if "PIN" in lab.checks:
-        say(f"{cell.name}: pin access on the Metal2 grid")
-        report.extend(pin_access_checks(layout, cell))
-    if "DRC" in lab.checks:
-        say(f"{cell.name}: kit DRC on the cell and its abutment array (about 15 s)")
-        report.extend(drc_checks(cell_gds, cell.name, work))
-    if "LVS" in lab.checks:
-        say(f"{cell.name}: kit LVS against {lab.cdl(spec.name).name}")
-        checks, lvs = lvs_checks(lab, spec, cell_gds, work)
-        report.extend(checks)
-    spice: list[Path] = []
-    if "EXT" in lab.checks:
-        say(f"{cell.name}: extraction and simulation against {lab.verilog(spec.name).name}")
-        report.extend(ext_checks(spec, cell_gds, work, spice_out=spice))
-    if lab.extra:
-        say(f"{cell.name}: {lab.id} measurements and questions")
-        ctx = GradeContext(lab, spec, cell_gds, work, spice[0] if spice else None,
-                           Path(table) if table else None, Path(answers) if answers else None,
-                           lvs.devices if "LVS" in lab.checks else [])
-        report.extend(lab.extra(ctx))
-    json_out = Path(json_out) if json_out else work / "report.json"
-    report.write_json(json_out)
-    say(f"{cell.name}: graded in {time.monotonic() - t0:.1f} s; JSON report {json_out}")
-    return report
+    preflight()
+    prepared: list[_Job | InputError] = []
+    for i, sub in enumerate(subs):
+        try:
+            prepared.append(_prepare(sub, i))
+        except InputError as e:
+            prepared.append(e)
+    live = [j for j in prepared if isinstance(j, _Job)]
+    if not live:
+        return prepared  # type: ignore[return-value]
+    shared = Path(shared_dir or live[0].work / "shared").resolve()
+
+    for job in live:
+        lab = job.lab
+        if "TPL" in lab.checks:
+            say(f"{job.cell.name}: template checks")
+            job.report.extend(_guard(job, ["TPL"], "template checks", lambda j=job: template_checks(
+                j.layout, j.cell, j.spec.inputs + j.spec.outputs)))
+        if "PIN" in lab.checks:
+            say(f"{job.cell.name}: pin access on the Metal2 grid")
+            job.report.extend(_guard(job, ["PIN.access"], "pin access",
+                                     lambda j=job: pin_access_checks(j.layout, j.cell)))
+
+    drc_jobs = [j for j in live if "DRC" in j.lab.checks or "ABUT" in j.lab.checks]
+    lvs_jobs = [j for j in live if "LVS" in j.lab.checks]
+    ext_jobs = [j for j in live if "EXT" in j.lab.checks]
+
+    note = log or say
+    t_batch = time.monotonic()
+
+    # Cells of one geometry (a reference graded by its lab and by the sign-off, a case that only
+    # changes the submitted table) are checked once and share the result.
+    drc_rep: dict[str, _Job] = {}
+    for j in drc_jobs:
+        drc_rep.setdefault(j.digest, j)
+    lvs_rep: dict[tuple[str, str], _Job] = {}
+    for j in lvs_jobs:
+        lvs_rep.setdefault((j.digest, str(j.lab.cdl(j.spec.name))), j)
+
+    def run_drc():
+        reps = list(drc_rep.values())
+        wants_abut = {j.digest for j in drc_jobs if "ABUT" in j.lab.checks}
+        note(f"kit DRC of {len(reps)} distinct cell(s) alone and in their abutment arrays (one run)")
+        t = time.monotonic()
+        r = drc_checks_many([(j.cell_gds, j.cell.name, j.key) for j in reps], shared / "drc",
+                            {j.key for j in reps if j.digest not in wants_abut})
+        note(f"kit DRC done in {time.monotonic() - t:.1f} s")
+        return {j.key: r[drc_rep[j.digest].key] for j in drc_jobs}
+
+    def run_lvs():
+        reps = list(lvs_rep.values())
+        note(f"kit LVS of {len(reps)} distinct cell(s) against their schematics (one run)")
+        t = time.monotonic()
+        items = [signoff.LvsItem(j.cell_gds, j.cell.name, j.lab.cdl(j.spec.name), j.key) for j in reps]
+        r = signoff.run_lvs_many(items, shared / "lvs")
+        note(f"kit LVS done in {time.monotonic() - t:.1f} s")
+        return {j.key: r[lvs_rep[(j.digest, str(j.lab.cdl(j.spec.name)))].key] for j in lvs_jobs}
+
+    def run_ext(job: _Job):
+        with procs.deadline(time_limit):
+            spice: list[Path] = []
+            checks = _guard(job, ["EXT.function"], "extraction and simulation",
+                            lambda: ext_checks(job.spec, job.cell_gds, job.work, job.lab.corners,
+                                               spice_out=spice))
+            return checks, (spice[0] if spice else None)
+
+    with procs.Pool(max_workers=max(2, jobs or len(live) + 2)) as pool:
+        drc_f = pool.submit(run_drc) if drc_jobs else None
+        lvs_f = pool.submit(run_lvs) if lvs_jobs else None
+        ext_f = {id(j): pool.submit(run_ext, j) for j in ext_jobs}
+        shared_errors = {}
+        for name, fut in (("DRC", drc_f), ("LVS", lvs_f)):
+            if fut is None:
+                continue
+            try:
+                shared_errors[name] = None
+                result = fut.result()
+            except (procs.TimeLimit, SetupError) as e:
+                shared_errors[name] = str(e)
+                result = {}
+            if name == "DRC":
+                for j in drc_jobs:
+                    got = result.get(j.key) or [_failed(i, "kit DRC", f"kit DRC did not run: {shared_errors[name]}")
+                                                for i in ("DRC", "ABUT")]
+                    j.report.extend([replace(c, evidence=list(c.evidence)) for c in got
+                                     if c.id.split(".")[0] in j.lab.checks])
+            else:
+                for j in lvs_jobs:
+                    j.lvs = result.get(j.key)
+                    j.report.add(lvs_check(j.lvs, j.lab.cdl(j.spec.name)) if j.lvs else
+                                 _failed("LVS", "kit LVS", f"kit LVS did not run: {shared_errors[name]}"))
+        for j in ext_jobs:
+            checks, j.spice = ext_f[id(j)].result()
+            j.report.extend(checks)
+        note(f"extraction and simulation of {len(ext_jobs)} cell(s) done at "
+             f"{time.monotonic() - t_batch:.1f} s")
+
+        def finish(job: _Job):
+            with procs.deadline(time_limit):
+                if job.lab.extra:
+                    say(f"{job.cell.name}: {job.lab.id} measurements and questions")
+                job.report.extend(_extras(job))
+            json_out = Path(job.sub.json_out) if job.sub.json_out else job.work / "report.json"
+            job.report.write_json(json_out)
+            say(f"{job.cell.name}: graded in {time.monotonic() - job.t0:.1f} s; JSON report {json_out}")
+
+        list(pool.map(finish, live))
+    note(f"measurements done at {time.monotonic() - t_batch:.1f} s")
+    return [j.report if isinstance(j, _Job) else j for j in prepared]
+
+
+def grade(lab_id: str | LabSpec, gds: Path, top: str | None = None, work: Path | None = None,
+          json_out: Path | None = None, quiet: bool = False, table: Path | None = None,
+          answers: Path | None = None, time_limit: float = GRADE_LIMIT) -> Report:
+    """Grade one cell (a student's file) within time_limit seconds; InputError when the file
+    cannot be graded at all (missing, unreadable, no top cell of the lab)."""
+    sub = Submission(lab_id, Path(gds), top, table, answers, work, json_out)
+    tools = max(time_limit - REPORT_RESERVE, time_limit / 2)
+    with procs.deadline(tools):
+        (res,) = grade_many([sub], time_limit=tools, quiet=quiet)
+    if isinstance(res, InputError):
+        raise res
+    return res

@@ -36,11 +36,18 @@ class LabSpec:
     checks: list[str]
     # (cell, extracted devices) -> list of (evidence, passed) for the sizing rule of TASK.md
     sizing: Callable | None = None
-    # GradeContext -> list[Check]: the lab's own measurements and questions (after EXT)
+    # GradeContext -> list[Check]: checks that read the extracted netlist's structure (stack
+    # order, widths by position, stage graph); they run whenever an extraction exists
+    structure: Callable | None = None
+    # GradeContext -> list[Check]: the lab's own measurements and questions; they need a sound
+    # cell and run only once LVS and EXT.function have passed
     extra: Callable | None = None
+    # the check IDs `extra` reports (reported as not measured when it cannot run)
+    measures: list[str] = field(default_factory=list)
     # GradeContext -> {file name: text}: the model answer files (solution/) for the reference
     solution: Callable | None = None
     folder: Path = field(default=Path("."))
+    corners: tuple[str, ...] = ("typ", "slow", "fast")  # of EXT.function
 
     def cell(self, name: str) -> CellSpec | None:
         return next((c for c in self.cells if c.name == name), None)

@@ -816,8 +816,10 @@ def resim_check(lib_path: Path, cell: str, extracted_spice: Path, corner: str, *
                   if p.attrs.get("pg_type") == "primary_power"), "VDD")
     ground = next((p.args[0] for p in g.groups_named("pg_pin")
                    if p.attrs.get("pg_type") == "primary_ground"), "VSS")
+    # Kept in the sim cache: the re-simulation of an arc is the same whatever the table says
+    # (the damage suite's halved table re-uses the views check's waveforms).
     res = sim.measure_delays(extracted_spice, cell, reqs, power=power, ground=ground,
-                             work_dir=work_dir)
+                             work_dir=work_dir, cache=True)
     got: dict[str, float] = {}
     for c, r in zip(arc.cases, res):
         if not r.ok:

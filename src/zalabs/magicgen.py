@@ -2,10 +2,11 @@
 from __future__ import annotations
 
 import os
-import subprocess
+
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import procs
 from .tech import MAGICRC, SetupError, kit_path, tool
 
 
@@ -55,8 +56,8 @@ def generate(devices: set[Device] | list[Device], out_dir: Path) -> dict[Device,
         script = out_dir / "generate.tcl"
         script.write_text(_script(missing, out_dir))
         cmd = [tool("magic"), "-dnull", "-noconsole", "-rcfile", str(kit_path(MAGICRC)), str(script)]
-        proc = subprocess.run(cmd, cwd=out_dir, capture_output=True, text=True,
-                              env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=300)
+        proc = procs.run(cmd, cwd=out_dir, env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=300,
+                         what="magic device generation")
         bad = [d for d in missing if not paths[d].exists()]
         if bad:
             tail = (proc.stdout + proc.stderr).strip().splitlines()[-5:]

@@ -18,9 +18,10 @@ from pathlib import Path
 import klayout.db as kdb
 import klayout.rdb as krdb
 
+from . import procs
 from .checks.gdsin import pr_boundary
 from .tech import (DBU, RUN_DRC, RUN_LVS, STD_GDS, STD_LEF, TECH_LEF, SetupError, kit_path,
-                   kit_python)
+                   kit_python, layer)
 
 Box = tuple[float, float, float, float]  # (left, bottom, right, top) in um
 
@@ -66,11 +67,10 @@ class DrcResult:
 def _run(cmd: list[str], cwd: Path, log: Path, timeout: float) -> int:
     try:
         with log.open("w") as fh:
-            proc = subprocess.run(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout)
+            proc = procs.run(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout,
+                             what=f"{Path(cmd[1]).name} (log: {log})")
     except FileNotFoundError as exc:
         raise SetupError(f"cannot start {cmd[0]}: {exc}") from None
-    except subprocess.TimeoutExpired:
-        raise SetupError(f"{Path(cmd[1]).name} timed out after {timeout:.0f} s (log: {log})") from None
     return proc.returncode
 
 
@@ -325,6 +325,127 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, *, deep: bool = False
     return LvsResult(matched, ev, devices, run_dir, dbs[0], seconds, log_says)
 
 
+@dataclass(frozen=True)
+class LvsItem:
+    """One cell of a batch LVS: its GDS, its top cell, its schematic, a name unique in the batch."""
+    gds: Path
+    cell: str
+    cdl: Path
+    key: str
+
+
+def _renamed_subckt(cdl_text: str, cell: str, key: str) -> tuple[str, list[str]]:
+    """The schematic of `cell` as subckt `key`, and its pins."""
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b(.*)$", cdl_text, re.M | re.I)
+    if m is None:
+        raise SetupError(f"schematic has no .SUBCKT {cell}")
+    pins = m.group(1).split()
+    text = re.sub(rf"(^\.(?:SUBCKT|ENDS)\s+){re.escape(cell)}\b", rf"\g<1>{key}", cdl_text,
+                  flags=re.M | re.I)
+    return text, pins
+
+
+def run_lvs_many(items: list[LvsItem], run_dir: Path, *, timeout: float = 1800
+                 ) -> dict[str, LvsResult]:
+    """Kit LVS of many cells in one run (deep mode): every cell, renamed to its key, placed
+    under one scratch top whose labels connect each pin to a net of its own (VSS shared, as the
+    substrate joins them); the schematic is every cell's subckt plus that top. Each cell's
+    verdict is its circuit pair in the cross-reference, with pins paired BY NAME (a circuit
+    matched only by topology with pins A and B exchanged is a mismatch, as in a flat LVS of
+    the cell alone)."""
+    run_dir = Path(run_dir).resolve()
+    _clear(run_dir, ("*.lvsdb", "*.log", "*_extracted.cir"))
+    site_w, row_h = _site()
+    ly = _new_layout()
+    top = ly.create_cell("za_lvs_top")
+    txt = ly.layer(*layer("Metal1.text"))
+    schematic, inst = [], []
+    x = 0
+    for k, it in enumerate(items):
+        src = _read(it.gds)
+        if src.cell(it.cell) is None:
+            raise SetupError(f"{it.gds}: no cell {it.cell}")
+        cell = ly.create_cell(it.key)
+        cell.copy_tree(src.cell(it.cell))
+        bb = cell.bbox()
+        ox = _snap_up(x - bb.left, site_w)
+        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(kdb.Vector(ox, 0))))
+        x = ox + bb.right + round(GROUP_GAP_UM / DBU)
+        pins_here = set()
+        for sh in cell.shapes(txt).each():
+            if sh.is_text():
+                name = sh.text.string
+                pins_here.add(name)
+                net = "VSS" if name == "VSS" else f"i{k}_{name}"
+                top.shapes(txt).insert(kdb.Text(net, kdb.Trans(sh.text.trans.disp + kdb.Vector(ox, 0))))
+        text, pins = _renamed_subckt(Path(it.cdl).read_text(), it.cell, it.key)
+        schematic.append(text.rstrip("\n"))
+        inst.append(f"X{k} " + " ".join("VSS" if p == "VSS" else f"i{k}_{p}" for p in pins)
+                    + f" {it.key}")
+    gds = run_dir / "lvs_batch.gds"
+    ly.write(str(gds))
+    cdl = run_dir / "lvs_batch.cdl"
+    cdl.write_text("\n\n".join(schematic) + "\n\n.SUBCKT za_lvs_top\n" + "\n".join(inst) + "\n.ENDS\n")
+    cmd = [kit_python(), str(kit_path(RUN_LVS)), f"--layout={gds}", f"--netlist={cdl}",
+           "--topcell=za_lvs_top", f"--run_dir={run_dir}", "--run_mode=deep"]
+    t0 = time.monotonic()
+    _run(cmd, run_dir, run_dir / "zalabs_lvs.out", timeout)
+    seconds = time.monotonic() - t0
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        raise SetupError(f"kit LVS produced no .lvsdb (see {run_dir / 'zalabs_lvs.out'})")
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(dbs[0]))
+    xref = lvs.xref()
+    devices = _devices(lvs.netlist()) if lvs.netlist() is not None else []
+    pairs = {}
+    if xref is not None:
+        for cp in xref.each_circuit_pair():
+            a, b = cp.first(), cp.second()
+            name = (a.name if a is not None else b.name).lower()
+            pairs[name] = cp
+    out = {}
+    for it in items:
+        cp = pairs.get(it.key.lower())
+        if cp is None:
+            ev = [f"circuit {it.key} was not compared (no devices, or merged into its parent)"]
+            ok = False
+        else:
+            ok, ev = _circuit_evidence(xref, cp, it.cell)
+        if len(ev) > MAX_EVIDENCE:
+            ev = ev[:MAX_EVIDENCE] + [f"... {len(ev) - MAX_EVIDENCE} more"]
+        devs = [d for d in devices if d.circuit.lower() == it.key.lower()]
+        out[it.key] = LvsResult(ok, ev, devs, run_dir, dbs[0], seconds, "match" if ok else "mismatch")
+    return out
+
+
+def _circuit_evidence(xref: kdb.NetlistCrossReference, cp, cell: str) -> tuple[bool, list[str]]:
+    ok, ev = cp.status() in _OK, []
+    a, b = cp.first(), cp.second()
+    if a is None or b is None:
+        return False, [f"circuit {cell} only in {'schematic' if a is None else 'layout'}"]
+    if not ok:
+        ev.append(f"circuit {cell}: {_status_name(cp.status())}")
+    for kind, it in (("pin", xref.each_pin_pair(cp)), ("net", xref.each_net_pair(cp)),
+                     ("device", xref.each_device_pair(cp)),
+                     ("subcircuit", xref.each_subcircuit_pair(cp))):
+        for p in it:
+            l, s = p.first(), p.second()
+            if p.status() not in _OK or l is None or s is None:
+                ok = False
+                if l is None:
+                    ev.append(f"{kind} {_nm(s)} only in schematic")
+                elif s is None:
+                    ev.append(f"{kind} {_nm(l)} only in layout")
+                else:
+                    ev.append(f"{kind} layout {_nm(l)} / schematic {_nm(s)}: {_status_name(p.status())}")
+            elif kind == "pin" and _nm(l).upper() != _nm(s).upper():
+                # Matched by topology alone: a flat LVS of the cell pairs pins by their names.
+                ok = False
+                ev.append(f"pin {_nm(l)} of the layout connects where the schematic has pin {_nm(s)}")
+    return ok, ev
+
+
 # --------------------------------------------------------------------------- scratch layouts
 
 ORIENT = {  # DEF orientation -> KLayout transformation (rotation, mirror at x axis)
@@ -374,14 +495,15 @@ def _new_layout() -> kdb.Layout:
     return ly
 
 
-def _copy_in(target: kdb.Layout, src: kdb.Layout, name: str) -> kdb.Cell:
-    """Copy cell `name` (with its hierarchy) from src into target under the same name."""
+def _copy_in(target: kdb.Layout, src: kdb.Layout, name: str, as_name: str | None = None) -> kdb.Cell:
+    """Copy cell `name` (with its hierarchy) from src into target, as `as_name` if given."""
     cell = src.cell(name)
     if cell is None:
         raise SetupError(f"cell {name} not found")
-    if target.cell(name) is not None:
-        raise SetupError(f"cell name {name} used twice in one scratch layout")
-    new = target.create_cell(name)
+    as_name = as_name or name
+    if target.cell(as_name) is not None:
+        raise SetupError(f"cell name {as_name} used twice in one scratch layout")
+    new = target.create_cell(as_name)
     new.copy_tree(cell)
     return new
 
@@ -439,18 +561,37 @@ def _grid_pos(state: dict, w: int, h: int, site_w: int, row_h: int) -> tuple[int
     return pos
 
 
-def abutment_layout(cells: list[tuple[Path, str]], kit_cells: list[str], out: Path,
-                    top: str = "za_abut") -> str:
+def boundary_problem(cell: kdb.Cell) -> str | None:
+    """Why a cell cannot be placed in a row (no prBoundary, not one row high), or None."""
+    _, row_h = _site()
+    try:
+        pr = pr_boundary(cell)
+    except SetupError as e:
+        return str(e)
+    if pr.height() != row_h:
+        return (f"prBoundary height {pr.height() * DBU:.3f} um is not the row height "
+                f"{row_h * DBU:.3f} um")
+    return None
+
+
+def abutment_layout(cells: list[tuple[Path, str] | tuple[Path, str, str]], kit_cells: list[str],
+                    out: Path, top: str = "za_abut", lone_only: set[str] = frozenset()) -> str:
     """Scratch GDS: every given cell beside itself and beside each kit cell, all orientations.
 
-    Groups are laid out on the site grid and kept GROUP_GAP_UM apart. The kit GDS is
-    only read; kit cells keep their names. Returns the top cell name.
+    cells: (gds, cell) or (gds, cell, name in the scratch layout) when several files hold a
+    cell of the same name. A cell that cannot be placed in a row (boundary_problem) is copied
+    in but not grouped. Groups are laid out on the site grid and kept GROUP_GAP_UM apart. The
+    kit GDS is only read; kit cells keep their names. Returns the top cell name.
     """
     site_w, row_h = _site()
     ly = _new_layout()
     ours: list[kdb.Cell] = []
-    for path, name in cells:
-        ours.append(_copy_in(ly, _read(path), name))
+    for item in cells:
+        path, name = item[0], item[1]
+        key = item[2] if len(item) > 2 else name
+        c = _copy_in(ly, _read(path), name, key)
+        if key not in lone_only and boundary_problem(c) is None:
+            ours.append(c)
     kit = _read(kit_path(STD_GDS)) if kit_cells else None
     theirs = [_copy_in(ly, kit, n) for n in kit_cells]
     if ly.cell(top) is not None:
@@ -461,8 +602,8 @@ def abutment_layout(cells: list[tuple[Path, str]], kit_cells: list[str], out: Pa
     for c in ours:
         pairs.append((c, c))
         pairs.extend((c, k) for k in theirs)
-    if not ours:
-        # Nothing of ours yet: test the kit cells against themselves and each other.
+    if not cells:
+        # Nothing of ours: test the kit cells against themselves and each other.
         for i, k in enumerate(theirs):
             pairs.extend((k, k2) for k2 in theirs[i:])
 

@@ -11,16 +11,17 @@ Units: seconds, farads, volts.
 from __future__ import annotations
 
 import bisect
+import hashlib
 import os
 import re
 import shutil
 import subprocess
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import procs
 from .extract import subckt_ports
 from .tech import NGSPICE_DIR, kit_path, tool
 
@@ -80,16 +81,25 @@ def _ngspice_env() -> dict[str, str]:
     return env
 
 
+# The longest one ngspice deck may run (a delay session of 8 transients takes seconds to a
+# minute; a deck far past this is a broken circuit that does not converge). A grade's deadline
+# (procs.deadline) cuts it shorter.
+DECK_LIMIT = 600.0
+
+
 def _launch_ngspice(deck: Path) -> subprocess.Popen:
-    return subprocess.Popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent,
-                            env=_ngspice_env(), stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
+    return procs.popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent,
+                       env=_ngspice_env(), stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
 
 
 def _finish_ngspice(proc: subprocess.Popen, deck: Path, data):
     """Wait for ngspice; raise SimError on any error in its log. Returns the columns of the
     data file, or a list of them when `data` is a list (one file per run of the deck)."""
-    out, _ = proc.communicate()
+    try:
+        out, _ = procs.communicate(proc, DECK_LIMIT, f"ngspice {deck}")
+    except procs.TimeLimit as e:
+        raise SimError(str(e)) from None
     log = deck.with_suffix(".log")
     log.write_text(out)
     lines = [l for l in out.splitlines() if l.strip()]
@@ -107,6 +117,51 @@ def _finish_ngspice(proc: subprocess.Popen, deck: Path, data):
         raise SimError(f"ngspice failed on {deck}: {first} (log {log})")
     cols = [_read_wrdata(d) for d in files]
     return cols if isinstance(data, list) else cols[0]
+
+
+def _cache_dir() -> Path | None:
+    """Where finished delay decks are kept (ZALABS_SIMCACHE; '' turns the cache off)."""
+    env = os.environ.get("ZALABS_SIMCACHE")
+    if env == "":
+        return None
+    return Path(env) if env else Path("build") / "simcache"
+
+
+def _deck_key(deck: Path) -> str:
+    """The deck, the netlist it includes, its .spiceinit and the kit it reads: same key, same
+    numbers (ngspice is deterministic), so a reference cell measured in every grade of a lab
+    is simulated once."""
+    h = hashlib.sha256()
+    for f in (deck, deck.parent / "dut.spice", deck.parent / ".spiceinit"):
+        h.update(f.read_bytes() if f.is_file() else b"-")
+    h.update(str(kit_path(NGSPICE_DIR)).encode() + tool("ngspice").encode())
+    return h.hexdigest()
+
+
+def _run_deck(deck: Path, data: list[Path], use_cache: bool) -> list:
+    """Run a delay deck (or take its data files from the cache); the columns of each file."""
+    cache = _cache_dir() if use_cache else None
+    key = _deck_key(deck) if cache is not None else ""
+    hits = [cache / key / d.name for d in data] if cache is not None else []
+    if hits and all(h.is_file() for h in hits):
+        for h, d in zip(hits, data):
+            shutil.copyfile(h, d)
+        return [_read_wrdata(d) for d in data]
+    cols = _finish_ngspice(_launch_ngspice(deck), deck, data)
+    if cache is not None:
+        tmp = Path(tempfile.mkdtemp(prefix="tmp_", dir=_mkdir(cache)))
+        for d in data:
+            shutil.copyfile(d, tmp / d.name)
+        try:
+            tmp.rename(cache / key)  # atomic: a reader sees all files or none
+        except OSError:
+            shutil.rmtree(tmp, ignore_errors=True)  # another process stored it first
+    return cols
+
+
+def _mkdir(p: Path) -> Path:
+    p.mkdir(parents=True, exist_ok=True)
+    return p
 
 
 def _read_wrdata(path: Path) -> list[list[float]]:
@@ -291,13 +346,12 @@ def verilog_expected(verilog_model: Path, cell: str, inputs: list[str], outputs:
     tb = run_dir / "tb.v"
     tb.write_text(_verilog_bench(cell, inputs, outputs, seq))
     exe = run_dir / "tb.vvp"
-    comp = subprocess.run([iverilog, "-g2012", "-s", "zalabs_tb", "-o", str(exe),
-                           str(Path(verilog_model).resolve()), str(tb)],
-                          capture_output=True, text=True)
+    comp = procs.run([iverilog, "-g2012", "-s", "zalabs_tb", "-o", str(exe),
+                      str(Path(verilog_model).resolve()), str(tb)], timeout=120)
     if comp.returncode != 0:
         first = (comp.stderr or comp.stdout).strip().splitlines()
         raise SimError(f"iverilog failed on {verilog_model}: {first[0] if first else comp.returncode}")
-    run = subprocess.run([vvp, "-n", str(exe)], capture_output=True, text=True, cwd=run_dir)
+    run = procs.run([vvp, "-n", str(exe)], cwd=run_dir, timeout=120)
     got: dict[int, dict[str, str]] = {}
     for line in run.stdout.splitlines():
         tok = line.split()
@@ -338,12 +392,14 @@ def _function_deck(subckt: Path, cell: str, ports: list[str], role: dict[str, st
         lines.append(f"C_out{j} {node_of[p]} 0 {load:g}")
     lines.append(_instance("DUT", cell, ports, node_of))
     lines += [
-        f".options maxstep={PERIOD / 40:g}",
+        f".options maxstep={PERIOD / 10:g}",
         ".control",
         "set wr_singlescale",
-        # ngspice caps its step at tstep: tstep = maxstep (4x faster than PERIOD/200 on an
-        # 8-input cell, 113 s -> 28 s per corner); the levels are read where they have settled.
-        f"tran {PERIOD / 40:g} {len(seq) * PERIOD:g}",
+        # ngspice caps its step at tstep: tstep = maxstep. The levels are read where they have
+        # settled, so the step only has to follow the edges (breakpoints at every PWL corner do):
+        # PERIOD/10 against PERIOD/40 on za_and8_buf_1 at typ, 2049 vectors: the same level at
+        # every sample, largest difference 8 mV (the threshold margin is 10 % of VDD), 4x faster.
+        f"tran {PERIOD / 10:g} {len(seq) * PERIOD:g}",
         f"wrdata {data.name} " + " ".join(f"v({node_of[p]})" for p in outputs),
         "quit",
         ".endc",
@@ -626,7 +682,8 @@ def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float],
 
 def _run_delay_session(subckt: Path, cell: str, ports: list[str], supplies: dict[str, str],
                        runs: list[list[DelayRequest]], corner: Corner, run_dir: Path,
-                       tag: str, factor: float, currents: bool = False) -> list[DelayResult | None]:
+                       tag: str, factor: float, currents: bool = False,
+                       use_cache: bool = False) -> list[DelayResult | None]:
     deck = run_dir / f"delay_{tag}.cir"
     data = [run_dir / f"delay_{tag}_r{n}.data" for n in range(len(runs))]
     for d in data:
@@ -637,7 +694,7 @@ def _run_delay_session(subckt: Path, cell: str, ports: list[str], supplies: dict
                                         else 1)) for r in run) for run in runs]
     deck.write_text(_delay_deck(subckt, cell, ports, supplies, runs, corner, data, t_stops,
                                 currents))
-    cols_of = _finish_ngspice(_launch_ngspice(deck), deck, data)
+    cols_of = _run_deck(deck, data, use_cache)
     out = []
     for run, cols in zip(runs, cols_of):
         c = 1
@@ -661,6 +718,8 @@ class DelayJob:
     power: str = "VDD"
     ground: str = "VSS"
     open_ports: tuple[str, ...] = ()
+    # Keep the finished decks (sim cache): for a reference cell measured in every grade.
+    cache: bool = False
 
 
 def _check_requests(job: DelayJob, ports: list[str]) -> None:
@@ -750,10 +809,10 @@ def measure_many(jobs_: list[DelayJob], *, jobs: int | None = None, work_dir: Pa
             supplies = {job.power: "vdd", job.ground: "0"}
             res = _run_delay_session(dut, job.cell, ports_of[j], supplies,
                                      [[job.requests[i] for i in bt] for bt in group],
-                                     _corner(cname), rd, tag, factor, currents)
+                                     _corner(cname), rd, tag, factor, currents, job.cache)
             return ((j, cname), [i for bt in group for i in bt]), res
 
-        with ThreadPoolExecutor(max_workers=n_jobs) as pool:
+        with procs.Pool(max_workers=n_jobs) as pool:
             # the tag numbers decks within one run folder (one cell, one corner)
             seen: dict[tuple[int, str], int] = {}
             futs = []
@@ -781,7 +840,7 @@ def measure_delays(subckt_spice: Path, cell: str, requests: list[DelayRequest], 
                    power: str = "VDD", ground: str = "VSS", jobs: int | None = None,
                    work_dir: Path | None = None, batch: int = BATCH,
                    max_factor: float = 64.0, open_ports: tuple[str, ...] = (),
-                   currents: bool = False, session: int = SESSION) -> list[DelayResult]:
+                   currents: bool = False, session: int = SESSION, cache: bool = False) -> list[DelayResult]:
     """Measure many input->output transitions; results in request order.
 
     Requests are grouped by corner, sorted by input slew and load and packed `batch` per
@@ -794,7 +853,7 @@ def measure_delays(subckt_spice: Path, cell: str, requests: list[DelayRequest], 
     instance; the output must then settle within SETTLE of its rail).
     """
     work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix=f"zalabs_delay_{cell}_"))
-    job = DelayJob(Path(subckt_spice), cell, list(requests), power, ground, tuple(open_ports))
+    job = DelayJob(Path(subckt_spice), cell, list(requests), power, ground, tuple(open_ports), cache)
     return measure_many([job], jobs=jobs, work_dir=work, batch=batch, max_factor=max_factor,
                         currents=currents, session=session)[0]
 
@@ -864,10 +923,13 @@ def measure_leakage(subckt_spice: Path, cell: str, inputs: list[str], states: li
     deck = rd / "leakage.cir"
     deck.write_text(text)
     # stderr apart: its notes (gmin stepping) would land inside the printed numbers
-    proc = subprocess.Popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent,
-                            env=_ngspice_env(), stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True)
-    out, err = proc.communicate()
+    proc = procs.popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent,
+                       env=_ngspice_env(), stdout=subprocess.PIPE,
+                       stderr=subprocess.PIPE, text=True)
+    try:
+        out, err = procs.communicate(proc, DECK_LIMIT, f"ngspice {deck}")
+    except procs.TimeLimit as e:
+        raise SimError(str(e)) from None
     deck.with_suffix(".log").write_text(out + "\n" + err)
     bad = [l.strip() for l in (out + "\n" + err).splitlines()
            if re.match(r"\s*(Error|.*[Ee]rror:|doAnalyses:)", l)]

@@ -7,11 +7,12 @@ would otherwise time silently wrong).
 from __future__ import annotations
 
 import re
-import subprocess
+
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import procs
 from .labs import CellSpec
 from .tech import tool
 
@@ -36,8 +37,7 @@ def run_sta(script: str, work_dir: Path | None = None) -> StaRun:
     work.mkdir(parents=True, exist_ok=True)
     tcl = work / "run.tcl"
     tcl.write_text(script)
-    proc = subprocess.run([sta, "-no_init", "-exit", str(tcl.resolve())], cwd=work,
-                          capture_output=True, text=True, timeout=300)
+    proc = procs.run([sta, "-no_init", "-exit", str(tcl.resolve())], cwd=work, timeout=300)
     out = proc.stdout + proc.stderr
     (work / "run.log").write_text(out)
     problems = [l.strip() for l in out.splitlines() if _PROBLEM.search(l)]

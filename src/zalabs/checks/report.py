@@ -98,6 +98,16 @@ class Report:
             "checks": [{**asdict(c), "status": c.status} for c in self.checks],
         }
 
+    @classmethod
+    def from_dict(cls, d: dict) -> "Report":
+        names = {f for f in Check.__dataclass_fields__}
+        return cls(d.get("subject", ""), [Check(**{k: v for k, v in c.items() if k in names})
+                                          for c in d.get("checks", [])])
+
+    @classmethod
+    def read_json(cls, path: str | Path) -> "Report":
+        return cls.from_dict(json.loads(Path(path).read_text()))
+
     def write_json(self, path: str | Path) -> Path:
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)

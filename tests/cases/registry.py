@@ -1,0 +1,263 @@
+"""Every graded test case: a file made at run time from a built reference cell (tests/cases/
+damage.py and the project's generators; no GDS is committed), the lab that grades it and what
+its report must say.
+
+`zalabs ci` grades all of them in one batch with the sign-off and the references (one kit DRC
+run, one kit LVS run) and keeps each report as build/results/case/ID.json; the tests read them.
+A case whose damage cannot be applied to its cell (e.g. no inner series node) is written as
+build/results/case/ID.na with the reason instead.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+import klayout.db as kdb
+
+from zalabs.catalogue import COMB, catalogue
+from zalabs.grade import Submission
+from zalabs.labs import LabSpec, load_lab, solution_files
+
+from . import damage
+
+
+class NotApplicable(Exception):
+    """This damage has nothing to act on in this cell."""
+
+
+@dataclass
+class Case:
+    id: str
+    lab: str                       # lab id, or "damage:<checks>" (the sign-off's checks named)
+    cell: str                      # the reference cell the case is made from
+    make: Callable[[Path, Path], Path] | None   # (reference GDS, destination) -> the file graded
+    must_fail: frozenset[str] = frozenset()     # check IDs that must fail
+    must_pass: frozenset[str] = frozenset()     # check IDs that must pass (the rest of the fault's story)
+    exact: bool = False            # the failing checks are exactly must_fail
+    # (solution files, work folder) -> the --table / --answers file
+    table: Callable[[dict, Path], Path | None] | None = None
+    answers: Callable[[dict, Path], Path | None] | None = None
+    corners: tuple[str, ...] = ("typ", "slow", "fast")
+    note: str = ""
+
+    def submission(self, gds_dir: Path, work: Path) -> Submission:
+        src = gds_dir / f"{self.cell}.gds"
+        work.mkdir(parents=True, exist_ok=True)
+        try:
+            path = self.make(src, work / "in" / f"{self.cell}.gds") if self.make else src
+        except (LookupError, StopIteration, AssertionError, ValueError) as e:
+            raise NotApplicable(f"{type(e).__name__}: {e}") from None
+        if self.lab.startswith("damage:"):
+            d = catalogue()[self.cell]
+            lab = LabSpec(id="damage", title="damage suite", cells=[d.spec],
+                          checks=self.lab.split(":", 1)[1].split(","), corners=self.corners)
+            return Submission(lab, path, work=work / "grade")
+        sol = solution_files(load_lab(self.lab)) if self.lab else {}
+        table = self.table(sol, work) if self.table else None
+        answers = self.answers(sol, work) if self.answers else None
+        return Submission(self.lab, path, table=table, answers=answers, work=work / "grade")
+
+
+def _sol(name):
+    return lambda sol, work: sol.get(name)
+
+
+# ---------------------------------------------------------------- geometry faults (issue 11)
+
+def boundary_height(um: float):
+    def make(src: Path, dst: Path) -> Path:
+        """TPL.height: the prBoundary (and nothing else) drawn um high."""
+        ly, c = damage._open(src)
+        b = damage._shapes(ly, c, "prBoundary.boundary")
+        for s in list(b.each()):
+            bb = s.box
+            s.box = kdb.Box(bb.left, bb.bottom, bb.right, bb.bottom + round(um * 1000))
+        return damage._save(ly, dst)
+    return make
+
+
+def no_boundary(src: Path, dst: Path) -> Path:
+    """TPL.boundary: the prBoundary removed."""
+    ly, c = damage._open(src)
+    damage._shapes(ly, c, "prBoundary.boundary").clear()
+    return damage._save(ly, dst)
+
+
+def empty_cell(src: Path, dst: Path) -> Path:
+    """Everything: a cell of the right name with no shapes at all."""
+    ly, c = damage._open(src)
+    c.clear_shapes()
+    return damage._save(ly, dst)
+
+
+def labels_removed(src: Path, dst: Path) -> Path:
+    """TPL.pins / LVS: every Metal1 label removed (the pins have no names)."""
+    ly, c = damage._open(src)
+    damage._shapes(ly, c, "Metal1.text").clear()
+    return damage._save(ly, dst)
+
+
+def supply_short(src: Path, dst: Path) -> Path:
+    """DRC-clean short: a Metal1 strap from the VSS rail to the VDD rail at the left edge
+    (LVS fails, the extracted cell has its supplies shorted: EXT.function fails, no hang)."""
+    ly, c = damage._open(src)
+    hr = 220
+    x0 = 600
+    damage._shapes(ly, c, "Metal1").insert(kdb.Box(x0, -hr, x0 + 160, 3780 + hr))
+    return damage._save(ly, dst)
+
+
+def huge_shape(src: Path, dst: Path) -> Path:
+    """TPL.extent: a 2 mm long Metal2 wire added to the cell (far outside its boundary)."""
+    ly, c = damage._open(src)
+    c.shapes(ly.layer(10, 0)).insert(kdb.Box(0, 5000, 2_000_000, 5200))
+    return damage._save(ly, dst)
+
+
+def nested_copy(src: Path, dst: Path) -> Path:
+    """Hierarchy: the cell's shapes moved into a child cell placed once (graded as the flat cell)."""
+    ly, c = damage._open(src)
+    child = ly.create_cell(c.name + "_core")
+    for li in ly.layer_indexes():
+        child.shapes(li).insert(c.shapes(li))
+        c.shapes(li).clear()
+    c.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans()))
+    return damage._save(ly, dst)
+
+
+def gate_contact_removed(net: str):
+    def make(src: Path, dst: Path) -> Path:
+        """LVS: the gate contact of input `net` removed (its gate becomes an internal net)."""
+        return damage.remove_only_contact(src, dst, net)
+    return make
+
+
+def _rebuilt_reversed_nand4ps(src: Path, dst: Path) -> Path:
+    """SIZE.progressive: za_nand4ps_1 with its widths reversed (the widest FET next to Y)."""
+    from zalabs.cells import NAND4_WIDTHS, WP, nand
+    nand(dst.parent, dst.parent / "devices", "za_nand4ps_1", list("ABCD"),
+         list(reversed(NAND4_WIDTHS["za_nand4ps_1"])), WP)
+    return dst.parent / "za_nand4ps_1.gds"
+
+
+def _rebuilt_reversed_spf(src: Path, dst: Path) -> Path:
+    """SIZE.scheme: za_aoi_spf_1 with the series D and B/C chain sized the wrong way round."""
+    from zalabs.cells import aoi, aoi_widths
+    wn, wp = aoi_widths("za_aoi_spf_1")
+    wp = {"D": wp["B"], "A": wp["A"], "B": wp["D"], "C": wp["D"]}
+    aoi(dst.parent, dst.parent / "devices", "za_aoi_spf_1", wn, wp)
+    return dst.parent / "za_aoi_spf_1.gds"
+
+
+def lab_cases() -> list[Case]:
+    D = damage
+    C = Case
+    F = frozenset
+    ans = _sol("answers")
+    out = [
+        # Lab 1: each damaged copy fails the check that names it.
+        C("lab01_too_wide", "lab01", "za_inv_1", D.too_wide, F({"TPL.width"})),
+        C("lab01_pin_off_tracks", "lab01", "za_nand2_1", D.pin_off_tracks, F({"PIN.access"})),
+        C("lab01_swap_labels", "lab01", "za_nand2_1", D.swap_labels, F({"LVS"})),
+        C("lab01_m1_spacing_cut", "lab01", "za_nor2_1", D.m1_spacing_cut, F({"DRC"})),
+        C("lab01_remove_only_contact", "lab01", "za_nand2_1", D.remove_only_contact, F({"LVS"})),
+        C("lab01_widen_transistor", "lab01", "za_inv_1", D.widen_transistor, F({"SIZE"})),
+        C("lab01_tap_short_of_edge", "lab01", "za_nor2_1", D.tap_short_of_edge, F({"ABUT"}), F({"DRC"})),
+        C("lab01_cut_output_strap", "lab01", "za_nand2_1", D.cut_output_strap, F({"EXT.function"})),
+        # Issue 11: geometry a student gets wrong is graded, never a setup error.
+        C("lab01_boundary_4p20", "lab01", "za_nand2_1", boundary_height(4.20), F({"TPL.height", "ABUT"})),
+        C("lab01_no_boundary", "lab01", "za_nand2_1", no_boundary, F({"TPL.boundary", "ABUT"})),
+        C("lab01_empty_cell", "lab01", "za_nand2_1", empty_cell,
+          F({"TPL.boundary", "DRC", "LVS", "EXT.function", "PIN.access"})),
+        C("lab01_labels_removed", "lab01", "za_nor2_1", labels_removed, F({"LVS", "EXT.function"})),
+        C("lab01_supply_short", "lab01", "za_inv_1", supply_short, F({"LVS", "EXT.function"})),
+        C("lab01_huge_shape", "lab01", "za_inv_1", huge_shape, F({"TPL.extent"})),
+        C("lab01_nested_copy", "lab01", "za_nand2_1", nested_copy, F(), exact=True,
+          note="a hierarchical but correct cell passes"),
+        # Lab 2: wrong cell, cut node, table off and within tolerance.
+        C("lab02_reference", "lab02", "za_nand2_1", None, F(), exact=True, table=_sol("delays"), answers=ans),
+        C("lab02_nor2_as_nand2", "lab02", "za_nor2_1", lambda s, d: D.rename_top(s, d, "za_nand2_1"),
+          F({"EXT.function", "LVS"}), table=_sol("delays"), answers=ans),
+        C("lab02_series_node_open", "lab02", "za_nand2_1", D.open_series_node, F({"EXT.function"}),
+          table=_sol("delays"), answers=ans),
+        C("lab02_table_off", "lab02", "za_nand2_1", None, F({"DLY.table"}), exact=True,
+          table=lambda sol, w: D.scale_table(sol["delays"], w / "delays.csv", 1.25, 3), answers=ans),
+        C("lab02_table_within", "lab02", "za_nand2_1", None, F(), exact=True,
+          table=lambda sol, w: D.scale_table(sol["delays"], w / "delays.csv", 1.05, 3), answers=ans),
+        C("lab02_garbage_table", "lab02", "za_nand2_1", None, F({"DLY.table"}),
+          table=lambda sol, w: _write(w / "delays.csv", b"\x00\x01binary\xff junk,,,\n"), answers=ans),
+        # Lab 3: D and A swapped, pull-up sized the wrong way round, the other scheme declared.
+        C("lab03_swap_DA", "lab03", "za_aoi_spf_1", lambda s, d: D.swap_labels(s, d, "A", "D"),
+          F({"LVS", "EXT.function"}), answers=ans),
+        C("lab03_reversed", "lab03", "za_aoi_spf_1", _rebuilt_reversed_spf, F({"SIZE.scheme"}),
+          answers=ans),
+        C("lab03_spf_as_wpf", "lab03", "za_aoi_spf_1", lambda s, d: D.rename_top(s, d, "za_aoi_wpf_1"),
+          F({"SIZE.scheme"}), answers=ans),
+        # Lab 4: reversed sizing; issue 11: the bottom gate's contact removed (was a traceback).
+        C("lab04_reversed", "lab04", "za_nand4ps_1", _rebuilt_reversed_nand4ps, F({"SIZE.progressive"}),
+          F({"EXT.function", "DRC"}), table=_sol("table"), answers=ans),
+        C("lab04_bottom_gate_cut", "lab04", "za_nand4ps_1", gate_contact_removed("D"),
+          F({"LVS", "EXT.function"}), table=_sol("table"), answers=ans),
+        # Lab 5: the wrong order, named honestly or hidden behind swapped labels.
+        C("lab05_wrong_order", "lab05", "za_nand3_crail_1", lambda s, d: D.rename_top(s, d, "za_nand3_cout_1"),
+          F({"LVS", "ORD.critical", "ORD.speedup"}), answers=ans),
+        C("lab05_labels_swapped", "lab05", "za_nand3_cout_1", lambda s, d: D.swap_labels(s, d, "A", "C"),
+          F({"LVS", "ORD.critical", "ORD.speedup"}), F({"EXT.function"}), answers=ans),
+        C("lab05_supply_short", "lab05", "za_nand3_cout_1", supply_short, F({"LVS", "EXT.function"}),
+          answers=ans),
+        # Lab 6: the tree handed in as the buffered cell; issue 11: a gate contact removed (was a
+        # 30-minute sweep).
+        C("lab06_tree_as_buf", "lab06", "za_and8_tree_1", lambda s, d: D.rename_top(s, d, "za_and8_buf_1"),
+          F({"LVS", "STRUCT.buffer"}), answers=ans),
+        C("lab06_buf_gate_cut", "lab06", "za_and8_buf_1", gate_contact_removed("F"),
+          F({"LVS", "EXT.function"}), answers=ans),
+        C("lab06_swap_AE", "lab06", "za_and8_tree_1", lambda s, d: D.swap_labels(s, d, "A", "E"),
+          F({"LVS"}), answers=ans),
+    ]
+    return out
+
+
+# ---------------------------------------------------------------- the damage suite
+
+# damage kind -> (the checks graded, the check that must catch it, the damage)
+SUITE: dict[str, tuple[str, str, Callable]] = {
+    "spacing cut below M1_b": ("DRC", "DRC", lambda d: lambda s, t: damage.m1_spacing_cut(s, t, net=d.inputs[0])),
+    "only contact of a node removed": ("LVS", "LVS",
+                                       lambda d: lambda s, t: damage.remove_only_contact(s, t, d.inputs[0])),
+    "two inputs swapped": ("LVS", "LVS", lambda d: lambda s, t: _two_inputs(d, s, t)),
+    "inner node cut": ("EXT", "EXT.function", lambda d: damage.cut_bare_node),
+}
+
+
+def _two_inputs(d, src, dst):
+    if len(d.inputs) < 2:
+        raise LookupError("one input")
+    return damage.swap_labels(src, dst, d.inputs[0], d.inputs[1])
+
+
+def slug(kind: str) -> str:
+    return "_".join(kind.split()[:3])
+
+
+def suite_cases() -> list[Case]:
+    out = []
+    for name, d in catalogue().items():
+        for kind, (checks, catch, make) in SUITE.items():
+            if d.kind != COMB or not d.inputs:
+                continue
+            out.append(Case(f"suite_{slug(kind)}_{name}", f"damage:{checks}", name, make(d),
+                            frozenset({catch}), corners=("typ",), note=kind))
+    return out
+
+
+def cases() -> list[Case]:
+    return lab_cases() + suite_cases()
+
+
+# ---------------------------------------------------------------- small helpers
+
+def _write(p: Path, data: bytes) -> Path:
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_bytes(data)
+    return p
