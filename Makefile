@@ -8,9 +8,9 @@ BUILD   := build
 STAMP   := $(BIN)/.installed
 ZA      := $(BIN)/zalabs
 
-.PHONY: all setup references cells check signoff views views-check grade reports block test not-met release clean
+.PHONY: all setup references cells check refs signoff views views-check grade reports block test not-met release clean
 
-all: setup references cells signoff views-check grade reports
+all: setup references cells refs views-check reports
 
 $(STAMP): pyproject.toml requirements.txt
 	@$(PYTHON) -c 'import sys; assert sys.version_info >= (3, 11), "zalabs needs Python >= 3.11"'
@@ -45,6 +45,10 @@ views-check: cells
 grade: cells
 	$(ZA) grade-references --out $(BUILD)
 
+# Sign-off and the labs' reference grades in one batch (one kit DRC run, one kit LVS run).
+refs: cells
+	$(ZA) check --no-cases --out $(BUILD)
+
 # Our cells in a real block: ORFS place and route, kit DRC and deep LVS, STA with SPEF.
 block: cells
 	$(ZA) block --out $(BUILD)
@@ -52,8 +56,8 @@ block: cells
 reports: cells
 	$(ZA) report --out $(BUILD) --docs docs/reports
 
-# The whole check (what .ci/run runs): rebuild, sign-off, views, reference grades, then pytest
-# (checkers, damaged copies, the damage suite, the block flow); a summary at the end.
+# The whole check (what .ci/run runs): rebuild; one batch of sign-off, reference grades and
+# every test case; views; pytest reading their reports; a summary, then the not-met list.
 test: setup
 	@$(ZA) ci --out $(BUILD); rc=$$?; echo; $(ZA) not-met || cat docs/NOT_MET.md; exit $$rc
 
