@@ -73,7 +73,7 @@ def input_cap(spice: Path, cell: str, pin: str, held: dict[str, int], corner: st
     divided by VDD, with the output loaded lightly; includes the Miller charge, as Liberty pin
     capacitance does. The other inputs are held as given."""
     from .extract import subckt_ports
-    from .sim import _copy_subckt, _corner, _deck_head, _finish_ngspice, _launch_ngspice, _prepare_run_dir
+    from .sim import _copy_subckt, _corner, _deck_head, _prepare_run_dir, run_ngspice
 
     cn = _corner(corner)
     work.mkdir(parents=True, exist_ok=True)
@@ -95,7 +95,7 @@ def input_cap(spice: Path, cell: str, pin: str, held: dict[str, int], corner: st
               "let q = integ(-i(VIN))", f"wrdata {data.name} q", "quit", ".endc", ".end", ""]
     deck = work / f"cap_{pin}.cir"
     deck.write_text("\n".join(lines))
-    cols = _finish_ngspice(_launch_ngspice(deck), deck, data)
+    cols = run_ngspice(deck, data)
     return cols[1][-1] / cn.vdd
 
 

@@ -30,8 +30,8 @@ from pathlib import Path
 
 from .delay import Transition, input_cap, measure, stack_order
 from .extract import Device, parse_netlist, subckt_ports
-from .sim import (T_START, DelayResult, _copy_subckt, _corner, _crossing, _deck_head, _finish_ngspice,
-                  _interp, _launch_ngspice, _prepare_run_dir)
+from .sim import (T_START, DelayResult, _copy_subckt, _corner, _crossing, _deck_head, _interp,
+                  _prepare_run_dir, run_ngspice)
 
 LN2 = 0.69            # the lecture's factor for the 50 % point of an RC step response
 CAL_W_UM = 0.74       # calibration FET: the kit's NMOS baseline width (TOOLCHAIN.md)
@@ -187,7 +187,7 @@ def chain_bench(spice: Path, cell: str, chain: list[ChainFet], inputs: list[str]
               "quit", ".endc", ".end", ""]
     deck = work / "elmore.cir"
     deck.write_text("\n".join(lines))
-    cols = _finish_ngspice(_launch_ngspice(deck), deck, data)
+    cols = run_ngspice(deck, data)
     t = cols[0]
     v0 = {n: cols[1 + k][0] for k, n in enumerate(nodes)}  # t = 0: the DC operating point
     c = 1 + len(nodes)

@@ -56,7 +56,7 @@ class Submission:
     json_out: Path | None = None
 
 
-@dataclass
+@dataclass(eq=False)
 class _Job:
     sub: Submission
     lab: LabSpec
@@ -364,56 +364,70 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
         return {j.key: r[lvs_rep[(j.digest, str(j.lab.cdl(j.spec.name)))].key] for j in lvs_jobs}
 
     def run_ext(job: _Job):
-        with procs.deadline(time_limit):
-            spice: list[Path] = []
-            checks = _guard(job, ["EXT.function"], "extraction and simulation",
-                            lambda: ext_checks(job.spec, job.cell_gds, job.work, job.lab.corners,
-                                               spice_out=spice))
-            return checks, (spice[0] if spice else None)
+        spice: list[Path] = []
+        checks = _guard(job, ["EXT.function"], "extraction and simulation",
+                        lambda: ext_checks(job.spec, job.cell_gds, job.work, job.lab.corners,
+                                           spice_out=spice))
+        return checks, (spice[0] if spice else None)
 
-    with procs.Pool(max_workers=max(2, jobs or len(live) + 2)) as pool:
+    def shared_result(fut, what: str) -> tuple[dict, str | None]:
+        try:
+            return fut.result(), None
+        except Exception as e:  # noqa: BLE001  (every cell still gets its report, with the reason)
+            return {}, f"kit {what} did not run: {type(e).__name__}: {' '.join(str(e).split())[:300]}"
+
+    def pipeline(job: _Job) -> None:
+        try:
+            steps(job)
+        except Exception:  # noqa: BLE001  (a fault of ours still ends in a report, never a traceback)
+            job.report.add(*_guard(job, ["GRADE.internal"], "grading", lambda: _reraise()))
+        json_out = Path(job.sub.json_out) if job.sub.json_out else job.work / "report.json"
+        job.report.write_json(json_out)
+        say(f"{job.cell.name}: graded in {time.monotonic() - job.t0:.1f} s; JSON report {json_out}")
+
+    def steps(job: _Job) -> None:
+        """One cell from its LVS and extraction to its report; the lab's measurements start
+        as soon as its own LVS and EXT are known (while the DRC of the batch still runs)."""
+        with procs.deadline(time_limit):
+            if job in ext_jobs:
+                checks, job.spice = run_ext(job)
+                job.report.extend(checks)
+            if job in lvs_jobs:
+                res, err = shared_result(lvs_f, "LVS")
+                job.lvs = res.get(job.key)
+                job.report.add(lvs_check(job.lvs, job.lab.cdl(job.spec.name)) if job.lvs else
+                               _failed("LVS", "kit LVS", err or "no result for this cell"))
+            if job.lab.extra:
+                say(f"{job.cell.name}: {job.lab.id} measurements and questions")
+            job.report.extend(_extras(job))
+        if job in drc_jobs:
+            res, err = shared_result(drc_f, "DRC")
+            got = res.get(job.key) or [_failed(i, "kit DRC", err or "no result for this cell")
+                                       for i in ("DRC", "ABUT")]
+            job.report.extend([replace(c, evidence=list(c.evidence)) for c in got
+                               if c.id.split(".")[0] in job.lab.checks])
+        job.report.checks.sort(key=_order)
+
+    # Threads mostly wait on tools; procs.slot() keeps the simulators to one per core.
+    with procs.Pool(max_workers=len(live) + 2) as pool:
         drc_f = pool.submit(run_drc) if drc_jobs else None
         lvs_f = pool.submit(run_lvs) if lvs_jobs else None
-        ext_f = {id(j): pool.submit(run_ext, j) for j in ext_jobs}
-        shared_errors = {}
-        for name, fut in (("DRC", drc_f), ("LVS", lvs_f)):
-            if fut is None:
-                continue
-            try:
-                shared_errors[name] = None
-                result = fut.result()
-            except (procs.TimeLimit, SetupError) as e:
-                shared_errors[name] = str(e)
-                result = {}
-            if name == "DRC":
-                for j in drc_jobs:
-                    got = result.get(j.key) or [_failed(i, "kit DRC", f"kit DRC did not run: {shared_errors[name]}")
-                                                for i in ("DRC", "ABUT")]
-                    j.report.extend([replace(c, evidence=list(c.evidence)) for c in got
-                                     if c.id.split(".")[0] in j.lab.checks])
-            else:
-                for j in lvs_jobs:
-                    j.lvs = result.get(j.key)
-                    j.report.add(lvs_check(j.lvs, j.lab.cdl(j.spec.name)) if j.lvs else
-                                 _failed("LVS", "kit LVS", f"kit LVS did not run: {shared_errors[name]}"))
-        for j in ext_jobs:
-            checks, j.spice = ext_f[id(j)].result()
-            j.report.extend(checks)
-        note(f"extraction and simulation of {len(ext_jobs)} cell(s) done at "
-             f"{time.monotonic() - t_batch:.1f} s")
-
-        def finish(job: _Job):
-            with procs.deadline(time_limit):
-                if job.lab.extra:
-                    say(f"{job.cell.name}: {job.lab.id} measurements and questions")
-                job.report.extend(_extras(job))
-            json_out = Path(job.sub.json_out) if job.sub.json_out else job.work / "report.json"
-            job.report.write_json(json_out)
-            say(f"{job.cell.name}: graded in {time.monotonic() - job.t0:.1f} s; JSON report {json_out}")
-
-        list(pool.map(finish, live))
-    note(f"measurements done at {time.monotonic() - t_batch:.1f} s")
+        list(pool.map(pipeline, live))
+    note(f"graded at {time.monotonic() - t_batch:.1f} s")
     return [j.report if isinstance(j, _Job) else j for j in prepared]
+
+
+def _reraise():
+    raise  # the exception being handled in pipeline(): _guard logs it and makes it a check
+
+
+_ORDER = ("TPL", "PIN", "DRC", "ABUT", "LVS", "SIZE", "EXT", "KIT")
+
+
+def _order(c: Check) -> int:
+    """Report order: the template and layout checks first, then the lab's own, as measured."""
+    g = c.id.split(".")[0]
+    return _ORDER.index(g) if g in _ORDER else len(_ORDER)
 
 
 def grade(lab_id: str | LabSpec, gds: Path, top: str | None = None, work: Path | None = None,

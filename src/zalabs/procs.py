@@ -23,6 +23,32 @@ _live: set[subprocess.Popen] = set()
 _lock = threading.Lock()
 
 
+def _n_slots() -> int:
+    env = os.environ.get("ZALABS_SIM_SLOTS")
+    if env:
+        return max(1, int(env))
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+# Simulator runs at once, whatever the number of threads asking: one per core (taskset is
+# honoured). Many grades in one batch then share the cores instead of starting hundreds of
+# ngspice processes.
+_slots = threading.BoundedSemaphore(_n_slots())
+
+
+@contextlib.contextmanager
+def slot():
+    """Hold one simulator slot while a simulator runs (never wait for a second one inside)."""
+    _slots.acquire()
+    try:
+        yield
+    finally:
+        _slots.release()
+
+
 class TimeLimit(RuntimeError):
     """A step did not end within its time limit (its processes were killed)."""
 

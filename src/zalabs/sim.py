@@ -147,7 +147,7 @@ def _run_deck(deck: Path, data: list[Path], use_cache: bool) -> list:
         for h, d in zip(hits, data):
             shutil.copyfile(h, d)
         return [_read_wrdata(d) for d in data]
-    cols = _finish_ngspice(_launch_ngspice(deck), deck, data)
+    cols = run_ngspice(deck, data)
     if cache is not None:
         tmp = Path(tempfile.mkdtemp(prefix="tmp_", dir=_mkdir(cache)))
         for d in data:
@@ -162,6 +162,12 @@ def _run_deck(deck: Path, data: list[Path], use_cache: bool) -> list:
 def _mkdir(p: Path) -> Path:
     p.mkdir(parents=True, exist_ok=True)
     return p
+
+
+def run_ngspice(deck: Path, data):
+    """One ngspice run in a simulator slot (procs.slot): its data file's columns."""
+    with procs.slot():
+        return _finish_ngspice(_launch_ngspice(deck), deck, data)
 
 
 def _read_wrdata(path: Path) -> list[list[float]]:
@@ -437,9 +443,8 @@ def check_function(subckt_spice: Path, cell: str, inputs: list[str], outputs: li
             result.corners[c] = CornerResult(c, error="not simulated: missing pins")
         return result
 
-    # Launch every corner's ngspice at once, then the Verilog model while they run.
-    runs = {}
-    for c in corners:
+    # Every corner's ngspice in parallel (one simulator slot each), the Verilog model meanwhile.
+    def corner_run(c):
         cn = _corner(c)
         rd = work / cn.name
         _prepare_run_dir(rd)
@@ -447,23 +452,21 @@ def check_function(subckt_spice: Path, cell: str, inputs: list[str], outputs: li
         deck, data = rd / "function.cir", rd / "function.data"
         data.unlink(missing_ok=True)
         deck.write_text(_function_deck(dut, cell, ports, role, inputs, outputs, seq, cn, data, load))
-        runs[cn.name] = (cn, deck, data, time.monotonic(), _launch_ngspice(deck))
-    try:
-        result.expected = verilog_expected(Path(verilog_model), cell, inputs, outputs, seq, work / "verilog")
-    except BaseException:
-        for *_, proc in runs.values():
-            proc.kill()
-            proc.wait()
-        raise
-
-    for name, (cn, deck, data, t0, proc) in runs.items():
-        cr = CornerResult(name)
+        t0 = time.monotonic()
         try:
-            cols = _finish_ngspice(proc, deck, data)
+            return cn, run_ngspice(deck, data), None, time.monotonic() - t0
         except SimError as e:
-            cr.error = str(e)
-            cols = None
-        cr.seconds = time.monotonic() - t0
+            return cn, None, str(e), time.monotonic() - t0
+
+    with procs.Pool(max_workers=len(corners)) as pool:
+        futs = [pool.submit(corner_run, c) for c in corners]
+        result.expected = verilog_expected(Path(verilog_model), cell, inputs, outputs, seq, work / "verilog")
+        runs = [f.result() for f in futs]
+
+    for cn, cols, err, seconds in runs:
+        name = cn.name
+        cr = CornerResult(name, error=err)
+        cr.seconds = seconds
         if cols is not None:
             t = cols[0]
             for k, vec in enumerate(vectors):
@@ -923,13 +926,14 @@ def measure_leakage(subckt_spice: Path, cell: str, inputs: list[str], states: li
     deck = rd / "leakage.cir"
     deck.write_text(text)
     # stderr apart: its notes (gmin stepping) would land inside the printed numbers
-    proc = procs.popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent,
-                       env=_ngspice_env(), stdout=subprocess.PIPE,
-                       stderr=subprocess.PIPE, text=True)
-    try:
-        out, err = procs.communicate(proc, DECK_LIMIT, f"ngspice {deck}")
-    except procs.TimeLimit as e:
-        raise SimError(str(e)) from None
+    with procs.slot():
+        proc = procs.popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent,
+                           env=_ngspice_env(), stdout=subprocess.PIPE,
+                           stderr=subprocess.PIPE, text=True)
+        try:
+            out, err = procs.communicate(proc, DECK_LIMIT, f"ngspice {deck}")
+        except procs.TimeLimit as e:
+            raise SimError(str(e)) from None
     deck.with_suffix(".log").write_text(out + "\n" + err)
     bad = [l.strip() for l in (out + "\n" + err).splitlines()
            if re.match(r"\s*(Error|.*[Ee]rror:|doAnalyses:)", l)]
