@@ -59,8 +59,23 @@ def _library_basic() -> list[CellDef]:
 
 
 def _library_complex() -> list[CellDef]:
-    """AOI/OAI, XOR/XNOR and the multiplexer."""
-    return []
+    """AOI/OAI, XOR/XNOR and the multiplexer (zalabs.complexgates)."""
+    from . import complexgates as cg
+
+    def aoi(name, kind, groups):
+        return lambda out, dev: cg.aoi(out, dev, name, kind, groups)
+
+    return [
+        CellDef("za_a21oi_1", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), COMB, 1, "a21oi",
+                "sg13g2_a21oi_1", aoi("za_a21oi_1", "aoi", (("A1", "A2"), ("B1",))),
+                "complexgates.aoi", True),
+        CellDef("za_o21ai_1", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), COMB, 1, "o21ai",
+                "sg13g2_o21ai_1", aoi("za_o21ai_1", "oai", (("A1", "A2"), ("B1",))),
+                "complexgates.aoi", True),
+        CellDef("za_a22oi_1", "!((A1&A2)|(B1&B2))", ("A1", "A2", "B1", "B2"), ("Y",), COMB, 1,
+                "a22oi", "sg13g2_a22oi_1", aoi("za_a22oi_1", "aoi", (("A1", "A2"), ("B1", "B2"))),
+                "complexgates.aoi", True),
+    ]
 
 
 def _sequential() -> list[CellDef]:

@@ -1,0 +1,5 @@
+// za_a22oi_1: Y = !((A1 & A2) | (B1 & B2)). Hand-written behavioural model.
+`timescale 1ns/1ps
+module za_a22oi_1 (input A1, input A2, input B1, input B2, output Y);
+  assign Y = ~((A1 & A2) | (B1 & B2));
+endmodule

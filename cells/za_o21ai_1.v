@@ -1,0 +1,5 @@
+// za_o21ai_1: Y = !((A1 | A2) & B1). Hand-written behavioural model.
+`timescale 1ns/1ps
+module za_o21ai_1 (input A1, input A2, input B1, output Y);
+  assign Y = ~((A1 | A2) & B1);
+endmodule
