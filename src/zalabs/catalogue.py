@@ -75,6 +75,13 @@ def _library_complex() -> list[CellDef]:
         CellDef("za_a22oi_1", "!((A1&A2)|(B1&B2))", ("A1", "A2", "B1", "B2"), ("Y",), COMB, 1,
                 "a22oi", "sg13g2_a22oi_1", aoi("za_a22oi_1", "aoi", (("A1", "A2"), ("B1", "B2"))),
                 "complexgates.aoi", True),
+        CellDef("za_xor2_1", "A^B", ("A", "B"), ("X",), COMB, 1, "xor2", "sg13g2_xor2_1",
+                lambda out, dev: cg.xor2(out, dev, "za_xor2_1"), "complexgates.xor2", True),
+        CellDef("za_xnor2_1", "!(A^B)", ("A", "B"), ("Y",), COMB, 1, "xnor2", "sg13g2_xnor2_1",
+                lambda out, dev: cg.xnor2(out, dev, "za_xnor2_1"), "complexgates.xnor2", True),
+        CellDef("za_mux2_1", "(A0&!S)|(A1&S)", ("A0", "A1", "S"), ("X",), COMB, 1, "mux2",
+                "sg13g2_mux2_1", lambda out, dev: cg.mux2(out, dev, "za_mux2_1"),
+                "complexgates.mux2", True),
     ]
 
 

@@ -353,3 +353,246 @@ def aoi(out: Path, devices: Path, name: str, kind: str, groups: tuple[tuple[str,
         c.rail("p", 2)
     c.write(out / f"{name}.gds")
     return net
+
+
+# ---------------------------------------------------------------- XOR2 / XNOR2
+
+def xor_netlist(name: str, inverted: bool = False) -> Netlist:
+    """XOR2: X = !(A.B + !(A + B)), a NOR2 driving an AOI21 (10 transistors). XNOR2 (inverted):
+    Y = !((A + B) . !(A.B)), a NAND2 driving an OAI21. Static CMOS: every node is driven
+    to a rail, the inputs see only gates and the output one complementary stage - the compact
+    restoring form (12 transistors with input inverters and an AOI22 would add width; pass-gate
+    forms load the inputs with diffusion and do not restore)."""
+    first = Series("A", "B") if inverted else Parallel("A", "B")   # PDN of the NAND2 / NOR2
+    mid = "nd" if inverted else "nr"
+    out = "Y" if inverted else "X"
+    if inverted:
+        pdn = Series(mid, Parallel("A", "B"))              # OAI21, the internal node at Y
+        pun = dual(pdn)
+    else:
+        pdn = Parallel(Series("A", "B"), mid)              # AOI21, A at X
+        pun = Series(*reversed(dual(pdn).parts))           # the internal node's PMOS at X
+    f = (fets(first, "n", mid, "VSS", WN, "MNa", "m") + fets(dual(first), "p", mid, "VDD", WP, "MPa", "p")
+         + fets(pdn, "n", out, "VSS", WN, "MNb", "s" if inverted else "q")
+         + fets(pun, "p", out, "VDD", WP, "MPb", "q" if inverted else "r"))
+    return Netlist(name, ["A", "B", out, "VDD", "VSS"], f, ["A", "B"], [out])
+
+
+def xor2(out: Path, devices: Path, name: str = "za_xor2_1") -> Netlist:
+    """XOR2 on 8 sites: the NOR2 left, a diffusion break, the AOI21 right; gates A B | B A nr.
+
+    NMOS  VSS |A| nr |B| VSS  ||  VSS |B| q1 |A| X |nr| VSS
+    PMOS  nr |A| p1 |B| VDD   ||  r1 |B| VDD |A| r1 |nr| X
+    nr: from its PMOS column down a riser at the left edge to NL, along NL over the trimmed
+    VSS columns, up to C1 and on to its gate contact. B: the two B gates joined by a GatPoly bar
+    at C1 (one contact, the pin pad). A: a lane at C2 between its two gate contacts. r1: L3
+    under the VDD column. X: NL from its NMOS column to a riser at the right edge.
+    """
+    net = xor_netlist(name)
+    c = ComplexCell(name, 8, devices, ["A", "B", "X"])
+    c.rows_of("n", [["VSS", "A", "nr", "B", "VSS"], ["VSS", "B", "q1", "A", "X", "nr", "VSS"]], bare={"q1"})
+    c.rows_of("p", [["nr", "A", "p1", "B", "VDD"], ["r1", "B", "VDD", "A", "r1", "nr", "X"]], bare={"p1"})
+    c.verify(net)
+    lv = c.lv
+    for i in (0, 2, 3, 6):
+        c.keep("n", i, hi=lv.n_keep_hi)
+    c.keep("p", 4, lo=lv.p_keep_lo)
+    for gx in c.gx:
+        c.gate_link(gx)
+    wa, sp, ha, ec = rule("M1_a"), rule("M1_b"), rule("Cnt_a") / 2, rule("M1_c1")
+    hp = ha + rule("Cnt_d")  # GatPoly half-size around a gate contact
+    gb = rule("Gat_a") / 2
+    c1l, c2a = lv.c1_lane(), lv.c2_lane(access=True)
+    # Riser boxes first: the contacts keep M1_b from them.
+    nr_x = c.s("p", 0)[0]
+    xr1 = c.s("p", 6)[2]
+    xr0 = xr1 - wa
+    v1 = c.s("n", 5)[0] - sp                     # nr's climb from NL to C1, left of X's column
+    v0 = v1 - wa
+    # B: bar at C1, contact and pin pad on the track nearest the bar's middle
+    tracks = c.tracks_()
+    tb = min(tracks, key=lambda t: abs(t - (c.gx[1] + c.gx[2]) / 2))
+    pw = _grid_up(max(rule("V1_a") + 2 * rule("V1_c1"), rule("M1_d") / (c1l[1] - c1l[0] + ec)), 0.01)
+    c.wire("B", tb - pw / 2, c1l[0] - ec, tb + pw / 2, c1l[1])
+    c.bar(1, 2, lv.c1)
+    c.contact(1, tb, lv.c1)
+    # A: lane at C2 between its contacts (left one clear of nr's riser)
+    xa0 = max(c.gx[0], nr_x + wa + sp + ha)
+    c.wire("A", xa0 - ha, c2a[0], c.gx[3] + ha, c2a[1])
+    c.contact(0, xa0, lv.c2)
+    c.contact(3, c.gx[3], lv.c2)
+    # nr: riser, NL, climb, C1 to its contact (clear of the X riser and of A's gate line)
+    c.m1(nr_x, lv.nl[0], nr_x + wa, c.s("p", 0)[1] + ec)
+    c.m1(nr_x, lv.nl[0], v1, lv.nl[1])
+    c.m1(v0, lv.nl[0], v1, c1l[1])
+    xn = min(c.gx[4], xr0 - sp - ha)
+    if xn - hp < c.gx[3] + gb + rule("Gat_b") - 1e-6:
+        raise ValueError(f"{name}: nr's gate contact too close to A's gate line")
+    c.m1(v0, c1l[0], xn + ha, c1l[1])
+    c.contact(4, xn, lv.c1)
+    # X: NL from its NMOS column to the right-edge riser, up into the PMOS column
+    c.wire("X", c.s("n", 5)[0], lv.nl[0], xr1, lv.nl[1])
+    c.wire("X", xr0, lv.nl[0], xr1, c.s("p", 6)[1] + ec)
+    c.wire("X", *c.s("p", 6))
+    # r1: L3 under the VDD column
+    c.m1(c.s("p", 3)[0], lv.l3[0], c.s("p", 5)[2], lv.l3[1])
+    for i in (0, 2, 3, 6):
+        c.rail("n", i)
+    for i in (2, 4):
+        c.rail("p", i)
+    c.write(out / f"{name}.gds")
+    return net
+
+
+def xnor2(out: Path, devices: Path, name: str = "za_xnor2_1") -> Netlist:
+    """XNOR2 on 8 sites, the mirror of xor2: NAND2 left, a break, the OAI21 right; A B | B A nd.
+
+    NMOS  nd |A| m1 |B| VSS   ||  s1 |B| VSS |A| s1 |nd| Y
+    PMOS  VDD |A| nd |B| VDD  ||  VDD |B| q1 |A| Y |nd| VDD
+    nd: up a riser at the left edge to L3, along L3 over the trimmed VDD columns, down to C2 and
+    on to its gate contact. B: bar at C2 with the pin pad. A: a lane at C1. s1: NL under the VSS
+    column. Y: L3 from its PMOS column to a riser at the right edge, down into the NMOS column.
+    """
+    net = xor_netlist(name, inverted=True)
+    c = ComplexCell(name, 8, devices, ["A", "B", "Y"])
+    c.rows_of("n", [["nd", "A", "m1", "B", "VSS"], ["s1", "B", "VSS", "A", "s1", "nd", "Y"]], bare={"m1"})
+    c.rows_of("p", [["VDD", "A", "nd", "B", "VDD"], ["VDD", "B", "q1", "A", "Y", "nd", "VDD"]], bare={"q1"})
+    c.verify(net)
+    lv = c.lv
+    c.keep("n", 4, hi=lv.n_keep_hi)
+    for i in (0, 2, 3, 6):
+        c.keep("p", i, lo=lv.p_keep_lo)
+    for gx in c.gx:
+        c.gate_link(gx)
+    wa, sp, ha, ec = rule("M1_a"), rule("M1_b"), rule("Cnt_a") / 2, rule("M1_c1")
+    hp = ha + rule("Cnt_d")
+    gb = rule("Gat_a") / 2
+    c1a, c2l = lv.c1_lane(access=True), lv.c2_lane()
+    nd_x = c.s("n", 0)[0]
+    yr1 = c.s("n", 6)[2]
+    yr0 = yr1 - wa
+    v1 = c.s("p", 5)[0] - sp
+    v0 = v1 - wa
+    tracks = c.tracks_()
+    tb = min(tracks, key=lambda t: abs(t - (c.gx[1] + c.gx[2]) / 2))
+    pw = _grid_up(max(rule("V1_a") + 2 * rule("V1_c1"), rule("M1_d") / (c2l[1] + ec - c2l[0])), 0.01)
+    c.wire("B", tb - pw / 2, c2l[0], tb + pw / 2, c2l[1] + ec)
+    c.bar(1, 2, lv.c2)
+    c.contact(1, tb, lv.c2)
+    xa0 = max(c.gx[0], nd_x + wa + sp + ha)
+    c.wire("A", xa0 - ha, c1a[0], c.gx[3] + ha, c1a[1])
+    c.contact(0, xa0, lv.c1)
+    c.contact(3, c.gx[3], lv.c1)
+    c.m1(nd_x, c.s("n", 0)[3] - ec, nd_x + wa, lv.l3[1])
+    c.m1(nd_x, lv.l3[0], v1, lv.l3[1])
+    c.m1(v0, c2l[0], v1, lv.l3[1])
+    xn = min(c.gx[4], yr0 - sp - ha)
+    if xn - hp < c.gx[3] + gb + rule("Gat_b") - 1e-6:
+        raise ValueError(f"{name}: nd's gate contact too close to A's gate line")
+    c.m1(v0, c2l[0], xn + ha, c2l[1])
+    c.contact(4, xn, lv.c2)
+    c.wire("Y", *c.s("n", 6))
+    c.wire("Y", c.s("p", 5)[0], lv.l3[0], yr1, lv.l3[1])
+    c.wire("Y", yr0, c.s("n", 6)[3] - ec, yr1, lv.l3[1])
+    c.m1(c.s("n", 3)[0], lv.nl[0], c.s("n", 5)[2], lv.nl[1])
+    for i in (2, 4):
+        c.rail("n", i)
+    for i in (0, 2, 3, 6):
+        c.rail("p", i)
+    c.write(out / f"{name}.gds")
+    return net
+
+
+# ---------------------------------------------------------------- MUX2
+
+def mux2_netlist(name: str) -> Netlist:
+    """X = S ? A1 : A0 as S -> Sb (inverter), Xb = AOI22(A0.Sb, S.A1), X = !Xb (inverter):
+    static CMOS, 12 transistors; the inputs see only gates and X is driven by an inverter
+    (transmission-gate forms load A0/A1 with diffusion and need a buffer to restore)."""
+    pdn = Parallel(Series("A0", "Sb"), Series("S", "A1"))
+    pun = Series(*reversed(dual(pdn).parts))
+    f = (fets("S", "n", "Sb", "VSS", WN, "MNs", "i") + fets("S", "p", "Sb", "VDD", WP, "MPs", "i")
+         + fets(pdn, "n", "Xb", "VSS", WN, "MN", "k") + fets(pun, "p", "Xb", "VDD", WP, "MP", "x")
+         + fets("Xb", "n", "X", "VSS", WN, "MNo", "o") + fets("Xb", "p", "X", "VDD", WP, "MPo", "o"))
+    return Netlist(name, ["A0", "A1", "S", "X", "VDD", "VSS"], f, ["A0", "A1", "S"], ["X"])
+
+
+def mux2(out: Path, devices: Path, name: str = "za_mux2_1") -> Netlist:
+    """MUX2 on 10 sites: the S inverter, the AOI22, the output inverter, a break between each.
+
+    NMOS  Sb |S| VSS || VSS |Sb| k1 |A0| Xb |S| k2 |A1| VSS || VSS |Xb| X
+    PMOS  Sb |S| VDD || x1 |Sb| VDD |A0| x1 |S| Xb |A1| x1 || VDD |Xb| X
+    Sb: a riser at the left edge, NL over the trimmed VSS columns, up to its gate contact at C1.
+    S: a lane at C2 between its two gate contacts. Xb: its NMOS column up to C1, a riser to its
+    PMOS column, C1 on to the output inverter's gate. x1: L3 under the VDD column, PL over Xb.
+    (No single PMOS Euler path: the AOI22 row ends on x1 at both ends, the inverters on VDD.)
+    """
+    net = mux2_netlist(name)
+    c = ComplexCell(name, 10, devices, ["A0", "A1", "S", "X"])
+    c.rows_of("n", [["Sb", "S", "VSS"], ["VSS", "Sb", "k1", "A0", "Xb", "S", "k2", "A1", "VSS"],
+                    ["VSS", "Xb", "X"]], bare={"k1", "k2"})
+    c.rows_of("p", [["Sb", "S", "VDD"], ["x1", "Sb", "VDD", "A0", "x1", "S", "Xb", "A1", "x1"],
+                    ["VDD", "Xb", "X"]])
+    c.verify(net)
+    lv = c.lv
+    for i in (1, 2):
+        c.keep("n", i, hi=lv.n_keep_hi)
+    c.keep("p", 3, lo=lv.p_keep_lo)
+    c.keep("p", 5, hi=lv.p_keep_hi)
+    for gx in c.gx:
+        c.gate_link(gx)
+    wa, sp, ha, ec = rule("M1_a"), rule("M1_b"), rule("Cnt_a") / 2, rule("M1_c1")
+    hp = ha + rule("Cnt_d")
+    gb, gsp = rule("Gat_a") / 2, rule("Gat_b")
+    c1l, c2a = lv.c1_lane(), lv.c2_lane(access=True)
+    tracks = c.tracks_()
+    half = rule("V1_a") / 2 + rule("V1_c1")
+    sb_x = c.s("n", 0)[0]
+    # A0: pad at C1 on the track right of its gate line's left neighbour (Sb's contact)
+    t_a0 = min((t for t in tracks if t > c.gx[1] + hp), key=lambda t: abs(t - c.gx[2]))
+    pa0 = c.pad("A0", 2, t_a0, "C1")
+    # Sb: contact on its gate at C1, GatPoly Gat_b from A0's, Metal1 M1_b from A0's pad
+    xc_a0 = min(max(c.gx[2], t_a0 - (half - ha)), t_a0 + (half - ha))  # as pad() places it
+    xs = min(c.gx[1], pa0[0] - sp - ha, xc_a0 - 2 * hp - gsp)
+    c.m1(sb_x, c.s("n", 0)[3] - ec, sb_x + wa, c.s("p", 0)[1] + ec)
+    c.m1(sb_x, lv.nl[0], xs + ha, lv.nl[1])
+    c.m1(xs - ha, lv.nl[0], xs + ha, lv.c1)
+    c.contact(1, xs, lv.c1)
+    # Xb: NMOS column 4 up to C1 (right part of its strip, clear of A0's pad), C1 to the output
+    # inverter's gate, a riser (right part of PMOS column 5) up to its PMOS column.
+    s4, s5 = c.s("n", 4), c.s("p", 5)
+    xb0 = max(s4[0], pa0[2] + sp)
+    c.m1(xb0, s4[1], s4[2], c1l[1])
+    xr0 = c.s("p", 8)[2] - wa          # X riser at the right edge
+    xg = min(c.gx[5], xr0 - sp - ha)
+    c.m1(xb0, c1l[0], xg + ha, c1l[1])
+    c.contact(5, xg, lv.c1)
+    c.m1(s5[2] - wa, c1l[0], s5[2], s5[1] + ec)
+    # S: contacts on gates 0 (clear of the Sb riser) and 3 (clear of the Xb riser), lane at C2
+    xs0 = max(c.gx[0], sb_x + wa + sp + ha)
+    xs3 = min(c.gx[3], s5[2] - wa - sp - ha)
+    if xs3 - hp < c.gx[2] + gb + gsp - 1e-6:
+        raise ValueError(f"{name}: S's gate contact too close to A0's gate line")
+    c.wire("S", xs0 - ha, c2a[0], xs3 + ha, c2a[1])
+    c.contact(0, xs0, lv.c2)
+    c.contact(3, xs3, lv.c2)
+    # A1: pad at C2 on the first track clear of the Xb riser
+    t_a1 = min(t for t in tracks if t - half >= s5[2] + sp)
+    c.pad("A1", 4, t_a1, "C2")
+    # x1: L3 under the VDD column, PL over the Xb column
+    c.m1(c.s("p", 2)[0], lv.l3[0], c.s("p", 4)[2], lv.l3[1])
+    for i in (4, 6):
+        c.strip_to("x1", "p", i, lv.pl[1])
+    c.m1(c.s("p", 4)[0], lv.pl[0], c.s("p", 6)[2], lv.pl[1])
+    # X: riser at the right edge; access on the track left of it, over the PMOS column
+    c.wire("X", *c.s("p", 8))
+    c.wire("X", xr0, c.s("n", 8)[3] - ec, xr0 + wa, c.s("p", 8)[1] + ec)
+    c.wire("X", *c.s("n", 8))
+    tx = max(t for t in tracks if t < c.x("p", 8))
+    c.access_left("X", "p", 8, tx, 0, 99)
+    for i in (1, 2, 6, 7):
+        c.rail("n", i)
+    for i in (1, 3, 7):
+        c.rail("p", i)
+    c.write(out / f"{name}.gds")
+    return net

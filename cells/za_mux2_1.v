@@ -1,0 +1,5 @@
+// za_mux2_1: X = S ? A1 : A0. Hand-written behavioural model.
+`timescale 1ns/1ps
+module za_mux2_1 (input A0, input A1, input S, output X);
+  assign X = S ? A1 : A0;
+endmodule
