@@ -139,10 +139,13 @@ _CACHE: dict[str, CellDef] = {}
 def catalogue() -> dict[str, CellDef]:
     """Every cell of the library by name, in catalogue order."""
     if not _CACHE:
+        # Built aside and published at once: sign-off threads ask for it concurrently.
+        cells: dict[str, CellDef] = {}
         for d in _defs():
-            if d.name in _CACHE:
+            if d.name in cells:
                 raise SetupError(f"catalogue: {d.name} listed twice")
-            _CACHE[d.name] = d
+            cells[d.name] = d
+        _CACHE.update(cells)
     return _CACHE
 
 
