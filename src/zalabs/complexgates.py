@@ -16,6 +16,7 @@ through a gate line instead (poly and Metal1 cross freely).
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,6 +25,7 @@ import klayout.db as db
 from .cellgen import CellLayout, Netlist
 from .logic import Parallel, Series, dual, fets
 from .tech import rule
+from .template import template
 
 WN, WP = 0.74, 1.12  # kit sizing baseline (kit inv_1 / a21oi_1 CDL), every device
 SD_EXT = 0.15        # um: the generator's S/D Activ past its outer contact column (cells.nand)
@@ -39,6 +41,14 @@ def _c0() -> float:
 def _break() -> float:
     # Column pitch across a diffusion break: two S/D extensions and the Activ space.
     return round(2 * SD_EXT + rule("Act_b"), 3)
+
+
+def _sites(segments: list[list[str]]) -> int:
+    """Sites for a row of these segments: contacted columns at the generator's pitch, a break
+    between segments, and the first column's margin kept on the right as well."""
+    from .cells import H
+    x = _c0() + sum(2 * H * (len(seg) // 2) for seg in segments) + _break() * (len(segments) - 1)
+    return math.ceil((x + _c0()) / template().site_w - 1e-9)
 
 
 @dataclass(frozen=True)
@@ -284,17 +294,18 @@ def aoi(out: Path, devices: Path, name: str, kind: str, groups: tuple[tuple[str,
     if len(groups) != 2 or len(g2) not in (1, 2) or (kind == "oai" and len(g2) != 1):
         raise ValueError(f"{name}: aoi21/aoi22/oai21 only")
     net = aoi_netlist(name, kind, groups)
-    k = 3 + len(g2)
-    sites = 5 if k == 4 else 6
-    c = ComplexCell(name, sites, devices, net.inputs + ["Y"])
+    k = 3 + len(g2)  # columns
     if kind == "aoi":
         nrow = ["Y", a1, "n1", a2, "VSS"] + ([g2[0], "Y"] if len(g2) == 1 else [g2[1], "n2", g2[0], "Y"])
         prow = ["x1", a1, "VDD", a2, "x1"] + ([g2[0], "Y"] if len(g2) == 1 else [g2[1], "Y", g2[0], "x1"])
-        c.rows_of("n", [nrow], bare={"n1", "n2"})
-        c.rows_of("p", [prow])
+        bare_n, bare_p = {"n1", "n2"}, set()
     else:
-        c.rows_of("n", [["n1", a1, "VSS", a2, "n1", g2[0], "Y"]])
-        c.rows_of("p", [["Y", a1, "p1", a2, "VDD", g2[0], "Y"]], bare={"p1"})
+        nrow = ["n1", a1, "VSS", a2, "n1", g2[0], "Y"]
+        prow = ["Y", a1, "p1", a2, "VDD", g2[0], "Y"]
+        bare_n, bare_p = set(), {"p1"}
+    c = ComplexCell(name, _sites([nrow]), devices, net.inputs + ["Y"])
+    c.rows_of("n", [nrow], bare=bare_n)
+    c.rows_of("p", [prow], bare=bare_p)
     c.verify(net)
     lv = c.lv
     ycol = 3  # the PMOS column of Y that rises (AOI) / the NMOS-PMOS riser (OAI)
@@ -389,8 +400,9 @@ def xor2(out: Path, devices: Path, name: str = "za_xor2_1") -> Netlist:
     under the VDD column. X: NL from its NMOS column to a riser at the right edge.
     """
     net = xor_netlist(name)
-    c = ComplexCell(name, 8, devices, ["A", "B", "X"])
-    c.rows_of("n", [["VSS", "A", "nr", "B", "VSS"], ["VSS", "B", "q1", "A", "X", "nr", "VSS"]], bare={"q1"})
+    nrow = [["VSS", "A", "nr", "B", "VSS"], ["VSS", "B", "q1", "A", "X", "nr", "VSS"]]
+    c = ComplexCell(name, _sites(nrow), devices, ["A", "B", "X"])
+    c.rows_of("n", nrow, bare={"q1"})
     c.rows_of("p", [["nr", "A", "p1", "B", "VDD"], ["r1", "B", "VDD", "A", "r1", "nr", "X"]], bare={"p1"})
     c.verify(net)
     lv = c.lv
@@ -454,8 +466,9 @@ def xnor2(out: Path, devices: Path, name: str = "za_xnor2_1") -> Netlist:
     column. Y: L3 from its PMOS column to a riser at the right edge, down into the NMOS column.
     """
     net = xor_netlist(name, inverted=True)
-    c = ComplexCell(name, 8, devices, ["A", "B", "Y"])
-    c.rows_of("n", [["nd", "A", "m1", "B", "VSS"], ["s1", "B", "VSS", "A", "s1", "nd", "Y"]], bare={"m1"})
+    nrow = [["nd", "A", "m1", "B", "VSS"], ["s1", "B", "VSS", "A", "s1", "nd", "Y"]]
+    c = ComplexCell(name, _sites(nrow), devices, ["A", "B", "Y"])
+    c.rows_of("n", nrow, bare={"m1"})
     c.rows_of("p", [["VDD", "A", "nd", "B", "VDD"], ["VDD", "B", "q1", "A", "Y", "nd", "VDD"]], bare={"q1"})
     c.verify(net)
     lv = c.lv
@@ -528,9 +541,9 @@ def mux2(out: Path, devices: Path, name: str = "za_mux2_1") -> Netlist:
     (No single PMOS Euler path: the AOI22 row ends on x1 at both ends, the inverters on VDD.)
     """
     net = mux2_netlist(name)
-    c = ComplexCell(name, 10, devices, ["A0", "A1", "S", "X"])
-    c.rows_of("n", [["Sb", "S", "VSS"], ["VSS", "Sb", "k1", "A0", "Xb", "S", "k2", "A1", "VSS"],
-                    ["VSS", "Xb", "X"]], bare={"k1", "k2"})
+    nrow = [["Sb", "S", "VSS"], ["VSS", "Sb", "k1", "A0", "Xb", "S", "k2", "A1", "VSS"], ["VSS", "Xb", "X"]]
+    c = ComplexCell(name, _sites(nrow), devices, ["A0", "A1", "S", "X"])
+    c.rows_of("n", nrow, bare={"k1", "k2"})
     c.rows_of("p", [["Sb", "S", "VDD"], ["x1", "Sb", "VDD", "A0", "x1", "S", "Xb", "A1", "x1"],
                     ["VDD", "Xb", "X"]])
     c.verify(net)
