@@ -78,7 +78,8 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
 ## Layout of the repository
 - `src/zalabs/`: `tech.py` (kit layers and rules), `template.py` (cell template), `kitlef.py`,
   `magicgen.py` (batched Magic devices), `cellgen.py` (placement and wiring steps), `logic.py`
-  (PDN and its dual), `cells.py` (all generators), `signoff.py`, `extract.py`, `sim.py`, `delay.py`,
+  (PDN and its dual), `cells.py` (all generators), `complexgates.py` (AOI/OAI, XOR/XNOR, MUX2),
+  `signoff.py`, `extract.py`, `sim.py`, `delay.py`,
   `elmore.py`, `lef.py`, `liberty.py`, `sta.py`, `views.py`, `lookalike.py`, `grade.py`,
   `checks/` (report table/JSON, GDS loading, template and pin-access checks), `build.py`,
   `reports.py`, `block.py`, `ci.py`, `cli.py`.
