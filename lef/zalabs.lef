@@ -3,6 +3,158 @@
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
+MACRO za_a21oi_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN za_a21oi_1 0 0 ;
+  SIZE 2.4 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 1.755 0.625 2.07 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.815 1.755 1.105 2.07 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.295 1.755 1.585 2.07 ;
+    END
+  END B1
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.17 0.55 0.43 1.38 ;
+        RECT 1.7 0.55 1.96 1.38 ;
+        RECT 0.17 1.38 1.96 1.54 ;
+        RECT 1.765 1.54 1.925 2.25 ;
+        RECT 1.7 2.25 2.025 3.23 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 2.4 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.19 0.22 1.45 1.15 ;
+      RECT 0.17 2.25 1.45 2.41 ;
+      RECT 0.17 2.41 0.43 3.23 ;
+      RECT 1.19 2.41 1.45 3.23 ;
+      RECT 0.68 2.61 0.94 3.56 ;
+  END
+END za_a21oi_1
+
+MACRO za_a22oi_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN za_a22oi_1 0 0 ;
+  SIZE 2.88 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 1.755 0.625 2.07 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.815 1.755 1.105 2.07 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.255 1.755 2.545 2.07 ;
+    END
+  END B1
+  PIN B2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.295 1.755 1.585 2.07 ;
+    END
+  END B2
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.17 0.55 0.43 1.38 ;
+        RECT 2.21 0.55 2.47 1.38 ;
+        RECT 0.17 1.38 2.47 1.54 ;
+        RECT 1.765 1.54 1.925 2.27 ;
+        RECT 1.7 2.27 2.025 2.87 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 2.88 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.88 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.19 0.22 1.45 1.15 ;
+      RECT 0.17 2.25 1.45 2.41 ;
+      RECT 2.21 2.25 2.47 3.18 ;
+      RECT 0.17 2.41 0.43 3.23 ;
+      RECT 1.19 2.41 1.45 3.18 ;
+      RECT 0.68 2.61 0.94 3.56 ;
+      RECT 1.19 3.18 2.47 3.34 ;
+  END
+END za_a22oi_1
+
 MACRO za_and8_buf_1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -520,6 +672,96 @@ MACRO za_inv_1
   END VSS
 END za_inv_1
 
+MACRO za_mux2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN za_mux2_1 0 0 ;
+  SIZE 4.8 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.775 1.33 2.065 1.645 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.215 1.755 3.505 2.07 ;
+    END
+  END A1
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.51 1.86 2.64 2.07 ;
+    END
+  END S
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.25 0.55 4.51 1.15 ;
+        RECT 4.35 1.15 4.51 2.25 ;
+        RECT 4.215 2.25 4.51 3.23 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 4.8 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.8 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.68 0.22 0.94 0.81 ;
+      RECT 1.19 0.22 1.45 0.81 ;
+      RECT 3.23 0.22 3.49 1.15 ;
+      RECT 3.74 0.22 4 1.15 ;
+      RECT 0.17 0.55 0.43 0.99 ;
+      RECT 2.21 0.55 2.47 1.15 ;
+      RECT 0.17 0.99 1.585 1.15 ;
+      RECT 0.17 1.15 0.33 2.25 ;
+      RECT 1.425 1.15 1.585 1.59 ;
+      RECT 2.245 1.15 2.47 1.38 ;
+      RECT 4.01 1.33 4.17 1.38 ;
+      RECT 2.245 1.38 4.17 1.54 ;
+      RECT 2.82 1.54 2.98 2.27 ;
+      RECT 4.01 1.54 4.17 1.59 ;
+      RECT 0.51 1.81 0.67 1.86 ;
+      RECT 2.48 1.81 2.64 1.86 ;
+      RECT 0.17 2.25 0.43 3.23 ;
+      RECT 0.68 2.25 0.94 3.56 ;
+      RECT 1.19 2.25 2.47 2.41 ;
+      RECT 3.23 2.25 3.49 3.18 ;
+      RECT 3.74 2.25 4 3.56 ;
+      RECT 2.72 2.27 2.98 2.87 ;
+      RECT 1.19 2.41 1.45 3.23 ;
+      RECT 2.21 2.41 2.47 3.18 ;
+      RECT 1.7 2.61 1.96 3.56 ;
+      RECT 2.21 3.18 3.49 3.34 ;
+  END
+END za_mux2_1
+
 MACRO za_nand2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -917,5 +1159,232 @@ MACRO za_nor2_1
     END
   END VSS
 END za_nor2_1
+
+MACRO za_o21ai_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN za_o21ai_1 0 0 ;
+  SIZE 2.4 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 1.755 0.625 2.07 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.815 1.755 1.105 2.07 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.295 1.755 1.585 2.07 ;
+    END
+  END B1
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.765 1.1 1.925 2.25 ;
+        RECT 0.17 2.25 2.025 2.41 ;
+        RECT 1.7 2.41 2.025 3.23 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 2.4 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.4 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.68 0.22 0.94 1.15 ;
+      RECT 0.17 0.55 0.43 1.38 ;
+      RECT 1.19 0.55 1.45 1.38 ;
+      RECT 1.7 0.55 1.96 1.1 ;
+      RECT 1.7 1.1 1.765 1.15 ;
+      RECT 1.925 1.1 1.96 1.15 ;
+      RECT 0.17 1.38 1.45 1.54 ;
+      RECT 0.17 2.41 0.43 3.23 ;
+      RECT 1.19 2.61 1.45 3.56 ;
+  END
+END za_o21ai_1
+
+MACRO za_xnor2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN za_xnor2_1 0 0 ;
+  SIZE 3.84 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.51 1.33 2.675 1.54 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.225 1.86 1.655 2.07 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.23 0.55 3.49 1.15 ;
+        RECT 3.33 1.15 3.49 2.25 ;
+        RECT 2.72 2.25 3.49 2.41 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 3.84 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.19 0.22 1.45 1.15 ;
+      RECT 2.21 0.22 2.47 0.81 ;
+      RECT 0.17 0.55 0.43 1.15 ;
+      RECT 1.7 0.55 1.96 0.99 ;
+      RECT 2.72 0.55 2.98 0.99 ;
+      RECT 1.7 0.99 2.98 1.15 ;
+      RECT 0.17 1.15 0.33 2.25 ;
+      RECT 0.51 1.54 0.67 1.59 ;
+      RECT 2.515 1.54 2.675 1.59 ;
+      RECT 1.36 1.81 1.52 1.86 ;
+      RECT 2.99 1.81 3.15 1.86 ;
+      RECT 2.38 1.86 3.15 2.02 ;
+      RECT 2.38 2.02 2.54 2.25 ;
+      RECT 2.99 2.02 3.15 2.07 ;
+      RECT 0.17 2.25 2.54 2.41 ;
+      RECT 0.68 2.41 0.94 3.23 ;
+      RECT 2.72 2.41 2.98 3.23 ;
+      RECT 0.17 2.61 0.43 3.56 ;
+      RECT 1.19 2.61 1.45 3.56 ;
+      RECT 1.7 2.61 1.96 3.56 ;
+      RECT 3.23 2.61 3.49 3.56 ;
+  END
+END za_xnor2_1
+
+MACRO za_xor2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN za_xor2_1 0 0 ;
+  SIZE 3.84 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.51 1.86 2.675 2.07 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.225 1.33 1.655 1.54 ;
+    END
+  END B
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.72 0.99 3.49 1.15 ;
+        RECT 3.33 1.15 3.49 2.25 ;
+        RECT 3.23 2.25 3.49 3.23 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 3.84 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.17 0.22 0.43 0.81 ;
+      RECT 1.19 0.22 1.45 0.81 ;
+      RECT 1.7 0.22 1.96 0.81 ;
+      RECT 3.23 0.22 3.49 0.81 ;
+      RECT 0.68 0.55 0.94 0.99 ;
+      RECT 2.72 0.55 2.98 0.99 ;
+      RECT 0.17 0.99 2.54 1.15 ;
+      RECT 0.17 1.15 0.33 2.25 ;
+      RECT 2.38 1.15 2.54 1.38 ;
+      RECT 2.99 1.33 3.15 1.38 ;
+      RECT 2.38 1.38 3.15 1.54 ;
+      RECT 1.36 1.54 1.52 1.59 ;
+      RECT 2.99 1.54 3.15 1.59 ;
+      RECT 0.51 1.81 0.67 1.86 ;
+      RECT 2.515 1.81 2.675 1.86 ;
+      RECT 0.17 2.25 0.43 3.23 ;
+      RECT 1.19 2.25 1.45 3.56 ;
+      RECT 1.7 2.25 2.98 2.41 ;
+      RECT 1.7 2.41 1.96 3.23 ;
+      RECT 2.72 2.41 2.98 3.23 ;
+      RECT 2.21 2.61 2.47 3.56 ;
+  END
+END za_xor2_1
 
 END LIBRARY
