@@ -59,8 +59,30 @@ def _library_basic() -> list[CellDef]:
 
 
 def _library_complex() -> list[CellDef]:
-    """AOI/OAI, XOR/XNOR and the multiplexer."""
-    return []
+    """AOI/OAI, XOR/XNOR and the multiplexer (zalabs.complexgates)."""
+    from . import complexgates as cg
+
+    def aoi(name, kind, groups):
+        return lambda out, dev: cg.aoi(out, dev, name, kind, groups)
+
+    return [
+        CellDef("za_a21oi_1", "!((A1&A2)|B1)", ("A1", "A2", "B1"), ("Y",), COMB, 1, "a21oi",
+                "sg13g2_a21oi_1", aoi("za_a21oi_1", "aoi", (("A1", "A2"), ("B1",))),
+                "complexgates.aoi", True),
+        CellDef("za_o21ai_1", "!((A1|A2)&B1)", ("A1", "A2", "B1"), ("Y",), COMB, 1, "o21ai",
+                "sg13g2_o21ai_1", aoi("za_o21ai_1", "oai", (("A1", "A2"), ("B1",))),
+                "complexgates.aoi", True),
+        CellDef("za_a22oi_1", "!((A1&A2)|(B1&B2))", ("A1", "A2", "B1", "B2"), ("Y",), COMB, 1,
+                "a22oi", "sg13g2_a22oi_1", aoi("za_a22oi_1", "aoi", (("A1", "A2"), ("B1", "B2"))),
+                "complexgates.aoi", True),
+        CellDef("za_xor2_1", "A^B", ("A", "B"), ("X",), COMB, 1, "xor2", "sg13g2_xor2_1",
+                lambda out, dev: cg.xor2(out, dev, "za_xor2_1"), "complexgates.xor2", True),
+        CellDef("za_xnor2_1", "!(A^B)", ("A", "B"), ("Y",), COMB, 1, "xnor2", "sg13g2_xnor2_1",
+                lambda out, dev: cg.xnor2(out, dev, "za_xnor2_1"), "complexgates.xnor2", True),
+        CellDef("za_mux2_1", "(A0&!S)|(A1&S)", ("A0", "A1", "S"), ("X",), COMB, 1, "mux2",
+                "sg13g2_mux2_1", lambda out, dev: cg.mux2(out, dev, "za_mux2_1"),
+                "complexgates.mux2", True),
+    ]
 
 
 def _sequential() -> list[CellDef]:
@@ -117,10 +139,13 @@ _CACHE: dict[str, CellDef] = {}
 def catalogue() -> dict[str, CellDef]:
     """Every cell of the library by name, in catalogue order."""
     if not _CACHE:
+        # Built aside and published at once: sign-off threads ask for it concurrently.
+        cells: dict[str, CellDef] = {}
         for d in _defs():
-            if d.name in _CACHE:
+            if d.name in cells:
                 raise SetupError(f"catalogue: {d.name} listed twice")
-            _CACHE[d.name] = d
+            cells[d.name] = d
+        _CACHE.update(cells)
     return _CACHE
 
 
