@@ -233,3 +233,35 @@ def liberty_delay_halved(lib_text: str, cell: str, pin: str) -> str:
         return m.group(1) + vals + ");"
     new_arc = re.sub(r"(cell_(?:rise|fall) \(.*?values \()(.*?)\);", halve, arc.group(0), flags=re.S)
     return lib_text.replace(block, block.replace(arc.group(0), new_arc))
+
+
+def cut_metal1(box_um: tuple[float, float, float, float]):
+    """LVS/EXT.function: a slot through every Metal1 (and pin) shape in the box (um); raises
+    LookupError when the box holds no Metal1."""
+    def make(src: Path, dst: Path) -> Path:
+        ly, c = _open(src)
+        slot = kdb.Region(kdb.Box(*(dbu(v) for v in box_um)))
+        for name in ("Metal1", "Metal1.pin"):
+            shapes = _shapes(ly, c, name)
+            reg = kdb.Region(shapes)
+            if name == "Metal1" and (reg & slot).is_empty():
+                raise LookupError(f"no Metal1 in {box_um}")
+            shapes.clear()
+            shapes.insert(reg - slot)
+        return _save(ly, dst)
+    return make
+
+
+def drop_contacts(box_um: tuple[float, float, float, float]):
+    """LVS: every contact whose centre lies in the box (um) removed; LookupError when none."""
+    def make(src: Path, dst: Path) -> Path:
+        ly, c = _open(src)
+        shapes = _shapes(ly, c, "Cont")
+        box = kdb.Box(*(dbu(v) for v in box_um))
+        hits = [s for s in shapes.each() if box.contains(s.bbox().center())]
+        if not hits:
+            raise LookupError(f"no contact in {box_um}")
+        for s in hits:
+            shapes.erase(s)
+        return _save(ly, dst)
+    return make

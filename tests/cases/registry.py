@@ -251,8 +251,36 @@ def suite_cases() -> list[Case]:
     return out
 
 
+def library_cases() -> list[Case]:
+    """Damage aimed at what is particular to a library cell; each names the check that must
+    catch it (LVS and the extracted function at typ) and, where it holds, the one that cannot."""
+    D, F = damage, frozenset
+    ck = "damage:LVS,EXT"
+    return [
+        # S and A0 swapped: a different function, LVS and the simulation both see it.
+        Case("lib_mux2_S_A0", ck, "za_mux2_1", lambda s, d: D.swap_labels(s, d, "S", "A0"),
+             F({"LVS", "EXT.function"}), corners=("typ",)),
+        # A and B swapped on the XOR: the function is symmetric (the simulation passes), but the
+        # series stacks now have B at the output: only LVS sees it.
+        Case("lib_xor2_A_B", ck, "za_xor2_1", lambda s, d: D.swap_labels(s, d, "A", "B"),
+             F({"LVS"}), F({"EXT.function"}), corners=("typ",)),
+        # The contacts of the a21oi's PMOS column 0 (the node between B1 and A1 || A2) gone.
+        Case("lib_a21oi_pmos_column_open", ck, "za_a21oi_1", D.drop_contacts((0.2, 2.2, 0.4, 3.3)),
+             F({"LVS"}), corners=("typ",)),
+        # The a22oi's lane joining its PMOS columns 2 and 4 cut over Y.
+        Case("lib_a22oi_lane_cut", ck, "za_a22oi_1", D.cut_metal1((1.78, 3.1, 1.88, 3.4)),
+             F({"LVS"}), corners=("typ",)),
+        # The xnor's lane under the OAI21's VSS column cut: Y floats for A=0, B=1.
+        Case("lib_xnor2_lane_cut", ck, "za_xnor2_1", D.cut_metal1((2.29, 0.9, 2.39, 1.2)),
+             F({"LVS", "EXT.function"}), corners=("typ",)),
+        # The xor's NOR2 output riser cut at the left edge.
+        Case("lib_xor2_riser_cut", ck, "za_xor2_1", D.cut_metal1((0.1, 1.6, 0.4, 1.7)),
+             F({"LVS", "EXT.function"}), corners=("typ",)),
+    ]
+
+
 def cases() -> list[Case]:
-    return lab_cases() + suite_cases()
+    return lab_cases() + library_cases() + suite_cases()
 
 
 # ---------------------------------------------------------------- small helpers
