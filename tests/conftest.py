@@ -26,3 +26,13 @@ def student(tmp_path):
         shutil.copy(src, dst)
         return dst
     return make
+
+
+@pytest.fixture(scope="session")
+def graded_class(ref_gds, tmp_path_factory):
+    """The small lab01 class of tests/cases/classroom.py, graded once: (root, submissions, results, rc)."""
+    from tests.cases import classroom
+    root = tmp_path_factory.mktemp("class")
+    sub = classroom.make_class(ref_gds, root)
+    rc = classroom.grade(sub, root / "one")
+    return root, sub, root / "one", rc

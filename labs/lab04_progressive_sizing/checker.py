@@ -189,8 +189,16 @@ def lab_checks(ctx: GradeContext) -> list[Check]:
     if est is not None:
         ev.append("Elmore: " + "  ".join(f"{ld * 1e15:g} fF {elmore(chain, bench, ld).tphl * 1e12:.1f}"
                                          for ld in SWEEP))
+    curves = [{"name": f"{spec.name} {g} last", "who": "graded",
+               "points": [[ld * 1e15, round(delays[(g, ld)].delay * 1e12, 2) if (g, ld) in ok else None]
+                          for ld in SWEEP]} for g in spec.inputs]
+    if est is not None:
+        curves.append({"name": f"{spec.name} Elmore", "who": "graded",
+                       "points": [[ld * 1e15, round(elmore(chain, bench, ld).tphl * 1e12, 2)] for ld in SWEEP]})
     checks.append(Check("DLY.measured", f"tpHL of each input arriving last x {len(SWEEP)} loads (extracted, ngspice)",
-                        len(ok), len(delays), len(ok) == len(delays), ev))
+                        len(ok), len(delays), len(ok) == len(delays), ev,
+                        plot={"title": f"tpHL vs load, {CORNER}", "x": "load (fF)", "y": "tpHL (ps)",
+                              "curves": curves}))
     if sim.ok:
         if "tpHL_sim_ps" in sub:
             err = abs(sub["tpHL_sim_ps"] * 1e-12 - sim.delay) / sim.delay

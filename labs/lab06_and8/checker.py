@@ -407,8 +407,13 @@ def and8_checks(ctx: GradeContext) -> list[Check]:
     n_ok, n = sum(r.ok for r in res.values()), len(res)
     ev += [f"{k[0]} {k[1]} {'rise' if k[2] else 'fall'} {k[3]}/{k[4]}: {r.error}" for k, r in res.items()
            if not r.ok][:6]
+    curves = [{"name": f"{cell} worst input, typ", "who": "graded" if cell == name else "reference",
+               "points": [[LOADS[ln] * 1e15, round(worst(res, cell, "typ", ln)[0] * 1e12, 2)
+                           if worst(res, cell, "typ", ln) else None] for ln in LOADS]} for cell in (TREE, BUF)]
     checks.append(Check("DLY.measured", f"worst-input delay to {OUTPUT} of both versions, typ sweep "
-                        f"{', '.join(LOADS)} and slow {SLOW_LOAD}", n_ok, n, n_ok == n, ev))
+                        f"{', '.join(LOADS)} and slow {SLOW_LOAD}", n_ok, n, n_ok == n, ev,
+                        plot={"title": "worst-input delay vs load, typ", "x": "load (fF)", "y": "delay (ps)",
+                              "curves": curves}))
     if n_ok != n:
         return checks
 

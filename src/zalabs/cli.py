@@ -56,6 +56,18 @@ def _report(args) -> int:
     return write_reports(Path(args.out), Path(args.docs))
 
 
+def _grade_class(args) -> int:
+    from .classgrade import grade_class
+    return grade_class(args.lab, Path(args.submissions), Path(args.out), args.jobs, args.shard, args.timeout,
+                       Path(args.reference_dir) if args.reference_dir else None, args.regrade,
+                       args.regrade_errors)
+
+
+def _merge(args) -> int:
+    from .classgrade import merge
+    return merge([Path(p) for p in args.parts], Path(args.out))
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="zalabs", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -67,6 +79,22 @@ def main(argv: list[str] | None = None) -> int:
     g.add_argument("--table", help="the student's measured table, for labs that ask for one (CSV, see TASK.md)")
     g.add_argument("--answers", help="the student's answers, for labs that ask questions (CSV, see TASK.md)")
     g.set_defaults(fn=_grade)
+    gc = sub.add_parser("grade-class", help="grade a folder of submissions (one folder per student): "
+                        "gradebook, reports with pictures, resume, shards")
+    gc.add_argument("lab")
+    gc.add_argument("submissions", help="one folder per student, files as the lab's TASK.md lists them")
+    gc.add_argument("--out", required=True, help="results folder: gradebook.csv, summary.txt, students/")
+    gc.add_argument("-j", "--jobs", type=int, default=0, help="grades at a time (default: the cores)")
+    gc.add_argument("--shard", help="I/N: grade only part I of N (join the parts with gradebook-merge)")
+    gc.add_argument("--timeout", type=float, default=120.0, help="seconds per grade before it is stopped")
+    gc.add_argument("--reference-dir", help="where the reference's grades are kept (default OUT/reference)")
+    gc.add_argument("--regrade", action="store_true", help="grade every submission again")
+    gc.add_argument("--regrade-errors", action="store_true", help="grade again what timed out or crashed")
+    gc.set_defaults(fn=_grade_class)
+    gm = sub.add_parser("gradebook-merge", help="join the parts of a sharded grade-class into one gradebook")
+    gm.add_argument("parts", nargs="+", help="the --out folders of the parts (or one folder they share)")
+    gm.add_argument("--out", required=True)
+    gm.set_defaults(fn=_merge)
     b = sub.add_parser("build", help="build every lab's reference cells into OUT/gds")
     b.add_argument("--out", default="build")
     b.set_defaults(fn=_build)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import signoff
+from . import pictures, signoff
 from .checks.gdsin import load_student_gds
 from .checks.pinaccess import pin_access_checks
 from .checks.report import Check, InputError, Report
@@ -75,9 +75,10 @@ def drc_checks_many(cells: list[tuple[Path, str]], work: Path) -> dict[str, list
                 f"kit run_drc.py --no_density, {res.rules_checked} rule categories, {res.seconds:.0f} s"]
         out[name] = [
             Check("DRC", "kit DRC (full deck, no density) on the cell alone", len(own), 0, not own,
-                  ev(own) + [f"lone copy at x {lone[name].left:.3f}..{lone[name].right:.3f} in {work / 'drc.gds'}"]),
+                  ev(own) + [f"lone copy at x {lone[name].left:.3f}..{lone[name].right:.3f} in {work / 'drc.gds'}"],
+                  where=pictures.drc_where(own, work / "drc.gds", top, name)),
             Check("ABUT", f"abutment beside itself and {', '.join(KIT_NEIGHBOURS)} in N/FN/FS/S, "
-                  "rows sharing rails", len(abut), 0, not abut, ev(abut)),
+                  "rows sharing rails", len(abut), 0, not abut, ev(abut), where=pictures.abut_where(abut)),
         ]
     return out
 
@@ -91,7 +92,7 @@ def lvs_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path) -> tupl
     res = signoff.run_lvs(cell_gds, cdl, spec.name, work / "lvs")
     ev = res.evidence if not res.matched else [f"{len(res.devices)} devices match {cdl.name} (kit run_lvs.py)"]
     checks = [Check("LVS", f"layout vs {cdl.name} (topology)", "match" if res.matched else "mismatch",
-                    "match", res.matched, ev)]
+                    "match", res.matched, ev, where=[] if res.matched else signoff.lvs_where(res.lvsdb))]
     if "SIZE" in lab.checks and lab.sizing:
         checks.append(lab.sizing(spec, res.devices))
     return checks, res
@@ -123,6 +124,15 @@ def ext_checks(lab: LabSpec, spec: CellSpec, cell_gds: Path, work: Path,
               f"match {lab.verilog(spec.name).name}"]
     return [Check("EXT.function", f"extracted cell vs {lab.verilog(spec.name).name}, every vector and "
                   f"single-input transition, {'/'.join(corners)}", bad, 0, res.passed and bad == 0, ev)]
+
+
+def _pictures(report: Report, cell_gds: Path, name: str, work: Path, out_dir: Path) -> None:
+    """PNGs (and the delay plot) beside the JSON report; a failure is a note, never a traceback."""
+    try:
+        files = pictures.grade_pictures(report.to_dict()["checks"], cell_gds, name, work, out_dir)
+        report.notes.append("pictures: " + ", ".join(str(f) for f in files))
+    except Exception as e:  # noqa: BLE001 - a picture must never cost the student a grade
+        report.notes.append(f"pictures not written: {type(e).__name__}: {' '.join(str(e).split())}")
 
 
 def grade(lab_id: str, gds: Path, top: str | None = None, work: Path | None = None,
@@ -169,6 +179,7 @@ def grade(lab_id: str, gds: Path, top: str | None = None, work: Path | None = No
                            lvs.devices if "LVS" in lab.checks else [])
         report.extend(lab.extra(ctx))
     json_out = Path(json_out) if json_out else work / "report.json"
+    _pictures(report, cell_gds, cell.name, work, json_out.parent)
     report.write_json(json_out)
     say(f"{cell.name}: graded in {time.monotonic() - t0:.1f} s; JSON report {json_out}")
     return report

@@ -287,6 +287,41 @@ def read_lvsdb(path: Path) -> tuple[bool, list[str], list[Device]]:
     return ok, ev, devices
 
 
+def lvs_where(lvsdb: Path, limit: int = 12) -> list[dict]:
+    """Locations for the pictures: the layout nets LVS could not pair with the schematic net of
+    the same name (a mismatch, a net on one side only, or a named net paired with another name),
+    as boxes of their merged shapes in the cell's coordinates (um)."""
+    try:
+        lvs = kdb.LayoutVsSchematic()
+        lvs.read(str(lvsdb))
+        xref = lvs.xref()
+    except RuntimeError:
+        return []
+    if xref is None:
+        return []
+    out: list[dict] = []
+    dbu = lvs.internal_layout().dbu
+    for cp in xref.each_circuit_pair():
+        for p in xref.each_net_pair(cp):
+            lay, sch = p.first(), p.second()
+            if lay is None:
+                continue
+            ln, sn = _nm(lay), _nm(sch)
+            named = not ln.startswith("$") and sch is not None and not sn.startswith("$")
+            if p.status() in _OK and sch is not None and not (named and ln != sn):
+                continue
+            shapes = kdb.Region()
+            for i in lvs.layer_indexes():
+                shapes += lvs.shapes_of_net(lay, lvs.layer_by_index(i), True)
+            label = f"LVS net {ln}" + (f" (schematic {sn})" if sch is not None else " (layout only)")
+            for poly in list(shapes.merged().each())[:limit]:
+                b = poly.bbox().to_dtype(dbu)
+                out.append({"box": [round(b.left, 4), round(b.bottom, 4), round(b.right, 4), round(b.top, 4)],
+                            "label": label, "frame": "cell"})
+                label = ""
+    return out[:limit * 2]
+
+
 def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, *, deep: bool = False,
             timeout: float = 1800) -> LvsResult:
     """Kit LVS; the verdict comes from the .lvsdb cross-reference and the kit's log line."""

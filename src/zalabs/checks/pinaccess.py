@@ -18,7 +18,7 @@ from zalabs import kitlef
 from zalabs.checks.gdsin import box_um, flat_region, pins, um
 from zalabs.checks.report import Check
 from zalabs.checks.template import POWER_PINS, frame
-from zalabs.tech import SetupError, dbu, rule
+from zalabs.tech import DBU, SetupError, dbu, rule
 
 
 @dataclass
@@ -252,8 +252,26 @@ def pin_access_checks(layout: db.Layout, cell: db.Cell) -> list[Check]:
             ps, ts = _competitors(p.name, by_name, match)
             ev.append(f"{p.name}: conflict; pins {', '.join(ps)} compete for tracks x = "
                       f"{', '.join(um(x) for x in ts)}")
+    where = _where(pas, match, xs, fr.boundary)
     n = len(pas)
     if not pas:
         ev.append("no signal pins")
     ev.append(f"tracks x = {', '.join(um(x) for x in xs) or 'none'} (cell width {um(fr.width)})")
-    return [Check("PIN.access", title, len(match), n, len(match) == n, ev)]
+    return [Check("PIN.access", title, len(match), n, len(match) == n, ev, where=where)]
+
+
+def _where(pas: list[PinAccess], match: dict[str, int], xs: list[int], bound: db.Box) -> list[dict]:
+    """For the pictures: each pin without a track, and the two Metal2 tracks nearest to it."""
+    out = []
+    for p in pas:
+        if p.name in match:
+            continue
+        bb = p.metal.bbox() if not p.metal.is_empty() else db.Box()
+        if bb.empty():
+            continue
+        out.append({"box": [bb.left * DBU, bb.bottom * DBU, bb.right * DBU, bb.top * DBU],
+                    "label": f"PIN {p.name}: no Metal2 access", "frame": "cell"})
+        for x in sorted(xs, key=lambda x: abs(x - bb.center().x))[:2]:
+            out.append({"box": [x * DBU, bound.bottom * DBU, x * DBU, bound.top * DBU],
+                        "label": f"M2 x={um(x)}", "frame": "cell", "style": "track"})
+    return out

@@ -26,6 +26,10 @@ class Check:
     limit: Any
     passed: bool
     evidence: list[str] = field(default_factory=list)
+    # Locations for the pictures (zalabs.pictures): {"box": [l, b, r, t] um, "label", "frame"}.
+    where: list[dict] = field(default_factory=list)
+    # Numbers to plot, e.g. delay against load: {"x", "y", "curves": [{"name", "points", "who"}]}.
+    plot: dict = field(default_factory=dict)
 
     @property
     def status(self) -> str:
@@ -46,6 +50,7 @@ def _trim(s: str, n: int) -> str:
 class Report:
     subject: str = ""  # e.g. "lab1 alice.gds:inv"
     checks: list[Check] = field(default_factory=list)
+    notes: list[str] = field(default_factory=list)  # not graded: e.g. pictures written or failed
 
     def add(self, *checks: Check) -> None:
         self.checks.extend(checks)
@@ -89,6 +94,7 @@ class Report:
         lines.append("-" * width)
         lines.append(f"{len(self.checks) - n_fail}/{len(self.checks)} checks pass: "
                      + ("PASS" if n_fail == 0 else "FAIL"))
+        lines.extend(f"note: {n}" for n in self.notes)
         return "\n".join(lines)
 
     def to_dict(self) -> dict:
@@ -96,6 +102,7 @@ class Report:
             "subject": self.subject,
             "passed": self.passed,
             "checks": [{**asdict(c), "status": c.status} for c in self.checks],
+            "notes": self.notes,
         }
 
     def write_json(self, path: str | Path) -> Path:

@@ -53,3 +53,29 @@ It prints a table (check ID, measured value, limit, PASS/FAIL, evidence with coo
 writes `build/grade/lab01/<cell>/report.json` (or `--json PATH`). Exit code 0: every check passes;
 1: a check fails; 2: the input could not be graded (missing or unreadable file, no or ambiguous top
 cell, a top cell that is not a cell of this lab, PDK_ROOT or a tool missing). Your file is only read.
+
+## Submission and points
+For `zalabs grade-class` (a whole class at once): one folder per student, named by the student id,
+holding these files (exact names; anything else is reported as an extra file, a missing required
+file as `FILE.missing`). Each GDS holds one cell whose top cell carries the file's name, and is
+graded as its own gradebook row (student, cell).
+
+| file | role | required |
+|---|---|---|
+| `za_inv_1.gds` | cell | yes |
+| `za_nand2_1.gds` | cell | yes |
+| `za_nor2_1.gds` | cell | yes |
+
+Points per row, by check group (a check ID up to its first dot: `TPL.width` is in `TPL`). A group
+scores its points only when every check of the group passes; a group that was not graded (an
+earlier failure stopped it, a file was missing) scores nothing.
+
+| group | points |
+|---|---|
+| TPL | 15 |
+| PIN | 10 |
+| DRC | 15 |
+| ABUT | 10 |
+| LVS | 20 |
+| SIZE | 10 |
+| EXT | 20 |

@@ -54,3 +54,30 @@ zalabs grade lab02 my_nand2.gds --table delays.csv --answers answers.csv
 The reference measurement (ours beside the kit's sg13g2_nand2_1) is in
 docs/reports/lab02_nand2_delay.md; the model answers for the reference cell are in `solution/`
 (written by `zalabs solution lab02`, re-checked against a fresh measurement by every `make`).
+
+## Submission and points
+For `zalabs grade-class` (a whole class at once): one folder per student, named by the student id,
+holding these files (exact names; anything else is reported as an extra file, a missing required
+file as `FILE.missing`). Each GDS holds one cell whose top cell carries the file's name, and is
+graded as its own gradebook row (student, cell).
+
+| file | role | required |
+|---|---|---|
+| `za_nand2_1.gds` | cell | yes |
+| `delays.csv` | table | yes |
+| `answers.csv` | answers | yes |
+
+Points per row, by check group (a check ID up to its first dot: `TPL.width` is in `TPL`). A group
+scores its points only when every check of the group passes; a group that was not graded (an
+earlier failure stopped it, a file was missing) scores nothing.
+
+| group | points |
+|---|---|
+| TPL | 10 |
+| PIN | 5 |
+| DRC | 10 |
+| ABUT | 5 |
+| LVS | 10 |
+| EXT | 10 |
+| DLY | 30 |
+| Q | 20 |

@@ -103,3 +103,34 @@ The reference measurement (both cells and the kit's nearest realisation, `sg13g2
 is in docs/reports/lab03_complex_gate.md; the model answers for the reference cells are in
 `solution/` (written by `zalabs solution lab03`, re-checked against a fresh measurement by every
 `make`).
+
+## Submission and points
+For `zalabs grade-class` (a whole class at once): one folder per student, named by the student id,
+holding these files (exact names; anything else is reported as an extra file, a missing required
+file as `FILE.missing`). Each GDS holds one cell whose top cell carries the file's name, and is
+graded as its own gradebook row (student, cell).
+
+| file | role | required |
+|---|---|---|
+| `za_aoi_spf_1.gds` | cell | no |
+| `za_aoi_wpf_1.gds` | cell | no |
+| `answers.csv` | answers | yes |
+
+Either cell or both (each is a row); a student with neither gets one `FILE.missing` row.
+
+Points per row, by check group (a check ID up to its first dot: `TPL.width` is in `TPL`). A group
+scores its points only when every check of the group passes; a group that was not graded (an
+earlier failure stopped it, a file was missing) scores nothing.
+
+| group | points |
+|---|---|
+| TPL | 10 |
+| PIN | 5 |
+| DRC | 10 |
+| ABUT | 5 |
+| LVS | 10 |
+| EXT | 10 |
+| SIZE | 15 |
+| DLY | 10 |
+| AREA | 5 |
+| Q | 20 |

@@ -98,3 +98,33 @@ What progressive sizing gives on SG13G2 (load sweep, speed-up, area and input ca
 the kit's sg13g2_nand4_1 beside ours, same bench) is in docs/reports/lab04_progressive_sizing.md.
 The model answers for the reference cells are in `solution/` (`table.csv`, `answers.csv`, written
 by `zalabs solution lab04`, re-checked against a fresh measurement by every `make`).
+
+## Submission and points
+For `zalabs grade-class` (a whole class at once): one folder per student, named by the student id,
+holding these files (exact names; anything else is reported as an extra file, a missing required
+file as `FILE.missing`). Each GDS holds one cell whose top cell carries the file's name, and is
+graded as its own gradebook row (student, cell).
+
+| file | role | required |
+|---|---|---|
+| `za_nand4_1.gds` | cell | yes |
+| `za_nand4ps_1.gds` | cell | yes |
+| `elmore.csv` | table | yes |
+| `answers.csv` | answers | yes |
+
+Points per row, by check group (a check ID up to its first dot: `TPL.width` is in `TPL`). A group
+scores its points only when every check of the group passes; a group that was not graded (an
+earlier failure stopped it, a file was missing) scores nothing.
+
+| group | points |
+|---|---|
+| TPL | 10 |
+| PIN | 5 |
+| DRC | 10 |
+| ABUT | 5 |
+| LVS | 10 |
+| EXT | 10 |
+| SIZE | 10 |
+| ELM | 15 |
+| DLY | 10 |
+| Q | 15 |

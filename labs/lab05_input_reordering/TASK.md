@@ -64,3 +64,34 @@ The reference measurement (both layouts and the kit's sg13g2_nand3_1, every inpu
 is in docs/reports/lab05_input_reordering.md; the model answers for the reference cells are in
 `solution/` (written by `zalabs solution lab05`, re-checked against a fresh measurement by every
 `make`).
+
+## Submission and points
+For `zalabs grade-class` (a whole class at once): one folder per student, named by the student id,
+holding these files (exact names; anything else is reported as an extra file, a missing required
+file as `FILE.missing`). Each GDS holds one cell whose top cell carries the file's name, and is
+graded as its own gradebook row (student, cell).
+
+| file | role | required |
+|---|---|---|
+| `za_nand3_cout_1.gds` | cell | yes |
+| `za_nand3_crail_1.gds` | cell | no |
+| `answers.csv` | answers | yes |
+
+`za_nand3_crail_1.gds` (your own baseline) is graded when present; its row asks only Q.CRITICAL.
+
+Points per row, by check group (a check ID up to its first dot: `TPL.width` is in `TPL`). A group
+scores its points only when every check of the group passes; a group that was not graded (an
+earlier failure stopped it, a file was missing) scores nothing.
+
+| group | points |
+|---|---|
+| TPL | 10 |
+| PIN | 5 |
+| DRC | 10 |
+| ABUT | 5 |
+| LVS | 10 |
+| SIZE | 5 |
+| EXT | 10 |
+| ORD | 15 |
+| DLY | 10 |
+| Q | 20 |

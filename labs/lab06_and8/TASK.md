@@ -80,3 +80,34 @@ The reference measurement (both cells and the same function from kit cells, two 
 and an sg13g2_and2_1, with area, input capacitance, per-edge delays and crossovers) is in
 docs/reports/lab06_and8.md; the model answers for the reference cells are in `solution/`
 (written by `zalabs solution lab06`, re-checked against a fresh measurement by every `make`).
+
+## Submission and points
+For `zalabs grade-class` (a whole class at once): one folder per student, named by the student id,
+holding these files (exact names; anything else is reported as an extra file, a missing required
+file as `FILE.missing`). Each GDS holds one cell whose top cell carries the file's name, and is
+graded as its own gradebook row (student, cell).
+
+| file | role | required |
+|---|---|---|
+| `za_and8_tree_1.gds` | cell | yes |
+| `za_and8_buf_1.gds` | cell | yes |
+| `answers.csv` | answers | `za_and8_buf_1` |
+
+`answers.csv` is graded in the `za_and8_buf_1` row only (the tree's row has no Q group).
+
+Points per row, by check group (a check ID up to its first dot: `TPL.width` is in `TPL`). A group
+scores its points only when every check of the group passes; a group that was not graded (an
+earlier failure stopped it, a file was missing) scores nothing.
+
+| group | `za_and8_tree_1` | `za_and8_buf_1` |
+|---|---|---|
+| TPL | 10 | 10 |
+| PIN | 5 | 5 |
+| DRC | 10 | 10 |
+| ABUT | 5 | 5 |
+| LVS | 10 | 10 |
+| SIZE | 5 | 5 |
+| EXT | 10 | 10 |
+| STRUCT | 25 | 15 |
+| DLY | 20 | 15 |
+| Q | - | 15 |
