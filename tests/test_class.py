@@ -139,7 +139,7 @@ def test_resume_after_a_change_and_after_an_interruption(graded_class, ref_gds, 
     assert "1 to grade" in text and "INTERRUPTED: 20/21 rows" in text, text
     time.sleep(1)
     assert procs_under(out) == []
-    assert not (out / ".scratch").exists()
+    assert not (out / ".scratch").exists() and not list((out / "reference").glob(".*"))
     # Nothing graded before was lost or redone; dave's stale row is not in the gradebook.
     changed = [p for p, m in kept.items() if p.stat().st_mtime != m]
     assert [str(p.relative_to(out)) for p in changed] == [], changed

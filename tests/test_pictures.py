@@ -76,10 +76,10 @@ def test_delay_plot_svg(tmp_path):
         mine[0]["plot"]["curves"][1]]}}]
     svg = pictures.delay_plot(mine, ref, tmp_path / "d.svg", "za_and8_buf_1")
     root = ET.parse(svg).getroot()
-    lines = root.findall("{http://www.w3.org/2000/svg}polyline")
+    lines = [p for p in root.findall("{http://www.w3.org/2000/svg}path") if p.get("class") == "curve"]
     assert len(lines) == 3  # the student's, our tree, the reference grade's buf
     assert sum("stroke-dasharray" in p.attrib for p in lines) == 2
-    assert all(len(p.attrib["points"].split()) == 5 for p in lines)
+    assert all(p.attrib["d"].count(" L ") == 4 for p in lines)
     assert pictures.delay_plot([{"id": "DRC", "passed": True}], None, tmp_path / "n.svg", "x") is None
 
 

@@ -25,6 +25,7 @@ import os
 import re
 import shutil
 import signal
+import socket
 import subprocess
 import sys
 import threading
@@ -467,24 +468,38 @@ def reference_results(lab: LabSpec, cells: list[str], ref_dir: Path, runner: Run
     if not todo:
         return out
     say(f"grading the reference of {', '.join(todo)} (kept in {ref_dir} for later runs)")
-    built = reference(lab).build(ref_dir / "gds", ref_dir / "devices")
+    # In a private folder, moved into place when done: parts may share one reference folder.
+    mine = ref_dir / f".{socket.gethostname()}-{os.getpid()}"
+    built = reference(lab).build(mine / "gds", mine / "devices")
     sol = solution_files(lab)
     table, answers = sol.get("delays") or sol.get("table"), sol.get("answers")
 
     def one(c: str) -> tuple[str, dict]:
         if c not in built:
             return c, {"status": "error", "reason": f"the lab's reference does not build {c}"}
-        run = runner.grade(lab.id, c, ref_dir / "gds" / f"{c}.gds", ref_dir / c,
-                           ref_dir / ".scratch" / c, table, answers)
+        run = runner.grade(lab.id, c, mine / "gds" / f"{c}.gds", mine / c, mine / "scratch" / c,
+                           table, answers)
         return c, run
 
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(todo)))) as pool:
-        for c, run in pool.map(one, todo):
-            _write_json(ref_dir / c / "result.json", {"key": key, **run})
-            if run["status"] == "graded":
-                out[c] = json.loads((ref_dir / c / "report.json").read_text())
-            else:
-                say(f"reference {c}: {run['status']} ({run['reason']}): reports show no reference")
+    try:
+        with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(todo)))) as pool:
+            for c, run in pool.map(one, todo):
+                _write_json(mine / c / "result.json", {"key": key, **run})
+                if run["status"] != "graded":
+                    say(f"reference {c}: {run['status']} ({run['reason']}): reports show no reference")
+                    continue
+                out[c] = json.loads((mine / c / "report.json").read_text())
+                final = ref_dir / c
+                if final.exists():
+                    old = ref_dir / f".old-{c}-{os.getpid()}"
+                    os.replace(final, old)
+                    shutil.rmtree(old, ignore_errors=True)
+                try:
+                    os.replace(mine / c, final)
+                except OSError:
+                    pass  # another part put the same reference in place first
+    finally:
+        shutil.rmtree(mine, ignore_errors=True)
     return out
 
 
@@ -656,6 +671,8 @@ def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard:
         f"({len(todo)} distinct submissions)")
 
     runner = Runner(timeout)
+    # Parts may share one --out folder: each run works in its own scratch folder.
+    scratch = out / ".scratch" / f"{socket.gethostname()}-{os.getpid()}"
     ref_dir = Path(reference_dir) if reference_dir else out / "reference"
     need_ref = sorted({r.cell for r in rows if r.gds is not None})
     interrupted = False
@@ -664,14 +681,18 @@ def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard:
         # A scheduler stops a job with SIGTERM: treat it like Ctrl-C (keep what is graded).
         signal.signal(signal.SIGTERM, _on_term)
     refs: dict[str, dict] = {}
+    t_ref = t_grades = 0.0
     try:
+        t0 = time.monotonic()
         refs = reference_results(lab, need_ref, ref_dir, runner, jobs, say)
+        t_ref = time.monotonic() - t0
+        t0 = time.monotonic()
         progress = Progress(sum(map(len, todo.values())), stream)
 
         def one(group: list[Row]) -> list[Row]:
             first = group[0]
             d = res_path(first).parent
-            run = runner.grade(lab.id, first.cell, first.gds, d, out / ".scratch" / first.student / first.cell,
+            run = runner.grade(lab.id, first.cell, first.gds, d, scratch / first.student / first.cell,
                                first.table, first.answers)
             if run["status"] == "interrupted":
                 return []
@@ -694,6 +715,7 @@ def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard:
                             res = json.loads(res_path(r).read_text())
                             ok = not failing_ids(res)
                             progress.update(f"{r.key} {'PASS' if ok else 'FAIL ' + ' '.join(failing_ids(res))}", ok)
+                t_grades = time.monotonic() - t0
             except KeyboardInterrupt:
                 interrupted = True
                 for f in futs:
@@ -706,7 +728,11 @@ def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard:
     finally:
         if threading.current_thread() is threading.main_thread():
             signal.signal(signal.SIGTERM, prev)
-        shutil.rmtree(out / ".scratch", ignore_errors=True)
+        shutil.rmtree(scratch, ignore_errors=True)
+        try:
+            scratch.parent.rmdir()  # only when no other part is at work
+        except OSError:
+            pass
 
     # The gradebook and the reports, rebuilt from the stored results.
     book, results = [], []
@@ -731,6 +757,11 @@ def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard:
                 {"lab": lab.id, "shard": [i, n], "students": mine, "rows": len(book),
                  "complete": not interrupted and len(book) == len(rows)})
     extra = [f"ignored at the top of {submissions} (not a student folder): {', '.join(stray)}"] if stray else []
+    n_graded = sum(len(g) for g in todo.values())
+    if n_graded and not interrupted:
+        extra.append(f"this run: reference grades {t_ref:.0f} s; {n_graded} rows ({len(todo)} distinct) "
+                     f"graded in {t_grades:.0f} s wall, {t_grades / len(todo):.1f} s per distinct "
+                     f"submission at -j {jobs}")
     if interrupted:
         extra.append(f"INTERRUPTED: {len(book)}/{len(rows)} rows graded; run the same command again to go on")
     text = summary(book, lab.id + (f" part {i}/{n}" if n > 1 else ""), extra)

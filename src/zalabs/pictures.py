@@ -94,6 +94,7 @@ def render(gds: Path, top: str, out_png: Path, markers: list[dict], box: kdb.DBo
     tr = ly.layer(kdb.LayerInfo(*TRACK_LAYER, "zalabs_track"))
     dot = DOT_PX / scale
     text_h = 14 / scale
+    placed: list[tuple[float, float, float]] = []
     for m in markers:
         b = _box(m)
         style = m.get("style", "marker")
@@ -107,7 +108,13 @@ def render(gds: Path, top: str, out_png: Path, markers: list[dict], box: kdb.DBo
             c = b.center()
             shapes.insert(kdb.DBox(c.x - dot / 2, c.y - dot / 2, c.x + dot / 2, c.y + dot / 2))
         if m.get("label"):
-            shapes.insert(kdb.DText(str(m["label"]), kdb.DTrans(outer.left, outer.top + text_h * 0.2)))
+            # Labels of neighbouring markers are stacked upwards instead of written over each other.
+            x, y = outer.left, outer.top + text_h * 0.2
+            span = text_h * 1.1 * len(str(m["label"]))
+            while any(abs(y - py) < text_h * 1.2 and x < px + pw and px < x + span for px, py, pw in placed):
+                y += text_h * 1.3
+            placed.append((x, y, span))
+            shapes.insert(kdb.DText(str(m["label"]), kdb.DTrans(x, y)))
     for src, rgb in ((f"{TRACK_LAYER[0]}/{TRACK_LAYER[1]}@1", TRACK_RGB),
                      (f"{MARKER_LAYER[0]}/{MARKER_LAYER[1]}@1", MARKER_RGB)):
         lp = klay.LayerProperties()
@@ -288,8 +295,8 @@ def delay_plot(checks: list[dict], reference: list[dict] | None, out: Path, cell
         col = base.setdefault(key, colours[len(base) % len(colours)])
         dash = ' stroke-dasharray="6,4"' if c.get("who") == "reference" else ""
         good = [p for p in c["points"] if p[1] is not None]
-        path = " ".join(f"{X(x):.1f},{Y(y):.1f}" for x, y in good)
-        el.append(f'<polyline points="{path}" fill="none" stroke="{col}" stroke-width="2"{dash}/>')
+        path = " L ".join(f"{X(x):.1f} {Y(y):.1f}" for x, y in good)
+        el.append(f'<path class="curve" d="M {path}" fill="none" stroke="{col}" stroke-width="2"{dash}/>')
         for x, y in good:
             el.append(f'<circle cx="{X(x):.1f}" cy="{Y(y):.1f}" r="3" fill="{col}"/>')
         ly_ = T + 14 + 18 * i

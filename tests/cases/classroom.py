@@ -65,3 +65,38 @@ def grade(sub: Path, out: Path, *extra: str) -> int:
     about the gradebook, not about speed (the limit itself is tested with a short one)."""
     from zalabs.cli import main
     return main(["grade-class", "lab01", str(sub), "--out", str(out), "-j", "3", "--timeout", "600", *extra])
+
+
+def make_bench_class(gds_dir: Path, root: Path, n: int = 20) -> Path:
+    """The README's benchmark: n lab01 students with one GDS each, references and damaged copies
+    mixed; every file distinct (its own GDS library name), so no grade is shared."""
+    import klayout.db as kdb
+    sub = root / "submissions"
+    if sub.exists():
+        shutil.rmtree(sub)
+    damages = [(damage.m1_spacing_cut, "za_nor2_1"), (damage.pin_off_tracks, "za_nand2_1"),
+               (damage.swap_labels, "za_nand2_1"), (damage.tap_short_of_edge, "za_nor2_1")]
+    for k in range(n):
+        d = sub / f"s{k + 1:02d}"
+        d.mkdir(parents=True)
+        if k % 5 == 4 or k % 5 == 2:  # 8 of 20 damaged
+            fn, cell = damages[(k // 2) % len(damages)]
+            fn(gds_dir / f"{cell}.gds", d / "tmp.gds")
+            src = d / "tmp.gds"
+        else:
+            cell = CELLS[k % 3]
+            src = gds_dir / f"{cell}.gds"
+        ly = kdb.Layout()
+        ly.read(str(src))
+        opt = kdb.SaveLayoutOptions()
+        opt.gds2_libname = f"S{k + 1:02d}"
+        ly.write(str(d / f"{cell}.gds"), opt)
+        if src.parent == d:
+            src.unlink()
+    return sub
+
+
+if __name__ == "__main__":
+    import sys
+    # python -m tests.cases.classroom BUILT_GDS_DIR OUT_DIR: the benchmark class of the README
+    print(make_bench_class(Path(sys.argv[1]), Path(sys.argv[2])))

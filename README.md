@@ -80,12 +80,14 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   `magicgen.py` (batched Magic devices), `cellgen.py` (placement and wiring steps), `logic.py`
   (PDN and its dual), `cells.py` (all generators), `signoff.py`, `extract.py`, `sim.py`, `delay.py`,
   `elmore.py`, `lef.py`, `liberty.py`, `sta.py`, `views.py`, `lookalike.py`, `grade.py`,
+  `classgrade.py` (a whole class: gradebook, resume, shards), `pictures.py` (PNG and SVG of a grade),
   `checks/` (report table/JSON, GDS loading, template and pin-access checks), `build.py`,
   `reports.py`, `block.py`, `ci.py`, `cli.py`.
 - `labs/labNN_topic/`: one folder per lab (see above).
 - `flow/`: the block's configuration and sources for OpenROAD-flow-scripts.
 - `tests/`: pytest; `tests/cases/` holds the project's own test inputs (damage functions that make
-  broken copies of the references at test time; no GDS is committed).
+  broken copies of the references at test time, `classroom.py` that makes a small class from
+  them; no GDS is committed).
 
 ## Checker output
 Each check has an ID (`TPL.width`, `PIN.access`, `DRC`, `ABUT`, `LVS`, `SIZE`, `EXT.function`,
@@ -93,3 +95,100 @@ Each check has an ID (`TPL.width`, `PIN.access`, `DRC`, `ABUT`, `LVS`, `SIZE`, `
 nets, delays), printed as a table and saved as JSON. Exit 0 only when every check passes, 1 when
 one fails, 2 with a one-line message when the input cannot be graded (missing or unreadable file,
 no or ambiguous top cell, a top cell that is not a cell of the lab, PDK_ROOT or a tool missing).
+
+Beside the JSON report, every grade writes pictures: `CELL.png` (the cell in the kit's layer
+colours, `sg13g2.lyp`, rendered with klayout.lay) with a magenta marker and label on each failing
+check that has a location (DRC items, moved back from the scratch layout into the cell's own
+coordinates; the pin without Metal2 access with its two nearest tracks in orange; the nets LVS
+could not pair), `CELL_abutment.png` (the cell in its abutment array, ABUT items marked), and
+where a lab measures delays against load (labs 04 and 06) `CELL_delay.svg`, the student's curves
+solid and the reference's dashed. `pictures.json` maps each PNG to um. The plot is SVG written
+directly: no plotting package to pin for a few polylines, and the file is a few kB of text that
+any browser or Markdown viewer shows. A picture that cannot be made is a note in the report,
+never a lost grade.
+
+## Grading a class
+```
+zalabs grade-class lab01 SUBMISSIONS/ --out RESULTS/ [-j N] [--timeout 120] [--shard I/N]
+```
+`SUBMISSIONS/` holds one folder per student, named by the student id, with the files the lab's
+`TASK.md` lists under "Submission and points" (lab01: `za_inv_1.gds`, `za_nand2_1.gds`,
+`za_nor2_1.gds`; lab02: `za_nand2_1.gds`, `delays.csv`, `answers.csv` ...). A GDS is named after
+its cell and holds that cell as its top cell; each submitted cell is one gradebook row (student,
+cell). A required file that is missing is a `FILE.missing` row, a file that cannot be graded
+(not a layout, wrong top cell) `FILE.invalid`, an extra or misnamed file a note; none of them stops
+the batch.
+
+- Every row is graded by `python -m zalabs.cli grade` in its own process and scratch folder, `-j N`
+  at a time (default: the cores this process may use), with a hard limit of `--timeout` seconds
+  (120, the project's bound for any input): on timeout the grade's whole process group (klayout,
+  magic, ngspice) is killed and the row is `GRADE.timeout`; a crash is `GRADE.error`. The
+  progress bar on stderr shows done/total, failures so far and the time left.
+- `RESULTS/gradebook.csv`: student, lab, cell, PASS/FAIL, points, max_points, the points of each
+  check group (from the TASK.md table: a group scores when all its checks pass), the failing check
+  IDs, notes (missing/extra files, the same GDS as another student), the grade time.
+- `RESULTS/students/STUDENT/report.md`: per cell the check table with each value beside the
+  reference's, the failing checks' evidence beside the reference's, and the pictures. The reference
+  cells are graded once per run folder (`RESULTS/reference/`, or a shared `--reference-dir`) and
+  kept while the lab and the zalabs sources are unchanged.
+- `RESULTS/summary.txt` (also printed): rows and students passed, the most common failing checks,
+  the slowest grades.
+- Resume: each row's result is written atomically the moment it is known
+  (`RESULTS/students/S/CELL/result.json`) and the gradebook is rebuilt from those files. Running the
+  same command again grades only rows whose files changed (sha256 of the submitted files and the
+  lab id) or are new; an interrupted run (Ctrl-C, or SIGTERM from a scheduler: exit 130) keeps
+  everything graded so far. Two students with the very same files are graded once.
+  `--regrade` grades everything again, `--regrade-errors` the rows that timed out or crashed.
+- Exit 0 when the gradebook was written (whatever the students' results), 2 when nothing could be
+  graded (no such lab or folder, no "Submission and points" in TASK.md, the kit or a tool missing:
+  checked once before anything runs), 130 when interrupted.
+
+### A class over several machines
+`--shard I/N` grades only the students whose id hashes to part I of N (a student keeps its part as
+the class grows, so each part resumes on its own) and writes `gradebook-I-of-N.csv`;
+`zalabs gradebook-merge PART... --out RESULTS/` joins the parts (it refuses a missing or doubled
+part) into one `gradebook.csv`, `summary.txt` and `students/`. The parts can share one
+`--out` folder on a shared file system or each have their own. A Slurm job array:
+```
+#!/bin/bash
+#SBATCH --array=1-8 --cpus-per-task=4 --time=02:00:00
+source .venv/bin/activate && export PDK=ihp-sg13g2
+zalabs grade-class lab01 /shared/lab01/submissions --out /shared/lab01/results \
+    --shard ${SLURM_ARRAY_TASK_ID}/8 -j ${SLURM_CPUS_PER_TASK} --reference-dir /shared/lab01/reference
+```
+then, after the array (`sbatch --dependency=afterok:JOBID`), `zalabs gradebook-merge
+/shared/lab01/results --out /shared/lab01/results`. With GNU parallel over ssh (each host with
+this repository set up at the same path and the submissions on a shared mount):
+```
+parallel -S host1,host2,host3 --workdir /opt/zalabs \
+  'source .venv/bin/activate && PDK=ihp-sg13g2 zalabs grade-class lab01 /shared/sub --out /shared/res --shard {}/3' ::: 1 2 3
+zalabs gradebook-merge /shared/res --out /shared/res
+```
+`tests/test_class.py` checks that two shards merged give the same gradebook as one run (grade
+times aside).
+
+### Benchmark (measured)
+The class of the benchmark: 20 lab01 students with one GDS each (12 reference copies, 8 damaged:
+DRC, ABUT, LVS, pin access), every file distinct so no grade is shared:
+```
+zalabs build --out build
+python -m tests.cases.classroom build/gds build/bench          # writes build/bench/submissions
+taskset -c 6,7 zalabs grade-class lab01 build/bench/submissions --out build/bench/j1 -j 1
+taskset -c 6,7 zalabs grade-class lab01 build/bench/submissions --out build/bench/j2 -j 2
+```
+Measured on 2 cores of the shared 8-core machine (cores 6 and 7: cores 0-4 were saturated by other
+jobs at the time, load average 14-18), the two runs back to back, reference grades timed apart:
+
+| run | 20 grades, wall | per student | CPU (user+sys) per student |
+|---|---|---|---|
+| `-j 1` (one grade at a time: the single-grade time) | 712 s | 35.6 s | 32.0 s |
+| `-j 2` | 377 s | 18.8 s | 36.2 s (with the 3 reference grades of this run) |
+
+Goal: one grade's time divided by the 2 cores, 35.6 / 2 = 17.8 s; measured 18.8 s, 5.6 % over:
+met. The three reference grades (once per results folder) took 67 s more at `-j 2` (444 s wall
+in all). The two gradebooks are identical (grade times aside). A lone `zalabs grade` of these cells
+measured 19-36 s on the same cores over the same hour, so the figures move with the machine's
+load. An earlier run on cores 0-1 while other jobs saturated them: 44.5 s per student at `-j 2`,
+one grade stopped at the 120 s limit (`GRADE.timeout`): on an overloaded machine, lower `-j` or
+raise `--timeout`, and `--regrade-errors` grades the stopped rows again.
+
