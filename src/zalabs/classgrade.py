@@ -786,7 +786,7 @@ def _replot(res: dict, folder: Path, ref: dict | None) -> None:
 
 # --------------------------------------------------------------------------- merging parts
 
-def merge(parts: list[Path], out: Path, stream=None) -> int:
+def merge(parts: list[Path], out: Path) -> int:
     """Join the gradebooks of shard parts (each `grade-class --shard I/N` output folder, or one
     shared folder holding every part) into out/gradebook.csv, summary.txt and students/."""
     found: dict[tuple[int, int], tuple[Path, dict]] = {}
