@@ -63,7 +63,8 @@ def signoff_items(out: Path) -> dict[str, Submission]:
     for n in names:
         d = catalogue()[n]
         lab = LabSpec(id="signoff", title="library sign-off", cells=[d.spec], checks=signoff_checks(d.kind))
-        items[f"signoff/{n}"] = Submission(lab, out / "gds" / f"{n}.gds", work=out / "signoff" / n)
+        items[f"signoff/{n}"] = Submission(lab, out / "gds" / f"{n}.gds", work=out / "signoff" / n,
+                                           pictures=False)
     return items
 
 
@@ -74,7 +75,7 @@ def reference_items(out: Path) -> dict[str, Submission]:
         for c in lab.cells:
             items[f"ref/{lab.id}/{c.name}"] = Submission(
                 lab.id, out / "gds" / f"{c.name}.gds", table=sol.get("delays") or sol.get("table"),
-                answers=sol.get("answers"), work=out / "grade" / lab.id / c.name)
+                answers=sol.get("answers"), work=out / "grade" / lab.id / c.name, pictures=False)
     return items
 
 

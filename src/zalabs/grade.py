@@ -19,7 +19,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import procs, signoff
+from . import pictures, procs, signoff
 from .catalogue import cell as library_cell
 from .checks.gdsin import load_student_gds
 from .checks.pinaccess import pin_access_checks
@@ -54,6 +54,7 @@ class Submission:
     answers: Path | None = None
     work: Path | None = None
     json_out: Path | None = None
+    pictures: bool = True        # PNGs (and the delay plot) beside the JSON report
 
 
 @dataclass(eq=False)
@@ -177,7 +178,8 @@ def drc_checks_many(cells: list[tuple[Path, str] | tuple[Path, str, str]], work:
         at = lone[key]
         drc = Check("DRC", "kit DRC (full deck, no density) on the cell alone", len(own), 0, not own,
                     ev(own) + ([f"lone copy at x {at.left:.3f}..{at.right:.3f} in {work / 'drc.gds'}"]
-                               if not at.empty() else ["the cell has no shapes"]))
+                               if not at.empty() else ["the cell has no shapes"]),
+                    where=pictures.drc_where(own, work / "drc.gds", top, key))
         if at.empty():
             drc.passed, drc.value = False, "empty cell"
         why = signoff.boundary_problem(ly.cell(key))
@@ -187,7 +189,8 @@ def drc_checks_many(cells: list[tuple[Path, str] | tuple[Path, str, str]], work:
             abut_check = Check("ABUT", title, "not placeable", 0, False,
                                [f"cannot be placed in a row: {why}"])
         else:
-            abut_check = Check("ABUT", title, len(abut), 0, not abut, ev(abut))
+            abut_check = Check("ABUT", title, len(abut), 0, not abut, ev(abut),
+                               where=pictures.abut_where(abut))
         out[key] = [drc] if key in lone_only else [drc, abut_check]
     return out
 
@@ -199,7 +202,7 @@ def drc_checks(cell_gds: Path, name: str, work: Path) -> list[Check]:
 def lvs_check(res: signoff.LvsResult, cdl: Path) -> Check:
     ev = res.evidence if not res.matched else [f"{len(res.devices)} devices match {cdl.name} (kit run_lvs.py)"]
     return Check("LVS", f"layout vs {cdl.name} (topology)", "match" if res.matched else "mismatch",
-                 "match", res.matched, ev)
+                 "match", res.matched, ev, where=[] if res.matched else signoff.lvs_where(res.lvsdb, res.circuit))
 
 
 def ext_checks(spec: CellSpec, cell_gds: Path, work: Path,
@@ -407,6 +410,8 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
             job.report.extend([replace(c, evidence=list(c.evidence)) for c in got
                                if c.id.split(".")[0] in job.lab.checks])
         job.report.checks.sort(key=_order)
+        if job.sub.pictures:
+            _pictures(job, shared / "drc" / "drc.gds")
 
     # Threads mostly wait on tools; procs.slot() keeps the simulators to one per core.
     with procs.Pool(max_workers=len(live) + 2) as pool:
@@ -415,6 +420,17 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
         list(pool.map(pipeline, live))
     note(f"graded at {time.monotonic() - t_batch:.1f} s")
     return [j.report if isinstance(j, _Job) else j for j in prepared]
+
+
+def _pictures(job: _Job, drc_gds: Path) -> None:
+    """PNGs (and the delay plot) beside the JSON report; a failure is a note, never a traceback."""
+    out_dir = Path(job.sub.json_out).parent if job.sub.json_out else job.work
+    try:
+        files = pictures.grade_pictures(job.report.to_dict()["checks"], job.cell_gds, job.cell.name,
+                                        job.work, out_dir, drc_gds=drc_gds, drc_cell=job.key)
+        job.report.notes.append("pictures: " + ", ".join(str(f) for f in files))
+    except Exception as e:  # noqa: BLE001 - a picture must never cost the student a grade
+        job.report.notes.append(f"pictures not written: {type(e).__name__}: {' '.join(str(e).split())}")
 
 
 def _reraise():

@@ -52,11 +52,12 @@ class Case:
             d = catalogue()[self.cell]
             lab = LabSpec(id="damage", title="damage suite", cells=[d.spec],
                           checks=self.lab.split(":", 1)[1].split(","), corners=self.corners)
-            return Submission(lab, path, work=work / "grade")
+            return Submission(lab, path, work=work / "grade", pictures=False)
         sol = solution_files(load_lab(self.lab)) if self.lab else {}
         table = self.table(sol, work) if self.table else None
         answers = self.answers(sol, work) if self.answers else None
-        return Submission(self.lab, path, table=table, answers=answers, work=work / "grade")
+        return Submission(self.lab, path, table=table, answers=answers, work=work / "grade",
+                          pictures=False)
 
 
 def _sol(name):
