@@ -319,7 +319,8 @@ class Runner:
         seconds = time.monotonic() - t0
         shutil.rmtree(scratch, ignore_errors=True)
         last = lines[-1] if lines else ""
-        if self.stopping and (timed_out or (rc is not None and rc < 0)):
+        # A grade we stopped ends by a signal, or exits 128 + SIGTERM from its own handler.
+        if self.stopping and (timed_out or (rc is not None and (rc < 0 or rc == 128 + signal.SIGTERM))):
             return {"status": "interrupted", "rc": rc, "seconds": seconds, "reason": "interrupted"}
         if timed_out:
             return {"status": "timeout", "rc": None, "seconds": seconds,
@@ -336,7 +337,15 @@ class Runner:
         return {"status": "error", "rc": rc, "seconds": seconds, "reason": f"{why}: {last}" if last else why}
 
 
-def _killpg(proc: subprocess.Popen) -> None:
+def _killpg(proc: subprocess.Popen, grace: float = 10.0) -> None:
+    """End a grade: SIGTERM first, on which it ends the tools it started in sessions of their
+    own (zalabs.procs.kill_all), then SIGKILL to its process group for whatever is left."""
+    if proc.poll() is None:
+        try:
+            proc.send_signal(signal.SIGTERM)
+            proc.wait(timeout=grace)
+        except (ProcessLookupError, subprocess.TimeoutExpired):
+            pass
     try:
         os.killpg(proc.pid, signal.SIGKILL)
     except (ProcessLookupError, PermissionError):

@@ -411,7 +411,9 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
                                if c.id.split(".")[0] in job.lab.checks])
         job.report.checks.sort(key=_order)
         if job.sub.pictures:
-            _pictures(job, shared / "drc" / "drc.gds")
+            _pictures(job.report, job.cell_gds, job.cell.name, job.work,
+                      Path(job.sub.json_out).parent if job.sub.json_out else job.work,
+                      shared / "drc" / "drc.gds", job.key)
 
     # Threads mostly wait on tools; procs.slot() keeps the simulators to one per core.
     with procs.Pool(max_workers=len(live) + 2) as pool:
@@ -422,15 +424,15 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
     return [j.report if isinstance(j, _Job) else j for j in prepared]
 
 
-def _pictures(job: _Job, drc_gds: Path) -> None:
+def _pictures(report: Report, cell_gds: Path, name: str, work: Path, out_dir: Path,
+              drc_gds: Path | None = None, drc_cell: str | None = None) -> None:
     """PNGs (and the delay plot) beside the JSON report; a failure is a note, never a traceback."""
-    out_dir = Path(job.sub.json_out).parent if job.sub.json_out else job.work
     try:
-        files = pictures.grade_pictures(job.report.to_dict()["checks"], job.cell_gds, job.cell.name,
-                                        job.work, out_dir, drc_gds=drc_gds, drc_cell=job.key)
-        job.report.notes.append("pictures: " + ", ".join(str(f) for f in files))
+        files = pictures.grade_pictures(report.to_dict()["checks"], cell_gds, name, work, out_dir,
+                                        drc_gds=drc_gds, drc_cell=drc_cell)
+        report.notes.append("pictures: " + ", ".join(str(f) for f in files))
     except Exception as e:  # noqa: BLE001 - a picture must never cost the student a grade
-        job.report.notes.append(f"pictures not written: {type(e).__name__}: {' '.join(str(e).split())}")
+        report.notes.append(f"pictures not written: {type(e).__name__}: {' '.join(str(e).split())}")
 
 
 def _reraise():
