@@ -55,7 +55,26 @@ def _defs() -> list[CellDef]:
 
 def _library_basic() -> list[CellDef]:
     """Drives of the inverter and buffer, NAND/NOR/AND/OR, tie, fill and decap cells."""
-    return []
+    from . import cells as g
+
+    def fill(n):
+        return CellDef(f"za_fill_{n}", "", (), (), FILL, n, "fill", f"sg13g2_fill_{n}",
+                       lambda out, dev: g.fill(out, dev, f"za_fill_{n}", n), "cells.fill")
+
+    def decap(n, sites, fingers):
+        return CellDef(f"za_decap_{n}", "", (), (), DECAP, n, "decap", f"sg13g2_decap_{n}",
+                       lambda out, dev: g.decap(out, dev, f"za_decap_{n}", sites, fingers), "cells.decap")
+
+    return [
+        CellDef("za_tiehi", "1", (), ("L_HI",), TIE, 1, "tiehi", "sg13g2_tiehi",
+                lambda out, dev: g.tie(out, dev, "za_tiehi", True), "cells.tie"),
+        CellDef("za_tielo", "0", (), ("L_LO",), TIE, 1, "tielo", "sg13g2_tielo",
+                lambda out, dev: g.tie(out, dev, "za_tielo", False), "cells.tie"),
+        *(fill(n) for n in (1, 2, 4, 8)),
+        # Same widths as the kit's decap_4 (4 sites) and decap_8 (7 sites).
+        decap(4, 4, 1),
+        decap(8, 7, 2),
+    ]
 
 
 def _library_complex() -> list[CellDef]:

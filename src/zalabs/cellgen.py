@@ -82,7 +82,8 @@ class CellLayout:
 
     # -- step 1: transistors ---------------------------------------------
     def row(self, kind: str, x0: float, items: list, open_nets: set[str] = frozenset(),
-            bare: set[str] = frozenset(), align: str = "rail", gaps: dict[int, float] | None = None) -> Row:
+            bare: set[str] = frozenset(), align: str = "rail", gaps: dict[int, float] | None = None,
+            l: float = 0.13) -> Row:
         """Place a diffusion row of nf=1 devices sharing diffusion.
 
         items alternate column nets and (gate net, width) tuples, e.g.
@@ -91,12 +92,12 @@ class CellLayout:
         lose their contacts but keep the contacted pitch (room for Metal1 over them).
         align "rail" lines devices up on the rail side of the row (NMOS bottoms, PMOS tops),
         "far" on the other side. gaps {column index: um} widens a column (its contacts stay
-        with the left-hand device).
+        with the left-hand device). l: the gate length of every device of the row (um).
         """
         gates = items[1::2]
         nets = items[0::2]
         gaps = gaps or {}
-        devs = {magicgen.Device(kind, w) for _, w in gates}
+        devs = {magicgen.Device(kind, w, l) for _, w in gates}
         paths = magicgen.generate(devs, self.device_dir)
         half_c = self._contact_offset(paths[next(iter(devs))])
         x, gate_x, col_x = x0, [], [x0]
@@ -115,7 +116,7 @@ class CellLayout:
         for gx, (g, w) in zip(gate_x, gates):
             yc = y0 + w / 2 if low_side else y1 - w / 2
             r.devices.append((gx, yc, w))
-            self._place_device(paths[magicgen.Device(kind, w)], gx, yc, kind, g,
+            self._place_device(paths[magicgen.Device(kind, w, l)], gx, yc, kind, g,
                                [col_x[i] for i, n in enumerate(nets) if n in open_nets or n in bare])
         self.rows[kind] = r
         self._dedupe_contacts(r, half_c)
@@ -285,7 +286,7 @@ class CellLayout:
 
     def verify(self, netlist: Netlist) -> None:
         """The placed rows must realise exactly the cell's netlist (before any wiring is trusted)."""
-        want = sorted((f.kind, f.g, tuple(sorted((f.d, f.s))), round(f.w, 3)) for f in netlist.fets)
+        want = sorted((f.kind, f.g, tuple(sorted({f.d, f.s})), round(f.w, 3)) for f in netlist.fets)
         got = sorted((k, g, tuple(sorted(ds)), w) for k, g, ds, w in self.placed)
         if want != got:
             raise ValueError(f"{self.name}: placed transistors {got} differ from the netlist {want}")

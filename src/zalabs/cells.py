@@ -9,9 +9,9 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from .cellgen import CellLayout, Netlist
+from .cellgen import CellLayout, Fet, Netlist
 from .logic import Parallel, Series, dual, fets
-from .tech import rule
+from .tech import dbu, rule
 from .template import template
 
 WN, WP = 0.74, 1.12  # kit sizing baseline (kit inv_1/nand2_1 CDL)
@@ -464,3 +464,163 @@ def and8(out: Path, devices: Path, buffered: bool) -> str:
             [first, {}, second, {}, {"Y": "X"}],
             joins + [((1, "Y"), (3, "A"), low, py, "hv"), ((3, "Y"), (4, "A"), high, py, "hv")])
     return "za_and8_buf_1"
+
+
+# ---------------------------------------------------------------- library cells without logic
+
+def empty_netlist(name: str) -> Netlist:
+    return Netlist(name, ["VDD", "VSS"], [], [], [])
+
+
+def fill(out: Path, devices: Path, name: str, sites: int) -> Netlist:
+    """Filler: the template alone (rails, taps, NWell, pSD), `sites` sites wide."""
+    c = CellLayout(name, sites, devices)
+    t = c.t
+    # One site's tap pSD alone is below the minimum pSD area (pSD_k): grow it towards the NMOS.
+    wide = c.width + 2 * t.psd_tap_enc
+    if wide * 2 * t.psd_tap_top < rule("pSD_k"):
+        top = math.ceil((rule("pSD_k") / wide - t.psd_tap_top) / 0.005) * 0.005
+        c.rect("pSD", -t.psd_tap_enc, -t.psd_tap_top, c.width + t.psd_tap_enc, round(top, 3))
+    c.write(out / f"{name}.gds")
+    return empty_netlist(name)
+
+
+def decap_netlist(name: str, fingers: int, l: float, wn: float, wp: float) -> Netlist:
+    """MOS capacitors: NMOS gates on VDD over a VSS channel, PMOS gates on VSS over a VDD one."""
+    f = [Fet(f"MN{k}", "n", "VSS", "VDD", "VSS", wn, l) for k in range(fingers)] + \
+        [Fet(f"MP{k}", "p", "VDD", "VSS", "VDD", wp, l) for k in range(fingers)]
+    return Netlist(name, ["VDD", "VSS"], f, [], [])
+
+
+def _gate_tab(c: CellLayout, x0: float, x1: float, y_edge: float, yc: float) -> tuple[float, float]:
+    """A poly tab from a wide gate's end (y_edge) to a gate contact at height yc, x0..x1 wide;
+    returns the contact's (x, y)."""
+    hc = rule("Cnt_a") / 2
+    hp = hc + rule("Cnt_d")
+    xc = (x0 + x1) / 2
+    c.rect("GatPoly", x0, y_edge, x1, yc + hp if yc > y_edge else yc - hp)
+    c.rect("Cont", xc - hc, yc - hc, xc + hc, yc + hc)
+    c.m1(xc - hc, yc - hc - rule("M1_c1"), xc + hc, yc + hc + rule("M1_c1"))
+    return xc, yc
+
+
+def _edge_column() -> float:
+    """Leftmost diffusion column of a row: its Activ ends 0.15 um (the generator's S/D extension)
+    left of it and must stay Act_b/2 inside the cell, and a PMOS Activ there pSD_c inside the
+    template's pSD (which ends pSD_c1 past the edge)."""
+    return round(0.15 + max(rule("Act_b") / 2, rule("pSD_c") - rule("pSD_c1")), 3)
+
+
+def decap(out: Path, devices: Path, name: str, sites: int, fingers: int,
+          wn: float = 0.82, wp: float = 1.24) -> Netlist:
+    """Decoupling capacitor: `fingers` long-channel NMOS (gate VDD) over PMOS (gate VSS), the
+    gate length as long as the width allows. Each gate has two poly tabs into the gap: the
+    NMOS tab on the side of an even (VDD-riser) column, the PMOS tab on the side of an odd
+    (VSS-riser) column; fingers alternate so neighbouring tabs share their column."""
+    t = template()
+    c0 = _edge_column()
+    w = sites * t.site_w
+    half_c = (w - 2 * c0) / (2 * fingers)
+    l = math.floor(round((half_c - rule("Cnt_f") - rule("Cnt_a") / 2) * 2 / 0.01, 6)) * 0.01
+    l = round(l, 2)
+    net = decap_netlist(name, fingers, l, wn, wp)
+    c = CellLayout(name, sites, devices)
+    items_n, items_p = ["VSS"], ["VDD"]
+    for _ in range(fingers):
+        items_n += [("VDD", wn), "VSS"]
+        items_p += [("VSS", wp), "VDD"]
+    rn = c.row("n", c0, items_n, l=l)
+    rp = c.row("p", c0, items_p, l=l)
+    if rn.columns[-1] + c0 > w + 1e-6:
+        raise ValueError(f"{name}: {fingers} gates of L {l} do not fit {sites} sites")
+    c.verify(net)
+    sn = {k: c.strip("n", k) for k in range(fingers + 1)}
+    sp = {k: c.strip("p", k) for k in range(fingers + 1)}
+    um = 0.001
+    hm = rule("Cnt_a") / 2 + rule("M1_c1")   # half height of a gate contact's Metal1
+    reach = rule("Cnt_e") + rule("Cnt_a") / 2  # gate contact centre from Activ
+    n_top = max(b.top for b in sn.values()) * um
+    p_bot = min(b.bottom for b in sp.values()) * um
+    # Each gate's poly ends its endcap past its Activ; the other gate's tab keeps Gat_b from it.
+    poly = c.regions["GatPoly"].merged()
+    n_end = max(p.bbox().top for p in poly.each() if p.bbox().bottom < dbu(rn.y1)) * um
+    p_end = min(p.bbox().bottom for p in poly.each() if p.bbox().top > dbu(rp.y0)) * um
+    hp = rule("Cnt_a") / 2 + rule("Cnt_d")   # half size of a gate contact's poly
+    yn = round(max(rn.y1 + reach, n_top + rule("M1_b") + hm), 3)
+    yp = round(min(rp.y0 - reach, p_bot - rule("M1_b") - hm), 3)
+    if yn + hp > p_end - rule("Gat_b") + 1e-6 or yp - hp < n_end + rule("Gat_b") - 1e-6:
+        raise ValueError(f"{name}: no room for the gate contacts (NMOS {yn}, PMOS {yp}); narrow the rows")
+    tab = 2 * hp
+    hs = rule("M1_a") / 2 + 0.05  # riser half width (the strips' own)
+    for k, gx in enumerate(rn.gates):
+        even_left = k % 2 == 0
+        lo, hi = gx - l / 2, gx + l / 2
+        ncol = k if even_left else k + 1
+        pcol = k + 1 if even_left else k
+        # NMOS gate (VDD): tab on the even column's side, Metal1 to that column, up to its PMOS strip.
+        nx0, nx1 = (lo, lo + tab) if even_left else (hi - tab, hi)
+        xc, _ = _gate_tab(c, nx0, nx1, rn.y1, yn)
+        cx = rn.columns[ncol]
+        c.m1(min(cx - hs, xc), yn - hm, max(cx + hs, xc), yn + hm)
+        c.m1(cx - hs, yn - hm, cx + hs, sp[ncol].bottom * um + 0.01)
+        # PMOS gate (VSS): tab on the odd column's side, down to that column's NMOS strip.
+        px0, px1 = (hi - tab, hi) if even_left else (lo, lo + tab)
+        xc, _ = _gate_tab(c, px0, px1, rp.y0, yp)
+        cx = rn.columns[pcol]
+        c.m1(min(cx - hs, xc), yp - hm, max(cx + hs, xc), yp + hm)
+        c.m1(cx - hs, sn[pcol].top * um - 0.01, cx + hs, yp + hm)
+    for k in range(fingers + 1):
+        c.to_rail("n", k)
+        c.to_rail("p", k)
+    c.write(out / f"{name}.gds")
+    return net
+
+
+def tie_netlist(name: str, high: bool, wn: float = WN, wp: float = WP) -> Netlist:
+    """Tie-high: a diode-connected NMOS holds node n near VSS, n turns on the PMOS that drives
+    L_HI; tie-low the dual (diode PMOS, NMOS to L_LO). No gate sits on a rail."""
+    if high:
+        f = [Fet("MN0", "n", "n", "n", "VSS", wn), Fet("MP0", "p", "L_HI", "n", "VDD", wp)]
+        return Netlist(name, ["L_HI", "VDD", "VSS"], f, [], ["L_HI"])
+    f = [Fet("MN0", "n", "L_LO", "n", "VSS", wn), Fet("MP0", "p", "n", "n", "VDD", wp)]
+    return Netlist(name, ["L_LO", "VDD", "VSS"], f, [], ["L_LO"])
+
+
+def tie(out: Path, devices: Path, name: str, high: bool, wn: float = WN, wp: float = WP) -> Netlist:
+    """Tie cell on 3 sites, laid out as the inverter: one gate (node n) over both rows, the rails
+    on column 0. Column 1: the diode device's drain runs to a gate contact in the gap, the other
+    device's drain is the output pin (on the second Metal2 track)."""
+    net = tie_netlist(name, high, wn, wp)
+    out_pin = net.outputs[0]
+    c = CellLayout(name, 3, devices)
+    tr = c.t.tracks(c.width)
+    gx = tr[1] - H
+    rn = c.row("n", gx - H, ["VSS", ("n", wn), "n" if high else out_pin])
+    rp = c.row("p", gx - H, ["VDD", ("n", wp), out_pin if high else "n"])
+    c.verify(net)
+    c.gate_link(gx)
+    sn, sp = c.strip("n", 1), c.strip("p", 1)
+    um = 0.001
+    hm = rule("Cnt_a") / 2 + rule("M1_c1")
+    reach = rule("Cnt_e") + rule("Cnt_a") / 2
+    # The gate contact sits as far from the output strip as the rows allow.
+    if high:
+        yc = round(max(rn.y1 + reach, sn.top * um + rule("M1_b") + hm), 3)
+        if yc + hm + rule("M1_b") > sp.bottom * um + 1e-6:
+            raise ValueError(f"{name}: no room for the gate contact")
+    else:
+        yc = round(min(rp.y0 - reach, sp.bottom * um - rule("M1_b") - hm), 3)
+        if yc - hm - rule("M1_b") < sn.top * um - 1e-6:
+            raise ValueError(f"{name}: no room for the gate contact")
+    c.gate_pad(gx, gx, yc)
+    diode = sn if high else sp
+    c.m1(gx, yc - hm, diode.right * um, yc + hm)
+    if high:
+        c.m1(diode.left * um, diode.bottom * um, diode.right * um, yc + hm)
+    else:
+        c.m1(diode.left * um, yc - hm, diode.right * um, diode.top * um)
+    c.pin_box(out_pin, sp if high else sn)
+    c.to_rail("n", 0)
+    c.to_rail("p", 0)
+    c.write(out / f"{name}.gds")
+    return net

@@ -1,0 +1,4 @@
+// za_decap_8: decoupling capacitor between VDD and VSS, no logic. Hand-written model.
+`timescale 1ns/1ps
+module za_decap_8 ();
+endmodule

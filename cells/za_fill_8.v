@@ -1,0 +1,4 @@
+// za_fill_8: filler, no logic. Hand-written model.
+`timescale 1ns/1ps
+module za_fill_8 ();
+endmodule
