@@ -65,7 +65,21 @@ def _library_basic() -> list[CellDef]:
         return CellDef(f"za_decap_{n}", "", (), (), DECAP, n, "decap", f"sg13g2_decap_{n}",
                        lambda out, dev: g.decap(out, dev, f"za_decap_{n}", sites, fingers), "cells.decap")
 
+    def inv(n):
+        return CellDef(f"za_inv_{n}", "!A", ("A",), ("Y",), COMB, n, "inv", f"sg13g2_inv_{n}",
+                       lambda out, dev: g.invn(out, dev, f"za_inv_{n}", n), "cells.invn")
+
+    # Buffers: input stage fingers and widths as the kit's (its CDL), n output fingers.
+    bufs = {1: (1, 0.55, 0.84), 2: (1, 0.64, 1.0), 4: (2, 0.37, 0.84), 8: (3, 0.74, 1.12)}
+
+    def buf(n):
+        f1, wn1, wp1 = bufs[n]
+        return CellDef(f"za_buf_{n}", "A", ("A",), ("X",), COMB, n, "buf", f"sg13g2_buf_{n}",
+                       lambda out, dev: g.buf(out, dev, f"za_buf_{n}", f1, n, wn1, wp1), "cells.buf")
+
     return [
+        *(inv(n) for n in (2, 4, 8)),
+        *(buf(n) for n in (1, 2, 4, 8)),
         CellDef("za_tiehi", "1", (), ("L_HI",), TIE, 1, "tiehi", "sg13g2_tiehi",
                 lambda out, dev: g.tie(out, dev, "za_tiehi", True), "cells.tie"),
         CellDef("za_tielo", "0", (), ("L_LO",), TIE, 1, "tielo", "sg13g2_tielo",

@@ -304,7 +304,9 @@ def invn(out: Path, devices: Path, name: str, fingers: int, wn: float = WN, wp: 
     net = invn_netlist(name, fingers, wn, wp)
     t = template()
     track0 = t.tracks(10.0)[0]
-    c1 = track0 + _pad_half() + rule("M1_b") + 0.13  # first Y strap clear of the pad on track 1
+    # Y straps are M1_a wide between the rows: the first one clear of the pad on track 1.
+    hs = rule("M1_a") / 2
+    c1 = track0 + _pad_half() + rule("M1_b") + hs
     c0 = round(c1 - 2 * H, 3)
     ck = c0 + 2 * H * fingers
     sites = math.ceil((ck + 0.15 + rule("pSD_c") - rule("pSD_c1")) / t.site_w - 1e-9)
@@ -324,10 +326,14 @@ def invn(out: Path, devices: Path, name: str, fingers: int, wn: float = WN, wp: 
     _pad(c, rn.gates[0], track0, yc, "A")
     for col in range(1, fingers + 1, 2):
         sn, sp = c.strip("n", col), c.strip("p", col)
-        c.pin("Y", sn.left / 1000, sn.bottom / 1000, sn.right / 1000, sp.top / 1000)
-    if fingers > 2:  # the straps joined across the middle (the rail columns stop at their rows)
-        first, last = c.strip("n", 1), c.strip("n", fingers - 1)
-        c.pin("Y", first.left / 1000, yc - 0.13, last.right / 1000, yc + 0.13)
+        x = rn.columns[col]
+        c.pin_box("Y", sn)
+        c.pin("Y", x - hs, sn.bottom / 1000, x + hs, sp.top / 1000)
+        c.pin_box("Y", sp)
+    # The straps joined across the middle (the rail columns stop at their rows); the bar reaches
+    # at least the first Metal2 track right of the first strap (pin access).
+    x_tr = min(x for x in t.tracks(c.width) if x >= rn.columns[1])
+    c.pin("Y", rn.columns[1] - hs, yc - 0.13, max(rn.columns[fingers - 1] + hs, x_tr + _pad_hw()), yc + 0.13)
     for col in range(0, fingers + 1, 2):
         c.to_rail("n", col)
         c.to_rail("p", col)
@@ -622,5 +628,178 @@ def tie(out: Path, devices: Path, name: str, high: bool, wn: float = WN, wp: flo
     c.pin_box(out_pin, sp if high else sn)
     c.to_rail("n", 0)
     c.to_rail("p", 0)
+    c.write(out / f"{name}.gds")
+    return net
+
+
+# ---------------------------------------------------------------- two inverting stages in one row
+
+def buf_netlist(name: str, f1: int, f2: int, wn1: float, wp1: float,
+                wn2: float = WN, wp2: float = WP) -> Netlist:
+    """X = A through two inverters: f1 fingers A -> n1, f2 fingers n1 -> X."""
+    f = []
+    for k in range(f1):
+        f += fets("A", "n", "n1", "VSS", wn1, f"MN1_{k}_", "x") + fets("A", "p", "n1", "VDD", wp1, f"MP1_{k}_", "x")
+    for k in range(f2):
+        f += fets("n1", "n", "X", "VSS", wn2, f"MN2_{k}_", "x") + fets("n1", "p", "X", "VDD", wp2, f"MP2_{k}_", "x")
+    return Netlist(name, ["A", "X", "VDD", "VSS"], f, ["A"], ["X"])
+
+
+def _pad_hw() -> float:
+    return rule("V1_a") / 2 + rule("V1_c1")
+
+
+def _pad_hh() -> float:
+    # as CellLayout.input_pad: the Via1 enclosure or the Metal1 minimum area, rounded up
+    hw = _pad_hw()
+    return round(max(rule("Cnt_a") / 2 + rule("M1_c1"), rule("M1_d") / (2 * hw) / 2 + 0.005) + 0.0049, 2)
+
+
+def buf(out: Path, devices: Path, name: str, f1: int, f2: int, wn1: float, wp1: float,
+        wn2: float = WN, wp2: float = WP) -> Netlist:
+    """Buffer in one diffusion row: f1 input fingers (A -> n1) then f2 output fingers (n1 -> X),
+    the two stages sharing the rail column between them.
+
+    Columns alternate rail / output within each stage. Between the rows, three things cross:
+    a low band (y_lo) with the n1 lane (joining the n1 straps, ending in a gate contact on the
+    output stage's poly bar) and the X bar; a high band (y_a) with the input's poly bar and its
+    pad on a Metal2 track. The n1 and X straps are M1_a wide between the rows. The row start
+    and a widened shared column (gap) are the smallest that put the pad on a track."""
+    net = buf_netlist(name, f1, f2, wn1, wp1, wn2, wp2)
+    t = template()
+    hs = rule("M1_a") / 2
+    hw, hh = _pad_hw(), _pad_hh()
+    hc = rule("Cnt_a") / 2
+    hp = hc + rule("Cnt_d")          # gate contact poly, half
+    hg = rule("Gat_a") / 2
+    m1b, gatb = rule("M1_b"), rule("Gat_b")
+    ncol = f1 + f2 + 1
+    edge = _edge_column()
+    tracks = [round(k * t.m2_pitch, 3) for k in range(1, 40)]
+
+    def kinds() -> list[str]:
+        out_ = []
+        for k in range(ncol):
+            if k <= f1:
+                out_.append("rail" if (f1 - k) % 2 == 0 else "n1")
+            else:
+                out_.append("rail" if (k - f1) % 2 == 0 else "X")
+        return out_
+    kind = kinds()
+
+    def geometry(c0: float, g: float):
+        cols = [round(c0 + 2 * H * k + (g if k > f1 else 0.0), 3) for k in range(ncol)]
+        gates = [round(c0 + H * (2 * k + 1) + (g if k >= f1 else 0.0), 3) for k in range(f1 + f2)]
+        straps = [cols[k] for k in range(ncol) if kind[k] != "rail"]
+        # the input pad: on a track, M1_b from every strap
+        for tr in tracks:
+            if tr - hw < rule("M1_b") / 2 or tr + hw > cols[-1]:
+                continue
+            if any(abs(tr - s) < hw + m1b + hs - 1e-9 for s in straps):
+                continue
+            # its gate contact on the input's poly (a bar over gates 0..f1-1, stubs past its
+            # ends: to the left up to the cell edge, to the right Gat_b short of the stage-2 gate)
+            xc = min(max(tr, hp + gatb / 2), gates[f1] - hg - gatb - hp)
+            # the contact's Metal1 (and the link to the pad) keeps M1_b from the straps
+            x_lo, x_hi = min(xc - hc, tr - hw), max(xc + hc, tr + hw)
+            if any(x_lo - m1b - hs < s < x_hi + m1b + hs for s in straps):
+                continue
+            return cols, gates, tr, round(xc, 3)
+        return None
+
+    best = None
+    for i in range(0, 97):
+        for j in range(0, 97):
+            c0, g = round(edge + 0.005 * i, 3), round(0.005 * j, 3)
+            geo = geometry(c0, g)
+            if geo is None:
+                continue
+            sites = math.ceil((geo[0][-1] + edge) / t.site_w - 1e-9)
+            key = (sites, c0 + g)
+            if best is None or key < best[0]:
+                best = (key, c0, g, geo)
+    if best is None:
+        raise ValueError(f"{name}: no placement puts the input pad on a track")
+    (sites, _), c0, g, (cols, gates, track, xc) = best
+    c = CellLayout(name, sites, devices)
+    items_n, items_p = [], []
+    names_n = {"rail": "VSS", "n1": "n1", "X": "X"}
+    names_p = {"rail": "VDD", "n1": "n1", "X": "X"}
+    for k in range(ncol):
+        items_n.append(names_n[kind[k]])
+        items_p.append(names_p[kind[k]])
+        if k < f1 + f2:
+            gn, (w_n, w_p) = ("A", (wn1, wp1)) if k < f1 else ("n1", (wn2, wp2))
+            items_n.append((gn, w_n))
+            items_p.append((gn, w_p))
+    rn = c.row("n", c0, items_n, gaps={f1: g} if g else None)
+    rp = c.row("p", c0, items_p, gaps={f1: g} if g else None)
+    c.verify(net)
+    assert [round(x, 3) for x in rn.columns] == cols, (rn.columns, cols)
+    um = 0.001
+    sn = {k: c.strip("n", k) for k in range(ncol)}
+    sp = {k: c.strip("p", k) for k in range(ncol)}
+    reach = rule("Cnt_e") + hc
+    hm = hc + rule("M1_c1")
+    # The low band keeps M1_b over the n1 and X strips (rail strips are trimmed below it).
+    sig_top = max(sn[k].top for k in range(ncol) if kind[k] != "rail") * um
+    y_lo = round(max(rn.y1 + reach, sig_top + m1b + hm), 3)
+    y_a = round(y_lo + hm + m1b + hh, 3)
+    if y_a + max(hh, reach) > rp.y0 + 1e-6:
+        raise ValueError(f"{name}: no room for the pad band (y {y_a}, PMOS from {rp.y0})")
+    # n1 contact on the stage-2 poly bar, as far left as Gat_b from the last input gate allows
+    xn = round(gates[f1 - 1] + hg + gatb + hp, 3)
+    first_x = next(k for k in range(ncol) if kind[k] == "X")
+    if xn + hc + m1b > cols[first_x] - hs + 1e-6:
+        raise ValueError(f"{name}: no room for the n1 contact")
+    # rail strips under the low band / over the pad lose their contacts there
+    lane_x0 = min(cols[k] for k in range(ncol) if kind[k] == "n1") - hs
+    x_bar = [cols[k] for k in range(ncol) if kind[k] == "X"]
+    for k in range(ncol):
+        if kind[k] != "rail":
+            continue
+        under_lane = lane_x0 - m1b < cols[k] < xn + hc + m1b or (len(x_bar) > 1 and x_bar[0] < cols[k] < x_bar[-1])
+        if under_lane and sn[k].top * um > y_lo - hm - m1b:
+            c.trim("n", k, y_lo - hm - m1b - rule("M1_c1") - hc)
+        pad_x0, pad_x1 = min(xc - hc, track - hw), max(xc + hc, track + hw)
+        if pad_x0 - m1b - 0.13 < cols[k] < pad_x1 + m1b + 0.13 and sp[k].bottom * um < y_a + hh + m1b:
+            c.trim("p", k, y_a + hh + m1b + rule("M1_c1") + hc)
+    # straps (n1, X) between the rows
+    for k in range(ncol):
+        if kind[k] == "rail":
+            continue
+        nm = kind[k]
+        if nm == "X":
+            c.pin_box("X", sn[k])
+            c.pin("X", cols[k] - hs, sn[k].bottom * um, cols[k] + hs, sp[k].top * um)
+            c.pin_box("X", sp[k])
+        else:
+            c.m1(cols[k] - hs, sn[k].bottom * um, cols[k] + hs, sp[k].top * um)
+    # input: poly bar over the input gates and to the contact; pad on its track
+    lo, hi = min(gates[0], xc), max(gates[f1 - 1], xc)
+    c.rect("GatPoly", lo - hg, y_a - hg, hi + hg, y_a + hg)
+    c.gate_pad(xc, xc, y_a)
+    c.pin("A", track - hw, y_a - hh, track + hw, y_a + hh)
+    c.m1(min(xc, track), y_a - hm, max(xc, track), y_a + hm)
+    # n1: lane over the n1 straps to the contact; stage-2 poly bar from it over every output gate
+    c.m1(lane_x0, y_lo - hm, xn + hc, y_lo + hm)
+    c.gate_pad(gates[f1], xn, y_lo)
+    c.rect("GatPoly", xn, y_lo - hg, gates[-1] + hg, y_lo + hg)
+    for gx in gates:
+        c.gate_link(gx)
+    # X: bar over its straps at the low band, reaching a Metal2 track
+    x0 = x_bar[0] - hs
+    x1 = x_bar[-1] + hs
+    reachable = [tr for tr in tracks if x0 + hw - 1e-9 <= tr <= x1 - hw + 1e-9]
+    if not reachable:
+        tr = min((tr for tr in tracks if tr > x_bar[0] and tr + hw < c.width - m1b / 2), default=None)
+        if tr is None:
+            raise ValueError(f"{name}: X reaches no Metal2 track")
+        x1 = tr + hw
+    c.pin("X", x0, y_lo - hm, x1, y_lo + hm)
+    for k in range(ncol):
+        if kind[k] == "rail":
+            c.to_rail("n", k)
+            c.to_rail("p", k)
     c.write(out / f"{name}.gds")
     return net

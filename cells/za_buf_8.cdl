@@ -1,0 +1,26 @@
+* za_buf_8: X = A. Input inverter A -> n1 (3 finger(s), Wn 0.74 / Wp 1.12 um each, as the kit's
+* buf_8 input stage), output inverter n1 -> X (8 finger(s) of Wn 0.74 / Wp 1.12 um). Written by hand.
+.SUBCKT za_buf_8 A X VDD VSS
+MN10 n1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP10 n1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN11 n1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP11 n1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN12 n1 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP12 n1 A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN20 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP20 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN21 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP21 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN22 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP22 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN23 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP23 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN24 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP24 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN25 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP25 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN26 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP26 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+MN27 X n1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP27 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS

@@ -1,0 +1,5 @@
+// za_inv_4: Y = !A. Hand-written behavioural model.
+`timescale 1ns/1ps
+module za_inv_4 (input A, output Y);
+  assign Y = ~A;
+endmodule
