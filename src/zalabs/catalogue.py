@@ -80,6 +80,13 @@ def _library_basic() -> list[CellDef]:
     return [
         *(inv(n) for n in (2, 4, 8)),
         *(buf(n) for n in (1, 2, 4, 8)),
+        # NAND3 with the kit's stack order (A next to Y), NOR3 its dual (PMOS stack, A next to Y).
+        CellDef("za_nand3_1", "!(A&B&C)", ("A", "B", "C"), ("Y",), COMB, 1, "nand3", "sg13g2_nand3_1",
+                lambda out, dev: g.nand(out, dev, "za_nand3_1", ["A", "B", "C"], [g.WN] * 3, g.WP),
+                "cells.nand", True),
+        CellDef("za_nor3_1", "!(A|B|C)", ("A", "B", "C"), ("Y",), COMB, 1, "nor3", "sg13g2_nor3_1",
+                lambda out, dev: g.nor(out, dev, "za_nor3_1", ["A", "B", "C"], [g.WP] * 3, g.WN),
+                "cells.nor", True),
         CellDef("za_tiehi", "1", (), ("L_HI",), TIE, 1, "tiehi", "sg13g2_tiehi",
                 lambda out, dev: g.tie(out, dev, "za_tiehi", True), "cells.tie"),
         CellDef("za_tielo", "0", (), ("L_LO",), TIE, 1, "tielo", "sg13g2_tielo",

@@ -803,3 +803,76 @@ def buf(out: Path, devices: Path, name: str, f1: int, f2: int, wn1: float, wp1: 
             c.to_rail("p", k)
     c.write(out / f"{name}.gds")
     return net
+
+
+# ---------------------------------------------------------------- NOR-k: the dual of nand()
+
+def nor_netlist(name: str, order: list[str], wn: float, wp: list[float]) -> Netlist:
+    """order: inputs from the output up to VDD in the PMOS stack; wp: their widths, same order."""
+    widths = dict(zip(order, wp))
+    pun = Series(*order)
+    f = fets(dual(pun), "n", "Y", "VSS", wn, "MN", "n") + \
+        fets(pun, "p", "Y", "VDD", lambda g, i: widths[g], "MP", "p")
+    return Netlist(name, sorted(order) + ["Y", "VDD", "VSS"], f, sorted(order), ["Y"])
+
+
+def nor(out: Path, devices: Path, name: str, order: list[str], wp: list[float], wn: float = WN) -> Netlist:
+    """NOR-k, one row, nand() turned upside down: PMOS stack VDD .. Y left to right with bare
+    inner nodes, NMOS VSS|Y|VSS.. in parallel; Y collected by a Metal1 bus over the NMOS (VSS
+    columns trimmed from the top) and a riser right of the stack down from the PMOS output
+    column; one input pad per Metal2 track between the bus and the PMOS."""
+    k = len(order)
+    net = nor_netlist(name, order, wn, wp)
+    c0 = _edge_column()
+    ck = c0 + 2 * H * k
+    pad_half = _pad_hw()
+    last_track = 0.48 * math.floor((ck - H) / 0.48 + 0.5)
+    riser = round(max(ck, last_track + pad_half + rule("M1_b") + 0.13), 3)
+    bus_right = max(riser + 0.13, last_track + 0.48 + pad_half)
+    sites = math.ceil((bus_right + rule("M1_b") / 2) / 0.48 - 1e-9)
+    c = CellLayout(name, sites, devices)
+    left_to_right = list(reversed(order))
+    wl = list(reversed(wp))
+    items_n: list = ["VSS"]
+    items_p: list = ["VDD"]
+    for i, g in enumerate(left_to_right):
+        inner = f"p{k - 1 - i}" if i < k - 1 else "Y"
+        items_p += [(g, wl[i]), inner]
+        items_n += [(g, wn), "Y" if i % 2 == 0 else "VSS"]
+    rp = c.row("p", c0, items_p, bare={f"p{j}" for j in range(1, k)})
+    rn = c.row("n", c0, items_n)
+    c.verify(net)
+    um = 0.001
+    for col in range(2, k + 1, 2):
+        c.trim("n", col, rn.y1 - 0.35)
+    sn = {col: c.strip("n", col) for col in range(k + 1)}
+    sp = c.strip("p", k)
+    sp0 = c.strip("p", 0)
+    vss_high = max(sn[col].top for col in range(2, k + 1, 2)) * um
+    bus_b = round(vss_high + rule("M1_b"), 3)
+    bus_t = round(bus_b + 0.26, 3)
+    c.pin("Y", riser - 0.13, bus_b, riser + 0.13, sp.bottom * um + 0.26)
+    c.pin("Y", sn[1].left * um, bus_b, bus_right, bus_t)
+    for col in range(1, k + 1, 2):
+        c.pin("Y", sn[col].left * um, sn[col].bottom * um, sn[col].right * um, bus_t)
+    c.pin("Y", sp.left * um, sp.bottom * um, riser + 0.13, sp.bottom * um + 0.26)
+    c.pin_box("Y", sp)
+    p_bot = min(sp0.bottom, sp.bottom) * um
+    half_h = 0.17
+    reach = max(rule("Cnt_e") + rule("Cnt_a") / 2, rule("Gat_d") + rule("Cnt_a") / 2 + rule("Cnt_d"))
+    lo = max(bus_t + rule("M1_b") + half_h, rn.y1 + reach)
+    hi = min(p_bot - rule("M1_b") - half_h, rp.y0 - reach)
+    if lo > hi + 1e-9:
+        raise ValueError(f"{name}: no room for the input pads between y {lo:.3f} and {hi:.3f}")
+    yc = round((lo + hi) / 2 / 0.005) * 0.005
+    tracks = c.t.tracks(c.width)
+    for gx, (g, _) in zip(rn.gates, items_n[1::2]):
+        c.gate_link(gx)
+        track = min(tracks, key=lambda x: abs(x - gx))
+        tracks.remove(track)
+        c.input_pad(gx, track, yc, g)
+    c.to_rail("p", 0)
+    for col in range(0, k + 1, 2):
+        c.to_rail("n", col)
+    c.write(out / f"{name}.gds")
+    return net
