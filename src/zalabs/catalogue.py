@@ -80,6 +80,13 @@ def _library_basic() -> list[CellDef]:
     return [
         *(inv(n) for n in (2, 4, 8)),
         *(buf(n) for n in (1, 2, 4, 8)),
+        # AND2/OR2: NAND2/NOR2 (A next to n1; widths as the kit's first stage) and an inverter.
+        CellDef("za_and2_1", "A&B", ("A", "B"), ("X",), COMB, 1, "and2", "sg13g2_and2_1",
+                lambda out, dev: g.two_stage(out, dev, "za_and2_1", "nand2", 1, 1, 0.64, 0.84),
+                "cells.two_stage", True),
+        CellDef("za_or2_1", "A|B", ("A", "B"), ("X",), COMB, 1, "or2", "sg13g2_or2_1",
+                lambda out, dev: g.two_stage(out, dev, "za_or2_1", "nor2", 1, 1, 0.55, 0.84),
+                "cells.two_stage", True),
         # NAND3 with the kit's stack order (A next to Y), NOR3 its dual (PMOS stack, A next to Y).
         CellDef("za_nand3_1", "!(A&B&C)", ("A", "B", "C"), ("Y",), COMB, 1, "nand3", "sg13g2_nand3_1",
                 lambda out, dev: g.nand(out, dev, "za_nand3_1", ["A", "B", "C"], [g.WN] * 3, g.WP),

@@ -634,18 +634,8 @@ def tie(out: Path, devices: Path, name: str, high: bool, wn: float = WN, wp: flo
 
 # ---------------------------------------------------------------- two inverting stages in one row
 
-def buf_netlist(name: str, f1: int, f2: int, wn1: float, wp1: float,
-                wn2: float = WN, wp2: float = WP) -> Netlist:
-    """X = A through two inverters: f1 fingers A -> n1, f2 fingers n1 -> X."""
-    f = []
-    for k in range(f1):
-        f += fets("A", "n", "n1", "VSS", wn1, f"MN1_{k}_", "x") + fets("A", "p", "n1", "VDD", wp1, f"MP1_{k}_", "x")
-    for k in range(f2):
-        f += fets("n1", "n", "X", "VSS", wn2, f"MN2_{k}_", "x") + fets("n1", "p", "X", "VDD", wp2, f"MP2_{k}_", "x")
-    return Netlist(name, ["A", "X", "VDD", "VSS"], f, ["A"], ["X"])
-
-
 def _pad_hw() -> float:
+    """Half width of an input pad: Via1 with its V1_c1 endcaps either side."""
     return rule("V1_a") / 2 + rule("V1_c1")
 
 
@@ -655,151 +645,227 @@ def _pad_hh() -> float:
     return round(max(rule("Cnt_a") / 2 + rule("M1_c1"), rule("M1_d") / (2 * hw) / 2 + 0.005) + 0.0049, 2)
 
 
+# First stages: columns (NMOS net, PMOS net) left to right, ending in the rail column shared with
+# the output stage; gate nets; the band (low: under the input pads, high: over them) where n1
+# runs to the output stage: the n1 strap that crosses the pad band then sits between the inputs.
+FIRST_STAGES = {
+    "nand2": ([("n1", "VDD"), ("m1", "n1"), ("VSS", "VDD")], ["A", "B"], "low"),
+    "nor2": ([("VSS", "n1"), ("n1", "p1"), ("VSS", "VDD")], ["A", "B"], "high"),
+}
+
+
+def two_stage_netlist(name: str, first: str, f1: int, f2: int, wn1: float, wp1: float,
+                      wn2: float = WN, wp2: float = WP) -> Netlist:
+    """First stage (an f1-finger inverter of A, or a NAND2/NOR2 of A, B with A next to n1)
+    driving n1, then an f2-finger inverter n1 -> X."""
+    f = []
+    if first == "inv":
+        ins = ["A"]
+        for k in range(f1):
+            f += fets("A", "n", "n1", "VSS", wn1, f"MN1_{k}_", "x") + fets("A", "p", "n1", "VDD", wp1, f"MP1_{k}_", "x")
+    else:
+        ins = ["A", "B"]
+        stack = Series("A", "B")  # from n1: A next to n1
+        pdn = stack if first == "nand2" else dual(stack)
+        f += fets(pdn, "n", "n1", "VSS", wn1, "MN1_", "m") + fets(dual(pdn), "p", "n1", "VDD", wp1, "MP1_", "p")
+    for k in range(f2):
+        f += fets("n1", "n", "X", "VSS", wn2, f"MN2_{k}_", "x") + fets("n1", "p", "X", "VDD", wp2, f"MP2_{k}_", "x")
+    return Netlist(name, ins + ["X", "VDD", "VSS"], f, ins, ["X"])
+
+
+def buf_netlist(name: str, f1: int, f2: int, wn1: float, wp1: float,
+                wn2: float = WN, wp2: float = WP) -> Netlist:
+    return two_stage_netlist(name, "inv", f1, f2, wn1, wp1, wn2, wp2)
+
+
 def buf(out: Path, devices: Path, name: str, f1: int, f2: int, wn1: float, wp1: float,
         wn2: float = WN, wp2: float = WP) -> Netlist:
-    """Buffer in one diffusion row: f1 input fingers (A -> n1) then f2 output fingers (n1 -> X),
-    the two stages sharing the rail column between them.
+    """Buffer: an f1-finger input inverter and an f2-finger output inverter in one row."""
+    return two_stage(out, devices, name, "inv", f1, f2, wn1, wp1, wn2, wp2)
 
-    Columns alternate rail / output within each stage. Between the rows, three things cross:
-    a low band (y_lo) with the n1 lane (joining the n1 straps, ending in a gate contact on the
-    output stage's poly bar) and the X bar; a high band (y_a) with the input's poly bar and its
-    pad on a Metal2 track. The n1 and X straps are M1_a wide between the rows. The row start
-    and a widened shared column (gap) are the smallest that put the pad on a track."""
-    net = buf_netlist(name, f1, f2, wn1, wp1, wn2, wp2)
+
+def two_stage(out: Path, devices: Path, name: str, first: str, f1: int, f2: int, wn1: float,
+              wp1: float, wn2: float = WN, wp2: float = WP) -> Netlist:
+    """A first stage (inverter with f1 fingers, NAND2 or NOR2) and an f2-finger output inverter
+    in one diffusion row, sharing the rail column between them.
+
+    Between the rows two bands: the n1 band, where a Metal1 lane joins the n1 straps and ends in
+    a gate contact on the output stage's poly bar (the X bar runs there too), and the pad band,
+    where each input's poly reaches a gate contact and a pad on a Metal2 track. n1 and X straps
+    are M1_a wide between the rows. The row start and a widened shared column (gap) are the
+    smallest that put every pad on its own track clear of the straps."""
+    net = two_stage_netlist(name, first, f1, f2, wn1, wp1, wn2, wp2)
+    if first == "inv":
+        cols1 = [("VSS", "VDD") if (f1 - k) % 2 == 0 else ("n1", "n1") for k in range(f1 + 1)]
+        gnets1, band = ["A"] * f1, "low"
+    else:
+        cols1, gnets1, band = FIRST_STAGES[first]
+    ng1 = len(gnets1)
+    colnets = cols1 + [("X", "X") if j % 2 else ("VSS", "VDD") for j in range(1, f2 + 1)]
+    gnets = gnets1 + ["n1"] * f2
+    ncol = len(colnets)
+    rails = ("VSS", "VDD")
+    bare = {nn for pair in colnets for nn in pair if nn not in rails + ("n1", "X")}
     t = template()
     hs = rule("M1_a") / 2
     hw, hh = _pad_hw(), _pad_hh()
     hc = rule("Cnt_a") / 2
-    hp = hc + rule("Cnt_d")          # gate contact poly, half
+    hp = hc + rule("Cnt_d")
     hg = rule("Gat_a") / 2
     m1b, gatb = rule("M1_b"), rule("Gat_b")
-    ncol = f1 + f2 + 1
     edge = _edge_column()
     tracks = [round(k * t.m2_pitch, 3) for k in range(1, 40)]
+    inputs = list(dict.fromkeys(gnets1))
 
-    def kinds() -> list[str]:
-        out_ = []
-        for k in range(ncol):
-            if k <= f1:
-                out_.append("rail" if (f1 - k) % 2 == 0 else "n1")
-            else:
-                out_.append("rail" if (k - f1) % 2 == 0 else "X")
-        return out_
-    kind = kinds()
+    def strap_kind(k: int) -> str:
+        a_n, a_p = colnets[k]
+        if a_n == a_p and a_n in ("n1", "X"):
+            return "full"
+        if "n1" in (a_n, a_p):
+            # a half strap crosses the pad band when it comes from the row away from the n1 band
+            return "long" if (a_p == "n1") == (band == "low") else "short"
+        return ""
 
     def geometry(c0: float, g: float):
-        cols = [round(c0 + 2 * H * k + (g if k > f1 else 0.0), 3) for k in range(ncol)]
-        gates = [round(c0 + H * (2 * k + 1) + (g if k >= f1 else 0.0), 3) for k in range(f1 + f2)]
-        straps = [cols[k] for k in range(ncol) if kind[k] != "rail"]
-        # the input pad: on a track, M1_b from every strap
-        for tr in tracks:
-            if tr - hw < rule("M1_b") / 2 or tr + hw > cols[-1]:
-                continue
-            if any(abs(tr - s) < hw + m1b + hs - 1e-9 for s in straps):
-                continue
-            # its gate contact on the input's poly (a bar over gates 0..f1-1, stubs past its
-            # ends: to the left up to the cell edge, to the right Gat_b short of the stage-2 gate)
-            xc = min(max(tr, hp + gatb / 2), gates[f1] - hg - gatb - hp)
-            # the contact's Metal1 (and the link to the pad) keeps M1_b from the straps
-            x_lo, x_hi = min(xc - hc, tr - hw), max(xc + hc, tr + hw)
-            if any(x_lo - m1b - hs < s < x_hi + m1b + hs for s in straps):
-                continue
-            return cols, gates, tr, round(xc, 3)
-        return None
+        cols = [round(c0 + 2 * H * k + (g if k > ng1 else 0.0), 3) for k in range(ncol)]
+        gates = [round(c0 + H * (2 * k + 1) + (g if k >= ng1 else 0.0), 3) for k in range(len(gnets))]
+        width = t.site_w * math.ceil((cols[-1] + edge) / t.site_w - 1e-9)
+        crossing = [cols[k] for k in range(ncol) if strap_kind(k) in ("full", "long")]
+        options = {}
+        for inp in inputs:
+            own = [i for i, gn in enumerate(gnets) if gn == inp]
+            lo = gates[own[0] - 1] + hg + gatb + hp if own[0] > 0 else hp + gatb / 2
+            hi = gates[own[-1] + 1] - hg - gatb - hp
+            opts = []
+            for tr in tracks:
+                if tr - hw < m1b / 2 or tr + hw > width - m1b / 2:
+                    continue
+                xc = min(max(tr, lo), hi)
+                x0, x1 = min(xc - hc, tr - hw), max(xc + hc, tr + hw)
+                if any(x0 - m1b - hs < s < x1 + m1b + hs for s in crossing):
+                    continue
+                opts.append((tr, round(xc, 3), x0, x1))
+            options[inp] = opts
+        # one option per input, in left-to-right order, Metal1 and contact poly apart
+        def assign(i, prev):
+            if i == len(inputs):
+                return []
+            for o in options[inputs[i]]:
+                if prev and (o[2] < prev[3] + m1b - 1e-9 or o[1] - prev[1] < 2 * hp + gatb - 1e-9):
+                    continue
+                rest = assign(i + 1, o)
+                if rest is not None:
+                    return [o] + rest
+            return None
+        pads = assign(0, None)
+        if pads is None:
+            return None
+        # X reaches a Metal2 track along its bar
+        xs = [cols[k] for k in range(ncol) if colnets[k][0] == "X"]
+        on = [tr for tr in tracks if xs[0] - hs + hw <= tr + 1e-9 and tr <= xs[-1] + hs - hw + 1e-9]
+        right = [tr for tr in tracks if tr > xs[-1] and tr + hw <= width - m1b / 2 + 1e-9]
+        if not on and not right:
+            return None
+        x_end = xs[-1] + hs if on else right[0] + hw
+        return cols, gates, pads, round(width / t.site_w), x_end
 
     best = None
-    for i in range(0, 97):
-        for j in range(0, 97):
+    for i in range(97):
+        for j in range(97):
             c0, g = round(edge + 0.005 * i, 3), round(0.005 * j, 3)
             geo = geometry(c0, g)
-            if geo is None:
-                continue
-            sites = math.ceil((geo[0][-1] + edge) / t.site_w - 1e-9)
-            key = (sites, c0 + g)
-            if best is None or key < best[0]:
-                best = (key, c0, g, geo)
+            if geo is not None and (best is None or (geo[3], c0 + g) < best[0]):
+                best = ((geo[3], c0 + g), c0, g, geo)
     if best is None:
-        raise ValueError(f"{name}: no placement puts the input pad on a track")
-    (sites, _), c0, g, (cols, gates, track, xc) = best
+        raise ValueError(f"{name}: no placement puts every input pad on a track")
+    _, c0, g, (cols, gates, pads, sites, x_end) = best
     c = CellLayout(name, sites, devices)
     items_n, items_p = [], []
-    names_n = {"rail": "VSS", "n1": "n1", "X": "X"}
-    names_p = {"rail": "VDD", "n1": "n1", "X": "X"}
     for k in range(ncol):
-        items_n.append(names_n[kind[k]])
-        items_p.append(names_p[kind[k]])
-        if k < f1 + f2:
-            gn, (w_n, w_p) = ("A", (wn1, wp1)) if k < f1 else ("n1", (wn2, wp2))
-            items_n.append((gn, w_n))
-            items_p.append((gn, w_p))
-    rn = c.row("n", c0, items_n, gaps={f1: g} if g else None)
-    rp = c.row("p", c0, items_p, gaps={f1: g} if g else None)
+        items_n.append(colnets[k][0])
+        items_p.append(colnets[k][1])
+        if k < len(gnets):
+            w_n, w_p = (wn1, wp1) if k < ng1 else (wn2, wp2)
+            items_n.append((gnets[k], w_n))
+            items_p.append((gnets[k], w_p))
+    gaps = {ng1: g} if g else None
+    rn = c.row("n", c0, items_n, bare=bare, gaps=gaps)
+    rp = c.row("p", c0, items_p, bare=bare, gaps=gaps)
     c.verify(net)
     assert [round(x, 3) for x in rn.columns] == cols, (rn.columns, cols)
     um = 0.001
-    sn = {k: c.strip("n", k) for k in range(ncol)}
-    sp = {k: c.strip("p", k) for k in range(ncol)}
+    sn = {k: c.strip("n", k) for k in range(ncol) if k in rn.strips}
+    sp = {k: c.strip("p", k) for k in range(ncol) if k in rp.strips}
     reach = rule("Cnt_e") + hc
     hm = hc + rule("M1_c1")
-    # The low band keeps M1_b over the n1 and X strips (rail strips are trimmed below it).
-    sig_top = max(sn[k].top for k in range(ncol) if kind[k] != "rail") * um
-    y_lo = round(max(rn.y1 + reach, sig_top + m1b + hm), 3)
-    y_a = round(y_lo + hm + m1b + hh, 3)
-    if y_a + max(hh, reach) > rp.y0 + 1e-6:
-        raise ValueError(f"{name}: no room for the pad band (y {y_a}, PMOS from {rp.y0})")
-    # n1 contact on the stage-2 poly bar, as far left as Gat_b from the last input gate allows
-    xn = round(gates[f1 - 1] + hg + gatb + hp, 3)
-    first_x = next(k for k in range(ncol) if kind[k] == "X")
-    if xn + hc + m1b > cols[first_x] - hs + 1e-6:
+    if band == "low":
+        sig = max(sn[k].top for k in sn if colnets[k][0] not in rails) * um
+        y_n1 = round(max(rn.y1 + reach, sig + m1b + hm), 3)
+        y_pad = round(y_n1 + hm + m1b + hh, 3)
+        if y_pad + max(hh, reach) > rp.y0 + 1e-6:
+            raise ValueError(f"{name}: no room for the pad band (y {y_pad}, PMOS from {rp.y0})")
+    else:
+        sig = min(sp[k].bottom for k in sp if colnets[k][1] not in rails) * um
+        y_n1 = round(min(rp.y0 - reach, sig - m1b - hm), 3)
+        y_pad = round(y_n1 - hm - m1b - hh, 3)
+        if y_pad - max(hh, reach) < rn.y1 - 1e-6:
+            raise ValueError(f"{name}: no room for the pad band (y {y_pad}, NMOS to {rn.y1})")
+    xn = round(gates[ng1 - 1] + hg + gatb + hp, 3)
+    xs = [cols[k] for k in range(ncol) if colnets[k][0] == "X"]
+    if xn + hc + m1b > xs[0] - hs + 1e-6:
         raise ValueError(f"{name}: no room for the n1 contact")
-    # rail strips under the low band / over the pad lose their contacts there
-    lane_x0 = min(cols[k] for k in range(ncol) if kind[k] == "n1") - hs
-    x_bar = [cols[k] for k in range(ncol) if kind[k] == "X"]
+    n1x = [cols[k] for k in range(ncol) if "n1" in colnets[k]]
+    lane = (min(n1x) - hs, xn + hc)
+    # Rail strips lose their contacts near the bands' Metal1 (the lane and X bar, the pads).
+    n1_row, pad_row = ("n", "p") if band == "low" else ("p", "n")
+    near_n1 = [lane, (xs[0] - hs, x_end)]
+    near_pad = [(o[2], o[3]) for o in pads]
     for k in range(ncol):
-        if kind[k] != "rail":
-            continue
-        under_lane = lane_x0 - m1b < cols[k] < xn + hc + m1b or (len(x_bar) > 1 and x_bar[0] < cols[k] < x_bar[-1])
-        if under_lane and sn[k].top * um > y_lo - hm - m1b:
-            c.trim("n", k, y_lo - hm - m1b - rule("M1_c1") - hc)
-        pad_x0, pad_x1 = min(xc - hc, track - hw), max(xc + hc, track + hw)
-        if pad_x0 - m1b - 0.13 < cols[k] < pad_x1 + m1b + 0.13 and sp[k].bottom * um < y_a + hh + m1b:
-            c.trim("p", k, y_a + hh + m1b + rule("M1_c1") + hc)
-    # straps (n1, X) between the rows
+        for row, spans, y_band, half in ((n1_row, near_n1, y_n1, hm), (pad_row, near_pad, y_pad, hh)):
+            strips = sn if row == "n" else sp
+            if k not in strips or colnets[k][0 if row == "n" else 1] not in rails:
+                continue
+            st = strips[k]
+            if not any(x0 - m1b < st.right * um and st.left * um < x1 + m1b for x0, x1 in spans):
+                continue
+            if row == "n" and st.top * um > y_band - half - m1b:
+                c.trim("n", k, y_band - half - m1b - rule("M1_c1") - hc)
+            if row == "p" and st.bottom * um < y_band + half + m1b:
+                c.trim("p", k, y_band + half + m1b + rule("M1_c1") + hc)
+    # straps between the rows
     for k in range(ncol):
-        if kind[k] == "rail":
-            continue
-        nm = kind[k]
-        if nm == "X":
-            c.pin_box("X", sn[k])
-            c.pin("X", cols[k] - hs, sn[k].bottom * um, cols[k] + hs, sp[k].top * um)
-            c.pin_box("X", sp[k])
-        else:
-            c.m1(cols[k] - hs, sn[k].bottom * um, cols[k] + hs, sp[k].top * um)
-    # input: poly bar over the input gates and to the contact; pad on its track
-    lo, hi = min(gates[0], xc), max(gates[f1 - 1], xc)
-    c.rect("GatPoly", lo - hg, y_a - hg, hi + hg, y_a + hg)
-    c.gate_pad(xc, xc, y_a)
-    c.pin("A", track - hw, y_a - hh, track + hw, y_a + hh)
-    c.m1(min(xc, track), y_a - hm, max(xc, track), y_a + hm)
-    # n1: lane over the n1 straps to the contact; stage-2 poly bar from it over every output gate
-    c.m1(lane_x0, y_lo - hm, xn + hc, y_lo + hm)
-    c.gate_pad(gates[f1], xn, y_lo)
-    c.rect("GatPoly", xn, y_lo - hg, gates[-1] + hg, y_lo + hg)
+        kind = strap_kind(k)
+        x = cols[k]
+        if kind == "full":
+            if colnets[k][0] == "X":
+                c.pin_box("X", sn[k])
+                c.pin_box("X", sp[k])
+                c.pin("X", x - hs, sn[k].bottom * um, x + hs, sp[k].top * um)
+            else:
+                c.m1(x - hs, sn[k].bottom * um, x + hs, sp[k].top * um)
+        elif kind:
+            if colnets[k][0] == "n1":
+                c.m1(x - hs, sn[k].bottom * um, x + hs, y_n1 + hm)
+            else:
+                c.m1(x - hs, y_n1 - hm, x + hs, sp[k].top * um)
+    # n1: lane to the contact on the output stage's poly bar
+    c.m1(lane[0], y_n1 - hm, lane[1], y_n1 + hm)
+    c.gate_pad(gates[ng1], xn, y_n1)
+    c.rect("GatPoly", xn, y_n1 - hg, gates[-1] + hg, y_n1 + hg)
     for gx in gates:
         c.gate_link(gx)
-    # X: bar over its straps at the low band, reaching a Metal2 track
-    x0 = x_bar[0] - hs
-    x1 = x_bar[-1] + hs
-    reachable = [tr for tr in tracks if x0 + hw - 1e-9 <= tr <= x1 - hw + 1e-9]
-    if not reachable:
-        tr = min((tr for tr in tracks if tr > x_bar[0] and tr + hw < c.width - m1b / 2), default=None)
-        if tr is None:
-            raise ValueError(f"{name}: X reaches no Metal2 track")
-        x1 = tr + hw
-    c.pin("X", x0, y_lo - hm, x1, y_lo + hm)
+    # inputs: poly from the input's gates to its contact, the pad on its track
+    for inp, (tr, xc, _, _) in zip(inputs, pads):
+        own = [gates[i] for i, gn in enumerate(gnets) if gn == inp]
+        c.rect("GatPoly", min(own[0], xc) - hg, y_pad - hg, max(own[-1], xc) + hg, y_pad + hg)
+        c.gate_pad(xc, xc, y_pad)
+        c.pin(inp, tr - hw, y_pad - hh, tr + hw, y_pad + hh)
+        c.m1(min(xc, tr), y_pad - hm, max(xc, tr), y_pad + hm)
+    c.pin("X", xs[0] - hs, y_n1 - hm, x_end, y_n1 + hm)
     for k in range(ncol):
-        if kind[k] == "rail":
+        if colnets[k][0] == "VSS":
             c.to_rail("n", k)
+        if colnets[k][1] == "VDD":
             c.to_rail("p", k)
     c.write(out / f"{name}.gds")
     return net
