@@ -80,6 +80,13 @@ def _library_basic() -> list[CellDef]:
     return [
         *(inv(n) for n in (2, 4, 8)),
         *(buf(n) for n in (1, 2, 4, 8)),
+        # NAND2/NOR2 of drive 2: two fingers per input (kit nand2_2 NMOS 0.72 um per finger).
+        CellDef("za_nand2_2", "!(A&B)", ("A", "B"), ("Y",), COMB, 2, "nand2", "sg13g2_nand2_2",
+                lambda out, dev: g.gate2x2("nand", out, dev, "za_nand2_2", 0.72, g.WP),
+                "cells.gate2x2", True),
+        CellDef("za_nor2_2", "!(A|B)", ("A", "B"), ("Y",), COMB, 2, "nor2", "sg13g2_nor2_2",
+                lambda out, dev: g.gate2x2("nor", out, dev, "za_nor2_2", g.WN, g.WP),
+                "cells.gate2x2", True),
         # AND2/OR2: NAND2/NOR2 (A next to n1; widths as the kit's first stage) and an inverter.
         CellDef("za_and2_1", "A&B", ("A", "B"), ("X",), COMB, 1, "and2", "sg13g2_and2_1",
                 lambda out, dev: g.two_stage(out, dev, "za_and2_1", "nand2", 1, 1, 0.64, 0.84),

@@ -942,3 +942,132 @@ def nor(out: Path, devices: Path, name: str, order: list[str], wp: list[float], 
         c.to_rail("n", col)
     c.write(out / f"{name}.gds")
     return net
+
+
+# ---------------------------------------------------------------- NAND2/NOR2 with two fingers per input
+
+def gate2x2_netlist(kind: str, name: str, wn: float, wp: float) -> Netlist:
+    """Two fingers per input: two series stacks Y-A-(m1|q1)-B-rail (A next to Y, as the kit's),
+    the dual devices in parallel."""
+    stack = Series("A", "B")
+    if kind == "nand":
+        f = fets(stack, "n", "Y", "VSS", wn, "MN0_", "m") + fets(stack, "n", "Y", "VSS", wn, "MN1_", "q") + \
+            [f_ for k in range(2) for f_ in fets(dual(stack), "p", "Y", "VDD", wp, f"MP{k}_", "x")]
+    else:
+        f = fets(stack, "p", "Y", "VDD", wp, "MP0_", "m") + fets(stack, "p", "Y", "VDD", wp, "MP1_", "q") + \
+            [f_ for k in range(2) for f_ in fets(dual(stack), "n", "Y", "VSS", wn, f"MN{k}_", "x")]
+    return Netlist(name, ["A", "B", "Y", "VDD", "VSS"], f, ["A", "B"], ["Y"])
+
+
+def gate2x2(kind: str, out: Path, devices: Path, name: str, wn: float = WN, wp: float = WP) -> Netlist:
+    """NAND2 (kind 'nand') or NOR2 ('nor') of drive 2 on 6 sites: the series row
+    Y |A| m1 |B| rail |B| q1 |A| Y (inner nodes bare), the parallel row rail |A| Y |B| rail |B| Y |A| rail.
+
+    Y: a bus beside the parallel row (its rail columns trimmed), the parallel row's Y columns run
+    into it, risers from the series row's outer Y columns around everything else. A: the outer
+    gates, joined by a Metal1 lane beside the bus (contacts with their endcaps along it), its pad
+    a widening of the lane on a track. B: the inner gates, a poly bar on the far side of the lane
+    with the B pad on a track."""
+    net = gate2x2_netlist(kind, name, wn, wp)
+    t = template()
+    stack, par = ("n", "p") if kind == "nand" else ("p", "n")
+    rail_s, rail_p = ("VSS", "VDD") if kind == "nand" else ("VDD", "VSS")
+    hs = rule("M1_a") / 2
+    hw, hh = _pad_hw(), _pad_hh()
+    hc = rule("Cnt_a") / 2
+    ec = rule("M1_c1")
+    hp = hc + rule("Cnt_d")
+    hg = rule("Gat_a") / 2
+    m1b, gatb = rule("M1_b"), rule("Gat_b")
+    c0 = _edge_column()
+    # Widen columns 1 and 3 so the A contacts (endcaps along the lane) keep M1_b from the risers
+    # and their poly Gat_b from the B gates.
+    need = (hs + m1b + hc + ec) - (3 * H - hg - gatb - hp)
+    ga = max(0.0, math.ceil(round(need / 0.005, 6)) * 0.005)
+    gaps = {1: ga, 3: ga} if ga else None
+    cols_x = c0 + 8 * H + 2 * ga
+    sites = math.ceil((cols_x + c0) / t.site_w - 1e-9)
+    c = CellLayout(name, sites, devices)
+    w_s, w_p = (wn, wp) if kind == "nand" else (wp, wn)
+    items_s = ["Y", ("A", w_s), "m1", ("B", w_s), rail_s, ("B", w_s), "q1", ("A", w_s), "Y"]
+    items_p = [rail_p, ("A", w_p), "Y", ("B", w_p), rail_p, ("B", w_p), "Y", ("A", w_p), rail_p]
+    rs = c.row(stack, c0, items_s, bare={"m1", "q1"}, gaps=gaps)
+    rq = c.row(par, c0, items_p, gaps=gaps)
+    c.verify(net)
+    cols, gates = rs.columns, rs.gates
+    um = 0.001
+    up = kind == "nand"  # the bus (beside the parallel row) is above the lane and pads
+    # Y bus beside the parallel row: its rail columns lose the contacts nearest the gap.
+    for col in (0, 2, 4):
+        c.trim(par, col, rq.y0 + 0.35 if up else rq.y1 - 0.35)
+    sq = {col: c.strip(par, col) for col in range(5)}
+    ss = {col: c.strip(stack, col) for col in (0, 2, 4)}
+    if up:
+        bus_t = round(min(sq[k].bottom for k in (0, 2, 4)) * um - m1b, 3)
+        bus_b = round(bus_t - 0.26, 3)
+    else:
+        bus_b = round(max(sq[k].top for k in (0, 2, 4)) * um + m1b, 3)
+        bus_t = round(bus_b + 0.26, 3)
+    c.pin("Y", cols[0] - hs, bus_b, cols[4] + hs, bus_t)
+    for col in (1, 3):
+        b = sq[col]
+        c.pin("Y", b.left * um, min(b.bottom * um, bus_b), b.right * um, max(b.top * um, bus_t))
+    for col in (0, 4):
+        b = ss[col]
+        c.pin_box("Y", b)
+        if up:
+            c.pin("Y", cols[col] - hs, b.bottom * um, cols[col] + hs, bus_t)
+        else:
+            c.pin("Y", cols[col] - hs, bus_b, cols[col] + hs, b.top * um)
+    # A lane beside the bus; B band beside the series row
+    reach = rule("Cnt_e") + hc
+    if up:
+        y_a = round(bus_b - m1b - hc, 3)
+        y_b = round(y_a - hc - m1b - hh, 3)
+        ok = y_a + reach <= rq.y0 + 1e-6 and y_b - reach >= rs.y1 - 1e-6
+    else:
+        y_a = round(bus_t + m1b + hc, 3)
+        y_b = round(y_a + hc + m1b + hh, 3)
+        ok = y_a - reach >= rq.y1 - 1e-6 and y_b + reach <= rs.y0 + 1e-6
+    if not ok:
+        raise ValueError(f"{name}: no room for the A lane ({y_a}) and the B pads ({y_b})")
+    # the series row's rail column under the B pad keeps M1_b from it (trimmed before any
+    # wiring is drawn over its column)
+    rail_strip = ss[2]
+    if up and rail_strip.top * um > y_b - hh - m1b:
+        c.trim(stack, 2, y_b - hh - m1b - ec - hc)
+    if not up and rail_strip.bottom * um < y_b + hh + m1b:
+        c.trim(stack, 2, y_b + hh + m1b + ec + hc)
+    xa = [round(cols[0] + hs + m1b + hc + ec, 3), round(cols[4] - hs - m1b - hc - ec, 3)]
+    for gx, xc in zip((gates[0], gates[3]), xa):
+        c.rect("Cont", xc - hc, y_a - hc, xc + hc, y_a + hc)
+        c.rect("GatPoly", xc - hp, y_a - hp, xc + hp, y_a + hp)
+        c.rect("GatPoly", min(gx - hg, xc), y_a - hg, max(gx + hg, xc), y_a + hg)
+    c.pin("A", xa[0] - hc - ec, y_a - hc, xa[1] + hc + ec, y_a + hc)
+    # B: poly bar over the inner gates, contact and pad on the track nearest the middle column
+    tracks = t.tracks(c.width)
+    tb = min(tracks, key=lambda x: abs(x - cols[2]))
+    xb = min(max(tb, gates[1]), gates[2])
+    # as tall as the contact's poly: a thinner bar would leave notches beside the contact
+    c.rect("GatPoly", gates[1] - hg, y_b - hp, gates[2] + hg, y_b + hp)
+    c.gate_pad(xb, xb, y_b)
+    c.pin("B", tb - hw, y_b - hh, tb + hw, y_b + hh)
+    c.m1(min(xb, tb), y_b - hc - ec, max(xb, tb), y_b + hc + ec)
+    b_box = (min(xb - hc, tb - hw), max(xb + hc, tb + hw))
+    # A pad: the lane widened to a Via1 enclosure (V1_c across it) on a track clear of the B pad
+    tall = rule("V1_a") + 2 * rule("V1_c")
+    ta = next((x for x in tracks if xa[0] - hc - ec <= x - hw and x + hw <= xa[1] + hc + ec
+               and (x + hw + m1b <= b_box[0] or x - hw - m1b >= b_box[1])), None)
+    if ta is None:
+        raise ValueError(f"{name}: no track for the A pad")
+    if up:
+        c.pin("A", ta - hw, y_a + hc - tall, ta + hw, y_a + hc)
+    else:
+        c.pin("A", ta - hw, y_a - hc, ta + hw, y_a - hc + tall)
+    for gx in gates:
+        c.gate_link(gx)
+    c.to_rail(stack, 2)
+    for col in (0, 2, 4):
+        c.to_rail(par, col)
+    c.write(out / f"{name}.gds")
+    return net
