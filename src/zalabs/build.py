@@ -7,12 +7,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import signoff
+from . import dccheck, signoff
 from .checks.report import Check, InputError, Report
 from .grade import drc_checks_many, ext_checks
 from .lookalike import lookalike_check
 from .tech import SetupError
-from .catalogue import cell as library_cell
+from .catalogue import DECAP, FILL, TIE, cell as library_cell
 from .labs import GradeContext, all_labs, load_lab, solution_files
 
 
@@ -46,13 +46,18 @@ def signoff_all(out: Path) -> int:
 
     def lvs(n: str) -> Check:
         cdl = library_cell(n).cdl
+        if library_cell(n).kind == FILL:  # the kit LVS compares no device-free circuit
+            return dccheck.empty_lvs_check(gds_dir / f"{n}.gds", n, cdl, work / "lvs" / n)
         res = signoff.run_lvs(gds_dir / f"{n}.gds", cdl, n, work / "lvs" / n)
         return Check("LVS", f"layout vs {cdl.name}", "match" if res.matched else "mismatch",
                      "match", res.matched, res.evidence or [f"{len(res.devices)} devices"])
 
     def ext(n: str) -> list[Check]:
+        if library_cell(n).kind in (TIE, FILL, DECAP):  # no logic: the stated DC test instead
+            return [dccheck.dc_check(library_cell(n), gds_dir / f"{n}.gds", work / "dc" / n)]
         return ext_checks(library_cell(n).spec, gds_dir / f"{n}.gds", work / "ext" / n)
 
+    library_cell(names[0])  # fill the catalogue once: its first fill is not thread-safe
     with ThreadPoolExecutor(max_workers=4) as pool:
         lvs_f = {n: pool.submit(lvs, n) for n in names}
         ext_f = {n: pool.submit(ext, n) for n in names}

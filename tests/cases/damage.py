@@ -233,3 +233,65 @@ def liberty_delay_halved(lib_text: str, cell: str, pin: str) -> str:
         return m.group(1) + vals + ");"
     new_arc = re.sub(r"(cell_(?:rise|fall) \(.*?values \()(.*?)\);", halve, arc.group(0), flags=re.S)
     return lib_text.replace(block, block.replace(arc.group(0), new_arc))
+
+
+def _gate_contacts(ly, c) -> list[kdb.Box]:
+    """Contacts that do not sit on Activ: the gate contacts."""
+    act = kdb.Region(_shapes(ly, c, "Activ"))
+    return [s.box for s in _shapes(ly, c, "Cont").each() if (kdb.Region(s.box) & act).is_empty()]
+
+
+def decap_gate_to_wrong_rail(src: Path, dst: Path) -> Path:
+    """DC.decap (and LVS): the first NMOS gate of a decap tied to VSS instead of VDD: its riser to
+    the PMOS (VDD) column cut above the contact level and extended down onto the NMOS (VSS) strip
+    of the same column."""
+    ly, c = _open(src)
+    m1s = _shapes(ly, c, "Metal1")
+    m1 = kdb.Region(m1s).merged()
+    gc = _gate_contacts(ly, c)
+    low = min(b.center().y for b in gc)
+    cont = min((b for b in gc if b.center().y == low), key=lambda b: b.center().x)  # NMOS gate
+    y = cont.center().y
+    # The lane from the contact to its riser: the Metal1 at the contact's height, joined to it.
+    band = m1 & kdb.Region(kdb.Box(-10**6, y - 1, 10**6, y + 1))
+    lane = band.interacting(kdb.Region(cont)).bbox()
+    far_right = lane.right - cont.center().x > cont.center().x - lane.left
+    rx0, rx1 = (lane.right - dbu(0.26), lane.right) if far_right else (lane.left, lane.left + dbu(0.26))
+    hm = dbu(rule("Cnt_a") / 2 + rule("M1_c1"))
+    cut = kdb.Region(kdb.Box(rx0 - dbu(0.05), y + hm + dbu(0.03), rx1 + dbu(0.05), y + hm + dbu(0.13)))
+    down = kdb.Box(rx0, y - hm - dbu(0.35), rx1, y)
+    m1s.clear()
+    m1s.insert(((m1 - cut) + kdb.Region(down)).merged())
+    return _save(ly, dst)
+
+
+def tie_output_to_wrong_rail(src: Path, dst: Path, pin: str) -> Path:
+    """DC.tie: a tie cell's output joined to the other rail by a Metal1 strap at the cell's right
+    edge (tie-high to VSS, tie-low to VDD)."""
+    ly, c = _open(src)
+    m1s = _shapes(ly, c, "Metal1")
+    t = _pin_text(ly, c, pin).text.trans.disp.to_p()
+    out = kdb.Region(m1s).merged().interacting(kdb.Region(kdb.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))).bbox()
+    right = c.bbox_per_layer(ly.layer(*layer("prBoundary.boundary"))).right
+    x0, x1 = right - dbu(0.26), right - dbu(0.05)
+    high = t.y > dbu(3.78) / 2
+    ys = (0, out.top) if high else (out.bottom, dbu(3.78))
+    m1s.insert(kdb.Box(out.left, out.center().y - dbu(0.13), x1, out.center().y + dbu(0.13)))
+    m1s.insert(kdb.Box(x0, ys[0], x1, ys[1]))
+    return _save(ly, dst)
+
+
+def drain_contacts_removed(src: Path, dst: Path, pin: str = "Y") -> Path:
+    """LVS: every contact of the NMOS drain column under the output label removed (the fingers
+    on that column lose their drain)."""
+    ly, c = _open(src)
+    t = _pin_text(ly, c, pin).text.trans.disp.to_p()
+    cont = _shapes(ly, c, "Cont")
+    act = kdb.Region(_shapes(ly, c, "Activ"))
+    hits = [s for s in cont.each() if abs(s.box.center().x - t.x) < dbu(0.05)
+            and 0 < s.box.center().y < dbu(3.78) / 2 and not (kdb.Region(s.box) & act).is_empty()
+            and s.box.center().y > dbu(0.3)]
+    assert hits, f"no NMOS contact under {pin}"
+    for s in hits:
+        cont.erase(s)
+    return _save(ly, dst)
