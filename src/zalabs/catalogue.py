@@ -80,26 +80,28 @@ def _library_basic() -> list[CellDef]:
     return [
         *(inv(n) for n in (2, 4, 8)),
         *(buf(n) for n in (1, 2, 4, 8)),
-        # NAND2/NOR2 of drive 2: two fingers per input (kit nand2_2 NMOS 0.72 um per finger).
+        # NAND2/NOR2 of drive 2: two fingers per input (kit nand2_2 NMOS 0.72 um per finger), the
+        # input next to Y as the kit's (nand2_2 A, nor2_2 B).
         CellDef("za_nand2_2", "!(A&B)", ("A", "B"), ("Y",), COMB, 2, "nand2", "sg13g2_nand2_2",
                 lambda out, dev: g.gate2x2("nand", out, dev, "za_nand2_2", 0.72, g.WP),
                 "cells.gate2x2", True),
         CellDef("za_nor2_2", "!(A|B)", ("A", "B"), ("Y",), COMB, 2, "nor2", "sg13g2_nor2_2",
-                lambda out, dev: g.gate2x2("nor", out, dev, "za_nor2_2", g.WN, g.WP),
+                lambda out, dev: g.gate2x2("nor", out, dev, "za_nor2_2", g.WN, g.WP, outer="B"),
                 "cells.gate2x2", True),
-        # AND2/OR2: NAND2/NOR2 (A next to n1; widths as the kit's first stage) and an inverter.
+        # AND2/OR2: NAND2/NOR2 (stack orders and widths as the kit's first stage) and an inverter.
         CellDef("za_and2_1", "A&B", ("A", "B"), ("X",), COMB, 1, "and2", "sg13g2_and2_1",
                 lambda out, dev: g.two_stage(out, dev, "za_and2_1", "nand2", 1, 1, 0.64, 0.84),
                 "cells.two_stage", True),
         CellDef("za_or2_1", "A|B", ("A", "B"), ("X",), COMB, 1, "or2", "sg13g2_or2_1",
                 lambda out, dev: g.two_stage(out, dev, "za_or2_1", "nor2", 1, 1, 0.55, 0.84),
                 "cells.two_stage", True),
-        # NAND3 with the kit's stack order (A next to Y), NOR3 its dual (PMOS stack, A next to Y).
+        # NAND3 and NOR3 (its dual, PMOS stack) with the kit's stack orders: A next to Y in the
+        # NAND3, C next to Y in the NOR3.
         CellDef("za_nand3_1", "!(A&B&C)", ("A", "B", "C"), ("Y",), COMB, 1, "nand3", "sg13g2_nand3_1",
                 lambda out, dev: g.nand(out, dev, "za_nand3_1", ["A", "B", "C"], [g.WN] * 3, g.WP),
                 "cells.nand", True),
         CellDef("za_nor3_1", "!(A|B|C)", ("A", "B", "C"), ("Y",), COMB, 1, "nor3", "sg13g2_nor3_1",
-                lambda out, dev: g.nor(out, dev, "za_nor3_1", ["A", "B", "C"], [g.WP] * 3, g.WN),
+                lambda out, dev: g.nor(out, dev, "za_nor3_1", ["C", "B", "A"], [g.WP] * 3, g.WN),
                 "cells.nor", True),
         CellDef("za_tiehi", "1", (), ("L_HI",), TIE, 1, "tiehi", "sg13g2_tiehi",
                 lambda out, dev: g.tie(out, dev, "za_tiehi", True), "cells.tie"),

@@ -646,18 +646,19 @@ def _pad_hh() -> float:
 
 
 # First stages: columns (NMOS net, PMOS net) left to right, ending in the rail column shared with
-# the output stage; gate nets; the band (low: under the input pads, high: over them) where n1
+# the output stage; gate nets, left to right = the series stack from n1 (as the kit's and2_1:
+# A next to n1; or2_1: B next to n1); the band (low: under the input pads, high: over them) where n1
 # runs to the output stage: the n1 strap that crosses the pad band then sits between the inputs.
 FIRST_STAGES = {
     "nand2": ([("n1", "VDD"), ("m1", "n1"), ("VSS", "VDD")], ["A", "B"], "low"),
-    "nor2": ([("VSS", "n1"), ("n1", "p1"), ("VSS", "VDD")], ["A", "B"], "high"),
+    "nor2": ([("VSS", "n1"), ("n1", "p1"), ("VSS", "VDD")], ["B", "A"], "high"),
 }
 
 
 def two_stage_netlist(name: str, first: str, f1: int, f2: int, wn1: float, wp1: float,
                       wn2: float = WN, wp2: float = WP) -> Netlist:
-    """First stage (an f1-finger inverter of A, or a NAND2/NOR2 of A, B with A next to n1)
-    driving n1, then an f2-finger inverter n1 -> X."""
+    """First stage (an f1-finger inverter of A, or a NAND2/NOR2 of A, B, the series stack from
+    n1 in FIRST_STAGES order) driving n1, then an f2-finger inverter n1 -> X."""
     f = []
     if first == "inv":
         ins = ["A"]
@@ -665,7 +666,7 @@ def two_stage_netlist(name: str, first: str, f1: int, f2: int, wn1: float, wp1: 
             f += fets("A", "n", "n1", "VSS", wn1, f"MN1_{k}_", "x") + fets("A", "p", "n1", "VDD", wp1, f"MP1_{k}_", "x")
     else:
         ins = ["A", "B"]
-        stack = Series("A", "B")  # from n1: A next to n1
+        stack = Series(*FIRST_STAGES[first][1])
         pdn = stack if first == "nand2" else dual(stack)
         f += fets(pdn, "n", "n1", "VSS", wn1, "MN1_", "m") + fets(dual(pdn), "p", "n1", "VDD", wp1, "MP1_", "p")
     for k in range(f2):
@@ -946,10 +947,11 @@ def nor(out: Path, devices: Path, name: str, order: list[str], wp: list[float], 
 
 # ---------------------------------------------------------------- NAND2/NOR2 with two fingers per input
 
-def gate2x2_netlist(kind: str, name: str, wn: float, wp: float) -> Netlist:
-    """Two fingers per input: two series stacks Y-A-(m1|q1)-B-rail (A next to Y, as the kit's),
-    the dual devices in parallel."""
-    stack = Series("A", "B")
+def gate2x2_netlist(kind: str, name: str, wn: float, wp: float, outer: str = "A") -> Netlist:
+    """Two fingers per input: two series stacks Y-outer-(m1|q1)-inner-rail (the kit's nand2_2 has
+    A next to Y, its nor2_2 B), the dual devices in parallel."""
+    inner = "B" if outer == "A" else "A"
+    stack = Series(outer, inner)
     if kind == "nand":
         f = fets(stack, "n", "Y", "VSS", wn, "MN0_", "m") + fets(stack, "n", "Y", "VSS", wn, "MN1_", "q") + \
             [f_ for k in range(2) for f_ in fets(dual(stack), "p", "Y", "VDD", wp, f"MP{k}_", "x")]
@@ -959,16 +961,19 @@ def gate2x2_netlist(kind: str, name: str, wn: float, wp: float) -> Netlist:
     return Netlist(name, ["A", "B", "Y", "VDD", "VSS"], f, ["A", "B"], ["Y"])
 
 
-def gate2x2(kind: str, out: Path, devices: Path, name: str, wn: float = WN, wp: float = WP) -> Netlist:
+def gate2x2(kind: str, out: Path, devices: Path, name: str, wn: float = WN, wp: float = WP,
+            outer: str = "A") -> Netlist:
     """NAND2 (kind 'nand') or NOR2 ('nor') of drive 2 on 6 sites: the series row
-    Y |A| m1 |B| rail |B| q1 |A| Y (inner nodes bare), the parallel row rail |A| Y |B| rail |B| Y |A| rail.
+    Y |o| m1 |i| rail |i| q1 |o| Y (inner nodes bare), the parallel row rail |o| Y |i| rail |i| Y |o| rail,
+    o the input next to Y (`outer`), i the other.
 
     Y: a bus beside the parallel row (its rail columns trimmed), the parallel row's Y columns run
-    into it, risers from the series row's outer Y columns around everything else. A: the outer
+    into it, risers from the series row's outer Y columns around everything else. o: the outer
     gates, joined by a Metal1 lane beside the bus (contacts with their endcaps along it), its pad
-    a widening of the lane on a track. B: the inner gates, a poly bar on the far side of the lane
-    with the B pad on a track."""
-    net = gate2x2_netlist(kind, name, wn, wp)
+    a widening of the lane on a track. i: the inner gates, a poly bar on the far side of the lane
+    with its pad on a track."""
+    net = gate2x2_netlist(kind, name, wn, wp, outer)
+    o, i = outer, ("B" if outer == "A" else "A")
     t = template()
     stack, par = ("n", "p") if kind == "nand" else ("p", "n")
     rail_s, rail_p = ("VSS", "VDD") if kind == "nand" else ("VDD", "VSS")
@@ -980,7 +985,7 @@ def gate2x2(kind: str, out: Path, devices: Path, name: str, wn: float = WN, wp: 
     hg = rule("Gat_a") / 2
     m1b, gatb = rule("M1_b"), rule("Gat_b")
     c0 = _edge_column()
-    # Widen columns 1 and 3 so the A contacts (endcaps along the lane) keep M1_b from the risers
+    # Widen columns 1 and 3 so the o contacts (endcaps along the lane) keep M1_b from the risers
     # and their poly Gat_b from the B gates.
     need = (hs + m1b + hc + ec) - (3 * H - hg - gatb - hp)
     ga = max(0.0, math.ceil(round(need / 0.005, 6)) * 0.005)
@@ -989,8 +994,8 @@ def gate2x2(kind: str, out: Path, devices: Path, name: str, wn: float = WN, wp: 
     sites = math.ceil((cols_x + c0) / t.site_w - 1e-9)
     c = CellLayout(name, sites, devices)
     w_s, w_p = (wn, wp) if kind == "nand" else (wp, wn)
-    items_s = ["Y", ("A", w_s), "m1", ("B", w_s), rail_s, ("B", w_s), "q1", ("A", w_s), "Y"]
-    items_p = [rail_p, ("A", w_p), "Y", ("B", w_p), rail_p, ("B", w_p), "Y", ("A", w_p), rail_p]
+    items_s = ["Y", (o, w_s), "m1", (i, w_s), rail_s, (i, w_s), "q1", (o, w_s), "Y"]
+    items_p = [rail_p, (o, w_p), "Y", (i, w_p), rail_p, (i, w_p), "Y", (o, w_p), rail_p]
     rs = c.row(stack, c0, items_s, bare={"m1", "q1"}, gaps=gaps)
     rq = c.row(par, c0, items_p, gaps=gaps)
     c.verify(net)
@@ -1019,7 +1024,7 @@ def gate2x2(kind: str, out: Path, devices: Path, name: str, wn: float = WN, wp: 
             c.pin("Y", cols[col] - hs, b.bottom * um, cols[col] + hs, bus_t)
         else:
             c.pin("Y", cols[col] - hs, bus_b, cols[col] + hs, b.top * um)
-    # A lane beside the bus; B band beside the series row
+    # o lane beside the bus; i band beside the series row
     reach = rule("Cnt_e") + hc
     if up:
         y_a = round(bus_b - m1b - hc, 3)
@@ -1030,8 +1035,8 @@ def gate2x2(kind: str, out: Path, devices: Path, name: str, wn: float = WN, wp: 
         y_b = round(y_a + hc + m1b + hh, 3)
         ok = y_a - reach >= rq.y1 - 1e-6 and y_b + reach <= rs.y0 + 1e-6
     if not ok:
-        raise ValueError(f"{name}: no room for the A lane ({y_a}) and the B pads ({y_b})")
-    # the series row's rail column under the B pad keeps M1_b from it (trimmed before any
+        raise ValueError(f"{name}: no room for the {o} lane ({y_a}) and the {i} pad ({y_b})")
+    # the series row's rail column under the i pad keeps M1_b from it (trimmed before any
     # wiring is drawn over its column)
     rail_strip = ss[2]
     if up and rail_strip.top * um > y_b - hh - m1b:
@@ -1043,27 +1048,27 @@ def gate2x2(kind: str, out: Path, devices: Path, name: str, wn: float = WN, wp: 
         c.rect("Cont", xc - hc, y_a - hc, xc + hc, y_a + hc)
         c.rect("GatPoly", xc - hp, y_a - hp, xc + hp, y_a + hp)
         c.rect("GatPoly", min(gx - hg, xc), y_a - hg, max(gx + hg, xc), y_a + hg)
-    c.pin("A", xa[0] - hc - ec, y_a - hc, xa[1] + hc + ec, y_a + hc)
-    # B: poly bar over the inner gates, contact and pad on the track nearest the middle column
+    c.pin(o, xa[0] - hc - ec, y_a - hc, xa[1] + hc + ec, y_a + hc)
+    # i: poly bar over the inner gates, contact and pad on the track nearest the middle column
     tracks = t.tracks(c.width)
     tb = min(tracks, key=lambda x: abs(x - cols[2]))
     xb = min(max(tb, gates[1]), gates[2])
     # as tall as the contact's poly: a thinner bar would leave notches beside the contact
     c.rect("GatPoly", gates[1] - hg, y_b - hp, gates[2] + hg, y_b + hp)
     c.gate_pad(xb, xb, y_b)
-    c.pin("B", tb - hw, y_b - hh, tb + hw, y_b + hh)
+    c.pin(i, tb - hw, y_b - hh, tb + hw, y_b + hh)
     c.m1(min(xb, tb), y_b - hc - ec, max(xb, tb), y_b + hc + ec)
     b_box = (min(xb - hc, tb - hw), max(xb + hc, tb + hw))
-    # A pad: the lane widened to a Via1 enclosure (V1_c across it) on a track clear of the B pad
+    # o pad: the lane widened to a Via1 enclosure (V1_c across it) on a track clear of the i pad
     tall = rule("V1_a") + 2 * rule("V1_c")
     ta = next((x for x in tracks if xa[0] - hc - ec <= x - hw and x + hw <= xa[1] + hc + ec
                and (x + hw + m1b <= b_box[0] or x - hw - m1b >= b_box[1])), None)
     if ta is None:
-        raise ValueError(f"{name}: no track for the A pad")
+        raise ValueError(f"{name}: no track for the {o} pad")
     if up:
-        c.pin("A", ta - hw, y_a + hc - tall, ta + hw, y_a + hc)
+        c.pin(o, ta - hw, y_a + hc - tall, ta + hw, y_a + hc)
     else:
-        c.pin("A", ta - hw, y_a - hc, ta + hw, y_a - hc + tall)
+        c.pin(o, ta - hw, y_a - hc, ta + hw, y_a - hc + tall)
     for gx in gates:
         c.gate_link(gx)
     c.to_rail(stack, 2)
