@@ -6,11 +6,11 @@ import klayout.db as kdb
 import pytest
 
 from tests.cases import damage
-from zalabs.catalogue import catalogue
+from zalabs.catalogue import COMB, catalogue
 from zalabs.grade import drc_checks_many, ext_checks
 from zalabs.extract import extract
 from zalabs.lef import cell_lef, lef_vs_gds
-from zalabs.liberty import resim_check
+from zalabs.liberty import cell_area, resim_check, write_libraries
 from zalabs.views import LIB_DIR
 from zalabs.signoff import run_lvs
 
@@ -47,9 +47,12 @@ def suite(ref_gds, tmp_path_factory):
     # Spacing cuts: all damaged copies in one kit DRC run.
     spacing = []
     for n in cells:
+        signal = (lib[n].inputs + lib[n].outputs)[:1]
+        if not signal:
+            table[("spacing cut below M1_b", n)] = "n/a (no signal pin)"
+            continue
         try:
-            p = damage.m1_spacing_cut(ref_gds[n], base / "sp" / f"{n}.gds",
-                                      net=lib[n].inputs[0])
+            p = damage.m1_spacing_cut(ref_gds[n], base / "sp" / f"{n}.gds", net=signal[0])
         except (StopIteration, ValueError) as e:
             table[("spacing cut below M1_b", n)] = f"n/a ({e})"
             continue
@@ -67,6 +70,8 @@ def suite(ref_gds, tmp_path_factory):
         return kind, n, "LVS" if not res.matched else "MISSED"
 
     def ext_case(n):
+        if lib[n].kind != COMB:
+            return "inner node cut", n, "n/a (no logic: its DC test instead of the function bench)"
         try:
             p = damage.cut_bare_node(ref_gds[n], base / "cut" / f"{n}.gds")
         except LookupError as e:
@@ -78,9 +83,12 @@ def suite(ref_gds, tmp_path_factory):
     with ThreadPoolExecutor(4) as pool:
         for n in cells:
             spec = lib[n].spec
-            a = spec.inputs[0]
-            jobs.append(pool.submit(lvs_case, "only contact of a node removed", n,
-                                    lambda s, d, a=a: damage.remove_only_contact(s, d, a)))
+            if spec.inputs:
+                a = spec.inputs[0]
+                jobs.append(pool.submit(lvs_case, "only contact of a node removed", n,
+                                        lambda s, d, a=a: damage.remove_only_contact(s, d, a)))
+            else:
+                table[("only contact of a node removed", n)] = "n/a (no input)"
             if len(spec.inputs) >= 2:  # every multi-input cell of ours has a series stack
                 b = spec.inputs[1]
                 jobs.append(pool.submit(lvs_case, "two inputs swapped", n,
@@ -92,22 +100,41 @@ def suite(ref_gds, tmp_path_factory):
             kind, n, got = j.result()
             table[(kind, n)] = got
     typ = next(LIB_DIR.glob("zalabs_typ_*.lib"))
+    timed = [n for n in cells if lib[n].kind == COMB]
+    for n in cells:
+        if n not in timed:
+            table[("Liberty delay halved", n)] = "n/a (no timing arc)"
+    # Cells the committed Liberty does not hold yet (`make views` not run since they were added)
+    # are characterised here at typ, so their damaged table is still a real one.
+    committed = typ.read_text()
+    fresh = [n for n in timed if f"  cell ({n}) {{" not in committed]
+    source = {n: typ for n in timed if n not in fresh}
+    if fresh:
+        chars = [(extract(ref_gds[n], n, base / "fresh" / n), lib[n].spec, cell_area(ref_gds[n], n),
+                  lib[n].function) for n in fresh]
+        new_typ = write_libraries(chars, base / "fresh" / "lib", corners=("typ",),
+                                  work_dir=base / "fresh" / "char")["typ"]
+        source.update({n: new_typ for n in fresh})
 
     def lib_case(n):
         spec = lib[n].spec
         bad = base / "lib" / n / typ.name
         bad.parent.mkdir(parents=True, exist_ok=True)
-        bad.write_text(damage.liberty_delay_halved(typ.read_text(), n, spec.inputs[0]))
+        bad.write_text(damage.liberty_delay_halved(source[n].read_text(), n, spec.inputs[0]))
         spice = extract(ref_gds[n], n, base / "lib" / n / "ext")
         r = resim_check(bad, n, spice, "typ", pin=spec.inputs[0], work_dir=base / "lib" / n / "sim")
         return n, "LIB.resim" if not r.passed else "MISSED"
 
     with ThreadPoolExecutor(4) as pool:
-        for n, got in pool.map(lib_case, cells):
+        for n, got in pool.map(lib_case, timed):
             table[("Liberty delay halved", n)] = got
     for n in cells:
         spec = lib[n].spec
-        bad = damage.lef_pin_off_shape(cell_lef(ref_gds[n], spec), n, spec.inputs[0])
+        signal = (spec.inputs + spec.outputs)[:1]
+        if not signal:
+            table[("LEF pin moved off its shape", n)] = "n/a (no signal pin)"
+            continue
+        bad = damage.lef_pin_off_shape(cell_lef(ref_gds[n], spec), n, signal[0])
         table[("LEF pin moved off its shape", n)] = "LEF.pins" if not lef_vs_gds(bad, ref_gds[n], spec).passed else "MISSED"
     return cells, table
 

@@ -9,7 +9,10 @@
   AC_FREQ, biased at VDD) and the DC leakage from VDD at every corner, both against the kit's
   decap of the same size measured with the same bench (its cell copied out of the kit GDS into
   a scratch folder and extracted the same way). Limits: at least the kit's capacitance (same
-  width, so at least as useful per site) and a leakage per farad at most LEAK_PER_C_RATIO times
+  width, so at least as useful per site), at least C_OF_SCHEMATIC of the cell's own hand
+  schematic on the same bench (extraction only adds capacitance; the margin covers the
+  schematic's default junction areas, so a finger whose gate is tied wrong or left open fails
+  even where the rest still beats the kit), and a leakage per farad at most LEAK_PER_C_RATIO times
   the kit's at each corner (same thin oxide: gate tunnelling scales with gate area, i.e. with C;
   the margin covers a different NMOS/PMOS split of the area).
 - Fillers (DC.fill): no device, VDD and VSS two distinct ports of the extracted netlist and no
@@ -36,6 +39,7 @@ LOAD_A = 10e-6
 TIE_MARGIN = 0.10
 AC_FREQ = 1e6
 LEAK_PER_C_RATIO = 1.25
+C_OF_SCHEMATIC = 0.95
 LEAK_FILL_A = 1e-12
 
 
@@ -117,6 +121,19 @@ def supply_bench(spice: Path, cell: str, work: Path, corners=CORNERS, ac: bool =
     return res
 
 
+def schematic_spice(cdl: Path, cell: str, out: Path) -> Path:
+    """The hand CDL's subckt for ngspice: the kit's models are subcircuits, so each M-form
+    device line becomes an X line (same nodes, model and W/L/ng/m)."""
+    text = cdl.read_text()
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b.*?^\.ENDS", text, re.M | re.S | re.I)
+    if not m:
+        raise SetupError(f"{cdl} has no .SUBCKT {cell}")
+    lines = [("X" + l) if re.match(r"\s*M", l, re.I) else l for l in m.group(0).splitlines()]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
 def _extract(gds: Path, cell: str, work: Path) -> Path:
     return extract(gds, cell, work / "ext")
 
@@ -140,20 +157,23 @@ def tie_check(gds: Path, cell: str, out_pin: str, high: bool, work: Path) -> Che
     return Check("DC.tie", title, f"{worst:.2%}", f"<= {TIE_MARGIN:.0%}", ok, ev)
 
 
-def decap_check(gds: Path, cell: str, kit_cell: str, work: Path) -> Check:
+def decap_check(gds: Path, cell: str, kit_cell: str, work: Path, cdl: Path) -> Check:
     from .liberty import kit_cell_gds
-    title = (f"VDD-VSS capacitance (AC {AC_FREQ / 1e6:g} MHz, typ) >= {kit_cell}'s; leakage per fF "
-             f"<= {LEAK_PER_C_RATIO:g}x {kit_cell}'s at {'/'.join(CORNERS)} (same bench, extracted)")
+    title = (f"VDD-VSS capacitance (AC {AC_FREQ / 1e6:g} MHz, typ) >= {kit_cell}'s and >= "
+             f"{C_OF_SCHEMATIC:.0%} of the hand schematic's; leakage per fF <= {LEAK_PER_C_RATIO:g}x "
+             f"{kit_cell}'s at {'/'.join(CORNERS)} (same bench, extracted)")
     try:
         ours = supply_bench(_extract(gds, cell, work), cell, work / "dc")
+        sch = supply_bench(schematic_spice(cdl, cell, work / "sch" / f"{cell}.spice"), cell,
+                           work / "sch", corners=("typ",))
         kgds = kit_cell_gds(kit_cell, work / "kit" / f"{kit_cell}.gds")
         kit = supply_bench(extract(kgds, kit_cell, work / "kit" / "ext"), kit_cell, work / "kit" / "dc")
     except (ExtractError, sim.SimError, SetupError) as e:
         return Check("DC.decap", title, "no result", "see title", False, [str(e)])
-    c_ours, c_kit = ours["typ"][1], kit["typ"][1]
-    ok = c_ours >= c_kit
+    c_ours, c_kit, c_sch = ours["typ"][1], kit["typ"][1], sch["typ"][1]
+    ok = c_ours >= c_kit and c_ours >= C_OF_SCHEMATIC * c_sch
     ev = [f"C (typ): {c_ours * 1e15:.3f} fF, {kit_cell} {c_kit * 1e15:.3f} fF "
-          f"({c_ours / c_kit:.2f}x)"]
+          f"({c_ours / c_kit:.2f}x), hand schematic {c_sch * 1e15:.3f} fF ({c_ours / c_sch:.2f}x)"]
     ratios = []
     for cn in CORNERS:
         i_o, i_k = ours[cn][0], kit[cn][0]
@@ -214,7 +234,7 @@ def dc_check(d, gds: Path, work: Path) -> Check:
     if d.kind == TIE:
         return tie_check(gds, d.name, d.outputs[0], d.function == "1", work)
     if d.kind == DECAP:
-        return decap_check(gds, d.name, d.kit_nearest, work)
+        return decap_check(gds, d.name, d.kit_nearest, work, d.cdl)
     if d.kind == FILL:
         return fill_check(gds, d.name, work)
     raise ValueError(f"{d.name}: no DC test for kind {d.kind}")
