@@ -73,7 +73,7 @@ def suite(ref_gds, tmp_path_factory):
         if lib[n].kind != COMB:
             return "inner node cut", n, "n/a (no logic: its DC test instead of the function bench)"
         try:
-            p = damage.cut_bare_node(ref_gds[n], base / "cut" / f"{n}.gds")
+            p = damage.cut_bare_node(ref_gds[n], base / "cut" / f"{n}.gds", every=lib[n].drive > 1)
         except LookupError as e:
             return "inner node cut", n, f"n/a ({e})"
         chk = ext_checks(lib[n].spec, p, base / "cut" / n, corners=("typ",))[0]

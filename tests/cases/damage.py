@@ -186,9 +186,11 @@ def scale_table(src: Path, dst: Path, factor: float, row: int = 1) -> Path:
     return dst
 
 
-def cut_bare_node(src: Path, dst: Path) -> Path:
+def cut_bare_node(src: Path, dst: Path, every: bool = False) -> Path:
     """EXT.function: an inner series node opened: a slot through the first contact-free diffusion
-    between two gates (NMOS row first, then PMOS). Raises LookupError where a cell has none."""
+    between two gates (NMOS row first, then PMOS); with `every`, through each one of that row (a
+    cell of drive > 1 repeats its stack per finger: one open finger leaves the function intact,
+    the node is opened in all of them). Raises LookupError where a cell has none."""
     ly, c = _open(src)
     act = _shapes(ly, c, "Activ")
     poly = kdb.Region(_shapes(ly, c, "GatPoly"))
@@ -198,14 +200,19 @@ def cut_bare_node(src: Path, dst: Path) -> Path:
     for row in rows:
         rb = row.bbox()
         gates = sorted({g.bbox().center().x for g in (poly & kdb.Region(row)).each()})
+        slots = kdb.Region()
         for a, b in zip(gates, gates[1:]):
             between = kdb.Box(a, rb.bottom, b, rb.top)
             if (cont & kdb.Region(between)).is_empty():
                 mid = (a + b) // 2
-                region = kdb.Region(act) - kdb.Region(kdb.Box(mid - dbu(0.05), rb.bottom - 1, mid + dbu(0.05), rb.top + 1))
-                act.clear()
-                act.insert(region)
-                return _save(ly, dst)
+                slots.insert(kdb.Box(mid - dbu(0.05), rb.bottom - 1, mid + dbu(0.05), rb.top + 1))
+                if not every:
+                    break
+        if not slots.is_empty():
+            region = kdb.Region(act) - slots
+            act.clear()
+            act.insert(region)
+            return _save(ly, dst)
     raise LookupError(f"{src.name}: no contact-free diffusion between two gates")
 
 
