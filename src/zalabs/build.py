@@ -44,16 +44,15 @@ def build_all(out: Path) -> int:
 # ---------------------------------------------------------------- what is graded
 
 def signoff_checks(kind: str) -> list[str]:
-    """The sign-off of a library cell by kind: logic cells get the whole set; a fill cell has
-    no devices to compare or simulate; a decap has no logic function to simulate."""
-    if kind in (COMB, TIE):
+    """The sign-off of a library cell by kind: logic cells get the whole set; cells without
+    logic (tie, decap, fill) their stated DC test (zalabs.dccheck) in place of the function
+    bench (a fill's LVS is the device-free comparison: the kit LVS compares no empty circuit)."""
+    if kind == COMB:
         return list(SIGNOFF_CHECKS)
     if kind == SEQ:
         return [c for c in SIGNOFF_CHECKS if c != "EXT"]  # the clocked bench: seqsim
-    if kind == DECAP:
-        return [c for c in SIGNOFF_CHECKS if c != "EXT"]
-    if kind == FILL:
-        return [c for c in SIGNOFF_CHECKS if c not in ("EXT", "LVS")]
+    if kind in (TIE, DECAP, FILL):
+        return [c for c in SIGNOFF_CHECKS if c != "EXT"] + ["DC"]
     raise ValueError(f"unknown cell kind {kind!r}")
 
 

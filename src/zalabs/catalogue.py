@@ -55,7 +55,63 @@ def _defs() -> list[CellDef]:
 
 def _library_basic() -> list[CellDef]:
     """Drives of the inverter and buffer, NAND/NOR/AND/OR, tie, fill and decap cells."""
-    return []
+    from . import cells as g
+
+    def fill(n):
+        return CellDef(f"za_fill_{n}", "", (), (), FILL, n, "fill", f"sg13g2_fill_{n}",
+                       lambda out, dev: g.fill(out, dev, f"za_fill_{n}", n), "cells.fill")
+
+    def decap(n, sites, fingers):
+        return CellDef(f"za_decap_{n}", "", (), (), DECAP, n, "decap", f"sg13g2_decap_{n}",
+                       lambda out, dev: g.decap(out, dev, f"za_decap_{n}", sites, fingers), "cells.decap")
+
+    def inv(n):
+        return CellDef(f"za_inv_{n}", "!A", ("A",), ("Y",), COMB, n, "inv", f"sg13g2_inv_{n}",
+                       lambda out, dev: g.invn(out, dev, f"za_inv_{n}", n), "cells.invn")
+
+    # Buffers: input stage fingers and widths as the kit's (its CDL), n output fingers.
+    bufs = {1: (1, 0.55, 0.84), 2: (1, 0.64, 1.0), 4: (2, 0.37, 0.84), 8: (3, 0.74, 1.12)}
+
+    def buf(n):
+        f1, wn1, wp1 = bufs[n]
+        return CellDef(f"za_buf_{n}", "A", ("A",), ("X",), COMB, n, "buf", f"sg13g2_buf_{n}",
+                       lambda out, dev: g.buf(out, dev, f"za_buf_{n}", f1, n, wn1, wp1), "cells.buf")
+
+    return [
+        *(inv(n) for n in (2, 4, 8)),
+        *(buf(n) for n in (1, 2, 4, 8)),
+        # NAND2/NOR2 of drive 2: two fingers per input (kit nand2_2 NMOS 0.72 um per finger), the
+        # input next to Y as the kit's (nand2_2 A, nor2_2 B).
+        CellDef("za_nand2_2", "!(A&B)", ("A", "B"), ("Y",), COMB, 2, "nand2", "sg13g2_nand2_2",
+                lambda out, dev: g.gate2x2("nand", out, dev, "za_nand2_2", 0.72, g.WP),
+                "cells.gate2x2", True),
+        CellDef("za_nor2_2", "!(A|B)", ("A", "B"), ("Y",), COMB, 2, "nor2", "sg13g2_nor2_2",
+                lambda out, dev: g.gate2x2("nor", out, dev, "za_nor2_2", g.WN, g.WP, outer="B"),
+                "cells.gate2x2", True),
+        # AND2/OR2: NAND2/NOR2 (stack orders and widths as the kit's first stage) and an inverter.
+        CellDef("za_and2_1", "A&B", ("A", "B"), ("X",), COMB, 1, "and2", "sg13g2_and2_1",
+                lambda out, dev: g.two_stage(out, dev, "za_and2_1", "nand2", 1, 1, 0.64, 0.84),
+                "cells.two_stage", True),
+        CellDef("za_or2_1", "A|B", ("A", "B"), ("X",), COMB, 1, "or2", "sg13g2_or2_1",
+                lambda out, dev: g.two_stage(out, dev, "za_or2_1", "nor2", 1, 1, 0.55, 0.84),
+                "cells.two_stage", True),
+        # NAND3 and NOR3 (its dual, PMOS stack) with the kit's stack orders: A next to Y in the
+        # NAND3, C next to Y in the NOR3.
+        CellDef("za_nand3_1", "!(A&B&C)", ("A", "B", "C"), ("Y",), COMB, 1, "nand3", "sg13g2_nand3_1",
+                lambda out, dev: g.nand(out, dev, "za_nand3_1", ["A", "B", "C"], [g.WN] * 3, g.WP),
+                "cells.nand", True),
+        CellDef("za_nor3_1", "!(A|B|C)", ("A", "B", "C"), ("Y",), COMB, 1, "nor3", "sg13g2_nor3_1",
+                lambda out, dev: g.nor(out, dev, "za_nor3_1", ["C", "B", "A"], [g.WP] * 3, g.WN),
+                "cells.nor", True),
+        CellDef("za_tiehi", "1", (), ("L_HI",), TIE, 1, "tiehi", "sg13g2_tiehi",
+                lambda out, dev: g.tie(out, dev, "za_tiehi", True), "cells.tie"),
+        CellDef("za_tielo", "0", (), ("L_LO",), TIE, 1, "tielo", "sg13g2_tielo",
+                lambda out, dev: g.tie(out, dev, "za_tielo", False), "cells.tie"),
+        *(fill(n) for n in (1, 2, 4, 8)),
+        # Same widths as the kit's decap_4 (4 sites) and decap_8 (7 sites).
+        decap(4, 4, 1),
+        decap(8, 7, 2),
+    ]
 
 
 def _library_complex() -> list[CellDef]:

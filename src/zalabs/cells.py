@@ -9,9 +9,9 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from .cellgen import CellLayout, Netlist
+from .cellgen import CellLayout, Fet, Netlist
 from .logic import Parallel, Series, dual, fets
-from .tech import rule
+from .tech import dbu, rule
 from .template import template
 
 WN, WP = 0.74, 1.12  # kit sizing baseline (kit inv_1/nand2_1 CDL)
@@ -304,7 +304,9 @@ def invn(out: Path, devices: Path, name: str, fingers: int, wn: float = WN, wp: 
     net = invn_netlist(name, fingers, wn, wp)
     t = template()
     track0 = t.tracks(10.0)[0]
-    c1 = track0 + _pad_half() + rule("M1_b") + 0.13  # first Y strap clear of the pad on track 1
+    # Y straps are M1_a wide between the rows: the first one clear of the pad on track 1.
+    hs = rule("M1_a") / 2
+    c1 = track0 + _pad_half() + rule("M1_b") + hs
     c0 = round(c1 - 2 * H, 3)
     ck = c0 + 2 * H * fingers
     sites = math.ceil((ck + 0.15 + rule("pSD_c") - rule("pSD_c1")) / t.site_w - 1e-9)
@@ -324,10 +326,14 @@ def invn(out: Path, devices: Path, name: str, fingers: int, wn: float = WN, wp: 
     _pad(c, rn.gates[0], track0, yc, "A")
     for col in range(1, fingers + 1, 2):
         sn, sp = c.strip("n", col), c.strip("p", col)
-        c.pin("Y", sn.left / 1000, sn.bottom / 1000, sn.right / 1000, sp.top / 1000)
-    if fingers > 2:  # the straps joined across the middle (the rail columns stop at their rows)
-        first, last = c.strip("n", 1), c.strip("n", fingers - 1)
-        c.pin("Y", first.left / 1000, yc - 0.13, last.right / 1000, yc + 0.13)
+        x = rn.columns[col]
+        c.pin_box("Y", sn)
+        c.pin("Y", x - hs, sn.bottom / 1000, x + hs, sp.top / 1000)
+        c.pin_box("Y", sp)
+    # The straps joined across the middle (the rail columns stop at their rows); the bar reaches
+    # at least the first Metal2 track right of the first strap (pin access).
+    x_tr = min(x for x in t.tracks(c.width) if x >= rn.columns[1])
+    c.pin("Y", rn.columns[1] - hs, yc - 0.13, max(rn.columns[fingers - 1] + hs, x_tr + _pad_hw()), yc + 0.13)
     for col in range(0, fingers + 1, 2):
         c.to_rail("n", col)
         c.to_rail("p", col)
@@ -464,3 +470,609 @@ def and8(out: Path, devices: Path, buffered: bool) -> str:
             [first, {}, second, {}, {"Y": "X"}],
             joins + [((1, "Y"), (3, "A"), low, py, "hv"), ((3, "Y"), (4, "A"), high, py, "hv")])
     return "za_and8_buf_1"
+
+
+# ---------------------------------------------------------------- library cells without logic
+
+def empty_netlist(name: str) -> Netlist:
+    return Netlist(name, ["VDD", "VSS"], [], [], [])
+
+
+def fill(out: Path, devices: Path, name: str, sites: int) -> Netlist:
+    """Filler: the template alone (rails, taps, NWell, pSD), `sites` sites wide."""
+    c = CellLayout(name, sites, devices)
+    t = c.t
+    # One site's tap pSD alone is below the minimum pSD area (pSD_k): grow it towards the NMOS.
+    wide = c.width + 2 * t.psd_tap_enc
+    if wide * 2 * t.psd_tap_top < rule("pSD_k"):
+        top = math.ceil((rule("pSD_k") / wide - t.psd_tap_top) / 0.005) * 0.005
+        c.rect("pSD", -t.psd_tap_enc, -t.psd_tap_top, c.width + t.psd_tap_enc, round(top, 3))
+    c.write(out / f"{name}.gds")
+    return empty_netlist(name)
+
+
+def decap_netlist(name: str, fingers: int, l: float, wn: float, wp: float) -> Netlist:
+    """MOS capacitors: NMOS gates on VDD over a VSS channel, PMOS gates on VSS over a VDD one."""
+    f = [Fet(f"MN{k}", "n", "VSS", "VDD", "VSS", wn, l) for k in range(fingers)] + \
+        [Fet(f"MP{k}", "p", "VDD", "VSS", "VDD", wp, l) for k in range(fingers)]
+    return Netlist(name, ["VDD", "VSS"], f, [], [])
+
+
+def _gate_tab(c: CellLayout, x0: float, x1: float, y_edge: float, yc: float) -> tuple[float, float]:
+    """A poly tab from a wide gate's end (y_edge) to a gate contact at height yc, x0..x1 wide;
+    returns the contact's (x, y)."""
+    hc = rule("Cnt_a") / 2
+    hp = hc + rule("Cnt_d")
+    xc = (x0 + x1) / 2
+    c.rect("GatPoly", x0, y_edge, x1, yc + hp if yc > y_edge else yc - hp)
+    c.rect("Cont", xc - hc, yc - hc, xc + hc, yc + hc)
+    c.m1(xc - hc, yc - hc - rule("M1_c1"), xc + hc, yc + hc + rule("M1_c1"))
+    return xc, yc
+
+
+def _edge_column() -> float:
+    """Leftmost diffusion column of a row: its Activ ends 0.15 um (the generator's S/D extension)
+    left of it and must stay Act_b/2 inside the cell, and a PMOS Activ there pSD_c inside the
+    template's pSD (which ends pSD_c1 past the edge)."""
+    return round(0.15 + max(rule("Act_b") / 2, rule("pSD_c") - rule("pSD_c1")), 3)
+
+
+def decap(out: Path, devices: Path, name: str, sites: int, fingers: int,
+          wn: float = 0.82, wp: float = 1.24) -> Netlist:
+    """Decoupling capacitor: `fingers` long-channel NMOS (gate VDD) over PMOS (gate VSS), the
+    gate length as long as the width allows. Each gate has two poly tabs into the gap: the
+    NMOS tab on the side of an even (VDD-riser) column, the PMOS tab on the side of an odd
+    (VSS-riser) column; fingers alternate so neighbouring tabs share their column."""
+    t = template()
+    c0 = _edge_column()
+    w = sites * t.site_w
+    half_c = (w - 2 * c0) / (2 * fingers)
+    l = math.floor(round((half_c - rule("Cnt_f") - rule("Cnt_a") / 2) * 2 / 0.01, 6)) * 0.01
+    l = round(l, 2)
+    net = decap_netlist(name, fingers, l, wn, wp)
+    c = CellLayout(name, sites, devices)
+    items_n, items_p = ["VSS"], ["VDD"]
+    for _ in range(fingers):
+        items_n += [("VDD", wn), "VSS"]
+        items_p += [("VSS", wp), "VDD"]
+    rn = c.row("n", c0, items_n, l=l)
+    rp = c.row("p", c0, items_p, l=l)
+    if rn.columns[-1] + c0 > w + 1e-6:
+        raise ValueError(f"{name}: {fingers} gates of L {l} do not fit {sites} sites")
+    c.verify(net)
+    sn = {k: c.strip("n", k) for k in range(fingers + 1)}
+    sp = {k: c.strip("p", k) for k in range(fingers + 1)}
+    um = 0.001
+    hm = rule("Cnt_a") / 2 + rule("M1_c1")   # half height of a gate contact's Metal1
+    reach = rule("Cnt_e") + rule("Cnt_a") / 2  # gate contact centre from Activ
+    n_top = max(b.top for b in sn.values()) * um
+    p_bot = min(b.bottom for b in sp.values()) * um
+    # Each gate's poly ends its endcap past its Activ; the other gate's tab keeps Gat_b from it.
+    poly = c.regions["GatPoly"].merged()
+    n_end = max(p.bbox().top for p in poly.each() if p.bbox().bottom < dbu(rn.y1)) * um
+    p_end = min(p.bbox().bottom for p in poly.each() if p.bbox().top > dbu(rp.y0)) * um
+    hp = rule("Cnt_a") / 2 + rule("Cnt_d")   # half size of a gate contact's poly
+    yn = round(max(rn.y1 + reach, n_top + rule("M1_b") + hm), 3)
+    yp = round(min(rp.y0 - reach, p_bot - rule("M1_b") - hm), 3)
+    if yn + hp > p_end - rule("Gat_b") + 1e-6 or yp - hp < n_end + rule("Gat_b") - 1e-6:
+        raise ValueError(f"{name}: no room for the gate contacts (NMOS {yn}, PMOS {yp}); narrow the rows")
+    tab = 2 * hp
+    hs = rule("M1_a") / 2 + 0.05  # riser half width (the strips' own)
+    for k, gx in enumerate(rn.gates):
+        even_left = k % 2 == 0
+        lo, hi = gx - l / 2, gx + l / 2
+        ncol = k if even_left else k + 1
+        pcol = k + 1 if even_left else k
+        # NMOS gate (VDD): tab on the even column's side, Metal1 to that column, up to its PMOS strip.
+        nx0, nx1 = (lo, lo + tab) if even_left else (hi - tab, hi)
+        xc, _ = _gate_tab(c, nx0, nx1, rn.y1, yn)
+        cx = rn.columns[ncol]
+        c.m1(min(cx - hs, xc), yn - hm, max(cx + hs, xc), yn + hm)
+        c.m1(cx - hs, yn - hm, cx + hs, sp[ncol].bottom * um + 0.01)
+        # PMOS gate (VSS): tab on the odd column's side, down to that column's NMOS strip.
+        px0, px1 = (hi - tab, hi) if even_left else (lo, lo + tab)
+        xc, _ = _gate_tab(c, px0, px1, rp.y0, yp)
+        cx = rn.columns[pcol]
+        c.m1(min(cx - hs, xc), yp - hm, max(cx + hs, xc), yp + hm)
+        c.m1(cx - hs, sn[pcol].top * um - 0.01, cx + hs, yp + hm)
+    for k in range(fingers + 1):
+        c.to_rail("n", k)
+        c.to_rail("p", k)
+    c.write(out / f"{name}.gds")
+    return net
+
+
+def tie_netlist(name: str, high: bool, wn: float = WN, wp: float = WP) -> Netlist:
+    """Tie-high: a diode-connected NMOS holds node n near VSS, n turns on the PMOS that drives
+    L_HI; tie-low the dual (diode PMOS, NMOS to L_LO). No gate sits on a rail."""
+    if high:
+        f = [Fet("MN0", "n", "n", "n", "VSS", wn), Fet("MP0", "p", "L_HI", "n", "VDD", wp)]
+        return Netlist(name, ["L_HI", "VDD", "VSS"], f, [], ["L_HI"])
+    f = [Fet("MN0", "n", "L_LO", "n", "VSS", wn), Fet("MP0", "p", "n", "n", "VDD", wp)]
+    return Netlist(name, ["L_LO", "VDD", "VSS"], f, [], ["L_LO"])
+
+
+def tie(out: Path, devices: Path, name: str, high: bool, wn: float = WN, wp: float = WP) -> Netlist:
+    """Tie cell on 3 sites, laid out as the inverter: one gate (node n) over both rows, the rails
+    on column 0. Column 1: the diode device's drain runs to a gate contact in the gap, the other
+    device's drain is the output pin (on the second Metal2 track)."""
+    net = tie_netlist(name, high, wn, wp)
+    out_pin = net.outputs[0]
+    c = CellLayout(name, 3, devices)
+    tr = c.t.tracks(c.width)
+    gx = tr[1] - H
+    rn = c.row("n", gx - H, ["VSS", ("n", wn), "n" if high else out_pin])
+    rp = c.row("p", gx - H, ["VDD", ("n", wp), out_pin if high else "n"])
+    c.verify(net)
+    c.gate_link(gx)
+    sn, sp = c.strip("n", 1), c.strip("p", 1)
+    um = 0.001
+    hm = rule("Cnt_a") / 2 + rule("M1_c1")
+    reach = rule("Cnt_e") + rule("Cnt_a") / 2
+    # The gate contact sits as far from the output strip as the rows allow.
+    if high:
+        yc = round(max(rn.y1 + reach, sn.top * um + rule("M1_b") + hm), 3)
+        if yc + hm + rule("M1_b") > sp.bottom * um + 1e-6:
+            raise ValueError(f"{name}: no room for the gate contact")
+    else:
+        yc = round(min(rp.y0 - reach, sp.bottom * um - rule("M1_b") - hm), 3)
+        if yc - hm - rule("M1_b") < sn.top * um - 1e-6:
+            raise ValueError(f"{name}: no room for the gate contact")
+    c.gate_pad(gx, gx, yc)
+    diode = sn if high else sp
+    c.m1(gx, yc - hm, diode.right * um, yc + hm)
+    if high:
+        c.m1(diode.left * um, diode.bottom * um, diode.right * um, yc + hm)
+    else:
+        c.m1(diode.left * um, yc - hm, diode.right * um, diode.top * um)
+    c.pin_box(out_pin, sp if high else sn)
+    c.to_rail("n", 0)
+    c.to_rail("p", 0)
+    c.write(out / f"{name}.gds")
+    return net
+
+
+# ---------------------------------------------------------------- two inverting stages in one row
+
+def _pad_hw() -> float:
+    """Half width of an input pad: Via1 with its V1_c1 endcaps either side."""
+    return rule("V1_a") / 2 + rule("V1_c1")
+
+
+def _pad_hh() -> float:
+    # as CellLayout.input_pad: the Via1 enclosure or the Metal1 minimum area, rounded up
+    hw = _pad_hw()
+    return round(max(rule("Cnt_a") / 2 + rule("M1_c1"), rule("M1_d") / (2 * hw) / 2 + 0.005) + 0.0049, 2)
+
+
+# First stages: columns (NMOS net, PMOS net) left to right, ending in the rail column shared with
+# the output stage; gate nets, left to right = the series stack from n1 (as the kit's and2_1:
+# A next to n1; or2_1: B next to n1); the band (low: under the input pads, high: over them) where n1
+# runs to the output stage: the n1 strap that crosses the pad band then sits between the inputs.
+FIRST_STAGES = {
+    "nand2": ([("n1", "VDD"), ("m1", "n1"), ("VSS", "VDD")], ["A", "B"], "low"),
+    "nor2": ([("VSS", "n1"), ("n1", "p1"), ("VSS", "VDD")], ["B", "A"], "high"),
+}
+
+
+def two_stage_netlist(name: str, first: str, f1: int, f2: int, wn1: float, wp1: float,
+                      wn2: float = WN, wp2: float = WP) -> Netlist:
+    """First stage (an f1-finger inverter of A, or a NAND2/NOR2 of A, B, the series stack from
+    n1 in FIRST_STAGES order) driving n1, then an f2-finger inverter n1 -> X."""
+    f = []
+    if first == "inv":
+        ins = ["A"]
+        for k in range(f1):
+            f += fets("A", "n", "n1", "VSS", wn1, f"MN1_{k}_", "x") + fets("A", "p", "n1", "VDD", wp1, f"MP1_{k}_", "x")
+    else:
+        ins = ["A", "B"]
+        stack = Series(*FIRST_STAGES[first][1])
+        pdn = stack if first == "nand2" else dual(stack)
+        f += fets(pdn, "n", "n1", "VSS", wn1, "MN1_", "m") + fets(dual(pdn), "p", "n1", "VDD", wp1, "MP1_", "p")
+    for k in range(f2):
+        f += fets("n1", "n", "X", "VSS", wn2, f"MN2_{k}_", "x") + fets("n1", "p", "X", "VDD", wp2, f"MP2_{k}_", "x")
+    return Netlist(name, ins + ["X", "VDD", "VSS"], f, ins, ["X"])
+
+
+def buf_netlist(name: str, f1: int, f2: int, wn1: float, wp1: float,
+                wn2: float = WN, wp2: float = WP) -> Netlist:
+    return two_stage_netlist(name, "inv", f1, f2, wn1, wp1, wn2, wp2)
+
+
+def buf(out: Path, devices: Path, name: str, f1: int, f2: int, wn1: float, wp1: float,
+        wn2: float = WN, wp2: float = WP) -> Netlist:
+    """Buffer: an f1-finger input inverter and an f2-finger output inverter in one row."""
+    return two_stage(out, devices, name, "inv", f1, f2, wn1, wp1, wn2, wp2)
+
+
+def two_stage(out: Path, devices: Path, name: str, first: str, f1: int, f2: int, wn1: float,
+              wp1: float, wn2: float = WN, wp2: float = WP) -> Netlist:
+    """A first stage (inverter with f1 fingers, NAND2 or NOR2) and an f2-finger output inverter
+    in one diffusion row, sharing the rail column between them.
+
+    Between the rows two bands: the n1 band, where a Metal1 lane joins the n1 straps and ends in
+    a gate contact on the output stage's poly bar (the X bar runs there too), and the pad band,
+    where each input's poly reaches a gate contact and a pad on a Metal2 track. n1 and X straps
+    are M1_a wide between the rows. The row start and a widened shared column (gap) are the
+    smallest that put every pad on its own track clear of the straps."""
+    net = two_stage_netlist(name, first, f1, f2, wn1, wp1, wn2, wp2)
+    if first == "inv":
+        cols1 = [("VSS", "VDD") if (f1 - k) % 2 == 0 else ("n1", "n1") for k in range(f1 + 1)]
+        gnets1, band = ["A"] * f1, "low"
+    else:
+        cols1, gnets1, band = FIRST_STAGES[first]
+    ng1 = len(gnets1)
+    colnets = cols1 + [("X", "X") if j % 2 else ("VSS", "VDD") for j in range(1, f2 + 1)]
+    gnets = gnets1 + ["n1"] * f2
+    ncol = len(colnets)
+    rails = ("VSS", "VDD")
+    bare = {nn for pair in colnets for nn in pair if nn not in rails + ("n1", "X")}
+    t = template()
+    hs = rule("M1_a") / 2
+    hw, hh = _pad_hw(), _pad_hh()
+    hc = rule("Cnt_a") / 2
+    hp = hc + rule("Cnt_d")
+    hg = rule("Gat_a") / 2
+    m1b, gatb = rule("M1_b"), rule("Gat_b")
+    edge = _edge_column()
+    tracks = [round(k * t.m2_pitch, 3) for k in range(1, 40)]
+    inputs = list(dict.fromkeys(gnets1))
+
+    def strap_kind(k: int) -> str:
+        a_n, a_p = colnets[k]
+        if a_n == a_p and a_n in ("n1", "X"):
+            return "full"
+        if "n1" in (a_n, a_p):
+            # a half strap crosses the pad band when it comes from the row away from the n1 band
+            return "long" if (a_p == "n1") == (band == "low") else "short"
+        return ""
+
+    def geometry(c0: float, g: float):
+        cols = [round(c0 + 2 * H * k + (g if k > ng1 else 0.0), 3) for k in range(ncol)]
+        gates = [round(c0 + H * (2 * k + 1) + (g if k >= ng1 else 0.0), 3) for k in range(len(gnets))]
+        width = t.site_w * math.ceil((cols[-1] + edge) / t.site_w - 1e-9)
+        crossing = [cols[k] for k in range(ncol) if strap_kind(k) in ("full", "long")]
+        options = {}
+        for inp in inputs:
+            own = [i for i, gn in enumerate(gnets) if gn == inp]
+            lo = gates[own[0] - 1] + hg + gatb + hp if own[0] > 0 else hp + gatb / 2
+            hi = gates[own[-1] + 1] - hg - gatb - hp
+            opts = []
+            for tr in tracks:
+                if tr - hw < m1b / 2 or tr + hw > width - m1b / 2:
+                    continue
+                xc = min(max(tr, lo), hi)
+                x0, x1 = min(xc - hc, tr - hw), max(xc + hc, tr + hw)
+                if any(x0 - m1b - hs < s < x1 + m1b + hs for s in crossing):
+                    continue
+                opts.append((tr, round(xc, 3), x0, x1))
+            options[inp] = opts
+        # one option per input, in left-to-right order, Metal1 and contact poly apart
+        def assign(i, prev):
+            if i == len(inputs):
+                return []
+            for o in options[inputs[i]]:
+                if prev and (o[2] < prev[3] + m1b - 1e-9 or o[1] - prev[1] < 2 * hp + gatb - 1e-9):
+                    continue
+                rest = assign(i + 1, o)
+                if rest is not None:
+                    return [o] + rest
+            return None
+        pads = assign(0, None)
+        if pads is None:
+            return None
+        # X reaches a Metal2 track along its bar
+        xs = [cols[k] for k in range(ncol) if colnets[k][0] == "X"]
+        on = [tr for tr in tracks if xs[0] - hs + hw <= tr + 1e-9 and tr <= xs[-1] + hs - hw + 1e-9]
+        right = [tr for tr in tracks if tr > xs[-1] and tr + hw <= width - m1b / 2 + 1e-9]
+        if not on and not right:
+            return None
+        x_end = xs[-1] + hs if on else right[0] + hw
+        return cols, gates, pads, round(width / t.site_w), x_end
+
+    best = None
+    for i in range(97):
+        for j in range(97):
+            c0, g = round(edge + 0.005 * i, 3), round(0.005 * j, 3)
+            geo = geometry(c0, g)
+            if geo is not None and (best is None or (geo[3], c0 + g) < best[0]):
+                best = ((geo[3], c0 + g), c0, g, geo)
+    if best is None:
+        raise ValueError(f"{name}: no placement puts every input pad on a track")
+    _, c0, g, (cols, gates, pads, sites, x_end) = best
+    c = CellLayout(name, sites, devices)
+    items_n, items_p = [], []
+    for k in range(ncol):
+        items_n.append(colnets[k][0])
+        items_p.append(colnets[k][1])
+        if k < len(gnets):
+            w_n, w_p = (wn1, wp1) if k < ng1 else (wn2, wp2)
+            items_n.append((gnets[k], w_n))
+            items_p.append((gnets[k], w_p))
+    gaps = {ng1: g} if g else None
+    rn = c.row("n", c0, items_n, bare=bare, gaps=gaps)
+    rp = c.row("p", c0, items_p, bare=bare, gaps=gaps)
+    c.verify(net)
+    assert [round(x, 3) for x in rn.columns] == cols, (rn.columns, cols)
+    um = 0.001
+    sn = {k: c.strip("n", k) for k in range(ncol) if k in rn.strips}
+    sp = {k: c.strip("p", k) for k in range(ncol) if k in rp.strips}
+    reach = rule("Cnt_e") + hc
+    hm = hc + rule("M1_c1")
+    if band == "low":
+        sig = max(sn[k].top for k in sn if colnets[k][0] not in rails) * um
+        y_n1 = round(max(rn.y1 + reach, sig + m1b + hm), 3)
+        y_pad = round(y_n1 + hm + m1b + hh, 3)
+        if y_pad + max(hh, reach) > rp.y0 + 1e-6:
+            raise ValueError(f"{name}: no room for the pad band (y {y_pad}, PMOS from {rp.y0})")
+    else:
+        sig = min(sp[k].bottom for k in sp if colnets[k][1] not in rails) * um
+        y_n1 = round(min(rp.y0 - reach, sig - m1b - hm), 3)
+        y_pad = round(y_n1 - hm - m1b - hh, 3)
+        if y_pad - max(hh, reach) < rn.y1 - 1e-6:
+            raise ValueError(f"{name}: no room for the pad band (y {y_pad}, NMOS to {rn.y1})")
+    xn = round(gates[ng1 - 1] + hg + gatb + hp, 3)
+    xs = [cols[k] for k in range(ncol) if colnets[k][0] == "X"]
+    if xn + hc + m1b > xs[0] - hs + 1e-6:
+        raise ValueError(f"{name}: no room for the n1 contact")
+    n1x = [cols[k] for k in range(ncol) if "n1" in colnets[k]]
+    lane = (min(n1x) - hs, xn + hc)
+    # Rail strips lose their contacts near the bands' Metal1 (the lane and X bar, the pads).
+    n1_row, pad_row = ("n", "p") if band == "low" else ("p", "n")
+    near_n1 = [lane, (xs[0] - hs, x_end)]
+    near_pad = [(o[2], o[3]) for o in pads]
+    for k in range(ncol):
+        for row, spans, y_band, half in ((n1_row, near_n1, y_n1, hm), (pad_row, near_pad, y_pad, hh)):
+            strips = sn if row == "n" else sp
+            if k not in strips or colnets[k][0 if row == "n" else 1] not in rails:
+                continue
+            st = strips[k]
+            if not any(x0 - m1b < st.right * um and st.left * um < x1 + m1b for x0, x1 in spans):
+                continue
+            if row == "n" and st.top * um > y_band - half - m1b:
+                c.trim("n", k, y_band - half - m1b - rule("M1_c1") - hc)
+            if row == "p" and st.bottom * um < y_band + half + m1b:
+                c.trim("p", k, y_band + half + m1b + rule("M1_c1") + hc)
+    # straps between the rows
+    for k in range(ncol):
+        kind = strap_kind(k)
+        x = cols[k]
+        if kind == "full":
+            if colnets[k][0] == "X":
+                c.pin_box("X", sn[k])
+                c.pin_box("X", sp[k])
+                c.pin("X", x - hs, sn[k].bottom * um, x + hs, sp[k].top * um)
+            else:
+                c.m1(x - hs, sn[k].bottom * um, x + hs, sp[k].top * um)
+        elif kind:
+            if colnets[k][0] == "n1":
+                c.m1(x - hs, sn[k].bottom * um, x + hs, y_n1 + hm)
+            else:
+                c.m1(x - hs, y_n1 - hm, x + hs, sp[k].top * um)
+    # n1: lane to the contact on the output stage's poly bar
+    c.m1(lane[0], y_n1 - hm, lane[1], y_n1 + hm)
+    c.gate_pad(gates[ng1], xn, y_n1)
+    c.rect("GatPoly", xn, y_n1 - hg, gates[-1] + hg, y_n1 + hg)
+    for gx in gates:
+        c.gate_link(gx)
+    # inputs: poly from the input's gates to its contact, the pad on its track
+    for inp, (tr, xc, _, _) in zip(inputs, pads):
+        own = [gates[i] for i, gn in enumerate(gnets) if gn == inp]
+        c.rect("GatPoly", min(own[0], xc) - hg, y_pad - hg, max(own[-1], xc) + hg, y_pad + hg)
+        c.gate_pad(xc, xc, y_pad)
+        c.pin(inp, tr - hw, y_pad - hh, tr + hw, y_pad + hh)
+        c.m1(min(xc, tr), y_pad - hm, max(xc, tr), y_pad + hm)
+    c.pin("X", xs[0] - hs, y_n1 - hm, x_end, y_n1 + hm)
+    for k in range(ncol):
+        if colnets[k][0] == "VSS":
+            c.to_rail("n", k)
+        if colnets[k][1] == "VDD":
+            c.to_rail("p", k)
+    c.write(out / f"{name}.gds")
+    return net
+
+
+# ---------------------------------------------------------------- NOR-k: the dual of nand()
+
+def nor_netlist(name: str, order: list[str], wn: float, wp: list[float]) -> Netlist:
+    """order: inputs from the output up to VDD in the PMOS stack; wp: their widths, same order."""
+    widths = dict(zip(order, wp))
+    pun = Series(*order)
+    f = fets(dual(pun), "n", "Y", "VSS", wn, "MN", "n") + \
+        fets(pun, "p", "Y", "VDD", lambda g, i: widths[g], "MP", "p")
+    return Netlist(name, sorted(order) + ["Y", "VDD", "VSS"], f, sorted(order), ["Y"])
+
+
+def nor(out: Path, devices: Path, name: str, order: list[str], wp: list[float], wn: float = WN) -> Netlist:
+    """NOR-k, one row, nand() turned upside down: PMOS stack VDD .. Y left to right with bare
+    inner nodes, NMOS VSS|Y|VSS.. in parallel; Y collected by a Metal1 bus over the NMOS (VSS
+    columns trimmed from the top) and a riser right of the stack down from the PMOS output
+    column; one input pad per Metal2 track between the bus and the PMOS."""
+    k = len(order)
+    net = nor_netlist(name, order, wn, wp)
+    c0 = _edge_column()
+    ck = c0 + 2 * H * k
+    pad_half = _pad_hw()
+    last_track = 0.48 * math.floor((ck - H) / 0.48 + 0.5)
+    riser = round(max(ck, last_track + pad_half + rule("M1_b") + 0.13), 3)
+    bus_right = max(riser + 0.13, last_track + 0.48 + pad_half)
+    sites = math.ceil((bus_right + rule("M1_b") / 2) / 0.48 - 1e-9)
+    c = CellLayout(name, sites, devices)
+    left_to_right = list(reversed(order))
+    wl = list(reversed(wp))
+    items_n: list = ["VSS"]
+    items_p: list = ["VDD"]
+    for i, g in enumerate(left_to_right):
+        inner = f"p{k - 1 - i}" if i < k - 1 else "Y"
+        items_p += [(g, wl[i]), inner]
+        items_n += [(g, wn), "Y" if i % 2 == 0 else "VSS"]
+    rp = c.row("p", c0, items_p, bare={f"p{j}" for j in range(1, k)})
+    rn = c.row("n", c0, items_n)
+    c.verify(net)
+    um = 0.001
+    for col in range(2, k + 1, 2):
+        c.trim("n", col, rn.y1 - 0.35)
+    sn = {col: c.strip("n", col) for col in range(k + 1)}
+    sp = c.strip("p", k)
+    sp0 = c.strip("p", 0)
+    vss_high = max(sn[col].top for col in range(2, k + 1, 2)) * um
+    bus_b = round(vss_high + rule("M1_b"), 3)
+    bus_t = round(bus_b + 0.26, 3)
+    c.pin("Y", riser - 0.13, bus_b, riser + 0.13, sp.bottom * um + 0.26)
+    c.pin("Y", sn[1].left * um, bus_b, bus_right, bus_t)
+    for col in range(1, k + 1, 2):
+        c.pin("Y", sn[col].left * um, sn[col].bottom * um, sn[col].right * um, bus_t)
+    c.pin("Y", sp.left * um, sp.bottom * um, riser + 0.13, sp.bottom * um + 0.26)
+    c.pin_box("Y", sp)
+    p_bot = min(sp0.bottom, sp.bottom) * um
+    half_h = 0.17
+    reach = max(rule("Cnt_e") + rule("Cnt_a") / 2, rule("Gat_d") + rule("Cnt_a") / 2 + rule("Cnt_d"))
+    lo = max(bus_t + rule("M1_b") + half_h, rn.y1 + reach)
+    hi = min(p_bot - rule("M1_b") - half_h, rp.y0 - reach)
+    if lo > hi + 1e-9:
+        raise ValueError(f"{name}: no room for the input pads between y {lo:.3f} and {hi:.3f}")
+    yc = round((lo + hi) / 2 / 0.005) * 0.005
+    tracks = c.t.tracks(c.width)
+    for gx, (g, _) in zip(rn.gates, items_n[1::2]):
+        c.gate_link(gx)
+        track = min(tracks, key=lambda x: abs(x - gx))
+        tracks.remove(track)
+        c.input_pad(gx, track, yc, g)
+    c.to_rail("p", 0)
+    for col in range(0, k + 1, 2):
+        c.to_rail("n", col)
+    c.write(out / f"{name}.gds")
+    return net
+
+
+# ---------------------------------------------------------------- NAND2/NOR2 with two fingers per input
+
+def gate2x2_netlist(kind: str, name: str, wn: float, wp: float, outer: str = "A") -> Netlist:
+    """Two fingers per input: two series stacks Y-outer-(m1|q1)-inner-rail (the kit's nand2_2 has
+    A next to Y, its nor2_2 B), the dual devices in parallel."""
+    inner = "B" if outer == "A" else "A"
+    stack = Series(outer, inner)
+    if kind == "nand":
+        f = fets(stack, "n", "Y", "VSS", wn, "MN0_", "m") + fets(stack, "n", "Y", "VSS", wn, "MN1_", "q") + \
+            [f_ for k in range(2) for f_ in fets(dual(stack), "p", "Y", "VDD", wp, f"MP{k}_", "x")]
+    else:
+        f = fets(stack, "p", "Y", "VDD", wp, "MP0_", "m") + fets(stack, "p", "Y", "VDD", wp, "MP1_", "q") + \
+            [f_ for k in range(2) for f_ in fets(dual(stack), "n", "Y", "VSS", wn, f"MN{k}_", "x")]
+    return Netlist(name, ["A", "B", "Y", "VDD", "VSS"], f, ["A", "B"], ["Y"])
+
+
+def gate2x2(kind: str, out: Path, devices: Path, name: str, wn: float = WN, wp: float = WP,
+            outer: str = "A") -> Netlist:
+    """NAND2 (kind 'nand') or NOR2 ('nor') of drive 2 on 6 sites: the series row
+    Y |o| m1 |i| rail |i| q1 |o| Y (inner nodes bare), the parallel row rail |o| Y |i| rail |i| Y |o| rail,
+    o the input next to Y (`outer`), i the other.
+
+    Y: a bus beside the parallel row (its rail columns trimmed), the parallel row's Y columns run
+    into it, risers from the series row's outer Y columns around everything else. o: the outer
+    gates, joined by a Metal1 lane beside the bus (contacts with their endcaps along it), its pad
+    a widening of the lane on a track. i: the inner gates, a poly bar on the far side of the lane
+    with its pad on a track."""
+    net = gate2x2_netlist(kind, name, wn, wp, outer)
+    o, i = outer, ("B" if outer == "A" else "A")
+    t = template()
+    stack, par = ("n", "p") if kind == "nand" else ("p", "n")
+    rail_s, rail_p = ("VSS", "VDD") if kind == "nand" else ("VDD", "VSS")
+    hs = rule("M1_a") / 2
+    hw, hh = _pad_hw(), _pad_hh()
+    hc = rule("Cnt_a") / 2
+    ec = rule("M1_c1")
+    hp = hc + rule("Cnt_d")
+    hg = rule("Gat_a") / 2
+    m1b, gatb = rule("M1_b"), rule("Gat_b")
+    c0 = _edge_column()
+    # Widen columns 1 and 3 so the o contacts (endcaps along the lane) keep M1_b from the risers
+    # and their poly Gat_b from the B gates.
+    need = (hs + m1b + hc + ec) - (3 * H - hg - gatb - hp)
+    ga = max(0.0, math.ceil(round(need / 0.005, 6)) * 0.005)
+    gaps = {1: ga, 3: ga} if ga else None
+    cols_x = c0 + 8 * H + 2 * ga
+    sites = math.ceil((cols_x + c0) / t.site_w - 1e-9)
+    c = CellLayout(name, sites, devices)
+    w_s, w_p = (wn, wp) if kind == "nand" else (wp, wn)
+    items_s = ["Y", (o, w_s), "m1", (i, w_s), rail_s, (i, w_s), "q1", (o, w_s), "Y"]
+    items_p = [rail_p, (o, w_p), "Y", (i, w_p), rail_p, (i, w_p), "Y", (o, w_p), rail_p]
+    rs = c.row(stack, c0, items_s, bare={"m1", "q1"}, gaps=gaps)
+    rq = c.row(par, c0, items_p, gaps=gaps)
+    c.verify(net)
+    cols, gates = rs.columns, rs.gates
+    um = 0.001
+    up = kind == "nand"  # the bus (beside the parallel row) is above the lane and pads
+    # Y bus beside the parallel row: its rail columns lose the contacts nearest the gap.
+    for col in (0, 2, 4):
+        c.trim(par, col, rq.y0 + 0.35 if up else rq.y1 - 0.35)
+    sq = {col: c.strip(par, col) for col in range(5)}
+    ss = {col: c.strip(stack, col) for col in (0, 2, 4)}
+    if up:
+        bus_t = round(min(sq[k].bottom for k in (0, 2, 4)) * um - m1b, 3)
+        bus_b = round(bus_t - 0.26, 3)
+    else:
+        bus_b = round(max(sq[k].top for k in (0, 2, 4)) * um + m1b, 3)
+        bus_t = round(bus_b + 0.26, 3)
+    c.pin("Y", cols[0] - hs, bus_b, cols[4] + hs, bus_t)
+    for col in (1, 3):
+        b = sq[col]
+        c.pin("Y", b.left * um, min(b.bottom * um, bus_b), b.right * um, max(b.top * um, bus_t))
+    for col in (0, 4):
+        b = ss[col]
+        c.pin_box("Y", b)
+        if up:
+            c.pin("Y", cols[col] - hs, b.bottom * um, cols[col] + hs, bus_t)
+        else:
+            c.pin("Y", cols[col] - hs, bus_b, cols[col] + hs, b.top * um)
+    # o lane beside the bus; i band beside the series row
+    reach = rule("Cnt_e") + hc
+    if up:
+        y_a = round(bus_b - m1b - hc, 3)
+        y_b = round(y_a - hc - m1b - hh, 3)
+        ok = y_a + reach <= rq.y0 + 1e-6 and y_b - reach >= rs.y1 - 1e-6
+    else:
+        y_a = round(bus_t + m1b + hc, 3)
+        y_b = round(y_a + hc + m1b + hh, 3)
+        ok = y_a - reach >= rq.y1 - 1e-6 and y_b + reach <= rs.y0 + 1e-6
+    if not ok:
+        raise ValueError(f"{name}: no room for the {o} lane ({y_a}) and the {i} pad ({y_b})")
+    # the series row's rail column under the i pad keeps M1_b from it (trimmed before any
+    # wiring is drawn over its column)
+    rail_strip = ss[2]
+    if up and rail_strip.top * um > y_b - hh - m1b:
+        c.trim(stack, 2, y_b - hh - m1b - ec - hc)
+    if not up and rail_strip.bottom * um < y_b + hh + m1b:
+        c.trim(stack, 2, y_b + hh + m1b + ec + hc)
+    xa = [round(cols[0] + hs + m1b + hc + ec, 3), round(cols[4] - hs - m1b - hc - ec, 3)]
+    for gx, xc in zip((gates[0], gates[3]), xa):
+        c.rect("Cont", xc - hc, y_a - hc, xc + hc, y_a + hc)
+        c.rect("GatPoly", xc - hp, y_a - hp, xc + hp, y_a + hp)
+        c.rect("GatPoly", min(gx - hg, xc), y_a - hg, max(gx + hg, xc), y_a + hg)
+    c.pin(o, xa[0] - hc - ec, y_a - hc, xa[1] + hc + ec, y_a + hc)
+    # i: poly bar over the inner gates, contact and pad on the track nearest the middle column
+    tracks = t.tracks(c.width)
+    tb = min(tracks, key=lambda x: abs(x - cols[2]))
+    xb = min(max(tb, gates[1]), gates[2])
+    # as tall as the contact's poly: a thinner bar would leave notches beside the contact
+    c.rect("GatPoly", gates[1] - hg, y_b - hp, gates[2] + hg, y_b + hp)
+    c.gate_pad(xb, xb, y_b)
+    c.pin(i, tb - hw, y_b - hh, tb + hw, y_b + hh)
+    c.m1(min(xb, tb), y_b - hc - ec, max(xb, tb), y_b + hc + ec)
+    b_box = (min(xb - hc, tb - hw), max(xb + hc, tb + hw))
+    # o pad: the lane widened to a Via1 enclosure (V1_c across it) on a track clear of the i pad
+    tall = rule("V1_a") + 2 * rule("V1_c")
+    ta = next((x for x in tracks if xa[0] - hc - ec <= x - hw and x + hw <= xa[1] + hc + ec
+               and (x + hw + m1b <= b_box[0] or x - hw - m1b >= b_box[1])), None)
+    if ta is None:
+        raise ValueError(f"{name}: no track for the {o} pad")
+    if up:
+        c.pin(o, ta - hw, y_a + hc - tall, ta + hw, y_a + hc)
+    else:
+        c.pin(o, ta - hw, y_a - hc, ta + hw, y_a - hc + tall)
+    for gx in gates:
+        c.gate_link(gx)
+    c.to_rail(stack, 2)
+    for col in (0, 2, 4):
+        c.to_rail(par, col)
+    c.write(out / f"{name}.gds")
+    return net

@@ -19,8 +19,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import pictures, procs, signoff
-from .catalogue import cell as library_cell
+from . import dccheck, pictures, procs, signoff
+from .catalogue import FILL, cell as library_cell
 from .checks.gdsin import load_student_gds
 from .checks.pinaccess import pin_access_checks
 from .checks.report import Check, InputError, Report
@@ -35,7 +35,7 @@ LONE_GAP_UM = 20.0  # the lone copies of the cells sit this far left of the abut
 GRADE_LIMIT = 120.0  # s: any input, however broken, gets its report within this (one grade)
 REPORT_RESERVE = 10.0  # s of GRADE_LIMIT kept for starting up, killing tools and writing the report
 # The checks every cell shares; a lab's other check groups are its own measurements.
-STANDARD = ("TPL", "PIN", "DRC", "ABUT", "LVS", "SIZE", "EXT", "KIT")
+STANDARD = ("TPL", "PIN", "DRC", "ABUT", "LVS", "SIZE", "EXT", "KIT", "DC")
 SIGNOFF_CHECKS = ["TPL", "PIN", "DRC", "ABUT", "LVS", "EXT", "KIT"]
 
 
@@ -85,6 +85,13 @@ def preflight() -> None:
     kit_python()
     for t in ("magic", "ngspice", "iverilog", "vvp"):
         tool(t)
+
+
+def _kind(name: str) -> str:
+    try:
+        return library_cell(name).kind
+    except SetupError:
+        return ""
 
 
 def _write_cell(layout: kdb.Layout, cell: kdb.Cell, path: Path) -> str:
@@ -274,6 +281,9 @@ def _extras(job: _Job) -> list[Check]:
         else:
             checks += _guard(job, ["SIZE"], "sizes from the LVS devices",
                              lambda: [lab.sizing(spec, job.lvs.devices)])
+    if "DC" in lab.checks:
+        checks += _guard(job, ["DC"], "DC test", lambda: [dccheck.dc_check(
+            library_cell(spec.name), job.cell_gds, job.work / "dc")])
     if "KIT" in lab.checks:
         from .lookalike import lookalike_check
         checks += _guard(job, ["KIT.lookalike"], "kit look-alike XOR",
@@ -332,7 +342,9 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
                                      lambda j=job: pin_access_checks(j.layout, j.cell)))
 
     drc_jobs = [j for j in live if "DRC" in j.lab.checks or "ABUT" in j.lab.checks]
-    lvs_jobs = [j for j in live if "LVS" in j.lab.checks]
+    # A cell without devices (fill) has no circuit the kit LVS compares: dccheck.empty_lvs_check.
+    empty = [j for j in live if "LVS" in j.lab.checks and _kind(j.spec.name) == FILL]
+    lvs_jobs = [j for j in live if "LVS" in j.lab.checks and j not in empty]
     ext_jobs = [j for j in live if "EXT" in j.lab.checks]
 
     note = log or say
@@ -395,6 +407,9 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
             if job in ext_jobs:
                 checks, job.spice = run_ext(job)
                 job.report.extend(checks)
+            if job in empty:
+                job.report.extend(_guard(job, ["LVS"], "device-free LVS", lambda: [dccheck.empty_lvs_check(
+                    job.cell_gds, job.spec.name, job.lab.cdl(job.spec.name), job.work / "lvs")]))
             if job in lvs_jobs:
                 res, err = shared_result(lvs_f, "LVS")
                 job.lvs = res.get(job.key)
@@ -439,7 +454,7 @@ def _reraise():
     raise  # the exception being handled in pipeline(): _guard logs it and makes it a check
 
 
-_ORDER = ("TPL", "PIN", "DRC", "ABUT", "LVS", "SIZE", "EXT", "KIT")
+_ORDER = ("TPL", "PIN", "DRC", "ABUT", "LVS", "SIZE", "EXT", "DC", "KIT")
 
 
 def _order(c: Check) -> int:

@@ -227,7 +227,9 @@ SUITE: dict[str, tuple[str, str, Callable]] = {
     "only contact of a node removed": ("LVS", "LVS",
                                        lambda d: lambda s, t: damage.remove_only_contact(s, t, d.inputs[0])),
     "two inputs swapped": ("LVS", "LVS", lambda d: lambda s, t: _two_inputs(d, s, t)),
-    "inner node cut": ("EXT", "EXT.function", lambda d: damage.cut_bare_node),
+    # A cell of drive > 1 repeats its stack per finger: every finger's node is opened.
+    "inner node cut": ("EXT", "EXT.function",
+                       lambda d: lambda s, t: damage.cut_bare_node(s, t, every=d.drive > 1)),
 }
 
 
@@ -277,6 +279,19 @@ def library_cases() -> list[Case]:
         # The xor's NOR2 output riser cut at the left edge.
         Case("lib_xor2_riser_cut", ck, "za_xor2_1", D.cut_metal1((0.1, 1.6, 0.4, 1.7)),
              F({"LVS", "EXT.function"}), corners=("typ",)),
+        # A decap's NMOS gate tied to VSS: less capacitance than its schematic, and LVS sees it.
+        *(Case(f"lib_{n[3:]}_gate_wrong_rail", "damage:LVS,DC", n, D.decap_gate_to_wrong_rail,
+               F({"LVS", "DC"})) for n in ("za_decap_4", "za_decap_8")),
+        # A tie output strapped to the other rail.
+        *(Case(f"lib_{n[3:]}_output_wrong_rail", "damage:DC", n,
+               lambda s, d, pin=pin: D.tie_output_to_wrong_rail(s, d, pin), F({"DC"}))
+          for n, pin in (("za_tiehi", "L_HI"), ("za_tielo", "L_LO"))),
+        # One finger of a drive without its drain contacts.
+        *(Case(f"lib_{n[3:]}_finger_drain_open", "damage:LVS", n,
+               lambda s, d, n=n: D.drain_contacts_removed(s, d, catalogue()[n].outputs[0]), F({"LVS"}))
+          for n in ("za_inv_4", "za_inv_8", "za_buf_4")),
+        # A filler with its rails shorted.
+        Case("lib_fill_4_rails_shorted", "damage:LVS,DC", "za_fill_4", D.rails_shorted, F({"LVS", "DC"})),
     ]
 
 
