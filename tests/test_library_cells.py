@@ -43,7 +43,8 @@ def test_signoff(results, name):
     ids = {c.id for c in r.checks}
     assert {"DRC", "ABUT", "LVS", "PIN.access", "TPL.height", "KIT.lookalike"} <= ids
     # logic cells are simulated against their model; cells without logic get their DC test
-    assert ("EXT.function" in ids) == (LIB[name].kind == COMB) and ("DC" in ids) != (LIB[name].kind == COMB)
+    assert ("EXT.function" in ids) == (LIB[name].kind == COMB)
+    assert any(i.startswith("DC.") for i in ids) != (LIB[name].kind == COMB)
 
 
 @pytest.mark.parametrize("name", CELLS)

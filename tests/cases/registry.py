@@ -281,17 +281,17 @@ def library_cases() -> list[Case]:
              F({"LVS", "EXT.function"}), corners=("typ",)),
         # A decap's NMOS gate tied to VSS: less capacitance than its schematic, and LVS sees it.
         *(Case(f"lib_{n[3:]}_gate_wrong_rail", "damage:LVS,DC", n, D.decap_gate_to_wrong_rail,
-               F({"LVS", "DC"})) for n in ("za_decap_4", "za_decap_8")),
+               F({"LVS", "DC.decap"})) for n in ("za_decap_4", "za_decap_8")),
         # A tie output strapped to the other rail.
         *(Case(f"lib_{n[3:]}_output_wrong_rail", "damage:DC", n,
-               lambda s, d, pin=pin: D.tie_output_to_wrong_rail(s, d, pin), F({"DC"}))
+               lambda s, d, pin=pin: D.tie_output_to_wrong_rail(s, d, pin), F({"DC.tie"}))
           for n, pin in (("za_tiehi", "L_HI"), ("za_tielo", "L_LO"))),
         # One finger of a drive without its drain contacts.
         *(Case(f"lib_{n[3:]}_finger_drain_open", "damage:LVS", n,
                lambda s, d, n=n: D.drain_contacts_removed(s, d, catalogue()[n].outputs[0]), F({"LVS"}))
           for n in ("za_inv_4", "za_inv_8", "za_buf_4")),
         # A filler with its rails shorted.
-        Case("lib_fill_4_rails_shorted", "damage:LVS,DC", "za_fill_4", D.rails_shorted, F({"LVS", "DC"})),
+        Case("lib_fill_4_rails_shorted", "damage:LVS,DC", "za_fill_4", D.rails_shorted, F({"LVS", "DC.fill"})),
     ]
 
 
