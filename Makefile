@@ -8,7 +8,7 @@ BUILD   := build
 STAMP   := $(BIN)/.installed
 ZA      := $(BIN)/zalabs
 
-.PHONY: all setup references cells signoff views views-check grade reports block test clean
+.PHONY: all setup references cells signoff views views-check grade reports block block-compare test clean
 
 all: setup references cells signoff views-check grade reports
 
@@ -45,9 +45,14 @@ views-check: cells
 grade: cells
 	$(ZA) grade-references --out $(BUILD)
 
-# Our cells in a real block: ORFS place and route, kit DRC and deep LVS, STA with SPEF.
+# Our cells in real blocks (za_block: every cell; ORFS's gcd on our cells only): ORFS place
+# and route, kit DRC and deep LVS, STA with SPEF.
 block: cells
 	$(ZA) block --out $(BUILD)
+
+# ORFS's gcd on our cells and on the kit's cells in one run: docs/reports/block.md.
+block-compare: cells
+	$(ZA) block --out $(BUILD) --design gcd --compare --docs docs/reports
 
 reports: cells
 	$(ZA) report --out $(BUILD) --docs docs/reports

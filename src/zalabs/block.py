@@ -1,9 +1,16 @@
-"""Every built za_* cell in one block through OpenROAD-flow-scripts (ihp-sg13g2), then the kit's
-DRC (--no_density, full deck) and deep LVS on the merged GDS, and OpenSTA with the SPEF.
+"""Our cells in real blocks through OpenROAD-flow-scripts (ihp-sg13g2), then the kit's DRC
+(--no_density, full deck) and deep LVS on the merged GDS, and OpenSTA with the SPEF.
+
+Two designs. za_block: every built za_* cell once, hand-instantiated (flow/config.mk, own
+Metal2 tracks). gcd: ORFS's own gcd (its config, Verilog and SDC from $FLOW_HOME/designs) on
+the stock platform make_tracks.tcl with every kit logic cell dont_use, so synthesis, sizing, CTS
+and the tie/buffer/fill choices can only use our library (flow/gcd/config.mk). gcd_kit is the
+same gcd on the kit's cells, for the comparison (docs/reports/block.md).
 
 Views go to OUT/views (LEF from lef.library_lef, Liberty typ/slow/fast, merged GDS, masters
-CDL = kit CDL + ours, the generated Verilog); the flow's WORK_HOME is OUT; sign-off runs in
-OUT/signoff. The flow's config, SDC and Tcl hooks live in flow/ of the repository.
+CDL = kit CDL + ours, the generated Verilog); the flow's WORK_HOME is OUT (results under
+results/ihp-sg13g2/DESIGN/VARIANT); sign-off runs in OUT/signoff/KEY; the result is OUT/KEY.json
+(block.json for za_block).
 """
 from __future__ import annotations
 
@@ -20,7 +27,7 @@ from pathlib import Path
 
 from . import signoff
 from .labs import CellSpec
-from .tech import STD_CDL, STD_LIB, SetupError, kit_path
+from .tech import STD_CDL, STD_LEF, STD_LIB, SetupError, kit_path, tool
 
 DESIGN = "za_block"
 PLATFORM = "ihp-sg13g2"
@@ -160,57 +167,415 @@ def write_views(build: Path, views: Path, jobs: int) -> tuple[list[CellSpec], st
     return specs, how
 
 
-# ---------------------------------------------------------------- flow
+# ---------------------------------------------------------------- what a library holds
 
-def _paths(out: Path) -> dict[str, Path]:
-    tail = Path(PLATFORM) / DESIGN / "base"
-    return {k: out / k / tail for k in ("results", "logs", "reports", "objects")}
+@dataclass
+class LibCell:
+    """One cell as the tools see it: Liberty pins and functions, LEF class and size, devices
+    in its CDL subckt. kind is what the flow uses it for (see cell_kind)."""
+    name: str
+    area: float = 0.0
+    inputs: list[str] = field(default_factory=list)
+    outputs: dict[str, str] = field(default_factory=dict)  # output pin -> function ('' if none)
+    inouts: list[str] = field(default_factory=list)
+    seq: str = ""                 # 'ff', 'latch', 'statetable' or ''
+    lef_class: str = ""           # 'CORE', 'CORE SPACER', 'CORE ANTENNACELL', ...
+    lef_area: float = 0.0         # um2 from the LEF SIZE
+    devices: int = 0              # device lines in the CDL subckt
+    in_liberty: bool = False
+    kind: str = ""
 
 
-def run_flow(out: Path, views: Path, specs: list[CellSpec], cores: int, res: BlockResult) -> bool:
+def _strip_comments(text: str) -> str:
+    return re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+
+
+def read_liberty_cells(path: Path) -> dict[str, LibCell]:
+    """Cells, pins, functions and sequential groups of a Liberty file (brace-level scan)."""
+    text = _strip_comments(Path(path).read_text(errors="replace"))
+    cells: dict[str, LibCell] = {}
+    stack: list[tuple[str, str]] = []   # (group type, group name)
+    pin: dict[str, str] = {}
+    start = 0
+    for m in re.finditer(r"[{};]", text):
+        seg = text[start:m.start()].strip()
+        start = m.end()
+        ch = m.group()
+        if ch == "{":
+            g = re.match(r"(\w+)\s*\(\s*\"?([^\")]*)\"?", seg)
+            kind, name = (g.group(1), g.group(2).strip()) if g else (seg, "")
+            stack.append((kind, name))
+            if len(stack) == 2 and kind == "cell":
+                cells[name] = LibCell(name, in_liberty=True)
+            elif len(stack) == 3 and stack[1][0] == "cell":
+                cell = cells[stack[1][1]]
+                if kind in ("ff", "latch", "statetable"):
+                    cell.seq = kind
+                elif kind == "pin":
+                    pin = {"name": name}
+        elif ch == ";":
+            a = re.match(r"(\w+)\s*:\s*\"?([^\"]*)\"?\s*$", seg, re.S)
+            if not a or len(stack) < 2 or stack[1][0] != "cell":
+                continue
+            key, val = a.group(1), a.group(2).strip()
+            if len(stack) == 2 and key == "area":
+                cells[stack[1][1]].area = float(val)
+            elif len(stack) == 3 and stack[2][0] == "pin" and key in ("direction", "function"):
+                pin[key] = val
+        else:
+            kind, _ = stack.pop() if stack else ("", "")
+            if len(stack) == 2 and kind == "pin" and stack[1][0] == "cell":
+                cell = cells[stack[1][1]]
+                if pin.get("direction") == "input":
+                    cell.inputs.append(pin["name"])
+                elif pin.get("direction") == "output":
+                    cell.outputs[pin["name"]] = pin.get("function", "")
+                elif pin.get("direction") == "inout":
+                    cell.inouts.append(pin["name"])
+    return cells
+
+
+def read_lef_macros(path: Path) -> dict[str, tuple[str, float]]:
+    """Macro name -> (CLASS, area um2) of a LEF."""
+    out = {}
+    for m in re.finditer(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", Path(path).read_text(errors="replace"),
+                         re.M | re.S):
+        cls = re.search(r"^\s*CLASS\s+([^;]+);", m.group(2), re.M)
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(2), re.M)
+        out[m.group(1)] = (" ".join(cls.group(1).split()) if cls else "",
+                           float(size.group(1)) * float(size.group(2)) if size else 0.0)
+    return out
+
+
+def read_cdl_devices(path: Path) -> dict[str, int]:
+    """Subckt name -> number of device (M/D/R/C/X...) lines, continuation lines not counted."""
+    out: dict[str, int] = {}
+    cur = None
+    for line in Path(path).read_text(errors="replace").splitlines():
+        w = line.split()
+        if not w or w[0].startswith(("*", "+")):
+            continue
+        if w[0].upper() == ".SUBCKT" and len(w) > 1:
+            cur = w[1]
+            out[cur] = 0
+        elif w[0].upper() == ".ENDS":
+            cur = None
+        elif cur and not w[0].startswith("."):
+            out[cur] += 1
+    return out
+
+
+def _norm(fn: str) -> str:
+    return fn.replace(" ", "")
+
+
+def cell_kind(c: LibCell) -> str:
+    """What the flow uses a cell for: antenna, fill (no devices), decap (spacer with devices),
+    dff, latch, clockgate, tiehi, tielo, buf, inv, or logic."""
+    if c.lef_class == "CORE ANTENNACELL":
+        return "antenna"
+    if c.lef_class == "CORE SPACER" or not (c.inputs or c.outputs or c.inouts or c.seq):
+        return "decap" if c.devices else "fill"
+    if c.seq == "ff":
+        return "dff"
+    if c.seq == "latch":
+        return "latch"
+    if c.seq == "statetable":
+        return "clockgate"
+    fns = [_norm(f) for f in c.outputs.values()]
+    if len(fns) == 1 and not c.inputs and fns[0] in ("1", "0"):
+        return "tiehi" if fns[0] == "1" else "tielo"
+    if len(fns) == 1 and len(c.inputs) == 1:
+        a = c.inputs[0]
+        if fns[0] == a:
+            return "buf"
+        if fns[0] in (f"!{a}", f"{a}'", f"!({a})"):
+            return "inv"
+    return "logic"
+
+
+def library_cells(lib: Path, lef: Path, cdl: Path) -> dict[str, LibCell]:
+    """Every cell of a library (LEF macros and Liberty cells) with its kind."""
+    cells = read_liberty_cells(lib)
+    devices = read_cdl_devices(cdl)
+    for name, (cls, area) in read_lef_macros(lef).items():
+        c = cells.setdefault(name, LibCell(name))
+        c.lef_class, c.lef_area = cls, area
+    for c in cells.values():
+        c.devices = devices.get(c.name, 0)
+        c.kind = cell_kind(c)
+    return cells
+
+
+def kit_cells() -> dict[str, LibCell]:
+    return library_cells(kit_path(STD_LIB.format(corner="typ_1p20V_25C")), kit_path(STD_LEF),
+                         kit_path(STD_CDL))
+
+
+def our_cells(views: Path) -> dict[str, LibCell]:
+    return library_cells(views / "zalabs_typ.lib", views / "zalabs.lef", views / "zalabs.cdl")
+
+
+# The kit cells a block of ours may keep: the fill cells (Metal1 rails only, no device: they
+# close the rows and carry the supply; used only while our library has no spacer cell) and the
+# antenna diode (a protection diode the router adds where a net's antenna ratio needs it, not a
+# logic cell; none was inserted in gcd so far). Every other kit cell is dont_use.
+EXEMPT_KINDS = ("fill", "antenna")
+# What the flow cannot run without: ABC needs a buffer and an inverter, dfflibmap an ff group,
+# Yosys hilomap and repair_tie_fanout a tie-high and a tie-low cell.
+NEEDED_KINDS = ("buf", "inv", "dff", "tiehi", "tielo")
+# ZA_ALLOW_KIT names kit kinds a developer lets the flow use while ours are missing (never in CI).
+ALLOW_NAMES = {"buf": ("buf",), "inv": ("inv",), "dff": ("dff",), "tie": ("tiehi", "tielo"),
+               "tiehi": ("tiehi",), "tielo": ("tielo",), "latch": ("latch",),
+               "clockgate": ("clockgate",), "decap": ("decap",), "logic": ("logic",)}
+
+
+def parse_allow(text: str | None) -> list[str]:
+    kinds: list[str] = []
+    for w in re.split(r"[,\s]+", (text or "").strip()):
+        if not w:
+            continue
+        if w not in ALLOW_NAMES:
+            raise SetupError(f"ZA_ALLOW_KIT: unknown kind '{w}' (known: {', '.join(sorted(ALLOW_NAMES))})")
+        kinds += [k for k in ALLOW_NAMES[w] if k not in kinds]
+    return kinds
+
+
+@dataclass
+class Plan:
+    """Which cells the gcd flow may use, and for what."""
+    allow_kit: list[str]
+    ours_by_kind: dict[str, list[str]]
+    dont_use: list[str]
+    tiehi: tuple[str, str] | None = None
+    tielo: tuple[str, str] | None = None
+    min_buf: tuple[str, str, str] | None = None
+    abc_driver: str | None = None
+    fill: list[str] = field(default_factory=list)
+    missing: list[str] = field(default_factory=list)     # needed kinds neither ours nor allowed
+    fallback: dict[str, str] = field(default_factory=dict)  # kind -> kit cell(s) used instead
+
+    def make_lines(self) -> str:
+        lines = ["# Generated by zalabs.block.library_plan from our LEF/Liberty; do not edit.",
+                 f"# Kit kinds allowed by ZA_ALLOW_KIT: {' '.join(self.allow_kit) or 'none'}.",
+                 "override export DONT_USE_CELLS = " + " ".join(self.dont_use)]
+        if self.tiehi:
+            lines.append("override export TIEHI_CELL_AND_PORT = " + " ".join(self.tiehi))
+        if self.tielo:
+            lines.append("override export TIELO_CELL_AND_PORT = " + " ".join(self.tielo))
+        if self.min_buf:
+            lines.append("override export MIN_BUF_CELL_AND_PORTS = " + " ".join(self.min_buf))
+        if self.abc_driver:
+            lines.append("override export ABC_DRIVER_CELL = " + self.abc_driver)
+        if self.fill:
+            lines.append("override export FILL_CELLS = " + " ".join(self.fill))
+        return "\n".join(lines) + "\n"
+
+
+def _by_area(cells: list[LibCell]) -> list[LibCell]:
+    return sorted(cells, key=lambda c: (c.area or c.lef_area, c.name))
+
+
+def library_plan(ours: dict[str, LibCell], kit: dict[str, LibCell], allow: list[str]) -> Plan:
+    """Every kit cell dont_use but the exempt kinds and the allowed ones; tie, buffer and fill
+    variables on our cells where our library has them, else on kit cells of an allowed kind."""
+    by_kind: dict[str, list[LibCell]] = {}
+    for c in ours.values():
+        by_kind.setdefault(c.kind, []).append(c)
+    kit_by_kind: dict[str, list[LibCell]] = {}
+    for c in kit.values():
+        kit_by_kind.setdefault(c.kind, []).append(c)
+    plan = Plan(allow, {k: sorted(c.name for c in v) for k, v in sorted(by_kind.items())},
+                sorted(c.name for c in kit.values() if c.kind not in EXEMPT_KINDS and c.kind not in allow))
+    for kind in NEEDED_KINDS:
+        if kind in by_kind:
+            continue
+        if kind in allow and kind in kit_by_kind:
+            plan.fallback[kind] = " ".join(sorted(c.name for c in kit_by_kind[kind]))
+        else:
+            plan.missing.append(kind)
+
+    def pick(kind: str) -> list[LibCell]:
+        return _by_area(by_kind.get(kind) or (kit_by_kind.get(kind, []) if kind in allow else []))
+
+    for kind in ("tiehi", "tielo"):
+        cells = pick(kind)
+        if cells:
+            setattr(plan, kind, (cells[0].name, next(iter(cells[0].outputs))))
+    bufs = pick("buf")
+    if bufs:
+        plan.min_buf = (bufs[0].name, bufs[0].inputs[0], next(iter(bufs[0].outputs)))
+        # The platform drives ABC's inputs with its x4 buffer; take ours of that strength, else
+        # the largest.
+        x4 = [c for c in bufs if c.name.endswith("_4")]
+        plan.abc_driver = x4[0].name if x4 else bufs[-1].name
+    spacers = [c.name for c in ours.values() if c.kind in ("fill", "decap")]
+    plan.fill = sorted(spacers) if spacers else sorted(c.name for c in kit_by_kind.get("fill", []))
+    if not spacers:
+        plan.fallback["fill"] = " ".join(plan.fill)
+    return plan
+
+
+def census(def_path: Path, ours: dict[str, LibCell], kit: dict[str, LibCell]) -> dict[str, object]:
+    """Instances of the routed block by library and kind, with their LEF area."""
+    text = Path(def_path).read_text(errors="replace")
+    comp = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S)
+    masters: dict[str, int] = {}
+    for m in re.finditer(r"^\s*-\s+\S+\s+(\S+)", comp.group(1) if comp else "", re.M):
+        masters[m.group(1)] = masters.get(m.group(1), 0) + 1
+    lib = {"ours": {"instances": 0, "area_um2": 0.0}, "kit": {"instances": 0, "area_um2": 0.0}}
+    kit_by_kind: dict[str, dict[str, int]] = {}
+    fill = {"instances": 0, "area_um2": 0.0}
+    cells = {"instances": 0, "area_um2": 0.0}
+    unknown = []
+    for name, n in sorted(masters.items()):
+        c, side = (ours[name], "ours") if name in ours else (kit.get(name), "kit")
+        if c is None:
+            unknown.append(name)
+            continue
+        a = c.lef_area * n
+        lib[side]["instances"] += n
+        lib[side]["area_um2"] += a
+        tally = fill if c.kind in ("fill", "decap") else cells
+        tally["instances"] += n
+        tally["area_um2"] += a
+        if side == "kit":
+            kit_by_kind.setdefault(c.kind, {})[name] = n
+    for d in (*lib.values(), fill, cells):
+        d["area_um2"] = round(d["area_um2"], 3)
+    not_ours = {k: v for k, v in kit_by_kind.items() if k not in EXEMPT_KINDS}
+    return {"cells": cells, "fill_and_decap": fill, "by_library": lib, "kit_cells_by_kind": kit_by_kind,
+            "unknown_masters": unknown, "all_cells_ours": not not_ours and not unknown,
+            "kit_logic_instances": sum(sum(v.values()) for v in not_ours.values())}
+
+
+# ---------------------------------------------------------------- designs and the flow
+
+@dataclass(frozen=True)
+class Design:
+    key: str                     # 'za_block', 'gcd', 'gcd_kit'
+    top: str                     # DESIGN_NAME
+    variant: str                 # FLOW_VARIANT: results/ihp-sg13g2/TOP/VARIANT
+    kit: bool = False            # on the kit's cells only (the comparison)
+    what: str = ""
+
+    @property
+    def json_name(self) -> str:
+        return "block.json" if self.key == DESIGN else f"{self.key}.json"
+
+    def config(self) -> Path:
+        if self.key == DESIGN:
+            return FLOW_DIR / "config.mk"
+        if self.kit:
+            return _flow_home() / "designs" / PLATFORM / "gcd" / "config.mk"
+        return FLOW_DIR / "gcd" / "config.mk"
+
+
+DESIGNS = {
+    DESIGN: Design(DESIGN, DESIGN, "base", what="every za_* cell once, hand-instantiated"),
+    "gcd": Design("gcd", "gcd", "base", what="ORFS gcd, stock make_tracks, kit logic cells dont_use"),
+    "gcd_kit": Design("gcd_kit", "gcd", "kit", kit=True, what="ORFS gcd on the kit's cells (stock config)"),
+}
+
+
+def _flow_home() -> Path:
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise SetupError("FLOW_HOME (OpenROAD-flow-scripts flow/ folder) is not set or has no Makefile")
-    for k in ("results", "logs", "reports", "objects"):
-        shutil.rmtree(out / k, ignore_errors=True)
+    return Path(flow_home)
+
+
+def gcd_sources() -> list[Path]:
+    """ORFS's gcd where ORFS keeps it: config, constraints, Verilog."""
+    home = _flow_home() / "designs"
+    files = [home / PLATFORM / "gcd" / "config.mk", home / PLATFORM / "gcd" / "constraint.sdc",
+             home / "src" / "gcd" / "gcd.v"]
+    for f in files:
+        if not f.is_file():
+            raise SetupError(f"ORFS gcd source missing: {f}")
+    return files
+
+
+def _paths(out: Path, d: Design | None = None) -> dict[str, Path]:
+    d = d or DESIGNS[DESIGN]
+    tail = Path(PLATFORM) / d.top / d.variant
+    return {k: out / k / tail for k in ("results", "logs", "reports", "objects")}
+
+
+def run_flow(out: Path, views: Path, d: Design, make_vars: dict[str, str], cores: int,
+             res: BlockResult) -> bool:
+    """ORFS stage by stage (synth ... finish), then the schematic of the routed block."""
+    flow_home = _flow_home()
+    for p in _paths(out, d).values():
+        shutil.rmtree(p, ignore_errors=True)
     SHORT_TMP.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, TMPDIR=str(SHORT_TMP))
-    results = _paths(out)["results"]
-    base = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
-            f"WORK_HOME={out}", f"ZA_FLOW={FLOW_DIR}", f"ZA_VIEWS={views}",
-            f"ZA_CELLS={' '.join(s.name for s in specs)}", f"NUM_CORES={cores}"]
-    log_dir = out / "make"
+    env = dict(os.environ, TMPDIR=str(SHORT_TMP), PDK=PLATFORM)
+    base = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={d.config()}",
+            f"FLOW_HOME={flow_home}", f"WORK_HOME={out}", f"FLOW_VARIANT={d.variant}",
+            f"NUM_CORES={cores}"] + [f"{k}={v}" for k, v in make_vars.items()]
+    log_dir = out / "make" / d.key
     log_dir.mkdir(parents=True, exist_ok=True)
-    for stage, target in [(s, s) for s in STAGES] + [("cdl", str(results / "6_final.cdl"))]:
+    for stage in STAGES:
         t0 = time.monotonic()
         log = log_dir / f"{stage}.log"
         with log.open("w") as fh:
-            rc = subprocess.run(base + [target], cwd=out, env=env, stdout=fh, stderr=subprocess.STDOUT).returncode
+            rc = subprocess.run(base + [stage], cwd=out, env=env, stdout=fh, stderr=subprocess.STDOUT).returncode
         res.times[f"flow {stage}"] = time.monotonic() - t0
         if rc != 0:
-            tail = log.read_text(errors="replace").splitlines()[-15:]
-            res.failures.append(f"flow stage {stage} failed (make exit {rc}, {log}): " + " | ".join(tail))
+            res.failures.append(f"flow stage {stage} failed (make exit {rc}, {log}): " + _log_error(log))
             return False
-    return True
+    t0 = time.monotonic()
+    ok = write_cdl(out, d, views)
+    res.times["flow cdl"] = time.monotonic() - t0
+    if not ok:
+        res.failures.append(f"write_cdl failed (see {log_dir / 'cdl.log'})")
+    return ok
+
+
+def _log_error(log: Path) -> str:
+    """The tool's own error lines from a stage log, else its last lines."""
+    lines = log.read_text(errors="replace").splitlines()
+    errs = [l.strip() for l in lines if re.search(r"\bERROR\b|^Error|error:|ERROR:", l)]
+    return " | ".join((errs or lines[-15:])[:8])
+
+
+def masters_cdl(d: Design, views: Path) -> Path:
+    return kit_path(STD_CDL) if d.kit else views / "masters.cdl"
+
+
+def write_cdl(out: Path, d: Design, views: Path) -> bool:
+    """6_final.odb -> OUT/objects/.../6_final_fill.cdl with the fill and decap instances (the
+    flow's own 6_final.cdl leaves them out, and LVS then misses the decap devices)."""
+    p = _paths(out, d)
+    cdl = p["objects"] / "6_final_fill.cdl"
+    tcl = p["objects"] / "write_cdl.tcl"
+    tcl.write_text(f"read_db {{{p['results'] / '6_final.odb'}}}\n"
+                   f"write_cdl -include_fillers -masters {{{masters_cdl(d, views)}}} {{{cdl}}}\n")
+    log = out / "make" / d.key / "cdl.log"
+    with log.open("w") as fh:
+        rc = subprocess.run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=out,
+                            stdout=fh, stderr=subprocess.STDOUT, timeout=600).returncode
+    return rc == 0 and cdl.is_file() and ".SUBCKT" in cdl.read_text(errors="replace").upper()
 
 
 # Tech-LEF notices the router prints for every design on this platform, not about our cells.
 _NOISE = ("DRT-0349",)
 
 
-def route_messages(out: Path) -> list[str]:
+def route_messages(out: Path, d: Design | None = None) -> list[str]:
     """Router and pin-access warnings/errors (GRT/DRT) from the flow logs, for the report."""
     msgs = []
-    for log in sorted(_paths(out)["logs"].glob("5_*.log")):
+    for log in sorted(_paths(out, d)["logs"].glob("5_*.log")):
         for line in log.read_text(errors="replace").splitlines():
             if re.search(r"\[(WARNING|ERROR) (DRT|GRT)-\d+\]", line) and not any(n in line for n in _NOISE):
                 msgs.append(f"{log.name}: {line.strip()}")
     return msgs
 
 
-def route_facts(out: Path) -> dict[str, object]:
-    """Pin access and detailed-route figures from 5_2_route.log."""
-    log = _paths(out)["logs"] / "5_2_route.log"
+def route_facts(out: Path, d: Design | None = None) -> dict[str, object]:
+    """Pin access and detailed-route figures from 5_2_route.log; route_drvs is the violation
+    count after the last detailed-route iteration."""
+    log = _paths(out, d)["logs"] / "5_2_route.log"
     text = log.read_text(errors="replace") if log.is_file() else ""
     facts: dict[str, object] = {}
     for key in ("stdCellGenAp", "stdCellValidViaAp", "stdCellValidPlanarAp", "stdCellPinNoAp"):
@@ -220,6 +585,7 @@ def route_facts(out: Path) -> dict[str, object]:
     v = re.findall(r"Number of violations = (\d+)", text)
     if v:
         facts["route_drc_iterations"] = [int(x) for x in v]
+        facts["route_drvs"] = int(v[-1])
     return facts
 
 
@@ -250,8 +616,8 @@ def grid_check(out: Path) -> tuple[list[str], dict[str, object]]:
     return bad, facts
 
 
-def final_facts(out: Path) -> dict[str, object]:
-    p = _paths(out)
+def final_facts(out: Path, d: Design | None = None) -> dict[str, object]:
+    p = _paths(out, d)
     facts: dict[str, object] = {}
     text = (p["logs"] / "6_report.log").read_text(errors="replace") if (p["logs"] / "6_report.log").is_file() else ""
     m = re.findall(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", text)
@@ -271,30 +637,50 @@ def final_facts(out: Path) -> dict[str, object]:
 
 # ---------------------------------------------------------------- sign-off and STA
 
-def lvs_netlist(out: Path, views: Path) -> Path:
-    p = _paths(out)
+def lvs_netlist(out: Path, views: Path, d: Design | None = None) -> Path:
+    d = d or DESIGNS[DESIGN]
+    p = _paths(out, d)
     cdl = p["objects"] / "6_final_lvs.cdl"
-    cdl.write_text((p["results"] / "6_final.cdl").read_text() + "\n" + kit_path(STD_CDL).read_text()
-                   + "\n" + (views / "zalabs.cdl").read_text())
+    parts = [(p["objects"] / "6_final_fill.cdl").read_text(), kit_path(STD_CDL).read_text()]
+    if not d.kit:
+        parts.append((views / "zalabs.cdl").read_text())
+    cdl.write_text("\n".join(parts))
     return cdl
 
 
-def sta_script(out: Path, views: Path, corner: str) -> str:
+def sta_script(out: Path, views: Path, corner: str, d: Design | None = None) -> str:
     from .liberty import corner_suffix
-    p = _paths(out)["results"]
+    d = d or DESIGNS[DESIGN]
+    p = _paths(out, d)["results"]
     t = lambda x: "{" + str(Path(x).resolve()) + "}"  # noqa: E731
-    return "\n".join([
-        f"read_liberty {t(kit_path(STD_LIB.format(corner=corner_suffix(corner))))}",
-        f"read_liberty {t(views / f'zalabs_{corner}.lib')}",
-        f"read_verilog {t(p / '6_final.v')}", f"link_design {DESIGN}",
-        f"read_sdc {t(p / '6_final.sdc')}", f"read_spef {t(p / '6_final.spef')}",
-        "report_parasitic_annotation",
-        "report_checks -path_delay max -fields {slew cap input_pins} -digits 3",
-        "report_checks -path_delay min -digits 3",
-        "report_wns -digits 3", "report_tns -digits 3", ""])
+    libs = [kit_path(STD_LIB.format(corner=corner_suffix(corner)))]
+    if not d.kit:
+        libs.append(views / f"zalabs_{corner}.lib")
+    return "\n".join(
+        [f"read_liberty {t(x)}" for x in libs] + [
+            f"read_verilog {t(p / '6_final.v')}", f"link_design {d.top}",
+            f"read_sdc {t(p / '6_final.sdc')}", f"read_spef {t(p / '6_final.spef')}",
+            "report_parasitic_annotation -report_unannotated",
+            "report_checks -path_delay max -fields {slew cap input_pins} -digits 3",
+            "report_checks -path_delay min -digits 3",
+            "report_wns -digits 3", "report_tns -digits 3",
+            "report_worst_slack -max -digits 3", "report_worst_slack -min -digits 3",
+            # Default activity (inputs 0.1 per cycle of the SDC clock), the same for every run.
+            "report_power -digits 6", ""])
 
 
-def parse_sta(text: str) -> dict[str, object]:
+def unconnected_pins(pins: list[str], verilog: str) -> set[str]:
+    """Those of INST/PIN that the netlist leaves unconnected (no .PIN( in INST's port list)."""
+    out = set()
+    for p in pins:
+        inst, _, pin = p.rpartition("/")
+        m = re.search(rf"^\s*\w+\s+{re.escape(inst)}\s*\((.*?)\);", verilog, re.M | re.S) if inst else None
+        if m and not re.search(rf"\.{re.escape(pin)}\s*\(", m.group(1)):
+            out.add(p)
+    return out
+
+
+def parse_sta(text: str, verilog: str = "") -> dict[str, object]:
     d: dict[str, object] = {}
     paths = re.findall(r"Startpoint: (\S+).*?Endpoint: (\S+).*?Path Type: (\w+)(.*?)slack \((\w+)\)",
                        text, re.S)
@@ -313,89 +699,203 @@ def parse_sta(text: str) -> dict[str, object]:
     m = re.search(r"^tns (?:max )?(-?[\d.]+)", text, re.M)
     if m:
         d["tns"] = float(m.group(1))
-    m = re.search(r"Found (\d+) unannotated drivers", text)
-    d["unannotated_drivers"] = int(m.group(1)) if m else None
+    for kind in ("max", "min"):
+        m = re.search(rf"^worst slack {kind} (-?[\d.]+)", text, re.M)
+        if m:
+            d[f"worst_slack_{kind}_ns"] = float(m.group(1))
+    m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100", text, re.M)
+    if m:
+        d["power_w"] = {"internal": float(m.group(1)), "switching": float(m.group(2)),
+                        "leakage": float(m.group(3)), "total": float(m.group(4))}
+    m = re.search(r"Found (\d+) unannotated drivers\.\n((?:[ \t]+\S+\n)*)", text)
+    pins = m.group(2).split() if m else []
+    open_pins = unconnected_pins(pins, verilog) if verilog else set()
+    d["open_outputs"] = sorted(open_pins)
+    # Drivers of a net the SPEF leaves out; an output on no net (a CTS dummy load) drives nothing.
+    d["unannotated_drivers"] = len([p for p in pins if p not in open_pins]) if m else None
     return d
+
+
+def run_corners(out: Path, views: Path, d: Design, res: BlockResult) -> dict[str, dict]:
+    from .sta import run_sta
+    sta = {}
+    verilog = (_paths(out, d)["results"] / "6_final.v").read_text(errors="replace")
+    for c in CORNERS:
+        run = run_sta(sta_script(out, views, c, d), out / "sta" / d.key / c)
+        sta[c] = parse_sta(run.output, verilog)
+        sta[c]["problems"] = run.problems
+        if "max" not in sta[c]:
+            res.failures.append(f"STA {c}: no setup path reported (see {out / 'sta' / d.key / c / 'run.log'})")
+        if run.returncode != 0:
+            res.failures.append(f"STA {c}: sta exited {run.returncode}")
+        if sta[c]["unannotated_drivers"] != 0:
+            res.failures.append(f"STA {c}: SPEF leaves {sta[c]['unannotated_drivers']} drivers unannotated")
+        if d.key != DESIGN and "power_w" not in sta[c]:
+            res.failures.append(f"STA {c}: report_power gave no total")
+    return sta
+
+
+def signoff_and_sta(out: Path, views: Path, d: Design, cores: int, res: BlockResult) -> None:
+    """Kit DRC and deep LVS of 6_final.gds, OpenSTA with the SPEF at every corner."""
+    gds = _paths(out, d)["results"] / "6_final.gds"
+    t0 = time.monotonic()
+    drc = signoff.run_drc(gds, d.top, out / "signoff" / d.key / "drc", mp=cores)
+    res.times["kit DRC"] = time.monotonic() - t0
+    res.facts["drc_total"], res.facts["drc_rules"] = drc.total, drc.per_rule
+    if drc.total:
+        res.failures.append(f"kit DRC: {drc.total} violations {drc.per_rule}")
+
+    t0 = time.monotonic()
+    lvs = signoff.run_lvs(gds, lvs_netlist(out, views, d), d.top, out / "signoff" / d.key / "lvs", deep=True)
+    res.times["kit LVS (deep)"] = time.monotonic() - t0
+    res.facts["lvs"] = "match" if lvs.matched else "mismatch"
+    res.facts["lvs_devices"] = len(lvs.devices)
+    if not lvs.matched:
+        res.failures.append("kit LVS: " + "; ".join(lvs.evidence[:10]))
+
+    t0 = time.monotonic()
+    res.facts["sta"] = run_corners(out, views, d, res)
+    res.times["STA x3"] = time.monotonic() - t0
 
 
 # ---------------------------------------------------------------- the whole run
 
-def run_block(out: Path, build: Path | None = None, cores: int | None = None) -> int:
-    from .sta import run_sta
+def inputs_digest(build: Path, views: Path, d: Design, allow: list[str]) -> str:
+    """What a block result depends on: our cells' GDS, LEF, Liberty and CDL, the flow files, the
+    ORFS gcd sources, this module and the allowed kit kinds (the merged GDS carries a time
+    stamp, so the cell GDS files stand for it)."""
+    gds = sorted((build / "gds").glob("*.gds"))
+    files = gds + [views / "zalabs.lef", views / "zalabs.cdl"] + [views / f"zalabs_{c}.lib" for c in CORNERS]
+    files += sorted(p for p in FLOW_DIR.rglob("*") if p.is_file()) + [Path(__file__)]
+    if d.key != DESIGN:
+        files += gcd_sources()
+    return _digest(files) + ":" + ",".join(allow) + ":" + d.key
+
+
+def _write_json(out: Path, d: Design, res: BlockResult, cores: int) -> Path:
+    path = out / d.json_name
+    path.write_text(json.dumps({"design": d.key, "top": d.top, "what": d.what, "cores": cores,
+                                "times_s": res.times, "failures": res.failures, **res.facts},
+                               indent=1, default=str))
+    return path
+
+
+def _gcd_checks(out: Path, d: Design, ours: dict[str, LibCell], kit: dict[str, LibCell],
+                res: BlockResult) -> None:
+    """Census of the routed block; for our gcd every standard cell must be ours."""
+    cen = census(_paths(out, d)["results"] / "6_final.def", ours, kit)
+    res.facts["census"] = cen
+    if d.kit:
+        return
+    if cen["unknown_masters"]:
+        res.failures.append(f"masters in neither library: {cen['unknown_masters']}")
+    for kind, masters in sorted(cen["kit_cells_by_kind"].items()):
+        if kind in EXEMPT_KINDS:
+            continue
+        n = sum(masters.values())
+        res.failures.append(f"not all cells ours: kit cells used: {n} of kind {kind} "
+                            f"({', '.join(f'{m} x{k}' for m, k in sorted(masters.items()))})")
+
+
+def run_block(out: Path, build: Path | None = None, cores: int | None = None, design: str = "gcd",
+              allow_kit: str | None = None, reuse: bool = False) -> int:
+    """One design through the flow, sign-off and STA; writes OUT/KEY.json; 0 when it all passed.
+    allow_kit (default: $ZA_ALLOW_KIT) lets a developer use kit cells of the named kinds while
+    ours are missing: the run still fails its all-cells-ours check. reuse: return the verdict of
+    an existing result made from the same inputs instead of running again."""
     out = Path(out).resolve()
     build = Path(build).resolve() if build else out.parent
     cores = cores or len(os.sched_getaffinity(0))
+    d = DESIGNS[design]
+    allow = [] if d.kit else parse_allow(os.environ.get("ZA_ALLOW_KIT") if allow_kit is None else allow_kit)
     res = BlockResult()
     t_all = time.monotonic()
     views = out / "views"
+    out.mkdir(parents=True, exist_ok=True)
 
     t0 = time.monotonic()
     specs, lib_how = write_views(build, views, cores)
     res.times["views"] = time.monotonic() - t0
+    digest = inputs_digest(build, views, d, allow)
+    old = out / d.json_name
+    if reuse and old.is_file():
+        prev = json.loads(old.read_text())
+        if prev.get("inputs") == digest:
+            _say(f"{d.key}: {old} is from the same inputs; not run again")
+            return 1 if prev.get("failures") else 0
     _say(f"views of {len(specs)} cells in {views} (Liberty: {lib_how})")
+    res.facts.update(inputs=digest, allow_kit=allow, run_started=time.strftime("%Y-%m-%d %H:%M:%S"))
 
-    _say(f"flow: OpenROAD-flow-scripts on {cores} cores into {out}")
-    flow_ok = run_flow(out, views, specs, cores, res)
-    res.facts["route_messages"] = route_messages(out)
-    res.facts.update(route_facts(out))
-    p = _paths(out)
-    if flow_ok:
-        res.facts.update(final_facts(out))
-        missing = sorted({s.name for s in specs} - set(res.facts["za_instances"]))
-        if missing:
-            res.failures.append(f"cells missing from 6_final.v: {', '.join(missing)}")
-        bad, grid = grid_check(out)
-        res.facts.update(grid)
-        res.failures += bad
-        gds = p["results"] / "6_final.gds"
-
-        t0 = time.monotonic()
-        drc = signoff.run_drc(gds, DESIGN, out / "signoff" / "drc")
-        res.times["kit DRC"] = time.monotonic() - t0
-        res.facts["drc_total"], res.facts["drc_rules"] = drc.total, drc.per_rule
-        if drc.total:
-            res.failures.append(f"kit DRC: {drc.total} violations {drc.per_rule}")
-
-        t0 = time.monotonic()
-        lvs = signoff.run_lvs(gds, lvs_netlist(out, views), DESIGN, out / "signoff" / "lvs", deep=True)
-        res.times["kit LVS (deep)"] = time.monotonic() - t0
-        res.facts["lvs"] = "match" if lvs.matched else "mismatch"
-        res.facts["lvs_devices"] = len(lvs.devices)
-        if not lvs.matched:
-            res.failures.append("kit LVS: " + "; ".join(lvs.evidence[:10]))
-
-        t0 = time.monotonic()
-        sta = {}
-        for c in CORNERS:
-            run = run_sta(sta_script(out, views, c), out / "sta" / c)
-            sta[c] = parse_sta(run.output)
-            sta[c]["problems"] = run.problems
-            if "max" not in sta[c]:
-                res.failures.append(f"STA {c}: no setup path reported (see {out / 'sta' / c / 'run.log'})")
-            if run.returncode != 0:
-                res.failures.append(f"STA {c}: sta exited {run.returncode}")
-            if sta[c]["unannotated_drivers"] != 0:
-                res.failures.append(f"STA {c}: SPEF leaves {sta[c]['unannotated_drivers']} drivers unannotated")
-        res.times["STA x3"] = time.monotonic() - t0
-        res.facts["sta"] = sta
+    make_vars = {"ZA_VIEWS": str(views)}
+    ours = kit = {}
+    if d.key == DESIGN:
+        make_vars.update(ZA_FLOW=str(FLOW_DIR), ZA_CELLS=" ".join(s.name for s in specs))
+    else:
+        gcd_sources()
+        ours, kit = our_cells(views), kit_cells()
+        if not d.kit:
+            plan = library_plan(ours, kit, allow)
+            mk = out / "make" / "gcd_cells.mk"
+            mk.parent.mkdir(parents=True, exist_ok=True)
+            mk.write_text(plan.make_lines())
+            make_vars["ZA_CELLS_MK"] = str(mk)
+            res.facts["plan"] = {"ours_by_kind": plan.ours_by_kind, "missing": plan.missing,
+                                 "kit_fallback": plan.fallback, "tiehi": plan.tiehi, "tielo": plan.tielo,
+                                 "min_buf": plan.min_buf, "abc_driver": plan.abc_driver,
+                                 "fill": plan.fill, "kit_dont_use": len(plan.dont_use), "make_file": str(mk)}
+            if plan.missing:
+                res.failures.append(
+                    "our library has no " + ", ".join(plan.missing) + " cell: the flow cannot map gcd "
+                    "onto our cells alone (ABC needs a buffer and an inverter, dfflibmap an ff group, "
+                    "hilomap a tie-high and a tie-low cell); not run. ZA_ALLOW_KIT=" +
+                    ",".join(sorted({k if k not in ("tiehi", "tielo") else "tie" for k in plan.missing})) +
+                    " lets a developer run the later stages on kit cells of those kinds")
+    if not res.failures:
+        _say(f"{d.key}: OpenROAD-flow-scripts on {cores} cores into {_paths(out, d)['results']}")
+        flow_ok = run_flow(out, views, d, make_vars, cores, res)
+        res.facts["route_messages"] = route_messages(out, d)
+        res.facts.update(route_facts(out, d))
+        if flow_ok:
+            res.facts.update(final_facts(out, d))
+            if d.key == DESIGN:
+                missing = sorted({s.name for s in specs} - set(res.facts["za_instances"]))
+                if missing:
+                    res.failures.append(f"cells missing from 6_final.v: {', '.join(missing)}")
+                bad, grid = grid_check(out)
+                res.facts.update(grid)
+                res.failures += bad
+            else:
+                _gcd_checks(out, d, ours, kit, res)
+            if res.facts.get("route_drvs") != 0:
+                res.failures.append(f"detailed route ends with {res.facts.get('route_drvs')} violations")
+            try:
+                signoff_and_sta(out, views, d, cores, res)
+            except SetupError as e:  # a sign-off tool that did not finish is a failed run
+                res.failures.append(f"sign-off did not complete: {e}")
     res.times["total"] = time.monotonic() - t_all
-    (out / "block.json").write_text(json.dumps(
-        {"times_s": res.times, "failures": res.failures, "cores": cores, **res.facts}, indent=1, default=str))
-    _summary(res, out, cores)
+    _write_json(out, d, res, cores)
+    _summary(res, out, d, cores)
     return 1 if res.failures else 0
 
 
-def _summary(res: BlockResult, out: Path, cores: int) -> None:
+def _summary(res: BlockResult, out: Path, d: Design, cores: int) -> None:
     f = res.facts
-    print(f"\n== {DESIGN}: every za_* cell in a routed block ({cores} cores) ==")
+    print(f"\n== {d.key}: {d.what} ({cores} cores) ==")
     for k, v in res.times.items():
         print(f"  {k:<16} {v:7.1f} s")
     if "netlist_instances" in f:
         print(f"  instances        {f['netlist_instances']} in 6_final.v ({f['za_instance_count']} za_*: "
               f"{len(f['za_instances'])} distinct cells)" + (f", {f['instances_total']} with fill/tap"
                                                            if "instances_total" in f else ""))
+    if "census" in f:
+        c = f["census"]
+        print(f"  cells            {c['cells']['instances']} instances, {c['cells']['area_um2']} um2 "
+              f"(fill/decap {c['fill_and_decap']['instances']}); ours {c['by_library']['ours']}, "
+              f"kit {c['by_library']['kit']}")
     if "utilisation_pct" in f:
         print(f"  utilisation      {f['utilisation_pct']} % ({f['design_area_um2']} um2)")
+    if "route_drvs" in f:
+        print(f"  route DRVs       {f['route_drvs']}")
     if "drc_total" in f:
         print(f"  kit DRC          {f['drc_total']} violations" + (f" {f['drc_rules']}" if f["drc_total"] else ""))
     if "lvs" in f:
@@ -404,7 +904,8 @@ def _summary(res: BlockResult, out: Path, cores: int) -> None:
         m = s.get("max", {})
         if m:
             print(f"  STA {c:<4} setup  {m['start']} -> {m['end']}: arrival {m['arrival_ns']} ns, "
-                  f"slack {m.get('slack_ns')} ns ({m['verdict']}), {len(m['za_cells_on_path'])} za cells on it")
+                  f"slack {m.get('slack_ns')} ns ({m['verdict']}), tns {s.get('tns')}, "
+                  f"power {s.get('power_w', {}).get('total')} W")
         if s.get("problems"):
             print(f"           {len(s['problems'])} warning/error lines, first: {s['problems'][0]}")
     if "stdCellGenAp" in f:
@@ -419,7 +920,91 @@ def _summary(res: BlockResult, out: Path, cores: int) -> None:
     print(f"  router warnings  {len(rm)}" + (f", first: {rm[0]}" if rm else ""))
     for x in res.failures:
         print(f"  FAIL: {x}")
-    print(f"  {'PASS' if not res.failures else 'FAIL'}; details in {out / 'block.json'}\n", flush=True)
+    print(f"  {'PASS' if not res.failures else 'FAIL'}; details in {out / d.json_name}\n", flush=True)
+
+
+# ---------------------------------------------------------------- comparison report
+
+def _fmt(v, spec: str = "") -> str:
+    return "-" if v is None else format(v, spec)
+
+
+def comparison_report(ours: dict, kit: dict) -> str:
+    """docs/reports/block.md: gcd on our cells beside gcd on the kit's cells, one run."""
+    def row(name: str, get, spec: str = "") -> str:
+        a, b = get(ours), get(kit)
+        ratio = f"{a / b:.3f}" if isinstance(a, (int, float)) and isinstance(b, (int, float)) and b else "-"
+        return f"| {name} | {_fmt(a, spec)} | {_fmt(b, spec)} | {ratio} |"
+
+    def g(*keys):
+        def get(r):
+            for k in keys:
+                if not isinstance(r, dict) or k not in r:
+                    return None
+                r = r[k]
+            return r
+        return get
+
+    lines = ["# ORFS gcd on our cells beside the kit's cells", "",
+             "Generated by `make block-compare` (`zalabs block --design gcd --compare`); do not edit.",
+             f"Both runs: {ours.get('run_started')} and {kit.get('run_started')}, "
+             f"{ours.get('cores')} cores, stock ihp-sg13g2 platform (make_tracks.tcl), ORFS's own "
+             "gcd config, Verilog and SDC (2.8 ns clock).", "",
+             "| | our cells | kit cells | ours / kit |", "|---|---|---|---|",
+             row("instances (without fill/decap)", g("census", "cells", "instances")),
+             row("cell area um2 (LEF, without fill/decap)", g("census", "cells", "area_um2"), ".1f"),
+             row("ORFS design area um2", g("design_area_um2"), ".1f")]
+    for c in CORNERS:
+        lines.append(row(f"WNS {c} ns", g("sta", c, "worst_slack_max_ns"), ".3f"))
+    for c in CORNERS:
+        lines.append(row(f"TNS {c} ns", g("sta", c, "tns"), ".3f"))
+    for c in CORNERS:
+        lines.append(row(f"total power {c} mW (OpenSTA, default activity)",
+                         lambda r, c=c: (g("sta", c, "power_w", "total")(r) or 0) * 1e3 or None, ".4f"))
+    lines += [row("route DRVs", g("route_drvs")), row("kit DRC violations", g("drc_total")),
+              f"| deep LVS | {ours.get('lvs', '-')} | {kit.get('lvs', '-')} | |",
+              row("flow time s", g("times_s", "total"), ".0f"), ""]
+    cen = ours.get("census", {})
+    kinds = cen.get("kit_cells_by_kind", {})
+    lines.append("## Cells of the run on our library")
+    lines.append("")
+    if ours.get("allow_kit"):
+        lines.append(f"Developer run: kit cells of kind {', '.join(ours['allow_kit'])} allowed (ZA_ALLOW_KIT); "
+                     "the all-cells-ours check fails while any remains.")
+        lines.append("")
+    for kind, masters in sorted(kinds.items()):
+        lines.append(f"- kit cells used: {sum(masters.values())} of kind {kind} "
+                     f"({', '.join(f'{m} x{n}' for m, n in sorted(masters.items()))})")
+    lines.append(f"- our cells: {g('census', 'by_library', 'ours', 'instances')(ours)} instances, "
+                 f"{g('census', 'by_library', 'ours', 'area_um2')(ours)} um2")
+    area = g("census", "cells", "area_um2")
+    wns = g("sta", "slow", "worst_slack_max_ns")
+    if area(ours) and area(kit):
+        ok_a = area(ours) <= 1.05 * area(kit)
+        lines.append(f"- goal area within 1.05x of the kit's: {'met' if ok_a else 'NOT met'} "
+                     f"({area(ours) / area(kit):.3f}x)")
+    if wns(ours) is not None and wns(kit) is not None:
+        lines.append(f"- goal slow WNS no worse than the kit's: {'met' if wns(ours) >= wns(kit) else 'NOT met'} "
+                     f"({wns(ours):.3f} vs {wns(kit):.3f} ns)")
+    lines.append(f"- verdict of the run on our cells: {'PASS' if not ours.get('failures') else 'FAIL'}")
+    for x in ours.get("failures", []):
+        lines.append(f"  - {x}")
+    return "\n".join(lines) + "\n"
+
+
+def run_compare(out: Path, build: Path | None, cores: int | None, docs: Path | None) -> int:
+    """gcd on our cells and on the kit's cells in one run, then docs/reports/block.md."""
+    rc = run_block(out, build, cores, "gcd")
+    run_block(out, build, cores, "gcd_kit")
+    out = Path(out).resolve()
+    ours = json.loads((out / DESIGNS["gcd"].json_name).read_text())
+    kit = json.loads((out / DESIGNS["gcd_kit"].json_name).read_text())
+    text = comparison_report(ours, kit)
+    dest = (Path(docs) if docs else out) / "block.md"
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text(text)
+    _say(f"comparison written to {dest}")
+    return rc
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -428,8 +1013,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--out", default="build/block")
     ap.add_argument("--build", default=None, help="where `zalabs build` wrote cells.json and gds/ (default: OUT/..)")
     ap.add_argument("-j", "--cores", type=int, default=0)
+    ap.add_argument("--design", choices=["all", *DESIGNS], default="all")
     a = ap.parse_args(argv)
-    return run_block(Path(a.out), Path(a.build) if a.build else None, a.cores or None)
+    keys = [DESIGN, "gcd"] if a.design == "all" else [a.design]
+    rcs = [run_block(Path(a.out), Path(a.build) if a.build else None, a.cores or None, k) for k in keys]
+    return max(rcs)
 
 
 if __name__ == "__main__":

@@ -42,8 +42,14 @@ def _views(args) -> int:
 
 
 def _block(args) -> int:
-    from .block import run_block
-    return run_block(Path(args.out) / "block", Path(args.out), args.jobs or None)
+    from .block import DESIGN, run_block, run_compare
+    out, build, cores = Path(args.out) / "block", Path(args.out), args.jobs or None
+    if args.compare:
+        return run_compare(out, build, cores, Path(args.docs))
+    if args.kit:
+        return run_block(out, build, cores, "gcd_kit")
+    keys = [DESIGN, "gcd"] if args.design == "all" else [args.design]
+    return max(run_block(out, build, cores, k) for k in keys)
 
 
 def _ci(args) -> int:
@@ -85,9 +91,15 @@ def main(argv: list[str] | None = None) -> int:
     v.add_argument("--out", default="build")
     v.add_argument("--check", action="store_true")
     v.set_defaults(fn=_views)
-    bl = sub.add_parser("block", help="place and route a block of every cell (ORFS), kit DRC/LVS, STA")
+    bl = sub.add_parser("block", help="place and route za_block (every cell) and ORFS's gcd on our cells "
+                        "(ORFS), kit DRC/LVS, STA")
     bl.add_argument("--out", default="build")
     bl.add_argument("-j", "--jobs", type=int, default=0)
+    bl.add_argument("--design", choices=["all", "za_block", "gcd"], default="all")
+    bl.add_argument("--kit", action="store_true", help="gcd on the kit's cells instead (for the comparison)")
+    bl.add_argument("--compare", action="store_true",
+                    help="gcd on our cells and on the kit's, then DOCS/block.md")
+    bl.add_argument("--docs", default="docs/reports")
     bl.set_defaults(fn=_block)
     ci = sub.add_parser("ci", help="the whole check, stage by stage, with a summary (what `make test` runs)")
     ci.add_argument("--out", default="build")

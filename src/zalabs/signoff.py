@@ -146,22 +146,37 @@ def read_lyrdb(files: list[Path]) -> tuple[int, dict[str, int], list[Violation],
     return total, dict(per_rule), viols, n_rules
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, *, timeout: float = 1800) -> DrcResult:
-    """Kit DRC, full (maximal) deck without density, counted from the *.lyrdb files."""
+def _drc_tables() -> list[str]:
+    """The rule tables run_drc.py --mp runs one by one (its get_list_of_tables: the decks under
+    rule_decks/{feol,beol,forbidden,geometry,pin}, named by the file stem after NN_NN_)."""
+    decks = kit_path(RUN_DRC).parent / "rule_decks"
+    names = []
+    for sub in ("feol", "beol", "forbidden", "geometry", "pin"):
+        for f in sorted((decks / sub).glob("*.drc")):
+            parts = f.stem.split("_")
+            names.append("_".join(parts[2:]) if len(parts) >= 3 else f.stem)
+    if not names:
+        raise SetupError(f"no DRC rule tables under {decks}")
+    return names
+
+
+def run_drc(gds: Path, top: str, run_dir: Path, *, timeout: float = 1800, mp: int = 1) -> DrcResult:
+    """Kit DRC, full (maximal) deck without density, counted from the *.lyrdb files; mp splits
+    the deck over that many parts (run_drc.py --mp)."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise SetupError(f"DRC input missing: {gds}")
     _clear(run_dir, ("*.lyrdb", "*.log"))
     cmd = [kit_python(), str(kit_path(RUN_DRC)), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--no_density"]
+           f"--run_dir={run_dir}", "--no_density"] + ([f"--mp={mp}"] if mp > 1 else [])
     t0 = time.monotonic()
     _run(cmd, run_dir, run_dir / "zalabs_drc.out", timeout)  # exit code: 0 clean / 1 dirty / else broken
     seconds = time.monotonic() - t0
     files = sorted(run_dir.glob("*.lyrdb"))
     if not files:
         raise SetupError(f"kit DRC produced no .lyrdb (see {run_dir / 'zalabs_drc.out'})")
-    # Both decks must have finished, or a missing deck would read as clean.
-    for deck in ("main", "sg13g2_maximal"):
+    # Every deck must have finished, or a missing deck would read as clean.
+    for deck in ("sg13g2_maximal", *(_drc_tables() if mp > 1 else ["main"])):
         logs = list(run_dir.glob(f"*_{deck}.log"))
         if not logs or not any("completed" in p.read_text(errors="replace") for p in logs):
             raise SetupError(f"kit DRC deck '{deck}' did not complete (see {run_dir})")
