@@ -958,9 +958,14 @@ def comparison_report(ours: dict, kit: dict) -> str:
         lines.append(row(f"WNS {c} ns", g("sta", c, "worst_slack_max_ns"), ".3f"))
     for c in CORNERS:
         lines.append(row(f"TNS {c} ns", g("sta", c, "tns"), ".3f"))
+    def mw(c: str):
+        def get(r):
+            w = g("sta", c, "power_w", "total")(r)
+            return None if w is None else w * 1e3
+        return get
+
     for c in CORNERS:
-        lines.append(row(f"total power {c} mW (OpenSTA, default activity)",
-                         lambda r, c=c: (g("sta", c, "power_w", "total")(r) or 0) * 1e3 or None, ".4f"))
+        lines.append(row(f"total power {c} mW (OpenSTA, default activity)", mw(c), ".4f"))
     lines += [row("route DRVs", g("route_drvs")), row("kit DRC violations", g("drc_total")),
               f"| deep LVS | {ours.get('lvs', '-')} | {kit.get('lvs', '-')} | |",
               row("flow time s", g("times_s", "total"), ".0f"), ""]
@@ -972,9 +977,12 @@ def comparison_report(ours: dict, kit: dict) -> str:
         lines.append(f"Developer run: kit cells of kind {', '.join(ours['allow_kit'])} allowed (ZA_ALLOW_KIT); "
                      "the all-cells-ours check fails while any remains.")
         lines.append("")
+    why = {"fill": "allowed while our library has no spacer cell: Metal1 rails only, no device",
+           "antenna": "allowed: the router's protection diode, not a logic cell"}
     for kind, masters in sorted(kinds.items()):
         lines.append(f"- kit cells used: {sum(masters.values())} of kind {kind} "
-                     f"({', '.join(f'{m} x{n}' for m, n in sorted(masters.items()))})")
+                     f"({', '.join(f'{m} x{n}' for m, n in sorted(masters.items()))})"
+                     + (f"; {why[kind]}" if kind in why else ""))
     lines.append(f"- our cells: {g('census', 'by_library', 'ours', 'instances')(ours)} instances, "
                  f"{g('census', 'by_library', 'ours', 'area_um2')(ours)} um2")
     area = g("census", "cells", "area_um2")
