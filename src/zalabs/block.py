@@ -589,6 +589,17 @@ def route_facts(out: Path, d: Design | None = None) -> dict[str, object]:
     return facts
 
 
+def step_cpu(out: Path, d: Design | None = None) -> dict[str, float]:
+    """CPU seconds (user + sys) of every ORFS step from its log: on a shared machine the wall
+    clock of a step says little, its CPU time what it costs."""
+    cpu: dict[str, float] = {}
+    for log in sorted(_paths(out, d)["logs"].glob("[0-9]_*.log")):
+        m = re.search(r"CPU time: user ([\d.]+) sys ([\d.]+)", log.read_text(errors="replace"))
+        if m:
+            cpu[log.stem] = round(float(m.group(1)) + float(m.group(2)), 1)
+    return cpu
+
+
 def grid_check(out: Path) -> tuple[list[str], dict[str, object]]:
     """The block is routed on the grid the pin-access check grades: Metal2 tracks at the kit
     tech LEF pitch/offset, and every za_* cell origin on it (cell-local tracks at k * pitch)."""
@@ -855,6 +866,7 @@ def run_block(out: Path, build: Path | None = None, cores: int | None = None, de
         flow_ok = run_flow(out, views, d, make_vars, cores, res)
         res.facts["route_messages"] = route_messages(out, d)
         res.facts.update(route_facts(out, d))
+        res.facts["step_cpu_s"] = step_cpu(out, d)
         if flow_ok:
             res.facts.update(final_facts(out, d))
             if d.key == DESIGN:
@@ -968,7 +980,10 @@ def comparison_report(ours: dict, kit: dict) -> str:
         lines.append(row(f"total power {c} mW (OpenSTA, default activity)", mw(c), ".4f"))
     lines += [row("route DRVs", g("route_drvs")), row("kit DRC violations", g("drc_total")),
               f"| deep LVS | {ours.get('lvs', '-')} | {kit.get('lvs', '-')} | |",
-              row("flow time s", g("times_s", "total"), ".0f"), ""]
+              row("run time s (wall, shared machine)", g("times_s", "total"), ".0f"),
+              row("flow CPU s (ORFS steps, user + sys)",
+                  lambda r: round(sum(r["step_cpu_s"].values()), 1) if r.get("step_cpu_s") else None, ".0f"),
+              ""]
     cen = ours.get("census", {})
     kinds = cen.get("kit_cells_by_kind", {})
     lines.append("## Cells of the run on our library")
