@@ -4,9 +4,10 @@ za_block: every za_* cell once; kit DRC clean, deep LVS match, OpenSTA times a p
 cells with the SPEF. About 2.5 min on 2 cores when the Liberty is committed (lib/) or cached.
 
 gcd: ORFS's own gcd on our cells only (every kit logic cell dont_use, stock make_tracks.tcl):
-0 route DRVs, kit DRC 0, deep LVS match, every standard cell ours, STA at typ/slow/fast. The
-result comes from the `block` stage of `zalabs ci` (build/block/gcd.json); when it is missing
-or was made from other inputs, the fixture runs the flow once.
+0 route DRVs, kit DRC 0, deep LVS match, every standard cell ours, STA at typ/slow/fast.
+
+Both results come from `zalabs block` / the ci block stage (build/block/block.json, gcd.json);
+when one is missing or was made from other inputs, its fixture runs the flow once.
 """
 from __future__ import annotations
 
@@ -15,24 +16,30 @@ from pathlib import Path
 
 import pytest
 
-from zalabs.block import (DESIGN, EXEMPT_KINDS, LibCell, cell_kind, census, kit_cells, library_plan,
-                          parse_allow, parse_sta, run_block)
+from zalabs.block import (DESIGN, EXEMPT_KINDS, LibCell, cell_kind, census, gds_content, kit_cells,
+                          library_plan, parse_allow, parse_sta, run_block)
 from zalabs.build import build_all
 
-OUT = Path("build/test_block")
-# Where `zalabs ci` / `make block` put the gcd result (OUT/block of `zalabs block --out build`).
+# Where `zalabs build`, `make block` and the ci block stage put cells and results
+# (build/block/block.json, build/block/gcd.json).
 BUILD = Path("build")
 
 # No skip when the flow is missing: a machine without it fails here, loudly.
 slow = pytest.mark.slow
 
 
+def _fresh_cells() -> list[str]:
+    """Every cell rebuilt from source into build/ (a few seconds); a block result made from the
+    same layouts (time stamps aside) is then reused, not run again."""
+    assert build_all(BUILD) == 0
+    return sorted(json.loads((BUILD / "cells.json").read_text()))
+
+
 @pytest.fixture(scope="module")
 def block() -> tuple[int, dict, list[str]]:
-    cells = OUT / "cells"
-    assert build_all(cells) == 0
-    rc = run_block(OUT, cells, design=DESIGN)
-    return rc, json.loads((OUT / "block.json").read_text()), sorted(json.loads((cells / "cells.json").read_text()))
+    names = _fresh_cells()
+    rc = run_block(BUILD / "block", BUILD, design=DESIGN, reuse=True)
+    return rc, json.loads((BUILD / "block" / "block.json").read_text()), names
 
 
 @slow
@@ -77,9 +84,8 @@ def test_sta_reports_path_through_our_cells(block):
 
 @pytest.fixture(scope="module")
 def gcd() -> tuple[int, dict]:
-    if not (BUILD / "cells.json").is_file():
-        assert build_all(BUILD) == 0
-    # Reuses build/block/gcd.json when it was made from the same inputs (the ci block stage).
+    _fresh_cells()
+    # The CI path: no kit fallback, whatever ZA_ALLOW_KIT says.
     rc = run_block(BUILD / "block", BUILD, design="gcd", allow_kit="", reuse=True)
     return rc, json.loads((BUILD / "block" / "gcd.json").read_text())
 
@@ -228,3 +234,20 @@ def test_sta_unannotated_driver_counts_unless_output_is_open():
     verilog = " sg13g2_buf_1 clkload0 (.A(n1));\n za_inv_1 u7 (.A(n2),\n    .Y(n3));\n"
     d = parse_sta(text, verilog)
     assert d["open_outputs"] == ["clkload0/X"] and d["unannotated_drivers"] == 1
+
+
+def test_gds_content_ignores_time_stamps_only(tmp_path):
+    import klayout.db as kdb
+    files = []
+    for i, w in enumerate((100, 100, 120)):
+        ly = kdb.Layout()
+        top = ly.create_cell("T")
+        top.shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, w, 50))
+        f = tmp_path / f"t{i}.gds"
+        opt = kdb.SaveLayoutOptions()
+        opt.gds2_write_timestamps = i == 1   # one with the writing time, one with none
+        ly.write(str(f), opt)
+        files.append(f)
+    assert files[0].read_bytes() != files[1].read_bytes()
+    assert gds_content(files[0]) == gds_content(files[1])
+    assert gds_content(files[0]) != gds_content(files[2])

@@ -112,8 +112,23 @@ def _digest(paths: list[Path]) -> str:
     h = hashlib.sha256()
     for p in paths:
         h.update(p.name.encode())
-        h.update(p.read_bytes())
+        h.update(gds_content(p) if p.suffix == ".gds" else p.read_bytes())
     return h.hexdigest()
+
+
+def gds_content(path: Path) -> bytes:
+    """A GDS file's bytes with the modification/access times of BGNLIB and BGNSTR zeroed: the
+    same layout written twice gives the same bytes."""
+    data = bytearray(Path(path).read_bytes())
+    i = 0
+    while i + 4 <= len(data):
+        n = int.from_bytes(data[i:i + 2], "big")
+        if n < 4:
+            break
+        if data[i + 2] in (0x01, 0x05):  # BGNLIB, BGNSTR: 12 two-byte date fields
+            data[i + 4:i + n] = bytes(n - 4)
+        i += n
+    return bytes(data)
 
 
 def _lib_has_cells(lib: Path, names: list[str]) -> bool:
@@ -772,9 +787,8 @@ def signoff_and_sta(out: Path, views: Path, d: Design, cores: int, res: BlockRes
 # ---------------------------------------------------------------- the whole run
 
 def inputs_digest(build: Path, views: Path, d: Design, allow: list[str]) -> str:
-    """What a block result depends on: our cells' GDS, LEF, Liberty and CDL, the flow files, the
-    ORFS gcd sources, this module and the allowed kit kinds (the merged GDS carries a time
-    stamp, so the cell GDS files stand for it)."""
+    """What a block result depends on: our cells' GDS (without their time stamps), LEF, Liberty
+    and CDL, the flow files, the ORFS gcd sources, this module and the allowed kit kinds."""
     gds = sorted((build / "gds").glob("*.gds"))
     files = gds + [views / "zalabs.lef", views / "zalabs.cdl"] + [views / f"zalabs_{c}.lib" for c in CORNERS]
     files += sorted(p for p in FLOW_DIR.rglob("*") if p.is_file()) + [Path(__file__)]
