@@ -8,7 +8,7 @@ BUILD   := build
 STAMP   := $(BIN)/.installed
 ZA      := $(BIN)/zalabs
 
-.PHONY: all setup references cells check refs signoff views views-check grade reports block test not-met release clean
+.PHONY: all setup references cells check refs signoff views views-check grade reports block block-compare test not-met release clean
 
 all: setup references cells refs views-check reports
 
@@ -49,9 +49,14 @@ grade: cells
 refs: cells
 	$(ZA) check --no-cases --out $(BUILD)
 
-# Our cells in a real block: ORFS place and route, kit DRC and deep LVS, STA with SPEF.
+# Our cells in real blocks (za_block: every cell; ORFS's gcd on our cells only): ORFS place
+# and route, kit DRC and deep LVS, STA with SPEF.
 block: cells
 	$(ZA) block --out $(BUILD)
+
+# ORFS's gcd on our cells and on the kit's cells in one run: docs/reports/block.md.
+block-compare: cells
+	$(ZA) block --out $(BUILD) --design gcd --compare --docs docs/reports
 
 reports: cells
 	$(ZA) report --out $(BUILD) --docs docs/reports
