@@ -19,8 +19,12 @@ def _say(msg: str) -> None:
 
 
 def run_ci(out: Path, pytest_args: list[str] | None = None) -> int:
+    from .block import DESIGN, run_block
     from .build import build_all, check_all
     from .views import check_views
+
+    def blocks() -> int:
+        return max(run_block(out / "block", out, None, d) for d in (DESIGN, "gcd"))
 
     stages = [
         ("cells", "rebuild every cell from source (Magic devices, klayout wiring)", lambda: build_all(out)),
@@ -28,7 +32,9 @@ def run_ci(out: Path, pytest_args: list[str] | None = None) -> int:
                   "(one kit DRC run, one kit LVS run, extracted simulation)", lambda: check_all(out)),
         ("views", "LEF/Liberty regenerated = committed, LEF vs GDS, one arc per cell re-simulated, OpenSTA",
          lambda: check_views(out)),
-        ("pytest", "tests: read the check batch's reports; the damage table; bounded grades; block",
+        ("block", "ORFS: za_block (every cell) and gcd on our cells only; kit DRC, deep LVS, STA x3",
+         blocks),
+        ("pytest", "tests: read the check batch's and the blocks' results; damage table; bounded grades",
          lambda: subprocess.call([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                                   *(pytest_args or [])], env={**os.environ, "ZALABS_OUT": str(out)})),
     ]
