@@ -1,0 +1,241 @@
+"""Our flip-flops: rising-edge master-slave D flip-flops of clocked inverters (C2MOS latches with
+static feedback), without reset (za_dff_1), with an active-low reset (za_dffr_1) and with an
+active-low set (za_dffs_1). Output Q only.
+
+Topology (all three):
+- CLK -> cn -> cp: two clock inverters (two fingers each). The latches see sharp complementary
+  clocks whatever the CLK slew, and the CLK pin loads one inverter.
+- Master, transparent while CLK = 0: clocked inverter D -> m (NMOS clock cn, PMOS clock cp),
+  inverter E: m -> mb, clocked feedback mb -> m (NMOS cp, PMOS cn).
+- Slave, transparent while CLK = 1: clocked inverter mb -> s (NMOS cp, PMOS cn), output
+  inverter H: s -> Q (two fingers), clocked feedback Q -> s (NMOS cn, PMOS cp).
+Why clocked inverters rather than transmission gates: the output is a clocked inverter's only
+node that leaves the row (a transmission gate has two), and the data and clock devices of a
+stage share diffusion in series stacks: fewer contacts and straps in a one-row cell. The slave
+reads mb (a static inverter's output), not the dynamic node m, and the output inverter sits in
+the slave loop (Q drives the feedback), so no separate output stage is needed. The slave's input
+stage is on the CLK -> Q path and is wider than the latch devices.
+
+Reset (za_dffr_1): RESET_B = 0 pulls m and s up through a PMOS each and opens an NMOS in
+series with every pull-down into m and s (master input, master feedback, slave feedback), so
+the two storage nodes go to 1 without a fight, in either clock phase: Q = !s = 0. With CLK = 1
+the slave's input stage is on, but it reads mb = !m = 0 and drives s to 1 as well. After release
+both latches hold that state until the next rising edge.
+Set (za_dffs_1): the two latch inverters become NAND2(., SET_B). SET_B = 0 forces mb = 1 and
+Q = 1; the latch loops agree (m = !mb = 0, s = !Q = 0), again in either clock phase.
+
+Each cell is netlist first (written out here by stages), then a row plan (which device sits in
+which slot, the NMOS and PMOS gate nets of every slot) placed and routed by zalabs.rowroute;
+the placed devices must equal the netlist.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from itertools import count
+from pathlib import Path
+
+from .cellgen import Fet, Netlist
+from .rowroute import Col, Gate, RowCell
+
+
+@dataclass(frozen=True)
+class FlopSizes:
+    """Device widths in um, (NMOS, PMOS) per device; fingers are counted in the topology."""
+    latch: tuple[float, float] = (0.42, 0.42)       # latch, master and reset devices
+    clock: tuple[float, float] = (0.42, 0.42)       # per finger, two fingers per clock inverter
+    slave_clk: tuple[float, float] = (0.42, 0.64)   # slave input stage, clock device
+    slave_data: tuple[float, float] = (0.64, 0.64)  # slave input stage, data (mb) device
+    out: tuple[float, float] = (0.42, 0.56)         # output stage, per finger (two fingers)
+
+
+SIZES = FlopSizes()
+
+
+class _Stages:
+    """Builds a netlist stage by stage (device names MN0, MP0, ... in order)."""
+
+    def __init__(self):
+        self.fets: list[Fet] = []
+        self._n = count()
+
+    def fet(self, kind: str, d: str, g: str, s: str, w: float) -> None:
+        self.fets.append(Fet(f"M{kind.upper()}{next(self._n)}", kind, d, g, s, w))
+
+    def inv(self, a: str, y: str, w: tuple[float, float], fingers: int = 1) -> None:
+        for _ in range(fingers):
+            self.fet("n", y, a, "VSS", w[0])
+            self.fet("p", y, a, "VDD", w[1])
+
+    def clocked_inv(self, a: str, y: str, nclk: str, pclk: str, wd: tuple[float, float],
+                    wc: tuple[float, float], xn: str, xp: str, clock_at_y: bool = False) -> None:
+        """y = !a while nclk = 1 / pclk = 0: a series stack in each row, the data device next to
+        y and the clock device next to the rail (or the reverse, clock_at_y)."""
+        for kind, clk, x, rail, k in (("n", nclk, xn, "VSS", 0), ("p", pclk, xp, "VDD", 1)):
+            (g1, w1), (g2, w2) = ((clk, wc[k]), (a, wd[k])) if clock_at_y else ((a, wd[k]), (clk, wc[k]))
+            self.fet(kind, y, g1, x, w1)
+            self.fet(kind, x, g2, rail, w2)
+
+
+def _clocks(st: _Stages, sz: FlopSizes) -> None:
+    st.inv("CLK", "cn", sz.clock, fingers=2)
+    st.inv("cn", "cp", sz.clock, fingers=2)
+
+
+def dff_netlist(name: str = "za_dff_1", sz: FlopSizes = SIZES) -> Netlist:
+    st = _Stages()
+    _clocks(st, sz)
+    st.clocked_inv("D", "m", "cn", "cp", sz.latch, sz.latch, "x1", "x2", clock_at_y=True)
+    st.inv("m", "mb", sz.latch)                                                     # E
+    st.clocked_inv("mb", "m", "cp", "cn", sz.latch, sz.latch, "x3", "x4")         # master feedback
+    st.clocked_inv("mb", "s", "cp", "cn", sz.slave_data, sz.slave_clk, "x5", "x6")  # slave input
+    st.clocked_inv("Q", "s", "cn", "cp", sz.latch, sz.latch, "x7", "x8")          # slave feedback
+    st.inv("s", "Q", sz.out, fingers=2)                                             # H
+    return Netlist(name, ["CLK", "D", "Q", "VDD", "VSS"], st.fets, ["CLK", "D"], ["Q"])
+
+
+def dffr_netlist(name: str = "za_dffr_1", sz: FlopSizes = SIZES) -> Netlist:
+    st = _Stages()
+    _clocks(st, sz)
+    r = "RESET_B"
+    st.clocked_inv("D", "m", "cn", "cp", sz.latch, sz.latch, "x1", "x2", clock_at_y=True)
+    st.inv("m", "mb", sz.latch)                                                     # E
+    # master feedback: clocked NAND2(mb, RESET_B) -> m while CLK = 1
+    st.fet("n", "m", "cp", "x3", sz.latch[0])
+    st.fet("n", "x3", "mb", "y3", sz.latch[0])
+    st.fet("n", "y3", r, "VSS", sz.latch[0])
+    st.fet("p", "m", "cn", "x4", sz.latch[1])
+    st.fet("p", "x4", "mb", "VDD", sz.latch[1])
+    st.fet("p", "x4", r, "VDD", sz.latch[1])
+    st.clocked_inv("mb", "s", "cp", "cn", sz.slave_data, sz.slave_clk, "x5", "x6")  # slave input
+    # slave feedback: clocked NAND2(Q, RESET_B) -> s while CLK = 0
+    st.fet("n", "s", "cn", "x7", sz.latch[0])
+    st.fet("n", "x7", "Q", "y7", sz.latch[0])
+    st.fet("n", "y7", r, "VSS", sz.latch[0])
+    st.fet("p", "s", "cp", "x8", sz.latch[1])
+    st.fet("p", "x8", "Q", "VDD", sz.latch[1])
+    st.fet("p", "x8", r, "VDD", sz.latch[1])
+    st.inv("s", "Q", sz.out, fingers=2)                                             # H
+    return Netlist(name, ["CLK", "D", r, "Q", "VDD", "VSS"], st.fets, ["CLK", "D", r], ["Q"])
+
+
+def dffs_netlist(name: str = "za_dffs_1", sz: FlopSizes = SIZES) -> Netlist:
+    st = _Stages()
+    s_b = "SET_B"
+    st.inv("CLK", "cn", sz.clock, fingers=2)
+    # B as NAND2(cn, SET_B) -> cp: SET_B = 0 holds cp = 1 (every NMOS clock device of the
+    # latches that cn does not already turn on, and every PMOS clock device cp drives, off)
+    st.fet("n", "cp", "cn", "z2", sz.clock[0])
+    st.fet("n", "z2", s_b, "VSS", sz.clock[0])
+    st.fet("p", "cp", "cn", "VDD", sz.clock[1])
+    st.fet("p", "cp", s_b, "VDD", sz.clock[1])
+    st.clocked_inv("D", "m", "cn", "cp", sz.latch, sz.latch, "x1", "x2", clock_at_y=True)
+    # E as NAND2(m, SET_B) -> mb: SET_B = 0 forces mb = 1
+    st.fet("n", "mb", "m", "z1", sz.latch[0])
+    st.fet("n", "z1", s_b, "VSS", sz.latch[0])
+    st.fet("p", "mb", "m", "VDD", sz.latch[1])
+    st.fet("p", "mb", s_b, "VDD", sz.latch[1])
+    st.clocked_inv("mb", "m", "cp", "cn", sz.latch, sz.latch, "x3", "x4")         # master feedback
+    st.clocked_inv("mb", "s", "cp", "cn", sz.slave_data, sz.slave_clk, "x5", "x6")  # slave input
+    st.clocked_inv("Q", "s", "cn", "cp", sz.latch, sz.latch, "x7", "x8")          # slave feedback
+    st.inv("s", "Q", sz.out, fingers=2)                                             # H
+    return Netlist(name, ["CLK", "D", s_b, "Q", "VDD", "VSS"], st.fets, ["CLK", "D", s_b], ["Q"])
+
+
+# --- row plans ------------------------------------------------------------------------------
+# Columns 'nmos/pmos' net, gate slots [net] (both rows), [nmos|pmos] (split), [net|] (NMOS only),
+# [|net] (PMOS only), [-] (none). Width keys name the FlopSizes field of each slot.
+
+def parse_plan(text: str, widths: dict[int, tuple[float, float]] | None = None,
+               extra: dict[int, float] | None = None, default: tuple[float, float] = SIZES.latch) -> list:
+    """'col [gate] col [gate] ... col' -> a rowroute plan; widths by slot, extra um by column."""
+    widths, extra = widths or {}, extra or {}
+    out: list = []
+    for tok in text.split():
+        if tok.startswith("["):
+            g = tok.strip("[]")
+            wn, wp = widths.get(len(out) // 2, default)
+            n, bar, p = g.partition("|")
+            if g == "-":
+                n = p = ""
+            elif not bar:
+                p = n
+            out.append(Gate(n or None, p or None, wn, wp))
+        else:
+            n, _, p = tok.partition("/")
+            out.append(Col(n or None, p or None, extra.get(len(out) // 2, 0.0)))
+    return out
+
+
+# za_dff_1, left to right: E (m -> mb) | master input, feedback | slave input, feedback |
+# H (s -> Q, two fingers) | A (CLK -> cn, two fingers) | B (cn -> cp, two fingers).
+DFF_PLAN = """
+mb/mb [m] VSS/VDD [D] x1/x2 [cn|cp] m/m [mb] x3/x4 [cp|cn] VSS/VDD [cp|cn] x5/x6 [mb] s/s [Q] x7/x8
+[cn|cp] VSS/VDD [s] Q/Q [s] VSS/VDD [CLK] cn/cn [CLK] VSS/VDD [cn] cp/cp [cn] VSS/VDD
+"""
+DFF_SLOTS = {5: "slave_clk", 6: "slave_data", 9: "out", 10: "out", 11: "clock", 12: "clock",
+             13: "clock", 14: "clock"}
+DFF_EXTRA = {5: 0.12}   # column between the two bad-orientation clock gates: a poly riser passes
+
+# za_dffr_1: E | master input | master feedback (clocked NAND2(mb, RESET_B)) | - | slave
+# feedback (clocked NAND2(Q, RESET_B), mirrored) | slave input (mirrored) | H | clocks. The two
+# RESET_B gates face each other across one empty slot. A clocked NAND's PMOS pair in parallel
+# (data, RESET_B) under its series clock PMOS needs its inner node twice: x4 and x8 appear in
+# two columns each, joined over the VDD column between them.
+DFFR_PLAN = """
+mb/mb [m] VSS/VDD [D] x1/x2 [cn|cp] m/m [cp|cn] x3/x4 [mb] y3/VDD [RESET_B] VSS/x4 [-]
+VSS/x8 [RESET_B] y7/VDD [Q] x7/x8 [cn|cp] s/s [mb] x5/x6 [cp|cn] VSS/VDD [s] Q/Q [s] VSS/VDD
+[CLK] cn/cn [CLK] VSS/VDD [cn] cp/cp [cn] VSS/VDD
+"""
+DFFR_SLOTS = {10: "slave_data", 11: "slave_clk", 12: "out", 13: "out", 14: "clock", 15: "clock",
+              16: "clock", 17: "clock"}
+DFFR_EXTRA = {4: 0.12, 12: 0.12}
+
+# za_dffs_1: E as NAND2(m, SET_B) | master | A (CLK -> cn) | - | B as NAND2(cn, SET_B) | - |
+# slave | H. SET_B = 0 forces mb = 1 and holds cp = 1: with CLK = 1 that is the normal phase
+# (master holds m = !mb = 0, the slave passes s = !mb = 0); with CLK = 0 (cn = 1) every clocked
+# stage can only pull down: m and s go to 0 through their NMOS (mb = 1, Q = !s = 1), no stage
+# pulls up. Q = !s = 1 either way, and stays after release until the next rising edge.
+DFFS_PLAN = """
+mb/VDD [m] z1/mb [SET_B] VSS/VDD [D] x1/x2 [cn|cp] m/m [mb] x3/x4 [cp|cn] VSS/VDD [CLK] cn/cn
+[CLK] VSS/VDD [-] cp/cp [cn] z2/VDD [SET_B] VSS/cp [-] VSS/VDD [cp|cn] x5/x6 [mb] s/s [Q] x7/x8
+[cn|cp] VSS/VDD [s] Q/Q [s] VSS/VDD
+"""
+DFFS_SLOTS = {6: "clock", 7: "clock", 9: "clock", 10: "clock", 12: "slave_clk", 13: "slave_data",
+              16: "out", 17: "out"}
+DFFS_EXTRA = {6: 0.12, 11: 0.12, 12: 0.12}
+
+# Channel tracks (0 = the poly level above the NMOS, 1 the lowest Metal1 track ... 5 the
+# highest) each net's horizontal Metal1 prefers: the clocks on their own tracks across the
+# latches, mb between them, the latch nodes on the outer tracks.
+DFF_TRACKS = {"cn": {2}, "cp": {4}, "mb": {3}, "m": {1, 5}, "s": {1}, "Q": {5}}
+# dffr: the PMOS links x4, x8 take the top track in the feedbacks, so s runs on top, Q below.
+DFFR_TRACKS = {**DFF_TRACKS, "s": {5}, "Q": {1}, "x4": {5}, "x8": {5}, "RESET_B": {1}}
+DFFS_TRACKS = {**DFF_TRACKS, "SET_B": {5}, "m": {1}}
+ROUTE = dict(poly_step=2.5, strap_cost=20)
+
+
+def _plan(text: str, slots: dict[int, str], extra: dict[int, float], sz: FlopSizes) -> list:
+    return parse_plan(text, {k: getattr(sz, v) for k, v in slots.items()}, extra, sz.latch)
+
+
+def _build(net: Netlist, plan: list, tracks: dict, out: Path, devices: Path) -> Netlist:
+    cell = RowCell(net.name, plan, devices, pins=net.inputs + net.outputs)
+    return cell.build(net, out, prefer=tracks, **ROUTE)
+
+
+def dff(out: Path, devices: Path, name: str = "za_dff_1", sz: FlopSizes = SIZES) -> Netlist:
+    """Rising-edge D flip-flop without reset."""
+    return _build(dff_netlist(name, sz), _plan(DFF_PLAN, DFF_SLOTS, DFF_EXTRA, sz), DFF_TRACKS, out,
+                  devices)
+
+
+def dffr(out: Path, devices: Path, name: str = "za_dffr_1", sz: FlopSizes = SIZES) -> Netlist:
+    """Rising-edge D flip-flop, active-low asynchronous reset RESET_B -> Q = 0."""
+    return _build(dffr_netlist(name, sz), _plan(DFFR_PLAN, DFFR_SLOTS, DFFR_EXTRA, sz), DFFR_TRACKS,
+                  out, devices)
+
+
+def dffs(out: Path, devices: Path, name: str = "za_dffs_1", sz: FlopSizes = SIZES) -> Netlist:
+    """Rising-edge D flip-flop, active-low asynchronous set SET_B -> Q = 1."""
+    return _build(dffs_netlist(name, sz), _plan(DFFS_PLAN, DFFS_SLOTS, DFFS_EXTRA, sz), DFFS_TRACKS,
+                  out, devices)
