@@ -10,15 +10,16 @@
 *   Why: a clocked inverter's only node leaving the row is its output, its data and clock
 *   devices share diffusion in series, and the slave reads mb (a static node), not m.
 .SUBCKT za_dff_1 CLK D Q VDD VSS
-* clock inverters CLK -> cn, cn -> cp (two fingers each)
-MN0 cn CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MN1 cn CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+* clock inverters CLK -> cn, cn -> cp (two fingers each), skewed for the rising edge:
+* CLK -> cn pulls down hard, cn -> cp pulls up hard
+MN0 cn CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 cn CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP0 cn CLK VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MP1 cn CLK VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MN2 cp cn VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN3 cp cn VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP2 cp cn VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
-MP3 cp cn VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+MP2 cp cn VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MP3 cp cn VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
 * master input clocked inverter D -> m (on while CLK = 0), clock device next to m
 MN4 m cn x1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN5 x1 D VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1

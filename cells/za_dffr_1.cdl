@@ -7,15 +7,16 @@
 * s = 1 again: Q = !s = 0 with the clock stopped in either phase, no two stages fighting.
 * Why in the feedbacks: the forward path (input stages, inverters) keeps the dff's speed.
 .SUBCKT za_dffr_1 CLK D RESET_B Q VDD VSS
-* clock inverters CLK -> cn, cn -> cp (two fingers each)
-MN0 cn CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MN1 cn CLK VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+* clock inverters CLK -> cn, cn -> cp (two fingers each), skewed for the rising edge:
+* CLK -> cn pulls down hard, cn -> cp pulls up hard
+MN0 cn CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MN1 cn CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP0 cn CLK VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MP1 cn CLK VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MN2 cp cn VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN3 cp cn VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP2 cp cn VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
-MP3 cp cn VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+MP2 cp cn VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MP3 cp cn VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
 * master input clocked inverter D -> m (on while CLK = 0)
 MN4 m cn x1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN5 x1 D VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1

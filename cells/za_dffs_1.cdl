@@ -17,8 +17,8 @@ MP1 cn CLK VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 * clock NAND2(cn, SET_B) -> cp
 MN2 cp cn z2 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN3 z2 SET_B VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
-MP2 cp cn VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
-MP3 cp SET_B VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+MP2 cp cn VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
+MP3 cp SET_B VDD VDD sg13_lv_pmos m=1 w=740.00n l=130.00n ng=1
 * master input clocked inverter D -> m (on while CLK = 0)
 MN4 m cn x1 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
 MN5 x1 D VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1

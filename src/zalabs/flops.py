@@ -42,13 +42,20 @@ from .rowroute import Col, Gate, RowCell
 class FlopSizes:
     """Device widths in um, (NMOS, PMOS) per device; fingers are counted in the topology."""
     latch: tuple[float, float] = (0.42, 0.42)       # latch, master and reset devices
-    clock: tuple[float, float] = (0.42, 0.42)       # per finger, two fingers per clock inverter
+    # Clock inverters, per finger (two fingers each). Skewed for the rising edge: CLK -> cn pulls
+    # down hard, cn -> cp pulls up hard, so both latch clocks switch early on CLK rise (CLK -> Q)
+    # and the master's PMOS clock (cp) closes soon after the slave's (cn) opens (short overlap).
+    clock: tuple[float, float] = (0.74, 0.42)       # CLK -> cn
+    clock_b: tuple[float, float] = (0.42, 0.74)     # cn -> cp
     slave_clk: tuple[float, float] = (0.42, 0.64)   # slave input stage, clock device
     slave_data: tuple[float, float] = (0.64, 0.64)  # slave input stage, data (mb) device
     out: tuple[float, float] = (0.42, 0.56)         # output stage, per finger (two fingers)
 
 
 SIZES = FlopSizes()
+# za_dffs_1's CLK inverter stays symmetric: a wider NMOS there leaves the router no way past the
+# slave's clock gates beside it.
+DFFS_SIZES = FlopSizes(clock=(0.42, 0.42))
 
 
 class _Stages:
@@ -78,7 +85,7 @@ class _Stages:
 
 def _clocks(st: _Stages, sz: FlopSizes) -> None:
     st.inv("CLK", "cn", sz.clock, fingers=2)
-    st.inv("cn", "cp", sz.clock, fingers=2)
+    st.inv("cn", "cp", sz.clock_b, fingers=2)
 
 
 def dff_netlist(name: str = "za_dff_1", sz: FlopSizes = SIZES) -> Netlist:
@@ -118,16 +125,16 @@ def dffr_netlist(name: str = "za_dffr_1", sz: FlopSizes = SIZES) -> Netlist:
     return Netlist(name, ["CLK", "D", r, "Q", "VDD", "VSS"], st.fets, ["CLK", "D", r], ["Q"])
 
 
-def dffs_netlist(name: str = "za_dffs_1", sz: FlopSizes = SIZES) -> Netlist:
+def dffs_netlist(name: str = "za_dffs_1", sz: FlopSizes = DFFS_SIZES) -> Netlist:
     st = _Stages()
     s_b = "SET_B"
     st.inv("CLK", "cn", sz.clock, fingers=2)
     # B as NAND2(cn, SET_B) -> cp: SET_B = 0 holds cp = 1 (every NMOS clock device of the
     # latches that cn does not already turn on, and every PMOS clock device cp drives, off)
-    st.fet("n", "cp", "cn", "z2", sz.clock[0])
-    st.fet("n", "z2", s_b, "VSS", sz.clock[0])
-    st.fet("p", "cp", "cn", "VDD", sz.clock[1])
-    st.fet("p", "cp", s_b, "VDD", sz.clock[1])
+    st.fet("n", "cp", "cn", "z2", sz.clock_b[0])
+    st.fet("n", "z2", s_b, "VSS", sz.clock_b[0])
+    st.fet("p", "cp", "cn", "VDD", sz.clock_b[1])
+    st.fet("p", "cp", s_b, "VDD", sz.clock_b[1])
     st.clocked_inv("D", "m", "cn", "cp", sz.latch, sz.latch, "x1", "x2", clock_at_y=True)
     # E as NAND2(m, SET_B) -> mb: SET_B = 0 forces mb = 1
     st.fet("n", "mb", "m", "z1", sz.latch[0])
@@ -173,7 +180,7 @@ mb/mb [m] VSS/VDD [D] x1/x2 [cn|cp] m/m [mb] x3/x4 [cp|cn] VSS/VDD [cp|cn] x5/x6
 [cn|cp] VSS/VDD [s] Q/Q [s] VSS/VDD [CLK] cn/cn [CLK] VSS/VDD [cn] cp/cp [cn] VSS/VDD
 """
 DFF_SLOTS = {5: "slave_clk", 6: "slave_data", 9: "out", 10: "out", 11: "clock", 12: "clock",
-             13: "clock", 14: "clock"}
+             13: "clock_b", 14: "clock_b"}
 DFF_EXTRA = {5: 0.12}   # column between the two bad-orientation clock gates: a poly riser passes
 
 # za_dffr_1: E | master input | master feedback (clocked NAND2(mb, RESET_B)) | - | slave
@@ -187,22 +194,22 @@ VSS/x8 [RESET_B] y7/VDD [Q] x7/x8 [cn|cp] s/s [mb] x5/x6 [cp|cn] VSS/VDD [s] Q/Q
 [CLK] cn/cn [CLK] VSS/VDD [cn] cp/cp [cn] VSS/VDD
 """
 DFFR_SLOTS = {10: "slave_data", 11: "slave_clk", 12: "out", 13: "out", 14: "clock", 15: "clock",
-              16: "clock", 17: "clock"}
+              16: "clock_b", 17: "clock_b"}
 DFFR_EXTRA = {4: 0.12, 12: 0.12}
 
-# za_dffs_1: E as NAND2(m, SET_B) | master | A (CLK -> cn) | - | B as NAND2(cn, SET_B) | - |
+# za_dffs_1: E as NAND2(m, SET_B) | master | - | B as NAND2(cn, SET_B) | - | A (CLK -> cn) |
 # slave | H. SET_B = 0 forces mb = 1 and holds cp = 1: with CLK = 1 that is the normal phase
 # (master holds m = !mb = 0, the slave passes s = !mb = 0); with CLK = 0 (cn = 1) every clocked
 # stage can only pull down: m and s go to 0 through their NMOS (mb = 1, Q = !s = 1), no stage
 # pulls up. Q = !s = 1 either way, and stays after release until the next rising edge.
 DFFS_PLAN = """
-mb/VDD [m] z1/mb [SET_B] VSS/VDD [D] x1/x2 [cn|cp] m/m [mb] x3/x4 [cp|cn] VSS/VDD [CLK] cn/cn
-[CLK] VSS/VDD [-] cp/cp [cn] z2/VDD [SET_B] VSS/cp [-] VSS/VDD [cp|cn] x5/x6 [mb] s/s [Q] x7/x8
+mb/VDD [m] z1/mb [SET_B] VSS/VDD [D] x1/x2 [cn|cp] m/m [mb] x3/x4 [cp|cn] VSS/VDD [-] cp/cp [cn]
+z2/VDD [SET_B] VSS/cp [-] VSS/VDD [CLK] cn/cn [CLK] VSS/VDD [cp|cn] x5/x6 [mb] s/s [Q] x7/x8
 [cn|cp] VSS/VDD [s] Q/Q [s] VSS/VDD
 """
-DFFS_SLOTS = {6: "clock", 7: "clock", 9: "clock", 10: "clock", 12: "slave_clk", 13: "slave_data",
-              16: "out", 17: "out"}
-DFFS_EXTRA = {6: 0.12, 11: 0.12, 12: 0.12}
+DFFS_SLOTS = {7: "clock_b", 8: "clock_b", 10: "clock", 11: "clock", 12: "slave_clk",
+              13: "slave_data", 16: "out", 17: "out"}
+DFFS_EXTRA = {6: 0.12, 9: 0.12, 12: 0.12}
 
 # Channel tracks (0 = the poly level above the NMOS, 1 the lowest Metal1 track ... 5 the
 # highest) each net's horizontal Metal1 prefers: the clocks on their own tracks across the
@@ -211,16 +218,19 @@ DFF_TRACKS = {"cn": {2}, "cp": {4}, "mb": {3}, "m": {1, 5}, "s": {1}, "Q": {5}}
 # dffr: the PMOS links x4, x8 take the top track in the feedbacks, so s runs on top, Q below.
 DFFR_TRACKS = {**DFF_TRACKS, "s": {5}, "Q": {1}, "x4": {5}, "x8": {5}, "RESET_B": {1}}
 DFFS_TRACKS = {**DFF_TRACKS, "SET_B": {5}, "m": {1}}
+# Router settings: poly steps cost more than Metal1 (resistance), a Metal2 strap costs 20
+# steps. za_dffs_1's congested channel converges from seed 12 on (seeds 0-11 were tried).
 ROUTE = dict(poly_step=2.5, strap_cost=20)
+DFFS_FIRST_SEED = 12
 
 
 def _plan(text: str, slots: dict[int, str], extra: dict[int, float], sz: FlopSizes) -> list:
     return parse_plan(text, {k: getattr(sz, v) for k, v in slots.items()}, extra, sz.latch)
 
 
-def _build(net: Netlist, plan: list, tracks: dict, out: Path, devices: Path) -> Netlist:
+def _build(net: Netlist, plan: list, tracks: dict, out: Path, devices: Path, seed: int = 0) -> Netlist:
     cell = RowCell(net.name, plan, devices, pins=net.inputs + net.outputs)
-    return cell.build(net, out, prefer=tracks, **ROUTE)
+    return cell.build(net, out, prefer=tracks, first_seed=seed, **ROUTE)
 
 
 def dff(out: Path, devices: Path, name: str = "za_dff_1", sz: FlopSizes = SIZES) -> Netlist:
@@ -235,7 +245,7 @@ def dffr(out: Path, devices: Path, name: str = "za_dffr_1", sz: FlopSizes = SIZE
                   out, devices)
 
 
-def dffs(out: Path, devices: Path, name: str = "za_dffs_1", sz: FlopSizes = SIZES) -> Netlist:
+def dffs(out: Path, devices: Path, name: str = "za_dffs_1", sz: FlopSizes = DFFS_SIZES) -> Netlist:
     """Rising-edge D flip-flop, active-low asynchronous set SET_B -> Q = 1."""
     return _build(dffs_netlist(name, sz), _plan(DFFS_PLAN, DFFS_SLOTS, DFFS_EXTRA, sz), DFFS_TRACKS,
-                  out, devices)
+                  out, devices, DFFS_FIRST_SEED)

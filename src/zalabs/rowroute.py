@@ -370,9 +370,11 @@ class RowCell:
     # -- routing ---------------------------------------------------------------------------------
     def route(self, iterations: int = 80, strap_cost: float = 40.0, growth: float = 1.4,
               hist_step: float = 1.0, restarts: int = 8,
-              prefer: dict[str, set[int]] | None = None, poly_step: float = 1.6) -> dict[str, Route]:
-        """Negotiated-congestion routing; each restart shuffles the net order (seeded, so a
-        build is reproducible). Raises ValueError with the clashes left if none converges."""
+              prefer: dict[str, set[int]] | None = None, poly_step: float = 1.6,
+              first_seed: int = 0) -> dict[str, Route]:
+        """Negotiated-congestion routing; each restart shuffles the net order (seeds first_seed,
+        first_seed + 1, ...: a build is reproducible). Raises ValueError with the clashes left if
+        none converges."""
         self._allow_cache: dict = {}
         self._shape_cache: dict = {}
         self._zones()
@@ -382,7 +384,7 @@ class RowCell:
         self._prefer = prefer or {}
         self._poly_step = poly_step
         best = None
-        for seed in range(restarts):
+        for seed in range(first_seed, first_seed + restarts):
             rng = random.Random(seed)
             routes: dict[str, Route] = {n: Route() for n in nets}
             hist: dict = {}
@@ -396,7 +398,7 @@ class RowCell:
                                                 land_opts.get(n, []), routes)
                 bad = self._conflicts(routes)
                 if not bad:
-                    self.routes = routes
+                    self.routes, self.seed = routes, seed
                     return routes
                 if best is None or len(bad) < best[0]:
                     best = (len(bad), dict(routes))
@@ -462,9 +464,21 @@ class RowCell:
                 if near:
                     bad.add(("S", near[0]))
                     msgs.append(f"pin landing x {where:.3f} beside a Metal2 strap")
+        lands_ = [(n, r.landing) for n, r in routes.items() if r.landing]
+        for i, (n1, l1) in enumerate(lands_):
+            for n2, l2 in lands_[i + 1:]:
+                if self._landings_clash(l1, l2):
+                    bad.add(("L", l1[2], l1[1]))
+                    msgs.append(f"pin landings of {n1} and {n2} too close")
         if not detail:
             return bad
         return msgs
+
+    def _landings_clash(self, a: tuple, b: tuple) -> bool:
+        """Two pin landings (different nets) closer than M1_b, e.g. on adjacent tracks."""
+        sa = self._shape("land", a[2], a[1], a[0])
+        sb = self._shape("land", b[2], b[1], b[0])
+        return _dist(sa, sb) < rule("M1_b") - 1e-6
 
     def _route_net(self, n, occ, res, pads, lands, m2, hist, pf, strap_cost, land_opts, routes) -> Route:
         terms = list(dict.fromkeys(self.terms[n]))
@@ -524,6 +538,8 @@ class RowCell:
                                        and abs(self.xs[kk2] - xt) < 0.45)
                             bad += sum(1 for (kind, x2), s2 in m2.items() if kind == "land" and x2 == xt
                                        and s2 - {n})
+                            bad += sum(1 for m_, r_ in routes.items() if m_ != n and r_.landing
+                                       and self._landings_clash(opt, r_.landing))
                             yield ("PIN", n, idx), 1.0 + pf * 4 * bad
             elif s[0] == "C":
                 for L in "MP":
