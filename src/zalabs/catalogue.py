@@ -64,8 +64,24 @@ def _library_complex() -> list[CellDef]:
 
 
 def _sequential() -> list[CellDef]:
-    """Flip-flops (zalabs.flops) and the release-2 cells built from them."""
-    return []
+    """Flip-flops (zalabs.flops) and the release-2 cells built from them.
+
+    A flip-flop's function is its output's Liberty function, "IQ": the state variable of the
+    Liberty ff group, whose next_state is "D", clocked_on "CLK", with clear "!RESET_B"
+    (za_dffr_1) or preset "!SET_B" (za_dffs_1). The Verilog models in cells/ are the reference.
+    The kit has no flip-flop without reset and no set-only one: all three compare with
+    sg13g2_dfrbpq_1 (the kit's smallest, Q only).
+    """
+    from . import flops as f
+
+    return [
+        CellDef("za_dff_1", "IQ", ("CLK", "D"), ("Q",), SEQ, 1, "dff", "sg13g2_dfrbpq_1",
+                lambda out, dev: f.dff(out, dev), "flops.dff", True, "CLK"),
+        CellDef("za_dffr_1", "IQ", ("CLK", "D", "RESET_B"), ("Q",), SEQ, 1, "dffr", "sg13g2_dfrbpq_1",
+                lambda out, dev: f.dffr(out, dev), "flops.dffr", True, "CLK"),
+        CellDef("za_dffs_1", "IQ", ("CLK", "D", "SET_B"), ("Q",), SEQ, 1, "dffs", "sg13g2_dfrbpq_1",
+                lambda out, dev: f.dffs(out, dev), "flops.dffs", True, "CLK"),
+    ]
 
 
 def _release1() -> list[CellDef]:
@@ -117,10 +133,13 @@ _CACHE: dict[str, CellDef] = {}
 def catalogue() -> dict[str, CellDef]:
     """Every cell of the library by name, in catalogue order."""
     if not _CACHE:
+        # Filled whole, then published: sign-off threads may ask for it at the same time.
+        cells: dict[str, CellDef] = {}
         for d in _defs():
-            if d.name in _CACHE:
+            if d.name in cells:
                 raise SetupError(f"catalogue: {d.name} listed twice")
-            _CACHE[d.name] = d
+            cells[d.name] = d
+        _CACHE.update(cells)
     return _CACHE
 
 

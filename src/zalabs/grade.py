@@ -14,7 +14,7 @@ from .checks.report import Check, InputError, Report
 from .checks.template import template_checks
 from .extract import ExtractError, extract
 from .sim import check_function
-from .catalogue import cell as library_cell
+from .catalogue import SEQ, cell as library_cell
 from .labs import CellSpec, GradeContext, LabSpec, load_lab
 
 KIT_NEIGHBOURS = ["sg13g2_inv_1", "sg13g2_nand2_1"]  # kit cells every cell must abut
@@ -103,13 +103,24 @@ def ext_checks(spec: CellSpec, cell_gds: Path, work: Path,
     """EXT.function: the extracted cell (Magic C-only) simulated on every vector and every
     single-input transition agrees with the cell's Verilog model (cells/) at each corner."""
     model = library_cell(spec.name).verilog
+    # The vector bench holds inputs and reads settled outputs: it cannot clock a flip-flop.
+    # Until the clocked bench (zalabs.seqsim) is wired in, a sequential cell's extraction alone
+    # is checked (Magic netlist with every pin label a port).
+    seq = library_cell(spec.name).kind == SEQ
     try:
         spice = extract(cell_gds, spec.name, work / "ext")
         if spice_out is not None:
             spice_out.append(spice)
     except ExtractError as e:
+        if seq:
+            return [Check("EXT.extract", "sequential cell extracts with every pin a port",
+                          "no netlist", "extracted", False, [str(e)])]
         return [Check("EXT.function", "extracted cell matches its Verilog model", "no netlist",
                       "all vectors", False, [str(e)])]
+    if seq:
+        return [Check("EXT.extract", "sequential cell extracts with every pin a port (clocked "
+                      "simulation vs the Verilog model: zalabs.seqsim, not wired in yet)",
+                      "extracted", "extracted", True, [f"{spice}: every pin of {spec.name} a port"])]
     res = check_function(spice, spec.name, spec.inputs, spec.outputs, model,
                          corners, work_dir=work / "sim")
     ev = list(res.errors)
