@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from tests.cases import damage
-from zalabs.catalogue import catalogue
+from zalabs.catalogue import SEQ, catalogue
 from zalabs.grade import drc_checks_many, ext_checks
 from zalabs.extract import extract
 from zalabs.lef import cell_lef, lef_vs_gds
@@ -67,6 +67,8 @@ def suite(ref_gds, tmp_path_factory):
         return kind, n, "LVS" if not res.matched else "MISSED"
 
     def ext_case(n):
+        if lib[n].kind == SEQ:  # the vector bench cannot clock it: tests/test_flops.py does
+            return "inner node cut", n, "n/a (sequential: clocked bench in test_flops)"
         try:
             p = damage.cut_bare_node(ref_gds[n], base / "cut" / f"{n}.gds")
         except LookupError as e:
@@ -94,6 +96,8 @@ def suite(ref_gds, tmp_path_factory):
     typ = next(LIB_DIR.glob("zalabs_typ_*.lib"))
 
     def lib_case(n):
+        if lib[n].kind == SEQ:
+            return n, "n/a (sequential: no Liberty yet)"
         spec = lib[n].spec
         bad = base / "lib" / n / typ.name
         bad.parent.mkdir(parents=True, exist_ok=True)

@@ -219,9 +219,9 @@ DFF_TRACKS = {"cn": {2}, "cp": {4}, "mb": {3}, "m": {1, 5}, "s": {1}, "Q": {5}}
 DFFR_TRACKS = {**DFF_TRACKS, "s": {5}, "Q": {1}, "x4": {5}, "x8": {5}, "RESET_B": {1}}
 DFFS_TRACKS = {**DFF_TRACKS, "SET_B": {5}, "m": {1}}
 # Router settings: poly steps cost more than Metal1 (resistance), a Metal2 strap costs 20
-# steps. za_dffs_1's congested channel converges from seed 12 on (seeds 0-11 were tried).
+# steps. za_dffs_1's congested channel converges from seed 9 on (seeds 0-8 were tried).
 ROUTE = dict(poly_step=2.5, strap_cost=20)
-DFFS_FIRST_SEED = 12
+DFFS_FIRST_SEED = 9
 
 
 def _plan(text: str, slots: dict[int, str], extra: dict[int, float], sz: FlopSizes) -> list:
@@ -249,3 +249,19 @@ def dffs(out: Path, devices: Path, name: str = "za_dffs_1", sz: FlopSizes = DFFS
     """Rising-edge D flip-flop, active-low asynchronous set SET_B -> Q = 1."""
     return _build(dffs_netlist(name, sz), _plan(DFFS_PLAN, DFFS_SLOTS, DFFS_EXTRA, sz), DFFS_TRACKS,
                   out, devices, DFFS_FIRST_SEED)
+
+
+_PLANS = {"za_dff_1": (DFF_PLAN, DFF_SLOTS, DFF_EXTRA, SIZES),
+          "za_dffr_1": (DFFR_PLAN, DFFR_SLOTS, DFFR_EXTRA, SIZES),
+          "za_dffs_1": (DFFS_PLAN, DFFS_SLOTS, DFFS_EXTRA, DFFS_SIZES)}
+
+
+def slot_x(name: str, kind: str, column: str | None = None, gate: str | None = None) -> list[float]:
+    """x (um) of a flip-flop's columns carrying net `column`, or of its gate slots on net `gate`,
+    in the NMOS (kind 'n') or PMOS ('p') row: where the tests damage a given device or node."""
+    text, slots, extra, sz = _PLANS[name]
+    plan = _plan(text, slots, extra, sz)
+    cell = RowCell(name, plan, Path("."), pins=[])
+    items = range(0, len(plan), 2) if column else range(1, len(plan), 2)
+    want = column or gate
+    return [cell.xs[i] for i in items if getattr(plan[i], kind) == want]

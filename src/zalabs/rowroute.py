@@ -562,8 +562,10 @@ class RowCell:
                 return ("PIN", n) in remaining
             return s in remaining
 
-        tree = {terms[0]}
-        remaining = set(terms[1:])
+        # Ordered containers only: the search breaks ties by insertion order, and set order
+        # would follow Python's per-process string hashing (a build must not depend on it).
+        tree = {terms[0]: None}
+        remaining = dict.fromkeys(terms[1:])
         while remaining:
             dist = {s: 0.0 for s in tree}
             prev: dict = {}
@@ -595,12 +597,12 @@ class RowCell:
             for a, b in zip(path, path[1:]):
                 self._record(r, a, b)
             for s in path:
-                tree.add(s)
+                tree[s] = None
                 if s[0] == "PIN":
-                    remaining.discard(("PIN", n))
+                    remaining.pop(("PIN", n), None)
                     r.landing = land_opts[s[2]]
                 else:
-                    remaining.discard(s)
+                    remaining.pop(s, None)
         return r
 
     def _term_node(self, t):

@@ -233,3 +233,32 @@ def liberty_delay_halved(lib_text: str, cell: str, pin: str) -> str:
         return m.group(1) + vals + ");"
     new_arc = re.sub(r"(cell_(?:rise|fall) \(.*?values \()(.*?)\);", halve, arc.group(0), flags=re.S)
     return lib_text.replace(block, block.replace(arc.group(0), new_arc))
+
+
+def _row_activ_cut(src: Path, dst: Path, x_um: float, kind: str, half_um: float) -> Path:
+    ly, c = _open(src)
+    act = _shapes(ly, c, "Activ")
+    region = kdb.Region(act).merged()
+    # The NMOS row lies below the NWell edge (template.nwell_y), the PMOS row above; taps excluded.
+    from zalabs.template import template
+    t = template()
+    lo, hi = (t.nmos_bottom, t.nwell_y) if kind == "n" else (t.nwell_y, t.pmos_top)
+    row = kdb.Box(dbu(x_um - half_um), dbu(lo), dbu(x_um + half_um), dbu(hi))
+    hit = region & kdb.Region(row)
+    if hit.is_empty():
+        raise LookupError(f"{src.name}: no {kind.upper()}MOS diffusion at x = {x_um}")
+    act.clear()
+    act.insert(region - kdb.Region(row))
+    return _save(ly, dst)
+
+
+def cut_diffusion_node(src: Path, dst: Path, x_um: float, kind: str = "n") -> Path:
+    """LVS: a contact-free series node opened (a slot 0.1 um wide through the row's diffusion at
+    x_um), e.g. a flip-flop's master feedback stack split in two."""
+    return _row_activ_cut(src, dst, x_um, kind, 0.05)
+
+
+def remove_device(src: Path, dst: Path, x_um: float, kind: str = "p") -> Path:
+    """LVS: the transistor whose gate crosses the row at x_um removed (its diffusion cut away under
+    and beside the gate, its source and drain left apart), e.g. a flip-flop's reset PMOS."""
+    return _row_activ_cut(src, dst, x_um, kind, rule("Gat_a") / 2 + 0.05)
