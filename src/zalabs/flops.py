@@ -219,18 +219,20 @@ DFF_TRACKS = {"cn": {2}, "cp": {4}, "mb": {3}, "m": {1, 5}, "s": {1}, "Q": {5}}
 DFFR_TRACKS = {**DFF_TRACKS, "s": {5}, "Q": {1}, "x4": {5}, "x8": {5}, "RESET_B": {1}}
 DFFS_TRACKS = {**DFF_TRACKS, "SET_B": {5}, "m": {1}}
 # Router settings: poly steps cost more than Metal1 (resistance), a Metal2 strap costs 20
-# steps. za_dffs_1's congested channel converges from seed 9 on (seeds 0-8 were tried).
+# steps. The first seed of each cell is the one that converged with the fewest Metal2 straps
+# (each blocks one Metal2 track above the cell) among the first six converging seeds
+# (RowCell.route(candidates=6)); za_dffs_1 converges from seed 9 on.
 ROUTE = dict(poly_step=2.5, strap_cost=20)
-DFFS_FIRST_SEED = 9
+FIRST_SEED = {"za_dff_1": 3, "za_dffr_1": 0, "za_dffs_1": 9}
 
 
 def _plan(text: str, slots: dict[int, str], extra: dict[int, float], sz: FlopSizes) -> list:
     return parse_plan(text, {k: getattr(sz, v) for k, v in slots.items()}, extra, sz.latch)
 
 
-def _build(net: Netlist, plan: list, tracks: dict, out: Path, devices: Path, seed: int = 0) -> Netlist:
+def _build(net: Netlist, plan: list, tracks: dict, out: Path, devices: Path) -> Netlist:
     cell = RowCell(net.name, plan, devices, pins=net.inputs + net.outputs)
-    return cell.build(net, out, prefer=tracks, first_seed=seed, **ROUTE)
+    return cell.build(net, out, prefer=tracks, first_seed=FIRST_SEED.get(net.name, 0), **ROUTE)
 
 
 def dff(out: Path, devices: Path, name: str = "za_dff_1", sz: FlopSizes = SIZES) -> Netlist:
@@ -248,7 +250,7 @@ def dffr(out: Path, devices: Path, name: str = "za_dffr_1", sz: FlopSizes = SIZE
 def dffs(out: Path, devices: Path, name: str = "za_dffs_1", sz: FlopSizes = DFFS_SIZES) -> Netlist:
     """Rising-edge D flip-flop, active-low asynchronous set SET_B -> Q = 1."""
     return _build(dffs_netlist(name, sz), _plan(DFFS_PLAN, DFFS_SLOTS, DFFS_EXTRA, sz), DFFS_TRACKS,
-                  out, devices, DFFS_FIRST_SEED)
+                  out, devices)
 
 
 _PLANS = {"za_dff_1": (DFF_PLAN, DFF_SLOTS, DFF_EXTRA, SIZES),

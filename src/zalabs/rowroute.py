@@ -238,8 +238,13 @@ class RowCell:
                     self.fixed_m1.append((net, sb))
                     self.terms.setdefault(net, []).append(("NS" if kind == "n" else "PS", k))
         # Metal1 for a possible Metal2 strap's Via1 on each column whose NMOS and PMOS carry one
-        # net: V1_c across, M1_d area, from the strip's channel end into the row.
+        # net: V1_c across, M1_d area, from the strip's channel end into the row. The strap runs on
+        # the Metal2 track nearest the column (the landing reaches across to it) so that it blocks
+        # that one track of the router above the cell and no other.
         self.strap_land: dict[tuple[str, int], tuple] = {}
+        self.strap_x: dict[int, float] = {}
+        tracks = t.tracks(self.c.width)
+        reach = pitch_x() * 2 - rule("M1_a") / 2 - rule("M1_b")  # landing edge to the next strip
         hx = rule("V1_a") / 2 + rule("V1_c")
         h = max(rule("V1_a") + 2 * rule("V1_c1"), math.ceil(rule("M1_d") / (2 * hx) / 0.005) * 0.005 + 0.01)
         for k in range(0, len(self.plan), 2):
@@ -249,11 +254,15 @@ class RowCell:
                 inset = rule("Cnt_c") - rule("M1_c1")
                 top = round(t.nmos_bottom + min(self._row_width("n", k), self.track_w[0]) - inset, 4)
                 bot = round(t.pmos_top - min(self._row_width("p", k), self.track_w[1]) + inset, 4)
-                ln = (round(x - hx, 4), round(top - h, 4), round(x + hx, 4), top)
-                lp = (round(x - hx, 4), bot, round(x + hx, 4), round(bot + h, 4))
-                if ln[1] < t.rail_w / 2 + rule("M1_b") or lp[3] > t.height - t.rail_w / 2 - rule("M1_b"):
+                xt = min(tracks, key=lambda v: abs(v - x))
+                x0, x1 = round(min(x, xt) - hx, 4), round(max(x, xt) + hx, 4)
+                ln = (x0, round(top - h, 4), x1, top)
+                lp = (x0, bot, x1, round(bot + h, 4))
+                if ln[1] < t.rail_w / 2 + rule("M1_b") or lp[3] > t.height - t.rail_w / 2 - rule("M1_b") \
+                        or x1 - x > reach or x - x0 > reach:
                     continue
                 self.strap_land[("n", k)], self.strap_land[("p", k)] = ln, lp
+                self.strap_x[k] = xt
                 self.fixed_m1 += [(col.n, ln), (col.n, lp)]
         for i in range(1, len(self.plan), 2):
             g = self.plan[i]
@@ -350,8 +359,8 @@ class RowCell:
         out = []
         tracks = self.t.tracks(self.c.width)
         sm = rule("M1_b") - 1e-6
-        strappable = [self.xs[k] for k in range(0, len(self.plan), 2)
-                      if self.plan[k].n == net and self.plan[k].p == net]
+        strappable = [self.strap_x[k] for k in range(0, len(self.plan), 2)
+                      if self.plan[k].n == net and self.plan[k].p == net and k in self.strap_x]
         gap = rule("Mn_a") / 2 + rule("Mn_b") + rule("V1_a") / 2 + rule("Mn_c")
         for xt in tracks:
             if any(abs(xs - xt) < gap for xs in strappable):
@@ -371,10 +380,11 @@ class RowCell:
     def route(self, iterations: int = 80, strap_cost: float = 40.0, growth: float = 1.4,
               hist_step: float = 1.0, restarts: int = 8,
               prefer: dict[str, set[int]] | None = None, poly_step: float = 1.6,
-              first_seed: int = 0) -> dict[str, Route]:
+              first_seed: int = 0, candidates: int = 1) -> dict[str, Route]:
         """Negotiated-congestion routing; each restart shuffles the net order (seeds first_seed,
-        first_seed + 1, ...: a build is reproducible). Raises ValueError with the clashes left if
-        none converges."""
+        first_seed + 1, ...: a build is reproducible). Of the first `candidates` seeds that
+        converge, the one with the fewest Metal2 straps wins (each blocks a Metal2 track of the
+        block router). Raises ValueError with the clashes left if none converges."""
         self._allow_cache: dict = {}
         self._shape_cache: dict = {}
         self._zones()
@@ -384,6 +394,7 @@ class RowCell:
         self._prefer = prefer or {}
         self._poly_step = poly_step
         best = None
+        found: list[tuple[int, int, dict]] = []
         for seed in range(first_seed, first_seed + restarts):
             rng = random.Random(seed)
             routes: dict[str, Route] = {n: Route() for n in nets}
@@ -398,14 +409,19 @@ class RowCell:
                                                 land_opts.get(n, []), routes)
                 bad = self._conflicts(routes)
                 if not bad:
-                    self.routes, self.seed = routes, seed
-                    return routes
+                    found.append((sum(len(r.straps) for r in routes.values()), seed, routes))
+                    break
                 if best is None or len(bad) < best[0]:
                     best = (len(bad), dict(routes))
                 for v in bad:
                     hist[v] = hist.get(v, 0.0) + hist_step
                 pf *= growth
                 rng.shuffle(order)
+            if len(found) >= candidates:
+                break
+        if found:
+            _, self.seed, self.routes = min(found, key=lambda f: f[:2])
+            return self.routes
         self.routes = best[1]
         detail = sorted(self._conflicts(self.routes, detail=True))[:12]
         raise ValueError(f"{self.name}: the channel router left conflicts after {restarts} x "
@@ -460,7 +476,7 @@ class RowCell:
         for (kind, where), ns in m2.items():
             if kind == "land":
                 near = [k for (kk, k), s in m2.items() if kk == "strap"
-                        and abs(self.xs[k] - where) < rule("Mn_a") / 2 + rule("Mn_b") + rule("V1_a") / 2 + rule("Mn_c")]
+                        and abs(self.strap_x[k] - where) < rule("Mn_a") / 2 + rule("Mn_b") + rule("V1_a") / 2 + rule("Mn_c")]
                 if near:
                     bad.add(("S", near[0]))
                     msgs.append(f"pin landing x {where:.3f} beside a Metal2 strap")
@@ -535,7 +551,7 @@ class RowCell:
                                       for z in lines)
                             bad += sum(len(pads.get(z, set()) - {n}) for z in lpads)
                             bad += sum(1 for (kind, kk2), s2 in m2.items() if kind == "strap"
-                                       and abs(self.xs[kk2] - xt) < 0.45)
+                                       and abs(self.strap_x[kk2] - xt) < 0.45)
                             bad += sum(1 for (kind, x2), s2 in m2.items() if kind == "land" and x2 == xt
                                        and s2 - {n})
                             bad += sum(1 for m_, r_ in routes.items() if m_ != n and r_.landing
@@ -554,7 +570,7 @@ class RowCell:
                     if other in terms and ("n", s[1]) in self.strap_land:
                         bad = len(m2.get(("strap", s[1]), set()) - {n})
                         bad += sum(1 for (kind, xt), s2 in m2.items() if kind == "land"
-                                   and abs(self.xs[s[1]] - xt) < 0.45)
+                                   and abs(self.strap_x[s[1]] - xt) < 0.45)
                         yield other, strap_cost + pf * 4 * bad
 
         def is_target(s, remaining):
@@ -702,7 +718,7 @@ class RowCell:
     def _strap(self, k: int) -> None:
         """Metal2 from the NMOS strip to the PMOS strip of column k, a Via1 on each (on the
         Metal1 landing kept for it beside the strip, see _columns)."""
-        c, x = self.c, self.xs[k]
+        c, x = self.c, self.strap_x[k]
         hv = rule("V1_a") / 2
         ys = []
         for kind in ("n", "p"):
