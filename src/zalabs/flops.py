@@ -3,8 +3,8 @@ static feedback), without reset (za_dff_1), with an active-low reset (za_dffr_1)
 active-low set (za_dffs_1). Output Q only.
 
 Topology (all three):
-- CLK -> cn -> cp: two clock inverters (two fingers each). The latches see sharp complementary
-  clocks whatever the CLK slew, and the CLK pin loads one inverter.
+- CLK -> cn -> cp: two clock inverters (two fingers each), skewed for the rising edge. The
+  latches see sharp complementary clocks whatever the CLK slew; the CLK pin loads one inverter.
 - Master, transparent while CLK = 0: clocked inverter D -> m (NMOS clock cn, PMOS clock cp),
   inverter E: m -> mb, clocked feedback mb -> m (NMOS cp, PMOS cn).
 - Slave, transparent while CLK = 1: clocked inverter mb -> s (NMOS cp, PMOS cn), output
@@ -16,13 +16,16 @@ reads mb (a static inverter's output), not the dynamic node m, and the output in
 the slave loop (Q drives the feedback), so no separate output stage is needed. The slave's input
 stage is on the CLK -> Q path and is wider than the latch devices.
 
-Reset (za_dffr_1): RESET_B = 0 pulls m and s up through a PMOS each and opens an NMOS in
-series with every pull-down into m and s (master input, master feedback, slave feedback), so
-the two storage nodes go to 1 without a fight, in either clock phase: Q = !s = 0. With CLK = 1
-the slave's input stage is on, but it reads mb = !m = 0 and drives s to 1 as well. After release
-both latches hold that state until the next rising edge.
-Set (za_dffs_1): the two latch inverters become NAND2(., SET_B). SET_B = 0 forces mb = 1 and
-Q = 1; the latch loops agree (m = !mb = 0, s = !Q = 0), again in either clock phase.
+Reset (za_dffr_1): both feedbacks become clocked NAND2(., RESET_B): RESET_B = 0 opens an NMOS in
+series with each feedback's pull-down and pulls the feedback's inner PMOS node to VDD, so the
+master drives m = 1 while CLK = 1 and the slave drives s = 1 while CLK = 0; with CLK = 1 the
+slave's input stage passes mb = !m = 0, s = 1 again. Q = !s = 0 with the clock stopped in either
+phase, no two stages fighting; the forward path keeps the dff's speed.
+Set (za_dffs_1): the master inverter E and the second clock inverter become NAND2(., SET_B).
+SET_B = 0 forces mb = 1 and holds cp = 1: with CLK = 1 that is the normal phase (the master
+holds m = !mb = 0, the slave passes s = !mb = 0); with CLK = 0 (cn = 1 too) every clocked stage
+can only pull down, and m and s fall through their NMOS. Q = !s = 1 either way. (A PMOS on SET_B
+can only pull a node up: mb and cp are the nodes that are 1 in the set state.)
 
 Each cell is netlist first (written out here by stages), then a row plan (which device sits in
 which slot, the NMOS and PMOS gate nets of every slot) placed and routed by zalabs.rowroute;
@@ -181,7 +184,10 @@ mb/mb [m] VSS/VDD [D] x1/x2 [cn|cp] m/m [mb] x3/x4 [cp|cn] VSS/VDD [cp|cn] x5/x6
 """
 DFF_SLOTS = {5: "slave_clk", 6: "slave_data", 9: "out", 10: "out", 11: "clock", 12: "clock",
              13: "clock_b", 14: "clock_b"}
-DFF_EXTRA = {5: 0.12}   # column between the two bad-orientation clock gates: a poly riser passes
+# Extra um at a column beside a "crossed" clock gate, whose NMOS takes cp and PMOS cn while the
+# cn track runs below the cp track: its NMOS gate reaches cp by a poly riser in that column,
+# which must keep Gat_b from the PMOS gate's contact (za_dff_1: one riser for two such gates).
+DFF_EXTRA = {5: 0.12}
 
 # za_dffr_1: E | master input | master feedback (clocked NAND2(mb, RESET_B)) | - | slave
 # feedback (clocked NAND2(Q, RESET_B), mirrored) | slave input (mirrored) | H | clocks. The two
@@ -209,7 +215,7 @@ z2/VDD [SET_B] VSS/cp [-] VSS/VDD [CLK] cn/cn [CLK] VSS/VDD [cp|cn] x5/x6 [mb] s
 """
 DFFS_SLOTS = {7: "clock_b", 8: "clock_b", 10: "clock", 11: "clock", 12: "slave_clk",
               13: "slave_data", 16: "out", 17: "out"}
-DFFS_EXTRA = {6: 0.12, 9: 0.12, 12: 0.12}
+DFFS_EXTRA = {6: 0.12, 9: 0.12, 12: 0.12}   # and cp's PMOS strip beside the SET_B contact
 
 # Channel tracks (0 = the poly level above the NMOS, 1 the lowest Metal1 track ... 5 the
 # highest) each net's horizontal Metal1 prefers: the clocks on their own tracks across the

@@ -737,32 +737,3 @@ class RowCell:
         self.c.write(out / f"{self.name}.gds")
         return netlist
 
-
-def ascii_map(cell: RowCell) -> str:
-    """The routed grid as text, top track first: one map for Metal1 and one for GatPoly, one
-    letter per net ('#' where nets clash), '*' marking a Cont (pad)."""
-    names = sorted(cell.routes)
-    sym = {n: chr(ord("a") + i) if i < 26 else chr(ord("A") + i - 26) for i, n in enumerate(names)}
-    occ: dict = {}
-    for n, r in cell.routes.items():
-        for v in r.lines:
-            occ.setdefault(v, set()).add(sym[n])
-    pads = {p[:2] for r in cell.routes.values() for p in r.pads}
-    out = [" ".join(f"{n}={sym[n]}" for n in names)]
-    for L in ("M", "P"):
-        out.append(f"{L}    " + "".join(("|" if k % 2 == 0 else "g") for k in range(len(cell.xs))))
-        for j in reversed(range(cell.T)):
-            row = ""
-            for k in range(len(cell.xs)):
-                o = occ.get((L, k, j), set())
-                ch = "." if not o else (next(iter(o)) if len(o) == 1 else "#")
-                if (k, j) in pads and L == "P":
-                    ch = ch.upper()
-                row += ch
-            out.append(f"{cell.ys[j]:4.2f} " + row)
-    g = cell.plan[1::2]
-    out.append("N    " + "".join(" " + (sym.get(x.n, "?") if x.n else "-") for x in g))
-    out.append("P    " + "".join(" " + (sym.get(x.p, "?") if x.p else "-") for x in g))
-    out.append("colN " + "".join((sym.get(c.n, ":") if c.n else "-") + " " for c in cell.plan[0::2]))
-    out.append("colP " + "".join((sym.get(c.p, ":") if c.p else "-") + " " for c in cell.plan[0::2]))
-    return "\n".join(out)
