@@ -123,6 +123,14 @@ class CellLayout:
         self._find_strips(r)
         return r
 
+    def bare_fet(self, gds: Path, kind: str, gx: float, yc: float, gate: str, d: str, s: str,
+                 w: float) -> None:
+        """One generated transistor (gds from magicgen) centred at (gx, yc) with its source and
+        drain contacts removed: the caller contacts the diffusion columns itself. Recorded for
+        verify() like a row's devices."""
+        self._place_device(gds, gx, yc, kind, gate, [gx - 0.3, gx + 0.3])
+        self.placed.append((kind, gate, frozenset((d, s)), round(w, 3)))
+
     def _contact_offset(self, gds: Path) -> float:
         lay = db.Layout()
         lay.read(str(gds))

@@ -160,10 +160,8 @@ class RowCell:
                 if not left or not right:
                     raise ValueError(f"{self.name}: gate {net} at slot {i // 2} has no diffusion column beside it")
                 yc = t.nmos_bottom + w / 2 if kind == "n" else t.pmos_top - w / 2
-                # Contacts are ours (centred on the columns): strip the generator's on both sides.
-                c._place_device(paths[magicgen.Device(kind, w)], gx, yc, kind, net,
-                                [gx - 0.3, gx + 0.3])
-                c.placed.append((kind, net, frozenset((left, right)), round(w, 3)))
+                # Contacts are ours (centred on the columns), not the generator's.
+                c.bare_fet(paths[magicgen.Device(kind, w)], kind, gx, yc, net, left, right, w)
                 self.activ.append(_sq(gx, yc, self._dev_half(paths, kind, w), w / 2))
                 ext = w / 2 + rule("Gat_c")
                 pb = (round(gx - hw, 4), round(yc - ext, 4), round(gx + hw, 4), round(yc + ext, 4))
