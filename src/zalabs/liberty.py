@@ -697,7 +697,9 @@ def cell_text(ch: CellChar, k: KitConventions) -> list[str]:
     return L
 
 
-def library_text(chars: list[CellChar], corner: str) -> str:
+def library_text(chars: list[CellChar], corner: str, flops: list = ()) -> str:
+    """The library for one corner: our combinational cells and, when given, flip-flops
+    characterised by seqchar (FlopChar; their constraint and passive-power templates added)."""
     k = kit_conventions(corner)
     name = library_name(corner)
     c = sim.CORNERS[corner]
@@ -725,8 +727,13 @@ def library_text(chars: list[CellChar], corner: str) -> str:
           f'    index_1 ("{", ".join(k.slews)}");',
           f'    index_2 ("{", ".join(k.loads)}");',
           "  }"]
-    for ch in sorted(chars, key=lambda x: x.spec.name):
-        L += cell_text(ch, k)
+    blocks = [(ch.spec.name, cell_text(ch, k)) for ch in chars]
+    if flops:
+        from .seqchar import flop_cell_text, flop_templates
+        L += flop_templates(k)
+        blocks += [(fc.flop.name, flop_cell_text(fc, k)) for fc in flops]
+    for _, text in sorted(blocks, key=lambda b: b[0]):
+        L += text
     L += ["}", ""]
     return "\n".join(L)
 

@@ -233,3 +233,17 @@ def liberty_delay_halved(lib_text: str, cell: str, pin: str) -> str:
         return m.group(1) + vals + ");"
     new_arc = re.sub(r"(cell_(?:rise|fall) \(.*?values \()(.*?)\);", halve, arc.group(0), flags=re.S)
     return lib_text.replace(block, block.replace(arc.group(0), new_arc))
+
+
+def liberty_setup_halved(lib_text: str, cell: str) -> str:
+    """FLOP.resim: every value of `cell`'s setup_rising tables (D rise and fall) halved."""
+    import re
+    start = lib_text.index(f"  cell ({cell}) {{")
+    block = lib_text[start:lib_text.index("\n  }\n", start) + 4]
+    timing = re.search(r"timing \(\) \{[^{}]*timing_type : setup_rising;.*?\n      \}", block, re.S)
+
+    def halve(m):  # the values only: halving the index too would leave the table consistent
+        vals = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group(0)) / 2:.6f}", m.group(2))
+        return m.group(1) + vals + ");"
+    new = re.sub(r"(_constraint \(.*?values \()(.*?)\);", halve, timing.group(0), flags=re.S)
+    return lib_text.replace(block, block.replace(timing.group(0), new))
