@@ -79,7 +79,8 @@ def test_clk_to_q_near_the_kit_liberty(scratch_lib):
     kit schematic 3-5 % mean, 9 % worst): mean within 10 %, worst within 20 %."""
     ours, kit = lib.read_liberty(scratch_lib), _kit_lib()
     for n in ("cell_rise", "cell_fall"):
-        a = lib.table(sc._timing(ours.group("cell", TEST_CELL), "Q", "CLK", "rising_edge").group(n), ours)
+        a = lib.table(sc._timing(ours.group("cell", TEST_CELL), "Q", "CLK", "rising_edge")
+                      .group(n), ours)
         b = lib.table(sc._timing(kit.group("cell", KIT), "Q", "CLK", "rising_edge").group(n), kit)
         errs = [x / y - 1 for ra, rb in zip(a.values, b.values) for x, y in zip(ra, rb)]
         assert sum(map(abs, errs)) / len(errs) < 0.10, n
@@ -164,7 +165,8 @@ def test_search_criterion_holds_at_the_result(char, kit_spice, tmp_path):
     s = sc.setup_search(FLOP, "typ", float(k.slews[0]) * k.time, float(k.slews[0]) * k.time, 1,
                         float(k.loads[1]) * k.cap)
     res = ch.searches["setup/1/0/0"]
-    assert res.value == ch.setup[1][0][0] and res.bracket[1] - res.bracket[0] <= sc.BISECT_RES * 1.01
+    assert res.value == ch.setup[1][0][0]
+    assert res.bracket[1] - res.bracket[0] <= sc.BISECT_RES * 1.01
     window = max(0.3e-9, 1.5 * res.nominal)
     probes = [s.make(s.far), s.make(res.value, window), s.make(res.bracket[0], window)]
     cells = {KIT: sc._Cell(FLOP, kit_spice, ex.subckt_ports(kit_spice, KIT))}
@@ -189,7 +191,8 @@ def test_liberty_follows_the_kit_structure(scratch_lib):
     assert kinds == {("Q", "CLK", "rising_edge"), ("Q", "RESET_B", "clear"),
                      ("CLK", "CLK", "min_pulse_width"), ("D", "CLK", "setup_rising"),
                      ("D", "CLK", "hold_rising"), ("RESET_B", "CLK", "recovery_rising"),
-                     ("RESET_B", "CLK", "removal_rising"), ("RESET_B", "RESET_B", "min_pulse_width")}
+                     ("RESET_B", "CLK", "removal_rising"),
+                     ("RESET_B", "RESET_B", "min_pulse_width")}
     assert g.group("pin", "CLK").attrs["clock"] == "true"
     assert len(g.groups_named("leakage_power")) == 12
     clear = sc._timing(g, "Q", "RESET_B", "clear")
@@ -235,7 +238,8 @@ def test_resim_passes_and_setup_halved_fails(scratch_lib, kit_spice, tmp_path):
     r = sc.flop_resim_check(bad, TEST_CELL, kit_spice, "typ", subckt=KIT,
                             work_dir=tmp_path / "bad")
     assert not r.passed
-    assert [row.table for row in r.rows if not row.passed] == ["setup_rising rise_constraint"], str(r)
+    failed = [row.table for row in r.rows if not row.passed]
+    assert failed == ["setup_rising rise_constraint"], str(r)
     assert r.rows[-1].error == pytest.approx(-0.5, abs=0.1)
 
 

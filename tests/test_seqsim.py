@@ -26,7 +26,8 @@ def kit_flop(tmp_path_factory) -> Path:
 
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory) -> Path:
-    return seqsim.schematic_spice(CASES / "tg_flops.cdl", tmp_path_factory.mktemp("sch") / "tg.spice")
+    return seqsim.schematic_spice(CASES / "tg_flops.cdl",
+                                  tmp_path_factory.mktemp("sch") / "tg.spice")
 
 
 # ---------------------------------------------------------------- the stimulus
@@ -92,11 +93,16 @@ def test_wrong_model_fails(kit_flop, tmp_path, model):
 
 
 def test_netlist_with_d_and_clk_swapped_fails(kit_flop, tmp_path):
-    text = kit_flop.read_text()
-    head = next(l for l in text.splitlines() if l.lower().startswith(".subckt"))
-    swapped = " ".join({"D": "CLK", "CLK": "D"}.get(t, t) for t in head.split())
+    """The devices wired to D and CLK swapped (the ports keep their names and order)."""
+    lines = kit_flop.read_text().splitlines()
+    out = []
+    for line in lines:
+        if line.startswith("X") or line.startswith("C"):
+            line = " ".join({"D": "CLK", "CLK": "D"}.get(t, t) for t in line.split())
+        out.append(line)
+    assert out != lines
     bad = tmp_path / "swapped.spice"
-    bad.write_text(text.replace(head, swapped))
+    bad.write_text("\n".join(out) + "\n")
     r = seqsim.check_sequential(bad, KIT, ROLES, CASES / "flops.v", corners=("typ",),
                                 work_dir=tmp_path / "run")
     assert not r.passed

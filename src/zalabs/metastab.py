@@ -37,7 +37,7 @@ META_RES = 1e-16  # s: bisection of the metastable offset
 META_OPTIONS = "reltol=1e-5 vntol=1e-8 abstol=1e-14 chgtol=1e-17"
 META_STEP = 10e-12
 META_WINDOW = 2.5e-9  # Q watched this long after the CLK edge
-SWEEP_LO, SWEEP_HI, SWEEP_PER_DECADE = 1e-14, 1e-10, 3
+SWEEP_LO, SWEEP_HI, SWEEP_PER_DECADE = 1e-15, 1e-10, 3
 FIT_MIN_PUSH = 1.0
 COARSE_RES = 1e-12
 COARSE_MARGIN = 5e-12  # the tight tolerances move x_m by far less than this (seen: 8 fs)
@@ -196,26 +196,27 @@ class FlopFigures:
 def _figures_gen(f: Flop, area, label: str, meta_corners):
     """Generator (seqchar.drive) of one flop's figures: D cap first, then CLK->Q at 4x it;
     setup/hold, CLK power, leakage and the metastability searches alongside."""
-    from .seqchar import (hold_search, leakage_probe, leakage_states, passive_probe,
-                          clkq_probe, run_search, setup_search)
+    from .seqchar import (clkq_probe, hold_search, leakage_probe, leakage_states,
+                          passive_probe, run_search, single)
     k = kit_conventions("typ")
     load = float(k.loads[CONSTRAINT_LOAD_INDEX]) * k.cap
     subs = {}
     for rising in (True, False):
         for st in (0, 1):
-            subs[("d", rising, st)] = _single(passive_probe(f, "typ", f.data, rising, FIG_SLEW, st, load))
-            subs[("clk", rising, st)] = _single(passive_probe(f, "typ", f.clock, rising, FIG_SLEW, st, load))
+            for key, pin in (("d", f.data), ("clk", f.clock)):
+                subs[(key, rising, st)] = single(
+                    passive_probe(f, "typ", pin, rising, FIG_SLEW, st, load))
     for v in (1, 0):
         subs[("setup", v)] = run_search(setup_search(f, "typ", FIG_SLEW, FIG_SLEW, v, load))
         subs[("hold", v)] = run_search(hold_search(f, "typ", FIG_SLEW, FIG_SLEW, v, load))
     for n, st in enumerate(leakage_states(f)):
-        subs[("leak", n)] = _single(leakage_probe(f, "typ", st))
+        subs[("leak", n)] = single(leakage_probe(f, "typ", st))
     for c in meta_corners:
         subs[("meta", c)] = meta_search(f, c, 1)
     res = yield from _parallel(subs)
     d_cap = sum(res[("d", r, s)].cap for r in (True, False) for s in (0, 1)) / 4
     fo4 = 4 * d_cap
-    more = {("clkq", v): _single(clkq_probe(f, "typ", FIG_SLEW, fo4, v, currents=False))
+    more = {("clkq", v): single(clkq_probe(f, "typ", FIG_SLEW, fo4, v, currents=False))
             for v in (1, 0)}
     res.update((yield from _parallel(more)))
     clk = [res[("clk", r, s)] for r in (True, False) for s in (0, 1)]
@@ -225,11 +226,6 @@ def _figures_gen(f: Flop, area, label: str, meta_corners):
                        {v: res[("hold", v)].value for v in (1, 0)},
                        sum(e.cap for e in clk) / 4, sum(e.energy for e in clk) / 2,
                        sum(leak) / len(leak), {c: res[("meta", c)] for c in meta_corners})
-
-
-def _single(probe):
-    (w,) = yield [probe.trial]
-    return probe.measure(w)
 
 
 def _parallel(gens: dict):
@@ -342,7 +338,8 @@ def flop_section(figs: list[FlopFigures], kit_cell: str | None = None) -> str:
           row("clock energy per cycle, D static (fJ)", [x.clk_energy * 1e15 for x in figs],
               None, 2),
           row("leakage (pW)", [x.leakage * 1e12 for x in figs], kl and kl["leakage"] * 1e12)]
-    corners = sorted({c for x in figs for c in x.meta}, key=lambda c: ("typ", "slow", "fast").index(c))
+    corners = sorted({c for x in figs for c in x.meta},
+                     key=lambda c: ("typ", "slow", "fast").index(c))
     for c in corners:
         L.append(row(f"tau, {c} (ps)", [x.meta[c].tau * 1e12 for x in figs], None, 2))
         L.append(row(f"T_W, {c} (ps)", [x.meta[c].t_w * 1e12 for x in figs], None, 2))
@@ -357,7 +354,8 @@ def flop_section(figs: list[FlopFigures], kit_cell: str | None = None) -> str:
     return "\n".join(L) + "\n"
 
 
-def write_flop_section(out_md: Path, work_dir: Path, flops: list[tuple[Path, Flop, float | None, str]],
+def write_flop_section(out_md: Path, work_dir: Path,
+                       flops: list[tuple[Path, Flop, float | None, str]],
                        kit_cell: str = "sg13g2_dfrbpq_1", jobs: int | None = None) -> str:
     """Measure `flops` (one run) and write the "## Flip-flops" section to out_md."""
     figs = flop_figures(flops, jobs=jobs, work_dir=Path(work_dir))

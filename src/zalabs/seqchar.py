@@ -1,11 +1,11 @@
 """Sequential Liberty characterisation of a flip-flop on its extracted (or schematic) netlist.
 
-Everything runs as *trials*: one flop instance with its own PWL sources and load, many
-trials per transient and several transients per ngspice deck (later ones `alter` the
-sources), decks of one cell and corner, all decks of a round in one process pool (the same
-scheme as sim.measure_many, on multi-edge stimuli). Measurements and searches are Python
-generators that yield trials and get their waveforms back, round after round, so every
-bisection of every flop and corner advances in the same rounds.
+Everything runs as *trials*: one flop instance with its own PWL sources and load, one trial
+per transient and many transients per ngspice deck (later ones `alter` the sources; see
+BATCH for why not several instances per transient), decks of one cell and corner, all decks
+of a round in one process pool (as sim.measure_many does, on multi-edge stimuli).
+Measurements and searches are Python generators that yield trials and get their waveforms
+back, round after round, so every search of every flop and corner advances in the same rounds.
 
 Conventions (units, 50 % delay and 20/80 % slew thresholds, 7x7 slew/load index) are the
 kit's, from liberty.kit_conventions; an input edge is a linear ramp whose 0-100 % time is
@@ -21,9 +21,12 @@ Criteria:
   edges at the table's slew) after which Q still reaches the right state with its delay (from
   the capturing edge, or the asynchronous assertion) at most 10 % longer than for a wide pulse;
   both data values (and both CLK levels for the async pulse), the wider result.
-Searches: a bracket [fail, pass] closed to BISECT_RES by bisection until the failing end has a
-measured push-out, then regula falsi with a closing point one resolution step past each
-estimate; the passing end is reported (pessimistic by less than BISECT_RES).
+Searches: from the bracket [a certainly failing x, the far reference], bisection until two
+trials carry a measured push-out, then 1/p taken linear in x (p = a / (x - x_m) at the start
+of the metastable tail) solved for p = 10 %, and a pair of trials BISECT_RES apart around the
+converged estimate to close the bracket; the passing end is reported (pessimistic by less
+than BISECT_RES = 2 ps; trials 1 ps apart differ in push-out by less than the simulator's own
+scatter, about 0.3 % of CLK->Q). Removal is pass/fail: bisection.
 """
 from __future__ import annotations
 
@@ -212,7 +215,8 @@ def _deck(dut: Path, cell: str, ports: list[str], flop: Flop, runs: list[list[Tr
         for i in range(len(run)):
             outs.append(f"v({nodes[i][flop.output]})")
             if currents:
-                outs += [f"i(v{i}_vdd)", f"i(v{i}_vss)"] + [f"i(v{i}_in{k})" for k in range(len(ins))]
+                outs += [f"i(v{i}_vdd)", f"i(v{i}_vss)"]
+                outs += [f"i(v{i}_in{k})" for k in range(len(ins))]
         lines += [f"tran {step:g} {t_end:.6g}", f"wrdata {d.name} " + " ".join(outs)]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -228,9 +232,9 @@ class _Cell:
 
 def run_trials(cells: dict[str, _Cell], trials: list[tuple[str, Trial]], work: Path,
                jobs: int, tag: str) -> list[Wave]:
-    """Every (cell name, trial) simulated; waves in order. Trials are grouped by cell, corner
-    and currents, sorted by length, BATCH per transient and up to SESSION transients per deck
-    (fewer when that would leave a core without a deck)."""
+    """Every (cell name, trial) simulated; waves in order. Trials are grouped by cell, corner,
+    currents, step cap and options, sorted by length, BATCH per transient and up to SESSION
+    transients per deck (fewer when that would leave a core without a deck)."""
     groups: dict[tuple, list[int]] = {}
     for n, (cname, tr) in enumerate(trials):
         groups.setdefault((cname, tr.corner, tr.currents, tr.maxstep, tr.options), []).append(n)
@@ -923,7 +927,8 @@ class FlopChar:
 
 
 def _mean_event(evs: list[Event]) -> Event:
-    return Event(None, None, sum(e.energy for e in evs) / len(evs), sum(e.cap for e in evs) / len(evs))
+    n = len(evs)
+    return Event(None, None, sum(e.energy for e in evs) / n, sum(e.cap for e in evs) / n)
 
 
 def leakage_states(f: Flop) -> list[dict[str, int]]:
@@ -1025,7 +1030,8 @@ def _collect(f: Flop, corner: str, area, r: dict, cname: str) -> FlopChar:
 
 
 def characterise(flops: list[tuple[Path, Flop, float | None]], corners, jobs: int | None = None,
-                 work_dir: Path | None = None, log: list | None = None) -> dict[tuple[str, str], FlopChar]:
+                 work_dir: Path | None = None, log: list | None = None
+                 ) -> dict[tuple[str, str], FlopChar]:
     """Every table of every flop at every corner, all in the same rounds.
     flops: (extracted or schematic spice, pins, area um2 or None). Returns {(name, corner)}."""
     work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix="zalabs_seqchar_"))
@@ -1076,7 +1082,8 @@ def _values(rows: list[list[float]], dec: int, ind: str) -> list[str]:
     from .liberty import _num
     vals = [", ".join(_num(v, dec) for v in row) for row in rows]
     out = [f"{ind}  values ( \\"]
-    out += [f'{ind}    "{v}"' + (", \\" if n < len(vals) - 1 else " \\") for n, v in enumerate(vals)]
+    out += [f'{ind}    "{v}"' + (", \\" if n < len(vals) - 1 else " \\")
+            for n, v in enumerate(vals)]
     return out + [f"{ind}  );"]
 
 
@@ -1303,7 +1310,8 @@ def flop_resim_check(lib_path: Path, cell: str, spice: Path, corner: str, *,
     s_lib, l_lib = math.sqrt(i1[3] * i1[4]), math.sqrt(i2[2] * i2[3])
     setup = _timing(g, f.data, f.clock, "setup_rising").group("rise_constraint")
     st = table(setup, lib)
-    d_lib, c_lib = math.sqrt(st.index_1[0] * st.index_1[1]), math.sqrt(st.index_2[0] * st.index_2[1])
+    d_lib = math.sqrt(st.index_1[0] * st.index_1[1])
+    c_lib = math.sqrt(st.index_2[0] * st.index_2[1])
     k = kit_conventions(corner)
     load = float(k.loads[CONSTRAINT_LOAD_INDEX]) * k.cap
     probes = {v: clkq_probe(f, corner, s_lib * t_u, l_lib * c_u, v, currents=False)

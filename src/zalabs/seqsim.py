@@ -314,7 +314,8 @@ class SeqResult:
 
     @property
     def passed(self) -> bool:
-        return not self.errors and bool(self.corners) and all(c.passed for c in self.corners.values())
+        return (not self.errors and bool(self.corners)
+                and all(c.passed for c in self.corners.values()))
 
     def report(self) -> str:
         lines = [f"{self.cell}: {'PASS' if self.passed else 'FAIL'} "

@@ -75,13 +75,55 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
 - Rules are read by the kit's rule IDs from the kit's DRC JSON (and its PCell tech JSON for the few
   the DRC JSON leaves out, e.g. Mn_c1); layers by name from the kit's sg13g2.lyp.
 
+## Sequential characterisation (flip-flops)
+- Function (`zalabs.seqsim.check_sequential`): one seeded random stimulus, >= 64 clock cycles
+  (72 by default) on a quarter-period grid (period 4 ns): clock edges at half periods, D and the
+  asynchronous pins only at the quarter points between them; the asynchronous pin asserted now
+  and then (also across a rising edge) and, per pin, once with the clock stopped high and once
+  stopped low around it. Q is sampled each cycle 0.2 ns before the next rising edge, in ngspice
+  (typ/slow/fast, each run killed after 100 s) and in iverilog on the Verilog model. Roles
+  (clock, data, asynchronous pins and levels, outputs) are parameters: a synchroniser or a reset
+  synchroniser runs on the same bench.
+- Liberty (`zalabs.seqchar`): the kit's units, thresholds and 7x7 index; the structure of the
+  kit's `sg13g2_dfrbpq_1` (ff group, `rising_edge`, `clear`/`preset`, `setup_rising`,
+  `hold_rising`, `recovery_rising`, `removal_rising`, `min_pulse_width`). Constraints on a 3x3
+  grid (our template `ZA_CONSTRAINT_3x3`): the first, second and last value of the kit's own
+  constraint index (0.0186, 0.51636, 2.5074 ns), D (or RESET_B/SET_B) slew x CLK slew, Q loaded
+  with 23.4 fF (the kit's second load index value).
+- Constraint criterion: CLK->Q push-out of 10 %. Setup, hold and recovery are the smallest
+  offset (50 % to 50 %) at which the flop still ends in the right state and CLK->Q is at most
+  10 % longer than with the constrained pin far from the edge. Removal: the smallest release
+  after the CLK edge at which Q stays within 10 % of VDD of its reset/set level. Search: bisection
+  until two trials show a push-out, then 1/p linear in the offset (p ~ a/(x - x_m) at the start
+  of the metastable tail), closed to 2 ps (trials 1 ps apart differ by less than the
+  simulator's scatter); the passing end is written.
+- Minimum pulse width (CLK high, CLK low, RESET_B/SET_B low, 3 slews, both pulse edges at that
+  slew): the narrowest pulse after which Q still reaches the right state with its delay (from the
+  capturing edge, or the assertion) at most 10 % longer than for a wide pulse; the wider of both
+  data values (and both CLK levels for the asynchronous pulse).
+- Power: the CLK pin carries the energy of a CLK edge with D static (Q unchanged); the CLK->Q arc
+  carries the event energy less that CLK-rise energy (STA adds both); the clear/preset arc its
+  whole event. Currents are integrated with Gear (the trapezoidal rule rings on source currents
+  once the flop is quiet). Leakage per (CLK, D, RESET_B, Q) state: a flop state is not a DC
+  point of its own, so a transient sets it and runs on to 1 ms with growing steps (nodes
+  between two off devices settle logarithmically: 2-5x the final power after 40 ns).
+- Metastability (`zalabs.metastab`): the setup bench at 0.0966 ns slews with tight tolerances;
+  the capture boundary x_m bisected to 0.1 fs; offsets 1 fs..100 ps beyond it (3 per decade);
+  least-squares CLK->Q = t0 - tau ln(delta) over the points at least twice the nominal CLK->Q;
+  T_W = 2 exp((t0 - t_nom)/tau) (Ginosar 2011: MTBF = e^(S/tau) / (T_W F_C F_D)).
+- Time (measured, `taskset -c 0,1`, machine shared with other jobs): three flops (the hand TG
+  schematics za_sch_dff, za_sch_dffr, za_sch_dffs) x 3 corners: 674 s wall, 1088 s of ngspice
+  CPU, 7797 trials (one trial per transient, 64 transients per deck: batching several
+  instances per transient cost 2-4x more, their edges never line up). This is over the
+  ~250 s issue 12 allows the flops (with the 500 s of the combinational cells, over its 900 s).
+
 ## Layout of the repository
 - `src/zalabs/`: `tech.py` (kit layers and rules), `template.py` (cell template), `kitlef.py`,
   `magicgen.py` (batched Magic devices), `cellgen.py` (placement and wiring steps), `logic.py`
   (PDN and its dual), `cells.py` (all generators), `signoff.py`, `extract.py`, `sim.py`, `delay.py`,
-  `elmore.py`, `lef.py`, `liberty.py`, `sta.py`, `views.py`, `lookalike.py`, `grade.py`,
-  `checks/` (report table/JSON, GDS loading, template and pin-access checks), `build.py`,
-  `reports.py`, `block.py`, `ci.py`, `cli.py`.
+  `elmore.py`, `lef.py`, `liberty.py`, `seqsim.py` / `seqchar.py` / `metastab.py` (flip-flops),
+  `sta.py`, `views.py`, `lookalike.py`, `grade.py`, `checks/` (report table/JSON, GDS loading,
+  template and pin-access checks), `build.py`, `reports.py`, `block.py`, `ci.py`, `cli.py`.
 - `labs/labNN_topic/`: one folder per lab (see above).
 - `flow/`: the block's configuration and sources for OpenROAD-flow-scripts.
 - `tests/`: pytest; `tests/cases/` holds the project's own test inputs (damage functions that make
