@@ -1,7 +1,6 @@
 """Metastability bench: the fit on a synthetic curve, and tau / T_W of the kit's own flop
 (extracted from a scratch copy of the kit GDS) at the typical corner."""
 import math
-from pathlib import Path
 
 import pytest
 
