@@ -370,3 +370,16 @@ def remove_device(src: Path, dst: Path, x_um: float, kind: str = "p") -> Path:
     """LVS: the transistor whose gate crosses the row at x_um removed (its diffusion cut away under
     and beside the gate, its source and drain left apart), e.g. a flip-flop's reset PMOS."""
     return _row_activ_cut(src, dst, x_um, kind, rule("Gat_a") / 2 + 0.05)
+
+def liberty_setup_halved(lib_text: str, cell: str) -> str:
+    """FLOP.resim: every value of `cell`'s setup_rising tables (D rise and fall) halved."""
+    import re
+    start = lib_text.index(f"  cell ({cell}) {{")
+    block = lib_text[start:lib_text.index("\n  }\n", start) + 4]
+    timing = re.search(r"timing \(\) \{[^{}]*timing_type : setup_rising;.*?\n      \}", block, re.S)
+
+    def halve(m):  # the values only: halving the index too would leave the table consistent
+        vals = re.sub(r"-?\d+\.\d+", lambda x: f"{float(x.group(0)) / 2:.6f}", m.group(2))
+        return m.group(1) + vals + ");"
+    new = re.sub(r"(_constraint \(.*?values \()(.*?)\);", halve, timing.group(0), flags=re.S)
+    return lib_text.replace(block, block.replace(timing.group(0), new))
