@@ -50,7 +50,7 @@ def signoff_checks(kind: str) -> list[str]:
     if kind == COMB:
         return list(SIGNOFF_CHECKS)
     if kind == SEQ:
-        return [c for c in SIGNOFF_CHECKS if c != "EXT"]  # the clocked bench: seqsim
+        return list(SIGNOFF_CHECKS)  # EXT.function is the clocked bench (zalabs.seqsim)
     if kind in (TIE, DECAP, FILL):
         return [c for c in SIGNOFF_CHECKS if c != "EXT"] + ["DC"]
     raise ValueError(f"unknown cell kind {kind!r}")

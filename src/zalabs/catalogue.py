@@ -34,6 +34,15 @@ class CellDef:
     source: str = ""              # the generator and the lab that teaches the cell, if any
     asymmetric: bool = False      # inputs are not interchangeable in the layout
     clock: str | None = None      # the clock pin of a sequential cell
+    asyncs: tuple[tuple[str, int], ...] = ()  # asynchronous pins and their active level
+
+    @property
+    def roles(self):
+        """The clocked bench's roles of a sequential cell's pins (zalabs.seqsim)."""
+        from .seqsim import Roles
+        a = {p for p, _ in self.asyncs}
+        return Roles(self.clock, tuple(p for p in self.inputs if p != self.clock and p not in a),
+                     self.outputs, self.asyncs)
 
     @property
     def spec(self) -> CellSpec:
@@ -156,9 +165,9 @@ def _sequential() -> list[CellDef]:
         CellDef("za_dff_1", "IQ", ("CLK", "D"), ("Q",), SEQ, 1, "dff", "sg13g2_dfrbpq_1",
                 lambda out, dev: f.dff(out, dev), "flops.dff", True, "CLK"),
         CellDef("za_dffr_1", "IQ", ("CLK", "D", "RESET_B"), ("Q",), SEQ, 1, "dffr", "sg13g2_dfrbpq_1",
-                lambda out, dev: f.dffr(out, dev), "flops.dffr", True, "CLK"),
+                lambda out, dev: f.dffr(out, dev), "flops.dffr", True, "CLK", (("RESET_B", 0),)),
         CellDef("za_dffs_1", "IQ", ("CLK", "D", "SET_B"), ("Q",), SEQ, 1, "dffs", "sg13g2_dfrbpq_1",
-                lambda out, dev: f.dffs(out, dev), "flops.dffs", True, "CLK"),
+                lambda out, dev: f.dffs(out, dev), "flops.dffs", True, "CLK", (("SET_B", 0),)),
     ]
 
 

@@ -20,7 +20,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import dccheck, pictures, procs, signoff
-from .catalogue import FILL, cell as library_cell
+from .catalogue import FILL, SEQ, cell as library_cell
 from .checks.gdsin import load_student_gds
 from .checks.pinaccess import pin_access_checks
 from .checks.report import Check, InputError, Report
@@ -85,6 +85,29 @@ def preflight() -> None:
     kit_python()
     for t in ("magic", "ngspice", "iverilog", "vvp"):
         tool(t)
+
+
+def _clocked_check(d, spice: Path, corners, work: Path) -> Check:
+    """EXT.function of a sequential cell: the clocked bench (zalabs.seqsim: random data, the
+    asynchronous pins asserted with the clock stopped high and low, the outputs sampled each
+    cycle) against the Verilog model in iverilog, at each corner."""
+    from .seqsim import check_sequential
+    res = check_sequential(spice, d.name, d.roles, d.verilog, corners, work_dir=work)
+    ev = list(res.errors)
+    for name, cr in res.corners.items():
+        if cr.error:
+            ev.append(f"{name}: {cr.error}")
+        ev += [f"{name}: {x}" for x in cr.disagreements[:6]]
+        if len(cr.disagreements) > 6:
+            ev.append(f"{name}: ... {len(cr.disagreements) - 6} more")
+    bad = sum(len(cr.disagreements) + bool(cr.error) for cr in res.corners.values()) + len(res.errors)
+    if not ev:
+        n = sum(cr.compared for cr in res.corners.values())
+        ev = [f"{n} samples over {len(res.corners)} corners ({', '.join(res.corners)}) match "
+              f"{d.verilog.name} (clocked bench, seed-fixed random stimulus)"]
+    return Check("EXT.function", f"extracted cell vs {d.verilog.name} on a clocked bench (>= 64 "
+                 f"cycles, asynchronous pins in both clock phases), {'/'.join(corners)}", bad, 0,
+                 bad == 0, ev)
 
 
 def _kind(name: str) -> str:
@@ -216,7 +239,8 @@ def ext_checks(spec: CellSpec, cell_gds: Path, work: Path,
                corners=("typ", "slow", "fast"), spice_out: list | None = None) -> list[Check]:
     """EXT.function: the extracted cell (Magic C-only) simulated on every vector and every
     single-input transition agrees with the cell's Verilog model (cells/) at each corner."""
-    model = library_cell(spec.name).verilog
+    d = library_cell(spec.name)
+    model = d.verilog
     try:
         spice = extract(cell_gds, spec.name, work / "ext")
         if spice_out is not None:
@@ -224,6 +248,8 @@ def ext_checks(spec: CellSpec, cell_gds: Path, work: Path,
     except ExtractError as e:
         return [Check("EXT.function", "extracted cell matches its Verilog model", "no netlist",
                       "all vectors", False, [str(e)])]
+    if d.kind == SEQ:
+        return [_clocked_check(d, spice, corners, work / "sim")]
     res = check_function(spice, spec.name, spec.inputs, spec.outputs, model,
                          corners, work_dir=work / "sim")
     ev = list(res.errors)

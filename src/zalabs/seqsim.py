@@ -24,7 +24,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import sim
+from . import procs, sim
 from .extract import subckt_ports
 from .tech import tool
 
@@ -165,15 +165,13 @@ def verilog_samples(verilog_model: Path, module: str, roles: Roles, stim: Stimul
     tb = run_dir / "seq_tb.v"
     tb.write_text(_verilog_bench(module, roles, stim))
     exe = run_dir / "seq_tb.vvp"
-    comp = subprocess.run([tool("iverilog"), "-g2012", "-s", "zalabs_seq_tb", "-o", str(exe),
-                           str(Path(verilog_model).resolve()), str(tb)],
-                          capture_output=True, text=True, timeout=60)
+    comp = procs.run([tool("iverilog"), "-g2012", "-s", "zalabs_seq_tb", "-o", str(exe),
+                      str(Path(verilog_model).resolve()), str(tb)], timeout=60)
     if comp.returncode != 0:
         first = (comp.stderr or comp.stdout).strip().splitlines()
         raise sim.SimError(f"iverilog failed on {verilog_model}: "
                            f"{first[0] if first else comp.returncode}")
-    run = subprocess.run([tool("vvp"), "-n", str(exe)], capture_output=True, text=True,
-                         cwd=run_dir, timeout=60)
+    run = procs.run([tool("vvp"), "-n", str(exe)], cwd=run_dir, timeout=60)
     outs = list(roles.outputs)
     got: dict[int, dict[str, str]] = {}
     for line in run.stdout.splitlines():
@@ -193,6 +191,11 @@ class TimeLimit(sim.SimError):
 
 
 def _run_once(deck: Path, data, limit: float):
+    with procs.slot():
+        return _run_unslotted(deck, data, limit)
+
+
+def _run_unslotted(deck: Path, data, limit: float):
     proc = sim._launch_ngspice(deck)
     expired = threading.Event()
 
@@ -376,15 +379,14 @@ def check_sequential(subckt_spice: Path, cell: str, roles: Roles, verilog_model:
             outcome[name] = (run_limited(deck, data, time_limit), None, time.monotonic() - t0)
         except sim.SimError as e:
             outcome[name] = (None, str(e), time.monotonic() - t0)
-    threads = [threading.Thread(target=go, args=(n,)) for n in runs]
-    for th in threads:
-        th.start()
-    try:
-        result.expected = verilog_samples(Path(verilog_model), module or cell, roles, stim,
-                                          work / "verilog")
-    finally:
-        for th in threads:
-            th.join()
+    with procs.Pool(max_workers=len(runs)) as pool:  # the grade's deadline reaches the runs
+        futs = [pool.submit(go, n) for n in runs]
+        try:
+            result.expected = verilog_samples(Path(verilog_model), module or cell, roles, stim,
+                                              work / "verilog")
+        finally:
+            for f in futs:
+                f.result()
     sample_before = stim.grid / 5
     for name, (cn, _, _) in runs.items():
         cols, err, secs = outcome[name]
