@@ -295,8 +295,29 @@ def library_cases() -> list[Case]:
     ]
 
 
+def flop_cases() -> list[Case]:
+    """The flip-flops' damage of issue 12, each caught by LVS (and the clocked bench where the
+    fault changes what Q does)."""
+    from zalabs import flops
+    D, F = damage, frozenset
+    out = []
+    for n in ("za_dff_1", "za_dffr_1", "za_dffs_1"):
+        out.append(Case(f"flop_{n[3:]}_clk_d_swapped", "damage:LVS,EXT", n,
+                        lambda s, d: D.swap_labels(s, d, "CLK", "D"), F({"LVS", "EXT.function"}),
+                        corners=("typ",)))
+        # The master feedback's NMOS stack (mb, clock) opened at its inner node x3.
+        out.append(Case(f"flop_{n[3:]}_master_feedback_cut", "damage:LVS", n,
+                        lambda s, d, n=n: D.cut_diffusion_node(s, d, flops.slot_x(n, "n", column="x3")[0], "n"),
+                        F({"LVS"})))
+    for n, pin in (("za_dffr_1", "RESET_B"), ("za_dffs_1", "SET_B")):
+        out.append(Case(f"flop_{n[3:]}_{pin.lower()}_pmos_removed", "damage:LVS", n,
+                        lambda s, d, n=n, pin=pin: D.remove_device(s, d, flops.slot_x(n, "p", gate=pin)[0], "p"),
+                        F({"LVS"})))
+    return out
+
+
 def cases() -> list[Case]:
-    return lab_cases() + library_cases() + suite_cases()
+    return lab_cases() + library_cases() + flop_cases() + suite_cases()
 
 
 # ---------------------------------------------------------------- small helpers
