@@ -1,7 +1,7 @@
 """Lab 4 checker: NAND4 progressive sizing, the Elmore chain estimate against the transient."""
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
+from zalabs.procs import Pool
 
 from zalabs.catalogue import spec
 from zalabs.checks.report import Check
@@ -61,7 +61,7 @@ def _measure(ctx: GradeContext):
         chain = series_chain(parse_devices(ctx.spice, spec.name), "Y", "VSS", NMOS)
     except ChainError as e:
         chain = e
-    with ThreadPoolExecutor(2) as pool:
+    with Pool(2) as pool:
         fb = (pool.submit(chain_bench, ctx.spice, spec.name, chain, spec.inputs, CORNER, SLEW,
                           ctx.work / "elmore") if not isinstance(chain, ChainError) else None)
         fd = pool.submit(last_input_delays, ctx.spice, spec.name, spec.inputs, SLEW, SWEEP,

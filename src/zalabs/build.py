@@ -18,6 +18,7 @@ from .catalogue import COMB, DECAP, FILL, SEQ, TIE, catalogue
 from .checks.report import Check, InputError, Report
 from .grade import SIGNOFF_CHECKS, Submission, grade_many
 from .labs import GradeContext, LabSpec, all_labs, load_lab, solution_files
+from .sim import cache_every_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES_DIR = ROOT / "tests" / "cases"
@@ -124,8 +125,9 @@ def run_batch(items: dict[str, Submission], out: Path, title: str, jobs: int | N
     t0 = time.monotonic()
     _say(f"{title}: {len(items)} cells in one batch (one kit DRC run, one kit LVS run)")
     keys = list(items)
-    got = grade_many([items[k] for k in keys], jobs=jobs, quiet=True,
-                     shared_dir=(out / "batch" / title).resolve(), log=lambda m: _say(f"{title}: {m}"))
+    with cache_every_deck():
+        got = grade_many([items[k] for k in keys], jobs=jobs, quiet=True,
+                         shared_dir=(out / "batch" / title).resolve(), log=lambda m: _say(f"{title}: {m}"))
     reports = {}
     res_dir = out / "results"
     for k, r in zip(keys, got):

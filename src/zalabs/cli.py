@@ -10,8 +10,9 @@ from .checks.report import run_guarded
 
 def _grade(args) -> int:
     from .grade import grade
+    # One grade per process here: its deadline reaches every thread (process_wide).
     report = grade(args.lab, Path(args.gds), args.top, json_out=args.json, table=args.table,
-                   answers=args.answers)
+                   answers=args.answers, process_wide=True)
     print(report.table())
     return report.exit_code()
 

@@ -24,7 +24,7 @@ from __future__ import annotations
 
 import csv
 import importlib
-from concurrent.futures import ThreadPoolExecutor
+from .procs import Pool
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -360,7 +360,7 @@ def lab04_report(out: Path) -> str:
                for p in inputs}
         return n, (devs, chain, bench, d, cin)
 
-    with ThreadPoolExecutor(len(names)) as pool:
+    with Pool(len(names)) as pool:
         res = dict(pool.map(one, names))
     uni, ps = ours
     fmt = lambda x: f"{x * 1e12:.1f}"  # noqa: E731

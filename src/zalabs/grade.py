@@ -12,7 +12,9 @@ from __future__ import annotations
 
 import hashlib
 import shutil
+import threading
 import time
+from concurrent.futures import Future
 import traceback
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -404,12 +406,26 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
         note(f"kit LVS done in {time.monotonic() - t:.1f} s")
         return {j.key: r[lvs_rep[(j.digest, str(j.lab.cdl(j.spec.name)))].key] for j in lvs_jobs}
 
+    # Cells of one geometry and model simulated at the same corners share one extraction and one
+    # simulation (the first asks, the others wait for its answer).
+    ext_memo: dict[tuple, Future] = {}
+    ext_lock = threading.Lock()
+
     def run_ext(job: _Job):
-        spice: list[Path] = []
-        checks = _guard(job, ["EXT.function"], "extraction and simulation",
-                        lambda: ext_checks(job.spec, job.cell_gds, job.work, job.lab.corners,
-                                           spice_out=spice))
-        return checks, (spice[0] if spice else None)
+        key = (job.digest, tuple(job.lab.corners), job.spec.name)
+        with ext_lock:
+            fut = ext_memo.get(key)
+            mine = fut is None
+            if mine:
+                fut = ext_memo[key] = Future()
+        if mine:
+            spice: list[Path] = []
+            checks = _guard(job, ["EXT.function"], "extraction and simulation",
+                            lambda: ext_checks(job.spec, job.cell_gds, job.work, job.lab.corners,
+                                               spice_out=spice))
+            fut.set_result((checks, spice[0] if spice else None))
+        checks, spice = fut.result()
+        return [replace(c, evidence=list(c.evidence)) for c in checks], spice
 
     def shared_result(fut, what: str) -> tuple[dict, str | None]:
         try:
@@ -491,12 +507,13 @@ def _order(c: Check) -> int:
 
 def grade(lab_id: str | LabSpec, gds: Path, top: str | None = None, work: Path | None = None,
           json_out: Path | None = None, quiet: bool = False, table: Path | None = None,
-          answers: Path | None = None, time_limit: float = GRADE_LIMIT) -> Report:
+          answers: Path | None = None, time_limit: float = GRADE_LIMIT,
+          process_wide: bool = False) -> Report:
     """Grade one cell (a student's file) within time_limit seconds; InputError when the file
     cannot be graded at all (missing, unreadable, no top cell of the lab)."""
     sub = Submission(lab_id, Path(gds), top, table, answers, work, json_out)
     tools = max(time_limit - REPORT_RESERVE, time_limit / 2)
-    with procs.deadline(tools):
+    with procs.deadline(tools, process_wide):
         (res,) = grade_many([sub], time_limit=tools, quiet=quiet)
     if isinstance(res, InputError):
         raise res

@@ -53,10 +53,15 @@ class TimeLimit(RuntimeError):
     """A step did not end within its time limit (its processes were killed)."""
 
 
+# A deadline for the whole process (a grade from the command line): it also reaches threads that
+# were not started through Pool (a lab's own thread pool).
+_process_deadline: float | None = None
+
+
 def remaining() -> float | None:
     """Seconds left before the current deadline (None: no deadline)."""
-    d = _deadline.get()
-    return None if d is None else d - time.monotonic()
+    ds = [d for d in (_deadline.get(), _process_deadline) if d is not None]
+    return None if not ds else min(ds) - time.monotonic()
 
 
 def limit(timeout: float | None) -> float | None:
@@ -75,18 +80,25 @@ def check(step: str) -> None:
 
 
 @contextlib.contextmanager
-def deadline(seconds: float | None):
-    """Bound everything started inside (in this thread and in `Pool` workers) to `seconds`."""
+def deadline(seconds: float | None, process_wide: bool = False):
+    """Bound everything started inside (in this thread and in `Pool` workers; with process_wide,
+    in every thread of the process) to `seconds`."""
+    global _process_deadline
     if seconds is None:
         yield
         return
     end = time.monotonic() + seconds
     outer = _deadline.get()
     token = _deadline.set(end if outer is None else min(end, outer))
+    before = _process_deadline
+    if process_wide:
+        _process_deadline = end if before is None else min(end, before)
     try:
         yield
     finally:
         _deadline.reset(token)
+        if process_wide:
+            _process_deadline = before
 
 
 class Pool(ThreadPoolExecutor):

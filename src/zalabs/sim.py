@@ -11,6 +11,8 @@ Units: seconds, farads, volts.
 from __future__ import annotations
 
 import bisect
+import contextlib
+import contextvars
 import hashlib
 import os
 import re
@@ -119,6 +121,20 @@ def _finish_ngspice(proc: subprocess.Popen, deck: Path, data):
     return cols if isinstance(data, list) else cols[0]
 
 
+# Set for a batch of grades (build.run_batch): every delay deck is kept, so identical decks of
+# identical cells (a reference graded by its lab and in a test case) are simulated once.
+_CACHE_ALL: contextvars.ContextVar[bool] = contextvars.ContextVar("zalabs_cache_all", default=False)
+
+
+@contextlib.contextmanager
+def cache_every_deck():
+    token = _CACHE_ALL.set(True)
+    try:
+        yield
+    finally:
+        _CACHE_ALL.reset(token)
+
+
 def _cache_dir() -> Path | None:
     """Where finished delay decks are kept (ZALABS_SIMCACHE; '' turns the cache off)."""
     env = os.environ.get("ZALABS_SIMCACHE")
@@ -140,7 +156,7 @@ def _deck_key(deck: Path) -> str:
 
 def _run_deck(deck: Path, data: list[Path], use_cache: bool) -> list:
     """Run a delay deck (or take its data files from the cache); the columns of each file."""
-    cache = _cache_dir() if use_cache else None
+    cache = _cache_dir() if use_cache or _CACHE_ALL.get() else None
     key = _deck_key(deck) if cache is not None else ""
     hits = [cache / key / d.name for d in data] if cache is not None else []
     if hits and all(h.is_file() for h in hits):

@@ -9,7 +9,7 @@ build/results/case/ID.na with the reason instead.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Callable
 
@@ -38,8 +38,13 @@ class Case:
     # (solution files, work folder) -> the --table / --answers file
     table: Callable[[dict, Path], Path | None] | None = None
     answers: Callable[[dict, Path], Path | None] | None = None
-    corners: tuple[str, ...] = ("typ", "slow", "fast")
+    # EXT.function's corners: typ, where a case's point is another check (or a fault the typical
+    # corner already shows); the references' three corners are graded with their labs.
+    corners: tuple[str, ...] = ("typ",)
     note: str = ""
+    # Graded with the lab's ABUT (the abutment array in the kit DRC run) only where the case is
+    # about it: the arrays are most of the DRC run's area, and every cell's own array is signed off.
+    abut: bool = False
 
     def submission(self, gds_dir: Path, work: Path) -> Submission:
         src = gds_dir / f"{self.cell}.gds"
@@ -53,10 +58,14 @@ class Case:
             lab = LabSpec(id="damage", title="damage suite", cells=[d.spec],
                           checks=self.lab.split(":", 1)[1].split(","), corners=self.corners)
             return Submission(lab, path, work=work / "grade", pictures=False)
-        sol = solution_files(load_lab(self.lab)) if self.lab else {}
+        lab = load_lab(self.lab)
+        lab = replace(lab, corners=self.corners)
+        if not self.abut:
+            lab = replace(lab, checks=[c for c in lab.checks if c != "ABUT"])
+        sol = solution_files(lab)
         table = self.table(sol, work) if self.table else None
         answers = self.answers(sol, work) if self.answers else None
-        return Submission(self.lab, path, table=table, answers=answers, work=work / "grade",
+        return Submission(lab, path, table=table, answers=answers, work=work / "grade",
                           pictures=False)
 
 
@@ -164,11 +173,13 @@ def lab_cases() -> list[Case]:
         C("lab01_m1_spacing_cut", "lab01", "za_nor2_1", D.m1_spacing_cut, F({"DRC"})),
         C("lab01_remove_only_contact", "lab01", "za_nand2_1", D.remove_only_contact, F({"LVS"})),
         C("lab01_widen_transistor", "lab01", "za_inv_1", D.widen_transistor, F({"SIZE"})),
-        C("lab01_tap_short_of_edge", "lab01", "za_nor2_1", D.tap_short_of_edge, F({"ABUT"}), F({"DRC"})),
+        C("lab01_tap_short_of_edge", "lab01", "za_nor2_1", D.tap_short_of_edge, F({"ABUT"}), F({"DRC"}),
+          abut=True),
         C("lab01_cut_output_strap", "lab01", "za_nand2_1", D.cut_output_strap, F({"EXT.function"})),
         # Issue 11: geometry a student gets wrong is graded, never a setup error.
-        C("lab01_boundary_4p20", "lab01", "za_nand2_1", boundary_height(4.20), F({"TPL.height", "ABUT"})),
-        C("lab01_no_boundary", "lab01", "za_nand2_1", no_boundary, F({"TPL.boundary", "ABUT"})),
+        C("lab01_boundary_4p20", "lab01", "za_nand2_1", boundary_height(4.20), F({"TPL.height", "ABUT"}),
+          abut=True),
+        C("lab01_no_boundary", "lab01", "za_nand2_1", no_boundary, F({"TPL.boundary", "ABUT"}), abut=True),
         C("lab01_empty_cell", "lab01", "za_nand2_1", empty_cell,
           F({"TPL.boundary", "DRC", "LVS", "EXT.function", "PIN.access"})),
         C("lab01_labels_removed", "lab01", "za_nor2_1", labels_removed, F({"LVS", "EXT.function"})),
