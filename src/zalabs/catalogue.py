@@ -35,6 +35,7 @@ class CellDef:
     asymmetric: bool = False      # inputs are not interchangeable in the layout
     clock: str | None = None      # the clock pin of a sequential cell
     asyncs: tuple[tuple[str, int], ...] = ()  # asynchronous pins and their active level
+    async_q: int = 0              # Q while the asynchronous pin is active (0 clear, 1 preset)
 
     @property
     def roles(self):
@@ -43,6 +44,21 @@ class CellDef:
         a = {p for p, _ in self.asyncs}
         return Roles(self.clock, tuple(p for p in self.inputs if p != self.clock and p not in a),
                      self.outputs, self.asyncs)
+
+    @property
+    def flop(self):
+        """The pins of a one-output flip-flop as seqchar characterises it."""
+        from .seqchar import Flop
+        if self.kind != SEQ or len(self.outputs) != 1 or len(self.asyncs) > 1:
+            raise SetupError(f"{self.name} is not a one-output flip-flop")
+        data = [p for p in self.inputs if p != self.clock and p not in dict(self.asyncs)]
+        if len(data) != 1:
+            raise SetupError(f"{self.name}: one data pin expected, got {data}")
+        a = self.asyncs[0] if self.asyncs else None
+        if a and a[1] != 0:
+            raise SetupError(f"{self.name}: seqchar takes active-low asynchronous pins only")
+        return Flop(self.name, self.clock, data[0], self.outputs[0], a[0] if a else None,
+                    self.async_q)
 
     @property
     def spec(self) -> CellSpec:
@@ -167,7 +183,7 @@ def _sequential() -> list[CellDef]:
         CellDef("za_dffr_1", "IQ", ("CLK", "D", "RESET_B"), ("Q",), SEQ, 1, "dffr", "sg13g2_dfrbpq_1",
                 lambda out, dev: f.dffr(out, dev), "flops.dffr", True, "CLK", (("RESET_B", 0),)),
         CellDef("za_dffs_1", "IQ", ("CLK", "D", "SET_B"), ("Q",), SEQ, 1, "dffs", "sg13g2_dfrbpq_1",
-                lambda out, dev: f.dffs(out, dev), "flops.dffs", True, "CLK", (("SET_B", 0),)),
+                lambda out, dev: f.dffs(out, dev), "flops.dffs", True, "CLK", (("SET_B", 0),), 1),
     ]
 
 

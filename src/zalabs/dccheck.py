@@ -99,8 +99,10 @@ def tie_levels(spice: Path, cell: str, out_pin: str, high: bool, work: Path) -> 
     return res
 
 
-def supply_bench(spice: Path, cell: str, work: Path, corners=CORNERS, ac: bool = True) -> dict[str, tuple[float, float | None]]:
-    """Per corner: (DC current from VDD into the cell, A; small-signal VDD-VSS capacitance, F)."""
+def supply_bench(spice: Path, cell: str, work: Path, corners=CORNERS, ac: bool = True,
+                 outputs: tuple[str, ...] = ()) -> dict[str, tuple[float, float | None]]:
+    """Per corner: (DC current from VDD into the cell, A; small-signal VDD-VSS capacitance, F).
+    Outputs (a tie cell's) are left unloaded."""
     res = {}
     for cn in corners:
         c = sim.CORNERS[cn]
@@ -109,7 +111,7 @@ def supply_bench(spice: Path, cell: str, work: Path, corners=CORNERS, ac: bool =
         dut = sim._copy_subckt(spice, rd)
         lines = [f"* supply bench {cell} {cn}", f".lib cornerMOSlv.lib {c.lib}", f".include {dut.name}",
                  f".temp {c.temp:g}", f"VDD_SUPPLY vdd 0 DC {c.vdd:g} AC 1",
-                 _instance(dut, cell, {"VDD": "vdd", "VSS": "0"}),
+                 _instance(dut, cell, {"VDD": "vdd", "VSS": "0", **{o: f"out_{o}" for o in outputs}}),
                  ".control", "op", "let ileak = -i(vdd_supply)", "print ileak"]
         if ac:
             # the source delivers -i: C = Im(-i) / (2 pi f) for a 1 V AC drive

@@ -214,37 +214,49 @@ class Arc:
 
 
 def arcs(function: str, inputs: list[str], output: str) -> list[Arc]:
-    """Every input's arc to the output, with the side-input states that sensitise it.
+    """Every input's arc to the output, with every side-input state that sensitises it.
 
-    Where several side states sensitise an arc, the first in this order is used: fewest side
-    inputs at 1, then the lowest binary value in pin order (deterministic; for the cells we
-    build - NAND/NOR/AOI/AND - it is the single-path state or the one with the most parallel
-    devices off). A non-unate arc gets one case per sense; its tables take the worse of them.
+    States are ordered by fewest side inputs at 1, then the lowest binary value in pin order
+    (deterministic). Each state gives two cases (input rise and fall); an input with several
+    states gets a `when` arc per state in the Liberty and a default arc that is the worst of
+    them point by point (as the kit writes its AOI/OAI/MUX cells). The arc's sense is over all
+    states: a pin that moves the output both ways in different states is non_unate.
     """
     out = []
     for p in inputs:
         side = [q for q in inputs if q != p]
         states = sorted(product((0, 1), repeat=len(side)), key=lambda s: (sum(s), s))
-        pos = neg = None
+        cases, pos, neg = [], False, False
         for s in states:
             vals = dict(zip(side, s))
             f0 = evaluate(function, {**vals, p: 0})
             f1 = evaluate(function, {**vals, p: 1})
-            if f1 > f0 and pos is None:
-                pos = tuple(vals.items())
-            if f1 < f0 and neg is None:
-                neg = tuple(vals.items())
-        if pos is None and neg is None:
+            st = tuple(vals.items())
+            if f1 > f0:
+                pos = True
+                cases += [Case(True, True, st), Case(False, False, st)]
+            elif f1 < f0:
+                neg = True
+                cases += [Case(True, False, st), Case(False, True, st)]
+        if not cases:
             raise CharError(f"input {p} never changes {output} = {function}: no arc, no pin cap")
-        cases = []
-        if pos is not None:
-            cases += [Case(True, True, pos), Case(False, False, pos)]
-        if neg is not None:
-            cases += [Case(True, False, neg), Case(False, True, neg)]
-        sense = ("non_unate" if pos is not None and neg is not None
-                 else "positive_unate" if pos is not None else "negative_unate")
+        sense = "non_unate" if pos and neg else "positive_unate" if pos else "negative_unate"
         out.append(Arc(p, output, sense, tuple(cases)))
     return out
+
+
+def states_of(arc: Arc) -> list[tuple[tuple[str, int], ...]]:
+    """The side-input states of an arc, in its case order."""
+    seen: list = []
+    for c in arc.cases:
+        if c.others not in seen:
+            seen.append(c.others)
+    return seen
+
+
+def state_sense(arc: Arc, state) -> str:
+    cs = [c for c in arc.cases if c.others == state]
+    return "positive_unate" if cs[0].input_rise == cs[0].output_rise else "negative_unate"
 
 
 # ---------------------------------------------------------------- kit conventions
@@ -275,6 +287,7 @@ class KitConventions:
     corner: str
     attrs: list[tuple[str, str]]  # simple header attributes as the kit writes them (quotes kept)
     units: list[tuple[str, str]]  # complex unit attributes, e.g. capacitive_load_unit (1,pf)
+    defaults: list[tuple[str, str]]  # the kit's default_* header attributes it states
     op_cond: dict[str, str]
     delay_template: str
     power_template: str
@@ -334,8 +347,10 @@ def kit_conventions(corner: str) -> KitConventions:
             or [s.strip() for s in pt.complex["index_2"][0].split(",")] != loads):
         raise SetupError("kit delay and power templates have different indices")
     cap_unit = lib.complex["capacitive_load_unit"]
+    defaults = [(k, f'"{lib.attrs[k]}"' if k in lib.quoted else lib.attrs[k])
+                for k in _DEFAULT_ATTRS if k in lib.attrs]
     return KitConventions(
-        corner, attrs, units, dict(ops[0].attrs), dt.args[0], pt.args[0], slews, loads,
+        corner, attrs, units, defaults, dict(ops[0].attrs), dt.args[0], pt.args[0], slews, loads,
         time=_unit(lib.attrs["time_unit"], "s"),
         cap=_unit(cap_unit[0] + cap_unit[1], "f"),
         voltage=_unit(lib.attrs["voltage_unit"], "V"),
@@ -506,10 +521,12 @@ class CellChar:
     area: float
     corner: str
     arcs: list[Arc]
-    # (pin, output_rise) -> [slew][load] Point (worse case of a non-unate arc)
+    # (pin, output_rise) -> [slew][load] Point: the default arc, worst of every side state
     tables: dict[tuple[str, bool], list[list[Point]]]
     caps: dict[tuple[str, bool], list[float]]  # (pin, input_rise) -> F per point
     leakage: list[tuple[dict[str, int], float]]  # state -> W
+    # (pin, output_rise, side state) -> [slew][load] Point, one per sensitising state
+    state_tables: dict[tuple, list[list[Point]]] = field(default_factory=dict)
 
 
 def _internal_energy(r: sim.DelayResult, vdd: float) -> float:
@@ -541,6 +558,7 @@ def _collect(spec: CellSpec, function: str, area: float, corner: str, arcs_: lis
     vdd = sim.CORNERS[corner].vdd
     tables: dict[tuple[str, bool], list[list[Point | None]]] = {}
     caps: dict[tuple[str, bool], list[float]] = {}
+    states: dict[tuple, list[list[Point | None]]] = {}
     for (arc, case, i, j, req), r in zip(items, results):
         if not r.ok:
             raise CharError(f"{spec.name} {corner} {arc.pin}{'^' if case.input_rise else 'v'} "
@@ -549,9 +567,12 @@ def _collect(spec: CellSpec, function: str, area: float, corner: str, arcs_: lis
             raise CharError(f"{spec.name} {corner} {arc.pin}: output moved the wrong way "
                             f"for function {function}")
         p = Point(r.delay, r.out_slew, _internal_energy(r, vdd))
+        st = states.setdefault((arc.pin, case.output_rise, case.others),
+                               [[None] * n_l for _ in range(n_s)])
+        st[i][j] = p
         t = tables.setdefault((arc.pin, case.output_rise), [[None] * n_l for _ in range(n_s)])
         old = t[i][j]
-        # non-unate: the worse of the two cases, each quantity on its own (pessimistic)
+        # the default arc: the worst state, each quantity on its own (pessimistic)
         t[i][j] = p if old is None else Point(max(old.delay, p.delay), max(old.slew, p.slew),
                                               max(old.energy, p.energy))
         caps.setdefault((arc.pin, case.input_rise), []).append(
@@ -560,7 +581,7 @@ def _collect(spec: CellSpec, function: str, area: float, corner: str, arcs_: lis
         if min(c) <= 0:
             raise CharError(f"{spec.name} {corner} pin {key[0]}: input capacitance "
                             f"{min(c):.3g} F is not positive")
-    return CellChar(spec, function, area, corner, arcs_, tables, caps, leak)
+    return CellChar(spec, function, area, corner, arcs_, tables, caps, leak, states)
 
 
 def characterise(cells: list[tuple[Path, CellSpec, float, str]], corners: list[str],
@@ -636,16 +657,61 @@ def _table_text(kind: str, template: str, k: KitConventions, rows: list[list[flo
     return out
 
 
+def sdf_cond(state) -> str:
+    """A side state as the kit writes sdf_cond: "(A1 == 1'b1 && A2 == 1'b0)"."""
+    return "(" + " && ".join(f"{p} == 1'b{v}" for p, v in state) + ")"
+
+
+def max_capacitance(tables: list[list[list[Point]]], k: KitConventions) -> float:
+    """The load (cap units) at which the output slew reaches the library's max_transition
+    (the last slew index value), at the largest input slew, over every table of the output;
+    linear between index loads, never beyond the index (STA would extrapolate past it)."""
+    limit = float(k.slews[-1]) * k.time
+    loads = [float(x) * k.cap for x in k.loads]
+    best = loads[-1]
+    for t in tables:
+        row = [p.slew for p in t[-1]]
+        for j in range(len(loads)):
+            if row[j] > limit:
+                if j == 0:
+                    best = min(best, loads[0])
+                else:
+                    f = (limit - row[j - 1]) / (row[j] - row[j - 1])
+                    best = min(best, loads[j - 1] + f * (loads[j] - loads[j - 1]))
+                break
+    return best / k.cap
+
+
+def _footprint(name: str) -> str | None:
+    from .catalogue import catalogue
+    d = catalogue().get(name)
+    return d.footprint if d else None
+
+
+def _head(name: str, area: float, leak_mean: float, pwr: str, gnd: str,
+          extra: tuple[str, ...] = ()) -> list[str]:
+    L = [f"  cell ({name}) {{", f"    area : {_num(area, AREA_DEC)};"]
+    fp = _footprint(name)
+    if fp:
+        L.append(f'    cell_footprint : "{fp}";')
+    L += [f"    cell_leakage_power : {_num(leak_mean, LEAK_DEC)};", *extra,
+          f"    pg_pin ({pwr}) {{", "      pg_type : primary_power;", f"      voltage_name : {pwr};", "    }",
+          f"    pg_pin ({gnd}) {{", "      pg_type : primary_ground;", f"      voltage_name : {gnd};", "    }"]
+    return L
+
+
+def _arc_tables(ch: CellChar, pin: str, state) -> tuple[list, list]:
+    if state is None:
+        return ch.tables.get((pin, True)), ch.tables.get((pin, False))
+    return ch.state_tables.get((pin, True, state)), ch.state_tables.get((pin, False, state))
+
+
 def cell_text(ch: CellChar, k: KitConventions) -> list[str]:
     spec = ch.spec
     pwr, gnd = spec.power
     out = spec.outputs[0]
     leak_units = [(st, w / k.leakage) for st, w in ch.leakage]
-    L = [f"  cell ({spec.name}) {{",
-         f"    area : {_num(ch.area, AREA_DEC)};",
-         f"    cell_leakage_power : {_num(sum(w for _, w in leak_units) / len(leak_units), LEAK_DEC)};",
-         f"    pg_pin ({pwr}) {{", "      pg_type : primary_power;", f"      voltage_name : {pwr};", "    }",
-         f"    pg_pin ({gnd}) {{", "      pg_type : primary_ground;", f"      voltage_name : {gnd};", "    }"]
+    L = _head(spec.name, ch.area, sum(w for _, w in leak_units) / len(leak_units), pwr, gnd)
     for st, w in leak_units:
         L += ["    leakage_power () {", f"      value : {_num(w, LEAK_DEC)};",
               f'      when : "{_when(st)}";', "    }"]
@@ -669,37 +735,88 @@ def cell_text(ch: CellChar, k: KitConventions) -> list[str]:
           f"      related_power_pin : {pwr};",
           f"      related_ground_pin : {gnd};",
           f"      min_capacitance : {k.loads[0]};",
-          f"      max_capacitance : {k.loads[-1]};"]
+          f"      max_capacitance : {_num(max_capacitance(list(ch.tables.values()), k), CAP_DEC)};"]
+    ind = "        "
+    # (pin, state or None for the default arc, sense): per-state arcs first, as the kit does
+    groups = []
     for arc in ch.arcs:
-        rise, fall = ch.tables[(arc.pin, True)], ch.tables[(arc.pin, False)]
-        ind = "        "
-        L += ["      timing () {", f'        related_pin : "{arc.pin}";',
-              f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
-        L += _table_text("cell_rise", k.delay_template, k,
-                         [[p.delay / k.time for p in r] for r in rise], TIME_DEC, ind)
-        L += _table_text("rise_transition", k.delay_template, k,
-                         [[p.slew / k.time for p in r] for r in rise], TIME_DEC, ind)
-        L += _table_text("cell_fall", k.delay_template, k,
-                         [[p.delay / k.time for p in r] for r in fall], TIME_DEC, ind)
-        L += _table_text("fall_transition", k.delay_template, k,
-                         [[p.slew / k.time for p in r] for r in fall], TIME_DEC, ind)
+        sts = states_of(arc)
+        if len(sts) > 1:
+            groups += [(arc.pin, st, state_sense(arc, st)) for st in sts]
+        groups.append((arc.pin, None, arc.sense))
+    for pin, st, sense in groups:
+        rise, fall = _arc_tables(ch, pin, st)
+        L += ["      timing () {", f'        related_pin : "{pin}";']
+        if st is not None:
+            L += [f'        sdf_cond : "{sdf_cond(st)}";']
+        L += [f"        timing_sense : {sense};", "        timing_type : combinational;"]
+        if st is not None:
+            L += [f'        when : "{_when(dict(st))}";']
+        for e, t in (("rise", rise), ("fall", fall)):
+            if t is None:
+                continue
+            L += _table_text(f"cell_{e}", k.delay_template, k,
+                             [[p.delay / k.time for p in r] for r in t], TIME_DEC, ind)
+            L += _table_text(f"{e}_transition", k.delay_template, k,
+                             [[p.slew / k.time for p in r] for r in t], TIME_DEC, ind)
         L += ["      }"]
-    for arc in ch.arcs:
-        rise, fall = ch.tables[(arc.pin, True)], ch.tables[(arc.pin, False)]
-        ind = "        "
-        L += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
-        L += _table_text("rise_power", k.power_template, k,
-                         [[p.energy / k.energy for p in r] for r in rise], ENERGY_DEC, ind)
-        L += _table_text("fall_power", k.power_template, k,
-                         [[p.energy / k.energy for p in r] for r in fall], ENERGY_DEC, ind)
+    for pin, st, _ in groups:
+        rise, fall = _arc_tables(ch, pin, st)
+        L += ["      internal_power () {", f'        related_pin : "{pin}";']
+        if st is not None:
+            L += [f'        when : "{_when(dict(st))}";']
+        for e, t in (("rise", rise), ("fall", fall)):
+            if t is None:
+                continue
+            L += _table_text(f"{e}_power", k.power_template, k,
+                             [[p.energy / k.energy for p in r] for r in t], ENERGY_DEC, ind)
         L += ["      }"]
     L += ["    }", "  }"]
     return L
 
 
-def library_text(chars: list[CellChar], corner: str, flops: list = ()) -> str:
-    """The library for one corner: our combinational cells and, when given, flip-flops
-    characterised by seqchar (FlopChar; their constraint and passive-power templates added)."""
+@dataclass
+class PassiveChar:
+    """A cell without timing (tie, fill, decap): area, leakage and what the tools need to
+    know of it (the kit's attributes for the same kind of cell)."""
+    name: str
+    kind: str  # catalogue kind: tie / fill / decap
+    area: float
+    corner: str
+    leakage: float  # W, DC from VDD
+    output: str | None = None
+    function: str | None = None
+    power: tuple[str, str] = ("VDD", "VSS")
+
+
+def passive_text(ch: PassiveChar, k: KitConventions) -> list[str]:
+    pwr, gnd = ch.power
+    extra = ()
+    if ch.kind in ("fill", "decap"):
+        # as the kit: placed by the flow's filler/decap steps only, never chosen by synthesis
+        extra = ("    dont_touch : true;", "    dont_use : true;",
+                 f"    is_{'filler' if ch.kind == 'fill' else 'decap'}_cell : true;")
+    L = _head(ch.name, ch.area, ch.leakage / k.leakage, pwr, gnd, extra)
+    if ch.output:
+        L += [f"    pin ({ch.output}) {{", "      direction : output;",
+              f'      function : "{ch.function}";',
+              f"      related_power_pin : {pwr};", f"      related_ground_pin : {gnd};", "    }"]
+    L += ["  }"]
+    return L
+
+
+# Header defaults the kit's Liberty states; ours are read from it (same index, same limits).
+_DEFAULT_ATTRS = ("default_fanout_load", "default_inout_pin_cap", "default_input_pin_cap",
+                  "default_max_capacitance", "default_max_fanout", "default_max_transition",
+                  "default_output_pin_cap", "default_cell_leakage_power",
+                  "default_leakage_power_density")
+
+
+def library_text(chars: list[CellChar], corner: str, flops: list = (),
+                 passive: list[PassiveChar] = ()) -> str:
+    """The library for one corner: our combinational cells, cells without timing and, when
+    given, flip-flops characterised by seqchar (FlopChar; their constraint and passive-power
+    templates added)."""
     k = kit_conventions(corner)
     name = library_name(corner)
     c = sim.CORNERS[corner]
@@ -707,6 +824,8 @@ def library_text(chars: list[CellChar], corner: str, flops: list = ()) -> str:
          '  comment : "zalabs standard cells: Magic C-only extraction, ngspice with the kit\'s PSP '
          'models, conventions and index of the kit\'s Liberty for this corner";']
     for key, val in k.attrs:
+        L.append(f"  {key} : {val};")
+    for key, val in k.defaults:
         L.append(f"  {key} : {val};")
     for key, args in k.units:
         L.append(f"  {key} ({', '.join(args)});")
@@ -728,6 +847,7 @@ def library_text(chars: list[CellChar], corner: str, flops: list = ()) -> str:
           f'    index_2 ("{", ".join(k.loads)}");',
           "  }"]
     blocks = [(ch.spec.name, cell_text(ch, k)) for ch in chars]
+    blocks += [(pc.name, passive_text(pc, k)) for pc in passive]
     if flops:
         from .seqchar import flop_cell_text, flop_templates
         L += flop_templates(k)
@@ -741,18 +861,66 @@ def library_text(chars: list[CellChar], corner: str, flops: list = ()) -> str:
 LIB_CORNERS = ("typ", "slow", "fast")
 
 
+def characterise_passive(cells: list[tuple[Path, CellSpec, float, str]], corners: list[str],
+                         kinds: dict[str, str], work_dir: Path) -> dict[tuple[str, str], PassiveChar]:
+    """Leakage of the cells without timing: DC current from VDD at each corner (dccheck's
+    supply bench) times VDD; a cell with no device in its extraction (fill) leaks nothing."""
+    from .dccheck import supply_bench
+    from .extract import parse_devices
+    out = {}
+    for spice, spec, area, function in cells:
+        devs = parse_devices(Path(spice), spec.name)
+        if devs:
+            cur = supply_bench(Path(spice), spec.name, Path(work_dir) / spec.name, corners, ac=False,
+                               outputs=tuple(spec.outputs))
+        for c in corners:
+            w = cur[c][0] * sim.CORNERS[c].vdd if devs else 0.0
+            if w < 0:
+                raise CharError(f"{spec.name} {c}: negative leakage {w:.3g} W")
+            out[(spec.name, c)] = PassiveChar(
+                spec.name, kinds[spec.name], area, c, w, spec.outputs[0] if spec.outputs else None,
+                function or None, spec.power)
+    return out
+
+
 def write_libraries(cells: list[tuple[Path, CellSpec, float, str]], out_dir: Path,
                     jobs: int | None = None, *, corners: tuple[str, ...] = LIB_CORNERS,
                     work_dir: Path | None = None) -> dict[str, Path]:
     """Characterise the cells (extracted spice, spec, area um2, Liberty function) and write
-    out_dir/zalabs_<corner suffix>.lib per corner. Returns {corner: path}."""
+    out_dir/zalabs_<corner suffix>.lib per corner. Returns {corner: path}.
+
+    A cell's catalogue kind says how: combinational cells by their arcs (`characterise`),
+    flip-flops by seqchar, tie/fill/decap cells by their leakage alone. A cell that is not in
+    the catalogue (a kit cell, a test cell) is taken as combinational."""
+    import time as _time
+    from .catalogue import COMB, SEQ, catalogue
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    chars = characterise(cells, list(corners), jobs, work_dir)
+    work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix="zalabs_char_"))
+    cat = catalogue()
+    kind = {spec.name: cat[spec.name].kind if spec.name in cat else COMB for _, spec, _, _ in cells}
+    comb = [c for c in cells if kind[c[1].name] == COMB]
+    seq = [c for c in cells if kind[c[1].name] == SEQ]
+    rest = [c for c in cells if kind[c[1].name] not in (COMB, SEQ)]
+    t0 = _time.monotonic()
+    chars = characterise(comb, list(corners), jobs, work) if comb else {}
+    t1 = _time.monotonic()
+    flops = {}
+    if seq:
+        from . import seqchar
+        flops = seqchar.characterise([(spice, cat[spec.name].flop, area) for spice, spec, area, _ in seq],
+                                     list(corners), jobs, work / "seq")
+    t2 = _time.monotonic()
+    passive = characterise_passive(rest, list(corners), kind, work / "passive") if rest else {}
+    print(f"[zalabs] Liberty: {len(comb)} combinational cells {t1 - t0:.0f} s, {len(seq)} "
+          f"flip-flops {t2 - t1:.0f} s, {len(rest)} cells without timing "
+          f"{_time.monotonic() - t2:.0f} s ({len(corners)} corners)", flush=True)
     paths = {}
     for c in corners:
         p = out_dir / f"{library_name(c)}.lib"
-        p.write_text(library_text([chars[(spec.name, c)] for _, spec, _, _ in cells], c))
+        p.write_text(library_text([chars[(spec.name, c)] for _, spec, _, _ in comb], c,
+                                  [flops[(spec.name, c)] for _, spec, _, _ in seq],
+                                  [passive[(spec.name, c)] for _, spec, _, _ in rest]))
         paths[c] = p
     return paths
 
@@ -839,6 +1007,44 @@ def resim_check(lib_path: Path, cell: str, extracted_spice: Path, corner: str, *
         libv = tabs[n].at(s_lib, l_lib)
         rows.append(ResimRow(n, libv, got[n], (libv - got[n]) / got[n]))
     return ResimCheck(cell, corner, arc.pin, arc.output, s_lib, l_lib, RESIM_LIMIT, rows)
+
+
+def worst_state_problems(lib_path: Path) -> list[str]:
+    """Where a cell's default arc (no `when`) is better than one of its state arcs of the same
+    related pin: a table point below the state's (delays and transitions) beyond rounding.
+    Empty when every default arc is the worst case, as STA needs it to be."""
+    lib = read_liberty(lib_path)
+    tol = 10.0 ** -TIME_DEC
+    bad = []
+    for c in lib.groups_named("cell"):
+        for pin in c.groups_named("pin"):
+            tgs = pin.groups_named("timing")
+            for rel in dict.fromkeys(t.attrs.get("related_pin") for t in tgs):
+                mine = [t for t in tgs if t.attrs.get("related_pin") == rel]
+                dflt = [t for t in mine if "when" not in t.attrs]
+                states = [t for t in mine if "when" in t.attrs]
+                if not states:
+                    continue
+                if len(dflt) != 1:
+                    bad.append(f"{c.args[0]} {rel}->{pin.args[0]}: {len(dflt)} default arcs "
+                               f"beside {len(states)} state arcs")
+                    continue
+                for t in states:
+                    for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                        if t.group(n) is None:
+                            continue
+                        if dflt[0].group(n) is None:
+                            bad.append(f"{c.args[0]} {rel}->{pin.args[0]}: default arc has no {n}")
+                            continue
+                        a, b = table(dflt[0].group(n), lib), table(t.group(n), lib)
+                        worse = [(i, j) for i, r in enumerate(b.values) for j, v in enumerate(r)
+                                 if a.values[i][j] < v - tol]
+                        if worse:
+                            i, j = worse[0]
+                            bad.append(f"{c.args[0]} {rel}->{pin.args[0]} {n}: default "
+                                       f"{a.values[i][j]:.6f} < {b.values[i][j]:.6f} when "
+                                       f"{t.attrs['when']} at [{i}][{j}] ({len(worse)} points)")
+    return bad
 
 
 def _lib_units(lib: Group) -> tuple[float, float, float, float]:

@@ -1106,7 +1106,8 @@ def flop_cell_text(ch: FlopChar, k) -> list[str]:
     mean over D = Q = 0 and 1); the CLK->Q arc carries the event energy less that CLK-rise
     energy at the same slew, so that STA summing pin and arc power counts the clock once.
     The async arc carries the whole energy of the assertion that moves Q."""
-    from .liberty import AREA_DEC, CAP_DEC, ENERGY_DEC, LEAK_DEC, TIME_DEC, _num, _when
+    from .liberty import (AREA_DEC, CAP_DEC, ENERGY_DEC, LEAK_DEC, TIME_DEC, _footprint, _num,
+                          _when, max_capacitance)
     f = ch.flop
     pwr, gnd = f.power, f.ground
     cs = constraint_slews(ch.corner)
@@ -1114,6 +1115,9 @@ def flop_cell_text(ch: FlopChar, k) -> list[str]:
     L = [f"  cell ({f.name}) {{"]
     if ch.area is not None:
         L.append(f"    area : {_num(ch.area, AREA_DEC)};")
+    fp = _footprint(f.name)
+    if fp:
+        L.append(f'    cell_footprint : "{fp}";')
     L += [f"    cell_leakage_power : {_num(sum(w for _, w in leak) / len(leak), LEAK_DEC)};",
           f"    pg_pin ({pwr}) {{", "      pg_type : primary_power;",
           f"      voltage_name : {pwr};", "    }",
@@ -1127,7 +1131,9 @@ def flop_cell_text(ch: FlopChar, k) -> list[str]:
     clk_rise = ch.passive[(f.clock, True)]
     L += [f"    pin ({f.output}) {{", "      direction : output;", '      function : "IQ";',
           f"      related_power_pin : {pwr};", f"      related_ground_pin : {gnd};",
-          f"      min_capacitance : {k.loads[0]};", f"      max_capacitance : {k.loads[-1]};",
+          f"      min_capacitance : {k.loads[0]};",
+          f"      max_capacitance : "
+          f"{_num(max_capacitance([ch.clkq[1], ch.clkq[0]] + ([ch.clear] if f.async_pin else []), k), CAP_DEC)};",
           "      timing () {", f'        related_pin : "{f.clock}";',
           "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
     for v, e in ((1, "rise"), (0, "fall")):

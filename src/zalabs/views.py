@@ -7,6 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .catalogue import COMB, SEQ
 from .catalogue import cell as library_cell
 from .checks.report import Check, Report
 from .lef import lef_vs_gds, library_lef
@@ -65,7 +66,7 @@ def _same(committed: Path, fresh: Path) -> Check:
 
 
 def check_views(out: Path) -> int:
-    from .liberty import resim_check
+    from .liberty import RESIM_LIMIT, resim_check, worst_state_problems
     from .sta import check_liberty, time_chain
     lef, libs, spices = generate(out, (out / "views" / "fresh").resolve())
     report = Report("library views")
@@ -80,17 +81,28 @@ def check_views(out: Path) -> int:
         report.add(c)
     committed = {c: LIB_DIR / p.name if (LIB_DIR / p.name).exists() else p for c, p in libs.items()}
     work = (out / "views" / "resim").resolve()
+    timed = [(g, s) for g, s in cells if library_cell(s.name).kind in (COMB, SEQ)]
 
     def resim(item):
         gds, spec = item
-        return spec.name, resim_check(committed["typ"], spec.name, spices[spec.name], "typ",
-                                      work_dir=work / spec.name)
+        if library_cell(spec.name).kind == SEQ:
+            from .seqchar import flop_resim_check
+            r = flop_resim_check(committed["typ"], spec.name, spices[spec.name], "typ",
+                                 work_dir=work / spec.name, jobs=1)
+            return spec.name, "CLK->Q rise/fall and one setup value", r
+        return spec.name, "one arc at an off-grid slew/load", resim_check(
+            committed["typ"], spec.name, spices[spec.name], "typ", work_dir=work / spec.name)
 
     with ThreadPoolExecutor(4) as pool:
-        for name, r in pool.map(resim, cells):
-            report.add(Check(f"{name}:LIB.resim", "one arc at an off-grid slew/load vs the table's "
-                             "bilinear interpolation (typ)", max((abs(x.error) for x in r.rows), default=None),
-                             r.limit, r.passed, str(r).splitlines()))
+        for name, what, r in pool.map(resim, timed):
+            report.add(Check(f"{name}:LIB.resim", f"{what} vs the table's bilinear interpolation "
+                             "(typ)", max((abs(x.error) for x in r.rows), default=None),
+                             RESIM_LIMIT, r.passed, str(r).splitlines()))
+    for c, p in committed.items():
+        bad = worst_state_problems(p)
+        report.add(Check(f"LIB.worst.{c}", "every default arc is the worst of its state arcs "
+                         "(when/sdf_cond), point by point", len(bad), 0, not bad,
+                         bad[:6] or ["every default arc covers its state arcs"]))
     sta = check_liberty(list(committed.values()), work / "sta")
     report.add(Check("STA.read", "OpenSTA reads every Liberty with no warning", len(sta.problems), 0,
                      sta.ok, sta.problems[:6] or [f"{len(committed)} libraries read"]))

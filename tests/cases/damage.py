@@ -229,17 +229,22 @@ def lef_pin_off_shape(lef_text: str, cell: str, pin: str = "A", dy_um: float = 1
 
 
 def liberty_delay_halved(lib_text: str, cell: str, pin: str) -> str:
-    """LIB.resim: the delay tables (cell_rise, cell_fall) of `cell`'s arc from `pin` halved."""
+    """LIB.resim: the delay tables (cell_rise, cell_fall) of every arc of `cell` from `pin`
+    halved (the default arc and its state arcs alike, so the worst-state check stays quiet)."""
     import re
     start = lib_text.index(f"  cell ({cell}) {{")
     block = lib_text[start:lib_text.index("\n  }\n", start) + 4]
-    arc = re.search(rf'related_pin : "{pin}";.*?(?=related_pin|\Z)', block, re.S)
 
     def halve(m):  # the values only: halving the index too would leave the table consistent
         vals = re.sub(r"\d+\.\d+", lambda x: f"{float(x.group(0)) / 2:.6f}", m.group(2))
         return m.group(1) + vals + ");"
-    new_arc = re.sub(r"(cell_(?:rise|fall) \(.*?values \()(.*?)\);", halve, arc.group(0), flags=re.S)
-    return lib_text.replace(block, block.replace(arc.group(0), new_arc))
+
+    def arc(m):
+        return re.sub(r"(cell_(?:rise|fall) \(.*?values \()(.*?)\);", halve, m.group(0), flags=re.S)
+    new = re.sub(rf'related_pin : "{pin}";.*?(?=related_pin|\Z)', arc, block, flags=re.S)
+    if new == block:
+        raise LookupError(f"no arc from {pin} in {cell}")
+    return lib_text.replace(block, new)
 
 
 def cut_metal1(box_um: tuple[float, float, float, float]):
