@@ -9,13 +9,14 @@ import pytest
 from tests.cases import damage, registry
 from zalabs.catalogue import COMB, catalogue
 from zalabs.extract import extract
-from zalabs.lef import cell_lef, lef_vs_gds
+from zalabs.lef import cell_lef, lef_antenna_vs_gds, lef_vs_gds
 from zalabs.liberty import resim_check
 from zalabs.views import LIB_DIR
 
 # damage kind -> the check that must catch it
 KINDS = {kind: catch for kind, (_, catch, _) in registry.SUITE.items()}
 KINDS["LEF pin moved off its shape"] = "LEF.pins"
+KINDS["LEF antenna area edited"] = "LEF.antenna"
 KINDS["Liberty delay halved"] = "LIB.resim"
 
 
@@ -52,6 +53,9 @@ def suite(results, ref_gds, tmp_path_factory):
         bad = damage.lef_pin_off_shape(cell_lef(ref_gds[n], spec), n, spec.inputs[0])
         table[("LEF pin moved off its shape", n)] = ("LEF.pins" if not lef_vs_gds(bad, ref_gds[n], spec).passed
                                                      else "MISSED")
+        bad = damage.lef_antenna_edited(cell_lef(ref_gds[n], spec), n, spec.inputs[0])
+        caught = not lef_antenna_vs_gds(bad, ref_gds[n], spec).passed
+        table[("LEF antenna area edited", n)] = "LEF.antenna" if caught else "MISSED"
     return cells, table
 
 

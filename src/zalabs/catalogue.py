@@ -47,7 +47,7 @@ class CellDef:
     @property
     def spec(self) -> CellSpec:
         return CellSpec(self.name, list(self.inputs), list(self.outputs), self.kit_nearest,
-                        self.asymmetric)
+                        self.asymmetric, clock=self.clock)
 
     @property
     def cdl(self) -> Path:

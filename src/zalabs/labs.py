@@ -22,6 +22,7 @@ class CellSpec:
     kit_nearest: str                      # the kit cell we compare with
     asymmetric: bool = False              # inputs are not interchangeable in the layout
     power: tuple[str, str] = ("VDD", "VSS")
+    clock: str | None = None              # the clock input of a sequential cell (LEF USE CLOCK)
 
     @property
     def pins(self) -> list[str]:

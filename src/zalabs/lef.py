@@ -23,6 +23,54 @@ def _rects(region: kdb.Region) -> list[kdb.Box]:
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
+# The conductors a pin net may use, bottom up, each followed by the via above it.
+_STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
+
+
+def pin_antenna(gds: Path, cell_name: str) -> dict[str, tuple[float, float]]:
+    """Pin label -> (gate area, diffusion area) in um2 of the net under the label, the way the
+    kit's LEF counts them: gate = GatPoly over Activ, diffusion = Activ less GatPoly, both as far
+    as Cont/Metal/Via connect them to the label's shape (labels on MetalN.text)."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(cell_name)
+    if cell is None:
+        raise ValueError(f"{gds}: no cell {cell_name}")
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
+
+    def make(name: str) -> kdb.Region:
+        return l2n.make_layer(ly.layer(*layer(name)), name)
+
+    activ, poly, cont = make("Activ"), make("GatPoly"), make("Cont")
+    sd = activ - poly
+    l2n.register(sd, "sd")
+    stack = [make(n) for n in _STACK]
+    for a, b in [(sd, cont), (poly, cont), (cont, stack[0]), *zip(stack, stack[1:])]:
+        l2n.connect(a, b)
+    for r in (sd, poly, cont, *stack):
+        l2n.connect(r)
+    l2n.extract_netlist()
+    active = kdb.Region(cell.begin_shapes_rec(ly.layer(*layer("Activ"))))
+    a2 = ly.dbu * ly.dbu
+    out: dict[str, tuple[float, float]] = {}
+    for name, metal in zip(_STACK[::2], stack[::2]):
+        for s in cell.each_shape(ly.layer(*layer(f"{name}.text"))):
+            if not s.is_text() or s.text.string in out:
+                continue
+            net = l2n.probe_net(metal, s.text.trans.disp.to_p())
+            if net is None:
+                continue
+            gate = (l2n.shapes_of_net(net, poly, True) & active).area()
+            diff = l2n.shapes_of_net(net, sd, True).area()
+            out[s.text.string] = (round(gate * a2, 6), round(diff * a2, 6))
+    return out
+
+
+def _area(v: float) -> str:
+    # Exact to the GDS grid (1e-6 um2); the kit's values need 4 decimals and print the same.
+    return f"{v:.6f}".rstrip("0").rstrip(".")
+
+
 def cell_lef(gds: Path, spec: CellSpec) -> str:
     ly = kdb.Layout()
     ly.read(str(gds))
@@ -42,6 +90,7 @@ def cell_lef(gds: Path, spec: CellSpec) -> str:
     lines = [f"MACRO {spec.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {spec.name} 0 0 ;",
              f"  SIZE {_um(w)} BY {_um(h)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
     power = {spec.power[0]: "POWER", spec.power[1]: "GROUND"}
+    antenna = pin_antenna(gds, spec.name)
     for name in spec.inputs + spec.outputs + list(spec.power):
         if name not in pins:
             raise ValueError(f"{spec.name}: no Metal1.pin shape labelled {name}")
@@ -49,7 +98,18 @@ def cell_lef(gds: Path, spec: CellSpec) -> str:
         if name in power:
             lines += ["    DIRECTION INOUT ;", f"    USE {power[name]} ;", "    SHAPE ABUTMENT ;"]
         else:
-            lines += [f"    DIRECTION {'INPUT' if name in spec.inputs else 'OUTPUT'} ;", "    USE SIGNAL ;"]
+            lines += [f"    DIRECTION {'INPUT' if name in spec.inputs else 'OUTPUT'} ;",
+                      f"    USE {'CLOCK' if name == spec.clock else 'SIGNAL'} ;"]
+            # Antenna data as the kit's LEF writes it: gate area on inputs, diffusion on outputs.
+            gate, diff = antenna.get(name, (0.0, 0.0))
+            if name in spec.inputs:
+                if not gate:
+                    raise ValueError(f"{spec.name}: input {name} reaches no gate")
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {_area(gate)} LAYER Metal1 ;"]
+            else:
+                if not diff:
+                    raise ValueError(f"{spec.name}: output {name} reaches no diffusion")
+                lines.append(f"    ANTENNADIFFAREA {_area(diff)} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;"
                   for b in _rects(pins[name])]
@@ -114,3 +174,44 @@ def lef_vs_gds(lef_text: str, gds: Path, spec: CellSpec) -> Check:
                 ev.append(f"{name}: RECT {r} not on the Metal1 of net {name}")
     return Check("LEF.pins", f"{spec.name} LEF pins on their GDS Metal1", len(ev), 0, not ev,
                  ev or [f"{len(pins)} pins on their Metal1"])
+
+
+def parse_lef_antenna(text: str) -> dict[str, dict[str, dict[str, float]]]:
+    """MACRO -> PIN -> {'GATEAREA': um2, 'DIFFAREA': um2, 'MODEL': ...} (Metal1 values) from a LEF."""
+    out: dict[str, dict[str, dict[str, float]]] = {}
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1", text, re.M | re.S):
+        pins = out.setdefault(m.group(1), {})
+        for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1", m.group(2), re.M | re.S):
+            vals = pins.setdefault(p.group(1), {})
+            for kind, v in re.findall(r"ANTENNA(GATEAREA|DIFFAREA)\s+(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s+LAYER\s+Metal1\s*;",
+                                      p.group(2)):
+                vals.setdefault(kind, float(v))
+            model = re.search(r"ANTENNAMODEL\s+(\S+)\s*;", p.group(2))
+            if model:
+                vals["MODEL"] = model.group(1)
+    return out
+
+
+def lef_antenna_vs_gds(lef_text: str, gds: Path, spec: CellSpec) -> Check:
+    """Every input's ANTENNAGATEAREA and output's ANTENNADIFFAREA equals the area measured on
+    the GDS (pin_antenna), to the GDS grid: the LEF writes them exactly."""
+    title = f"{spec.name} LEF antenna areas equal the GDS's"
+    pins = parse_lef_antenna(lef_text).get(spec.name)
+    if pins is None:
+        return Check("LEF.antenna", title, "no MACRO", "all", False, [f"no MACRO {spec.name} in the LEF"])
+    got = pin_antenna(gds, spec.name)
+    ev, worst = [], 0.0
+    for name in spec.inputs + spec.outputs:
+        kind = "GATEAREA" if name in spec.inputs else "DIFFAREA"
+        want = got.get(name, (0.0, 0.0))[0 if kind == "GATEAREA" else 1]
+        have = pins.get(name, {}).get(kind)
+        if have is None:
+            ev.append(f"{name}: no ANTENNA{kind} LAYER Metal1 (GDS {_area(want)} um2)")
+            continue
+        if kind == "GATEAREA" and pins[name].get("MODEL") != "OXIDE1":
+            ev.append(f"{name}: ANTENNAMODEL {pins[name].get('MODEL')}, OXIDE1 expected")
+        worst = max(worst, abs(have - want))
+        if abs(have - want) > 5e-7:  # half the GDS grid's area unit (1e-6 um2)
+            ev.append(f"{name}: ANTENNA{kind} {have:g} in the LEF, {_area(want)} um2 in the GDS")
+    return Check("LEF.antenna", title, round(worst, 6), 0, not ev,
+                 ev or [f"{len(spec.inputs) + len(spec.outputs)} pins equal the GDS's areas"])

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .catalogue import cell as library_cell
 from .checks.report import Check, Report
-from .lef import lef_vs_gds, library_lef
+from .lef import lef_antenna_vs_gds, lef_vs_gds, library_lef
 
 LEF_FILE = Path("lef/zalabs.lef")
 LIB_DIR = Path("lib")
@@ -75,9 +75,9 @@ def check_views(out: Path) -> int:
     cells = _cells(out)
     lef_text = LEF_FILE.read_text() if LEF_FILE.exists() else lef.read_text()
     for gds, spec in cells:
-        c = lef_vs_gds(lef_text, gds, spec)
-        c.id = f"{spec.name}:{c.id}"
-        report.add(c)
+        for c in (lef_vs_gds(lef_text, gds, spec), lef_antenna_vs_gds(lef_text, gds, spec)):
+            c.id = f"{spec.name}:{c.id}"
+            report.add(c)
     committed = {c: LIB_DIR / p.name if (LIB_DIR / p.name).exists() else p for c, p in libs.items()}
     work = (out / "views" / "resim").resolve()
 

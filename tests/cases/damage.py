@@ -383,3 +383,15 @@ def liberty_setup_halved(lib_text: str, cell: str) -> str:
         return m.group(1) + vals + ");"
     new = re.sub(r"(_constraint \(.*?values \()(.*?)\);", halve, timing.group(0), flags=re.S)
     return lib_text.replace(block, block.replace(timing.group(0), new))
+
+
+def lef_antenna_edited(lef_text: str, cell: str, pin: str, delta_um2: float = 0.0001) -> str:
+    """LEF.antenna: the ANTENNAGATEAREA/DIFFAREA of `pin` in `cell`'s MACRO moved by delta_um2
+    (default one unit of the kit's last printed decimal)."""
+    import re
+    m = re.search(rf"^MACRO {cell}\n.*?^END {cell}", lef_text, re.M | re.S)
+    macro = m.group(0)
+    pm = re.search(rf"^  PIN {pin}\n.*?^  END {pin}", macro, re.M | re.S)
+    a = re.search(r"(ANTENNA(?:GATE|DIFF)AREA) ([\d.]+) ", pm.group(0))
+    edited = pm.group(0).replace(a.group(0), f"{a.group(1)} {float(a.group(2)) + delta_um2:.6f} ", 1)
+    return lef_text.replace(macro, macro.replace(pm.group(0), edited))

@@ -45,7 +45,9 @@ written by `zalabs solution LAB` and re-checked against a fresh measurement by e
    Verilog model (iverilog); an XOR of Activ, GatPoly and Metal1 against every kit cell of the same
    width in all orientations (no kit look-alike).
 5. `views-check`: LEF (`lef/zalabs.lef`) and Liberty (`lib/zalabs_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`)
-   regenerated and compared with the committed ones; LEF pins vs GDS; one arc per cell
+   regenerated and compared with the committed ones; LEF pins vs GDS; LEF antenna areas vs GDS
+   (`LEF.antenna`: gate area on inputs, diffusion area on outputs, counted as the kit's LEF counts
+   them, reproduced on every kit cell by tests/test_lef_antenna.py); one arc per cell
    re-simulated off the table grid within 10 %; OpenSTA reads the Liberty with no warning and times
    a chain. `make views` regenerates the committed files.
 6. `grade`: every lab grades its reference cells with its checker and the model answers.
