@@ -8,7 +8,7 @@ BUILD   := build
 STAMP   := $(BIN)/.installed
 ZA      := $(BIN)/zalabs
 
-.PHONY: all setup references cells check refs signoff views views-check grade reports block block-compare test not-met release clean
+.PHONY: all setup references cells check refs signoff views views-check views-hdl grade reports block block-compare test not-met release clean
 
 all: setup references cells refs views-check reports
 
@@ -34,13 +34,18 @@ cells: setup
 signoff: cells
 	$(ZA) signoff --out $(BUILD)
 
-# Regenerate the committed LEF and Liberty (lef/zalabs.lef, lib/*.lib).
+# Regenerate the committed LEF and Liberty (lef/zalabs.lef, lib/*.lib), then the library Verilog
+# and CDL (lib/zalabs.v timed by the typical Liberty, lib/zalabs.cdl).
 views: cells
 	$(ZA) views --out $(BUILD)
 
 # Committed views equal regenerated ones; LEF vs GDS; one arc per cell re-simulated; OpenSTA.
 views-check: cells
 	$(ZA) views --check --out $(BUILD)
+
+# Only lib/zalabs.v and lib/zalabs.cdl, from cells/ and the committed typical Liberty (seconds).
+views-hdl: setup
+	$(ZA) views --hdl --out $(BUILD)
 
 grade: cells
 	$(ZA) grade-references --out $(BUILD)

@@ -43,7 +43,9 @@ def _solution(args) -> int:
 
 
 def _views(args) -> int:
-    from .views import check_views, write_views
+    from .views import check_views, hdl_only, write_views
+    if args.hdl:
+        return hdl_only(Path(args.out), args.check)
     return check_views(Path(args.out)) if args.check else write_views(Path(args.out))
 
 
@@ -140,6 +142,8 @@ def main(argv: list[str] | None = None) -> int:
     v = sub.add_parser("views", help="regenerate lef/zalabs.lef and lib/*.lib (--check: compare, re-simulate, STA)")
     v.add_argument("--out", default="build")
     v.add_argument("--check", action="store_true")
+    v.add_argument("--hdl", action="store_true", help="only lib/zalabs.v and lib/zalabs.cdl, from "
+                   "the committed typical Liberty (no characterisation)")
     v.set_defaults(fn=_views)
     bl = sub.add_parser("block", help="place and route za_block (every cell) and ORFS's gcd on our cells "
                         "(ORFS), kit DRC/LVS, STA")

@@ -1,4 +1,5 @@
-"""The library views: LEF and Liberty regenerated from the built cells, committed copies checked."""
+"""The library views: LEF and Liberty regenerated from the built cells, the library Verilog and
+CDL from the hand-written cells/ files (and the typical Liberty), committed copies checked."""
 from __future__ import annotations
 
 import difflib
@@ -14,6 +15,8 @@ from .lef import lef_vs_gds, library_lef
 LEF_FILE = Path("lef/zalabs.lef")
 LIB_DIR = Path("lib")
 CORNERS = ("typ", "slow", "fast")
+VERILOG_FILE = LIB_DIR / "zalabs.v"
+CDL_FILE = LIB_DIR / "zalabs.cdl"
 
 
 def _say(msg: str) -> None:
@@ -50,7 +53,57 @@ def write_views(out: Path) -> int:
         (LIB_DIR / p.name).write_text(p.read_text())
         _say(f"wrote {LIB_DIR / p.name}")
     _say(f"wrote {LEF_FILE}")
+    write_hdl_views(LIB_DIR / libs["typ"].name)
     return 0
+
+
+def hdl_views(typ_lib: Path, dest: Path, *, untimed_ok: bool = False) -> tuple[Path, Path]:
+    """dest/zalabs.v (specify values from typ_lib) and dest/zalabs.cdl (zalabs.verilog)."""
+    from .verilog import library_cdl, library_verilog
+    dest.mkdir(parents=True, exist_ok=True)
+    v, c = dest / VERILOG_FILE.name, dest / CDL_FILE.name
+    c.write_text(library_cdl())
+    v.write_text(library_verilog(typ_lib, untimed_ok=untimed_ok))
+    return v, c
+
+
+def write_hdl_views(typ_lib: Path) -> None:
+    """lib/zalabs.v and lib/zalabs.cdl, the Verilog timed by typ_lib (the committed one)."""
+    v, c = hdl_views(typ_lib, LIB_DIR)
+    _say(f"wrote {v}, {c}")
+
+
+def hdl_checks(typ_lib: Path, work: Path) -> list[Check]:
+    """The committed lib/zalabs.v and lib/zalabs.cdl against ones regenerated from cells/ and
+    the committed typical Liberty (the Liberty itself is checked against the cells apart)."""
+    from .verilog import ViewError, library_cdl, library_verilog
+    work.mkdir(parents=True, exist_ok=True)
+    out = []
+    for committed, make in ((VERILOG_FILE, lambda: library_verilog(typ_lib)), (CDL_FILE, library_cdl)):
+        try:
+            fresh = work / committed.name
+            fresh.write_text(make())
+        except (ViewError, OSError) as e:
+            out.append(Check(f"VIEW.{committed.name}", "committed view equals the regenerated one",
+                             "not generated", "identical", False, [str(e)]))
+            continue
+        out.append(_same(committed, fresh))
+    return out
+
+
+def hdl_only(out: Path, check: bool) -> int:
+    """`zalabs views --hdl [--check]`: the Verilog and CDL alone, timed by the committed
+    typical Liberty."""
+    from .liberty import library_name
+    typ = LIB_DIR / f"{library_name('typ')}.lib"
+    if not check:
+        write_hdl_views(typ)
+        return 0
+    report = Report("library Verilog and CDL")
+    for c in hdl_checks(typ, (out / "views" / "hdl").resolve()):
+        report.add(c)
+    print(report.table())
+    return report.exit_code()
 
 
 def _same(committed: Path, fresh: Path) -> Check:
@@ -72,6 +125,8 @@ def check_views(out: Path) -> int:
     report.add(_same(LEF_FILE, lef))
     for p in libs.values():
         report.add(_same(LIB_DIR / p.name, p))
+    for c in hdl_checks(LIB_DIR / libs["typ"].name, (out / "views" / "hdl").resolve()):
+        report.add(c)
     cells = _cells(out)
     lef_text = LEF_FILE.read_text() if LEF_FILE.exists() else lef.read_text()
     for gds, spec in cells:

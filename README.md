@@ -47,7 +47,10 @@ written by `zalabs solution LAB` and re-checked against a fresh measurement by e
 5. `views-check`: LEF (`lef/zalabs.lef`) and Liberty (`lib/zalabs_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`)
    regenerated and compared with the committed ones; LEF pins vs GDS; one arc per cell
    re-simulated off the table grid within 10 %; OpenSTA reads the Liberty with no warning and times
-   a chain. `make views` regenerates the committed files.
+   a chain. The library Verilog `lib/zalabs.v` (each cell's hand-written model `cells/NAME.v` with
+   a kit-style specify block from the typical Liberty, delays at 0.0966 ns / 0.0234 pF) and CDL
+   `lib/zalabs.cdl` (every `cells/NAME.cdl`, name order) are regenerated and compared too.
+   `make views` regenerates the committed files (`make views-hdl`: only the Verilog and CDL).
 6. `grade`: every lab grades its reference cells with its checker and the model answers.
 7. `reports`: `docs/reports/*.md` (area beside the kit, and one per lab with ours beside the kit's).
 
@@ -122,7 +125,8 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   `magicgen.py` (batched Magic devices), `cellgen.py` (placement and wiring steps), `logic.py`
   (PDN and its dual), `cells.py` (all generators), `complexgates.py` (AOI/OAI, XOR/XNOR, MUX2),
   `signoff.py`, `extract.py`, `sim.py`, `delay.py`,
-  `elmore.py`, `lef.py`, `liberty.py`, `sta.py`, `views.py`, `lookalike.py`, `grade.py`,
+  `elmore.py`, `lef.py`, `liberty.py`, `sta.py`, `views.py`, `verilog.py` (library Verilog
+  and CDL), `lookalike.py`, `grade.py`,
   `classgrade.py` (a whole class: gradebook, resume, shards), `pictures.py` (PNG and SVG of a grade),
   `checks/` (report table/JSON, GDS loading, template and pin-access checks), `build.py`,
   `reports.py`, `block.py`, `ci.py`, `cli.py`.
