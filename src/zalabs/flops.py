@@ -16,11 +16,15 @@ reads mb (a static inverter's output), not the dynamic node m, and the output in
 the slave loop (Q drives the feedback), so no separate output stage is needed. The slave's input
 stage is on the CLK -> Q path and is wider than the latch devices.
 
-Reset (za_dffr_1): both feedbacks become clocked NAND2(., RESET_B): RESET_B = 0 opens an NMOS in
-series with each feedback's pull-down and pulls the feedback's inner PMOS node to VDD, so the
-master drives m = 1 while CLK = 1 and the slave drives s = 1 while CLK = 0; with CLK = 1 the
-slave's input stage passes mb = !m = 0, s = 1 again. Q = !s = 0 with the clock stopped in either
-phase, no two stages fighting; the forward path keeps the dff's speed.
+Reset (za_dffr_1): the master's input stage gets RESET_B in series in its pull-down and a PMOS on
+RESET_B from m to VDD, so m = 1 (mb = 0) in reset in both clock phases; the slave's feedback
+becomes a clocked NAND2(Q, RESET_B) (an NMOS on RESET_B in series with its pull-down, a PMOS on
+RESET_B pulling its inner node up), so the slave drives s = 1 while CLK = 0, and while CLK = 1 its
+input stage passes mb = 0: s = 1 again. Q = !s = 0 with the clock stopped in either phase, no two
+stages fighting, and a rising CLK edge during reset leaves Q quiet. (A first version reset the
+master only through its feedback, i.e. only while CLK = 1: with CLK = 0 the master followed D,
+and a rising edge during reset with D = 1 passed mb = 1 to the slave until the master feedback
+flipped m, a 15-21 % VDD glitch on Q that the Liberty removal bench found.)
 Set (za_dffs_1): the master inverter E and the second clock inverter become NAND2(., SET_B).
 SET_B = 0 forces mb = 1 and holds cp = 1: with CLK = 1 that is the normal phase (the master
 holds m = !mb = 0, the slave passes s = !mb = 0); with CLK = 0 (cn = 1 too) every clocked stage
@@ -107,15 +111,17 @@ def dffr_netlist(name: str = "za_dffr_1", sz: FlopSizes = SIZES) -> Netlist:
     st = _Stages()
     _clocks(st, sz)
     r = "RESET_B"
-    st.clocked_inv("D", "m", "cn", "cp", sz.latch, sz.latch, "x1", "x2", clock_at_y=True)
+    # master input: clocked inverter D -> m with RESET_B in series in its pull-down, and a PMOS
+    # on RESET_B that pulls m up: m = 1 in reset whatever D and CLK
+    st.fet("n", "m", "cn", "x1", sz.latch[0])
+    st.fet("n", "x1", "D", "y1", sz.latch[0])
+    st.fet("n", "y1", r, "VSS", sz.latch[0])
+    st.fet("p", "m", "cp", "x2", sz.latch[1])
+    st.fet("p", "x2", "D", "VDD", sz.latch[1])
+    st.fet("p", "m", r, "VDD", sz.latch[1])
     st.inv("m", "mb", sz.latch)                                                     # E
-    # master feedback: clocked NAND2(mb, RESET_B) -> m while CLK = 1
-    st.fet("n", "m", "cp", "x3", sz.latch[0])
-    st.fet("n", "x3", "mb", "y3", sz.latch[0])
-    st.fet("n", "y3", r, "VSS", sz.latch[0])
-    st.fet("p", "m", "cn", "x4", sz.latch[1])
-    st.fet("p", "x4", "mb", "VDD", sz.latch[1])
-    st.fet("p", "x4", r, "VDD", sz.latch[1])
+    st.clocked_inv("mb", "m", "cp", "cn", sz.latch, sz.latch, "x3", "x4",
+                   clock_at_y=True)                                                # master feedback
     st.clocked_inv("mb", "s", "cp", "cn", sz.slave_data, sz.slave_clk, "x5", "x6")  # slave input
     # slave feedback: clocked NAND2(Q, RESET_B) -> s while CLK = 0
     st.fet("n", "s", "cn", "x7", sz.latch[0])
@@ -189,19 +195,20 @@ DFF_SLOTS = {5: "slave_clk", 6: "slave_data", 9: "out", 10: "out", 11: "clock", 
 # which must keep Gat_b from the PMOS gate's contact (za_dff_1: one riser for two such gates).
 DFF_EXTRA = {5: 0.12}
 
-# za_dffr_1: E | master input | master feedback (clocked NAND2(mb, RESET_B)) | - | slave
-# feedback (clocked NAND2(Q, RESET_B), mirrored) | slave input (mirrored) | H | clocks. The two
-# RESET_B gates face each other across one empty slot. A clocked NAND's PMOS pair in parallel
-# (data, RESET_B) under its series clock PMOS needs its inner node twice: x4 and x8 appear in
-# two columns each, joined over the VDD column between them.
+# za_dffr_1: E | master feedback | master input (mirrored: RESET_B in series at the rail end of
+# its pull-down, and a RESET_B PMOS from m to VDD) | - | slave feedback (clocked NAND2(Q,
+# RESET_B), mirrored) | slave input (mirrored) | H | clocks. The two RESET_B gates face each other
+# across one empty slot. m appears twice in the PMOS row (the input stack and the reset PMOS),
+# joined by the router; a clocked NAND's PMOS pair in parallel (data, RESET_B) under its series
+# clock PMOS needs its inner node twice: x8 in two columns, joined over the VDD column.
 DFFR_PLAN = """
-mb/mb [m] VSS/VDD [D] x1/x2 [cn|cp] m/m [cp|cn] x3/x4 [mb] y3/VDD [RESET_B] VSS/x4 [-]
+mb/mb [m] VSS/VDD [mb] x3/x4 [cp|cn] m/m [cn|cp] x1/x2 [D] y1/VDD [RESET_B] VSS/m [-]
 VSS/x8 [RESET_B] y7/VDD [Q] x7/x8 [cn|cp] s/s [mb] x5/x6 [cp|cn] VSS/VDD [s] Q/Q [s] VSS/VDD
 [CLK] cn/cn [CLK] VSS/VDD [cn] cp/cp [cn] VSS/VDD
 """
 DFFR_SLOTS = {10: "slave_data", 11: "slave_clk", 12: "out", 13: "out", 14: "clock", 15: "clock",
               16: "clock_b", 17: "clock_b"}
-DFFR_EXTRA = {4: 0.12, 12: 0.12}
+DFFR_EXTRA = {3: 0.12, 12: 0.12}
 
 # za_dffs_1: E as NAND2(m, SET_B) | master | - | B as NAND2(cn, SET_B) | - | A (CLK -> cn) |
 # slave | H. SET_B = 0 forces mb = 1 and holds cp = 1: with CLK = 1 that is the normal phase
@@ -227,9 +234,9 @@ DFFS_TRACKS = {**DFF_TRACKS, "SET_B": {5}, "m": {1}}
 # Router settings: poly steps cost more than Metal1 (resistance), a Metal2 strap costs 20
 # steps. The first seed of each cell is the one that converged with the fewest Metal2 straps
 # (each blocks one Metal2 track above the cell) among the first six converging seeds
-# (RowCell.route(candidates=6)); za_dffs_1 converges from seed 9 on.
+# (RowCell.route(candidates=6)); za_dffs_1 converges from seed 9 on; za_dffr_1 takes seed 10, the first that converges.
 ROUTE = dict(poly_step=2.5, strap_cost=20)
-FIRST_SEED = {"za_dff_1": 3, "za_dffr_1": 0, "za_dffs_1": 9}
+FIRST_SEED = {"za_dff_1": 3, "za_dffr_1": 10, "za_dffs_1": 9}
 
 
 def _plan(text: str, slots: dict[int, str], extra: dict[int, float], sz: FlopSizes) -> list:
