@@ -8,7 +8,7 @@ BUILD   := build
 STAMP   := $(BIN)/.installed
 ZA      := $(BIN)/zalabs
 
-.PHONY: all setup references cells check refs signoff views views-check views-hdl grade reports block block-compare test not-met release clean
+.PHONY: all setup references cells check refs signoff views views-full views-check views-check-full views-hdl grade reports block block-compare test not-met release clean
 
 all: setup references cells refs views-check reports
 
@@ -39,9 +39,16 @@ signoff: cells
 views: cells
 	$(ZA) views --out $(BUILD)
 
+# Every cell characterised again, whatever its stamp (the committed files must not move).
+views-full: cells
+	$(ZA) views --full --out $(BUILD)
+
 # Committed views equal regenerated ones; LEF vs GDS; one arc per cell re-simulated; OpenSTA.
 views-check: cells
 	$(ZA) views --check --out $(BUILD)
+
+views-check-full: cells
+	$(ZA) views --check --full --out $(BUILD)
 
 # Only lib/zalabs.v and lib/zalabs.cdl, from cells/ and the committed typical Liberty (seconds).
 views-hdl: setup

@@ -4,9 +4,6 @@
 // load 0.0234 pF (the second points of its delay index), constraints at slew
 // 0.0966 ns on both pins; annotate an SDF for the delays of a real netlist.
 // Cells in name order; cells without logic (fill, decap) and ties have no specify.
-// NOT TIMED (not in the Liberty, models without specify):
-//   za_and2_1, za_buf_1, za_buf_2, za_buf_4, za_buf_8, za_dff_1, za_dffr_1, za_dffs_1
-//   za_inv_2, za_inv_4, za_inv_8, za_nand2_2, za_nand3_1, za_nor2_2, za_nor3_1, za_or2_1
 
 // za_a21oi_1: Y = !((A1 & A2) | B1). Hand-written behavioural model.
 `timescale 1ns/1ps
@@ -17,7 +14,10 @@ module za_a21oi_1 (input A1, input A2, input B1, output Y);
   specify
     (A1 => Y) = (0.213594, 0.168030);
     (A2 => Y) = (0.221604, 0.171376);
-    (B1 => Y) = (0.159315, 0.107979);
+    if (A1 == 1'b0 && A2 == 1'b0) (B1 => Y) = (0.159315, 0.107979);
+    if (A1 == 1'b0 && A2 == 1'b1) (B1 => Y) = (0.199293, 0.108291);
+    if (A1 == 1'b1 && A2 == 1'b0) (B1 => Y) = (0.208950, 0.108609);
+    ifnone (B1 => Y) = (0.208950, 0.108609);
   endspecify
 endmodule
 `endcelldefine
@@ -29,10 +29,22 @@ module za_a22oi_1 (input A1, input A2, input B1, input B2, output Y);
   assign Y = ~((A1 & A2) | (B1 & B2));
 
   specify
-    (A1 => Y) = (0.186222, 0.178437);
-    (A2 => Y) = (0.192314, 0.181823);
-    (B1 => Y) = (0.162196, 0.159345);
-    (B2 => Y) = (0.168263, 0.163018);
+    if (A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0) (A1 => Y) = (0.186222, 0.178437);
+    if (A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1) (A1 => Y) = (0.221990, 0.173874);
+    if (A2 == 1'b1 && B1 == 1'b1 && B2 == 1'b0) (A1 => Y) = (0.231646, 0.174604);
+    ifnone (A1 => Y) = (0.231646, 0.178437);
+    if (A1 == 1'b1 && B1 == 1'b0 && B2 == 1'b0) (A2 => Y) = (0.192314, 0.181823);
+    if (A1 == 1'b1 && B1 == 1'b0 && B2 == 1'b1) (A2 => Y) = (0.229990, 0.177217);
+    if (A1 == 1'b1 && B1 == 1'b1 && B2 == 1'b0) (A2 => Y) = (0.239627, 0.177965);
+    ifnone (A2 => Y) = (0.239627, 0.181823);
+    if (A1 == 1'b0 && A2 == 1'b0 && B2 == 1'b1) (B1 => Y) = (0.162196, 0.159345);
+    if (A1 == 1'b0 && A2 == 1'b1 && B2 == 1'b1) (B1 => Y) = (0.202606, 0.159913);
+    if (A1 == 1'b1 && A2 == 1'b0 && B2 == 1'b1) (B1 => Y) = (0.212289, 0.160600);
+    ifnone (B1 => Y) = (0.212289, 0.160600);
+    if (A1 == 1'b0 && A2 == 1'b0 && B1 == 1'b1) (B2 => Y) = (0.168263, 0.163018);
+    if (A1 == 1'b0 && A2 == 1'b1 && B1 == 1'b1) (B2 => Y) = (0.211000, 0.163545);
+    if (A1 == 1'b1 && A2 == 1'b0 && B1 == 1'b1) (B2 => Y) = (0.220665, 0.164208);
+    ifnone (B2 => Y) = (0.220665, 0.164208);
   endspecify
 endmodule
 `endcelldefine
@@ -42,6 +54,11 @@ endmodule
 `celldefine
 module za_and2_1 (input A, input B, output X);
   assign X = A & B;
+
+  specify
+    (A => X) = (0.172335, 0.151096);
+    (B => X) = (0.176465, 0.157696);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -52,14 +69,14 @@ module za_and8_buf_1 (input A, input B, input C, input D, input E, input F, inpu
   assign X = A & B & C & D & E & F & G & H;
 
   specify
-    (A => X) = (0.334003, 0.230207);
-    (B => X) = (0.347477, 0.235264);
-    (C => X) = (0.355793, 0.239374);
-    (D => X) = (0.359752, 0.242288);
-    (E => X) = (0.326658, 0.227088);
-    (F => X) = (0.340168, 0.232083);
-    (G => X) = (0.348567, 0.236190);
-    (H => X) = (0.352489, 0.239048);
+    (A => X) = (0.333884, 0.230069);
+    (B => X) = (0.347356, 0.235123);
+    (C => X) = (0.355670, 0.239236);
+    (D => X) = (0.359633, 0.242149);
+    (E => X) = (0.326536, 0.226950);
+    (F => X) = (0.340050, 0.231945);
+    (G => X) = (0.348447, 0.236051);
+    (H => X) = (0.352370, 0.238911);
   endspecify
 endmodule
 `endcelldefine
@@ -90,10 +107,18 @@ module za_aoi_spf_1 (input A, input B, input C, input D, output Y);
   assign Y = ~(D | (A & (B | C)));
 
   specify
-    (A => Y) = (0.344923, 0.152361);
+    if (B == 1'b0 && C == 1'b1 && D == 1'b0) (A => Y) = (0.344923, 0.152361);
+    if (B == 1'b1 && C == 1'b0 && D == 1'b0) (A => Y) = (0.352648, 0.160914);
+    if (B == 1'b1 && C == 1'b1 && D == 1'b0) (A => Y) = (0.347264, 0.127500);
+    ifnone (A => Y) = (0.352648, 0.160914);
     (B => Y) = (0.404883, 0.171575);
     (C => Y) = (0.378730, 0.164036);
-    (D => Y) = (0.313797, 0.189223);
+    if (A == 1'b0 && B == 1'b0 && C == 1'b0) (D => Y) = (0.313797, 0.189223);
+    if (A == 1'b0 && B == 1'b0 && C == 1'b1) (D => Y) = (0.379369, 0.182683);
+    if (A == 1'b0 && B == 1'b1 && C == 1'b0) (D => Y) = (0.367389, 0.185893);
+    if (A == 1'b1 && B == 1'b0 && C == 1'b0) (D => Y) = (0.424490, 0.186797);
+    if (A == 1'b0 && B == 1'b1 && C == 1'b1) (D => Y) = (0.362874, 0.176433);
+    ifnone (D => Y) = (0.424490, 0.189223);
   endspecify
 endmodule
 `endcelldefine
@@ -105,10 +130,18 @@ module za_aoi_wpf_1 (input A, input B, input C, input D, output Y);
   assign Y = ~(D | (A & (B | C)));
 
   specify
-    (A => Y) = (0.344767, 0.150483);
-    (B => Y) = (0.394564, 0.166465);
+    if (B == 1'b0 && C == 1'b1 && D == 1'b0) (A => Y) = (0.344767, 0.150483);
+    if (B == 1'b1 && C == 1'b0 && D == 1'b0) (A => Y) = (0.348870, 0.156836);
+    if (B == 1'b1 && C == 1'b1 && D == 1'b0) (A => Y) = (0.344710, 0.126042);
+    ifnone (A => Y) = (0.348870, 0.156836);
+    (B => Y) = (0.394563, 0.166465);
     (C => Y) = (0.378241, 0.161160);
-    (D => Y) = (0.269055, 0.184512);
+    if (A == 1'b0 && B == 1'b0 && C == 1'b0) (D => Y) = (0.269055, 0.184512);
+    if (A == 1'b0 && B == 1'b0 && C == 1'b1) (D => Y) = (0.357335, 0.179208);
+    if (A == 1'b0 && B == 1'b1 && C == 1'b0) (D => Y) = (0.350346, 0.181816);
+    if (A == 1'b1 && B == 1'b0 && C == 1'b0) (D => Y) = (0.404253, 0.182534);
+    if (A == 1'b0 && B == 1'b1 && C == 1'b1) (D => Y) = (0.347089, 0.174727);
+    ifnone (D => Y) = (0.404253, 0.184512);
   endspecify
 endmodule
 `endcelldefine
@@ -118,6 +151,10 @@ endmodule
 `celldefine
 module za_buf_1 (input A, output X);
   assign X = A;
+
+  specify
+    (A => X) = (0.150872, 0.145212);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -126,6 +163,10 @@ endmodule
 `celldefine
 module za_buf_2 (input A, output X);
   assign X = A;
+
+  specify
+    (A => X) = (0.128863, 0.132251);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -134,6 +175,10 @@ endmodule
 `celldefine
 module za_buf_4 (input A, output X);
   assign X = A;
+
+  specify
+    (A => X) = (0.133757, 0.119537);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -142,6 +187,10 @@ endmodule
 `celldefine
 module za_buf_8 (input A, output X);
   assign X = A;
+
+  specify
+    (A => X) = (0.103209, 0.111615);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -168,6 +217,18 @@ endmodule
 module za_dff_1 (input CLK, input D, output reg Q);
   always @(posedge CLK)
     Q <= D;
+
+  // A timing-check violation makes the state unknown, as in the kit's UDPs.
+  reg notifier;
+  always @(notifier) Q <= 1'bx;
+
+  specify
+    (posedge CLK => (Q +: D)) = (0.277870, 0.286496);
+    $setuphold(posedge CLK, posedge D, 0.101772, -0.067351, notifier);
+    $setuphold(posedge CLK, negedge D, 0.176474, -0.087387, notifier);
+    $width(posedge CLK, 0.141916, 0, notifier);
+    $width(negedge CLK, 0.284837, 0, notifier);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -181,6 +242,21 @@ module za_dffr_1 (input CLK, input D, input RESET_B, output reg Q);
       Q <= 1'b0;
     else
       Q <= D;
+
+  // A timing-check violation makes the state unknown, as in the kit's UDPs.
+  reg notifier;
+  always @(notifier) Q <= 1'bx;
+
+  specify
+    (posedge CLK => (Q +: D)) = (0.291198, 0.265569);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.386329;
+    $setuphold(posedge CLK, posedge D, 0.159975, -0.103281, notifier);
+    $setuphold(posedge CLK, negedge D, 0.198436, -0.081625, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.165731, -0.142012, notifier);
+    $width(posedge CLK, 0.135699, 0, notifier);
+    $width(negedge CLK, 0.320137, 0, notifier);
+    $width(negedge RESET_B, 0.351067, 0, notifier);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -194,6 +270,21 @@ module za_dffs_1 (input CLK, input D, input SET_B, output reg Q);
       Q <= 1'b1;
     else
       Q <= D;
+
+  // A timing-check violation makes the state unknown, as in the kit's UDPs.
+  reg notifier;
+  always @(notifier) Q <= 1'bx;
+
+  specify
+    (posedge CLK => (Q +: D)) = (0.331462, 0.308767);
+    (negedge SET_B => (Q +: 1'b1)) = 0.328603;
+    $setuphold(posedge CLK, posedge D, 0.101184, -0.062206, notifier);
+    $setuphold(posedge CLK, negedge D, 0.238110, -0.068712, notifier);
+    $recrem(posedge SET_B, posedge CLK, 0.348740, -0.216891, notifier);
+    $width(posedge CLK, 0.173155, 0, notifier);
+    $width(negedge CLK, 0.423988, 0, notifier);
+    $width(negedge SET_B, 0.225371, 0, notifier);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -246,6 +337,10 @@ endmodule
 `celldefine
 module za_inv_2 (input A, output Y);
   assign Y = ~A;
+
+  specify
+    (A => Y) = (0.083850, 0.077778);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -254,6 +349,10 @@ endmodule
 `celldefine
 module za_inv_4 (input A, output Y);
   assign Y = ~A;
+
+  specify
+    (A => Y) = (0.064751, 0.060905);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -262,6 +361,10 @@ endmodule
 `celldefine
 module za_inv_8 (input A, output Y);
   assign Y = ~A;
+
+  specify
+    (A => Y) = (0.051526, 0.049356);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -272,9 +375,15 @@ module za_mux2_1 (input A0, input A1, input S, output X);
   assign X = S ? A1 : A0;
 
   specify
-    (A0 => X) = (0.196647, 0.190011);
-    (A1 => X) = (0.175430, 0.171593);
-    (S => X) = (0.229138, 0.242917);
+    if (A1 == 1'b0 && S == 1'b0) (A0 => X) = (0.196648, 0.190011);
+    if (A1 == 1'b1 && S == 1'b0) (A0 => X) = (0.191069, 0.203338);
+    ifnone (A0 => X) = (0.196648, 0.203338);
+    if (A0 == 1'b0 && S == 1'b1) (A1 => X) = (0.175431, 0.171593);
+    if (A0 == 1'b1 && S == 1'b1) (A1 => X) = (0.184231, 0.204879);
+    ifnone (A1 => X) = (0.184231, 0.204879);
+    if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (0.172158, 0.174763);
+    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.229138, 0.242916);
+    ifnone (S => X) = (0.229138, 0.242916);
   endspecify
 endmodule
 `endcelldefine
@@ -297,6 +406,11 @@ endmodule
 `celldefine
 module za_nand2_2 (input A, input B, output Y);
   assign Y = ~(A & B);
+
+  specify
+    (A => Y) = (0.088110, 0.109179);
+    (B => Y) = (0.091032, 0.111616);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -305,6 +419,12 @@ endmodule
 `celldefine
 module za_nand3_1 (input A, input B, input C, output Y);
   assign Y = ~(A & B & C);
+
+  specify
+    (A => Y) = (0.123446, 0.210149);
+    (B => Y) = (0.126948, 0.218354);
+    (C => Y) = (0.129828, 0.221433);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -384,6 +504,11 @@ endmodule
 `celldefine
 module za_nor2_2 (input A, input B, output Y);
   assign Y = ~(A | B);
+
+  specify
+    (A => Y) = (0.134602, 0.084087);
+    (B => Y) = (0.130282, 0.081459);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -392,6 +517,12 @@ endmodule
 `celldefine
 module za_nor3_1 (input A, input B, input C, output Y);
   assign Y = ~(A | B | C);
+
+  specify
+    (A => Y) = (0.303136, 0.114518);
+    (B => Y) = (0.298037, 0.112432);
+    (C => Y) = (0.282768, 0.109158);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -404,7 +535,10 @@ module za_o21ai_1 (input A1, input A2, input B1, output Y);
   specify
     (A1 => Y) = (0.215725, 0.166653);
     (A2 => Y) = (0.221075, 0.173163);
-    (B1 => Y) = (0.122695, 0.165153);
+    if (A1 == 1'b0 && A2 == 1'b1) (B1 => Y) = (0.122695, 0.165153);
+    if (A1 == 1'b1 && A2 == 1'b0) (B1 => Y) = (0.122093, 0.156713);
+    if (A1 == 1'b1 && A2 == 1'b1) (B1 => Y) = (0.121810, 0.130789);
+    ifnone (B1 => Y) = (0.122695, 0.165153);
   endspecify
 endmodule
 `endcelldefine
@@ -414,6 +548,11 @@ endmodule
 `celldefine
 module za_or2_1 (input A, input B, output X);
   assign X = A | B;
+
+  specify
+    (A => X) = (0.160144, 0.197299);
+    (B => X) = (0.154423, 0.190865);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -440,8 +579,12 @@ module za_xnor2_1 (input A, input B, output Y);
   assign Y = ~(A ^ B);
 
   specify
-    (A => Y) = (0.213348, 0.197082);
-    (B => Y) = (0.217067, 0.201039);
+    if (B == 1'b0) (A => Y) = (0.213348, 0.166898);
+    if (B == 1'b1) (A => Y) = (0.172427, 0.197082);
+    ifnone (A => Y) = (0.213348, 0.197082);
+    if (A == 1'b0) (B => Y) = (0.217067, 0.172022);
+    if (A == 1'b1) (B => Y) = (0.176605, 0.201039);
+    ifnone (B => Y) = (0.217067, 0.201039);
   endspecify
 endmodule
 `endcelldefine
@@ -453,8 +596,12 @@ module za_xor2_1 (input A, input B, output X);
   assign X = A ^ B;
 
   specify
-    (A => X) = (0.234561, 0.181728);
-    (B => X) = (0.236673, 0.188028);
+    if (B == 1'b0) (A => X) = (0.234561, 0.181728);
+    if (B == 1'b1) (A => X) = (0.213613, 0.167127);
+    ifnone (A => X) = (0.234561, 0.181728);
+    if (A == 1'b0) (B => X) = (0.236673, 0.188028);
+    if (A == 1'b1) (B => X) = (0.219905, 0.169222);
+    ifnone (B => X) = (0.236673, 0.188028);
   endspecify
 endmodule
 `endcelldefine

@@ -103,7 +103,7 @@ def capture(char, kit_spice, tmp_path_factory):
     load = float(k.loads[sc.CONSTRAINT_LOAD_INDEX]) * k.cap
     cells = {KIT: sc._Cell(FLOP, kit_spice, ex.subckt_ports(kit_spice, KIT))}
     gens = {}
-    for i in range(3):
+    for i in range(len(cs)):
         for v in (1, 0):
             for kind, fn in (("setup", sc.setup_search), ("hold", sc.hold_search)):
                 srch = dataclasses.replace(fn(FLOP, "typ", cs[i], cs[i], v, load), kind="capture")
@@ -112,8 +112,9 @@ def capture(char, kit_spice, tmp_path_factory):
 
 
 def test_setup_hold_sane_and_beside_the_kit(char, capture):
-    """Our constraint grid is the kit's constraint index without 1.263 ns, so the points
-    compare without interpolation.
+    """Our constraint grid is the kit's constraint index without 1.263 ns and with 0.04239 and
+    0.0966 ns (where our flops' constraints bend); the points on the kit's index compare without
+    interpolation, and only those are compared.
 
     Tolerance |ours - kit| <= 0.4 t_nom + 5 % of (D ramp + CLK ramp), t_nom the bench's
     nominal CLK->Q (0.24-0.62 ns over the CLK slews). Why: (1) the criterion - the kit's is
@@ -126,10 +127,11 @@ def test_setup_hold_sane_and_beside_the_kit(char, capture):
     Measured: setup 29-190 ps above the kit, hold within 30 ps."""
     ch, _ = char
     cs = [float(x) for x in sc.constraint_slews("typ")]
-    assert cs == [0.0186, 0.51636, 2.5074]
+    assert cs == [0.0186, 0.04239, 0.0966, 0.51636, 2.5074]
+    on_kit = [i for i, x in enumerate(cs) if x in (0.0186, 0.51636, 2.5074)]
     for v, edge in ((1, "rise"), (0, "fall")):
-        for i, sd in enumerate(cs):
-            for j, sk in enumerate(cs):
+        for i, sd in ((i, cs[i]) for i in on_kit):
+            for j, sk in ((j, cs[j]) for j in on_kit):
                 ours_s = ch.setup[v][i][j] * 1e9
                 ours_h = ch.hold[v][i][j] * 1e9
                 t_nom = ch.searches[f"setup/{v}/{i}/{j}"].nominal * 1e9
@@ -147,7 +149,7 @@ def test_push_out_criterion_is_beyond_the_capture_boundary(char, capture):
     """10 % push-out must come later (setup) / later (hold) than merely capturing the value;
     and not absurdly far: within the nominal CLK->Q."""
     ch, _ = char
-    for i in range(3):
+    for i in range(len(sc.constraint_slews("typ"))):
         for v in (1, 0):
             for kind in ("setup", "hold"):
                 ours = getattr(ch, kind)[v][i][i]

@@ -35,7 +35,7 @@ def run_ci(out: Path, pytest_args: list[str] | None = None) -> int:
         ("block", "ORFS: za_block (every cell) and gcd on our cells only; kit DRC, deep LVS, STA x3",
          blocks),
         ("pytest", "tests: read the check batch's and the blocks' results; damage table; bounded grades",
-         lambda: subprocess.call([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+         lambda: subprocess.call([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--durations=12",
                                   *(pytest_args or [])], env={**os.environ, "ZALABS_OUT": str(out)})),
     ]
     results = []

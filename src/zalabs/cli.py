@@ -46,7 +46,9 @@ def _views(args) -> int:
     from .views import check_views, hdl_only, write_views
     if args.hdl:
         return hdl_only(Path(args.out), args.check)
-    return check_views(Path(args.out)) if args.check else write_views(Path(args.out))
+    if args.check:
+        return check_views(Path(args.out), full=args.full)
+    return write_views(Path(args.out), full=args.full)
 
 
 def _block(args) -> int:
@@ -142,6 +144,8 @@ def main(argv: list[str] | None = None) -> int:
     v = sub.add_parser("views", help="regenerate lef/zalabs.lef and lib/*.lib (--check: compare, re-simulate, STA)")
     v.add_argument("--out", default="build")
     v.add_argument("--check", action="store_true")
+    v.add_argument("--full", action="store_true", help="characterise every cell (default: the "
+                   "cells whose stamp is stale; with --check, also a rotating sample)")
     v.add_argument("--hdl", action="store_true", help="only lib/zalabs.v and lib/zalabs.cdl, from "
                    "the committed typical Liberty (no characterisation)")
     v.set_defaults(fn=_views)

@@ -126,14 +126,19 @@ def extract(gds: Path, top: str, out_dir: Path) -> Path:
 
 
 def _sorted_caps(text: str) -> str:
-    """Magic writes the coupling capacitors in a hash order that changes from run to run: sort
-    them (by their nodes) and number them in that order, so that one layout always gives the
-    same netlist (and the same simulation, to the last digit)."""
+    """Magic writes the coupling capacitors in a hash order, and each one's two nodes in either
+    order, that change from run to run and with the folder it runs in: put each capacitor's
+    nodes in name order, sort the capacitors and number them in that order, so that one layout
+    always gives the same netlist (and the same simulation, to the last digit)."""
     lines = text.splitlines()
     caps = [i for i, l in enumerate(lines) if re.match(r"C\d+\s", l)]
     if not caps:
         return text
-    body = sorted((lines[i].split(None, 1)[1] for i in caps))
+
+    def canonical(line: str) -> str:
+        _, a, b, rest = line.split(None, 3)
+        return " ".join((*sorted((a, b)), rest))
+    body = sorted(canonical(lines[i]) for i in caps)
     for k, (i, rest) in enumerate(zip(caps, body)):
         lines[i] = f"C{k} {rest}"
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")

@@ -20,8 +20,9 @@ Reset (za_dffr_1): the master's input stage gets RESET_B in series in its pull-d
 RESET_B from m to VDD, so m = 1 (mb = 0) in reset in both clock phases; the slave's feedback
 becomes a clocked NAND2(Q, RESET_B) (an NMOS on RESET_B in series with its pull-down, a PMOS on
 RESET_B pulling its inner node up), so the slave drives s = 1 while CLK = 0, and while CLK = 1 its
-input stage passes mb = 0: s = 1 again. Q = !s = 0 with the clock stopped in either phase, no two
-stages fighting, and a rising CLK edge during reset leaves Q quiet. (A first version reset the
+input stage passes mb = 0: s = 1 again. Q = !s = 0 with the clock stopped in either phase, and a
+rising CLK edge during reset leaves Q quiet. With CLK = 1 the reset PMOS overpowers the master
+feedback's NMOS stack until mb falls, so it is twice the latch width (FlopSizes.reset). (A first version reset the
 master only through its feedback, i.e. only while CLK = 1: with CLK = 0 the master followed D,
 and a rising edge during reset with D = 1 passed mb = 1 to the slave until the master feedback
 flipped m, a 15-21 % VDD glitch on Q that the Liberty removal bench found.)
@@ -57,6 +58,9 @@ class FlopSizes:
     slave_clk: tuple[float, float] = (0.42, 0.64)   # slave input stage, clock device
     slave_data: tuple[float, float] = (0.64, 0.64)  # slave input stage, data (mb) device
     out: tuple[float, float] = (0.42, 0.56)         # output stage, per finger (two fingers)
+    # za_dffr_1's master reset slot: NMOS in series in the input pull-down, PMOS pulling m up.
+    # With CLK = 1 that PMOS must overpower the master feedback's NMOS stack until mb falls.
+    reset: tuple[float, float] = (0.42, 0.84)
 
 
 SIZES = FlopSizes()
@@ -115,10 +119,10 @@ def dffr_netlist(name: str = "za_dffr_1", sz: FlopSizes = SIZES) -> Netlist:
     # on RESET_B that pulls m up: m = 1 in reset whatever D and CLK
     st.fet("n", "m", "cn", "x1", sz.latch[0])
     st.fet("n", "x1", "D", "y1", sz.latch[0])
-    st.fet("n", "y1", r, "VSS", sz.latch[0])
+    st.fet("n", "y1", r, "VSS", sz.reset[0])
     st.fet("p", "m", "cp", "x2", sz.latch[1])
     st.fet("p", "x2", "D", "VDD", sz.latch[1])
-    st.fet("p", "m", r, "VDD", sz.latch[1])
+    st.fet("p", "m", r, "VDD", sz.reset[1])
     st.inv("m", "mb", sz.latch)                                                     # E
     st.clocked_inv("mb", "m", "cp", "cn", sz.latch, sz.latch, "x3", "x4",
                    clock_at_y=True)                                                # master feedback
@@ -206,7 +210,7 @@ mb/mb [m] VSS/VDD [mb] x3/x4 [cp|cn] m/m [cn|cp] x1/x2 [D] y1/VDD [RESET_B] VSS/
 VSS/x8 [RESET_B] y7/VDD [Q] x7/x8 [cn|cp] s/s [mb] x5/x6 [cp|cn] VSS/VDD [s] Q/Q [s] VSS/VDD
 [CLK] cn/cn [CLK] VSS/VDD [cn] cp/cp [cn] VSS/VDD
 """
-DFFR_SLOTS = {10: "slave_data", 11: "slave_clk", 12: "out", 13: "out", 14: "clock", 15: "clock",
+DFFR_SLOTS = {5: "reset", 10: "slave_data", 11: "slave_clk", 12: "out", 13: "out", 14: "clock", 15: "clock",
               16: "clock_b", 17: "clock_b"}
 DFFR_EXTRA = {3: 0.12, 12: 0.12}
 

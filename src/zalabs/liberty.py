@@ -812,11 +812,11 @@ _DEFAULT_ATTRS = ("default_fanout_load", "default_inout_pin_cap", "default_input
                   "default_leakage_power_density")
 
 
-def library_text(chars: list[CellChar], corner: str, flops: list = (),
-                 passive: list[PassiveChar] = ()) -> str:
-    """The library for one corner: our combinational cells, cells without timing and, when
-    given, flip-flops characterised by seqchar (FlopChar; their constraint and passive-power
-    templates added)."""
+def library_header(corner: str, power: tuple[str, str] = ("VDD", "VSS"),
+                   with_flops: bool = False) -> list[str]:
+    """The library group's opening lines for one corner, up to the first cell: the kit's
+    attributes, defaults, units, operating conditions and templates (flop templates when the
+    library holds flip-flops)."""
     k = kit_conventions(corner)
     name = library_name(corner)
     c = sim.CORNERS[corner]
@@ -829,8 +829,8 @@ def library_text(chars: list[CellChar], corner: str, flops: list = (),
         L.append(f"  {key} : {val};")
     for key, args in k.units:
         L.append(f"  {key} ({', '.join(args)});")
-    L += [f"  voltage_map ({chars[0].spec.power[0] if chars else 'VDD'}, {c.vdd:.2f});",
-          f"  voltage_map ({chars[0].spec.power[1] if chars else 'VSS'}, {0:.2f});",
+    L += [f"  voltage_map ({power[0]}, {c.vdd:.2f});",
+          f"  voltage_map ({power[1]}, {0:.2f});",
           f"  operating_conditions ({name}) {{"]
     L += [f"    {key} : {val};" for key, val in k.op_cond.items()]
     L += ["  }", f"  default_operating_conditions : {name};",
@@ -846,16 +846,50 @@ def library_text(chars: list[CellChar], corner: str, flops: list = (),
           f'    index_1 ("{", ".join(k.slews)}");',
           f'    index_2 ("{", ".join(k.loads)}");',
           "  }"]
+    if with_flops:
+        from .seqchar import flop_templates
+        L += flop_templates(k)
+    return L
+
+
+def cell_blocks(chars: list[CellChar], corner: str, flops: list = (),
+                passive: list[PassiveChar] = ()) -> dict[str, str]:
+    """Each cell's Liberty group (text, newline-terminated) by cell name."""
+    k = kit_conventions(corner)
     blocks = [(ch.spec.name, cell_text(ch, k)) for ch in chars]
     blocks += [(pc.name, passive_text(pc, k)) for pc in passive]
     if flops:
-        from .seqchar import flop_cell_text, flop_templates
-        L += flop_templates(k)
+        from .seqchar import flop_cell_text
         blocks += [(fc.flop.name, flop_cell_text(fc, k)) for fc in flops]
-    for _, text in sorted(blocks, key=lambda b: b[0]):
-        L += text
-    L += ["}", ""]
-    return "\n".join(L)
+    return {n: "\n".join(text) + "\n" for n, text in blocks}
+
+
+def assemble_library(corner: str, blocks: dict[str, str], with_flops: bool,
+                     power: tuple[str, str] = ("VDD", "VSS")) -> str:
+    """The library text: header, the cells' groups in name order, the closing brace."""
+    head = "\n".join(library_header(corner, power, with_flops)) + "\n"
+    return head + "".join(blocks[n] for n in sorted(blocks)) + "}\n"
+
+
+def split_library(text: str) -> tuple[str, dict[str, str]]:
+    """(header, {cell: group text}) of a library written by assemble_library."""
+    starts = [m.start() for m in re.finditer(r"^  cell \((\S+)\) \{$", text, flags=re.M)]
+    if not starts:
+        return text, {}
+    head, blocks = text[:starts[0]], {}
+    for a, b in zip(starts, starts[1:] + [text.rindex("}\n")]):
+        blk = text[a:b]
+        blocks[re.match(r"  cell \((\S+)\)", blk).group(1)] = blk
+    return head, blocks
+
+
+def library_text(chars: list[CellChar], corner: str, flops: list = (),
+                 passive: list[PassiveChar] = ()) -> str:
+    """The library for one corner: our combinational cells, cells without timing and, when
+    given, flip-flops characterised by seqchar (FlopChar; their constraint and passive-power
+    templates added)."""
+    power = chars[0].spec.power if chars else ("VDD", "VSS")
+    return assemble_library(corner, cell_blocks(chars, corner, flops, passive), bool(flops), power)
 
 
 LIB_CORNERS = ("typ", "slow", "fast")

@@ -732,6 +732,7 @@ def mpw_async_search(f: Flop, corner: str, slew: float, clk: int, load: float) -
 
 
 TRACE: list | None = None  # (search, x, metric) of every trial when a list (debugging)
+FAR_DOUBLINGS = 3  # a search's reference offset is doubled at most this often until it passes
 MODEL_CLOSE = 16  # close the bracket once an estimate moves by less than this x resolution
 
 
@@ -754,9 +755,19 @@ def run_search(s: Search, res: float | None = None):
     the bracket, or after two model steps that did not halve it. Pass/fail (excursion)
     searches bisect."""
     res = res or BISECT_RES
-    far = s.make(s.far)
-    (w_far,) = yield [far.trial]
-    nominal = far.measure(w_far)
+    # The reference must pass: a cell slower than the search's first guess (a long pulse
+    # needed at the slow corner) gets its reference at twice the offset, up to FAR_DOUBLINGS.
+    far_x = s.far
+    for k in range(FAR_DOUBLINGS + 1):
+        far = s.make(far_x)
+        (w_far,) = yield [far.trial]
+        nominal = far.measure(w_far)
+        ok = nominal is not None and (s.kind != "excursion" or nominal <= EXCURSION)
+        if ok or k == FAR_DOUBLINGS:
+            break
+        far_x *= 2
+    if not ok:
+        raise SeqCharError(f"{s.name}: the reference trial fails up to x = {far_x * 1e9:.3f} ns")
     # later trials watch Q for 1.5x the reference delay after their last edge (a push-out
     # past 10 % fails anyway); the removal watch stays at WINDOW
     window = (max(0.3e-9, 1.5 * nominal) if s.kind == "pushout"
@@ -771,12 +782,10 @@ def run_search(s: Search, res: float | None = None):
 
     def push(m):
         return None if s.kind != "pushout" or m is None else m / nominal - 1
-    if (s.kind != "excursion" and nominal is None) or not passes(nominal):
-        raise SeqCharError(f"{s.name}: the reference trial (x = {s.far * 1e9:.3f} ns) fails")
-    n = 1
+    n = 1 + k
     # s.lo is taken to fail until a trial fails above it; if none does, it is simulated
     lo_checked = False
-    hi, lo_x = s.far, s.lo
+    hi, lo_x = far_x, s.lo
     pts: list[tuple[float, float | None]] = []
     last_est = None
     target = 1.0 / PUSH_OUT
@@ -888,15 +897,22 @@ def drive(cells: dict[str, _Cell], gens: dict, work: Path, jobs: int,
 @functools.cache
 def constraint_slews(corner: str) -> list[str]:
     """The constraint grid (index text as the kit writes it): the first, second and last value
-    of the kit's own constrained x related pin transition template, so that our 3x3 tables
-    sit on points of the kit's 4x4 ones."""
+    of the kit's own constrained x related pin transition template, and between the first two
+    the second value of its delay index (0.0966 ns) and the geometric mean of the delay index's
+    first two values (0.04239 ns). The kit's first interval (0.0186 to 0.51636 ns) is too wide
+    for our flops: the flop re-simulation check found setup at 0.098 ns slews 12-36 % (20-36 ps)
+    off the interpolation of a 3x3 table on the kit's points, and za_dff_1's setup at
+    0.04239 ns 10.6 % off a 4x4 table with 0.0966 added (it falls 118 -> 106 -> 102 ps as the D
+    slew goes 0.0186 -> 0.0424 -> 0.0966 ns)."""
     from .liberty import corner_suffix, read_liberty
     lib = read_liberty(kit_path(STD_LIB.format(corner=corner_suffix(corner))))
+    d = kit_conventions(corner).slews
     for g in lib.groups_named("lu_table_template"):
         if (g.attrs.get("variable_1") == "constrained_pin_transition"
                 and g.attrs.get("variable_2") == "related_pin_transition"):
             idx = [x.strip() for x in g.complex["index_1"][0].split(",")]
-            return [idx[0], idx[1], idx[-1]]
+            mid = f"{math.sqrt(float(d[0]) * float(d[1])):.5f}"
+            return [idx[0], mid, d[1], idx[1], idx[-1]]
     raise SetupError(f"kit Liberty ({corner}) has no constraint template")
 
 
@@ -1054,8 +1070,8 @@ def characterise(flops: list[tuple[Path, Flop, float | None]], corners, jobs: in
 
 # ---------------------------------------------------------------- Liberty text
 
-CONSTRAINT_TEMPLATE = "ZA_CONSTRAINT_3x3"
-MPW_TEMPLATE = "ZA_MPW_CONSTRAINT_3"
+CONSTRAINT_TEMPLATE = "ZA_CONSTRAINT_5x5"
+MPW_TEMPLATE = "ZA_MPW_CONSTRAINT_5"
 PASSIVE_TEMPLATE = "ZA_PASSIVE_POWER_7"
 
 

@@ -3,6 +3,7 @@ CDL from the hand-written cells/ files (and the typical Liberty), committed copi
 from __future__ import annotations
 
 import difflib
+import hashlib
 import json
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -29,33 +30,149 @@ def _cells(out: Path):
     return [(out / "gds" / f"{n}.gds", library_cell(n).spec) for n in names]
 
 
-def generate(out: Path, dest: Path) -> tuple[Path, dict[str, Path], dict[str, Path]]:
-    """LEF and the three Liberty files of every built cell into dest; returns their paths and
-    each cell's extracted netlist."""
-    from .liberty import release_cells, write_libraries
+# Each cell's Liberty groups are stamped with what made them: the cell's extracted netlist, its
+# catalogue entry and area, the characterisation sources and the kit files they read. A cell
+# whose stamp is unchanged keeps its committed groups; `make views` characterises the others.
+STAMP_FILE = LIB_DIR / "zalabs_stamps.json"
+# The sources that characterise a cell, by catalogue kind (a flop's tables do not move when
+# the combinational harness alone changes, and the reverse).
+HARNESS_SOURCES = {"comb": ("liberty.py", "sim.py"), "seq": ("liberty.py", "sim.py", "seqchar.py"),
+                   "other": ("liberty.py", "sim.py", "dccheck.py")}
+KIT_INPUTS = ("libs.tech/ngspice/models/cornerMOSlv.lib",
+              *(f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{c}.lib"
+                for c in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")))
+
+
+def _sha(*parts: str | bytes) -> str:
+    h = hashlib.sha256()
+    for p in parts:
+        h.update(p if isinstance(p, bytes) else p.encode())
+        h.update(b"\0")
+    return h.hexdigest()
+
+
+def harness_digest() -> dict[str, str]:
+    """Per kind of cell: the characterisation sources and the kit files they read (models, the
+    kit's Liberty)."""
+    from .tech import kit_path
+    src = Path(__file__).parent
+    kit = [kit_path(k).read_bytes() for k in KIT_INPUTS]
+    return {kind: _sha(*[(src / n).read_bytes() for n in names], *kit)
+            for kind, names in HARNESS_SOURCES.items()}
+
+
+def cell_digest(harness: dict[str, str], spice: Path, name: str, area: float) -> str:
+    d = library_cell(name)
+    entry = repr((d.kind, d.function, d.inputs, d.outputs, d.clock, d.asyncs, d.async_q, round(area, 6)))
+    return _sha(harness.get(d.kind, harness["other"]), entry, Path(spice).read_text())
+
+
+def read_stamps(path: Path = STAMP_FILE) -> dict:
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError):
+        return {}
+
+
+def _lib_path(corner: str) -> Path:
+    from .liberty import library_name
+    return LIB_DIR / f"{library_name(corner)}.lib"
+
+
+def stale_cells(chars, stamps: dict, digests: dict[str, str]) -> dict[str, str]:
+    """{cell: why} for every cell whose committed groups are not those its stamp names."""
+    from .liberty import split_library
+    blocks = {}
+    for c in CORNERS:
+        p = _lib_path(c)
+        blocks[c] = split_library(p.read_text())[1] if p.exists() else {}
+    why = {}
+    for _, spec, _, _ in chars:
+        n, st = spec.name, stamps.get("cells", {}).get(spec.name)
+        if st is None:
+            why[n] = "no stamp"
+        elif st["inputs"] != digests[n]:
+            why[n] = "netlist, catalogue entry, sources or kit changed"
+        else:
+            for c in CORNERS:
+                b = blocks[c].get(n)
+                if b is None or _sha(b) != st["groups"].get(c):
+                    why[n] = f"{c} group missing or edited"
+                    break
+    return why
+
+
+def generate(out: Path, dest: Path, *, full: bool = False, only: list[str] | None = None
+             ) -> tuple[Path, dict[str, Path], dict[str, Path], dict]:
+    """LEF and the three Liberty files of every built cell into dest, with the stamps file.
+
+    Cells are characterised when `full`, when named in `only`, or when their committed groups
+    are stale; the others keep their committed groups. Returns the LEF, the Liberty paths, each
+    cell's extracted netlist and {'characterised': [...], 'stale': {cell: why}}."""
+    from .liberty import assemble_library, release_cells, split_library, write_libraries
     dest.mkdir(parents=True, exist_ok=True)
     lef = dest / "zalabs.lef"
     lef.write_text(library_lef(_cells(out)))
     work = (out / "views").resolve()
     chars = release_cells(out, work)
-    t0 = time.monotonic()
-    libs = write_libraries(chars, dest / "lib", work_dir=work / "char")
-    _say(f"Liberty for {len(chars)} cells x {len(libs)} corners in {time.monotonic() - t0:.0f} s")
-    return lef, libs, {spec.name: spice for spice, spec, _, _ in chars}
+    harness = harness_digest()
+    digests = {spec.name: cell_digest(harness, spice, spec.name, area) for spice, spec, area, _ in chars}
+    stale = stale_cells(chars, read_stamps(), digests)
+    todo = {spec.name for _, spec, _, _ in chars} if full else set(stale) | set(only or ())
+    run = [c for c in chars if c[1].name in todo]
+    fresh: dict[str, dict[str, str]] = {c: {} for c in CORNERS}
+    if run:
+        t0 = time.monotonic()
+        libs = write_libraries(run, dest / "part", work_dir=work / "char")
+        for c, p in libs.items():
+            fresh[c] = split_library(p.read_text())[1]
+        _say(f"Liberty: {len(run)} of {len(chars)} cells characterised x {len(libs)} corners in "
+             f"{time.monotonic() - t0:.0f} s")
+    else:
+        _say(f"Liberty: all {len(chars)} cells' committed groups are current (stamps)")
+    from .catalogue import SEQ
+    with_flops = any(library_cell(spec.name).kind == SEQ for _, spec, _, _ in chars)
+    stamps = {"harness": harness, "cells": {}}
+    paths = {}
+    committed = {c: split_library(_lib_path(c).read_text())[1] if _lib_path(c).exists() else {}
+                 for c in CORNERS}
+    for c in CORNERS:
+        blocks = {n: fresh[c].get(n) or committed[c][n] for n in digests}
+        p = dest / _lib_path(c).name
+        p.write_text(assemble_library(c, blocks, with_flops))
+        paths[c] = p
+        for n, b in blocks.items():
+            stamps["cells"].setdefault(n, {"inputs": digests[n], "groups": {}})["groups"][c] = _sha(b)
+    (dest / STAMP_FILE.name).write_text(json.dumps(stamps, indent=1, sort_keys=True) + "\n")
+    info = {"characterised": sorted(todo), "stale": stale, "fresh": fresh}
+    return lef, paths, {spec.name: spice for spice, spec, _, _ in chars}, info
 
 
-def write_views(out: Path) -> int:
-    """`make views`: regenerate the committed LEF and Liberty files."""
-    lef, libs, _ = generate(out, (out / "views" / "new").resolve())
+def write_views(out: Path, full: bool = False) -> int:
+    """`make views`: regenerate the committed LEF and Liberty files (only the stale cells'
+    groups unless `full`) and the stamps."""
+    lef, libs, _, info = generate(out, (out / "views" / "new").resolve(), full=full)
+    for n, why in sorted(info["stale"].items()):
+        _say(f"{n}: characterised ({why})")
     LEF_FILE.parent.mkdir(exist_ok=True)
     LEF_FILE.write_text(lef.read_text())
     LIB_DIR.mkdir(exist_ok=True)
     for p in libs.values():
         (LIB_DIR / p.name).write_text(p.read_text())
         _say(f"wrote {LIB_DIR / p.name}")
-    _say(f"wrote {LEF_FILE}")
+    STAMP_FILE.write_text((lef.parent / STAMP_FILE.name).read_text())
+    _say(f"wrote {LEF_FILE}, {STAMP_FILE}")
     write_hdl_views(LIB_DIR / libs["typ"].name)
     return 0
+
+
+def sample_cells(names: list[str], k: int, day: int | None = None) -> list[str]:
+    """k cells to characterise afresh in a check, rotating through the library by the day."""
+    names = sorted(names)
+    if not names:
+        return []
+    day = int(time.time() // 86400) if day is None else day
+    return [names[(day * k + i) % len(names)] for i in range(min(k, len(names)))]
 
 
 def hdl_views(typ_lib: Path, dest: Path, *, untimed_ok: bool = False) -> tuple[Path, Path]:
@@ -118,14 +235,32 @@ def _same(committed: Path, fresh: Path) -> Check:
                  f"{len(diff)} lines differ", "identical", not diff, diff[:6] or [f"{len(a)} lines identical"])
 
 
-def check_views(out: Path) -> int:
+def check_views(out: Path, full: bool = False, sample: tuple[int, int] = (2, 1)) -> int:
+    """Committed views against fresh ones. The Liberty: every cell whose stamp is stale, and a
+    sample of the others (sample = (combinational, sequential) cells, rotating by the day), are
+    characterised afresh and must give the committed groups byte for byte; `full`
+    characterises every cell."""
     from .liberty import RESIM_LIMIT, resim_check, worst_state_problems
     from .sta import check_liberty, time_chain
-    lef, libs, spices = generate(out, (out / "views" / "fresh").resolve())
+    names = sorted(json.loads((out / "cells.json").read_text()))
+    pick = (sample_cells([n for n in names if library_cell(n).kind == COMB], sample[0])
+            + sample_cells([n for n in names if library_cell(n).kind == SEQ], sample[1]))
+    lef, libs, spices, info = generate(out, (out / "views" / "fresh").resolve(), full=full, only=pick)
     report = Report("library views")
     report.add(_same(LEF_FILE, lef))
+    stale = info["stale"]
+    report.add(Check("VIEW.stamps", "every cell's committed Liberty groups carry the stamp of its "
+                     "current netlist, catalogue entry, sources and kit (else: make views)",
+                     len(stale), 0, not stale,
+                     [f"{n}: {w}" for n, w in sorted(stale.items())][:8] or
+                     [f"{len(names)} cells current"]))
+    fresh = sorted(set(info["characterised"]) - set(stale))
+    report.add(Check("VIEW.sample", "cells characterised afresh in this check (their groups "
+                     "must equal the committed ones)", len(info["characterised"]), "> 0",
+                     bool(info["characterised"]), [", ".join(fresh) or "-"]))
     for p in libs.values():
         report.add(_same(LIB_DIR / p.name, p))
+    report.add(_same(STAMP_FILE, libs["typ"].parent / STAMP_FILE.name))
     for c in hdl_checks(LIB_DIR / libs["typ"].name, (out / "views" / "hdl").resolve()):
         report.add(c)
     cells = _cells(out)

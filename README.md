@@ -44,15 +44,24 @@ written by `zalabs solution LAB` and re-checked against a fresh measurement by e
    simulated on every input vector and single-input transition at typ/slow/fast against its
    Verilog model (iverilog); an XOR of Activ, GatPoly and Metal1 against every kit cell of the same
    width in all orientations (no kit look-alike).
-5. `views-check`: LEF (`lef/zalabs.lef`) and Liberty (`lib/zalabs_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`)
-   regenerated and compared with the committed ones; LEF pins vs GDS; LEF antenna areas vs GDS
-   (`LEF.antenna`: gate area on inputs, diffusion area on outputs, counted as the kit's LEF counts
-   them, reproduced on every kit cell by tests/test_lef_antenna.py); one arc per cell
-   re-simulated off the table grid within 10 %; OpenSTA reads the Liberty with no warning and times
-   a chain. The library Verilog `lib/zalabs.v` (each cell's hand-written model `cells/NAME.v` with
-   a kit-style specify block from the typical Liberty, delays at 0.0966 ns / 0.0234 pF) and CDL
-   `lib/zalabs.cdl` (every `cells/NAME.cdl`, name order) are regenerated and compared too.
-   `make views` regenerates the committed files (`make views-hdl`: only the Verilog and CDL).
+5. `views-check`: LEF (`lef/zalabs.lef`) regenerated and compared with the committed one; LEF
+   pins vs GDS; LEF antenna areas vs GDS (`LEF.antenna`: gate area on inputs, diffusion area on
+   outputs, counted as the kit's LEF counts them, reproduced on every kit cell by
+   tests/test_lef_antenna.py). The Liberty
+   (`lib/zalabs_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`) is checked through its
+   stamps (`lib/zalabs_stamps.json`, see "Liberty stamps" below): every cell's groups must carry
+   the stamp of its current extracted netlist, catalogue entry and area, the characterisation
+   sources and the kit files they read (`VIEW.stamps`), and a sample of cells (two
+   combinational and one flip-flop, rotating through the library by the day) is characterised
+   afresh and must give the committed groups byte for byte (`VIEW.sample`); then one arc per
+   cell re-simulated off the table grid within 10 % (flip-flops: CLK->Q and one setup value),
+   every default arc the worst of its state arcs, OpenSTA reads the Liberty with no warning and
+   times a chain. The library Verilog `lib/zalabs.v` (each cell's hand-written model
+   `cells/NAME.v` with a kit-style specify block from the typical Liberty, delays at
+   0.0966 ns / 0.0234 pF) and CDL `lib/zalabs.cdl` (every `cells/NAME.cdl`, name order) are
+   regenerated and compared too. `make views` regenerates the committed files, characterising
+   only the cells whose stamp is stale (`make views-full`: every cell; `make views-check-full`:
+   the check with every cell characterised afresh; `make views-hdl`: only the Verilog and CDL).
 6. `grade`: every lab grades its reference cells with its checker and the model answers.
 7. `reports`: `docs/reports/*.md` (area beside the kit, and one per lab with ours beside the kit's).
 
@@ -68,6 +77,18 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
 - Extraction: Magic C-only (`extract all`, `ext2spice cthresh 0`): 0.3 s per cell, no extra venv;
   klayout-pex would need Python >= 3.12 and its LVS result checked separately; Magic's extresist
   double-counts coupling C on this Magic (TOOLCHAIN.md) and is not used.
+- Liberty stamps (`lib/zalabs_stamps.json`): characterising the whole library takes about
+  20 min on 8 cores (all three corners of 30 combinational cells, 3 flip-flops, 8 cells without
+  timing), far past the CI budget on 2 cores, and most landings change none of it. Each cell's
+  Liberty groups are stamped with the sha256 of what made them: its extracted netlist (Magic's
+  coupling capacitors put in a canonical order first: Magic writes them in an order that
+  changes with the folder it runs in), its catalogue entry and area, the characterisation
+  sources of its kind (`liberty.py`, `sim.py`, and `seqchar.py` for flops or `dccheck.py` for
+  cells without timing) and the kit's model corner file and Liberty. `make views` characterises
+  only the cells whose stamp is stale; the check (`make views-check`, CI) fails on any stale
+  or hand-edited group and characterises a rotating sample afresh, which must reproduce the
+  committed groups byte for byte (a cell's tables depend on its own decks only: a cell alone
+  and in the full batch give the same bits). `make views-check-full` characterises everything.
 - Liberty characterisation (`sim.measure_many`): 16 cell instances per transient, runs of one
   input slew and neighbouring loads, 8 transients per ngspice deck (later ones `alter` the sources:
   the netlist expansion of the PSP devices was a third of a deck), leakage states in rounds of 4
@@ -91,10 +112,19 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   synchroniser runs on the same bench.
 - Liberty (`zalabs.seqchar`): the kit's units, thresholds and 7x7 index; the structure of the
   kit's `sg13g2_dfrbpq_1` (ff group, `rising_edge`, `clear`/`preset`, `setup_rising`,
-  `hold_rising`, `recovery_rising`, `removal_rising`, `min_pulse_width`). Constraints on a 3x3
-  grid (our template `ZA_CONSTRAINT_3x3`): the first, second and last value of the kit's own
-  constraint index (0.0186, 0.51636, 2.5074 ns), D (or RESET_B/SET_B) slew x CLK slew, Q loaded
-  with 23.4 fF (the kit's second load index value).
+  `hold_rising`, `recovery_rising`, `removal_rising`, `min_pulse_width`). Constraints on a 5x5
+  grid (our template `ZA_CONSTRAINT_5x5`): the first, second and last value of the kit's own
+  constraint index (0.0186, 0.51636, 2.5074 ns) and, inside its first interval, the kit's delay
+  index value 0.0966 ns and the geometric mean of the delay index's first two values
+  (0.04239 ns); D (or RESET_B/SET_B) slew x CLK slew, Q loaded with 23.4 fF (the kit's second
+  load index value). Why the two extra points: the flop re-simulation check found setup at
+  0.098 ns slews 12-36 % (20-36 ps) off the interpolation of a 3x3 table on the kit's points
+  for all three flops, and za_dff_1's setup 10.6 % off a 4x4 table with 0.0966 added (it falls
+  118 -> 106 -> 102 ps as the D slew goes 0.0186 -> 0.0424 -> 0.0966 ns): our setup times bend,
+  and are not monotonic in the CLK slew, inside the kit's first interval.
+- The reference trial of a search (the constrained pin far from the edge, a wide pulse) must
+  pass; where it does not (za_dffr_1 at the slow corner needs a RESET_B pulse wider than the
+  first guess with the clock high) it is retried at twice the offset, up to 8x.
 - Constraint criterion: CLK->Q push-out of 10 %. Setup, hold and recovery are the smallest
   offset (50 % to 50 %) at which the flop still ends in the right state and CLK->Q is at most
   10 % longer than with the constrained pin far from the edge. Removal: the smallest release
