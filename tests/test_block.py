@@ -19,6 +19,7 @@ import pytest
 from zalabs.block import (DESIGN, EXEMPT_KINDS, LibCell, cell_kind, census, gds_content, kit_cells,
                           library_plan, parse_allow, parse_sta, run_block)
 from zalabs.build import build_all
+from zalabs.catalogue import COMB, SEQ, cell
 
 # Where `zalabs build`, `make block` and the ci block stage put cells and results
 # (build/block/block.json, build/block/gcd.json).
@@ -77,7 +78,14 @@ def test_sta_reports_path_through_our_cells(block):
     for corner in ("typ", "slow", "fast"):
         assert "max" in sta[corner] and sta[corner]["max"]["slack_ns"] is not None
         assert sta[corner]["unannotated_drivers"] == 0
-    assert set(sta["typ"]["max"]["za_cells_on_path"]) == set(block[2])
+    # the chain (block.block_verilog): launched by one of our flops, through every
+    # combinational cell, captured by another of our flops
+    on = set(sta["typ"]["max"]["za_cells_on_path"])
+    kinds = {n: cell(n).kind for n in block[2]}
+    comb = {n for n, k in kinds.items() if k == COMB}
+    seq = {n for n, k in kinds.items() if k == SEQ}
+    assert comb <= on, sorted(comb - on)
+    assert len(on & seq) == 2 and on <= comb | seq, sorted(on)
 
 
 # ---------------------------------------------------------------- ORFS gcd on our cells

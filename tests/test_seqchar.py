@@ -61,10 +61,11 @@ def test_tables_complete_and_physical(char):
             assert all(p.delay > 0 and p.slew > 0 for p in row)
             assert row[-1].delay > row[0].delay  # more load, more delay
     assert all(p.delay > 0 for row in ch.clear for p in row)
+    n = len(sc.constraint_slews("typ"))
     for t in (ch.setup, ch.hold):
-        assert all(len(t[v]) == 3 and all(len(r) == 3 for r in t[v]) for v in (1, 0))
+        assert all(len(t[v]) == n and all(len(r) == n for r in t[v]) for v in (1, 0))
     for kind in ("clk_high", "clk_low", "async"):
-        assert len(ch.mpw[kind]) == 3 and all(0 < w < 5e-9 for w in ch.mpw[kind])
+        assert len(ch.mpw[kind]) == n and all(0 < w < 5e-9 for w in ch.mpw[kind])
     assert len(ch.leakage) == 12 and all(0 < w < 5e-9 for _, w in ch.leakage)
     for key, evs in ch.passive.items():
         assert all(e.cap > 0 for e in evs), key

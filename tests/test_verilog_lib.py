@@ -76,11 +76,26 @@ def test_verilog_has_every_cell_once_celldefined():
     assert text.count("`timescale 1ns/1ps") == len(catalogue())
 
 
+# iverilog compiles specify paths but not timing checks: it warns once per check (as it does on
+# the kit's own flop models) and ignores them. Any other warning is a defect.
+TIMING_CHECK_WARNING = re.compile(r"^(?P<file>.*):(?P<line>\d+): warning: Timing checks are not supported\.\s*$")
+
+
 def test_library_compiles_with_specify(tmp_path):
-    """iverilog -gspecify compiles the whole file (every module as a top, no warning)."""
+    """iverilog -gspecify compiles the whole file (every module as a top); its only warnings
+    are the timing-check ones, each on a $setuphold/$recrem/$width line of a flop."""
     comp = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "lib.vvp"),
                            str(LIB_V)], capture_output=True, text=True, timeout=120)
-    assert comp.returncode == 0 and not comp.stderr.strip(), comp.stderr
+    assert comp.returncode == 0, comp.stderr
+    lines = LIB_V.read_text().splitlines()
+    checks = 0
+    for w in comp.stderr.strip().splitlines():
+        m = TIMING_CHECK_WARNING.match(w)
+        assert m, w
+        assert re.match(r"\s*\$(setuphold|recrem|width)\s*\(", lines[int(m["line"]) - 1]), w
+        checks += 1
+    n_seq = sum(d.kind == SEQ for d in catalogue().values())
+    assert checks >= 4 * n_seq  # setup/hold on both D edges and CLK pulse widths, per flop
 
 
 # ---------------------------------------------------------------- same function as the hand models
@@ -261,8 +276,12 @@ def test_a_specify_differing_from_the_liberty_is_caught(tmp_path):
 
 def test_the_generator_refuses_what_it_cannot_time(tmp_path):
     # a logic cell the Liberty lacks
+    head, blocks = liberty.split_library(TYP.read_text())
+    del blocks["za_inv_2"]
+    lacking = tmp_path / "lacking.lib"
+    lacking.write_text(liberty.assemble_library("typ", blocks, True))
     with pytest.raises(verilog.ViewError, match="za_inv_2"):
-        verilog.library_verilog(TYP)
+        verilog.library_verilog(lacking)
     # an sdf_cond that says something else than its when
     bad = tmp_path / "bad.lib"
     bad.write_text(TEST_LIB.read_text().replace('sdf_cond : "(A1 == 1\'b1 && A2 == 1\'b0)"',

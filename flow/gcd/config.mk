@@ -18,3 +18,9 @@ export CDL_FILE = $(ZA_VIEWS)/masters.cdl
 # ABC_DRIVER_CELL and FILL_CELLS. The platform config.mk, read after this file, sets these with
 # plain '=', so the generated file says 'override'.
 include $(ZA_CELLS_MK)
+
+# No CTS dummy loads (as za_block, flow/config.mk): a dummy load is a buffer whose output is on
+# no net; when every instance of one of our cells is such a load, the extracted layout circuit
+# of that cell has no output pin and LVS reports "za_buf_4: pin X only in schematic". The
+# arguments are the platform's default CTS arguments (scripts/cts.tcl) plus -dont_use_dummy_load.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load

@@ -482,11 +482,15 @@ def fill(out: Path, devices: Path, name: str, sites: int) -> Netlist:
     """Filler: the template alone (rails, taps, NWell, pSD), `sites` sites wide."""
     c = CellLayout(name, sites, devices)
     t = c.t
-    # One site's tap pSD alone is below the minimum pSD area (pSD_k): grow it towards the NMOS.
+    # One site's tap pSD alone is below the minimum pSD area (pSD_k): grow it towards the NMOS,
+    # inside the cell's sides. Past them it would come within pSD_d of a neighbour's n+ Activ
+    # (the kit's fill_2 has n+ Activ 0.2 um from its edge, 0.15 um from the rail's centre).
     wide = c.width + 2 * t.psd_tap_enc
-    if wide * 2 * t.psd_tap_top < rule("pSD_k"):
-        top = math.ceil((rule("pSD_k") / wide - t.psd_tap_top) / 0.005) * 0.005
-        c.rect("pSD", -t.psd_tap_enc, -t.psd_tap_top, c.width + t.psd_tap_enc, round(top, 3))
+    band = wide * 2 * t.psd_tap_top
+    if band < rule("pSD_k"):
+        top = t.psd_tap_top + (rule("pSD_k") - band) / c.width
+        top = math.ceil(top / 0.005) * 0.005
+        c.rect("pSD", 0, 0, c.width, round(top, 3))
     c.write(out / f"{name}.gds")
     return empty_netlist(name)
 

@@ -540,7 +540,7 @@ def student_report(student: str, lab: str, results: list[dict], rows: list[dict]
         ref = refs.get(cell)
         refc = {c["id"]: c for c in (ref or {}).get("checks", [])}
         for pic, title in ((f"{cell}.png", "the cell, markers on failing checks"),
-                           (f"{cell}_abutment.png", "abutment array (beside itself, sg13g2_inv_1, sg13g2_nand2_1)"),
+                           (f"{cell}_abutment.png", "abutment array (beside itself and the kit neighbours)"),
                            (f"{cell}_delay.svg", "delay against load: yours solid, the reference's dashed")):
             if (d / pic).is_file():
                 lines += [f"![{title}]({cell}/{pic})", f"*{title}*", ""]
