@@ -53,6 +53,8 @@ class Row:
     y1: float  # Activ top (of the widest device)
     strips: dict[int, db.Box] = field(default_factory=dict)  # column -> its contacts' Metal1
     devices: list[tuple[float, float, float]] = field(default_factory=list)  # (gate x, centre y, W)
+    lengths: list[float] = field(default_factory=list)  # each device's gate length (um)
+    half_c: list[float] = field(default_factory=list)   # each device's gate centre to contact column
 
 
 class CellLayout:
@@ -67,7 +69,7 @@ class CellLayout:
         self.regions: dict[str, db.Region] = {}
         self.pins: list[tuple[str, db.Box]] = []
         self.rows: dict[str, Row] = {}
-        self.placed: list[tuple] = []  # (kind, gate, {d, s}, w) of every placed transistor
+        self.placed: list[tuple] = []  # (kind, gate, {d, s}, w, l) of every placed transistor
         self._dev_shapes: dict[tuple[str, float], dict[str, db.Region]] = {}
 
     # -- geometry helpers -------------------------------------------------
@@ -87,50 +89,57 @@ class CellLayout:
         """Place a diffusion row of nf=1 devices sharing diffusion.
 
         items alternate column nets and (gate net, width) tuples, e.g.
-        ["VSS", ("A", 0.74), "n1", ("B", 0.74), "Y"]. Columns whose net is in
+        ["VSS", ("A", 0.74), "n1", ("B", 0.74), "Y"]; a gate may carry its own length,
+        (gate net, width, length), else it takes `l`. Columns whose net is in
         open_nets carry no contact, so the gates close up to the poly pitch; columns in bare
         lose their contacts but keep the contacted pitch (room for Metal1 over them).
         align "rail" lines devices up on the rail side of the row (NMOS bottoms, PMOS tops),
         "far" on the other side. gaps {column index: um} widens a column (its contacts stay
-        with the left-hand device). l: the gate length of every device of the row (um).
+        with the left-hand device). l: the gate length of every device without its own (um).
         """
-        gates = items[1::2]
+        gates = [(g[0], g[1], g[2] if len(g) > 2 else l) for g in items[1::2]]
         nets = items[0::2]
         gaps = gaps or {}
-        devs = {magicgen.Device(kind, w, l) for _, w in gates}
-        paths = magicgen.generate(devs, self.device_dir)
-        half_c = self._contact_offset(paths[next(iter(devs))])
+        devs = [magicgen.Device(kind, w, gl) for _, w, gl in gates]
+        paths = magicgen.generate(set(devs), self.device_dir)
+        # Gate centre to its contact column: half the gate length, Cnt_f and half a contact,
+        # as the generator draws it (per device: the lengths may differ along a row).
+        half = {d: self._contact_offset(paths[d]) for d in set(devs)}
+        if any(nets[i] in open_nets for i in range(1, len(nets) - 1)) and len({d.l for d in devs}) > 1:
+            raise ValueError(f"{self.name}: open (uncontacted) columns need one gate length per row")
         x, gate_x, col_x = x0, [], [x0]
-        for i, (net, _) in enumerate(gates):
-            x += (half_c if nets[i] not in open_nets else self._open_pitch() / 2) + gaps.get(i, 0.0)
+        for i, d in enumerate(devs):
+            x += (half[d] if nets[i] not in open_nets else self._open_pitch(d.l) / 2) + gaps.get(i, 0.0)
             gate_x.append(round(x, 3))
-            x += half_c if nets[i + 1] not in open_nets else self._open_pitch() / 2
+            x += half[d] if nets[i + 1] not in open_nets else self._open_pitch(d.l) / 2
             col_x.append(round(x, 3))
-        wmax = max(w for _, w in gates)
+        wmax = max(w for _, w, _ in gates)
         t = self.t
         y0, y1 = (t.nmos_bottom, t.nmos_bottom + wmax) if kind == "n" else (t.pmos_top - wmax, t.pmos_top)
         low_side = (kind == "n") == (align == "rail")  # devices share the row's bottom edge
-        for i, (g, w) in enumerate(gates):
-            self.placed.append((kind, g, frozenset((nets[i], nets[i + 1])), round(w, 3)))
+        for i, (g, w, gl) in enumerate(gates):
+            self.placed.append((kind, g, frozenset((nets[i], nets[i + 1])), round(w, 3), round(gl, 3)))
         r = Row(kind, col_x, gate_x, y0, y1)
-        for gx, (g, w) in zip(gate_x, gates):
+        for gx, d, (g, w, _) in zip(gate_x, devs, gates):
             yc = y0 + w / 2 if low_side else y1 - w / 2
             r.devices.append((gx, yc, w))
-            self._place_device(paths[magicgen.Device(kind, w, l)], gx, yc, kind, g,
+            r.lengths.append(d.l)
+            r.half_c.append(half[d])
+            self._place_device(paths[d], gx, yc, kind, g,
                                [col_x[i] for i, n in enumerate(nets) if n in open_nets or n in bare])
         self.rows[kind] = r
-        self._dedupe_contacts(r, half_c)
+        self._dedupe_contacts(r)
         self._trim_steps(r)
         self._find_strips(r)
         return r
 
     def bare_fet(self, gds: Path, kind: str, gx: float, yc: float, gate: str, d: str, s: str,
-                 w: float) -> None:
+                 w: float, l: float = 0.13) -> None:
         """One generated transistor (gds from magicgen) centred at (gx, yc) with its source and
         drain contacts removed: the caller contacts the diffusion columns itself. Recorded for
         verify() like a row's devices."""
         self._place_device(gds, gx, yc, kind, gate, [gx - 0.3, gx + 0.3])
-        self.placed.append((kind, gate, frozenset((d, s)), round(w, 3)))
+        self.placed.append((kind, gate, frozenset((d, s)), round(w, 3), round(l, 3)))
 
     def _contact_offset(self, gds: Path) -> float:
         lay = db.Layout()
@@ -140,9 +149,9 @@ class CellLayout:
         return round(max(abs(v) for v in xs) * lay.dbu, 3)
 
     @staticmethod
-    def _open_pitch() -> float:
+    def _open_pitch(l: float | None = None) -> float:
         # Gate length plus poly space: no contact between the two gates.
-        return rule("Gat_a") + rule("Gat_b")
+        return (rule("Gat_a") if l is None else max(l, rule("Gat_a"))) + rule("Gat_b")
 
     def _place_device(self, gds: Path, gx: float, yc: float, kind: str, g: str, open_cols: list[float]) -> None:
         lay = db.Layout()
@@ -163,7 +172,7 @@ class CellLayout:
             else:
                 self.add(name, reg)
 
-    def _dedupe_contacts(self, r: Row, half_c: float) -> None:
+    def _dedupe_contacts(self, r: Row) -> None:
         # A column shared by two devices keeps the contacts and Metal1 strip of one of them: the
         # narrower (its Cont lie inside both Activ), the left one at equal widths.
         n = len(r.devices)
@@ -171,7 +180,8 @@ class CellLayout:
             adj = [j for j in (i - 1, i) if 0 <= j < n]
             gi = min(adj, key=lambda j: (r.devices[j][2], j))
             gx, yc, w = r.devices[gi]
-            sx = gx + half_c if gi == i - 1 else gx - half_c  # that device's contacts on this column
+            hc = r.half_c[gi]
+            sx = gx + hc if gi == i - 1 else gx - hc  # that device's contacts on this column
             shapes = self._dev_shapes[(r.kind, round(gx, 3))]
             side = db.Region(box(sx - 0.2, -10, sx + 0.2, 10))
             for lay in ("Cont", "Metal1"):
@@ -182,11 +192,11 @@ class CellLayout:
         # Where two neighbours differ in width, the wider one's Activ overhangs the step next to
         # the narrower gate: cut it back to Act_c from its own gate so that the narrower gate's
         # poly end keeps Gat_d to it.
-        hw = rule("Gat_a") / 2
-        for (ga, ya, wa), (gb, yb, wb) in zip(r.devices, r.devices[1:]):
+        for k, ((ga, ya, wa), (gb, yb, wb)) in enumerate(zip(r.devices, r.devices[1:])):
             if abs(wa - wb) < 1e-6:
                 continue
             (gn, yn, wn), (gw, yw, ww) = ((ga, ya, wa), (gb, yb, wb)) if wa < wb else ((gb, yb, wb), (ga, ya, wa))
+            hw = r.lengths[k + 1 if wa < wb else k] / 2  # half the wider device's gate length
             edge = gw - hw - rule("Act_c") if gw > gn else gw + hw + rule("Act_c")
             x0, x1 = sorted((gn, edge))
             for y0, y1 in ((yw - ww / 2 - 0.1, yn - wn / 2), (yn + wn / 2, yw + ww / 2 + 0.1)):
@@ -294,8 +304,8 @@ class CellLayout:
 
     def verify(self, netlist: Netlist) -> None:
         """The placed rows must realise exactly the cell's netlist (before any wiring is trusted)."""
-        want = sorted((f.kind, f.g, tuple(sorted({f.d, f.s})), round(f.w, 3)) for f in netlist.fets)
-        got = sorted((k, g, tuple(sorted(ds)), w) for k, g, ds, w in self.placed)
+        want = sorted((f.kind, f.g, tuple(sorted({f.d, f.s})), round(f.w, 3), round(f.l, 3)) for f in netlist.fets)
+        got = sorted((k, g, tuple(sorted(ds)), w, gl) for k, g, ds, w, gl in self.placed)
         if want != got:
             raise ValueError(f"{self.name}: placed transistors {got} differ from the netlist {want}")
 
