@@ -36,6 +36,7 @@ class CellDef:
     clock: str | None = None      # the clock pin of a sequential cell
     asyncs: tuple[tuple[str, int], ...] = ()  # asynchronous pins and their active level
     async_q: int = 0              # Q while the asynchronous pin is active (0 clear, 1 preset)
+    dont_use: bool = False        # never chosen by synthesis or the resizer (Liberty dont_use)
 
     @property
     def roles(self):
@@ -75,7 +76,7 @@ class CellDef:
 
 
 def _defs() -> list[CellDef]:
-    return _release1() + _library_basic() + _library_complex() + _sequential()
+    return _release1() + _library_basic() + _library_complex() + _sequential() + _filters()
 
 
 def _library_basic() -> list[CellDef]:
@@ -184,6 +185,24 @@ def _sequential() -> list[CellDef]:
                 lambda out, dev: f.dffr(out, dev), "flops.dffr", True, "CLK", (("RESET_B", 0),)),
         CellDef("za_dffs_1", "IQ", ("CLK", "D", "SET_B"), ("Q",), SEQ, 1, "dffs", "sg13g2_dfrbpq_1",
                 lambda out, dev: f.dffs(out, dev), "flops.dffs", True, "CLK", (("SET_B", 0),), 1),
+    ]
+
+
+def _filters() -> list[CellDef]:
+    """Lab 9: the reset glitch filter (zalabs.filters).
+
+    Kind COMB: its settled function is a buffer, RESET_B_OUT = RESET_B_IN (the Verilog model and
+    the Liberty function), so the combinational harness characterises it as one arc whose fall
+    carries the filter delay and whose rise is the fast release; the filtering of short pulses is
+    graded by the lab on the extracted cell. dont_use: a buffer that swallows short low pulses
+    and delays falling edges by a nanosecond must never be picked to buffer or fix hold.
+    """
+    from . import filters as fl
+
+    return [
+        CellDef("za_rstfilt_1", "RESET_B_IN", (fl.IN,), (fl.OUT,), COMB, 1, "rstfilt",
+                "sg13g2_dlygate4sd3_1", lambda out, dev: fl.rstfilt(out, dev), "filters.rstfilt; lab09",
+                dont_use=True),
     ]
 
 

@@ -688,12 +688,20 @@ def _footprint(name: str) -> str | None:
     return d.footprint if d else None
 
 
+def _dont_use(name: str) -> bool:
+    from .catalogue import catalogue
+    d = catalogue().get(name)
+    return bool(d and d.dont_use)
+
+
 def _head(name: str, area: float, leak_mean: float, pwr: str, gnd: str,
           extra: tuple[str, ...] = ()) -> list[str]:
     L = [f"  cell ({name}) {{", f"    area : {_num(area, AREA_DEC)};"]
     fp = _footprint(name)
     if fp:
         L.append(f'    cell_footprint : "{fp}";')
+    if _dont_use(name) and "    dont_use : true;" not in extra:
+        L.append("    dont_use : true;")
     L += [f"    cell_leakage_power : {_num(leak_mean, LEAK_DEC)};", *extra,
           f"    pg_pin ({pwr}) {{", "      pg_type : primary_power;", f"      voltage_name : {pwr};", "    }",
           f"    pg_pin ({gnd}) {{", "      pg_type : primary_ground;", f"      voltage_name : {gnd};", "    }"]
