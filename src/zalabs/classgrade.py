@@ -2,8 +2,8 @@
 
 SUBMISSIONS/ holds one folder per student (the folder name is the student id) with the files the
 lab's TASK.md lists in its "Submission and points" section: one GDS per cell (file name = cell
-name = top cell), and the table / answers CSVs where the lab asks for them. Each submitted cell
-is one gradebook row (student, cell).
+name = top cell), the table / answers CSVs where the lab asks for them, and a cell's own schematic
+(CELL.cdl) where the student sizes the cell. Each submitted cell is one gradebook row (student, cell).
 
 Every row is graded by `python -m zalabs.cli grade ...` in its own process and scratch folder,
 with a hard time limit (the whole process group is killed: ngspice, klayout and magic children
@@ -40,7 +40,7 @@ from .labs import LabSpec, load_lab, reference, solution_files
 from .tech import SetupError, kit_python, pdk_root, tool
 
 TIMEOUT_S = 120.0          # the project's bound for grading any input
-ROLES = ("cell", "table", "answers")
+ROLES = ("cell", "table", "answers", "schematic")
 SECTION = "## Submission and points"
 FIXED = ["student", "lab", "cell", "result", "points", "max_points"]
 TAIL = ["failing", "notes", "grade_s"]
@@ -51,7 +51,7 @@ TAIL = ["failing", "notes", "grade_s"]
 @dataclass
 class FileSpec:
     name: str
-    role: str          # cell | table | answers
+    role: str          # cell | table | answers | schematic (CELL.cdl, for its cell's row)
     required: bool
     for_cells: list[str] = field(default_factory=list)  # required only for these cells' rows
 
@@ -117,6 +117,8 @@ def read_scheme(lab: LabSpec) -> Scheme:
         if role not in ROLES or (only and any(lab.cell(c) is None for c in only)):
             raise SetupError(f"{path}: file row {row}: role must be one of {', '.join(ROLES)}, "
                              "required yes, no or the cells whose rows need it")
+        if role == "schematic" and (not name.endswith(".cdl") or lab.cell(name[:-4]) is None):
+            raise SetupError(f"{path}: schematic file {name} must be named after a cell of the lab (CELL.cdl)")
         if role == "cell" and (not name.endswith(".gds") or lab.cell(name[:-4]) is None):
             raise SetupError(f"{path}: {name} is not <cell>.gds for a cell of {lab.id} "
                              f"({', '.join(c.name for c in lab.cells)})")
@@ -158,6 +160,7 @@ class Row:
     missing: list[str] = field(default_factory=list)   # required files not submitted
     notes: list[str] = field(default_factory=list)
     hash: str = ""
+    schematic: Path | None = None
 
     @property
     def key(self) -> str:
@@ -217,9 +220,15 @@ def plan(lab: LabSpec, scheme: Scheme, submissions: Path, who: list[str]) -> lis
             if p is not None and p.is_file():
                 aux[role] = p
 
+        # a schematic belongs to its cell's row (CELL.cdl)
+        sch = {f.name[:-4]: present[f.name] for f in scheme.files if f.role == "schematic"
+               and f.name in present and present[f.name].is_file()}
+
         def missing_aux(cell: str) -> list[str]:
-            return [f.name for f in scheme.files if f.role != "cell" and f.required_for(cell)
-                    and f.role not in aux]
+            return [f.name for f in scheme.files if f.role not in ("cell", "schematic") and f.required_for(cell)
+                    and f.role not in aux] + \
+                [f.name for f in scheme.files if f.role == "schematic" and f.name[:-4] == cell
+                 and f.required_for(cell) and cell not in sch]
 
         cells = [f for f in scheme.files if f.role == "cell"]
         got = [f for f in cells if f.name in present and present[f.name].is_file()]
@@ -227,14 +236,14 @@ def plan(lab: LabSpec, scheme: Scheme, submissions: Path, who: list[str]) -> lis
             cell = f.name[:-4]
             if f in got:
                 rows.append(Row(s, cell, present[f.name], aux.get("table"), aux.get("answers"),
-                                missing_aux(cell), list(notes)))
+                                missing_aux(cell), list(notes), schematic=sch.get(cell)))
             elif f.required:
                 rows.append(Row(s, cell, None, missing=[f.name] + missing_aux(cell), notes=list(notes)))
         if not got and not any(f.required for f in cells):
             rows.append(Row(s, "-", None, missing=["a GDS of " + " or ".join(f.name for f in cells)],
                             notes=list(notes)))
     for r in rows:
-        r.hash = _sha(lab.id, r.cell, [r.gds, r.table, r.answers])
+        r.hash = _sha(lab.id, r.cell, [r.gds, r.table, r.answers] + ([r.schematic] if r.schematic else []))
     return rows
 
 
@@ -279,7 +288,7 @@ class Runner:
             _killpg(p)
 
     def grade(self, lab: str, cell: str, gds: Path, out_dir: Path, scratch: Path,
-              table: Path | None, answers: Path | None) -> dict:
+              table: Path | None, answers: Path | None, schematic: Path | None = None) -> dict:
         """Run one grade; returns {status, rc, seconds, reason} (report.json in out_dir)."""
         if scratch.exists():
             shutil.rmtree(scratch)
@@ -295,6 +304,8 @@ class Runner:
             cmd += ["--table", str(table.resolve())]
         if answers is not None:
             cmd += ["--answers", str(answers.resolve())]
+        if schematic is not None:
+            cmd += ["--cdl", str(schematic.resolve())]
         t0 = time.monotonic()
         with open(out_dir / "grade.log", "w") as log, open(out_dir / "grade.err", "w+") as err:
             if self.stopping:
@@ -359,7 +370,8 @@ def _result(row: Row, lab: str, run: dict | None, out_dir: Path) -> dict:
     """The stored result of a row: what the gradebook and the reports are rebuilt from."""
     res = {"student": row.student, "lab": lab, "cell": row.cell, "hash": row.hash,
            "files": {k: (str(v) if v else None) for k, v in
-                     (("gds", row.gds), ("table", row.table), ("answers", row.answers))},
+                     (("gds", row.gds), ("table", row.table), ("answers", row.answers),
+                      ("schematic", row.schematic))},
            "missing": row.missing, "checks": [], "notes": [], "seconds": 0.0, "status": "missing",
            "reason": ""}
     if run is not None:
@@ -702,7 +714,7 @@ def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard:
             first = group[0]
             d = res_path(first).parent
             run = runner.grade(lab.id, first.cell, first.gds, d, scratch / first.student / first.cell,
-                               first.table, first.answers)
+                               first.table, first.answers, first.schematic)
             if run["status"] == "interrupted":
                 return []
             _write_json(res_path(first), _result(first, lab.id, run, d))

@@ -12,7 +12,7 @@ def _grade(args) -> int:
     from .grade import grade
     # One grade per process here: its deadline reaches every thread (process_wide).
     report = grade(args.lab, Path(args.gds), args.top, json_out=args.json, table=args.table,
-                   answers=args.answers, process_wide=True)
+                   answers=args.answers, process_wide=True, schematic=args.cdl)
     print(report.table())
     return report.exit_code()
 
@@ -103,6 +103,8 @@ def main(argv: list[str] | None = None) -> int:
     g.add_argument("--json", help="where to write the JSON report (default: build/grade/LAB/CELL/report.json)")
     g.add_argument("--table", help="the student's measured table, for labs that ask for one (CSV, see TASK.md)")
     g.add_argument("--answers", help="the student's answers, for labs that ask questions (CSV, see TASK.md)")
+    g.add_argument("--cdl", help="the student's schematic, for labs in which the student sizes the cell "
+                   "(LVS compares with it instead of cells/NAME.cdl, see TASK.md)")
     g.set_defaults(fn=_grade)
     gc = sub.add_parser("grade-class", help="grade a folder of submissions (one folder per student): "
                         "gradebook, reports with pictures, resume, shards")

@@ -26,6 +26,7 @@ from .catalogue import FILL, SEQ, cell as library_cell
 from .checks.gdsin import load_student_gds
 from .checks.pinaccess import pin_access_checks
 from .checks.report import Check, InputError, Report
+from .checks.schematic import SchematicError, cell_block
 from .checks.template import template_checks
 from .extract import ExtractError, extract
 from .labs import CellSpec, GradeContext, LabSpec, load_lab
@@ -48,7 +49,9 @@ def _progress(msg: str) -> None:
 @dataclass
 class Submission:
     """A cell to grade: the lab (an id, or a LabSpec such as the sign-off's), the file and the
-    student's other files; work is our scratch folder (default build/grade/LAB/CELL)."""
+    student's other files; work is our scratch folder (default build/grade/LAB/CELL).
+    schematic: the student's own CDL, for labs in which the student sizes the cell (LVS then
+    compares the layout with it instead of the library's cells/NAME.cdl)."""
     lab: str | LabSpec
     gds: Path
     top: str | None = None
@@ -57,6 +60,7 @@ class Submission:
     work: Path | None = None
     json_out: Path | None = None
     pictures: bool = True        # PNGs (and the delay plot) beside the JSON report
+    schematic: Path | None = None
 
 
 @dataclass(eq=False)
@@ -74,6 +78,8 @@ class _Job:
     lvs: signoff.LvsResult | None = None
     spice: Path | None = None
     t0: float = field(default_factory=time.monotonic)
+    cdl: Path | None = None          # the schematic LVS compares with
+    cdl_error: str | None = None     # why the student's schematic cannot be compared
 
 
 def signoff_lab(spec: CellSpec) -> LabSpec:
@@ -274,7 +280,7 @@ def ext_checks(spec: CellSpec, cell_gds: Path, work: Path,
 def _prepare(sub: Submission, index: int) -> _Job:
     lab = sub.lab if isinstance(sub.lab, LabSpec) else load_lab(sub.lab)
     layout, cell = load_student_gds(sub.gds, sub.top)
-    for label, p in (("table", sub.table), ("answers", sub.answers)):
+    for label, p in (("table", sub.table), ("answers", sub.answers), ("cdl", sub.schematic)):
         if p is not None and not Path(p).is_file():
             raise InputError(f"--{label} file not found: {p}")
     spec = lab.cell(cell.name)
@@ -287,7 +293,18 @@ def _prepare(sub: Submission, index: int) -> _Job:
     cell_gds = work / f"{cell.name}.gds"
     digest = _write_cell(layout, cell, cell_gds)
     report = Report(f"{lab.id} {cell.name} ({sub.gds})")
-    return _Job(sub, lab, spec, f"zs{index}_{cell.name}", layout, cell, cell_gds, work, report, digest)
+    job = _Job(sub, lab, spec, f"zs{index}_{cell.name}", layout, cell, cell_gds, work, report, digest)
+    job.cdl = lab.cdl(spec.name)
+    if sub.schematic is not None:
+        # Only the cell's own .SUBCKT block of the student's file reaches the kit LVS.
+        try:
+            text = cell_block(Path(sub.schematic), cell.name, spec.pins)
+            job.cdl = work / "schematic" / f"{cell.name}.cdl"
+            job.cdl.parent.mkdir(parents=True, exist_ok=True)
+            job.cdl.write_text(text)
+        except (SchematicError, OSError) as e:
+            job.cdl_error = f"the submitted schematic cannot be compared: {e}"
+    return job
 
 
 def _unsound(job: _Job) -> list[str]:
@@ -319,7 +336,7 @@ def _extras(job: _Job) -> list[Check]:
     ctx = GradeContext(lab, spec, job.cell_gds, job.work, job.spice,
                        Path(job.sub.table) if job.sub.table else None,
                        Path(job.sub.answers) if job.sub.answers else None,
-                       job.lvs.devices if job.lvs else [])
+                       job.lvs.devices if job.lvs else [], job.cdl)
     if lab.structure:
         if job.spice is None:
             checks.append(_failed(lab.id.upper() + ".structure", f"{lab.id}: the extracted structure",
@@ -373,6 +390,8 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
     # A cell without devices (fill) has no circuit the kit LVS compares: dccheck.empty_lvs_check.
     empty = [j for j in live if "LVS" in j.lab.checks and _kind(j.spec.name) == FILL]
     lvs_jobs = [j for j in live if "LVS" in j.lab.checks and j not in empty]
+    # A student's schematic that cannot be compared fails that cell's LVS, outside the batch run.
+    compared = [j for j in lvs_jobs if not j.cdl_error]
     ext_jobs = [j for j in live if "EXT" in j.lab.checks]
 
     note = log or say
@@ -384,8 +403,8 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
     for j in drc_jobs:
         drc_rep.setdefault(j.digest, j)
     lvs_rep: dict[tuple[str, str], _Job] = {}
-    for j in lvs_jobs:
-        lvs_rep.setdefault((j.digest, str(j.lab.cdl(j.spec.name))), j)
+    for j in compared:
+        lvs_rep.setdefault((j.digest, str(j.cdl)), j)
 
     def run_drc():
         reps = list(drc_rep.values())
@@ -401,10 +420,10 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
         reps = list(lvs_rep.values())
         note(f"kit LVS of {len(reps)} distinct cell(s) against their schematics (one run)")
         t = time.monotonic()
-        items = [signoff.LvsItem(j.cell_gds, j.cell.name, j.lab.cdl(j.spec.name), j.key) for j in reps]
+        items = [signoff.LvsItem(j.cell_gds, j.cell.name, j.cdl, j.key) for j in reps]
         r = signoff.run_lvs_many(items, shared / "lvs")
         note(f"kit LVS done in {time.monotonic() - t:.1f} s")
-        return {j.key: r[lvs_rep[(j.digest, str(j.lab.cdl(j.spec.name)))].key] for j in lvs_jobs}
+        return {j.key: r[lvs_rep[(j.digest, str(j.cdl))].key] for j in compared}
 
     # Cells of one geometry and model simulated at the same corners share one extraction and one
     # simulation (the first asks, the others wait for its answer).
@@ -451,11 +470,14 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
                 job.report.extend(checks)
             if job in empty:
                 job.report.extend(_guard(job, ["LVS"], "device-free LVS", lambda: [dccheck.empty_lvs_check(
-                    job.cell_gds, job.spec.name, job.lab.cdl(job.spec.name), job.work / "lvs")]))
-            if job in lvs_jobs:
+                    job.cell_gds, job.spec.name, job.cdl, job.work / "lvs")]))
+            if job in lvs_jobs and job.cdl_error:
+                job.report.add(Check("LVS", f"layout vs {Path(job.sub.schematic).name}", "no schematic",
+                                     "match", False, [job.cdl_error]))
+            elif job in lvs_jobs:
                 res, err = shared_result(lvs_f, "LVS")
                 job.lvs = res.get(job.key)
-                job.report.add(lvs_check(job.lvs, job.lab.cdl(job.spec.name)) if job.lvs else
+                job.report.add(lvs_check(job.lvs, job.cdl) if job.lvs else
                                _failed("LVS", "kit LVS", err or "no result for this cell"))
             if job.lab.extra:
                 say(f"{job.cell.name}: {job.lab.id} measurements and questions")
@@ -475,7 +497,7 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
     # Threads mostly wait on tools; procs.slot() keeps the simulators to one per core.
     with procs.Pool(max_workers=len(live) + 2) as pool:
         drc_f = pool.submit(run_drc) if drc_jobs else None
-        lvs_f = pool.submit(run_lvs) if lvs_jobs else None
+        lvs_f = pool.submit(run_lvs) if compared else None
         list(pool.map(pipeline, live))
     note(f"graded at {time.monotonic() - t_batch:.1f} s")
     return [j.report if isinstance(j, _Job) else j for j in prepared]
@@ -508,10 +530,11 @@ def _order(c: Check) -> int:
 def grade(lab_id: str | LabSpec, gds: Path, top: str | None = None, work: Path | None = None,
           json_out: Path | None = None, quiet: bool = False, table: Path | None = None,
           answers: Path | None = None, time_limit: float = GRADE_LIMIT,
-          process_wide: bool = False) -> Report:
+          process_wide: bool = False, schematic: Path | None = None) -> Report:
     """Grade one cell (a student's file) within time_limit seconds; InputError when the file
     cannot be graded at all (missing, unreadable, no top cell of the lab)."""
-    sub = Submission(lab_id, Path(gds), top, table, answers, work, json_out)
+    sub = Submission(lab_id, Path(gds), top, table, answers, work, json_out,
+                     schematic=Path(schematic) if schematic else None)
     tools = max(time_limit - REPORT_RESERVE, time_limit / 2)
     with procs.deadline(tools, process_wide):
         (res,) = grade_many([sub], time_limit=tools, quiet=quiet)

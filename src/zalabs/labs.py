@@ -73,6 +73,7 @@ class GradeContext:
     table: Path | None = None   # the student's submitted table (--table)
     answers: Path | None = None  # the student's answers (--answers)
     devices: list = field(default_factory=list)  # LVS-extracted devices
+    schematic: Path | None = None  # the schematic LVS compared with (the student's or cells/NAME.cdl)
 
 
 def solution_files(lab: LabSpec) -> dict[str, Path]:

@@ -45,6 +45,8 @@ class Case:
     # Graded with the lab's ABUT (the abutment array in the kit DRC run) only where the case is
     # about it: the arrays are most of the DRC run's area, and every cell's own array is signed off.
     abut: bool = False
+    # (reference GDS, work folder) -> the student's own schematic (--cdl), for labs that take one
+    schematic: Callable[[Path, Path], Path | None] | None = None
 
     def submission(self, gds_dir: Path, work: Path) -> Submission:
         src = gds_dir / f"{self.cell}.gds"
@@ -65,8 +67,9 @@ class Case:
         sol = solution_files(lab)
         table = self.table(sol, work) if self.table else None
         answers = self.answers(sol, work) if self.answers else None
+        schematic = self.schematic(src, work) if self.schematic else None
         return Submission(lab, path, table=table, answers=answers, work=work / "grade",
-                          pictures=False)
+                          pictures=False, schematic=schematic)
 
 
 def _sol(name):
