@@ -26,7 +26,7 @@ IN, OUT = "RESET_B_IN", "RESET_B_OUT"
 # The stated window (TASK.md, README, Liberty note): every low pulse up to BLOCK is ignored,
 # every one from PASS on passes, at typ, slow and fast.
 BLOCK = 0.40e-9
-PASS = 2.00e-9
+PASS = 1.80e-9
 LOAD = 5e-15               # on RESET_B_OUT: the library sign-off bench's load (a reset buffer's input)
 LONG = 20e-9               # a long reset
 BURST = 5                  # pulses of BLOCK, BLOCK apart
@@ -87,37 +87,35 @@ def window_checks(res: dict[str, CornerWindow]) -> list[Check]:
         for r in pas:
             w = r.stim.lows[0][1] * 1e9
             if r.clean_pass:
-                ev.append(f"{w:.2f} ns: {OUT} down to {r.v_min:.3f} VDD ({LOW:.1f} VDD {fmt_ns(r.t_assert)} after "
-                          f"the input fell), back to {HIGH:.1f} VDD {fmt_ns(r.t_release)} after it rose")
+                ev.append(f"{w:.2f} ns: {OUT} at {LOW:.1f} VDD {fmt_ns(r.t_assert)} after the input fell, back "
+                          f"to {HIGH:.1f} VDD {fmt_ns(r.t_release)} after it rose")
             else:
-                ev.append(f"{w:.2f} ns: not a clean pulse: lowest {r.v_min:.3f} VDD, {r.crossings} crossings of "
-                          f"50 %, {OUT} at the end {r.v_end:.3f} VDD")
+                ev.append(f"{w:.2f} ns: not passed whole: {LOW:.1f} VDD "
+                          f"{fmt_ns(r.t_assert, 'never reached')} after the input fell (limit: before it rises), "
+                          f"lowest {r.v_min:.3f} VDD, {r.crossings} crossings of 50 %, at the end {r.v_end:.3f} VDD")
         below = cw.threshold_note.startswith("below")
         ok = all(r.clean_pass for r in pas) and (below or (cw.threshold is not None and cw.threshold < PASS))
         checks.append(Check(
-            f"FILT.pass.{c}", f"low pulses from {PASS * 1e9:.2f} ns passed at {c}: one full low pulse on {OUT}",
+            f"FILT.pass.{c}", f"low pulses from {PASS * 1e9:.2f} ns passed at {c}: {OUT} asserts before the input "
+            "rises, one clean low pulse",
             thr, f"< {PASS * 1e9:.3f} ns", ok, ev))
     good = {c: cw for c, cw in res.items() if not cw.error}
     bad_corners = [f"{c}: {cw.error}" for c, cw in res.items() if cw.error]
 
-    # A long reset asserts within PASS and holds until the input rises.
+    # A long reset asserts and holds: over the second half of it (long after any filter has
+    # asserted) the output stays low - no output stuck high, none that drifts back up.
     ev, worst, ok = [], 0.0, not bad_corners
     for c, cw in good.items():
         r = cw.responses["long"]
-        if r.t_assert is None:
-            ok = False
-            ev.append(f"{c}: {OUT} never reaches {LOW:.1f} VDD during a {LONG * 1e9:.0f} ns reset "
-                      f"(lowest {r.v_min:.3f} VDD): stuck high")
-            continue
-        worst = max(worst, r.t_assert)
-        held = r.v_max_asserted is not None and r.v_max_asserted <= LOW
-        ok = ok and r.t_assert <= PASS and held
-        ev.append(f"{c}: {LOW:.1f} VDD {fmt_ns(r.t_assert)} after the input fell; highest while asserted "
-                  f"{r.v_max_asserted:.3f} VDD" + ("" if held else " (does not hold the reset)"))
-    checks.append(Check("FILT.assert", f"a {LONG * 1e9:.0f} ns reset asserts within {PASS * 1e9:.2f} ns and holds "
-                        f"({OUT} <= {LOW:.1f} VDD until the input rises), every corner",
-                        round(worst * 1e9, 3) if good else "not measured", f"<= {PASS * 1e9:.3f} ns", ok,
-                        ev + bad_corners))
+        late = r.v_max_late if r.v_max_late is not None else 1.0
+        worst = max(worst, late)
+        ok = ok and r.t_assert is not None and late <= LOW
+        ev.append(f"{c}: " + (f"{LOW:.1f} VDD {fmt_ns(r.t_assert)} after the input fell" if r.t_assert is not None
+                              else f"never at {LOW:.1f} VDD (lowest {r.v_min:.3f} VDD): stuck high")
+                  + f"; highest over the reset's second half {late:.3f} VDD")
+    checks.append(Check("FILT.assert", f"a {LONG * 1e9:.0f} ns reset asserts and holds: {OUT} <= {LOW:.1f} VDD "
+                        "over its second half, every corner", round(worst, 3) if good else "not measured",
+                        f"<= {LOW:.1f} VDD", ok, ev + bad_corners))
 
     # The end of a reset: prompt.
     ev, worst, ok = [], 0.0, not bad_corners
@@ -139,8 +137,10 @@ def window_checks(res: dict[str, CornerWindow]) -> list[Check]:
     found = []
     for c, cw in good.items():
         b = cw.responses["burst"]
-        if not b.blocked:
-            found.append(f"{c}: {b.stim.label}: {OUT} dips to {b.v_min:.3f} VDD")
+        # a burst counts where the single pulse was ignored (else FILT.block already failed)
+        if not b.blocked and cw.responses["block4"].blocked:
+            found.append(f"{c}: {b.stim.label}: {OUT} dips to {b.v_min:.3f} VDD (one such pulse alone: "
+                         f"{cw.responses['block4'].v_min:.3f} VDD)")
         for k in ("pass1", "pass2", "pass3", "long"):
             r = cw.responses[k]
             if r.crossings > 2:

@@ -49,7 +49,7 @@ class FilterSizes:
     wp_charge: float = 0.3   # MP1: the weak PMOS that charges n1
     l_charge: float = 1.0
     wn_reset: float = 0.5    # MN1: empties n1 when the input rises
-    w_cap: float = 0.6       # MNC: the long NMOS capacitor on n1
+    w_cap: float = 0.55      # MNC: the long NMOS capacitor on n1
     l_cap: float = 1.0
     wn_out: float = 0.74     # output inverter: the kit's drive-1 baseline
     wp_out: float = 1.12
@@ -73,9 +73,8 @@ def rstfilt(out: Path, devices: Path, name: str = "za_rstfilt_1", s: FilterSizes
     NMOS  n1 |MN1 IN| VSS |MNC n1 (long)| VSS |MN2 n1| OUT
     PMOS          n1 |MP1 IN (long)| VDD |MP2 n1| OUT
 
-    The PMOS row starts one contacted pitch right of the NMOS row, so MN2 and MP2 share a gate
-    line (n1) and MP1's long gate lies over MNC's. n1: from the NMOS column 0 up a lane at the
-    gate-contact level C1 over the NMOS row to a contact on MNC's gate (a GatPoly bar joins it to
+    The PMOS row starts where MN2 and MP2 share a gate line (n1); MP1's long gate lies over
+    MNC's. n1: from the NMOS column 0 up a lane at the gate-contact level C1 over the NMOS row to a contact on MNC's gate (a GatPoly bar joins it to
     the MN2/MP2 gate line), and a riser to the PMOS column 0. IN: MN1's gate line runs up to the
     contact level C2 under the PMOS row and along it into MP1's long gate, whose contact is the
     input pad (on a Metal2 track). OUT: a strap joining the two output columns, on a track.
@@ -90,11 +89,14 @@ def rstfilt(out: Path, devices: Path, name: str = "za_rstfilt_1", s: FilterSizes
     reach = max(rule("Cnt_e"), rule("Gat_d") + rule("Cnt_d")) + hc  # contact centre from Activ
     hw = rule("V1_a") / 2 + rule("V1_c1")  # half width of a pad that takes a Via1
     pad_h = math.ceil(max(rule("M1_d") / (2 * hw), rule("Cnt_a") + 2 * ec) / 0.005 - 1e-9) * 0.005
+    n_items = ["n1", (IN, s.wn_reset), "VSS", ("n1", s.w_cap, s.l_cap), "VSS", ("n1", s.wn_out), OUT]
+    p_items = ["n1", (IN, s.wp_charge, s.l_charge), "VDD", ("n1", s.wp_out), OUT]
     # Column pitches as the generator draws the devices: measured on a first placement.
     probe = CellLayout(name, 20, devices)
-    rn = probe.row("n", 1.0, ["n1", (IN, s.wn_reset), "VSS", ("n1", s.w_cap, s.l_cap), "VSS",
-                              ("n1", s.wn_out), OUT])
+    rn = probe.row("n", 0.0, n_items)
+    rp = probe.row("p", 0.0, p_items)
     pitch_n = [round(b - a, 3) for a, b in zip(rn.columns, rn.columns[1:])]
+    p_shift = round(rn.gates[2] - rp.gates[1], 3)  # the PMOS row's start: MP2 under MN2's gate line
     # The output column on a Metal2 track (its access), the first column its margin from the edge.
     edge = round(0.15 + max(rule("Act_b") / 2, rule("pSD_c") - rule("pSD_c1")), 3)
     span = sum(pitch_n)
@@ -103,10 +105,10 @@ def rstfilt(out: Path, devices: Path, name: str = "za_rstfilt_1", s: FilterSizes
     x0 = round(x_out - span, 3)
     sites = math.ceil((x_out + edge) / t.site_w - 1e-9)
     c = CellLayout(name, sites, devices)
-    rn = c.row("n", x0, ["n1", (IN, s.wn_reset), "VSS", ("n1", s.w_cap, s.l_cap), "VSS",
-                         ("n1", s.wn_out), OUT])
-    rp = c.row("p", round(x0 + pitch_n[0], 3), ["n1", (IN, s.wp_charge, s.l_charge), "VDD",
-                                                 ("n1", s.wp_out), OUT])
+    if x0 + p_shift < edge - 1e-6:
+        raise ValueError(f"{name}: MP1's gate is too long for the PMOS row to start inside the cell")
+    rn = c.row("n", x0, n_items)
+    rp = c.row("p", round(x0 + p_shift, 3), p_items)
     c.verify(net)
     if abs(rp.gates[1] - rn.gates[2]) > 1e-6:
         raise ValueError(f"{name}: MP2 and MN2 gates do not line up ({rp.gates[1]}, {rn.gates[2]})")
@@ -132,7 +134,8 @@ def rstfilt(out: Path, devices: Path, name: str = "za_rstfilt_1", s: FilterSizes
     c.rect("GatPoly", cap_l, rn.y0, cap_r, c1 + hp)
     c.rect("GatPoly", cap_r - hg, c1 - hg, g_n1 + hg, c1 + hg)
     c.gate_link(g_n1)
-    xc_n1 = round(cap_l + hp, 3)
+    # under the n1 riser when it comes down over MNC's gate, else at the gate's left end
+    xc_n1 = round(min(max(rp.columns[0], cap_l + hp), cap_r - hp), 3)
     c.gate_pad(g_cap, xc_n1, c1)
     # IN gate: MN1's line up to C2, along C2 into MP1's long gate, which reaches down to C2.
     chg_l, chg_r = g_in_p - s.l_charge / 2, g_in_p + s.l_charge / 2
@@ -148,7 +151,7 @@ def rstfilt(out: Path, devices: Path, name: str = "za_rstfilt_1", s: FilterSizes
     x_p = rp.columns[0]
     ws = rule("M1_a") / 2
     c.m1(sn[0].left * um, sn[0].bottom * um, sn[0].right * um, c1 + hc)
-    c.m1(sn[0].left * um, c1 - hc, xc_n1 + hc + ec, c1 + hc)
+    c.m1(sn[0].left * um, c1 - hc, max(xc_n1 + hc + ec, x_p + ws), c1 + hc)
     c.m1(x_p - ws, c1 - hc, x_p + ws, sp[0].top * um)
     if x_p + ws + m1b > tr_in - hw + 1e-6:
         raise ValueError(f"{name}: the n1 riser runs into the input pad")

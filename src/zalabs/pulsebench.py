@@ -58,7 +58,7 @@ class Response:
     crossings: int                # 50 % crossings of the output, both ways
     t_assert: float | None        # first input fall 50 % -> output at LOW (None: never)
     t_release: float | None       # last input rise 50 % -> output back at HIGH (None: never)
-    v_max_asserted: float | None  # highest output between assertion and the last input rise
+    v_max_late: float | None      # highest output over the second half of the input's low time
     v_end: float                  # output at the end of the run
     energy: float                 # J drawn from the instance's supply over the run
     seconds: float = 0.0          # simulated time of the run
@@ -69,9 +69,11 @@ class Response:
 
     @property
     def clean_pass(self) -> bool:
-        """One full low pulse: down to LOW, back to HIGH, one fall and one rise through 50 %."""
-        return (self.v_min <= LOW and self.crossings == 2 and self.t_release is not None
-                and self.v_end >= HIGH)
+        """One full low pulse: down to LOW while the input is still low (the pulse was seen
+        whole), back to HIGH, one fall and one rise through 50 %."""
+        width = self.stim.end - min((s for s, _ in self.stim.lows), default=0.0)
+        return (self.t_assert is not None and self.t_assert <= width and self.crossings == 2
+                and self.t_release is not None and self.v_end >= HIGH)
 
 
 @dataclass
@@ -151,19 +153,22 @@ def _summary(st: Stimulus, t: list[float], y: list[float], i: list[float], vdd: 
     win = ys[k0:] or ys[-1:]
     v_min = min(win)
     crossings = sum(1 for a, b in zip(win, win[1:]) if (a - 0.5) * (b - 0.5) < 0)
-    t_assert = t_release = v_max = None
+    t_assert = t_release = v_late = None
     if st.lows:
         ka = next((k for k in range(k0, len(t)) if ys[k] <= LOW), None)
         if ka is not None:
             t_assert = _at(t, ys, ka, LOW) - first
             kl = next((k for k in range(ka, len(t)) if t[k] >= last), len(t))
-            v_max = max(ys[ka:kl] or [ys[ka]])
             kr = next((k for k in range(kl, len(t)) if ys[k] >= HIGH), None)
             if kr is not None:
                 t_release = _at(t, ys, kr, HIGH) - last
+    if st.lows:
+        mid = (first + last) / 2
+        late = [ys[k] for k in range(len(t)) if mid <= t[k] < last]
+        v_late = max(late) if late else None
     # energy: the supply's charge over the run (ngspice: current into the source's + node)
     q = -sum((t[k + 1] - t[k]) * (i[k] + i[k + 1]) / 2 for k in range(len(t) - 1))
-    return Response(st, v_min, crossings, t_assert, t_release, v_max, ys[-1], q * vdd, t[-1])
+    return Response(st, v_min, crossings, t_assert, t_release, v_late, ys[-1], q * vdd, t[-1])
 
 
 def _at(t: list[float], ys: list[float], k: int, level: float) -> float:

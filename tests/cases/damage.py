@@ -400,3 +400,28 @@ def lef_antenna_edited(lef_text: str, cell: str, pin: str, delta_um2: float = 0.
     a = re.search(r"(ANTENNA(?:GATE|DIFF)AREA) ([\d.]+) ", pm.group(0))
     edited = pm.group(0).replace(a.group(0), f"{a.group(1)} {float(a.group(2)) + delta_um2:.6f} ", 1)
     return lef_text.replace(macro, macro.replace(pm.group(0), edited))
+
+
+def pin_on_internal_net(src: Path, dst: Path, pin: str) -> Path:
+    """LVS, EXT.function: the output pin (its Metal1.pin shapes and label) moved onto the cell's
+    only internal Metal1 net - for za_rstfilt_1 the node before the output inverter, so the
+    'output' is the inverted one. The old output's Metal1 stays, unlabelled."""
+    ly, c = _open(src)
+    m1 = kdb.Region(_shapes(ly, c, "Metal1")).merged()
+    texts = [s for s in _shapes(ly, c, "Metal1.text").each() if s.is_text()]
+    at = kdb.Region([kdb.Box(s.text.trans.disp.to_p(), s.text.trans.disp.to_p()).enlarged(1, 1) for s in texts])
+    pins = kdb.Region(_shapes(ly, c, "Metal1.pin"))
+    inner = [p for p in (m1 - m1.interacting(at) - m1.interacting(pins)).each()]
+    if len(inner) != 1:
+        raise LookupError(f"{len(inner)} internal Metal1 nets, not one")
+    poly = inner[0]
+    t = _pin_text(ly, c, pin)
+    mine = pins.interacting(kdb.Region(kdb.Box(t.text.trans.disp.to_p(), t.text.trans.disp.to_p()).enlarged(1, 1)))
+    old = kdb.Region(_shapes(ly, c, "Metal1.pin"))
+    _shapes(ly, c, "Metal1.pin").clear()
+    _shapes(ly, c, "Metal1.pin").insert(old - mine)
+    _shapes(ly, c, "Metal1.pin").insert(poly)
+    # the label at the centre of the net's largest rectangle
+    piece = max(kdb.Region(poly).decompose_trapezoids_to_region().each(), key=lambda q: q.area())
+    t.text = kdb.Text(pin, kdb.Trans(piece.bbox().center()))
+    return _save(ly, dst)

@@ -163,6 +163,42 @@ def _rebuilt_reversed_spf(src: Path, dst: Path) -> Path:
     return dst.parent / "za_aoi_spf_1.gds"
 
 
+def _filter_sizes(**sizes):
+    from zalabs.filters import RSTFILT
+    return replace(RSTFILT, **sizes)
+
+
+def rebuilt_filter(**sizes):
+    """za_rstfilt_1 rebuilt by its generator with other sizes (a student's own design)."""
+    def make(src: Path, dst: Path) -> Path:
+        from zalabs.filters import rstfilt
+        rstfilt(dst.parent, src.parent.parent / "devices", s=_filter_sizes(**sizes))
+        return dst.parent / "za_rstfilt_1.gds"
+    return make
+
+
+def filter_schematic(**sizes):
+    """The schematic the student hands in with such a design (--cdl): written from the
+    generator's netlist for the sizes, as a test input (the library's schematic is hand-written)."""
+    def make(src: Path, work: Path) -> Path:
+        from zalabs.filters import netlist_cdl, rstfilt_netlist
+        p = work / "student" / "za_rstfilt_1.cdl"
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(netlist_cdl(rstfilt_netlist(s=_filter_sizes(**sizes)),
+                                 f"za_rstfilt_1, sizes {sizes or 'of the reference'} (test input)"))
+        return p
+    return make
+
+
+# Lab 9: a filter whose charging PMOS is 0.6 um long instead of 1.0 um: at fast its 0.40 ns pulse
+# dips below 0.9 VDD (typ and slow still ignore it); one whose capacitor is 1.6 um long: at slow a
+# 1.80 ns reset is not asserted before it ends, while the sign-off bench (2 ns steps) still passes.
+FILTER_TOO_SHORT = {"l_charge": 0.6}
+FILTER_TOO_LONG = {"l_cap": 1.6}
+FILT_ALL = {f"FILT.{k}.{c}" for k in ("block", "pass") for c in ("typ", "slow", "fast")} | \
+    {"FILT.assert", "FILT.release", "FILT.glitch"}
+
+
 def lab_cases() -> list[Case]:
     D = damage
     C = Case
@@ -229,6 +265,22 @@ def lab_cases() -> list[Case]:
           F({"LVS", "EXT.function"}), answers=ans),
         C("lab06_swap_AE", "lab06", "za_and8_tree_1", lambda s, d: D.swap_labels(s, d, "A", "E"),
           F({"LVS"}), answers=ans),
+        # Lab 9: the student's own sizes (their schematic), too short at fast and too long at slow;
+        # a copy whose output is the inverted node; a schematic that is no schematic.
+        C("lab09_too_short_fast", "lab09", "za_rstfilt_1", rebuilt_filter(**FILTER_TOO_SHORT),
+          F({"FILT.block.fast"}), F({"LVS", "EXT.function", "CMOS.static"}) | (FILT_ALL - {"FILT.block.fast"}),
+          answers=ans, schematic=filter_schematic(**FILTER_TOO_SHORT)),
+        C("lab09_too_long_slow", "lab09", "za_rstfilt_1", rebuilt_filter(**FILTER_TOO_LONG),
+          F({"FILT.pass.slow"}), F({"LVS", "EXT.function", "CMOS.static"}) | (FILT_ALL - {"FILT.pass.slow"}),
+          answers=ans, schematic=filter_schematic(**FILTER_TOO_LONG), corners=("slow",)),
+        C("lab09_output_inverted", "lab09", "za_rstfilt_1",
+          lambda s, d: D.pin_on_internal_net(s, d, "RESET_B_OUT"), F({"LVS", "EXT.function"} | FILT_ALL),
+          answers=ans),
+        C("lab09_own_schematic", "lab09", "za_rstfilt_1", None, F(), exact=True, answers=ans,
+          schematic=filter_schematic()),
+        C("lab09_schematic_garbage", "lab09", "za_rstfilt_1", None, F({"LVS"} | FILT_ALL),
+          F({"DRC", "EXT.function", "CMOS.static"}), answers=ans,
+          schematic=lambda s, w: _write(w / "student" / "za_rstfilt_1.cdl", b"not a netlist\n.include /etc/x\n")),
     ]
     return out
 

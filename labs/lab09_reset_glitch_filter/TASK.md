@@ -10,12 +10,12 @@ a clock, and you show that its window holds at all three corners.
 | | width (input 50 % to 50 %) | what `RESET_B_OUT` must do, at typ, slow and fast |
 |---|---|---|
 | blocked | every low pulse up to **0.40 ns** (and a burst of 5 of them, 0.40 ns apart) | stay at or above 0.9 VDD |
-| passed | every low pulse from **2.00 ns** on | one clean low pulse: down to 0.1 VDD or below, back to 0.9 VDD, one crossing of 50 % each way |
+| passed | every low pulse from **1.80 ns** on | one clean low pulse: down to 0.1 VDD before the input rises again (the reset is seen whole), back to 0.9 VDD, one crossing of 50 % each way |
 
-Between 0.40 ns and 2.00 ns the output is free: that is where your filter's *threshold* lies (the
+Between 0.40 ns and 1.80 ns the output is free: that is where your filter's *threshold* lies (the
 narrowest low pulse that takes `RESET_B_OUT` to 50 % VDD). Also graded:
-- a 20 ns reset asserts (`RESET_B_OUT` at 0.1 VDD) within 2.00 ns of the input's falling 50 %
-  point and holds it until the input rises: no output stuck high;
+- a 20 ns reset asserts (`RESET_B_OUT` at 0.1 VDD) and holds it until the input rises: no output
+  stuck high, none that drifts back up while the reset lasts;
 - release: `RESET_B_OUT` back at 0.9 VDD within 0.40 ns of the input's rising 50 % point (the
   filter must not lengthen a reset by more than the shortest pulse it ignores);
 - no glitch on the output: the burst above is ignored, every passed pulse crosses 50 % once each
@@ -27,12 +27,13 @@ kit's PSP models in ngspice, input edges linear with 20-80 % time 0.0966 ns (a k
 point; 0-100 % = 0.0966/0.6 ns), 5 fF on `RESET_B_OUT` (the load of the library's sign-off bench,
 about one reset buffer's input).
 
-Why the window is 0.40 / 2.00 ns and not narrower: the filter's time constant is a current into
+Why the window is 0.40 / 1.80 ns and not narrower: the filter's time constant is a current into
 a capacitance, and carrier mobility, threshold voltage and VDD all move it: in the reference the
 threshold at slow is more than twice the one at fast (the measured thresholds are in
-docs/reports/lab09_reset_glitch_filter.md). The library's sign-off bench also wants a long
-reset's output settled 1.96 ns after the input edge at slow; the window sits between those
-limits with margin on both sides.
+docs/reports/lab09_reset_glitch_filter.md), so the window must be wider than that spread. The
+library's sign-off bench also wants a long reset's output
+settled 1.96 ns after the input edge at slow, so 1.80 ns keeps the filter's own check the
+stricter one.
 
 ## What to draw
 `za_rstfilt_1` with pins `RESET_B_IN` (input), `RESET_B_OUT` (output), `VDD`, `VSS`, on Lab 1's
@@ -77,10 +78,12 @@ Besides TPL, PIN, DRC, ABUT, LVS and EXT.function as in Lab 1:
   the evidence lists each stage and each MOS capacitor.
 - For each corner, `FILT.block.CORNER` (value: your threshold; pulses of 0.10, 0.20, 0.30 and
   0.40 ns leave the output at or above 0.9 VDD, and the threshold is above 0.40 ns) and
-  `FILT.pass.CORNER` (pulses of 2.00, 3.00 and 5.00 ns come through clean, and the threshold is
-  below 2.00 ns). The threshold is found by a sweep of 12 widths from 0.10 ns to 8 ns and 12 more
+  `FILT.pass.CORNER` (pulses of 1.80, 2.70 and 4.50 ns come through clean, and the threshold is
+  below 1.80 ns). The threshold is found by a sweep of 12 widths from 0.10 ns to 7.2 ns and 12 more
   between the two that bracket it.
-- `FILT.assert`, `FILT.release`, `FILT.glitch` as stated above.
+- `FILT.assert` (value: the highest output level from the assertion until the input rises),
+  `FILT.release` (value: the slowest release), `FILT.glitch` (value: the glitches found; a burst
+  counts where one of its pulses alone is ignored - else `FILT.block` has already failed).
 - `Q.THRESHOLD`: your three thresholds within **10 %** of the checker's; `Q.SHORTEST` exact.
 - The FILT and Q checks need a sound cell: when LVS or EXT.function fails they are reported as
   not measured (failing), with the reason.
