@@ -7,9 +7,9 @@
 * MNC (W 0.55 um, L 1 um, source and drain on VSS): the gate-oxide capacitor n1 charges into,
 * in inversion over the range where the output inverter switches.
 * MP2/MN2: the output inverter (the kit's drive-1 widths), RESET_B_OUT = !n1.
-* Sizes chosen so the window of labs/lab09_reset_glitch_filter/TASK.md holds at typ, slow and
-* fast (the threshold at slow is about 2.5x the one at fast) and a long reset asserts within the
-* sign-off bench's 2 ns at slow.
+* Sizes chosen so the window of labs/lab09_reset_glitch_filter/TASK.md (low pulses up to 0.40 ns
+* ignored, from 1.80 ns passed) holds at typ, slow and fast - the threshold at slow is more than
+* twice the one at fast - and a long reset asserts within the sign-off bench's 2 ns at slow.
 .SUBCKT za_rstfilt_1 RESET_B_IN RESET_B_OUT VDD VSS
 MP1 n1 RESET_B_IN VDD VDD sg13_lv_pmos m=1 w=300.00n l=1.00u ng=1
 MN1 n1 RESET_B_IN VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1

@@ -11,6 +11,7 @@ static CMOS stages (CMOS.static): complementary networks, no ratioed or floating
 from __future__ import annotations
 
 import itertools
+from dataclasses import dataclass
 from pathlib import Path
 
 from zalabs.catalogue import spec
@@ -356,3 +357,273 @@ LAB = LabSpec(
     measures=FILT_IDS + ["Q.THRESHOLD", "Q.SHORTEST"],
     solution=solution,
 )
+
+
+# ---------------------------------------------------------------- report: beside the kit
+
+KIT_DLY, KIT_OR, KIT_AND, KIT_FF = "sg13g2_dlygate4sd3_1", "sg13g2_or2_1", "sg13g2_and2_1", "sg13g2_dfrbp_1"
+CLOCK = 1e-9               # the synchronous filter's clock period (1 GHz, stated in the report)
+PHASES = 4                 # clock phases against the pulse start, evenly over one period
+SYNC_HI = 3.2e-9           # the synchronous filter's threshold search: GRID[0] .. this
+SYNC_ROUNDS = 6            # bisection rounds: (SYNC_HI - GRID[0]) / 2**6 = 48 ps
+GRID = [round(0.1e-9 * k, 12) for k in range(1, 31)]  # 0.1 .. 3.0 ns, the sweep of every construction
+# Kit constructions as flat netlists of extracted kit cells: instance -> (kit cell, pin -> net).
+KIT_BUILDS = {
+    "dlygate4sd3_1 + or2_1": ({"u1": (KIT_DLY, {"A": IN, "X": "d"}), "u2": (KIT_OR, {"A": IN, "B": "d", "X": OUT})},
+                              None),
+    "dlygate4sd3_1 + and2_1": ({"u1": (KIT_DLY, {"A": IN, "X": "d"}), "u2": (KIT_AND, {"A": IN, "B": "d", "X": OUT})},
+                               None),
+    "2 x dfrbp_1 + or2_1": ({"u1": (KIT_FF, {"D": IN, "CLK": "CLK", "RESET_B": "VDD", "Q": "q1", "Q_N": "q1n"}),
+                            "u2": (KIT_FF, {"D": "q1", "CLK": "CLK", "RESET_B": "VDD", "Q": "q2", "Q_N": "q2n"}),
+                            "u3": (KIT_OR, {"A": "q1", "B": "q2", "X": OUT})}, "CLK"),
+}
+
+
+def kit_netlist(key: str, work: Path) -> tuple[Path, float, str | None]:
+    """A kit construction as one subckt of the extracted kit cells (each copied out of the kit GDS
+    and extracted with the same Magic run as ours; no wiring between the cells): the netlist, the
+    summed prBoundary area (um2) and its clock pin."""
+    from zalabs.extract import extract, subckt_ports
+    from zalabs.liberty import cell_area, kit_cell_gds
+
+    parts, clock = KIT_BUILDS[key]
+    texts, ports, area = {}, {}, 0.0
+    for kit in sorted({c for c, _ in parts.values()}):
+        gds = kit_cell_gds(kit, work / kit / f"{kit}.gds")
+        sp = extract(gds, kit, work / kit)
+        texts[kit], ports[kit] = sp.read_text(), subckt_ports(sp, kit)
+    for kit, _ in parts.values():
+        area += cell_area(work / kit / f"{kit}.gds", kit)
+    top = "kit_" + "".join(ch if ch.isalnum() else "_" for ch in key)
+    pins = [IN, OUT, "VDD", "VSS"] + ([clock] if clock else [])
+    lines = [f"* {top}: {key}, extracted kit cells joined as a flat netlist"] + [texts[k] for k in sorted(texts)]
+    lines.append(f".subckt {top} {' '.join(pins)}")
+    for u, (kit, conn) in parts.items():
+        lines.append(f"X{u} {' '.join(conn.get(p, p) for p in ports[kit])} {kit}")
+    lines += [".ends", ""]
+    out = work / f"{top}.spice"
+    out.write_text("\n".join(lines))
+    return out, area, clock
+
+
+def _edges(grid: dict) -> tuple[float | None, float | None]:
+    """(largest width up to which every GRID width is ignored, smallest width from which every
+    wider one asserts) of an unclocked design; None where no grid width qualifies."""
+    ignored = asserted = None
+    for w in GRID:
+        if not grid[(w, None)].blocked:
+            break
+        ignored = w
+    for w in reversed(GRID):
+        if grid[(w, None)].v_min > LOW:
+            break
+        asserted = w
+    return ignored, asserted
+
+
+def _joules(r: Response) -> float:
+    return r.energy + r.clock_energy
+
+
+@dataclass
+class Comparison:
+    """What the report shows: per design its area, and per corner the GRID sweep, the lab's
+    window runs (unclocked designs) or the per-phase thresholds (the synchronous filter), and the
+    runs the energies come from (quiet, glitch, reset, burst)."""
+    areas: dict[str, float]
+    grids: dict[str, dict[str, dict]]
+    windows: dict[str, dict[str, CornerWindow]]
+    phased: dict[str, dict[str, dict]]
+    extras: dict[str, dict[str, dict[str, Response]]]
+    idle: dict[str, dict[str, float]]    # W: DC leakage with the input high, or the clocked idle power
+
+
+def _cell_of(key: str) -> str:
+    return "kit_" + "".join(ch if ch.isalnum() else "_" for ch in key)
+
+
+def lab09_compare(out: Path) -> Comparison:
+    """Measure za_rstfilt_1 and the kit constructions with one bench (designs in parallel,
+    each ngspice in a simulator slot)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from zalabs.extract import extract
+    from zalabs.liberty import cell_area
+    from zalabs.pulsebench import Stimulus, burst, phase_thresholds, sweep
+    from zalabs.sim import measure_leakage
+
+    work = (out / "reports" / "lab09").resolve()
+    designs: dict[str, tuple[Path, float, str | None]] = {
+        CELL: (extract(out / "gds" / f"{CELL}.gds", CELL, work / CELL), cell_area(out / "gds" / f"{CELL}.gds", CELL),
+               None)}
+    for key in KIT_BUILDS:
+        designs[key] = kit_netlist(key, work / "kit")
+    cmp = Comparison({k: v[1] for k, v in designs.items()}, {}, {}, {}, {}, {})
+
+    def one(name):
+        spice, _, clock = designs[name]
+        cell = CELL if name == CELL else _cell_of(name)
+        sw = work / "sweep" / cell
+        if not clock:
+            win = measure(spice, work / "window" / cell, cell)
+            cmp.windows[name] = win
+            cmp.extras[name] = {c: {"quiet": w.responses["quiet"], "glitch": w.responses["block4"],
+                                    "reset": w.responses["long"], "burst": w.responses["burst"]}
+                                for c, w in win.items() if not w.error}
+            cmp.grids[name] = sweep(Dut(spice, cell, IN, OUT), list(CORNERS), GRID, sw, load=LOAD)
+            cmp.idle[name] = {c: measure_leakage(spice, cell, [IN], [{IN: 1}], c, work_dir=work / "leak" / cell)[0]
+                              for c in CORNERS}
+            return
+        # clocked: the threshold at each phase by bisection; the energy runs at phase 0
+        dut = Dut(spice, cell, IN, OUT, clock=clock, period=CLOCK, settle=4 * CLOCK)
+        cmp.phased[name] = phase_thresholds(dut, list(CORNERS), [CLOCK * k / PHASES for k in range(PHASES)],
+                                            GRID[0], SYNC_HI, sw, load=LOAD, rounds=SYNC_ROUNDS)
+        ex = {"quiet": Stimulus((), 0.0, "no pulse"), "glitch": Stimulus(((0.0, BLOCK),), 0.0),
+              "reset": Stimulus(((0.0, LONG),), 0.0), "burst": Stimulus(burst(BLOCK, BLOCK, BURST).lows, 0.0)}
+        cmp.extras[name] = sweep(dut, list(CORNERS), [], sw, load=LOAD, phases=[0.0], extra=ex, per_deck=1)
+        cmp.idle[name] = {c: _joules(cmp.extras[name][c]["quiet"]) / cmp.extras[name][c]["quiet"].seconds
+                          for c in CORNERS}
+
+    with ThreadPoolExecutor(len(designs)) as pool:
+        list(pool.map(one, designs))
+    return cmp
+
+
+def _summary_lines(cmp: Comparison, held_all: dict[str, bool]) -> list[str]:
+    """The comparison in a few sentences, every number read from the measurement."""
+    names = list(cmp.areas)
+    dly, sync = names[1], names[-1]
+
+    def spread(name):
+        t = {c: cmp.windows[name][c].threshold for c in ("slow", "fast")}
+        return t["slow"] / t["fast"] if all(t.values()) else None
+
+    def idle(name, c="typ"):
+        return cmp.idle[name][c]
+
+    bursts = [n for n in names if all(cmp.extras[n][c]["burst"].blocked for c in CORNERS)]
+    by_phase = [v for v in cmp.phased[sync]["typ"].values() if v is not None]
+    out = [f"- Area: {CELL} {cmp.areas[CELL]:.2f} um2; {dly} {cmp.areas[dly] / cmp.areas[CELL]:.1f}x that, "
+           f"{sync} {cmp.areas[sync] / cmp.areas[CELL]:.1f}x (and a clock).",
+           "- The window held at typ, slow and fast by: " + (", ".join(n for n in names if held_all[n]) or "none")
+           + f". Threshold slow / fast: {CELL} {spread(CELL):.2f}, {dly} {spread(dly):.2f} (a current into a "
+           "capacitance and a delay chain move alike with mobility, threshold voltage and VDD)."]
+    if by_phase:
+        out.append(f"- {sync}: its threshold depends on the pulse's phase against the clock ({min(by_phase) * 1e9:.2f} to "
+                   f"{max(by_phase) * 1e9:.2f} ns at typ), and a long reset asserts "
+                   f"{fmt_ns(cmp.extras[sync]['typ']['reset'].t_assert)} after the input fell (ours "
+                   f"{fmt_ns(cmp.extras[CELL]['typ']['reset'].t_assert)}), its release "
+                   f"{fmt_ns(cmp.extras[sync]['typ']['reset'].t_release)} late (ours "
+                   f"{fmt_ns(cmp.extras[CELL]['typ']['reset'].t_release)}).")
+    out += [f"- A burst of {BURST} x {BLOCK * 1e9:.2f} ns pulses is ignored at every corner by: "
+            + (", ".join(bursts) or "none") + ". An OR of the input with its delayed copy, and a sampler, "
+            "see the pulses of a burst overlap; ours empties its node in every gap.",
+            f"- Idle at typ: {CELL} {idle(CELL) * 1e9:.2f} nW (leakage), {sync} {idle(sync) * 1e6:.1f} uW "
+            "(its clock, every cycle, whether a reset comes or not)."]
+    return out
+
+
+def lab09_report(out: Path) -> str:
+    """docs/reports/lab09_reset_glitch_filter.md: za_rstfilt_1 beside the kit's nearest
+    constructions - a delay gate with an OR2 (and with an AND2, as the issue first names it) and a
+    two-flop synchronous filter at 1 GHz - with one bench in one run: area, window per corner,
+    bursts, release, energy."""
+    return comparison_text(lab09_compare(out))
+
+
+def comparison_text(cmp: Comparison) -> str:
+    windows, phased = cmp.windows, cmp.phased
+    names = list(cmp.areas)
+    lines = ["# Lab 9: reset glitch filter beside the kit's constructions", "",
+             "Generated by `make` (`zalabs report`). Every design is extracted with Magic (C only) and driven by "
+             f"the same ngspice bench in the same run: low pulses on {IN} (linear edges, 20-80 % "
+             f"{SLEW * 1e9:.4f} ns, width 50 % to 50 %), {LOAD * 1e15:.0f} fF on {OUT}, PSP models; typ = mos_tt "
+             "1.20 V 25 C, slow = mos_ss 1.08 V 125 C, fast = mos_ff 1.32 V -40 C. The lab's stated window: "
+             f"low pulses up to {BLOCK * 1e9:.2f} ns ignored, from {PASS * 1e9:.2f} ns passed, at every corner.", "",
+             f"- `{CELL}`: ours (zalabs.filters): a weak long-channel PMOS charges a long NMOS capacitor while "
+             f"{IN} is low, a strong NMOS empties it when {IN} rises, an output inverter; five transistors, no clock.",
+             f"- `{KIT_DLY}` + `{KIT_OR}`: {OUT} = {IN} | delay({IN}), the nearest kit construction of the same "
+             "function (the output falls only when the input has been low longer than the delay gate's delay).",
+             f"- `{KIT_DLY}` + `{KIT_AND}`: {IN} & delay({IN}), the pairing the issue names first. On an active-low "
+             "reset it is the opposite filter: it asserts at once and delays the release, so it ignores short *high* "
+             "pulses during a reset and no low pulse at all (rows below).",
+             f"- 2 x `{KIT_FF}` + `{KIT_OR}`: a synchronous filter at a {1e-9 / CLOCK:.0f} GHz clock "
+             f"({CLOCK * 1e9:.1f} ns period): {IN} sampled by two flops in series, {OUT} = q1 | q2 asserts when two "
+             f"consecutive samples are low; measured at {PHASES} clock phases against the pulse start, "
+             "the window is the one that holds at every phase. Its flops' RESET_B is tied high.",
+             "- Kit cells: copied out of the kit GDS into build/, extracted alone and joined as a flat netlist "
+             "(no wiring capacitance between them).", "",
+             "## Area", "", "| design | cells | area um2 | / ours |", "|---|---|---:|---:|"]
+    for name in names:
+        parts = KIT_BUILDS[name][0] if name in KIT_BUILDS else {"": (CELL, {})}
+        a = cmp.areas[name]
+        lines.append(f"| {name} | {', '.join(c for c, _ in parts.values())} | {a:.2f} | {a / cmp.areas[CELL]:.2f} |")
+
+    lines += ["", "## Filter window per corner (the lecture-style table)", "",
+              f"Unclocked designs: ignored up to = the widest pulse of a sweep ({GRID[0] * 1e9:.1f} to "
+              f"{GRID[-1] * 1e9:.1f} ns, 0.1 ns steps) up to which every pulse leaves {OUT} at or above {HIGH:.1f} VDD; "
+              f"asserted from = the narrowest width from which every wider pulse takes {OUT} to {LOW:.1f} VDD; "
+              f"threshold = the narrowest pulse taking {OUT} to 50 % VDD (the lab's search); window held = the "
+              f"lab's FILT.block and FILT.pass checks ({BLOCK * 1e9:.2f} / {PASS * 1e9:.2f} ns) on the design. "
+              f"Synchronous filter: its threshold at each of {PHASES} clock phases (bisection to "
+              f"{(SYNC_HI - GRID[0]) / 2 ** SYNC_ROUNDS * 1e12:.0f} ps; its output is a flop's, it asserts fully or not at all); "
+              "ignored up to = the narrowest of them, asserted from = the widest, window held = both inside the "
+              "lab's window.", "",
+              "| design | corner | ignored up to ns | asserted from ns | threshold ns | window held |",
+              "|---|---|---:|---:|---:|---|"]
+    held_all: dict[str, bool] = {}
+    for name in names:
+        if name in windows:
+            verdict = {c.id: c for c in window_checks(windows[name])}
+        held_all[name] = True
+        for c in CORNERS:
+            if name in phased:
+                thr = [v for v in phased[name][c].values() if v is not None]
+                ign = min(thr) if len(thr) == PHASES else None
+                asr = max(thr) if len(thr) == PHASES else None
+                held = "yes" if ign is not None and ign > BLOCK and asr < PASS else "no"
+                held_all[name] = held_all[name] and held == "yes"
+                lines.append(f"| {name} | {c} | {fmt_ns(ign, '-').replace(' ns', '')} | "
+                             f"{fmt_ns(asr, '-').replace(' ns', '')} | by phase: "
+                             + " ".join(fmt_ns(v, "-").replace(" ns", "") for v in phased[name][c].values())
+                             + f" | {held} |")
+                continue
+            ign, asr = _edges(cmp.grids[name][c])
+            bad = [i.split(".")[1] for i in (f"FILT.block.{c}", f"FILT.pass.{c}") if not verdict[i].passed]
+            held = "yes" if not bad else "no (" + ", ".join(bad) + ")"
+            held_all[name] = held_all[name] and not bad
+            thr = fmt_ns(windows[name][c].threshold, windows[name][c].threshold_note).replace(" ns", "")
+            lines.append(f"| {name} | {c} | {'-' if ign is None else f'{ign * 1e9:.1f}'} | "
+                         f"{'-' if asr is None else f'{asr * 1e9:.1f}'} | {thr} | {held} |")
+
+    lines += ["", "## Bursts, assertion and release (typ, slow, fast)", "",
+              f"Burst: {BURST} pulses of {BLOCK * 1e9:.2f} ns, {BLOCK * 1e9:.2f} ns apart: the lowest {OUT} (fraction of "
+              f"VDD). Assert: input 50 % to {OUT} at {LOW:.1f} VDD in a {LONG * 1e9:.0f} ns reset. Release: input 50 % "
+              f"to {OUT} at {HIGH:.1f} VDD after it (clock phase 0 for the synchronous filter).", "",
+              "| design | burst lowest typ / slow / fast | assert ns typ / slow / fast | release ns typ / slow / fast |",
+              "|---|---|---|---|"]
+    for name in names:
+        grid = cmp.extras[name]
+        burst_lo = " / ".join("%.2f" % grid[c]["burst"].v_min for c in CORNERS)
+        asserts = " / ".join(fmt_ns(grid[c]["reset"].t_assert, "-").replace(" ns", "") for c in CORNERS)
+        releases = " / ".join(fmt_ns(grid[c]["reset"].t_release, "-").replace(" ns", "") for c in CORNERS)
+        lines.append(f"| {name} | {burst_lo} | {asserts} | {releases} |")
+
+    lines += ["", "## Energy", "",
+              f"From each design's own supply (and, for the synchronous filter, what a CMOS driver spends on its "
+              "clock pin), each run counted from the end of its settling time (the flops have left their "
+              f"operating point's state; whole clock periods): per {LONG * 1e9:.0f} ns reset and per ignored "
+              f"{BLOCK * 1e9:.2f} ns glitch, the energy above the idle power over the same time; idle: the DC "
+              "leakage with the input high for the unclocked designs, the run without a pulse divided by its "
+              "length (its clock) for the synchronous one.", "",
+              "| design | corner | reset fJ | ignored glitch fJ | idle power nW |", "|---|---|---:|---:|---:|"]
+    for name in names:
+        for c in CORNERS:
+            g = cmp.extras[name][c]
+            # the runs differ in length: each run less the idle power over its own length
+            p_idle = cmp.idle[name][c]
+            reset = _joules(g["reset"]) - p_idle * g["reset"].seconds
+            glitch = _joules(g["glitch"]) - p_idle * g["glitch"].seconds
+            idle = f"{p_idle * 1e9:.3g}" if p_idle < 1e-6 else f"{p_idle * 1e9:.0f}"
+            lines.append(f"| {name} | {c} | {reset * 1e15:.1f} | {glitch * 1e15:.2f} | {idle} |")
+    lines += ["", "## What the numbers say", ""] + _summary_lines(cmp, held_all)
+    return "\n".join(lines) + "\n"

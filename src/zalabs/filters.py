@@ -23,13 +23,14 @@ in inversion from n1 = Vt up, where the output threshold lies). Both are one gen
 each, drawn by Magic's IHP generator as every other transistor.
 
 Why these sizes: the filter's time constant moves with the corner (carrier mobility, threshold
-and VDD): the threshold pulse width at slow (1.08 V, 125 C) is about 2.5x the one at fast
-(1.32 V, -40 C). The lab's stated window (labs/lab09_reset_glitch_filter/TASK.md) must hold at
-typ, slow and fast, and the library's sign-off bench samples an output 1.96 ns after an input
-edge: the long-pulse assertion (input edge to output at 10 % VDD) at slow must stay under it.
-W and L of MP1 and MNC put the fast threshold above the window's blocked width and the slow
-assertion under the bench's sample time, with margin both ways (measured numbers:
-docs/reports/lab09_reset_glitch_filter.md).
+and VDD): the threshold pulse width at slow (1.08 V, 125 C) is more than twice the one at fast
+(1.32 V, -40 C). The lab's stated window (labs/lab09_reset_glitch_filter/TASK.md: low pulses up
+to 0.40 ns ignored, from 1.80 ns passed) must hold at typ, slow and fast, and the library's
+sign-off bench samples an output 1.96 ns after an input edge. W and L of MP1 and MNC put the
+fast threshold above the blocked width (a 0.40 ns pulse leaves the output above 0.9 VDD) and the
+slow assertion (input edge to output at 10 % VDD) under the passed width, with margin at both
+ends (measured numbers: docs/reports/lab09_reset_glitch_filter.md). A longer MNC or MP1 moves
+both ends up, a shorter one both down: tests/cases registry's lab09 cases are such variants.
 """
 from __future__ import annotations
 

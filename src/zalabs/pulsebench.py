@@ -11,14 +11,13 @@ Pulse width: from the input's falling 50 % point to its rising 50 % point. Units
 """
 from __future__ import annotations
 
-import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import procs
 from .extract import subckt_ports
-from .sim import (SimError, _copy_subckt, _corner, _deck_head, _interp, _prepare_run_dir,
+from .sim import (SimError, _copy_subckt, _corner, _deck_head, _prepare_run_dir,
                   run_ngspice)
 
 SLEW = 0.0966e-9      # input 20-80 % time: a kit Liberty index point; the ramp is SLEW/0.6
@@ -60,8 +59,9 @@ class Response:
     t_release: float | None       # last input rise 50 % -> output back at HIGH (None: never)
     v_max_late: float | None      # highest output over the second half of the input's low time
     v_end: float                  # output at the end of the run
-    energy: float                 # J drawn from the instance's supply over the run
-    seconds: float = 0.0          # simulated time of the run
+    energy: float                 # J drawn from the instance's supply from the settling time on
+    seconds: float = 0.0          # the length of that window (the run less the settling time)
+    clock_energy: float = 0.0     # J a CMOS clock driver spends on the clock pin in it (VDD x charge in)
 
     @property
     def blocked(self) -> bool:
@@ -95,12 +95,19 @@ def _ramp() -> float:
 
 
 def _input_pwl(st: Stimulus, vdd: float, t0: float) -> str:
+    """Each low pulse: a fall and a rise of the same slope (VDD per ramp time), 50 % points
+    `width` apart. A pulse narrower than the ramp never reaches 0 V: it turns at the level that
+    keeps the 50 % width (a triangle)."""
     r = _ramp()
     pts = [(0.0, vdd)]
     for s, w in sorted(st.lows):
         a = t0 + s - r / 2           # fall starts: its 50 % point at t0 + s
-        b = t0 + s + w - r / 2       # rise starts: its 50 % point at t0 + s + w
-        pts += [(a, vdd), (a + r, 0.0), (b, 0.0), (b + r, vdd)]
+        if w >= r:
+            b = t0 + s + w - r / 2   # rise starts: its 50 % point at t0 + s + w
+            pts += [(a, vdd), (a + r, 0.0), (b, 0.0), (b + r, vdd)]
+        else:
+            tp = a + (w + r) / 2     # the turn: down and up at one slope, 50 % points w apart
+            pts += [(a, vdd), (tp, vdd * (r - w) / (2 * r)), (2 * tp - a, vdd)]
     return " ".join(f"{t:.6g} {v:g}" for t, v in pts)
 
 
@@ -137,7 +144,7 @@ def _deck(dut: Dut, dut_file: Path, ports: list[str], stims: list[Stimulus], cor
         lines.append(f"X{k} " + " ".join(node[p] for p in ports) + f" {dut.cell}")
     cols = []
     for k in range(len(stims)):
-        cols += [f"v(i{k}_p{ports.index(dut.pin_out)})", f"i(v{k}_vdd)"]
+        cols += [f"v(i{k}_p{ports.index(dut.pin_out)})", f"i(v{k}_vdd)"] + ([f"i(v{k}_clk)"] if dut.clock else [])
     lines += [f".options maxstep={MAXSTEP:g}", ".control", "set wr_singlescale",
               f"tran {MAXSTEP:g} {t_end:g}", f"wrdata {data.name} " + " ".join(cols),
               "quit", ".endc", ".end", ""]
@@ -145,7 +152,7 @@ def _deck(dut: Dut, dut_file: Path, ports: list[str], stims: list[Stimulus], cor
 
 
 def _summary(st: Stimulus, t: list[float], y: list[float], i: list[float], vdd: float,
-             settle: float) -> Response:
+             settle: float, i_clk: list[float] | None = None) -> Response:
     first = settle + min((s for s, _ in st.lows), default=0.0)
     last = settle + st.end
     k0 = next((k for k, x in enumerate(t) if x >= first), len(t) - 1)
@@ -166,9 +173,15 @@ def _summary(st: Stimulus, t: list[float], y: list[float], i: list[float], vdd: 
         mid = (first + last) / 2
         late = [ys[k] for k in range(len(t)) if mid <= t[k] < last]
         v_late = max(late) if late else None
-    # energy: the supply's charge over the run (ngspice: current into the source's + node)
-    q = -sum((t[k + 1] - t[k]) * (i[k] + i[k + 1]) / 2 for k in range(len(t) - 1))
-    return Response(st, v_min, crossings, t_assert, t_release, v_late, ys[-1], q * vdd, t[-1])
+    # energy: the supply's charge from the settling time on, when the circuit (a flop included)
+    # has left its operating point's state (ngspice: current into the source's + node)
+    ks = next((k for k, x in enumerate(t) if x >= settle), len(t) - 1)
+    q = -sum((t[k + 1] - t[k]) * (i[k] + i[k + 1]) / 2 for k in range(ks, len(t) - 1))
+    # a clock driver draws from VDD what flows into the pin; what flows back goes to ground
+    q_clk = sum((t[k + 1] - t[k]) * max(0.0, -(i_clk[k] + i_clk[k + 1]) / 2)
+                for k in range(ks, len(t) - 1)) if i_clk else 0.0
+    return Response(st, v_min, crossings, t_assert, t_release, v_late, ys[-1], q * vdd, t[-1] - t[ks],
+                    q_clk * vdd)
 
 
 def _at(t: list[float], ys: list[float], k: int, level: float) -> float:
@@ -198,9 +211,9 @@ def run_stimuli(dut: Dut, stims: list[Stimulus], corner: str, work: Path, load: 
     data.unlink(missing_ok=True)
     deck.write_text(_deck(dut, dut_file, ports, stims, cn, load, data, t_end))
     cols = run_ngspice(deck, data)
-    t = cols[0]
-    return [_summary(st, t, cols[1 + 2 * k], cols[2 + 2 * k], cn.vdd, dut.settle)
-            for k, st in enumerate(stims)]
+    t, n = cols[0], 3 if dut.clock else 2
+    return [_summary(st, t, cols[1 + n * k], cols[2 + n * k], cn.vdd, dut.settle,
+                     cols[3 + n * k] if dut.clock else None) for k, st in enumerate(stims)]
 
 
 # ---------------------------------------------------------------- a filter's window
@@ -275,10 +288,55 @@ def filter_window(dut: Dut, corners, work: Path, *, block: float, passed: float,
         return dict(zip(corners, pool.map(one, corners)))
 
 
+def sweep(dut: Dut, corners, widths: list[float], work: Path, *, load: float, phases=(None,),
+          extra: dict[str, Stimulus] | None = None, per_deck: int = 40) -> dict[str, dict]:
+    """Every width at every clock phase (None: an unclocked cell), plus `extra` stimuli by name,
+    at each corner: {corner: {(width, phase) or name: Response}}. Decks of per_deck instances
+    run in parallel, one simulator slot each."""
+    keys = [(w, ph) for w in widths for ph in phases]
+    stims = [Stimulus(((0.0, w),), ph, f"{w * 1e9:.3f} ns") for w, ph in keys]
+    keys += list(extra or {})
+    stims += list((extra or {}).values())
+    jobs = [(c, k0) for c in corners for k0 in range(0, len(stims), per_deck)]
+
+    def one(job):
+        c, k0 = job
+        return job, run_stimuli(dut, stims[k0:k0 + per_deck], c, Path(work) / f"d{k0}", load, tag=f"s{k0}")
+
+    out: dict[str, dict] = {c: {} for c in corners}
+    with procs.Pool(max_workers=len(jobs)) as pool:
+        for (c, k0), rs in pool.map(one, jobs):
+            out[c].update(zip(keys[k0:k0 + per_deck], rs))
+    return out
+
+
+def phase_thresholds(dut: Dut, corners, phases: list[float], lo: float, hi: float, work: Path, *,
+                     load: float, rounds: int = 7) -> dict[str, dict[float, float | None]]:
+    """A clocked filter's threshold (narrowest pulse taking the output to 50 % VDD) at each
+    clock phase, by bisection between lo and hi: each round one deck per corner holding every
+    phase. None where even hi does not reach 50 % or lo already does."""
+    bounds = {(c, ph): (lo, hi) for c in corners for ph in phases}
+    ends = sweep(dut, corners, [lo, hi], Path(work) / "ends", load=load, phases=phases)
+    found: dict[tuple, bool] = {}
+    for c in corners:
+        for ph in phases:
+            found[(c, ph)] = (not _dips(ends[c][(lo, ph)])) and _dips(ends[c][(hi, ph)])
+    for k in range(rounds):
+        mids = {key: sum(b) / 2 for key, b in bounds.items() if found[key]}
+
+        def one(c):
+            stims = [Stimulus(((0.0, mids[(c, ph)]),), ph) for ph in phases if (c, ph) in mids]
+            return c, run_stimuli(dut, stims, c, Path(work) / f"b{k}", load, tag=f"b{k}") if stims else []
+
+        with procs.Pool(max_workers=len(corners)) as pool:
+            for c, rs in pool.map(one, corners):
+                for r in rs:
+                    key = (c, r.stim.clock_phase)
+                    a, b = bounds[key]
+                    bounds[key] = (a, mids[key]) if _dips(r) else (mids[key], b)
+    return {c: {ph: (sum(bounds[(c, ph)]) / 2 if found[(c, ph)] else None) for ph in phases} for c in corners}
+
+
 def fmt_ns(v: float | None, note: str = "") -> str:
     return f"{v * 1e9:.3f} ns" if v is not None else (note or "none")
 
-
-def log_grid(lo: float, hi: float, per_decade: int) -> list[float]:
-    n = max(2, round(math.log10(hi / lo) * per_decade) + 1)
-    return geometric(lo, hi, n)

@@ -38,7 +38,8 @@ def write_reports(out: Path, docs: Path) -> int:
                      ("lab03_complex_gate.md", lab03_report),
                      ("lab04_progressive_sizing.md", lab04_report),
                      ("lab05_input_reordering.md", lab05_report),
-                     ("lab06_and8.md", lab06_report), ("kit_compare.md", kit_compare_report)):
+                     ("lab06_and8.md", lab06_report),
+                     ("lab09_reset_glitch_filter.md", lab09_report), ("kit_compare.md", kit_compare_report)):
         (docs / name).write_text(fn(out))
         print(f"[zalabs] wrote {docs / name}", flush=True)
     return 0
@@ -102,6 +103,12 @@ def lab06_report(out: Path) -> str:
     from .labs import load_lab
     load_lab("lab06")
     return importlib.import_module("zalabs_lab06.checker").lab06_report(out)
+
+
+def lab09_report(out: Path) -> str:
+    from .labs import load_lab
+    load_lab("lab09")
+    return importlib.import_module("zalabs_lab09.checker").lab09_report(out)
 
 
 def kit_compare_report(out: Path) -> str:

@@ -10,8 +10,12 @@ make test   # the whole check with a summary at the end (.ci/run calls this)
 Then `source .venv/bin/activate` and grade a student's cell:
 
 ```
-zalabs grade lab01 STUDENT.gds [--top NAME] [--table FILE.csv] [--answers FILE.csv] [--json REPORT.json]
+zalabs grade lab01 STUDENT.gds [--top NAME] [--table FILE.csv] [--answers FILE.csv] [--cdl CELL.cdl] [--json REPORT.json]
 ```
+`--cdl` is the student's own schematic, for a lab in which the student sizes the cell (lab09): LVS
+compares the layout with it (W and L included) instead of `cells/NAME.cdl`; only its
+`.SUBCKT NAME` block of M-form device lines is read, and a file without one fails LVS with the
+reason. In a class folder it is `CELL.cdl` (role `schematic` in the lab's TASK.md).
 
 ## The labs (lecture: docs/references, copied from ../shared/references by `make references`)
 | lab | cells (reference) | what is graded beyond the sign-off |
@@ -22,6 +26,7 @@ zalabs grade lab01 STUDENT.gds [--top NAME] [--table FILE.csv] [--answers FILE.c
 | lab04_progressive_sizing | za_nand4_1, za_nand4ps_1 | progressive widths, Elmore recomputed from extracted caps vs transient vs the student's estimate, load sweep |
 | lab05_input_reordering | za_nand3_cout_1, za_nand3_crail_1 | critical input found in the extracted stack, measured speed-up |
 | lab06_and8 | za_and8_tree_1, za_and8_buf_1 | fan-in per stage and the buffer stage found in the extracted netlist, load sweep and crossover |
+| lab09_reset_glitch_filter | za_rstfilt_1 | the student sizes the filter (their schematic, `--cdl`); static CMOS stages from the extraction; the window (low pulses up to 0.40 ns ignored, from 1.80 ns passed) at typ, slow and fast with the threshold per corner, a burst ignored, a long reset held, prompt release; beside a kit delay gate + OR2 and a two-flop synchronous filter |
 
 Each lab folder has `TASK.md` (what to draw, the rules, how to run the checker), `reference.py`
 (the reference cells), hand-written `*.cdl` schematics and `*.v` models, `checker.py` (the list of
@@ -128,7 +133,8 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   (PDN and its dual), `cells.py` (all generators), `complexgates.py` (AOI/OAI, XOR/XNOR, MUX2),
   `signoff.py`, `extract.py`, `sim.py`, `delay.py`,
   `elmore.py`, `lef.py`, `liberty.py`, `sta.py`, `views.py`, `verilog.py` (library Verilog
-  and CDL), `lookalike.py`, `grade.py`,
+  and CDL), `lookalike.py`, `filters.py` (the reset glitch filter), `pulsebench.py` (low-pulse
+  bench: a filter's window, bursts, energy), `grade.py`,
   `classgrade.py` (a whole class: gradebook, resume, shards), `pictures.py` (PNG and SVG of a grade),
   `checks/` (report table/JSON, GDS loading, template and pin-access checks), `build.py`,
   `reports.py`, `block.py`, `ci.py`, `cli.py`.
