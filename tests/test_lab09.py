@@ -207,3 +207,28 @@ def test_questions(chk, tmp_path):
     wrong = {**good, "SHORTEST": "SLOW"}
     assert _failed(chk.question_checks(res, _answers(tmp_path, **wrong))) == {"Q.SHORTEST"}
     assert _failed(chk.question_checks(res, None)) == {"Q.THRESHOLD", "Q.SHORTEST"}
+
+
+# ---------------------------------------------------------------- a class: the schematic goes with its cell
+
+def test_class_plan_takes_the_cells_schematic(tmp_path):
+    from zalabs.classgrade import plan, read_scheme
+    lab = load_lab("lab09")
+    scheme = read_scheme(lab)
+    assert {(f.name, f.role, f.required) for f in scheme.files} == {
+        ("za_rstfilt_1.gds", "cell", True), ("za_rstfilt_1.cdl", "schematic", False), ("answers.csv", "answers", True)}
+    for s, files in (("ann", ("za_rstfilt_1.gds", "za_rstfilt_1.cdl", "answers.csv")),
+                     ("ben", ("za_rstfilt_1.gds", "answers.csv")),
+                     ("cyd", ("za_rstfilt_1.gds", "ZA_RSTFILT_1.cdl", "answers.csv"))):
+        (tmp_path / s).mkdir()
+        for f in files:
+            (tmp_path / s / f).write_text(f"{s} {f}\n")
+    rows = {r.student: r for r in plan(lab, scheme, tmp_path, ["ann", "ben", "cyd"])}
+    assert rows["ann"].schematic == tmp_path / "ann" / "za_rstfilt_1.cdl" and not rows["ann"].missing
+    assert rows["ben"].schematic is None and not rows["ben"].missing  # optional: the reference schematic
+    assert rows["cyd"].schematic is None
+    assert any("expected name: za_rstfilt_1.cdl" in n for n in rows["cyd"].notes)
+    # the schematic is part of what decides a regrade
+    (tmp_path / "ann" / "za_rstfilt_1.cdl").write_text("changed\n")
+    again = {r.student: r for r in plan(lab, scheme, tmp_path, ["ann", "ben"])}
+    assert again["ann"].hash != rows["ann"].hash and again["ben"].hash == rows["ben"].hash
