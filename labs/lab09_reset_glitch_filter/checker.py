@@ -508,7 +508,8 @@ def _summary_lines(cmp: Comparison, held_all: dict[str, bool]) -> list[str]:
            + f". Threshold slow / fast: {CELL} {spread(CELL):.2f}, {dly} {spread(dly):.2f} (a current into a "
            "capacitance and a delay chain move alike with mobility, threshold voltage and VDD)."]
     if by_phase:
-        out.append(f"- {sync}: its threshold depends on the pulse's phase against the clock ({min(by_phase) * 1e9:.2f} to "
+        out.append(f"- {sync}: its threshold depends on the pulse's phase against the clock "
+                   f"({min(by_phase) * 1e9:.2f} to "
                    f"{max(by_phase) * 1e9:.2f} ns at typ), and a long reset asserts "
                    f"{fmt_ns(cmp.extras[sync]['typ']['reset'].t_assert)} after the input fell (ours "
                    f"{fmt_ns(cmp.extras[CELL]['typ']['reset'].t_assert)}), its release "
@@ -560,12 +561,14 @@ def comparison_text(cmp: Comparison) -> str:
 
     lines += ["", "## Filter window per corner (the lecture-style table)", "",
               f"Unclocked designs: ignored up to = the widest pulse of a sweep ({GRID[0] * 1e9:.1f} to "
-              f"{GRID[-1] * 1e9:.1f} ns, 0.1 ns steps) up to which every pulse leaves {OUT} at or above {HIGH:.1f} VDD; "
+              f"{GRID[-1] * 1e9:.1f} ns, 0.1 ns steps) up to which every pulse leaves {OUT} at or above "
+              f"{HIGH:.1f} VDD; "
               f"asserted from = the narrowest width from which every wider pulse takes {OUT} to {LOW:.1f} VDD; "
               f"threshold = the narrowest pulse taking {OUT} to 50 % VDD (the lab's search); window held = the "
               f"lab's FILT.block and FILT.pass checks ({BLOCK * 1e9:.2f} / {PASS * 1e9:.2f} ns) on the design. "
               f"Synchronous filter: its threshold at each of {PHASES} clock phases (bisection to "
-              f"{(SYNC_HI - GRID[0]) / 2 ** SYNC_ROUNDS * 1e12:.0f} ps; its output is a flop's, it asserts fully or not at all); "
+              f"{(SYNC_HI - GRID[0]) / 2 ** SYNC_ROUNDS * 1e12:.0f} ps; its output is a flop's, it asserts fully "
+              "or not at all); "
               "ignored up to = the narrowest of them, asserted from = the widest, window held = both inside the "
               "lab's window.", "",
               "| design | corner | ignored up to ns | asserted from ns | threshold ns | window held |",
@@ -596,10 +599,12 @@ def comparison_text(cmp: Comparison) -> str:
                          f"{'-' if asr is None else f'{asr * 1e9:.1f}'} | {thr} | {held} |")
 
     lines += ["", "## Bursts, assertion and release (typ, slow, fast)", "",
-              f"Burst: {BURST} pulses of {BLOCK * 1e9:.2f} ns, {BLOCK * 1e9:.2f} ns apart: the lowest {OUT} (fraction of "
+              f"Burst: {BURST} pulses of {BLOCK * 1e9:.2f} ns, {BLOCK * 1e9:.2f} ns apart: the lowest {OUT} "
+              "(fraction of "
               f"VDD). Assert: input 50 % to {OUT} at {LOW:.1f} VDD in a {LONG * 1e9:.0f} ns reset. Release: input 50 % "
               f"to {OUT} at {HIGH:.1f} VDD after it (clock phase 0 for the synchronous filter).", "",
-              "| design | burst lowest typ / slow / fast | assert ns typ / slow / fast | release ns typ / slow / fast |",
+              "| design | burst lowest typ / slow / fast | assert ns typ / slow / fast | "
+              "release ns typ / slow / fast |",
               "|---|---|---|---|"]
     for name in names:
         grid = cmp.extras[name]

@@ -75,10 +75,12 @@ def rstfilt(out: Path, devices: Path, name: str = "za_rstfilt_1", s: FilterSizes
     PMOS          n1 |MP1 IN (long)| VDD |MP2 n1| OUT
 
     The PMOS row starts where MN2 and MP2 share a gate line (n1); MP1's long gate lies over
-    MNC's. n1: from the NMOS column 0 up a lane at the gate-contact level C1 over the NMOS row to a contact on MNC's gate (a GatPoly bar joins it to
-    the MN2/MP2 gate line), and a riser to the PMOS column 0. IN: MN1's gate line runs up to the
-    contact level C2 under the PMOS row and along it into MP1's long gate, whose contact is the
-    input pad (on a Metal2 track). OUT: a strap joining the two output columns, on a track.
+    MNC's. n1: from the NMOS column 0 up a lane at the gate-contact level C1 over the NMOS row
+    to a contact on MNC's gate (a GatPoly bar joins it to the MN2/MP2 gate line), and a riser
+    to the PMOS column 0. IN: MN1's gate line runs up to the contact level C2 under the PMOS
+    row and along it into MP1's long gate; the input pad (on a Metal2 track) is a contact high
+    on that gate, under MP1's narrow Activ. OUT: a strap joining the two output columns, on a
+    track.
     """
     net = rstfilt_netlist(name, s)
     um = 0.001
