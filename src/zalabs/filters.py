@@ -131,8 +131,7 @@ def rstfilt(out: Path, devices: Path, name: str = "za_rstfilt_1", s: FilterSizes
     pad = (round(y_in + hc + ec - pad_h, 3), round(y_in + hc + ec, 3))
     g_in_n, g_cap, g_n1 = rn.gates
     g_in_p = rp.gates[0]
-    # n1 gate: MNC's long gate up to C1, a bar to the MN2/MP2 gate line, a contact on MNC's gate
-    # at its left end (near the drains the lane comes from).
+    # n1 gate: MNC's long gate up to C1, a bar to the MN2/MP2 gate line, a contact on MNC's gate.
     cap_l, cap_r = g_cap - s.l_cap / 2, g_cap + s.l_cap / 2
     c.rect("GatPoly", cap_l, rn.y0, cap_r, c1 + hp)
     c.rect("GatPoly", cap_r - hg, c1 - hg, g_n1 + hg, c1 + hg)
@@ -161,7 +160,7 @@ def rstfilt(out: Path, devices: Path, name: str = "za_rstfilt_1", s: FilterSizes
     # OUT: both output columns joined by a strap on the Metal2 track (the output pin).
     c.pin_box(OUT, sn[3])
     c.pin_box(OUT, sp[2])
-    c.pin(OUT, x_out - ws - 0.05, sn[3].bottom * um, x_out + ws + 0.05, sp[2].top * um)
+    c.pin(OUT, x_out - hc - ec, sn[3].bottom * um, x_out + hc + ec, sp[2].top * um)  # as wide as a strip
     for i in (1, 2):
         c.to_rail("n", i)
     c.to_rail("p", 1)
