@@ -37,9 +37,9 @@ def write_reports(out: Path, docs: Path) -> int:
     for name, fn in (("area.md", area_report), ("lab02_nand2_delay.md", lab02_report),
                      ("lab03_complex_gate.md", lab03_report),
                      ("lab04_progressive_sizing.md", lab04_report),
+                     ("lab09_reset_glitch_filter.md", lab09_report),
                      ("lab05_input_reordering.md", lab05_report),
-                     ("lab06_and8.md", lab06_report),
-                     ("lab09_reset_glitch_filter.md", lab09_report), ("kit_compare.md", kit_compare_report)):
+                     ("lab06_and8.md", lab06_report), ("kit_compare.md", kit_compare_report)):
         (docs / name).write_text(fn(out))
         print(f"[zalabs] wrote {docs / name}", flush=True)
     return 0
