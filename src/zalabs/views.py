@@ -63,7 +63,9 @@ def harness_digest() -> dict[str, str]:
 
 def cell_digest(harness: dict[str, str], spice: Path, name: str, area: float) -> str:
     d = library_cell(name)
-    entry = repr((d.kind, d.function, d.inputs, d.outputs, d.clock, d.asyncs, d.async_q, round(area, 6)))
+    # everything of the catalogue entry that the Liberty groups state
+    entry = repr((d.kind, d.function, d.inputs, d.outputs, d.clock, d.asyncs, d.async_q,
+                  d.footprint, d.dont_use, round(area, 6)))
     return _sha(harness.get(d.kind, harness["other"]), entry, Path(spice).read_text())
 
 

@@ -70,9 +70,24 @@ written by `zalabs solution LAB` and re-checked against a fresh measurement by e
 6. `grade`: every lab grades its reference cells with its checker and the model answers.
 7. `reports`: `docs/reports/*.md` (area beside the kit, and one per lab with ours beside the kit's).
 
-`make test` (`zalabs ci`) runs cells, signoff, views, grade and then pytest (the checkers on
-reference and damaged copies, the damage suite table, the block flow), and prints a one-screen
-summary of the stages with their times.
+`make test` (`zalabs ci`) runs five stages and prints a one-screen summary with their times,
+then the list of figures not yet met (docs/NOT_MET.md), whatever the result:
+- `cells`: every cell rebuilt from source;
+- `check`: ONE batch with the sign-off of every cell, the labs' reference grades and every test
+  case of tests/cases (one kit DRC run over all of them under one top, one kit LVS run, the
+  extracted simulations); the results land in build/results for the tests to read;
+- `views`: the views check above (LEF, Liberty stamps and the afresh sample, re-simulation,
+  OpenSTA, Verilog and CDL);
+- `block`: za_block (every cell once) and ORFS's gcd on our cells only, each placed and routed
+  by OpenROAD-flow-scripts, kit DRC, deep LVS, STA with SPEF at three corners;
+- `pytest`: the tests, which read the batch's and the blocks' results rather than run them
+  again (the damage table, bounded grades of broken files, the class gradebook, the flop and
+  Liberty harness tests on the kit's own cells).
+
+Measured (`.ci/run` on a fresh clone, 8 cores shared with another job of 3 cores, before
+za_rstfilt_1 joined): cells 20 s, check 275 s, views 283 s, block 853 s (za_block 254 s,
+gcd 599 s of which detailed routing on the stock tracks 374 s), pytest 750 s; 36.7 min in
+all. On 2 cores it was not measured in this form (see docs/NOT_MET.md).
 
 Machine tools used where they lie (nothing of theirs is copied in): `magic`, the kit's KLayout
 decks via `$PYTHON_EXE`, `ngspice` with the kit's PSP models, `iverilog`, `sta` (OpenSTA), and
