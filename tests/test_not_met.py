@@ -51,7 +51,8 @@ def test_release_refused_by_the_repository_list_today(capsys):
     rc = notmet.release("9.9.9", repo=notmet.ROOT)
     if rows:
         assert rc == 1
-        assert all(r.figure in capsys.readouterr().out for r in rows)
+        out = capsys.readouterr().out  # read once: readouterr() empties the capture
+        assert all(r.figure in out for r in rows)
         after = subprocess.run(["git", "tag"], cwd=notmet.ROOT, capture_output=True, text=True).stdout
         assert after == tags and "v9.9.9" not in after
     else:  # an empty list but a dirty tree in a test run: still refused
