@@ -556,6 +556,21 @@ module za_or2_1 (input A, input B, output X);
 endmodule
 `endcelldefine
 
+// za_rstfilt_1: reset glitch filter. Hand-written library model: RESET_B_OUT follows RESET_B_IN
+// (its settled, DC value). The filtering of short low pulses is analog timing (a long-channel
+// RC node): it is graded on the extracted cell by labs/lab09_reset_glitch_filter, and the library
+// Verilog's specify block carries the cell's (long) falling delay from the Liberty.
+`timescale 1ns/1ps
+`celldefine
+module za_rstfilt_1 (input RESET_B_IN, output RESET_B_OUT);
+  assign RESET_B_OUT = RESET_B_IN;
+
+  specify
+    (RESET_B_IN => RESET_B_OUT) = (0.193915, 1.036070);
+  endspecify
+endmodule
+`endcelldefine
+
 // za_tiehi: constant 1 on L_HI. Hand-written behavioural model.
 `timescale 1ns/1ps
 `celldefine
