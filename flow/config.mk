@@ -31,6 +31,14 @@ export PLACE_DENSITY = 0.50
 # Our cells stay where the Verilog puts them: never picked by synthesis or the resizer.
 export DONT_USE_CELLS += $(ZA_CELLS)
 
+# CTS must reconnect our flip-flops' clock pins (a dont_touch pin refuses, ODB-0370): they leave
+# dont_touch for clock_tree_synthesis and take it back after it. The hold repair inside the CTS
+# step, which could resize or swap them in between, is skipped: the block's paths are flop to
+# flop through our own cells, and the signoff STA at three corners still checks hold.
+export PRE_CTS_TCL  = $(ZA_FLOW)/cts_dont_touch.tcl
+export POST_CTS_TCL = $(ZA_FLOW)/cts_dont_touch.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+
 # Fill cells only: the kit decaps break M1.b beside other cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 

@@ -717,17 +717,18 @@ def unconnected_pins(pins: list[str], verilog: str) -> set[str]:
 
 def parse_sta(text: str, verilog: str = "") -> dict[str, object]:
     d: dict[str, object] = {}
-    paths = re.findall(r"Startpoint: (\S+).*?Endpoint: (\S+).*?Path Type: (\w+)(.*?)slack \((\w+)\)",
-                       text, re.S)
-    for start, end, kind, body, verdict in paths:
+    # report_checks prints one path per group (setup, recovery, ...): keep the worst of each kind,
+    # its slack read from the same path.
+    paths = re.findall(r"Startpoint: (\S+).*?Endpoint: (\S+).*?Path Type: (\w+)(.*?)\n\s*(-?[\d.]+)\s+"
+                       r"slack \((\w+)\)", text, re.S)
+    for start, end, kind, body, slack, verdict in paths:
+        if kind in d and d[kind]["slack_ns"] <= float(slack):
+            continue
         arrival = re.findall(r"^\s*(-?[\d.]+)\s+data arrival time", body, re.M)
         za = sorted(set(re.findall(r"\((za_\w+)\)", body)))
         d[kind] = {"start": start, "end": end, "verdict": verdict,
-                   "arrival_ns": float(arrival[0]) if arrival else None, "za_cells_on_path": za}
-    for kind in list(d):
-        m = re.search(rf"Path Type: {kind}.*?\n\s*(-?[\d.]+)\s+slack", text, re.S)
-        if m:
-            d[kind]["slack_ns"] = float(m.group(1))
+                   "arrival_ns": float(arrival[0]) if arrival else None, "za_cells_on_path": za,
+                   "slack_ns": float(slack)}
     m = re.search(r"^wns (?:max )?(-?[\d.]+)", text, re.M)
     if m:
         d["wns"] = float(m.group(1))
@@ -863,7 +864,9 @@ def run_block(out: Path, build: Path | None = None, cores: int | None = None, de
     make_vars = {"ZA_VIEWS": str(views)}
     ours = kit = {}
     if d.key == DESIGN:
-        make_vars.update(ZA_FLOW=str(FLOW_DIR), ZA_CELLS=" ".join(s.name for s in specs))
+        # Our flip-flops leave dont_touch for CTS only (flow/cts_dont_touch.tcl).
+        make_vars.update(ZA_FLOW=str(FLOW_DIR), ZA_CELLS=" ".join(s.name for s in specs),
+                         ZA_SEQ_CELLS=" ".join(s.name for s in specs if s.clock))
     else:
         gcd_sources()
         ours, kit = our_cells(views), kit_cells()
