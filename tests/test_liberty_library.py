@@ -63,7 +63,8 @@ def test_footprint_and_kind_attributes(libs):
             assert g.group("pin", d.clock).attrs.get("clock") == "true"
         else:
             assert d.kind == COMB
-            assert "dont_use" not in g.attrs
+            # synthesis may pick every combinational cell but those the catalogue keeps out
+            assert (g.attrs.get("dont_use") == "true") == d.dont_use, name
 
 
 def test_max_capacitance_reaches_max_transition_not_beyond():

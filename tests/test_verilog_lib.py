@@ -23,7 +23,7 @@ TEST_LIB = CASES / "vlog_timing.lib"
 COMBS = sorted(n for n, d in catalogue().items() if d.kind == COMB)
 SEQS = sorted(n for n, d in catalogue().items() if d.kind == SEQ)
 # The only iverilog 13 warning the library may raise: it parses timing checks and ignores them.
-TIMING_CHECK_WARNING = "warning: Timing checks are not supported."
+TIMING_CHECK_TEXT = "warning: Timing checks are not supported."
 
 
 def _iverilog(files, top, work: Path, flags=("-gspecify",)) -> subprocess.CompletedProcess:
@@ -32,7 +32,7 @@ def _iverilog(files, top, work: Path, flags=("-gspecify",)) -> subprocess.Comple
     comp = subprocess.run(["iverilog", "-g2012", *flags, "-s", top, "-o", str(exe), *map(str, files)],
                           capture_output=True, text=True, timeout=120)
     assert comp.returncode == 0, comp.stderr
-    bad = [l for l in comp.stderr.splitlines() if l.strip() and TIMING_CHECK_WARNING not in l]
+    bad = [l for l in comp.stderr.splitlines() if l.strip() and TIMING_CHECK_TEXT not in l]
     assert not bad, bad
     return subprocess.run(["vvp", "-n", str(exe), "-sdf-verbose"], capture_output=True, text=True,
                           cwd=work, timeout=120)
