@@ -87,7 +87,10 @@ def cell_lef(gds: Path, spec: CellSpec) -> str:
             raise ValueError(f"{spec.name}: pin shape {p.bbox()} has labels {names}")
         pins.setdefault(names[0], kdb.Region()).insert(p)
     w, h = bnd.width(), bnd.height()
-    lines = [f"MACRO {spec.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {spec.name} 0 0 ;",
+    # A cell without logic pins (fill, decap) is a spacer, as the kit's fill and decap cells are:
+    # the flow counts it apart from the logic (design area, utilisation).
+    cls = "CORE" if spec.inputs or spec.outputs else "CORE SPACER"
+    lines = [f"MACRO {spec.name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {spec.name} 0 0 ;",
              f"  SIZE {_um(w)} BY {_um(h)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
     power = {spec.power[0]: "POWER", spec.power[1]: "GROUND"}
     antenna = pin_antenna(gds, spec.name)
