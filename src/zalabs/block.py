@@ -665,8 +665,13 @@ def final_facts(out: Path, d: Design | None = None) -> dict[str, object]:
     insts = re.findall(r"^\s*(\w+)\s+(\\?\S+)\s*\(", v, re.M)
     masters = [mm for mm, _ in insts if mm not in ("module", "input", "output", "wire", "assign")]
     facts["netlist_instances"] = len(masters)
-    facts["za_instances"] = sorted({mm for mm in masters if mm.startswith("za_")})
-    facts["za_instance_count"] = sum(mm.startswith("za_") for mm in masters)
+    # Our cells from the placed design: the Verilog leaves out spacers (fill, decap), the DEF
+    # lists every placed instance.
+    d_text = (p["results"] / "6_final.def").read_text(errors="replace")
+    comps = d_text.split("COMPONENTS", 1)[-1].split("END COMPONENTS", 1)[0]
+    placed = re.findall(r"^\s*-\s+\S+\s+(\S+)", comps, re.M)
+    facts["za_instances"] = sorted({mm for mm in placed if mm.startswith("za_")})
+    facts["za_instance_count"] = sum(mm.startswith("za_") for mm in placed)
     return facts
 
 
@@ -898,7 +903,7 @@ def run_block(out: Path, build: Path | None = None, cores: int | None = None, de
             if d.key == DESIGN:
                 missing = sorted({s.name for s in specs} - set(res.facts["za_instances"]))
                 if missing:
-                    res.failures.append(f"cells missing from 6_final.v: {', '.join(missing)}")
+                    res.failures.append(f"cells missing from 6_final.def: {', '.join(missing)}")
                 bad, grid = grid_check(out)
                 res.facts.update(grid)
                 res.failures += bad
@@ -922,7 +927,7 @@ def _summary(res: BlockResult, out: Path, d: Design, cores: int) -> None:
     for k, v in res.times.items():
         print(f"  {k:<16} {v:7.1f} s")
     if "netlist_instances" in f:
-        print(f"  instances        {f['netlist_instances']} in 6_final.v ({f['za_instance_count']} za_*: "
+        print(f"  instances        {f['netlist_instances']} in 6_final.v ({f['za_instance_count']} za_* placed: "
               f"{len(f['za_instances'])} distinct cells)" + (f", {f['instances_total']} with fill/tap"
                                                            if "instances_total" in f else ""))
     if "census" in f:
