@@ -12,5 +12,5 @@ met and measured (say where); it is never reworded to pass.
 | Marginal CI cost of one more combinational cell (issue 11) | <= 30 s on 2 cores | not measured | README "make test" |
 | Whole Liberty characterisation, three corners, every cell (issues 12, 14) | <= 900 s on 2 cores | not measured on 2 cores; 773 s wall on 8 shared cores, 4634 s of CPU (42 cells, `make views-full`, 2026-12-16) | `make views-full` |
 | Grade time of a student cell, every lab (issue 11) | <= 45 s per lab on 2 cores (median), any input <= 120 s | lab01 35.6 s per grade on 2 cores (grade-class -j 1, README); other labs not measured on 2 cores | `taskset -c 0,1 zalabs grade LAB GDS` |
-| gcd on our cells only, slow-corner WNS (issue 14) | no worse than gcd on kit cells | -1.495 ns vs -1.032 ns (kit) | docs/reports/block.md (`make block-compare`) |
+| gcd on our cells only, slow-corner WNS (issue 14) | no worse than gcd on kit cells | -1.504 ns vs -1.032 ns (kit); area met: 1.030x | docs/reports/block.md (`make block-compare`) |
 | za_dff_1 "clearly smaller and faster" than the kit's sg13g2_dfrbpq_1 (issue 12) | CLK->Q at FO4 below the kit flop's | area 0.85x (41.7 vs 49.0 um2), but CLK->Q rise 228.8 vs 225.6 ps (1.01x), fall 242.9 vs 232.9 ps (1.04x), typ, extracted, same bench | docs/reports/kit_compare_flops.md (`make reports`) |
