@@ -169,17 +169,34 @@ def run_drc(gds: Path, top: str, run_dir: Path, *, timeout: float = 1800, mp: in
     _clear(run_dir, ("*.lyrdb", "*.log"))
     cmd = [kit_python(), str(kit_path(RUN_DRC)), f"--path={gds}", f"--topcell={top}",
            f"--run_dir={run_dir}", "--no_density"] + ([f"--mp={mp}"] if mp > 1 else [])
+    decks = ("sg13g2_maximal", *(_drc_tables() if mp > 1 else ["main"]))
+
+    def unfinished() -> list[str]:
+        # Every deck must have finished, or a missing deck would read as clean.
+        return [deck for deck in decks
+                if not any("completed" in p.read_text(errors="replace")
+                           for p in run_dir.glob(f"*_{deck}.log"))]
+
     t0 = time.monotonic()
-    _run(cmd, run_dir, run_dir / "zalabs_drc.out", timeout)  # exit code: 0 clean / 1 dirty / else broken
+    for attempt in (1, 2):
+        # exit code: 0 clean / 1 dirty / else broken
+        rc = _run(cmd, run_dir, run_dir / "zalabs_drc.out", timeout)
+        left = unfinished()
+        if not left or attempt == 2:
+            break
+        # KLayout 0.30.8 has crashed (exit 11) inside the maximal deck in deep mode, once in many
+        # runs, on an input it checks cleanly again: the same run once more, all decks afresh.
+        print(f"[zalabs] kit DRC: deck(s) {', '.join(left)} did not complete (exit {rc}); "
+              f"running the kit DRC once more (log of the first run: {run_dir / 'zalabs_drc.out.1'})",
+              flush=True)
+        (run_dir / "zalabs_drc.out").replace(run_dir / "zalabs_drc.out.1")
+        _clear(run_dir, ("*.lyrdb", "*.log"))
     seconds = time.monotonic() - t0
     files = sorted(run_dir.glob("*.lyrdb"))
     if not files:
         raise SetupError(f"kit DRC produced no .lyrdb (see {run_dir / 'zalabs_drc.out'})")
-    # Every deck must have finished, or a missing deck would read as clean.
-    for deck in ("sg13g2_maximal", *(_drc_tables() if mp > 1 else ["main"])):
-        logs = list(run_dir.glob(f"*_{deck}.log"))
-        if not logs or not any("completed" in p.read_text(errors="replace") for p in logs):
-            raise SetupError(f"kit DRC deck '{deck}' did not complete (see {run_dir})")
+    if left:
+        raise SetupError(f"kit DRC deck '{left[0]}' did not complete, twice (see {run_dir})")
     total, per_rule, viols, n_rules = read_lyrdb(files)
     return DrcResult(total, per_rule, viols, run_dir, files, seconds, n_rules)
 
