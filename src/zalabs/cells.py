@@ -7,7 +7,6 @@ layout in named steps on the template.
 from __future__ import annotations
 
 import math
-from functools import lru_cache
 from pathlib import Path
 
 from .cellgen import CellLayout, Fet, Netlist
@@ -479,52 +478,20 @@ def empty_netlist(name: str) -> Netlist:
     return Netlist(name, ["VDD", "VSS"], [], [], [])
 
 
-@lru_cache(maxsize=None)
-def kit_nplus_side_clearance(top: float) -> float:
-    """The least distance (um) from the side of any kit standard cell to its n+ Activ in PWell
-    (Activ outside pSD and NWell) between its VSS rail (y = 0) and `top`: what a pSD shape of
-    ours beside the rail must keep pSD_d from, whatever kit cell abuts it."""
-    import klayout.db as kdb
-    from .tech import STD_GDS, kit_path, layer
-    ly = kdb.Layout()
-    ly.read(str(kit_path(STD_GDS)))
-    ids = {n: ly.layer(*layer(n)) for n in ("Activ", "pSD", "NWell")}
-    pr = ly.layer(*layer("prBoundary.boundary"))
-    um = 1 / ly.dbu
-    best = float("inf")
-    for cell in ly.each_cell():
-        bound = kdb.Region(cell.begin_shapes_rec(pr)).bbox()
-        if bound.empty():
-            continue
-        region = lambda n: kdb.Region(cell.begin_shapes_rec(ids[n]))
-        nplus = region("Activ") - region("pSD") - region("NWell")
-        nplus &= kdb.Region(kdb.Box(bound.left, 0, bound.right, round(top * um)))
-        for p in nplus.each():
-            b = p.bbox()
-            best = min(best, (b.left - bound.left) / um, (bound.right - b.right) / um)
-    return best
-
-
 def fill(out: Path, devices: Path, name: str, sites: int) -> Netlist:
     """Filler: the template alone (rails, taps, NWell, pSD), `sites` sites wide."""
     c = CellLayout(name, sites, devices)
     t = c.t
-    # One site's tap pSD alone is below the minimum pSD area (pSD_k): grow it towards the NMOS,
-    # inset from the cell's sides so that it keeps pSD_d from any kit neighbour's n+ Activ (the
-    # kit's fill_1 has an n+ Activ finger 0.16 um from its side, below the rail's tap).
-    wide = c.width + 2 * t.psd_tap_enc
-    band = wide * 2 * t.psd_tap_top
+    # One site's tap pSD alone is below the minimum pSD area (pSD_k): widen it past the cell's
+    # sides, along the rail. Beside any row cell it merges with that cell's own tap pSD (every
+    # cell has one across its whole width), so it adds no edge near the neighbour's n+ Activ.
+    # (Grown towards the NMOS instead, it came within pSD_d of the n+ Activ finger of the kit's
+    # fill_1, or, kept inside the sides, left a pSD_b notch between two za_fill_1.)
+    band = (c.width + 2 * t.psd_tap_enc) * 2 * t.psd_tap_top
     if band < rule("pSD_k"):
-        inset, top = 0.0, None
-        while True:  # a taller growth may meet n+ Activ nearer the side: until both settle
-            grown = t.psd_tap_top + (rule("pSD_k") - band) / (c.width - 2 * inset)
-            grown = round(math.ceil(grown / 0.005 - 1e-9) * 0.005, 3)
-            need = max(0.0, rule("pSD_d") - kit_nplus_side_clearance(grown))
-            need = round(math.ceil(need / 0.005 - 1e-9) * 0.005, 3)
-            if grown == top and need <= inset:
-                break
-            inset, top = max(inset, need), grown
-        c.rect("pSD", inset, 0, round(c.width - inset, 3), round(top, 3))
+        e = (rule("pSD_k") / (2 * t.psd_tap_top) - c.width) / 2
+        e = round(math.ceil(e / 0.005 - 1e-9) * 0.005, 3)
+        c.rect("pSD", -e, -t.psd_tap_top, round(c.width + e, 3), t.psd_tap_top)
     c.write(out / f"{name}.gds")
     return empty_netlist(name)
 

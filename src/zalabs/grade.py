@@ -33,10 +33,10 @@ from .labs import CellSpec, GradeContext, LabSpec, load_lab
 from .sim import SimError, check_function
 from .tech import SetupError, kit_python, pdk_root, tool
 
-# Kit cells every cell must abut. fill_2: the flow puts it beside every cell, and it has n+
-# Activ 0.2 um from its side (a za_fill_1 whose pSD passed its side failed pSD.d beside it in
-# a block, though it was clean beside inv_1 and nand2_1).
-KIT_NEIGHBOURS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_fill_2"]
+# Kit cells every cell must abut. fill_1 and fill_2: the flow puts them beside every cell, and
+# both have n+ Activ below their tap, 0.16 and 0.2 um from their sides (pSD of a za_fill_1
+# failed pSD.d beside each of them in a block, though it was clean beside inv_1 and nand2_1).
+KIT_NEIGHBOURS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_fill_1", "sg13g2_fill_2"]
 LONE_GAP_UM = 20.0  # the lone copies of the cells sit this far left of the abutment groups
 GRADE_LIMIT = 120.0  # s: any input, however broken, gets its report within this (one grade)
 REPORT_RESERVE = 10.0  # s of GRADE_LIMIT kept for starting up, killing tools and writing the report

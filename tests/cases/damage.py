@@ -425,3 +425,21 @@ def pin_on_internal_net(src: Path, dst: Path, pin: str) -> Path:
     piece = max(kdb.Region(poly).decompose_trapezoids_to_region().each(), key=lambda q: q.area())
     t.text = kdb.Text(pin, kdb.Trans(piece.bbox().center()))
     return _save(ly, dst)
+
+
+def fill_psd_grown_across(src: Path, dst: Path) -> Path:
+    """ABUT (and clean alone): a one-site filler whose tap pSD reaches pSD_k by growing towards
+    the NMOS across the cell's whole width, instead of along the rail past its sides. Beside
+    the kit's fill_1, whose n+ Activ finger below its tap is 0.16 um from its side, that pSD
+    is within pSD_d of it (the za_fill_1 of an earlier landing, found in a block)."""
+    ly, c = _open(src)
+    psd = _shapes(ly, c, "pSD")
+    bound = c.bbox_per_layer(ly.layer(*layer("prBoundary.boundary")))
+    band = next(s for s in psd.each() if s.bbox().bottom < 0 < s.bbox().top)
+    half = band.bbox().top
+    enc = dbu(rule("pSD_c1"))
+    band.box = kdb.Box(bound.left - enc, -half, bound.right + enc, half)
+    area = (bound.width() + 2 * enc) * 2 * half * ly.dbu ** 2
+    grow = (rule("pSD_k") - area) / (bound.width() * ly.dbu) + 0.01
+    psd.insert(kdb.Box(bound.left, 0, bound.right, half + dbu(grow)))
+    return _save(ly, dst)

@@ -356,6 +356,9 @@ def library_cases() -> list[Case]:
         *(Case(f"lib_{n[3:]}_finger_drain_open", "damage:LVS", n,
                lambda s, d, n=n: D.drain_contacts_removed(s, d, catalogue()[n].outputs[0]), F({"LVS"}))
           for n in ("za_inv_4", "za_inv_8", "za_buf_4")),
+        # A one-site filler's tap pSD grown towards the NMOS: clean alone, pSD.d beside kit fill_1.
+        Case("lib_fill_1_tap_psd_grown_across", "damage:DRC,ABUT", "za_fill_1", D.fill_psd_grown_across,
+             F({"ABUT"}), F({"DRC"}), abut=True),
         # A filler with its rails shorted.
         Case("lib_fill_4_rails_shorted", "damage:LVS,DC", "za_fill_4", D.rails_shorted, F({"LVS", "DC.fill"})),
     ]

@@ -43,7 +43,7 @@ written by `zalabs solution LAB` and re-checked against a fresh measurement by e
    (`src/zalabs/template.py`); multi-stage cells are composed of our own cells joined by Metal2.
    `build/gds/CELL.gds`.
 4. `signoff`: the kit's `run_drc.py --no_density` (full deck) once over every cell alone plus every
-   cell's abutment array (beside itself, sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_fill_2, N/FN/FS/S, rows sharing
+   cell's abutment array (beside itself, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_fill_1 and sg13g2_fill_2, N/FN/FS/S, rows sharing
    rails), counted from the lyrdb; the kit's `run_lvs.py` against each hand-written CDL (verdict
    from the lvsdb and log: it exits 0 on a mismatch); every cell extracted (Magic, C only) and
    simulated on every input vector and single-input transition at typ/slow/fast against its

@@ -40,7 +40,7 @@ use **different** tracks. The block flow of a later lab routes on this same grid
 
 ## Also graded
 - DRC: the kit's `run_drc.py --no_density` (full deck) on your cell alone: zero violations.
-- ABUT: your cell beside itself and beside sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_fill_2 in orientations N, FN,
+- ABUT: your cell beside itself and beside sg13g2_inv_1, sg13g2_nand2_1, sg13g2_fill_1 and sg13g2_fill_2 in orientations N, FN,
   FS and S, two rows sharing a rail: zero violations (same DRC run).
 - LVS: the kit's `run_lvs.py` against the schematic of the cell (topology, widths included).
 
