@@ -16,10 +16,10 @@ EMPTY_LYRDB = """<?xml version="1.0" encoding="utf-8"?>
 
 def _fake_kit(monkeypatch, crashes: int) -> list[int]:
     """signoff._run replaced by a kit run that crashes in the maximal deck `crashes` times."""
-    calls: list[int] = []
+    calls: list[list[str]] = []
 
     def run(cmd, cwd: Path, log: Path, timeout: float) -> int:
-        calls.append(1)
+        calls.append(cmd)
         log.write_text("fake kit run\n")
         (cwd / "drc_top_main.log").write_text("main checks completed\n")
         (cwd / "drc_top_main.lyrdb").write_text(EMPTY_LYRDB)
@@ -40,6 +40,7 @@ def test_a_crash_once_is_run_again_and_read(tmp_path, monkeypatch, capsys):
     calls = _fake_kit(monkeypatch, crashes=1)
     res = signoff.run_drc(gds, "top", tmp_path / "run")
     assert len(calls) == 2 and res.total == 0
+    assert f"--density_thr={signoff.RETRY_THREADS}" in calls[1] and not any("thr" in a for a in calls[0])
     assert "did not complete (exit 11)" in capsys.readouterr().out
     assert (tmp_path / "run" / "zalabs_drc.out.1").is_file()
 

@@ -160,6 +160,9 @@ def _drc_tables() -> list[str]:
     return names
 
 
+RETRY_THREADS = 2
+
+
 def run_drc(gds: Path, top: str, run_dir: Path, *, timeout: float = 1800, mp: int = 1) -> DrcResult:
     """Kit DRC, full (maximal) deck without density, counted from the *.lyrdb files; mp splits
     the deck over that many parts (run_drc.py --mp)."""
@@ -184,13 +187,15 @@ def run_drc(gds: Path, top: str, run_dir: Path, *, timeout: float = 1800, mp: in
         left = unfinished()
         if not left or attempt == 2:
             break
-        # KLayout 0.30.8 has crashed (exit 11) inside the maximal deck in deep mode, once in many
-        # runs, on an input it checks cleanly again: the same run once more, all decks afresh.
+        # KLayout 0.30.8 has crashed (exit 11) inside the maximal deck in deep mode with 8 threads
+        # (three runs in one day on a loaded machine) on inputs it checks cleanly again: the same
+        # decks once more, afresh, on RETRY_THREADS threads (the crash looks like a race).
         print(f"[zalabs] kit DRC: deck(s) {', '.join(left)} did not complete (exit {rc}); "
-              f"running the kit DRC once more (log of the first run: {run_dir / 'zalabs_drc.out.1'})",
-              flush=True)
+              f"running the kit DRC once more on {RETRY_THREADS} threads (log of the first run: "
+              f"{run_dir / 'zalabs_drc.out.1'})", flush=True)
         (run_dir / "zalabs_drc.out").replace(run_dir / "zalabs_drc.out.1")
         _clear(run_dir, ("*.lyrdb", "*.log"))
+        cmd = cmd + [f"--density_thr={RETRY_THREADS}"]  # run_drc.py's thread count for every deck
     seconds = time.monotonic() - t0
     files = sorted(run_dir.glob("*.lyrdb"))
     if not files:
