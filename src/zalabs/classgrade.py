@@ -30,6 +30,7 @@ import subprocess
 import sys
 import threading
 import time
+import uuid
 from collections import Counter
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
@@ -310,8 +311,12 @@ class Runner:
         with open(out_dir / "grade.log", "w") as log, open(out_dir / "grade.err", "w+") as err:
             if self.stopping:
                 return {"status": "interrupted", "rc": None, "seconds": 0.0, "reason": "interrupted"}
+            # The tag lets _killpg find the tools the grade started in sessions of their own, even
+            # when the grade itself had to be killed before it could end them.
+            env = {**os.environ, TAG_VAR: f"{os.getpid()}-{uuid.uuid4().hex}"}
             proc = subprocess.Popen(cmd, cwd=scratch, stdout=log, stderr=err, stdin=subprocess.DEVNULL,
-                                    start_new_session=True)
+                                    start_new_session=True, env=env)
+            proc.zalabs_tag = env[TAG_VAR]
             with self.lock:
                 self.live[proc.pid] = proc
             try:
@@ -348,9 +353,27 @@ class Runner:
         return {"status": "error", "rc": rc, "seconds": seconds, "reason": f"{why}: {last}" if last else why}
 
 
+TAG_VAR = "ZALABS_GRADE_TAG"
+
+
+def _tagged(tag: str) -> list[int]:
+    """Live processes whose environment carries TAG_VAR=tag (Linux /proc; elsewhere none)."""
+    want = f"{TAG_VAR}={tag}".encode()
+    pids = []
+    for p in Path("/proc").glob("[0-9]*"):
+        try:
+            if want in (p / "environ").read_bytes().split(b"\0"):
+                pids.append(int(p.name))
+        except OSError:
+            continue
+    return pids
+
+
 def _killpg(proc: subprocess.Popen, grace: float = 10.0) -> None:
     """End a grade: SIGTERM first, on which it ends the tools it started in sessions of their
-    own (zalabs.procs.kill_all), then SIGKILL to its process group for whatever is left."""
+    own (zalabs.procs.kill_all), then SIGKILL to its process group, and to every process that
+    still carries its tag (the tools of a grade that did not end on SIGTERM: a grade busy in a
+    C call runs its handler late)."""
     if proc.poll() is None:
         try:
             proc.send_signal(signal.SIGTERM)
@@ -361,6 +384,15 @@ def _killpg(proc: subprocess.Popen, grace: float = 10.0) -> None:
         os.killpg(proc.pid, signal.SIGKILL)
     except (ProcessLookupError, PermissionError):
         pass
+    tag = getattr(proc, "zalabs_tag", None)
+    if tag:
+        for pid in _tagged(tag):
+            for kill in (lambda: os.killpg(os.getpgid(pid), signal.SIGKILL),
+                         lambda: os.kill(pid, signal.SIGKILL)):
+                try:
+                    kill()
+                except (ProcessLookupError, PermissionError):
+                    pass
 
 
 STATUS_ID = {"timeout": "GRADE.timeout", "error": "GRADE.error", "invalid": "FILE.invalid"}
