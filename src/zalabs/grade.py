@@ -339,7 +339,7 @@ def _extras(job: _Job) -> list[Check]:
     ctx = GradeContext(lab, spec, job.cell_gds, job.work, job.spice,
                        Path(job.sub.table) if job.sub.table else None,
                        Path(job.sub.answers) if job.sub.answers else None,
-                       job.lvs.devices if job.lvs else [], job.cdl)
+                       job.lvs.devices if job.lvs else [], job.cdl, job.lvs)
     if lab.structure:
         if job.spice is None:
             checks.append(_failed(lab.id.upper() + ".structure", f"{lab.id}: the extracted structure",

@@ -74,6 +74,7 @@ class GradeContext:
     answers: Path | None = None  # the student's answers (--answers)
     devices: list = field(default_factory=list)  # LVS-extracted devices
     schematic: Path | None = None  # the schematic LVS compared with (the student's or cells/NAME.cdl)
+    lvs: object | None = None   # signoff.LvsResult (its lvsdb pairs layout nets with schematic nets)
 
 
 def solution_files(lab: LabSpec) -> dict[str, Path]:

@@ -63,9 +63,10 @@ class MetaResult:
         return 2 * math.exp((self.t0 - self.t_nom) / self.tau)
 
 
-def _bench(f: Flop, corner: str, v: int):
+def _bench(f: Flop, corner: str, v: int, load: float | None = None):
     k = kit_conventions(corner)
-    load = float(k.loads[CONSTRAINT_LOAD_INDEX]) * k.cap
+    if load is None:
+        load = float(k.loads[CONSTRAINT_LOAD_INDEX]) * k.cap
     s = setup_search(f, corner, META_SLEW, META_SLEW, v, load)
     vdd = sim.CORNERS[corner].vdd
 
@@ -95,9 +96,12 @@ def _bisect(make, lo, hi, res, vdd, v, k):
     return lo, hi, n
 
 
-def meta_search(f: Flop, corner: str, v: int, points_per_round: int = 3):
-    """Generator (seqchar.drive): bisect x_m, sweep the capturing side, fit."""
-    s, make, vdd = _bench(f, corner, v)
+def meta_search(f: Flop, corner: str, v: int, points_per_round: int = 3,
+                load: float | None = None):
+    """Generator (seqchar.drive): bisect x_m, sweep the capturing side, fit. load: on the
+    output (default the constraint load; an internal node such as a synchroniser's first
+    stage output is watched with the cell's own load on it, a token capacitor here)."""
+    s, make, vdd = _bench(f, corner, v, load)
     far = make(s.far)
     (w,) = yield [far.trial]
     t_nom = far.measure(w)
@@ -143,7 +147,8 @@ def fit_tau(points: list[tuple[float, float | None]], t_nom: float
 
 
 def measure(flops: list[tuple[Path, Flop]], corners=("typ", "slow"), edges=(1, 0),
-            jobs: int | None = None, work_dir: Path | None = None) -> list[MetaResult]:
+            jobs: int | None = None, work_dir: Path | None = None,
+            load: float | None = None) -> list[MetaResult]:
     """tau and T_W of every flop at every corner for each D edge, all searches in the same
     rounds."""
     work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix="zalabs_meta_"))
@@ -152,7 +157,7 @@ def measure(flops: list[tuple[Path, Flop]], corners=("typ", "slow"), edges=(1, 0
         cells[f.name] = _Cell(f, Path(spice), subckt_ports(Path(spice), f.name))
         for c in corners:
             for v in edges:
-                gens[(f.name, c, v)] = (f.name, meta_search(f, c, v))
+                gens[(f.name, c, v)] = (f.name, meta_search(f, c, v, load=load))
     r = drive(cells, gens, work, jobs or sim._cores())
     return [r[(f.name, c, v)] for _, f in flops for c in corners for v in edges]
 
