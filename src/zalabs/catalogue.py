@@ -37,6 +37,7 @@ class CellDef:
     asyncs: tuple[tuple[str, int], ...] = ()  # asynchronous pins and their active level
     async_q: int = 0              # Q while the asynchronous pin is active (0 clear, 1 preset)
     dont_use: bool = False        # never chosen by synthesis or the resizer (Liberty dont_use)
+    latency: int = 1              # rising CLK edges from D to Q (2: a two-flop synchroniser)
 
     @property
     def roles(self):
@@ -76,7 +77,7 @@ class CellDef:
 
 
 def _defs() -> list[CellDef]:
-    return _release1() + _library_basic() + _library_complex() + _sequential() + _filters()
+    return _release1() + _library_basic() + _library_complex() + _sequential() + _filters() + _syncs()
 
 
 def _library_basic() -> list[CellDef]:
@@ -203,6 +204,24 @@ def _filters() -> list[CellDef]:
         CellDef("za_rstfilt_1", "RESET_B_IN", (fl.IN,), (fl.OUT,), COMB, 1, "rstfilt",
                 "sg13g2_dlygate4sd3_1", lambda out, dev: fl.rstfilt(out, dev), "filters.rstfilt; lab09",
                 dont_use=True),
+    ]
+
+
+def _syncs() -> list[CellDef]:
+    """Lab 7: the two-flop synchroniser (zalabs.syncs).
+
+    Kind SEQ with latency 2: its Liberty is one ff group (IQ = D at each rising CLK edge, the
+    timing view of a synchroniser: setup and hold of the first stage, CLK->Q of the second);
+    the two-stage function is in its Verilog model, which the clocked bench checks. dont_use:
+    synthesis must never pick a synchroniser as a register (its Q lags D by two cycles), it is
+    instantiated by hand where a signal crosses into the clock domain.
+    """
+    from . import syncs
+
+    return [
+        CellDef("za_sync2_1", "IQ", ("CLK", "D"), ("Q",), SEQ, 1, "sync2", "sg13g2_dfrbpq_1",
+                lambda out, dev: syncs.sync2(out, dev), "syncs.sync2; lab07", True, "CLK",
+                dont_use=True, latency=2),
     ]
 
 

@@ -97,10 +97,12 @@ def _bisect(make, lo, hi, res, vdd, v, k):
 
 
 def meta_search(f: Flop, corner: str, v: int, points_per_round: int = 3,
-                load: float | None = None):
+                load: float | None = None, sweep_hi: float = SWEEP_HI):
     """Generator (seqchar.drive): bisect x_m, sweep the capturing side, fit. load: on the
     output (default the constraint load; an internal node such as a synchroniser's first
-    stage output is watched with the cell's own load on it, a token capacitor here)."""
+    stage output is watched with the cell's own load on it, a token capacitor here).
+    sweep_hi: the largest offset swept (a grade stops where the curve has long left the
+    logarithmic range the fit uses)."""
     s, make, vdd = _bench(f, corner, v, load)
     far = make(s.far)
     (w,) = yield [far.trial]
@@ -116,7 +118,7 @@ def meta_search(f: Flop, corner: str, v: int, points_per_round: int = 3,
                            f"{COARSE_MARGIN:g} s bracket of the coarse search")
     n = 1 + n1 + n2
     x_m = (hi + lo) / 2
-    decades = math.log10(SWEEP_HI / SWEEP_LO)
+    decades = math.log10(sweep_hi / SWEEP_LO)
     deltas = [SWEEP_LO * 10 ** (i / SWEEP_PER_DECADE)
               for i in range(int(round(decades * SWEEP_PER_DECADE)) + 1)]
     prs = [make(x_m + d) for d in deltas]

@@ -141,7 +141,7 @@ def kit_compare_flops_report(out: Path) -> str:
     flops = [(extract(kgds, KIT_FLOP, work / "kit"), flop_from_liberty(kit_lib, KIT_FLOP),
               cell_area(kgds, KIT_FLOP), f"{KIT_FLOP} (kit, extracted)")]
     for n, d in catalogue().items():
-        if d.kind == SEQ:
+        if d.kind == SEQ and d.latency == 1:  # the synchroniser has its own report (lab07)
             gds = out / "gds" / f"{n}.gds"
             flops.append((extract(gds, n, work / n), d.flop, cell_area(gds, n), f"{n} (extracted)"))
     text = flop_section(flop_figures(flops, work_dir=work / "figures"), KIT_FLOP)

@@ -32,6 +32,7 @@ YEAR = 365.25 * 24 * 3600.0
 SLEW = 0.0966e-9       # D and CLK 20-80 % (the metastability bench's slew, a kit index value)
 PROBE = "ZA_PROBE_Q1"  # the label given to the node between the stages in the scratch copy
 PROBE_LOAD = 1e-18     # F on that node in the bench (its real load, stage 2, is in the netlist)
+SWEEP_HI = 1e-12       # s: the grade's metastability sweep, 1 fs .. 1 ps at 3 points a decade
 
 
 def constraint_load(corner: str = "typ") -> float:
@@ -249,9 +250,12 @@ def measure_latency(spice: Path, cell: str, corners, work: Path, jobs: int | Non
 
 
 def measure_stage(spice: Path, cell: str, node: str, corners, work: Path, jobs: int | None = None,
-                  meta_points: int = 3) -> dict[str, StageFigures]:
+                  meta_points: int = 3, sweep_hi: float = SWEEP_HI) -> dict[str, StageFigures]:
     """tau and T_W at `node` (a port of `spice`: the first stage's output), CLK->Q1 and the
-    second stage's setup, at each corner, every search in the same rounds."""
+    second stage's setup, at each corner, every search in the same rounds. sweep_hi: the
+    metastability sweep's largest offset (SWEEP_HI = 1e-12 s: 10 points from 1 fs; the fit
+    uses the points pushed out by at least the nominal CLK->Q, below about 0.3 ps on the
+    reference, and the grade time goes mostly into trials)."""
     from .extract import subckt_ports
     from .metastab import META_SLEW, meta_search
     from .seqchar import _Cell, clkq_probe, drive, run_search, setup_search, single
@@ -263,7 +267,8 @@ def measure_stage(spice: Path, cell: str, node: str, corners, work: Path, jobs: 
              "cut": _Cell(f2, cut, subckt_ports(cut, cell))}
     gens = {}
     for c in corners:
-        gens[("meta", c)] = ("q1", _guarded(meta_search(f1, c, 1, meta_points, load=PROBE_LOAD)))
+        gens[("meta", c)] = ("q1", _guarded(meta_search(f1, c, 1, meta_points, load=PROBE_LOAD,
+                                                        sweep_hi=sweep_hi)))
         for v in (1, 0):
             gens[("cq1", c, v)] = ("q1", _guarded(single(clkq_probe(f1, c, META_SLEW, PROBE_LOAD, v,
                                                                     currents=False))))

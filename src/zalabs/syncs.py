@@ -50,7 +50,7 @@ class SyncSizes:
 
 
 # Reference: the first stage's master inverter widened (see the module note and the lab report).
-SYNC_SIZES = SyncSizes(e1=(0.84, 1.12))
+SYNC_SIZES = SyncSizes(e1=(0.74, 0.84))
 
 
 def _stage(st: _Stages, d: str, q: str, k: int, sz: FlopSizes, e: tuple[float, float],
