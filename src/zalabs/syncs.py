@@ -98,6 +98,8 @@ SLOTS = {0: "e1", 3: "fb1", 4: "fb1", 5: "slave_clk", 6: "slave_data", 9: "out",
 # Columns beside a crossed clock gate (NMOS cp, PMOS cn) whose NMOS gate reaches cp by a poly
 # riser there (see flops.DFF_EXTRA): stage 1's shared one, stage 2's two.
 EXTRA = {5: 0.12, 15: 0.12, 18: 0.12}
+# The falling-edge variant's crossed gates in stage 2 sit at other slots (12 and 20).
+EXTRA_FALLING = {5: 0.12, 13: 0.12, 21: 0.12}
 TRACKS = {"cn": {2}, "cp": {4}, "mb1": {3}, "mb2": {3}, "m1": {1, 5}, "m2": {1, 5},
           "s1": {1}, "s2": {1}, "Q1": {5}, "Q": {5}}
 FIRST_SEED = {NAME: 0}
@@ -111,7 +113,7 @@ def _plan(sz: SyncSizes, falling_second: bool = False) -> list:
         mid = text[a:b].replace("[cn|cp]", "[@]").replace("[cp|cn]", "[cn|cp]").replace("[@]", "[cp|cn]")
         text = text[:a] + mid + text[b:]
     widths = {k: getattr(sz, f) if f in ("e1", "fb1") else getattr(sz.flop, f) for k, f in SLOTS.items()}
-    return parse_plan(text, widths, EXTRA, sz.flop.latch)
+    return parse_plan(text, widths, EXTRA_FALLING if falling_second else EXTRA, sz.flop.latch)
 
 
 def sync2(out: Path, devices: Path, name: str = NAME, sz: SyncSizes = SYNC_SIZES,

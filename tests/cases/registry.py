@@ -199,6 +199,37 @@ FILT_ALL = {f"FILT.{k}.{c}" for k in ("block", "pass") for c in ("typ", "slow", 
     {"FILT.assert", "FILT.release", "FILT.glitch"}
 
 
+def rebuilt_sync(**kw):
+    """za_sync2_1 rebuilt by its generator as a student might draw it: other first-stage sizes
+    (kw: zalabs.syncs.SyncSizes fields) or the second stage on the falling edge."""
+    def make(src: Path, dst: Path) -> Path:
+        from zalabs.syncs import SyncSizes, sync2
+        sizes = {k: v for k, v in kw.items() if k != "falling_second"}
+        sync2(dst.parent, src.parent.parent / "devices", sz=SyncSizes(**sizes),
+              falling_second=kw.get("falling_second", False))
+        return dst.parent / "za_sync2_1.gds"
+    return make
+
+
+def sync_schematic(**kw):
+    """The schematic a student hands in with such a design (--cdl): written from the generator's
+    netlist, as a test input (the library's schematic is hand-written)."""
+    def make(src: Path, work: Path) -> Path:
+        from zalabs.filters import netlist_cdl
+        from zalabs.syncs import SyncSizes, sync2_netlist
+        p = work / "student" / "za_sync2_1.cdl"
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(netlist_cdl(sync2_netlist(sz=SyncSizes(**kw)), f"za_sync2_1, sizes {kw} (test input)"))
+        return p
+    return make
+
+
+# Lab 7: the first stage with the library flop's latch widths (0.42 / 0.42 um): a sound
+# synchroniser whose tau misses the stated targets.
+SYNC_LIBRARY_WIDTHS = {"e1": (0.42, 0.42)}
+SYNC_MEASURES = {"SYNC.node", "SYNC.tau.typ", "SYNC.tau.slow", "SYNC.mtbf", "Q.TAU"}
+
+
 def lab_cases() -> list[Case]:
     D = damage
     C = Case
@@ -281,6 +312,19 @@ def lab_cases() -> list[Case]:
         C("lab09_schematic_garbage", "lab09", "za_rstfilt_1", None, F({"LVS"} | FILT_ALL),
           F({"DRC", "EXT.function", "CMOS.static"}), answers=ans,
           schematic=lambda s, w: _write(w / "student" / "za_rstfilt_1.cdl", b"not a netlist\n.include /etc/x\n")),
+        # Lab 7: only one flop (Q straight from the first stage: za_dff_1 handed in as the
+        # synchroniser); the second stage on the falling edge; D and CLK swapped; the library's
+        # latch widths in the first stage (sound, but tau and the MTBF miss their targets).
+        C("lab07_one_flop", "lab07", "za_dff_1", lambda s, d: D.rename_top(s, d, "za_sync2_1"),
+          F({"LVS", "EXT.function", "SYNC.latency"} | SYNC_MEASURES), answers=ans),
+        C("lab07_opposite_edges", "lab07", "za_sync2_1", rebuilt_sync(falling_second=True),
+          F({"LVS", "EXT.function", "SYNC.latency"} | SYNC_MEASURES), F({"DRC"}), answers=ans),
+        C("lab07_clk_d_swapped", "lab07", "za_sync2_1", lambda s, d: D.swap_labels(s, d, "CLK", "D"),
+          F({"LVS", "EXT.function", "SYNC.latency"} | SYNC_MEASURES), answers=ans),
+        C("lab07_library_widths", "lab07", "za_sync2_1", rebuilt_sync(**SYNC_LIBRARY_WIDTHS),
+          F({"SYNC.tau.typ", "SYNC.tau.slow", "SYNC.mtbf"}),
+          F({"DRC", "LVS", "EXT.function", "SYNC.latency", "SYNC.node"}), answers=ans,
+          schematic=sync_schematic(**SYNC_LIBRARY_WIDTHS)),
     ]
     return out
 
