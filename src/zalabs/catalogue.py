@@ -60,7 +60,7 @@ class CellDef:
         if a and a[1] != 0:
             raise SetupError(f"{self.name}: seqchar takes active-low asynchronous pins only")
         return Flop(self.name, self.clock, data[0], self.outputs[0], a[0] if a else None,
-                    self.async_q)
+                    self.async_q, latency=self.latency)
 
     @property
     def spec(self) -> CellSpec:

@@ -36,7 +36,7 @@ import re
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import sim
@@ -61,6 +61,10 @@ class Flop:
     async_q: int = 0  # Q while the async pin is active (0: clear, 1: preset); active low
     power: str = "VDD"
     ground: str = "VSS"
+    # Rising CLK edges from D to Q: 2 for a two-flop synchroniser, whose timing view is one
+    # flop (setup and hold of its first stage, CLK->Q of its second): every bench loads Q with
+    # `latency` clock pulses and follows a measured capture with latency - 1 more (_trailer).
+    latency: int = 1
 
     @property
     def inputs(self) -> list[str]:
@@ -417,9 +421,41 @@ def init_q(f: Flop, q: int, load: float, corner: str, *, via_async: bool = True,
         return p, T0 + ramp(FAST) + GAP
     p = Pwl(**lv)
     t_rise = T0 + ramp(FAST) / 2
-    t_fall = t_rise + (settle or settle_time(load, corner))
-    p.to(f.clock, t_rise, FAST, 1).to(f.clock, t_fall, FAST, 0)
+    for k in range(f.latency):
+        if k:
+            t_rise = t_fall + (settle or settle_time(load, corner))
+        t_fall = t_rise + (settle or settle_time(load, corner))
+        p.to(f.clock, t_rise, FAST, 1).to(f.clock, t_fall, FAST, 0)
     return p, t_fall + ramp(FAST) / 2 + GAP
+
+
+def _preload(f: Flop, p: Pwl, t: float, load: float, corner: str) -> float:
+    """latency - 1 CLK pulses (FAST edges, high and low settle_time) with D already at its new
+    value: the first stages take it, Q keeps the old one. Returns the time from which further
+    edges may start (t for a one-stage flop)."""
+    s = settle_time(load, corner)
+    for _ in range(f.latency - 1):
+        t_rise = t + SETUP_MARGIN + ramp(FAST) / 2
+        p.to(f.clock, t_rise, FAST, 1).to(f.clock, t_rise + s, FAST, 0)
+        t = t_rise + s + ramp(FAST) / 2 + GAP
+    return t
+
+
+def _trailer(f: Flop, p: Pwl, t_c: float, c_slew: float, load: float, corner: str) -> float:
+    """After a measured rising CLK edge at t_c (50 %): latency - 1 more CLK pulses (FAST edges,
+    high and low settle_time each), so that what that edge captured reaches Q. Returns the 50 %
+    time of the last rising edge, from which Q's delay is taken (t_c for a one-stage flop).
+    For a synchroniser the push-out criterion then reads Q after the next edge: the first stage
+    may resolve late by up to about the interval to that edge (it is the capture boundary of
+    the first stage, not its own 10 % push-out, that the constraint searches find)."""
+    s = settle_time(load, corner)
+    t = t_c
+    for k in range(f.latency - 1):
+        t_fall = t + (ramp(c_slew) if k == 0 else ramp(FAST)) / 2 + s
+        p.to(f.clock, t_fall, FAST, 0)
+        t = t_fall + s + ramp(FAST)
+        p.to(f.clock, t, FAST, 1)
+    return t
 
 
 @dataclass
@@ -437,6 +473,8 @@ def clkq_probe(f: Flop, corner: str, slew: float, load: float, target: int,
     vdd = sim.CORNERS[corner].vdd
     p, t = init_q(f, 1 - target, load, corner, settle=settle)
     p.to(f.data, t + ramp(FAST) / 2, FAST, target)
+    if f.latency > 1:
+        t = _preload(f, p, t + ramp(FAST) + GAP, load, corner) - ramp(FAST)
     t_c = t + ramp(FAST) + SETUP_MARGIN + ramp(slew) / 2
     p.to(f.clock, t_c, slew, 1)
     end = t_c + ramp(slew) / 2 + (window or settle_time(load, corner))
@@ -594,12 +632,13 @@ def setup_search(f: Flop, corner: str, d_slew: float, c_slew: float, v: int, loa
         p, t = init_q(f, 1 - v, load, corner)
         t_c = t + max(rc / 2, x + rd / 2)
         p.to(f.data, t_c - x, d_slew, v).to(f.clock, t_c, c_slew, 1)
-        end = max(t_c + rc / 2, t_c - x + rd / 2) + window
+        t_q = _trailer(f, p, t_c, c_slew, load, corner)
+        end = max(t_q + rc / 2, t_c - x + rd / 2) + window
         tr = Trial(corner, p.pts, load, end, False, SEARCH_STEP)
 
         def measure(w):
             _settled(w, 1 - v, vdd, min(t_c - rc / 2, t_c - x - rd / 2), f"{f.name} setup")
-            return _delay(w, t_c, v, vdd, t_c - rc / 2)
+            return _delay(w, t_q, v, vdd, t_q - (rc if f.latency == 1 else ramp(FAST)) / 2)
         return Probe(tr, measure)
     far = rd / 2 + rc / 2 + SETUP_MARGIN
     return Search(f"{f.name} {corner} setup {'rise' if v else 'fall'} {_sl(d_slew, c_slew)}", make,
@@ -618,12 +657,13 @@ def hold_search(f: Flop, corner: str, d_slew: float, c_slew: float, v: int, load
         t_old = t + ramp(FAST) + GAP
         t_c = t_old + max(SETUP_MARGIN + rc / 2, rd / 2 - x)
         p.to(f.clock, t_c, c_slew, 1).to(f.data, t_c + x, d_slew, v)
-        end = max(t_c + rc / 2, t_c + x + rd / 2) + window
+        t_q = _trailer(f, p, t_c, c_slew, load, corner)
+        end = max(t_q + rc / 2, t_c + x + rd / 2) + window
         tr = Trial(corner, p.pts, load, end, False, SEARCH_STEP)
 
         def measure(w):
             _settled(w, v, vdd, min(t_c - rc / 2, t_c + x - rd / 2), f"{f.name} hold")
-            return _delay(w, t_c, 1 - v, vdd, t_c - rc / 2)
+            return _delay(w, t_q, 1 - v, vdd, t_q - (rc if f.latency == 1 else ramp(FAST)) / 2)
         return Probe(tr, measure)
     far = rd / 2 + rc / 2 + SETUP_MARGIN
     return Search(f"{f.name} {corner} hold {'rise' if v else 'fall'} {_sl(d_slew, c_slew)}", make,
@@ -688,19 +728,25 @@ def mpw_clock_search(f: Flop, corner: str, slew: float, high: bool, v: int, load
             t_a = t + ramp(FAST) + SETUP_MARGIN + r / 2
             p.pulse(f.clock, t_a, t_a + x, slew, 1)
             t_ref = t_a
+            if f.latency > 1:
+                # a synchroniser: one more rising edge, a low phase after the pulse, and the
+                # trailer's pulses pass what the pulse captured on to Q
+                t_ref = t_a + x + r / 2 + settle_time(load, corner) + ramp(FAST) / 2
+                p.to(f.clock, t_ref, FAST, 1)
+                t_ref = _trailer(replace(f, latency=f.latency - 1), p, t_ref, FAST, load, corner)
         else:
             # CLK high (D = !v loaded again), D to v while the master is closed, then the low pulse
             p.to(f.clock, t + ramp(FAST) / 2, FAST, 1)
             p.to(f.data, t + ramp(FAST) + GAP + ramp(FAST) / 2, FAST, v)
             t_a = t + 2 * ramp(FAST) + GAP + settle_time(load, corner) + r / 2
             p.pulse(f.clock, t_a, t_a + x, slew, 0)
-            t_ref = t_a + x
-        end = t_a + x + r / 2 + window
+            t_ref = _trailer(f, p, t_a + x, slew, load, corner)
+        end = max(t_a + x, t_ref) + r / 2 + window
         tr = Trial(corner, p.pts, load, end, False, SEARCH_STEP)
 
         def measure(w):
             _settled(w, 1 - v, vdd, t_a - r / 2, f"{f.name} CLK pulse")
-            return _delay(w, t_ref, v, vdd, t_a - r / 2)
+            return _delay(w, t_ref, v, vdd, t_a - r / 2 if f.latency == 1 else t_ref - ramp(FAST) / 2)
         return Probe(tr, measure)
     return Search(f"{f.name} {corner} mpw CLK {'high' if high else 'low'} to {v} {_sl(slew)}",
                   make, r + SETUP_MARGIN, 0.0)
@@ -1315,7 +1361,7 @@ def _timing(g, pin: str, related: str, ttype: str):
 
 def flop_resim_check(lib_path: Path, cell: str, spice: Path, corner: str, *,
                      subckt: str | None = None, jobs: int | None = None,
-                     work_dir: Path | None = None) -> FlopResim:
+                     work_dir: Path | None = None, latency: int = 1) -> FlopResim:
     """Re-simulate CLK->Q (rise and fall) at an off-grid CLK slew and load (geometric means of
     the 4th/5th slew and 3rd/4th load index values, as liberty.resim_check) and the setup time
     for a rising D at an off-grid D and CLK slew (geometric mean of the first two constraint
@@ -1323,7 +1369,7 @@ def flop_resim_check(lib_path: Path, cell: str, spice: Path, corner: str, *,
     also within RESIM_FLOOR)."""
     from .liberty import _lib_units, read_liberty, table
     lib = read_liberty(lib_path)
-    f = flop_from_liberty(lib, cell, subckt)
+    f = replace(flop_from_liberty(lib, cell, subckt), latency=latency)
     g = lib.group("cell", cell)
     t_u, c_u = _lib_units(lib)[:2]
     clkq = _timing(g, f.output, f.clock, "rising_edge")

@@ -280,7 +280,8 @@ def check_views(out: Path, full: bool = False, sample: tuple[int, int] = (2, 1))
         if library_cell(spec.name).kind == SEQ:
             from .seqchar import flop_resim_check
             r = flop_resim_check(committed["typ"], spec.name, spices[spec.name], "typ",
-                                 work_dir=work / spec.name, jobs=1)
+                                 work_dir=work / spec.name, jobs=1,
+                                 latency=library_cell(spec.name).latency)
             return spec.name, "CLK->Q rise/fall and one setup value", r
         return spec.name, "one arc at an off-grid slew/load", resim_check(
             committed["typ"], spec.name, spices[spec.name], "typ", work_dir=work / spec.name)
