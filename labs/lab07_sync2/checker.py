@@ -206,3 +206,193 @@ LAB = LabSpec(
 )
 
 __all__ = ["LAB", "log10_mtbf_years"]
+
+
+# ---------------------------------------------------------------- report: beside the kit
+
+KIT_FF = "sg13g2_dfrbpq_1"
+LIBRARY_WIDTHS = (0.42, 0.42)   # za_dff_1's latch devices: the first stage before sizing
+
+
+def kit_pair(work: Path) -> tuple[Path, Path, str, float, float]:
+    """Two kit flops in a row as one flat netlist of the extracted kit cell (copied out of the
+    kit GDS, extracted by the same Magic run as ours; RESET_B tied high, no wiring between them):
+    (netlist with the node between them as the port PROBE, the same with the first flop's Q cut
+    from it, top cell, area of the pair in um2, the node's extracted capacitance in F: the
+    kit cell's Q net plus its D net)."""
+    from zalabs.extract import subckt_ports
+    from zalabs.liberty import cell_area, kit_cell_gds
+    gds = kit_cell_gds(KIT_FF, work / KIT_FF / f"{KIT_FF}.gds")
+    sp = extract(gds, KIT_FF, work / KIT_FF)
+    ports = subckt_ports(sp, KIT_FF)
+    caps = parse_netlist(sp, KIT_FF).caps
+    top = "kit_2x_dfrbpq_1"
+
+    def netlist(q1_driver: str, name: str) -> Path:
+        conn1 = {"D": "D", "CLK": "CLK", "RESET_B": "VDD", "Q": q1_driver, "VDD": "VDD", "VSS": "VSS"}
+        conn2 = {"D": PROBE, "CLK": "CLK", "RESET_B": "VDD", "Q": "Q", "VDD": "VDD", "VSS": "VSS"}
+        lines = [f"* {top}: two extracted {KIT_FF} in a row (zalabs lab07 report)", sp.read_text(),
+                 f".subckt {top} CLK D Q VDD VSS {PROBE}",
+                 f"XU1 {' '.join(conn1[p] for p in ports)} {KIT_FF}",
+                 f"XU2 {' '.join(conn2[p] for p in ports)} {KIT_FF}"]
+        if q1_driver != PROBE:
+            lines.append("R_za_tie D VSS 1G")
+        lines += [".ends", ""]
+        out = work / name / f"{top}.spice"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text("\n".join(lines))
+        return out
+    return (netlist(PROBE, "joined"), netlist(PROBE + "_drv", "cut"), top, 2 * cell_area(gds, KIT_FF),
+            caps.get("Q", 0.0) + caps.get("D", 0.0))
+
+
+def _clock_figures(spice: Path, cell: str, work: Path) -> dict[str, float]:
+    """CLK pin capacitance and clock energy per cycle with D static (mean over D = Q = 0 and 1),
+    and the setup time at D (D rising and falling), typ, with seqchar's benches."""
+    from zalabs.extract import subckt_ports
+    from zalabs.metastab import META_SLEW
+    from zalabs.seqchar import _Cell, drive, passive_probe, run_search, setup_search, single
+    from zalabs.syncbench import constraint_load
+    f = __import__("zalabs.seqchar", fromlist=["Flop"]).Flop(cell, latency=2)
+    load = constraint_load("typ")
+    gens = {("clk", r, st): (cell, single(passive_probe(f, "typ", "CLK", r, META_SLEW, st, load)))
+            for r in (True, False) for st in (0, 1)}
+    gens.update({("d", r, st): (cell, single(passive_probe(f, "typ", "D", r, META_SLEW, st, load)))
+                 for r in (True, False) for st in (0, 1)})
+    gens.update({("setup", v): (cell, run_search(setup_search(f, "typ", META_SLEW, META_SLEW, v, load)))
+                 for v in (1, 0)})
+    res = drive({cell: _Cell(f, spice, subckt_ports(spice, cell))}, gens, work, 3)
+    clk = [res[("clk", r, st)] for r in (True, False) for st in (0, 1)]
+    d = [res[("d", r, st)] for r in (True, False) for st in (0, 1)]
+    return {"clk_cap": sum(e.cap for e in clk) / 4, "clk_energy": sum(e.energy for e in clk) / 2,
+            "d_cap": sum(e.cap for e in d) / 4,
+            "setup_rise": res[("setup", 1)].value, "setup_fall": res[("setup", 0)].value}
+
+
+def lab07_compare(out: Path) -> dict:
+    """Our synchroniser, its first stage at the library's latch widths, and two kit dfrbpq_1 in a
+    row: the same benches in one run (designs in parallel threads, ngspice in simulator slots)."""
+    from concurrent.futures import ThreadPoolExecutor
+    from zalabs.catalogue import cell as library_cell
+    from zalabs.filters import netlist_cdl
+    from zalabs.liberty import cell_area
+    from zalabs.syncs import SyncSizes, sync2, sync2_netlist
+
+    work = (out / "reports" / "lab07").resolve()
+    designs = {}
+    ref_gds = out / "gds" / f"{CELL}.gds"
+    designs[CELL] = (ref_gds, library_cell(CELL).cdl)
+    lw = work / "library_widths"
+    sync2(lw, out / "devices", sz=SyncSizes(e1=LIBRARY_WIDTHS))
+    (lw / f"{CELL}.cdl").write_text(netlist_cdl(sync2_netlist(sz=SyncSizes(e1=LIBRARY_WIDTHS)),
+                                                f"{CELL} with za_dff_1's latch widths (report variant)"))
+    designs["library widths"] = (lw / f"{CELL}.gds", lw / f"{CELL}.cdl")
+    kit_join, kit_cut, kit_top, kit_area, kit_node = kit_pair(work / "kit")
+    res: dict = {}
+
+    def ours(name):
+        gds, cdl = designs[name]
+        w = work / name.replace(" ", "_")
+        ctx = GradeContext(LAB, LAB.cells[0], gds, w, None, schematic=cdl)
+        spice, _ = probe_netlist(ctx)
+        nl = parse_netlist(spice, CELL)
+        return {"area": cell_area(gds, CELL), "node_cap": nl.caps.get(PROBE, 0.0),
+                "latency": measure_latency(spice, CELL, CORNERS, w / "latency"),
+                "stage": measure_stage(spice, CELL, PROBE, CORNERS, w / "stage"),
+                **_clock_figures(spice, CELL, w / "clock")}
+
+    def kit():
+        w = work / "kit"
+        return {"area": kit_area, "node_cap": kit_node,
+                "latency": measure_latency(kit_join, kit_top, CORNERS, w / "latency"),
+                "stage": measure_stage(kit_join, kit_top, PROBE, CORNERS, w / "stage", cut=kit_cut),
+                **_clock_figures(kit_join, kit_top, w / "clock")}
+
+    with ThreadPoolExecutor(3) as pool:
+        futs = {n: pool.submit(ours, n) for n in designs}
+        futs[f"2 x {KIT_FF}"] = pool.submit(kit)
+        for n, fu in futs.items():
+            res[n] = fu.result()
+    return res
+
+
+def lab07_report(out: Path) -> str:
+    return comparison_text(lab07_compare(out))
+
+
+def comparison_text(res: dict) -> str:
+    names = list(res)
+    ref = res[CELL]
+    L = ["# Lab 7: two-flop synchroniser beside two kit flip-flops", "",
+         "Generated by `make` (`zalabs report`). Every design is extracted with Magic (C only) and measured by the "
+         "same benches in the same run (ngspice, the kit's PSP models; typ = mos_tt 1.20 V 25 C, slow = mos_ss "
+         "1.08 V 125 C):", "",
+         f"- `{CELL}`: ours (zalabs.syncs): two master-slave flops of clocked inverters sharing one clock "
+         "inverter pair, the first stage's master inverter widened to 0.74 / 0.84 um.",
+         f"- `library widths`: the same cell with the first stage at za_dff_1's latch widths (0.42 / 0.42 um), "
+         "routed by the same generator: what the lab's sizing starts from.",
+         f"- `2 x {KIT_FF}`: two kit flops in a row (RESET_B tied high), the kit cell copied out of the kit GDS "
+         "and extracted alone, joined as a flat netlist (no wiring between them: their Q1 node is the two "
+         "cells' own Q and D nets).", "",
+         "Q1 is the node between the stages (found in our cells through the kit LVS's cross-reference, as the "
+         "lab's checker does). tau and T_W: the metastability bench of `zalabs.metastab` watching Q1 (D rising, "
+         "0.0966 ns slews, offsets 1 fs to 1 ps beyond the metastable point). MTBF = exp(t_r / tau) / "
+         f"(T_W f_clk f_data) at f_clk = {F_CLK / 1e6:.0f} MHz, f_data = {F_DATA / 1e6:.0f} MHz, "
+         "t_r = period - CLK->Q1 (D far from the edge) - setup of the second stage (measured with a source on Q1 "
+         "in a copy of the netlist whose first stage no longer drives it; 10 % CLK->Q push-out, 23.4 fF on Q); "
+         "the worse of the two edges.", "",
+         "## The lecture-style table", "",
+         "| design | corner | latency | tau ps | T_W ps | CLK->Q1 ps (rise / fall) | setup2 ps (rise / fall) | "
+         "t_r ns | MTBF years |", "|---|---|---|---:|---:|---|---|---:|---:|"]
+    for n in names:
+        for c in CORNERS:
+            f = res[n]["stage"][c]
+            lat = [x for x in res[n]["latency"] if x.corner == c]
+            latency = "2 edges" if all(x.passed for x in lat) else ", ".join(str(x.edge) for x in lat)
+            if f.error:
+                L.append(f"| {n} | {c} | {latency} | - | - | - | - | - | not measured: {f.error[:80]} |")
+                continue
+            m = f.meta
+            L.append(f"| {n} | {c} | {latency} | {m.tau * 1e12:.2f} | {m.t_w * 1e12:.3g} | "
+                     f"{f.clk_q1[1] * 1e12:.1f} / {f.clk_q1[0] * 1e12:.1f} | "
+                     f"{f.setup2[1] * 1e12:.1f} / {f.setup2[0] * 1e12:.1f} | {f.t_r * 1e9:.3f} | "
+                     f"{fmt_years(f.log10_mtbf)} |")
+    L += ["", "## Area, node and clock (typ)", "",
+          "CLK pin capacitance: input charge during the CLK ramp / VDD, D static (mean of both edges, D = Q = 0 and "
+          "1); clock energy per cycle: CLK rise + fall, D static; setup at D: the library's latency-2 bench "
+          "(zalabs.seqchar: the capture at D read at Q after the next edge).", "",
+          "| design | area um2 | Q1 extracted C fF | CLK pin fF | clock energy fJ/cycle | D pin fF | "
+          "setup at D ps (rise / fall) |", "|---|---:|---:|---:|---:|---:|---|"]
+    for n in names:
+        r = res[n]
+        L.append(f"| {n} | {r['area']:.2f} | {r['node_cap'] * 1e15:.3f} | {r['clk_cap'] * 1e15:.3f} | "
+                 f"{r['clk_energy'] * 1e15:.2f} | {r['d_cap'] * 1e15:.3f} | "
+                 f"{r['setup_rise'] * 1e12:.1f} / {r['setup_fall'] * 1e12:.1f} |")
+    L += ["", "## What the numbers say", ""] + _summary(res)
+    return "\n".join(L) + "\n"
+
+
+def _summary(res: dict) -> list[str]:
+    ref, lw = res[CELL], res["library widths"]
+    kit = res[f"2 x {KIT_FF}"]
+    out = []
+    if not any(x["stage"][c].error for x in (ref, lw, kit) for c in CORNERS):
+        s = {k: v["stage"]["slow"] for k, v in (("ref", ref), ("lw", lw), ("kit", kit))}
+        out.append(f"- Sizing the first stage: tau at slow {s['lw'].meta.tau * 1e12:.1f} -> "
+                   f"{s['ref'].meta.tau * 1e12:.1f} ps ({100 * (1 - s['ref'].meta.tau / s['lw'].meta.tau):.0f} % "
+                   f"less) takes the MTBF at slow from {fmt_years(s['lw'].log10_mtbf)} to "
+                   f"{fmt_years(s['ref'].log10_mtbf)}: tau sits in an exponent, t_r / tau = "
+                   f"{s['lw'].t_r / s['lw'].meta.tau:.1f} -> {s['ref'].t_r / s['ref'].meta.tau:.1f}.")
+        out.append(f"- Its price: area {lw['area']:.2f} -> {ref['area']:.2f} um2, CLK pin "
+                   f"{lw['clk_cap'] * 1e15:.2f} -> {ref['clk_cap'] * 1e15:.2f} fF and clock energy "
+                   f"{lw['clk_energy'] * 1e15:.1f} -> {ref['clk_energy'] * 1e15:.1f} fJ/cycle (the widened inverter "
+                   f"is not clocked), setup at D rise {lw['setup_rise'] * 1e12:.0f} -> "
+                   f"{ref['setup_rise'] * 1e12:.0f} ps (its gate loads m1).")
+        out.append(f"- Two kit dfrbpq_1: tau at slow {s['kit'].meta.tau * 1e12:.1f} ps, MTBF at slow "
+                   f"{fmt_years(s['kit'].log10_mtbf)}, {kit['area']:.2f} um2 ({kit['area'] / ref['area']:.2f}x "
+                   f"ours), CLK {kit['clk_cap'] * 1e15:.2f} fF ({kit['clk_cap'] / ref['clk_cap']:.2f}x ours: "
+                   "two clock buffers, ours shares one).")
+    out.append(f"- Q1: {ref['node_cap'] * 1e15:.2f} fF extracted in ours (the first stage's output inverter "
+               f"beside the second stage's input), {kit['node_cap'] * 1e15:.2f} fF inside the two kit cells "
+               "before any wire joins them.")
+    return out

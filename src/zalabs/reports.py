@@ -38,6 +38,7 @@ def write_reports(out: Path, docs: Path) -> int:
                      ("lab03_complex_gate.md", lab03_report),
                      ("lab04_progressive_sizing.md", lab04_report),
                      ("lab09_reset_glitch_filter.md", lab09_report),
+                     ("lab07_sync2.md", lab07_report),
                      ("lab05_input_reordering.md", lab05_report),
                      ("lab06_and8.md", lab06_report), ("kit_compare.md", kit_compare_report),
                      ("kit_compare_flops.md", kit_compare_flops_report)):
@@ -104,6 +105,12 @@ def lab06_report(out: Path) -> str:
     from .labs import load_lab
     load_lab("lab06")
     return importlib.import_module("zalabs_lab06.checker").lab06_report(out)
+
+
+def lab07_report(out: Path) -> str:
+    from .labs import load_lab
+    load_lab("lab07")
+    return importlib.import_module("zalabs_lab07.checker").lab07_report(out)
 
 
 def lab09_report(out: Path) -> str:

@@ -250,17 +250,19 @@ def measure_latency(spice: Path, cell: str, corners, work: Path, jobs: int | Non
 
 
 def measure_stage(spice: Path, cell: str, node: str, corners, work: Path, jobs: int | None = None,
-                  meta_points: int = 3, sweep_hi: float = SWEEP_HI) -> dict[str, StageFigures]:
+                  meta_points: int = 3, sweep_hi: float = SWEEP_HI, cut: Path | None = None
+                  ) -> dict[str, StageFigures]:
     """tau and T_W at `node` (a port of `spice`: the first stage's output), CLK->Q1 and the
     second stage's setup, at each corner, every search in the same rounds. sweep_hi: the
     metastability sweep's largest offset (SWEEP_HI = 1e-12 s: 10 points from 1 fs; the fit
     uses the points pushed out by at least the nominal CLK->Q, below about 0.3 ps on the
-    reference, and the grade time goes mostly into trials)."""
+    reference, and the grade time goes mostly into trials). cut: the netlist with the first
+    stage's drive removed from `node` (default: cut_netlist of a flat extracted cell)."""
     from .extract import subckt_ports
     from .metastab import META_SLEW, meta_search
     from .seqchar import _Cell, clkq_probe, drive, run_search, setup_search, single
     work = Path(work)
-    cut = cut_netlist(Path(spice), cell, node, work / "cut" / f"{cell}.spice")
+    cut = cut or cut_netlist(Path(spice), cell, node, work / "cut" / f"{cell}.spice")
     f1 = Flop(cell, output=node)
     f2 = Flop(cell, data=node)
     cells = {"q1": _Cell(f1, Path(spice), subckt_ports(Path(spice), cell)),

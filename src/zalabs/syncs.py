@@ -98,8 +98,9 @@ SLOTS = {0: "e1", 3: "fb1", 4: "fb1", 5: "slave_clk", 6: "slave_data", 9: "out",
 # Columns beside a crossed clock gate (NMOS cp, PMOS cn) whose NMOS gate reaches cp by a poly
 # riser there (see flops.DFF_EXTRA): stage 1's shared one, stage 2's two.
 EXTRA = {5: 0.12, 15: 0.12, 18: 0.12}
-# The falling-edge variant's crossed gates in stage 2 sit at other slots (12 and 20).
-EXTRA_FALLING = {5: 0.12, 13: 0.12, 21: 0.12}
+# The falling-edge variant (a must-fail case): its crossed gates in stage 2 sit at slots 12
+# and 20; their risers go in the series-node columns beside them (routes with seed 0).
+EXTRA_FALLING = {5: 0.12, 12: 0.12, 20: 0.12}
 TRACKS = {"cn": {2}, "cp": {4}, "mb1": {3}, "mb2": {3}, "m1": {1, 5}, "m2": {1, 5},
           "s1": {1}, "s2": {1}, "Q1": {5}, "Q": {5}}
 FIRST_SEED = {NAME: 0}
