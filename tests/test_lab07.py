@@ -166,3 +166,15 @@ def test_task_states_the_checkers_targets(chk):
     for c in chk.CORNERS:
         assert f"<= {chk.TAU_MAX[c] * 1e12:.0f} ps ({c})" in text
     assert f"<= {chk.NODE_CAP_MAX * 1e15:.1f} fF" in text and ">= 1000 years" in text
+
+
+def test_latency_bench_on_a_cell_without_d_is_a_failing_check(chk, tmp_path):
+    """A cell whose data pin is missing gets a failing SYNC.latency with the reason, not a
+    traceback (the bench cannot drive it)."""
+    from types import SimpleNamespace
+    sp = tmp_path / "x.spice"
+    sp.write_text(f".subckt {CELL} CLK A Q VDD VSS\nX0 Q A VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n.ends\n")
+    ctx = SimpleNamespace(spice=sp, work=tmp_path / "w", spec=SimpleNamespace(name=CELL))
+    (c,) = chk.structure(ctx)
+    assert c.id == "SYNC.latency" and not c.passed and c.value == "not measured"
+    assert "could not run" in c.evidence[0]

@@ -21,7 +21,9 @@ from pathlib import Path
 from zalabs.catalogue import spec
 from zalabs.checks.report import Check
 from zalabs.delay import submitted_answers
-from zalabs.extract import extract, parse_netlist
+from zalabs.extract import ExtractError, extract, parse_netlist
+from zalabs.seqchar import SeqCharError
+from zalabs.sim import SimError
 from zalabs.labs import GradeContext, LabSpec
 from zalabs.syncbench import (F_CLK, F_DATA, PROBE, PROBE_LOAD, StageFigures, fmt_years,
                               log10_mtbf_years, lvs_net_point, measure_latency, measure_stage,
@@ -70,7 +72,14 @@ def latency_check(spice: Path, work: Path, cell: str = CELL) -> Check:
 
 
 def structure(ctx: GradeContext) -> list[Check]:
-    return [latency_check(ctx.spice, ctx.work / "latency", ctx.spec.name)]
+    try:
+        return [latency_check(ctx.spice, ctx.work / "latency", ctx.spec.name)]
+    except (SeqCharError, SimError, ExtractError, KeyError, ValueError) as e:
+        # a cell whose pins the bench cannot drive (missing, renamed) or that does not simulate
+        return [Check("SYNC.latency", "Q takes D at the second rising CLK edge after D changed",
+                      "not measured", "2 rising edges", False,
+                      [f"the latency bench could not run on the extracted cell: {type(e).__name__}: "
+                       f"{' '.join(str(e).split())[:200]}"])]
 
 
 # ---------------------------------------------------------------- the first stage

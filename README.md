@@ -26,6 +26,7 @@ reason. In a class folder it is `CELL.cdl` (role `schematic` in the lab's TASK.m
 | lab04_progressive_sizing | za_nand4_1, za_nand4ps_1 | progressive widths, Elmore recomputed from extracted caps vs transient vs the student's estimate, load sweep |
 | lab05_input_reordering | za_nand3_cout_1, za_nand3_crail_1 | critical input found in the extracted stack, measured speed-up |
 | lab06_and8 | za_and8_tree_1, za_and8_buf_1 | fan-in per stage and the buffer stage found in the extracted netlist, load sweep and crossover |
+| lab07_sync2 | za_sync2_1 | two flops in one row cell sharing a clock pair; the student sizes the first stage (their schematic, `--cdl`): the two-edge latency, the node between the stages (found through LVS, its extracted C), tau and T_W of the first stage at typ and slow, the MTBF at 200 MHz / 20 MHz beside two kit dfrbpq_1 |
 | lab09_reset_glitch_filter | za_rstfilt_1 | the student sizes the filter (their schematic, `--cdl`); static CMOS stages from the extraction; the window (low pulses up to 0.40 ns ignored, from 1.80 ns passed) at typ, slow and fast with the threshold per corner, a burst ignored, a long reset held, prompt release; beside a kit delay gate + OR2 and a two-flop synchronous filter |
 
 Each lab folder has `TASK.md` (what to draw, the rules, how to run the checker), `reference.py`
@@ -162,6 +163,14 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   once the flop is quiet). Leakage per (CLK, D, RESET_B, Q) state: a flop state is not a DC
   point of its own, so a transient sets it and runs on to 1 ms with growing steps (nodes
   between two off devices settle logarithmically: 2-5x the final power after 40 ns).
+- A synchroniser (`Flop.latency` = 2, za_sync2_1): its Liberty is one ff group (the timing view
+  of a synchroniser is one flop; the two-stage function is in its Verilog model and checked by
+  the clocked bench). Every bench loads Q with `latency` CLK pulses; CLK->Q is the second
+  stage's (D loaded into the first stage by a pulse before the measured edge); setup, hold and
+  the CLK pulse widths follow the measured capture with one more CLK pulse and read Q after it,
+  so the constraint found is the first stage's capture boundary (it may resolve late by up to
+  that interval), not its own 10 % push-out: an optimistic setup for a cell whose input is
+  asynchronous by design (the lab grades its metastability instead). dont_use.
 - Metastability (`zalabs.metastab`): the setup bench at 0.0966 ns slews with tight tolerances;
   the capture boundary x_m bisected to 0.1 fs; offsets 1 fs..100 ps beyond it (3 per decade);
   least-squares CLK->Q = t0 - tau ln(delta) over the points at least twice the nominal CLK->Q;
@@ -179,7 +188,9 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   `signoff.py`, `extract.py`, `sim.py`, `delay.py`,
   `elmore.py`, `lef.py`, `liberty.py`, `sta.py`, `views.py`, `verilog.py` (library Verilog
   and CDL), `lookalike.py`, `filters.py` (the reset glitch filter), `pulsebench.py` (low-pulse
-  bench: a filter's window, bursts, energy), `grade.py`,
+  bench: a filter's window, bursts, energy), `syncs.py` (the two-flop synchroniser),
+  `syncbench.py` (its latency bench, the node between its stages found through LVS, the second
+  stage's setup on a cut netlist, MTBF), `grade.py`,
   `classgrade.py` (a whole class: gradebook, resume, shards), `pictures.py` (PNG and SVG of a grade),
   `checks/` (report table/JSON, GDS loading, template and pin-access checks), `build.py`,
   `reports.py`, `block.py`, `ci.py`, `cli.py`.
