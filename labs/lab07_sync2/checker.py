@@ -16,6 +16,7 @@ has failed.
 """
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from zalabs.catalogue import spec
@@ -26,8 +27,8 @@ from zalabs.seqchar import SeqCharError
 from zalabs.sim import SimError
 from zalabs.labs import GradeContext, LabSpec
 from zalabs.syncbench import (F_CLK, F_DATA, PROBE, PROBE_LOAD, StageFigures, fmt_years,
-                              log10_mtbf_years, lvs_net_point, measure_latency, measure_stage,
-                              node_summary, probe_gds)
+                              lvs_net_point, measure_latency, measure_stage, node_summary,
+                              probe_gds)
 
 CELL = "za_sync2_1"
 NODE = "Q1"                 # the schematic's name of the node between the stages
@@ -140,11 +141,10 @@ def stage_checks(figs: dict[str, StageFigures]) -> list[Check]:
         y = f.log10_mtbf
         worst = y if worst is None else min(worst, y)
         ok = ok and y >= _log10(MTBF_MIN_YEARS)
-        ev.append(f"{c}: MTBF {fmt_years(y)}: t_r = {1e9 / F_CLK:.2f} ns - CLK->{NODE} "
-                  f"{_ps(max(f.clk_q1.values()))} (rise {_ps(f.clk_q1[1])}, fall {_ps(f.clk_q1[0])}) - "
-                  f"setup of the second stage (rise {_ps(f.setup2[1])}, fall {_ps(f.setup2[0])}; the worse "
-                  f"edge's sum {_ps(f.budget)}) = {f.t_r * 1e9:.3f} ns; tau {f.meta.tau * 1e12:.2f} ps, "
-                  f"T_W {f.meta.t_w * 1e12:.3g} ps")
+        ev.append(f"{c}: MTBF {fmt_years(y)}: t_r = {1e9 / F_CLK:.2f} ns - {_ps(f.budget)} (CLK->{NODE} + "
+                  f"setup of the second stage, the worse edge; CLK->{NODE} rise {_ps(f.clk_q1[1])} / fall "
+                  f"{_ps(f.clk_q1[0])}, setup2 rise {_ps(f.setup2[1])} / fall {_ps(f.setup2[0])}) = "
+                  f"{f.t_r * 1e9:.3f} ns; tau {f.meta.tau * 1e12:.2f} ps, T_W {f.meta.t_w * 1e12:.3g} ps")
     ev.append(f"MTBF = exp(t_r / tau) / (T_W f_clk f_data), f_clk {F_CLK / 1e6:.0f} MHz, f_data "
               f"{F_DATA / 1e6:.0f} MHz; setup of the second stage on a copy of the netlist in which the first "
               f"stage no longer drives {NODE} (a source on it), 10 % CLK->Q push-out, 23.4 fF on Q")
@@ -156,7 +156,6 @@ def stage_checks(figs: dict[str, StageFigures]) -> list[Check]:
 
 
 def _log10(x: float) -> float:
-    import math
     return math.log10(x)
 
 
@@ -214,7 +213,6 @@ LAB = LabSpec(
     corners=("typ", "slow", "fast"),
 )
 
-__all__ = ["LAB", "log10_mtbf_years"]
 
 
 # ---------------------------------------------------------------- report: beside the kit
@@ -260,9 +258,9 @@ def _clock_figures(spice: Path, cell: str, work: Path) -> dict[str, float]:
     and the setup time at D (D rising and falling), typ, with seqchar's benches."""
     from zalabs.extract import subckt_ports
     from zalabs.metastab import META_SLEW
-    from zalabs.seqchar import _Cell, drive, passive_probe, run_search, setup_search, single
+    from zalabs.seqchar import Flop, _Cell, drive, passive_probe, run_search, setup_search, single
     from zalabs.syncbench import constraint_load
-    f = __import__("zalabs.seqchar", fromlist=["Flop"]).Flop(cell, latency=2)
+    f = Flop(cell, latency=2)
     load = constraint_load("typ")
     gens = {("clk", r, st): (cell, single(passive_probe(f, "typ", "CLK", r, META_SLEW, st, load)))
             for r in (True, False) for st in (0, 1)}

@@ -203,10 +203,6 @@ def node_summary(devices, node: str) -> tuple[int, float, int]:
     return len(gates), area, terms
 
 
-__all__ = ["F_CLK", "F_DATA", "Latency", "PROBE", "ProbeError", "SeqCharError", "fmt_years",
-           "cut_netlist", "latency_probe", "log10_mtbf_years", "lvs_net_point", "node_summary",
-           "probe_gds"]
-
 
 # ---------------------------------------------------------------- one run of every bench
 
