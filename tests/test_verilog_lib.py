@@ -132,7 +132,9 @@ def test_combinational_truth_table_is_the_hand_models(name, tmp_path):
 # Flops timed by a Liberty: za_dffr_1 by the kit's dfrbpq_1 (same pins), za_dff_1 and za_dffs_1
 # by tests/cases/vlog_timing.lib (until our Liberty holds the flops).
 FLOP_TIMING = {"za_dffr_1": (KIT_TYP, "sg13g2_dfrbpq_1"), "za_dff_1": (TEST_LIB, None),
-               "za_dffs_1": (TEST_LIB, None)}
+               "za_dffs_1": (TEST_LIB, None),
+               # the synchroniser by our committed typical Liberty (the kit has none)
+               "za_sync2_1": (ROOT / "lib" / "zalabs_typ_1p20V_25C.lib", None)}
 
 
 @pytest.mark.parametrize("name", SEQS)
