@@ -571,6 +571,31 @@ module za_rstfilt_1 (input RESET_B_IN, output RESET_B_OUT);
 endmodule
 `endcelldefine
 
+// za_sync2_1: two-flop synchroniser, no reset: Q takes D two rising CLK edges later
+// (Q1 = D at one edge, Q = Q1 at the next). Hand-written behavioural model.
+`timescale 1ns/1ps
+`celldefine
+module za_sync2_1 (input CLK, input D, output reg Q);
+  reg Q1;
+  always @(posedge CLK) begin
+    Q1 <= D;
+    Q <= Q1;
+  end
+
+  // A timing-check violation makes the state unknown, as in the kit's UDPs.
+  reg notifier;
+  always @(notifier) Q <= 1'bx;
+
+  specify
+    (posedge CLK => (Q +: D)) = (0.314275, 0.298060);
+    $setuphold(posedge CLK, posedge D, 0.108438, -0.073588, notifier);
+    $setuphold(posedge CLK, negedge D, 0.136395, -0.092953, notifier);
+    $width(posedge CLK, 0.130393, 0, notifier);
+    $width(negedge CLK, 0.280150, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
 // za_tiehi: constant 1 on L_HI. Hand-written behavioural model.
 `timescale 1ns/1ps
 `celldefine
