@@ -1168,8 +1168,8 @@ def flop_cell_text(ch: FlopChar, k) -> list[str]:
     mean over D = Q = 0 and 1); the CLK->Q arc carries the event energy less that CLK-rise
     energy at the same slew, so that STA summing pin and arc power counts the clock once.
     The async arc carries the whole energy of the assertion that moves Q."""
-    from .liberty import (AREA_DEC, CAP_DEC, ENERGY_DEC, LEAK_DEC, TIME_DEC, _footprint, _num,
-                          _when, max_capacitance)
+    from .liberty import (AREA_DEC, CAP_DEC, ENERGY_DEC, LEAK_DEC, TIME_DEC, _dont_use, _footprint,
+                          _num, _when, max_capacitance)
     f = ch.flop
     pwr, gnd = f.power, f.ground
     cs = constraint_slews(ch.corner)
@@ -1180,6 +1180,8 @@ def flop_cell_text(ch: FlopChar, k) -> list[str]:
     fp = _footprint(f.name)
     if fp:
         L.append(f'    cell_footprint : "{fp}";')
+    if _dont_use(f.name):  # a synchroniser: never a register synthesis picks
+        L.append("    dont_use : true;")
     L += [f"    cell_leakage_power : {_num(sum(w for _, w in leak) / len(leak), LEAK_DEC)};",
           f"    pg_pin ({pwr}) {{", "      pg_type : primary_power;",
           f"      voltage_name : {pwr};", "    }",

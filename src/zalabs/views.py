@@ -66,6 +66,8 @@ def cell_digest(harness: dict[str, str], spice: Path, name: str, area: float) ->
     # everything of the catalogue entry that the Liberty groups state
     entry = repr((d.kind, d.function, d.inputs, d.outputs, d.clock, d.asyncs, d.async_q,
                   d.footprint, d.dont_use, round(area, 6)))
+    if d.latency != 1:  # a synchroniser's benches (the other cells' stamps stay as they were)
+        entry += f" latency {d.latency}"
     return _sha(harness.get(d.kind, harness["other"]), entry, Path(spice).read_text())
 
 
