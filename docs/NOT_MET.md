@@ -13,3 +13,4 @@ met and measured (say where); it is never reworded to pass.
 | Whole Liberty characterisation, three corners, every cell (issues 12, 14) | <= 900 s on 2 cores | not measured on 2 cores; 773 s wall on 8 shared cores, 4634 s of CPU (42 cells, `make views-full`, 2026-12-16) | `make views-full` |
 | Grade time of a student cell, every lab (issue 11) | <= 45 s per lab on 2 cores (median), any input <= 120 s | lab01 35.6 s per grade on 2 cores (grade-class -j 1, README); other labs not measured on 2 cores | `taskset -c 0,1 zalabs grade LAB GDS` |
 | gcd on our cells only, slow-corner WNS (issue 14) | no worse than gcd on kit cells | -1.495 ns vs -1.032 ns (kit) | docs/reports/block.md (`make block-compare`) |
+| Grade time of a lab07 cell (za_sync2_1: sign-off checks, latency at typ and slow, the first stage's metastability bench and the second stage's setup at typ and slow) | <= 45 s on 2 cores | 75 s (`taskset -c 0,1`, 8 cores shared with two other jobs, load about 8); the measurement alone 54 s (16 rounds of trials; the tight-tolerance bisection to 0.1 fs is 9 of them) | `taskset -c 0,1 zalabs grade lab07 build/gds/za_sync2_1.gds`, docs/reports/lab07_sync2.md |
