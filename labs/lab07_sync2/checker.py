@@ -197,8 +197,26 @@ def solution(ctx: GradeContext) -> dict[str, str]:
     _, _, figs = measure(ctx)
     if any(f.error for f in figs.values()):
         raise RuntimeError("reference measurement incomplete: " + "; ".join(f.error for f in figs.values()))
+    lines = ["# Lab 7 model answer: the reference's first stage and what it paid", "",
+             "Written by `zalabs solution lab07` from the checker's own measurement of za_sync2_1 (the "
+             "comparison with the library's latch widths and two kit dfrbpq_1 is docs/reports/lab07_sync2.md).", "",
+             "| corner | tau ps | T_W ps | CLK->Q1 + setup2 ps | t_r ns | MTBF at 200 / 20 MHz |",
+             "|---|---:|---:|---:|---:|---:|"]
+    for c in CORNERS:
+        f = figs[c]
+        lines.append(f"| {c} | {f.meta.tau * 1e12:.2f} | {f.meta.t_w * 1e12:.3g} | {f.budget * 1e12:.1f} | "
+                     f"{f.t_r * 1e9:.3f} | {fmt_years(f.log10_mtbf)} |")
+    lines += ["", "The trade: the first stage's master inverter (m1 -> mb1) is widened from 0.42 / 0.42 to "
+              "0.74 / 0.84 um. It is the one device pair of the metastable loop that is not clocked, so the "
+              "CLK pin load and the clock energy per cycle do not grow with it; it loads m1 with its gate "
+              "(the input stage drives more: setup at D grows a little) and mb1 with its drain (tau falls "
+              "less than the width grows), and it sits at the cell's edge, where its taller diffusion costs "
+              "no routing track (the clocked feedback beside the crossed clock gates, widened too, left the "
+              "channel router no way through). tau sits in an exponent: a 15 % smaller tau at slow is a "
+              "factor of hundreds on the MTBF.", ""]
     return {"answers.csv": "question,answer\n" + "".join(
-        f"TAU_{c.upper()}_PS,{figs[c].meta.tau * 1e12:.2f}\n" for c in CORNERS)}
+        f"TAU_{c.upper()}_PS,{figs[c].meta.tau * 1e12:.2f}\n" for c in CORNERS),
+        "trade.md": "\n".join(lines)}
 
 
 LAB = LabSpec(
