@@ -665,8 +665,13 @@ def final_facts(out: Path, d: Design | None = None) -> dict[str, object]:
     insts = re.findall(r"^\s*(\w+)\s+(\\?\S+)\s*\(", v, re.M)
     masters = [mm for mm, _ in insts if mm not in ("module", "input", "output", "wire", "assign")]
     facts["netlist_instances"] = len(masters)
-    facts["za_instances"] = sorted({mm for mm in masters if mm.startswith("za_")})
-    facts["za_instance_count"] = sum(mm.startswith("za_") for mm in masters)
+    # Our cells from the placed design: the Verilog leaves out spacers (fill, decap), the DEF
+    # lists every placed instance.
+    d_text = (p["results"] / "6_final.def").read_text(errors="replace")
+    comps = d_text.split("COMPONENTS", 1)[-1].split("END COMPONENTS", 1)[0]
+    placed = re.findall(r"^\s*-\s+\S+\s+(\S+)", comps, re.M)
+    facts["za_instances"] = sorted({mm for mm in placed if mm.startswith("za_")})
+    facts["za_instance_count"] = sum(mm.startswith("za_") for mm in placed)
     return facts
 
 
@@ -717,17 +722,18 @@ def unconnected_pins(pins: list[str], verilog: str) -> set[str]:
 
 def parse_sta(text: str, verilog: str = "") -> dict[str, object]:
     d: dict[str, object] = {}
-    paths = re.findall(r"Startpoint: (\S+).*?Endpoint: (\S+).*?Path Type: (\w+)(.*?)slack \((\w+)\)",
-                       text, re.S)
-    for start, end, kind, body, verdict in paths:
+    # report_checks prints one path per group (setup, recovery, ...): keep the worst of each kind,
+    # its slack read from the same path.
+    paths = re.findall(r"Startpoint: (\S+).*?Endpoint: (\S+).*?Path Type: (\w+)(.*?)\n\s*(-?[\d.]+)\s+"
+                       r"slack \((\w+)\)", text, re.S)
+    for start, end, kind, body, slack, verdict in paths:
+        if kind in d and d[kind]["slack_ns"] <= float(slack):
+            continue
         arrival = re.findall(r"^\s*(-?[\d.]+)\s+data arrival time", body, re.M)
         za = sorted(set(re.findall(r"\((za_\w+)\)", body)))
         d[kind] = {"start": start, "end": end, "verdict": verdict,
-                   "arrival_ns": float(arrival[0]) if arrival else None, "za_cells_on_path": za}
-    for kind in list(d):
-        m = re.search(rf"Path Type: {kind}.*?\n\s*(-?[\d.]+)\s+slack", text, re.S)
-        if m:
-            d[kind]["slack_ns"] = float(m.group(1))
+                   "arrival_ns": float(arrival[0]) if arrival else None, "za_cells_on_path": za,
+                   "slack_ns": float(slack)}
     m = re.search(r"^wns (?:max )?(-?[\d.]+)", text, re.M)
     if m:
         d["wns"] = float(m.group(1))
@@ -863,7 +869,9 @@ def run_block(out: Path, build: Path | None = None, cores: int | None = None, de
     make_vars = {"ZA_VIEWS": str(views)}
     ours = kit = {}
     if d.key == DESIGN:
-        make_vars.update(ZA_FLOW=str(FLOW_DIR), ZA_CELLS=" ".join(s.name for s in specs))
+        # Our flip-flops leave dont_touch for CTS only (flow/cts_dont_touch.tcl).
+        make_vars.update(ZA_FLOW=str(FLOW_DIR), ZA_CELLS=" ".join(s.name for s in specs),
+                         ZA_SEQ_CELLS=" ".join(s.name for s in specs if s.clock))
     else:
         gcd_sources()
         ours, kit = our_cells(views), kit_cells()
@@ -895,7 +903,7 @@ def run_block(out: Path, build: Path | None = None, cores: int | None = None, de
             if d.key == DESIGN:
                 missing = sorted({s.name for s in specs} - set(res.facts["za_instances"]))
                 if missing:
-                    res.failures.append(f"cells missing from 6_final.v: {', '.join(missing)}")
+                    res.failures.append(f"cells missing from 6_final.def: {', '.join(missing)}")
                 bad, grid = grid_check(out)
                 res.facts.update(grid)
                 res.failures += bad
@@ -919,7 +927,7 @@ def _summary(res: BlockResult, out: Path, d: Design, cores: int) -> None:
     for k, v in res.times.items():
         print(f"  {k:<16} {v:7.1f} s")
     if "netlist_instances" in f:
-        print(f"  instances        {f['netlist_instances']} in 6_final.v ({f['za_instance_count']} za_*: "
+        print(f"  instances        {f['netlist_instances']} in 6_final.v ({f['za_instance_count']} za_* placed: "
               f"{len(f['za_instances'])} distinct cells)" + (f", {f['instances_total']} with fill/tap"
                                                            if "instances_total" in f else ""))
     if "census" in f:
