@@ -408,7 +408,10 @@ def _summary(res: dict) -> list[str]:
                    f"less) takes the MTBF at slow from {fmt_years(s['lw'].log10_mtbf)} to "
                    f"{fmt_years(s['ref'].log10_mtbf)}: tau sits in an exponent, t_r / tau = "
                    f"{s['lw'].t_r / s['lw'].meta.tau:.1f} -> {s['ref'].t_r / s['ref'].meta.tau:.1f}.")
-        out.append(f"- Its price: area {lw['area']:.2f} -> {ref['area']:.2f} um2, CLK pin "
+        area = (f"area unchanged ({ref['area']:.2f} um2: the wider inverter fits the same sites)"
+                if round(lw["area"], 2) == round(ref["area"], 2) else
+                f"area {lw['area']:.2f} -> {ref['area']:.2f} um2")
+        out.append(f"- Its price: {area}, CLK pin "
                    f"{lw['clk_cap'] * 1e15:.2f} -> {ref['clk_cap'] * 1e15:.2f} fF and clock energy "
                    f"{lw['clk_energy'] * 1e15:.1f} -> {ref['clk_energy'] * 1e15:.1f} fJ/cycle (the widened inverter "
                    f"is not clocked), setup at D rise {lw['setup_rise'] * 1e12:.0f} -> "
