@@ -157,7 +157,8 @@ def test_flop_clocked_bench_is_the_hand_models(name, tmp_path):
         if tok[:1] == ["ZS"]:
             got[int(tok[1])] = dict(zip(d.outputs, (t.lower() for t in tok[2:])))
     assert [got.get(k) for k in range(len(stim.samples))] == hand
-    assert {r["Q"] for r in hand} == {"0", "1"}
+    # Q is known from the sample after `latency` rising edges on (a synchroniser: the second)
+    assert {r["Q"] for r in hand[d.latency - 1:]} == {"0", "1"}
 
 
 def _flop_bench(tmp: Path, model: Path, body: list[str]) -> list[tuple[int, str]]:
