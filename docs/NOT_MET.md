@@ -14,4 +14,4 @@ met and measured (say where); it is never reworded to pass.
 | Grade time of a student cell, every lab (issue 11) | <= 45 s per lab on 2 cores (median), any input <= 120 s | lab01 35.6 s per grade on 2 cores (grade-class -j 1, README); other labs not measured on 2 cores | `taskset -c 0,1 zalabs grade LAB GDS` |
 | gcd on our cells only, slow-corner WNS (issue 14) | no worse than gcd on kit cells | -1.504 ns vs -1.032 ns (kit); area met: 1.030x | docs/reports/block.md (`make block-compare`) |
 | za_dff_1 "clearly smaller and faster" than the kit's sg13g2_dfrbpq_1 (issue 12) | CLK->Q at FO4 below the kit flop's | area 0.85x (41.7 vs 49.0 um2), but CLK->Q rise 228.8 vs 225.6 ps (1.01x), fall 242.9 vs 232.9 ps (1.04x), typ, extracted, same bench | docs/reports/kit_compare_flops.md (`make reports`) |
-| Grade time of a lab07 cell (za_sync2_1: sign-off checks, latency at typ and slow, the first stage's metastability bench and the second stage's setup at typ and slow) | <= 45 s on 2 cores | 75 s (`taskset -c 0,1`, 8 cores shared with two other jobs, load about 8); the measurement alone 54 s (16 rounds of trials; the tight-tolerance bisection to 0.1 fs is 9 of them) | `taskset -c 0,1 zalabs grade lab07 build/gds/za_sync2_1.gds`, docs/reports/lab07_sync2.md |
+| Grade time of a lab07 cell (za_sync2_1: sign-off checks, latency at typ and slow, the first stage's metastability bench and the second stage's setup at typ and slow) | <= 45 s on 2 cores, any input <= 120 s | 75 s (`taskset -c 0,1`, 8 cores shared with two other jobs, load about 8); the measurement alone 54 s (16 rounds of trials; the tight-tolerance bisection to 0.1 fs is 9 of them); at load 9-12 the reference's grade reached the 120 s bound after 111 s and its SYNC and Q checks were reported not measured (kit DRC 56 s; one trial per round instead of three: 95 s for the measurement alone, worse) | `taskset -c 0,1 zalabs grade lab07 build/gds/za_sync2_1.gds`, docs/reports/lab07_sync2.md |
