@@ -38,6 +38,7 @@ def write_reports(out: Path, docs: Path) -> int:
                      ("lab03_complex_gate.md", lab03_report),
                      ("lab04_progressive_sizing.md", lab04_report),
                      ("lab09_reset_glitch_filter.md", lab09_report),
+                     ("lab07_sync2.md", lab07_report),
                      ("lab05_input_reordering.md", lab05_report),
                      ("lab06_and8.md", lab06_report), ("kit_compare.md", kit_compare_report),
                      ("kit_compare_flops.md", kit_compare_flops_report)):
@@ -106,6 +107,12 @@ def lab06_report(out: Path) -> str:
     return importlib.import_module("zalabs_lab06.checker").lab06_report(out)
 
 
+def lab07_report(out: Path) -> str:
+    from .labs import load_lab
+    load_lab("lab07")
+    return importlib.import_module("zalabs_lab07.checker").lab07_report(out)
+
+
 def lab09_report(out: Path) -> str:
     from .labs import load_lab
     load_lab("lab09")
@@ -141,7 +148,7 @@ def kit_compare_flops_report(out: Path) -> str:
     flops = [(extract(kgds, KIT_FLOP, work / "kit"), flop_from_liberty(kit_lib, KIT_FLOP),
               cell_area(kgds, KIT_FLOP), f"{KIT_FLOP} (kit, extracted)")]
     for n, d in catalogue().items():
-        if d.kind == SEQ:
+        if d.kind == SEQ and d.latency == 1:  # the synchroniser has its own report (lab07)
             gds = out / "gds" / f"{n}.gds"
             flops.append((extract(gds, n, work / n), d.flop, cell_area(gds, n), f"{n} (extracted)"))
     text = flop_section(flop_figures(flops, work_dir=work / "figures"), KIT_FLOP)

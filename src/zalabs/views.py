@@ -66,6 +66,8 @@ def cell_digest(harness: dict[str, str], spice: Path, name: str, area: float) ->
     # everything of the catalogue entry that the Liberty groups state
     entry = repr((d.kind, d.function, d.inputs, d.outputs, d.clock, d.asyncs, d.async_q,
                   d.footprint, d.dont_use, round(area, 6)))
+    if d.latency != 1:  # a synchroniser's benches (the other cells' stamps stay as they were)
+        entry += f" latency {d.latency}"
     return _sha(harness.get(d.kind, harness["other"]), entry, Path(spice).read_text())
 
 
@@ -280,7 +282,8 @@ def check_views(out: Path, full: bool = False, sample: tuple[int, int] = (2, 1))
         if library_cell(spec.name).kind == SEQ:
             from .seqchar import flop_resim_check
             r = flop_resim_check(committed["typ"], spec.name, spices[spec.name], "typ",
-                                 work_dir=work / spec.name, jobs=1)
+                                 work_dir=work / spec.name, jobs=1,
+                                 latency=library_cell(spec.name).latency)
             return spec.name, "CLK->Q rise/fall and one setup value", r
         return spec.name, "one arc at an off-grid slew/load", resim_check(
             committed["typ"], spec.name, spices[spec.name], "typ", work_dir=work / spec.name)
