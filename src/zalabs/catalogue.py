@@ -53,13 +53,14 @@ class CellDef:
         if self.kind != SEQ or len(self.outputs) != 1 or len(self.asyncs) > 1:
             raise SetupError(f"{self.name} is not a one-output flip-flop")
         data = [p for p in self.inputs if p != self.clock and p not in dict(self.asyncs)]
-        if len(data) != 1:
-            raise SetupError(f"{self.name}: one data pin expected, got {data}")
+        if len(data) > 1:
+            raise SetupError(f"{self.name}: at most one data pin expected, got {data}")
         a = self.asyncs[0] if self.asyncs else None
         if a and a[1] != 0:
             raise SetupError(f"{self.name}: seqchar takes active-low asynchronous pins only")
-        return Flop(self.name, self.clock, data[0], self.outputs[0], a[0] if a else None,
-                    self.async_q)
+        # no data pin (the reset synchroniser): next state 1, reached `latency` edges on
+        return Flop(self.name, self.clock, data[0] if data else None, self.outputs[0],
+                    a[0] if a else None, self.async_q, latency=1 if data else 2)
 
     @property
     def spec(self) -> CellSpec:
@@ -76,7 +77,8 @@ class CellDef:
 
 
 def _defs() -> list[CellDef]:
-    return _release1() + _library_basic() + _library_complex() + _sequential() + _filters()
+    return (_release1() + _library_basic() + _library_complex() + _sequential() + _filters()
+            + _reset_sync())
 
 
 def _library_basic() -> list[CellDef]:
@@ -203,6 +205,23 @@ def _filters() -> list[CellDef]:
         CellDef("za_rstfilt_1", "RESET_B_IN", (fl.IN,), (fl.OUT,), COMB, 1, "rstfilt",
                 "sg13g2_dlygate4sd3_1", lambda out, dev: fl.rstfilt(out, dev), "filters.rstfilt; lab09",
                 dont_use=True),
+    ]
+
+
+def _reset_sync() -> list[CellDef]:
+    """Lab 8: the reset synchroniser (zalabs.resetsync).
+
+    Kind SEQ: a flop whose next state is the constant 1 (its ff group's next_state "1", clear
+    "!RESET_B_IN"); RESET_B_OUT rises at the second rising CLK edge after the release, which
+    the Verilog model (two registers) holds and the clocked bench checks. dont_use: synthesis
+    must never take it for a flip-flop (it has no data input), and the resizer must never swap it.
+    """
+    from . import resetsync as rs
+
+    return [
+        CellDef(rs.CELL, "IQ", (rs.CLK, rs.IN), (rs.OUT,), SEQ, 1, "rstsync", "sg13g2_dfrbp_1",
+                lambda out, dev: rs.rstsync(out, dev), "resetsync.rstsync; lab08", True, rs.CLK,
+                ((rs.IN, 0),), dont_use=True),
     ]
 
 

@@ -52,19 +52,26 @@ class SeqCharError(RuntimeError):
 
 @dataclass(frozen=True)
 class Flop:
-    """Pins and kind of a rising-edge D flip-flop."""
+    """Pins and kind of a rising-edge D flip-flop. data None: no data pin, the next state is
+    1 (a reset synchroniser), reached `latency` rising edges after the release."""
     name: str
     clock: str = "CLK"
-    data: str = "D"
+    data: str | None = "D"
     output: str = "Q"
     async_pin: str | None = None  # RESET_B / SET_B
     async_q: int = 0  # Q while the async pin is active (0: clear, 1: preset); active low
     power: str = "VDD"
     ground: str = "VSS"
+    latency: int = 1  # rising edges from a new next state to Q (data None)
 
     @property
     def inputs(self) -> list[str]:
-        return [self.clock, self.data] + ([self.async_pin] if self.async_pin else [])
+        return [self.clock] + ([self.data] if self.data else []) + ([self.async_pin] if self.async_pin else [])
+
+    @property
+    def targets(self) -> tuple[int, ...]:
+        """The values Q takes at a clock edge: both, or 1 alone without a data pin."""
+        return (1, 0) if self.data else (1,)
 
 
 # ---------------------------------------------------------------- trials and their decks
@@ -133,6 +140,11 @@ class Pwl:
 
     def __init__(self, **levels: int):
         self.pts = {p: [(0.0, float(v))] for p, v in levels.items()}
+
+    @classmethod
+    def of(cls, levels: dict) -> "Pwl":
+        """From {pin: level}; a None pin (a flop without data pin) is left out."""
+        return cls(**{p: v for p, v in levels.items() if p is not None})
 
     def to(self, pin: str, t50: float, slew: float, level: int) -> "Pwl":
         last = self.pts[pin][-1]
@@ -413,13 +425,46 @@ def init_q(f: Flop, q: int, load: float, corner: str, *, via_async: bool = True,
         lv[f.async_pin] = 1
     if f.async_pin and q == f.async_q and via_async:
         lv[f.async_pin] = 0
-        p = Pwl(**lv).to(f.async_pin, T0 + ramp(FAST) / 2, FAST, 1)
+        p = Pwl.of(lv).to(f.async_pin, T0 + ramp(FAST) / 2, FAST, 1)
         return p, T0 + ramp(FAST) + GAP
-    p = Pwl(**lv)
+    if f.data is None:
+        # no data pin: released from the asynchronous level, then `latency` CLK pulses load
+        # the 1 (none for Q = async_q)
+        lv[f.async_pin] = 0
+        p = Pwl.of(lv).to(f.async_pin, T0 + ramp(FAST) / 2, FAST, 1)
+        n = f.latency if q != f.async_q else 0
+        return p, clock_pulses(f, p, T0 + ramp(FAST) + GAP, n, load, corner, settle)
+    p = Pwl.of(lv)
     t_rise = T0 + ramp(FAST) / 2
     t_fall = t_rise + (settle or settle_time(load, corner))
     p.to(f.clock, t_rise, FAST, 1).to(f.clock, t_fall, FAST, 0)
     return p, t_fall + ramp(FAST) / 2 + GAP
+
+
+def clock_pulses(f: Flop, p: Pwl, t: float, n: int, load: float, corner: str,
+                 settle: float | None = None) -> float:
+    """n CLK pulses (fast edges, high and low for the settle time) from t on; returns the
+    time from which further edges may start."""
+    for _ in range(n):
+        t_rise = t + ramp(FAST) / 2
+        t_fall = t_rise + (settle or settle_time(load, corner))
+        p.to(f.clock, t_rise, FAST, 1).to(f.clock, t_fall, FAST, 0)
+        t = t_fall + ramp(FAST) / 2 + (settle or settle_time(load, corner))
+    return t
+
+
+def later_edges(f: Flop, p: Pwl, t_after: float, slew: float, load: float, corner: str) -> float | None:
+    """A flop of latency L: L - 1 further CLK pulses after t_after (CLK high), each edge at
+    `slew`, low and high for the settle time; the time of the last rising edge (50 %), or None
+    for latency 1."""
+    last = None
+    r = ramp(slew)
+    for _ in range(f.latency - 1):
+        t_fall = t_after + r / 2 + settle_time(load, corner)
+        last = t_fall + settle_time(load, corner) + r
+        p.to(f.clock, t_fall, slew, 0).to(f.clock, last, slew, 1)
+        t_after = last + r / 2
+    return last
 
 
 @dataclass
@@ -436,7 +481,10 @@ def clkq_probe(f: Flop, corner: str, slew: float, load: float, target: int,
     """CLK rising edge (slew) loading D = target into a flop holding !target."""
     vdd = sim.CORNERS[corner].vdd
     p, t = init_q(f, 1 - target, load, corner, settle=settle)
-    p.to(f.data, t + ramp(FAST) / 2, FAST, target)
+    if f.data:
+        p.to(f.data, t + ramp(FAST) / 2, FAST, target)
+    else:  # the 1 loaded into all stages but the last
+        t = clock_pulses(f, p, t, f.latency - 1, load, corner, settle)
     t_c = t + ramp(FAST) + SETUP_MARGIN + ramp(slew) / 2
     p.to(f.clock, t_c, slew, 1)
     end = t_c + ramp(slew) / 2 + (window or settle_time(load, corner))
@@ -477,7 +525,7 @@ def passive_probe(f: Flop, corner: str, pin: str, rising: bool, slew: float, sta
         if rising:
             # held active from the DC point: the release is the measured edge
             lv = {f.clock: 0, f.data: f.async_q, pin: 0}
-            p, t_e = Pwl(**lv), T0 + ramp(slew) / 2
+            p, t_e = Pwl.of(lv), T0 + ramp(slew) / 2
             p.to(pin, t_e, slew, 1)
         else:
             p, t = init_q(f, f.async_q, load, corner)
@@ -486,7 +534,11 @@ def passive_probe(f: Flop, corner: str, pin: str, rising: bool, slew: float, sta
         q = f.async_q
     elif pin == f.clock:
         q = state
-        p, t = init_q(f, q, load, corner)
+        if f.data is None and q == f.async_q:
+            # without a data pin Q = async_q stays under the clock only in the asynchronous state
+            p, t = Pwl.of({f.clock: 0, f.async_pin: 0}), T0
+        else:
+            p, t = init_q(f, q, load, corner)
         if rising:
             t_e = t + QUIET + ramp(slew) / 2
             p.to(pin, t_e, slew, 1)
@@ -536,7 +588,7 @@ def leakage_probe(f: Flop, corner: str, state: dict[str, int]) -> Probe:
     if state[f.clock]:
         p.to(f.clock, t + ramp(FAST) / 2, FAST, 1)  # D is still q: Q stays
         t += ramp(FAST) + GAP
-    if state[f.data] != q:
+    if f.data and state[f.data] != q:
         p.to(f.data, t + ramp(FAST) / 2, FAST, state[f.data])
         t += ramp(FAST) + GAP
     if f.async_pin and state[f.async_pin] == 0:
@@ -642,14 +694,17 @@ def recovery_search(f: Flop, corner: str, a_slew: float, c_slew: float, load: fl
     v = 1 - f.async_q
 
     def make(x, window=WINDOW):
-        p = Pwl(**_async_start(f))
+        p = Pwl.of(_async_start(f))
         t_c = T0 + max(rc / 2, x + ra / 2)
         p.to(f.async_pin, t_c - x, a_slew, 1).to(f.clock, t_c, c_slew, 1)
-        end = max(t_c + rc / 2, t_c - x + ra / 2) + window
+        end = max(t_c + rc / 2, t_c - x + ra / 2)
+        # a flop of latency L: Q moves at the L-th edge, timed from it
+        t_q = later_edges(f, p, end, c_slew, load, corner) or t_c
+        end = max(end, t_q + rc / 2) + window
         tr = Trial(corner, p.pts, load, end, False, SEARCH_STEP)
 
         def measure(w):
-            return _delay(w, t_c, v, vdd, t_c - rc / 2)
+            return _delay(w, t_q, v, vdd, t_q - rc / 2)
         return Probe(tr, measure)
     return Search(f"{f.name} {corner} recovery {_sl(a_slew, c_slew)}", make,
                   ra / 2 + rc / 2 + SETUP_MARGIN, -(ra / 2 + rc / 2) - GAP)
@@ -661,10 +716,13 @@ def removal_search(f: Flop, corner: str, a_slew: float, c_slew: float, load: flo
     ra, rc = ramp(a_slew), ramp(c_slew)
 
     def make(x, window=WINDOW):
-        p = Pwl(**_async_start(f))
+        p = Pwl.of(_async_start(f))
         t_c = T0 + max(rc / 2, ra / 2 - x)
         p.to(f.clock, t_c, c_slew, 1).to(f.async_pin, t_c + x, a_slew, 1)
-        end = max(t_c + rc / 2, t_c + x + ra / 2) + window
+        end = max(t_c + rc / 2, t_c + x + ra / 2)
+        # a flop of latency L: the edge must not have started the 1 on its way to Q either
+        t_q = later_edges(f, p, end, c_slew, load, corner)
+        end = max(end, t_q + rc / 2 if t_q else 0.0) + window
         tr = Trial(corner, p.pts, load, end, False, SEARCH_STEP)
 
         def measure(w):
@@ -684,14 +742,19 @@ def mpw_clock_search(f: Flop, corner: str, slew: float, high: bool, v: int, load
     def make(x, window=WINDOW):
         p, t = init_q(f, 1 - v, load, corner)
         if high:
-            p.to(f.data, t + ramp(FAST) / 2, FAST, v)
+            if f.data:
+                p.to(f.data, t + ramp(FAST) / 2, FAST, v)
+            else:
+                t = clock_pulses(f, p, t, f.latency - 1, load, corner)
             t_a = t + ramp(FAST) + SETUP_MARGIN + r / 2
             p.pulse(f.clock, t_a, t_a + x, slew, 1)
             t_ref = t_a
         else:
             # CLK high (D = !v loaded again), D to v while the master is closed, then the low pulse
+            # (without a data pin, latency 2: this edge loads the 1 into the first stage)
             p.to(f.clock, t + ramp(FAST) / 2, FAST, 1)
-            p.to(f.data, t + ramp(FAST) + GAP + ramp(FAST) / 2, FAST, v)
+            if f.data:
+                p.to(f.data, t + ramp(FAST) + GAP + ramp(FAST) / 2, FAST, v)
             t_a = t + 2 * ramp(FAST) + GAP + settle_time(load, corner) + r / 2
             p.pulse(f.clock, t_a, t_a + x, slew, 0)
             t_ref = t_a + x
@@ -951,17 +1014,20 @@ def leakage_states(f: Flop) -> list[dict[str, int]]:
     """Every state of (CLK, D, async, Q) the flop can hold, in the kit's order (async active
     first)."""
     out = []
+    ds = (0, 1) if f.data else (None,)
     if f.async_pin:
         for c in (0, 1):
-            for d in (0, 1):
+            for d in ds:
                 out.append({f.clock: c, f.data: d, f.async_pin: 0, f.output: f.async_q})
     for c in (0, 1):
-        for d in (0, 1):
+        for d in ds:
             for q in (1, 0):
                 st = {f.clock: c, f.data: d, f.output: q}
                 if f.async_pin:
                     st[f.async_pin] = 1
                 out.append(st)
+    for st in out:
+        st.pop(None, None)
     return out
 
 
@@ -978,7 +1044,7 @@ def _gens_for(f: Flop, cname: str, corner: str) -> dict:
         g[(cname, corner) + what] = (cname, gen)
     for i, s in enumerate(slews):
         for j, l in enumerate(loads):
-            for v in (1, 0):
+            for v in f.targets:
                 add(("clkq", v, i, j), event_with_retry(
                     lambda win, s=s, l=l, v=v: clkq_probe(f, corner, s, l, v, win)))
             if f.async_pin:
@@ -988,8 +1054,9 @@ def _gens_for(f: Flop, cname: str, corner: str) -> dict:
             for st in (0, 1):
                 add(("passive", f.clock, rising, st, i), single(
                     passive_probe(f, corner, f.clock, rising, s, st, cl)))
-                add(("passive", f.data, rising, st, i), single(
-                    passive_probe(f, corner, f.data, rising, s, st, cl)))
+                if f.data:
+                    add(("passive", f.data, rising, st, i), single(
+                        passive_probe(f, corner, f.data, rising, s, st, cl)))
             if f.async_pin:
                 add(("passive", f.async_pin, rising, 0, i), single(
                     passive_probe(f, corner, f.async_pin, rising, s, 0, cl)))
@@ -997,13 +1064,13 @@ def _gens_for(f: Flop, cname: str, corner: str) -> dict:
         add(("leak", n), single(leakage_probe(f, corner, st)))
     for i, a in enumerate(cs):
         for j, c in enumerate(cs):
-            for v in (1, 0):
+            for v in (1, 0) if f.data else ():
                 add(("setup", v, i, j), run_search(setup_search(f, corner, a, c, v, cl)))
                 add(("hold", v, i, j), run_search(hold_search(f, corner, a, c, v, cl)))
             if f.async_pin:
                 add(("recovery", i, j), run_search(recovery_search(f, corner, a, c, cl)))
                 add(("removal", i, j), run_search(removal_search(f, corner, a, c, cl)))
-        for v in (1, 0):
+        for v in f.targets:
             add(("mpw", "clk_high", v, i), run_search(mpw_clock_search(f, corner, a, True, v, cl)))
             add(("mpw", "clk_low", v, i), run_search(mpw_clock_search(f, corner, a, False, v, cl)))
             if f.async_pin:
@@ -1018,7 +1085,7 @@ def _collect(f: Flop, corner: str, area, r: dict, cname: str) -> FlopChar:
     cs = [float(x) * k.time for x in constraint_slews(corner)]
     ns, nl, nc = len(slews), len(loads), len(cs)
     key = (cname, corner)
-    clkq = {v: [[r[key + ("clkq", v, i, j)] for j in range(nl)] for i in range(ns)] for v in (1, 0)}
+    clkq = {v: [[r[key + ("clkq", v, i, j)] for j in range(nl)] for i in range(ns)] for v in f.targets}
     clear = ([[r[key + ("clear", i, j)] for j in range(nl)] for i in range(ns)]
              if f.async_pin else None)
     passive = {}
@@ -1033,10 +1100,11 @@ def _collect(f: Flop, corner: str, area, r: dict, cname: str) -> FlopChar:
 
     def tab(what):
         return {v: [[r[key + (what, v, i, j)].value for j in range(nc)] for i in range(nc)]
-                for v in (1, 0)}
+                for v in ((1, 0) if f.data else ())}
     mpw = {}
     for kind in ("clk_high", "clk_low") + (("async",) if f.async_pin else ()):
-        mpw[kind] = [max(r[key + ("mpw", kind, v, i)].value for v in (1, 0)) for i in range(nc)]
+        vs = f.targets if kind != "async" else (1, 0)
+        mpw[kind] = [max(r[key + ("mpw", kind, v, i)].value for v in vs) for i in range(nc)]
     rec = rem = None
     if f.async_pin:
         rec = [[r[key + ("recovery", i, j)].value for j in range(nc)] for i in range(nc)]
@@ -1139,7 +1207,7 @@ def flop_cell_text(ch: FlopChar, k) -> list[str]:
           f"      voltage_name : {pwr};", "    }",
           f"    pg_pin ({gnd}) {{", "      pg_type : primary_ground;",
           f"      voltage_name : {gnd};", "    }"]
-    order = [f.clock, f.data] + ([f.async_pin] if f.async_pin else []) + [f.output]
+    order = f.inputs + [f.output]
     for st, w in leak:
         L += ["    leakage_power () {", f"      value : {_num(w, LEAK_DEC)};",
               f'      when : "{_when({p: st[p] for p in order})}";', "    }"]
@@ -1149,10 +1217,12 @@ def flop_cell_text(ch: FlopChar, k) -> list[str]:
           f"      related_power_pin : {pwr};", f"      related_ground_pin : {gnd};",
           f"      min_capacitance : {k.loads[0]};",
           f"      max_capacitance : "
-          f"{_num(max_capacitance([ch.clkq[1], ch.clkq[0]] + ([ch.clear] if f.async_pin else []), k), CAP_DEC)};",
+          f"{_num(max_capacitance([ch.clkq[v] for v in f.targets] + ([ch.clear] if f.async_pin else []), k), CAP_DEC)};",
           "      timing () {", f'        related_pin : "{f.clock}";',
           "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
     for v, e in ((1, "rise"), (0, "fall")):
+        if v not in ch.clkq:
+            continue
         t = ch.clkq[v]
         L += _table2(f"cell_{e}", k.delay_template, k.slews, k.loads,
                      [[p.delay / k.time for p in row] for row in t], TIME_DEC, ind)
@@ -1171,6 +1241,8 @@ def flop_cell_text(ch: FlopChar, k) -> list[str]:
         L += ["      }"]
     L += ["      internal_power () {", f'        related_pin : "{f.clock}";']
     for v, e in ((1, "rise"), (0, "fall")):
+        if v not in ch.clkq:
+            continue
         L += _table2(f"{e}_power", k.power_template, k.slews, k.loads,
                      [[(p.energy - clk_rise[i].energy) / k.energy for p in row]
                       for i, row in enumerate(ch.clkq[v])], ENERGY_DEC, ind)
@@ -1225,10 +1297,11 @@ def flop_cell_text(ch: FlopChar, k) -> list[str]:
     L += pin_head(f.clock, ["      clock : true;"])
     L += mpw(f.clock, [("clk_high", "rise"), ("clk_low", "fall")])
     L += pin_power(f.clock) + ["    }"]
-    L += pin_head(f.data, ['      nextstate_type : "data";'])
-    L += constraint(f.clock, "hold_rising", [("rise", ch.hold[1]), ("fall", ch.hold[0])])
-    L += constraint(f.clock, "setup_rising", [("rise", ch.setup[1]), ("fall", ch.setup[0])])
-    L += pin_power(f.data) + ["    }"]
+    if f.data:
+        L += pin_head(f.data, ['      nextstate_type : "data";'])
+        L += constraint(f.clock, "hold_rising", [("rise", ch.hold[1]), ("fall", ch.hold[0])])
+        L += constraint(f.clock, "setup_rising", [("rise", ch.setup[1]), ("fall", ch.setup[0])])
+        L += pin_power(f.data) + ["    }"]
     if f.async_pin:
         L += pin_head(f.async_pin)
         L += constraint(f.clock, "recovery_rising", [("rise", ch.recovery)])
@@ -1238,15 +1311,16 @@ def flop_cell_text(ch: FlopChar, k) -> list[str]:
     L += ["    ff (IQ,IQN) {"]
     if f.async_pin:
         L.append(f'      {"preset" if f.async_q else "clear"} : "!{f.async_pin}";')
-    L += [f'      clocked_on : "{f.clock}";', f'      next_state : "{f.data}";', "    }", "  }"]
+    L += [f'      clocked_on : "{f.clock}";', f'      next_state : "{f.data or 1}";', "    }", "  }"]
     return L
 
 
 # ---------------------------------------------------------------- checks on a written Liberty
 
-def flop_from_liberty(lib, cell: str, subckt: str | None = None) -> Flop:
+def flop_from_liberty(lib, cell: str, subckt: str | None = None, latency: int = 1) -> Flop:
     """The Flop of a Liberty flop cell (clock pin, next_state, clear/preset, output); the
-    netlist's subckt may carry another name."""
+    netlist's subckt may carry another name. A constant next_state is a flop without data pin,
+    whose latency (edges) the Liberty does not say: the caller's."""
     g = lib.group("cell", cell)
     if g is None:
         raise KeyError(f"no cell {cell} in the Liberty")
@@ -1262,8 +1336,10 @@ def flop_from_liberty(lib, cell: str, subckt: str | None = None) -> Flop:
         if key in ff.attrs:
             async_pin, q = ff.attrs[key].strip('"').lstrip("!"), level
     pg = {p.attrs.get("pg_type"): p.args[0] for p in g.groups_named("pg_pin")}
+    if data in ("0", "1"):
+        data = None
     return Flop(subckt or cell, clock, data, out, async_pin, q,
-                pg.get("primary_power", "VDD"), pg.get("primary_ground", "VSS"))
+                pg.get("primary_power", "VDD"), pg.get("primary_ground", "VSS"), latency)
 
 
 RESIM_LIMIT = 0.10
@@ -1315,7 +1391,7 @@ def _timing(g, pin: str, related: str, ttype: str):
 
 def flop_resim_check(lib_path: Path, cell: str, spice: Path, corner: str, *,
                      subckt: str | None = None, jobs: int | None = None,
-                     work_dir: Path | None = None) -> FlopResim:
+                     work_dir: Path | None = None, latency: int = 1) -> FlopResim:
     """Re-simulate CLK->Q (rise and fall) at an off-grid CLK slew and load (geometric means of
     the 4th/5th slew and 3rd/4th load index values, as liberty.resim_check) and the setup time
     for a rising D at an off-grid D and CLK slew (geometric mean of the first two constraint
@@ -1323,35 +1399,39 @@ def flop_resim_check(lib_path: Path, cell: str, spice: Path, corner: str, *,
     also within RESIM_FLOOR)."""
     from .liberty import _lib_units, read_liberty, table
     lib = read_liberty(lib_path)
-    f = flop_from_liberty(lib, cell, subckt)
+    f = flop_from_liberty(lib, cell, subckt, latency)
     g = lib.group("cell", cell)
     t_u, c_u = _lib_units(lib)[:2]
     clkq = _timing(g, f.output, f.clock, "rising_edge")
-    tabs = {n: table(clkq.group(n), lib) for n in ("cell_rise", "cell_fall")}
+    names = {1: "cell_rise", 0: "cell_fall"}
+    tabs = {names[v]: table(clkq.group(names[v]), lib) for v in f.targets}
     i1, i2 = tabs["cell_rise"].index_1, tabs["cell_rise"].index_2
     s_lib, l_lib = math.sqrt(i1[3] * i1[4]), math.sqrt(i2[2] * i2[3])
-    setup = _timing(g, f.data, f.clock, "setup_rising").group("rise_constraint")
-    st = table(setup, lib)
-    d_lib = math.sqrt(st.index_1[0] * st.index_1[1])
-    c_lib = math.sqrt(st.index_2[0] * st.index_2[1])
     k = kit_conventions(corner)
     load = float(k.loads[CONSTRAINT_LOAD_INDEX]) * k.cap
     probes = {v: clkq_probe(f, corner, s_lib * t_u, l_lib * c_u, v, currents=False)
-              for v in (1, 0)}
+              for v in f.targets}
     gens = {("clkq", v): (f.name, single(p)) for v, p in probes.items()}
-    gens[("setup",)] = (f.name, run_search(setup_search(f, corner, d_lib * t_u, c_lib * t_u, 1,
-                                                        load)))
+    if f.data:
+        setup = _timing(g, f.data, f.clock, "setup_rising").group("rise_constraint")
+        st = table(setup, lib)
+        d_lib = math.sqrt(st.index_1[0] * st.index_1[1])
+        c_lib = math.sqrt(st.index_2[0] * st.index_2[1])
+        gens[("setup",)] = (f.name, run_search(setup_search(f, corner, d_lib * t_u, c_lib * t_u, 1,
+                                                            load)))
     cells = {f.name: _Cell(f, Path(spice), subckt_ports(Path(spice), f.name))}
     work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix="zalabs_flop_resim_"))
     r = drive(cells, gens, work, jobs or sim._cores())
     rows = []
-    for v, n in ((1, "cell_rise"), (0, "cell_fall")):
+    for v in f.targets:
+        n = names[v]
         if r[("clkq", v)] is None:
             raise SeqCharError(f"{cell}: CLK->Q {n} did not switch in the re-simulation")
         rows.append(FlopResimRow(n, (s_lib, l_lib), tabs[n].at(s_lib, l_lib),
                                  r[("clkq", v)] / t_u, 0.0))
-    rows.append(FlopResimRow("setup_rising rise_constraint", (d_lib, c_lib),
-                             st.at(d_lib, c_lib), r[("setup",)].value / t_u, RESIM_FLOOR / t_u))
+    if f.data:
+        rows.append(FlopResimRow("setup_rising rise_constraint", (d_lib, c_lib),
+                                 st.at(d_lib, c_lib), r[("setup",)].value / t_u, RESIM_FLOOR / t_u))
     return FlopResim(cell, corner, rows)
 
 

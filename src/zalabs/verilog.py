@@ -270,8 +270,10 @@ def _seq_specify(d: CellDef, lib: liberty.Group, c: liberty.Group, pt: Point) ->
     ffs = c.groups_named("ff")
     if len(ffs) != 1:
         raise ViewError(f"{d.name}: {len(ffs)} ff groups in {lib.args[0]} (one expected)")
-    data = ffs[0].attrs.get("next_state", "").strip()
-    if not re.fullmatch(r"[A-Za-z_]\w*", data) or data not in d.inputs:
+    data = ffs[0].attrs.get("next_state", "").strip().strip('"')
+    # a constant next state: a flop without data pin (the reset synchroniser), which only rises
+    const = data in ("0", "1")
+    if not const and (not re.fullmatch(r"[A-Za-z_]\w*", data) or data not in d.inputs):
         raise ViewError(f"{d.name}: next_state {data!r} is not one input pin")
     active = dict(d.asyncs)
     paths, checks, widths = [], [], []
@@ -287,6 +289,11 @@ def _seq_specify(d: CellDef, lib: liberty.Group, c: liberty.Group, pt: Point) ->
             if tt in ("rising_edge", "falling_edge"):
                 if p != d.clock:
                     raise ViewError(f"{d.name}: {tt} arc from {p}, the clock is {d.clock}")
+                if const:
+                    key = "cell_rise" if data == "1" else "cell_fall"
+                    paths.append(f"({_EDGE[tt == 'rising_edge']} {p} => ({out} +: 1'b{data})) = "
+                                 f"{_num(table_value(lib, tabs[key], pt))};")
+                    continue
                 r, f = (table_value(lib, tabs[k], pt) for k in ("cell_rise", "cell_fall"))
                 paths.append(f"({_EDGE[tt == 'rising_edge']} {p} => ({out} +: {data})) = "
                              f"({_num(r)}, {_num(f)});")

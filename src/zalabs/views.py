@@ -279,9 +279,11 @@ def check_views(out: Path, full: bool = False, sample: tuple[int, int] = (2, 1))
         gds, spec = item
         if library_cell(spec.name).kind == SEQ:
             from .seqchar import flop_resim_check
+            f = library_cell(spec.name).flop
             r = flop_resim_check(committed["typ"], spec.name, spices[spec.name], "typ",
-                                 work_dir=work / spec.name, jobs=1)
-            return spec.name, "CLK->Q rise/fall and one setup value", r
+                                 work_dir=work / spec.name, jobs=1, latency=f.latency)
+            return spec.name, ("CLK->Q rise/fall and one setup value" if f.data else
+                               "CLK->Q rise (no data pin: no setup)"), r
         return spec.name, "one arc at an off-grid slew/load", resim_check(
             committed["typ"], spec.name, spices[spec.name], "typ", work_dir=work / spec.name)
 
