@@ -312,7 +312,7 @@ def _prepare(sub: Submission, index: int) -> _Job:
 
 def _unsound(job: _Job) -> list[str]:
     """The failed checks that make the cell unfit for measurements (or no netlist at all)."""
-    bad = [c.id for c in job.report.checks if c.id in ("LVS", "EXT.function") and not c.passed]
+    bad = [c.id for c in job.report.checks if c.id in job.lab.measure_needs and not c.passed]
     return bad or (["extraction"] if job.spice is None else [])
 
 
@@ -352,8 +352,8 @@ def _extras(job: _Job) -> list[Check]:
     ids = lab.measures or _lab_groups(lab)
     bad = _unsound(job)
     if bad:
-        why = (f"not measured: the measurements need a cell that passes LVS and EXT.function "
-               f"({', '.join(bad)} failed); fix those first")
+        why = (f"not measured: the measurements need a cell that passes "
+               f"{' and '.join(lab.measure_needs)} ({', '.join(bad)} failed); fix those first")
         return checks + [_failed(i, f"{lab.id} measurement", why) for i in ids]
     return checks + _guard(job, ids, f"{lab.id} measurements", lambda: lab.extra(ctx))
 

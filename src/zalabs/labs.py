@@ -49,6 +49,9 @@ class LabSpec:
     solution: Callable | None = None
     folder: Path = field(default=Path("."))
     corners: tuple[str, ...] = ("typ", "slow", "fast")  # of EXT.function
+    # the failed checks that stop `extra` (a lab whose measurements show more than EXT.function
+    # about what the cell does wrong, such as a reset synchroniser's release, needs LVS only)
+    measure_needs: tuple[str, ...] = ("LVS", "EXT.function")
 
     def cell(self, name: str) -> CellSpec | None:
         return next((c for c in self.cells if c.name == name), None)

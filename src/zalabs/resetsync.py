@@ -128,6 +128,16 @@ VSS/x8b [R] y7b/VDD [OUT] x7b/x8b [cn|cp] s2/s2 [mb2] x5b/x6b [cp|cn] VSS/VDD [s
       10: "out", 11: "out", 12: "clock", 13: "clock", 14: "clock_b", 15: "clock_b",
       22: "reset", 27: "slave_data", 28: "slave_clk", 29: "out", 30: "out"},
         {3: 0.12, 10: 0.12, 20: 0.12, 29: 0.12}),
+    "D": ("""
+mb1/mb1 [m1] VSS/VDD [mb1] x3a/x4a [cp|cn] m1/m1 [cn|R] x1a/VDD [R|] VSS/x8a [R] y7a/VDD [Q1] x7a/x8a
+[cn|cp] s1/s1 [mb1] x5a/x6a [cp|cn] VSS/VDD [s1] Q1/Q1 [s1] VSS/VDD [-]
+VSS/m2 [R] y1b/VDD [Q1] x1b/x2b [cn|cp] m2/m2 [cp|cn] x3b/x4b [mb2] VSS/VDD [m2] mb2/mb2 [-]
+VSS/x8b [R] y7b/VDD [OUT] x7b/x8b [cn|cp] s2/s2 [mb2] x5b/x6b [cp|cn] VSS/VDD [s2] OUT/OUT [s2] VSS/VDD
+[CLK] cn/cn [CLK] VSS/VDD [cn] cp/cp [cn] VSS/VDD
+""", {3: ("latch", "reset"), 4: ("reset", "reset"), 8: "slave_data", 9: "slave_clk",
+      10: "out", 11: "out", 13: "reset", 23: "slave_data", 24: "slave_clk", 25: "out", 26: "out",
+      27: "clock", 28: "clock", 29: "clock_b", 30: "clock_b"},
+        {3: 0.12, 10: 0.12, 16: 0.12, 25: 0.12}),
 }
 PLAN, SLOTS, EXTRA = PLANS["B"]
 NAMES = {"R": IN, "Q1": "q1", "OUT": OUT}
@@ -160,3 +170,50 @@ def rstsync(out: Path, devices: Path, name: str = CELL, sz: FlopSizes = SIZES) -
     net = rstsync_netlist(name, sz)
     cell = RowCell(name, rstsync_plan(sz), devices, pins=net.inputs + net.outputs)
     return cell.build(net, out, prefer=TRACKS, first_seed=FIRST_SEED.get(name, 0), **ROUTE)
+
+
+# --- variants: the lab's must-fail cases (tests/cases/registry.py) ------------------------------
+# Each is a netlist of rstsync_netlist's options and a plan made from the reference's plan B.
+_CLOCKS = "[CLK] cn/cn [CLK] VSS/VDD [cn] cp/cp [cn] VSS/VDD"
+
+
+def _shift(d: dict, by: int) -> dict:
+    return {k + by: v for k, v in d.items()}
+
+
+def variant_plan(variant: str, sz: FlopSizes = SIZES) -> list:
+    text, slots, extra = PLANS["B"]
+    toks = text.split()
+    if variant == "one_flop":
+        # flop 1 and the clock inverters (slots 0-15), its output the cell's
+        cut = [i for i, t in enumerate(toks) if t == "[-]"][0]
+        text = " ".join(toks[:cut]).replace("Q1", "OUT")
+        slots = {k: v for k, v in slots.items() if k < 16}
+        extra = {k: v for k, v in extra.items() if k < 17}
+    elif variant == "wrong_polarity":
+        # an inverter RESET_B_IN -> rb in front, every reset gate on rb
+        text = "rb/rb [RIN] VSS/VDD [-] " + text.replace("[R]", "[rb]").replace("[R|]", "[rb|]") \
+            .replace("[cn|R]", "[cn|rb]")
+        slots, extra = _shift(slots, 2), _shift(extra, 2)
+    elif variant == "async_release":
+        # the clock inverters and a buffer RESET_B_IN -> nb -> RESET_B_OUT
+        text = "VSS/VDD " + _CLOCKS + " [RIN] nb/nb [-] VSS/VDD [nb] OUT/OUT [nb] VSS/VDD"
+        slots = {0: "clock", 1: "clock", 2: "clock_b", 3: "clock_b", 6: "out", 7: "out"}
+        extra = {}
+    else:
+        raise ValueError(f"no variant {variant}")
+    return parse_plan(_named(text, {**NAMES, "RIN": IN}), {k: _width(sz, v) for k, v in slots.items()},
+                      extra, sz.latch)
+
+
+VARIANTS = {"one_flop": dict(flops=1), "wrong_polarity": dict(polarity="wrong"),
+            "async_release": dict(release="async")}
+VARIANT_SEED = {"one_flop": 0, "wrong_polarity": 0, "async_release": 0}
+
+
+def rstsync_variant(out: Path, devices: Path, variant: str, name: str = CELL,
+                    sz: FlopSizes = SIZES) -> Netlist:
+    """A wrong reset synchroniser under the reference's name (a student's mistake)."""
+    net = rstsync_netlist(name, sz, **VARIANTS[variant])
+    cell = RowCell(name, variant_plan(variant, sz), devices, pins=net.inputs + net.outputs)
+    return cell.build(net, out, prefer=TRACKS, first_seed=VARIANT_SEED[variant], **ROUTE)

@@ -34,7 +34,7 @@ MAXSTEP = 10e-12      # TOOLCHAIN: 10 ps keeps delays within 0.1 % of a 1 ps ste
 TIME_LIMIT = 60.0     # s of wall time per ngspice run
 HIGH, LOW = 0.9, 0.1
 LEAD = 1.0e-9         # before the first input edge
-CYCLES_AFTER = 4      # clock periods simulated after the release's edge E0
+CYCLES_AFTER = 3      # clock periods simulated after the release's edge E0 (E1, E2, E3)
 
 
 def ramp() -> float:
@@ -141,7 +141,8 @@ def _schedule(st: Stimulus, vdd: float, period: float) -> tuple[list, list, list
             rises.append(tr)
         t_rel = e0 + st.offset if st.kind == "release" else LEAD + period / 4
         _edge(rin, t_rel, 1, vdd)
-        end = e0 + CYCLES_AFTER * period if st.kind == "release" else LEAD + n * period
+        # idle: whole cycles from a ramp before the fifth rising edge to a ramp before the last
+        end = e0 + CYCLES_AFTER * period if st.kind == "release" else LEAD + n * period - r
         # energy of the idle run: whole cycles from the fifth rising edge on (output steady)
         return clk, rin, rises, t_rel, end, LEAD + 5 * period - r if st.kind == "idle" else 0.0
     # assert: released at a quarter period, three clock cycles (the output high after the

@@ -199,6 +199,33 @@ FILT_ALL = {f"FILT.{k}.{c}" for k in ("block", "pass") for c in ("typ", "slow", 
     {"FILT.assert", "FILT.release", "FILT.glitch"}
 
 
+def rebuilt_rstsync(variant: str):
+    """za_rstsync_1 rebuilt as one of a student's mistakes (zalabs.resetsync.VARIANTS)."""
+    def make(src: Path, dst: Path) -> Path:
+        from zalabs.resetsync import rstsync_variant
+        rstsync_variant(dst.parent, src.parent.parent / "devices", variant)
+        return dst.parent / "za_rstsync_1.gds"
+    return make
+
+
+def rstsync_schematic(variant: str):
+    """The schematic the student hands in with such a cell (--cdl): written from the
+    generator's netlist, as a test input (the library's schematic is hand-written)."""
+    def make(src: Path, work: Path) -> Path:
+        from zalabs.filters import netlist_cdl
+        from zalabs.resetsync import VARIANTS, rstsync_netlist
+        p = work / "student" / "za_rstsync_1.cdl"
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(netlist_cdl(rstsync_netlist(**VARIANTS[variant]), f"za_rstsync_1, {variant} (test input)"))
+        return p
+    return make
+
+
+RSYNC = {f"RSYNC.{k}.{c}" for k in ("assert", "release", "window") for c in ("typ", "slow", "fast")}
+RSYNC_ASSERT = {f"RSYNC.assert.{c}" for c in ("typ", "slow", "fast")}
+RSYNC_RELEASE = {f"RSYNC.release.{c}" for c in ("typ", "slow", "fast")}
+
+
 def lab_cases() -> list[Case]:
     D = damage
     C = Case
@@ -281,6 +308,20 @@ def lab_cases() -> list[Case]:
         C("lab09_schematic_garbage", "lab09", "za_rstfilt_1", None, F({"LVS"} | FILT_ALL),
           F({"DRC", "EXT.function", "CMOS.static"}), answers=ans,
           schematic=lambda s, w: _write(w / "student" / "za_rstfilt_1.cdl", b"not a netlist\n.include /etc/x\n")),
+        # Lab 8: a student's wrong synchronisers, each with its own schematic (LVS passes): an
+        # output that follows the input, one flop, flops cleared by the wrong level; and the one
+        # flop against the reference schematic (LVS fails: the measurements wait).
+        C("lab08_async_release", "lab08", "za_rstsync_1", rebuilt_rstsync("async_release"),
+          F({"EXT.function"} | RSYNC_RELEASE), F({"LVS", "DRC"} | RSYNC_ASSERT), answers=ans,
+          schematic=rstsync_schematic("async_release")),
+        C("lab08_one_flop", "lab08", "za_rstsync_1", rebuilt_rstsync("one_flop"),
+          F({"EXT.function"} | RSYNC_RELEASE), F({"LVS", "DRC"} | RSYNC_ASSERT), answers=ans,
+          schematic=rstsync_schematic("one_flop")),
+        C("lab08_wrong_polarity", "lab08", "za_rstsync_1", rebuilt_rstsync("wrong_polarity"),
+          F({"EXT.function"} | RSYNC_ASSERT | RSYNC_RELEASE), F({"LVS", "DRC"}), answers=ans,
+          schematic=rstsync_schematic("wrong_polarity")),
+        C("lab08_one_flop_reference_schematic", "lab08", "za_rstsync_1", rebuilt_rstsync("one_flop"),
+          F({"LVS", "EXT.function"} | RSYNC), answers=ans),
     ]
     return out
 
