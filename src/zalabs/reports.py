@@ -38,6 +38,7 @@ def write_reports(out: Path, docs: Path) -> int:
                      ("lab03_complex_gate.md", lab03_report),
                      ("lab04_progressive_sizing.md", lab04_report),
                      ("lab09_reset_glitch_filter.md", lab09_report),
+                     ("lab08_reset_sync.md", lab08_report),
                      ("lab05_input_reordering.md", lab05_report),
                      ("lab06_and8.md", lab06_report), ("kit_compare.md", kit_compare_report),
                      ("kit_compare_flops.md", kit_compare_flops_report)):
@@ -110,6 +111,12 @@ def lab09_report(out: Path) -> str:
     from .labs import load_lab
     load_lab("lab09")
     return importlib.import_module("zalabs_lab09.checker").lab09_report(out)
+
+
+def lab08_report(out: Path) -> str:
+    from .labs import load_lab
+    load_lab("lab08")
+    return importlib.import_module("zalabs_lab08.checker").lab08_report(out)
 
 
 def kit_compare_report(out: Path) -> str:

@@ -26,6 +26,7 @@ reason. In a class folder it is `CELL.cdl` (role `schematic` in the lab's TASK.m
 | lab04_progressive_sizing | za_nand4_1, za_nand4ps_1 | progressive widths, Elmore recomputed from extracted caps vs transient vs the student's estimate, load sweep |
 | lab05_input_reordering | za_nand3_cout_1, za_nand3_crail_1 | critical input found in the extracted stack, measured speed-up |
 | lab06_and8 | za_and8_tree_1, za_and8_buf_1 | fan-in per stage and the buffer stage found in the extracted netlist, load sweep and crossover |
+| lab08_reset_sync | za_rstsync_1 | a reset synchroniser (two flops, the student's schematic, `--cdl`): the assertion within 1.00 ns with the clock stopped low and high, the release after exactly the second rising edge for 8 release times over the period and after the second or third inside the recovery/removal window, clean, at typ, slow and fast; the measurements run once LVS passes (EXT.function may fail: they say why); beside two kit dfrbp_1 |
 | lab09_reset_glitch_filter | za_rstfilt_1 | the student sizes the filter (their schematic, `--cdl`); static CMOS stages from the extraction; the window (low pulses up to 0.40 ns ignored, from 1.80 ns passed) at typ, slow and fast with the threshold per corner, a burst ignored, a long reset held, prompt release; beside a kit delay gate + OR2 and a two-flop synchronous filter |
 
 Each lab folder has `TASK.md` (what to draw, the rules, how to run the checker), `reference.py`
