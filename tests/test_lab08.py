@@ -58,9 +58,9 @@ def test_async_release_fails_the_release(results):
     bad = _failed(r)
     assert {f"RSYNC.release.{c}" for c in CORNERS} <= bad, r.table()
     assert not {f"RSYNC.assert.{c}" for c in CORNERS} & bad
-    # the output follows the input: it rises between edges, not a CLK->Q after one
+    # the output follows the input: it rises with no clock edge since the release
     ev = " | ".join(r["RSYNC.release.typ"].evidence)
-    assert "between edges" in ev, ev
+    assert ev.count("it follows the input") == 8, ev
 
 
 def test_one_flop_fails_the_release(results):
@@ -112,6 +112,8 @@ def test_read_release():
     assert early.edge == 0 and not early.faults  # one edge early: the checker's edge test fails it
     between = read_release(_wave("release", e1 + 1.0e-9), PERIOD, 0.6e-9)
     assert any("between edges" in f for f in between.faults)
+    follows = read_release(_wave("release", LEAD + 2 * PERIOD - 1.0e-9 + 0.1e-9), PERIOD, 0.6e-9)
+    assert follows.edge is None and any("it follows the input" in f for f in follows.faults)
     never = read_release(_wave("release", None), PERIOD, 0.6e-9)
     assert never.edge is None and any("never rises" in f for f in never.faults)
 

@@ -96,7 +96,7 @@ def rstsync_netlist(name: str = CELL, sz: FlopSizes = SIZES, *, flops: int = 2,
     if polarity == "wrong":
         # the flops cleared while RESET_B_IN is high: their reset devices on the inverted pin
         r = "rb"
-        st.inv(IN, r + "_b" if split else r, sz.latch)
+        st.inv(IN, r + "_a" if split else r, sz.latch)
     ra, rb = (r + "_a", r + "_b") if split else (r, r)
     if flops == 1:
         _flop1(st, sz, ra, OUT)
@@ -234,7 +234,7 @@ def variant_plan(variant: str, sz: FlopSizes = SIZES) -> list:
                      {**NAMES, "Ra": IN, "Q1": OUT}, sz)
     if variant == "wrong_polarity":
         # an inverter RESET_B_IN -> rb in front, every reset gate on (a half of) rb
-        return _plan(_parts() + [("[RIN] Rb/Rb", {}, {})],
+        return _plan([("Ra/Ra [RIN]", {}, {})] + _parts(),
                      {**NAMES, "Ra": "rb_a", "Rb": "rb_b", "RIN": IN}, sz)
     if variant == "async_release":
         # the clock inverters and a buffer RESET_B_IN -> nb -> RESET_B_OUT

@@ -252,8 +252,11 @@ def read_release(r: Response, period: float, clkq_max: float) -> Release:
     if tx < r.t_in:
         out.faults.append(f"rises {(r.t_in - tx) * 1e9:.3f} ns before the release (never reset)")
         return out
-    if not before:
-        out.faults.append("rises before any clock edge")
+    if not [e for e in before if e > r.t_in - ramp()]:
+        # no rising edge since the release (an edge up to a ramp before it still counts: one
+        # that took the release inside the removal window)
+        out.faults.append(f"rises {(tx - r.t_in) * 1e9:.3f} ns after the release with no rising CLK edge "
+                          "between: it follows the input")
         return out
     e = before[-1]
     out.edge = round((e - e0) / period)
