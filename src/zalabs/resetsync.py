@@ -18,12 +18,12 @@ pair of clock inverters:
 Both flops see RESET_B_IN directly: no buffer between the pin and the reset devices, so the
 assertion is one flop's RESET_B -> Q, and both flops are cleared together.
 
-Row plan: flop 1 left to right as za_dffr_1's plan, flop 2 mirrored so that the two output
-inverters share a VSS/VDD column, the clock inverters at the right end. Netlist by stages,
-then the row plan placed and routed by zalabs.rowroute; the placed devices must equal the
-netlist. Variants (a student's mistakes, built for the lab's must-fail cases): one flop only
-(`flops=1`), the flops reset by the inverted pin (`polarity='wrong'`), and a cell whose output
-follows the input (`release='async'`: the clock inverters load CLK, a buffer drives the output).
+Netlist by stages, then a row plan placed and routed by zalabs.rowroute (the placed devices must
+equal the netlist), then two nets routed in halves are joined by Metal2 outside the channel
+(join_m2; see the plan's comment for why). Variants (a student's mistakes, built for the lab's
+must-fail cases): one flop only (`flops=1`) and a cell whose output follows the input
+(`release='async'`: the clock inverters load CLK, a buffer drives the output); flops cleared by
+the wrong level (`polarity='wrong'`) as a netlist.
 """
 from __future__ import annotations
 
@@ -232,10 +232,6 @@ def variant_plan(variant: str, sz: FlopSizes = SIZES) -> list:
         # flop 1 and the clock inverters, its output the cell's; its reset net whole
         return _plan([(FLOP1, FLOP1_SLOTS, FLOP1_EXTRA), (CLOCKS.split(None, 1)[1], _shift(CLOCKS_SLOTS, 0), {})],
                      {**NAMES, "Ra": IN, "Q1": OUT}, sz)
-    if variant == "wrong_polarity":
-        # an inverter RESET_B_IN -> rb in front, every reset gate on (a half of) rb
-        return _plan([("Ra/Ra [RIN]", {}, {})] + _parts(),
-                     {**NAMES, "Ra": "rb_a", "Rb": "rb_b", "RIN": IN}, sz)
     if variant == "async_release":
         # the clock inverters and a buffer RESET_B_IN -> nb -> RESET_B_OUT
         return _plan([(CLOCKS + " [RIN] nb/nb [-] VSS/VDD [nb] OUT/OUT [nb] VSS/VDD",
@@ -247,11 +243,12 @@ def _shift(d: dict, by: int) -> dict:
     return {k + by: v for k, v in d.items()}
 
 
-VARIANTS = {"one_flop": dict(flops=1), "wrong_polarity": dict(polarity="wrong"),
-            "async_release": dict(release="async")}
-VARIANT_SEED = {"one_flop": 0, "wrong_polarity": 0, "async_release": 0}
-VARIANT_JOINS = {"one_flop": [], "async_release": [],
-                 "wrong_polarity": [("rb_a", "rb_b", "rb", "below"), ("q1", "q1_b", "q1", "above")]}
+# Flops cleared by the wrong level (polarity='wrong': an inverter in front of the reset devices)
+# has a netlist but no layout: with the inverter at either end or in the middle the router left
+# conflicts (seeds 0-31); the lab's test runs it on its schematic.
+VARIANTS = {"one_flop": dict(flops=1), "async_release": dict(release="async")}
+VARIANT_SEED = {"one_flop": 0, "async_release": 0}
+VARIANT_JOINS = {"one_flop": [], "async_release": []}
 
 
 def rstsync_variant(out: Path, devices: Path, variant: str, name: str = CELL,

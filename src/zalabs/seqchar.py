@@ -433,7 +433,9 @@ def init_q(f: Flop, q: int, load: float, corner: str, *, via_async: bool = True,
         lv[f.async_pin] = 0
         p = Pwl.of(lv).to(f.async_pin, T0 + ramp(FAST) / 2, FAST, 1)
         n = f.latency if q != f.async_q else 0
-        return p, clock_pulses(f, p, T0 + ramp(FAST) + GAP, n, load, corner, settle)
+        # the first pulse SETUP_MARGIN after the release: clear of the recovery time
+        t = T0 + ramp(FAST) + (SETUP_MARGIN if n else GAP)
+        return p, clock_pulses(f, p, t, n, load, corner, settle)
     p = Pwl.of(lv)
     t_rise = T0 + ramp(FAST) / 2
     t_fall = t_rise + (settle or settle_time(load, corner))
@@ -483,8 +485,8 @@ def clkq_probe(f: Flop, corner: str, slew: float, load: float, target: int,
     p, t = init_q(f, 1 - target, load, corner, settle=settle)
     if f.data:
         p.to(f.data, t + ramp(FAST) / 2, FAST, target)
-    else:  # the 1 loaded into all stages but the last
-        t = clock_pulses(f, p, t, f.latency - 1, load, corner, settle)
+    else:  # the 1 loaded into all stages but the last, clear of the recovery time
+        t = clock_pulses(f, p, t + SETUP_MARGIN, f.latency - 1, load, corner, settle)
     t_c = t + ramp(FAST) + SETUP_MARGIN + ramp(slew) / 2
     p.to(f.clock, t_c, slew, 1)
     end = t_c + ramp(slew) / 2 + (window or settle_time(load, corner))
@@ -745,13 +747,16 @@ def mpw_clock_search(f: Flop, corner: str, slew: float, high: bool, v: int, load
             if f.data:
                 p.to(f.data, t + ramp(FAST) / 2, FAST, v)
             else:
-                t = clock_pulses(f, p, t, f.latency - 1, load, corner)
+                t = clock_pulses(f, p, t + SETUP_MARGIN, f.latency - 1, load, corner)
             t_a = t + ramp(FAST) + SETUP_MARGIN + r / 2
             p.pulse(f.clock, t_a, t_a + x, slew, 1)
             t_ref = t_a
         else:
             # CLK high (D = !v loaded again), D to v while the master is closed, then the low pulse
-            # (without a data pin, latency 2: this edge loads the 1 into the first stage)
+            # (without a data pin, latency 2: this edge loads the 1 into the first stage, clear
+            # of the recovery time after the release)
+            if not f.data:
+                t += SETUP_MARGIN
             p.to(f.clock, t + ramp(FAST) / 2, FAST, 1)
             if f.data:
                 p.to(f.data, t + ramp(FAST) + GAP + ramp(FAST) / 2, FAST, v)
