@@ -132,7 +132,7 @@ def test_combinational_truth_table_is_the_hand_models(name, tmp_path):
 # Flops timed by a Liberty: za_dffr_1 by the kit's dfrbpq_1 (same pins), za_dff_1 and za_dffs_1
 # by tests/cases/vlog_timing.lib (until our Liberty holds the flops).
 FLOP_TIMING = {"za_dffr_1": (KIT_TYP, "sg13g2_dfrbpq_1"), "za_dff_1": (TEST_LIB, None),
-               "za_dffs_1": (TEST_LIB, None)}
+               "za_dffs_1": (TEST_LIB, None), "za_rstsync_1": (TYP, None)}
 
 
 @pytest.mark.parametrize("name", SEQS)
@@ -155,7 +155,7 @@ def test_flop_clocked_bench_is_the_hand_models(name, tmp_path):
         if tok[:1] == ["ZS"]:
             got[int(tok[1])] = dict(zip(d.outputs, (t.lower() for t in tok[2:])))
     assert [got.get(k) for k in range(len(stim.samples))] == hand
-    assert {r["Q"] for r in hand} == {"0", "1"}
+    assert {r[d.outputs[0]] for r in hand} == {"0", "1"}
 
 
 def _flop_bench(tmp: Path, model: Path, body: list[str]) -> list[tuple[int, str]]:

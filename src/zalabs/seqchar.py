@@ -1075,10 +1075,11 @@ def _gens_for(f: Flop, cname: str, corner: str) -> dict:
             if f.async_pin:
                 add(("recovery", i, j), run_search(recovery_search(f, corner, a, c, cl)))
                 add(("removal", i, j), run_search(removal_search(f, corner, a, c, cl)))
-        for v in f.targets:
-            add(("mpw", "clk_high", v, i), run_search(mpw_clock_search(f, corner, a, True, v, cl)))
-            add(("mpw", "clk_low", v, i), run_search(mpw_clock_search(f, corner, a, False, v, cl)))
-            if f.async_pin:
+        for v in (1, 0):
+            if v in f.targets:  # Q's new value (CLK pulses)
+                add(("mpw", "clk_high", v, i), run_search(mpw_clock_search(f, corner, a, True, v, cl)))
+                add(("mpw", "clk_low", v, i), run_search(mpw_clock_search(f, corner, a, False, v, cl)))
+            if f.async_pin:  # the CLK level under the asynchronous pulse
                 add(("mpw", "async", v, i), run_search(mpw_async_search(f, corner, a, v, cl)))
     return g
 

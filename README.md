@@ -153,6 +153,13 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   until two trials show a push-out, then 1/p linear in the offset (p ~ a/(x - x_m) at the start
   of the metastable tail), closed to 2 ps (trials 1 ps apart differ by less than the
   simulator's scatter); the passing end is written.
+- A flop without a data pin (za_rstsync_1, the reset synchroniser: next state "1", RESET_B_OUT
+  rises at the second rising edge after the release; `seqchar.Flop(data=None, latency=2)`):
+  CLK->Q rise only, timed from the edge that moves Q (the 1 clocked into the first flop before
+  it); clear as any flop; recovery through the second edge (the release x before an edge, Q
+  must rise at the next edge within 10 % of its CLK->Q); removal: Q stays at its reset level
+  through the next edge too; no setup or hold; every stimulus clocks it SETUP_MARGIN after a
+  release (a pulse right after it fell inside the recovery time).
 - Minimum pulse width (CLK high, CLK low, RESET_B/SET_B low, 3 slews, both pulse edges at that
   slew): the narrowest pulse after which Q still reaches the right state with its delay (from the
   capturing edge, or the assertion) at most 10 % longer than for a wide pulse; the wider of both
