@@ -23,7 +23,7 @@ TEST_LIB = CASES / "vlog_timing.lib"
 COMBS = sorted(n for n, d in catalogue().items() if d.kind == COMB)
 SEQS = sorted(n for n, d in catalogue().items() if d.kind == SEQ)
 # The only iverilog 13 warning the library may raise: it parses timing checks and ignores them.
-TIMING_CHECK_WARNING = "warning: Timing checks are not supported."
+TIMING_CHECK_TEXT = "warning: Timing checks are not supported."
 
 
 def _iverilog(files, top, work: Path, flags=("-gspecify",)) -> subprocess.CompletedProcess:
@@ -32,7 +32,7 @@ def _iverilog(files, top, work: Path, flags=("-gspecify",)) -> subprocess.Comple
     comp = subprocess.run(["iverilog", "-g2012", *flags, "-s", top, "-o", str(exe), *map(str, files)],
                           capture_output=True, text=True, timeout=120)
     assert comp.returncode == 0, comp.stderr
-    bad = [l for l in comp.stderr.splitlines() if l.strip() and TIMING_CHECK_WARNING not in l]
+    bad = [l for l in comp.stderr.splitlines() if l.strip() and TIMING_CHECK_TEXT not in l]
     assert not bad, bad
     return subprocess.run(["vvp", "-n", str(exe), "-sdf-verbose"], capture_output=True, text=True,
                           cwd=work, timeout=120)
@@ -155,7 +155,8 @@ def test_flop_clocked_bench_is_the_hand_models(name, tmp_path):
         if tok[:1] == ["ZS"]:
             got[int(tok[1])] = dict(zip(d.outputs, (t.lower() for t in tok[2:])))
     assert [got.get(k) for k in range(len(stim.samples))] == hand
-    assert {r[d.outputs[0]] for r in hand} == {"0", "1"}
+    # the output is known from the sample after `latency` rising edges on (the synchroniser: the second)
+    assert {r[d.outputs[0]] for r in hand[d.flop.latency - 1:]} == {"0", "1"}
 
 
 def _flop_bench(tmp: Path, model: Path, body: list[str]) -> list[tuple[int, str]]:
