@@ -155,16 +155,20 @@ def lef_vs_gds(lef_text: str, gds: Path, spec: CellSpec) -> Check:
     ly.read(str(gds))
     cell = ly.cell(spec.name)
     m1 = kdb.Region(cell.begin_shapes_rec(ly.layer(*layer("Metal1")))).merged()
-    texts = {t.text.string: t.text.trans.disp.to_p() for t in
-             cell.each_shape(ly.layer(*layer("Metal1.text"))) if t.is_text()}
+    # a pin may carry a label on each of several Metal1 pieces joined inside the cell (by
+    # Metal2: za_rstsync_1's reset halves): its net is every piece under one of its labels
+    texts: dict[str, list] = {}
+    for t in cell.each_shape(ly.layer(*layer("Metal1.text"))):
+        if t.is_text():
+            texts.setdefault(t.text.string, []).append(t.text.trans.disp.to_p())
     pins = parse_lef_pins(lef_text).get(spec.name)
     ev = []
     if pins is None:
         return Check("LEF.pins", f"{spec.name} LEF pins on their GDS Metal1", "no MACRO", "all", False,
                      [f"no MACRO {spec.name} in the LEF"])
     for name in spec.pins:
-        pt = texts.get(name)
-        net = m1.interacting(kdb.Region(kdb.Box(pt, pt).enlarged(1, 1))) if pt else kdb.Region()
+        pts = texts.get(name, [])
+        net = m1.interacting(kdb.Region([kdb.Box(p, p).enlarged(1, 1) for p in pts])) if pts else kdb.Region()
         for r in pins.get(name, []) or [None]:
             if r is None:
                 ev.append(f"{name}: no RECT in the LEF")
