@@ -134,7 +134,8 @@ def test_combinational_truth_table_is_the_hand_models(name, tmp_path):
 FLOP_TIMING = {"za_dffr_1": (KIT_TYP, "sg13g2_dfrbpq_1"), "za_dff_1": (TEST_LIB, None),
                "za_dffs_1": (TEST_LIB, None),
                # the synchroniser by our committed typical Liberty (the kit has none)
-               "za_sync2_1": (ROOT / "lib" / "zalabs_typ_1p20V_25C.lib", None)}
+               "za_sync2_1": (ROOT / "lib" / "zalabs_typ_1p20V_25C.lib", None),
+               "za_rstsync_1": (TYP, None)}
 
 
 @pytest.mark.parametrize("name", SEQS)
@@ -157,8 +158,8 @@ def test_flop_clocked_bench_is_the_hand_models(name, tmp_path):
         if tok[:1] == ["ZS"]:
             got[int(tok[1])] = dict(zip(d.outputs, (t.lower() for t in tok[2:])))
     assert [got.get(k) for k in range(len(stim.samples))] == hand
-    # Q is known from the sample after `latency` rising edges on (a synchroniser: the second)
-    assert {r["Q"] for r in hand[d.latency - 1:]} == {"0", "1"}
+    # the output is known from the sample after `latency` rising edges on (the synchroniser: the second)
+    assert {r[d.outputs[0]] for r in hand[d.flop.latency - 1:]} == {"0", "1"}
 
 
 def _flop_bench(tmp: Path, model: Path, body: list[str]) -> list[tuple[int, str]]:

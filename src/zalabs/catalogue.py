@@ -54,13 +54,14 @@ class CellDef:
         if self.kind != SEQ or len(self.outputs) != 1 or len(self.asyncs) > 1:
             raise SetupError(f"{self.name} is not a one-output flip-flop")
         data = [p for p in self.inputs if p != self.clock and p not in dict(self.asyncs)]
-        if len(data) != 1:
-            raise SetupError(f"{self.name}: one data pin expected, got {data}")
+        if len(data) > 1:
+            raise SetupError(f"{self.name}: at most one data pin expected, got {data}")
         a = self.asyncs[0] if self.asyncs else None
         if a and a[1] != 0:
             raise SetupError(f"{self.name}: seqchar takes active-low asynchronous pins only")
-        return Flop(self.name, self.clock, data[0], self.outputs[0], a[0] if a else None,
-                    self.async_q, latency=self.latency)
+        # no data pin (the reset synchroniser): next state 1
+        return Flop(self.name, self.clock, data[0] if data else None, self.outputs[0],
+                    a[0] if a else None, self.async_q, latency=self.latency)
 
     @property
     def spec(self) -> CellSpec:
@@ -77,7 +78,8 @@ class CellDef:
 
 
 def _defs() -> list[CellDef]:
-    return _release1() + _library_basic() + _library_complex() + _sequential() + _filters() + _syncs()
+    return (_release1() + _library_basic() + _library_complex() + _sequential() + _filters()
+            + _syncs() + _reset_sync())
 
 
 def _library_basic() -> list[CellDef]:
@@ -222,6 +224,23 @@ def _syncs() -> list[CellDef]:
         CellDef("za_sync2_1", "IQ", ("CLK", "D"), ("Q",), SEQ, 1, "sync2", "sg13g2_dfrbpq_1",
                 lambda out, dev: syncs.sync2(out, dev), "syncs.sync2; lab07", True, "CLK",
                 dont_use=True, latency=2),
+    ]
+
+
+def _reset_sync() -> list[CellDef]:
+    """Lab 8: the reset synchroniser (zalabs.resetsync).
+
+    Kind SEQ: a flop whose next state is the constant 1 (its ff group's next_state "1", clear
+    "!RESET_B_IN"); RESET_B_OUT rises at the second rising CLK edge after the release, which
+    the Verilog model (two registers) holds and the clocked bench checks. dont_use: synthesis
+    must never take it for a flip-flop (it has no data input), and the resizer must never swap it.
+    """
+    from . import resetsync as rs
+
+    return [
+        CellDef(rs.CELL, "IQ", (rs.CLK, rs.IN), (rs.OUT,), SEQ, 1, "rstsync", "sg13g2_dfrbp_1",
+                lambda out, dev: rs.rstsync(out, dev), "resetsync.rstsync; lab08", True, rs.CLK,
+                ((rs.IN, 0),), dont_use=True, latency=2),
     ]
 
 

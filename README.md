@@ -27,6 +27,7 @@ reason. In a class folder it is `CELL.cdl` (role `schematic` in the lab's TASK.m
 | lab05_input_reordering | za_nand3_cout_1, za_nand3_crail_1 | critical input found in the extracted stack, measured speed-up |
 | lab06_and8 | za_and8_tree_1, za_and8_buf_1 | fan-in per stage and the buffer stage found in the extracted netlist, load sweep and crossover |
 | lab07_sync2 | za_sync2_1 | two flops in one row cell sharing a clock pair; the student sizes the first stage (their schematic, `--cdl`): the two-edge latency, the node between the stages (found through LVS, its extracted C), tau and T_W of the first stage at typ and slow, the MTBF at 200 MHz / 20 MHz beside two kit dfrbpq_1 |
+| lab08_reset_sync | za_rstsync_1 | a reset synchroniser (two flops, the student's schematic, `--cdl`): the assertion within 1.00 ns with the clock stopped low and high, the release after exactly the second rising edge for 8 release times over the period and after the second or third inside the recovery/removal window, clean, at typ, slow and fast; the measurements run once LVS passes (EXT.function may fail: they say why); beside two kit dfrbp_1 |
 | lab09_reset_glitch_filter | za_rstfilt_1 | the student sizes the filter (their schematic, `--cdl`); static CMOS stages from the extraction; the window (low pulses up to 0.40 ns ignored, from 1.80 ns passed) at typ, slow and fast with the threshold per corner, a burst ignored, a long reset held, prompt release; beside a kit delay gate + OR2 and a two-flop synchronous filter |
 
 Each lab folder has `TASK.md` (what to draw, the rules, how to run the checker), `reference.py`
@@ -153,6 +154,13 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   until two trials show a push-out, then 1/p linear in the offset (p ~ a/(x - x_m) at the start
   of the metastable tail), closed to 2 ps (trials 1 ps apart differ by less than the
   simulator's scatter); the passing end is written.
+- A flop without a data pin (za_rstsync_1, the reset synchroniser: next state "1", RESET_B_OUT
+  rises at the second rising edge after the release; `seqchar.Flop(data=None, latency=2)`):
+  CLK->Q rise only, timed from the edge that moves Q (the 1 clocked into the first flop before
+  it); clear as any flop; recovery through the second edge (the release x before an edge, Q
+  must rise at the next edge within 10 % of its CLK->Q); removal: Q stays at its reset level
+  through the next edge too; no setup or hold; every stimulus clocks it SETUP_MARGIN after a
+  release (a pulse right after it fell inside the recovery time).
 - Minimum pulse width (CLK high, CLK low, RESET_B/SET_B low, 3 slews, both pulse edges at that
   slew): the narrowest pulse after which Q still reaches the right state with its delay (from the
   capturing edge, or the assertion) at most 10 % longer than for a wide pulse; the wider of both
