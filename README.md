@@ -86,10 +86,9 @@ then the list of figures not yet met (docs/NOT_MET.md), whatever the result:
   again (the damage table, bounded grades of broken files, the class gradebook, the flop and
   Liberty harness tests on the kit's own cells).
 
-Measured (`.ci/run` on a fresh clone, 8 cores shared with another job of 3 cores, before
-za_rstfilt_1 joined): cells 20 s, check 275 s, views 283 s, block 853 s (za_block 254 s,
-gcd 599 s of which detailed routing on the stock tracks 374 s), pytest 750 s; 36.7 min in
-all. On 2 cores it was not measured in this form (see docs/NOT_MET.md).
+Measured (`.ci/run` on a fresh clone, 2026-12-16, 42 cells and labs 1-6 and 9, 8 cores shared
+with two other jobs of about 3 cores each): cells 9 s, check 198 s, views 270 s, block 387 s
+(za_block and gcd), pytest 381 s; 20.9 min in all. On 2 cores it was not measured in this form (see docs/NOT_MET.md).
 
 Machine tools used where they lie (nothing of theirs is copied in): `magic`, the kit's KLayout
 decks via `$PYTHON_EXE`, `ngspice` with the kit's PSP models, `iverilog`, `sta` (OpenSTA), and
