@@ -571,6 +571,38 @@ module za_rstfilt_1 (input RESET_B_IN, output RESET_B_OUT);
 endmodule
 `endcelldefine
 
+// za_rstsync_1: reset synchroniser. RESET_B_IN = 0 clears both flops at once whatever CLK
+// does (RESET_B_OUT = 0: asynchronous assert); after RESET_B_IN rises, a 1 enters the first
+// flop (q1) at the next rising CLK edge and reaches RESET_B_OUT at the edge after that
+// (synchronous release). Hand-written behavioural model.
+`timescale 1ns/1ps
+`celldefine
+module za_rstsync_1 (input CLK, input RESET_B_IN, output reg RESET_B_OUT);
+  reg q1;
+  always @(posedge CLK or negedge RESET_B_IN)
+    if (!RESET_B_IN) begin
+      q1 <= 1'b0;
+      RESET_B_OUT <= 1'b0;
+    end else begin
+      q1 <= 1'b1;
+      RESET_B_OUT <= q1;
+    end
+
+  // A timing-check violation makes the state unknown, as in the kit's UDPs.
+  reg notifier;
+  always @(notifier) RESET_B_OUT <= 1'bx;
+
+  specify
+    (posedge CLK => (RESET_B_OUT +: 1'b1)) = 0.320166;
+    (negedge RESET_B_IN => (RESET_B_OUT +: 1'b0)) = 0.380627;
+    $recrem(posedge RESET_B_IN, posedge CLK, 0.080480, -0.078752, notifier);
+    $width(posedge CLK, 0.130654, 0, notifier);
+    $width(negedge CLK, 0.269497, 0, notifier);
+    $width(negedge RESET_B_IN, 0.327488, 0, notifier);
+  endspecify
+endmodule
+`endcelldefine
+
 // za_sync2_1: two-flop synchroniser, no reset: Q takes D two rising CLK edges later
 // (Q1 = D at one edge, Q = Q1 at the next). Hand-written behavioural model.
 `timescale 1ns/1ps
