@@ -126,8 +126,11 @@ def test_time_limit_kills_ngspice(kit_flop, tmp_path):
     ports = ex.subckt_ports(dut, KIT)
     deck = rd / "clocked.cir"
     text = seqsim._deck(dut, KIT, ports, ROLES, stim, sim.CORNERS["typ"], rd / "x.data", 5e-15)
-    # a femtosecond step cap: minutes of simulation
-    deck.write_text(re.sub(r"^\.options .*$", ".options maxstep=1e-15", text, flags=re.M))
+    # a femtosecond step cap on the tran line (its tstep and tmax): minutes of simulation. As an
+    # .options maxstep entry the deck ended within about 2 s, so the test passed only under load.
+    slow = re.sub(r"^tran (\S+) (\S+)\s*$", r"tran 1e-15 \2 0 1e-15", text, flags=re.M)
+    assert slow != text
+    deck.write_text(slow)
     t0 = time.monotonic()
     with pytest.raises(seqsim.TimeLimit):
         seqsim.run_limited(deck, rd / "x.data", limit=2.0)
