@@ -86,9 +86,9 @@ then the list of figures not yet met (docs/NOT_MET.md), whatever the result:
   again (the damage table, bounded grades of broken files, the class gradebook, the flop and
   Liberty harness tests on the kit's own cells).
 
-Measured (`.ci/run` on a fresh clone, 2026-12-16, 42 cells and labs 1-6 and 9, 8 cores shared
-with two other jobs of about 3 cores each): cells 9 s, check 198 s, views 270 s, block 387 s
-(za_block and gcd), pytest 381 s; 20.9 min in all. On 2 cores it was not measured in this form (see docs/NOT_MET.md).
+Measured (`.ci/run` on a fresh clone, 2026-12-16, 44 cells and labs 1-9, 8 cores shared with
+other jobs, load about 4): cells 27 s, check 276 s, views 296 s, block 450 s (za_block and gcd),
+pytest 589 s (481 tests); 27.5 min in all. On 2 cores it was not measured in this form (see docs/NOT_MET.md).
 
 Machine tools used where they lie (nothing of theirs is copied in): `magic`, the kit's KLayout
 decks via `$PYTHON_EXE`, `ngspice` with the kit's PSP models, `iverilog`, `sta` (OpenSTA), and
