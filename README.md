@@ -230,6 +230,20 @@ directly: no plotting package to pin for a few polylines, and the file is a few 
 any browser or Markdown viewer shows. A picture that cannot be made is a note in the report,
 never a lost grade.
 
+### Grade time (measured)
+One reference cell per lab, graded alone with `taskset -c 0,1 zalabs grade LAB GDS --top CELL`
+(without the answers file), one after another on a quiet machine (load 0.3), 2026-12-16:
+
+| lab01 | lab02 | lab03 | lab04 | lab05 | lab06 | lab07 | lab08 | lab09 |
+|---|---|---|---|---|---|---|---|---|
+| 21.0 s | 21.9 s | 25.3 s | 23.7 s | 23.2 s | 60.1 s | 93.1 s | 64.2 s | 22.8 s |
+
+Median 23.7 s, worst 93.1 s (lab07: the first stage's metastability bench at typ and slow). The
+goal, 45 s per lab on 2 cores, is not met by labs 06, 07 and 08 (docs/NOT_MET.md). Any input,
+however broken, ends within the 120 s bound (`GRADE_LIMIT`; tests/test_bounded.py grades damaged
+copies of labs 01, 04 and 06 against it): a grade that reaches it reports the checks it could
+not finish as not measured.
+
 ## Grading a class
 ```
 zalabs grade-class lab01 SUBMISSIONS/ --out RESULTS/ [-j N] [--timeout 120] [--shard I/N]
