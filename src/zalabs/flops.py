@@ -197,7 +197,8 @@ DFF_SLOTS = {5: "slave_clk", 6: "slave_data", 9: "out", 10: "out", 11: "clock", 
 # Extra um at a column beside a "crossed" clock gate, whose NMOS takes cp and PMOS cn while the
 # cn track runs below the cp track: its NMOS gate reaches cp by a poly riser in that column,
 # which must keep Gat_b from the PMOS gate's contact (za_dff_1: one riser for two such gates).
-DFF_EXTRA = {5: 0.12}
+RISER_EXTRA = 0.12
+DFF_EXTRA = {5: RISER_EXTRA}
 
 # za_dffr_1: E | master feedback | master input (mirrored: RESET_B in series at the rail end of
 # its pull-down, and a RESET_B PMOS from m to VDD) | - | slave feedback (clocked NAND2(Q,
@@ -212,7 +213,7 @@ VSS/x8 [RESET_B] y7/VDD [Q] x7/x8 [cn|cp] s/s [mb] x5/x6 [cp|cn] VSS/VDD [s] Q/Q
 """
 DFFR_SLOTS = {5: "reset", 10: "slave_data", 11: "slave_clk", 12: "out", 13: "out", 14: "clock", 15: "clock",
               16: "clock_b", 17: "clock_b"}
-DFFR_EXTRA = {3: 0.12, 12: 0.12}
+DFFR_EXTRA = {3: RISER_EXTRA, 12: RISER_EXTRA}
 
 # za_dffs_1: E as NAND2(m, SET_B) | master | - | B as NAND2(cn, SET_B) | - | A (CLK -> cn) |
 # slave | H. SET_B = 0 forces mb = 1 and holds cp = 1: with CLK = 1 that is the normal phase
@@ -226,7 +227,7 @@ z2/VDD [SET_B] VSS/cp [-] VSS/VDD [CLK] cn/cn [CLK] VSS/VDD [cp|cn] x5/x6 [mb] s
 """
 DFFS_SLOTS = {7: "clock_b", 8: "clock_b", 10: "clock", 11: "clock", 12: "slave_clk",
               13: "slave_data", 16: "out", 17: "out"}
-DFFS_EXTRA = {6: 0.12, 9: 0.12, 12: 0.12}   # and cp's PMOS strip beside the SET_B contact
+DFFS_EXTRA = {6: RISER_EXTRA, 9: RISER_EXTRA, 12: RISER_EXTRA}   # and cp's PMOS strip beside the SET_B contact
 
 # Channel tracks (0 = the poly level above the NMOS, 1 the lowest Metal1 track ... 5 the
 # highest) each net's horizontal Metal1 prefers: the clocks on their own tracks across the

@@ -31,7 +31,7 @@ import re
 from pathlib import Path
 
 from .cellgen import Netlist
-from .flops import ROUTE, SIZES, FlopSizes, _Stages, parse_plan
+from .flops import RISER_EXTRA, ROUTE, SIZES, FlopSizes, _Stages, parse_plan
 from .rowroute import RowCell
 
 CELL = "za_rstsync_1"
@@ -127,7 +127,7 @@ def rstsync_netlist(name: str = CELL, sz: FlopSizes = SIZES, *, flops: int = 2,
 FLOP1 = ("mb1/mb1 [m1] VSS/VDD [mb1] x3a/x4a [cp|cn] m1/m1 [cn|] x1a/m1 [Ra] VSS/VDD [-] VSS/x8a [Ra] "
          "y7a/VDD [Q1] x7a/x8a [cn|cp] s1/s1 [mb1] x5a/x6a [cp|cn] VSS/VDD [s1] Q1/Q1 [s1] VSS/VDD")
 FLOP1_SLOTS = {4: "reset", 9: "slave_data", 10: "slave_clk", 11: "out", 12: "out"}
-FLOP1_EXTRA = {3: 0.12, 11: 0.12}  # beside its crossed clock gates [cp|cn], as za_dffr_1's
+FLOP1_EXTRA = {3: RISER_EXTRA, 11: RISER_EXTRA}  # beside its crossed clock gates [cp|cn], as za_dffr_1's
 CLOCKS = "VSS/VDD [CLK] cn/cn [CLK] VSS/VDD [cn] cp/cp [cn] VSS/VDD"
 CLOCKS_SLOTS = {0: "clock", 1: "clock", 2: "clock_b", 3: "clock_b"}
 CLK_INV = ("VSS/VDD [CLK] cn/cn [CLK]", {0: "clock", 1: "clock"}, {})  # shares H1's VSS/VDD column
@@ -137,7 +137,7 @@ FLOP2 = ("mb2/mb2 [m2] VSS/VDD [mb2] x3b/x4b [cp|cn] m2/m2 [cn|cp] x1b/x2b [Q1b]
          "VSS/x8b [Rb] y7b/VDD [OUT] x7b/x8b [cn|cp] s2/s2 [mb2] x5b/x6b [cp|cn] VSS/VDD [s2] OUT/OUT [s2] "
          "VSS/VDD")
 FLOP2_SLOTS = {5: "reset", 10: "slave_data", 11: "slave_clk", 12: "out", 13: "out"}
-FLOP2_EXTRA = {3: 0.12, 12: 0.12}
+FLOP2_EXTRA = {3: RISER_EXTRA, 12: RISER_EXTRA}
 SEP = ("[-]", {}, {})
 
 HALVES = {IN: ("Ra", "Rb"), "q1": ("Q1", "Q1b")}
@@ -334,7 +334,7 @@ def join_m2(gds: Path, name: str, halves: tuple[str, str], net: str, pin: bool =
         others = m1 - mine
         px, py = hv + dbu(rule("V1_c1")), hv + dbu(rule("V1_c"))
         xs, _ = tracks(cell.bbox().width())
-        toward = sorted((x for x in xs if abs(x - xa) >= dbu(0.48) - 1 and (x - xa) * (xb - xa) > 0),
+        toward = sorted((x for x in xs if abs(x - xa) >= dbu(template().m2_pitch) - 1 and (x - xa) * (xb - xa) > 0),
                         key=lambda x: abs(x - xa))
         for x in toward:
             if (db.Region(db.Box(x - px, ya - py, x + px, ya + py)) & mine).is_empty():

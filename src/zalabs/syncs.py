@@ -32,7 +32,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .cellgen import Netlist
-from .flops import ROUTE, SIZES, FlopSizes, _Stages, parse_plan
+from .flops import RISER_EXTRA, ROUTE, SIZES, FlopSizes, _Stages, parse_plan
 from .rowroute import RowCell
 
 NAME = "za_sync2_1"
@@ -97,10 +97,10 @@ SLOTS = {0: "e1", 3: "fb1", 4: "fb1", 5: "slave_clk", 6: "slave_data", 9: "out",
          25: "clock_b", 26: "clock_b"}
 # Columns beside a crossed clock gate (NMOS cp, PMOS cn) whose NMOS gate reaches cp by a poly
 # riser there (see flops.DFF_EXTRA): stage 1's shared one, stage 2's two.
-EXTRA = {5: 0.12, 15: 0.12, 18: 0.12}
+EXTRA = {5: RISER_EXTRA, 15: RISER_EXTRA, 18: RISER_EXTRA}
 # The falling-edge variant (a must-fail case): its crossed gates in stage 2 sit at slots 12
 # and 20; their risers go in the series-node columns beside them (routes with seed 0).
-EXTRA_FALLING = {5: 0.12, 12: 0.12, 20: 0.12}
+EXTRA_FALLING = {5: RISER_EXTRA, 12: RISER_EXTRA, 20: RISER_EXTRA}
 TRACKS = {"cn": {2}, "cp": {4}, "mb1": {3}, "mb2": {3}, "m1": {1, 5}, "m2": {1, 5},
           "s1": {1}, "s2": {1}, "Q1": {5}, "Q": {5}}
 FIRST_SEED = {NAME: 0}
