@@ -2,9 +2,8 @@
 synchroniser whose output follows the input and one with a single flop each fail the RSYNC check
 that names the fault (their own schematic passes LVS, so the measurements run although
 EXT.function fails); the one-flop cell against the reference schematic fails LVS and the
-measurements wait; flops cleared by the wrong level fail RSYNC.assert and RSYNC.release (on their
-schematic). The bench's readings on hand-made waveforms, and a flop without a data pin in the
-Liberty harness.
+measurements wait; flops cleared by the wrong level fail RSYNC.assert and RSYNC.release. The
+bench's readings on hand-made waveforms, and a flop without a data pin in the Liberty harness.
 """
 import importlib
 
@@ -74,26 +73,18 @@ def test_one_flop_fails_the_release(results):
     assert "rises after E+0, the first rising edge after the release" in ev, ev
 
 
-def test_wrong_polarity_fails_the_assertion(chk, tmp_path):
-    """The flops cleared while RESET_B_IN is high (an inverter in front of every reset device),
-    on its schematic (zalabs.resetsync's netlist with polarity='wrong', the kit's models): the
-    output never rises after a release and never falls on an assertion."""
-    from zalabs.filters import netlist_cdl
-    from zalabs.resetsync import rstsync_netlist
-    from zalabs.seqsim import schematic_spice
-    cdl = tmp_path / "wrong.cdl"
-    cdl.write_text(netlist_cdl(rstsync_netlist(polarity="wrong"), "wrong polarity (test input)"))
-    res = chk.measure(schematic_spice(cdl, tmp_path / "wrong.spice"), tmp_path / "rsync")
-    checks = {c.id: c for c in chk.rsync_checks(res)}
-    for c in CORNERS:
-        assert not checks[f"RSYNC.assert.{c}"].passed and not checks[f"RSYNC.release.{c}"].passed, c
-    assert any("never rose" in e for e in checks["RSYNC.assert.typ"].evidence)
-    assert any("never rises" in e for e in checks["RSYNC.release.typ"].evidence)
-    # the reference's schematic passes the same checks
-    ref = tmp_path / "ref.cdl"
-    ref.write_text(netlist_cdl(rstsync_netlist(), "reference (test input)"))
-    res = chk.measure(schematic_spice(ref, tmp_path / "ref.spice"), tmp_path / "rsync_ref")
-    assert all(c.passed for c in chk.rsync_checks(res)), [(c.id, c.evidence[:2]) for c in chk.rsync_checks(res)]
+def test_wrong_polarity_fails_assert_and_release(results):
+    """The flops cleared while RESET_B_IN is high (the library's inverter abutted in front of the
+    reference, its own schematic): DRC clean, LVS passes, and the output never falls on an
+    assertion and never rises after a release, at every corner."""
+    r = results.report("case/lab08_wrong_polarity")
+    assert r["LVS"].passed and r["DRC"].passed, r.table()
+    bad = _failed(r)
+    assert {f"RSYNC.{k}.{c}" for k in ("assert", "release") for c in CORNERS} <= bad, r.table()
+    assert "EXT.function" in bad
+    assert sum("never rose" in e for e in r["RSYNC.assert.typ"].evidence) == 2, r["RSYNC.assert.typ"].evidence
+    ev = " | ".join(r["RSYNC.release.typ"].evidence)
+    assert ev.count("never rises") == 8, ev
 
 
 def test_one_flop_against_the_reference_schematic_waits_for_lvs(results, chk):

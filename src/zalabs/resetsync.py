@@ -21,9 +21,10 @@ assertion is one flop's RESET_B -> Q, and both flops are cleared together.
 Netlist by stages, then a row plan placed and routed by zalabs.rowroute (the placed devices must
 equal the netlist), then two nets routed in halves are joined by Metal2 outside the channel
 (join_m2; see the plan's comment for why). Variants (a student's mistakes, built for the lab's
-must-fail cases): one flop only (`flops=1`) and a cell whose output follows the input
-(`release='async'`: the clock inverters load CLK, a buffer drives the output); flops cleared by
-the wrong level (`polarity='wrong'`) as a netlist.
+must-fail cases): one flop only (`flops=1`), a cell whose output follows the input
+(`release='async'`: the clock inverters load CLK, a buffer drives the output) and flops cleared
+by the wrong level (`polarity='wrong'`: the library's inverter abutted in front of the reference,
+its output joined to the reference's reset net by Metal2).
 """
 from __future__ import annotations
 
@@ -31,6 +32,7 @@ import re
 from pathlib import Path
 
 from .cellgen import Netlist
+from .cells import WN, WP, compose, inv
 from .flops import RISER_EXTRA, ROUTE, SIZES, FlopSizes, _Stages, parse_plan
 from .rowroute import RowCell
 
@@ -84,6 +86,8 @@ def rstsync_netlist(name: str = CELL, sz: FlopSizes = SIZES, *, flops: int = 2,
     """The cell's transistors, stage by stage. split: the reset net and q1 in two halves each,
     flop 1's and flop 2's (routed apart, joined outside the channel by join_m2; the ports then
     list the reset's halves)."""
+    if split and polarity == "wrong":
+        raise ValueError("the wrong-polarity variant is drawn whole (the reference plus an inverter)")
     st = _Stages()
     st.inv(CLK, "cn", sz.clock, fingers=2)
     st.inv("cn", "cp", sz.clock_b, fingers=2)
@@ -94,9 +98,10 @@ def rstsync_netlist(name: str = CELL, sz: FlopSizes = SIZES, *, flops: int = 2,
         return Netlist(name, PORTS, st.fets, [CLK, IN], [OUT])
     r = IN
     if polarity == "wrong":
-        # the flops cleared while RESET_B_IN is high: their reset devices on the inverted pin
+        # the flops cleared while RESET_B_IN is high: their reset devices on the inverted pin,
+        # through the library's inverter (za_inv_1's widths)
         r = "rb"
-        st.inv(IN, r + "_a" if split else r, sz.latch)
+        st.inv(IN, r, (WN, WP))
     ra, rb = (r + "_a", r + "_b") if split else (r, r)
     if flops == 1:
         _flop1(st, sz, ra, OUT)
@@ -105,7 +110,7 @@ def rstsync_netlist(name: str = CELL, sz: FlopSizes = SIZES, *, flops: int = 2,
         _flop2(st, sz, rb, "q1_b" if split else "q1", OUT)
     if not split:
         return Netlist(name, PORTS, st.fets, [CLK, IN], [OUT])
-    ins = [CLK, ra, rb] + ([IN] if polarity == "wrong" else [])
+    ins = [CLK, ra, rb]
     return Netlist(name, ins + [OUT, "VDD", "VSS"], st.fets, ins, [OUT])
 
 
@@ -243,10 +248,8 @@ def _shift(d: dict, by: int) -> dict:
     return {k + by: v for k, v in d.items()}
 
 
-# Flops cleared by the wrong level (polarity='wrong': an inverter in front of the reset devices)
-# has a netlist but no layout: with the inverter at either end or in the middle the router left
-# conflicts (seeds 0-31); the lab's test runs it on its schematic.
-VARIANTS = {"one_flop": dict(flops=1), "async_release": dict(release="async")}
+VARIANTS = {"one_flop": dict(flops=1), "async_release": dict(release="async"),
+            "wrong_polarity": dict(polarity="wrong")}
 VARIANT_SEED = {"one_flop": 0, "async_release": 0}
 VARIANT_JOINS = {"one_flop": [], "async_release": []}
 
@@ -254,10 +257,76 @@ VARIANT_JOINS = {"one_flop": [], "async_release": []}
 def rstsync_variant(out: Path, devices: Path, variant: str, name: str = CELL,
                     sz: FlopSizes = SIZES) -> Netlist:
     """A wrong reset synchroniser under the reference's name (a student's mistake)."""
+    if variant == "wrong_polarity":
+        return _inverter_in_front(out, devices, name, sz)
     joins = VARIANT_JOINS[variant]
     net = rstsync_netlist(name, sz, split=bool(joins), **VARIANTS[variant])
     _build(name, net, variant_plan(variant, sz), out, devices, VARIANT_SEED[variant], joins)
     return rstsync_netlist(name, sz, **VARIANTS[variant])
+
+
+def _inverter_in_front(out: Path, devices: Path, name: str, sz: FlopSizes) -> Netlist:
+    """Flops cleared by the wrong level as a student would draw it: the reference with the
+    library's inverter abutted at its left, RESET_B_IN on the inverter's input and its output
+    on the reference's reset net. (An inverter placed inside the row plan, at either end or in
+    the middle, left the router conflicts with seeds 0-31: the channel is full.)"""
+    parts = out / "parts"
+    _build(name, rstsync_netlist(name, sz, split=True), rstsync_plan(sz), parts, devices,
+           FIRST_SEED.get(name, 0), JOINS)
+    inv_name = f"{name}_part_inv"
+    inv(parts, devices, name=inv_name)
+    compose(out, name, [(parts / f"{inv_name}.gds", inv_name, False), (parts / f"{name}.gds", name, False)],
+            [{"A": IN}, {CLK: CLK, OUT: OUT}], [])
+    onto_join_below(out / f"{name}.gds", name, (0, parts / f"{inv_name}.gds", inv_name, "Y"))
+    return rstsync_netlist(name, sz, polarity="wrong")
+
+
+def onto_join_below(gds: Path, name: str, src: tuple[int, Path, str, str]) -> None:
+    """Join a part's pin to the Metal2 leg that join_m2 drew below the straps (the lowest
+    Metal2 of the cell): a Via1 at the foot of the pin's Metal1, a vertical Metal2 leg down to
+    the join's line, and a horizontal one along it to the join. src: (the part's x offset in
+    um, its GDS, its cell, the pin)."""
+    import klayout.db as db
+    from .tech import dbu, layer, rule
+
+    x0, part_gds, part, net = src
+    ply = db.Layout()
+    ply.read(str(part_gds))
+    pc = ply.cell(part)
+    at = [t.text.trans.disp.to_p() for t in pc.shapes(ply.layer(*layer("Metal1.text"))).each()
+          if t.is_text() and t.text.string == net]
+    piece = db.Region(pc.shapes(ply.layer(*layer("Metal1.pin")))).merged().interacting(
+        db.Region([db.Box(p, p).enlarged(1, 1) for p in at])).moved(dbu(x0), 0)
+    if piece.is_empty():
+        raise ValueError(f"{part}: no pin {net}")
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(name)
+    m2_li, v1_li = ly.layer(*layer("Metal2")), ly.layer(*layer("Via1"))
+    m2 = db.Region(cell.shapes(m2_li)).merged()
+    leg = min(m2.each(), key=lambda q: q.bbox().bottom)
+    join = db.Region(leg)
+    hv = dbu(rule("V1_a") / 2)
+    hw = max(dbu(rule("Mn_a")) // 2, hv + dbu(rule("Mn_c")))
+    ext = hv + dbu(rule("Mn_c1"))
+    b = piece.bbox()
+    xv, yv = b.center().x, b.bottom + hv + dbu(rule("V1_c1"))
+    # the join's horizontal line: the lowest band of the leg, as join_m2 drew it
+    line = join & db.Region(db.Box(leg.bbox().left, leg.bbox().bottom, leg.bbox().right,
+                                   leg.bbox().bottom + 2 * hw))
+    lb = line.bbox()
+    toward = lb.left if abs(lb.left - xv) < abs(lb.right - xv) else lb.right
+    wire = db.Region(db.Box(xv - hw, lb.bottom, xv + hw, yv + ext))
+    wire.insert(db.Box(min(xv, toward) - hw, lb.bottom, max(xv, toward) + hw, lb.top))
+    if not (wire.sized(dbu(rule("Mn_b")) - 1) & (m2 - join)).is_empty():
+        raise ValueError(f"{name}: the Metal2 from {net} comes within Mn_b of other Metal2")
+    cell.shapes(m2_li).insert(wire)
+    cell.shapes(v1_li).insert(db.Box(xv - hv, yv - hv, xv + hv, yv + hv))
+    for li in (m2_li,):
+        reg = db.Region(cell.shapes(li)).merged()
+        cell.shapes(li).clear()
+        cell.shapes(li).insert(reg)
+    ly.write(str(gds))
 
 
 # --- one net in two halves, joined under the channel -------------------------------------------

@@ -351,15 +351,18 @@ def lab_cases() -> list[Case]:
           F({"DRC", "LVS", "EXT.function", "SYNC.latency", "SYNC.node"}), answers=ans,
           schematic=sync_schematic(**SYNC_LIBRARY_WIDTHS)),
         # Lab 8: a student's wrong synchronisers, each with its own schematic (LVS passes): an
-        # output that follows the input, one flop; and the one flop against the reference
-        # schematic (LVS fails: the measurements wait). Flops cleared by the wrong level:
-        # tests/test_lab08.py, on the schematic (its layout did not route, see resetsync).
+        # output that follows the input, one flop, flops cleared by the wrong level (the
+        # library's inverter in front of the reset); and the one flop against the reference
+        # schematic (LVS fails: the measurements wait).
         C("lab08_async_release", "lab08", "za_rstsync_1", rebuilt_rstsync("async_release"),
           F({"EXT.function"} | RSYNC_RELEASE), F({"LVS", "DRC"} | RSYNC_ASSERT), answers=ans,
           schematic=rstsync_schematic("async_release")),
         C("lab08_one_flop", "lab08", "za_rstsync_1", rebuilt_rstsync("one_flop"),
           F({"EXT.function"} | RSYNC_RELEASE), F({"LVS", "DRC"} | RSYNC_ASSERT), answers=ans,
           schematic=rstsync_schematic("one_flop")),
+        C("lab08_wrong_polarity", "lab08", "za_rstsync_1", rebuilt_rstsync("wrong_polarity"),
+          F({"EXT.function"} | RSYNC_ASSERT | RSYNC_RELEASE), F({"LVS", "DRC"}), answers=ans,
+          schematic=rstsync_schematic("wrong_polarity")),
         C("lab08_one_flop_reference_schematic", "lab08", "za_rstsync_1", rebuilt_rstsync("one_flop"),
           F({"LVS", "EXT.function"} | RSYNC), answers=ans),
     ]
