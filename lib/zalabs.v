@@ -223,11 +223,11 @@ module za_dff_1 (input CLK, input D, output reg Q);
   always @(notifier) Q <= 1'bx;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.277870, 0.286496);
-    $setuphold(posedge CLK, posedge D, 0.101772, -0.067351, notifier);
-    $setuphold(posedge CLK, negedge D, 0.176474, -0.087387, notifier);
-    $width(posedge CLK, 0.141916, 0, notifier);
-    $width(negedge CLK, 0.284837, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.265164, 0.262242);
+    $setuphold(posedge CLK, posedge D, 0.112659, -0.069858, notifier);
+    $setuphold(posedge CLK, negedge D, 0.188992, -0.097527, notifier);
+    $width(posedge CLK, 0.117153, 0, notifier);
+    $width(negedge CLK, 0.306286, 0, notifier);
   endspecify
 endmodule
 `endcelldefine

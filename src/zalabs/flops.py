@@ -64,6 +64,14 @@ class FlopSizes:
 
 
 SIZES = FlopSizes()
+# za_dff_1 sized for CLK -> Q (it had been 1.01x / 1.04x the kit's dfrbpq_1, rise / fall, at FO4):
+# the CLK NMOS and the cn -> cp PMOS wider (both latch clocks switch earlier), the slave input's
+# PMOS pair wider (s rises through two PMOS in series for a falling Q) and its data NMOS wider.
+# Its clock NMOS (the crossed gate [cp|cn]) stays 0.42 and the PMOS 0.78: at 0.64 NMOS or 0.84
+# PMOS the channel router finds no way past that gate (seeds 0-35). Extracted, typ, FO4: 228.5 /
+# 243.2 ps -> 215.6 / 220.4 ps; the CLK pin loads 0.40 um more gate.
+DFF_SIZES = FlopSizes(clock=(0.94, 0.42), clock_b=(0.42, 0.94), slave_clk=(0.42, 0.78),
+                      slave_data=(0.80, 0.78))
 # za_dffs_1's CLK inverter stays symmetric: a wider NMOS there leaves the router no way past the
 # slave's clock gates beside it.
 DFFS_SIZES = FlopSizes(clock=(0.42, 0.42))
@@ -99,7 +107,7 @@ def _clocks(st: _Stages, sz: FlopSizes) -> None:
     st.inv("cn", "cp", sz.clock_b, fingers=2)
 
 
-def dff_netlist(name: str = "za_dff_1", sz: FlopSizes = SIZES) -> Netlist:
+def dff_netlist(name: str = "za_dff_1", sz: FlopSizes = DFF_SIZES) -> Netlist:
     st = _Stages()
     _clocks(st, sz)
     st.clocked_inv("D", "m", "cn", "cp", sz.latch, sz.latch, "x1", "x2", clock_at_y=True)
@@ -253,7 +261,7 @@ def _build(net: Netlist, plan: list, tracks: dict, out: Path, devices: Path) -> 
     return cell.build(net, out, prefer=tracks, first_seed=FIRST_SEED.get(net.name, 0), **ROUTE)
 
 
-def dff(out: Path, devices: Path, name: str = "za_dff_1", sz: FlopSizes = SIZES) -> Netlist:
+def dff(out: Path, devices: Path, name: str = "za_dff_1", sz: FlopSizes = DFF_SIZES) -> Netlist:
     """Rising-edge D flip-flop without reset."""
     return _build(dff_netlist(name, sz), _plan(DFF_PLAN, DFF_SLOTS, DFF_EXTRA, sz), DFF_TRACKS, out,
                   devices)
@@ -271,7 +279,7 @@ def dffs(out: Path, devices: Path, name: str = "za_dffs_1", sz: FlopSizes = DFFS
                   out, devices)
 
 
-_PLANS = {"za_dff_1": (DFF_PLAN, DFF_SLOTS, DFF_EXTRA, SIZES),
+_PLANS = {"za_dff_1": (DFF_PLAN, DFF_SLOTS, DFF_EXTRA, DFF_SIZES),
           "za_dffr_1": (DFFR_PLAN, DFFR_SLOTS, DFFR_EXTRA, SIZES),
           "za_dffs_1": (DFFS_PLAN, DFFS_SLOTS, DFFS_EXTRA, DFFS_SIZES)}
 
