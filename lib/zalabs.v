@@ -165,7 +165,7 @@ module za_buf_2 (input A, output X);
   assign X = A;
 
   specify
-    (A => X) = (0.128863, 0.132251);
+    (A => X) = (0.126464, 0.128386);
   endspecify
 endmodule
 `endcelldefine
@@ -177,7 +177,7 @@ module za_buf_4 (input A, output X);
   assign X = A;
 
   specify
-    (A => X) = (0.133757, 0.119537);
+    (A => X) = (0.128529, 0.114675);
   endspecify
 endmodule
 `endcelldefine
@@ -189,7 +189,7 @@ module za_buf_8 (input A, output X);
   assign X = A;
 
   specify
-    (A => X) = (0.103209, 0.111615);
+    (A => X) = (0.100249, 0.107569);
   endspecify
 endmodule
 `endcelldefine
@@ -339,7 +339,7 @@ module za_inv_2 (input A, output Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.083850, 0.077778);
+    (A => Y) = (0.075576, 0.069280);
   endspecify
 endmodule
 `endcelldefine
@@ -351,7 +351,7 @@ module za_inv_4 (input A, output Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.064751, 0.060905);
+    (A => Y) = (0.054039, 0.050894);
   endspecify
 endmodule
 `endcelldefine
@@ -363,7 +363,7 @@ module za_inv_8 (input A, output Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.051526, 0.049356);
+    (A => Y) = (0.042999, 0.041416);
   endspecify
 endmodule
 `endcelldefine
@@ -408,8 +408,8 @@ module za_nand2_2 (input A, input B, output Y);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.088110, 0.109179);
-    (B => Y) = (0.091032, 0.111616);
+    (A => Y) = (0.082292, 0.105843);
+    (B => Y) = (0.086920, 0.109519);
   endspecify
 endmodule
 `endcelldefine
@@ -506,8 +506,8 @@ module za_nor2_2 (input A, input B, output Y);
   assign Y = ~(A | B);
 
   specify
-    (A => Y) = (0.134602, 0.084087);
-    (B => Y) = (0.130282, 0.081459);
+    (A => Y) = (0.133320, 0.079580);
+    (B => Y) = (0.127772, 0.074896);
   endspecify
 endmodule
 `endcelldefine

@@ -17,7 +17,7 @@ from pathlib import Path
 import pytest
 
 from zalabs.block import (DESIGN, EXEMPT_KINDS, LibCell, cell_kind, census, gds_content, kit_cells,
-                          library_plan, parse_allow, parse_sta, run_block)
+                          liberty_name, library_plan, parse_allow, parse_sta, run_block)
 from zalabs.build import build_all
 from zalabs.catalogue import COMB, SEQ, cell
 
@@ -118,6 +118,25 @@ def test_gcd_every_standard_cell_ours(gcd):
     assert cen["all_cells_ours"], cen["kit_cells_by_kind"]
     assert set(cen["kit_cells_by_kind"]) <= set(EXEMPT_KINDS)
     assert cen["by_library"]["ours"]["instances"] >= cen["cells"]["instances"] > 0
+
+
+@slow
+def test_gcd_clock_tree_of_our_stronger_buffers(gcd):
+    """CTS builds gcd's clock tree of our buffers, and not of the weakest alone (it infers them
+    from max_capacitance, which grows with drive: liberty.cell_conventions)."""
+    bufs = gcd[1]["cts_buffers"]
+    assert bufs and all(b.startswith("za_buf_") for b in bufs), bufs
+    assert bufs != ["za_buf_1"], bufs
+
+
+def test_plan_names_our_library_to_cts(tmp_path):
+    p = tmp_path / "x.lib"
+    p.write_text("/* c */\nlibrary (zalabs_typ_1p20V_25C) {\n}\n")
+    assert liberty_name(p) == "zalabs_typ_1p20V_25C"
+    plan = library_plan(OURS_FULL, kit_cells(), [])
+    assert "CTS_LIB_NAME" not in plan.make_lines()
+    plan.cts_lib = liberty_name(p)
+    assert "override export CTS_LIB_NAME = zalabs_typ_1p20V_25C" in plan.make_lines()
 
 
 @slow

@@ -8,6 +8,7 @@ import pytest
 
 from zalabs import liberty as lib
 from zalabs.catalogue import COMB, DECAP, FILL, SEQ, TIE, catalogue
+from zalabs.tech import STD_LIB, kit_path
 from zalabs.views import LIB_DIR
 
 CORNERS = ("typ", "slow", "fast")
@@ -98,7 +99,8 @@ def test_max_capacitance_written_per_output(libs):
             continue
         pin = L.group("cell", name).group("pin", d.outputs[0])
         caps[name] = float(pin.attrs["max_capacitance"])
-        assert float(k.loads[0]) < caps[name] <= float(k.loads[-1]) + 1e-9, name
+        top = float(lib.cell_conventions(name, "slow").loads[-1])
+        assert float(k.loads[0]) < caps[name] <= top + 1e-9, name
         for t in pin.groups_named("timing"):
             for e in ("rise", "fall"):
                 g = t.group(f"{e}_transition")
@@ -107,7 +109,33 @@ def test_max_capacitance_written_per_output(libs):
                 tb = lib.table(g, L)
                 assert tb.at(tb.index_1[-1], caps[name]) <= float(k.slews[-1]) * 1.001, (name, e)
     assert caps["za_nor2_1"] < caps["za_nor2_2"]
-    assert caps["za_nor2_2"] == pytest.approx(float(k.loads[-1]))
+    # inv_1 stays within max_transition to the end of its index; nor2_2's (x2: 0.6 pF) it does not
+    assert caps["za_inv_1"] == pytest.approx(float(k.loads[-1]))
+    assert caps["za_nor2_2"] < 2 * float(k.loads[-1])
+    # the buffers' limits grow with their drive (CTS picks its clock buffers by them)
+    assert caps["za_buf_1"] < caps["za_buf_2"] < caps["za_buf_4"] < caps["za_buf_8"]
+
+
+def test_drive_strength_load_index_is_the_kits(libs):
+    """A cell of drive n is tabled over the kit's load index for its own cell of drive n (the
+    x1 index scaled by n after its first value), at every corner; x1 cells over the x1 index."""
+    kit = {c: lib.read_liberty(kit_path(STD_LIB.format(corner=lib.corner_suffix(c)))) for c in libs}
+    checked = 0
+    for name, d in catalogue().items():
+        if d.kind != COMB:
+            continue
+        for c, L in libs.items():
+            ours = lib.table(lib.timing_group(L, name, d.inputs[0], d.outputs[0]).group("cell_rise"), L)
+            want = [float(x) for x in lib.cell_conventions(name, c).loads]
+            assert ours.index_2 == pytest.approx(want), (name, c)
+            if d.drive == 1:
+                assert want == pytest.approx([float(x) for x in lib.kit_conventions(c).loads])
+            elif name.startswith(("za_buf_", "za_inv_", "za_nand2_")):
+                kname = d.kit_nearest
+                kt = lib.table(lib.timing_group(kit[c], kname, "A", d.outputs[0]).group("cell_rise"), kit[c])
+                assert ours.index_2 == pytest.approx(kt.index_2), (name, kname, c)
+                checked += 1
+    assert checked >= 7 * 3
 
 
 def test_state_dependent_arcs_where_side_inputs_matter(libs):

@@ -22,5 +22,7 @@ include $(ZA_CELLS_MK)
 # No CTS dummy loads (as za_block, flow/config.mk): a dummy load is a buffer whose output is on
 # no net; when every instance of one of our cells is such a load, the extracted layout circuit
 # of that cell has no output pin and LVS reports "za_buf_4: pin X only in schematic". The
-# arguments are the platform's default CTS arguments (scripts/cts.tcl) plus -dont_use_dummy_load.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+# arguments are the platform's default CTS arguments (scripts/cts.tcl) plus -dont_use_dummy_load,
+# and the library CTS takes its clock buffers from (CTS_LIB_NAME, from the generated file: CTS_ARGS
+# replaces every argument scripts/cts.tcl would add).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load $(if $(CTS_LIB_NAME),-library $(CTS_LIB_NAME))

@@ -214,6 +214,14 @@ def _strip_comments(text: str) -> str:
     return re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
 
 
+def liberty_name(path: Path) -> str:
+    """The name of a Liberty file's library group."""
+    m = re.search(r"^\s*library\s*\(\s*\"?([^\")\s]+)", _strip_comments(Path(path).read_text(errors="replace")), re.M)
+    if not m:
+        raise SetupError(f"{path}: no library group")
+    return m.group(1)
+
+
 def read_liberty_cells(path: Path) -> dict[str, LibCell]:
     """Cells, pins, functions and sequential groups of a Liberty file (brace-level scan)."""
     text = _strip_comments(Path(path).read_text(errors="replace"))
@@ -376,6 +384,10 @@ class Plan:
     min_buf: tuple[str, str, str] | None = None
     abc_driver: str | None = None
     fill: list[str] = field(default_factory=list)
+    # The Liberty library CTS infers its clock buffers from (CTS_LIB_NAME): left to itself it
+    # looks in the platform's first library, whose buffers are all dont_use here, and built
+    # gcd's clock tree of our smallest buffer alone.
+    cts_lib: str | None = None
     missing: list[str] = field(default_factory=list)     # needed kinds neither ours nor allowed
     fallback: dict[str, str] = field(default_factory=dict)  # kind -> kit cell(s) used instead
 
@@ -393,6 +405,8 @@ class Plan:
             lines.append("override export ABC_DRIVER_CELL = " + self.abc_driver)
         if self.fill:
             lines.append("override export FILL_CELLS = " + " ".join(self.fill))
+        if self.cts_lib:
+            lines.append("override export CTS_LIB_NAME = " + self.cts_lib)
         return "\n".join(lines) + "\n"
 
 
@@ -611,6 +625,21 @@ def route_facts(out: Path, d: Design | None = None) -> dict[str, object]:
         facts["route_drc_iterations"] = [int(x) for x in v]
         facts["route_drvs"] = int(v[-1])
     return facts
+
+
+def cts_buffers(out: Path, d: Design | None = None) -> list[str]:
+    """The clock buffers CTS says it will use (4_1_cts.log, CTS-0052 and the names under it)."""
+    log = _paths(out, d)["logs"] / "4_1_cts.log"
+    lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+    for i, line in enumerate(lines):
+        if "CTS-0052" in line:
+            names = []
+            for nxt in lines[i + 1:]:
+                if not re.fullmatch(r"\s+\S+", nxt):
+                    break
+                names.append(nxt.strip())
+            return names
+    return []
 
 
 def step_cpu(out: Path, d: Design | None = None) -> dict[str, float]:
@@ -877,13 +906,15 @@ def run_block(out: Path, build: Path | None = None, cores: int | None = None, de
         ours, kit = our_cells(views), kit_cells()
         if not d.kit:
             plan = library_plan(ours, kit, allow)
+            if plan.ours_by_kind.get("buf"):
+                plan.cts_lib = liberty_name(views / "zalabs_typ.lib")
             mk = out / "make" / "gcd_cells.mk"
             mk.parent.mkdir(parents=True, exist_ok=True)
             mk.write_text(plan.make_lines())
             make_vars["ZA_CELLS_MK"] = str(mk)
             res.facts["plan"] = {"ours_by_kind": plan.ours_by_kind, "missing": plan.missing,
                                  "kit_fallback": plan.fallback, "tiehi": plan.tiehi, "tielo": plan.tielo,
-                                 "min_buf": plan.min_buf, "abc_driver": plan.abc_driver,
+                                 "min_buf": plan.min_buf, "abc_driver": plan.abc_driver, "cts_lib": plan.cts_lib,
                                  "fill": plan.fill, "kit_dont_use": len(plan.dont_use), "make_file": str(mk)}
             if plan.missing:
                 res.failures.append(
@@ -897,6 +928,7 @@ def run_block(out: Path, build: Path | None = None, cores: int | None = None, de
         flow_ok = run_flow(out, views, d, make_vars, cores, res)
         res.facts["route_messages"] = route_messages(out, d)
         res.facts.update(route_facts(out, d))
+        res.facts["cts_buffers"] = cts_buffers(out, d)
         res.facts["step_cpu_s"] = step_cpu(out, d)
         if flow_ok:
             res.facts.update(final_facts(out, d))

@@ -30,7 +30,7 @@ import math
 import re
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from itertools import product
 from pathlib import Path
 
@@ -357,6 +357,22 @@ def kit_conventions(corner: str) -> KitConventions:
         leakage=_unit(lib.attrs["leakage_power_unit"], "W"))
 
 
+def cell_conventions(cell: str, corner: str) -> KitConventions:
+    """The kit's conventions for one cell: a cell of drive strength n (catalogue) is
+    characterised, as the kit characterises its x2..x16 cells, over the load index scaled by n
+    after its first value (sg13g2_buf_8: 0.001, 0.1872 ... 2.4 pF), so its tables and its
+    max_capacitance reach 0.3 pF x n. (With the x1 index for every drive, every cell stopped at
+    0.3 pF, and OpenROAD's CTS, inferring its clock buffers from max_capacitance, built gcd's
+    clock tree of za_buf_1 alone.)"""
+    from .catalogue import catalogue
+    k = kit_conventions(corner)
+    d = catalogue().get(cell)
+    n = d.drive if d else 1
+    if n <= 1:
+        return k
+    return replace(k, loads=[k.loads[0]] + [f"{float(x) * n:g}" for x in k.loads[1:]])
+
+
 # ---------------------------------------------------------------- Liberty reader
 
 @dataclass
@@ -592,11 +608,10 @@ def characterise(cells: list[tuple[Path, CellSpec, float, str]], corners: list[s
     cell at every corner, all decks in one process pool; plus leakage per input state.
     Returns {(cell, corner): CellChar}."""
     work = Path(work_dir) if work_dir else Path(tempfile.mkdtemp(prefix="zalabs_char_"))
-    grids = {}
-    for c in corners:
-        k = kit_conventions(c)
-        grids[c] = (slews or [float(s) * k.time for s in k.slews],
-                    loads or [float(l) * k.cap for l in k.loads])
+    def grid(cell: str, c: str) -> tuple[list[float], list[float]]:
+        k = cell_conventions(cell, c)
+        return (slews or [float(s) * k.time for s in k.slews],
+                loads or [float(l) * k.cap for l in k.loads])
     jobs_, plan = [], []
     for spice, spec, area, function in cells:
         if len(spec.outputs) != 1:
@@ -604,7 +619,7 @@ def characterise(cells: list[tuple[Path, CellSpec, float, str]], corners: list[s
         arcs_ = arcs(function, spec.inputs, spec.outputs[0])
         items = []
         for c in corners:
-            items += _requests(spec, arcs_, c, *grids[c])
+            items += _requests(spec, arcs_, c, *grid(spec.name, c))
         jobs_.append(sim.DelayJob(Path(spice), spec.name, [it[-1] for it in items],
                                   spec.power[0], spec.power[1]))
         plan.append((spice, spec, area, function, arcs_, items))
@@ -625,8 +640,8 @@ def characterise(cells: list[tuple[Path, CellSpec, float, str]], corners: list[s
         for c in corners:
             sel = [(it, r) for it, r in zip(items, res) if it[-1].corner == c]
             out[(spec.name, c)] = _collect(spec, function, area, c, arcs_, [s[0] for s in sel],
-                                           [s[1] for s in sel], len(grids[c][0]),
-                                           len(grids[c][1]), leaks[(spec.name, c)])
+                                           [s[1] for s in sel], *map(len, grid(spec.name, c)),
+                                           leaks[(spec.name, c)])
     return out
 
 
@@ -864,7 +879,7 @@ def cell_blocks(chars: list[CellChar], corner: str, flops: list = (),
                 passive: list[PassiveChar] = ()) -> dict[str, str]:
     """Each cell's Liberty group (text, newline-terminated) by cell name."""
     k = kit_conventions(corner)
-    blocks = [(ch.spec.name, cell_text(ch, k)) for ch in chars]
+    blocks = [(ch.spec.name, cell_text(ch, cell_conventions(ch.spec.name, corner))) for ch in chars]
     blocks += [(pc.name, passive_text(pc, k)) for pc in passive]
     if flops:
         from .seqchar import flop_cell_text

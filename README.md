@@ -88,7 +88,11 @@ then the list of figures not yet met (docs/NOT_MET.md), whatever the result:
 
 Measured (`.ci/run` on a fresh clone, 2026-12-16, 44 cells and labs 1-9, 8 cores shared with
 other jobs, load about 4): cells 27 s, check 276 s, views 296 s, block 450 s (za_block and gcd),
-pytest 589 s (481 tests); 27.5 min in all. On 2 cores it was not measured in this form (see docs/NOT_MET.md).
+pytest 589 s (481 tests); 27.5 min in all. On 2 cores (`taskset -c 0,1 .ci/run` on a fresh clone of
+70c8196, 2026-12-17, the other 6 cores busy with other work): cells 26 s, check 475 s (kit DRC
+281 s), views 844 s (the afresh sample: two combinational cells 103 s, one flop, za_sync2_1,
+717 s), block 589 s (gcd's detailed route 275 s), pytest 826 s; 46.0 min in all, inside the
+60 min CI limit, over our 25 min goal (docs/NOT_MET.md).
 
 Machine tools used where they lie (nothing of theirs is copied in): `magic`, the kit's KLayout
 decks via `$PYTHON_EXE`, `ngspice` with the kit's PSP models, `iverilog`, `sta` (OpenSTA), and
@@ -117,6 +121,13 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   was 919 s. Known limit: with the 10 ps step, output slews under ~30 ps read up to 13 % high
   against a 0.5 ps step (delays within 0.3 %, supply charge within 0.3 %); a 5 ps step would
   give 3 % at about 20 % more time.
+- Load index by drive strength (`liberty.cell_conventions`): a cell of drive n (catalogue) is
+  tabled over the kit's load index scaled by n after its first value, as the kit tables its own
+  x2..x16 cells (sg13g2_buf_8: 0.001 ... 2.4 pF), so its max_capacitance can reach 0.3 pF x n.
+  With the x1 index for every drive every output stopped at 0.3 pF, and OpenROAD's CTS, which
+  infers its clock buffers from max_capacitance, built gcd's clock tree of za_buf_1 alone
+  (clock slew 0.25 ns at the flops at the slow corner, 0.12 ns of skew against the path). The
+  gcd flow also names our library to CTS (`CTS_LIB_NAME`, generated in gcd_cells.mk).
 - Pin access is graded on the kit tech LEF's Metal2 grid: vertical, pitch 0.48, offset 0 (on the
   site grid); the block flow routes on this same grid (its own tracks script).
 - Rules are read by the kit's rule IDs from the kit's DRC JSON (and its PCell tech JSON for the few
