@@ -277,19 +277,18 @@ def _inverter_in_front(out: Path, devices: Path, name: str, sz: FlopSizes) -> Ne
     inv(parts, devices, name=inv_name)
     compose(out, name, [(parts / f"{inv_name}.gds", inv_name, False), (parts / f"{name}.gds", name, False)],
             [{"A": IN}, {CLK: CLK, OUT: OUT}], [])
-    onto_join_below(out / f"{name}.gds", name, (0, parts / f"{inv_name}.gds", inv_name, "Y"))
+    onto_join_below(out / f"{name}.gds", name, parts / f"{inv_name}.gds", inv_name, "Y")
     return rstsync_netlist(name, sz, polarity="wrong")
 
 
-def onto_join_below(gds: Path, name: str, src: tuple[int, Path, str, str]) -> None:
-    """Join a part's pin to the Metal2 leg that join_m2 drew below the straps (the lowest
-    Metal2 of the cell): a Via1 at the foot of the pin's Metal1, a vertical Metal2 leg down to
-    the join's line, and a horizontal one along it to the join. src: (the part's x offset in
-    um, its GDS, its cell, the pin)."""
+def onto_join_below(gds: Path, name: str, part_gds: Path, part: str, net: str, x0: float = 0.0) -> None:
+    """Join pin `net` of a part composed into the cell at x0 (um) to the Metal2 leg that
+    join_m2 drew below the straps (the lowest Metal2 of the cell): a Via1 at the foot of the
+    pin's Metal1, a vertical Metal2 leg down to the join's line, and a horizontal one along it
+    to the join."""
     import klayout.db as db
     from .tech import dbu, layer, rule
 
-    x0, part_gds, part, net = src
     ply = db.Layout()
     ply.read(str(part_gds))
     pc = ply.cell(part)
@@ -320,12 +319,10 @@ def onto_join_below(gds: Path, name: str, src: tuple[int, Path, str, str]) -> No
     wire.insert(db.Box(min(xv, toward) - hw, lb.bottom, max(xv, toward) + hw, lb.top))
     if not (wire.sized(dbu(rule("Mn_b")) - 1) & (m2 - join)).is_empty():
         raise ValueError(f"{name}: the Metal2 from {net} comes within Mn_b of other Metal2")
-    cell.shapes(m2_li).insert(wire)
+    merged = (db.Region(cell.shapes(m2_li)) + wire).merged()
+    cell.shapes(m2_li).clear()
+    cell.shapes(m2_li).insert(merged)
     cell.shapes(v1_li).insert(db.Box(xv - hv, yv - hv, xv + hv, yv + hv))
-    for li in (m2_li,):
-        reg = db.Region(cell.shapes(li)).merged()
-        cell.shapes(li).clear()
-        cell.shapes(li).insert(reg)
     ly.write(str(gds))
 
 
