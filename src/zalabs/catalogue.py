@@ -273,9 +273,13 @@ def _release1() -> list[CellDef]:
         CellDef("za_nand4ps_1", "!(A&B&C&D)", ("A", "B", "C", "D"), ("Y",), COMB, 1, "nand4",
                 "sg13g2_nand4_1", nand("za_nand4ps_1", list("ABCD"), g.NAND4_WIDTHS["za_nand4ps_1"]),
                 "cells.nand; lab04", True),
-        # Lab 3: Y = !(D + A.(B + C)), pull-up sized shortest- and worst-path-first.
+        # Lab 3: Y = !(D + A.(B + C)), pull-up sized shortest- and worst-path-first. dont_use:
+        # sized in the lecture's units to teach (PMOS unit 0.14 um), not for speed: 1.8-1.9x the
+        # kit's a21oi_1 delay at FO4 on one harness (docs/reports/kit_compare.md). gcd took two on
+        # its slowest path; without them its slow WNS went -1.395 -> -1.158 ns for 1 % more area.
         *(CellDef(n, "!(D|(A&(B|C)))", ("A", "B", "C", "D"), ("Y",), COMB, 1, "aoi211x", "sg13g2_a21oi_1",
-                  (lambda out, dev, n=n: g.aoi(out, dev, n, *g.aoi_widths(n))), "cells.aoi; lab03", True)
+                  (lambda out, dev, n=n: g.aoi(out, dev, n, *g.aoi_widths(n))), "cells.aoi; lab03", True,
+                  dont_use=True)
           for n in ("za_aoi_spf_1", "za_aoi_wpf_1")),
         # Lab 6: AND8 restructured as a tree, and the tree behind a buffer.
         CellDef("za_and8_tree_1", "A&B&C&D&E&F&G&H", tuple("ABCDEFGH"), ("X",), COMB, 1, "and8",

@@ -128,6 +128,11 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   infers its clock buffers from max_capacitance, built gcd's clock tree of za_buf_1 alone
   (clock slew 0.25 ns at the flops at the slow corner, 0.12 ns of skew against the path). The
   gcd flow also names our library to CTS (`CTS_LIB_NAME`, generated in gcd_cells.mk).
+- Lab cells in a block: a lab's reference cell is a library cell like any other unless it was
+  sized to teach rather than to perform. za_aoi_spf_1 and za_aoi_wpf_1 (lab 3, the lecture's
+  unit sizing, PMOS unit 0.14 um) are 1.8-1.9x the kit's a21oi_1 at FO4 on one harness and are
+  dont_use (as lab 7-9's cells, whose timing view is not their function): gcd had put two of
+  them on its slowest path (slow WNS -1.395 ns with them, -1.158 ns without, 1 % more area).
 - Pin access is graded on the kit tech LEF's Metal2 grid: vertical, pitch 0.48, offset 0 (on the
   site grid); the block flow routes on this same grid (its own tracks script).
 - Rules are read by the kit's rule IDs from the kit's DRC JSON (and its PCell tech JSON for the few
