@@ -102,9 +102,9 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
 - Extraction: Magic C-only (`extract all`, `ext2spice cthresh 0`): 0.3 s per cell, no extra venv;
   klayout-pex would need Python >= 3.12 and its LVS result checked separately; Magic's extresist
   double-counts coupling C on this Magic (TOOLCHAIN.md) and is not used.
-- Liberty stamps (`lib/zalabs_stamps.json`): characterising the whole library takes about
-  20 min on 8 cores (all three corners of 30 combinational cells, 3 flip-flops, 8 cells without
-  timing), far past the CI budget on 2 cores, and most landings change none of it. Each cell's
+- Liberty stamps (`lib/zalabs_stamps.json`): characterising the whole library takes 11 min on
+  8 cores and 44 min on 2 (all three corners of 31 combinational cells, 5 flip-flops, 8 cells
+  without timing; 2026-12-17), far past the CI budget on 2 cores, and most landings change none of it. Each cell's
   Liberty groups are stamped with the sha256 of what made them: its extracted netlist (Magic's
   coupling capacitors put in a canonical order first: Magic writes them in an order that
   changes with the folder it runs in), its catalogue entry and area, the characterisation
