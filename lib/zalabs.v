@@ -62,6 +62,19 @@ module za_and2_1 (input A, input B, output X);
 endmodule
 `endcelldefine
 
+// za_and2_2: X = A & B (drive 2). Hand-written behavioural model.
+`timescale 1ns/1ps
+`celldefine
+module za_and2_2 (input A, input B, output X);
+  assign X = A & B;
+
+  specify
+    (A => X) = (0.157479, 0.140345);
+    (B => X) = (0.161567, 0.146309);
+  endspecify
+endmodule
+`endcelldefine
+
 // za_and8_buf_1: X = A & B & C & D & E & F & G & H. Hand-written behavioural model.
 `timescale 1ns/1ps
 `celldefine
@@ -552,6 +565,19 @@ module za_or2_1 (input A, input B, output X);
   specify
     (A => X) = (0.160144, 0.197299);
     (B => X) = (0.154423, 0.190865);
+  endspecify
+endmodule
+`endcelldefine
+
+// za_or2_2: X = A | B (drive 2). Hand-written behavioural model.
+`timescale 1ns/1ps
+`celldefine
+module za_or2_2 (input A, input B, output X);
+  assign X = A | B;
+
+  specify
+    (A => X) = (0.139909, 0.198415);
+    (B => X) = (0.134914, 0.191889);
   endspecify
 endmodule
 `endcelldefine

@@ -124,6 +124,13 @@ def _library_basic() -> list[CellDef]:
         CellDef("za_or2_1", "A|B", ("A", "B"), ("X",), COMB, 1, "or2", "sg13g2_or2_1",
                 lambda out, dev: g.two_stage(out, dev, "za_or2_1", "nor2", 1, 1, 0.55, 0.84),
                 "cells.two_stage", True),
+        # Drive 2: the same first stage, a two-finger output inverter (the kit's and2_2/or2_2).
+        CellDef("za_and2_2", "A&B", ("A", "B"), ("X",), COMB, 2, "and2", "sg13g2_and2_2",
+                lambda out, dev: g.two_stage(out, dev, "za_and2_2", "nand2", 1, 2, 0.64, 0.84),
+                "cells.two_stage", True),
+        CellDef("za_or2_2", "A|B", ("A", "B"), ("X",), COMB, 2, "or2", "sg13g2_or2_2",
+                lambda out, dev: g.two_stage(out, dev, "za_or2_2", "nor2", 1, 2, 0.55, 0.84),
+                "cells.two_stage", True),
         # NAND3 and NOR3 (its dual, PMOS stack) with the kit's stack orders: A next to Y in the
         # NAND3, C next to Y in the NOR3.
         CellDef("za_nand3_1", "!(A&B&C)", ("A", "B", "C"), ("Y",), COMB, 1, "nand3", "sg13g2_nand3_1",

@@ -69,6 +69,26 @@ FO4 load = 4 x 3.431 fF = 13.726 fF.
 | switching energy @ 23.4 fF (fJ) | 7.784 | 7.650 | 6.586 | 1.02 | 1.16 |
 | leakage (pW) | 130.8 | 130.8 | 137.6 | 1.00 | 0.95 |
 
+## za_and2_2 vs sg13g2_and2_2
+
+FO4 load = 4 x 3.380 fF = 13.521 fF.
+
+| quantity | ours | kit, harness | kit, Liberty | ours / kit-h | kit-h / kit-L |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 10.8864 | 10.8864 | 10.8864 | 1.00 | 1.00 |
+| input cap (fF) | 3.104 | 3.130 | 2.546 | 0.99 | 1.23 |
+| delay rise @ FO4 (ps) | 150.7 | 150.4 | 141.5 | 1.00 | 1.06 |
+| delay fall @ FO4 (ps) | 137.7 | 137.4 | 132.1 | 1.00 | 1.04 |
+| output slew rise @ FO4 (ps) | 48.9 | 49.1 | 47.8 | 1.00 | 1.03 |
+| output slew fall @ FO4 (ps) | 39.6 | 39.7 | 38.0 | 1.00 | 1.04 |
+| switching energy @ FO4 (fJ) | 11.760 | 11.767 | 10.179 | 1.00 | 1.16 |
+| delay rise @ 23.4 fF (ps) | 167.0 | 166.5 | 158.4 | 1.00 | 1.05 |
+| delay fall @ 23.4 fF (ps) | 151.2 | 150.9 | 146.2 | 1.00 | 1.03 |
+| output slew rise @ 23.4 fF (ps) | 66.7 | 66.9 | 66.1 | 1.00 | 1.01 |
+| output slew fall @ 23.4 fF (ps) | 53.0 | 53.1 | 51.9 | 1.00 | 1.02 |
+| switching energy @ 23.4 fF (fJ) | 11.855 | 11.868 | 10.333 | 1.00 | 1.15 |
+| leakage (pW) | 200.7 | 200.7 | 210.3 | 1.00 | 0.95 |
+
 ## za_and8_buf_1 vs sg13g2_and4_2
 
 FO4 load = 4 x 3.848 fF = 15.392 fF.
@@ -568,6 +588,26 @@ FO4 load = 4 x 3.230 fF = 12.920 fF.
 | output slew fall @ 23.4 fF (ps) | 89.2 | 89.8 | 87.3 | 0.99 | 1.03 |
 | switching energy @ 23.4 fF (fJ) | 7.609 | 7.714 | 6.525 | 0.99 | 1.18 |
 | leakage (pW) | 108.1 | 108.1 | 114.9 | 1.00 | 0.94 |
+
+## za_or2_2 vs sg13g2_or2_2
+
+FO4 load = 4 x 3.179 fF = 12.715 fF.
+
+| quantity | ours | kit, harness | kit, Liberty | ours / kit-h | kit-h / kit-L |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 10.8864 | 10.8864 | 10.8864 | 1.00 | 1.00 |
+| input cap (fF) | 2.913 | 2.952 | 2.370 | 0.99 | 1.25 |
+| delay rise @ FO4 (ps) | 127.1 | 127.6 | 126.6 | 1.00 | 1.01 |
+| delay fall @ FO4 (ps) | 188.3 | 189.3 | 171.4 | 1.00 | 1.10 |
+| output slew rise @ FO4 (ps) | 40.9 | 41.2 | 42.1 | 0.99 | 0.98 |
+| output slew fall @ FO4 (ps) | 53.0 | 53.5 | 48.2 | 0.99 | 1.11 |
+| switching energy @ FO4 (fJ) | 11.429 | 11.557 | 10.253 | 0.99 | 1.13 |
+| delay rise @ 23.4 fF (ps) | 143.1 | 143.6 | 143.5 | 1.00 | 1.00 |
+| delay fall @ 23.4 fF (ps) | 206.6 | 207.6 | 189.8 | 1.00 | 1.09 |
+| output slew rise @ 23.4 fF (ps) | 60.3 | 60.6 | 61.9 | 0.99 | 0.98 |
+| output slew fall @ 23.4 fF (ps) | 68.3 | 68.8 | 63.8 | 0.99 | 1.08 |
+| switching energy @ 23.4 fF (fJ) | 11.524 | 11.651 | 10.404 | 0.99 | 1.12 |
+| leakage (pW) | 158.5 | 158.5 | 168.1 | 1.00 | 0.94 |
 
 ## za_rstfilt_1 vs sg13g2_dlygate4sd3_1
 
