@@ -106,6 +106,16 @@ def _library_basic() -> list[CellDef]:
         return CellDef(f"za_buf_{n}", "A", ("A",), ("X",), COMB, n, "buf", f"sg13g2_buf_{n}",
                        lambda out, dev: g.buf(out, dev, f"za_buf_{n}", f1, n, wn1, wp1), "cells.buf")
 
+    # AND2/OR2: (function, first stage, its NMOS and PMOS width um) as the kit's first stage.
+    gates = {"and2": ("A&B", "nand2", 0.64, 0.84), "or2": ("A|B", "nor2", 0.55, 0.84)}
+
+    def gate_inv(kind, n):
+        fn, first, wn1, wp1 = gates[kind]
+        name = f"za_{kind}_{n}"
+        return CellDef(name, fn, ("A", "B"), ("X",), COMB, n, kind, f"sg13g2_{kind}_{n}",
+                       lambda out, dev: g.two_stage(out, dev, name, first, 1, n, wn1, wp1),
+                       "cells.two_stage", True)
+
     return [
         *(inv(n) for n in (2, 4, 8)),
         *(buf(n) for n in (1, 2, 4, 8)),
@@ -117,20 +127,9 @@ def _library_basic() -> list[CellDef]:
         CellDef("za_nor2_2", "!(A|B)", ("A", "B"), ("Y",), COMB, 2, "nor2", "sg13g2_nor2_2",
                 lambda out, dev: g.gate2x2("nor", out, dev, "za_nor2_2", g.WN, g.WP, outer="B"),
                 "cells.gate2x2", True),
-        # AND2/OR2: NAND2/NOR2 (stack orders and widths as the kit's first stage) and an inverter.
-        CellDef("za_and2_1", "A&B", ("A", "B"), ("X",), COMB, 1, "and2", "sg13g2_and2_1",
-                lambda out, dev: g.two_stage(out, dev, "za_and2_1", "nand2", 1, 1, 0.64, 0.84),
-                "cells.two_stage", True),
-        CellDef("za_or2_1", "A|B", ("A", "B"), ("X",), COMB, 1, "or2", "sg13g2_or2_1",
-                lambda out, dev: g.two_stage(out, dev, "za_or2_1", "nor2", 1, 1, 0.55, 0.84),
-                "cells.two_stage", True),
-        # Drive 2: the same first stage, a two-finger output inverter (the kit's and2_2/or2_2).
-        CellDef("za_and2_2", "A&B", ("A", "B"), ("X",), COMB, 2, "and2", "sg13g2_and2_2",
-                lambda out, dev: g.two_stage(out, dev, "za_and2_2", "nand2", 1, 2, 0.64, 0.84),
-                "cells.two_stage", True),
-        CellDef("za_or2_2", "A|B", ("A", "B"), ("X",), COMB, 2, "or2", "sg13g2_or2_2",
-                lambda out, dev: g.two_stage(out, dev, "za_or2_2", "nor2", 1, 2, 0.55, 0.84),
-                "cells.two_stage", True),
+        # AND2/OR2 of drive 1 and 2: NAND2/NOR2 (stack orders and widths as the kit's first
+        # stage) and an n-finger output inverter.
+        *(gate_inv(kind, n) for n in (1, 2) for kind in ("and2", "or2")),
         # NAND3 and NOR3 (its dual, PMOS stack) with the kit's stack orders: A next to Y in the
         # NAND3, C next to Y in the NOR3.
         CellDef("za_nand3_1", "!(A&B&C)", ("A", "B", "C"), ("Y",), COMB, 1, "nand3", "sg13g2_nand3_1",
