@@ -89,10 +89,10 @@ then the list of figures not yet met (docs/NOT_MET.md), whatever the result:
 Measured (`.ci/run` on a fresh clone, 2026-12-16, 44 cells and labs 1-9, 8 cores shared with
 other jobs, load about 4): cells 27 s, check 276 s, views 296 s, block 450 s (za_block and gcd),
 pytest 589 s (481 tests); 27.5 min in all. On 2 cores (`taskset -c 0,1 .ci/run` on a fresh clone of
-0e58509, 44 cells, 2026-12-17, the other 6 cores busy with other work): cells 19 s, check 435 s, views 779 s
-(the afresh sample: two combinational cells 91 s, one flop 667 s), block 541 s (gcd's detailed
-route 251 s), pytest 584 s (485 tests); 39.3 min in all (46.0 min on 70c8196 the same morning),
-inside the 60 min CI limit, over our 25 min goal (docs/NOT_MET.md).
+852cc51, 46 cells, 2026-12-17, the other 6 cores busy with other work): cells 22 s, check 453 s,
+views 750 s (most of it one flop of the rotating afresh sample), block 403 s (gcd's detailed route
+130 s), pytest 637 s (491 tests); 37.7 min in all (39.3 min on 0e58509 and 46.0 min on 70c8196 the
+same day), inside the 60 min CI limit, over our 25 min goal (docs/NOT_MET.md).
 
 Machine tools used where they lie (nothing of theirs is copied in): `magic`, the kit's KLayout
 decks via `$PYTHON_EXE`, `ngspice` with the kit's PSP models, `iverilog`, `sta` (OpenSTA), and
