@@ -56,6 +56,17 @@ def ref_gds(built) -> dict[str, Path]:
     return {n: OUT / "gds" / f"{n}.gds" for n in catalogue()}
 
 
+@pytest.fixture(scope="session")
+def regenerated(built) -> Path:
+    """The reports `make` writes, as the reports stage of `zalabs ci` regenerated them into
+    build/reports/regenerated (written here when pytest runs alone)."""
+    from zalabs.reports import report_names, write_reports
+    fresh = OUT / "reports" / "regenerated"
+    if not all((fresh / n).is_file() for n in report_names()):
+        write_reports(OUT, fresh)
+    return fresh
+
+
 @pytest.fixture
 def student(tmp_path):
     """Copy a reference into the test's folder (the 'student' file)."""

@@ -1,4 +1,4 @@
-"""The committed library Liberty as a library user reads it (issue 14): every catalogue cell in
+"""The committed library Liberty as a library user reads it: every catalogue cell in
 every corner, the kit's header defaults, cell_footprint, max_capacitance from max_transition,
 state-dependent arcs with a worst-case default arc, and the attributes of cells without timing.
 The files are the committed ones (views-check proves they equal a fresh characterisation)."""

@@ -1,4 +1,4 @@
-"""The basic library cells (issue 14): inverter and buffer drives, NAND/NOR/AND/OR, tie, fill and
+"""The basic library cells: inverter and buffer drives, NAND/NOR/AND/OR, tie, fill and
 decap. Each is signed off as every cell is (read from the check batch: kit DRC alone and in the
 abutment array, kit LVS against its hand CDL, the extracted cell against its Verilog model at
 typ/slow/fast, pin access, template, no kit look-alike) or, without logic, by its stated DC test

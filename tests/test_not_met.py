@@ -1,12 +1,13 @@
 """The list of figures not yet met: read as a table, printed by `make test`, and a release is
 refused while it holds a row. No test may be skipped."""
-import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from tests.cases.checkout import with_venv
 from zalabs import notmet
 
 HEAD = "| figure | target | measured | where |\n|---|---|---|---|\n"
@@ -37,51 +38,82 @@ def test_malformed_list_is_an_error(tmp_path):
         notmet.read(tmp_path / "missing.md")
 
 
+def _repo(tmp_path, rows: str, files=("pyproject.toml",)) -> Path:
+    """A git checkout of its own (never the one the tests run in) whose docs/NOT_MET.md holds
+    `rows`, with copies of the checkout's `files` (mtimes kept, so make sees the venv as current)."""
+    repo = tmp_path / "repo"
+    (repo / "docs").mkdir(parents=True)
+    for f in files:
+        shutil.copy2(notmet.ROOT / f, repo / f)
+    (repo / notmet.LIST).write_text("# Figures not yet met\n\n" + HEAD + rows)
+    for cmd in (["git", "init", "-q"], ["git", "config", "user.email", "ci@zalabs"],
+                ["git", "config", "user.name", "zalabs ci"], ["git", "add", "."], ["git", "commit", "-qm", "init"]):
+        subprocess.run(cmd, cwd=repo, check=True)
+    return repo
+
+
+def _git(repo: Path, *args) -> str:
+    return subprocess.run(["git", *args], cwd=repo, capture_output=True, text=True, check=True).stdout
+
+
 def test_release_refused_while_rows_remain(tmp_path, capsys):
-    p = _list(tmp_path, "| grade time lab06 | <= 45 s | 60 s | README |\n")
-    assert notmet.release("1.0.0", p, repo=tmp_path) == 1
+    repo = _repo(tmp_path, "| grade time lab06 | <= 45 s | 60 s | README |\n")
+    head = _git(repo, "rev-parse", "HEAD")
+    assert notmet.release("1.0.0", repo) == 1
     out = capsys.readouterr().out
     assert "release refused" in out and "grade time lab06" in out
+    assert _git(repo, "tag") == "" and _git(repo, "rev-parse", "HEAD") == head and _git(repo, "status", "--porcelain") == ""
 
 
-def test_release_refused_by_the_repository_list_today(capsys):
-    """The real list: while it holds rows, `zalabs release` says which and cuts nothing."""
+def test_release_refused_by_the_repository_list_today(tmp_path, capsys):
+    """The real list, in a copy: while it holds rows, `zalabs release` says which and cuts nothing."""
     rows = notmet.read()
-    tags = subprocess.run(["git", "tag"], cwd=notmet.ROOT, capture_output=True, text=True).stdout
-    rc = notmet.release("9.9.9", repo=notmet.ROOT)
+    repo = _repo(tmp_path, "")
+    shutil.copy2(notmet.NOT_MET, repo / notmet.LIST)
+    _git(repo, "commit", "-qam", "the repository's list")
+    rc = notmet.release("9.9.9", repo)
+    out = capsys.readouterr().out  # read once: readouterr() empties the capture
     if rows:
-        assert rc == 1
-        out = capsys.readouterr().out  # read once: readouterr() empties the capture
+        assert rc == 1 and "release refused" in out
         assert all(r.figure in out for r in rows)
-        after = subprocess.run(["git", "tag"], cwd=notmet.ROOT, capture_output=True, text=True).stdout
-        assert after == tags and "v9.9.9" not in after
-    else:  # an empty list but a dirty tree in a test run: still refused
-        assert rc == 1
+    else:
+        assert rc == 0 and "released v9.9.9" in out
+    assert ("v9.9.9" in _git(repo, "tag")) == (not rows)
 
 
 def test_release_cut_when_the_list_is_empty(tmp_path):
-    repo = tmp_path / "repo"
-    repo.mkdir()
-    (repo / "pyproject.toml").write_text('[project]\nname = "x"\nversion = "0.1.0"\n')
-    empty = repo / "NOT_MET.md"
-    empty.write_text("# x\n\n" + HEAD)
-    for cmd in (["git", "init", "-q"], ["git", "config", "user.email", "a@b"],
-                ["git", "config", "user.name", "a"], ["git", "add", "."], ["git", "commit", "-qm", "init"]):
-        subprocess.run(cmd, cwd=repo, check=True)
-    assert notmet.release("1.2.3", empty, repo=repo) == 0
+    repo = _repo(tmp_path, "")
+    assert notmet.release("1.2.3", repo) == 0
     assert 'version = "1.2.3"' in (repo / "pyproject.toml").read_text()
-    assert "v1.2.3" in subprocess.run(["git", "tag"], cwd=repo, capture_output=True, text=True).stdout
+    assert "v1.2.3" in _git(repo, "tag") and _git(repo, "status", "--porcelain") == ""
+
+
+def test_release_whose_commit_fails_leaves_the_checkout_as_it_was(tmp_path, capsys):
+    """A commit that git refuses (here a hook; in life a HOME without a git identity) leaves
+    pyproject.toml unchanged and no tag."""
+    repo = _repo(tmp_path, "")
+    before = (repo / "pyproject.toml").read_text()
+    hook = repo / ".git" / "hooks" / "pre-commit"
+    hook.write_text("#!/bin/sh\necho 'no commits here' >&2\nexit 1\n")
+    hook.chmod(0o755)
+    assert notmet.release("1.2.3", repo) == 1
+    assert "git commit failed" in capsys.readouterr().out
+    assert (repo / "pyproject.toml").read_text() == before
+    assert _git(repo, "tag") == "" and _git(repo, "status", "--porcelain") == ""
 
 
 def test_make_release_refuses(tmp_path):
-    """`make release` is the command the README names: it refuses while the list holds rows."""
-    p = _list(tmp_path, "| CI time on 2 cores | <= 25 min | 31 min | README |\n")
-    tags = subprocess.run(["git", "tag"], cwd=notmet.ROOT, capture_output=True, text=True).stdout
-    r = subprocess.run(["make", "-s", "release", "VERSION=9.9.9"], cwd=notmet.ROOT, capture_output=True,
-                       text=True, env={**os.environ, "ZALABS_NOT_MET": str(p)})
+    """`make release` is the command the README names: in a copy of the checkout's Makefile it
+    refuses while the copy's list holds rows, and cuts nothing there or here."""
+    repo = _repo(tmp_path, "| CI time on 2 cores | <= 25 min | 31 min | README |\n",
+                 files=("Makefile", "pyproject.toml", "requirements.txt"))
+    with_venv(repo)
+    tags, head = _git(notmet.ROOT, "tag"), _git(notmet.ROOT, "rev-parse", "HEAD")
+    r = subprocess.run(["make", "-s", "release", "VERSION=9.9.9"], cwd=repo, capture_output=True, text=True)
     assert r.returncode != 0, r.stdout + r.stderr
     assert "release refused" in r.stdout and "CI time on 2 cores" in r.stdout, r.stdout + r.stderr
-    assert subprocess.run(["git", "tag"], cwd=notmet.ROOT, capture_output=True, text=True).stdout == tags
+    assert _git(repo, "tag") == ""
+    assert _git(notmet.ROOT, "tag") == tags and _git(notmet.ROOT, "rev-parse", "HEAD") == head
 
 
 def test_no_test_is_skipped():

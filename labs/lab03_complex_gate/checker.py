@@ -15,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from zalabs.catalogue import spec
+from zalabs.catalogue import cell as library_cell, spec
 from zalabs.cells import aoi
 from zalabs.checks.report import Check
 from zalabs.delay import Transition, input_cap, read_answers
@@ -478,7 +478,7 @@ def lab03_report(out: Path) -> str:
     spices[KIT_NAME] = kit_composition(work / "kit")
     # The composition works: the lab's Verilog model, renamed, on every vector and transition.
     vmod = work / "kit" / f"{KIT_NAME}.v"
-    vmod.write_text(Path(__file__).with_name(f"{spf}.v").read_text().replace(f"module {spf}", f"module {KIT_NAME}"))
+    vmod.write_text(library_cell(spf).verilog.read_text().replace(f"module {spf}", f"module {KIT_NAME}"))
     func = check_function(spices[KIT_NAME][0], KIT_NAME, INPUTS, ["Y"], vmod, CORNERS, work_dir=work / "kit" / "func")
     # ngspice 45 reports "Too many iterations without convergence" when the early stop lands
     # on the composition's decks (the same deck run to its end converges): run it out.

@@ -27,10 +27,10 @@ from pathlib import Path
 
 from . import signoff
 from .labs import CellSpec
-from .tech import STD_CDL, STD_LEF, STD_LIB, SetupError, kit_path, tool
+from .tech import KIT, STD_CDL, STD_LEF, STD_LIB, SetupError, kit_path, tool
 
 DESIGN = "za_block"
-PLATFORM = "ihp-sg13g2"
+PLATFORM = KIT  # ORFS names its platform as the kit
 CORNERS = ("typ", "slow", "fast")
 FLOW_DIR = Path(__file__).resolve().parents[2] / "flow"
 # yosys-abc hangs under a long TMPDIR.

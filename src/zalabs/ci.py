@@ -2,7 +2,8 @@
 
 Each expensive step runs once: the check stage grades the sign-off of every cell, the labs'
 references and every test case in ONE batch (one kit DRC run, one kit LVS run); the views stage
-characterises once; pytest then reads their results. The list of figures not yet met
+characterises once; the reports stage regenerates what `make` writes into docs/reports and
+compares it with the committed files; pytest then reads their results. The list of figures not yet met
 (docs/NOT_MET.md) is printed after it by `make test`, whatever the result.
 """
 from __future__ import annotations
@@ -14,13 +15,22 @@ import time
 from pathlib import Path
 
 
+# Each step of `make` (the Makefile's `all`) and the stage of `make test` that runs it: the
+# README's first command cannot break unseen (tests/test_setup.py reads the Makefile).
+MAKE_STEPS = {"setup": "(the Makefile, before every stage)", "references": "reports", "cells": "cells",
+              "refs": "check", "views-check": "views", "reports": "reports"}
+STAGES = ("cells", "check", "views", "reports", "block", "pytest")
+
+
 def _say(msg: str) -> None:
     print(f"[zalabs ci] {msg}", flush=True)
 
 
-def run_ci(out: Path, pytest_args: list[str] | None = None) -> int:
+def run_ci(out: Path, pytest_args: list[str] | None = None, shared: Path | None = None) -> int:
     from .block import DESIGN, run_block
     from .build import build_all, check_all
+    from .notmet import ROOT
+    from .reports import check_reports
     from .views import check_views
 
     def blocks() -> int:
@@ -32,12 +42,15 @@ def run_ci(out: Path, pytest_args: list[str] | None = None) -> int:
                   "(one kit DRC run, one kit LVS run, extracted simulation)", lambda: check_all(out)),
         ("views", "LEF/Liberty regenerated = committed, LEF vs GDS, one arc per cell re-simulated, OpenSTA",
          lambda: check_views(out)),
+        ("reports", "docs/reports regenerated = committed (what `make` writes), docs/references = the lecture",
+         lambda: check_reports(out, ROOT / "docs" / "reports", shared)),
         ("block", "ORFS: za_block (every cell) and gcd on our cells only; kit DRC, deep LVS, STA x3",
          blocks),
         ("pytest", "tests: read the check batch's and the blocks' results; damage table; bounded grades",
          lambda: subprocess.call([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--durations=12",
                                   *(pytest_args or [])], env={**os.environ, "ZALABS_OUT": str(out)})),
     ]
+    assert tuple(n for n, *_ in stages) == STAGES
     results = []
     t_all = time.monotonic()
     for name, what, fn in stages:

@@ -38,7 +38,7 @@ from pathlib import Path
 
 from .checks.report import InputError
 from .labs import LabSpec, load_lab, reference, solution_files
-from .tech import SetupError, kit_python, pdk_root, tool
+from .tech import SetupError
 
 TIMEOUT_S = 120.0          # the project's bound for grading any input
 ROLES = ("cell", "table", "answers", "schematic")
@@ -658,14 +658,6 @@ def _cores() -> int:
         return os.cpu_count() or 1
 
 
-def _check_setup() -> None:
-    # A missing kit or tool would fail every student: say it once, before anything runs.
-    pdk_root()
-    kit_python()
-    for t in ("magic", "ngspice", "iverilog", "vvp"):
-        tool(t)
-
-
 def _on_term(*_) -> None:
     raise KeyboardInterrupt
 
@@ -688,7 +680,8 @@ def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard:
     submissions = Path(submissions)
     if not submissions.is_dir():
         raise InputError(f"{submissions}: no such folder of submissions")
-    _check_setup()
+    from .grade import preflight
+    preflight()  # a missing kit or tool would fail every student: said once, before anything runs
     jobs = jobs or _cores()
     out = Path(out)
     everyone, stray = students(submissions)

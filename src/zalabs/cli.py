@@ -2,10 +2,13 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
 from .checks.report import run_guarded
+from .notmet import ROOT
+from .tech import KIT
 
 
 def _grade(args) -> int:
@@ -64,22 +67,24 @@ def _block(args) -> int:
 
 def _ci(args) -> int:
     from .ci import run_ci
-    return run_ci(Path(args.out), args.pytest)
+    return run_ci(Path(args.out), args.pytest, Path(args.shared))
 
 
 def _not_met(args) -> int:
-    from .notmet import print_list
-    rc = print_list()
+    from .notmet import LIST, print_list
+    rc = print_list(Path(args.repo) / LIST)
     return 0 if rc < 2 else 2
 
 
 def _release(args) -> int:
     from .notmet import release
-    return release(args.version)
+    return release(args.version, Path(args.repo))
 
 
 def _report(args) -> int:
-    from .reports import write_reports
+    from .reports import check_reports, write_reports
+    if args.check:
+        return check_reports(Path(args.out), Path(args.docs), Path(args.shared))
     return write_reports(Path(args.out), Path(args.docs))
 
 
@@ -163,18 +168,25 @@ def main(argv: list[str] | None = None) -> int:
     bl.set_defaults(fn=_block)
     ci = sub.add_parser("ci", help="the whole check, stage by stage, with a summary (what `make test` runs)")
     ci.add_argument("--out", default="build")
+    ci.add_argument("--shared", default="../shared", help="the shared folder whose references/ docs/references copies")
     ci.add_argument("pytest", nargs="*", help="extra pytest arguments")
     ci.set_defaults(fn=_ci)
     nm = sub.add_parser("not-met", help="print the list of figures not yet met (docs/NOT_MET.md)")
+    nm.add_argument("--repo", default=str(ROOT), help="the checkout whose list is printed")
     nm.set_defaults(fn=_not_met)
     rl = sub.add_parser("release", help="tag a release: refused while docs/NOT_MET.md holds a row")
     rl.add_argument("version", help="MAJOR.MINOR.PATCH")
+    rl.add_argument("--repo", default=str(ROOT), help="the checkout to release (default: this package's)")
     rl.set_defaults(fn=_release)
     r = sub.add_parser("report", help="write the generated reports into docs/reports")
     r.add_argument("--out", default="build")
     r.add_argument("--docs", default="docs/reports")
+    r.add_argument("--check", action="store_true", help="regenerate under OUT/reports/regenerated and compare "
+                   "with the committed DOCS (and docs/references with SHARED/references); write nothing in DOCS")
+    r.add_argument("--shared", default="../shared")
     r.set_defaults(fn=_report)
     args = ap.parse_args(argv)
+    os.environ["PDK"] = KIT  # for every tool started from here (tech.KIT says why)
     _end_children_on_signals()
     return run_guarded(lambda: args.fn(args))
 

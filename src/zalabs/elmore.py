@@ -1,7 +1,7 @@
 """Elmore delay of a series pull-down chain, recomputed from an extracted cell.
 
-Lecture (docs/references/001_09eddc2353b10aa0.txt, "Chain Network Elmore Delay", "Fanin
-considerations"): tpHL = 0.69 * sum_i C_i * (R_1 + ... + R_i), R_1 the FET at the rail, C_i the
+Lecture "VLSI Design 2021-22, Lecture 9: CMOS Static Logic", sections "Chain Network Elmore Delay" and "Fanin
+considerations": tpHL = 0.69 * sum_i C_i * (R_1 + ... + R_i), R_1 the FET at the rail, C_i the
 node above R_i, C_N the output with its load.
 
 Everything comes from the extracted netlist and one ngspice run (`chain_bench`):

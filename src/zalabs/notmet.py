@@ -5,15 +5,14 @@ of every run, whatever the result; `make release` refuses while it holds a row.
 """
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-# ZALABS_NOT_MET names another list (the tests use it to try `make release` on a list of their own).
-NOT_MET = Path(os.environ.get("ZALABS_NOT_MET", ROOT / "docs" / "NOT_MET.md"))
+LIST = Path("docs") / "NOT_MET.md"  # inside the checkout
+NOT_MET = ROOT / LIST
 HEADER = ["figure", "target", "measured", "where"]
 
 
@@ -78,11 +77,13 @@ def print_list(path: Path = NOT_MET) -> int:
     return 1 if rows else 0
 
 
-def release(version: str, path: Path = NOT_MET, repo: Path = ROOT) -> int:
-    """Cut a release (version in pyproject.toml, a commit and a git tag) only when the list is
-    empty and the work tree is clean; otherwise refuse and say why."""
+def release(version: str, repo: Path = ROOT) -> int:
+    """Cut a release of the checkout `repo` (version in pyproject.toml, a commit and a git tag)
+    only when its list (docs/NOT_MET.md) is empty and its work tree is clean; otherwise refuse
+    and say why. A commit that fails leaves pyproject.toml as it was."""
+    repo = Path(repo)
     try:
-        rows = read(path)
+        rows = read(repo / LIST)
     except ListError as e:
         print(f"release refused: {e}")
         return 1
@@ -99,10 +100,15 @@ def release(version: str, path: Path = NOT_MET, repo: Path = ROOT) -> int:
         print("release refused: the work tree is not clean (commit first)")
         return 1
     py = repo / "pyproject.toml"
-    py.write_text(re.sub(r'^version = ".*"$', f'version = "{version}"', py.read_text(), count=1, flags=re.M))
-    for cmd in (["git", "commit", "-qam", f"Release {version}"], ["git", "tag", f"v{version}"]):
-        if subprocess.run(cmd, cwd=repo).returncode != 0:
-            print(f"release: {' '.join(cmd)} failed")
-            return 1
+    before = py.read_text()
+    py.write_text(re.sub(r'^version = ".*"$', f'version = "{version}"', before, count=1, flags=re.M))
+    commit = subprocess.run(["git", "commit", "-qam", f"Release {version}"], cwd=repo, capture_output=True, text=True)
+    if commit.returncode != 0:
+        py.write_text(before)
+        print(f"release: git commit failed, pyproject.toml left as it was: {commit.stderr.strip()}")
+        return 1
+    if subprocess.run(["git", "tag", f"v{version}"], cwd=repo).returncode != 0:
+        print(f"release: git tag v{version} failed (the release commit stays)")
+        return 1
     print(f"released v{version}")
     return 0

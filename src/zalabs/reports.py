@@ -32,20 +32,76 @@ def area_report(out: Path) -> str:
             "All cells are 3.78 um high on the 0.48 um CoreSite.\n\n" + "\n".join(rows) + "\n")
 
 
+def _reports():
+    """What `make` writes into docs/reports, in order: (file name, function of the build folder).
+    Each holds only figures that the same sources give again on any machine: no run times
+    (those are benchmarks, in the README)."""
+    return (("area.md", area_report), ("lab02_nand2_delay.md", lab02_report),
+            ("lab03_complex_gate.md", lab03_report), ("lab04_progressive_sizing.md", lab04_report),
+            ("lab09_reset_glitch_filter.md", lab09_report), ("lab07_sync2.md", lab07_report),
+            ("lab08_reset_sync.md", lab08_report), ("lab05_input_reordering.md", lab05_report),
+            ("lab06_and8.md", lab06_report), ("kit_compare.md", kit_compare_report),
+            ("kit_compare_flops.md", kit_compare_flops_report))
+
+
+def report_names() -> list[str]:
+    return [name for name, _ in _reports()]
+
+
 def write_reports(out: Path, docs: Path) -> int:
     docs.mkdir(parents=True, exist_ok=True)
-    for name, fn in (("area.md", area_report), ("lab02_nand2_delay.md", lab02_report),
-                     ("lab03_complex_gate.md", lab03_report),
-                     ("lab04_progressive_sizing.md", lab04_report),
-                     ("lab09_reset_glitch_filter.md", lab09_report),
-                     ("lab07_sync2.md", lab07_report),
-                     ("lab08_reset_sync.md", lab08_report),
-                     ("lab05_input_reordering.md", lab05_report),
-                     ("lab06_and8.md", lab06_report), ("kit_compare.md", kit_compare_report),
-                     ("kit_compare_flops.md", kit_compare_flops_report)):
+    for name, fn in _reports():
         (docs / name).write_text(fn(out))
         print(f"[zalabs] wrote {docs / name}", flush=True)
     return 0
+
+
+def compare_reports(fresh: Path, committed: Path, names: list[str] | None = None) -> list[str]:
+    """Each report regenerated into `fresh` beside its committed copy in `committed`: one
+    finding per report that differs (its first differing lines) or is missing; [] when all equal."""
+    import difflib
+    found = []
+    for name in names or report_names():
+        new, old = fresh / name, committed / name
+        if not new.is_file():
+            found.append(f"{name}: not regenerated ({new} missing)")
+            continue
+        if not old.is_file():
+            found.append(f"{name}: regenerated but not committed ({old} missing)")
+            continue
+        a, b = old.read_text().splitlines(), new.read_text().splitlines()
+        if a != b:
+            diff = [d for d in difflib.unified_diff(a, b, f"committed {name}", f"regenerated {name}", n=0, lineterm="")]
+            found.append(f"{name}: differs from the regenerated report ({sum(1 for d in diff[2:] if d[:1] == '-')} "
+                         "committed line(s) changed):\n" + "\n".join("    " + d[:200] for d in diff[2:14]))
+    return found
+
+
+def check_reports(out: Path, docs: Path, shared: Path | None = None) -> int:
+    """`make test`'s reports stage: every report `make` writes is regenerated under
+    OUT/reports/regenerated and must equal the committed one in `docs`; the lecture in
+    docs/references must equal the copy in SHARED/references. 0 when all equal, 1 otherwise."""
+    fresh = out / "reports" / "regenerated"
+    if fresh.exists():
+        import shutil
+        shutil.rmtree(fresh)
+    write_reports(out, fresh)
+    found = compare_reports(fresh, docs)
+    refs = docs.parent / "references"
+    if shared is not None and (shared / "references").is_dir():
+        theirs = {p.name: p.read_bytes() for p in (shared / "references").iterdir() if p.is_file()}
+        ours = {p.name: p.read_bytes() for p in refs.iterdir() if p.is_file()} if refs.is_dir() else {}
+        for name in sorted(set(theirs) | set(ours)):
+            if ours.get(name) != theirs.get(name):
+                why = "missing" if name not in ours else "not in the lecture's copy" if name not in theirs else "differs"
+                found.append(f"references/{name}: {why} (`make references` copies {shared / 'references'})")
+    else:
+        print(f"[zalabs] references: not compared ({shared}/references not found)", flush=True)
+    for f in found:
+        print(f"[zalabs] REPORT FAIL {f}", flush=True)
+    print(f"[zalabs] reports: {len(found)} finding(s) over {len(report_names())} reports and the lecture's copy",
+          flush=True)
+    return 1 if found else 0
 
 
 def lab02_report(out: Path) -> str:

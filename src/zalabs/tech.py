@@ -14,6 +14,12 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 
+# The kit's folder under $PDK_ROOT, and the value of $PDK for every tool we start: the kit's
+# ngspice .spiceinit loads its OSDI models from $PDK_ROOT/$PDK, and the machine's default PDK
+# names another kit.
+KIT = "ihp-sg13g2"
+
+
 class SetupError(RuntimeError):
     """A missing kit, tool or input: reported as one line, exit code 2."""
 
@@ -21,10 +27,10 @@ class SetupError(RuntimeError):
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise SetupError("PDK_ROOT is not set (it must point at the folder holding ihp-sg13g2)")
-    kit = Path(root) / "ihp-sg13g2"
+        raise SetupError(f"PDK_ROOT is not set (it must point at the folder holding {KIT})")
+    kit = Path(root) / KIT
     if not kit.is_dir():
-        raise SetupError(f"PDK_ROOT={root} has no ihp-sg13g2 kit")
+        raise SetupError(f"PDK_ROOT={root} has no {KIT} kit")
     return kit
 
 

@@ -76,7 +76,7 @@ def _sol(name):
     return lambda sol, work: sol.get(name)
 
 
-# ---------------------------------------------------------------- geometry faults (issue 11)
+# ---------------------------------------------------------------- geometry faults
 
 def boundary_height(um: float):
     def make(src: Path, dst: Path) -> Path:

@@ -1,5 +1,5 @@
-/* Written for tests/test_verilog_lib.py: a small Liberty with the arcs the lead's reworked
-   library adds (state-dependent arcs with when/sdf_cond beside a default arc, flop timing types),
+/* Written for tests/test_verilog_lib.py: a small Liberty with the arcs our
+   library's views add (state-dependent arcs with when/sdf_cond beside a default arc, flop timing types),
    to drive zalabs.verilog. Values are made up, chosen distinct so each specify line shows
    which table it came from. Delay point: second slew 0.1 ns, second load 0.02 pF. */
 library (vlog_timing) {

@@ -1,11 +1,32 @@
 # zalabs - graded standard-cell layout labs for IHP SG13G2
 
-On a fresh machine, from this folder:
+On a fresh machine, from this folder (a copy of `../shared` beside it holds the lecture):
 
 ```
 make        # set up .venv, build every reference cell and its views, sign off, grade each with its lab's checker, write reports
-make test   # the whole check with a summary at the end (.ci/run calls this)
+make test   # every step of `make` (reports compared, not written) plus the blocks and the tests, with a summary (.ci/run calls this)
 ```
+
+### What the machine must have, and what is installed
+- Come with the machine image and are only checked (`make setup` prints one line for each that
+  is missing, and stops with exit 2): `magic`, `netgen`, `klayout`, `ngspice`, `iverilog`, `vvp`,
+  `yosys`, `openroad`, `sta`, `git` on PATH; OpenROAD-flow-scripts at `$FLOW_HOME`; the IHP
+  SG13G2 kit at `$PDK_ROOT/ihp-sg13g2`; `$PYTHON_EXE`, a Python with the klayout module (it runs
+  the kit's run_drc.py and run_lvs.py). A `PDK_ROOT` that is unset or holds no `ihp-sg13g2`
+  stops `make`, `zalabs grade` and `zalabs grade-class` at once with exit 2 and one line naming it
+  (tests/test_setup.py tries a kit folder holding only a made-up kit, `nokit`).
+- Installed by `.ci/run` from Debian's packages (`apt-get update`, then `apt-get install
+  --no-upgrade`): `make`, `git`, `python3`, `python3-venv` (the venv), `time` (ORFS times its
+  steps with it), `ca-certificates` (pip over HTTPS). Then `.ci/run` sets `HOME` to a new empty
+  folder and runs `make test`; it passes so, as
+  `env -i HOME=$(mktemp -d) PATH=$PATH PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME PYTHON_EXE=$PYTHON_EXE bash .ci/run`.
+- Installed by the Makefile into `.venv` from PyPI, pinned in `requirements.txt`: klayout,
+  pytest and its dependencies, setuptools (this package is installed editable without build
+  isolation, so nothing unpinned is fetched).
+- `PDK=ihp-sg13g2` is set for every tool the project starts (the Makefile exports it, and
+  `zalabs` sets it for the tools it runs): the kit's ngspice `.spiceinit` loads its OSDI device
+  models from `$PDK_ROOT/$PDK/...`, and this machine's default `PDK` names another kit, with which
+  ngspice cannot load the PSP models.
 
 Then `source .venv/bin/activate` and grade a student's cell:
 
@@ -37,7 +58,8 @@ written by `zalabs solution LAB` and re-checked against a fresh measurement by e
 
 ## What `make` does and produces (all generated files under build/, git-ignored)
 1. `setup`: a `.venv` (Python >= 3.11) with the pinned PyPI packages of `requirements.txt`
-   (klayout, pytest) and this package; checks `$PDK_ROOT/ihp-sg13g2` and the tools.
+   (klayout, pytest) and this package; checks `$PDK_ROOT/ihp-sg13g2` (when the Makefile is read,
+   before anything runs) and the tools.
 2. `references`: `cp ../shared/references/* docs/references/`.
 3. `cells` (`zalabs build`): every lab's reference cells from source. Transistors come from
    Magic's IHP generators (`sg13g2::sg13_lv_nmos_draw` / `sg13_lv_pmos_draw`, all devices of a
@@ -71,15 +93,23 @@ written by `zalabs solution LAB` and re-checked against a fresh measurement by e
    the check with every cell characterised afresh; `make views-hdl`: only the Verilog and CDL).
 6. `grade`: every lab grades its reference cells with its checker and the model answers.
 7. `reports`: `docs/reports/*.md` (area beside the kit, and one per lab with ours beside the kit's).
+   They hold only what the same sources give again on any machine; run times are benchmarks
+   and stand in this README (`make test` compares the reports, so a figure that moved from run
+   to run would fail it). `docs/reports/block.md` is written by `make block-compare`, not by
+   `make`, and is not compared.
 
-`make test` (`zalabs ci`) runs five stages and prints a one-screen summary with their times,
-then the list of figures not yet met (docs/NOT_MET.md), whatever the result:
+`make test` (`zalabs ci`) runs every step of `make` (the reports compared with the committed ones
+instead of written) plus the blocks and pytest, in six stages, and prints a one-screen summary
+with their times, then the list of figures not yet met (docs/NOT_MET.md), whatever the result:
 - `cells`: every cell rebuilt from source;
 - `check`: ONE batch with the sign-off of every cell, the labs' reference grades and every test
   case of tests/cases (one kit DRC run over all of them under one top, one kit LVS run, the
   extracted simulations); the results land in build/results for the tests to read;
 - `views`: the views check above (LEF, Liberty stamps and the afresh sample, re-simulation,
   OpenSTA, Verilog and CDL);
+- `reports`: every report of `make` regenerated under build/reports/regenerated and compared with
+  the committed docs/reports line by line (a changed figure fails with the report, the line and
+  both values), and docs/references with ../shared/references (`make reports-check` alone);
 - `block`: za_block (every cell once) and ORFS's gcd on our cells only, each placed and routed
   by OpenROAD-flow-scripts, kit DRC, deep LVS, STA with SPEF at three corners;
 - `pytest`: the tests, which read the batch's and the blocks' results rather than run them
@@ -202,7 +232,7 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   schematics za_sch_dff, za_sch_dffr, za_sch_dffs) x 3 corners: 674 s wall, 1088 s of ngspice
   CPU, 7797 trials (one trial per transient, 64 transients per deck: batching several
   instances per transient cost 2-4x more, their edges never line up). This is over the
-  ~250 s issue 12 allows the flops (with the 500 s of the combinational cells, over its 900 s).
+  ~250 s the specification allows the flops (with the 500 s of the combinational cells, over its 900 s).
 
 ## Layout of the repository
 - `src/zalabs/`: `tech.py` (kit layers and rules), `template.py` (cell template), `kitlef.py`,

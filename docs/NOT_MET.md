@@ -8,9 +8,9 @@ met and measured (say where); it is never reworded to pass.
 | figure | target | measured | where |
 |---|---|---|---|
 | Lecture: progressive sizing of the NAND4 stack "can reduce delay by more than 20%" | > 20 % worst-case tpHL reduction | 8.5-12.6 % (za_nand4ps_1 vs za_nand4_1, 1-100 fF, typ) | docs/reports/lab04_progressive_sizing.md (make reports) |
-| CI time at today's size, `taskset -c 0,1 make test` on a fresh clone (issue 11) | <= 25 min on 2 cores | 37.7 min on 2 cores (`taskset -c 0,1 .ci/run` on a fresh clone of 852cc51, 46 cells, 2026-12-17): cells 22 s, check 453 s, views 750 s (mostly one flop of the afresh sample: 667 s in the 0e58509 run), block 403 s, pytest 637 s; 39.3 min on 0e58509, 46.0 min on 70c8196 | README "make test" (stage times) |
-| Marginal CI cost of one more combinational cell (issue 11) | <= 30 s on 2 cores | not measured | README "make test" |
-| Whole Liberty characterisation, three corners, every cell (issues 12, 14) | <= 900 s on 2 cores | 2643 s on 2 cores (`taskset -c 2,3 zalabs views --full` on a fresh clone of 9f717d2, 2026-12-17, another 2-core job beside it): 31 combinational cells 859 s, 5 flip-flops 1782 s, 8 without timing 1 s; 5194 s of CPU; the regenerated files equal the committed ones byte for byte. 679 s on 8 cores | `make views-full` |
-| Grade time of a student cell, every lab (issue 11) | <= 45 s per lab on 2 cores (median), any input <= 120 s | one reference per lab alone, `taskset -c 0,1`, quiet machine: labs 01-05 and 09 21-25 s, lab06 60.1 s, lab07 93.1 s, lab08 64.2 s (median 23.7 s, worst 93.1 s; 2026-12-16); under load lab07 reached the 120 s bound once (111 s, its measurements not finished) | README "Grade time" |
-| gcd on our cells only, slow-corner WNS (issue 14) | no worse than gcd on kit cells | -1.158 ns vs -1.032 ns (kit); was -1.504 on 2026-12-16, before za_dff_1 was resized, CTS took za_buf_8 and the lab03 AOI teaching cells became dont_use; typ 0.308 vs 0.381, fast 1.047 vs 1.033 (met); area met: 1.009x. On the worst slow path the logic between the flops is 3.126 ns vs the kit's 3.327; the gap is the flop: setup 0.404 vs 0.189 ns and CLK->Q 0.397 vs 0.316 ns, where our harness reads the kit's own flop 1.4x the kit Liberty's setup (docs/reports/kit_compare_flops.md); on one harness mux2, xor2 and xnor2 are 0.90-1.00x the kit's (docs/reports/kit_compare.md) | docs/reports/block.md (`make block-compare`) |
+| CI time at today's size, `taskset -c 0,1 make test` on a fresh clone | <= 25 min on 2 cores | 37.7 min on 2 cores (`taskset -c 0,1 .ci/run` on a fresh clone of 852cc51, 46 cells, 2026-12-17): cells 22 s, check 453 s, views 750 s (mostly one flop of the afresh sample: 667 s in the 0e58509 run), block 403 s, pytest 637 s; 39.3 min on 0e58509, 46.0 min on 70c8196 | README "make test" (stage times) |
+| Marginal CI cost of one more combinational cell | <= 30 s on 2 cores | not measured | README "make test" |
+| Whole Liberty characterisation, three corners, every cell | <= 900 s on 2 cores | 2643 s on 2 cores (`taskset -c 2,3 zalabs views --full` on a fresh clone of 9f717d2, 2026-12-17, another 2-core job beside it): 31 combinational cells 859 s, 5 flip-flops 1782 s, 8 without timing 1 s; 5194 s of CPU; the regenerated files equal the committed ones byte for byte. 679 s on 8 cores | `make views-full` |
+| Grade time of a student cell, every lab | <= 45 s per lab on 2 cores (median), any input <= 120 s | one reference per lab alone, `taskset -c 0,1`, quiet machine: labs 01-05 and 09 21-25 s, lab06 60.1 s, lab07 93.1 s, lab08 64.2 s (median 23.7 s, worst 93.1 s; 2026-12-16); under load lab07 reached the 120 s bound once (111 s, its measurements not finished) | README "Grade time" |
+| gcd on our cells only, slow-corner WNS | no worse than gcd on kit cells | -1.158 ns vs -1.032 ns (kit); was -1.504 on 2026-12-16, before za_dff_1 was resized, CTS took za_buf_8 and the lab03 AOI teaching cells became dont_use; typ 0.308 vs 0.381, fast 1.047 vs 1.033 (met); area met: 1.009x. On the worst slow path the logic between the flops is 3.126 ns vs the kit's 3.327; the gap is the flop: setup 0.404 vs 0.189 ns and CLK->Q 0.397 vs 0.316 ns, where our harness reads the kit's own flop 1.4x the kit Liberty's setup (docs/reports/kit_compare_flops.md); on one harness mux2, xor2 and xnor2 are 0.90-1.00x the kit's (docs/reports/kit_compare.md) | docs/reports/block.md (`make block-compare`) |
 | Grade time of a lab07 cell (za_sync2_1: sign-off checks, latency at typ and slow, the first stage's metastability bench and the second stage's setup at typ and slow) | <= 45 s on 2 cores, any input <= 120 s | 75 s (`taskset -c 0,1`, 8 cores shared with two other jobs, load about 8); the measurement alone 54 s (16 rounds of trials; the tight-tolerance bisection to 0.1 fs is 9 of them); at load 9-12 the reference's grade reached the 120 s bound after 111 s and its SYNC and Q checks were reported not measured (kit DRC 56 s; one trial per round instead of three: 95 s for the measurement alone, worse) | `taskset -c 0,1 zalabs grade lab07 build/gds/za_sync2_1.gds`, docs/reports/lab07_sync2.md |

@@ -31,22 +31,22 @@ Area from prBoundary (the kit version: the sum of its cells). Input capacitance:
 
 | corner | load | za_and8_tree_1 | za_and8_buf_1 | kit_and8 |
 |---|---|---:|---:|---:|
-| typ | 1f | 206.0 (D rise) | 335.2 (D rise) | 288.6 (H rise) |
-| typ | 10f | 267.8 (D rise) | 347.0 (D rise) | 319.6 (H rise) |
-| typ | 30f | 386.9 (D rise) | 365.2 (D rise) | 376.5 (H rise) |
-| typ | 100f | 790.1 (D rise) | 416.3 (D rise) | 569.8 (H rise) |
-| typ | 300f | 1937.0 (D rise) | 554.8 (D rise) | 1120.4 (H rise) |
-| slow | 300f | 3045.7 (D rise) | 869.7 (D rise) | 1760.0 (H rise) |
+| typ | 1f | 206.0 (D rise) | 335.1 (D rise) | 288.6 (H rise) |
+| typ | 10f | 267.8 (D rise) | 346.9 (D rise) | 319.6 (H rise) |
+| typ | 30f | 386.9 (D rise) | 365.1 (D rise) | 376.5 (H rise) |
+| typ | 100f | 790.1 (D rise) | 416.2 (D rise) | 569.8 (H rise) |
+| typ | 300f | 1937.0 (D rise) | 554.7 (D rise) | 1120.4 (H rise) |
+| slow | 300f | 3045.7 (D rise) | 869.4 (D rise) | 1760.0 (H rise) |
 
 ### Per output edge (typ, ps, worst input)
 
 | load | za_and8_tree_1 X rise | za_and8_tree_1 X fall | za_and8_buf_1 X rise | za_and8_buf_1 X fall | kit_and8 X rise | kit_and8 X fall |
 |---|---:|---:|---:|---:|---:|---:|
-| 1f | 206.0 (D rise) | 113.9 (D fall) | 335.2 (D rise) | 218.3 (D fall) | 288.6 (H rise) | 198.2 (H fall) |
-| 10f | 267.8 (D rise) | 139.2 (D fall) | 347.0 (D rise) | 229.8 (D fall) | 319.6 (H rise) | 223.9 (H fall) |
-| 30f | 386.9 (D rise) | 186.0 (D fall) | 365.2 (D rise) | 247.6 (D fall) | 376.5 (H rise) | 269.7 (H fall) |
-| 100f | 790.1 (D rise) | 341.6 (D fall) | 416.3 (D rise) | 292.8 (D fall) | 569.8 (H rise) | 423.8 (H fall) |
-| 300f | 1937.0 (D rise) | 780.9 (D fall) | 554.8 (D rise) | 405.0 (D fall) | 1120.4 (H rise) | 862.3 (H fall) |
+| 1f | 206.0 (D rise) | 113.9 (D fall) | 335.1 (D rise) | 218.2 (D fall) | 288.6 (H rise) | 198.2 (H fall) |
+| 10f | 267.8 (D rise) | 139.2 (D fall) | 346.9 (D rise) | 229.7 (D fall) | 319.6 (H rise) | 223.9 (H fall) |
+| 30f | 386.9 (D rise) | 186.0 (D fall) | 365.1 (D rise) | 247.4 (D fall) | 376.5 (H rise) | 269.7 (H fall) |
+| 100f | 790.1 (D rise) | 341.6 (D fall) | 416.2 (D rise) | 292.7 (D fall) | 569.8 (H rise) | 423.8 (H fall) |
+| 300f | 1937.0 (D rise) | 780.9 (D fall) | 554.7 (D rise) | 404.8 (D fall) | 1120.4 (H rise) | 862.3 (H fall) |
 
 ## Crossover loads (typ, worst input)
 
@@ -56,4 +56,4 @@ The lightest sweep load at which the second version is faster, and the crossover
 |---|---|---|---:|
 | za_and8_tree_1 | za_and8_buf_1 | 30f | 25.7 |
 | za_and8_tree_1 | kit_and8 | 30f | 26.7 |
-| kit_and8 | za_and8_buf_1 | 30f | 24.2 |
+| kit_and8 | za_and8_buf_1 | 30f | 24.1 |

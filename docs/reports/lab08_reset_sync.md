@@ -32,7 +32,3 @@ Assert: RESET_B_IN falling 50 % to RESET_B_OUT 50 % (to 0.1 VDD in brackets), cl
 - Clock energy at typ: ours 60.4 fJ per cycle, kit 65.6 fJ (every cycle, reset or not).
 - za_rstsync_1: every swept release rises after the second edge at every corner: yes; every release inside the window rises cleanly after the second or third edge: yes.
 - 2 x dfrbp_1: every swept release rises after the second edge at every corner: yes; every release inside the window rises cleanly after the second or third edge: yes.
-
-## Grade time
-
-`zalabs grade lab08` of the reference with its model answers in this run: 59 s wall on 2 cores (the machine shared with other jobs), of which the kit DRC of the cell alone and in its abutment array 39 s; the goal is 45 s per lab on 2 cores (docs/NOT_MET.md).

@@ -1,7 +1,6 @@
 # Lab 1 - NAND2 and NOR2 as duals
 
-Lecture: *CMOS Static Logic*, section "Static CMOS" (docs/references/001_09eddc2353b10aa0.txt,
-lines 13-73): the pull-down network (PDN) is built from the complement of the function with NMOS,
+Lecture: "VLSI Design 2021-22, Lecture 9: CMOS Static Logic", section "Static CMOS": the pull-down network (PDN) is built from the complement of the function with NMOS,
 the pull-up network (PUN) is its topological dual with PMOS; AND is a series connection, OR a
 parallel one.
 

@@ -1,7 +1,6 @@
 # Lab 2 - NAND2 delay over all six input transitions
 
-Lecture: *CMOS Static Logic*, "Static Two-Input NAND Gate" (docs/references/001_09eddc2353b10aa0.txt,
-lines 86-106): noise margins and delays of a NAND2 depend on the input pattern. The lecture's table
+Lecture: "VLSI Design 2021-22, Lecture 9: CMOS Static Logic", section "Static Two-Input NAND Gate": noise margins and delays of a NAND2 depend on the input pattern. The lecture's table
 lists six patterns; you measure them on your own SG13G2 cell.
 
 ## What to submit

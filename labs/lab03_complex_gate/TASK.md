@@ -1,7 +1,7 @@
 # Lab 3 - A complex gate sized shortest-path-first and worst-path-first
 
-Lecture: *Transistor Sizing for a Complex Gate*, "Shortest Path First Sizing" and "Worst Path First
-Sizing" (docs/references/001_09eddc2353b10aa0.txt, lines 108-160), for OUT = !(D + A.(B + C)).
+Lecture: "VLSI Design 2021-22, Lecture 9: CMOS Static Logic", sections "Transistor Sizing for a Complex Gate: Shortest Path
+First Sizing" and "Transistor Sizing for a Complex Gate: Worst Path First Sizing", for OUT = !(D + A.(B + C)).
 The lecture sizes the pull-up two ways and claims that worst-path-first (WPF) needs **less area**
 (total Wp 21 instead of 24 units), has a **better best case** (R_eff 0.66 instead of 0.75) and a
 **larger spread** of delays over the input patterns. You lay out both, and measure.

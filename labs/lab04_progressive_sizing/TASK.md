@@ -1,6 +1,6 @@
 # Lab 4 - NAND4 progressive sizing and the Elmore chain delay
 
-Lecture: *CMOS Static Logic* (docs/references/001_09eddc2353b10aa0.txt), sections "Chain Network
+Lecture: "VLSI Design 2021-22, Lecture 9: CMOS Static Logic", sections "Chain Network
 Elmore Delay", "Fanin considerations" and "Design Technique 1: Progressive sizing":
 tpHL = 0.69 * sum_i C_i (R_1 + ... + R_i), R_1 the FET at the rail, C_N the output with its load.
 "The FET closest to the output should be the smallest." You check this on SG13G2 with your own

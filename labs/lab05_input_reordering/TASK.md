@@ -1,7 +1,6 @@
 # Lab 5 - Input re-ordering: the critical input next to the output
 
-Lecture: *Transistor Sizing for a Complex Gate*, "Design Technique 2: Input re-ordering"
-(docs/references/001_09eddc2353b10aa0.txt, lines 216-222): an input is *critical* if it is the last
+Lecture: "VLSI Design 2021-22, Lecture 9: CMOS Static Logic", section "Design Technique 2: Input re-ordering": an input is *critical* if it is the last
 of all inputs to assume a stable value; putting the critical-path transistors closer to the output
 of the gate can give a speed-up. You lay out one NAND3 twice and measure that speed-up.
 

@@ -1,7 +1,7 @@
 # Lab 6 - 8-input AND: logic restructuring and buffer insertion
 
-Lecture: *Transistor Sizing for a Complex Gate* (docs/references/001_09eddc2353b10aa0.txt,
-lines 164-240): the Elmore delay of a series stack grows quadratically with the fan-in, so
+Lecture: "VLSI Design 2021-22, Lecture 9: CMOS Static Logic", sections "Transistor Sizing for a Complex Gate: Fanin
+considerations" to "Design Technique 4: Isolating fan-in from fan-out using buffer insertion": the Elmore delay of a series stack grows quadratically with the fan-in, so
 "gates with a fan-in greater than 4 should be avoided"; **Design Technique 3** (logic
 restructuring, F = ABCDEFGH) reduces the fan-in per gate, and **Design Technique 4** isolates the
 fan-in from a large fan-out with a buffer. You lay out X = A.B.C.D.E.F.G.H twice and find the load
