@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from tests.cases.checkout import with_venv
+from tests.cases.checkout import make_env, with_venv
 from zalabs import notmet
 
 HEAD = "| figure | target | measured | where |\n|---|---|---|---|\n"
@@ -109,7 +109,8 @@ def test_make_release_refuses(tmp_path):
                  files=("Makefile", "pyproject.toml", "requirements.txt"))
     with_venv(repo)
     tags, head = _git(notmet.ROOT, "tag"), _git(notmet.ROOT, "rev-parse", "HEAD")
-    r = subprocess.run(["make", "-s", "release", "VERSION=9.9.9"], cwd=repo, capture_output=True, text=True)
+    r = subprocess.run(["make", "-s", "release", "VERSION=9.9.9"], cwd=repo, capture_output=True, text=True,
+                       env=make_env())
     assert r.returncode != 0, r.stdout + r.stderr
     assert "release refused" in r.stdout and "CI time on 2 cores" in r.stdout, r.stdout + r.stderr
     assert _git(repo, "tag") == ""

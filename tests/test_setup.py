@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tests.cases.checkout import with_venv
+from tests.cases.checkout import make_env, with_venv
 from zalabs.notmet import ROOT
 
 
@@ -34,7 +34,7 @@ def test_make_stops_on_a_kit_folder_without_the_kit(tmp_path):
     root = _wrong_kit(tmp_path)
     for goal in ([], ["test"], ["cells"]):
         r = subprocess.run(["make", *goal], cwd=work, capture_output=True, text=True,
-                           env={**os.environ, "PDK_ROOT": str(root)})
+                           env=make_env(PDK_ROOT=str(root)))
         assert r.returncode == 2, r.stdout + r.stderr
         lines = _lines(r)
         assert len(lines) == 1 and f"PDK_ROOT={root} holds no ihp-sg13g2 kit" in lines[0], lines
@@ -43,7 +43,8 @@ def test_make_stops_on_a_kit_folder_without_the_kit(tmp_path):
 
 def test_make_stops_without_pdk_root(tmp_path):
     work = _copy_of_makefile(tmp_path)
-    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    env = make_env()
+    env.pop("PDK_ROOT", None)
     r = subprocess.run(["make"], cwd=work, capture_output=True, text=True, env=env)
     assert r.returncode == 2
     lines = _lines(r)
@@ -56,7 +57,7 @@ def test_make_setup_names_each_missing_tool(tmp_path):
     empty = tmp_path / "bin"
     empty.mkdir()
     r = subprocess.run([shutil.which("make"), "-s", "setup"], cwd=work, capture_output=True, text=True,
-                       env={**os.environ, "PATH": str(empty), "FLOW_HOME": str(tmp_path / "noflow")})
+                       env=make_env(PATH=str(empty), FLOW_HOME=str(tmp_path / "noflow")))
     assert r.returncode == 2, r.stdout + r.stderr
     lines = _lines(r)
     for t in ("magic", "netgen", "klayout", "ngspice", "iverilog", "vvp", "yosys", "openroad", "sta", "git"):

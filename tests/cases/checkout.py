@@ -15,3 +15,12 @@ def with_venv(work: Path) -> Path:
         if (work / f).exists():
             os.utime(work / f, (stamp - 60, stamp - 60))
     return work
+
+
+def make_env(**changes) -> dict[str, str]:
+    """The environment for a `make` the test starts: this one without what an outer make
+    (`make test` runs pytest) passes down to its sub-makes, so the inner make speaks as a
+    user's own top-level make would; then `changes`."""
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKELEVEL", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES")}
+    env.update(changes)
+    return env
