@@ -2,6 +2,7 @@
 and never reads an unfinished deck as clean."""
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 import pytest
@@ -40,7 +41,9 @@ def test_a_crash_once_is_run_again_and_read(tmp_path, monkeypatch, capsys):
     calls = _fake_kit(monkeypatch, crashes=1)
     res = signoff.run_drc(gds, "top", tmp_path / "run")
     assert len(calls) == 2 and res.total == 0
-    assert f"--density_thr={signoff.RETRY_THREADS}" in calls[1] and not any("thr" in a for a in calls[0])
+    cores = len(os.sched_getaffinity(0))
+    assert [a for a in calls[0] if "thr" in a] == [f"--density_thr={cores}"]  # the cores given, not the machine's
+    assert [a for a in calls[1] if "thr" in a] == [f"--density_thr={signoff.RETRY_THREADS}"]
     assert "did not complete (exit 11)" in capsys.readouterr().out
     assert (tmp_path / "run" / "zalabs_drc.out.1").is_file()
 

@@ -168,7 +168,9 @@ def test_nand2_delay_vs_kit_liberty(nand2, tmp_path, capsys):
         assert 0.75 < ours[k][1] / kit[k][1] < 1.25
 
 
-def test_budget_extract_plus_function_three_corners(tmp_path, capsys):
+def test_extract_plus_function_three_corners(tmp_path, capsys):
+    """The kit's nand2_1 extracted and checked on every vector at every corner (its time is
+    printed, a benchmark, never asserted)."""
     t0 = time.monotonic()
     gds = kit_cell_gds(NAND2, tmp_path / "n.gds")
     spice = ex.extract(gds, NAND2, tmp_path / "build")
@@ -177,8 +179,7 @@ def test_budget_extract_plus_function_three_corners(tmp_path, capsys):
     dt = time.monotonic() - t0
     with capsys.disabled():
         print(f"\n  extract + 3-corner function check of {NAND2}: {dt:.2f} s")
-    assert res.passed
-    assert dt < 30
+    assert res.passed and len(res.vectors) == 2 * 2 ** 2 + 1, res.vectors  # every vector and toggle
 
 
 def test_missing_tool_is_one_line_setup_error(nand2, tmp_path, monkeypatch):

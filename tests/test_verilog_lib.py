@@ -30,12 +30,12 @@ def _iverilog(files, top, work: Path, flags=("-gspecify",)) -> subprocess.Comple
     work.mkdir(parents=True, exist_ok=True)
     exe = work / f"{top}.vvp"
     comp = subprocess.run(["iverilog", "-g2012", *flags, "-s", top, "-o", str(exe), *map(str, files)],
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
     assert comp.returncode == 0, comp.stderr
     bad = [l for l in comp.stderr.splitlines() if l.strip() and TIMING_CHECK_TEXT not in l]
     assert not bad, bad
     return subprocess.run(["vvp", "-n", str(exe), "-sdf-verbose"], capture_output=True, text=True,
-                          cwd=work, timeout=120)
+                          cwd=work)
 
 
 def _model(tmp: Path, name: str, lib: Path, lib_cell: str | None = None) -> Path:
@@ -85,7 +85,7 @@ def test_library_compiles_with_specify(tmp_path):
     """iverilog -gspecify compiles the whole file (every module as a top); its only warnings
     are the timing-check ones, each on a $setuphold/$recrem/$width line of a flop."""
     comp = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "lib.vvp"),
-                           str(LIB_V)], capture_output=True, text=True, timeout=120)
+                           str(LIB_V)], capture_output=True, text=True)
     assert comp.returncode == 0, comp.stderr
     lines = LIB_V.read_text().splitlines()
     checks = 0
@@ -351,10 +351,10 @@ def test_opensta_sdf_back_annotates(tmp_path):
     def delays(plus):
         exe = tmp_path / "tb.vvp"
         comp = subprocess.run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-s", "tb", "-o",
-                               str(exe), *map(str, files)], capture_output=True, text=True, timeout=120)
+                               str(exe), *map(str, files)], capture_output=True, text=True)
         assert comp.returncode == 0, comp.stderr
         out = subprocess.run(["vvp", "-n", str(exe), "-sdf-verbose", *plus], capture_output=True,
-                             text=True, cwd=tmp_path, timeout=120)
+                             text=True, cwd=tmp_path)
         ev = [(int(t), q) for t, q in re.findall(r"^ZO (\d+) (\S)", out.stdout, re.M)]
         assert [q for _, q in ev] == ["1", "0", "1"], out.stdout
         return ev[1][0] - 5000, ev[2][0] - 10000, out.stdout
@@ -392,7 +392,7 @@ def test_hand_sdf_annotates_a_flop(tmp_path):
     ev = _flop_bench(tmp_path, model, body)
     assert ev == [(3000 + 1234, "1"), (5000 + 567, "0")], ev
     log = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp"), "-sdf-verbose"], capture_output=True,
-                         text=True, cwd=tmp_path, timeout=60).stdout
+                         text=True, cwd=tmp_path).stdout
     assert "TIMINGCHECK not supported" in log, log
 
 

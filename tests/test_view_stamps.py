@@ -76,12 +76,19 @@ def test_cell_digest_follows_netlist_and_area(tmp_path):
     assert d1 != views.cell_digest(h, a, "za_inv_1", 5.4432)
 
 
-def test_sample_walks_the_whole_library():
-    names = [f"c{i}" for i in range(7)]
-    seen = set()
-    for day in range(7):
-        pick = views.sample_cells(names, 2, day)
-        assert len(pick) == 2 and len(set(pick)) == 2
-        seen |= set(pick)
-    assert seen == set(names)
-    assert views.sample_cells([], 2, 0) == []
+def test_sample_is_one_cell_of_each_group_fixed_by_the_sources(monkeypatch):
+    """The afresh sample depends on the committed stamps only: the same on two dates, one cell
+    of each sample group, and it moves to other cells as the seed changes."""
+    import time
+    from zalabs.catalogue import catalogue
+    names = list(catalogue())
+    picks = []
+    for day in (20000, 20437):  # two dates a year apart
+        monkeypatch.setattr(time, "time", lambda day=day: day * 86400.0 + 3600.0)
+        picks.append(views.sample_cells(names, views.sample_seed()))
+    assert picks[0] == picks[1]
+    assert [views.sample_group(n) for n in picks[0]] == list(views.SAMPLE_GROUPS)
+    seen = {n for k in range(200) for n in views.sample_cells(names, f"seed {k}")}
+    assert seen == {n for n in names if views.sample_group(n)}  # every timed cell's turn comes
+    assert views.sample_cells([], "x") == []
+    assert views.sample_cells(["za_inv_1", "za_tiehi"], "x") == ["za_inv_1"]  # a tie cell has no tables

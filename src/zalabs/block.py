@@ -21,6 +21,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -33,8 +34,9 @@ DESIGN = "za_block"
 PLATFORM = KIT  # ORFS names its platform as the kit
 CORNERS = ("typ", "slow", "fast")
 FLOW_DIR = Path(__file__).resolve().parents[2] / "flow"
-# yosys-abc hangs under a long TMPDIR.
-SHORT_TMP = Path("/tmp/zb")
+# yosys-abc hangs under a long TMPDIR: each flow run gets a short one of its own (never one
+# fixed folder that two checkouts running at once would share).
+SHORT_TMP_DIR = "/tmp"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 
 
@@ -543,11 +545,15 @@ def _paths(out: Path, d: Design | None = None) -> dict[str, Path]:
 def run_flow(out: Path, views: Path, d: Design, make_vars: dict[str, str], cores: int,
              res: BlockResult) -> bool:
     """ORFS stage by stage (synth ... finish), then the schematic of the routed block."""
-    flow_home = _flow_home()
     for p in _paths(out, d).values():
         shutil.rmtree(p, ignore_errors=True)
-    SHORT_TMP.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, TMPDIR=str(SHORT_TMP), PDK=PLATFORM)
+    with tempfile.TemporaryDirectory(prefix="zb", dir=SHORT_TMP_DIR) as tmp:
+        return _run_stages(out, views, d, dict(os.environ, TMPDIR=tmp, PDK=PLATFORM), make_vars, cores, res)
+
+
+def _run_stages(out: Path, views: Path, d: Design, env: dict[str, str], make_vars: dict[str, str], cores: int,
+                res: BlockResult) -> bool:
+    flow_home = _flow_home()
     base = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={d.config()}",
             f"FLOW_HOME={flow_home}", f"WORK_HOME={out}", f"FLOW_VARIANT={d.variant}",
             f"NUM_CORES={cores}"] + [f"{k}={v}" for k, v in make_vars.items()]

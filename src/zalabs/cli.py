@@ -152,7 +152,7 @@ def main(argv: list[str] | None = None) -> int:
     v.add_argument("--out", default="build")
     v.add_argument("--check", action="store_true")
     v.add_argument("--full", action="store_true", help="characterise every cell (default: the "
-                   "cells whose stamp is stale; with --check, also a rotating sample)")
+                   "cells whose stamp is stale; with --check, also one cell of each sample group)")
     v.add_argument("--hdl", action="store_true", help="only lib/zalabs.v and lib/zalabs.cdl, from "
                    "the committed typical Liberty (no characterisation)")
     v.set_defaults(fn=_views)

@@ -8,6 +8,7 @@ exits 0 on a mismatch).
 from __future__ import annotations
 
 import math
+import os
 import re
 import subprocess
 import time
@@ -170,8 +171,11 @@ def run_drc(gds: Path, top: str, run_dir: Path, *, timeout: float = 1800, mp: in
     if not gds.is_file():
         raise SetupError(f"DRC input missing: {gds}")
     _clear(run_dir, ("*.lyrdb", "*.log"))
-    cmd = [kit_python(), str(kit_path(RUN_DRC)), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--no_density"] + ([f"--mp={mp}"] if mp > 1 else [])
+    # run_drc.py's thread count for every deck (--density_thr) defaults to the machine's cores:
+    # give it the cores this process was given (taskset), as every other tool gets.
+    base = [kit_python(), str(kit_path(RUN_DRC)), f"--path={gds}", f"--topcell={top}",
+            f"--run_dir={run_dir}", "--no_density"] + ([f"--mp={mp}"] if mp > 1 else [])
+    cmd = base + [f"--density_thr={len(os.sched_getaffinity(0))}"]
     decks = ("sg13g2_maximal", *(_drc_tables() if mp > 1 else ["main"]))
 
     def unfinished() -> list[str]:
@@ -195,7 +199,7 @@ def run_drc(gds: Path, top: str, run_dir: Path, *, timeout: float = 1800, mp: in
               f"{run_dir / 'zalabs_drc.out.1'})", flush=True)
         (run_dir / "zalabs_drc.out").replace(run_dir / "zalabs_drc.out.1")
         _clear(run_dir, ("*.lyrdb", "*.log"))
-        cmd = cmd + [f"--density_thr={RETRY_THREADS}"]  # run_drc.py's thread count for every deck
+        cmd = base + [f"--density_thr={RETRY_THREADS}"]
     seconds = time.monotonic() - t0
     files = sorted(run_dir.glob("*.lyrdb"))
     if not files:

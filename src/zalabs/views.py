@@ -170,13 +170,40 @@ def write_views(out: Path, full: bool = False) -> int:
     return 0
 
 
-def sample_cells(names: list[str], k: int, day: int | None = None) -> list[str]:
-    """k cells to characterise afresh in a check, rotating through the library by the day."""
-    names = sorted(names)
-    if not names:
-        return []
-    day = int(time.time() // 86400) if day is None else day
-    return [names[(day * k + i) % len(names)] for i in range(min(k, len(names)))]
+# The afresh sample of the views check takes one cell of each group: the Liberty of each is
+# made by a different part of the harness or a different kind of layout.
+SAMPLE_GROUPS = ("single stage", "multi-stage", "complex", "flop")
+
+
+def sample_group(name: str) -> str | None:
+    """The sample group of a catalogue cell (None: a cell without timing, never sampled)."""
+    d = library_cell(name)
+    if d.kind == SEQ:
+        return "flop"
+    if d.kind != COMB:
+        return None
+    if d.source.startswith(("complexgates.", "filters.")):
+        return "complex"
+    if d.source.startswith(("cells.buf", "cells.two_stage", "cells.and8")):
+        return "multi-stage"
+    return "single stage"
+
+
+def sample_seed() -> str:
+    """The seed of the afresh sample: the committed stamps (each cell's netlist, catalogue entry
+    and area, the characterisation sources and the kit files they read). The same sources give
+    the same sample on any day and machine; any change that moves a stamp moves the sample."""
+    return _sha(STAMP_FILE.read_bytes() if STAMP_FILE.exists() else b"no stamps")
+
+
+def sample_cells(names: list[str], seed: str) -> list[str]:
+    """One cell of each sample group present in `names`, picked by the seed."""
+    pick = []
+    for g in SAMPLE_GROUPS:
+        members = sorted(n for n in names if sample_group(n) == g)
+        if members:
+            pick.append(members[int(_sha(seed, g)[:16], 16) % len(members)])
+    return pick
 
 
 def hdl_views(typ_lib: Path, dest: Path, *, untimed_ok: bool = False) -> tuple[Path, Path]:
@@ -239,16 +266,15 @@ def _same(committed: Path, fresh: Path) -> Check:
                  f"{len(diff)} lines differ", "identical", not diff, diff[:6] or [f"{len(a)} lines identical"])
 
 
-def check_views(out: Path, full: bool = False, sample: tuple[int, int] = (2, 1)) -> int:
+def check_views(out: Path, full: bool = False) -> int:
     """Committed views against fresh ones. The Liberty: every cell whose stamp is stale, and a
-    sample of the others (sample = (combinational, sequential) cells, rotating by the day), are
+    sample of the others (one of each sample group, seeded by the committed stamps), are
     characterised afresh and must give the committed groups byte for byte; `full`
     characterises every cell."""
     from .liberty import RESIM_LIMIT, resim_check, worst_state_problems
     from .sta import check_liberty, time_chain
     names = sorted(json.loads((out / "cells.json").read_text()))
-    pick = (sample_cells([n for n in names if library_cell(n).kind == COMB], sample[0])
-            + sample_cells([n for n in names if library_cell(n).kind == SEQ], sample[1]))
+    pick = sample_cells(names, sample_seed())
     lef, libs, spices, info = generate(out, (out / "views" / "fresh").resolve(), full=full, only=pick)
     report = Report("library views")
     report.add(_same(LEF_FILE, lef))
@@ -259,9 +285,12 @@ def check_views(out: Path, full: bool = False, sample: tuple[int, int] = (2, 1))
                      [f"{n}: {w}" for n, w in sorted(stale.items())][:8] or
                      [f"{len(names)} cells current"]))
     fresh = sorted(set(info["characterised"]) - set(stale))
-    report.add(Check("VIEW.sample", "cells characterised afresh in this check (their groups "
-                     "must equal the committed ones)", len(info["characterised"]), "> 0",
-                     bool(info["characterised"]), [", ".join(fresh) or "-"]))
+    groups = [g for g in SAMPLE_GROUPS if any(sample_group(n) == g for n in names)]
+    covered = [g for g in groups if any(sample_group(n) == g for n in info["characterised"])]
+    report.add(Check("VIEW.sample", "sample groups with a cell characterised afresh in this check "
+                     "(its groups must equal the committed ones)", len(covered), len(groups),
+                     covered == groups, [", ".join(fresh) or "-"] +
+                     [f"not sampled: {g}" for g in groups if g not in covered]))
     for p in libs.values():
         report.add(_same(LIB_DIR / p.name, p))
     report.add(_same(STAMP_FILE, libs["typ"].parent / STAMP_FILE.name))

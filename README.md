@@ -80,8 +80,10 @@ written by `zalabs solution LAB` and re-checked against a fresh measurement by e
    (`lib/zalabs_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib`) is checked through its
    stamps (`lib/zalabs_stamps.json`, see "Liberty stamps" below): every cell's groups must carry
    the stamp of its current extracted netlist, catalogue entry and area, the characterisation
-   sources and the kit files they read (`VIEW.stamps`), and a sample of cells (two
-   combinational and one flip-flop, rotating through the library by the day) is characterised
+   sources and the kit files they read (`VIEW.stamps`), and a sample of cells (one of each
+   group: single stage, multi-stage, complex, flop; `views.sample_cells`, picked by a seed made
+   from the committed stamps, so the same sources check the same cells on any day and machine,
+   and the sample moves to other cells whenever a stamp moves) is characterised
    afresh and must give the committed groups byte for byte (`VIEW.sample`); then one arc per
    cell re-simulated off the table grid within 10 % (flip-flops: CLK->Q and one setup value),
    every default arc the worst of its state arcs, OpenSTA reads the Liberty with no warning and
@@ -120,7 +122,7 @@ Measured (`.ci/run` on a fresh clone, 2026-12-16, 44 cells and labs 1-9, 8 cores
 other jobs, load about 4): cells 27 s, check 276 s, views 296 s, block 450 s (za_block and gcd),
 pytest 589 s (481 tests); 27.5 min in all. On 2 cores (`taskset -c 0,1 .ci/run` on a fresh clone of
 852cc51, 46 cells, 2026-12-17, the other 6 cores busy with other work): cells 22 s, check 453 s,
-views 750 s (most of it one flop of the rotating afresh sample), block 403 s (gcd's detailed route
+views 750 s (most of it one flop of the afresh sample), block 403 s (gcd's detailed route
 130 s), pytest 637 s (491 tests); 37.7 min in all (39.3 min on 0e58509 and 46.0 min on 70c8196 the
 same day), inside the 60 min CI limit, over our 25 min goal (docs/NOT_MET.md).
 
@@ -141,7 +143,7 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   sources of its kind (`liberty.py`, `sim.py`, and `seqchar.py` for flops or `dccheck.py` for
   cells without timing) and the kit's model corner file and Liberty. `make views` characterises
   only the cells whose stamp is stale; the check (`make views-check`, CI) fails on any stale
-  or hand-edited group and characterises a rotating sample afresh, which must reproduce the
+  or hand-edited group and characterises the seeded sample afresh, which must reproduce the
   committed groups byte for byte (a cell's tables depend on its own decks only: a cell alone
   and in the full batch give the same bits). `make views-check-full` characterises everything.
 - Liberty characterisation (`sim.measure_many`): 16 cell instances per transient, runs of one
