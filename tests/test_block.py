@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from zalabs.block import (DESIGN, EXEMPT_KINDS, LibCell, cell_kind, census, gds_content, kit_cells,
+from zalabs.block import (DESIGN, EXEMPT_KINDS, OR_SEED, LibCell, cell_kind, census, gds_content, kit_cells,
                           liberty_name, library_plan, parse_allow, parse_sta, run_block)
 from zalabs.build import build_all
 from zalabs.catalogue import COMB, SEQ, cell
@@ -102,6 +102,12 @@ def gcd() -> tuple[int, dict]:
 def test_gcd_passes(gcd):
     rc, facts = gcd
     assert rc == 0, facts["failures"]
+
+
+@slow
+def test_both_blocks_routed_with_the_fixed_seed(block, gcd):
+    """The detailed router ran with the project's seed (its log's detailed_route line)."""
+    assert block[1].get("or_seed") == OR_SEED and gcd[1].get("or_seed") == OR_SEED
 
 
 @slow

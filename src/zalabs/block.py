@@ -38,6 +38,10 @@ FLOW_DIR = Path(__file__).resolve().parents[2] / "flow"
 # fixed folder that two checkouts running at once would share).
 SHORT_TMP_DIR = "/tmp"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
+# The detailed router's seed (ORFS's OR_SEED, its only seed), fixed in every run. -1 is the
+# router's own default: gcd routed with and without it gave the same 5_2_route.odb, 6_final.def
+# and 6_final.v byte for byte.
+OR_SEED = "-1"
 
 
 def _say(msg: str) -> None:
@@ -626,6 +630,8 @@ def route_facts(out: Path, d: Design | None = None) -> dict[str, object]:
         m = re.search(rf"#{key}\s*=\s*(\d+)", text)
         if m:
             facts[key] = int(m.group(1))
+    seed = re.search(r"^detailed_route .*-or_seed (\S+)", text, re.M)
+    facts["or_seed"] = seed.group(1) if seed else None
     v = re.findall(r"Number of violations = (\d+)", text)
     if v:
         facts["route_drc_iterations"] = [int(x) for x in v]
@@ -901,7 +907,7 @@ def run_block(out: Path, build: Path | None = None, cores: int | None = None, de
     _say(f"views of {len(specs)} cells in {views} (Liberty: {lib_how})")
     res.facts.update(inputs=digest, allow_kit=allow, run_started=time.strftime("%Y-%m-%d %H:%M:%S"))
 
-    make_vars = {"ZA_VIEWS": str(views)}
+    make_vars = {"ZA_VIEWS": str(views), "OR_SEED": OR_SEED}
     ours = kit = {}
     if d.key == DESIGN:
         # Our flip-flops leave dont_touch for CTS only (flow/cts_dont_touch.tcl).

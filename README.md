@@ -113,7 +113,9 @@ with their times, then the list of figures not yet met (docs/NOT_MET.md), whatev
   the committed docs/reports line by line (a changed figure fails with the report, the line and
   both values), and docs/references with ../shared/references (`make reports-check` alone);
 - `block`: za_block (every cell once) and ORFS's gcd on our cells only, each placed and routed
-  by OpenROAD-flow-scripts, kit DRC, deep LVS, STA with SPEF at three corners;
+  by OpenROAD-flow-scripts (the detailed router's seed fixed, `OR_SEED=-1`, its own default:
+  gcd routed with and without it is the same to the byte; each run a short TMPDIR of its own),
+  kit DRC on the cores the run was given, deep LVS, STA with SPEF at three corners;
 - `pytest`: the tests, which read the batch's and the blocks' results rather than run them
   again (the damage table, bounded grades of broken files, the class gradebook, the flop and
   Liberty harness tests on the kit's own cells).
