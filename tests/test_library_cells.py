@@ -51,3 +51,28 @@ def test_signoff(results, name):
 def test_no_wider_than_the_kit_cell(ref_gds, name):
     ours, kit = _width(ref_gds[name]), _kit_width(LIB[name].kit_nearest)
     assert ours <= kit + 1e-6, (name, ours, kit)
+
+
+def test_dc_decks_run_in_a_simulator_slot(tmp_path, monkeypatch):
+    """dccheck's ngspice runs take a simulator slot like every other ngspice run (one per core)."""
+    import contextlib
+    import subprocess
+
+    from zalabs import dccheck, procs
+    held = []
+
+    @contextlib.contextmanager
+    def slot():
+        held.append(True)
+        try:
+            yield
+        finally:
+            held.pop()
+
+    def run(cmd, **kw):
+        assert held, f"{cmd} started outside a simulator slot"
+        return subprocess.CompletedProcess(cmd, 0, "ileak = 1.5e-12\n", "")
+    monkeypatch.setattr(procs, "slot", slot)
+    monkeypatch.setattr(procs, "run", run)
+    out = dccheck._run(["* deck", ".end"], tmp_path, "supply")
+    assert dccheck._value(out, "ileak") == 1.5e-12 and not held

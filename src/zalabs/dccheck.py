@@ -25,11 +25,10 @@ from __future__ import annotations
 
 import math
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import sim
+from . import procs, sim
 from .checks.report import Check
 from .extract import ExtractError, extract, parse_devices, subckt_ports
 from .tech import SetupError, tool
@@ -50,10 +49,12 @@ class DcResult:
 
 
 def _run(deck_lines: list[str], run_dir: Path, name: str) -> str:
+    """One DC/AC deck (operating points and a small-signal sweep: bounded by ngspice's own
+    iteration counts, no transient), in a simulator slot like every other ngspice run."""
     deck = run_dir / f"{name}.cir"
     deck.write_text("\n".join(deck_lines) + "\n")
-    proc = subprocess.run([tool("ngspice"), "-b", deck.name], cwd=run_dir, env=sim._ngspice_env(),
-                          capture_output=True, text=True, timeout=300)
+    with procs.slot():
+        proc = procs.run([tool("ngspice"), "-b", deck.name], cwd=run_dir, env=sim._ngspice_env())
     out = proc.stdout + "\n" + proc.stderr
     deck.with_suffix(".log").write_text(out)
     bad = [l.strip() for l in out.splitlines() if re.match(r"\s*(Error|.*[Ee]rror:|doAnalyses:)", l)]
