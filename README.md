@@ -120,13 +120,19 @@ with their times, then the list of figures not yet met (docs/NOT_MET.md), whatev
   again (the damage table, bounded grades of broken files, the class gradebook, the flop and
   Liberty harness tests on the kit's own cells).
 
-Measured (`.ci/run` on a fresh clone, 2026-12-16, 44 cells and labs 1-9, 8 cores shared with
-other jobs, load about 4): cells 27 s, check 276 s, views 296 s, block 450 s (za_block and gcd),
-pytest 589 s (481 tests); 27.5 min in all. On 2 cores (`taskset -c 0,1 .ci/run` on a fresh clone of
-852cc51, 46 cells, 2026-12-17, the other 6 cores busy with other work): cells 22 s, check 453 s,
-views 750 s (most of it one flop of the afresh sample), block 403 s (gcd's detailed route
-130 s), pytest 637 s (491 tests); 37.7 min in all (39.3 min on 0e58509 and 46.0 min on 70c8196 the
-same day), inside the 60 min CI limit, over our 25 min goal (docs/NOT_MET.md).
+Measured (`env -i HOME=$(mktemp -d) ... bash .ci/run` on fresh clones, 46 cells, labs 1-9,
+2026-12-17), stage by stage in seconds:
+
+| run | cells | check | views | reports | block | pytest | total |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| 8 cores, quiet machine (2f550fd; 3 tests then failed on the make environment, mended in 0368f8c) | 30 | 294 | 301 | 366 | 443 | 684 | 35.3 min |
+| 8 cores, a `make` on another clone beside it for its first 24 min (0368f8c, 503 tests) | 33 | 352 | 633 | 590 | 554 | 703 | 47.8 min |
+| 2 cores, `taskset -c 0,1` (0474ac5, 503 tests; two gcd flows on the other 6 cores during its check stage) | 34 | 691 | 789 | 1017 | 706 | 1114 | 72.5 min |
+
+The reports stage (every report of `make` regenerated and compared) is new: 6 min on 8 cores,
+17 min on 2 (lab09 306 s, lab07 263 s, kit_compare_flops 154 s, lab08 127 s, kit_compare 110 s).
+On 2 cores the whole run is over the 60 min CI limit and our 25 min goal (docs/NOT_MET.md).
+Earlier, without the reports stage: 37.7 min on 2 cores (852cc51), 27.5 min on 8 shared cores.
 
 Machine tools used where they lie (nothing of theirs is copied in): `magic`, the kit's KLayout
 decks via `$PYTHON_EXE`, `ngspice` with the kit's PSP models, `iverilog`, `sta` (OpenSTA), and
@@ -242,25 +248,24 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
 - `src/zalabs/`: `tech.py` (kit layers and rules), `template.py` (cell template), `kitlef.py`,
   `magicgen.py` (batched Magic devices), `cellgen.py` (placement and wiring steps), `logic.py`
   (PDN and its dual), `cells.py` (all generators), `complexgates.py` (AOI/OAI, XOR/XNOR, MUX2),
-  `signoff.py`, `extract.py`, `sim.py`, `delay.py`,
-  `elmore.py`, `lef.py`, `liberty.py`, `sta.py`, `views.py`, `verilog.py` (library Verilog
-  and CDL), `lookalike.py`, `filters.py` (the reset glitch filter), `pulsebench.py` (low-pulse
-  bench: a filter's window, bursts, energy), `syncs.py` (the two-flop synchroniser),
-  `syncbench.py` (its latency bench, the node between its stages found through LVS, the second
-  stage's setup on a cut netlist, MTBF), `grade.py`,
-  `classgrade.py` (a whole class: gradebook, resume, shards), `pictures.py` (PNG and SVG of a grade),
-  `checks/` (report table/JSON, GDS loading, template and pin-access checks), `build.py`,
-  `reports.py`, `block.py`, `ci.py`, `cli.py`.
-
-  (PDN and its dual), `cells.py` (all generators), `signoff.py`, `extract.py`, `sim.py`, `delay.py`,
-  `elmore.py`, `lef.py`, `liberty.py`, `seqsim.py` / `seqchar.py` / `metastab.py` (flip-flops),
-  `sta.py`, `views.py`, `lookalike.py`, `grade.py`, `checks/` (report table/JSON, GDS loading,
-  template and pin-access checks), `build.py`, `reports.py`, `block.py`, `ci.py`, `cli.py`.
+  `rowroute.py` (many stages in one NMOS and one PMOS row), `flops.py`, `syncs.py` (the two-flop
+  synchroniser), `resetsync.py`, `filters.py` (the reset glitch filter), `catalogue.py` (the
+  cells, plain data), `labs.py` (lab discovery), `sizing.py`, `procs.py` (child processes,
+  simulator slots), `signoff.py`, `extract.py`, `sim.py`,
+  `delay.py`, `elmore.py`, `seqsim.py` / `seqchar.py` / `metastab.py` (flip-flops),
+  `pulsebench.py` (low-pulse bench: a filter's window, bursts, energy), `syncbench.py` (the
+  synchroniser's latency bench, the node between its stages found through LVS, MTBF),
+  `rsyncbench.py`, `dccheck.py`, `lef.py`, `liberty.py`, `sta.py`, `views.py`, `verilog.py`
+  (library Verilog and CDL), `lookalike.py`, `grade.py`, `classgrade.py` (a whole class:
+  gradebook, resume, shards), `pictures.py` (PNG and SVG of a grade), `checks/` (report
+  table/JSON, GDS loading, template and pin-access checks), `build.py`, `reports.py`, `block.py`,
+  `notmet.py`, `ci.py`, `cli.py`.
 - `labs/labNN_topic/`: one folder per lab (see above).
 - `flow/`: the block's configuration and sources for OpenROAD-flow-scripts.
 - `tests/`: pytest; `tests/cases/` holds the project's own test inputs (damage functions that make
   broken copies of the references at test time, `classroom.py` that makes a small class from
-  them; no GDS is committed).
+  them, `checkout.py` that gives the tests which run `make` a copy of the checkout; no GDS is
+  committed).
 
 ## Checker output
 Each check has an ID (`TPL.width`, `PIN.access`, `DRC`, `ABUT`, `LVS`, `SIZE`, `EXT.function`,
