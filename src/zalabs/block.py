@@ -600,9 +600,9 @@ def write_cdl(out: Path, d: Design, views: Path) -> bool:
     tcl.write_text(f"read_db {{{p['results'] / '6_final.odb'}}}\n"
                    f"write_cdl -include_fillers -masters {{{masters_cdl(d, views)}}} {{{cdl}}}\n")
     log = out / "make" / d.key / "cdl.log"
-    with log.open("w") as fh:
+    with log.open("w") as fh:  # no time limit, as the flow's own stages before it
         rc = subprocess.run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=out,
-                            stdout=fh, stderr=subprocess.STDOUT, timeout=600).returncode
+                            stdout=fh, stderr=subprocess.STDOUT).returncode
     return rc == 0 and cdl.is_file() and ".SUBCKT" in cdl.read_text(errors="replace").upper()
 
 
