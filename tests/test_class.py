@@ -1,5 +1,6 @@
 """zalabs grade-class on a small lab01 class (tests/cases/classroom.py): the gradebook row by row,
-reports, resume after a change and after an interruption, the time limit, shards merged."""
+reports, resume after a change and after an interruption, a row an earlier version stopped at its
+time limit graded again, shards merged."""
 import csv
 import json
 import os
@@ -91,8 +92,10 @@ def test_points_and_notes(graded_class):
         fail = classroom.EXPECTED[s][c][1]
         if fail == ["FILE.missing"]:
             assert r["grade_s"] == "0.0", (s, c)        # nothing to run
-        elif fail != ["FILE.invalid"]:
-            assert float(r["grade_s"]) > 5, (s, c)      # a real grade: DRC, LVS, simulation
+        elif fail != ["FILE.invalid"]:                 # a real grade: DRC, LVS, simulation
+            res = json.loads((out / "students" / s / c / "result.json").read_text())
+            groups = {k["id"].split(".")[0] for k in res["checks"]}
+            assert res["status"] == "graded" and {"DRC", "LVS", "EXT"} <= groups, (s, c, groups)
     summary = (out / "summary.txt").read_text()
     assert "passed: 6/21 rows; students with every cell passing: 2/7" in summary
     assert "FILE.missing x11" in summary and "README.txt" in summary
@@ -122,18 +125,16 @@ def test_resume_after_a_change_and_after_an_interruption(graded_class, ref_gds, 
     # dave fixes his NAND2 (submits the reference): only his row is graded again.
     shutil.copy(ref_gds["za_nand2_1"], sub / "dave" / "za_nand2_1.gds")
     kept = {p: p.stat().st_mtime for p in (out / "students").glob("*/*/result.json")}
-    cmd = [sys.executable, "-m", "zalabs.cli", "grade-class", "lab01", str(sub), "--out", str(out), "-j", "1",
-           "--timeout", "600"]
+    cmd = [sys.executable, "-m", "zalabs.cli", "grade-class", "lab01", str(sub), "--out", str(out), "-j", "1"]
     log = tmp_path / "first.log"
     with open(log, "w") as fh:
         proc = subprocess.Popen(cmd, stdout=fh, stderr=subprocess.STDOUT)
-        started = out / "students" / "dave" / "za_nand2_1" / "grade.log"
-        t0 = time.monotonic()
-        while not (started.is_file() and time.monotonic() - t0 > 5) and time.monotonic() - t0 < 120:
-            time.sleep(0.5)
-        time.sleep(2)
+        # Stop it while dave's grade runs a tool: the grade and one of its tools work under `out`.
+        # (Should the run end first, the exit code below says so: no wait here can hang.)
+        while len(procs_under(out)) < 2 and proc.poll() is None:
+            time.sleep(0.2)
         proc.send_signal(signal.SIGTERM)  # what a scheduler sends when it stops a job
-        rc = proc.wait(timeout=60)
+        rc = proc.wait()
     text = log.read_text()
     assert rc == 130, text
     assert "1 to grade" in text and "INTERRUPTED: 20/21 rows" in text, text
@@ -145,7 +146,7 @@ def test_resume_after_a_change_and_after_an_interruption(graded_class, ref_gds, 
     assert [str(p.relative_to(out)) for p in changed] == [], changed
     assert ("dave", "za_nand2_1") not in {(r["student"], r["cell"]) for r in book(out / "gradebook.csv")}
 
-    assert main(["grade-class", "lab01", str(sub), "--out", str(out), "-j", "1", "--timeout", "600"]) == 0
+    assert main(["grade-class", "lab01", str(sub), "--out", str(out), "-j", "1"]) == 0
     changed = [str(p.relative_to(out)) for p, m in kept.items() if p.stat().st_mtime != m]
     assert changed == ["students/dave/za_nand2_1/result.json"]
     want = [r if r[:2] != ("dave", "za_nand2_1") else ("dave", "za_nand2_1", "PASS", [])
@@ -153,22 +154,32 @@ def test_resume_after_a_change_and_after_an_interruption(graded_class, ref_gds, 
     assert rows_of(out / "gradebook.csv") == want
 
 
-def test_time_limit_kills_the_grade(graded_class, tmp_path):
+def test_a_row_stopped_by_an_earlier_time_limit_is_graded_again(graded_class, tmp_path, capsys):
+    """grade-class has no time limit; a result.json an earlier version wrote when its limit stopped
+    a grade (status "timeout") is graded again on the next run, without --regrade-errors."""
     _, sub0, out0, _ = graded_class
-    sub = tmp_path / "sub"
-    shutil.copytree(sub0 / "bob", sub / "bob")
-    t0 = time.monotonic()
-    rc = classroom.grade(sub, tmp_path / "out", "--timeout", "3", "--reference-dir", str(out0 / "reference"))
-    assert rc == 0 and time.monotonic() - t0 < 60
-    got = rows_of(tmp_path / "out" / "gradebook.csv")
-    assert got[2] == ("bob", "za_nor2_1", "FAIL", ["GRADE.timeout"])
-    row = book(tmp_path / "out" / "gradebook.csv")[2]
-    assert "no result within 3 s" in row["notes"] and 3 <= float(row["grade_s"]) < 15
-    time.sleep(1)
-    assert procs_under(tmp_path / "out") == []
+    sub, out = tmp_path / "sub", tmp_path / "out"
+    shutil.copytree(sub0 / "alice", sub / "alice")
+    shutil.copytree(out0 / "students" / "alice", out / "students" / "alice")
+    stopped = out / "students" / "alice" / "za_inv_1" / "result.json"
+    res = json.loads(stopped.read_text())
+    res.update(status="timeout", checks=[], notes=[], seconds=120.0,
+               reason="no result within 120 s: the grade was stopped")
+    stopped.write_text(json.dumps(res, indent=1) + "\n")
+    kept = {p: p.stat().st_mtime for p in (out / "students").glob("*/*/result.json") if p != stopped}
+    capsys.readouterr()
+    assert main(["grade-class", "lab01", str(sub), "--out", str(out), "-j", "1",
+                 "--reference-dir", str(out0 / "reference")]) == 0
+    err = capsys.readouterr().err
+    assert "1 rows stopped by the time limit of an earlier version" in err and "alice/za_inv_1" in err, err
+    assert "1 to grade" in err, err
+    assert json.loads(stopped.read_text())["status"] == "graded"
+    assert [p for p, m in kept.items() if p.stat().st_mtime != m] == []   # only that row was graded
+    assert rows_of(out / "gradebook.csv") == [r for r in classroom.expected_rows() if r[0] == "alice"]
+    assert "GRADE.timeout" not in (out / "gradebook.csv").read_text()
 
 
-def test_shards_merged_equal_one_run(graded_class, tmp_path):
+def test_shards_merged_equal_one_run(graded_class, tmp_path, capsys):
     _, sub, out0, _ = graded_class
     n = 2
     parts = [shard_of(s, n) for s in classroom.EXPECTED]
@@ -184,3 +195,16 @@ def test_shards_merged_equal_one_run(graded_class, tmp_path):
     assert (tmp_path / "merged" / "students" / "bob" / "report.md").is_file()
     # A part missing is an error, not a short gradebook.
     assert main(["gradebook-merge", str(tmp_path / "part1"), "--out", str(tmp_path / "bad")]) == 2
+    # A part an earlier version graded, with a row its time limit stopped: merged, but said and exit 1.
+    old = tmp_path / "part2" / f"gradebook-2-of-{n}.csv"
+    rows = book(old)
+    rows[0].update(result="FAIL", failing="GRADE.timeout")
+    with open(old, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=list(rows[0]))
+        w.writeheader()
+        w.writerows(rows)
+    capsys.readouterr()
+    assert main(["gradebook-merge", str(tmp_path / "part1"), str(tmp_path / "part2"),
+                 "--out", str(tmp_path / "merged_old")]) == 1
+    assert f"stopped at its time limit (grades have no time limit now; run them again to grade those " \
+           f"rows): 2/{n}" in capsys.readouterr().out

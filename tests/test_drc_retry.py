@@ -19,7 +19,7 @@ def _fake_kit(monkeypatch, crashes: int) -> list[int]:
     """signoff._run replaced by a kit run that crashes in the maximal deck `crashes` times."""
     calls: list[list[str]] = []
 
-    def run(cmd, cwd: Path, log: Path, timeout: float) -> int:
+    def run(cmd, cwd: Path, log: Path) -> int:
         calls.append(cmd)
         log.write_text("fake kit run\n")
         (cwd / "drc_top_main.log").write_text("main checks completed\n")

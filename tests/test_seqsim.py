@@ -1,8 +1,6 @@
 """Clocked function bench: the kit's own flop (extracted from a scratch copy of the kit GDS)
 against a hand-written model passes at every corner; a wrong model (reset polarity, falling
 edge) and a netlist with D and CLK swapped fail; the hand TG flops pass their models."""
-import re
-import time
 from pathlib import Path
 
 import pytest
@@ -77,7 +75,6 @@ def test_kit_flop_passes_its_model_at_every_corner(kit_flop, tmp_path):
     assert set(r.corners) == {"typ", "slow", "fast"}
     for c in r.corners.values():
         assert c.compared >= 64
-        assert c.seconds < seqsim.TIME_LIMIT
     # the model really moves: both levels and a reset are among the compared samples
     vals = [e["Q"] for e in r.expected]
     assert vals.count("0") >= 10 and vals.count("1") >= 10
@@ -116,25 +113,54 @@ def test_pin_without_port_is_reported_not_raised(kit_flop, tmp_path):
     assert any("SET_B" in e for e in r.errors) and any("RESET_B" in e for e in r.errors)
 
 
-def test_time_limit_kills_ngspice(kit_flop, tmp_path):
-    """A deck that runs longer than its limit is killed, and says so."""
-    stim = seqsim.make_stimulus(ROLES, 64)
-    rd = tmp_path / "slow"
+def _counted_deck(kit_flop, rd):
+    """The clocked bench of the kit flop at typ, as a deck of its own folder."""
     from zalabs import sim
+    stim = seqsim.make_stimulus(ROLES, 64)
     sim._prepare_run_dir(rd)
     dut = sim._copy_subckt(kit_flop, rd)
     ports = ex.subckt_ports(dut, KIT)
     deck = rd / "clocked.cir"
-    text = seqsim._deck(dut, KIT, ports, ROLES, stim, sim.CORNERS["typ"], rd / "x.data", 5e-15)
-    # a femtosecond step cap on the tran line (its tstep and tmax): minutes of simulation. As an
-    # .options maxstep entry the deck ended within about 2 s, so the test passed only under load.
-    slow = re.sub(r"^tran (\S+) (\S+)\s*$", r"tran 1e-15 \2 0 1e-15", text, flags=re.M)
-    assert slow != text
-    deck.write_text(slow)
-    t0 = time.monotonic()
-    with pytest.raises(seqsim.TimeLimit):
-        seqsim.run_limited(deck, rd / "x.data", limit=2.0)
-    assert time.monotonic() - t0 < 10
+    deck.write_text(seqsim._deck(dut, KIT, ports, ROLES, stim, sim.CORNERS["typ"],
+                                 rd / "x.data", 5e-15))
+    return deck
+
+
+def test_a_transient_past_its_count_is_not_measured(kit_flop, tmp_path):
+    """A circuit that needs far more time points than its count (a node toggled every picosecond
+    beside the flop, as an oscillating layout would) is stopped by its count and reported as not
+    measured, with the count: the same on any machine, however loaded."""
+    from zalabs import sim
+    deck = _counted_deck(kit_flop, tmp_path / "osc")
+    text = deck.read_text()
+    fast = text.replace(".options", "V_osc osc 0 PULSE(0 1.2 0 0.5p 0.5p 0.5p 2p)\n"
+                        "R_osc osc 0 1k\n.options", 1)
+    assert fast != text
+    deck.write_text(fast)
+    with pytest.raises(sim.CountReached, match=r"more than its count of \d+ time points"):
+        seqsim.run_deck(deck, tmp_path / "osc" / "x.data")
+    ((count, got),) = sim.deck_counts(deck)
+    assert got == count + 1
+    assert sim.counts_under(tmp_path / "osc")["reached"] == ["clocked.cir"]
+
+
+@pytest.mark.parametrize("spare", [0, -1])
+def test_count_of_time_points_at_and_just_under_what_a_run_takes(kit_flop, tmp_path, monkeypatch, spare):
+    """A transient that takes P time points passes with a count of P and is not measured with
+    P - 1 (counts from the specification, replaced here by a floor alone)."""
+    from zalabs import sim, spec
+    deck = _counted_deck(kit_flop, tmp_path / "ref")
+    seqsim.run_deck(deck, tmp_path / "ref" / "x.data")
+    ((_, points),) = sim.deck_counts(deck)
+    values = {"transient_points_per_step": 0, "transient_points_floor": points + spare}
+    monkeypatch.setattr(spec, "count", lambda name: values[name])
+    again = _counted_deck(kit_flop, tmp_path / "again")
+    if spare == 0:
+        seqsim.run_deck(again, tmp_path / "again" / "x.data")
+        assert sim.deck_counts(again) == [(points, points)]
+    else:
+        with pytest.raises(sim.CountReached, match=f"count of {points - 1} time points"):
+            seqsim.run_deck(again, tmp_path / "again" / "x.data")
 
 
 def test_iverilog_error_is_a_sim_error(kit_flop, tmp_path):

@@ -5,13 +5,16 @@ lab's TASK.md lists in its "Submission and points" section: one GDS per cell (fi
 name = top cell), the table / answers CSVs where the lab asks for them, and a cell's own schematic
 (CELL.cdl) where the student sizes the cell. Each submitted cell is one gradebook row (student, cell).
 
-Every row is graded by `python -m zalabs.cli grade ...` in its own process and scratch folder,
-with a hard time limit (the whole process group is killed: ngspice, klayout and magic children
-included). A timeout, a crash or an ungradable file is a FAIL row with its reason, never the end
-of the batch. Each result is written atomically as soon as it is known (RESULTS/students/S/CELL/
-result.json); the gradebook is rebuilt from those files, and the sha256 of the submitted files
-(and the lab id) decides what to grade again, so a re-run grades only what is new or changed and
-an interrupted run loses nothing graded so far.
+Every row is graded by `python -m zalabs.cli grade ...` in its own process and scratch folder, and
+the batch waits for it to end: what bounds a grade lies in `zalabs grade` itself, never in a
+wall-clock limit here, so grade-class adds no dependence of a result on how busy the machine is.
+A crash or an ungradable file is a FAIL row with its reason, never the end of the batch. An
+interrupted batch (Ctrl-C, SIGTERM) kills every grade's whole process group, ngspice, klayout and
+magic children included. Each result is written atomically as soon as it is known
+(RESULTS/students/S/CELL/result.json); the gradebook is rebuilt from those files, and the sha256 of
+the submitted files (and the lab id) decides what to grade again, so a re-run grades only what is
+new or changed and an interrupted run loses nothing graded so far. A row an earlier version stopped
+at its time limit (status "timeout") is graded again.
 
 `--shard I/N` grades the students whose id hashes to part I of N (a student stays in the same
 part as the class grows); `zalabs gradebook-merge` joins the parts.
@@ -40,7 +43,6 @@ from .checks.report import InputError
 from .labs import LabSpec, load_lab, reference, solution_files
 from .tech import SetupError
 
-TIMEOUT_S = 120.0          # the project's bound for grading any input
 ROLES = ("cell", "table", "answers", "schematic")
 SECTION = "## Submission and points"
 FIXED = ["student", "lab", "cell", "result", "points", "max_points"]
@@ -272,11 +274,10 @@ def _write_json(path: Path, data: dict) -> None:
 
 
 class Runner:
-    """Grade subprocesses with a hard time limit; every live process group is known so an
-    interrupted run can kill them all."""
+    """Grade subprocesses, each waited for until it ends (no time limit here: what bounds a grade
+    lies in `zalabs grade`); every live process group is known so an interrupted run can kill them all."""
 
-    def __init__(self, timeout: float):
-        self.timeout = timeout
+    def __init__(self):
         self.live: dict[int, subprocess.Popen] = {}
         self.lock = threading.Lock()
         self.stopping = False
@@ -319,13 +320,11 @@ class Runner:
             proc.zalabs_tag = env[TAG_VAR]
             with self.lock:
                 self.live[proc.pid] = proc
+                stop = self.stopping  # kill_all ran before this grade was listed: end it here
             try:
-                rc = proc.wait(timeout=self.timeout)
-                timed_out = False
-            except subprocess.TimeoutExpired:
-                _killpg(proc)
-                proc.wait()
-                rc, timed_out = None, True
+                if stop:
+                    _killpg(proc)
+                rc = proc.wait()
             finally:
                 _killpg(proc)  # children the grade left behind go with it
                 with self.lock:
@@ -336,11 +335,8 @@ class Runner:
         shutil.rmtree(scratch, ignore_errors=True)
         last = lines[-1] if lines else ""
         # A grade we stopped ends by a signal, or exits 128 + SIGTERM from its own handler.
-        if self.stopping and (timed_out or (rc is not None and (rc < 0 or rc == 128 + signal.SIGTERM))):
+        if self.stopping and (rc < 0 or rc == 128 + signal.SIGTERM):
             return {"status": "interrupted", "rc": rc, "seconds": seconds, "reason": "interrupted"}
-        if timed_out:
-            return {"status": "timeout", "rc": None, "seconds": seconds,
-                    "reason": f"no result within {self.timeout:.0f} s: the grade was stopped"}
         if rc == 2:
             return {"status": "invalid", "rc": rc, "seconds": seconds, "reason": last or "exit 2"}
         if rc in (0, 1) and report.is_file():
@@ -349,7 +345,7 @@ class Runner:
                 return {"status": "graded", "rc": rc, "seconds": seconds, "reason": ""}
             except ValueError:
                 pass
-        why = f"grade exited {rc}" + (f" (signal {-rc})" if rc is not None and rc < 0 else "")
+        why = f"grade exited {rc}" + (f" (signal {-rc})" if rc < 0 else "")
         return {"status": "error", "rc": rc, "seconds": seconds, "reason": f"{why}: {last}" if last else why}
 
 
@@ -395,7 +391,11 @@ def _killpg(proc: subprocess.Popen, grace: float = 10.0) -> None:
                     pass
 
 
-STATUS_ID = {"timeout": "GRADE.timeout", "error": "GRADE.error", "invalid": "FILE.invalid"}
+STATUS_ID = {"error": "GRADE.error", "invalid": "FILE.invalid"}
+# Statuses that earlier versions stored and this one no longer gives ("timeout": a grade stopped
+# by a wall-clock limit, which no longer exists): such a row is graded again, never kept.
+STALE = {"timeout"}
+STALE_ID = "GRADE.timeout"  # how such a row reads in the gradebook CSV of an earlier version's part
 
 
 def _result(row: Row, lab: str, run: dict | None, out_dir: Path) -> dict:
@@ -667,7 +667,7 @@ def _part_name(i: int, n: int) -> str:
 
 
 def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard: str | None = None,
-                timeout: float = TIMEOUT_S, reference_dir: Path | None = None, regrade: bool = False,
+                reference_dir: Path | None = None, regrade: bool = False,
                 regrade_errors: bool = False, stream=None) -> int:
     stream = stream or sys.stderr
 
@@ -690,7 +690,7 @@ def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard:
     duplicate_notes(rows_all)  # over the whole class, so every part writes the same notes
     rows = [r for r in rows_all if shard_of(r.student, n) == i]
     say(f"{lab.id}: {len(everyone)} students in {submissions}" + (f", part {i}/{n}: {len(mine)}" if n > 1 else "")
-        + f", {len(rows)} rows, {jobs} at a time, {timeout:.0f} s limit per grade")
+        + f", {len(rows)} rows, {jobs} at a time")
 
     def res_path(r: Row) -> Path:
         return out / "students" / r.student / r.cell / "result.json"
@@ -698,6 +698,7 @@ def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard:
     # What is already graded with the same files is kept; duplicates are graded once.
     todo: dict[str, list[Row]] = {}
     kept = 0
+    stale: list[str] = []
     for r in rows:
         old = None
         if res_path(r).is_file() and not regrade:
@@ -705,7 +706,9 @@ def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard:
                 old = json.loads(res_path(r).read_text())
             except ValueError:
                 old = None
-        if old and old.get("hash") == r.hash and not (regrade_errors and old["status"] in ("timeout", "error")):
+        if old and old.get("hash") == r.hash and old.get("status") in STALE:
+            stale.append(r.key)
+        elif old and old.get("hash") == r.hash and not (regrade_errors and old.get("status") == "error"):
             kept += 1
             continue
         if r.gds is None:
@@ -713,10 +716,14 @@ def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard:
             kept += 1
             continue
         todo.setdefault(r.hash, []).append(r)
+    if stale:
+        say(f"{len(stale)} rows stopped by the time limit of an earlier version (status 'timeout'; "
+            f"grades have no time limit now) are graded again: {', '.join(stale[:8])}"
+            + (" ..." if len(stale) > 8 else ""))
     say(f"{kept} rows kept or not gradable (missing files), {sum(map(len, todo.values()))} to grade "
         f"({len(todo)} distinct submissions)")
 
-    runner = Runner(timeout)
+    runner = Runner()
     # Parts may share one --out folder: each run works in its own scratch folder.
     scratch = out / ".scratch" / f"{socket.gethostname()}-{os.getpid()}"
     ref_dir = Path(reference_dir) if reference_dir else out / "reference"
@@ -785,8 +792,9 @@ def grade_class(lab_id: str, submissions: Path, out: Path, jobs: int = 0, shard:
     for r in rows:
         if res_path(r).is_file():
             res = json.loads(res_path(r).read_text())
-            if res.get("hash") != r.hash:
-                continue  # graded for files since replaced, and not yet graded again
+            if res.get("hash") != r.hash or res.get("status") in STALE:
+                continue  # graded for files since replaced, or stopped by an earlier version's time
+                # limit, and not yet graded again
             results.append(res)
             book.append(gradebook_row(res, scheme, r.notes))
     part = _part_name(i, n)
@@ -856,7 +864,7 @@ def merge(parts: list[Path], out: Path) -> int:
         raise InputError(f"parts missing: {', '.join(f'{i}/{n}' for i in missing)}")
     incomplete = [f"{i}/{n}" for (i, _), (_, m) in sorted(found.items()) if not m["complete"]]
     scheme = read_scheme(load_lab(lab_id))
-    rows, seen = [], set()
+    rows, seen, stale = [], set(), []
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for (i, _), (p, meta) in sorted(found.items()):
@@ -868,6 +876,8 @@ def merge(parts: list[Path], out: Path) -> int:
                     raise InputError(f"{k[0]}/{k[1]} is in two parts")
                 seen.add(k)
                 rows.append(r)
+                if STALE_ID in (r.get("failing") or "").split():
+                    stale.append(f"{i}/{n}")
         if p.resolve() != out.resolve():
             for s in meta["students"]:
                 src = p / "students" / s
@@ -877,8 +887,12 @@ def merge(parts: list[Path], out: Path) -> int:
     rows.sort(key=lambda r: (r["student"], order.get(r["cell"], len(order)), r["cell"]))
     write_gradebook(out / "gradebook.csv", scheme, rows)
     extra = [f"INCOMPLETE parts (interrupted; run them again): {', '.join(incomplete)}"] if incomplete else []
+    stale = list(dict.fromkeys(stale))  # in part order, each once
+    if stale:
+        extra.append("parts with rows an earlier version stopped at its time limit (grades have no "
+                     f"time limit now; run them again to grade those rows): {', '.join(stale)}")
     text = summary(rows, f"{lab_id} ({n} parts merged)", extra)
     (out / "summary.txt").write_text(text + "\n")
     print(text)
     print(f"gradebook: {out / 'gradebook.csv'}")
-    return 1 if incomplete else 0
+    return 1 if incomplete or stale else 0

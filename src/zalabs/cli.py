@@ -13,9 +13,8 @@ from .tech import KIT
 
 def _grade(args) -> int:
     from .grade import grade
-    # One grade per process here: its deadline reaches every thread (process_wide).
     report = grade(args.lab, Path(args.gds), args.top, json_out=args.json, table=args.table,
-                   answers=args.answers, process_wide=True, schematic=args.cdl)
+                   answers=args.answers, schematic=args.cdl)
     print(report.table())
     return report.exit_code()
 
@@ -90,9 +89,9 @@ def _report(args) -> int:
 
 def _grade_class(args) -> int:
     from .classgrade import grade_class
-    return grade_class(args.lab, Path(args.submissions), Path(args.out), args.jobs, args.shard, args.timeout,
-                       Path(args.reference_dir) if args.reference_dir else None, args.regrade,
-                       args.regrade_errors)
+    return grade_class(args.lab, Path(args.submissions), Path(args.out), args.jobs, args.shard,
+                       reference_dir=Path(args.reference_dir) if args.reference_dir else None,
+                       regrade=args.regrade, regrade_errors=args.regrade_errors)
 
 
 def _merge(args) -> int:
@@ -120,10 +119,10 @@ def main(argv: list[str] | None = None) -> int:
     gc.add_argument("--out", required=True, help="results folder: gradebook.csv, summary.txt, students/")
     gc.add_argument("-j", "--jobs", type=int, default=0, help="grades at a time (default: the cores)")
     gc.add_argument("--shard", help="I/N: grade only part I of N (join the parts with gradebook-merge)")
-    gc.add_argument("--timeout", type=float, default=120.0, help="seconds per grade before it is stopped")
     gc.add_argument("--reference-dir", help="where the reference's grades are kept (default OUT/reference)")
     gc.add_argument("--regrade", action="store_true", help="grade every submission again")
-    gc.add_argument("--regrade-errors", action="store_true", help="grade again what timed out or crashed")
+    gc.add_argument("--regrade-errors", action="store_true",
+                    help="grade again the rows whose grade crashed (GRADE.error)")
     gc.set_defaults(fn=_grade_class)
     gm = sub.add_parser("gradebook-merge", help="join the parts of a sharded grade-class into one gradebook")
     gm.add_argument("parts", nargs="+", help="the --out folders of the parts (or one folder they share)")

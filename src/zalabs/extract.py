@@ -105,11 +105,8 @@ def extract(gds: Path, top: str, out_dir: Path) -> Path:
         "quit -noprompt",
         "",
     ]))
-    try:
-        proc = procs.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                         cwd=out_dir, timeout=120, what=f"magic extraction of {top}")
-    except procs.TimeLimit as e:
-        raise ExtractError(str(e)) from None
+    proc = procs.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                     cwd=out_dir, what=f"magic extraction of {top}")
     log = out_dir / f"{top}.extract.log"
     log.write_text(proc.stdout + proc.stderr)
     if not spice.is_file():

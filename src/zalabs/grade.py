@@ -5,8 +5,9 @@ over every cell alone and in its abutment array, ONE kit LVS run over every cell
 signoff.run_lvs_many) and the extraction and simulation of each cell in parallel, then the
 lab's own measurements. A student's file, however broken, ends in a report: a check that
 cannot be measured fails with the reason; measurements that need a sound netlist are not
-attempted once LVS or EXT.function has failed; every tool run is bounded in time
-(procs.deadline, GRADE_LIMIT for one grade).
+attempted once LVS or EXT.function has failed; every simulation is bounded by counts (a
+transient's time points, a search's trials: specification.toml, [counts]), never by the
+clock, so the same file gets the same report on an idle machine and on a loaded one.
 """
 from __future__ import annotations
 
@@ -30,7 +31,7 @@ from .checks.schematic import SchematicError, cell_block
 from .checks.template import template_checks
 from .extract import ExtractError, extract
 from .labs import CellSpec, GradeContext, LabSpec, load_lab
-from .sim import SimError, check_function
+from .sim import SimError, check_function, counts_under
 from .tech import SetupError, kit_python, pdk_root, tool
 
 # Kit cells every cell must abut. fill_1 and fill_2: the flow puts them beside every cell, and
@@ -38,8 +39,6 @@ from .tech import SetupError, kit_python, pdk_root, tool
 # failed pSD.d beside each of them in a block, though it was clean beside inv_1 and nand2_1).
 KIT_NEIGHBOURS = ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_fill_1", "sg13g2_fill_2"]
 LONE_GAP_UM = 20.0  # the lone copies of the cells sit this far left of the abutment groups
-GRADE_LIMIT = 120.0  # s: any input, however broken, gets its report within this (one grade)
-REPORT_RESERVE = 10.0  # s of GRADE_LIMIT kept for starting up, killing tools and writing the report
 # The checks every cell shares; a lab's other check groups are its own measurements.
 STANDARD = ("TPL", "PIN", "DRC", "ABUT", "LVS", "SIZE", "EXT", "KIT", "DC")
 SIGNOFF_CHECKS = ["TPL", "PIN", "DRC", "ABUT", "LVS", "EXT", "KIT"]
@@ -152,9 +151,7 @@ def _guard(job: _Job, ids: list[str], what: str, fn) -> list[Check]:
     (the traceback goes to the work folder's errors.log, never to the student's screen)."""
     try:
         return fn()
-    except procs.TimeLimit as e:
-        why = f"{what}: time limit reached ({e})"
-    except (SimError, ExtractError) as e:
+    except (SimError, ExtractError) as e:  # a transient that reached its count: sim.CountReached
         why = f"{what}: {e}"
     except Exception as e:  # noqa: BLE001  (a broken input must still get its report)
         why = f"{what}: {type(e).__name__}: {' '.join(str(e).split())[:300]}"
@@ -215,7 +212,7 @@ def drc_checks_many(cells: list[tuple[Path, str] | tuple[Path, str, str]], work:
         def ev(vs):
             return [f"{v.rule} at ({v.bbox[0]:.3f}, {v.bbox[1]:.3f}; {v.bbox[2]:.3f}, {v.bbox[3]:.3f}): "
                     f"{v.description}" for v in vs] or [
-                f"kit run_drc.py --no_density, {res.rules_checked} rule categories, {res.seconds:.0f} s"]
+                f"kit run_drc.py --no_density, {res.rules_checked} rule categories"]
         at = lone[key]
         drc = Check("DRC", "kit DRC (full deck, no density) on the cell alone", len(own), 0, not own,
                     ev(own) + ([f"lone copy at x {at.left:.3f}..{at.right:.3f} in {work / 'drc.gds'}"]
@@ -358,13 +355,11 @@ def _extras(job: _Job) -> list[Check]:
     return checks + _guard(job, ids, f"{lab.id} measurements", lambda: lab.extra(ctx))
 
 
-def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: float | None = None,
+def grade_many(subs: list[Submission], *, jobs: int | None = None,
                quiet: bool = True, shared_dir: Path | None = None, log=None) -> list[Report | InputError]:
     """Grade every submission; one kit DRC run and one kit LVS run for all of them.
 
-    Returns a Report per submission, or the InputError that kept it from being graded.
-    time_limit bounds each cell's own steps (extraction, simulation, measurements); the shared
-    DRC and LVS runs have their own limits (signoff)."""
+    Returns a Report per submission, or the InputError that kept it from being graded."""
     say = (lambda m: None) if quiet else _progress
     preflight()
     prepared: list[_Job | InputError] = []
@@ -460,6 +455,7 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
             steps(job)
         except Exception:  # noqa: BLE001  (a fault of ours still ends in a report, never a traceback)
             job.report.add(*_guard(job, ["GRADE.internal"], "grading", lambda: _reraise()))
+        job.report.counts = counts_under(job.work)
         json_out = Path(job.sub.json_out) if job.sub.json_out else job.work / "report.json"
         job.report.write_json(json_out)
         say(f"{job.cell.name}: graded in {time.monotonic() - job.t0:.1f} s; JSON report {json_out}")
@@ -467,24 +463,23 @@ def grade_many(subs: list[Submission], *, jobs: int | None = None, time_limit: f
     def steps(job: _Job) -> None:
         """One cell from its LVS and extraction to its report; the lab's measurements start
         as soon as its own LVS and EXT are known (while the DRC of the batch still runs)."""
-        with procs.deadline(time_limit):
-            if job in ext_jobs:
-                checks, job.spice = run_ext(job)
-                job.report.extend(checks)
-            if job in empty:
-                job.report.extend(_guard(job, ["LVS"], "device-free LVS", lambda: [dccheck.empty_lvs_check(
-                    job.cell_gds, job.spec.name, job.cdl, job.work / "lvs")]))
-            if job in lvs_jobs and job.cdl_error:
-                job.report.add(Check("LVS", f"layout vs {Path(job.sub.schematic).name}", "no schematic",
-                                     "match", False, [job.cdl_error]))
-            elif job in lvs_jobs:
-                res, err = shared_result(lvs_f, "LVS")
-                job.lvs = res.get(job.key)
-                job.report.add(lvs_check(job.lvs, job.cdl) if job.lvs else
-                               _failed("LVS", "kit LVS", err or "no result for this cell"))
-            if job.lab.extra:
-                say(f"{job.cell.name}: {job.lab.id} measurements and questions")
-            job.report.extend(_extras(job))
+        if job in ext_jobs:
+            checks, job.spice = run_ext(job)
+            job.report.extend(checks)
+        if job in empty:
+            job.report.extend(_guard(job, ["LVS"], "device-free LVS", lambda: [dccheck.empty_lvs_check(
+                job.cell_gds, job.spec.name, job.cdl, job.work / "lvs")]))
+        if job in lvs_jobs and job.cdl_error:
+            job.report.add(Check("LVS", f"layout vs {Path(job.sub.schematic).name}", "no schematic",
+                                 "match", False, [job.cdl_error]))
+        elif job in lvs_jobs:
+            res, err = shared_result(lvs_f, "LVS")
+            job.lvs = res.get(job.key)
+            job.report.add(lvs_check(job.lvs, job.cdl) if job.lvs else
+                           _failed("LVS", "kit LVS", err or "no result for this cell"))
+        if job.lab.extra:
+            say(f"{job.cell.name}: {job.lab.id} measurements and questions")
+        job.report.extend(_extras(job))
         if job in drc_jobs:
             res, err = shared_result(drc_f, "DRC")
             got = res.get(job.key) or [_failed(i, "kit DRC", err or "no result for this cell")
@@ -532,15 +527,12 @@ def _order(c: Check) -> int:
 
 def grade(lab_id: str | LabSpec, gds: Path, top: str | None = None, work: Path | None = None,
           json_out: Path | None = None, quiet: bool = False, table: Path | None = None,
-          answers: Path | None = None, time_limit: float = GRADE_LIMIT,
-          process_wide: bool = False, schematic: Path | None = None) -> Report:
-    """Grade one cell (a student's file) within time_limit seconds; InputError when the file
-    cannot be graded at all (missing, unreadable, no top cell of the lab)."""
+          answers: Path | None = None, schematic: Path | None = None) -> Report:
+    """Grade one cell (a student's file); InputError when the file cannot be graded at all
+    (missing, unreadable, no top cell of the lab)."""
     sub = Submission(lab_id, Path(gds), top, table, answers, work, json_out,
                      schematic=Path(schematic) if schematic else None)
-    tools = max(time_limit - REPORT_RESERVE, time_limit / 2)
-    with procs.deadline(tools, process_wide):
-        (res,) = grade_many([sub], time_limit=tools, quiet=quiet)
+    (res,) = grade_many([sub], quiet=quiet)
     if isinstance(res, InputError):
         raise res
     return res

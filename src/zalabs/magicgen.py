@@ -56,7 +56,7 @@ def generate(devices: set[Device] | list[Device], out_dir: Path) -> dict[Device,
         script = out_dir / "generate.tcl"
         script.write_text(_script(missing, out_dir))
         cmd = [tool("magic"), "-dnull", "-noconsole", "-rcfile", str(kit_path(MAGICRC)), str(script)]
-        proc = procs.run(cmd, cwd=out_dir, env={**os.environ, "PDK": KIT}, timeout=300,
+        proc = procs.run(cmd, cwd=out_dir, env={**os.environ, "PDK": KIT},
                          what="magic device generation")
         bad = [d for d in missing if not paths[d].exists()]
         if bad:

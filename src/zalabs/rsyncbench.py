@@ -3,8 +3,8 @@ asserted with the clock stopped, and released at times swept across a running cl
 
 Each instance of the cell in a deck has its own supply, clock and RESET_B_IN sources (energies
 are per instance) and a load on its output. Every input edge is a linear ramp whose 20-80 %
-time is SLEW (0-100 % SLEW / 0.6), centred on its 50 % time. One deck per corner, each run
-killed after TIME_LIMIT s (seqsim.run_limited).
+time is SLEW (0-100 % SLEW / 0.6), centred on its 50 % time. One deck per corner (seqsim.run_deck:
+every transient bounded by its count of time points).
 
 - assert: the cell is released and clocked until its output is high, then the clock stops
   (held low, or held high) and RESET_B_IN falls: the time from the input's 50 % to the output
@@ -25,13 +25,12 @@ from pathlib import Path
 
 from . import procs
 from .extract import subckt_ports
-from .seqsim import run_limited
+from .seqsim import run_deck
 from .sim import SimError, _copy_subckt, _corner, _deck_head, _prepare_run_dir
 
 SLEW = 0.0966e-9      # 20-80 % of every input edge: a kit Liberty index point
 PERIOD = 2e-9         # clock period of the release bench (500 MHz)
 MAXSTEP = 10e-12      # TOOLCHAIN: 10 ps keeps delays within 0.1 % of a 1 ps step
-TIME_LIMIT = 60.0     # s of wall time per ngspice run
 HIGH, LOW = 0.9, 0.1
 LEAD = 1.0e-9         # before the first input edge
 CYCLES_AFTER = 3      # clock periods simulated after the release's edge E0 (E1, E2, E3)
@@ -187,7 +186,7 @@ def _deck(dut: Dut, dut_file: Path, ports: list[str], stims: list[Stimulus], cor
 
 
 def run(dut: Dut, stims: list[Stimulus], corner: str, work: Path, *, load: float,
-        period: float = PERIOD, tag: str = "r", limit: float = TIME_LIMIT) -> list[Response]:
+        period: float = PERIOD, tag: str = "r") -> list[Response]:
     """One ngspice run of every stimulus (one instance each) at one corner."""
     cn = _corner(corner)
     rd = Path(work) / cn.name
@@ -205,7 +204,7 @@ def run(dut: Dut, stims: list[Stimulus], corner: str, work: Path, *, load: float
     data.unlink(missing_ok=True)
     text, scheds = _deck(dut, dut_file, ports, stims, cn, load, data, period)
     deck.write_text(text)
-    cols = run_limited(deck, data, limit)
+    cols = run_deck(deck, data)
     t = cols[0]
     out = []
     for k, st in enumerate(stims):

@@ -39,10 +39,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import sim
+from . import sim, spec
 from .extract import subckt_ports
 from .liberty import kit_conventions
-from .seqsim import run_limited
+from .seqsim import run_deck
 from .tech import STD_LIB, SetupError, kit_path
 
 
@@ -109,7 +109,6 @@ def event_step(slew: float, load: float, corner: str) -> float:
 BATCH = 1  # trials per transient
 SESSION = 64  # transients per deck
 FAST = 0.0186e-9  # the kit's fastest index slew: edges that are not being measured
-DECK_LIMIT = 600.0  # s per deck: a guard against a hung ngspice, far above a normal deck
 
 
 @dataclass
@@ -244,7 +243,6 @@ class _Cell:
     flop: Flop
     spice: Path
     ports: list[str]
-    dirs: dict[str, tuple[Path, Path]] = field(default_factory=dict)
 
 
 def run_trials(cells: dict[str, _Cell], trials: list[tuple[str, Trial]], work: Path,
@@ -273,11 +271,10 @@ def run_trials(cells: dict[str, _Cell], trials: list[tuple[str, Trial]], work: P
     def run(k_deck):
         k, ((cname, corner, currents, _, _), group) = k_deck
         c = cells[cname]
-        if corner not in c.dirs:
-            rd = work / cname / corner
-            sim._prepare_run_dir(rd)
-            c.dirs[corner] = (rd, sim._copy_subckt(c.spice, rd))
-        rd, dut = c.dirs[corner]
+        # one folder per deck: the decks of one cell and corner run at once
+        rd = work / cname / corner / f"{tag}_{k}"
+        sim._prepare_run_dir(rd)
+        dut = sim._copy_subckt(c.spice, rd)
         deck = rd / f"{tag}_{k}.cir"
         data = [rd / f"{tag}_{k}_r{n}.data" for n in range(len(group))]
         for d in data:
@@ -285,7 +282,7 @@ def run_trials(cells: dict[str, _Cell], trials: list[tuple[str, Trial]], work: P
         deck.write_text(_deck(dut, c.flop.name, c.ports, c.flop,
                               [[trials[n][1] for n in bt] for bt in group],
                               sim._corner(corner), data))
-        cols_of = run_limited(deck, data, DECK_LIMIT)
+        cols_of = run_deck(deck, data)
         n_in = len(c.flop.inputs)
         res = []
         for bt, cols in zip(group, cols_of):
@@ -301,13 +298,6 @@ def run_trials(cells: dict[str, _Cell], trials: list[tuple[str, Trial]], work: P
                 res.append((n, w))
         return res
 
-    # the directories are made before the pool starts (no two threads make one)
-    for (cname, corner, _, _, _), _g in decks:
-        c = cells[cname]
-        if corner not in c.dirs:
-            rd = work / cname / corner
-            sim._prepare_run_dir(rd)
-            c.dirs[corner] = (rd, sim._copy_subckt(c.spice, rd))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for res in pool.map(run, enumerate(decks)):
             for n, w in res:
@@ -949,8 +939,9 @@ def run_search(s: Search, res: float | None = None):
                 raise SeqCharError(f"{s.name}: x = {lo_x * 1e9:.4f} ns passes; no failing end")
             lo_checked = True
         stalls = stalls + 1 if model and len(xs) == 1 and (hi - lo_x) > w / 2 else 0
-        if n > 60:
-            raise SeqCharError(f"{s.name}: no convergence after {n} trials")
+        if n > spec.count("search_trials"):
+            raise SeqCharError(f"{s.name}: no convergence after {n} trials (specification: "
+                               f"counts.search_trials)")
     return SearchResult(hi, nominal if s.kind != "excursion" else None, n, (lo_x, hi))
 
 

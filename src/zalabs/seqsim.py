@@ -19,7 +19,6 @@ import random
 import re
 import subprocess
 import tempfile
-import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -31,7 +30,6 @@ from .tech import tool
 PERIOD = 4e-9  # a quarter (1 ns) leaves the slow kit flop's RESET_B->Q (0.35-0.6 ns) room
 EDGE = 50e-12  # 0-100 % of every input edge in the function bench
 LOAD = 5e-15
-TIME_LIMIT = 100.0  # s of wall time per ngspice run; the project bound is 120 s for a grade
 MIN_CYCLES = 64
 
 
@@ -166,12 +164,12 @@ def verilog_samples(verilog_model: Path, module: str, roles: Roles, stim: Stimul
     tb.write_text(_verilog_bench(module, roles, stim))
     exe = run_dir / "seq_tb.vvp"
     comp = procs.run([tool("iverilog"), "-g2012", "-s", "zalabs_seq_tb", "-o", str(exe),
-                      str(Path(verilog_model).resolve()), str(tb)], timeout=60)
+                      str(Path(verilog_model).resolve()), str(tb)])
     if comp.returncode != 0:
         first = (comp.stderr or comp.stdout).strip().splitlines()
         raise sim.SimError(f"iverilog failed on {verilog_model}: "
                            f"{first[0] if first else comp.returncode}")
-    run = procs.run([tool("vvp"), "-n", str(exe)], cwd=run_dir, timeout=60)
+    run = procs.run([tool("vvp"), "-n", str(exe)], cwd=run_dir)
     outs = list(roles.outputs)
     got: dict[int, dict[str, str]] = {}
     for line in run.stdout.splitlines():
@@ -184,37 +182,11 @@ def verilog_samples(verilog_model: Path, module: str, roles: Roles, stim: Stimul
     return [got[k] for k in range(len(stim.samples))]
 
 
-# ---------------------------------------------------------------- ngspice with a time limit
+# ---------------------------------------------------------------- ngspice, with one retry
 
-class TimeLimit(sim.SimError):
-    """ngspice did not finish within its time limit and was killed."""
-
-
-def _run_once(deck: Path, data, limit: float):
+def _run_once(deck: Path, data):
     with procs.slot():
-        return _run_unslotted(deck, data, limit)
-
-
-def _run_unslotted(deck: Path, data, limit: float):
-    proc = sim._launch_ngspice(deck)
-    expired = threading.Event()
-
-    def kill():
-        expired.set()
-        proc.kill()
-    timer = threading.Timer(limit, kill)
-    timer.start()
-    try:
-        return sim._finish_ngspice(proc, deck, data)
-    except sim.SimError:
-        if expired.is_set():
-            raise TimeLimit(f"ngspice killed after {limit:g} s on {deck}") from None
-        raise
-    finally:
-        timer.cancel()
-        if proc.poll() is None:
-            proc.kill()
-            proc.wait()
+        return sim._finish_ngspice(sim._launch_ngspice(deck), deck, data)
 
 
 # On this ngspice the kit's PSP devices now and then stop a transient at an input edge with
@@ -224,14 +196,13 @@ def _run_unslotted(deck: Path, data, limit: float):
 RETRY_OPTIONS = "chgtol=1e-16"
 
 
-def run_limited(deck: Path, data, limit: float = TIME_LIMIT):
-    """sim._launch_ngspice / _finish_ngspice with a wall-time limit: on expiry the process is
-    killed and TimeLimit raised. A run that stops with "Timestep too small" is run once more
-    with RETRY_OPTIONS added to its .options line (both within the same limit)."""
-    t0 = time.monotonic()
+def run_deck(deck: Path, data):
+    """sim._launch_ngspice / _finish_ngspice in a simulator slot (every transient bounded by its
+    count of time points: sim.bounded). A run that stops with "Timestep too small" is run once
+    more with RETRY_OPTIONS added to its .options line."""
     try:
-        return _run_once(deck, data, limit)
-    except TimeLimit:
+        return _run_once(deck, data)
+    except sim.CountReached:
         raise
     except sim.SimError as e:
         if "Timestep too small" not in str(e):
@@ -245,7 +216,7 @@ def run_limited(deck: Path, data, limit: float = TIME_LIMIT):
     files = data if isinstance(data, list) else [data]
     for d in files:
         Path(d).unlink(missing_ok=True)
-    return _run_once(retry, data, max(1.0, limit - (time.monotonic() - t0)))
+    return _run_once(retry, data)
 
 
 def _deck(dut: Path, cell: str, ports: list[str], roles: Roles, stim: Stimulus,
@@ -326,7 +297,7 @@ class SeqResult:
         lines += [f"  error: {e}" for e in self.errors]
         for c in self.corners.values():
             lines.append(f"  {c.corner}: {'pass' if c.passed else 'FAIL'} ({c.compared} samples "
-                         f"compared, {len(c.disagreements)} disagree, {c.seconds:.1f} s)")
+                         f"compared, {len(c.disagreements)} disagree)")
             if c.error:
                 lines.append(f"    {c.error}")
             lines += [f"    {d}" for d in c.disagreements[:20]]
@@ -336,7 +307,7 @@ class SeqResult:
 def check_sequential(subckt_spice: Path, cell: str, roles: Roles, verilog_model: Path,
                      corners=("typ", "slow", "fast"), *, module: str | None = None,
                      cycles: int = 72, seed: int = 1, period: float = PERIOD,
-                     load: float = LOAD, time_limit: float = TIME_LIMIT,
+                     load: float = LOAD,
                      work_dir: Path | None = None) -> SeqResult:
     """Run the clocked stimulus on the cell at each corner (all corners at once) and on the
     Verilog model (`module`, default the cell's name); compare every sample. A sample where the
@@ -376,10 +347,10 @@ def check_sequential(subckt_spice: Path, cell: str, roles: Roles, verilog_model:
         cn, deck, data = runs[name]
         t0 = time.monotonic()
         try:
-            outcome[name] = (run_limited(deck, data, time_limit), None, time.monotonic() - t0)
+            outcome[name] = (run_deck(deck, data), None, time.monotonic() - t0)
         except sim.SimError as e:
             outcome[name] = (None, str(e), time.monotonic() - t0)
-    with procs.Pool(max_workers=len(runs)) as pool:  # the grade's deadline reaches the runs
+    with procs.Pool(max_workers=len(runs)) as pool:
         futs = [pool.submit(go, n) for n in runs]
         try:
             result.expected = verilog_samples(Path(verilog_model), module or cell, roles, stim,

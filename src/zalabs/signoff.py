@@ -65,10 +65,10 @@ class DrcResult:
         return f"DRC {self.total} violation(s): {rules}"
 
 
-def _run(cmd: list[str], cwd: Path, log: Path, timeout: float) -> int:
+def _run(cmd: list[str], cwd: Path, log: Path) -> int:
     try:
         with log.open("w") as fh:
-            proc = procs.run(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout,
+            proc = procs.run(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT,
                              what=f"{Path(cmd[1]).name} (log: {log})")
     except FileNotFoundError as exc:
         raise SetupError(f"cannot start {cmd[0]}: {exc}") from None
@@ -164,7 +164,7 @@ def _drc_tables() -> list[str]:
 RETRY_THREADS = 2
 
 
-def run_drc(gds: Path, top: str, run_dir: Path, *, timeout: float = 1800, mp: int = 1) -> DrcResult:
+def run_drc(gds: Path, top: str, run_dir: Path, *, mp: int = 1) -> DrcResult:
     """Kit DRC, full (maximal) deck without density, counted from the *.lyrdb files; mp splits
     the deck over that many parts (run_drc.py --mp)."""
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
@@ -187,7 +187,7 @@ def run_drc(gds: Path, top: str, run_dir: Path, *, timeout: float = 1800, mp: in
     t0 = time.monotonic()
     for attempt in (1, 2):
         # exit code: 0 clean / 1 dirty / else broken
-        rc = _run(cmd, run_dir, run_dir / "zalabs_drc.out", timeout)
+        rc = _run(cmd, run_dir, run_dir / "zalabs_drc.out")
         left = unfinished()
         if not left or attempt == 2:
             break
@@ -367,8 +367,7 @@ def lvs_where(lvsdb: Path, circuit: str = "", limit: int = 12) -> list[dict]:
     return out[:limit * 2]
 
 
-def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, *, deep: bool = False,
-            timeout: float = 1800) -> LvsResult:
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, *, deep: bool = False) -> LvsResult:
     """Kit LVS; the verdict comes from the .lvsdb cross-reference and the kit's log line."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     for p in (gds, cdl):
@@ -381,7 +380,7 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, *, deep: bool = False
         cmd.append("--run_mode=deep")
     out = run_dir / "zalabs_lvs.out"
     t0 = time.monotonic()
-    _run(cmd, run_dir, out, timeout)  # exits 0 on mismatch: ignored
+    _run(cmd, run_dir, out)  # exits 0 on mismatch: ignored
     seconds = time.monotonic() - t0
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
@@ -425,7 +424,7 @@ def _renamed_subckt(cdl_text: str, cell: str, key: str) -> tuple[str, list[str]]
     return text, pins
 
 
-def run_lvs_many(items: list[LvsItem], run_dir: Path, *, timeout: float = 1800
+def run_lvs_many(items: list[LvsItem], run_dir: Path
                  ) -> dict[str, LvsResult]:
     """Kit LVS of many cells in one run (deep mode): every cell, renamed to its key, placed
     under one scratch top whose labels connect each pin to a net of its own (VSS shared, as the
@@ -469,7 +468,7 @@ def run_lvs_many(items: list[LvsItem], run_dir: Path, *, timeout: float = 1800
     cmd = [kit_python(), str(kit_path(RUN_LVS)), f"--layout={gds}", f"--netlist={cdl}",
            "--topcell=za_lvs_top", f"--run_dir={run_dir}", "--run_mode=deep"]
     t0 = time.monotonic()
-    _run(cmd, run_dir, run_dir / "zalabs_lvs.out", timeout)
+    _run(cmd, run_dir, run_dir / "zalabs_lvs.out")
     seconds = time.monotonic() - t0
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:

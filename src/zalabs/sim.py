@@ -14,6 +14,7 @@ import bisect
 import contextlib
 import contextvars
 import hashlib
+import math
 import os
 import re
 import shutil
@@ -23,8 +24,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import procs
-from .extract import subckt_ports
+from . import procs, spec
+from .extract import spice_value, subckt_ports
 from .tech import NGSPICE_DIR, kit_path, tool
 
 
@@ -83,27 +84,107 @@ def _ngspice_env() -> dict[str, str]:
     return env
 
 
-# The longest one ngspice deck may run (a delay session of 8 transients takes seconds to a
-# minute; a deck far past this is a broken circuit that does not converge). A grade's deadline
-# (procs.deadline) cuts it shorter.
-DECK_LIMIT = 600.0
+class CountReached(SimError):
+    """A transient reached its count of time points (specification: counts): not measured."""
+
+
+def point_count(t_stop: float, step: float) -> int:
+    """The time points one transient may take: transient_points_per_step times its span over
+    its step cap, plus transient_points_floor (specification.toml, [counts]). ngspice stops a
+    transient at its next point (`stop after` count + 1: a run of exactly N points meets
+    `stop after N`)."""
+    # rounded first: 5 ns / 10 ps is 500, not the 500.0000001 of floating point
+    return (math.ceil(round(spec.count("transient_points_per_step") * t_stop / step, 6))
+            + spec.count("transient_points_floor"))
+
+
+_TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.I)
+
+
+def bounded(text: str) -> str:
+    """The deck with every transient bounded by its count of time points: `stop after N`
+    + 1 before each `tran` and `delete all` after it, so that the next transient's count is its
+    own (ngspice keeps a stop until it is deleted; ../shared/TOOLCHAIN.md, ngspice). The
+    step cap is the deck's maxstep option, or the transient's own step when smaller. A deck
+    that already holds its counts is returned as it is. Operating points (op), DC sweeps and
+    AC points end by ngspice's own iteration counts (itl1, itl2)."""
+    if "* zalabs: bounded" in text:
+        return text
+    m = re.search(r"^\.options\b.*?\bmaxstep=(\S+)", text, re.M | re.I)
+    cap = spice_value(m.group(1)) if m else None
+    out = []
+    for line in text.splitlines():
+        t = _TRAN.match(line)
+        if t:
+            step, stop = spice_value(t.group(1)), spice_value(t.group(2))
+            h = min(step, cap) if cap else step
+            out += [f"stop after {point_count(stop, h) + 1}", line, "delete all"]
+        else:
+            out.append(line)
+    return "* zalabs: bounded\n" + "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
 
 def _launch_ngspice(deck: Path) -> subprocess.Popen:
+    deck.write_text(bounded(deck.read_text()))
     return procs.popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent,
                        env=_ngspice_env(), stdout=subprocess.PIPE,
                        stderr=subprocess.STDOUT, text=True)
 
 
+def deck_counts(deck: Path) -> list[tuple[int, int | None]]:
+    """(count, time points taken) of each transient of a bounded deck that has run; points
+    None when its data file is missing (a transient stopped at its count took count + 1)."""
+    lines = deck.read_text().splitlines()
+    out = []
+    for k, line in enumerate(lines):
+        m = re.match(r"stop after (\d+)$", line.strip())
+        if not m or k + 1 >= len(lines) or not _TRAN.match(lines[k + 1]):
+            continue
+        data = next((l.split()[1] for l in lines[k + 2:] if l.strip().startswith("wrdata ")), None)
+        f = deck.parent / data if data else None
+        points = (sum(1 for l in f.read_text().splitlines() if l.strip())
+                  if f is not None and f.is_file() else None)
+        out.append((int(m.group(1)) - 1, points))
+    return out
+
+
+def counts_under(folder: Path) -> dict:
+    """What the transients run under `folder` took of their counts: how many, their time
+    points, the largest share of a count, and the decks in which a transient reached its count."""
+    n, points, share, reached = 0, 0, 0.0, []
+    for deck in sorted(Path(folder).rglob("*.cir")):
+        try:
+            if not deck.read_text().startswith("* zalabs: bounded"):
+                continue
+            log = deck.with_suffix(".log")
+            if log.is_file() and _REACHED.search(log.read_text()):
+                reached.append(str(deck.relative_to(folder)))
+            for count, got in deck_counts(deck):
+                if got is not None:
+                    n += 1
+                    points += got
+                    share = max(share, got / count)
+        except (OSError, UnicodeDecodeError):
+            continue
+    return {"transients": n, "time_points": points, "largest_share": round(share, 4),
+            "reached": reached}
+
+
+_REACHED = re.compile(r"condition met: stop\s+after\s+(\d+)")
+
+
 def _finish_ngspice(proc: subprocess.Popen, deck: Path, data):
-    """Wait for ngspice; raise SimError on any error in its log. Returns the columns of the
-    data file, or a list of them when `data` is a list (one file per run of the deck)."""
-    try:
-        out, _ = procs.communicate(proc, DECK_LIMIT, f"ngspice {deck}")
-    except procs.TimeLimit as e:
-        raise SimError(str(e)) from None
+    """Wait for ngspice; raise SimError on any error in its log, CountReached when a transient
+    reached its count of time points. Returns the columns of the data file, or a list of them
+    when `data` is a list (one file per run of the deck)."""
+    out, _ = procs.communicate(proc, f"ngspice {deck}")
     log = deck.with_suffix(".log")
     log.write_text(out)
+    reached = _REACHED.search(out)
+    if reached:
+        raise CountReached(f"ngspice on {deck.name}: a transient took more than its count of "
+                           f"{int(reached.group(1)) - 1} time points (specification.toml, counts."
+                           f"transient_points_per_step and _floor): not measured (log {log})")
     lines = [l for l in out.splitlines() if l.strip()]
     # The early stop of a delay deck ends the transient through doAnalyses, which then prints
     # "pause requested" or, when the stop lands inside a Newton iteration, "Too many iterations
@@ -148,14 +229,17 @@ def _deck_key(deck: Path) -> str:
     numbers (ngspice is deterministic), so a reference cell measured in every grade of a lab
     is simulated once."""
     h = hashlib.sha256()
-    for f in (deck, deck.parent / "dut.spice", deck.parent / ".spiceinit"):
+    h.update(bounded(deck.read_text()).encode())  # with its counts
+    for f in (deck.parent / "dut.spice", deck.parent / ".spiceinit"):
         h.update(f.read_bytes() if f.is_file() else b"-")
     h.update(str(kit_path(NGSPICE_DIR)).encode() + tool("ngspice").encode())
     return h.hexdigest()
 
 
 def _run_deck(deck: Path, data: list[Path], use_cache: bool) -> list:
-    """Run a delay deck (or take its data files from the cache); the columns of each file."""
+    """Run a delay deck (or take its data files from the cache); the columns of each file.
+    The deck is written with its counts first: a deck taken from the cache counts as run."""
+    deck.write_text(bounded(deck.read_text()))
     cache = _cache_dir() if use_cache or _CACHE_ALL.get() else None
     key = _deck_key(deck) if cache is not None else ""
     hits = [cache / key / d.name for d in data] if cache is not None else []
@@ -307,7 +391,7 @@ class FunctionResult:
         if self.extra_ports:
             lines.append(f"  note: extra ports left open: {', '.join(self.extra_ports)}")
         for c in self.corners.values():
-            lines.append(f"  {c.corner}: {'pass' if c.passed else 'FAIL'} ({c.seconds:.1f} s)")
+            lines.append(f"  {c.corner}: {'pass' if c.passed else 'FAIL'}")
             if c.error:
                 lines.append(f"    {c.error}")
             lines += [f"    {d}" for d in c.disagreements]
@@ -369,11 +453,11 @@ def verilog_expected(verilog_model: Path, cell: str, inputs: list[str], outputs:
     tb.write_text(_verilog_bench(cell, inputs, outputs, seq))
     exe = run_dir / "tb.vvp"
     comp = procs.run([iverilog, "-g2012", "-s", "zalabs_tb", "-o", str(exe),
-                      str(Path(verilog_model).resolve()), str(tb)], timeout=120)
+                      str(Path(verilog_model).resolve()), str(tb)])
     if comp.returncode != 0:
         first = (comp.stderr or comp.stdout).strip().splitlines()
         raise SimError(f"iverilog failed on {verilog_model}: {first[0] if first else comp.returncode}")
-    run = procs.run([vvp, "-n", str(exe)], cwd=run_dir, timeout=120)
+    run = procs.run([vvp, "-n", str(exe)], cwd=run_dir)
     got: dict[int, dict[str, str]] = {}
     for line in run.stdout.splitlines():
         tok = line.split()
@@ -703,6 +787,10 @@ def _run_delay_session(subckt: Path, cell: str, ports: list[str], supplies: dict
                        runs: list[list[DelayRequest]], corner: Corner, run_dir: Path,
                        tag: str, factor: float, currents: bool = False,
                        use_cache: bool = False) -> list[DelayResult | None]:
+    # One folder per deck: the decks of one cell and corner run at once, each in its own.
+    run_dir = run_dir / f"d{tag}"
+    _prepare_run_dir(run_dir)
+    subckt = _copy_subckt(subckt, run_dir)
     deck = run_dir / f"delay_{tag}.cir"
     data = [run_dir / f"delay_{tag}_r{n}.data" for n in range(len(runs))]
     for d in data:
@@ -946,10 +1034,7 @@ def measure_leakage(subckt_spice: Path, cell: str, inputs: list[str], states: li
         proc = procs.popen([tool("ngspice"), "-b", deck.name], cwd=deck.parent,
                            env=_ngspice_env(), stdout=subprocess.PIPE,
                            stderr=subprocess.PIPE, text=True)
-        try:
-            out, err = procs.communicate(proc, DECK_LIMIT, f"ngspice {deck}")
-        except procs.TimeLimit as e:
-            raise SimError(str(e)) from None
+        out, err = procs.communicate(proc, f"ngspice {deck}")
     deck.with_suffix(".log").write_text(out + "\n" + err)
     bad = [l.strip() for l in (out + "\n" + err).splitlines()
            if re.match(r"\s*(Error|.*[Ee]rror:|doAnalyses:)", l)]

@@ -37,7 +37,7 @@ def run_sta(script: str, work_dir: Path | None = None) -> StaRun:
     work.mkdir(parents=True, exist_ok=True)
     tcl = work / "run.tcl"
     tcl.write_text(script)
-    proc = procs.run([sta, "-no_init", "-exit", str(tcl.resolve())], cwd=work, timeout=300)
+    proc = procs.run([sta, "-no_init", "-exit", str(tcl.resolve())], cwd=work)
     out = proc.stdout + proc.stderr
     (work / "run.log").write_text(out)
     problems = [l.strip() for l in out.splitlines() if _PROBLEM.search(l)]

@@ -59,12 +59,9 @@ def expected_rows() -> list[tuple[str, str, str, list[str]]]:
 
 
 def grade(sub: Path, out: Path, *extra: str) -> int:
-    """`zalabs grade-class lab01 SUB --out OUT -j 3` (3 heavy jobs at most on the shared machine).
-
-    The time limit is raised from 120 s: this machine is shared with other builds and the test is
-    about the gradebook, not about speed (the limit itself is tested with a short one)."""
+    """`zalabs grade-class lab01 SUB --out OUT -j 3` (3 heavy jobs at most on the shared machine)."""
     from zalabs.cli import main
-    return main(["grade-class", "lab01", str(sub), "--out", str(out), "-j", "3", "--timeout", "600", *extra])
+    return main(["grade-class", "lab01", str(sub), "--out", str(out), "-j", "3", *extra])
 
 
 def make_bench_class(gds_dir: Path, root: Path, n: int = 20) -> Path:

@@ -51,6 +51,9 @@ class Report:
     subject: str = ""  # e.g. "lab1 alice.gds:inv"
     checks: list[Check] = field(default_factory=list)
     notes: list[str] = field(default_factory=list)  # not graded: e.g. pictures written or failed
+    # what the grade's simulations took of their counts (sim.counts_under); not graded itself:
+    # a transient that reached its count fails the check it measured, as not measured
+    counts: dict = field(default_factory=dict)
 
     def add(self, *checks: Check) -> None:
         self.checks.extend(checks)
@@ -103,13 +106,15 @@ class Report:
             "passed": self.passed,
             "checks": [{**asdict(c), "status": c.status} for c in self.checks],
             "notes": self.notes,
+            **({"counts": self.counts} if self.counts else {}),
         }
 
     @classmethod
     def from_dict(cls, d: dict) -> "Report":
         names = {f for f in Check.__dataclass_fields__}
         return cls(d.get("subject", ""), [Check(**{k: v for k, v in c.items() if k in names})
-                                          for c in d.get("checks", [])], list(d.get("notes", [])))
+                                          for c in d.get("checks", [])], list(d.get("notes", [])),
+                   dict(d.get("counts", {})))
 
     @classmethod
     def read_json(cls, path: str | Path) -> "Report":

@@ -1,0 +1,34 @@
+"""The specification (specification.toml at the top of the checkout): the values zalabs
+promises, each with its reason, read by the code and the tests from this one file."""
+from __future__ import annotations
+
+import functools
+import tomllib
+from pathlib import Path
+
+SPEC_FILE = Path(__file__).resolve().parents[2] / "specification.toml"
+
+
+class SpecError(RuntimeError):
+    """The specification file is missing, unreadable or lacks a value."""
+
+
+@functools.cache
+def _load(path: Path = SPEC_FILE) -> dict:
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise SpecError(f"{path}: {e}") from None
+
+
+def count(name: str) -> int:
+    """A count limit (time points, trials, rounds) of [counts]."""
+    entry = _load().get("counts", {}).get(name)
+    if not isinstance(entry, dict) or not isinstance(entry.get("value"), int) or not entry.get("why"):
+        raise SpecError(f"{SPEC_FILE}: [counts.{name}] needs an integer value and its why")
+    return entry["value"]
+
+
+def why(section: str, name: str) -> str:
+    """The reason written beside a value."""
+    return str(_load().get(section, {}).get(name, {}).get("why", ""))

@@ -184,7 +184,7 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   asynchronous pins only at the quarter points between them; the asynchronous pin asserted now
   and then (also across a rising edge) and, per pin, once with the clock stopped high and once
   stopped low around it. Q is sampled each cycle 0.2 ns before the next rising edge, in ngspice
-  (typ/slow/fast, each run killed after 100 s) and in iverilog on the Verilog model. Roles
+  (typ/slow/fast, each transient bounded by its count of time points) and in iverilog on the Verilog model. Roles
   (clock, data, asynchronous pins and levels, outputs) are parameters: a synchroniser or a reset
   synchroniser runs on the same bench.
 - Liberty (`zalabs.seqchar`): the kit's units, thresholds and 7x7 index; the structure of the
@@ -245,7 +245,10 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   ~250 s the specification allows the flops (with the 500 s of the combinational cells, over its 900 s).
 
 ## Layout of the repository
-- `src/zalabs/`: `tech.py` (kit layers and rules), `template.py` (cell template), `kitlef.py`,
+- `specification.toml`: the values zalabs promises, each with its reason, read by the code and
+  the tests (`spec.py`); today its counts: the time points a transient may take and the trials
+  of a search.
+- `src/zalabs/`: `spec.py` (the specification), `tech.py` (kit layers and rules), `template.py` (cell template), `kitlef.py`,
   `magicgen.py` (batched Magic devices), `cellgen.py` (placement and wiring steps), `logic.py`
   (PDN and its dual), `cells.py` (all generators), `complexgates.py` (AOI/OAI, XOR/XNOR, MUX2),
   `rowroute.py` (many stages in one NMOS and one PMOS row), `flops.py`, `syncs.py` (the two-flop
@@ -294,14 +297,20 @@ One reference cell per lab, graded alone with `taskset -c 0,1 zalabs grade LAB G
 | 21.0 s | 21.9 s | 25.3 s | 23.7 s | 23.2 s | 60.1 s | 93.1 s | 64.2 s | 22.8 s |
 
 Median 23.7 s, worst 93.1 s (lab07: the first stage's metastability bench at typ and slow). The
-goal, 45 s per lab on 2 cores, is not met by labs 06, 07 and 08 (docs/NOT_MET.md). Any input,
-however broken, ends within the 120 s bound (`GRADE_LIMIT`; tests/test_bounded.py grades damaged
-copies of labs 01, 04 and 06 against it): a grade that reaches it reports the checks it could
-not finish as not measured.
+goal, 45 s per lab on 2 cores, is not met by labs 06, 07 and 08 (docs/NOT_MET.md). Grade times are
+benchmarks, not limits: nothing in a grade is cut by the clock. Every transient is bounded by its
+count of time points (`specification.toml`, [counts]: a multiple of its span over its step cap,
+plus a floor), every search by its count of trials; a run that reaches its count fails the check it
+measured as not measured, with the count, the same on every machine however loaded. The JSON
+report's `counts` says what the grade's transients took: how many, their time points, the largest
+share of a count and any deck that reached one. tests/test_bounded.py grades damaged copies of
+labs 01, 04, 06 and 07 and asserts their reports and counts; tests/test_load.py grades a damaged
+lab07 copy on an idle core and on a core shared with four other ngspice runs and gets the same
+JSON report.
 
 ## Grading a class
 ```
-zalabs grade-class lab01 SUBMISSIONS/ --out RESULTS/ [-j N] [--timeout 120] [--shard I/N]
+zalabs grade-class lab01 SUBMISSIONS/ --out RESULTS/ [-j N] [--shard I/N]
 ```
 `SUBMISSIONS/` holds one folder per student, named by the student id, with the files the lab's
 `TASK.md` lists under "Submission and points" (lab01: `za_inv_1.gds`, `za_nand2_1.gds`,
@@ -312,10 +321,11 @@ cell). A required file that is missing is a `FILE.missing` row, a file that cann
 the batch.
 
 - Every row is graded by `python -m zalabs.cli grade` in its own process and scratch folder, `-j N`
-  at a time (default: the cores this process may use), with a hard limit of `--timeout` seconds
-  (120, the project's bound for any input): on timeout the grade's whole process group (klayout,
-  magic, ngspice) is killed and the row is `GRADE.timeout`; a crash is `GRADE.error`. The
-  progress bar on stderr shows done/total, failures so far and the time left.
+  at a time (default: the cores this process may use), and waited for until it ends: grade-class
+  sets no time limit of its own on a grade (what bounds a grade is `zalabs grade`'s, above), so it
+  adds no dependence of a row on how busy the machine is. A crash is `GRADE.error`, a file that
+  cannot be graded `FILE.invalid`: a FAIL row with its reason. The progress bar on stderr shows
+  done/total, failures so far and the time left.
 - `RESULTS/gradebook.csv`: student, lab, cell, PASS/FAIL, points, max_points, the points of each
   check group (from the TASK.md table: a group scores when all its checks pass), the failing check
   IDs, notes (missing/extra files, the same GDS as another student), the grade time.
@@ -330,7 +340,9 @@ the batch.
   same command again grades only rows whose files changed (sha256 of the submitted files and the
   lab id) or are new; an interrupted run (Ctrl-C, or SIGTERM from a scheduler: exit 130) keeps
   everything graded so far. Two students with the very same files are graded once.
-  `--regrade` grades everything again, `--regrade-errors` the rows that timed out or crashed.
+  `--regrade` grades everything again, `--regrade-errors` the rows whose grade crashed. A row
+  an earlier version stopped at its time limit (status `timeout` in its result.json) is graded
+  again on the next run.
 - Exit 0 when the gradebook was written (whatever the students' results), 2 when nothing could be
   graded (no such lab or folder, no "Submission and points" in TASK.md, the kit or a tool missing:
   checked once before anything runs), 130 when interrupted.
@@ -380,7 +392,6 @@ Goal: one grade's time divided by the 2 cores, 35.6 / 2 = 17.8 s; measured 18.8 
 met. The three reference grades (once per results folder) took 67 s more at `-j 2` (444 s wall
 in all). The two gradebooks are identical (grade times aside). A lone `zalabs grade` of these cells
 measured 19-36 s on the same cores over the same hour, so the figures move with the machine's
-load. An earlier run on cores 0-1 while other jobs saturated them: 44.5 s per student at `-j 2`,
-one grade stopped at the 120 s limit (`GRADE.timeout`): on an overloaded machine, lower `-j` or
-raise `--timeout`, and `--regrade-errors` grades the stopped rows again.
+load. An earlier run on cores 0-1 while other jobs saturated them: 44.5 s per student at `-j 2`
+(one grade was stopped there by the per-grade time limit grade-class had then; it has none now).
 
