@@ -72,3 +72,36 @@ def test_no_time_limit_on_a_tool_and_no_duration_asserted():
             if rel.startswith("tests/") and re.search(r"assert\b.*\b(seconds|dt|elapsed)\b\s*[<>]", code):
                 found.append(f"{rel}:{n}: {line.strip()}")
     assert not found, "\n".join(found)
+
+
+def _capture_search(boundary: float):
+    """A capture search (Q right at any delay) on a model flop that captures above `boundary`."""
+    from zalabs import seqchar
+
+    def make(x, window=None):
+        return seqchar.Probe(("trial", x), lambda w, x=x: 1e-10 if x > boundary else None)
+    return seqchar.Search("model capture", make, far=1e-9, lo=0.0, kind="capture")
+
+
+def _drive(gen):
+    trials = next(gen)
+    try:
+        while True:
+            trials = gen.send([None] * len(trials))
+    except StopIteration as e:
+        return e.value
+
+
+@pytest.mark.parametrize("spare", [0, -1])
+def test_search_at_and_just_under_its_count_of_trials(monkeypatch, spare):
+    """A search that needs T trials ends with a count of T and is refused with T - 1."""
+    from zalabs import seqchar
+    need = _drive(seqchar.run_search(_capture_search(0.37e-9), res=1e-15)).trials
+    assert need > 10
+    monkeypatch.setattr(spec, "count", lambda name: {"search_trials": need + spare}[name])
+    if spare == 0:
+        got = _drive(seqchar.run_search(_capture_search(0.37e-9), res=1e-15))
+        assert got.trials == need and got.value >= 0.37e-9 > got.bracket[0]
+    else:
+        with pytest.raises(seqchar.SeqCharError, match=f"no convergence after {need} trials"):
+            _drive(seqchar.run_search(_capture_search(0.37e-9), res=1e-15))
