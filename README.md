@@ -128,11 +128,14 @@ Measured (`env -i HOME=$(mktemp -d) ... bash .ci/run` on fresh clones, 46 cells,
 | 8 cores, quiet machine (2f550fd; 3 tests then failed on the make environment, mended in 0368f8c) | 30 | 294 | 301 | 366 | 443 | 684 | 35.3 min |
 | 8 cores, a `make` on another clone beside it for its first 24 min (0368f8c, 503 tests) | 33 | 352 | 633 | 590 | 554 | 703 | 47.8 min |
 | 2 cores, `taskset -c 0,1` (0474ac5, 503 tests; two gcd flows on the other 6 cores during its check stage) | 34 | 691 | 789 | 1017 | 706 | 1114 | 72.5 min |
+| 6 cores, `taskset -c 0-5` (60b86f4, 513 tests; a flop characterisation on the other 2 cores throughout) | 56 | 593 | 622 | 713 | 614 | 1240 | 63.9 min |
 
 The reports stage (every report of `make` regenerated and compared) is new: 6 min on 8 cores,
 17 min on 2 (lab09 306 s, lab07 263 s, kit_compare_flops 154 s, lab08 127 s, kit_compare 110 s).
 On 2 cores the whole run is over the 60 min CI limit and our 25 min goal (docs/NOT_MET.md).
 Earlier, without the reports stage: 37.7 min on 2 cores (852cc51), 27.5 min on 8 shared cores.
+Of the pytest stage, tests/test_load.py (a damaged lab07 copy graded on an idle core and on a core
+shared with four ngspice runs) took 282 s in the 6-core run, the loaded grade most of it.
 
 Machine tools used where they lie (nothing of theirs is copied in): `magic`, the kit's KLayout
 decks via `$PYTHON_EXE`, `ngspice` with the kit's PSP models, `iverilog`, `sta` (OpenSTA), and

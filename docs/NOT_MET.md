@@ -8,7 +8,7 @@ met and measured (say where); it is never reworded to pass.
 | figure | target | measured | where |
 |---|---|---|---|
 | Lecture: progressive sizing of the NAND4 stack "can reduce delay by more than 20%" | > 20 % worst-case tpHL reduction | 8.5-12.6 % (za_nand4ps_1 vs za_nand4_1, 1-100 fF, typ) | docs/reports/lab04_progressive_sizing.md (make reports) |
-| CI time at today's size, `taskset -c 0,1 .ci/run` on a fresh clone | <= 25 min on 2 cores (and within the 60 min CI limit) | 72.5 min on 2 cores (`env -i ... taskset -c 0,1 bash .ci/run` on a fresh clone of 0474ac5, 46 cells, 2026-12-17; two gcd flows on the other 6 cores during its check stage): cells 34 s, check 691 s, views 789 s, reports 1017 s (the stage that regenerates and compares every report of `make`, new today), block 706 s, pytest 1114 s; 35.3 min on 8 quiet cores (2f550fd); 37.7 min on 2 cores before the reports stage (852cc51) | README "make test" (stage times) |
+| CI time at today's size, `taskset -c 0,1 .ci/run` on a fresh clone | <= 25 min on 2 cores (and within the 60 min CI limit) | 72.5 min on 2 cores (`env -i ... taskset -c 0,1 bash .ci/run` on a fresh clone of 0474ac5, 46 cells, 2026-12-17; two gcd flows on the other 6 cores during its check stage): cells 34 s, check 691 s, views 789 s, reports 1017 s (the stage that regenerates and compares every report of `make`, new today), block 706 s, pytest 1114 s; 63.9 min on 6 cores (60b86f4, 513 tests, with a flop characterisation on the other 2 cores; test_load.py, new, 282 s of it); 35.3 min on 8 quiet cores (2f550fd); 37.7 min on 2 cores before the reports stage (852cc51) | README "make test" (stage times) |
 | Marginal CI cost of one more combinational cell | <= 30 s on 2 cores | not measured | README "make test" |
 | Whole Liberty characterisation, three corners, every cell | <= 900 s on 2 cores | 2643 s on 2 cores (`taskset -c 2,3 zalabs views --full` on a fresh clone of 9f717d2, 2026-12-17, another 2-core job beside it): 31 combinational cells 859 s, 5 flip-flops 1782 s, 8 without timing 1 s; 5194 s of CPU; the regenerated files equal the committed ones byte for byte. 679 s on 8 cores | `make views-full` |
 | Grade time of a student cell, every lab | <= 45 s per lab on 2 cores (median), any input <= 120 s (benchmarks: no grade is cut by the clock) | one reference per lab alone, `taskset -c 0,1`, quiet machine: labs 01-05 and 09 21-25 s, lab06 60.1 s, lab07 93.1 s, lab08 64.2 s (median 23.7 s, worst 93.1 s; 2026-12-16); under load lab07 once took 111 s, when a 120 s deadline still cut grades (there is none now) | README "Grade time" |
