@@ -427,6 +427,32 @@ module za_nand2_2 (input A, input B, output Y);
 endmodule
 `endcelldefine
 
+// za_nand2b_1: Y = !(!A_N & B). Hand-written behavioural model.
+`timescale 1ns/1ps
+`celldefine
+module za_nand2b_1 (input A_N, input B, output Y);
+  assign Y = ~(~A_N & B);
+
+  specify
+    (A_N => Y) = (0.154993, 0.198344);
+    (B => Y) = (0.123930, 0.160760);
+  endspecify
+endmodule
+`endcelldefine
+
+// za_nand2b_2: Y = !(!A_N & B). Hand-written behavioural model.
+`timescale 1ns/1ps
+`celldefine
+module za_nand2b_2 (input A_N, input B, output Y);
+  assign Y = ~(~A_N & B);
+
+  specify
+    (A_N => Y) = (0.142005, 0.177272);
+    (B => Y) = (0.080426, 0.103994);
+  endspecify
+endmodule
+`endcelldefine
+
 // za_nand3_1: Y = !(A & B & C). Hand-written behavioural model.
 `timescale 1ns/1ps
 `celldefine
@@ -465,6 +491,20 @@ module za_nand3_crail_1 (input A, input B, input C, output Y);
     (A => Y) = (0.129828, 0.221433);
     (B => Y) = (0.126948, 0.218354);
     (C => Y) = (0.123446, 0.210148);
+  endspecify
+endmodule
+`endcelldefine
+
+// za_nand3b_1: Y = !(!A_N & B & C). Hand-written behavioural model.
+`timescale 1ns/1ps
+`celldefine
+module za_nand3b_1 (input A_N, input B, input C, output Y);
+  assign Y = ~(~A_N & B & C);
+
+  specify
+    (A_N => Y) = (0.159154, 0.257005);
+    (B => Y) = (0.126958, 0.220931);
+    (C => Y) = (0.131102, 0.226920);
   endspecify
 endmodule
 `endcelldefine
@@ -525,6 +565,32 @@ module za_nor2_2 (input A, input B, output Y);
 endmodule
 `endcelldefine
 
+// za_nor2b_1: Y = !(A | !B_N). Hand-written behavioural model.
+`timescale 1ns/1ps
+`celldefine
+module za_nor2b_1 (input A, input B_N, output Y);
+  assign Y = ~(A | ~B_N);
+
+  specify
+    (A => Y) = (0.204633, 0.110354);
+    (B_N => Y) = (0.235790, 0.149591);
+  endspecify
+endmodule
+`endcelldefine
+
+// za_nor2b_2: Y = !(A | !B_N). Hand-written behavioural model.
+`timescale 1ns/1ps
+`celldefine
+module za_nor2b_2 (input A, input B_N, output Y);
+  assign Y = ~(A | ~B_N);
+
+  specify
+    (A => Y) = (0.124407, 0.074170);
+    (B_N => Y) = (0.185225, 0.139425);
+  endspecify
+endmodule
+`endcelldefine
+
 // za_nor3_1: Y = !(A | B | C). Hand-written behavioural model.
 `timescale 1ns/1ps
 `celldefine
@@ -535,6 +601,50 @@ module za_nor3_1 (input A, input B, input C, output Y);
     (A => Y) = (0.303136, 0.114518);
     (B => Y) = (0.298037, 0.112432);
     (C => Y) = (0.282768, 0.109158);
+  endspecify
+endmodule
+`endcelldefine
+
+// za_nor3_2: Y = !(A | B | C). Hand-written behavioural model.
+`timescale 1ns/1ps
+`celldefine
+module za_nor3_2 (input A, input B, input C, output Y);
+  assign Y = ~(A | B | C);
+
+  specify
+    (A => Y) = (0.199926, 0.085236);
+    (B => Y) = (0.194047, 0.082619);
+    (C => Y) = (0.178581, 0.077638);
+  endspecify
+endmodule
+`endcelldefine
+
+// za_nor4_1: Y = !(A | B | C | D). Hand-written behavioural model.
+`timescale 1ns/1ps
+`celldefine
+module za_nor4_1 (input A, input B, input C, input D, output Y);
+  assign Y = ~(A | B | C | D);
+
+  specify
+    (A => Y) = (0.414777, 0.117686);
+    (B => Y) = (0.409623, 0.116562);
+    (C => Y) = (0.394637, 0.114098);
+    (D => Y) = (0.369622, 0.110669);
+  endspecify
+endmodule
+`endcelldefine
+
+// za_nor4_2: Y = !(A | B | C | D). Hand-written behavioural model.
+`timescale 1ns/1ps
+`celldefine
+module za_nor4_2 (input A, input B, input C, input D, output Y);
+  assign Y = ~(A | B | C | D);
+
+  specify
+    (A => Y) = (0.278344, 0.089103);
+    (B => Y) = (0.272273, 0.088010);
+    (C => Y) = (0.256885, 0.085361);
+    (D => Y) = (0.232998, 0.080912);
   endspecify
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
-"""The basic library cells: inverter and buffer drives, NAND/NOR/AND/OR, tie, fill and
-decap. Each is signed off as every cell is (read from the check batch: kit DRC alone and in the
+"""The basic library cells: inverter and buffer drives, NAND/NOR/AND/OR (with an inverted input,
+NOR3 and NOR4 of drive 2), tie, fill and decap. Each is signed off as every cell is (read from the check batch: kit DRC alone and in the
 abutment array, kit LVS against its hand CDL, the extracted cell against its Verilog model at
 typ/slow/fast, pin access, template, no kit look-alike) or, without logic, by its stated DC test
 (zalabs.dccheck); damaged copies (cases lib_* of tests/cases/registry.py) fail the check that
@@ -13,6 +13,8 @@ from zalabs.checks.gdsin import pr_boundary
 LIB = catalogue()
 CELLS = ["za_inv_2", "za_inv_4", "za_inv_8", "za_buf_1", "za_buf_2", "za_buf_4", "za_buf_8",
          "za_nand2_2", "za_nor2_2", "za_and2_1", "za_or2_1", "za_nand3_1", "za_nor3_1",
+         "za_nand2b_1", "za_nand2b_2", "za_nor2b_1", "za_nor2b_2", "za_nand3b_1", "za_nor4_1",
+         "za_nor3_2", "za_nor4_2",
          "za_tiehi", "za_tielo", "za_fill_1", "za_fill_2", "za_fill_4", "za_fill_8",
          "za_decap_4", "za_decap_8"]
 

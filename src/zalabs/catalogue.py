@@ -78,8 +78,8 @@ class CellDef:
 
 
 def _defs() -> list[CellDef]:
-    return (_release1() + _library_basic() + _library_complex() + _sequential() + _filters()
-            + _syncs() + _reset_sync())
+    return (_release1() + _library_basic() + _library_inverted_inputs() + _library_complex()
+            + _sequential() + _filters() + _syncs() + _reset_sync())
 
 
 def _library_basic() -> list[CellDef]:
@@ -146,6 +146,41 @@ def _library_basic() -> list[CellDef]:
         # Same widths as the kit's decap_4 (4 sites) and decap_8 (7 sites).
         decap(4, 4, 1),
         decap(8, 7, 2),
+    ]
+
+
+def _library_inverted_inputs() -> list[CellDef]:
+    """NAND/NOR with one inverted input (zalabs.bubbled: the input's inverter and the gate in one
+    row), NOR3 of drive 2 and NOR4 of drives 1 and 2 (cells.nor, cells.norx2). Pin names and
+    functions as the kit's cells of the same name, so a netlist maps one to one."""
+    from . import bubbled as b
+    from . import cells as g
+
+    def gate2b(kind, n):
+        name = f"za_{kind}2b_{n}"
+        fn, ins = {"nand": ("!(!A_N&B)", ("A_N", "B")), "nor": ("!(A|!B_N)", ("A", "B_N"))}[kind]
+        return CellDef(name, fn, ins, ("Y",), COMB, n, f"{kind}2b", f"sg13g2_{kind}2b_{n}",
+                       lambda out, dev: b.gate2b(kind, out, dev, name, n), "bubbled.gate2b", True)
+
+    def norx2(k):
+        name = f"za_nor{k}_2"
+        ins = tuple("ABCD"[:k])
+        return CellDef(name, "!(" + "|".join(ins) + ")", ins, ("Y",), COMB, 2, f"nor{k}",
+                       f"sg13g2_nor{k}_2", lambda out, dev: g.norx2(out, dev, name, list(reversed(ins))),
+                       "cells.norx2", True)
+
+    return [
+        *(gate2b(kind, n) for kind in ("nand", "nor") for n in (1, 2)),
+        CellDef("za_nand3b_1", "!(!A_N&B&C)", ("A_N", "B", "C"), ("Y",), COMB, 1, "nand3b",
+                "sg13g2_nand3b_1", lambda out, dev: b.nand3b(out, dev, "za_nand3b_1"),
+                "bubbled.nand3b", True),
+        # NOR4 with the kit's stack order: D next to Y, A next to VDD.
+        CellDef("za_nor4_1", "!(A|B|C|D)", ("A", "B", "C", "D"), ("Y",), COMB, 1, "nor4",
+                "sg13g2_nor4_1",
+                lambda out, dev: g.nor(out, dev, "za_nor4_1", ["D", "C", "B", "A"], [g.WP] * 4),
+                "cells.nor", True),
+        norx2(3),
+        norx2(4),
     ]
 
 

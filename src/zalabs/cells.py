@@ -515,7 +515,7 @@ def _gate_tab(c: CellLayout, x0: float, x1: float, y_edge: float, yc: float) -> 
     return xc, yc
 
 
-def _edge_column() -> float:
+def edge_column() -> float:
     """Leftmost diffusion column of a row: its Activ ends 0.15 um (the generator's S/D extension)
     left of it and must stay Act_b/2 inside the cell, and a PMOS Activ there pSD_c inside the
     template's pSD (which ends pSD_c1 past the edge)."""
@@ -529,7 +529,7 @@ def decap(out: Path, devices: Path, name: str, sites: int, fingers: int,
     NMOS tab on the side of an even (VDD-riser) column, the PMOS tab on the side of an odd
     (VSS-riser) column; fingers alternate so neighbouring tabs share their column."""
     t = template()
-    c0 = _edge_column()
+    c0 = edge_column()
     w = sites * t.site_w
     half_c = (w - 2 * c0) / (2 * fingers)
     l = math.floor(round((half_c - rule("Cnt_f") - rule("Cnt_a") / 2) * 2 / 0.01, 6)) * 0.01
@@ -719,7 +719,7 @@ def two_stage(out: Path, devices: Path, name: str, first: str, f1: int, f2: int,
     hp = hc + rule("Cnt_d")
     hg = rule("Gat_a") / 2
     m1b, gatb = rule("M1_b"), rule("Gat_b")
-    edge = _edge_column()
+    edge = edge_column()
     tracks = [round(k * t.m2_pitch, 3) for k in range(1, 40)]
     inputs = list(dict.fromkeys(gnets1))
 
@@ -895,7 +895,7 @@ def nor(out: Path, devices: Path, name: str, order: list[str], wp: list[float], 
     column; one input pad per Metal2 track between the bus and the PMOS."""
     k = len(order)
     net = nor_netlist(name, order, wn, wp)
-    c0 = _edge_column()
+    c0 = edge_column()
     ck = c0 + 2 * H * k
     pad_half = _pad_hw()
     last_track = 0.48 * math.floor((ck - H) / 0.48 + 0.5)
@@ -989,7 +989,7 @@ def gate2x2(kind: str, out: Path, devices: Path, name: str, wn: float = WN, wp: 
     hp = hc + rule("Cnt_d")
     hg = rule("Gat_a") / 2
     m1b, gatb = rule("M1_b"), rule("Gat_b")
-    c0 = _edge_column()
+    c0 = edge_column()
     # Widen columns 1 and 3 so the o contacts (endcaps along the lane) keep M1_b from the risers
     # and their poly Gat_b from the B gates.
     need = (hs + m1b + hc + ec) - (3 * H - hg - gatb - hp)
@@ -1079,5 +1079,154 @@ def gate2x2(kind: str, out: Path, devices: Path, name: str, wn: float = WN, wp: 
     c.to_rail(stack, 2)
     for col in (0, 2, 4):
         c.to_rail(par, col)
+    c.write(out / f"{name}.gds")
+    return net
+
+
+# ---------------------------------------------------------------- NOR-k of drive 2
+
+def norx2_netlist(name: str, order: list[str], wn: float = WN, wp: float = WP) -> Netlist:
+    """Two PMOS stacks Y .. VDD in `order` (inner nodes m1.. and q1.., m1 and q1 next to Y), in
+    parallel; the dual, every input's NMOS twice, 2k devices in parallel."""
+    stack = Series(*order)
+    f = fets(stack, "p", "Y", "VDD", wp, "MP0_", "m") + fets(stack, "p", "Y", "VDD", wp, "MP1_", "q") + \
+        [f_ for j in range(2) for f_ in fets(dual(stack), "n", "Y", "VSS", wn, f"MN{j}_", "x")]
+    ins = sorted(order)
+    return Netlist(name, ins + ["Y", "VDD", "VSS"], f, ins, ["Y"])
+
+
+def _nx2_strip_half(devices: Path, kind: str, w: float) -> float:
+    """Half width of the generator's Metal1 strip over a diffusion column's contacts (um)."""
+    import klayout.db as db
+    from . import magicgen
+    from .tech import layer
+    dev = magicgen.Device(kind, w)
+    ly = db.Layout()
+    ly.read(str(magicgen.generate({dev}, devices)[dev]))
+    m1 = db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(*layer("Metal1")))).merged()
+    return round(max(p.bbox().width() for p in m1.each()) * ly.dbu / 2, 3)
+
+
+def norx2(out: Path, devices: Path, name: str, order: list[str], wn: float = WN, wp: float = WP) -> Netlist:
+    """NOR-k of drive 2 in one row; order: the inputs from the output up to VDD in each PMOS stack.
+
+    PMOS: the two stacks mirrored about a shared VDD column, Y |o0| m1 .. |o(k-1)| VDD |o(k-1)| ..
+    q1 |o0| Y (inner nodes bare); NMOS under the same gates, VSS |o0| Y |o1| VSS .. VSS.
+    Y: a bus over the NMOS (its VSS columns trimmed), the NMOS Y columns run into it, M1_a risers
+    down from the PMOS end columns on their outer side. The innermost input's gates are adjacent:
+    a poly bar just over the bus, its contact and pad on the middle track. Every other input joins
+    its two gates by a Metal1 lane one level higher than the input inside it (each lane spans the
+    inner ones); a lane above the gate contacts' reach rises from contacts at the top of the gap
+    and crosses the PMOS row under its VDD column (trimmed from below). The outermost input's
+    contacts sit off their gates, clear of the Y risers, and its risers jog inwards under the PMOS
+    end strips. Lanes are a Via1 enclosure high: each is its input's pad on any track it crosses."""
+    k = len(order)
+    net = norx2_netlist(name, order, wn, wp)
+    t = template()
+    um = 0.001
+    hc, ec = rule("Cnt_a") / 2, rule("M1_c1")
+    hp, hg = hc + rule("Cnt_d"), rule("Gat_a") / 2
+    m1b, gatb = rule("M1_b"), rule("Gat_b")
+    tall = rule("V1_a") + 2 * rule("V1_c")  # a Via1 with V1_c across the lane, V1_c1 along it
+    reach = rule("Cnt_e") + hc              # gate contact centre from Activ
+    grid = rule("grid")
+    c0 = edge_column()
+    # Outermost input, from its end column: the Y riser down the gap is M1_a wide on the column's
+    # outer side; the contact keeps M1_b from it, its riser jogs inwards to keep M1_b from the
+    # PMOS end strip above. Columns 1 and 2k-1 widen so the next gates' contacts keep Gat_b from that
+    # contact's poly and their Metal1 (lane endcaps) M1_b from the jog.
+    sw = _nx2_strip_half(devices, "p", wp)
+    w1 = rule("M1_a")
+    hs = max(w1 / 2, hc)  # riser half width
+    dx_c = round(max(H, w1 - sw + m1b + hs), 3)
+    dx_j = round(max(dx_c, sw + m1b + hs), 3)
+    need = max(dx_c + 2 * hp + gatb, dx_j + hs + m1b + hc + ec) - 3 * H
+    gap = max(0.0, math.ceil(round(need / grid, 6)) * grid)
+    gaps = {1: gap, 2 * k - 1: gap} if gap else None
+    sites = math.ceil((2 * c0 + 4 * H * k + 2 * gap) / t.site_w - 1e-9)
+    c = CellLayout(name, sites, devices)
+    gnets = list(order) + list(reversed(order))
+    items_n: list = ["VSS"]
+    items_p: list = ["Y"]
+    for i, g in enumerate(gnets):
+        items_n += [(g, wn), "VSS" if i % 2 else "Y"]
+        j = i + 1  # column right of this gate
+        items_p += [(g, wp), "VDD" if j == k else "Y" if j == 2 * k else f"m{j}" if j < k else f"q{2 * k - j}"]
+    bare = {f"m{j}" for j in range(1, k)} | {f"q{j}" for j in range(1, k)}
+    rp = c.row("p", c0, items_p, bare=bare, gaps=gaps)
+    rn = c.row("n", c0, items_n, gaps=gaps)
+    c.verify(net)
+    cols, gates = rn.columns, rn.gates
+    # Y bus over the NMOS: the VSS columns lose their top contact (cut half a contact pitch
+    # below its centre).
+    cut = rn.y1 - rule("Cnt_c") - hc - (2 * hc + rule("Cnt_b")) / 2
+    for col in range(0, 2 * k + 1, 2):
+        c.trim("n", col, cut)
+    sn = {col: c.strip("n", col) for col in range(2 * k + 1)}
+    bus_b = round(max(sn[col].top for col in range(0, 2 * k + 1, 2)) * um + m1b, 3)
+    bus_t = round(bus_b + tall, 3)
+    # Levels: 0 the innermost input's pad, then one lane per input outwards.
+    lo, hi = rn.y1 + reach, rp.y0 - reach
+    y0 = max(bus_t + m1b + tall / 2, lo)
+    y0 = math.ceil(round(y0 / grid, 6)) * grid
+    levels = [round(y0 + j * (tall + m1b), 3) for j in range(k)]
+    top = levels[-1] + tall / 2
+    # The PMOS VDD column keeps only the contacts above the highest lane.
+    c.trim("p", k, top + m1b + ec + hc)
+    sp = {col: c.strip("p", col) for col in (0, k, 2 * k)}
+    # Y: bus, the NMOS Y columns into it, risers from the PMOS end columns
+    c.pin("Y", sn[0].left * um, bus_b, sn[2 * k].right * um, bus_t)
+    for col in range(1, 2 * k, 2):
+        b = sn[col]
+        c.pin("Y", b.left * um, b.bottom * um, b.right * um, bus_t)
+    for col, x0 in ((0, sp[0].left * um), (2 * k, sp[2 * k].right * um - w1)):
+        b = sp[col]
+        c.pin_box("Y", b)
+        c.pin("Y", x0, bus_b, x0 + w1, b.bottom * um)
+    for gx in gates:
+        c.gate_link(gx)
+    # innermost input: poly bar over both gates, contact and pad on the middle track
+    inner = order[-1]
+    ga, gb = gates[k - 1], gates[k]
+    track = min(t.tracks(c.width), key=lambda x: abs(x - cols[k]))
+    xc = round(min(max(track, ga), gb), 3)
+    ya = levels[0]
+    c.rect("GatPoly", min(ga - hg, xc - hp), ya - hp, max(gb + hg, xc + hp), ya + hp)
+    c.rect("Cont", xc - hc, ya - hc, xc + hc, ya + hc)
+    aw = max(2 * _pad_hw(), math.ceil(round(rule("M1_d") / tall / grid, 6)) * grid)
+    c.pin(inner, track - aw / 2, ya - tall / 2, track + aw / 2, ya + tall / 2)
+    c.m1(xc - hc - ec, ya - hc, xc + hc + ec, ya + hc)
+    # the other inputs, innermost first: a contact on each gate, the lane between them
+    for j in range(1, k):
+        g = order[k - 1 - j]
+        y = levels[j]
+        left, right = gates[k - 1 - j], gates[k + j]
+        outer = j == k - 1
+        xs = (cols[0] + dx_c, cols[2 * k] - dx_c) if outer else (left, right)
+        # an outermost riser that jogs: its contact's Metal1 stays under the jog
+        yj = sp[0].bottom * um - m1b
+        jog = outer and dx_j > dx_c and y + tall / 2 > yj
+        yc = round(min(max(y, lo), hi, yj - hc - ec if jog else hi), 3)
+        if yc < lo - 1e-6:
+            raise ValueError(f"{name}: no room for the {g} contacts under the PMOS end strips")
+        for gx, x in zip((left, right), xs):
+            c.rect("Cont", x - hc, yc - hc, x + hc, yc + hc)
+            c.rect("GatPoly", min(gx - hg, x - hp), yc - hp, max(gx + hg, x + hp), yc + hp)
+        if abs(yc - y) < 1e-6:
+            c.pin(g, xs[0] - hc - ec, y - tall / 2, xs[1] + hc + ec, y + tall / 2)
+            continue
+        # risers from the contacts up to the lane; the outermost jogs clear of the PMOS end strips
+        ends = (cols[0] + dx_j, cols[2 * k] - dx_j) if jog else xs
+        for x, xe in zip(xs, ends):
+            if xe == x:
+                c.m1(x - hs, yc - hc - ec, x + hs, y + tall / 2)
+                continue
+            c.m1(x - hs, yc - hc - ec, x + hs, yj)
+            c.m1(min(x, xe) - hs, yj - w1, max(x, xe) + hs, yj)
+            c.m1(xe - hs, yj - w1, xe + hs, y + tall / 2)
+        c.pin(g, ends[0] - hs, y - tall / 2, ends[1] + hs, y + tall / 2)
+    for col in range(0, 2 * k + 1, 2):
+        c.to_rail("n", col)
+    c.to_rail("p", k)
     c.write(out / f"{name}.gds")
     return net

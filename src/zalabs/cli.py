@@ -70,7 +70,14 @@ def _ci(args) -> int:
 
 
 def _not_met(args) -> int:
-    from .notmet import LIST, print_list
+    from .notmet import LIST, ListError, print_list, write_plan_rows
+    if args.plan:
+        try:
+            n = write_plan_rows(Path(args.repo) / LIST)
+        except ListError as e:
+            print(f"NOT_MET: {e}")
+            return 2
+        print(f"[zalabs] {Path(args.repo) / LIST}: {n} row(s) of planned cells not built")
     rc = print_list(Path(args.repo) / LIST)
     return 0 if rc < 2 else 2
 
@@ -172,6 +179,8 @@ def main(argv: list[str] | None = None) -> int:
     ci.set_defaults(fn=_ci)
     nm = sub.add_parser("not-met", help="print the list of figures not yet met (docs/NOT_MET.md)")
     nm.add_argument("--repo", default=str(ROOT), help="the checkout whose list is printed")
+    nm.add_argument("--plan", action="store_true",
+                    help="first rewrite the rows of planned cells not built (specification.toml [library])")
     nm.set_defaults(fn=_not_met)
     rl = sub.add_parser("release", help="tag a release: refused while docs/NOT_MET.md holds a row")
     rl.add_argument("version", help="MAJOR.MINOR.PATCH")

@@ -23,6 +23,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .cellgen import CellLayout, Netlist
+from .cells import edge_column
 from .logic import Parallel, Series, dual, fets
 from .tech import rule
 from .template import template
@@ -30,12 +31,6 @@ from .template import template
 WN, WP = 0.74, 1.12  # kit sizing baseline (kit inv_1 / a21oi_1 CDL), every device
 SD_EXT = 0.15        # um: the generator's S/D Activ past its outer contact column (cells.nand)
 UM = 0.001           # um per dbu
-
-
-def _c0() -> float:
-    # First column: its Activ stays Act_b/2 inside the cell (abutted Activ keeps its spacing) and
-    # the PMOS Activ pSD_c inside the template's pSD, which ends pSD_c1 past the edge.
-    return round(SD_EXT + max(rule("Act_b") / 2, rule("pSD_c") - rule("pSD_c1")), 3)
 
 
 def _break() -> float:
@@ -47,8 +42,8 @@ def _sites(segments: list[list[str]]) -> int:
     """Sites for a row of these segments: contacted columns at the generator's pitch, a break
     between segments, and the first column's margin kept on the right as well."""
     from .cells import H
-    x = _c0() + sum(2 * H * (len(seg) // 2) for seg in segments) + _break() * (len(segments) - 1)
-    return math.ceil((x + _c0()) / template().site_w - 1e-9)
+    x = edge_column() + sum(2 * H * (len(seg) // 2) for seg in segments) + _break() * (len(segments) - 1)
+    return math.ceil((x + edge_column()) / template().site_w - 1e-9)
 
 
 @dataclass(frozen=True)
@@ -98,7 +93,7 @@ class ComplexCell(CellLayout):
         """Place a row as one or more diffusion segments (a break between them); items are
         column nets and gate nets alternating, every device WN (n) or WP (p) wide."""
         w = WN if kind == "n" else WP
-        x, gates = _c0(), []
+        x, gates = edge_column(), []
         for seg in segments:
             items = [it if i % 2 == 0 else (it, w) for i, it in enumerate(seg)]
             r = self.row(kind, x, items, bare=bare)
@@ -166,7 +161,7 @@ class ComplexCell(CellLayout):
         poly_enc = rule("Cnt_d")
         c1 = max(n_act + max(rule("Cnt_e"), rule("Gat_d") + poly_enc) + ha, n_strip + sp + ec + ha)
         c2 = min(p_act - max(rule("Cnt_e"), rule("Gat_d") + poly_enc) - ha, p_strip - sp - ec - ha)
-        c1, c2 = _grid_up(c1), _grid_down(c2)
+        c1, c2 = grid_up(c1), grid_down(c2)
         if (c2 - ha - poly_enc) - (c1 + ha + poly_enc) < rule("Gat_b") - 1e-6:
             raise ValueError(f"{self.name}: no room for two rows of gate contacts")
         l3_0 = max(p_strip, c2 + ha + ec + sp)
@@ -176,7 +171,7 @@ class ComplexCell(CellLayout):
         pl1 = t.height - t.rail_w / 2 - rule("M1_e")  # the wide rail's spacing (M1_e) applies
         pl = (round(pl1 - wa, 3), round(pl1, 3))
         pad_w = rule("V1_a") + 2 * rule("V1_c1")
-        pad_h = _grid_up(max(rule("M1_d") / pad_w, rule("Cnt_a") + 2 * ec))
+        pad_h = grid_up(max(rule("M1_d") / pad_w, rule("Cnt_a") + 2 * ec))
         return Levels((round(nl0, 3), round(nl0 + wa, 3)), c1, c2, l3, pl,
                       (nc[0] + nc[1]) / 2, (pc[0] + pc[1]) / 2, (pc[-2] + pc[-1]) / 2, pad_h)
 
@@ -242,11 +237,11 @@ class ComplexCell(CellLayout):
         self.wire(net, track - rule("V1_a") / 2 - rule("V1_c"), max(y0, lo), x1, min(y1, hi))
 
 
-def _grid_up(v: float, g: float = 0.005) -> float:
+def grid_up(v: float, g: float = 0.005) -> float:
     return round(-(-round(v / g, 6) // 1) * g, 3)
 
 
-def _grid_down(v: float, g: float = 0.005) -> float:
+def grid_down(v: float, g: float = 0.005) -> float:
     return round((round(v / g, 6) // 1) * g, 3)
 
 
@@ -424,7 +419,7 @@ def xor2(out: Path, devices: Path, name: str = "za_xor2_1") -> Netlist:
     # B: bar at C1, contact and pin pad on the track nearest the bar's middle
     tracks = c.tracks_()
     tb = min(tracks, key=lambda t: abs(t - (c.gx[1] + c.gx[2]) / 2))
-    pw = _grid_up(max(rule("V1_a") + 2 * rule("V1_c1"), rule("M1_d") / (c1l[1] - c1l[0] + ec)), 0.01)
+    pw = grid_up(max(rule("V1_a") + 2 * rule("V1_c1"), rule("M1_d") / (c1l[1] - c1l[0] + ec)), 0.01)
     c.wire("B", tb - pw / 2, c1l[0] - ec, tb + pw / 2, c1l[1])
     c.bar(1, 2, lv.c1)
     c.contact(1, tb, lv.c1)
@@ -488,7 +483,7 @@ def xnor2(out: Path, devices: Path, name: str = "za_xnor2_1") -> Netlist:
     v0 = v1 - wa
     tracks = c.tracks_()
     tb = min(tracks, key=lambda t: abs(t - (c.gx[1] + c.gx[2]) / 2))
-    pw = _grid_up(max(rule("V1_a") + 2 * rule("V1_c1"), rule("M1_d") / (c2l[1] + ec - c2l[0])), 0.01)
+    pw = grid_up(max(rule("V1_a") + 2 * rule("V1_c1"), rule("M1_d") / (c2l[1] + ec - c2l[0])), 0.01)
     c.wire("B", tb - pw / 2, c2l[0], tb + pw / 2, c2l[1] + ec)
     c.bar(1, 2, lv.c2)
     c.contact(1, tb, lv.c2)

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 LIST = Path("docs") / "NOT_MET.md"  # inside the checkout
 NOT_MET = ROOT / LIST
 HEADER = ["figure", "target", "measured", "where"]
+PLAN_ROW = "Planned cells not built: "  # the figure of a row that follows from the library plan
 
 
 @dataclass(frozen=True)
@@ -50,6 +51,99 @@ def read(path: Path = NOT_MET) -> list[Row]:
     if not seen_header:
         raise ListError(f"{path}: no table with the header | {' | '.join(HEADER)} |")
     return rows
+
+
+def family(cell: str) -> str:
+    """A cell's family: its name without the drive suffix (za_nor2b_2 -> za_nor2b)."""
+    return re.sub(r"_\d+$", "", cell)
+
+
+def plan_rows(built: set[str] | None = None) -> list[Row]:
+    """One row per family of the library plan (specification.toml [library]) that has a planned
+    cell the catalogue does not build, with its missing drives; [] when the library is whole."""
+    from .catalogue import catalogue
+    from .spec import library_plan
+    kit, extra = library_plan()
+    built = set(catalogue()) if built is None else built
+    fams: dict[str, list[tuple[str, str]]] = {}
+    for k, ours in kit.items():
+        fams.setdefault(family(ours), []).append((ours, k))
+    for ours in extra:
+        fams.setdefault(family(ours), []).append((ours, ""))
+    rows = []
+    for fam in sorted(fams):
+        cells = sorted(fams[fam], key=lambda c: (int(c[0].rsplit("_", 1)[1]) if c[0][-1].isdigit() else 0, c))
+        missing = [c for c, _ in cells if c not in built]
+        if not missing:
+            continue
+        have = [c for c, _ in cells if c in built]
+        kits = [k for _, k in cells if k]
+        target = ", ".join(c for c, _ in cells) + " signed off and in the views"
+        if kits:
+            target += " (the kit's " + ", ".join(kits) + ")"
+        measured = "not built: " + ", ".join(missing) + ("; built: " + ", ".join(have) if have else "")
+        rows.append(Row(PLAN_ROW + fam, target, measured, "specification.toml [library]; src/zalabs/catalogue.py"))
+    return rows
+
+
+def kit_cells() -> dict[str, tuple[set[str], set[str]]]:
+    """The kit's cells (its cell list) with their input and output pins (its CDL's PININFO)."""
+    from .tech import STD_CDL, STD_CELLLIST, kit_path
+    names = kit_path(STD_CELLLIST).read_text().split()
+    pins: dict[str, tuple[set[str], set[str]]] = {}
+    cell = None
+    for line in kit_path(STD_CDL).read_text().splitlines():
+        if line.upper().startswith(".SUBCKT"):
+            cell = line.split()[1]
+        elif line.startswith("*.PININFO") and cell:
+            io = [p.split(":") for p in line.split()[1:]]
+            pins[cell] = ({p for p, d in io if d == "I"}, {p for p, d in io if d == "O"})
+    return {n: pins.get(n, (set(), set())) for n in names}
+
+
+def plan_findings(kit: dict[str, tuple[set[str], set[str]]], built: dict, listed: list[Row]) -> list[str]:
+    """What does not follow from the plan: a kit cell the plan leaves out (or a planned kit cell
+    the kit lacks), a built cell the plan does not name, a built cell whose pins or nearest kit
+    cell differ from the kit cell it stands for, and plan rows of the list (listed) that are not
+    the rows the plan and the catalogue give. [] when all agree."""
+    from .spec import library_plan
+    plan, extra = library_plan()
+    found = [f"the kit's {k} is not in the plan ([library.kit])" for k in sorted(set(kit) - set(plan))]
+    found += [f"the plan names {k}, which is not in the kit's cell list" for k in sorted(set(plan) - set(kit))]
+    planned = set(plan.values()) | set(extra)
+    found += [f"{n} is built but not in the plan ([library.kit] or [library.extra])"
+              for n in sorted(set(built) - planned)]
+    for k, ours in sorted(plan.items()):
+        d = built.get(ours)
+        if d is None or k not in kit:
+            continue
+        ins, outs = kit[k]
+        if (set(d.inputs), set(d.outputs)) != (ins, outs):
+            found.append(f"{ours}: pins {sorted(d.inputs)} -> {sorted(d.outputs)}, the kit's {k} "
+                         f"{sorted(ins)} -> {sorted(outs)}")
+        if d.kit_nearest != k:
+            found.append(f"{ours}: compared with {d.kit_nearest}, but it stands for the kit's {k}")
+    want = plan_rows(set(built))
+    have = [r for r in listed if r.figure.startswith(PLAN_ROW)]
+    if have != want:
+        missing = [r.figure for r in want if r not in have]
+        extra_rows = [r.figure for r in have if r not in want]
+        found.append(f"{LIST}: the plan rows are not the plan's (missing or changed: {missing or 'none'}; "
+                     f"not the plan's: {extra_rows or 'none'}); `zalabs not-met --plan` writes them")
+    return found
+
+
+def write_plan_rows(path: Path = NOT_MET, built: set[str] | None = None) -> int:
+    """Rewrite the list's plan rows (their figure starts with PLAN_ROW) from the plan and the
+    catalogue, after the other rows; returns how many there are now."""
+    read(path)  # the table must be readable first
+    lines = path.read_text().splitlines()
+    keep = [ln for ln in lines if not ln.startswith(f"| {PLAN_ROW}")]
+    last = max(i for i, ln in enumerate(keep) if ln.startswith("|"))
+    rows = plan_rows(built)
+    new = [f"| {r.figure} | {r.target} | {r.measured} | {r.where} |" for r in rows]
+    path.write_text("\n".join(keep[:last + 1] + new + keep[last + 1:]) + "\n")
+    return len(rows)
 
 
 def text(rows: list[Row]) -> str:

@@ -32,3 +32,20 @@ def count(name: str) -> int:
 def why(section: str, name: str) -> str:
     """The reason written beside a value."""
     return str(_load().get(section, {}).get(name, {}).get("why", ""))
+
+
+def library_plan() -> tuple[dict[str, str], dict[str, str]]:
+    """The library we mean to ship ([library]): kit cell -> our cell, and our extra cells -> why."""
+    lib = _load().get("library", {})
+    kit, extra = lib.get("kit"), lib.get("extra")
+    if not isinstance(kit, dict) or not kit or not isinstance(extra, dict):
+        raise SpecError(f"{SPEC_FILE}: [library.kit] and [library.extra] must be tables")
+    ours = list(kit.values()) + list(extra)
+    twice = sorted({n for n in ours if ours.count(n) > 1})
+    if twice:
+        raise SpecError(f"{SPEC_FILE}: planned twice in [library]: {', '.join(twice)}")
+    if not all(isinstance(v, str) and v.startswith("za_") for v in kit.values()):
+        raise SpecError(f"{SPEC_FILE}: every [library.kit] value must be one of our cell names (za_...)")
+    if not all(isinstance(v, str) and v for v in extra.values()):
+        raise SpecError(f"{SPEC_FILE}: every [library.extra] cell needs its reason")
+    return dict(kit), dict(extra)

@@ -440,6 +440,17 @@ def library_cases() -> list[Case]:
         *(Case(f"lib_{n[3:]}_finger_drain_open", "damage:LVS", n,
                lambda s, d, n=n: D.drain_contacts_removed(s, d, catalogue()[n].outputs[0]), F({"LVS"}))
           for n in ("za_inv_4", "za_inv_8", "za_buf_4")),
+        # The inverted input and a plain one swapped: another function, both LVS and the
+        # simulation see it.
+        *(Case(f"lib_{n[3:]}_{a}_{b}_swapped", ck, n, lambda s, d, a=a, b=b: D.swap_labels(s, d, a, b),
+               F({"LVS", "EXT.function"}), corners=("typ",))
+          for n, a, b in (("za_nand2b_1", "A_N", "B"), ("za_nand2b_2", "A_N", "B"), ("za_nor2b_1", "B_N", "A"),
+                          ("za_nor2b_2", "B_N", "A"), ("za_nand3b_1", "A_N", "C"))),
+        # The ends of a NOR stack swapped (A next to Y, D next to VDD): the function is symmetric
+        # (the simulation passes), the stack order is not: only LVS sees it.
+        *(Case(f"lib_{n[3:]}_{a}_{b}_swapped", ck, n, lambda s, d, a=a, b=b: D.swap_labels(s, d, a, b),
+               F({"LVS"}), F({"EXT.function"}), corners=("typ",))
+          for n, a, b in (("za_nor4_1", "A", "D"), ("za_nor3_2", "A", "C"), ("za_nor4_2", "A", "D"))),
         # A one-site filler's tap pSD grown towards the NMOS: clean alone, pSD.d beside kit fill_1.
         Case("lib_fill_1_tap_psd_grown_across", "damage:DRC,ABUT", "za_fill_1", D.fill_psd_grown_across,
              F({"ABUT"}), F({"DRC"}), abut=True),

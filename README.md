@@ -94,7 +94,9 @@ written by `zalabs solution LAB` and re-checked against a fresh measurement by e
    only the cells whose stamp is stale (`make views-full`: every cell; `make views-check-full`:
    the check with every cell characterised afresh; `make views-hdl`: only the Verilog and CDL).
 6. `grade`: every lab grades its reference cells with its checker and the model answers.
-7. `reports`: `docs/reports/*.md` (area beside the kit, and one per lab with ours beside the kit's).
+7. `reports`: `docs/reports/*.md` (area beside the kit, one per lab with ours beside the kit's,
+   every cell beside the kit cell it stands for, and `synth_gcd.md`: ORFS's gcd synthesised by
+   yosys + ABC onto our typical Liberty alone and onto the kit's, the cells ABC picks of each).
    They hold only what the same sources give again on any machine; run times are benchmarks
    and stand in this README (`make test` compares the reports, so a figure that moved from run
    to run would fail it). `docs/reports/block.md` is written by `make block-compare`, not by
@@ -176,6 +178,18 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   unit sizing, PMOS unit 0.14 um) are 1.8-1.9x the kit's a21oi_1 at FO4 on one harness and are
   dont_use (as lab 7-9's cells, whose timing view is not their function): gcd had put two of
   them on its slowest path (slow WNS -1.395 ns with them, -1.158 ns without, 1 % more area).
+- NAND/NOR with an inverted input (za_nand2b_1/_2, za_nor2b_1/_2, za_nand3b_1; `bubbled.py`):
+  the input's inverter and the gate in one row pair sharing a rail column, Metal1 only, pins
+  and functions as the kit's cells of the same name. Drive 1 puts the inverter's output next to
+  Y (it arrives last, one inverter after its pin, and then finds the stack's inner node already
+  at the rail); drive 2 puts the plain input there (the kit's order), which lets Y run in lanes
+  inside the rows and leaves the gap between them to the inputs. NOR3/NOR4 of drive 2
+  (`cells.norx2`): two PMOS stacks mirrored about one VDD column, each input's two gates joined
+  by a Metal1 lane at its own height (the innermost by a GatPoly bar). On one harness the eight
+  are 0.96-1.03x the kit's delays at FO4, none larger (nand2b_2, nand3b_1, nor3_2 and nor4_2 are
+  one or two sites narrower: docs/reports/kit_compare.md, area.md). With them yosys + ABC maps
+  gcd onto our Liberty alone in 259 cells, 0.96x the kit's combinational area (303 cells, 1.16x,
+  without them: docs/reports/synth_gcd.md).
 - Pin access is graded on the kit tech LEF's Metal2 grid: vertical, pitch 0.48, offset 0 (on the
   site grid); the block flow routes on this same grid (its own tracks script).
 - Rules are read by the kit's rule IDs from the kit's DRC JSON (and its PCell tech JSON for the few
@@ -249,11 +263,16 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
 
 ## Layout of the repository
 - `specification.toml`: the values zalabs promises, each with its reason, read by the code and
-  the tests (`spec.py`); today its counts: the time points a transient may take and the trials
-  of a search.
+  the tests (`spec.py`); today its counts (the time points a transient may take, the trials of
+  a search) and the library plan (`[library.kit]`: every cell of the kit's sg13g2_stdcell and
+  the cell of ours that stands for it; `[library.extra]`: the cells we add that the kit lacks,
+  with the reason). Each planned cell not built yet is a row of docs/NOT_MET.md, one per family
+  (`zalabs not-met --plan` writes them; tests/test_plan.py checks them against the plan, the
+  kit's cell list and pins, and the catalogue).
 - `src/zalabs/`: `spec.py` (the specification), `tech.py` (kit layers and rules), `template.py` (cell template), `kitlef.py`,
   `magicgen.py` (batched Magic devices), `cellgen.py` (placement and wiring steps), `logic.py`
-  (PDN and its dual), `cells.py` (all generators), `complexgates.py` (AOI/OAI, XOR/XNOR, MUX2),
+  (PDN and its dual), `cells.py` (all generators), `complexgates.py` (AOI/OAI, XOR/XNOR, MUX2), `bubbled.py` (NAND/NOR
+  with an inverted input),
   `rowroute.py` (many stages in one NMOS and one PMOS row), `flops.py`, `syncs.py` (the two-flop
   synchroniser), `resetsync.py`, `filters.py` (the reset glitch filter), `catalogue.py` (the
   cells, plain data), `labs.py` (lab discovery), `sizing.py`, `procs.py` (child processes,
@@ -264,7 +283,8 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   `rsyncbench.py`, `dccheck.py`, `lef.py`, `liberty.py`, `sta.py`, `views.py`, `verilog.py`
   (library Verilog and CDL), `lookalike.py`, `grade.py`, `classgrade.py` (a whole class:
   gradebook, resume, shards), `pictures.py` (PNG and SVG of a grade), `checks/` (report
-  table/JSON, GDS loading, template and pin-access checks), `build.py`, `reports.py`, `block.py`,
+  table/JSON, GDS loading, template and pin-access checks), `build.py`, `reports.py`, `synth.py`
+  (a design synthesised onto one library alone, yosys + ABC), `block.py`,
   `notmet.py`, `ci.py`, `cli.py`.
 - `labs/labNN_topic/`: one folder per lab (see above).
 - `flow/`: the block's configuration and sources for OpenROAD-flow-scripts.

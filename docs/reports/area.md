@@ -33,14 +33,22 @@ All cells are 3.78 um high on the 0.48 um CoreSite.
 | za_mux2_1 | complexgates.mux2 | 4.80 | 18.144 | sg13g2_mux2_1 | 4.80 | 18.144 | 1.00 |
 | za_nand2_1 | cells.gate2; lab01, lab02 | 1.92 | 7.258 | sg13g2_nand2_1 | 1.92 | 7.258 | 1.00 |
 | za_nand2_2 | cells.gate2x2 | 2.88 | 10.886 | sg13g2_nand2_2 | 2.88 | 10.886 | 1.00 |
+| za_nand2b_1 | bubbled.gate2b | 2.40 | 9.072 | sg13g2_nand2b_1 | 2.40 | 9.072 | 1.00 |
+| za_nand2b_2 | bubbled.gate2b | 3.36 | 12.701 | sg13g2_nand2b_2 | 3.84 | 14.515 | 0.88 |
 | za_nand3_1 | cells.nand | 2.40 | 9.072 | sg13g2_nand3_1 | 2.40 | 9.072 | 1.00 |
 | za_nand3_cout_1 | cells.nand; lab05 | 2.40 | 9.072 | sg13g2_nand3_1 | 2.40 | 9.072 | 1.00 |
 | za_nand3_crail_1 | cells.nand; lab05 | 2.40 | 9.072 | sg13g2_nand3_1 | 2.40 | 9.072 | 1.00 |
+| za_nand3b_1 | bubbled.nand3b | 2.88 | 10.886 | sg13g2_nand3b_1 | 3.36 | 12.701 | 0.86 |
 | za_nand4_1 | cells.nand; lab04 | 2.88 | 10.886 | sg13g2_nand4_1 | 2.88 | 10.886 | 1.00 |
 | za_nand4ps_1 | cells.nand; lab04 | 2.88 | 10.886 | sg13g2_nand4_1 | 2.88 | 10.886 | 1.00 |
 | za_nor2_1 | cells.gate2; lab01 | 1.92 | 7.258 | sg13g2_nor2_1 | 1.92 | 7.258 | 1.00 |
 | za_nor2_2 | cells.gate2x2 | 2.88 | 10.886 | sg13g2_nor2_2 | 2.88 | 10.886 | 1.00 |
+| za_nor2b_1 | bubbled.gate2b | 2.40 | 9.072 | sg13g2_nor2b_1 | 2.40 | 9.072 | 1.00 |
+| za_nor2b_2 | bubbled.gate2b | 3.36 | 12.701 | sg13g2_nor2b_2 | 3.36 | 12.701 | 1.00 |
 | za_nor3_1 | cells.nor | 2.40 | 9.072 | sg13g2_nor3_1 | 2.40 | 9.072 | 1.00 |
+| za_nor3_2 | cells.norx2 | 3.84 | 14.515 | sg13g2_nor3_2 | 4.32 | 16.330 | 0.89 |
+| za_nor4_1 | cells.nor | 2.88 | 10.886 | sg13g2_nor4_1 | 2.88 | 10.886 | 1.00 |
+| za_nor4_2 | cells.norx2 | 4.80 | 18.144 | sg13g2_nor4_2 | 5.76 | 21.773 | 0.83 |
 | za_o21ai_1 | complexgates.aoi | 2.40 | 9.072 | sg13g2_o21ai_1 | 2.40 | 9.072 | 1.00 |
 | za_or2_1 | cells.two_stage | 2.40 | 9.072 | sg13g2_or2_1 | 2.40 | 9.072 | 1.00 |
 | za_or2_2 | cells.two_stage | 2.88 | 10.886 | sg13g2_or2_2 | 2.88 | 10.886 | 1.00 |

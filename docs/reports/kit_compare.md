@@ -389,6 +389,46 @@ FO4 load = 4 x 7.170 fF = 28.681 fF.
 | switching energy @ 23.4 fF (fJ) | 6.109 | 5.729 | 4.784 | 1.07 | 1.20 |
 | leakage (pW) | 152.8 | 152.8 | 160.6 | 1.00 | 0.95 |
 
+## za_nand2b_1 vs sg13g2_nand2b_1
+
+FO4 load = 4 x 3.560 fF = 14.241 fF.
+
+| quantity | ours | kit, harness | kit, Liberty | ours / kit-h | kit-h / kit-L |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 9.0720 | 9.0720 | 9.0720 | 1.00 | 1.00 |
+| input cap (fF) | 3.463 | 3.333 | 2.634 | 1.04 | 1.27 |
+| delay rise @ FO4 (ps) | 129.4 | 130.7 | 124.5 | 0.99 | 1.05 |
+| delay fall @ FO4 (ps) | 160.5 | 162.2 | 152.0 | 0.99 | 1.07 |
+| output slew rise @ FO4 (ps) | 76.1 | 76.4 | 83.2 | 1.00 | 0.92 |
+| output slew fall @ FO4 (ps) | 96.8 | 97.4 | 99.4 | 0.99 | 0.98 |
+| switching energy @ FO4 (fJ) | 5.577 | 5.703 | 3.072 | 0.98 | 1.86 |
+| delay rise @ 23.4 fF (ps) | 155.0 | 156.3 | 151.5 | 0.99 | 1.03 |
+| delay fall @ 23.4 fF (ps) | 198.3 | 200.1 | 191.5 | 0.99 | 1.05 |
+| output slew rise @ 23.4 fF (ps) | 109.8 | 110.1 | 116.1 | 1.00 | 0.95 |
+| output slew fall @ 23.4 fF (ps) | 146.1 | 146.8 | 147.5 | 1.00 | 1.00 |
+| switching energy @ 23.4 fF (fJ) | 5.625 | 5.748 | 3.216 | 0.98 | 1.79 |
+| leakage (pW) | 121.8 | 121.8 | 128.6 | 1.00 | 0.95 |
+
+## za_nand2b_2 vs sg13g2_nand2b_2
+
+FO4 load = 4 x 4.959 fF = 19.835 fF.
+
+| quantity | ours | kit, harness | kit, Liberty | ours / kit-h | kit-h / kit-L |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 12.7008 | 14.5152 | 14.5152 | 0.87 | 1.00 |
+| input cap (fF) | 4.758 | 4.738 | 3.908 | 1.00 | 1.21 |
+| delay rise @ FO4 (ps) | 138.6 | 135.0 | 135.7 | 1.03 | 1.00 |
+| delay fall @ FO4 (ps) | 171.9 | 168.6 | 165.3 | 1.02 | 1.02 |
+| output slew rise @ FO4 (ps) | 60.4 | 59.4 | 62.8 | 1.02 | 0.95 |
+| output slew fall @ FO4 (ps) | 75.4 | 73.9 | 81.5 | 1.02 | 0.91 |
+| switching energy @ FO4 (fJ) | 9.710 | 9.269 | 4.952 | 1.05 | 1.87 |
+| delay rise @ 23.4 fF (ps) | 143.7 | 140.2 | 141.0 | 1.02 | 0.99 |
+| delay fall @ 23.4 fF (ps) | 179.7 | 176.4 | 173.4 | 1.02 | 1.02 |
+| output slew rise @ 23.4 fF (ps) | 67.3 | 66.3 | 69.2 | 1.02 | 0.96 |
+| output slew fall @ 23.4 fF (ps) | 84.9 | 83.2 | 90.9 | 1.02 | 0.92 |
+| switching energy @ 23.4 fF (fJ) | 9.742 | 9.302 | 5.006 | 1.05 | 1.86 |
+| leakage (pW) | 197.3 | 197.3 | 207.9 | 1.00 | 0.95 |
+
 ## za_nand3_1 vs sg13g2_nand3_1
 
 FO4 load = 4 x 3.554 fF = 14.215 fF.
@@ -448,6 +488,26 @@ FO4 load = 4 x 3.554 fF = 14.215 fF.
 | output slew fall @ 23.4 fF (ps) | 216.6 | 217.7 | 213.6 | 1.00 | 1.02 |
 | switching energy @ 23.4 fF (fJ) | 4.312 | 4.431 | 3.708 | 0.97 | 1.19 |
 | leakage (pW) | 82.9 | 82.9 | 87.2 | 1.00 | 0.95 |
+
+## za_nand3b_1 vs sg13g2_nand3b_1
+
+FO4 load = 4 x 3.670 fF = 14.679 fF.
+
+| quantity | ours | kit, harness | kit, Liberty | ours / kit-h | kit-h / kit-L |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 10.8864 | 12.7008 | 12.7008 | 0.86 | 1.00 |
+| input cap (fF) | 3.530 | 3.356 | 2.728 | 1.05 | 1.23 |
+| delay rise @ FO4 (ps) | 134.8 | 134.0 | 128.2 | 1.01 | 1.05 |
+| delay fall @ FO4 (ps) | 204.5 | 203.7 | 191.9 | 1.00 | 1.06 |
+| output slew rise @ FO4 (ps) | 84.7 | 84.7 | 90.6 | 1.00 | 0.94 |
+| output slew fall @ FO4 (ps) | 151.6 | 151.4 | 149.4 | 1.00 | 1.01 |
+| switching energy @ FO4 (fJ) | 6.079 | 6.015 | 4.007 | 1.01 | 1.50 |
+| delay rise @ 23.4 fF (ps) | 159.2 | 158.4 | 153.6 | 1.00 | 1.03 |
+| delay fall @ 23.4 fF (ps) | 257.0 | 256.3 | 245.6 | 1.00 | 1.04 |
+| output slew rise @ 23.4 fF (ps) | 117.7 | 117.6 | 122.1 | 1.00 | 0.96 |
+| output slew fall @ 23.4 fF (ps) | 220.1 | 220.0 | 216.0 | 1.00 | 1.02 |
+| switching energy @ 23.4 fF (fJ) | 6.110 | 6.038 | 4.118 | 1.01 | 1.47 |
+| leakage (pW) | 127.4 | 127.4 | 134.5 | 1.00 | 0.95 |
 
 ## za_nand4_1 vs sg13g2_nand4_1
 
@@ -529,6 +589,46 @@ FO4 load = 4 x 7.186 fF = 28.743 fF.
 | switching energy @ 23.4 fF (fJ) | 6.257 | 5.818 | 5.117 | 1.08 | 1.14 |
 | leakage (pW) | 158.1 | 158.1 | 165.9 | 1.00 | 0.95 |
 
+## za_nor2b_1 vs sg13g2_nor2b_1
+
+FO4 load = 4 x 3.579 fF = 14.315 fF.
+
+| quantity | ours | kit, harness | kit, Liberty | ours / kit-h | kit-h / kit-L |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 9.0720 | 9.0720 | 9.0720 | 1.00 | 1.00 |
+| input cap (fF) | 3.492 | 3.264 | 2.595 | 1.07 | 1.26 |
+| delay rise @ FO4 (ps) | 182.9 | 190.4 | 183.6 | 0.96 | 1.04 |
+| delay fall @ FO4 (ps) | 129.0 | 131.3 | 125.1 | 0.98 | 1.05 |
+| output slew rise @ FO4 (ps) | 140.8 | 139.8 | 142.7 | 1.01 | 0.98 |
+| output slew fall @ FO4 (ps) | 59.3 | 59.9 | 64.1 | 0.99 | 0.93 |
+| switching energy @ FO4 (fJ) | 5.661 | 5.567 | 2.691 | 1.02 | 2.07 |
+| delay rise @ 23.4 fF (ps) | 235.8 | 243.1 | 237.0 | 0.97 | 1.03 |
+| delay fall @ 23.4 fF (ps) | 149.6 | 151.9 | 147.5 | 0.98 | 1.03 |
+| output slew rise @ 23.4 fF (ps) | 213.4 | 212.5 | 210.0 | 1.00 | 1.01 |
+| output slew fall @ 23.4 fF (ps) | 83.1 | 86.2 | 89.8 | 0.96 | 0.96 |
+| switching energy @ 23.4 fF (fJ) | 5.704 | 5.626 | 2.800 | 1.01 | 2.01 |
+| leakage (pW) | 123.5 | 123.5 | 130.3 | 1.00 | 0.95 |
+
+## za_nor2b_2 vs sg13g2_nor2b_2
+
+FO4 load = 4 x 5.135 fF = 20.539 fF.
+
+| quantity | ours | kit, harness | kit, Liberty | ours / kit-h | kit-h / kit-L |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 12.7008 | 12.7008 | 12.7008 | 1.00 | 1.00 |
+| input cap (fF) | 4.941 | 5.057 | 4.176 | 0.98 | 1.21 |
+| delay rise @ FO4 (ps) | 178.0 | 174.2 | 174.4 | 1.02 | 1.00 |
+| delay fall @ FO4 (ps) | 138.5 | 134.7 | 132.8 | 1.03 | 1.01 |
+| output slew rise @ FO4 (ps) | 106.5 | 104.7 | 111.2 | 1.02 | 0.94 |
+| output slew fall @ FO4 (ps) | 52.6 | 51.4 | 53.3 | 1.02 | 0.97 |
+| switching energy @ FO4 (fJ) | 9.883 | 9.360 | 4.997 | 1.06 | 1.87 |
+| delay rise @ 23.4 fF (ps) | 186.3 | 182.6 | 182.9 | 1.02 | 1.00 |
+| delay fall @ 23.4 fF (ps) | 142.1 | 138.3 | 136.6 | 1.03 | 1.01 |
+| output slew rise @ 23.4 fF (ps) | 117.3 | 115.6 | 121.9 | 1.01 | 0.95 |
+| output slew fall @ 23.4 fF (ps) | 56.9 | 55.4 | 57.5 | 1.03 | 0.96 |
+| switching energy @ 23.4 fF (fJ) | 9.908 | 9.385 | 5.034 | 1.06 | 1.86 |
+| leakage (pW) | 208.4 | 208.4 | 219.0 | 1.00 | 0.95 |
+
 ## za_nor3_1 vs sg13g2_nor3_1
 
 FO4 load = 4 x 3.524 fF = 14.094 fF.
@@ -548,6 +648,66 @@ FO4 load = 4 x 3.524 fF = 14.094 fF.
 | output slew fall @ 23.4 fF (ps) | 88.4 | 85.5 | 95.2 | 1.03 | 0.90 |
 | switching energy @ 23.4 fF (fJ) | 4.313 | 4.502 | 3.913 | 0.96 | 1.15 |
 | leakage (pW) | 87.8 | 90.1 | 95.1 | 0.97 | 0.95 |
+
+## za_nor3_2 vs sg13g2_nor3_2
+
+FO4 load = 4 x 7.325 fF = 29.299 fF.
+
+| quantity | ours | kit, harness | kit, Liberty | ours / kit-h | kit-h / kit-L |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 14.5152 | 16.3296 | 16.3296 | 0.89 | 1.00 |
+| input cap (fF) | 7.041 | 6.533 | 5.694 | 1.08 | 1.15 |
+| delay rise @ FO4 (ps) | 226.5 | 227.7 | 222.8 | 0.99 | 1.02 |
+| delay fall @ FO4 (ps) | 94.9 | 94.7 | 100.9 | 1.00 | 0.94 |
+| output slew rise @ FO4 (ps) | 224.0 | 221.5 | 220.5 | 1.01 | 1.00 |
+| output slew fall @ FO4 (ps) | 64.2 | 64.0 | 72.9 | 1.00 | 0.88 |
+| switching energy @ FO4 (fJ) | 8.431 | 8.348 | 7.183 | 1.01 | 1.16 |
+| delay rise @ 23.4 fF (ps) | 200.4 | 201.7 | 196.1 | 0.99 | 1.03 |
+| delay fall @ 23.4 fF (ps) | 88.1 | 88.0 | 91.7 | 1.00 | 0.96 |
+| output slew rise @ 23.4 fF (ps) | 188.6 | 186.1 | 186.4 | 1.01 | 1.00 |
+| output slew fall @ 23.4 fF (ps) | 56.6 | 56.4 | 64.6 | 1.00 | 0.87 |
+| switching energy @ 23.4 fF (fJ) | 8.384 | 8.300 | 7.117 | 1.01 | 1.17 |
+| leakage (pW) | 175.7 | 175.7 | 185.7 | 1.00 | 0.95 |
+
+## za_nor4_1 vs sg13g2_nor4_1
+
+FO4 load = 4 x 3.498 fF = 13.991 fF.
+
+| quantity | ours | kit, harness | kit, Liberty | ours / kit-h | kit-h / kit-L |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 10.8864 | 10.8864 | 10.8864 | 1.00 | 1.00 |
+| input cap (fF) | 3.322 | 3.432 | 2.949 | 0.97 | 1.16 |
+| delay rise @ FO4 (ps) | 303.6 | 306.0 | 296.3 | 0.99 | 1.03 |
+| delay fall @ FO4 (ps) | 96.0 | 96.5 | 103.5 | 1.00 | 0.93 |
+| output slew rise @ FO4 (ps) | 303.0 | 306.2 | 293.9 | 0.99 | 1.04 |
+| output slew fall @ FO4 (ps) | 66.6 | 67.2 | 75.7 | 0.99 | 0.89 |
+| switching energy @ FO4 (fJ) | 5.248 | 5.417 | 4.669 | 0.97 | 1.16 |
+| delay rise @ 23.4 fF (ps) | 414.8 | 417.3 | 408.7 | 0.99 | 1.02 |
+| delay fall @ 23.4 fF (ps) | 117.7 | 118.2 | 132.1 | 1.00 | 0.89 |
+| output slew rise @ 23.4 fF (ps) | 453.9 | 457.0 | 442.6 | 0.99 | 1.03 |
+| output slew fall @ 23.4 fF (ps) | 92.9 | 93.5 | 102.1 | 0.99 | 0.92 |
+| switching energy @ 23.4 fF (fJ) | 5.292 | 5.465 | 4.754 | 0.97 | 1.15 |
+| leakage (pW) | 95.3 | 95.3 | 99.8 | 1.00 | 0.95 |
+
+## za_nor4_2 vs sg13g2_nor4_2
+
+FO4 load = 4 x 7.594 fF = 30.376 fF.
+
+| quantity | ours | kit, harness | kit, Liberty | ours / kit-h | kit-h / kit-L |
+|---|---:|---:|---:|---:|---:|
+| area (um2) | 18.1440 | 21.7728 | 21.7728 | 0.83 | 1.00 |
+| input cap (fF) | 7.293 | 6.452 | 5.671 | 1.13 | 1.14 |
+| delay rise @ FO4 (ps) | 320.5 | 324.3 | 313.4 | 0.99 | 1.03 |
+| delay fall @ FO4 (ps) | 99.3 | 99.3 | 106.6 | 1.00 | 0.93 |
+| output slew rise @ FO4 (ps) | 324.1 | 321.5 | 313.3 | 1.01 | 1.03 |
+| output slew fall @ FO4 (ps) | 70.0 | 70.1 | 79.0 | 1.00 | 0.89 |
+| switching energy @ FO4 (fJ) | 10.678 | 10.777 | 9.335 | 0.99 | 1.15 |
+| delay rise @ 23.4 fF (ps) | 279.1 | 282.9 | 271.4 | 0.99 | 1.04 |
+| delay fall @ 23.4 fF (ps) | 91.2 | 91.2 | 95.9 | 1.00 | 0.95 |
+| output slew rise @ 23.4 fF (ps) | 268.2 | 265.6 | 257.4 | 1.01 | 1.03 |
+| output slew fall @ 23.4 fF (ps) | 61.0 | 61.1 | 69.1 | 1.00 | 0.88 |
+| switching energy @ 23.4 fF (fJ) | 10.637 | 10.738 | 9.271 | 0.99 | 1.16 |
+| leakage (pW) | 190.5 | 190.5 | 199.5 | 1.00 | 0.95 |
 
 ## za_o21ai_1 vs sg13g2_o21ai_1
 
