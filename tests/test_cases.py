@@ -34,7 +34,7 @@ def test_no_check_ends_in_an_internal_error_on_the_references(results):
 
 
 def test_measurements_wait_for_a_sound_cell(results):
-    """Issue 11: once LVS or EXT.function fails, the lab's measurements are reported as not
+    """Once LVS or EXT.function fails, the lab's measurements are reported as not
     measured, with the reason, instead of being attempted on a broken netlist."""
     for cid in ("lab04_bottom_gate_cut", "lab06_buf_gate_cut", "lab02_series_node_open"):
         r = results.report(f"case/{cid}")
@@ -44,7 +44,7 @@ def test_measurements_wait_for_a_sound_cell(results):
 
 
 def test_wrong_geometry_is_graded_not_a_setup_error(results):
-    """Issue 11: a 4.20 um high or missing prBoundary fails TPL.height / TPL.boundary and ABUT
+    """A 4.20 um high or missing prBoundary fails TPL.height / TPL.boundary and ABUT
     (the cell cannot be placed in a row), and everything else is still graded."""
     r = results.report("case/lab01_boundary_4p20")
     assert not r["TPL.height"].passed and not r["ABUT"].passed

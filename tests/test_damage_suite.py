@@ -59,21 +59,57 @@ def suite(results, ref_gds, tmp_path_factory):
     return cells, table
 
 
+# Why a kind may not apply to a cell: its structure, confirmed here from the cell itself. Any
+# other reason, or one the cell's structure does not bear out, fails the table.
+def _na_confirmed(kind: str, d, reason: str) -> bool:
+    if kind == "two inputs swapped":
+        return "one input" in reason and len(d.inputs) == 1
+    if kind == "only contact of a node removed":
+        return "contacts, not one" in reason
+    if kind.startswith("inner node cut"):
+        # no series stack: no node of the schematic joins diffusions alone (every internal node
+        # drives a gate)
+        devs = [ln.split() for ln in d.cdl.read_text().splitlines() if ln[:1] == "M"]
+        ports = set(d.inputs) | set(d.outputs) | {"VDD", "VSS"}
+        gates = {f[2] for f in devs}
+        bare = {n for f in devs for n in (f[1], f[3]) if n not in ports and n not in gates}
+        return "no contact-free diffusion" in reason and not bare
+    return False
+
+
 def test_damage_table(suite, capsys):
     cells, table = suite
     width = max(len(c) for c in cells)
     lines = [f"{'damage':<32} " + " ".join(f"{c:>{width}}" for c in cells)]
+    notes: dict[str, int] = {}
     for kind in KINDS:
-        lines.append(f"{kind:<32} " + " ".join(f"{table.get((kind, c), '?').split(' (')[0]:>{width}}"
-                                                for c in cells))
+        row = []
+        for c in cells:
+            got = table.get((kind, c), "?")
+            if got.startswith("n/a"):
+                n = notes.setdefault(got[len("n/a ("):-1], len(notes) + 1)
+                got = f"n/a [{n}]"
+            row.append(f"{got:>{width}}")
+        lines.append(f"{kind:<32} " + " ".join(row))
+    lines += [f"[{n}] {why}" for why, n in notes.items()]
     with capsys.disabled():
         print("\n" + "\n".join(lines))
     misses = {k: v for k, v in table.items() if v == "MISSED"}
     assert not misses, misses
+    lib = catalogue()
     for (kind, cell), got in table.items():
-        if not got.startswith("n/a"):
+        if got.startswith("n/a"):
+            # not applicable only where the cell's structure says so, with the reason shown
+            assert _na_confirmed(kind, lib[cell], got), (kind, cell, got)
+        else:
             assert got == KINDS[kind], (kind, cell, got)
-    # Every kind applies to most cells: a suite that skips everything proves nothing.
-    for kind in KINDS:
-        applied = [c for c in cells if not table.get((kind, c), "n/a").startswith("n/a")]
-        assert len(applied) >= len(cells) // 2, (kind, applied)
+
+
+def test_a_not_applicable_the_structure_does_not_bear_out_fails():
+    lib = catalogue()
+    why_one, why_bare = "n/a (LookupError: one input)", "n/a (LookupError: no contact-free diffusion between two gates)"
+    assert _na_confirmed("two inputs swapped", lib["za_inv_1"], why_one)
+    assert not _na_confirmed("two inputs swapped", lib["za_nand2_1"], why_one)
+    assert _na_confirmed("inner node cut", lib["za_buf_1"], why_bare)
+    assert not _na_confirmed("inner node cut", lib["za_nand2_1"], why_bare)  # its stack node n1
+    assert not _na_confirmed("spacing cut below M1_b", lib["za_inv_1"], why_one)  # no reason excuses it

@@ -151,7 +151,7 @@ def _inv(a: str, y: str, wn=0.74, wp=1.12, l=0.13, tag="") -> str:
             f"XP{tag}{y} {y} {a} VDD VDD sg13_lv_pmos w={wp}u l={l}u\n")
 
 
-# The first idea: RESET_B_OUT = RESET_B_IN | delayed(RESET_B_IN), the delay a chain of eight
+# A first idea: RESET_B_OUT = RESET_B_IN | delayed(RESET_B_IN), the delay a chain of eight
 # inverters (L 0.3 um, slow both ways). It ignores one short pulse but not a burst of them: the
 # delayed copy of one pulse overlaps the next.
 OR_DELAY = ("".join(_inv("RESET_B_IN" if k == 0 else f"d{k}", f"d{k + 1}", 0.3, 0.45, 0.3) for k in range(8))

@@ -166,7 +166,7 @@ def test_default_arcs_are_the_worst_state(libs):
 
 def test_a_default_arc_better_than_a_state_fails(tmp_path):
     """Must fail: za_a21oi_1's B1 default arc replaced by its best state's tables (the
-    optimistic single-state table issue 14 found)."""
+    optimistic single-state table a default arc must never be)."""
     text = _path("typ").read_text()
     block = _block(text, "za_a21oi_1")
     arcs = re.findall(r"      timing \(\) \{\n.*?\n      \}\n", block, re.S)

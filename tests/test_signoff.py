@@ -284,3 +284,15 @@ def test_lookalike_catches_a_mirrored_kit_cell(tmp_path):
 def test_lookalike_passes_our_nand2(ref_gds):
     from zalabs.lookalike import lookalike_check
     assert lookalike_check(ref_gds["za_nand2_1"], "za_nand2_1").passed
+
+
+def test_match_with_warning_is_a_match_only_for_nets():
+    """A net's MatchWithWarning is an ambiguous pairing the compare resolved (the stacks of a
+    drive-2 cell are interchangeable); a device's means its W or L differ: a mismatch."""
+    from zalabs.signoff import _pair_ok
+    import klayout.db as kdb
+    X = kdb.NetlistCrossReference
+    assert _pair_ok("net", X.MatchWithWarning) and _pair_ok("net", X.Match)
+    for kind in ("device", "pin", "subcircuit"):
+        assert _pair_ok(kind, X.Match) and not _pair_ok(kind, X.MatchWithWarning)
+    assert not _pair_ok("net", X.Mismatch) and not _pair_ok("net", X.NoMatch)

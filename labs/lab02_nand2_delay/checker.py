@@ -6,13 +6,14 @@ from zalabs.checks.report import Check
 from zalabs.delay import NAND2_SIX, input_cap, measure, read_answers, read_table, stack_order
 from zalabs.extract import parse_devices
 from zalabs.labs import GradeContext, LabSpec
+from zalabs.spec import number
 
 from .reference import build  # noqa: F401  (the lab's reference is Lab 1's za_nand2_1)
 
 SLEW = 0.0966e-9           # input 20-80 % time: a kit Liberty index point
 KIT_LOAD = ("23.4f", 23.4e-15)  # a kit Liberty load index point
 CORNERS = ["typ", "slow"]
-TOLERANCE = 0.10           # submitted delays within 10 % of the checker's own measurement
+TOLERANCE = number("tolerances", "lab02_delay")  # submitted delays vs the checker's own measurement
 
 CHECKS = ["TPL", "PIN", "DRC", "ABUT", "LVS", "EXT", "DLY"]
 

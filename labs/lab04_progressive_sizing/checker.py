@@ -10,6 +10,7 @@ from zalabs.elmore import (CAL_W_UM, ChainError, chain_bench, elmore, last_input
 from zalabs.extract import parse_devices
 from zalabs.labs import CellSpec, GradeContext, LabSpec
 from zalabs.sim import SimError
+from zalabs.spec import number
 
 from .reference import build  # noqa: F401  (lab discovery builds the references from here)
 
@@ -18,8 +19,8 @@ ELMORE_LOAD = 10e-15         # C_L of the graded Elmore estimate
 SWEEP = [1e-15, 5e-15, 10e-15, 20e-15, 50e-15, 100e-15]  # load sweep, typ
 REPORT_SLEWS = (SLEW, 0.0966e-9)  # the report adds lab 2's slew
 CORNER = "typ"
-TOL = 0.10                   # submitted R, C, tpHL: within 10 % of the checker's recomputation
-TOL_V = 0.05                 # submitted precharge voltages: within 0.05 V
+TOL = number("tolerances", "lab04_value")        # submitted R, C, tpHL vs the checker's recomputation
+TOL_V = number("tolerances", "lab04_voltage_v")  # submitted precharge voltages, V
 EQUAL_UM = 0.001             # widths closer than this are equal (the layout grid is 0.005 um)
 NMOS = "sg13_lv_nmos"
 # The structural rule per cell: widths along the series stack from Y to VSS.

@@ -15,8 +15,9 @@ from zalabs.checks.report import Check
 from zalabs.delay import stack_order, submitted_answers
 from zalabs.extract import extract, parse_devices
 from zalabs.labs import GradeContext, LabSpec
-from zalabs.sim import DelayJob, DelayRequest, measure_many
+from zalabs.sim import DelayJob, DelayRequest, corners_text, measure_many
 from zalabs.sizing import exact_sizes
+from zalabs.spec import number
 
 from .reference import CRITICAL, ORDERS, WN, WP, netlists
 
@@ -24,7 +25,7 @@ OUT, RAIL = "za_nand3_cout_1", "za_nand3_crail_1"  # critical input next to Y / 
 SLEW = 0.0966e-9           # input 20-80 % time: a kit Liberty index point
 LOADS = {"1f": 1e-15, "23.4f": 23.4e-15}  # kit Liberty load index points (0.001, 0.0234 pF)
 CORNERS = ["typ", "slow"]
-TOLERANCE_PTS = 2.0        # reported speed-ups within 2 percentage points of the measurement
+TOLERANCE_PTS = number("tolerances", "lab05_points")  # reported speed-ups vs the measurement, % points
 NMOS = "sg13_lv_nmos"
 
 CHECKS = ["TPL", "PIN", "DRC", "ABUT", "LVS", "SIZE", "EXT", "DLY"]
@@ -220,8 +221,7 @@ def lab05_report(out: Path) -> str:
              f"{WN} um, all PMOS {WP} um) and the kit's {KIT}, each extracted with Magic (C only) and measured "
              "with the same ngspice bench in the same run (PSP models, 50 % delay, linear input ramp with "
              f"20-80 % time {SLEW * 1e9:.4f} ns). One input rises last, the other two are already high; "
-             "Y falls. Loads are kit Liberty index points. Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss "
-             "1.08 V 125 C.", "",
+             f"Y falls. Loads are kit Liberty index points. Corners: {corners_text(CORNERS)}.", "",
              "NMOS series stacks read from the extracted netlists (Y first):", ""]
     lines += [f"- {n}: Y -> {' -> '.join(stacks[n])} -> VSS" for n in spices]
     lines += ["", f"## Speed-up of the critical input {CRITICAL} ({OUT} against {RAIL})", "",

@@ -18,7 +18,8 @@ from zalabs.checks.report import Check
 from zalabs.delay import submitted_answers
 from zalabs.extract import extract, parse_devices, parse_netlist
 from zalabs.labs import CellSpec, GradeContext, LabSpec
-from zalabs.sim import DelayJob, DelayRequest, SimError, measure_many
+from zalabs.sim import DelayJob, DelayRequest, SimError, corners_text, measure_many
+from zalabs.spec import number
 
 from . import reference
 
@@ -32,7 +33,7 @@ SLEW = 0.0966e-9           # input 20-80 % time: a kit Liberty index point
 # Load sweep on X (typ): 1 fF and 300 fF are the kit Liberty's first and last load index points.
 LOADS = {"1f": 1e-15, "10f": 10e-15, "30f": 30e-15, "100f": 100e-15, "300f": 300e-15}
 SLOW_LOAD = "300f"         # the one slow-corner point: where the buffer matters most
-TOL_CROSSOVER = 0.10       # reported crossover load within 10 % of the checker's
+TOL_CROSSOVER = number("tolerances", "lab06_crossover")  # reported crossover load vs the checker's
 GRID_UM = 0.005            # widths compared on the kit's manufacturing grid
 
 CHECKS = ["TPL", "PIN", "DRC", "ABUT", "LVS", "SIZE", "EXT", "STRUCT", "DLY"]
@@ -592,7 +593,7 @@ def lab06_report(out: Path) -> str:
              "contacted pitch (0.51 um) drift off the 0.48 um Metal2 track grid by more than an input pad can "
              "absorb in this template (labs/lab06_and8/reference.py). It is not measured here.", "",
              "Delay = the worst of the 8 inputs x 2 edges, each input switching with the other seven high. "
-             "Corners: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C.", "",
+             f"Corners: {corners_text(('typ', 'slow'))}.", "",
              "## Structure (stage graph of the extracted netlist)", "",
              "| version | fan-in of each stage, in signal order | stages input -> X | max fan-in | max series NMOS | max series PMOS |",
              "|---|---|---:|---:|---:|---:|"]

@@ -346,7 +346,7 @@ def library_cells(lib: Path, lef: Path, cdl: Path) -> dict[str, LibCell]:
 
 
 def kit_cells() -> dict[str, LibCell]:
-    return library_cells(kit_path(STD_LIB.format(corner="typ_1p20V_25C")), kit_path(STD_LEF),
+    return library_cells(kit_path(STD_LIB.format(corner=corner_suffix("typ"))), kit_path(STD_LEF),
                          kit_path(STD_CDL))
 
 
@@ -354,10 +354,12 @@ def our_cells(views: Path) -> dict[str, LibCell]:
     return library_cells(views / "zalabs_typ.lib", views / "zalabs.lef", views / "zalabs.cdl")
 
 
-# The kit cells a block of ours may keep: the fill cells (Metal1 rails only, no device: they
-# close the rows and carry the supply; used only while our library has no spacer cell) and the
-# antenna diode (a protection diode the router adds where a net's antenna ratio needs it, not a
-# logic cell; none was inserted in gcd so far). Every other kit cell is dont_use.
+# The kit cells a block of ours may keep (a waiver, in docs/NOT_MET.md): the fill cells (Metal1
+# rails only, no device) - our library has its own (za_fill_1 .. za_fill_8) and the flow fills
+# with them, so the kit's only fill for a library without any (library_plan falls back to them) -
+# and the antenna diode (a protection diode the router adds where a net's antenna ratio needs it,
+# not a logic cell; our library has none yet and none was inserted in our blocks so far). Every
+# other kit cell is dont_use.
 EXEMPT_KINDS = ("fill", "antenna")
 # What the flow cannot run without: ABC needs a buffer and an inverter, dfflibmap an ff group,
 # Yosys hilomap and repair_tie_fanout a tie-high and a tie-low cell.

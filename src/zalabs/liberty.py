@@ -34,7 +34,7 @@ from dataclasses import dataclass, field, replace
 from itertools import product
 from pathlib import Path
 
-from . import sim
+from . import sim, spec
 from .labs import CellSpec
 from .tech import STD_LIB, SetupError, kit_path
 
@@ -996,7 +996,7 @@ class ResimRow:
         return abs(self.error) <= RESIM_LIMIT
 
 
-RESIM_LIMIT = 0.10
+RESIM_LIMIT = spec.number("tolerances", "resim")
 
 
 @dataclass
@@ -1025,7 +1025,8 @@ def resim_check(lib_path: Path, cell: str, extracted_spice: Path, corner: str, *
                 pin: str | None = None, work_dir: Path | None = None) -> ResimCheck:
     """Re-simulate one arc (the first input's, unless `pin`) at an off-grid slew and load
     (geometric means of the 4th/5th slew and 3rd/4th load index values) and compare the four
-    tables of that arc, interpolated, with the simulation: each within 10 %."""
+    tables of that arc, interpolated, with the simulation: each within the specification's
+    re-simulation tolerance ([tolerances.resim])."""
     lib = read_liberty(lib_path)
     g = lib.group("cell", cell)
     if g is None:

@@ -1390,8 +1390,9 @@ def flop_from_liberty(lib, cell: str, subckt: str | None = None, latency: int = 
                 pg.get("primary_power", "VDD"), pg.get("primary_ground", "VSS"), latency)
 
 
-RESIM_LIMIT = 0.10
-RESIM_FLOOR = 2 * BISECT_RES  # s: a constraint may differ by the two searches' resolution
+RESIM_LIMIT = spec.number("tolerances", "resim")
+# s: a constraint may also differ by the two searches' resolution (a waiver, in docs/NOT_MET.md)
+RESIM_FLOOR = spec.number("tolerances", "resim_constraint_floor_ps") * 1e-12
 
 
 @dataclass
@@ -1443,8 +1444,8 @@ def flop_resim_check(lib_path: Path, cell: str, spice: Path, corner: str, *,
     """Re-simulate CLK->Q (rise and fall) at an off-grid CLK slew and load (geometric means of
     the 4th/5th slew and 3rd/4th load index values, as liberty.resim_check) and the setup time
     for a rising D at an off-grid D and CLK slew (geometric mean of the first two constraint
-    index values); compare with the tables' bilinear interpolation: within 10 % (a constraint
-    also within RESIM_FLOOR)."""
+    index values); compare with the tables' bilinear interpolation: within the specification's
+    re-simulation tolerance (a constraint also within RESIM_FLOOR)."""
     from .liberty import _lib_units, read_liberty, table
     lib = read_liberty(lib_path)
     f = flop_from_liberty(lib, cell, subckt, latency)

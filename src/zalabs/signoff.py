@@ -248,7 +248,16 @@ class LvsResult:
 
 
 _STATUS = kdb.NetlistCrossReference
-_OK = {_STATUS.Match, _STATUS.MatchWithWarning}
+# What a pair's MatchWithWarning is depends on the pair. A net: an ambiguous pairing that the
+# compare resolved itself (the two stacks of a drive-2 cell are interchangeable, so their inner
+# nodes pair either way): a match. A device: its parameters (W or L) differ: a mismatch. A
+# circuit, pin or subcircuit is a match only as Match.
+_OK = {_STATUS.Match}
+_OK_NET = {_STATUS.Match, _STATUS.MatchWithWarning}
+
+
+def _pair_ok(kind: str, status) -> bool:
+    return status in (_OK_NET if kind == "net" else _OK)
 MAX_EVIDENCE = 30
 
 
@@ -286,7 +295,7 @@ def _xref_evidence(xref: kdb.NetlistCrossReference) -> tuple[bool, list[str]]:
             for p in it:
                 l, s = p.first(), p.second()
                 # Pins of a mismatched circuit may pair with None yet say Match: report them too.
-                if p.status() not in _OK or l is None or s is None:
+                if not _pair_ok(kind, p.status()) or l is None or s is None:
                     ok = False
                     if l is None:
                         ev.append(f"{cname}: {kind} {_nm(s)} only in schematic")
@@ -353,7 +362,7 @@ def lvs_where(lvsdb: Path, circuit: str = "", limit: int = 12) -> list[dict]:
                 continue
             ln, sn = _nm(lay), _nm(sch)
             named = not ln.startswith("$") and sch is not None and not sn.startswith("$")
-            if p.status() in _OK and sch is not None and not (named and ln != sn):
+            if _pair_ok("net", p.status()) and sch is not None and not (named and ln != sn):
                 continue
             shapes = kdb.Region()
             for i in lvs.layer_indexes():
@@ -511,7 +520,7 @@ def _circuit_evidence(xref: kdb.NetlistCrossReference, cp, cell: str) -> tuple[b
                      ("subcircuit", xref.each_subcircuit_pair(cp))):
         for p in it:
             l, s = p.first(), p.second()
-            if p.status() not in _OK or l is None or s is None:
+            if not _pair_ok(kind, p.status()) or l is None or s is None:
                 ok = False
                 if l is None:
                     ev.append(f"{kind} {_nm(s)} only in schematic")

@@ -41,12 +41,18 @@ class Corner:
     temp: float
 
 
-# The kit's Liberty corners (TOOLCHAIN.md): typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C.
-CORNERS: dict[str, Corner] = {
-    "typ": Corner("typ", "mos_tt", 1.20, 25.0),
-    "slow": Corner("slow", "mos_ss", 1.08, 125.0),
-    "fast": Corner("fast", "mos_ff", 1.32, -40.0),
-}
+def _stated_corners() -> dict[str, Corner]:
+    """The Liberty corners as the specification states them ([corners]: the kit Liberty's)."""
+    from .spec import corners
+    return {n: Corner(n, c["process"], float(c["vdd"]), float(c["temp"])) for n, c in corners().items()}
+
+
+CORNERS: dict[str, Corner] = _stated_corners()
+
+
+def corners_text(names) -> str:
+    """'typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C' for the reports."""
+    return ", ".join(f"{n} = {CORNERS[n].lib} {CORNERS[n].vdd:.2f} V {CORNERS[n].temp:g} C" for n in names)
 
 HIGH, LOW = 0.9, 0.1  # settled level thresholds, fraction of VDD
 

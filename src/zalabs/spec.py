@@ -29,6 +29,45 @@ def count(name: str) -> int:
     return entry["value"]
 
 
+def value(section: str, name: str):
+    """A stated value: [section.name] with its value and its why (section may be dotted)."""
+    table = _load()
+    for part in section.split("."):
+        table = table.get(part, {})
+    entry = table.get(name)
+    if not isinstance(entry, dict) or "value" not in entry or not entry.get("why"):
+        raise SpecError(f"{SPEC_FILE}: [{section}.{name}] needs a value and its why")
+    return entry["value"]
+
+
+def number(section: str, name: str) -> float:
+    v = value(section, name)
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise SpecError(f"{SPEC_FILE}: [{section}.{name}] must be a number, not {v!r}")
+    return float(v)
+
+
+def table(section: str) -> dict:
+    """A whole table of the specification (e.g. 'corners', 'sdc.gcd')."""
+    t = _load()
+    for part in section.split("."):
+        t = t.get(part)
+        if not isinstance(t, dict):
+            raise SpecError(f"{SPEC_FILE}: no table [{section}]")
+    return t
+
+
+def corners() -> dict[str, dict]:
+    """The Liberty corners: name -> process, vdd, temp, rc (and why)."""
+    out = {}
+    for name, c in table("corners").items():
+        if not (isinstance(c, dict) and isinstance(c.get("process"), str) and c.get("why")
+                and all(isinstance(c.get(k), (int, float)) for k in ("vdd", "temp"))):
+            raise SpecError(f"{SPEC_FILE}: [corners.{name}] needs process, vdd, temp, rc and why")
+        out[name] = c
+    return out
+
+
 def why(section: str, name: str) -> str:
     """The reason written beside a value."""
     return str(_load().get(section, {}).get(name, {}).get("why", ""))

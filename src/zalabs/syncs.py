@@ -19,7 +19,7 @@ for cn and cp past it (measured: no seed converged), while E stands at the cell'
 
 No reset: a synchroniser's flops hold nothing that must start known (its output is unknown for
 two cycles after power-up whatever it holds, and a reset synchroniser is another cell), so the
-issue's optional RESET_B is left out: smaller cell, no reset device in the metastable loop
+optional RESET_B is left out: smaller cell, no reset device in the metastable loop
 adding capacitance to it.
 
 Why the second stage's master inverter has two fingers: the row reads "... master input |

@@ -13,10 +13,11 @@ from .catalogue import COMB, SEQ
 from .catalogue import cell as library_cell
 from .checks.report import Check, Report
 from .lef import lef_antenna_vs_gds, lef_vs_gds, library_lef
+from .spec import corners
 
 LEF_FILE = Path("lef/zalabs.lef")
 LIB_DIR = Path("lib")
-CORNERS = ("typ", "slow", "fast")
+CORNERS = tuple(corners())  # the specification's, in its order
 VERILOG_FILE = LIB_DIR / "zalabs.v"
 CDL_FILE = LIB_DIR / "zalabs.cdl"
 
@@ -38,9 +39,15 @@ STAMP_FILE = LIB_DIR / "zalabs_stamps.json"
 # the combinational harness alone changes, and the reverse).
 HARNESS_SOURCES = {"comb": ("liberty.py", "sim.py"), "seq": ("liberty.py", "sim.py", "seqchar.py"),
                    "other": ("liberty.py", "sim.py", "dccheck.py")}
-KIT_INPUTS = ("libs.tech/ngspice/models/cornerMOSlv.lib",
-              *(f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{c}.lib"
-                for c in ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")))
+MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
+
+
+def kit_inputs() -> tuple[str, ...]:
+    """The kit files the characterisation reads: the model corners and the kit's Liberty of
+    each corner."""
+    from .liberty import corner_suffix
+    from .tech import STD_LIB
+    return (MODELS, *(STD_LIB.format(corner=corner_suffix(c)) for c in CORNERS))
 
 
 def _sha(*parts: str | bytes) -> str:
@@ -52,12 +59,13 @@ def _sha(*parts: str | bytes) -> str:
 
 
 def harness_digest() -> dict[str, str]:
-    """Per kind of cell: the characterisation sources and the kit files they read (models, the
-    kit's Liberty)."""
+    """Per kind of cell: the characterisation sources, the specification's corners (the
+    sources read them from there) and the kit files they read (models, the kit's Liberty)."""
     from .tech import kit_path
     src = Path(__file__).parent
-    kit = [kit_path(k).read_bytes() for k in KIT_INPUTS]
-    return {kind: _sha(*[(src / n).read_bytes() for n in names], *kit)
+    kit = [kit_path(k).read_bytes() for k in kit_inputs()]
+    stated = json.dumps({n: [c["process"], c["vdd"], c["temp"]] for n, c in corners().items()})
+    return {kind: _sha(*[(src / n).read_bytes() for n in names], stated, *kit)
             for kind, names in HARNESS_SOURCES.items()}
 
 

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from zalabs.tech import dbu, layer, rule
+from zalabs.template import template
 
 
 def _open(src: Path) -> tuple[kdb.Layout, kdb.Cell]:
@@ -195,7 +196,7 @@ def cut_bare_node(src: Path, dst: Path, every: bool = False) -> Path:
     act = _shapes(ly, c, "Activ")
     poly = kdb.Region(_shapes(ly, c, "GatPoly"))
     cont = kdb.Region(_shapes(ly, c, "Cont"))
-    rows = sorted((p for p in kdb.Region(act).merged().each() if 0 < p.bbox().center().y < dbu(3.78)
+    rows = sorted((p for p in kdb.Region(act).merged().each() if 0 < p.bbox().center().y < dbu(template().height)
                    and p.bbox().height() < dbu(2.0)), key=lambda p: p.bbox().center().y)
     for row in rows:
         rb = row.bbox()
@@ -318,8 +319,8 @@ def tie_output_to_wrong_rail(src: Path, dst: Path, pin: str) -> Path:
     out = kdb.Region(m1s).merged().interacting(kdb.Region(kdb.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))).bbox()
     right = c.bbox_per_layer(ly.layer(*layer("prBoundary.boundary"))).right
     x0, x1 = right - dbu(0.26), right - dbu(0.05)
-    high = t.y > dbu(3.78) / 2
-    ys = (0, out.top) if high else (out.bottom, dbu(3.78))
+    high = t.y > dbu(template().height) / 2
+    ys = (0, out.top) if high else (out.bottom, dbu(template().height))
     m1s.insert(kdb.Box(out.left, out.center().y - dbu(0.13), x1, out.center().y + dbu(0.13)))
     m1s.insert(kdb.Box(x0, ys[0], x1, ys[1]))
     return _save(ly, dst)
@@ -333,7 +334,7 @@ def drain_contacts_removed(src: Path, dst: Path, pin: str = "Y") -> Path:
     cont = _shapes(ly, c, "Cont")
     act = kdb.Region(_shapes(ly, c, "Activ"))
     hits = [s for s in cont.each() if abs(s.box.center().x - t.x) < dbu(0.05)
-            and 0 < s.box.center().y < dbu(3.78) / 2 and not (kdb.Region(s.box) & act).is_empty()
+            and 0 < s.box.center().y < dbu(template().height) / 2 and not (kdb.Region(s.box) & act).is_empty()
             and s.box.center().y > dbu(0.3)]
     assert hits, f"no NMOS contact under {pin}"
     for s in hits:
@@ -344,7 +345,7 @@ def drain_contacts_removed(src: Path, dst: Path, pin: str = "Y") -> Path:
 def rails_shorted(src: Path, dst: Path) -> Path:
     """LVS and DC: a Metal1 strap from the VSS rail to the VDD rail inside the cell."""
     ly, c = _open(src)
-    _shapes(ly, c, "Metal1").insert(kdb.Box(dbu(0.8), 0, dbu(1.1), dbu(3.78)))
+    _shapes(ly, c, "Metal1").insert(kdb.Box(dbu(0.8), 0, dbu(1.1), dbu(template().height)))
     return _save(ly, dst)
 
 

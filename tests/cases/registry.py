@@ -271,7 +271,7 @@ def lab_cases() -> list[Case]:
         C("lab01_tap_short_of_edge", "lab01", "za_nor2_1", D.tap_short_of_edge, F({"ABUT"}), F({"DRC"}),
           abut=True),
         C("lab01_cut_output_strap", "lab01", "za_nand2_1", D.cut_output_strap, F({"EXT.function"})),
-        # Issue 11: geometry a student gets wrong is graded, never a setup error.
+        # Geometry a student gets wrong is graded, never a setup error.
         C("lab01_boundary_4p20", "lab01", "za_nand2_1", boundary_height(4.20), F({"TPL.height", "ABUT"}),
           abut=True),
         C("lab01_no_boundary", "lab01", "za_nand2_1", no_boundary, F({"TPL.boundary", "ABUT"}), abut=True),
@@ -301,7 +301,7 @@ def lab_cases() -> list[Case]:
           answers=ans),
         C("lab03_spf_as_wpf", "lab03", "za_aoi_spf_1", lambda s, d: D.rename_top(s, d, "za_aoi_wpf_1"),
           F({"SIZE.scheme"}), answers=ans),
-        # Lab 4: reversed sizing; issue 11: the bottom gate's contact removed (was a traceback).
+        # Lab 4: reversed sizing; the bottom gate's contact removed (graded, not a traceback).
         C("lab04_reversed", "lab04", "za_nand4ps_1", _rebuilt_reversed_nand4ps, F({"SIZE.progressive"}),
           F({"EXT.function", "DRC"}), table=_sol("table"), answers=ans),
         C("lab04_bottom_gate_cut", "lab04", "za_nand4ps_1", gate_contact_removed("D"),
@@ -313,8 +313,8 @@ def lab_cases() -> list[Case]:
           F({"LVS", "ORD.critical", "ORD.speedup"}), F({"EXT.function"}), answers=ans),
         C("lab05_supply_short", "lab05", "za_nand3_cout_1", supply_short, F({"LVS", "EXT.function"}),
           answers=ans),
-        # Lab 6: the tree handed in as the buffered cell; issue 11: a gate contact removed (was a
-        # 30-minute sweep).
+        # Lab 6: the tree handed in as the buffered cell; a gate contact removed (its measurements
+        # wait for LVS and the function instead of sweeping a broken netlist).
         C("lab06_tree_as_buf", "lab06", "za_and8_tree_1", lambda s, d: D.rename_top(s, d, "za_and8_buf_1"),
           F({"LVS", "STRUCT.buffer"}), answers=ans),
         C("lab06_buf_gate_cut", "lab06", "za_and8_buf_1", gate_contact_removed("F"),
@@ -460,8 +460,8 @@ def library_cases() -> list[Case]:
 
 
 def flop_cases() -> list[Case]:
-    """The flip-flops' damage of issue 12, each caught by LVS (and the clocked bench where the
-    fault changes what Q does)."""
+    """Damage to the flip-flops, each caught by LVS (and the clocked bench where the fault
+    changes what Q does)."""
     from zalabs import flops
     D, F = damage, frozenset
     out = []

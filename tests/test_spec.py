@@ -1,0 +1,132 @@
+"""The specification (specification.toml) against what the flows and checkers use: the blocks'
+SDC, the STA scripts' derates, our and the kit's Liberty headers, the cell template, the
+simulator's corners and every tolerance. On main nothing differs; a copy changed just past a
+value (each kind, each side) must be found."""
+import re
+
+import pytest
+
+from zalabs import spec, speccheck
+
+
+def test_main_follows_the_specification():
+    assert speccheck.all_findings() == []
+
+
+@pytest.mark.parametrize("block", list(spec.table("sdc")))
+@pytest.mark.parametrize("delta", [+0.001, -0.001])  # 1 ps either way
+def test_a_clock_period_1ps_off_is_found(block, delta):
+    text = speccheck.sdc_file(block).read_text()
+    period = spec.table(f"sdc.{block}")["period_ns"]
+    bad, n = re.subn(rf"(set clk_period )\S+", lambda m: f"{m.group(1)}{period + delta:.3f}", text)
+    assert n == 1
+    found = speccheck.sdc_findings(block, bad)
+    # the I/O delays are written as a share of the period: only the period moves
+    assert len(found) == 1 and "clock period" in found[0], found
+
+
+@pytest.mark.parametrize("extra, what", [
+    ("set_clock_uncertainty 0.001 [all_clocks]", "uncertainty_ns"),
+    ("set_input_transition 0.001 [all_inputs]", "input_transition_ns"),
+    ("set_load 0.001 [all_outputs]", "output_load_pf"),
+    ("set_input_delay 0.561 -clock core_clock [all_inputs -no_clocks]", "set_input_delay"),
+])
+def test_one_more_constraint_in_the_gcd_sdc_is_found(extra, what):
+    text = speccheck.sdc_file("gcd").read_text() + extra + "\n"
+    found = speccheck.sdc_findings("gcd", text)
+    assert len(found) == 1 and what in found[0], found
+
+
+@pytest.mark.parametrize("derate", ["set_timing_derate -late 1.01", "set_timing_derate -early 0.99"])
+def test_a_derate_in_an_sta_script_is_found(derate):
+    scripts = speccheck.sta_scripts()
+    assert speccheck.derate_findings(scripts) == []
+    scripts["sta.py"] += f"\n    f.write('{derate}\\n')\n"
+    found = speccheck.derate_findings(scripts)
+    assert len(found) == 1 and derate in found[0], found
+
+
+@pytest.mark.parametrize("corner", list(spec.corners()))
+@pytest.mark.parametrize("who", ["ours", "kit"])
+@pytest.mark.parametrize("attr, delta", [("nom_temperature", 1.0), ("nom_temperature", -1.0),
+                                         ("nom_voltage", 0.01), ("nom_voltage", -0.01),
+                                         ("default_max_transition", 0.0001)])
+def test_a_liberty_header_off_its_corner_is_found(corner, who, attr, delta):
+    ours, kit = speccheck.liberty_paths()[corner]
+    text = (ours if who == "ours" else kit).read_text()
+    head_end = text.find("cell (")
+    head = text[:head_end]
+    bad_head, n = re.subn(rf"(\b{attr}\s*:\s*)([-\d.]+)", lambda m: f"{m.group(1)}{float(m.group(2)) + delta:g}", head,
+                          count=1)
+    assert n == 1
+    found = speccheck.liberty_findings(bad_head + text[head_end:], corner, who)
+    assert len(found) == 1 and attr in found[0], found
+
+
+@pytest.mark.parametrize("key", ["height_um", "site_um", "rail_um"])
+@pytest.mark.parametrize("delta", [0.005, -0.005])  # one manufacturing-grid step
+def test_a_template_value_one_grid_step_off_is_found(key, delta):
+    values = {k: spec.number("template", k) for k in ("height_um", "site_um", "rail_um")}
+    assert speccheck.template_findings(values) == []
+    values[key] += delta
+    found = speccheck.template_findings(values)
+    assert len(found) == 1 and key in found[0], found
+
+
+@pytest.mark.parametrize("mod, const", list(speccheck.TOLERANCES))
+def test_a_tolerance_0p1_percent_wider_is_found(monkeypatch, mod, const):
+    m = speccheck.tolerance_module(mod)
+    monkeypatch.setattr(m, const, getattr(m, const) * 1.001)
+    found = speccheck.tolerance_findings()
+    assert len(found) == 1 and f"{mod}.{const}" in found[0], found
+
+
+@pytest.mark.parametrize("field, delta", [("temp", 1.0), ("temp", -1.0), ("vdd", 0.01)])
+def test_a_simulator_corner_off_the_specification_is_found(monkeypatch, field, delta):
+    import dataclasses
+    from zalabs import sim
+    slow = sim.CORNERS["slow"]
+    monkeypatch.setitem(sim.CORNERS, "slow", dataclasses.replace(slow, **{field: getattr(slow, field) + delta}))
+    found = speccheck.corner_findings()
+    assert len(found) == 1 and "slow" in found[0], found
+
+
+def test_every_value_has_its_reason():
+    def walk(t, path):
+        if isinstance(t, dict) and ("value" in t or "why" in t):
+            assert t.get("why"), path
+            return
+        if isinstance(t, dict):
+            for k, v in t.items():
+                walk(v, f"{path}.{k}")
+    for section in ("template", "corners", "sdc", "derates", "liberty", "tolerances", "limits", "counts"):
+        walk(spec.table(section), section)
+    for name, c in spec.corners().items():
+        assert c.get("why") and c.get("rc"), name
+
+
+def _stated(key: str, v: float) -> str:
+    """How a task sheet writes a tolerance of [tolerances.KEY]."""
+    if key.endswith("_um"):
+        return f"{v:g} um"
+    if key.endswith("_v"):
+        return f"{v:g} V"
+    if key.endswith("_points"):
+        return f"{v:.1f} percentage points"
+    return f"{v * 100:g} %"
+
+
+LAB_TOLERANCES = sorted(k for k in spec.table("tolerances") if k.startswith("lab"))
+
+
+@pytest.mark.parametrize("key", LAB_TOLERANCES)
+def test_each_task_sheet_states_its_labs_tolerance(key):
+    """The task sheet tells the student the specification's tolerance, not another one."""
+    root = speccheck.ROOT / "labs"
+    sheet = next(root.glob(f"{key[:5]}_*/TASK.md")).read_text()
+    assert _stated(key, spec.number("tolerances", key)) in sheet.replace("**", ""), key
+
+
+def test_a_task_sheet_stating_another_tolerance_is_found():
+    sheet = (speccheck.ROOT / "labs" / "lab02_nand2_delay" / "TASK.md").read_text().replace("**", "")
+    assert _stated("lab02_delay", 0.10) in sheet and _stated("lab02_delay", 0.101) not in sheet

@@ -122,8 +122,8 @@ with their times, then the list of figures not yet met (docs/NOT_MET.md), whatev
   again (the damage table, bounded grades of broken files, the class gradebook, the flop and
   Liberty harness tests on the kit's own cells).
 
-Measured (`env -i HOME=$(mktemp -d) ... bash .ci/run` on fresh clones, 46 cells, labs 1-9,
-2026-12-17), stage by stage in seconds:
+Measured (`env -i HOME=$(mktemp -d) ... bash .ci/run` on fresh clones, 46 cells unless said,
+labs 1-9, 2026-12-17), stage by stage in seconds:
 
 | run | cells | check | views | reports | block | pytest | total |
 |---|---:|---:|---:|---:|---:|---:|---:|
@@ -131,10 +131,12 @@ Measured (`env -i HOME=$(mktemp -d) ... bash .ci/run` on fresh clones, 46 cells,
 | 8 cores, a `make` on another clone beside it for its first 24 min (0368f8c, 503 tests) | 33 | 352 | 633 | 590 | 554 | 703 | 47.8 min |
 | 2 cores, `taskset -c 0,1` (0474ac5, 503 tests; two gcd flows on the other 6 cores during its check stage) | 34 | 691 | 789 | 1017 | 706 | 1114 | 72.5 min |
 | 6 cores, `taskset -c 0-5` (60b86f4, 513 tests; a flop characterisation on the other 2 cores throughout) | 56 | 593 | 622 | 713 | 614 | 1240 | 63.9 min |
+| 8 cores, 54 cells (8728f5a, 575 tests; a 2-core pytest run beside it for 15 min) | 35 | 439 | 486 | 510 | 632 | 810 | 48.5 min |
 
 The reports stage (every report of `make` regenerated and compared) is new: 6 min on 8 cores,
 17 min on 2 (lab09 306 s, lab07 263 s, kit_compare_flops 154 s, lab08 127 s, kit_compare 110 s).
-On 2 cores the whole run is over the 60 min CI limit and our 25 min goal (docs/NOT_MET.md).
+On 2 cores the whole run is over the CI limit and our goal (specification.toml [limits]: 60 and
+25 min; docs/NOT_MET.md).
 Earlier, without the reports stage: 37.7 min on 2 cores (852cc51), 27.5 min on 8 shared cores.
 Of the pytest stage, tests/test_load.py (a damaged lab07 copy graded on an idle core and on a core
 shared with four ngspice runs) took 282 s in the 6-core run, the loaded grade most of it.
@@ -165,7 +167,7 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   instances. All three corners of the 11 release-1 cells: 500 s on 2 cores (`taskset -c 0,1`),
   was 919 s. Known limit: with the 10 ps step, output slews under ~30 ps read up to 13 % high
   against a 0.5 ps step (delays within 0.3 %, supply charge within 0.3 %); a 5 ps step would
-  give 3 % at about 20 % more time.
+  give 3 % at about 20 % more time (a row of docs/NOT_MET.md).
 - Load index by drive strength (`liberty.cell_conventions`): a cell of drive n (catalogue) is
   tabled over the kit's load index scaled by n after its first value, as the kit tables its own
   x2..x16 cells (sg13g2_buf_8: 0.001 ... 2.4 pF), so its max_capacitance can reach 0.3 pF x n.
@@ -263,12 +265,17 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
 
 ## Layout of the repository
 - `specification.toml`: the values zalabs promises, each with its reason, read by the code and
-  the tests (`spec.py`); today its counts (the time points a transient may take, the trials of
-  a search) and the library plan (`[library.kit]`: every cell of the kit's sg13g2_stdcell and
+  the tests (`spec.py`): the cell template, the corners (model section, V, T, RC), the blocks'
+  SDC, the derates (none), Liberty's max_transition and max_capacitance rule, every tolerance
+  (re-simulation, each lab's), the run-time limits, the counts (the time points a transient may
+  take, the trials of a search) and the library plan (`[library.kit]`: every cell of the kit's sg13g2_stdcell and
   the cell of ours that stands for it; `[library.extra]`: the cells we add that the kit lacks,
   with the reason). Each planned cell not built yet is a row of docs/NOT_MET.md, one per family
   (`zalabs not-met --plan` writes them; tests/test_plan.py checks them against the plan, the
-  kit's cell list and pins, and the catalogue).
+  kit's cell list and pins, and the catalogue). `speccheck.py` compares what the flows and
+  checkers use (the SDC files, the STA scripts, our and the kit's Liberty headers, the template,
+  the simulator's corners, the checkers' tolerances) with it; tests/test_spec.py runs it on main
+  and on copies changed just past each value.
 - `src/zalabs/`: `spec.py` (the specification), `tech.py` (kit layers and rules), `template.py` (cell template), `kitlef.py`,
   `magicgen.py` (batched Magic devices), `cellgen.py` (placement and wiring steps), `logic.py`
   (PDN and its dual), `cells.py` (all generators), `complexgates.py` (AOI/OAI, XOR/XNOR, MUX2), `bubbled.py` (NAND/NOR
@@ -320,7 +327,8 @@ One reference cell per lab, graded alone with `taskset -c 0,1 zalabs grade LAB G
 | 21.0 s | 21.9 s | 25.3 s | 23.7 s | 23.2 s | 60.1 s | 93.1 s | 64.2 s | 22.8 s |
 
 Median 23.7 s, worst 93.1 s (lab07: the first stage's metastability bench at typ and slow). The
-goal, 45 s per lab on 2 cores, is not met by labs 06, 07 and 08 (docs/NOT_MET.md). Grade times are
+goal per lab on 2 cores (specification.toml [limits.grade_median_s_2_cores]) is not met by labs
+06, 07 and 08 (docs/NOT_MET.md). Grade times are
 benchmarks, not limits: nothing in a grade is cut by the clock. Every transient is bounded by its
 count of time points (`specification.toml`, [counts]: a multiple of its span over its step cap,
 plus a floor), every search by its count of trials; a run that reaches its count fails the check it

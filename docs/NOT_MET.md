@@ -11,13 +11,20 @@ release` refuses while it holds a row. A row leaves only when the figure is met 
 | figure | target | measured | where |
 |---|---|---|---|
 | Lecture: progressive sizing of the NAND4 stack "can reduce delay by more than 20%" | > 20 % worst-case tpHL reduction | 8.5-12.6 % (za_nand4ps_1 vs za_nand4_1, 1-100 fF, typ) | docs/reports/lab04_progressive_sizing.md (make reports) |
-| CI time at today's size, `taskset -c 0,1 .ci/run` on a fresh clone | <= 25 min on 2 cores (and within the 60 min CI limit) | 72.5 min on 2 cores (`env -i ... taskset -c 0,1 bash .ci/run` on a fresh clone of 0474ac5, 46 cells, 2026-12-17; two gcd flows on the other 6 cores during its check stage): cells 34 s, check 691 s, views 789 s, reports 1017 s (the stage that regenerates and compares every report of `make`, new today), block 706 s, pytest 1114 s; 63.9 min on 6 cores (60b86f4, 513 tests, with a flop characterisation on the other 2 cores; test_load.py, new, 282 s of it); 35.3 min on 8 quiet cores (2f550fd); 37.7 min on 2 cores before the reports stage (852cc51) | README "make test" (stage times) |
+| CI time at today's size, `taskset -c 0,1 .ci/run` on a fresh clone | <= 25 min on 2 cores ([limits.ci_goal_minutes_2_cores]; and within [limits.ci_minutes_2_cores], 60 min) | 72.5 min on 2 cores (`env -i ... taskset -c 0,1 bash .ci/run` on a fresh clone of 0474ac5, 46 cells, 2026-12-17; two gcd flows on the other 6 cores during its check stage): cells 34 s, check 691 s, views 789 s, reports 1017 s (the stage that regenerates and compares every report of `make`, new today), block 706 s, pytest 1114 s; 63.9 min on 6 cores (60b86f4, 513 tests, with a flop characterisation on the other 2 cores; test_load.py, new, 282 s of it); 48.5 min on 8 cores with 54 cells (8728f5a, 575 tests: cells 35 s, check 439 s, views 486 s, reports 510 s, block 632 s, pytest 810 s); 35.3 min on 8 quiet cores (2f550fd); 37.7 min on 2 cores before the reports stage (852cc51) | README "make test" (stage times) |
 | Marginal CI cost of one more combinational cell | <= 30 s on 2 cores | about 18-26 s, not yet a CI difference: the eight inverted-input and four-input gates' own items of the check batch (8 sign-offs, 32 damage-suite and 8 library cases, one kit DRC and one kit LVS run) took 99.7 s and their kit_compare rows (ours and the kit cells on one harness) 43.0 s on 2 cores (`taskset -c 0,1`, 2026-12-17): 17.8 s per cell; in the whole batch the kit DRC costs about twice as much per cell as in that small one (404 s for 132 distinct cells on 5 cores), which would make it about 26 s. Owed: two 2-core CI runs with and without them | README "make test" |
 | Whole Liberty characterisation, three corners, every cell | <= 900 s on 2 cores | 2643 s on 2 cores (`taskset -c 2,3 zalabs views --full` on a fresh clone of 9f717d2, 2026-12-17, another 2-core job beside it): 31 combinational cells 859 s, 5 flip-flops 1782 s, 8 without timing 1 s; 5194 s of CPU; the regenerated files equal the committed ones byte for byte. 679 s on 8 cores | `make views-full` |
-| Grade time of a student cell, every lab | <= 45 s per lab on 2 cores (median), any input <= 120 s (benchmarks: no grade is cut by the clock) | one reference per lab alone, `taskset -c 0,1`, quiet machine: labs 01-05 and 09 21-25 s, lab06 60.1 s, lab07 93.1 s, lab08 64.2 s (median 23.7 s, worst 93.1 s; 2026-12-16); under load lab07 once took 111 s, when a 120 s deadline still cut grades (there is none now) | README "Grade time" |
+| Grade time of a student cell, every lab | <= 45 s per lab on 2 cores (median, [limits.grade_median_s_2_cores]), any input <= 120 s ([limits.grade_any_s_2_cores]; benchmarks: no grade is cut by the clock) | one reference per lab alone, `taskset -c 0,1`, quiet machine: labs 01-05 and 09 21-25 s, lab06 60.1 s, lab07 93.1 s, lab08 64.2 s (median 23.7 s, worst 93.1 s; 2026-12-16); under load lab07 once took 111 s, when a 120 s deadline still cut grades (there is none now) | README "Grade time" |
 | gcd on our cells only, slow-corner WNS | no worse than gcd on kit cells | -1.262 ns vs -1.032 ns (kit) on 2026-12-17 with the inverted-input and four-input gates (54 cells: the routed gcd holds 13 za_nand2b_1, 13 za_nor2b_1, 3 za_nor4_1 and one za_nand2b_2); -1.158 before them, -1.504 on 2026-12-16 (before za_dff_1 was resized, CTS took za_buf_8 and the lab03 AOI teaching cells became dont_use); typ 0.249 vs 0.381, fast 1.003 vs 1.033; area met: 1.036x (was 1.009x). On the worst slow path the logic between the flops is 3.288 ns, 0.774 ns of it two za_buf_1 the resizer put in series behind an o21ai of fanout; the flop: setup 0.378 vs the kit's 0.189 ns and CLK->Q 0.379 vs 0.316 ns, where our harness reads the kit's own flop 1.4x the kit Liberty's setup (docs/reports/kit_compare_flops.md); on one harness each of our combinational cells on that path is within 1.03x of the kit's at FO4 (docs/reports/kit_compare.md) | docs/reports/block.md (`make block-compare`) |
 | Grade time of a lab07 cell (za_sync2_1: sign-off checks, latency at typ and slow, the first stage's metastability bench and the second stage's setup at typ and slow) | <= 45 s on 2 cores, any input <= 120 s (benchmarks) | 75 s (`taskset -c 0,1`, 8 cores shared with two other jobs, load about 8); the measurement alone 54 s (16 rounds of trials; the tight-tolerance bisection to 0.1 fs is 9 of them); at load 9-12 the reference's grade took 111 s and was then cut by the 120 s deadline grades had (its SYNC and Q checks reported not measured; grades have no deadline now: counts bound them) (kit DRC 56 s; one trial per round instead of three: 95 s for the measurement alone, worse) | `taskset -c 0,1 zalabs grade lab07 build/gds/za_sync2_1.gds`, docs/reports/lab07_sync2.md |
 | No test-only switch in the product | the product has no parameter or environment variable that only a test or a developer's run uses | three remain, each waived until it moves into the tests as a patch on a copy: ZA_ALLOW_KIT (block.py lines 365-402: the environment variable that lets a developer's block run use kit cells of named kinds while ours are missing; it stays because it was written for a library that lacked a buffer, inverter, flop or tie cell, and every kind the flow needs (NEEDED_KINDS) is ours now, so CI never sets it and test_block asserts the CI path runs with none allowed); `untimed_ok` (verilog.py, views.hdl_views: lets the library Verilog be written without timing, for a test); `seqchar.TRACE` (a module list that records every search trial, for a developer's measurement of the searches). ZALABS_NOT_MET and ZALABS_SIM_SLOTS are gone (the release tests work on a copy of the checkout; the simulator slots follow the cores given) | src/zalabs/block.py, verilog.py, views.py, seqchar.py |
+| Waiver: LVS nets matched with a warning | every pair of the kit LVS's cross-reference a plain Match | nets of the drive-2 cells (za_nand2_2, za_nor2_2, za_nand2b_2, za_nor2b_2, za_nor3_2, za_nor4_2) pair as MatchWithWarning: their two stacks are interchangeable, so the inner nodes pair either way and the compare picks one; taken as a match. A device, pin, circuit or subcircuit with MatchWithWarning (a device's W or L differ) fails | src/zalabs/signoff.py (_OK_NET); tests/test_signoff.py |
+| Waiver: the flop re-simulation floor | every re-simulated flop table within [tolerances.resim] (10 %) of the Liberty | a setup time may also differ by [tolerances.resim_constraint_floor_ps] (4 ps): the two searches' resolution (2 x 2 ps) | src/zalabs/seqchar.py (RESIM_FLOOR); specification.toml |
+| Waiver: kit cells a block of ours may hold | every cell of za_block and gcd ours | the kit's fill cells (only for a library without fill cells: ours has za_fill_1 .. za_fill_8 and the flow fills with them) and the kit's antenna diode (our library has none yet; none was inserted so far) stay allowed; every other kit cell is dont_use and fails the block check | src/zalabs/block.py (EXEMPT_KINDS) |
+| Exclusion: damage-suite kinds that do not apply to a cell | every damage kind on every combinational cell | 21 of 164 pairs not applicable, each confirmed from the cell's structure and printed with its reason: two inputs swapped on the 9 one-input cells; an inner node cut on the 9 cells where every internal node drives a gate (inverters, buffers, za_rstfilt_1); the only contact of a node removed on za_nand2_2, za_xnor2_1 and za_xor2_1, whose input A has two contacts (the damage is not yet aimed at another node there) | tests/test_damage_suite.py |
+| Timing derates | on-chip variation modelled in the blocks' STA | none: no set_timing_derate in any STA run ([derates]: the corners' models and the extracted SPEF carry the variation we time) | specification.toml [derates]; tests/test_spec.py |
+| RC corners of the slow and fast corners | slow timed with a worst RC and fast with a best RC | both with the typical RC: the platform has one OpenRCX rule set (rcx_patterns.rules) | specification.toml [corners]; src/zalabs/block.py |
+| Liberty output slews under about 30 ps | within 3 % of a 0.5 ps time step | up to 13 % high with the 10 ps step cap (delays within 0.3 %, supply charge within 0.3 %); a 5 ps step would give 3 % for about 20 % more time | README "Choices and their reasons" (Liberty characterisation) |
 | Planned cells not built: za_a21o | za_a21o_1, za_a21o_2 signed off and in the views (the kit's sg13g2_a21o_1, sg13g2_a21o_2) | not built: za_a21o_1, za_a21o_2 | specification.toml [library]; src/zalabs/catalogue.py |
 | Planned cells not built: za_a21oi | za_a21oi_1, za_a21oi_2 signed off and in the views (the kit's sg13g2_a21oi_1, sg13g2_a21oi_2) | not built: za_a21oi_2; built: za_a21oi_1 | specification.toml [library]; src/zalabs/catalogue.py |
 | Planned cells not built: za_a221oi | za_a221oi_1 signed off and in the views (the kit's sg13g2_a221oi_1) | not built: za_a221oi_1 | specification.toml [library]; src/zalabs/catalogue.py |
