@@ -73,11 +73,17 @@ def test_a_template_value_one_grid_step_off_is_found(key, delta):
     assert len(found) == 1 and key in found[0], found
 
 
-@pytest.mark.parametrize("mod, const", list(speccheck.TOLERANCES))
-def test_a_tolerance_0p1_percent_wider_is_found(monkeypatch, mod, const):
-    m = speccheck.tolerance_module(mod)
-    monkeypatch.setattr(m, const, getattr(m, const) * 1.001)
-    found = speccheck.tolerance_findings()
+@pytest.mark.parametrize("mod, const", list(speccheck.STATED))
+@pytest.mark.parametrize("factor", [1.001, 0.999])  # 0.1 % wider, 0.1 % narrower
+def test_a_tolerance_or_limit_0p1_percent_off_is_found(monkeypatch, mod, const, factor):
+    m = speccheck.stated_module(mod)
+    name, _, key = const.partition("[")
+    value = getattr(m, name)
+    if key:
+        monkeypatch.setitem(value, key.rstrip("]"), value[key.rstrip("]")] * factor)
+    else:
+        monkeypatch.setattr(m, name, value * factor)
+    found = speccheck.stated_findings()
     assert len(found) == 1 and f"{mod}.{const}" in found[0], found
 
 
@@ -99,7 +105,8 @@ def test_every_value_has_its_reason():
         if isinstance(t, dict):
             for k, v in t.items():
                 walk(v, f"{path}.{k}")
-    for section in ("template", "corners", "sdc", "derates", "liberty", "tolerances", "limits", "counts"):
+    for section in ("template", "corners", "sdc", "derates", "liberty", "tolerances", "lab_limits", "limits",
+                    "counts"):
         walk(spec.table(section), section)
     for name, c in spec.corners().items():
         assert c.get("why") and c.get("rc"), name
@@ -130,3 +137,24 @@ def test_each_task_sheet_states_its_labs_tolerance(key):
 def test_a_task_sheet_stating_another_tolerance_is_found():
     sheet = (speccheck.ROOT / "labs" / "lab02_nand2_delay" / "TASK.md").read_text().replace("**", "")
     assert _stated("lab02_delay", 0.10) in sheet and _stated("lab02_delay", 0.101) not in sheet
+
+
+def _stated_limit(key: str, v: float) -> str:
+    """How a task sheet writes a limit of [lab_limits.KEY]."""
+    if "_ps" in key:
+        return f"{v:g} ps"
+    if key.endswith("_ff"):
+        return f"{v:.1f} fF"
+    if key.endswith("_ns"):
+        return f"{v:.2f} ns"
+    if key.endswith("_years"):
+        return f"{v:g} years"
+    if key.endswith("_fanin"):
+        return f"fan-in greater than {v:g}"
+    raise AssertionError(f"no unit in {key}")
+
+
+@pytest.mark.parametrize("key", sorted(spec.table("lab_limits")))
+def test_each_task_sheet_states_its_labs_limit(key):
+    sheet = next((speccheck.ROOT / "labs").glob(f"{key[:5]}_*/TASK.md")).read_text().replace("**", "")
+    assert _stated_limit(key, spec.number("lab_limits", key)) in sheet, key

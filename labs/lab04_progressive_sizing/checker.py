@@ -21,7 +21,7 @@ REPORT_SLEWS = (SLEW, 0.0966e-9)  # the report adds lab 2's slew
 CORNER = "typ"
 TOL = number("tolerances", "lab04_value")        # submitted R, C, tpHL vs the checker's recomputation
 TOL_V = number("tolerances", "lab04_voltage_v")  # submitted precharge voltages, V
-EQUAL_UM = 0.001             # widths closer than this are equal (the layout grid is 0.005 um)
+EQUAL_UM = number("tolerances", "lab04_equal_um")  # widths closer than this are equal
 NMOS = "sg13_lv_nmos"
 # The structural rule per cell: widths along the series stack from Y to VSS.
 RULE = {"za_nand4_1": "uniform", "za_nand4ps_1": "progressive"}

@@ -28,13 +28,13 @@ INPUTS = list("ABCDEFGH")
 OUTPUT = "X"
 RAILS = ("VDD", "VSS")
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
-MAX_FANIN = 4              # lecture: gates with a fan-in greater than 4 should be avoided
+MAX_FANIN = int(number("lab_limits", "lab06_max_fanin"))  # the lecture's rule of fan-in
 SLEW = 0.0966e-9           # input 20-80 % time: a kit Liberty index point
 # Load sweep on X (typ): 1 fF and 300 fF are the kit Liberty's first and last load index points.
 LOADS = {"1f": 1e-15, "10f": 10e-15, "30f": 30e-15, "100f": 100e-15, "300f": 300e-15}
 SLOW_LOAD = "300f"         # the one slow-corner point: where the buffer matters most
 TOL_CROSSOVER = number("tolerances", "lab06_crossover")  # reported crossover load vs the checker's
-GRID_UM = 0.005            # widths compared on the kit's manufacturing grid
+GRID_UM = 0.005            # the schematic's W and L rounded to the kit's manufacturing grid
 
 CHECKS = ["TPL", "PIN", "DRC", "ABUT", "LVS", "SIZE", "EXT", "STRUCT", "DLY"]
 QUESTIONS = {

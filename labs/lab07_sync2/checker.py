@@ -34,9 +34,9 @@ from zalabs.syncbench import (F_CLK, F_DATA, PROBE, PROBE_LOAD, StageFigures, fm
 CELL = "za_sync2_1"
 NODE = "Q1"                 # the schematic's name of the node between the stages
 CORNERS = ("typ", "slow")   # the metastability figures (TASK.md's corners)
-TAU_MAX = {"typ": 60e-12, "slow": 115e-12}   # stated targets (TASK.md)
-MTBF_MIN_YEARS = 1e3        # at typ and slow, 200 MHz clock, 20 MHz data (TASK.md)
-NODE_CAP_MAX = 3.0e-15      # F: extracted capacitance of Q1 (wiring, overlaps; TASK.md)
+TAU_MAX = {c: number("lab_limits", f"lab07_tau_max_ps_{c}") / 1e12 for c in CORNERS}
+MTBF_MIN_YEARS = number("lab_limits", "lab07_mtbf_min_years")  # 200 MHz clock, 20 MHz data
+NODE_CAP_MAX = number("lab_limits", "lab07_node_cap_max_ff") / 1e15  # F: extracted C of Q1
 TOL_TAU = number("tolerances", "lab07_tau")  # the reported tau vs the measurement
 
 CHECKS = ["TPL", "PIN", "DRC", "ABUT", "LVS", "EXT", "SYNC", "Q"]

@@ -26,10 +26,11 @@ from zalabs.pulsebench import (HIGH, LOW, SLEW, CornerWindow, Dut, Response, fil
 
 CELL = "za_rstfilt_1"
 IN, OUT = "RESET_B_IN", "RESET_B_OUT"
-# The stated window (TASK.md, README, Liberty note): every low pulse up to BLOCK is ignored,
+# The stated window (specification.toml [lab_limits]; TASK.md, README and the Liberty note say
+# the same): every low pulse up to BLOCK is ignored,
 # every one from PASS on passes, at typ, slow and fast.
-BLOCK = 0.40e-9
-PASS = 1.80e-9
+BLOCK = number("lab_limits", "lab09_block_ns") / 1e9
+PASS = number("lab_limits", "lab09_pass_ns") / 1e9
 LOAD = 5e-15               # on RESET_B_OUT: the library sign-off bench's load (a reset buffer's input)
 LONG = 20e-9               # a long reset
 BURST = 5                  # pulses of BLOCK, BLOCK apart

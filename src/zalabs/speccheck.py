@@ -200,26 +200,37 @@ def template_findings(values: dict[str, float] | None = None) -> list[str]:
             for k, v in values.items() if not _close(v, spec.number("template", k))]
 
 
-# (module, its constant) -> the [tolerances] entry it must hold
-TOLERANCES = {
-    ("zalabs.liberty", "RESIM_LIMIT"): ("resim", 1.0),
-    ("zalabs.seqchar", "RESIM_LIMIT"): ("resim", 1.0),
-    ("zalabs.seqchar", "RESIM_FLOOR"): ("resim_constraint_floor_ps", 1e-12),
-    ("lab02", "TOLERANCE"): ("lab02_delay", 1.0),
-    ("lab03", "WIDTH_TOL"): ("lab03_width_um", 1.0),
-    ("lab03", "DELAY_BOUND"): ("lab03_delay_bound", 1.0),
-    ("lab03", "AREA_BOUND"): ("lab03_area_bound", 1.0),
-    ("lab04", "TOL"): ("lab04_value", 1.0),
-    ("lab04", "TOL_V"): ("lab04_voltage_v", 1.0),
-    ("lab05", "TOLERANCE_PTS"): ("lab05_points", 1.0),
-    ("lab06", "TOL_CROSSOVER"): ("lab06_crossover", 1.0),
-    ("lab07", "TOL_TAU"): ("lab07_tau", 1.0),
-    ("lab08", "TOL"): ("lab08_delay", 1.0),
-    ("lab09", "TOL_THRESHOLD"): ("lab09_threshold", 1.0),
+# (module, its constant, or CONSTANT[key] of a dict) -> the entry it must hold, and the factor
+# from the entry's unit to the constant's
+STATED = {
+    ("zalabs.liberty", "RESIM_LIMIT"): ("tolerances", "resim", 1.0),
+    ("zalabs.seqchar", "RESIM_LIMIT"): ("tolerances", "resim", 1.0),
+    ("zalabs.seqchar", "RESIM_FLOOR"): ("tolerances", "resim_constraint_floor_ps", 1e-12),
+    ("lab02", "TOLERANCE"): ("tolerances", "lab02_delay", 1.0),
+    ("lab03", "WIDTH_TOL"): ("tolerances", "lab03_width_um", 1.0),
+    ("lab03", "DELAY_BOUND"): ("tolerances", "lab03_delay_bound", 1.0),
+    ("lab03", "AREA_BOUND"): ("tolerances", "lab03_area_bound", 1.0),
+    ("lab04", "TOL"): ("tolerances", "lab04_value", 1.0),
+    ("lab04", "TOL_V"): ("tolerances", "lab04_voltage_v", 1.0),
+    ("lab04", "EQUAL_UM"): ("tolerances", "lab04_equal_um", 1.0),
+    ("lab05", "TOLERANCE_PTS"): ("tolerances", "lab05_points", 1.0),
+    ("lab06", "TOL_CROSSOVER"): ("tolerances", "lab06_crossover", 1.0),
+    ("lab06", "MAX_FANIN"): ("lab_limits", "lab06_max_fanin", 1.0),
+    ("lab07", "TOL_TAU"): ("tolerances", "lab07_tau", 1.0),
+    ("lab07", "TAU_MAX[typ]"): ("lab_limits", "lab07_tau_max_ps_typ", 1e-12),
+    ("lab07", "TAU_MAX[slow]"): ("lab_limits", "lab07_tau_max_ps_slow", 1e-12),
+    ("lab07", "MTBF_MIN_YEARS"): ("lab_limits", "lab07_mtbf_min_years", 1.0),
+    ("lab07", "NODE_CAP_MAX"): ("lab_limits", "lab07_node_cap_max_ff", 1e-15),
+    ("lab08", "TOL"): ("tolerances", "lab08_delay", 1.0),
+    ("lab08", "ASSERT_MAX"): ("lab_limits", "lab08_assert_max_ns", 1e-9),
+    ("lab08", "CLKQ_MAX"): ("lab_limits", "lab08_clkq_max_ns", 1e-9),
+    ("lab09", "TOL_THRESHOLD"): ("tolerances", "lab09_threshold", 1.0),
+    ("lab09", "BLOCK"): ("lab_limits", "lab09_block_ns", 1e-9),
+    ("lab09", "PASS"): ("lab_limits", "lab09_pass_ns", 1e-9),
 }
 
 
-def tolerance_module(name: str):
+def stated_module(name: str):
     import importlib
     if name.startswith("lab"):
         from .labs import load_lab
@@ -228,14 +239,21 @@ def tolerance_module(name: str):
     return importlib.import_module(name)
 
 
-def tolerance_findings() -> list[str]:
-    """Each checker's tolerance constant against its [tolerances] entry."""
+def stated_value(mod: str, const: str):
+    """The value a module holds for CONST or CONST[key]."""
+    m = re.fullmatch(r"(\w+)(?:\[(\w+)\])?", const)
+    v = getattr(stated_module(mod), m.group(1))
+    return v[m.group(2)] if m.group(2) else v
+
+
+def stated_findings() -> list[str]:
+    """Each checker's tolerance and limit against its entry ([tolerances], [lab_limits])."""
     found = []
-    for (mod, const), (key, unit) in TOLERANCES.items():
-        got = getattr(tolerance_module(mod), const)
-        want = spec.number("tolerances", key) * unit
-        if not _close(float(got), want):
-            found.append(f"{mod}.{const} = {got!r}, specified [tolerances.{key}] {want!r}")
+    for (mod, const), (section, key, unit) in STATED.items():
+        got = stated_value(mod, const)
+        want = spec.number(section, key) * unit
+        if not math.isclose(float(got), want, rel_tol=1e-12, abs_tol=0.0):
+            found.append(f"{mod}.{const} = {got!r}, specified [{section}.{key}] {want!r}")
     return found
 
 
@@ -253,7 +271,7 @@ def corner_findings() -> list[str]:
 
 
 def all_findings() -> list[str]:
-    found = template_findings() + corner_findings() + tolerance_findings()
+    found = template_findings() + corner_findings() + stated_findings()
     for block in spec.table("sdc"):
         found += sdc_findings(block)
     found += derate_findings(sta_scripts())

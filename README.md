@@ -267,7 +267,7 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
 - `specification.toml`: the values zalabs promises, each with its reason, read by the code and
   the tests (`spec.py`): the cell template, the corners (model section, V, T, RC), the blocks'
   SDC, the derates (none), Liberty's max_transition and max_capacitance rule, every tolerance
-  (re-simulation, each lab's), the run-time limits, the counts (the time points a transient may
+  (re-simulation, each lab's), each lab's limits (TASK.md states the same), the run-time limits, the counts (the time points a transient may
   take, the trials of a search) and the library plan (`[library.kit]`: every cell of the kit's sg13g2_stdcell and
   the cell of ours that stands for it; `[library.extra]`: the cells we add that the kit lacks,
   with the reason). Each planned cell not built yet is a row of docs/NOT_MET.md, one per family
