@@ -158,3 +158,30 @@ def _stated_limit(key: str, v: float) -> str:
 def test_each_task_sheet_states_its_labs_limit(key):
     sheet = next((speccheck.ROOT / "labs").glob(f"{key[:5]}_*/TASK.md")).read_text().replace("**", "")
     assert _stated_limit(key, spec.number("lab_limits", key)) in sheet, key
+
+
+def readme_findings(text: str) -> list[str]:
+    """The README restates a few stated values for its readers: each must be the specification's."""
+    n = spec.number
+    want = {
+        "lab02_nand2_delay": f"submitted table within {n('tolerances', 'lab02_delay') * 100:g} %",
+        "lab08_reset_sync": f"the assertion within {n('lab_limits', 'lab08_assert_max_ns'):.2f} ns",
+        "lab09_reset_glitch_filter": (f"low pulses up to {n('lab_limits', 'lab09_block_ns'):.2f} ns ignored, "
+                                      f"from {n('lab_limits', 'lab09_pass_ns'):.2f} ns passed"),
+    }
+    rows = {ln.split("|")[1].strip(): ln for ln in text.splitlines() if ln.startswith("| lab")}
+    found = [f"README, {lab}: does not say '{w}'" for lab, w in want.items() if w not in rows.get(lab, "")]
+    resim = f"re-simulated off the table grid within {n('tolerances', 'resim') * 100:g} %"
+    if resim not in " ".join(text.split()):
+        found.append(f"README: does not say '{resim}'")
+    return found
+
+
+def test_the_readme_restates_the_specifications_values():
+    text = (speccheck.ROOT / "README.md").read_text()
+    assert readme_findings(text) == []
+    for old, new in (("submitted table within 10 %", "submitted table within 11 %"),
+                     ("low pulses up to 0.40 ns", "low pulses up to 0.45 ns"),
+                     ("the assertion within 1.00 ns", "the assertion within 1.10 ns")):
+        assert old in text
+        assert len(readme_findings(text.replace(old, new))) == 1, old
