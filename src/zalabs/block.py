@@ -346,6 +346,7 @@ def library_cells(lib: Path, lef: Path, cdl: Path) -> dict[str, LibCell]:
 
 
 def kit_cells() -> dict[str, LibCell]:
+    from .liberty import corner_suffix
     return library_cells(kit_path(STD_LIB.format(corner=corner_suffix("typ"))), kit_path(STD_LEF),
                          kit_path(STD_CDL))
 
