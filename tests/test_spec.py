@@ -113,51 +113,33 @@ def test_every_value_has_its_reason():
 
 
 def _stated(key: str, v: float) -> str:
-    """How a task sheet writes a tolerance of [tolerances.KEY]."""
-    if key.endswith("_um"):
-        return f"{v:g} um"
-    if key.endswith("_v"):
-        return f"{v:g} V"
-    if key.endswith("_points"):
-        return f"{v:.1f} percentage points"
+    """How a task sheet writes a value of [tolerances.KEY] or [lab_limits.KEY] (by its unit)."""
+    for end, fmt in (("_um", "{:g} um"), ("_v", "{:g} V"), ("_points", "{:.1f} percentage points"),
+                     ("_ff", "{:.1f} fF"), ("_ns", "{:.2f} ns"), ("_years", "{:g} years"),
+                     ("_fanin", "fan-in greater than {:g}")):
+        if key.endswith(end):
+            return fmt.format(v)
+    if "_ps" in key:
+        return f"{v:g} ps"
     return f"{v * 100:g} %"
 
 
-LAB_TOLERANCES = sorted(k for k in spec.table("tolerances") if k.startswith("lab"))
+LAB_VALUES = ([("tolerances", k) for k in sorted(spec.table("tolerances")) if k.startswith("lab")]
+              + [("lab_limits", k) for k in sorted(spec.table("lab_limits"))])
 
 
-@pytest.mark.parametrize("key", LAB_TOLERANCES)
-def test_each_task_sheet_states_its_labs_tolerance(key):
-    """The task sheet tells the student the specification's tolerance, not another one."""
-    root = speccheck.ROOT / "labs"
-    sheet = next(root.glob(f"{key[:5]}_*/TASK.md")).read_text()
-    assert _stated(key, spec.number("tolerances", key)) in sheet.replace("**", ""), key
+@pytest.mark.parametrize("section, key", LAB_VALUES)
+def test_each_task_sheet_states_its_labs_value(section, key):
+    """The task sheet tells the student the specification's tolerance or limit, not another."""
+    sheet = next((speccheck.ROOT / "labs").glob(f"{key[:5]}_*/TASK.md")).read_text().replace("**", "")
+    assert _stated(key, spec.number(section, key)) in sheet, key
 
 
-def test_a_task_sheet_stating_another_tolerance_is_found():
+def test_a_task_sheet_stating_another_value_is_found():
     sheet = (speccheck.ROOT / "labs" / "lab02_nand2_delay" / "TASK.md").read_text().replace("**", "")
     assert _stated("lab02_delay", 0.10) in sheet and _stated("lab02_delay", 0.101) not in sheet
-
-
-def _stated_limit(key: str, v: float) -> str:
-    """How a task sheet writes a limit of [lab_limits.KEY]."""
-    if "_ps" in key:
-        return f"{v:g} ps"
-    if key.endswith("_ff"):
-        return f"{v:.1f} fF"
-    if key.endswith("_ns"):
-        return f"{v:.2f} ns"
-    if key.endswith("_years"):
-        return f"{v:g} years"
-    if key.endswith("_fanin"):
-        return f"fan-in greater than {v:g}"
-    raise AssertionError(f"no unit in {key}")
-
-
-@pytest.mark.parametrize("key", sorted(spec.table("lab_limits")))
-def test_each_task_sheet_states_its_labs_limit(key):
-    sheet = next((speccheck.ROOT / "labs").glob(f"{key[:5]}_*/TASK.md")).read_text().replace("**", "")
-    assert _stated_limit(key, spec.number("lab_limits", key)) in sheet, key
+    sheet9 = (speccheck.ROOT / "labs" / "lab09_reset_glitch_filter" / "TASK.md").read_text().replace("**", "")
+    assert _stated("lab09_block_ns", 0.40) in sheet9 and _stated("lab09_block_ns", 0.41) not in sheet9
 
 
 def readme_findings(text: str) -> list[str]:
