@@ -50,6 +50,7 @@ def test_a_derate_in_an_sta_script_is_found(derate):
 @pytest.mark.parametrize("who", ["ours", "kit"])
 @pytest.mark.parametrize("attr, delta", [("nom_temperature", 1.0), ("nom_temperature", -1.0),
                                          ("nom_voltage", 0.01), ("nom_voltage", -0.01),
+                                         ("temperature", 1.0), ("voltage", -0.01),  # operating_conditions
                                          ("default_max_transition", 0.0001)])
 def test_a_liberty_header_off_its_corner_is_found(corner, who, attr, delta):
     ours, kit = speccheck.liberty_paths()[corner]
@@ -167,3 +168,12 @@ def test_the_readme_restates_the_specifications_values():
                      ("the assertion within 1.00 ns", "the assertion within 1.10 ns")):
         assert old in text
         assert len(readme_findings(text.replace(old, new))) == 1, old
+
+
+def test_a_liberty_without_its_operating_conditions_is_found():
+    ours, _ = speccheck.liberty_paths()["typ"]
+    text = ours.read_text()
+    bad = re.sub(r"operating_conditions\s*\([^)]*\)\s*\{.*?\}", "", text, count=1, flags=re.S)
+    assert bad != text
+    found = speccheck.liberty_findings(bad, "typ", "ours")
+    assert found == ["ours: no operating_conditions group"], found

@@ -167,7 +167,9 @@ def liberty_findings(text: str, corner: str, who: str) -> list[str]:
         if got is None or not _close(float(got), float(want)):
             found.append(f"{who}: {attr} {got}, specified {want} ({corner})")
     oc = re.search(r"operating_conditions\s*\([^)]*\)\s*\{(.*?)\}", head, re.S)
-    if oc:
+    if oc is None:
+        found.append(f"{who}: no operating_conditions group")
+    else:
         for attr, want in (("voltage", c["vdd"]), ("temperature", c["temp"])):
             got = _attr(oc.group(1), attr)
             if got is None or not _close(float(got), float(want)):
