@@ -17,7 +17,7 @@ from pathlib import Path
 import pytest
 
 from zalabs.block import (DESIGN, EXEMPT_KINDS, OR_SEED, LibCell, cell_kind, census, gds_content, kit_cells,
-                          liberty_name, library_plan, parse_allow, parse_sta, run_block)
+                          liberty_name, library_plan, parse_sta, run_block)
 from zalabs.build import build_all
 from zalabs.catalogue import COMB, SEQ, cell
 
@@ -93,8 +93,7 @@ def test_sta_reports_path_through_our_cells(block):
 @pytest.fixture(scope="module")
 def gcd() -> tuple[int, dict]:
     _fresh_cells()
-    # The CI path: no kit fallback, whatever ZA_ALLOW_KIT says.
-    rc = run_block(BUILD / "block", BUILD, design="gcd", allow_kit="", reuse=True)
+    rc = run_block(BUILD / "block", BUILD, design="gcd", reuse=True)
     return rc, json.loads((BUILD / "block" / "gcd.json").read_text())
 
 
@@ -112,7 +111,7 @@ def test_both_blocks_routed_with_the_fixed_seed(block, gcd):
 
 @slow
 def test_gcd_made_without_kit_fallback(gcd):
-    assert gcd[1]["allow_kit"] == []
+    assert gcd[1]["plan"]["kit_fallback"] == {} and gcd[1]["plan"]["missing"] == []
 
 
 @slow
@@ -139,7 +138,7 @@ def test_plan_names_our_library_to_cts(tmp_path):
     p = tmp_path / "x.lib"
     p.write_text("/* c */\nlibrary (zalabs_typ_1p20V_25C) {\n}\n")
     assert liberty_name(p) == "zalabs_typ_1p20V_25C"
-    plan = library_plan(OURS_FULL, kit_cells(), [])
+    plan = library_plan(OURS_FULL, kit_cells())
     assert "CTS_LIB_NAME" not in plan.make_lines()
     plan.cts_lib = liberty_name(p)
     assert "override export CTS_LIB_NAME = zalabs_typ_1p20V_25C" in plan.make_lines()
@@ -212,24 +211,23 @@ OURS_FULL = {**OURS_NO_BUF, **{c.name: c for c in [
 
 def test_plan_refuses_a_library_without_buffer_flop_tie():
     kit = kit_cells()
-    plan = library_plan(OURS_NO_BUF, kit, [])
+    plan = library_plan(OURS_NO_BUF, kit)
     assert plan.missing == ["buf", "dff", "tiehi", "tielo"]
     # Every kit cell but fill and antenna is dont_use.
     assert set(plan.dont_use) == {n for n, c in kit.items() if c.kind not in EXEMPT_KINDS}
     assert plan.fill == sorted(n for n, c in kit.items() if c.kind == "fill")
 
 
-def test_plan_developer_fallback_is_listed():
-    kit = kit_cells()
-    plan = library_plan(OURS_NO_BUF, kit, parse_allow("buf,dff,tie"))
-    assert plan.missing == [] and set(plan.fallback) >= {"buf", "dff", "tiehi", "tielo"}
-    assert "sg13g2_buf_1" not in plan.dont_use and "sg13g2_nand2_1" in plan.dont_use
-    with pytest.raises(Exception):
-        parse_allow("bufs")
+def test_plan_never_lets_a_kit_logic_cell_stand_in():
+    """A missing kind is refused, never filled with the kit's cell of that kind."""
+    plan = library_plan(OURS_NO_BUF, kit_cells())
+    assert plan.tiehi is None and plan.tielo is None and plan.min_buf is None
+    assert "sg13g2_buf_1" in plan.dont_use and "sg13g2_tiehi" in plan.dont_use
+    assert set(plan.fallback) == {"fill"}  # the tests' small library has no fill cell
 
 
 def test_plan_uses_our_cells_when_present():
-    plan = library_plan(OURS_FULL, kit_cells(), [])
+    plan = library_plan(OURS_FULL, kit_cells())
     assert plan.missing == [] and plan.fallback == {}
     assert plan.tiehi == ("za_tiehi", "HI") and plan.tielo == ("za_tielo", "LO")
     assert plan.min_buf == ("za_buf_1", "A", "X") and plan.abc_driver == "za_buf_4"

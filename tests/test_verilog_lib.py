@@ -51,14 +51,11 @@ def _model(tmp: Path, name: str, lib: Path, lib_cell: str | None = None) -> Path
 
 def test_committed_files_are_the_generators_output(tmp_path):
     """lib/zalabs.v and lib/zalabs.cdl are what the generator writes from cells/ and the
-    committed typical Liberty; the Verilog's head names every logic cell the Liberty lacks."""
-    v, c = hdl_views(TYP, tmp_path, untimed_ok=True)
+    committed typical Liberty, which times every logic cell."""
+    v, c = hdl_views(TYP, tmp_path)
     assert _same(LIB_V, v).passed and _same(LIB_CDL, c).passed
     lib = liberty.read_liberty(TYP)
-    missing = sorted(n for n, d in catalogue().items()
-                     if d.kind in (COMB, SEQ) and lib.group("cell", n) is None)
-    head = ",".join(l[3:] for l in LIB_V.read_text().splitlines()[:12] if l.startswith("//   "))
-    assert [x.strip() for x in head.split(",") if x.strip()] == missing
+    assert not [n for n, d in catalogue().items() if d.kind in (COMB, SEQ) and lib.group("cell", n) is None]
 
 
 def test_cdl_is_every_hand_written_subckt_in_name_order():
@@ -267,7 +264,7 @@ def test_state_dependent_and_flop_arcs_in_the_reworked_style(tmp_path):
 # ---------------------------------------------------------------- must fail
 
 def test_a_specify_differing_from_the_liberty_is_caught(tmp_path):
-    v, _ = hdl_views(TYP, tmp_path / "fresh", untimed_ok=True)
+    v, _ = hdl_views(TYP, tmp_path / "fresh")
     text = v.read_text()
     line = re.search(r"^    \(A => Y\) = \(([\d.]+), [\d.]+\);$", text, re.M)
     bumped = text.replace(line[0], line[0].replace(line[1], f"{float(line[1]) + 0.001:.6f}"), 1)

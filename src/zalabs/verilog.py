@@ -18,8 +18,7 @@ unannotated simulation; real delays come from an SDF written by STA for the netl
 The kit's own models carry 0.0 everywhere.
 
 Cells without logic (fill, decap) and ties get no specify. A combinational or sequential cell
-the Liberty lacks is an error unless the caller asks for untimed models (then the file's head
-names them).
+the Liberty lacks is an error: characterise it first.
 """
 from __future__ import annotations
 
@@ -410,18 +409,16 @@ def cell_model(d: CellDef, lib: liberty.Group | None, pt: Point | None,
     return lines + ["endmodule", "`endcelldefine"]
 
 
-def library_verilog(lib_path: Path, cells: list[CellDef] | None = None, *,
-                    untimed_ok: bool = False) -> str:
+def library_verilog(lib_path: Path, cells: list[CellDef] | None = None) -> str:
     """The library Verilog: every catalogue cell (or those given) in name order, specify
-    values from the Liberty at lib_path. A logic cell missing from the Liberty raises
-    ViewError, unless untimed_ok (it is then written without specify and named in the head)."""
+    values from the Liberty at lib_path. A logic cell missing from the Liberty raises ViewError."""
     lib = liberty.read_liberty(Path(lib_path))
     if lib.attrs.get("time_unit", "").strip('"') != "1ns":
         raise ViewError(f"{lib_path}: time_unit {lib.attrs.get('time_unit')}, the models use 1ns")
     pt = delay_point(lib)
     cells = sorted(cells if cells is not None else catalogue().values(), key=lambda d: d.name)
     untimed = [d.name for d in cells if d.kind in (COMB, SEQ) and lib.group("cell", d.name) is None]
-    if untimed and not untimed_ok:
+    if untimed:
         raise ViewError(f"{len(untimed)} logic cells are not in {lib.args[0]} ({lib_path}): "
                         f"{', '.join(untimed)}; characterise them (make views) first")
     name = lib.args[0]
@@ -433,12 +430,9 @@ def library_verilog(lib_path: Path, cells: list[CellDef] | None = None, *,
         f"// {pt.slew_text} ns on both pins; annotate an SDF for the delays of a real netlist.",
         "// Cells in name order; cells without logic (fill, decap) and ties have no specify.",
     ]
-    if untimed:
-        head += ["// NOT TIMED (not in the Liberty, models without specify):"]
-        head += ["//   " + ", ".join(untimed[k:k + 8]) for k in range(0, len(untimed), 8)]
     out = head + [""]
     for d in cells:
-        out += cell_model(d, None if d.name in untimed else lib, pt) + [""]
+        out += cell_model(d, lib, pt) + [""]
     return "\n".join(out)
 
 

@@ -214,13 +214,13 @@ def sample_cells(names: list[str], seed: str) -> list[str]:
     return pick
 
 
-def hdl_views(typ_lib: Path, dest: Path, *, untimed_ok: bool = False) -> tuple[Path, Path]:
+def hdl_views(typ_lib: Path, dest: Path) -> tuple[Path, Path]:
     """dest/zalabs.v (specify values from typ_lib) and dest/zalabs.cdl (zalabs.verilog)."""
     from .verilog import library_cdl, library_verilog
     dest.mkdir(parents=True, exist_ok=True)
     v, c = dest / VERILOG_FILE.name, dest / CDL_FILE.name
     c.write_text(library_cdl())
-    v.write_text(library_verilog(typ_lib, untimed_ok=untimed_ok))
+    v.write_text(library_verilog(typ_lib))
     return v, c
 
 

@@ -17,7 +17,7 @@ release` refuses while it holds a row. A row leaves only when the figure is met 
 | Grade time of a student cell, every lab | <= 45 s per lab on 2 cores (median, [limits.grade_median_s_2_cores]), any input <= 120 s ([limits.grade_any_s_2_cores]; benchmarks: no grade is cut by the clock) | one reference per lab alone, `taskset -c 0,1`, quiet machine: labs 01-05 and 09 21-25 s, lab06 60.1 s, lab07 93.1 s, lab08 64.2 s (median 23.7 s, worst 93.1 s; 2026-12-16); under load lab07 once took 111 s, when a 120 s deadline still cut grades (there is none now) | README "Grade time" |
 | gcd on our cells only, slow-corner WNS | no worse than gcd on kit cells | -1.262 ns vs -1.032 ns (kit) on 2026-12-17 with the inverted-input and four-input gates (54 cells: the routed gcd holds 13 za_nand2b_1, 13 za_nor2b_1, 3 za_nor4_1 and one za_nand2b_2); -1.158 before them, -1.504 on 2026-12-16 (before za_dff_1 was resized, CTS took za_buf_8 and the lab03 AOI teaching cells became dont_use); typ 0.249 vs 0.381, fast 1.003 vs 1.033; area met: 1.036x (was 1.009x). On the worst slow path the logic between the flops is 3.288 ns, 0.774 ns of it two za_buf_1 the resizer put in series behind an o21ai of fanout; the flop: setup 0.378 vs the kit's 0.189 ns and CLK->Q 0.379 vs 0.316 ns, where our harness reads the kit's own flop 1.4x the kit Liberty's setup (docs/reports/kit_compare_flops.md); on one harness each of our combinational cells on that path is within 1.03x of the kit's at FO4 (docs/reports/kit_compare.md) | docs/reports/block.md (`make block-compare`) |
 | Grade time of a lab07 cell (za_sync2_1: sign-off checks, latency at typ and slow, the first stage's metastability bench and the second stage's setup at typ and slow) | <= 45 s on 2 cores, any input <= 120 s (benchmarks) | 75 s (`taskset -c 0,1`, 8 cores shared with two other jobs, load about 8); the measurement alone 54 s (16 rounds of trials; the tight-tolerance bisection to 0.1 fs is 9 of them); at load 9-12 the reference's grade took 111 s and was then cut by the 120 s deadline grades had (its SYNC and Q checks reported not measured; grades have no deadline now: counts bound them) (kit DRC 56 s; one trial per round instead of three: 95 s for the measurement alone, worse) | `taskset -c 0,1 zalabs grade lab07 build/gds/za_sync2_1.gds`, docs/reports/lab07_sync2.md |
-| No test-only switch in the product | the product has no parameter or environment variable that only a test or a developer's run uses | three remain, each waived until it moves into the tests as a patch on a copy: ZA_ALLOW_KIT (block.py lines 365-402: the environment variable that lets a developer's block run use kit cells of named kinds while ours are missing; it stays because it was written for a library that lacked a buffer, inverter, flop or tie cell, and every kind the flow needs (NEEDED_KINDS) is ours now, so CI never sets it and test_block asserts the CI path runs with none allowed); `untimed_ok` (verilog.py, views.hdl_views: lets the library Verilog be written without timing, for a test); `seqchar.TRACE` (a module list that records every search trial, for a developer's measurement of the searches). ZALABS_NOT_MET and ZALABS_SIM_SLOTS are gone (the release tests work on a copy of the checkout; the simulator slots follow the cores given) | src/zalabs/block.py, verilog.py, views.py, seqchar.py |
+| No test-only switch in the product | the product builds no must-fail design and has no parameter or environment variable that only a test or a developer's run uses | two remain. (1) resetsync.py's variants (`rstsync_variant`, `variant_plan`, VARIANTS, VARIANT_JOINS, VARIANT_SEED and the `flops`/`release`/`polarity` arguments of `rstsync_netlist`): the lab 8 must-fail cells of tests/cases/registry.py (one flop, an asynchronous release, the wrong reset polarity) are built by the product's generator; they move into tests/cases as patches on the reference's plan and netlist, which needs the generator's row plan and Metal2 joins opened to the tests. (2) `seqchar.TRACE`, a module list that records every search trial for a developer's measurement of the searches; it stays until the next change to seqchar.py, because any edit there makes every flop's Liberty stamp stale (a whole re-characterisation), and it changes no result. ZA_ALLOW_KIT (block.py: kit cells of named kinds in a developer's block run) and `untimed_ok` (verilog.py, views.hdl_views: the library Verilog without timing, for a test) are gone: a library missing a kind the flow needs is refused, and every logic cell is in the Liberty | src/zalabs/resetsync.py; src/zalabs/seqchar.py (TRACE) |
 | Waiver: LVS nets matched with a warning | every pair of the kit LVS's cross-reference a plain Match | nets of the drive-2 cells (za_nand2_2, za_nor2_2, za_nand2b_2, za_nor2b_2, za_nor3_2, za_nor4_2) pair as MatchWithWarning: their two stacks are interchangeable, so the inner nodes pair either way and the compare picks one; taken as a match. A device, pin, circuit or subcircuit with MatchWithWarning (a device's W or L differ) fails | src/zalabs/signoff.py (_OK_NET); tests/test_signoff.py |
 | Waiver: the flop re-simulation floor | every re-simulated flop table within [tolerances.resim] (10 %) of the Liberty | a setup time may also differ by [tolerances.resim_constraint_floor_ps] (4 ps): the two searches' resolution (2 x 2 ps) | src/zalabs/seqchar.py (RESIM_FLOOR); specification.toml |
 | Waiver: kit cells a block of ours may hold | every cell of za_block and gcd ours | the kit's fill cells (only for a library without fill cells: ours has za_fill_1 .. za_fill_8 and the flow fills with them) and the kit's antenna diode (our library has none yet; none was inserted so far) stay allowed; every other kit cell is dont_use and fails the block check | src/zalabs/block.py (EXEMPT_KINDS) |
