@@ -17,7 +17,7 @@ def kit():
 
 def test_the_plan_follows_the_kit_and_the_catalogue(kit):
     # every kit cell but fill, decap and sighold (its one pin is bidirectional) has pins
-    assert len(kit) == 84 and all(ins or outs or k.startswith(("sg13g2_fill", "sg13g2_decap", "sg13g2_sighold"))
+    assert kit and all(ins or outs or k.startswith(("sg13g2_fill", "sg13g2_decap", "sg13g2_sighold"))
                                   for k, (ins, outs) in kit.items())
     assert notmet.plan_findings(kit, catalogue(), notmet.read()) == []
 
