@@ -12,12 +12,12 @@ module za_a21oi_1 (input A1, input A2, input B1, output Y);
   assign Y = ~((A1 & A2) | B1);
 
   specify
-    (A1 => Y) = (0.213594, 0.168030);
-    (A2 => Y) = (0.221604, 0.171376);
-    if (A1 == 1'b0 && A2 == 1'b0) (B1 => Y) = (0.159315, 0.107979);
-    if (A1 == 1'b0 && A2 == 1'b1) (B1 => Y) = (0.199293, 0.108291);
-    if (A1 == 1'b1 && A2 == 1'b0) (B1 => Y) = (0.208950, 0.108609);
-    ifnone (B1 => Y) = (0.208950, 0.108609);
+    (A1 => Y) = (0.219963, 0.183105);
+    (A2 => Y) = (0.227900, 0.181752);
+    if (A1 == 1'b0 && A2 == 1'b0) (B1 => Y) = (0.170396, 0.122393);
+    if (A1 == 1'b0 && A2 == 1'b1) (B1 => Y) = (0.209344, 0.122742);
+    if (A1 == 1'b1 && A2 == 1'b0) (B1 => Y) = (0.219000, 0.123072);
+    ifnone (B1 => Y) = (0.219000, 0.123072);
   endspecify
 endmodule
 `endcelldefine
@@ -29,22 +29,22 @@ module za_a22oi_1 (input A1, input A2, input B1, input B2, output Y);
   assign Y = ~((A1 & A2) | (B1 & B2));
 
   specify
-    if (A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0) (A1 => Y) = (0.186222, 0.178437);
-    if (A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1) (A1 => Y) = (0.221990, 0.173874);
-    if (A2 == 1'b1 && B1 == 1'b1 && B2 == 1'b0) (A1 => Y) = (0.231646, 0.174604);
-    ifnone (A1 => Y) = (0.231646, 0.178437);
-    if (A1 == 1'b1 && B1 == 1'b0 && B2 == 1'b0) (A2 => Y) = (0.192314, 0.181823);
-    if (A1 == 1'b1 && B1 == 1'b0 && B2 == 1'b1) (A2 => Y) = (0.229990, 0.177217);
-    if (A1 == 1'b1 && B1 == 1'b1 && B2 == 1'b0) (A2 => Y) = (0.239627, 0.177965);
-    ifnone (A2 => Y) = (0.239627, 0.181823);
-    if (A1 == 1'b0 && A2 == 1'b0 && B2 == 1'b1) (B1 => Y) = (0.162196, 0.159345);
-    if (A1 == 1'b0 && A2 == 1'b1 && B2 == 1'b1) (B1 => Y) = (0.202606, 0.159913);
-    if (A1 == 1'b1 && A2 == 1'b0 && B2 == 1'b1) (B1 => Y) = (0.212289, 0.160600);
-    ifnone (B1 => Y) = (0.212289, 0.160600);
-    if (A1 == 1'b0 && A2 == 1'b0 && B1 == 1'b1) (B2 => Y) = (0.168263, 0.163018);
-    if (A1 == 1'b0 && A2 == 1'b1 && B1 == 1'b1) (B2 => Y) = (0.211000, 0.163545);
-    if (A1 == 1'b1 && A2 == 1'b0 && B1 == 1'b1) (B2 => Y) = (0.220665, 0.164208);
-    ifnone (B2 => Y) = (0.220665, 0.164208);
+    if (A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b0) (A1 => Y) = (0.194674, 0.193731);
+    if (A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1) (A1 => Y) = (0.228615, 0.189077);
+    if (A2 == 1'b1 && B1 == 1'b1 && B2 == 1'b0) (A1 => Y) = (0.238272, 0.189851);
+    ifnone (A1 => Y) = (0.238272, 0.193731);
+    if (A1 == 1'b1 && B1 == 1'b0 && B2 == 1'b0) (A2 => Y) = (0.200689, 0.192364);
+    if (A1 == 1'b1 && B1 == 1'b0 && B2 == 1'b1) (A2 => Y) = (0.236543, 0.187674);
+    if (A1 == 1'b1 && B1 == 1'b1 && B2 == 1'b0) (A2 => Y) = (0.246182, 0.188432);
+    ifnone (A2 => Y) = (0.246182, 0.192364);
+    if (A1 == 1'b0 && A2 == 1'b0 && B2 == 1'b1) (B1 => Y) = (0.173332, 0.174190);
+    if (A1 == 1'b0 && A2 == 1'b1 && B2 == 1'b1) (B1 => Y) = (0.212684, 0.174759);
+    if (A1 == 1'b1 && A2 == 1'b0 && B2 == 1'b1) (B1 => Y) = (0.222361, 0.175445);
+    ifnone (B1 => Y) = (0.222361, 0.175445);
+    if (A1 == 1'b0 && A2 == 1'b0 && B1 == 1'b1) (B2 => Y) = (0.179367, 0.173283);
+    if (A1 == 1'b0 && A2 == 1'b1 && B1 == 1'b1) (B2 => Y) = (0.221018, 0.173815);
+    if (A1 == 1'b1 && A2 == 1'b0 && B1 == 1'b1) (B2 => Y) = (0.230681, 0.174497);
+    ifnone (B2 => Y) = (0.230681, 0.174497);
   endspecify
 endmodule
 `endcelldefine
@@ -56,8 +56,8 @@ module za_and2_1 (input A, input B, output X);
   assign X = A & B;
 
   specify
-    (A => X) = (0.172335, 0.151096);
-    (B => X) = (0.176465, 0.157696);
+    (A => X) = (0.180156, 0.156971);
+    (B => X) = (0.182687, 0.164646);
   endspecify
 endmodule
 `endcelldefine
@@ -69,8 +69,8 @@ module za_and2_2 (input A, input B, output X);
   assign X = A & B;
 
   specify
-    (A => X) = (0.157479, 0.140345);
-    (B => X) = (0.161567, 0.146309);
+    (A => X) = (0.168134, 0.148485);
+    (B => X) = (0.169247, 0.155238);
   endspecify
 endmodule
 `endcelldefine
@@ -82,14 +82,14 @@ module za_and8_buf_1 (input A, input B, input C, input D, input E, input F, inpu
   assign X = A & B & C & D & E & F & G & H;
 
   specify
-    (A => X) = (0.333884, 0.230069);
-    (B => X) = (0.347356, 0.235123);
-    (C => X) = (0.355670, 0.239236);
-    (D => X) = (0.359633, 0.242149);
-    (E => X) = (0.326536, 0.226950);
-    (F => X) = (0.340050, 0.231945);
-    (G => X) = (0.348447, 0.236051);
-    (H => X) = (0.352370, 0.238911);
+    (A => X) = (0.344031, 0.235850);
+    (B => X) = (0.355407, 0.241749);
+    (C => X) = (0.361926, 0.246648);
+    (D => X) = (0.364695, 0.250160);
+    (E => X) = (0.336746, 0.232783);
+    (F => X) = (0.348193, 0.238538);
+    (G => X) = (0.354711, 0.243398);
+    (H => X) = (0.357438, 0.246848);
   endspecify
 endmodule
 `endcelldefine
@@ -101,14 +101,14 @@ module za_and8_tree_1 (input A, input B, input C, input D, input E, input F, inp
   assign X = A & B & C & D & E & F & G & H;
 
   specify
-    (A => X) = (0.322476, 0.157896);
-    (B => X) = (0.335981, 0.163165);
-    (C => X) = (0.344374, 0.167617);
-    (D => X) = (0.348340, 0.170978);
-    (E => X) = (0.313632, 0.155495);
-    (F => X) = (0.327193, 0.160767);
-    (G => X) = (0.335600, 0.165150);
-    (H => X) = (0.339581, 0.168491);
+    (A => X) = (0.332620, 0.164070);
+    (B => X) = (0.344063, 0.170194);
+    (C => X) = (0.350596, 0.175295);
+    (D => X) = (0.353398, 0.179112);
+    (E => X) = (0.323764, 0.161691);
+    (F => X) = (0.335300, 0.167751);
+    (G => X) = (0.341825, 0.172844);
+    (H => X) = (0.344624, 0.176597);
   endspecify
 endmodule
 `endcelldefine
@@ -120,18 +120,18 @@ module za_aoi_spf_1 (input A, input B, input C, input D, output Y);
   assign Y = ~(D | (A & (B | C)));
 
   specify
-    if (B == 1'b0 && C == 1'b1 && D == 1'b0) (A => Y) = (0.344923, 0.152361);
-    if (B == 1'b1 && C == 1'b0 && D == 1'b0) (A => Y) = (0.352648, 0.160914);
-    if (B == 1'b1 && C == 1'b1 && D == 1'b0) (A => Y) = (0.347264, 0.127500);
-    ifnone (A => Y) = (0.352648, 0.160914);
-    (B => Y) = (0.404883, 0.171575);
-    (C => Y) = (0.378730, 0.164036);
-    if (A == 1'b0 && B == 1'b0 && C == 1'b0) (D => Y) = (0.313797, 0.189223);
-    if (A == 1'b0 && B == 1'b0 && C == 1'b1) (D => Y) = (0.379369, 0.182683);
-    if (A == 1'b0 && B == 1'b1 && C == 1'b0) (D => Y) = (0.367389, 0.185893);
-    if (A == 1'b1 && B == 1'b0 && C == 1'b0) (D => Y) = (0.424490, 0.186797);
-    if (A == 1'b0 && B == 1'b1 && C == 1'b1) (D => Y) = (0.362874, 0.176433);
-    ifnone (D => Y) = (0.424490, 0.189223);
+    if (B == 1'b0 && C == 1'b1 && D == 1'b0) (A => Y) = (0.355472, 0.166910);
+    if (B == 1'b1 && C == 1'b0 && D == 1'b0) (A => Y) = (0.363049, 0.175775);
+    if (B == 1'b1 && C == 1'b1 && D == 1'b0) (A => Y) = (0.357687, 0.142573);
+    ifnone (A => Y) = (0.363049, 0.175775);
+    (B => Y) = (0.410595, 0.182011);
+    (C => Y) = (0.386535, 0.174361);
+    if (A == 1'b0 && B == 1'b0 && C == 1'b0) (D => Y) = (0.322846, 0.208366);
+    if (A == 1'b0 && B == 1'b0 && C == 1'b1) (D => Y) = (0.387718, 0.201853);
+    if (A == 1'b0 && B == 1'b1 && C == 1'b0) (D => Y) = (0.374352, 0.204999);
+    if (A == 1'b1 && B == 1'b0 && C == 1'b0) (D => Y) = (0.431914, 0.205945);
+    if (A == 1'b0 && B == 1'b1 && C == 1'b1) (D => Y) = (0.369833, 0.195397);
+    ifnone (D => Y) = (0.431914, 0.208366);
   endspecify
 endmodule
 `endcelldefine
@@ -143,18 +143,18 @@ module za_aoi_wpf_1 (input A, input B, input C, input D, output Y);
   assign Y = ~(D | (A & (B | C)));
 
   specify
-    if (B == 1'b0 && C == 1'b1 && D == 1'b0) (A => Y) = (0.344767, 0.150483);
-    if (B == 1'b1 && C == 1'b0 && D == 1'b0) (A => Y) = (0.348870, 0.156836);
-    if (B == 1'b1 && C == 1'b1 && D == 1'b0) (A => Y) = (0.344710, 0.126042);
-    ifnone (A => Y) = (0.348870, 0.156836);
-    (B => Y) = (0.394563, 0.166465);
-    (C => Y) = (0.378241, 0.161160);
-    if (A == 1'b0 && B == 1'b0 && C == 1'b0) (D => Y) = (0.269055, 0.184512);
-    if (A == 1'b0 && B == 1'b0 && C == 1'b1) (D => Y) = (0.357335, 0.179208);
-    if (A == 1'b0 && B == 1'b1 && C == 1'b0) (D => Y) = (0.350346, 0.181816);
-    if (A == 1'b1 && B == 1'b0 && C == 1'b0) (D => Y) = (0.404253, 0.182534);
-    if (A == 1'b0 && B == 1'b1 && C == 1'b1) (D => Y) = (0.347089, 0.174727);
-    ifnone (D => Y) = (0.404253, 0.184512);
+    if (B == 1'b0 && C == 1'b1 && D == 1'b0) (A => Y) = (0.356586, 0.164958);
+    if (B == 1'b1 && C == 1'b0 && D == 1'b0) (A => Y) = (0.360632, 0.171569);
+    if (B == 1'b1 && C == 1'b1 && D == 1'b0) (A => Y) = (0.356489, 0.141009);
+    ifnone (A => Y) = (0.360632, 0.171569);
+    (B => Y) = (0.400604, 0.176783);
+    (C => Y) = (0.386962, 0.171396);
+    if (A == 1'b0 && B == 1'b0 && C == 1'b0) (D => Y) = (0.275560, 0.203627);
+    if (A == 1'b0 && B == 1'b0 && C == 1'b1) (D => Y) = (0.362656, 0.198315);
+    if (A == 1'b0 && B == 1'b1 && C == 1'b0) (D => Y) = (0.354737, 0.200865);
+    if (A == 1'b1 && B == 1'b0 && C == 1'b0) (D => Y) = (0.408824, 0.201648);
+    if (A == 1'b0 && B == 1'b1 && C == 1'b1) (D => Y) = (0.351485, 0.193655);
+    ifnone (D => Y) = (0.408824, 0.203627);
   endspecify
 endmodule
 `endcelldefine
@@ -166,7 +166,7 @@ module za_buf_1 (input A, output X);
   assign X = A;
 
   specify
-    (A => X) = (0.150872, 0.145212);
+    (A => X) = (0.156641, 0.150127);
   endspecify
 endmodule
 `endcelldefine
@@ -178,7 +178,7 @@ module za_buf_2 (input A, output X);
   assign X = A;
 
   specify
-    (A => X) = (0.126464, 0.128386);
+    (A => X) = (0.134415, 0.134766);
   endspecify
 endmodule
 `endcelldefine
@@ -190,7 +190,7 @@ module za_buf_4 (input A, output X);
   assign X = A;
 
   specify
-    (A => X) = (0.128529, 0.114675);
+    (A => X) = (0.140561, 0.121262);
   endspecify
 endmodule
 `endcelldefine
@@ -202,7 +202,7 @@ module za_buf_8 (input A, output X);
   assign X = A;
 
   specify
-    (A => X) = (0.100249, 0.107569);
+    (A => X) = (0.107731, 0.114040);
   endspecify
 endmodule
 `endcelldefine
@@ -236,11 +236,11 @@ module za_dff_1 (input CLK, input D, output reg Q);
   always @(notifier) Q <= 1'bx;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.265164, 0.262242);
-    $setuphold(posedge CLK, posedge D, 0.112659, -0.069858, notifier);
-    $setuphold(posedge CLK, negedge D, 0.188992, -0.097527, notifier);
-    $width(posedge CLK, 0.117153, 0, notifier);
-    $width(negedge CLK, 0.306286, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.268482, 0.266219);
+    $setuphold(posedge CLK, posedge D, 0.114132, -0.073668, notifier);
+    $setuphold(posedge CLK, negedge D, 0.187619, -0.098224, notifier);
+    $width(posedge CLK, 0.128694, 0, notifier);
+    $width(negedge CLK, 0.312153, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -261,14 +261,14 @@ module za_dffr_1 (input CLK, input D, input RESET_B, output reg Q);
   always @(notifier) Q <= 1'bx;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.291198, 0.265569);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.386329;
-    $setuphold(posedge CLK, posedge D, 0.159975, -0.103281, notifier);
-    $setuphold(posedge CLK, negedge D, 0.198436, -0.081625, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.165731, -0.142012, notifier);
-    $width(posedge CLK, 0.135699, 0, notifier);
-    $width(negedge CLK, 0.320137, 0, notifier);
-    $width(negedge RESET_B, 0.351067, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.296650, 0.271640);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.393288;
+    $setuphold(posedge CLK, posedge D, 0.164827, -0.109537, notifier);
+    $setuphold(posedge CLK, negedge D, 0.186624, -0.081437, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.169234, -0.144266, notifier);
+    $width(posedge CLK, 0.142697, 0, notifier);
+    $width(negedge CLK, 0.325297, 0, notifier);
+    $width(negedge RESET_B, 0.353915, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -289,14 +289,14 @@ module za_dffs_1 (input CLK, input D, input SET_B, output reg Q);
   always @(notifier) Q <= 1'bx;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.331462, 0.308767);
-    (negedge SET_B => (Q +: 1'b1)) = 0.328603;
-    $setuphold(posedge CLK, posedge D, 0.101184, -0.062206, notifier);
-    $setuphold(posedge CLK, negedge D, 0.238110, -0.068712, notifier);
-    $recrem(posedge SET_B, posedge CLK, 0.348740, -0.216891, notifier);
-    $width(posedge CLK, 0.173155, 0, notifier);
-    $width(negedge CLK, 0.423988, 0, notifier);
-    $width(negedge SET_B, 0.225371, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.341146, 0.317161);
+    (negedge SET_B => (Q +: 1'b1)) = 0.339623;
+    $setuphold(posedge CLK, posedge D, 0.097937, -0.066799, notifier);
+    $setuphold(posedge CLK, negedge D, 0.225085, -0.063644, notifier);
+    $recrem(posedge SET_B, posedge CLK, 0.348118, -0.216399, notifier);
+    $width(posedge CLK, 0.178219, 0, notifier);
+    $width(negedge CLK, 0.423110, 0, notifier);
+    $width(negedge SET_B, 0.231241, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -340,7 +340,7 @@ module za_inv_1 (input A, output Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.117790, 0.105010);
+    (A => Y) = (0.128682, 0.119025);
   endspecify
 endmodule
 `endcelldefine
@@ -352,7 +352,7 @@ module za_inv_2 (input A, output Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.075576, 0.069280);
+    (A => Y) = (0.080956, 0.076211);
   endspecify
 endmodule
 `endcelldefine
@@ -364,7 +364,7 @@ module za_inv_4 (input A, output Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.054039, 0.050894);
+    (A => Y) = (0.056771, 0.054597);
   endspecify
 endmodule
 `endcelldefine
@@ -376,7 +376,7 @@ module za_inv_8 (input A, output Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.042999, 0.041416);
+    (A => Y) = (0.044415, 0.043478);
   endspecify
 endmodule
 `endcelldefine
@@ -388,15 +388,15 @@ module za_mux2_1 (input A0, input A1, input S, output X);
   assign X = S ? A1 : A0;
 
   specify
-    if (A1 == 1'b0 && S == 1'b0) (A0 => X) = (0.196648, 0.190011);
-    if (A1 == 1'b1 && S == 1'b0) (A0 => X) = (0.191069, 0.203338);
-    ifnone (A0 => X) = (0.196648, 0.203338);
-    if (A0 == 1'b0 && S == 1'b1) (A1 => X) = (0.175431, 0.171593);
-    if (A0 == 1'b1 && S == 1'b1) (A1 => X) = (0.184231, 0.204879);
-    ifnone (A1 => X) = (0.184231, 0.204879);
-    if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (0.172158, 0.174763);
-    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.229138, 0.242916);
-    ifnone (S => X) = (0.229138, 0.242916);
+    if (A1 == 1'b0 && S == 1'b0) (A0 => X) = (0.208206, 0.196935);
+    if (A1 == 1'b1 && S == 1'b0) (A0 => X) = (0.201981, 0.209148);
+    ifnone (A0 => X) = (0.208206, 0.209148);
+    if (A0 == 1'b0 && S == 1'b1) (A1 => X) = (0.181572, 0.178740);
+    if (A0 == 1'b1 && S == 1'b1) (A1 => X) = (0.191012, 0.213444);
+    ifnone (A1 => X) = (0.191012, 0.213444);
+    if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (0.180005, 0.180992);
+    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.232036, 0.246451);
+    ifnone (S => X) = (0.232036, 0.246451);
   endspecify
 endmodule
 `endcelldefine
@@ -408,8 +408,8 @@ module za_nand2_1 (input A, input B, output Y);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.124088, 0.158130);
-    (B => Y) = (0.120600, 0.154920);
+    (A => Y) = (0.135385, 0.168269);
+    (B => Y) = (0.131680, 0.169642);
   endspecify
 endmodule
 `endcelldefine
@@ -421,8 +421,8 @@ module za_nand2_2 (input A, input B, output Y);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.082292, 0.105843);
-    (B => Y) = (0.086920, 0.109519);
+    (A => Y) = (0.087909, 0.113701);
+    (B => Y) = (0.093027, 0.115295);
   endspecify
 endmodule
 `endcelldefine
@@ -434,8 +434,8 @@ module za_nand2b_1 (input A_N, input B, output Y);
   assign Y = ~(~A_N & B);
 
   specify
-    (A_N => Y) = (0.154993, 0.198344);
-    (B => Y) = (0.123930, 0.160760);
+    (A_N => Y) = (0.161044, 0.202942);
+    (B => Y) = (0.135245, 0.170566);
   endspecify
 endmodule
 `endcelldefine
@@ -447,8 +447,8 @@ module za_nand2b_2 (input A_N, input B, output Y);
   assign Y = ~(~A_N & B);
 
   specify
-    (A_N => Y) = (0.142005, 0.177272);
-    (B => Y) = (0.080426, 0.103994);
+    (A_N => Y) = (0.152046, 0.185027);
+    (B => Y) = (0.086042, 0.111788);
   endspecify
 endmodule
 `endcelldefine
@@ -460,9 +460,9 @@ module za_nand3_1 (input A, input B, input C, output Y);
   assign Y = ~(A & B & C);
 
   specify
-    (A => Y) = (0.123446, 0.210149);
-    (B => Y) = (0.126948, 0.218354);
-    (C => Y) = (0.129828, 0.221433);
+    (A => Y) = (0.134712, 0.223756);
+    (B => Y) = (0.138404, 0.228500);
+    (C => Y) = (0.141434, 0.228525);
   endspecify
 endmodule
 `endcelldefine
@@ -474,9 +474,9 @@ module za_nand3_cout_1 (input A, input B, input C, output Y);
   assign Y = ~(A & B & C);
 
   specify
-    (A => Y) = (0.123446, 0.210149);
-    (B => Y) = (0.126948, 0.218354);
-    (C => Y) = (0.129828, 0.221433);
+    (A => Y) = (0.134712, 0.223756);
+    (B => Y) = (0.138404, 0.228500);
+    (C => Y) = (0.141434, 0.228525);
   endspecify
 endmodule
 `endcelldefine
@@ -488,9 +488,9 @@ module za_nand3_crail_1 (input A, input B, input C, output Y);
   assign Y = ~(A & B & C);
 
   specify
-    (A => Y) = (0.129828, 0.221433);
-    (B => Y) = (0.126948, 0.218354);
-    (C => Y) = (0.123446, 0.210148);
+    (A => Y) = (0.141434, 0.228525);
+    (B => Y) = (0.138404, 0.228500);
+    (C => Y) = (0.134712, 0.223756);
   endspecify
 endmodule
 `endcelldefine
@@ -502,9 +502,9 @@ module za_nand3b_1 (input A_N, input B, input C, output Y);
   assign Y = ~(~A_N & B & C);
 
   specify
-    (A_N => Y) = (0.159154, 0.257005);
-    (B => Y) = (0.126958, 0.220931);
-    (C => Y) = (0.131102, 0.226920);
+    (A_N => Y) = (0.165461, 0.261403);
+    (B => Y) = (0.138460, 0.230804);
+    (C => Y) = (0.142804, 0.233874);
   endspecify
 endmodule
 `endcelldefine
@@ -516,10 +516,10 @@ module za_nand4_1 (input A, input B, input C, input D, output Y);
   assign Y = ~(A & B & C & D);
 
   specify
-    (A => Y) = (0.125535, 0.267124);
-    (B => Y) = (0.129192, 0.280188);
-    (C => Y) = (0.132349, 0.288525);
-    (D => Y) = (0.134579, 0.292338);
+    (A => Y) = (0.136947, 0.279388);
+    (B => Y) = (0.140749, 0.289809);
+    (C => Y) = (0.144077, 0.295614);
+    (D => Y) = (0.146463, 0.297942);
   endspecify
 endmodule
 `endcelldefine
@@ -531,10 +531,10 @@ module za_nand4ps_1 (input A, input B, input C, input D, output Y);
   assign Y = ~(A & B & C & D);
 
   specify
-    (A => Y) = (0.125613, 0.239170);
-    (B => Y) = (0.129631, 0.249823);
-    (C => Y) = (0.133380, 0.256785);
-    (D => Y) = (0.136245, 0.259668);
+    (A => Y) = (0.137031, 0.252229);
+    (B => Y) = (0.141212, 0.259120);
+    (C => Y) = (0.145162, 0.263128);
+    (D => Y) = (0.148218, 0.264410);
   endspecify
 endmodule
 `endcelldefine
@@ -546,8 +546,8 @@ module za_nor2_1 (input A, input B, output Y);
   assign Y = ~(A | B);
 
   specify
-    (A => Y) = (0.202740, 0.110386);
-    (B => Y) = (0.197515, 0.107224);
+    (A => Y) = (0.208852, 0.125138);
+    (B => Y) = (0.207544, 0.121524);
   endspecify
 endmodule
 `endcelldefine
@@ -559,8 +559,8 @@ module za_nor2_2 (input A, input B, output Y);
   assign Y = ~(A | B);
 
   specify
-    (A => Y) = (0.133320, 0.079580);
-    (B => Y) = (0.127772, 0.074896);
+    (A => Y) = (0.136679, 0.087781);
+    (B => Y) = (0.133129, 0.082328);
   endspecify
 endmodule
 `endcelldefine
@@ -572,8 +572,8 @@ module za_nor2b_1 (input A, input B_N, output Y);
   assign Y = ~(A | ~B_N);
 
   specify
-    (A => Y) = (0.204633, 0.110354);
-    (B_N => Y) = (0.235790, 0.149591);
+    (A => Y) = (0.210641, 0.125140);
+    (B_N => Y) = (0.241014, 0.154752);
   endspecify
 endmodule
 `endcelldefine
@@ -585,8 +585,8 @@ module za_nor2b_2 (input A, input B_N, output Y);
   assign Y = ~(A | ~B_N);
 
   specify
-    (A => Y) = (0.124407, 0.074170);
-    (B_N => Y) = (0.185225, 0.139425);
+    (A => Y) = (0.129639, 0.081696);
+    (B_N => Y) = (0.193451, 0.146515);
   endspecify
 endmodule
 `endcelldefine
@@ -598,9 +598,9 @@ module za_nor3_1 (input A, input B, input C, output Y);
   assign Y = ~(A | B | C);
 
   specify
-    (A => Y) = (0.303136, 0.114518);
-    (B => Y) = (0.298037, 0.112432);
-    (C => Y) = (0.282768, 0.109158);
+    (A => Y) = (0.307227, 0.130012);
+    (B => Y) = (0.304069, 0.127481);
+    (C => Y) = (0.291492, 0.123712);
   endspecify
 endmodule
 `endcelldefine
@@ -612,9 +612,9 @@ module za_nor3_2 (input A, input B, input C, output Y);
   assign Y = ~(A | B | C);
 
   specify
-    (A => Y) = (0.199926, 0.085236);
-    (B => Y) = (0.194047, 0.082619);
-    (C => Y) = (0.178581, 0.077638);
+    (A => Y) = (0.202930, 0.094316);
+    (B => Y) = (0.198136, 0.091080);
+    (C => Y) = (0.183818, 0.085374);
   endspecify
 endmodule
 `endcelldefine
@@ -626,10 +626,10 @@ module za_nor4_1 (input A, input B, input C, input D, output Y);
   assign Y = ~(A | B | C | D);
 
   specify
-    (A => Y) = (0.414777, 0.117686);
-    (B => Y) = (0.409623, 0.116562);
-    (C => Y) = (0.394637, 0.114098);
-    (D => Y) = (0.369622, 0.110669);
+    (A => Y) = (0.418383, 0.133804);
+    (B => Y) = (0.414154, 0.132260);
+    (C => Y) = (0.400537, 0.129332);
+    (D => Y) = (0.377626, 0.125382);
   endspecify
 endmodule
 `endcelldefine
@@ -641,10 +641,10 @@ module za_nor4_2 (input A, input B, input C, input D, output Y);
   assign Y = ~(A | B | C | D);
 
   specify
-    (A => Y) = (0.278344, 0.089103);
-    (B => Y) = (0.272273, 0.088010);
-    (C => Y) = (0.256885, 0.085361);
-    (D => Y) = (0.232998, 0.080912);
+    (A => Y) = (0.281675, 0.099103);
+    (B => Y) = (0.276292, 0.097592);
+    (C => Y) = (0.261850, 0.094249);
+    (D => Y) = (0.239570, 0.089024);
   endspecify
 endmodule
 `endcelldefine
@@ -656,12 +656,12 @@ module za_o21ai_1 (input A1, input A2, input B1, output Y);
   assign Y = ~((A1 | A2) & B1);
 
   specify
-    (A1 => Y) = (0.215725, 0.166653);
-    (A2 => Y) = (0.221075, 0.173163);
-    if (A1 == 1'b0 && A2 == 1'b1) (B1 => Y) = (0.122695, 0.165153);
-    if (A1 == 1'b1 && A2 == 1'b0) (B1 => Y) = (0.122093, 0.156713);
-    if (A1 == 1'b1 && A2 == 1'b1) (B1 => Y) = (0.121810, 0.130789);
-    ifnone (B1 => Y) = (0.122695, 0.165153);
+    (A1 => Y) = (0.225722, 0.177097);
+    (A2 => Y) = (0.227170, 0.183642);
+    if (A1 == 1'b0 && A2 == 1'b1) (B1 => Y) = (0.133891, 0.180273);
+    if (A1 == 1'b1 && A2 == 1'b0) (B1 => Y) = (0.133269, 0.171563);
+    if (A1 == 1'b1 && A2 == 1'b1) (B1 => Y) = (0.132965, 0.146194);
+    ifnone (B1 => Y) = (0.133891, 0.180273);
   endspecify
 endmodule
 `endcelldefine
@@ -673,8 +673,8 @@ module za_or2_1 (input A, input B, output X);
   assign X = A | B;
 
   specify
-    (A => X) = (0.160144, 0.197299);
-    (B => X) = (0.154423, 0.190865);
+    (A => X) = (0.168362, 0.202325);
+    (B => X) = (0.161190, 0.198475);
   endspecify
 endmodule
 `endcelldefine
@@ -686,8 +686,8 @@ module za_or2_2 (input A, input B, output X);
   assign X = A | B;
 
   specify
-    (A => X) = (0.139909, 0.198415);
-    (B => X) = (0.134914, 0.191889);
+    (A => X) = (0.151122, 0.204082);
+    (B => X) = (0.144862, 0.201069);
   endspecify
 endmodule
 `endcelldefine
@@ -702,7 +702,7 @@ module za_rstfilt_1 (input RESET_B_IN, output RESET_B_OUT);
   assign RESET_B_OUT = RESET_B_IN;
 
   specify
-    (RESET_B_IN => RESET_B_OUT) = (0.193915, 1.036070);
+    (RESET_B_IN => RESET_B_OUT) = (0.208784, 1.049306);
   endspecify
 endmodule
 `endcelldefine
@@ -729,12 +729,12 @@ module za_rstsync_1 (input CLK, input RESET_B_IN, output reg RESET_B_OUT);
   always @(notifier) RESET_B_OUT <= 1'bx;
 
   specify
-    (posedge CLK => (RESET_B_OUT +: 1'b1)) = 0.320166;
-    (negedge RESET_B_IN => (RESET_B_OUT +: 1'b0)) = 0.380627;
-    $recrem(posedge RESET_B_IN, posedge CLK, 0.080480, -0.078752, notifier);
-    $width(posedge CLK, 0.130654, 0, notifier);
-    $width(negedge CLK, 0.269497, 0, notifier);
-    $width(negedge RESET_B_IN, 0.327488, 0, notifier);
+    (posedge CLK => (RESET_B_OUT +: 1'b1)) = 0.328784;
+    (negedge RESET_B_IN => (RESET_B_OUT +: 1'b0)) = 0.387901;
+    $recrem(posedge RESET_B_IN, posedge CLK, 0.083298, -0.082876, notifier);
+    $width(posedge CLK, 0.142197, 0, notifier);
+    $width(negedge CLK, 0.276860, 0, notifier);
+    $width(negedge RESET_B_IN, 0.330317, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -755,11 +755,11 @@ module za_sync2_1 (input CLK, input D, output reg Q);
   always @(notifier) Q <= 1'bx;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.314275, 0.298060);
-    $setuphold(posedge CLK, posedge D, 0.108438, -0.073588, notifier);
-    $setuphold(posedge CLK, negedge D, 0.136395, -0.092953, notifier);
-    $width(posedge CLK, 0.130393, 0, notifier);
-    $width(negedge CLK, 0.280150, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.322811, 0.305564);
+    $setuphold(posedge CLK, posedge D, 0.085430, -0.079807, notifier);
+    $setuphold(posedge CLK, negedge D, 0.097156, -0.090550, notifier);
+    $width(posedge CLK, 0.142731, 0, notifier);
+    $width(negedge CLK, 0.285463, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -787,12 +787,12 @@ module za_xnor2_1 (input A, input B, output Y);
   assign Y = ~(A ^ B);
 
   specify
-    if (B == 1'b0) (A => Y) = (0.213348, 0.166898);
-    if (B == 1'b1) (A => Y) = (0.172427, 0.197082);
-    ifnone (A => Y) = (0.213348, 0.197082);
-    if (A == 1'b0) (B => Y) = (0.217067, 0.172022);
-    if (A == 1'b1) (B => Y) = (0.176605, 0.201039);
-    ifnone (B => Y) = (0.217067, 0.201039);
+    if (B == 1'b0) (A => Y) = (0.223335, 0.176951);
+    if (B == 1'b1) (A => Y) = (0.179973, 0.201140);
+    ifnone (A => Y) = (0.223335, 0.201140);
+    if (A == 1'b0) (B => Y) = (0.223115, 0.182168);
+    if (A == 1'b1) (B => Y) = (0.182632, 0.206092);
+    ifnone (B => Y) = (0.223115, 0.206092);
   endspecify
 endmodule
 `endcelldefine
@@ -804,12 +804,12 @@ module za_xor2_1 (input A, input B, output X);
   assign X = A ^ B;
 
   specify
-    if (B == 1'b0) (A => X) = (0.234561, 0.181728);
-    if (B == 1'b1) (A => X) = (0.213613, 0.167127);
-    ifnone (A => X) = (0.234561, 0.181728);
-    if (A == 1'b0) (B => X) = (0.236673, 0.188028);
-    if (A == 1'b1) (B => X) = (0.219905, 0.169222);
-    ifnone (B => X) = (0.236673, 0.188028);
+    if (B == 1'b0) (A => X) = (0.238862, 0.188555);
+    if (B == 1'b1) (A => X) = (0.219856, 0.182159);
+    ifnone (A => X) = (0.238862, 0.188555);
+    if (A == 1'b0) (B => X) = (0.242460, 0.192677);
+    if (A == 1'b1) (B => X) = (0.226078, 0.179544);
+    ifnone (B => X) = (0.242460, 0.192677);
   endspecify
 endmodule
 `endcelldefine

@@ -163,7 +163,8 @@ def test_nand2_delay_vs_kit_liberty(nand2, tmp_path, capsys):
             print(f"\n  nand2 A->Y {k} @0.0966 ns/23.4 fF typ: delay ours {ours[k][0]:.4f} ns "
                   f"kit {kit[k][0]:.4f} ns; slew ours {ours[k][1]:.4f} ns kit {kit[k][1]:.4f} ns")
     for k in ("fall", "rise"):
-        # Ballpark only: the kit's own schematic sits 3-9 % off its tables (TOOLCHAIN.md).
+        # Ballpark only: our harness on the kit's extracted cell is not the kit's own netlist
+        # (Toolchain facts for IHP SG13G2, How the kit's Liberty was made).
         assert 0.75 < ours[k][0] / kit[k][0] < 1.25
         assert 0.75 < ours[k][1] / kit[k][1] < 1.25
 
@@ -209,11 +210,13 @@ def test_missing_pin_label_reported(tmp_path):
 
 def test_session_reruns_equal_fresh_decks(nand2, tmp_path, monkeypatch):
     """Later transients of one deck `alter` the sources of the first: they must give the same
-    numbers as decks of their own (same batches), and leakage in rounds as one state per deck."""
+    numbers as decks of their own (same batches), and leakage in rounds as one state per deck.
+    Linear ramps and driver-shaped edges (more PWL points: every source of a deck is padded to
+    one count) share the decks."""
     reqs = [sim.DelayRequest(p, "Y", rise, {q: 1 for q in ("A", "B") if q != p}, slew, load,
-                             "typ", out_rise=not rise)
+                             "typ", out_rise=not rise, edge=edge)
             for p in ("A", "B") for rise in (True, False)
-            for slew in (0.0186e-9, 0.4e-9) for load in (1e-15, 50e-15)]
+            for slew in (0.0186e-9, 0.4e-9) for load, edge in ((1e-15, "ramp"), (50e-15, "driver"))]
     one = sim.measure_delays(nand2, NAND2, reqs, batch=2, session=1, currents=True,
                              work_dir=tmp_path / "one")
     many = sim.measure_delays(nand2, NAND2, reqs, batch=2, session=8, currents=True, jobs=1,
@@ -222,8 +225,8 @@ def test_session_reruns_equal_fresh_decks(nand2, tmp_path, monkeypatch):
     assert decks["many"] < decks["one"]
     for a, b in zip(one, many):
         assert a.ok and b.ok
-        assert (a.delay, a.out_slew, a.q_vdd, a.q_in_ramp) == \
-            (b.delay, b.out_slew, b.q_vdd, b.q_in_ramp)
+        assert (a.delay, a.out_slew, a.q_vdd, a.cin) == \
+            (b.delay, b.out_slew, b.q_vdd, b.cin)
     states = [{"A": a, "B": b} for a in (0, 1) for b in (0, 1)]
     monkeypatch.setattr(sim, "LEAK_SLOTS", 1)  # four rounds of one instance
     rounds = sim.measure_leakage(nand2, NAND2, ["A", "B"], states, "typ", work_dir=tmp_path / "lr")

@@ -184,3 +184,101 @@ def test_a_default_arc_better_than_a_state_fails(tmp_path):
     bad.write_text(text.replace(block, block.replace(dflt, bad_dflt)))
     problems = lib.worst_state_problems(bad)
     assert problems and all("za_a21oi_1 B1->Y" in p for p in problems), problems
+
+
+# ---------------------------------------------------------------- energies and constraint shapes
+
+def _table_edit(text: str, cell: str, pin: str, group_key: str, table_name: str,
+                edits: dict[tuple[int, int], float]) -> str:
+    """The Liberty text with values of one table changed: the first `table_name` table inside
+    the first group of `pin` of `cell` whose lines hold `group_key` (e.g. 'timing_type :
+    setup_rising;' or 'related_pin : "CLK";'); edits {(row, column): value in library units}."""
+    block = _block(text, cell)
+    p0 = block.index(f"    pin ({pin}) {{")
+    p1 = block.index("\n    }\n", p0)
+    pin_text = block[p0:p1]
+    g0 = pin_text.index(group_key)
+    t0 = pin_text.index(f"{table_name} (", g0)
+    v0 = pin_text.index("values (", t0)
+    v1 = pin_text.index(");", v0)
+    rows = re.findall(r'"([^"]+)"', pin_text[v0:v1])
+    vals = [[x.strip() for x in r.split(",")] for r in rows]
+    for (i, j), v in edits.items():
+        vals[i][j] = f"{v:.7f}"
+    body = pin_text[v0:v1]
+    for old, new in zip(rows, vals):
+        body = body.replace(f'"{old}"', f'"{", ".join(new)}"', 1)
+    new_pin = pin_text[:v0] + body + pin_text[v1:]
+    return text.replace(block, block[:p0] + new_pin + block[p1:])
+
+
+def _value(text: str, cell: str, pin: str, group_key: str, table_name: str, i: int, j: int) -> float:
+    block = _block(text, cell)
+    p0 = block.index(f"    pin ({pin}) {{")
+    pin_text = block[p0:block.index("\n    }\n", p0)]
+    v0 = pin_text.index("values (", pin_text.index(f"{table_name} (", pin_text.index(group_key)))
+    rows = re.findall(r'"([^"]+)"', pin_text[v0:pin_text.index(");", v0)])
+    return float(rows[i].split(",")[j])
+
+
+def test_no_output_event_has_negative_energy():
+    for c in CORNERS:
+        assert lib.energy_problems(_path(c)) == [], c
+
+
+@pytest.mark.parametrize("cell,pin,key,table_name", [
+    ("za_dff_1", "Q", 'related_pin : "CLK";', "fall_power"),
+    ("za_nand2_1", "Y", 'related_pin : "A";', "rise_power")])
+def test_an_energy_just_below_zero_fails_its_twin_at_zero_passes(tmp_path, cell, pin, key, table_name):
+    """One entry one printed unit (1e-7 pJ) below zero is found; at zero it is not. Two
+    negative entries in either order: the least is the one named."""
+    text = _path("typ").read_text()
+    zero = tmp_path / "zero.lib"
+    zero.write_text(_table_edit(text, cell, pin, key, table_name, {(0, 0): 0.0}))
+    assert lib.energy_problems(zero) == []
+    under = tmp_path / "under.lib"
+    under.write_text(_table_edit(text, cell, pin, key, table_name, {(0, 0): -1e-7}))
+    found = lib.energy_problems(under)
+    assert len(found) == 1 and found[0].startswith(cell) and "1 negative" in found[0], found
+    for a, b in ((-2e-7, -5e-7), (-5e-7, -2e-7)):
+        two = tmp_path / "two.lib"
+        two.write_text(_table_edit(text, cell, pin, key, table_name, {(0, 0): a, (1, 1): b}))
+        found = lib.energy_problems(two)
+        assert len(found) == 1 and "2 negative entries, least -5e-07" in found[0], found
+
+
+def test_constraint_tables_have_their_criterions_shape():
+    for c in CORNERS:
+        assert lib.constraint_problems(_path(c)) == [], c
+
+
+@pytest.mark.parametrize("cell,pin,ttype,table_name", [
+    ("za_dff_1", "D", "setup_rising", "rise_constraint"),
+    ("za_dff_1", "D", "setup_rising", "fall_constraint"),
+    ("za_dff_1", "D", "hold_rising", "rise_constraint"),
+    ("za_dff_1", "D", "hold_rising", "fall_constraint"),
+    ("za_dffr_1", "RESET_B", "recovery_rising", "rise_constraint"),
+    ("za_dffr_1", "RESET_B", "removal_rising", "rise_constraint")])
+def test_a_constraint_just_past_its_shape_fails_its_twin_passes(tmp_path, cell, pin, ttype, table_name):
+    """The second row's value at the fastest related slew moved against the criterion's trend
+    (setup and recovery below the first row's, hold and removal above it) by the searches'
+    resolution plus one printed unit is found; by the resolution less one unit it is not."""
+    from zalabs.seqchar import BISECT_RES
+    text = _path("typ").read_text()
+    key = f"timing_type : {ttype};"
+    trend = lib.CONSTRAINT_TREND[ttype]
+    first = _value(text, cell, pin, key, table_name, 0, 0)
+    third = _value(text, cell, pin, key, table_name, 2, 0)
+    slack = BISECT_RES / 1e-9  # ns, the library's time unit
+    unit = 1e-6
+    assert (third - first) * trend >= 0, "the planted value would also be out of order with row 2"
+    inside = tmp_path / "inside.lib"
+    inside.write_text(_table_edit(text, cell, pin, key, table_name,
+                                  {(1, 0): first - trend * (slack - unit)}))
+    assert lib.constraint_problems(inside) == []
+    past = tmp_path / "past.lib"
+    past.write_text(_table_edit(text, cell, pin, key, table_name,
+                                {(1, 0): first - trend * (slack + unit)}))
+    found = lib.constraint_problems(past)
+    assert len(found) == 1 and found[0].startswith(f"{cell} {pin} {ttype} {table_name}") \
+        and "column 0, rows 0->1" in found[0], found

@@ -383,8 +383,9 @@ def comparison_text(res: dict) -> str:
                      f"{f.setup2[1] * 1e12:.1f} / {f.setup2[0] * 1e12:.1f} | {f.t_r * 1e9:.3f} | "
                      f"{fmt_years(f.log10_mtbf)} |")
     L += ["", "## Area, node and clock (typ)", "",
-          "CLK pin capacitance: input charge during the CLK ramp / VDD, D static (mean of both edges, D = Q = 0 and "
-          "1); clock energy per cycle: CLK rise + fall, D static; setup at D: the library's latency-2 bench "
+          "CLK pin capacitance: the charge the CLK source delivers from the start of its edge (driver-shaped, "
+          "zalabs.edges) to its 50 % crossing, over VDD / 2, D static (mean of both edges, D = Q = 0 and "
+          "1), as the library's pin capacitance; clock energy per cycle: CLK rise + fall, D static; setup at D: the library's latency-2 bench "
           "(zalabs.seqchar: the capture at D read at Q after the next edge).", "",
           "| design | area um2 | Q1 extracted C fF | CLK pin fF | clock energy fJ/cycle | D pin fF | "
           "setup at D ps (rise / fall) |", "|---|---:|---:|---:|---:|---:|---|"]

@@ -53,6 +53,24 @@ def _views(args) -> int:
     return write_views(Path(args.out), full=args.full)
 
 
+def _edges(args) -> int:
+    from . import edgerecord, edges
+    from .extract import extract
+    out = Path(args.out)
+    gds = out / "gds" / f"{edgerecord.CELL}.gds"
+    if not gds.is_file():
+        print(f"[zalabs] {gds} is missing: run `zalabs build --out {out}` first")
+        return 2
+    spice = extract(gds, edgerecord.CELL, out / "edges" / "extract")
+    got = edgerecord.record(spice, out / "edges" / "sim")
+    same = got["RISE"] == edges.RISE and got["FALL"] == edges.FALL
+    print(f"[zalabs] driver edges recorded from {edgerecord.CELL}: "
+          f"{'the same as' if same else 'NOT the same as'} zalabs.edges")
+    if not same:
+        print(edgerecord.python_text(got))
+    return 0 if same else 1
+
+
 def _block(args) -> int:
     from .block import DESIGN, run_block, run_compare
     out, build, cores = Path(args.out) / "block", Path(args.out), args.jobs or None
@@ -162,6 +180,10 @@ def main(argv: list[str] | None = None) -> int:
     v.add_argument("--hdl", action="store_true", help="only lib/zalabs.v and lib/zalabs.cdl, from "
                    "the committed typical Liberty (no characterisation)")
     v.set_defaults(fn=_views)
+    ed = sub.add_parser("edges", help="record the driver-shaped input edge from our za_inv_1 and "
+                        "compare it with the shapes in zalabs.edges (prints them when they differ)")
+    ed.add_argument("--out", default="build")
+    ed.set_defaults(fn=_edges)
     bl = sub.add_parser("block", help="place and route za_block (every cell) and ORFS's gcd on our cells "
                         "(ORFS), kit DRC/LVS, STA")
     bl.add_argument("--out", default="build")

@@ -7,19 +7,25 @@ Conventions are the kit's, read from the kit's Liberty at run time: units, 50 % 
 
 What a table holds (units are the kit's: ns, pF, pJ, pW):
 - cell_rise/cell_fall, rise_transition/fall_transition: one sensitised input edge per point,
-  a linear input ramp whose 20-80 % time is the index value (0-100 % = slew / 0.6).
+  a driver-shaped edge (zalabs.edges: our za_inv_1's output driving a load, a nearly constant
+  pull then a long tail) whose 20-80 % time is the index value, as the kit's tables were made.
+  On the kit's own inv_1, extracted from its GDS, at typ, every slew and the loads from the
+  second index value on, our harness reads the kit's tables within 2.2 % with it and up to
+  18.7 % off with a linear ramp of the same 20-80 % time (tests/test_edges.py prints both).
 - internal_power: the energy the cell's supplies deliver over the event, averaged over its
   VDD and VSS sources, less the load's share C*V*dV/2. The average takes the load charge
   symmetrically from rise and fall, so both tables hold only short-circuit and internal-node
   energy, as the kit's small, rise/fall-symmetric, load-independent tables do. The bench stops
   once outputs are within sim.SETTLE of their rail; the charge still to come is estimated from
   the tail (measured on kit nand4_1/nor4_1: within 5 % of a bench run to 0.2 % of the rail).
-- pin capacitance: charge delivered by the input source during its own ramp (0-100 %) / VDD,
-  mean over the table points with that input edge (range = min/max over those points). The
-  ramp window counts the Miller charge a driver sees while it switches (slow output -> less of
-  it), not what flows after the driver has settled; over the whole event the charge would be
-  the same at every point (measured: 4.18 fF at all 49 points of the kit inv_1 vs 3.0-4.2 fF
-  over the ramp).
+- pin capacitance: the charge the input source delivers from the start of its edge to its
+  50 % crossing, over half the swing (sim.DelayResult.cin): the load a driver's delay sees, up
+  to the moment its delay is timed. The charge over the whole driver-shaped edge would take in
+  the Miller charge of its long tail, after the driver's 50 % point (a quarter more on
+  za_inv_1). The value is the mean over the table points at the first two input slews
+  (PIN_CAP_SLEWS says why); range = min/max over every point with that input edge.
+  tests/test_real_driver.py holds it to the plain capacitor that gives a real driver the same
+  delay.
 - leakage_power per input state: DC power from VDD and the high inputs (gate leakage);
   cell_leakage_power is the mean over the states, as the kit's.
 """
@@ -41,6 +47,10 @@ from .tech import STD_LIB, SetupError, kit_path
 
 class CharError(RuntimeError):
     """A cell could not be characterised (a measurement failed or makes no sense)."""
+
+
+# Every table is made, re-simulated and compared with the kit's with driver-shaped input edges.
+LIB_EDGE = "driver"
 
 
 # ---------------------------------------------------------------- boolean functions
@@ -539,7 +549,8 @@ class CellChar:
     arcs: list[Arc]
     # (pin, output_rise) -> [slew][load] Point: the default arc, worst of every side state
     tables: dict[tuple[str, bool], list[list[Point]]]
-    caps: dict[tuple[str, bool], list[float]]  # (pin, input_rise) -> F per point
+    # (pin, input_rise) -> (slew index, F) per table point
+    caps: dict[tuple[str, bool], list[tuple[int, float]]]
     leakage: list[tuple[dict[str, int], float]]  # state -> W
     # (pin, output_rise, side state) -> [slew][load] Point, one per sensitising state
     state_tables: dict[tuple, list[list[Point]]] = field(default_factory=dict)
@@ -565,7 +576,7 @@ def _requests(spec: CellSpec, arcs_: list[Arc], corner: str, slews: list[float],
                 for j, l in enumerate(loads):
                     out.append((arc, case, i, j, sim.DelayRequest(
                         arc.pin, arc.output, case.input_rise, dict(case.others), s, l, corner,
-                        out_rise=case.output_rise)))
+                        out_rise=case.output_rise, edge=LIB_EDGE)))
     return out
 
 
@@ -591,12 +602,11 @@ def _collect(spec: CellSpec, function: str, area: float, corner: str, arcs_: lis
         # the default arc: the worst state, each quantity on its own (pessimistic)
         t[i][j] = p if old is None else Point(max(old.delay, p.delay), max(old.slew, p.slew),
                                               max(old.energy, p.energy))
-        caps.setdefault((arc.pin, case.input_rise), []).append(
-            r.q_in_ramp / (vdd if case.input_rise else -vdd))
+        caps.setdefault((arc.pin, case.input_rise), []).append((i, r.cin))
     for key, c in caps.items():
-        if min(c) <= 0:
+        if min(x for _, x in c) <= 0:
             raise CharError(f"{spec.name} {corner} pin {key[0]}: input capacitance "
-                            f"{min(c):.3g} F is not positive")
+                            f"{min(x for _, x in c):.3g} F is not positive")
     return CellChar(spec, function, area, corner, arcs_, tables, caps, leak, states)
 
 
@@ -723,6 +733,25 @@ def _head(name: str, area: float, leak_mean: float, pwr: str, gnd: str,
     return L
 
 
+# The pin capacitance is the mean over the table points at the first PIN_CAP_SLEWS input slews
+# (0.0186 and 0.0966 ns): the edges of a lightly loaded driver, where the pin is a large part of
+# its load; behind a heavily loaded driver (slow edges) it hardly moves the delay. At slow
+# input edges the pin takes more charge before its 50 % crossing (its output starts moving
+# first): za_nand2_1 A rising 3.01 fF at 0.0186 ns, 3.62 fF at 2.5 ns. The mean over every point
+# (3.34 fF) was 8-11 % above the plain capacitor that gives a real za_inv_1 driver the same delay
+# (za_nand2_1 A, za_nor2_1 A, za_dff_1 CLK at typ; tests/test_real_driver.py); the range
+# (min/max) is still over every point.
+PIN_CAP_SLEWS = 2
+
+
+def pin_cap(points: list[tuple[int, float]]) -> float:
+    """The Liberty capacitance from (slew index, F) points (see PIN_CAP_SLEWS)."""
+    fast = [x for i, x in points if i < PIN_CAP_SLEWS]
+    if not fast:
+        raise CharError(f"no input capacitance at the first {PIN_CAP_SLEWS} slews")
+    return sum(fast) / len(fast)
+
+
 def _arc_tables(ch: CellChar, pin: str, state) -> tuple[list, list]:
     if state is None:
         return ch.tables.get((pin, True)), ch.tables.get((pin, False))
@@ -739,8 +768,9 @@ def cell_text(ch: CellChar, k: KitConventions) -> list[str]:
         L += ["    leakage_power () {", f"      value : {_num(w, LEAK_DEC)};",
               f'      when : "{_when(st)}";', "    }"]
     for p in spec.inputs:
-        cr, cf = ch.caps[(p, True)], ch.caps[(p, False)]
-        mr, mf = sum(cr) / len(cr) / k.cap, sum(cf) / len(cf) / k.cap
+        pr, pf = ch.caps[(p, True)], ch.caps[(p, False)]
+        mr, mf = pin_cap(pr) / k.cap, pin_cap(pf) / k.cap
+        cr, cf = [x for _, x in pr], [x for _, x in pf]
         L += [f"    pin ({p}) {{",
               "      direction : input;",
               f"      related_power_pin : {pwr};",
@@ -1044,7 +1074,8 @@ def resim_check(lib_path: Path, cell: str, extracted_spice: Path, corner: str, *
     l_lib = math.sqrt(idx2[2] * idx2[3])
     k = _lib_units(lib)
     reqs = [sim.DelayRequest(arc.pin, arc.output, c.input_rise, dict(c.others), s_lib * k[0],
-                             l_lib * k[1], corner, out_rise=c.output_rise) for c in arc.cases]
+                             l_lib * k[1], corner, out_rise=c.output_rise, edge=LIB_EDGE)
+            for c in arc.cases]
     power = next((p.args[0] for p in g.groups_named("pg_pin")
                   if p.attrs.get("pg_type") == "primary_power"), "VDD")
     ground = next((p.args[0] for p in g.groups_named("pg_pin")
@@ -1102,6 +1133,79 @@ def worst_state_problems(lib_path: Path) -> list[str]:
                             bad.append(f"{c.args[0]} {rel}->{pin.args[0]} {n}: default "
                                        f"{a.values[i][j]:.6f} < {b.values[i][j]:.6f} when "
                                        f"{t.attrs['when']} at [{i}][{j}] ({len(worse)} points)")
+    return bad
+
+
+def energy_problems(lib_path: Path) -> list[str]:
+    """Where an output event's internal energy is negative: a rise_power or fall_power entry
+    below zero in an output pin's internal_power (every related pin, default and `when` arcs).
+    An event that moves the output draws its load's charge and its own short-circuit and
+    internal-node charge: what is left once the load's share is taken off cannot be negative.
+    Empty when every such entry is zero or more."""
+    lib = read_liberty(lib_path)
+    bad = []
+    for c in lib.groups_named("cell"):
+        for pin in c.groups_named("pin"):
+            if pin.attrs.get("direction") != "output":
+                continue
+            for pg in pin.groups_named("internal_power"):
+                for n in ("rise_power", "fall_power"):
+                    if pg.group(n) is None:
+                        continue
+                    vals = [(i, j, v) for i, r in enumerate(table(pg.group(n), lib).values)
+                            for j, v in enumerate(r) if v < 0]
+                    if vals:
+                        i, j, v = min(vals, key=lambda x: x[2])
+                        when = f" when {pg.attrs['when']}" if "when" in pg.attrs else ""
+                        bad.append(f"{c.args[0]} {pg.attrs.get('related_pin')}->{pin.args[0]}"
+                                   f"{when} {n}: {len(vals)} negative entries, least {v:g} at "
+                                   f"[{i}][{j}]")
+    return bad
+
+
+# How each constraint may move down its constrained-pin slew index (rows of index_1), as the
+# criterion (zalabs.seqchar: 10 % CLK->Q push-out, or Q's excursion for removal) makes it: a
+# slower D or release edge reaches the level the latch needs later after its 50 % crossing, so
+# setup and recovery grow with it and hold and removal shrink (the kit's flops alike, at every
+# corner). Along the related (CLK) slew nothing is required: the CLK inverter's threshold sits
+# below 50 % of VDD, so a slow CLK samples before its 50 % crossing and a table may turn.
+CONSTRAINT_TREND = {"setup_rising": 1, "recovery_rising": 1, "hold_rising": -1,
+                    "removal_rising": -1}
+
+
+def constraint_problems(lib_path: Path) -> list[str]:
+    """Where a constraint table has a shape its criterion cannot give: a setup or recovery
+    value below the one at a faster constrained-pin slew, or a hold or removal value above it,
+    by more than the searches' resolution (seqchar.BISECT_RES: each value is the passing end
+    of a bracket that wide, so two values in the right order may read reversed by less).
+    min_pulse_width is not held to a trend: measured at 50 %, a slow pulse crosses the CLK
+    inverter's lower threshold for longer. Empty when every table has its shape."""
+    from .seqchar import BISECT_RES
+    lib = read_liberty(lib_path)
+    t_unit = _lib_units(lib)[0]
+    slack = BISECT_RES / t_unit
+    bad = []
+    for c in lib.groups_named("cell"):
+        for pin in c.groups_named("pin"):
+            for tg in pin.groups_named("timing"):
+                tt = tg.attrs.get("timing_type")
+                trend = CONSTRAINT_TREND.get(tt)
+                if trend is None:
+                    continue
+                for n in ("rise_constraint", "fall_constraint"):
+                    g = tg.group(n)
+                    if g is None:
+                        continue
+                    rows = table(g, lib).values
+                    for k in range(len(rows[0])):
+                        col = [r[k] for r in rows]
+                        for i in range(1, len(col)):
+                            step = (col[i] - col[i - 1]) * trend
+                            if step < -slack - 1e-12:
+                                bad.append(f"{c.args[0]} {pin.args[0]} {tt} {n}: "
+                                           f"{col[i - 1]:g} -> {col[i]:g} column {k}, rows "
+                                           f"{i - 1}->{i} ({'falls' if trend > 0 else 'rises'} "
+                                           f"by {abs(step):g}, more than {slack:g})")
     return bad
 
 
@@ -1166,7 +1270,7 @@ def _harness_figures(spice: Path, spec: CellSpec, function: str, area: float,
             for case in arc.cases:
                 items.append((label, case, sim.DelayRequest(
                     arc.pin, arc.output, case.input_rise, dict(case.others), slew, load, "typ",
-                    out_rise=case.output_rise)))
+                    out_rise=case.output_rise, edge=LIB_EDGE)))
     res = sim.measure_delays(spice, spec.name, [i[-1] for i in items], power=spec.power[0],
                              ground=spec.power[1], jobs=jobs, work_dir=work / "delay",
                              currents=True)
@@ -1182,7 +1286,7 @@ def _harness_figures(spice: Path, spec: CellSpec, function: str, area: float,
         delay[key] = max(delay.get(key, 0.0), r.delay * 1e9)
         slw[key] = max(slw.get(key, 0.0), r.out_slew * 1e9)
         en.setdefault(label, []).append(_internal_energy(r, vdd) * 1e15)
-        cins.append(r.q_in_ramp / (vdd if case.input_rise else -vdd) * 1e15)
+        cins.append(r.cin * 1e15)
     states = [dict(zip(spec.inputs, v)) for v in product((0, 1), repeat=len(spec.inputs))]
     leak = sim.measure_leakage(spice, spec.name, spec.inputs, states, "typ",
                                power=spec.power[0], ground=spec.power[1], work_dir=work / "leak")
@@ -1270,8 +1374,12 @@ def kit_compare(cells: list[tuple[Path, CellSpec, float, str]], our_typ_lib: Pat
           "- **kit, harness**: the same harness on the kit cell, extracted from a scratch copy of the kit GDS;",
           "- **kit, Liberty**: the kit's own Liberty, bilinear interpolation.",
           "",
-          "ours / kit-harness is the cell difference; kit-harness / kit-Liberty is the harness "
-          "difference.",
+          "ours / kit-harness is the cell difference. kit-harness / kit-Liberty is what lies "
+          "between our harness on the kit's layout and the kit's own tables: the harness (input "
+          "edges of the same shape, 1-3 % on the kit's single-stage cells), our C-only extraction "
+          "against the netlist the kit's tables were made from (internal wiring of multi-stage "
+          "cells), and, where the load is off the kit table's load index (FO4; 23.4 fF on a "
+          "drive-2..8 cell, whose index is scaled), the table's interpolation.",
           f"Input slew {slew_lib} ns (20-80 %). Delays and output slews are the worst arc; "
           "input capacitance is the mean over inputs and edges; leakage the mean over input states; "
           "switching energy the internal energy per output transition (load's CV^2/2 share removed), "

@@ -67,7 +67,12 @@ def _bench(f: Flop, corner: str, v: int, load: float | None = None):
     k = kit_conventions(corner)
     if load is None:
         load = float(k.loads[CONSTRAINT_LOAD_INDEX]) * k.cap
-    s = setup_search(f, corner, META_SLEW, META_SLEW, v, load)
+    # Linear D and CLK edges, not the library's driver-shaped ones: each corner of a shaped
+    # edge's tail is a breakpoint, and those of D fall inside the resolution window and move
+    # with the femtosecond offsets, so CLK->Q is no longer a smooth function of the offset
+    # (the kit's dfrbpq_1 at typ, 0.0966 ns: R^2 of the fit 0.9943 with shaped edges, 0.9998
+    # with ramps). tau and T_W are the latch's own, whatever edge starts it.
+    s = setup_search(f, corner, META_SLEW, META_SLEW, v, load, shaped=False)
     vdd = sim.CORNERS[corner].vdd
 
     def make(x, tight=True):

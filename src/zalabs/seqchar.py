@@ -8,8 +8,9 @@ Measurements and searches are Python generators that yield trials and get their 
 back, round after round, so every search of every flop and corner advances in the same rounds.
 
 Conventions (units, 50 % delay and 20/80 % slew thresholds, 7x7 slew/load index) are the
-kit's, from liberty.kit_conventions; an input edge is a linear ramp whose 0-100 % time is
-slew / 0.6, centred on its 50 % time.
+kit's, from liberty.kit_conventions; an input edge is the driver-shaped edge of the
+combinational tables (zalabs.edges) whose 20-80 % time is the slew, placed by its 50 % time
+(a pulse narrower than its edges is the leading edge less the trailing one).
 
 Criteria:
 - setup, hold, recovery: the smallest offset (constrained pin 50 % to CLK 50 %, or CLK to
@@ -39,7 +40,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import sim, spec
+from . import edges, sim, spec
 from .extract import subckt_ports
 from .liberty import kit_conventions
 from .seqsim import run_deck
@@ -134,9 +135,19 @@ class Wave:
 
 
 def edge(t50: float, slew: float, a: float, b: float) -> list[tuple[float, float]]:
-    """A linear ramp from a to b whose 20-80 % time is `slew`, centred on t50."""
-    h = slew / 0.6 / 2
-    return [(t50 - h, a), (t50 + h, b)]
+    """The driver-shaped edge (zalabs.edges) from a to b whose 20-80 % time is `slew`, its
+    50 % crossing at t50: it starts lead(slew) before t50 and lasts a few slews after it."""
+    return edges.driver(b > a).at(t50, slew, a, b)
+
+
+def _shape(pts: list[tuple[float, float]], t: float) -> float:
+    """The level of a (t, level) edge at t: its first level before it, its last after."""
+    if t <= pts[0][0]:
+        return pts[0][1]
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return pts[-1][1]
 
 
 class Pwl:
@@ -144,6 +155,7 @@ class Pwl:
 
     def __init__(self, **levels: int):
         self.pts = {p: [(0.0, float(v))] for p, v in levels.items()}
+        self.spans: dict[str, tuple[float, float]] = {}  # pin -> (first, last point) of its last edge
 
     @classmethod
     def of(cls, levels: dict) -> "Pwl":
@@ -156,30 +168,55 @@ class Pwl:
         if ramp[0][0] <= last[0]:
             raise SeqCharError(f"edges of {pin} overlap at {t50:.4g} s")
         self.pts[pin] += ramp
+        self.spans[pin] = (ramp[0][0], ramp[-1][0])
         return self
 
-    def pulse(self, pin: str, t_a: float, t_b: float, slew: float, level: int) -> "Pwl":
-        """A pulse to `level` whose edges cross 50 % at t_a and t_b (each edge a ramp of
-        `slew`); narrower than one ramp it is a triangle that turns back before the rail."""
+    def linear(self, pin: str, t50: float, slew: float, level: int) -> "Pwl":
+        """A linear ramp whose 20-80 % time is `slew` (0-100 %: slew / 0.6), centred on t50."""
         last = self.pts[pin][-1]
-        base, r = last[1], ramp(slew)
-        if t_a - r / 2 <= last[0]:
+        h = slew / 0.6 / 2
+        if t50 - h <= last[0]:
+            raise SeqCharError(f"edges of {pin} overlap at {t50:.4g} s")
+        self.pts[pin] += [(t50 - h, last[1]), (t50 + h, float(level))]
+        self.spans[pin] = (t50 - h, t50 + h)
+        return self
+
+    def set(self, pin: str, t50: float, level: int) -> "Pwl":
+        """An edge that only sets the flop's state (a clock pulse that loads it, a data or
+        asynchronous level before the measured edge; never the edge a table is measured on):
+        a linear FAST ramp, centred on t50. A driver-shaped edge's closely spaced corners are
+        each a breakpoint at which ngspice shortens its step (a trial of four such edges took
+        2.3x the time points), and nothing measured depends on the shape of these."""
+        return self.linear(pin, t50, FAST, level)
+
+    def end(self) -> float:
+        """The last point of any pin: every input is still from here on."""
+        return max(pts[-1][0] for pts in self.pts.values())
+
+    def pulse(self, pin: str, t_a: float, t_b: float, slew: float, level: int) -> "Pwl":
+        """A pulse to `level` whose edges (each of `slew`) cross 50 % at t_a and t_b when it is
+        wide: the leading edge less the trailing one, as a driver gives it. Narrower than its
+        edges it turns back before the rail (a pulse too narrow for its driver)."""
+        last = self.pts[pin][-1]
+        base = last[1]
+        up, down = edge(t_a, slew, base, level), edge(t_b, slew, level, base)
+        if up[0][0] <= last[0]:
             raise SeqCharError(f"pulse of {pin} overlaps an earlier edge")
-        if t_b - t_a >= r:
-            self.pts[pin] += edge(t_a, slew, base, level) + edge(t_b, slew, level, base)
-        else:
-            peak = 0.5 + (t_b - t_a) / 2 / r  # fraction of the swing at the turn
-            top = base + (level - base) * peak
-            self.pts[pin] += [(t_a - r / 2, base), ((t_a + t_b) / 2, top), (t_b + r / 2, base)]
+        ts = sorted({t for t, _ in up + down})
+        self.pts[pin] += [(t, _shape(up, t) + _shape(down, t) - level) for t in ts]
+        self.spans[pin] = (ts[0], ts[-1])
         return self
 
 
 def _pwl_text(pts: list[tuple[float, float]], vdd: float, n: int, t_end: float) -> str:
-    # every source of a deck gets n points so that `alter` keeps the vector length
+    # every source of a deck gets n points so that `alter` keeps the vector length; they lie
+    # past the transient's end, far enough apart to print apart (1 ps after a 1 ms leakage
+    # trial printed alike: "non-increasing PWL time points")
     pts = list(pts)
     last_t = max(pts[-1][0], t_end)
+    step = max(1e-12, last_t * 1e-7)
     while len(pts) < n:
-        last_t += 1e-12
+        last_t += step
         pts.append((last_t, pts[-1][1]))
     return " ".join(f"{t:.9g} {v * vdd:.6g}" for t, v in pts)
 
@@ -307,9 +344,22 @@ def run_trials(cells: dict[str, _Cell], trials: list[tuple[str, Trial]], work: P
 
 # ---------------------------------------------------------------- waveform readings
 
+def before(slew: float) -> float:
+    """The time an input edge of 20-80 % time `slew` takes before its 50 % crossing (the longer
+    of the rising and the falling edge's: about 0.7x the slew)."""
+    return max(s.lead(slew) for s in (edges.DRIVER_RISE, edges.DRIVER_FALL))
+
+
+def after(slew: float) -> float:
+    """The time it takes after its 50 % crossing (its tail: about 2.2x the slew)."""
+    return max(s.tail(slew) for s in (edges.DRIVER_RISE, edges.DRIVER_FALL))
+
+
 def ramp(slew: float) -> float:
-    """0-100 % time of an input edge whose 20-80 % time is `slew`."""
-    return slew / 0.6
+    """The whole time an input edge of 20-80 % time `slew` takes, before(slew) + after(slew).
+    ramp(FAST) / 2 on either side of a state-setting edge (Pwl.set, a linear FAST ramp) holds
+    it with room to spare."""
+    return before(slew) + after(slew)
 
 
 def _q_at(w: Wave, t: float) -> float:
@@ -357,15 +407,19 @@ class Event:
     delay: float | None  # s from the input's 50 % (None: no output edge)
     slew: float | None
     energy: float  # J, internal (the load's share removed)
-    cap: float  # F: input charge during its own ramp / VDD
+    cap: float  # F: input charge from the edge's start to its 50 % crossing, over VDD / 2
 
 
-def _event(w: Wave, vdd: float, pin: str, rising: bool, t_ref: float, slew: float,
-           target: int | None, load: float) -> Event | None:
-    """One input edge of `pin` centred on t_ref; None when Q has not settled by the end."""
-    t0, t1 = t_ref - ramp(slew) / 2, t_ref + ramp(slew) / 2
-    q_in = sim._charge(w.t, w.i_in[pin], t0, t1)
-    cap = -q_in / vdd if rising else q_in / vdd
+def _event(w: Wave, vdd: float, pin: str, rising: bool, t_ref: float,
+           span: tuple[float, float], target: int | None, load: float) -> Event | None:
+    """One input edge of `pin` (50 % at t_ref, first and last PWL point `span`, whatever its
+    shape); None when Q has not settled by the end. The flop must be quiet at the edge's first
+    point (the benches wait quiet_time before it): the supply current there is taken as leakage
+    over the whole window."""
+    t0, t1 = span
+    # the input's capacitance as its driver's delay sees it (as sim.DelayResult.cin)
+    q_in = sim._charge(w.t, w.i_in[pin], t0, t_ref)
+    cap = (-q_in if rising else q_in) / (vdd / 2)
     q_vdd = -sim._charge(w.t, w.i_vdd, t0)
     q_vss = sim._charge(w.t, w.i_vss, t0)
     e = vdd * (q_vdd + q_vss) / 2
@@ -395,9 +449,24 @@ def _event(w: Wave, vdd: float, pin: str, rising: bool, t_ref: float, slew: floa
 T0 = 0.05e-9  # first edge of every trial
 GAP = 0.02e-9  # between the end of one edge and the start of the next
 SETUP_MARGIN = 0.5e-9  # D (or the async release) settled this long before a CLK ramp starts
-# Energy benches: the circuit is quiet this long before the measured edge (the current at the
-# ramp start is taken as leakage over the whole event)
-QUIET = 0.4e-9
+# Energy benches: nothing moves for quiet_time(load) before the first point of the measured
+# edge, whose supply current is taken as leakage over the whole event (up to 8 ns at the
+# slowest slew and largest load). Measured on za_dff_1 / za_dffr_1, extracted, slow (the
+# longest): after a D edge that follows a CLK fall, 18-26 uA are still flowing 0.5 ns later,
+# 0.07-2.8 uA at 1 ns, 25-740 nA at 2 ns, and at 0.3 pF Q's own settling from init_q keeps
+# 200 nA at 3 ns; 2 ns + 10 kOhm x load leaves at most 34 nA (settled: 3-7 nA). The former
+# 0.5 ns (CLK->Q: SETUP_MARGIN after D) left 18-26 uA: -17..-221 fJ of false "leakage".
+QUIET = 2e-9
+
+
+def quiet_time(load: float) -> float:
+    """Still time before the first point of a measured energy edge."""
+    return QUIET + 10e3 * load
+
+
+def lead(slew: float, rising: bool = True) -> float:
+    """From an input edge's first point to its 50 % time."""
+    return edges.driver(rising).lead(slew)
 
 
 SETTLE_BASE = {"fast": 0.4e-9, "typ": 0.5e-9, "slow": 0.8e-9}
@@ -420,13 +489,13 @@ def init_q(f: Flop, q: int, load: float, corner: str, *, via_async: bool = True,
         lv[f.async_pin] = 1
     if f.async_pin and q == f.async_q and via_async:
         lv[f.async_pin] = 0
-        p = Pwl.of(lv).to(f.async_pin, T0 + ramp(FAST) / 2, FAST, 1)
+        p = Pwl.of(lv).set(f.async_pin, T0 + ramp(FAST) / 2, 1)
         return p, T0 + ramp(FAST) + GAP
     if f.data is None:
         # no data pin: released from the asynchronous level, then `latency` CLK pulses load
         # the 1 (none for Q = async_q)
         lv[f.async_pin] = 0
-        p = Pwl.of(lv).to(f.async_pin, T0 + ramp(FAST) / 2, FAST, 1)
+        p = Pwl.of(lv).set(f.async_pin, T0 + ramp(FAST) / 2, 1)
         n = f.latency if q != f.async_q else 0
         # the first pulse SETUP_MARGIN after the release: clear of the recovery time
         t = T0 + ramp(FAST) + (SETUP_MARGIN if n else GAP)
@@ -437,7 +506,7 @@ def init_q(f: Flop, q: int, load: float, corner: str, *, via_async: bool = True,
         if k:
             t_rise = t_fall + (settle or settle_time(load, corner))
         t_fall = t_rise + (settle or settle_time(load, corner))
-        p.to(f.clock, t_rise, FAST, 1).to(f.clock, t_fall, FAST, 0)
+        p.set(f.clock, t_rise, 1).set(f.clock, t_fall, 0)
     return p, t_fall + ramp(FAST) / 2 + GAP
 
 
@@ -448,7 +517,7 @@ def _preload(f: Flop, p: Pwl, t: float, load: float, corner: str) -> float:
     s = settle_time(load, corner)
     for _ in range(f.latency - 1):
         t_rise = t + SETUP_MARGIN + ramp(FAST) / 2
-        p.to(f.clock, t_rise, FAST, 1).to(f.clock, t_rise + s, FAST, 0)
+        p.set(f.clock, t_rise, 1).set(f.clock, t_rise + s, 0)
         t = t_rise + s + ramp(FAST) / 2 + GAP
     return t
 
@@ -463,10 +532,10 @@ def _trailer(f: Flop, p: Pwl, t_c: float, c_slew: float, load: float, corner: st
     s = settle_time(load, corner)
     t = t_c
     for k in range(f.latency - 1):
-        t_fall = t + (ramp(c_slew) if k == 0 else ramp(FAST)) / 2 + s
-        p.to(f.clock, t_fall, FAST, 0)
+        t_fall = t + (after(c_slew) if k == 0 else ramp(FAST) / 2) + s
+        p.set(f.clock, t_fall, 0)
         t = t_fall + s + ramp(FAST)
-        p.to(f.clock, t, FAST, 1)
+        p.set(f.clock, t, 1)
     return t
 
 
@@ -477,7 +546,7 @@ def clock_pulses(f: Flop, p: Pwl, t: float, n: int, load: float, corner: str,
     for _ in range(n):
         t_rise = t + ramp(FAST) / 2
         t_fall = t_rise + (settle or settle_time(load, corner))
-        p.to(f.clock, t_rise, FAST, 1).to(f.clock, t_fall, FAST, 0)
+        p.set(f.clock, t_rise, 1).set(f.clock, t_fall, 0)
         t = t_fall + ramp(FAST) / 2 + (settle or settle_time(load, corner))
     return t
 
@@ -487,12 +556,11 @@ def later_edges(f: Flop, p: Pwl, t_after: float, slew: float, load: float, corne
     `slew`, low and high for the settle time; the time of the last rising edge (50 %), or None
     for latency 1."""
     last = None
-    r = ramp(slew)
     for _ in range(f.latency - 1):
-        t_fall = t_after + r / 2 + settle_time(load, corner)
-        last = t_fall + settle_time(load, corner) + r
+        t_fall = t_after + before(slew) + settle_time(load, corner)
+        last = t_fall + after(slew) + settle_time(load, corner) + before(slew)
         p.to(f.clock, t_fall, slew, 0).to(f.clock, last, slew, 1)
-        t_after = last + r / 2
+        t_after = last + after(slew)
     return last
 
 
@@ -511,21 +579,23 @@ def clkq_probe(f: Flop, corner: str, slew: float, load: float, target: int,
     vdd = sim.CORNERS[corner].vdd
     p, t = init_q(f, 1 - target, load, corner, settle=settle)
     if f.data:
-        p.to(f.data, t + ramp(FAST) / 2, FAST, target)
+        p.set(f.data, t + ramp(FAST) / 2, target)
         if f.latency > 1:
             t = _preload(f, p, t + ramp(FAST) + GAP, load, corner) - ramp(FAST)
     else:  # the 1 loaded into all stages but the last, clear of the recovery time
         t = clock_pulses(f, p, t + SETUP_MARGIN, f.latency - 1, load, corner, settle)
-    t_c = t + ramp(FAST) + SETUP_MARGIN + ramp(slew) / 2
+    # the flop quiet (D, init_q's CLK fall and Q's own settling done) before the measured edge
+    t_c = p.end() + quiet_time(load) + lead(slew)
     p.to(f.clock, t_c, slew, 1)
-    end = t_c + ramp(slew) / 2 + (window or settle_time(load, corner))
+    span = p.spans[f.clock]
+    end = span[1] + (window or settle_time(load, corner))
     tr = Trial(corner, p.pts, load, end, currents, step or event_step(slew, load, corner))
 
     def measure(w):
-        _settled(w, 1 - target, vdd, t_c - ramp(slew) / 2, f"{f.name} CLK->Q")
+        _settled(w, 1 - target, vdd, span[0], f"{f.name} CLK->Q")
         if currents:
-            return _event(w, vdd, f.clock, True, t_c, slew, target, load)
-        return _delay(w, t_c, target, vdd, t_c - ramp(slew) / 2)
+            return _event(w, vdd, f.clock, True, t_c, span, target, load)
+        return _delay(w, t_c, target, vdd, span[0])
     return Probe(tr, measure)
 
 
@@ -534,15 +604,16 @@ def clear_probe(f: Flop, corner: str, slew: float, load: float,
     """The async pin asserted (slew) on a flop holding !async_q, CLK low."""
     vdd = sim.CORNERS[corner].vdd
     tq = f.async_q
-    p, t = init_q(f, 1 - tq, load, corner)
-    t_a = t + QUIET + ramp(slew) / 2
+    p, _ = init_q(f, 1 - tq, load, corner)
+    t_a = p.end() + quiet_time(load) + lead(slew, False)
     p.to(f.async_pin, t_a, slew, 0)
-    end = t_a + ramp(slew) / 2 + (window or settle_time(load, corner))
+    span = p.spans[f.async_pin]
+    end = span[1] + (window or settle_time(load, corner))
     tr = Trial(corner, p.pts, load, end, True, event_step(slew, load, corner))
 
     def measure(w):
-        _settled(w, 1 - tq, vdd, t_a - ramp(slew) / 2, f"{f.name} {f.async_pin}->Q")
-        return _event(w, vdd, f.async_pin, False, t_a, slew, tq, load)
+        _settled(w, 1 - tq, vdd, span[0], f"{f.name} {f.async_pin}->Q")
+        return _event(w, vdd, f.async_pin, False, t_a, span, tq, load)
     return Probe(tr, measure)
 
 
@@ -556,11 +627,11 @@ def passive_probe(f: Flop, corner: str, pin: str, rising: bool, slew: float, sta
         if rising:
             # held active from the DC point: the release is the measured edge
             lv = {f.clock: 0, f.data: f.async_q, pin: 0}
-            p, t_e = Pwl.of(lv), T0 + ramp(slew) / 2
+            p, t_e = Pwl.of(lv), T0 + lead(slew)
             p.to(pin, t_e, slew, 1)
         else:
-            p, t = init_q(f, f.async_q, load, corner)
-            t_e = t + QUIET + ramp(slew) / 2
+            p, _ = init_q(f, f.async_q, load, corner)
+            t_e = p.end() + quiet_time(load) + lead(slew, False)
             p.to(pin, t_e, slew, 0)
         q = f.async_q
     elif pin == f.clock:
@@ -571,31 +642,32 @@ def passive_probe(f: Flop, corner: str, pin: str, rising: bool, slew: float, sta
         else:
             p, t = init_q(f, q, load, corner)
         if rising:
-            t_e = t + QUIET + ramp(slew) / 2
+            t_e = p.end() + quiet_time(load) + lead(slew)
             p.to(pin, t_e, slew, 1)
         else:
-            p.to(pin, t + ramp(FAST) / 2, FAST, 1)
-            t_e = t + ramp(FAST) + settle + ramp(slew) / 2
+            p.set(pin, t + ramp(FAST) / 2, 1)
+            t_e = p.end() + quiet_time(load) + lead(slew, False)
             p.to(pin, t_e, slew, 0)
     else:
         q = 0
         p, t = init_q(f, q, load, corner)
-        t += QUIET
+        t += settle
         if state:  # CLK high: the edge reloads D = 0
-            p.to(f.clock, t + ramp(FAST) / 2, FAST, 1)
+            p.set(f.clock, t + ramp(FAST) / 2, 1)
             t += ramp(FAST) + settle
         if not rising:
-            p.to(pin, t + ramp(FAST) / 2, FAST, 1)
+            p.set(pin, t + ramp(FAST) / 2, 1)
             t += ramp(FAST) + settle
-        t_e = t + ramp(slew) / 2
+        t_e = p.end() + quiet_time(load) + lead(slew, rising)
         p.to(pin, t_e, slew, 1 if rising else 0)
-    end = t_e + ramp(slew) / 2 + settle
+    span = p.spans[pin]
+    end = span[1] + settle
     tr = Trial(corner, p.pts, load, end, True, table_step(slew))
 
     def measure(w):
-        _settled(w, q, vdd, t_e - ramp(slew) / 2, f"{f.name} {pin} passive")
-        ev = _event(w, vdd, pin, rising, t_e, slew, None, load)
-        if _excursion(w, q, vdd, t_e - ramp(slew) / 2) > 0.1:
+        _settled(w, q, vdd, span[0], f"{f.name} {pin} passive")
+        ev = _event(w, vdd, pin, rising, t_e, span, None, load)
+        if _excursion(w, q, vdd, span[0]) > 0.1:
             raise SeqCharError(f"{f.name} {pin} {'rise' if rising else 'fall'}: Q moved on an "
                                "edge that should leave it alone")
         return ev
@@ -617,13 +689,13 @@ def leakage_probe(f: Flop, corner: str, state: dict[str, int]) -> Probe:
     load = 1e-15
     p, t = init_q(f, q, load, corner, via_async=False)
     if state[f.clock]:
-        p.to(f.clock, t + ramp(FAST) / 2, FAST, 1)  # D is still q: Q stays
+        p.set(f.clock, t + ramp(FAST) / 2, 1)  # D is still q: Q stays
         t += ramp(FAST) + GAP
     if f.data and state[f.data] != q:
-        p.to(f.data, t + ramp(FAST) / 2, FAST, state[f.data])
+        p.set(f.data, t + ramp(FAST) / 2, state[f.data])
         t += ramp(FAST) + GAP
     if f.async_pin and state[f.async_pin] == 0:
-        p.to(f.async_pin, t + ramp(FAST) / 2, FAST, 0)
+        p.set(f.async_pin, t + ramp(FAST) / 2, 0)
     tr = Trial(corner, p.pts, load, LEAK_END, True, LEAK_END / 10)
 
     def measure(w):
@@ -668,51 +740,74 @@ class Search:
     kind: str = "pushout"  # "excursion" (removal), "capture" (right state, any delay)
 
 
-def setup_search(f: Flop, corner: str, d_slew: float, c_slew: float, v: int, load: float) -> Search:
-    """D to v (50 %) `x` before CLK (50 %); the flop holds !v."""
+def setup_search(f: Flop, corner: str, d_slew: float, c_slew: float, v: int, load: float,
+                 shaped: bool = True) -> Search:
+    """D to v (50 %) `x` before CLK (50 %); the flop holds !v. Only D moves: the capturing
+    CLK edge comes as long after the loading pulse in every trial up to the reference offset
+    as in the reference, so that CLK is low equally long before it. (Were the CLK edge x after
+    the start of the low phase, a small x would also be a short low phase, and the flop's own
+    recovery from the falling edge, which min_pulse_width low measures, would be read as
+    setup: za_dff_1 typ at 0.0186 ns slews took 152 ps where D alone needs 108.) shaped
+    False: D and CLK are linear ramps (zalabs.metastab says why it wants them)."""
     vdd = sim.CORNERS[corner].vdd
-    rd, rc = ramp(d_slew), ramp(c_slew)
+    bd, ad, bc, ac = before(d_slew), after(d_slew), before(c_slew), after(c_slew)
+    # the reference: D's edge over SETUP_MARGIN before the CLK edge starts
+    far = ad + bc + SETUP_MARGIN
 
     def make(x, window=WINDOW):
         p, t = init_q(f, 1 - v, load, corner)
-        t_c = t + max(rc / 2, x + rd / 2)
-        p.to(f.data, t_c - x, d_slew, v).to(f.clock, t_c, c_slew, 1)
+        t_c = t + max(bc, max(x, far) + bd)
+        if shaped:
+            p.to(f.data, t_c - x, d_slew, v).to(f.clock, t_c, c_slew, 1)
+        else:  # within the same windows: a ramp is shorter than before() + after() either side
+            p.linear(f.data, t_c - x, d_slew, v).linear(f.clock, t_c, c_slew, 1)
         t_q = _trailer(f, p, t_c, c_slew, load, corner)
-        end = max(t_q + rc / 2, t_c - x + rd / 2) + window
+        end = max(t_q + ac, t_c - x + ad) + window
         tr = Trial(corner, p.pts, load, end, False, SEARCH_STEP)
 
         def measure(w):
-            _settled(w, 1 - v, vdd, min(t_c - rc / 2, t_c - x - rd / 2), f"{f.name} setup")
-            return _delay(w, t_q, v, vdd, t_q - (rc if f.latency == 1 else ramp(FAST)) / 2)
+            _settled(w, 1 - v, vdd, min(t_c - bc, t_c - x - bd), f"{f.name} setup")
+            return _delay(w, t_q, v, vdd, t_q - (bc if f.latency == 1 else ramp(FAST) / 2))
         return Probe(tr, measure)
-    far = rd / 2 + rc / 2 + SETUP_MARGIN
+    # certainly failing: D's edge starts after the CLK edge has ended
     return Search(f"{f.name} {corner} setup {'rise' if v else 'fall'} {_sl(d_slew, c_slew)}", make,
-                  far, -(rd / 2 + rc / 2) - GAP)
+                  far, -(ac + bd) - GAP)
 
 
 def hold_search(f: Flop, corner: str, d_slew: float, c_slew: float, v: int, load: float) -> Search:
     """D to v (50 %) `x` after CLK (50 %); the old D = !v must still be captured by a flop
     holding v."""
     vdd = sim.CORNERS[corner].vdd
-    rd, rc = ramp(d_slew), ramp(c_slew)
+    bd, ad, bc, ac = before(d_slew), after(d_slew), before(c_slew), after(c_slew)
+    # the reference: D's edge starts SETUP_MARGIN after the CLK edge has ended; certainly
+    # failing: D's edge ends SETUP_MARGIN before the CLK edge starts
+    far, lo = ac + bd + SETUP_MARGIN, -(ad + bc + SETUP_MARGIN)
+    # Only D moves: the CLK edge comes as long after the old D and the loading pulse in every
+    # trial, as early as the earliest D edge the search may try allows; were it later for an
+    # earlier D, the flop would settle longer in those trials than in the reference (za_dffr_1
+    # at slow took -0.697 ns at a 2.5 ns D slew, between -0.099 and -0.000 ns at 0.0966 and
+    # 0.516 ns, where the CLK edge stayed put). The old D is held twice SETUP_MARGIN before the
+    # CLK edge: held SETUP_MARGIN alone, about the setup time at slow, it was itself marginal
+    # (za_dffr_1 slow, 0.0186 ns slews: hold rise -118 ps; held 0.5 ns longer -161 ps, and the
+    # same within 2 ps when held 1 or 2 ns longer; setup moves by under 1 ps so)
+    wait = max(2 * SETUP_MARGIN + bc, bd - lo)
 
     def make(x, window=WINDOW):
         p, t = init_q(f, v, load, corner)
-        p.to(f.data, t + ramp(FAST) / 2, FAST, 1 - v)
+        p.set(f.data, t + ramp(FAST) / 2, 1 - v)
         t_old = t + ramp(FAST) + GAP
-        t_c = t_old + max(SETUP_MARGIN + rc / 2, rd / 2 - x)
+        t_c = t_old + max(wait, bd - x)
         p.to(f.clock, t_c, c_slew, 1).to(f.data, t_c + x, d_slew, v)
         t_q = _trailer(f, p, t_c, c_slew, load, corner)
-        end = max(t_q + rc / 2, t_c + x + rd / 2) + window
+        end = max(t_q + ac, t_c + x + ad) + window
         tr = Trial(corner, p.pts, load, end, False, SEARCH_STEP)
 
         def measure(w):
-            _settled(w, v, vdd, min(t_c - rc / 2, t_c + x - rd / 2), f"{f.name} hold")
-            return _delay(w, t_q, 1 - v, vdd, t_q - (rc if f.latency == 1 else ramp(FAST)) / 2)
+            _settled(w, v, vdd, min(t_c - bc, t_c + x - bd), f"{f.name} hold")
+            return _delay(w, t_q, 1 - v, vdd, t_q - (bc if f.latency == 1 else ramp(FAST) / 2))
         return Probe(tr, measure)
-    far = rd / 2 + rc / 2 + SETUP_MARGIN
     return Search(f"{f.name} {corner} hold {'rise' if v else 'fall'} {_sl(d_slew, c_slew)}", make,
-                  far, -(rd / 2 + rc / 2 + SETUP_MARGIN))
+                  far, lo)
 
 
 def _async_start(f: Flop) -> dict[str, int]:
@@ -723,70 +818,70 @@ def _async_start(f: Flop) -> dict[str, int]:
 def recovery_search(f: Flop, corner: str, a_slew: float, c_slew: float, load: float) -> Search:
     """Async release (50 %) `x` before CLK (50 %): the edge must still load D = !async_q."""
     vdd = sim.CORNERS[corner].vdd
-    ra, rc = ramp(a_slew), ramp(c_slew)
+    ba, aa, bc, ac = before(a_slew), after(a_slew), before(c_slew), after(c_slew)
     v = 1 - f.async_q
 
     def make(x, window=WINDOW):
         p = Pwl.of(_async_start(f))
-        t_c = T0 + max(rc / 2, x + ra / 2)
+        t_c = T0 + max(bc, x + ba)
         p.to(f.async_pin, t_c - x, a_slew, 1).to(f.clock, t_c, c_slew, 1)
-        end = max(t_c + rc / 2, t_c - x + ra / 2)
+        end = max(t_c + ac, t_c - x + aa)
         # a flop of latency L: Q moves at the L-th edge, timed from it
         t_q = later_edges(f, p, end, c_slew, load, corner) or t_c
-        end = max(end, t_q + rc / 2) + window
+        end = max(end, t_q + ac) + window
         tr = Trial(corner, p.pts, load, end, False, SEARCH_STEP)
 
         def measure(w):
-            return _delay(w, t_q, v, vdd, t_q - rc / 2)
+            return _delay(w, t_q, v, vdd, t_q - bc)
         return Probe(tr, measure)
     return Search(f"{f.name} {corner} recovery {_sl(a_slew, c_slew)}", make,
-                  ra / 2 + rc / 2 + SETUP_MARGIN, -(ra / 2 + rc / 2) - GAP)
+                  aa + bc + SETUP_MARGIN, -(ac + ba) - GAP)
 
 
 def removal_search(f: Flop, corner: str, a_slew: float, c_slew: float, load: float) -> Search:
     """Async release (50 %) `x` after CLK (50 %): the edge must leave Q at its async level."""
     vdd = sim.CORNERS[corner].vdd
-    ra, rc = ramp(a_slew), ramp(c_slew)
+    ba, aa, bc, ac = before(a_slew), after(a_slew), before(c_slew), after(c_slew)
 
     def make(x, window=WINDOW):
         p = Pwl.of(_async_start(f))
-        t_c = T0 + max(rc / 2, ra / 2 - x)
+        t_c = T0 + max(bc, ba - x)
         p.to(f.clock, t_c, c_slew, 1).to(f.async_pin, t_c + x, a_slew, 1)
-        end = max(t_c + rc / 2, t_c + x + ra / 2)
+        end = max(t_c + ac, t_c + x + aa)
         # a flop of latency L: the edge must not have started the 1 on its way to Q either
         t_q = later_edges(f, p, end, c_slew, load, corner)
-        end = max(end, t_q + rc / 2 if t_q else 0.0) + window
+        end = max(end, t_q + ac if t_q else 0.0) + window
         tr = Trial(corner, p.pts, load, end, False, SEARCH_STEP)
 
         def measure(w):
-            return _excursion(w, f.async_q, vdd, min(t_c - rc / 2, t_c + x - ra / 2))
+            return _excursion(w, f.async_q, vdd, min(t_c - bc, t_c + x - ba))
         return Probe(tr, measure)
-    far = ra / 2 + rc / 2 + SETUP_MARGIN
+    far = ac + ba + SETUP_MARGIN
     return Search(f"{f.name} {corner} removal {_sl(a_slew, c_slew)}", make, far,
-                  -(ra / 2 + rc / 2 + SETUP_MARGIN), "excursion")
+                  -(aa + bc + SETUP_MARGIN), "excursion")
 
 
 def mpw_clock_search(f: Flop, corner: str, slew: float, high: bool, v: int, load: float) -> Search:
     """CLK high (or low) pulse of width x; Q must still go from !v to v, timed from the edge
     that loads it (the rising edge opening a high pulse, the one closing a low pulse)."""
     vdd = sim.CORNERS[corner].vdd
-    r = ramp(slew)
+    r, b, a = ramp(slew), before(slew), after(slew)
 
     def make(x, window=WINDOW):
         p, t = init_q(f, 1 - v, load, corner)
         if high:
             if f.data:
-                p.to(f.data, t + ramp(FAST) / 2, FAST, v)
+                p.set(f.data, t + ramp(FAST) / 2, v)
             else:
                 t = clock_pulses(f, p, t + SETUP_MARGIN, f.latency - 1, load, corner)
-            t_a = t + ramp(FAST) + SETUP_MARGIN + r / 2
+            t_a = t + ramp(FAST) + SETUP_MARGIN + b
             p.pulse(f.clock, t_a, t_a + x, slew, 1)
             t_ref = t_a
             if f.data and f.latency > 1:
                 # a synchroniser: one more rising edge, a low phase after the pulse, and the
                 # trailer's pulses pass what the pulse captured on to Q
-                t_ref = t_a + x + r / 2 + settle_time(load, corner) + ramp(FAST) / 2
-                p.to(f.clock, t_ref, FAST, 1)
+                t_ref = t_a + x + a + settle_time(load, corner) + ramp(FAST) / 2
+                p.set(f.clock, t_ref, 1)
                 t_ref = _trailer(replace(f, latency=f.latency - 1), p, t_ref, FAST, load, corner)
         else:
             # CLK high (D = !v loaded again), D to v while the master is closed, then the low pulse
@@ -794,20 +889,20 @@ def mpw_clock_search(f: Flop, corner: str, slew: float, high: bool, v: int, load
             # of the recovery time after the release)
             if not f.data:
                 t += SETUP_MARGIN
-            p.to(f.clock, t + ramp(FAST) / 2, FAST, 1)
+            p.set(f.clock, t + ramp(FAST) / 2, 1)
             if f.data:
-                p.to(f.data, t + ramp(FAST) + GAP + ramp(FAST) / 2, FAST, v)
-            t_a = t + 2 * ramp(FAST) + GAP + settle_time(load, corner) + r / 2
+                p.set(f.data, t + ramp(FAST) + GAP + ramp(FAST) / 2, v)
+            t_a = t + 2 * ramp(FAST) + GAP + settle_time(load, corner) + b
             p.pulse(f.clock, t_a, t_a + x, slew, 0)
             # (without a data pin the edge before the pulse loaded the first stage already)
             t_ref = _trailer(f, p, t_a + x, slew, load, corner) if f.data else t_a + x
-        end = max(t_a + x, t_ref) + r / 2 + window
+        end = max(t_a + x, t_ref) + a + window
         tr = Trial(corner, p.pts, load, end, False, SEARCH_STEP)
 
         def measure(w):
-            _settled(w, 1 - v, vdd, t_a - r / 2, f"{f.name} CLK pulse")
+            _settled(w, 1 - v, vdd, t_a - b, f"{f.name} CLK pulse")
             one = f.latency == 1 or not f.data
-            return _delay(w, t_ref, v, vdd, t_a - r / 2 if one else t_ref - ramp(FAST) / 2)
+            return _delay(w, t_ref, v, vdd, t_a - b if one else t_ref - ramp(FAST) / 2)
         return Probe(tr, measure)
     return Search(f"{f.name} {corner} mpw CLK {'high' if high else 'low'} to {v} {_sl(slew)}",
                   make, r + SETUP_MARGIN, 0.0)
@@ -817,22 +912,22 @@ def mpw_async_search(f: Flop, corner: str, slew: float, clk: int, load: float) -
     """Async active pulse of width x on a flop holding !async_q (CLK = clk, D = !async_q);
     Q must reach and keep async_q, its delay timed from the assertion."""
     vdd = sim.CORNERS[corner].vdd
-    r = ramp(slew)
+    r, b, a = ramp(slew), before(slew), after(slew)
     tq = f.async_q
 
     def make(x, window=WINDOW):
         p, t = init_q(f, 1 - tq, load, corner)
         if clk:
-            p.to(f.clock, t + ramp(FAST) / 2, FAST, 1)
+            p.set(f.clock, t + ramp(FAST) / 2, 1)
             t += ramp(FAST) + GAP
-        t_a = t + r / 2
+        t_a = t + b
         p.pulse(f.async_pin, t_a, t_a + x, slew, 0)
-        end = t_a + x + r / 2 + window
+        end = t_a + x + a + window
         tr = Trial(corner, p.pts, load, end, False, SEARCH_STEP)
 
         def measure(w):
-            _settled(w, 1 - tq, vdd, t_a - r / 2, f"{f.name} async pulse")
-            return _delay(w, t_a, tq, vdd, t_a - r / 2)
+            _settled(w, 1 - tq, vdd, t_a - b, f"{f.name} async pulse")
+            return _delay(w, t_a, tq, vdd, t_a - b)
         return Probe(tr, measure)
     return Search(f"{f.name} {corner} mpw {f.async_pin} CLK={clk} {_sl(slew)}", make,
                   r + SETUP_MARGIN, 0.0)
@@ -1237,7 +1332,7 @@ def flop_cell_text(ch: FlopChar, k) -> list[str]:
     energy at the same slew, so that STA summing pin and arc power counts the clock once.
     The async arc carries the whole energy of the assertion that moves Q."""
     from .liberty import (AREA_DEC, CAP_DEC, ENERGY_DEC, LEAK_DEC, TIME_DEC, _dont_use, _footprint,
-                          _num, _when, max_capacitance)
+                          _num, _when, max_capacitance, pin_cap)
     f = ch.flop
     pwr, gnd = f.power, f.ground
     cs = constraint_slews(ch.corner)
@@ -1304,9 +1399,11 @@ def flop_cell_text(ch: FlopChar, k) -> list[str]:
     L += ["    }"]
 
     def pin_head(pin, extra=()):
+        # mean over the first slews, range over all (liberty.PIN_CAP_SLEWS)
         cr = [e.cap for e in ch.passive[(pin, True)]]
         cf = [e.cap for e in ch.passive[(pin, False)]]
-        mr, mf = sum(cr) / len(cr) / k.cap, sum(cf) / len(cf) / k.cap
+        mr = pin_cap(list(enumerate(cr))) / k.cap
+        mf = pin_cap(list(enumerate(cf))) / k.cap
         return ([f"    pin ({pin}) {{", *extra, "      direction : input;",
                  f"      related_power_pin : {pwr};", f"      related_ground_pin : {gnd};",
                  f"      max_transition : {k.slews[-1]};",

@@ -24,7 +24,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import procs, spec
+from . import edges, procs, spec
 from .extract import spice_value, subckt_ports
 from .tech import NGSPICE_DIR, kit_path, tool
 
@@ -110,10 +110,10 @@ _TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.I)
 def bounded(text: str) -> str:
     """The deck with every transient bounded by its count of time points: `stop after N`
     + 1 before each `tran` and `delete all` after it, so that the next transient's count is its
-    own (ngspice keeps a stop until it is deleted; ../shared/TOOLCHAIN.md, ngspice). The
-    step cap is the deck's maxstep option, or the transient's own step when smaller. A deck
-    that already holds its counts is returned as it is. Operating points (op), DC sweeps and
-    AC points end by ngspice's own iteration counts (itl1, itl2)."""
+    own (ngspice keeps a stop until it is deleted: "Toolchain facts for IHP SG13G2", ngspice with
+    IHP models). The step cap is the deck's maxstep option, or the transient's own step when
+    smaller. A deck that already holds its counts is returned as it is. Operating points (op),
+    DC sweeps and AC points end by ngspice's own iteration counts (itl1, itl2)."""
     if "* zalabs: bounded" in text:
         return text
     m = re.search(r"^\.options\b.*?\bmaxstep=(\S+)", text, re.M | re.I)
@@ -595,13 +595,44 @@ class DelayRequest:
     output: str
     input_rise: bool
     others: dict[str, int]  # every other input held at 0/1
-    slew: float  # input 20-80 % time, s; the 0-100 % ramp is slew/0.6
+    slew: float  # input 20-80 % time, s
     load: float  # F on `output`
     corner: str = "typ"
-    also: tuple[str, ...] = ()  # inputs that switch with `pin`, same ramp (e.g. A=B=0->1)
+    also: tuple[str, ...] = ()  # inputs that switch with `pin`, same edge (e.g. A=B=0->1)
     # Expected output edge, if known: when every request of a deck has one, ngspice stops as
     # soon as all outputs have settled instead of running to the worst-case end time.
     out_rise: bool | None = None
+    # The input edge: "ramp", linear with its 0-100 % time slew / 0.6 (the labs' benches, as
+    # their task sheets state), or "driver", a gate's output edge stretched to the slew
+    # (zalabs.edges: the Liberty's tables, as the kit's were made)
+    edge: str = "ramp"
+
+    def __post_init__(self):
+        if self.edge not in EDGES:
+            raise ValueError(f"unknown input edge {self.edge!r} (known: {', '.join(EDGES)})")
+
+    @property
+    def lead(self) -> float:
+        """From the start of the input edge to its 50 % crossing, s."""
+        if self.edge == "driver":
+            return edges.driver(self.input_rise).lead(self.slew)
+        return self.slew / 0.6 / 2
+
+    @property
+    def span(self) -> float:
+        """From the start of the input edge to its end, s."""
+        if self.edge == "driver":
+            return edges.driver(self.input_rise).span(self.slew)
+        return self.slew / 0.6
+
+    def edge_points(self, a: float, b: float) -> list[tuple[float, float]]:
+        """The switching input's edge from level a to b, starting at T_START."""
+        if self.edge == "driver":
+            return edges.driver(self.input_rise).at(T_START + self.lead, self.slew, a, b)
+        return [(T_START, a), (T_START + self.span, b)]
+
+
+EDGES = ("ramp", "driver")
 
 
 @dataclass(frozen=True)
@@ -614,12 +645,17 @@ class DelayResult:
     # Only with currents=True: charges over the event (from the edge to the end of the
     # transient, each source's pre-edge leakage current taken off), coulombs.
     q_in: float | None = None  # delivered by the switching input source(s), whole event
-    q_in_ramp: float | None = None  # the same during the input ramp (0-100 %) only
+    # The switching input's capacitance as its driver sees it, F: the charge the input source
+    # delivers from the start of its edge to its 50 % crossing, over half the swing (a driver's
+    # delay is timed to that crossing; the charge over a whole driver-shaped edge would also
+    # take in the Miller charge of its tail). liberty.PIN_CAP_SLEWS says which points the
+    # Liberty's pin capacitance is the mean of.
+    cin: float | None = None
     q_vdd: float | None = None  # delivered by the cell's VDD source
     q_vss: float | None = None  # taken by the cell's VSS source
     out_swing: float | None = None  # output end minus start, V
     out_rest: float | None = None  # what the output still had to go to its rail at the end, V
-    # Supply charge per volt of output swing over the tail (output past 80 %, input ramp done):
+    # Supply charge per volt of output swing over the tail (output past 80 %, input edge done):
     # load plus the cell's own output-side capacitance; estimates the charge after the end.
     tail_cap: float | None = None
 
@@ -628,8 +664,8 @@ class DelayResult:
         return self.error is None
 
 
-T_START = 50e-12  # ramp start; the circuit sits at its DC operating point before
-MAXSTEP = 10e-12  # TOOLCHAIN: 10 ps keeps delays within 0.1 % of a 1 ps step
+T_START = 50e-12  # input edge start; the circuit sits at its DC operating point before
+MAXSTEP = 10e-12  # 10 ps keeps delays within 0.1 % of a 1 ps step (Toolchain facts for IHP SG13G2)
 BATCH = 16  # instances per ngspice run
 SESSION = 8  # runs per ngspice deck (netlist parsed once)
 STOP_MARGIN = 4  # end-time factor for runs that stop early by themselves
@@ -641,18 +677,33 @@ SETTLE = 0.10
 
 def _t_stop(r: DelayRequest, factor: float) -> float:
     # Generous guess from a 30 kOhm worst driver; output that has not finished is retried longer.
-    return T_START + r.slew / 0.6 + factor * max(1e-9, 30e3 * r.load)
+    return T_START + r.span + factor * max(1e-9, 30e3 * r.load)
 
 
 def _pwl(r: DelayRequest, pin: str, vdd: float) -> list[float]:
-    """The source of `pin` in request r as PWL points: the ramp if it switches, else flat.
-    Every input gets a PWL (same shape), so a later run of the same deck can `alter` it."""
-    ramp_end = T_START + r.slew / 0.6
+    """The source of `pin` in request r as PWL points: the input edge if it switches, else
+    flat. Every input gets a PWL, so a later run of the same deck can `alter` it."""
     if pin == r.pin or pin in r.also:
         a, b = (0.0, vdd) if r.input_rise else (vdd, 0.0)
-    else:
-        a = b = r.others[pin] * vdd
-    return [0.0, a, T_START, a, ramp_end, b]
+        return [0.0, a] + [x for p in r.edge_points(a, b) for x in p]
+    a = r.others[pin] * vdd
+    return [0.0, a, T_START, a, T_START + r.span, a]
+
+
+_IDLE = [0.0, 0.0, T_START, 0.0, 2 * T_START, 0.0]  # the inputs of a spare instance slot
+
+
+def _padded(pts: list[float], n: int) -> list[float]:
+    """PWL numbers (t, v pairs) lengthened to n pairs by holding the last level at 1 s, 2 s ...:
+    `alter` keeps a source's vector length, so every source of a deck gets the same count. The
+    added points lie past the end of every transient, so they are never breakpoints (points
+    1 ps after an edge moved a delay by 0.5 %)."""
+    pts = list(pts)
+    k = 0
+    while len(pts) < 2 * n:
+        k += 1
+        pts += [float(k), pts[-1]]
+    return pts
 
 
 def _pwl_text(pts: list[float]) -> str:
@@ -677,6 +728,9 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
     inputs = [p for p in ports if p in named]
     gnd = next(p for p, n in supplies.items() if n == "0")
     pwr = next(p for p, n in supplies.items() if n == "vdd")
+    # one point count for every source of the deck (an edge has more points than a flat input)
+    n_pts = max([len(_IDLE) // 2] + [len(_pwl(r, p, v)) // 2 for run in runs for r in run
+                                     for p in inputs])
     node_of_slot = []
     for i in range(n_slots):
         # ngspice folds node names to lower case: number them by port position instead.
@@ -689,7 +743,7 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
         node_of_slot.append(node_of)
         r = first[i] if i < len(first) else None
         for p in inputs:
-            pts = _pwl(r, p, v) if r else [0.0, 0.0, T_START, 0.0, 2 * T_START, 0.0]
+            pts = _padded(_pwl(r, p, v) if r else _IDLE, n_pts)
             lines.append(f"V{i}_{_src(ports, p)} {node_of[p]} 0 PWL({_pwl_text(pts)})")
         lines.append(f"C{i}_load {node_of[output]} 0 {(r.load if r else first[0].load):g}")
         lines.append(_instance(str(i), cell, ports, node_of))
@@ -700,7 +754,7 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
             for i in range(n_slots):
                 r = run[i] if i < len(run) else None
                 for p in inputs:
-                    pts = _pwl(r, p, v) if r else [0.0, 0.0, T_START, 0.0, 2 * T_START, 0.0]
+                    pts = _padded(_pwl(r, p, v) if r else _IDLE, n_pts)
                     lines.append(f"alter @v{i}_{_src(ports, p)}[pwl] = [ {_pwl_text(pts)} ]")
                 if r:
                     lines.append(f"alter c{i}_load = {r.load:g}")
@@ -716,9 +770,9 @@ def _delay_deck(subckt: Path, cell: str, ports: list[str], supplies: dict[str, s
                 outs += [f"i(v{i}_{_src(ports, q)})" for q in (r.pin, *r.also)]
                 outs += [f"i(v{i}_vdd)", f"i(v{i}_vss)"]
         if len(stops) == len(run):
-            # the when clauses are ANDed; the time clause keeps every input ramp whole
-            ramps = max(r.slew / 0.6 for r in run)
-            lines.append(f"stop when time > {T_START + ramps:.6g} " + " ".join(stops))
+            # the when clauses are ANDed; the time clause keeps every input edge whole
+            edge_end = max(r.span for r in run)
+            lines.append(f"stop when time > {T_START + edge_end:.6g} " + " ".join(stops))
         lines += [f"tran {MAXSTEP:g} {t_stop:.6g}",  # ngspice also caps the step at tstep
                   f"wrdata {d.name} " + " ".join(outs)]
     lines += ["quit", ".endc", ".end", ""]
@@ -739,9 +793,13 @@ def _charge(t: list[float], i: list[float], start: float, end: float | None = No
     for k in range(1, len(t)):
         if t[k] <= start:
             continue
+        if t[k - 1] >= end:
+            break
         t0, t1 = max(t[k - 1], start), min(t[k], end)
         if t1 <= t0:
-            break
+            # two time points printed alike (a breakpoint and the step that lands on it): no
+            # interval, not the end (stopping here once lost a flop's whole CLK->Q charge)
+            continue
         i0 = _interp(t, i, t0) if t[k - 1] < start else i[k - 1]
         i1 = _interp(t, i, t1) if t[k] > end else i[k]
         q += (i0 + i1) * (t1 - t0) / 2
@@ -760,7 +818,7 @@ def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float],
         return DelayResult(r, None, None, None, f"output {r.output} not settled before the edge "
                                                 f"({y0:.3f} V)")
     rise = y0 <= LOW * vdd
-    t_in = T_START + r.slew / 0.6 / 2
+    t_in = T_START + r.lead
     t50 = _crossing(t, y, 0.5 * vdd, rise, T_START)
     lo, hi = (0.2 * vdd, 0.8 * vdd) if rise else (0.8 * vdd, 0.2 * vdd)
     t1 = _crossing(t, y, lo, rise, T_START)
@@ -772,8 +830,8 @@ def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float],
     if abs(y[-1] - (vdd if rise else 0.0)) > SETTLE * vdd:
         return None
     *sw, ivdd, ivss = currents
-    ramp_end = T_START + r.slew / 0.6
-    # tail: from the later of the 80 % point and the ramp end; the supply that charges the
+    ramp_end = T_START + r.span
+    # tail: from the later of the 80 % point and the edge's end; the supply that charges the
     # output is VDD for a rising output, VSS for a falling one (leakage taken off as before)
     tw = max(t2, ramp_end)
     sup, sign = (ivdd, -1.0) if rise else (ivss, 1.0)
@@ -783,7 +841,8 @@ def _evaluate(r: DelayRequest, vdd: float, t: list[float], y: list[float],
         tail_cap = sign * _charge(t, sup, tw, base=_interp(t, sup, T_START)) / dv
     return DelayResult(r, t50 - t_in, t2 - t1, rise,
                        q_in=-sum(_charge(t, c, T_START) for c in sw),
-                       q_in_ramp=-sum(_charge(t, c, T_START, ramp_end) for c in sw),
+                       cin=-sum(_charge(t, c, T_START, t_in) for c in sw) / (vdd / 2)
+                       * (1.0 if r.input_rise else -1.0),
                        q_vdd=-_charge(t, ivdd, T_START), q_vss=_charge(t, ivss, T_START),
                        out_swing=y[-1] - y0, out_rest=abs((vdd if rise else 0.0) - y[-1]),
                        tail_cap=tail_cap)

@@ -37,7 +37,9 @@ def _cells(out: Path):
 STAMP_FILE = LIB_DIR / "zalabs_stamps.json"
 # The sources that characterise a cell, by catalogue kind (a flop's tables do not move when
 # the combinational harness alone changes, and the reverse).
-HARNESS_SOURCES = {"comb": ("liberty.py", "sim.py"), "seq": ("liberty.py", "sim.py", "seqchar.py"),
+# edges.py holds the input edge every table is made with.
+HARNESS_SOURCES = {"comb": ("liberty.py", "sim.py", "edges.py"),
+                   "seq": ("liberty.py", "sim.py", "edges.py", "seqchar.py"),
                    "other": ("liberty.py", "sim.py", "dccheck.py")}
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 
@@ -279,7 +281,8 @@ def check_views(out: Path, full: bool = False) -> int:
     sample of the others (one of each sample group, seeded by the committed stamps), are
     characterised afresh and must give the committed groups byte for byte; `full`
     characterises every cell."""
-    from .liberty import RESIM_LIMIT, resim_check, worst_state_problems
+    from .liberty import (RESIM_LIMIT, constraint_problems, energy_problems, resim_check,
+                          worst_state_problems)
     from .sta import check_liberty, time_chain
     names = sorted(json.loads((out / "cells.json").read_text()))
     pick = sample_cells(names, sample_seed())
@@ -336,6 +339,15 @@ def check_views(out: Path, full: bool = False) -> int:
         report.add(Check(f"LIB.worst.{c}", "every default arc is the worst of its state arcs "
                          "(when/sdf_cond), point by point", len(bad), 0, not bad,
                          bad[:6] or ["every default arc covers its state arcs"]))
+        bad = energy_problems(p)
+        report.add(Check(f"LIB.energy.{c}", "no internal energy of an output event is negative "
+                         "(every rise_power and fall_power of an output pin)", len(bad), 0,
+                         not bad, bad[:6] or ["every output event's energy is zero or more"]))
+        bad = constraint_problems(p)
+        report.add(Check(f"LIB.constraints.{c}", "setup and recovery grow, hold and removal "
+                         "shrink with the constrained pin's slew (within the searches' "
+                         "resolution)", len(bad), 0, not bad,
+                         bad[:6] or ["every constraint table has its criterion's shape"]))
     sta = check_liberty(list(committed.values()), work / "sta")
     report.add(Check("STA.read", "OpenSTA reads every Liberty with no warning", len(sta.problems), 0,
                      sta.ok, sta.problems[:6] or [f"{len(committed)} libraries read"]))

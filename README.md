@@ -148,19 +148,30 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
 ## Choices and their reasons
 - Extraction: Magic C-only (`extract all`, `ext2spice cthresh 0`): 0.3 s per cell, no extra venv;
   klayout-pex would need Python >= 3.12 and its LVS result checked separately; Magic's extresist
-  double-counts coupling C on this Magic (TOOLCHAIN.md) and is not used.
-- Liberty stamps (`lib/zalabs_stamps.json`): characterising the whole library takes 11 min on
-  8 cores and 44 min on 2 (all three corners of 31 combinational cells, 5 flip-flops, 8 cells
-  without timing; 2026-12-17), far past the CI budget on 2 cores, and most landings change none of it. Each cell's
+  double-counts coupling C on this Magic ("Toolchain facts for IHP SG13G2", Extraction) and is
+  not used.
+- Liberty stamps (`lib/zalabs_stamps.json`): characterising the whole library takes 18 min on
+  8 cores (all three corners of 41 combinational cells, 5 flip-flops, 8 cells without timing;
+  2026-12-18; 44 min on 2 cores for 31 combinational cells on 2026-12-17), far past the CI
+  budget on 2 cores, and most landings change none of it. Each cell's
   Liberty groups are stamped with the sha256 of what made them: its extracted netlist (Magic's
   coupling capacitors put in a canonical order first: Magic writes them in an order that
   changes with the folder it runs in), its catalogue entry and area, the characterisation
-  sources of its kind (`liberty.py`, `sim.py`, and `seqchar.py` for flops or `dccheck.py` for
-  cells without timing) and the kit's model corner file and Liberty. `make views` characterises
+  sources of its kind (`liberty.py`, `sim.py`, `edges.py` (the input edge) and `seqchar.py` for
+  flops, or `liberty.py`, `sim.py` and `dccheck.py` for cells without timing) and the kit's
+  model corner file and Liberty. `make views` characterises
   only the cells whose stamp is stale; the check (`make views-check`, CI) fails on any stale
   or hand-edited group and characterises the seeded sample afresh, which must reproduce the
   committed groups byte for byte (a cell's tables depend on its own decks only: a cell alone
   and in the full batch give the same bits). `make views-check-full` characterises everything.
+- The input edge of every Liberty table (`zalabs.edges`): not a linear ramp but a gate's output
+  edge, our za_inv_1 driving 200 fF from a fast source (a nearly linear pull, then a long tail),
+  normalised and stretched so that its 20-80 % time is the index slew (`zalabs edges` records it
+  again from the built za_inv_1 and says whether it still equals the stored one; a test does
+  the same). With it our harness reads the kit's own inv_1 (extracted from the kit's GDS) within
+  2.2 % of the kit's tables at every slew, from the second load on; with a linear ramp of the
+  same 20-80 % time up to 18.7 % off (tests/test_edges.py prints both). The labs' benches keep
+  the linear ramps their task sheets state (`sim.DelayRequest.edge`).
 - Liberty characterisation (`sim.measure_many`): 16 cell instances per transient, runs of one
   input slew and neighbouring loads, 8 transients per ngspice deck (later ones `alter` the sources:
   the netlist expansion of the PSP devices was a third of a deck), leakage states in rounds of 4
@@ -215,9 +226,28 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   (0.04239 ns); D (or RESET_B/SET_B) slew x CLK slew, Q loaded with 23.4 fF (the kit's second
   load index value). Why the two extra points: the flop re-simulation check found setup at
   0.098 ns slews 12-36 % (20-36 ps) off the interpolation of a 3x3 table on the kit's points
-  for all three flops, and za_dff_1's setup 10.6 % off a 4x4 table with 0.0966 added (it falls
-  118 -> 106 -> 102 ps as the D slew goes 0.0186 -> 0.0424 -> 0.0966 ns): our setup times bend,
-  and are not monotonic in the CLK slew, inside the kit's first interval.
+  for all three flops, and za_dff_1's setup 10.6 % off a 4x4 table with 0.0966 added (measured
+  with the former stimulus, whose short CLK-low phase made setup fall as D got slower, see
+  below): our setup times bend, and are not monotonic in the CLK slew, inside the kit's first
+  interval (the CLK inverter switches below 50 % of VDD: a slow CLK samples before its 50 %
+  crossing).
+- Input edges: every edge a table is measured on is the library's driver-shaped edge
+  (`zalabs.edges`) at the table's slew, placed by its 50 % crossing (a pulse narrower than its
+  edges is the leading edge less the trailing one). Edges that only set the flop's state (the
+  clock pulse that loads it, the old D, the asynchronous level before the measured edge;
+  `seqchar.Pwl.set`) are linear ramps of the fastest index slew: each corner of a shaped edge
+  is a breakpoint at which ngspice shortens its step, and nothing measured depends on them.
+- Only the constrained pin moves: in every trial of a setup or hold search the capturing CLK
+  edge comes as long after the loading pulse (and the old D) as in the reference trial. With
+  the CLK edge placed x + rd/2 after the loading pulse, a small setup offset was also a short
+  CLK-low phase, and the flop's recovery from its falling edge read as setup (za_dff_1 typ at
+  0.0186 ns slews: 152 ps where D alone needs 108 ps; the tables fell as D got slower); a hold
+  trial's CLK edge came later for an earlier D (za_dffr_1 slow: -0.697 ns at a 2.5 ns D slew,
+  -0.000 ns at 0.516 ns). The old D of a hold trial is held twice SETUP_MARGIN (1 ns) before the
+  CLK edge: held 0.5 ns, about the setup time at slow, it was marginal itself (-118 ps instead of
+  -161 ps). `LIB.constraints` (views check) fails a setup or recovery that falls, or a hold or
+  removal that rises, with the constrained pin's slew by more than the searches' 2 ps
+  resolution, as the criterion cannot make them.
 - The reference trial of a search (the constrained pin far from the edge, a wide pulse) must
   pass; where it does not (za_dffr_1 at the slow corner needs a RESET_B pulse wider than the
   first guess with the clock high) it is retried at twice the offset, up to 8x.
@@ -242,7 +272,13 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
 - Power: the CLK pin carries the energy of a CLK edge with D static (Q unchanged); the CLK->Q arc
   carries the event energy less that CLK-rise energy (STA adds both); the clear/preset arc its
   whole event. Currents are integrated with Gear (the trapezoidal rule rings on source currents
-  once the flop is quiet). Leakage per (CLK, D, RESET_B, Q) state: a flop state is not a DC
+  once the flop is quiet). The supply current at the measured edge's start is taken as leakage
+  over the whole event, so nothing moves for 2 ns + 10 kOhm x load before it
+  (`seqchar.quiet_time`): 0.5 ns after a D edge the flop still drew 18-26 uA at slow, which read
+  as -17..-221 fJ of "leakage" and made every slow CLK->Q fall_power negative. `LIB.energy`
+  (views check) fails any negative rise_power or fall_power of an output pin. Pin capacitance:
+  the charge the pin's source delivers from the start of its edge to its 50 % crossing, over
+  VDD / 2, as the combinational tables' (`liberty.py`). Leakage per (CLK, D, RESET_B, Q) state: a flop state is not a DC
   point of its own, so a transient sets it and runs on to 1 ms with growing steps (nodes
   between two off devices settle logarithmically: 2-5x the final power after 40 ns).
 - A synchroniser (`Flop.latency` = 2, za_sync2_1): its Liberty is one ff group (the timing view
@@ -262,6 +298,10 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   CPU, 7797 trials (one trial per transient, 64 transients per deck: batching several
   instances per transient cost 2-4x more, their edges never line up). This is over the
   ~250 s the specification allows the flops (with the 500 s of the combinational cells, over its 900 s).
+  Measured before the driver-shaped edges. With them, one flop at one corner (za_dff_1, typ,
+  `taskset -c 2,3`, 2026-12-18): 110 s and 1474 trials, against 66 s and 1404 trials with the
+  ramps (the shaped edges' corners are breakpoints; the energy benches wait 2 ns + 10 kOhm x
+  load); the library's 5 flops x 3 corners: 707 s on 8 cores.
 
 ## Layout of the repository
 - `specification.toml`: the values zalabs promises, each with its reason, read by the code and

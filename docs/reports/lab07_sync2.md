@@ -12,26 +12,26 @@ Q1 is the node between the stages (found in our cells through the kit LVS's cros
 
 | design | corner | latency | tau ps | T_W ps | CLK->Q1 ps (rise / fall) | setup2 ps (rise / fall) | t_r ns | MTBF years |
 |---|---|---|---:|---:|---|---|---:|---:|
-| za_sync2_1 | typ | 2 edges | 57.23 | 10.9 | 246.5 / 234.3 | 118.7 / 211.4 | 4.554 | 1e22.4 years |
-| za_sync2_1 | slow | 2 edges | 107.42 | 20.8 | 374.1 / 348.9 | 213.7 / 419.6 | 4.232 | 4.89e+04 years |
-| library widths | typ | 2 edges | 65.68 | 13.9 | 246.9 / 235.9 | 118.3 / 211.3 | 4.553 | 1e17.9 years |
-| library widths | slow | 2 edges | 125.32 | 28.7 | 374.7 / 351.9 | 213.7 / 419.2 | 4.229 | 125 years |
-| 2 x sg13g2_dfrbpq_1 | typ | 2 edges | 93.42 | 31.5 | 205.5 / 215.3 | 178.1 / 170.1 | 4.615 | 1e8.9 years |
-| 2 x sg13g2_dfrbpq_1 | slow | 2 edges | 164.82 | 73.4 | 304.5 / 323.1 | 297.5 / 283.0 | 4.394 | 0.0408 years |
+| za_sync2_1 | typ | 2 edges | 56.28 | 16.5 | 254.9 / 241.7 | 95.0 / 179.2 | 4.579 | 1e23.0 years |
+| za_sync2_1 | slow | 2 edges | 106.69 | 24.4 | 390.2 / 366.1 | 148.8 / 284.7 | 4.349 | 1.65e+05 years |
+| library widths | typ | 2 edges | 65.76 | 19.4 | 255.3 / 243.2 | 95.0 / 177.4 | 4.579 | 1e17.9 years |
+| library widths | slow | 2 edges | 124.18 | 34.2 | 391.0 / 368.8 | 148.0 / 285.0 | 4.346 | 368 years |
+| 2 x sg13g2_dfrbpq_1 | typ | 2 edges | 87.75 | 42.7 | 213.8 / 223.3 | 190.7 / 171.8 | 4.595 | 1e10.0 years |
+| 2 x sg13g2_dfrbpq_1 | slow | 2 edges | 165.19 | 73 | 318.8 / 337.4 | 314.2 / 275.4 | 4.367 | 0.0329 years |
 
 ## Area, node and clock (typ)
 
-CLK pin capacitance: input charge during the CLK ramp / VDD, D static (mean of both edges, D = Q = 0 and 1); clock energy per cycle: CLK rise + fall, D static; setup at D: the library's latency-2 bench (zalabs.seqchar: the capture at D read at Q after the next edge).
+CLK pin capacitance: the charge the CLK source delivers from the start of its edge (driver-shaped, zalabs.edges) to its 50 % crossing, over VDD / 2, D static (mean of both edges, D = Q = 0 and 1), as the library's pin capacitance; clock energy per cycle: CLK rise + fall, D static; setup at D: the library's latency-2 bench (zalabs.seqchar: the capture at D read at Q after the next edge).
 
 | design | area um2 | Q1 extracted C fF | CLK pin fF | clock energy fJ/cycle | D pin fF | setup at D ps (rise / fall) |
 |---|---:|---:|---:|---:|---:|---|
-| za_sync2_1 | 74.39 | 2.034 | 5.024 | 50.62 | 1.826 | 108.4 / 136.4 |
-| library widths | 74.39 | 2.034 | 5.043 | 50.53 | 1.940 | 105.1 / 123.2 |
-| 2 x sg13g2_dfrbpq_1 | 97.98 | 1.135 | 7.958 | 52.53 | 2.031 | 136.4 / 139.7 |
+| za_sync2_1 | 74.39 | 2.034 | 4.194 | 50.75 | 1.641 | 85.4 / 97.2 |
+| library widths | 74.39 | 2.034 | 4.209 | 50.66 | 1.732 | 82.2 / 84.4 |
+| 2 x sg13g2_dfrbpq_1 | 97.98 | 1.135 | 6.199 | 52.49 | 1.747 | 148.3 / 140.9 |
 
 ## What the numbers say
 
-- Sizing the first stage: tau at slow 125.3 -> 107.4 ps (14 % less) takes the MTBF at slow from 125 years to 4.89e+04 years: tau sits in an exponent, t_r / tau = 33.7 -> 39.4.
-- Its price: area unchanged (74.39 um2: the wider inverter fits the same sites), CLK pin 5.04 -> 5.02 fF and clock energy 50.5 -> 50.6 fJ/cycle (the widened inverter is not clocked), setup at D rise 105 -> 108 ps (its gate loads m1).
-- Two kit dfrbpq_1: tau at slow 164.8 ps, MTBF at slow 0.0408 years, 97.98 um2 (1.32x ours), CLK 7.96 fF (1.58x ours: two clock buffers, ours shares one).
+- Sizing the first stage: tau at slow 124.2 -> 106.7 ps (14 % less) takes the MTBF at slow from 368 years to 1.65e+05 years: tau sits in an exponent, t_r / tau = 35.0 -> 40.8.
+- Its price: area unchanged (74.39 um2: the wider inverter fits the same sites), CLK pin 4.21 -> 4.19 fF and clock energy 50.7 -> 50.8 fJ/cycle (the widened inverter is not clocked), setup at D rise 82 -> 85 ps (its gate loads m1).
+- Two kit dfrbpq_1: tau at slow 165.2 ps, MTBF at slow 0.0329 years, 97.98 um2 (1.32x ours), CLK 6.20 fF (1.48x ours: two clock buffers, ours shares one).
 - Q1: 2.03 fF extracted in ours (the first stage's output inverter beside the second stage's input), 1.14 fF inside the two kit cells before any wire joins them.
