@@ -10,7 +10,7 @@ back, round after round, so every search of every flop and corner advances in th
 Conventions (units, 50 % delay and 20/80 % slew thresholds, 7x7 slew/load index) are the
 kit's, from liberty.kit_conventions; an input edge is the driver-shaped edge of the
 combinational tables (zalabs.edges) whose 20-80 % time is the slew, placed by its 50 % time
-(a pulse narrower than its edges is the leading edge less the trailing one).
+(a pulse narrower than its edges is its opening edge less its closing one).
 
 Criteria:
 - setup, hold, recovery: the smallest offset (constrained pin 50 % to CLK 50 %, or CLK to
@@ -164,11 +164,11 @@ class Pwl:
 
     def to(self, pin: str, t50: float, slew: float, level: int) -> "Pwl":
         last = self.pts[pin][-1]
-        ramp = edge(t50, slew, last[1], float(level))
-        if ramp[0][0] <= last[0]:
+        pts = edge(t50, slew, last[1], float(level))
+        if pts[0][0] <= last[0]:
             raise SeqCharError(f"edges of {pin} overlap at {t50:.4g} s")
-        self.pts[pin] += ramp
-        self.spans[pin] = (ramp[0][0], ramp[-1][0])
+        self.pts[pin] += pts
+        self.spans[pin] = (pts[0][0], pts[-1][0])
         return self
 
     def linear(self, pin: str, t50: float, slew: float, level: int) -> "Pwl":
@@ -195,7 +195,7 @@ class Pwl:
 
     def pulse(self, pin: str, t_a: float, t_b: float, slew: float, level: int) -> "Pwl":
         """A pulse to `level` whose edges (each of `slew`) cross 50 % at t_a and t_b when it is
-        wide: the leading edge less the trailing one, as a driver gives it. Narrower than its
+        wide: its opening edge less its closing one, as a driver gives it. Narrower than its
         edges it turns back before the rail (a pulse too narrow for its driver)."""
         last = self.pts[pin][-1]
         base = last[1]
@@ -448,7 +448,7 @@ def _event(w: Wave, vdd: float, pin: str, rising: bool, t_ref: float,
 
 T0 = 0.05e-9  # first edge of every trial
 GAP = 0.02e-9  # between the end of one edge and the start of the next
-SETUP_MARGIN = 0.5e-9  # D (or the async release) settled this long before a CLK ramp starts
+SETUP_MARGIN = 0.5e-9  # D (or the async release) settled this long before a CLK edge starts
 # Energy benches: nothing moves for quiet_time(load) before the first point of the measured
 # edge, whose supply current is taken as leakage over the whole event (up to 8 ns at the
 # slowest slew and largest load). Measured on za_dff_1 / za_dffr_1, extracted, slow (the

@@ -233,7 +233,7 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   crossing).
 - Input edges: every edge a table is measured on is the library's driver-shaped edge
   (`zalabs.edges`) at the table's slew, placed by its 50 % crossing (a pulse narrower than its
-  edges is the leading edge less the trailing one). Edges that only set the flop's state (the
+  edges is its opening edge less its closing one). Edges that only set the flop's state (the
   clock pulse that loads it, the old D, the asynchronous level before the measured edge;
   `seqchar.Pwl.set`) are linear ramps of the fastest index slew: each corner of a shaped edge
   is a breakpoint at which ngspice shortens its step, and nothing measured depends on them.
@@ -299,9 +299,10 @@ OpenROAD-flow-scripts (`$FLOW_HOME`) for the block; the kit under `$PDK_ROOT/ihp
   instances per transient cost 2-4x more, their edges never line up). This is over the
   ~250 s the specification allows the flops (with the 500 s of the combinational cells, over its 900 s).
   Measured before the driver-shaped edges. With them, one flop at one corner (za_dff_1, typ,
-  `taskset -c 2,3`, 2026-12-18): 110 s and 1474 trials, against 66 s and 1404 trials with the
-  ramps (the shaped edges' corners are breakpoints; the energy benches wait 2 ns + 10 kOhm x
-  load); the library's 5 flops x 3 corners: 707 s on 8 cores.
+  `taskset -c 2,3`, 2026-12-18, before the hold trials' longer wait for the old D): 110 s and
+  1474 trials, against 66 s and 1404 trials with the ramps (the shaped edges' corners are
+  breakpoints; the energy benches wait 2 ns + 10 kOhm x load); the library's 5 flops x 3
+  corners: 696 s on 8 cores (`zalabs views --full`, 2026-12-18).
 
 ## Layout of the repository
 - `specification.toml`: the values zalabs promises, each with its reason, read by the code and
